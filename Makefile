@@ -1,0 +1,36 @@
+# Benco build and checks
+
+SHELL := /bin/bash
+TCLSH ?= tclsh
+OSDI := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
+
+.PHONY: all osdi test loop signoff clean
+
+all: osdi
+
+# Compile the behavioural models
+osdi: $(OSDI)
+
+build/osdi/%.osdi: models/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Run the measurement tests
+test: osdi
+	$(TCLSH) tests/all.tcl
+
+# Run the loop bench at the typical corner
+loop: osdi
+	signoff sim signoff/benco.toml loop --corner tt
+
+# Run the whole sign-off
+signoff: osdi
+	signoff run signoff/benco.toml
+
+clean:
+	rm -rf build
+
+# Longer runs outside CI, whose results are recorded under doc/
+.PHONY: divider-speed
+divider-speed:
+	$(TCLSH) benches/divider_speed.tcl

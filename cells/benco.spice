@@ -1,0 +1,49 @@
+* Benco top level
+
+* Detector, pump, filter and bias
+.subckt benco_pump ref fb vctrl pe hold cp_en vref vmid vgate vdd_clk vdd vss
+xpfd ref fb up upb dn dnb pe vdd_clk vss pfd
+xcp up upb dn dnb vctrl iref cp_en vdd vss cp
+xlpf vctrl vmid hold vdd vss lpf
+xbias iref vref vmid vgate vdd vss bias
+* estimated wire loads, pfd to pump
+cwire_up up vss 5f
+cwire_upb upb vss 5f
+cwire_dn dn vss 5f
+cwire_dnb dnb vss 5f
+.ends benco_pump
+
+* Whole PLL
+.subckt benco ref clk_p clk_n clk cnt_clk pe c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 hold cp_en ldo_en vdd vdd_a vdd_b vss
+xpump ref fb vctrl pe hold cp_en vref vmid vgate vdd_clk vdd vss benco_pump
+
+* regulators, A soft-started, B on from power-up
+xldoa vdd_a vdd_osc vref ldo_en vss ldo ratio=1.5
+xldob vdd_b vdd_clk vref vdd vss ldo ratio=2.0
+
+* oscillator
+xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc vss osc_core
+xcoil tank_p tank_n vss vss coil
+xchoke drv_p drv_n vdd_osc vss choke
+xtail tail b5 b4 b3 b2 b1 b0 vdd_osc vss osc_tail
+
+* output buffer and feedback dividers
+xbuf drv_p drv_n clk_p clk_n vdd_clk vss outbuf
+xdiv2a drv_p div2_q div2_qb vdd vss div2
+xdiv2b div2_q div4_q div4_qb vdd_clk vss div2
+xdiv8 div4_q fb vdd_clk vss div8
+
+* logic clocks
+xdivref ref clk clkb vdd vss div2
+xdivfb fb cnt_clk cnt_clkb vdd_clk vss div2
+
+* estimated wire loads
+cwire_vctrl vctrl vss 10f
+cwire_fb fb vss 8f
+cwire_div2 div2_q vss 4f
+cwire_div4 div4_q vss 4f
+cwire_clk clk vss 6f
+cwire_cnt cnt_clk vss 6f
+cwire_clkb clkb vss 2f
+cwire_cntb cnt_clkb vss 2f
+.ends benco

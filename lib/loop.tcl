@@ -1,0 +1,145 @@
+# Loop measurement
+
+namespace eval loop {}
+
+# Pair each reference edge with the nearest feedback edge
+# Returns a flat list of reference time and error (feedback minus reference).
+proc loop::edge_errors {ref_edges fb_edges {window 4e-9}} {
+    if {[llength $ref_edges] == 0 || [llength $fb_edges] == 0} {
+        error "loop::edge_errors: no edges to pair"
+    }
+    set pairs {}
+    foreach t_ref $ref_edges {
+        set best ""
+        foreach t_fb $fb_edges {
+            set error [expr {$t_fb - $t_ref}]
+            if {abs($error) <= $window && ($best eq "" || abs($error) < abs($best))} {
+                set best $error
+            }
+        }
+        if {$best ne ""} {
+            lappend pairs $t_ref $best
+        }
+    }
+    if {[llength $pairs] == 0} {
+        error "loop::edge_errors: no feedback edge lies within [expr {$window * 1e9}] ns of a reference edge"
+    }
+    return $pairs
+}
+
+# Time after which the error stays within tolerance of its final value
+# The final value is the mean over the last hold seconds, and the error
+# must have stayed there for at least hold seconds before the run ends.
+proc loop::settle_time {pairs tolerance hold {start 0}} {
+    if {[llength $pairs] < 4} {
+        error "loop::settle_time: too few cycles"
+    }
+    set t_end [lindex $pairs end-1]
+    set sum 0.0
+    set count 0
+    foreach {time error} $pairs {
+        if {$time >= $t_end - $hold} {
+            set sum [expr {$sum + $error}]
+            incr count
+        }
+    }
+    set final [expr {$sum / $count}]
+    set settled [lindex $pairs 0]
+    foreach {time error} $pairs {
+        if {abs($error - $final) > $tolerance} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $time
+        }
+    }
+    if {$settled eq "" || $t_end - $settled < $hold} {
+        error "loop::settle_time: the error has not stayed within [expr {$tolerance * 1e12}] ps of its final value for [expr {$hold * 1e6}] us"
+    }
+    return [list [expr {$settled - $start}] $final]
+}
+
+# Count full swings between low and high thresholds from t0 to t1
+proc loop::count_cycles {t v low high t0 t1} {
+    if {$low >= $high} {
+        error "loop::count_cycles: low threshold $low is not below high threshold $high"
+    }
+    set state unknown
+    set count 0
+    foreach time $t value $v {
+        if {$time < $t0} {
+            continue
+        }
+        if {$time >= $t1} {
+            break
+        }
+        if {$value <= $low} {
+            set state low
+        } elseif {$value >= $high} {
+            if {$state eq "low"} {
+                incr count
+            }
+            set state high
+        }
+    }
+    return $count
+}
+
+# Count the intervals between feedback edges whose output cycles differ from n
+# Each output must swing through both thresholds n times an interval.
+proc loop::count_errors {t outputs fb_edges n low high} {
+    if {[llength $fb_edges] < 2} {
+        error "loop::count_errors: fewer than two feedback edges"
+    }
+    set errors 0
+    set counts {}
+    foreach t0 [lrange $fb_edges 0 end-1] t1 [lrange $fb_edges 1 end] {
+        set bad 0
+        foreach v $outputs {
+            set cycles [count_cycles $t $v $low $high $t0 $t1]
+            lappend counts $cycles
+            if {$cycles != $n} {
+                set bad 1
+            }
+        }
+        incr errors $bad
+    }
+    return [list $errors $counts]
+}
+
+# Predict the control voltage change from the measured pump pulses
+# Each error e is a charge icp*e into the filter node: it steps the node by
+# q/c2, which relaxes towards q/(c1+c2) with the time constant r*c1*c2/(c1+c2).
+proc loop::predict_vctrl {pairs icp r c1 c2 sample_times} {
+    set total [expr {$c1 + $c2}]
+    set tau [expr {$r * $c1 * $c2 / $total}]
+    set predicted {}
+    foreach sample $sample_times {
+        set v 0.0
+        foreach {time error} $pairs {
+            if {$time >= $sample} {
+                continue
+            }
+            set charge [expr {$icp * $error}]
+            set v [expr {$v + $charge / $total + $charge * (1.0 / $c2 - 1.0 / $total) * exp(-($sample - $time) / $tau)}]
+        }
+        lappend predicted $v
+    }
+    return $predicted
+}
+
+# Least-squares ratio of measured to predicted changes
+proc loop::correction_ratio {measured predicted} {
+    if {[llength $measured] != [llength $predicted] || [llength $measured] == 0} {
+        error "loop::correction_ratio: [llength $measured] measured and [llength $predicted] predicted values"
+    }
+    set cross 0.0
+    set square 0.0
+    foreach m $measured p $predicted {
+        set cross [expr {$cross + $m * $p}]
+        set square [expr {$square + $p * $p}]
+    }
+    if {$square < 1e-12} {
+        error "loop::correction_ratio: the predicted change is too small to compare"
+    }
+    return [expr {$cross / $square}]
+}

@@ -1,0 +1,190 @@
+# Waveform measurement
+
+namespace eval wave {
+    namespace export read crossings frequency mean extremes at run figure
+}
+
+# Read a wrdata file written with wr_singlescale and wr_vecnames
+proc wave::read {path} {
+    if {![file exists $path]} {
+        error "wave::read: no file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [::read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "wave::read: $path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "wave::read: $path has no header line"
+        }
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "wave::read: $path line $row has [llength $values] fields, not [llength $names]"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "wave::read: $path line $row has a non-number '$value'"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# Return interpolated times where v crosses level, edge rise, fall or both
+proc wave::crossings {t v level {edge rise}} {
+    if {$edge ni {rise fall both}} {
+        error "wave::crossings: edge must be rise, fall or both, not $edge"
+    }
+    set times {}
+    set previous_t [lindex $t 0]
+    set previous_v [lindex $v 0]
+    foreach time [lrange $t 1 end] value [lrange $v 1 end] {
+        set rising [expr {$previous_v < $level && $value >= $level}]
+        set falling [expr {$previous_v > $level && $value <= $level}]
+        if {($rising && $edge ne "fall") || ($falling && $edge ne "rise")} {
+            set fraction [expr {($level - $previous_v) / double($value - $previous_v)}]
+            lappend times [expr {$previous_t + $fraction * ($time - $previous_t)}]
+        }
+        set previous_t $time
+        set previous_v $value
+    }
+    return $times
+}
+
+# Average frequency from rising crossings between t0 and t1
+proc wave::frequency {t v level t0 t1} {
+    set edges {}
+    foreach time [crossings $t $v $level rise] {
+        if {$time >= $t0 && $time <= $t1} {
+            lappend edges $time
+        }
+    }
+    if {[llength $edges] < 3} {
+        error "wave::frequency: only [llength $edges] rising edges between $t0 and $t1"
+    }
+    return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# Time-weighted mean of v between t0 and t1, trapezoidal
+proc wave::mean {t v t0 t1} {
+    if {$t1 <= $t0} {
+        error "wave::mean: empty window $t0 to $t1"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "wave::mean: window $t0 to $t1 lies outside the data"
+    }
+    set area 0.0
+    set previous_t $t0
+    set previous_v [at $t $v $t0]
+    foreach time $t value $v {
+        if {$time <= $t0} {
+            continue
+        }
+        if {$time >= $t1} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($value + $previous_v) * ($time - $previous_t)}]
+        set previous_t $time
+        set previous_v $value
+    }
+    set last [at $t $v $t1]
+    set area [expr {$area + 0.5 * ($last + $previous_v) * ($t1 - $previous_t)}]
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# Smallest and largest sample between t0 and t1
+proc wave::extremes {t v t0 t1} {
+    set low Inf
+    set high -Inf
+    foreach time $t value $v {
+        if {$time < $t0 || $time > $t1} {
+            continue
+        }
+        if {$value < $low} {
+            set low $value
+        }
+        if {$value > $high} {
+            set high $value
+        }
+    }
+    if {$low == Inf} {
+        error "wave::extremes: no sample between $t0 and $t1"
+    }
+    return [list $low $high]
+}
+
+# Interpolate v at one time
+proc wave::at {t v time} {
+    if {$time < [lindex $t 0] || $time > [lindex $t end]} {
+        error "wave::at: $time lies outside the data"
+    }
+    set low 0
+    set high [expr {[llength $t] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $t $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t_low [lindex $t $low]
+    set t_high [lindex $t $high]
+    if {$t_high == $t_low} {
+        return [lindex $v $low]
+    }
+    set fraction [expr {($time - $t_low) / double($t_high - $t_low)}]
+    return [expr {[lindex $v $low] + $fraction * ([lindex $v $high] - [lindex $v $low])}]
+}
+
+# Run ngspice in batch on a deck and fail on any error it reports
+proc wave::run {deck {log ""}} {
+    if {$log eq ""} {
+        set log [file rootname $deck].log
+    }
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log r]
+    set text [::read $handle]
+    close $handle
+    foreach pattern {
+        {(?i)^\s*error}
+        {(?i)timestep too small}
+        {(?i)simulation interrupted}
+        {(?i)no such vector}
+        {(?i)could not find a valid modelname}
+        {(?i)unknown subckt}
+        {(?i)measure.*failed}
+        {(?i)doAnalyses: }
+    } {
+        foreach line [split $text \n] {
+            if {[regexp $pattern $line]} {
+                error "wave::run: $deck: $line (see $log)"
+            }
+        }
+    }
+    if {$status} {
+        error "wave::run: ngspice failed on $deck: $message (see $log)"
+    }
+    return $log
+}
+
+# Print one figure in the form the sign-off reads
+proc wave::figure {name value {format %.4g}} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "wave::figure: $name has no number ($value)"
+    }
+    puts [format "%s = $format" $name $value]
+    flush stdout
+}

@@ -1,0 +1,114 @@
+# Loop measurement tests
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib loop.tcl]
+
+test edge-errors-sign "a late feedback edge gives a positive error" -body {
+    lmap value [loop::edge_errors {8e-9 16e-9} {8.2e-9 15.9e-9}] {format %.1f [expr {$value * 1e12}]}
+} -result {8000.0 200.0 16000.0 -100.0}
+
+test edge-errors-nearest "the nearer of two feedback edges is taken" -body {
+    format %.1f [expr {[lindex [loop::edge_errors {8e-9} {7.7e-9 8.1e-9}] 1] * 1e12}]
+} -result 100.0
+
+test edge-errors-none "no edge within the window fails" -body {
+    loop::edge_errors {8e-9} {20e-9}
+} -returnCodes error -match glob -result "*no feedback edge*"
+
+test edge-errors-empty "an empty edge list fails" -body {
+    loop::edge_errors {} {1e-9}
+} -returnCodes error -match glob -result "*no edges*"
+
+# Make a decaying error: 500 ps falling by e every 1 us, sampled every 8 ns
+proc decay {t_end final} {
+    set pairs {}
+    for {set k 0} {$k * 8e-9 <= $t_end} {incr k} {
+        set time [expr {$k * 8e-9}]
+        lappend pairs $time [expr {$final + 500e-12 * exp(-$time / 1e-6)}]
+    }
+    return $pairs
+}
+
+test settle-decay "an exponential from 500 ps settles to 5 ps in ln(100) time constants" -body {
+    lassign [loop::settle_time [decay 12e-6 20e-12] 5e-12 1e-6] settle final
+    list [format %.2f [expr {$settle * 1e6}]] [format %.1f [expr {$final * 1e12}]]
+} -result {4.61 20.0}
+
+test settle-negative "a negative final value is found as such" -body {
+    lassign [loop::settle_time [decay 12e-6 -30e-12] 5e-12 1e-6] settle final
+    format %.1f [expr {$final * 1e12}]
+} -result -30.0
+
+test settle-too-short "a run that ends before a settled microsecond fails" -body {
+    loop::settle_time [decay 4.5e-6 0] 5e-12 1e-6
+} -returnCodes error -match glob -result "*has not stayed*"
+
+test count-cycles-hysteresis "a wiggle that misses the high threshold is no cycle" -body {
+    set t {0 1 2 3 4 5 6 7 8}
+    set v {0 1.6 0 1.0 0 1.6 0 1.6 0}
+    loop::count_cycles $t $v 0.32 1.28 0 9
+} -result 3
+
+test count-cycles-order "thresholds in the wrong order fail" -body {
+    loop::count_cycles {0 1} {0 1} 1.28 0.32 0 1
+} -returnCodes error -match glob -result "*not below*"
+
+# Make a square wave of a given period between 0 and 1.6 V
+proc square {period t_end} {
+    set t {}
+    set v {}
+    for {set i 0} {$i * $period / 4.0 <= $t_end} {incr i} {
+        lappend t [expr {$i * $period / 4.0}]
+        lappend v [expr {($i % 4) < 2 ? 1.6 : 0.0}]
+    }
+    return [list $t $v]
+}
+
+test count-errors-good "32 cycles an interval on both outputs gives no error" -body {
+    lassign [square 250e-12 17e-9] t v
+    lindex [loop::count_errors $t [list $v $v] {0.1e-9 8.1e-9 16.1e-9} 32 0.32 1.28] 0
+} -result 0
+
+test count-errors-slow "an output at half rate fails in every interval" -body {
+    lassign [square 250e-12 17e-9] t fast
+    lassign [square 500e-12 17e-9] t2 slow
+    set slow_on_t {}
+    foreach time $t {
+        lappend slow_on_t [expr {fmod($time, 500e-12) < 250e-12 ? 1.6 : 0.0}]
+    }
+    list [lindex [loop::count_errors $t [list $fast $slow_on_t] {0.1e-9 8.1e-9 16.1e-9} 32 0.32 1.28] 0] \
+        [lindex [loop::count_errors $t [list $slow_on_t $fast] {0.1e-9 8.1e-9 16.1e-9} 32 0.32 1.28] 0]
+} -result {2 2}
+
+test count-errors-one-edge "one feedback edge is no interval" -body {
+    loop::count_errors {0 1} [list {0 1}] {0.5} 32 0.2 0.8
+} -returnCodes error -match glob -result "*fewer than two*"
+
+test predict-step "one pulse steps the node by q over c2, then settles to q over c1 plus c2" -body {
+    set pairs {0 200e-12}
+    lassign [loop::predict_vctrl $pairs 200e-6 13e3 40e-12 1.2e-12 {1e-15 1e-6}] early late
+    list [format %.2f [expr {$early * 1e3}]] [format %.4f [expr {$late * 1e3}]]
+} -result {33.33 0.9709}
+
+test predict-sign "a leading feedback edge lowers the control voltage" -body {
+    set pairs {0 -100e-12}
+    expr {[lindex [loop::predict_vctrl $pairs 200e-6 13e3 40e-12 1.2e-12 {8e-9}] 0] < 0}
+} -result 1
+
+test ratio-exact "equal changes give a ratio of one, a doubled response two" -body {
+    list [loop::correction_ratio {1 2 3} {1 2 3}] [loop::correction_ratio {2 4 6} {1 2 3}]
+} -result {1.0 2.0}
+
+test ratio-sign "an opposite response gives a negative ratio" -body {
+    loop::correction_ratio {-1 -2} {1 2}
+} -result -1.0
+
+test ratio-mismatch "lists of different length fail" -body {
+    loop::correction_ratio {1 2} {1}
+} -returnCodes error -match glob -result "*measured*"
+
+test ratio-zero "no predicted change fails" -body {
+    loop::correction_ratio {1e-3 2e-3} {0 0}
+} -returnCodes error -match glob -result "*too small*"
+
+cleanupTests

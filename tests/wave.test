@@ -1,0 +1,99 @@
+# Waveform measurement tests
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib wave.tcl]
+
+# Make a sampled sine
+proc sine {frequency amplitude offset t_end step} {
+    set t {}
+    set v {}
+    for {set i 0} {$i * $step <= $t_end} {incr i} {
+        set time [expr {$i * $step}]
+        lappend t $time
+        lappend v [expr {$offset + $amplitude * sin(2 * acos(-1) * $frequency * $time)}]
+    }
+    return [list $t $v]
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set scratch [makeDirectory wave_scratch]
+
+test frequency-sine "4 GHz sine measures 4 GHz" -body {
+    lassign [sine 4e9 0.5 0.9 5e-9 1e-12] t v
+    format %.4f [expr {[wave::frequency $t $v 0.9 0 5e-9] / 1e9}]
+} -result 4.0000
+
+test frequency-too-few-edges "two edges are not a frequency" -body {
+    lassign [sine 1e9 0.5 0.9 1.5e-9 1e-12] t v
+    wave::frequency $t $v 0.9 0 1.5e-9
+} -returnCodes error -match glob -result "*rising edges*"
+
+test crossings-rise-fall "rise and fall are told apart" -body {
+    set t {0 1 2 3 4}
+    set v {0 1 0 1 0}
+    list [wave::crossings $t $v 0.5 rise] [wave::crossings $t $v 0.5 fall] [llength [wave::crossings $t $v 0.5 both]]
+} -result {{0.5 2.5} {1.5 3.5} 4}
+
+test crossings-bad-edge "unknown edge fails" -body {
+    wave::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result "*edge must be*"
+
+test mean-square "duty-cycle 25% square averages to a quarter" -body {
+    set t {0 1 1 4 4 5 5 8}
+    set v {1 1 0 0 1 1 0 0}
+    format %.4f [wave::mean $t $v 0 8]
+} -result 0.2500
+
+test mean-outside "a window outside the data fails" -body {
+    wave::mean {0 1 2} {0 0 0} 0 3
+} -returnCodes error -match glob -result "*outside*"
+
+test extremes-order "extremes come back as low then high" -body {
+    wave::extremes {0 1 2 3} {0.2 -0.7 1.3 0.1} 0 3
+} -result {-0.7 1.3}
+
+test at-interpolates "interpolation between samples" -body {
+    wave::at {0 1 2} {0 10 30} 1.5
+} -result 20.0
+
+test read-good "a wrdata file with names reads back" -body {
+    set path [write_file [file join $scratch good.txt] " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n"]
+    set data [wave::read $path]
+    list [dict get $data v(a)] [dict get $data v(b)]
+} -result {{1 3} {2 4}}
+
+test read-missing "a missing file fails" -body {
+    wave::read [file join $scratch none.txt]
+} -returnCodes error -match glob -result "*no file*"
+
+test read-garbled "a garbled row fails" -body {
+    set path [write_file [file join $scratch bad.txt] " time v(a)\n 0 1\n 1e-9 x\n"]
+    wave::read $path
+} -returnCodes error -match glob -result "*non-number*"
+
+test read-short-row "a short row fails" -body {
+    set path [write_file [file join $scratch short.txt] " time v(a)\n 0 1\n 1e-9\n"]
+    wave::read $path
+} -returnCodes error -match glob -result "*fields*"
+
+test read-no-header "a file without names fails" -body {
+    set path [write_file [file join $scratch noheader.txt] " 0 1\n 1e-9 2\n"]
+    wave::read $path
+} -returnCodes error -match glob -result "*header*"
+
+test figure-nan "a figure with no number fails" -body {
+    wave::figure spe_ps nan
+} -returnCodes error -match glob -result "*no number*"
+
+test run-error "an ngspice error fails the run" -body {
+    set deck [write_file [file join $scratch broken.sp] "broken deck\nX1 a b nosuchcell\n.tran 1n 2n\n.end\n"]
+    wave::run $deck
+} -returnCodes error -match glob -result "*wave::run*"
+
+cleanupTests
