@@ -158,6 +158,12 @@ proc wave::run {deck {log ""}} {
     set handle [open $log r]
     set text [::read $handle]
     close $handle
+
+    # Drop range errors from rejected gmin-stepping iterates
+    # The kit varactor's log(cosh()) overflows on a wild Newton iterate while
+    # ngspice steps gmin; ngspice rejects that iterate and goes on. Such an
+    # error counts only when no completed gmin stepping follows it.
+    set text [recovered_range_errors $text]
     foreach pattern {
         {(?i)^\s*error}
         {(?i)timestep too small}
@@ -178,6 +184,36 @@ proc wave::run {deck {log ""}} {
         error "wave::run: ngspice failed on $deck: $message (see $log)"
     }
     return $log
+}
+
+# Remove range errors that a completed gmin stepping recovered from
+proc wave::recovered_range_errors {text} {
+    set lines [split $text \n]
+    set kept {}
+    set count [llength $lines]
+    for {set i 0} {$i < $count} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^Error: \S+ out of range for \w+$} $line]
+            && [regexp {^\s+in line b\.} [lindex $lines [expr {$i + 1}]]]} {
+            set recovered 0
+            for {set j [expr {$i + 2}]} {$j < $count} {incr j} {
+                set next [lindex $lines $j]
+                if {[regexp {gmin stepping completed} $next]} {
+                    set recovered 1
+                    break
+                }
+                if {[regexp {^Error|failed} $next]} {
+                    break
+                }
+            }
+            if {$recovered} {
+                incr i
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
 }
 
 # Print one figure in the form the sign-off reads

@@ -96,4 +96,16 @@ test run-error "an ngspice error fails the run" -body {
     wave::run $deck
 } -returnCodes error -match glob -result "*wave::run*"
 
+test range-error-recovered "a range error that gmin stepping recovers from is dropped" -body {
+    wave::recovered_range_errors "Error: 2192.29 out of range for cosh\n    in line b.xcore.xvar_n20.bcg\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nDone"
+} -result "\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nDone"
+
+test range-error-kept "a range error with no completed stepping after it stays" -body {
+    wave::recovered_range_errors "Error: 2192.29 out of range for cosh\n    in line b.x1.bcg\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed"
+} -match glob -result "Error: 2192.29*"
+
+test range-error-other "another error before the stepping completes stays" -body {
+    wave::recovered_range_errors "Error: 2192.29 out of range for cosh\n    in line b.x1.bcg\nError: singular matrix\nNote: Dynamic gmin stepping completed"
+} -match glob -result "Error: 2192.29*singular*"
+
 cleanupTests

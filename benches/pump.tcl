@@ -1,0 +1,214 @@
+# Detector and pump bench
+
+set root [pwd]
+source [file join $root lib pump.tcl]
+source [file join $root lib osc.tcl]
+
+proc say {text} {
+    puts "pump: $text"
+    flush stdout
+}
+
+proc write_deck {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
+# Read the sign-off's settings
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists ::env($name)]} {
+        puts stderr "pump bench: $name is not set"
+        exit 1
+    }
+}
+set dir $::env(SIGNOFF_DIR)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set vdd $::env(SIGNOFF_VDD)
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
+file mkdir $dir
+
+set top [file join $root cells benco.spice]
+set osdi [file join $root build osdi phase_osc.osdi]
+set model_source [file join $root models phase_osc.va]
+if {![file exists $osdi] || [file mtime $osdi] < [file mtime $model_source]} {
+    puts stderr "pump bench: $osdi is missing or older than its source; run make osdi"
+    exit 1
+}
+
+# Loop settings
+set f_ref 125e6
+set t_ref [expr {1.0 / $f_ref}]
+set divide 32
+set f_target [expr {$divide * $f_ref}]
+set vdd_clk 1.6
+# vctrl sees the varactor network through its coupling capacitors
+set c_vctrl 50e-15
+# The run is judged by count: 70 reference cycles, of which the last 30
+# make the window. From an aligned start the error comes within 1 ps of
+# its final value in about 20 cycles at every corner.
+set cycles 70
+set window 30
+set drift_limit 1e-12
+# The reference's 50% point falls at t_start and every period after it
+set t_start 2e-9
+
+# Measure the oscillator's gain at the default codes
+proc oscillator_gain {} {
+    global dir header netlist f_target
+    set points {}
+    foreach {name vctrl} {low 0.8 high 1.0} {
+        say "oscillator run at vctrl $vctrl V started"
+        set result [osc::run_point [file join $dir osc_$name] $header $netlist \
+            $osc::default_coarse $osc::default_fine $osc::default_tail $vctrl]
+        lappend points $vctrl [dict get $result freq_hz]
+        say "oscillator runs at [format %.4f [expr {[dict get $result freq_hz] / 1e9}]] GHz with vctrl $vctrl V"
+    }
+    lassign $points v_low f_low v_high f_high
+    set kvco [expr {($f_high - $f_low) / ($v_high - $v_low)}]
+    if {$kvco <= 0} {
+        error "oscillator_gain: the frequency does not rise with vctrl"
+    }
+    set v_lock [expr {$v_low + ($f_target - $f_low) / $kvco}]
+    if {$v_lock < 0.35 || $v_lock > 1.45} {
+        error "oscillator_gain: 4.0 GHz needs vctrl [format %.3f $v_lock] V, outside 0.35 to 1.45 V"
+    }
+    return [dict create kvco $kvco v_lock $v_lock]
+}
+
+# Pump currents at the lock voltage
+# Each pump has its own bias block, with one path held on and its output
+# held at the lock voltage.
+proc pump_currents {v_lock} {
+    global dir header netlist vdd vdd_clk
+    set deck [write_deck [file join $dir pump_currents.sp] "* Benco pump currents
+.include $header
+.include $netlist
+
+vsupply vdd 0 {vdd}
+vhigh high 0 $vdd_clk
+vout_up out_up 0 $v_lock
+vout_dn out_dn 0 $v_lock
+
+* UP alone
+xbias_up iref_up vref_up vmid_up vgate_up vdd 0 bias
+xcp_up high 0 0 high out_up iref_up vdd vdd 0 cp
+
+* DN alone
+xbias_dn iref_dn vref_dn vmid_dn vgate_dn vdd 0 bias
+xcp_dn 0 high high 0 out_dn iref_dn vdd vdd 0 cp
+
+.control
+set num_threads=1
+op
+set wr_singlescale
+set wr_vecnames
+let i_up = i(vout_up)
+let i_dn = -i(vout_dn)
+let v_one = v(vdd)
+wrdata [file join $dir pump_currents.txt] v_one i_up i_dn
+.endc
+.end"]
+    wave::run $deck
+    set data [wave::read [file join $dir pump_currents.txt]]
+    return [list [lindex [dict get $data i_up] 0] [lindex [dict get $data i_dn] 0]]
+}
+
+# Closed loop
+# Detector, pump, filter, bias and regulator B are transistors, with the
+# phase-domain oscillator and divider at the measured gain.
+proc closed_loop {fit} {
+    global dir header netlist top osdi vdd vdd_clk
+    global t_ref divide f_target c_vctrl cycles t_start
+    set kvco [dict get $fit kvco]
+    set v_lock [dict get $fit v_lock]
+
+    # Start in lock: vctrl at the 4.0 GHz voltage, fb's 50% point on the reference's
+    set phi0 [expr {-2 * acos(-1) * fmod($t_start / $t_ref, 1.0)}]
+    set t_stop [expr {$t_start + ($cycles + 0.5) * $t_ref}]
+    set deck [write_deck [file join $dir pump_loop.sp] "* Benco pump closed loop
+.include $header
+.include $netlist
+.include $top
+.include $osc::cells_spice
+.options method=trap reltol=1e-4
+
+vsupply vdd 0 {vdd}
+vref_source ref_source 0 pulse(0 1.8 [expr {$t_start - 50e-12}] 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)
+rref_source ref_source ref 50
+
+xpump ref fb vctrl pe hold cp_en vref vmid vgate vdd_clk vdd 0 benco_pump
+xldob vdd vdd_clk vref vdd 0 ldo ratio=2.0
+nosc vctrl fb phase 0 pump_osc
+.model pump_osc phase_osc f0=$f_target kvco=$kvco vc0=$v_lock n=$divide fref=[expr {1.0 / $t_ref}] vhigh=$vdd_clk cin=$c_vctrl phi0=$phi0
+
+* controls, and the controller's synchroniser on pe
+vhold_in hold_in 0 0
+xhold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+ven_in cp_en_in 0 {vdd}
+xcp_en cp_en_in 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
+xpe_load pe 0 0 vdd vdd pe_sync sky130_fd_sc_hd__buf_2
+
+.ic v(vctrl)=$v_lock v(xpump.xlpf.mid)=$v_lock v(xpump.xpfd.qup)=0 v(xpump.xpfd.qdn)=0
+
+.control
+set num_threads=1
+pre_osdi $osdi
+set wr_singlescale
+set wr_vecnames
+tran 50p $t_stop 0 250p
+wrdata [file join $dir pump_loop.txt] v(ref) v(fb) v(vctrl) v(phase)
+.endc
+.end"]
+    say "closed loop of $cycles reference cycles started"
+    wave::run $deck
+    return [wave::read [file join $dir pump_loop.txt]]
+}
+
+# Oscillator gain and lock voltage
+if {[catch {oscillator_gain} fit]} {
+    puts stderr "pump bench: $fit"
+    exit 1
+}
+say "corner $corner, lock at vctrl [format %.3f [dict get $fit v_lock]] V"
+
+# Pump currents
+if {[catch {pump_currents [dict get $fit v_lock]} currents]} {
+    puts stderr "pump bench: $currents"
+    exit 1
+}
+lassign $currents i_up i_dn
+
+# Closed loop and its measurements
+if {[catch {
+    set data [closed_loop $fit]
+    set t [dict get $data time]
+    set ref_edges [wave::crossings $t [dict get $data v(ref)] 0.9 rise]
+    set fb_edges [wave::crossings $t [dict get $data v(fb)] [expr {$vdd_clk / 2}] rise]
+    set errors [pump::edge_errors $ref_edges $fb_edges $t_ref]
+    set result [pump::static_error $errors $window]
+    set t_window [lindex $ref_edges end-$window]
+    set vctrl [dict get $data v(vctrl)]
+    set amplitude [pump::fourier_amplitude $t $vctrl [expr {1.0 / $t_ref}] $t_window $window]
+    set spur [pump::spur_dbc [dict get $fit kvco] $amplitude [expr {1.0 / $t_ref}]]
+    lassign [wave::extremes $t $vctrl $t_window [expr {$t_window + $window * $t_ref}]] low high
+} message]} {
+    puts stderr "pump bench: $message"
+    exit 1
+}
+say "[llength $errors] cycles paired, first error [format %.1f [expr {[lindex $errors 0] * 1e12}]] ps"
+if {abs([dict get $result drift]) > $drift_limit} {
+    say "the error still moves by [format %.2f [expr {[dict get $result drift] * 1e12}]] ps across the window"
+}
+
+# Figures, from the schematic
+wave::figure kvco_mhz_v [expr {[dict get $fit kvco] / 1e6}]
+wave::figure vctrl_lock_v [dict get $fit v_lock]
+wave::figure icp_up_ua [expr {$i_up * 1e6}]
+wave::figure icp_dn_ua [expr {$i_dn * 1e6}]
+wave::figure spe_ps [expr {[dict get $result mean] * 1e12}]
+wave::figure spe_drift_ps [expr {[dict get $result drift] * 1e12}]
+wave::figure vctrl_ripple_mv [expr {($high - $low) * 1e3}]
+wave::figure spur_dbc $spur

@@ -1,0 +1,55 @@
+* Static divide-by-8 with retimed output
+
+.subckt div8 clk fb vdd_clk vss
+
+* Transmission-gate master-slave flip-flop, rising edge
+.subckt div8_flop d ck q qn vdd vss
+* Local clock phases
+xmp1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local clock inverters, light enough for the 1 GHz source
+xmn1 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp2 cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2 cki ckb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Master, open while ck is low
+xmn3 d ckb m vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum transmission gates, 1 GHz needs no more at ss
+xmp3 d cki m vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp4 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn4 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp5 mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long feedback inverters so the forward gates win
+xmn5 mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn6 mf cki m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp6 mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Slave, open while ck is high
+xmn7 mb cki s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp7 mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp8 q s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ q drives the next stage and the slave keeper
+xmn8 q s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp9 sf q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn9 sf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn10 sf ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp10 sf cki s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp11 qn q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ qn feeds back to d and clocks the next bit
+xmn11 qn q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cwire_m m vss 0.3f
+cwire_s s vss 0.3f
+cwire_q q vss 0.5f
+cwire_qn qn vss 0.5f
+.ends div8_flop
+
+* Ripple counter, each bit clocked by the previous bit's qn
+xbit0 qn0 clk q0 qn0 vdd_clk vss div8_flop
+xbit1 qn1 qn0 q1 qn1 vdd_clk vss div8_flop
+xbit2 qn2 qn1 q2 qn2 vdd_clk vss div8_flop
+
+* Retime the top bit on clk
+* The counter settles about three clock-to-q delays after clk, well inside the 1 ns period, so fb keeps
+* only the retimer's own delay.
+xretime q2 clk q3 qn3 vdd_clk vss div8_flop
+
+* Drive the pfd's fb input
+xmpo fb qn3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fb sees the pfd input buffer and a long wire
+xmno fb qn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Estimated wire loads
+cwire_clk clk vss 2f
+cwire_fb fb vss 5f
+.ends div8

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it and reported only faults that they could
+show. The table keeps each failing case, its severity, the fix that the plan now
+carries and the test or run that covers it. A second review of the plan added
+cases R1 to R3. Where the covering run does not exist yet, the table says
+"not yet run".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - A PMOS drain feed from a 1.50 V rail conducts backwards and clamps the
+       drain swing, so the amplitude calibration ends at the top code.
+     - high
+     - Drains fed through a center-tapped choke from vdd_osc, outside the
+       drawn core.
+     - osc bench prints drain_peak_v, vds_max_v, vgd_max_v and
+       vjunction_max_v at every corner. The trip of amp_hi below the top code
+       is not yet run, because peakdet comes with the logic.
+   * - F2
+     - The controller's clock came from a supply that only the controller
+       enables, so the part never started.
+     - high
+     - ldo B and bias start by themselves, and the div2 that makes clk runs
+       on vdd.
+     - cells/benco.spice wires it so. The power-up run with the sequencer in
+       d_cosim is not yet run.
+   * - F3
+     - A 64-cycle count window resolves 62.5 MHz, coarser than the varactor
+       band, so lock could assert with the pump off.
+     - high
+     - Lock judged by phase through the pfd's pe flag, loss of lock on eight
+       flagged cycles or a count slip.
+     - pfd drives pe. The logic and model cases are not yet run.
+   * - F4
+     - A 20 ps test error is smaller than a legal static offset, so the
+       correction could flip sign on a good loop.
+     - high
+     - Two ten-cycle runs started 200 ps before and 200 ps after lock, the
+       model predicting from each cycle's measured error, and a ratio printed
+       for each run.
+     - loop bench at tt, ss and ff; the fault updn_swap (pump bench).
+   * - F5
+     - The band search can leave vctrl 0.3 to 0.4 V from mid-range.
+     - medium
+     - Count the neighbouring band and keep the nearer, fine LSB about
+       16 MHz, loop gain budgeted at the worst landing point.
+     - Not yet run (model with a shifted band table).
+   * - F6
+     - The supply-ripple budget missed the buffer's delay and the loop's
+       shaping of the oscillator term.
+     - high
+     - outbuf on ldo B, filtered regulator references, only the first div2
+       on vdd.
+     - Not yet run (model.ripple_pp_ps and the ldo B transient with outbuf).
+   * - F7
+     - A TSPC divide-by-2 on 1.60 V cannot reach the top band at the slow
+       corner.
+     - high
+     - The first div2 on vdd, driven by the drains' swing.
+     - make divider-speed, recorded in the divider speed note, and
+       count_errors of the loop bench at ss.
+   * - F8
+     - The power budget carried the output buffer 4.4 mW low.
+     - medium
+     - outbuf on the 1.60 V rail, oscillator near 11 mA, 39.1 mW planned.
+     - loop bench prints each domain's current beside power_mw.
+   * - F9
+     - The amplitude SAR's lower limit turns the oscillator off.
+     - medium
+     - A minimum tail code that still starts the oscillator on the top band
+       at ss, and a return to the default code on cal_fail.
+     - Minimum code chosen in the osc block. The logic's cal_fail case is not
+       yet run.
+   * - F10
+     - The CI time budget left out the fault reruns and the drawn core.
+     - medium
+     - Faults aimed at short rows, loop bench given 45 minutes.
+     - CI prints each bench's time per corner and sample. The timed whole run
+       is not yet recorded.
+   * - R1
+     - The slip detector can flag loss of lock while the loop is locked,
+       because clk and cnt_clk edges can coincide in lock.
+     - medium
+     - Latch the count difference at lock and flag only a change of two or
+       more counts, leaving single slips to pe.
+     - The logic is not built yet. The rule stands in the pending list.
+   * - R2
+     - No row checked that the output clock toggles at the slow and fast
+       corners.
+     - medium
+     - count_errors counts full swings through 20% and 80% of vdd_clk at both
+       loaded outputs between successive feedback edges.
+     - loop bench at tt, ss and ff.
+   * - R3
+     - Power and device stress can be measured at a tail code that the
+       product does not use.
+     - medium
+     - Find the code that the amplitude SAR reaches with the transistor peak
+       detector, and preset it in the osc amplitude run and the ten-cycle
+       runs.
+     - Not yet run, because peakdet comes with the logic. The runs use the
+       default code until then, and the case stands in the pending list.

@@ -1,0 +1,160 @@
+# Divider and buffer measurement
+
+if {[namespace which -command ::wave::crossings] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] wave.tcl]
+}
+
+namespace eval divider {
+    namespace export bad_periods edge_time swing phasor input_capacitance
+}
+
+# Count output periods between t0 and t1 that do not last exactly ratio input periods
+proc divider::bad_periods {t v_in level_in v_out level_out ratio t0 t1} {
+    if {$ratio < 1 || $ratio != int($ratio)} {
+        error "divider::bad_periods: ratio must be a whole number, not $ratio"
+    }
+    if {[llength $t] != [llength $v_in] || [llength $t] != [llength $v_out]} {
+        error "divider::bad_periods: time, input and output differ in length"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end] || $t1 <= $t0} {
+        error "divider::bad_periods: window $t0 to $t1 does not lie inside the data"
+    }
+
+    # Collect rising edges inside the window
+    set inputs {}
+    foreach time [wave::crossings $t $v_in $level_in rise] {
+        if {$time >= $t0 && $time <= $t1} {
+            lappend inputs $time
+        }
+    }
+    set outputs {}
+    foreach time [wave::crossings $t $v_out $level_out rise] {
+        if {$time >= $t0 && $time <= $t1} {
+            lappend outputs $time
+        }
+    }
+    if {[llength $inputs] < 2 * $ratio + 1} {
+        error "divider::bad_periods: only [llength $inputs] input edges in the window"
+    }
+
+    # Round each output period to a whole number of input periods
+    set input_period [expr {([lindex $inputs end] - [lindex $inputs 0]) / ([llength $inputs] - 1)}]
+    set bad 0
+    set periods 0
+    foreach start [lrange $outputs 0 end-1] stop [lrange $outputs 1 end] {
+        incr periods
+        if {round(($stop - $start) / $input_period) != $ratio} {
+            incr bad
+        }
+    }
+
+    # Charge every period that the output never showed
+    set expected [expr {[llength $inputs] / $ratio - 1}]
+    if {$periods < $expected} {
+        incr bad [expr {$expected - $periods}]
+    }
+    return $bad
+}
+
+# Low and high level of v between t0 and t1, from its extremes
+proc divider::swing {t v t0 t1} {
+    lassign [wave::extremes $t $v $t0 $t1] low high
+    if {$high <= $low} {
+        error "divider::swing: no swing between $t0 and $t1"
+    }
+    return [list $low $high]
+}
+
+# Largest 20 to 80% time of the rising or falling edges between t0 and t1
+proc divider::edge_time {t v edge t0 t1} {
+    if {$edge ni {rise fall}} {
+        error "divider::edge_time: edge must be rise or fall, not $edge"
+    }
+    lassign [swing $t $v $t0 $t1] low high
+    set lower [expr {$low + 0.2 * ($high - $low)}]
+    set upper [expr {$low + 0.8 * ($high - $low)}]
+
+    # Pair each first crossing with the next crossing of the far level
+    if {$edge eq "rise"} {
+        set starts [wave::crossings $t $v $lower rise]
+        set ends [wave::crossings $t $v $upper rise]
+    } else {
+        set starts [wave::crossings $t $v $upper fall]
+        set ends [wave::crossings $t $v $lower fall]
+    }
+    set worst -1.0
+    foreach start $starts {
+        if {$start < $t0 || $start > $t1} {
+            continue
+        }
+        set stop $start
+        foreach stop $ends {
+            if {$stop > $start} {
+                break
+            }
+        }
+        if {$stop <= $start || $stop > $t1} {
+            continue
+        }
+        set worst [expr {max($worst, $stop - $start)}]
+    }
+    if {$worst < 0} {
+        error "divider::edge_time: no complete $edge edge between $t0 and $t1"
+    }
+    return $worst
+}
+
+# Fundamental phasor of v at frequency over whole cycles from t0, as {real imaginary}
+proc divider::phasor {t v frequency t0 t1} {
+    if {[llength $t] != [llength $v]} {
+        error "divider::phasor: time and value differ in length"
+    }
+    set cycles [expr {int(floor(($t1 - $t0) * $frequency + 1e-9))}]
+    if {$cycles < 1} {
+        error "divider::phasor: window $t0 to $t1 holds no whole cycle"
+    }
+    set t1 [expr {$t0 + $cycles / double($frequency)}]
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "divider::phasor: window $t0 to $t1 lies outside the data"
+    }
+
+    # Integrate v times cosine and sine, trapezoidal, with interpolated ends
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set times [list $t0]
+    set values [list [wave::at $t $v $t0]]
+    foreach time $t value $v {
+        if {$time > $t0 && $time < $t1} {
+            lappend times $time
+            lappend values $value
+        }
+    }
+    lappend times $t1
+    lappend values [wave::at $t $v $t1]
+    set real 0.0
+    set imaginary 0.0
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set step [expr {$time - $previous_t}]
+        set real [expr {$real + 0.5 * $step * ($value * cos($omega * $time) + $previous_v * cos($omega * $previous_t))}]
+        set imaginary [expr {$imaginary - 0.5 * $step * ($value * sin($omega * $time) + $previous_v * sin($omega * $previous_t))}]
+        set previous_t $time
+        set previous_v $value
+    }
+    set scale [expr {2.0 / ($t1 - $t0)}]
+    return [list [expr {$real * $scale}] [expr {$imaginary * $scale}]]
+}
+
+# Capacitance that a node shows at frequency, from its voltage and the current into it
+proc divider::input_capacitance {t v i frequency t0 t1} {
+    lassign [phasor $t $v $frequency $t0 $t1] v_real v_imaginary
+    lassign [phasor $t $i $frequency $t0 $t1] i_real i_imaginary
+    set magnitude [expr {$v_real * $v_real + $v_imaginary * $v_imaginary}]
+    if {sqrt($magnitude) < 1e-6} {
+        error "divider::input_capacitance: the node does not move at $frequency Hz"
+    }
+
+    # Take the admittance's imaginary part, I over V, divided by omega
+    set susceptance [expr {($i_imaginary * $v_real - $i_real * $v_imaginary) / $magnitude}]
+    return [expr {$susceptance / (2 * acos(-1) * $frequency)}]
+}

@@ -1,0 +1,155 @@
+# Divider measurement tests
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib divider.tcl]
+
+# Make a sampled square wave with linear edges
+proc square {period edge t_end step {delay 0}} {
+    set t {}
+    set v {}
+    for {set i 0} {$i * $step <= $t_end} {incr i} {
+        set time [expr {$i * $step}]
+        set phase [expr {fmod($time - $delay + 10 * $period, $period) / $period}]
+        set ramp [expr {$edge / $period}]
+        if {$phase < $ramp} {
+            set value [expr {$phase / $ramp}]
+        } elseif {$phase < 0.5} {
+            set value 1.0
+        } elseif {$phase < 0.5 + $ramp} {
+            set value [expr {1.0 - ($phase - 0.5) / $ramp}]
+        } else {
+            set value 0.0
+        }
+        lappend t $time
+        lappend v $value
+    }
+    return [list $t $v]
+}
+
+# Make samples of a function of time
+proc sampled {expression t_end step} {
+    set t {}
+    set v {}
+    for {set i 0} {$i * $step <= $t_end} {incr i} {
+        set time [expr {$i * $step}]
+        lappend t $time
+        lappend v [expr $expression]
+    }
+    return [list $t $v]
+}
+
+test bad-periods-halved "a clean divide-by-2 has no bad period" -body {
+    lassign [square 1e-9 50e-12 40e-9 5e-12] t input
+    lassign [square 2e-9 50e-12 40e-9 5e-12 0.3e-9] t output
+    divider::bad_periods $t $input 0.5 $output 0.5 2 0 40e-9
+} -result 0
+
+test bad-periods-delay-on-edge "an output delayed by exactly one input period still counts clean" -body {
+    lassign [square 1e-9 50e-12 40e-9 5e-12] t input
+    lassign [square 2e-9 50e-12 40e-9 5e-12 1e-9] t output
+    divider::bad_periods $t $input 0.5 $output 0.5 2 0 40e-9
+} -result 0
+
+test bad-periods-by-one "an output that follows the input is wrong in every period" -body {
+    lassign [square 1e-9 50e-12 40e-9 5e-12] t input
+    lassign [square 1e-9 50e-12 40e-9 5e-12 0.3e-9] t output
+    expr {[divider::bad_periods $t $input 0.5 $output 0.5 2 0 40e-9] >= 19}
+} -result 1
+
+test bad-periods-by-four "a divide-by-4 is wrong when 2 is expected" -body {
+    lassign [square 1e-9 50e-12 40e-9 5e-12] t input
+    lassign [square 4e-9 50e-12 40e-9 5e-12 0.3e-9] t output
+    expr {[divider::bad_periods $t $input 0.5 $output 0.5 2 0 40e-9] >= 19}
+} -result 1
+
+test bad-periods-stuck "a stuck output charges every missing period" -body {
+    lassign [square 1e-9 50e-12 40e-9 5e-12] t input
+    set output [lrepeat [llength $t] 0.0]
+    divider::bad_periods $t $input 0.5 $output 0.5 2 0 40e-9
+} -result 19
+
+test bad-periods-one-slip "one swallowed input edge makes bad periods" -body {
+    lassign [square 1e-9 50e-12 40e-9 5e-12] t input
+    set output {}
+    foreach time $t {
+        set shifted [expr {$time < 20.3e-9 ? $time : $time - 1e-9}]
+        lappend output [expr {fmod($shifted - 0.3e-9 + 20e-9, 2e-9) < 1e-9 ? 1.0 : 0.0}]
+    }
+    set bad [divider::bad_periods $t $input 0.5 $output 0.5 2 0 40e-9]
+    expr {$bad >= 1 && $bad <= 2}
+} -result 1
+
+test bad-periods-few-inputs "too few input edges fail" -body {
+    lassign [square 1e-9 50e-12 3e-9 5e-12] t input
+    divider::bad_periods $t $input 0.5 $input 0.5 2 0 3e-9
+} -returnCodes error -match glob -result "*input edges*"
+
+test bad-periods-length "unequal lists fail" -body {
+    divider::bad_periods {0 1 2} {0 1 0} 0.5 {0 1} 0.5 2 0 2
+} -returnCodes error -match glob -result "*differ in length*"
+
+test bad-periods-ratio "a fractional ratio fails" -body {
+    divider::bad_periods {0 1 2} {0 1 0} 0.5 {0 1 0} 0.5 2.5 0 2
+} -returnCodes error -match glob -result "*whole number*"
+
+test edge-time-rise-fall "rise and fall are told apart" -body {
+    # 100 ps rise and 50 ps fall from 0 to 100%, so 60 and 30 ps from 20 to 80%
+    set t {}
+    set v {}
+    foreach {time value} {0 0 1e-9 0 1.1e-9 1 2e-9 1 2.05e-9 0 3e-9 0} {
+        lappend t $time
+        lappend v $value
+    }
+    list [format %.1f [expr {1e12 * [divider::edge_time $t $v rise 0 3e-9]}]] \
+        [format %.1f [expr {1e12 * [divider::edge_time $t $v fall 0 3e-9]}]]
+} -result {60.0 30.0}
+
+test edge-time-worst-last "the slower rise is picked when it comes last" -body {
+    set t {0 1e-9 1.05e-9 2e-9 2.05e-9 3e-9 3.2e-9 4e-9 4.05e-9 5e-9}
+    set v {0 0 1 1 0 0 1 1 0 0}
+    format %.1f [expr {1e12 * [divider::edge_time $t $v rise 0 5e-9]}]
+} -result 120.0
+
+test edge-time-worst-first "the slower rise is picked when it comes first" -body {
+    set t {0 1e-9 1.2e-9 2e-9 2.05e-9 3e-9 3.05e-9 4e-9 4.05e-9 5e-9}
+    set v {0 0 1 1 0 0 1 1 0 0}
+    format %.1f [expr {1e12 * [divider::edge_time $t $v rise 0 5e-9]}]
+} -result 120.0
+
+test edge-time-flat "a flat signal fails" -body {
+    divider::edge_time {0 1 2} {0.5 0.5 0.5} rise 0 2
+} -returnCodes error -match glob -result "*no swing*"
+
+test edge-time-bad-edge "an unknown edge fails" -body {
+    divider::edge_time {0 1 2} {0 1 0} up 0 2
+} -returnCodes error -match glob -result "*rise or fall*"
+
+test phasor-amplitude "a 0.5 V sine has a 0.5 V phasor" -body {
+    lassign [sampled {1.2 + 0.5 * sin(2 * acos(-1) * 4e9 * $time)} 2e-9 1e-12] t v
+    lassign [divider::phasor $t $v 4e9 0 2e-9] real imaginary
+    format %.4f [expr {hypot($real, $imaginary)}]
+} -result 0.5000
+
+test input-capacitance-known "10 fF in parallel with 1 kOhm reads 10 fF" -body {
+    lassign [sampled {0.67 * sin(2 * acos(-1) * 4e9 * $time)} 2e-9 0.5e-12] t v
+    lassign [sampled {10e-15 * 0.67 * 2 * acos(-1) * 4e9 * cos(2 * acos(-1) * 4e9 * $time) + 0.67 * sin(2 * acos(-1) * 4e9 * $time) / 1e3} 2e-9 0.5e-12] t i
+    format %.2f [expr {1e15 * [divider::input_capacitance $t $v $i 4e9 0 2e-9]}]
+} -result 10.00
+
+test input-capacitance-sign "a lagging current reads negative" -body {
+    lassign [sampled {0.67 * sin(2 * acos(-1) * 4e9 * $time)} 2e-9 0.5e-12] t v
+    lassign [sampled {-10e-15 * 0.67 * 2 * acos(-1) * 4e9 * cos(2 * acos(-1) * 4e9 * $time)} 2e-9 0.5e-12] t i
+    format %.2f [expr {1e15 * [divider::input_capacitance $t $v $i 4e9 0 2e-9]}]
+} -result -10.00
+
+test input-capacitance-still "a node that does not move fails" -body {
+    lassign [sampled {1.2} 2e-9 1e-12] t v
+    divider::input_capacitance $t $v $v 4e9 0 2e-9
+} -returnCodes error -match glob -result "*does not move*"
+
+test phasor-short-window "a window shorter than a cycle fails" -body {
+    lassign [sampled {sin(2 * acos(-1) * 4e9 * $time)} 2e-9 1e-12] t v
+    divider::phasor $t $v 4e9 0 0.2e-9
+} -returnCodes error -match glob -result "*no whole cycle*"
+
+cleanupTests

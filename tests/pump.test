@@ -1,0 +1,130 @@
+# Detector and pump measurement tests
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib pump.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# Make reference edges every 8 ns and feedback edges offset from them
+proc edges {count offset {slip 0}} {
+    set ref {}
+    set fb {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend ref [expr {2e-9 + $k * 8e-9}]
+        lappend fb [expr {2e-9 + $k * (8e-9 + $slip) + $offset}]
+    }
+    return [list $ref $fb]
+}
+
+# Make a sampled sine on a non-uniform grid
+proc sine {frequency amplitude phase t_end} {
+    set t {}
+    set v {}
+    set time 0.0
+    set k 0
+    while {$time <= $t_end} {
+        lappend t $time
+        lappend v [expr {0.9 + $amplitude * sin(2 * acos(-1) * $frequency * $time + $phase)}]
+        set time [expr {$time + (($k % 3) + 1) * 7e-12}]
+        incr k
+    }
+    return [list $t $v]
+}
+
+puts "running pump tests"
+
+test edge-errors-late "a late feedback edge gives a positive error" -body {
+    lassign [edges 4 30e-12] ref fb
+    lmap value [pump::edge_errors $ref $fb 8e-9] {format %.1f [expr {$value * 1e12}]}
+} -result {30.0 30.0 30.0 30.0}
+
+test edge-errors-early "an early feedback edge gives a negative error" -body {
+    lassign [edges 3 -45e-12] ref fb
+    format %.1f [expr {[lindex [pump::edge_errors $ref $fb 8e-9] end] * 1e12}]
+} -result -45.0
+
+test edge-errors-extra-fb "a feedback edge before the first pair is skipped" -body {
+    lassign [edges 3 10e-12] ref fb
+    set fb [linsert $fb 0 -5e-9]
+    lmap value [pump::edge_errors $ref $fb 8e-9] {format %.1f [expr {$value * 1e12}]}
+} -result {10.0 10.0 10.0}
+
+test edge-errors-slip "a slipping loop keeps a growing error" -body {
+    lassign [edges 200 0 50e-12] ref fb
+    format %.1f [expr {[lindex [pump::edge_errors $ref $fb 8e-9] end] * 1e9}]
+} -result 10.0
+
+test edge-errors-none "no feedback edge near the first reference edge fails" -body {
+    pump::edge_errors {2e-9 10e-9} {7e-9 15e-9} 8e-9
+} -returnCodes error -match glob -result "*half a period*"
+
+test edge-errors-empty "no edges fail" -body {
+    pump::edge_errors {} {1e-9} 8e-9
+} -returnCodes error -match glob -result "*no edges*"
+
+test static-error-window "the mean covers only the last cycles" -body {
+    set errors [concat [lrepeat 40 100e-12] [lrepeat 20 -20e-12]]
+    set result [pump::static_error $errors 20]
+    list [format %.1f [expr {[dict get $result mean] * 1e12}]] [format %.1f [expr {[dict get $result drift] * 1e12}]]
+} -result {-20.0 0.0}
+
+test static-error-drift-sign "a rising error drifts up, a falling one down" -body {
+    set rising {}
+    set falling {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend rising [expr {$k * 1e-12}]
+        lappend falling [expr {-$k * 1e-12}]
+    }
+    list [format %.1f [expr {[dict get [pump::static_error $rising 20] drift] * 1e12}]] \
+         [format %.1f [expr {[dict get [pump::static_error $falling 20] drift] * 1e12}]]
+} -result {10.0 -10.0}
+
+test static-error-short "fewer than twice the window fails" -body {
+    pump::static_error [lrepeat 30 0.0] 20
+} -returnCodes error -match glob -result "*fewer than twice*"
+
+test fourier-amplitude "a 2 mV tone at 125 MHz reads 2 mV beside a 250 MHz tone" -body {
+    lassign [sine 125e6 2e-3 0.7 100e-9] t v
+    set v2 {}
+    foreach time $t value $v {
+        lappend v2 [expr {$value + 5e-3 * cos(2 * acos(-1) * 250e6 * $time)}]
+    }
+    format %.3f [expr {[pump::fourier_amplitude $t $v2 125e6 10e-9 8] * 1e3}]
+} -result 2.000
+
+test fourier-other-tone "a tone at 250 MHz reads nothing at 125 MHz" -body {
+    lassign [sine 250e6 3e-3 0.2 100e-9] t v
+    format %.3f [expr {[pump::fourier_amplitude $t $v 125e6 10e-9 8] * 1e3}]
+} -result 0.000
+
+test fourier-outside "a window past the data fails" -body {
+    lassign [sine 125e6 1e-3 0 20e-9] t v
+    pump::fourier_amplitude $t $v 125e6 10e-9 4
+} -returnCodes error -match glob -result "*inside the data*"
+
+test spur-known "120 MHz/V and 2 mV at 125 MHz give -60.35 dBc" -body {
+    format %.2f [pump::spur_dbc 120e6 2e-3 125e6]
+} -result -60.35
+
+test spur-doubles "twice the amplitude is 6 dB more" -body {
+    format %.2f [expr {[pump::spur_dbc 120e6 4e-3 125e6] - [pump::spur_dbc 120e6 2e-3 125e6]}]
+} -result 6.02
+
+test spur-zero "no ripple has no spur figure" -body {
+    pump::spur_dbc 120e6 0 125e6
+} -returnCodes error -match glob -result "*positive*"
+
+test loop-file "a written loop waveform gives its phase error" -body {
+    set data [wave::read [file join $cases pump_loop.txt]]
+    set t [dict get $data time]
+    set ref [wave::crossings $t [dict get $data v(ref)] 0.9 rise]
+    set fb [wave::crossings $t [dict get $data v(fb)] 0.8 rise]
+    set result [pump::static_error [pump::edge_errors $ref $fb 8e-9] 2]
+    format %.1f [expr {[dict get $result mean] * 1e12}]
+} -result 25.0
+
+test loop-file-garbled "a garbled loop waveform fails" -body {
+    wave::read [file join $cases pump_loop_garbled.txt]
+} -returnCodes error -match glob -result "*non-number*"
+
+cleanupTests
