@@ -5,7 +5,7 @@ source [file join $root lib wave.tcl]
 source [file join $root lib loop.tcl]
 source [file join $root lib osc.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "loop bench: $name is not set"
         exit 2
@@ -31,6 +31,9 @@ set r_filter 13e3
 set c1 40e-12
 set c2 1.2e-12
 set tail_code $osc::default_tail
+
+# Settling run length, about nine slow-pole time constants plus the 1 us hold
+set settle_time 4.5e-6
 set fine_code 4
 
 proc say {text} {
@@ -84,7 +87,7 @@ proc code_line {name level} {
 # Detector, pump, filter, bias and regulator B stay on transistors; the
 # oscillator and dividers are the phase-domain model fitted above.
 proc settling_run {fit} {
-    global dir header netlist top cells_hd osdi vdd t_ref divide f_target
+    global dir header netlist top cells_hd osdi vdd t_ref divide f_target settle_time
     set v_lock [dict get $fit v_lock]
     set f0 [expr {$f_target + [dict get $fit kvco] * (0.9 - $v_lock)}]
     set deck [write_deck [file join $dir settle.sp] "* Benco settling run
@@ -92,7 +95,7 @@ proc settling_run {fit} {
 .include $netlist
 .include $top
 .include $cells_hd
-.options method=trap reltol=1e-4
+.options method=trap
 
 vsupply vdd 0 {vdd}
 vsupply_b vdd_b 0 {vdd}
@@ -112,7 +115,7 @@ set num_threads=1
 pre_osdi $osdi
 set wr_singlescale
 set wr_vecnames
-tran 20p 12u 0 50p
+tran 100p $settle_time 0 200p
 wrdata [file join $dir settle.txt] v(ref) v(fb)
 .endc
 .end"]
@@ -266,6 +269,10 @@ proc ten_cycle_runs {fit} {
 }
 
 # Run the stages
+set started [clock seconds]
+if {[info exists loop_bench_no_main]} {
+    return
+}
 if {[catch {
     file mkdir $dir
     set fit [fit_oscillator]
@@ -292,3 +299,4 @@ if {[catch {
     puts stderr "loop bench failed: $message"
     exit 1
 }
+say "finished in [expr {[clock seconds] - $started}] s"

@@ -1,0 +1,169 @@
+# Regulator measurements
+
+namespace eval ldo {
+    namespace export rise_time reach_time magnitude_at rejection_db loop_gain phase_margin dropout
+}
+
+# Check that lists are numeric, equal in length and long enough
+proc ldo::check_lists {caller minimum args} {
+    set length [llength [lindex $args 0]]
+    if {$length < $minimum} {
+        error "$caller: $length samples, at least $minimum needed"
+    }
+    foreach values $args {
+        if {[llength $values] != $length} {
+            error "$caller: lists of unequal length"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$caller: non-number '$value'"
+            }
+        }
+    }
+}
+
+# Time from low to high fraction of the step from start to final
+# Start and final default to the first and last sample. Pass the settled value as final when the record
+# ends before the output has settled.
+proc ldo::rise_time {t v {low 0.1} {high 0.9} {start ""} {final ""}} {
+    check_lists ldo::rise_time 2 $t $v
+    if {$start eq ""} {
+        set start [lindex $v 0]
+    }
+    if {$final eq ""} {
+        set final [lindex $v end]
+    }
+    foreach value [list $start $final $low $high] {
+        if {![string is double -strict $value]} {
+            error "ldo::rise_time: non-number '$value'"
+        }
+    }
+    if {$final <= $start} {
+        error "ldo::rise_time: no rising step ($start to $final)"
+    }
+    set low_level [expr {$start + $low * ($final - $start)}]
+    set high_level [expr {$start + $high * ($final - $start)}]
+    set low_times [wave::crossings $t $v $low_level rise]
+    if {[llength $low_times] == 0} {
+        error "ldo::rise_time: never crosses the low level"
+    }
+    set t_low [lindex $low_times 0]
+    foreach time [wave::crossings $t $v $high_level rise] {
+        if {$time > $t_low} {
+            return [expr {$time - $t_low}]
+        }
+    }
+    error "ldo::rise_time: never crosses the high level"
+}
+
+# Time of the first rising crossing of a level at or after t0
+proc ldo::reach_time {t v level {t0 ""}} {
+    check_lists ldo::reach_time 2 $t $v
+    if {![string is double -strict $level]} {
+        error "ldo::reach_time: non-number '$level'"
+    }
+    if {$t0 eq ""} {
+        set t0 [lindex $t 0]
+    }
+    foreach time [wave::crossings $t $v $level rise] {
+        if {$time >= $t0} {
+            return $time
+        }
+    }
+    error "ldo::reach_time: never rises through $level"
+}
+
+# Magnitude of a complex response at one frequency, interpolated on log axes
+proc ldo::magnitude_at {frequency real imaginary f0} {
+    check_lists ldo::magnitude_at 2 $frequency $real $imaginary
+    if {$f0 < [lindex $frequency 0] || $f0 > [lindex $frequency end]} {
+        error "ldo::magnitude_at: $f0 Hz lies outside the sweep"
+    }
+    set previous_f {}
+    set previous_m {}
+    foreach f $frequency re $real im $imaginary {
+        set m [expr {hypot($re, $im)}]
+        if {$m <= 0} {
+            error "ldo::magnitude_at: zero magnitude at $f Hz"
+        }
+        if {$f == $f0} {
+            return $m
+        }
+        if {$previous_f ne "" && $previous_f < $f0 && $f > $f0} {
+            set fraction [expr {log($f0 / $previous_f) / log($f / $previous_f)}]
+            return [expr {exp(log($previous_m) + $fraction * (log($m) - log($previous_m)))}]
+        }
+        set previous_f $f
+        set previous_m $m
+    }
+    error "ldo::magnitude_at: sweep is not ascending"
+}
+
+# Rejection in dB, output over input, at one frequency
+proc ldo::rejection_db {frequency real imaginary f0} {
+    return [expr {-20.0 * log10([magnitude_at $frequency $real $imaginary $f0])}]
+}
+
+# Loop gain L = F / (1 - F) from the closed-loop ratio F of feedback to reference
+proc ldo::loop_gain {real imaginary} {
+    check_lists ldo::loop_gain 1 $real $imaginary
+    set loop_real {}
+    set loop_imaginary {}
+    foreach a $real b $imaginary {
+        set c [expr {1.0 - $a}]
+        set d [expr {-$b}]
+        set denominator [expr {$c * $c + $d * $d}]
+        if {$denominator == 0} {
+            error "ldo::loop_gain: F equals 1"
+        }
+        lappend loop_real [expr {($a * $c + $b * $d) / $denominator}]
+        lappend loop_imaginary [expr {($b * $c - $a * $d) / $denominator}]
+    }
+    return [list $loop_real $loop_imaginary]
+}
+
+# Phase margin in degrees at the first fall of |L| through 1, phase unwrapped from the first point
+proc ldo::phase_margin {frequency real imaginary} {
+    check_lists ldo::phase_margin 2 $frequency $real $imaginary
+    set pi [expr {acos(-1)}]
+    set previous_m {}
+    set previous_p {}
+    set previous_f {}
+    foreach f $frequency re $real im $imaginary {
+        set m [expr {hypot($re, $im)}]
+        set p [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous_p ne ""} {
+            while {$p - $previous_p > 180} {
+                set p [expr {$p - 360}]
+            }
+            while {$p - $previous_p < -180} {
+                set p [expr {$p + 360}]
+            }
+        } elseif {$m <= 1} {
+            error "ldo::phase_margin: loop gain starts below 1"
+        }
+        if {$previous_m ne "" && $previous_m > 1 && $m <= 1} {
+            set fraction [expr {log($previous_m) / (log($previous_m) - log($m))}]
+            set phase [expr {$previous_p + $fraction * ($p - $previous_p)}]
+            return [expr {180.0 + $phase}]
+        }
+        set previous_m $m
+        set previous_p $p
+        set previous_f $f
+    }
+    error "ldo::phase_margin: loop gain never falls through 1"
+}
+
+# Input at which the output first falls below (1 - tolerance) of its value at the first point
+proc ldo::dropout {vin vout {tolerance 0.01}} {
+    check_lists ldo::dropout 2 $vin $vout
+    if {[lindex $vin 0] <= [lindex $vin end]} {
+        error "ldo::dropout: the sweep must run downward"
+    }
+    set level [expr {(1.0 - $tolerance) * [lindex $vout 0]}]
+    set times [wave::crossings $vin $vout $level fall]
+    if {[llength $times] == 0} {
+        error "ldo::dropout: output stays in regulation over the whole sweep"
+    }
+    return [lindex $times 0]
+}

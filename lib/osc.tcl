@@ -1,0 +1,555 @@
+# Oscillator measurement
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval osc {
+    namespace export coverage run_point run_points measure deck
+    variable library [file normalize [file dirname [info script]]]
+    variable cells_spice /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    if {[info exists ::env(PDK_ROOT)]} {
+        set cells_spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    }
+    # default codes and measurement timing
+    variable default_coarse 8
+    variable default_fine 4
+    variable default_tail 40
+    variable min_tail_code 24
+    variable settle 1.5e-9
+    variable window 1.2e-9
+    variable step 5e-12
+    # "cells" runs the bias block and ldo A; "pins" puts ideal supplies on
+    # vdd_osc and vgate, for bring-up before those cells exist
+    variable supplies cells
+    variable vgate_pin 0.80
+    # nodes that carry n-diffusion to the substrate, for the junction check
+    variable junction_nodes {
+        drv_p drv_n tail
+        xcore.cs0_p xcore.cs0_n xcore.cs1_p xcore.cs1_n xcore.cs2_p xcore.cs2_n xcore.cs3_p xcore.cs3_n
+        xcore.fs0_p xcore.fs0_n xcore.fs1_p xcore.fs1_n xcore.fs2_p xcore.fs2_n
+    }
+}
+
+# Ends of the continuous coverage around 4.0 GHz and the least band overlap
+proc osc::coverage {bands {target 4.0}} {
+    if {[llength $bands] < 2} {
+        error "osc::coverage: need at least two bands, got [llength $bands]"
+    }
+    set intervals {}
+    set index 0
+    foreach band $bands {
+        if {[llength $band] == 0} {
+            lappend intervals {}
+            incr index
+            continue
+        }
+        if {[llength $band] != 2} {
+            error "osc::coverage: band $index is not a pair: $band"
+        }
+        foreach value $band {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "osc::coverage: band $index has a bad frequency '$value'"
+            }
+        }
+        lassign $band first second
+        lappend intervals [list [expr {min($first, $second)}] [expr {max($first, $second)}]]
+        incr index
+    }
+
+    # Find the least overlap of neighbours; a dead band counts as a full gap
+    set overlap Inf
+    for {set k 0} {$k < [llength $intervals] - 1} {incr k} {
+        set a [lindex $intervals $k]
+        set b [lindex $intervals [expr {$k + 1}]]
+        if {[llength $a] == 0 || [llength $b] == 0} {
+            set percent -100.0
+        } else {
+            lassign $a a_low a_high
+            lassign $b b_low b_high
+            set narrower [expr {min($a_high - $a_low, $b_high - $b_low)}]
+            set common [expr {min($a_high, $b_high) - max($a_low, $b_low)}]
+            if {$narrower <= 0} {
+                set percent -100.0
+            } else {
+                set percent [expr {100.0 * $common / $narrower}]
+            }
+        }
+        set overlap [expr {min($overlap, $percent)}]
+    }
+
+    # Merge the bands into continuous stretches
+    set live {}
+    foreach interval $intervals {
+        if {[llength $interval]} {
+            lappend live $interval
+        }
+    }
+    if {[llength $live] == 0} {
+        error "osc::coverage: no band oscillates"
+    }
+    set live [lsort -real -index 0 $live]
+    set stretches {}
+    lassign [lindex $live 0] low high
+    foreach interval [lrange $live 1 end] {
+        lassign $interval next_low next_high
+        if {$next_low <= $high} {
+            set high [expr {max($high, $next_high)}]
+        } else {
+            lappend stretches [list $low $high]
+            lassign $interval low high
+        }
+    }
+    lappend stretches [list $low $high]
+
+    # Pick the stretch holding the target, else the nearest one
+    set best {}
+    set best_distance Inf
+    foreach stretch $stretches {
+        lassign $stretch low high
+        if {$target < $low} {
+            set distance [expr {$low - $target}]
+        } elseif {$target > $high} {
+            set distance [expr {$target - $high}]
+        } else {
+            set distance 0.0
+        }
+        if {$distance < $best_distance} {
+            set best_distance $distance
+            set best $stretch
+        }
+    }
+    return [dict create cover_low_ghz [lindex $best 0] cover_high_ghz [lindex $best 1] overlap_pct $overlap]
+}
+
+# Bits of a code, most significant first, as buffer input levels
+proc osc::bits {code width} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $width)} {
+        error "osc::bits: code '$code' does not fit in $width bits"
+    }
+    set levels {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend levels [expr {($code >> $bit) & 1}]
+    }
+    return $levels
+}
+
+# Netlist of the oscillator with its coils, tail, supplies and loads
+proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
+    variable cells_spice
+    variable supplies
+    variable vgate_pin
+    set text "Benco oscillator with coil, choke, tail, regulator and loads\n"
+    append text ".include $header\n"
+    append text ".include $netlist\n"
+    foreach file $extra {
+        append text ".include $file\n"
+    }
+    append text ".include $cells_spice\n"
+    append text ".options method=trap\n\n"
+
+    append text "* chip supply pin\n"
+    append text "vvdd vdd 0 {vdd}\n\n"
+    if {$supplies eq "cells"} {
+        append text "* bias, with the pump's input diode as the iref load\n"
+        append text "xbias iref vref vmid vgate vdd 0 bias\n"
+        append text "xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6\n\n"
+        append text "* regulators\n"
+        append text "xldo_a vdd vdd_osc vref ldo_en 0 ldo ratio=1.5\n"
+        append text "xldo_b vdd vdd_clk vref vdd 0 ldo ratio=2.0\n\n"
+    } else {
+        append text "* ideal supplies at the oscillator pins, for bring-up only\n"
+        append text "vvdd_osc vdd_osc 0 1.2\n"
+        append text "vvdd_clk vdd_clk 0 1.6\n"
+        append text "vvgate vgate 0 $vgate_pin\n\n"
+    }
+
+    append text "* codes and enables through kit buffers\n"
+    foreach name [control_names] {
+        append text "vset_$name set_$name 0 0\n"
+        append text "xbuf_$name set_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2\n"
+    }
+    append text "\n* control voltage through the filter's resistor, loaded by its C2\n"
+    append text "vtune tune 0 0.9\n"
+    append text "xrtune tune vctrl 0 sky130_fd_pr__res_high_po_0p35 l=12\n"
+    append text "xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3\n\n"
+
+    append text "* oscillator\n"
+    append text "xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 $core\n"
+    append text "xcoil tank_p tank_n 0 0 coil\n"
+    append text "xchoke drv_p drv_n vdd_osc 0 choke\n"
+    append text "vsense_tail tail tail_s 0\n"
+    append text "xtail tail_s b5 b4 b3 b2 b1 b0 vdd_osc 0 osc_tail\n\n"
+    append text "* loads on the drains\n"
+    append text "xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf\n"
+    append text "cload_p clk_p 0 250f\n"
+    append text "cload_n clk_n 0 250f\n"
+    append text "xdiv_first drv_p q_first qb_first vdd 0 div2\n"
+    append text "xdiv_second q_first q_second qb_second vdd_clk 0 div2\n\n"
+    return $text
+}
+
+proc osc::control_names {} {
+    return {c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 ldo_en}
+}
+
+# Control lines that set one point's codes and control voltage
+proc osc::preset {point} {
+    set levels [concat \
+        [bits [dict get $point coarse] 4] \
+        [bits [dict get $point fine] 3] \
+        [bits [dict get $point tail] 6] 1]
+    set text ""
+    foreach name [control_names] level $levels {
+        append text "alter vset_$name dc = [expr {$level ? 1.8 : 0.0}]\n"
+    }
+    append text "alter vtune dc = [dict get $point vctrl]\n"
+    return $text
+}
+
+# Write one deck that runs every point in turn, each to its own data file
+proc osc::deck {path header netlist points} {
+    variable supplies
+    variable settle
+    variable window
+    variable step
+    variable junction_nodes
+
+    set root [file rootname $path]
+    set text [subsystem $header $netlist]
+    append text "* kick the tank through the coil's current\n"
+    append text ".ic v(tank_p)=0.05 v(tank_n)=-0.05\n\n"
+
+    set vectors {v(tank_p) v(tank_n) v(drv_p) v(drv_n) v(xcore.gate_p) v(xcore.gate_n) v(tail) i(vsense_tail) v(vdd_osc) v(vctrl) v(xcore.vara_p) v(xcore.vara_n) v(xcore.varb_p) v(xcore.varb_n)}
+    foreach node [lrange $junction_nodes 3 end] {
+        lappend vectors v($node)
+    }
+    set saves {}
+    foreach vector $vectors {
+        if {[regexp {^v\((.*)\)$} $vector -> node]} {
+            lappend saves $node
+        } else {
+            lappend saves [string map {i( "" ) #branch} $vector]
+        }
+    }
+
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    append text "save [join $saves]\n"
+    set files {}
+    set index 0
+    foreach point $points {
+        set stop [expr {$settle + $window}]
+        if {[dict exists $point settle]} {
+            set stop [expr {[dict get $point settle] + $window}]
+        }
+        append text [preset $point]
+        if {$supplies ne "cells"} {
+            # With ideal supplies ngspice drops the .ic kick unless an op comes first
+            append text "op\n"
+        }
+        append text "tran $step $stop 0 $step\n"
+        set file ${root}_$index.txt
+        append text "wrdata $file [join $vectors]\n"
+        append text "destroy all\n"
+        lappend files $file
+        incr index
+    }
+    append text ".endc\n.end\n"
+    write_text $path $text
+    return $files
+}
+
+proc osc::write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Turn one point's waveforms into figures
+proc osc::measure {path} {
+    variable settle
+    variable window
+    variable junction_nodes
+    set data [wave::read $path]
+    set t [dict get $data time]
+    set t1 [lindex $t end]
+    set t0 [expr {$t1 - $window}]
+    if {$t0 < 0} {
+        error "osc::measure: $path is shorter than the window"
+    }
+    set diff {}
+    foreach p [dict get $data v(tank_p)] n [dict get $data v(tank_n)] {
+        lappend diff [expr {$p - $n}]
+    }
+
+    # Check that the tank swings and has settled
+    set middle [expr {$t0 + 0.5 * $window}]
+    lassign [wave::extremes $t $diff $t0 $middle] low_a high_a
+    lassign [wave::extremes $t $diff $middle $t1] low_b high_b
+    set swing_a [expr {0.5 * ($high_a - $low_a)}]
+    set swing_b [expr {0.5 * ($high_b - $low_b)}]
+    set result [dict create oscillates 0 tank_vdiff_v $swing_b]
+
+    # Fail when the kick never reached the tank, rather than report a dead band
+    lassign [wave::extremes $t $diff 0 [expr {min(0.3e-9, $t1)}]] low_kick high_kick
+    if {$high_kick - $low_kick < 0.02} {
+        error "osc::measure: $path shows no start-up kick"
+    }
+    if {$swing_b < 0.1} {
+        return $result
+    }
+    if {abs($swing_b - $swing_a) > 0.05 * $swing_b} {
+        dict set result settled 0
+    } else {
+        dict set result settled 1
+    }
+    dict set result oscillates 1
+    dict set result freq_hz [wave::frequency $t $diff 0.0 $t0 $t1]
+
+    # Find device stress over the window
+    set vds_max -Inf
+    set vgd_max -Inf
+    set drain_peak -Inf
+    foreach side {p n} {
+        set drain [dict get $data v(drv_$side)]
+        set gate [dict get $data v(xcore.gate_$side)]
+        set tail [dict get $data v(tail)]
+        foreach time $t d $drain g $gate s $tail {
+            if {$time < $t0} {
+                continue
+            }
+            set vds_max [expr {max($vds_max, $d - $s)}]
+            set vgd_max [expr {max($vgd_max, abs($d - $g))}]
+            set drain_peak [expr {max($drain_peak, $d)}]
+        }
+    }
+    set junction -Inf
+    foreach node $junction_nodes {
+        lassign [wave::extremes $t [dict get $data v($node)] $t0 $t1] low high
+        set junction [expr {max($junction, -$low)}]
+    }
+    set switch_max -Inf
+    foreach node [lrange $junction_nodes 3 end] {
+        lassign [wave::extremes $t [dict get $data v($node)] $t0 $t1] low high
+        set switch_max [expr {max($switch_max, $high)}]
+    }
+    set varactor_max -Inf
+    foreach node {vara_p vara_n varb_p varb_n} {
+        set vctrl [dict get $data v(vctrl)]
+        foreach time $t g [dict get $data v(xcore.$node)] w $vctrl {
+            if {$time >= $t0} {
+                set varactor_max [expr {max($varactor_max, abs($g - $w))}]
+            }
+        }
+    }
+    dict set result vds_max_v $vds_max
+    dict set result vgd_max_v $vgd_max
+    dict set result drain_peak_v $drain_peak
+    dict set result vjunction_max_v $junction
+    dict set result vswitch_max_v $switch_max
+    dict set result vvaractor_max_v $varactor_max
+    dict set result tail_ma [expr {1e3 * [wave::mean $t [dict get $data i(vsense_tail)] $t0 $t1]}]
+    dict set result vdd_osc_v [wave::mean $t [dict get $data v(vdd_osc)] $t0 $t1]
+    lassign [wave::extremes $t [dict get $data v(drv_p)] $t0 $t1] low high
+    dict set result drain_swing_v [expr {0.5 * ($high - $low)}]
+    lassign [wave::extremes $t [dict get $data v(xcore.gate_p)] $t0 $t1] low high
+    dict set result gate_swing_v [expr {0.5 * ($high - $low)}]
+    return $result
+}
+
+# Copy osc_core out of a netlist with the pair's gates opened for injection
+proc osc::open_core {netlist path} {
+    set handle [open $netlist r]
+    set text [::read $handle]
+    close $handle
+    if {![regexp -nocase {\n\.subckt\s+osc_core\s.*?\n\.ends[^\n]*} "\n$text" body]} {
+        error "osc::open_core: no osc_core in $netlist"
+    }
+    set lines {}
+    set opened 0
+    foreach line [split [string trim $body] \n] {
+        if {[regexp -nocase {^\.subckt\s+osc_core\s} $line]} {
+            set line [regsub -nocase {^\.subckt\s+osc_core\s} $line {.subckt osc_core_open }]
+        } elseif {[regexp -nocase {^(xpair_([pn]))\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name side drain gate rest]} {
+            # The gate pin moves to its own node behind the injection source
+            set line "$name $drain g${side}_open $rest"
+            lappend gates $side $gate
+            incr opened
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            if {$opened != 2} {
+                error "osc::open_core: found $opened of the two pair devices in $netlist"
+            }
+            foreach {side gate} $gates {
+                lappend lines "vinj_$side g${side}_open $gate dc 0 ac 0"
+                lappend lines "iinj_$side 0 g${side}_open dc 0 ac 0"
+            }
+            set line ".ends osc_core_open"
+        }
+        lappend lines $line
+    }
+    return [write_text $path "[join $lines \n]\n"]
+}
+
+# Small-signal loop gain at the pair's gates by double injection
+proc osc::loop_deck {path header netlist point mode} {
+    set root [file rootname $path]
+    set core [open_core $netlist ${root}_core.spice]
+    set text [subsystem $header $netlist osc_core_open [list $core]]
+    set phase_n [expr {$mode eq "differential" ? 180 : 0}]
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "set wr_singlescale\n"
+    append text "set wr_vecnames\n"
+    append text [preset $point]
+    append text "op\n"
+    append text "alter @v.xcore.vinj_p\[acmag\] = 1\n"
+    append text "alter @v.xcore.vinj_n\[acmag\] = 1\n"
+    append text "alter @v.xcore.vinj_n\[acphase\] = $phase_n\n"
+    append text "ac dec 200 0.2e9 20e9\n"
+    append text "let tv = -v(xcore.gate_p)/v(xcore.gp_open)\n"
+    append text "alter @v.xcore.vinj_p\[acmag\] = 0\n"
+    append text "alter @v.xcore.vinj_n\[acmag\] = 0\n"
+    append text "alter @i.xcore.iinj_p\[acmag\] = 1\n"
+    append text "alter @i.xcore.iinj_n\[acmag\] = 1\n"
+    append text "alter @i.xcore.iinj_n\[acphase\] = $phase_n\n"
+    append text "ac dec 200 0.2e9 20e9\n"
+    append text "let iz = v.xcore.vinj_p#branch\n"
+    append text "let ti = iz/(1 - iz)\n"
+    append text "let ret = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)\n"
+    append text "let loop_re = -real(ret)\n"
+    append text "let loop_im = -imag(ret)\n"
+    set file ${root}.txt
+    append text "wrdata $file loop_re loop_im\n"
+    append text ".endc\n.end\n"
+    write_text $path $text
+    return $file
+}
+
+# Zero-phase crossings of a loop gain, as frequency and gain pairs
+proc osc::modes {path} {
+    set data [wave::read $path]
+    set f [dict get $data frequency]
+    set re [dict get $data loop_re]
+    set im [dict get $data loop_im]
+    set modes {}
+    for {set k 1} {$k < [llength $f]} {incr k} {
+        set im_a [lindex $im [expr {$k - 1}]]
+        set im_b [lindex $im $k]
+        set re_a [lindex $re [expr {$k - 1}]]
+        set re_b [lindex $re $k]
+        # A mode is where the phase falls through zero, as it does across a resonance
+        if {$im_a > 0 && $im_b <= 0 && $re_a > 0 && $re_b > 0} {
+            set fraction [expr {$im_a / ($im_a - $im_b)}]
+            set f_a [lindex $f [expr {$k - 1}]]
+            set f_b [lindex $f $k]
+            lappend modes [list [expr {$f_a + $fraction * ($f_b - $f_a)}] \
+                                [expr {$re_a + $fraction * ($re_b - $re_a)}]]
+        }
+    }
+    return $modes
+}
+
+# Start-up margin of the tank mode and of every other mode
+proc osc::startup {dir header netlist point} {
+    file mkdir $dir
+    set decks {}
+    set files {}
+    foreach mode {differential common} {
+        set deck [file join $dir loop_$mode.sp]
+        lappend files [loop_deck $deck $header $netlist $point $mode]
+        lappend decks $deck
+    }
+    run_decks $decks
+    set differential [modes [lindex $files 0]]
+    set common [modes [lindex $files 1]]
+    if {[llength $differential] == 0} {
+        error "osc::startup: the differential loop never reaches zero phase"
+    }
+    # Take the tank mode as the strongest differential one
+    set tank [lindex [lsort -real -decreasing -index 1 $differential] 0]
+    set others {}
+    foreach mode $differential {
+        if {$mode ne $tank} {
+            lappend others [concat $mode differential]
+        }
+    }
+    foreach mode $common {
+        lappend others [concat $mode common]
+    }
+    set other_gain 0.0
+    set other {}
+    foreach mode $others {
+        if {[lindex $mode 1] > $other_gain} {
+            set other_gain [lindex $mode 1]
+            set other $mode
+        }
+    }
+    return [dict create tank_hz [lindex $tank 0] tank_margin [lindex $tank 1] \
+        other_margin $other_gain other_mode $other modes_differential $differential modes_common $common]
+}
+
+# Run several decks at once, at most two ngspice processes
+proc osc::run_decks {decks} {
+    variable library
+    set pending $decks
+    while {[llength $pending]} {
+        set batch [lrange $pending 0 1]
+        set pending [lrange $pending 2 end]
+        set pipes {}
+        foreach deck $batch {
+            set script "source [list [file join $library wave.tcl]]\nwave::run [list $deck]\n"
+            lappend pipes [open [list | [info nameofexecutable] << $script 2>@1] r]
+        }
+        set failures {}
+        foreach pipe $pipes deck $batch {
+            set output [read $pipe]
+            if {[catch {close $pipe} message]} {
+                lappend failures "$deck: [string trim "$output $message"]"
+            }
+        }
+        if {[llength $failures]} {
+            error "osc::run_decks: [join $failures {; }]"
+        }
+    }
+}
+
+# Run a list of points split over two decks, return one dict each
+proc osc::run_points {dir header netlist points {name osc}} {
+    file mkdir $dir
+    set halves [list [lrange $points 0 [expr {([llength $points] + 1) / 2 - 1}]] \
+                     [lrange $points [expr {([llength $points] + 1) / 2}] end]]
+    set decks {}
+    set files {}
+    set part 0
+    foreach half $halves {
+        if {[llength $half] == 0} {
+            continue
+        }
+        set deck [file join $dir ${name}_$part.sp]
+        lappend files {*}[deck $deck $header $netlist $half]
+        lappend decks $deck
+        incr part
+    }
+    run_decks $decks
+    set results {}
+    foreach file $files {
+        lappend results [measure $file]
+    }
+    return $results
+}
+
+# Run one short oscillator transient at the given codes and control voltage
+proc osc::run_point {dir header netlist coarse fine tailcode vctrl} {
+    file mkdir $dir
+    set point [dict create coarse $coarse fine $fine tail $tailcode vctrl $vctrl]
+    set deck [file join $dir osc_point.sp]
+    set files [deck $deck $header $netlist [list $point]]
+    wave::run $deck
+    set result [measure [lindex $files 0]]
+    if {![dict get $result oscillates]} {
+        error "osc::run_point: no oscillation at coarse $coarse fine $fine tail $tailcode vctrl $vctrl"
+    }
+    return $result
+}

@@ -1,0 +1,202 @@
+# Oscillator measurement tests
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib osc.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+file mkdir $cases
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Round every value of a dict for comparison
+proc rounded {result keys {format %.3f}} {
+    set values {}
+    foreach key $keys {
+        lappend values $key [format $format [dict get $result $key]]
+    }
+    return $values
+}
+
+# Coverage of band tables
+
+test coverage-overlapping "bands of 100 MHz stepping by 60 MHz overlap by 40%" -body {
+    set bands {}
+    for {set k 0} {$k < 5} {incr k} {
+        set low [expr {3.80 + 0.06 * $k}]
+        lappend bands [list $low [expr {$low + 0.10}]]
+    }
+    rounded [osc::coverage $bands] {cover_low_ghz cover_high_ghz overlap_pct}
+} -result {cover_low_ghz 3.800 cover_high_ghz 4.140 overlap_pct 40.000}
+
+test coverage-descending "bands may fall with code and come as high, low" -body {
+    set bands {{4.20 4.10} {4.15 4.05} {4.10 4.00} {4.05 3.95}}
+    rounded [osc::coverage $bands] {cover_low_ghz cover_high_ghz overlap_pct}
+} -result {cover_low_ghz 3.950 cover_high_ghz 4.200 overlap_pct 50.000}
+
+test coverage-worst-first "the least overlap is found at the start of the table" -body {
+    set bands {{3.90 4.00} {3.99 4.09} {4.04 4.14}}
+    format %.2f [dict get [osc::coverage $bands] overlap_pct]
+} -result 10.00
+
+test coverage-worst-last "the least overlap is found at the end of the table" -body {
+    set bands {{3.90 4.00} {3.95 4.05} {4.04 4.14}}
+    format %.2f [dict get [osc::coverage $bands] overlap_pct]
+} -result 10.00
+
+test coverage-narrower "overlap is taken against the narrower band" -body {
+    set bands {{3.90 4.10} {4.05 4.15}}
+    format %.2f [dict get [osc::coverage $bands] overlap_pct]
+} -result 50.00
+
+test coverage-gap "a gap gives a negative overlap and splits the coverage" -body {
+    set bands {{3.80 3.90} {3.92 4.02} {4.05 4.15}}
+    rounded [osc::coverage $bands] {cover_low_ghz cover_high_ghz overlap_pct}
+} -result {cover_low_ghz 3.920 cover_high_ghz 4.020 overlap_pct -30.000}
+
+test coverage-above "with no band at 4.0 GHz the nearest stretch is returned" -body {
+    set bands {{4.10 4.20} {4.15 4.25} {3.70 3.80}}
+    rounded [osc::coverage $bands] {cover_low_ghz cover_high_ghz}
+} -result {cover_low_ghz 4.100 cover_high_ghz 4.250}
+
+test coverage-below "the nearer stretch wins from below too" -body {
+    set bands {{3.85 3.95} {3.90 3.97} {4.20 4.30}}
+    rounded [osc::coverage $bands] {cover_low_ghz cover_high_ghz}
+} -result {cover_low_ghz 3.850 cover_high_ghz 3.970}
+
+test coverage-dead-band "a band that never oscillated counts as a full gap" -body {
+    set bands {{3.90 4.00} {} {4.00 4.10}}
+    rounded [osc::coverage $bands] {overlap_pct cover_low_ghz cover_high_ghz}
+} -result {overlap_pct -100.000 cover_low_ghz 3.900 cover_high_ghz 4.100}
+
+test coverage-garbled "a band with a word in it fails" -body {
+    osc::coverage {{3.9 4.0} {3.95 fast}}
+} -returnCodes error -match glob -result "*bad frequency*"
+
+test coverage-triple "a band of three values fails" -body {
+    osc::coverage {{3.9 4.0} {3.95 4.05 4.1}}
+} -returnCodes error -match glob -result "*not a pair*"
+
+test coverage-short "one band is not a table" -body {
+    osc::coverage {{3.9 4.0}}
+} -returnCodes error -match glob -result "*at least two*"
+
+# Code bits
+
+test bits-order "bits come most significant first" -body {
+    list [osc::bits 8 4] [osc::bits 1 4] [osc::bits 40 6]
+} -result {{1 0 0 0} {0 0 0 1} {1 0 1 0 0 0}}
+
+test bits-range "a code too wide for its field fails" -body {
+    osc::bits 16 4
+} -returnCodes error -match glob -result "*does not fit*"
+
+# Waveform measurement of one point
+
+# Write an oscillator-shaped waveform file with known swings
+proc synthetic {path frequency tank drain gate {gate_offset 0.8} {grow 0}} {
+    set names {time v(tank_p) v(tank_n) v(drv_p) v(drv_n) v(xcore.gate_p) v(xcore.gate_n) v(tail) i(vsense_tail) v(vdd_osc) v(vctrl) v(xcore.vara_p) v(xcore.vara_n) v(xcore.varb_p) v(xcore.varb_n)}
+    foreach node [lrange $osc::junction_nodes 3 end] {
+        lappend names v($node)
+    }
+    set text "[join $names]\n"
+    set pi [expr {acos(-1)}]
+    for {set i 0} {$i <= 3500} {incr i} {
+        set t [expr {$i * 1e-12}]
+        set scale [expr {1.0 + $grow * $t / 3.5e-9}]
+        set s [expr {sin(2 * $pi * $frequency * $t) * $scale}]
+        # gate_p follows tank_n, drain_p follows tank_p
+        set row [list $t [expr {$tank * $s}] [expr {-$tank * $s}] \
+            [expr {1.2 + $drain * $s}] [expr {1.2 - $drain * $s}] \
+            [expr {$gate_offset - $gate * $s}] [expr {$gate_offset + $gate * $s}] \
+            0.1 0.011 1.2 0.9 [expr {1.2 + 0.5 * $s}] [expr {1.2 - 0.5 * $s}] \
+            [expr {0.8 + 0.5 * $s}] [expr {0.8 - 0.5 * $s}]]
+        foreach node [lrange $osc::junction_nodes 3 end] {
+            lappend row [expr {0.8 + 0.6 * $s}]
+        }
+        append text "[join $row]\n"
+    }
+    write_file $path $text
+}
+
+test measure-figures "a 4 GHz tank of 1 V a side measures 2 V differential" -body {
+    synthetic [file join $cases osc_measure.txt] 4e9 1.0 0.667 0.4
+    set result [osc::measure [file join $cases osc_measure.txt]]
+    list [format %.4f [expr {[dict get $result freq_hz] / 1e9}]] \
+        [rounded $result {tank_vdiff_v drain_peak_v vds_max_v vgd_max_v tail_ma vjunction_max_v}]
+} -result {4.0000 {tank_vdiff_v 2.000 drain_peak_v 1.867 vds_max_v 1.767 vgd_max_v 1.467 tail_ma 11.000 vjunction_max_v -0.100}}
+
+test measure-gate-drain "Vgd adds the drain and gate swings, which are in antiphase" -body {
+    synthetic [file join $cases osc_measure.txt] 4e9 1.0 0.5 0.3 0.6
+    format %.3f [dict get [osc::measure [file join $cases osc_measure.txt]] vgd_max_v]
+} -result 1.400
+
+test measure-still "a tank that barely moves does not oscillate" -body {
+    synthetic [file join $cases osc_measure.txt] 4e9 0.01 0.007 0.004
+    dict get [osc::measure [file join $cases osc_measure.txt]] oscillates
+} -result 0
+
+test measure-no-kick "a run whose kick never reached the tank fails" -body {
+    synthetic [file join $cases osc_measure.txt] 4e9 0.001 0.0007 0.0004
+    osc::measure [file join $cases osc_measure.txt]
+} -returnCodes error -match glob -result "*no start-up kick*"
+
+test measure-growing "a growing swing is flagged as not settled" -body {
+    synthetic [file join $cases osc_measure.txt] 4e9 1.0 0.667 0.4 0.8 0.5
+    dict get [osc::measure [file join $cases osc_measure.txt]] settled
+} -result 0
+
+test measure-missing "a missing waveform file fails" -body {
+    osc::measure [file join $cases osc_absent.txt]
+} -returnCodes error -match glob -result "*no file*"
+
+test measure-garbled "a file without the tank columns fails" -body {
+    write_file [file join $cases osc_garbled.txt] "time v(out)\n0 0\n4e-9 1\n"
+    osc::measure [file join $cases osc_garbled.txt]
+} -returnCodes error -match glob -result "*not known*"
+
+# Loop-gain modes
+
+# Write a loop gain with zero phase at 2 and 4 GHz
+proc loop_file {path} {
+    set text "frequency loop_re loop_im\n"
+    foreach {f re im} {
+        1.0e9 0.05 0.10
+        1.9e9 0.30 0.02
+        2.1e9 0.30 -0.02
+        3.0e9 0.50 0.50
+        3.9e9 1.50 0.10
+        4.1e9 1.40 -0.10
+        6.0e9 0.10 -0.50
+        8.0e9 -0.20 0.10
+        9.0e9 -0.10 -0.10
+    } {
+        append text "$f $re $im\n"
+    }
+    write_file $path $text
+}
+
+test modes-crossings "only falling zero-phase crossings with positive real part count" -body {
+    loop_file [file join $cases osc_loop.txt]
+    set modes {}
+    foreach mode [osc::modes [file join $cases osc_loop.txt]] {
+        lappend modes [format %.2f [expr {[lindex $mode 0] / 1e9}]] [format %.3f [lindex $mode 1]]
+    }
+    set modes
+} -result {2.00 0.300 4.00 1.450}
+
+test modes-garbled "a loop file without loop columns fails" -body {
+    write_file [file join $cases osc_loop_garbled.txt] "frequency gain\n1e9 1\n2e9 2\n"
+    osc::modes [file join $cases osc_loop_garbled.txt]
+} -returnCodes error -match glob -result "*not known*"
+
+# Remove the inputs written above
+foreach name {osc_measure.txt osc_garbled.txt osc_loop.txt osc_loop_garbled.txt} {
+    file delete [file join $cases $name]
+}
+
+cleanupTests
