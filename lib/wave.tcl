@@ -162,7 +162,7 @@ proc wave::run {deck {log ""}} {
     # Drop range errors from rejected gmin-stepping iterates
     # The kit varactor's log(cosh()) overflows on a wild Newton iterate while
     # ngspice steps gmin; ngspice rejects that iterate and goes on. Such an
-    # error counts only when no completed gmin stepping follows it.
+    # error counts only when no completed stepping method follows it.
     set text [recovered_range_errors $text]
     foreach pattern {
         {(?i)^\s*error}
@@ -198,11 +198,11 @@ proc wave::recovered_range_errors {text} {
             set recovered 0
             for {set j [expr {$i + 2}]} {$j < $count} {incr j} {
                 set next [lindex $lines $j]
-                if {[regexp {gmin stepping completed} $next]} {
+                if {[regexp {stepping completed} $next]} {
                     set recovered 1
                     break
                 }
-                if {[regexp {^Error|failed} $next]} {
+                if {[regexp {^Error} $next] && ![regexp {out of range for} $next]} {
                     break
                 }
             }

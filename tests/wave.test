@@ -104,6 +104,10 @@ test range-error-kept "a range error with no completed stepping after it stays" 
     wave::recovered_range_errors "Error: 2192.29 out of range for cosh\n    in line b.x1.bcg\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed"
 } -match glob -result "Error: 2192.29*"
 
+test range-error-later-method "a range error recovered by true gmin stepping after a failed dynamic one is dropped" -body {
+    wave::recovered_range_errors "Error: 1796.84 out of range for cosh\n    in line b.x1.bcg\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nError: -3498.35 out of range for cosh\n    in line b.x1.bcg\nNote: True gmin stepping completed"
+} -result "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed"
+
 test range-error-other "another error before the stepping completes stays" -body {
     wave::recovered_range_errors "Error: 2192.29 out of range for cosh\n    in line b.x1.bcg\nError: singular matrix\nNote: Dynamic gmin stepping completed"
 } -match glob -result "Error: 2192.29*singular*"
