@@ -86,7 +86,7 @@ proc code_line {name level} {
 # Settling run
 # Detector, pump, filter, bias and regulator B stay on transistors; the
 # oscillator and dividers are the phase-domain model fitted above.
-proc settling_run {fit} {
+proc settling_deck {fit} {
     global dir header netlist top cells_hd osdi vdd t_ref divide f_target settle_time
     set v_lock [dict get $fit v_lock]
     set f0 [expr {$f_target + [dict get $fit kvco] * (0.9 - $v_lock)}]
@@ -119,8 +119,12 @@ tran 100p $settle_time 0 200p
 wrdata [file join $dir settle.txt] v(ref) v(fb)
 .endc
 .end"]
-    say "settling run started"
-    wave::run $deck
+    return $deck
+}
+
+# Measure the settling run
+proc settling_result {} {
+    global dir vdd
     set data [wave::read [file join $dir settle.txt]]
     set t [dict get $data time]
     set ref_edges [wave::crossings $t [dict get $data v(ref)] [expr {$vdd / 2}] rise]
@@ -196,15 +200,22 @@ proc ten_cycle_runs {fit} {
     set t_fb [lindex $fb_edges 0]
     say "feedback edge at [format %.4f [expr {$t_fb * 1e9}]] ns"
 
-    set results {}
+    # Start both runs, one a core
+    set cp_en_time [expr {$t_fb + $t_ref / 2}]
+    set jobs {}
     foreach {name offset} {before -200e-12 after 200e-12} {
         set first_ref [expr {$t_fb + $offset}]
         set ref_delay [expr {fmod($first_ref - 50e-12, $t_ref)}]
-        set cp_en_time [expr {$t_fb + $t_ref / 2}]
         set t_end [expr {$first_ref + 11.2 * $t_ref}]
-        set deck [ten_cycle_deck $name $fit $ref_delay $cp_en_time $t_end $codes]
+        lappend jobs [wave::start [ten_cycle_deck $name $fit $ref_delay $cp_en_time $t_end $codes]]
         say "ten-cycle run $name started"
-        wave::run $deck
+    }
+    foreach job $jobs {
+        wave::finish $job
+    }
+
+    set results {}
+    foreach name {before after} {
         set data [wave::read [file join $dir $name.txt]]
         set t [dict get $data time]
 
@@ -279,11 +290,15 @@ if {[catch {
     wave::figure kvco_mhz_v [expr {[dict get $fit kvco] / 1e6}]
     wave::figure vctrl_lock_v [dict get $fit v_lock]
 
-    lassign [settling_run $fit] settle final
+    # Run the settling run beside the transistor runs
+    set settle_job [wave::start [settling_deck $fit]]
+    say "settling run started"
+    set results [ten_cycle_runs $fit]
+    wave::finish $settle_job
+    lassign [settling_result] settle final
     wave::figure settle_us [expr {$settle * 1e6}]
     wave::figure settle_final_ps [expr {$final * 1e12}]
 
-    set results [ten_cycle_runs $fit]
     set count_errors 0
     foreach name {before after} {
         wave::figure correction_ratio [dict get $results $name ratio]

@@ -155,6 +155,25 @@ proc wave::run {deck {log ""}} {
         set log [file rootname $deck].log
     }
     set status [catch {exec ngspice -b $deck >& $log} message]
+    return [check $deck $log $status $message]
+}
+
+# Start ngspice on a deck in the background, one thread each
+proc wave::start {deck} {
+    set log [file rootname $deck].log
+    set pipe [open [list | ngspice -b $deck >& $log] w]
+    return [list $pipe $deck $log]
+}
+
+# Wait for a run from wave::start and check it as wave::run does
+proc wave::finish {job} {
+    lassign $job pipe deck log
+    set status [catch {close $pipe} message]
+    return [check $deck $log $status $message]
+}
+
+# Check a finished run's log
+proc wave::check {deck log status message} {
     set handle [open $log r]
     set text [::read $handle]
     close $handle

@@ -112,4 +112,18 @@ test range-error-other "another error before the stepping completes stays" -body
     wave::recovered_range_errors "Error: 2192.29 out of range for cosh\n    in line b.x1.bcg\nError: singular matrix\nNote: Dynamic gmin stepping completed"
 } -match glob -result "Error: 2192.29*singular*"
 
+test start-finish-error "a background run with an error fails when it is finished" -body {
+    set deck [write_file [file join $scratch broken_bg.sp] "broken deck\nX1 a b nosuchcell\n.tran 1n 2n\n.end\n"]
+    wave::finish [wave::start $deck]
+} -returnCodes error -match glob -result "*wave::run*"
+
+test start-finish-good "two background runs finish with their logs" -body {
+    set decks {}
+    foreach name {good_a good_b} {
+        lappend decks [write_file [file join $scratch $name.sp] "good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"]
+    }
+    set jobs [lmap deck $decks {wave::start $deck}]
+    lmap job $jobs {file tail [wave::finish $job]}
+} -result {good_a.log good_b.log}
+
 cleanupTests
