@@ -30,11 +30,9 @@ set icp 200e-6
 set r_filter 13e3
 set c1 40e-12
 set c2 1.2e-12
-set tail_code $osc::default_tail
 
 # Settling run length, about nine slow-pole time constants plus the 1 us hold
 set settle_time 4.5e-6
-set fine_code 4
 
 proc say {text} {
     puts "loop bench: $text"
@@ -46,36 +44,6 @@ proc write_deck {path text} {
     puts $handle $text
     close $handle
     return $path
-}
-
-# Fit the oscillator at this corner
-# A binary search over the coarse code at mid-range control voltage picks the
-# band, as the controller does, and two points around mid-range give Kvco.
-proc fit_oscillator {} {
-    global dir header netlist f_target fine_code tail_code
-    set coarse 0
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$coarse | (1 << $bit)}]
-        set point [osc::run_point [file join $dir fit_c$trial] $header $netlist $trial $fine_code $tail_code 0.9]
-        say "coarse [format %2d $trial] runs at [format %.4f [expr {[dict get $point freq_hz] / 1e9}]] GHz"
-        if {[dict get $point freq_hz] > $f_target} {
-            set coarse $trial
-        }
-    }
-    set low [osc::run_point [file join $dir fit_low] $header $netlist $coarse $fine_code $tail_code 0.8]
-    set high [osc::run_point [file join $dir fit_high] $header $netlist $coarse $fine_code $tail_code 1.0]
-    set f_low [dict get $low freq_hz]
-    set f_high [dict get $high freq_hz]
-    set kvco [expr {($f_high - $f_low) / 0.2}]
-    if {$kvco <= 0} {
-        error "the oscillator gain is not positive ($kvco Hz/V) on coarse code $coarse"
-    }
-    set v_lock [expr {0.8 + ($f_target - $f_low) / $kvco}]
-    say "coarse $coarse, Kvco [format %.1f [expr {$kvco / 1e6}]] MHz/V, 4.0 GHz at [format %.3f $v_lock] V"
-    if {$v_lock < 0.35 || $v_lock > 1.45} {
-        error "coarse code $coarse reaches 4.0 GHz only at $v_lock V, outside the control range"
-    }
-    return [dict create coarse $coarse kvco $kvco v_lock $v_lock f_mid [expr {($f_low + $f_high) / 2}]]
 }
 
 # Drive a digital input through a kit buffer
@@ -179,8 +147,8 @@ wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vct
 }
 
 proc ten_cycle_runs {fit} {
-    global dir vdd t_ref icp r_filter c1 c2 divide tail_code fine_code
-    set codes [dict create fine $fine_code tail $tail_code]
+    global dir vdd t_ref icp r_filter c1 c2 divide
+    set codes [dict create fine [dict get $fit fine] tail [dict get $fit tail]]
 
     # Find the feedback phase with the pump off
     set anchor 40e-9
@@ -286,7 +254,8 @@ if {[info exists loop_bench_no_main]} {
 }
 if {[catch {
     file mkdir $dir
-    set fit [fit_oscillator]
+    set fit [osc::fit [file join $dir fit] $header $netlist $f_target]
+    say "coarse [dict get $fit coarse], 4.0 GHz at vctrl [format %.3f [dict get $fit v_lock]] V"
     wave::figure kvco_mhz_v [expr {[dict get $fit kvco] / 1e6}]
     wave::figure vctrl_lock_v [dict get $fit v_lock]
 

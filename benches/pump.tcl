@@ -55,29 +55,6 @@ set drift_limit 1e-12
 # The reference's 50% point falls at t_start and every period after it
 set t_start 2e-9
 
-# Measure the oscillator's gain at the default codes
-proc oscillator_gain {} {
-    global dir header netlist f_target
-    set points {}
-    foreach {name vctrl} {low 0.8 high 1.0} {
-        say "oscillator run at vctrl $vctrl V started"
-        set result [osc::run_point [file join $dir osc_$name] $header $netlist \
-            $osc::default_coarse $osc::default_fine $osc::default_tail $vctrl]
-        lappend points $vctrl [dict get $result freq_hz]
-        say "oscillator runs at [format %.4f [expr {[dict get $result freq_hz] / 1e9}]] GHz with vctrl $vctrl V"
-    }
-    lassign $points v_low f_low v_high f_high
-    set kvco [expr {($f_high - $f_low) / ($v_high - $v_low)}]
-    if {$kvco <= 0} {
-        error "oscillator_gain: the frequency does not rise with vctrl"
-    }
-    set v_lock [expr {$v_low + ($f_target - $f_low) / $kvco}]
-    if {$v_lock < 0.35 || $v_lock > 1.45} {
-        error "oscillator_gain: 4.0 GHz needs vctrl [format %.3f $v_lock] V, outside 0.35 to 1.45 V"
-    }
-    return [dict create kvco $kvco v_lock $v_lock]
-}
-
 # Pump currents at the lock voltage
 # Each pump has its own bias block, with one path held on and its output
 # held at the lock voltage.
@@ -168,7 +145,7 @@ wrdata [file join $dir pump_loop.txt] v(ref) v(fb) v(vctrl) v(phase)
 }
 
 # Oscillator gain and lock voltage
-if {[catch {oscillator_gain} fit]} {
+if {[catch {osc::fit [file join $dir fit] $header $netlist $f_target} fit]} {
     puts stderr "pump bench: $fit"
     exit 1
 }

@@ -553,3 +553,58 @@ proc osc::run_point {dir header netlist coarse fine tailcode vctrl} {
     }
     return $result
 }
+
+# Pick the coarse band for a target and fit Kvco there
+# A binary search at mid-range vctrl finds the last band above the target, as
+# the controller does, and the neighbouring band is kept where it lies nearer.
+# Two points 0.1 V either side of mid-range then give Kvco and the lock voltage.
+proc osc::fit {dir header netlist {target 4.0e9}} {
+    variable default_fine
+    variable default_tail
+    set mid 0.9
+    set frequency_of [dict create]
+    set coarse 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$coarse | (1 << $bit)}]
+        dict set frequency_of $trial [band_frequency $dir $header $netlist $trial $mid]
+        if {[dict get $frequency_of $trial] > $target} {
+            set coarse $trial
+        }
+    }
+    if {![dict exists $frequency_of $coarse]} {
+        dict set frequency_of $coarse [band_frequency $dir $header $netlist $coarse $mid]
+    }
+    if {$coarse < 15} {
+        set next [expr {$coarse + 1}]
+        if {![dict exists $frequency_of $next]} {
+            dict set frequency_of $next [band_frequency $dir $header $netlist $next $mid]
+        }
+        if {abs([dict get $frequency_of $next] - $target) < abs([dict get $frequency_of $coarse] - $target)} {
+            set coarse $next
+        }
+    }
+
+    set f_low [band_frequency $dir $header $netlist $coarse [expr {$mid - 0.1}]]
+    set f_high [band_frequency $dir $header $netlist $coarse [expr {$mid + 0.1}]]
+    set kvco [expr {($f_high - $f_low) / 0.2}]
+    if {$kvco <= 0} {
+        error "osc::fit: the frequency does not rise with vctrl on coarse code $coarse"
+    }
+    set v_lock [expr {$mid - 0.1 + ($target - $f_low) / $kvco}]
+    if {$v_lock < 0.35 || $v_lock > 1.45} {
+        error "osc::fit: coarse code $coarse reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
+    }
+    return [dict create coarse $coarse fine $default_fine tail $default_tail kvco $kvco v_lock $v_lock]
+}
+
+# Run one point of the fit in its own folder
+proc osc::band_frequency {dir header netlist coarse vctrl} {
+    variable default_fine
+    variable default_tail
+    set folder [file join $dir fit_c${coarse}_[format %.2f $vctrl]]
+    set point [run_point $folder $header $netlist $coarse $default_fine $default_tail $vctrl]
+    set frequency [dict get $point freq_hz]
+    puts "osc fit: coarse [format %2d $coarse] at vctrl $vctrl V runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
+    flush stdout
+    return $frequency
+}
