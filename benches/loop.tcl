@@ -103,7 +103,7 @@ proc settling_result {} {
 }
 
 # Ten-cycle run on transistors
-proc ten_cycle_deck {name fit ref_delay cp_en_time t_end codes} {
+proc ten_cycle_deck {name fit ref_delay pump t_end codes} {
     global dir header netlist top cells_hd vdd t_ref
     set coarse [dict get $fit coarse]
     set lines {}
@@ -132,8 +132,7 @@ cload_n clk_n 0 250f
 [join $lines \n]
 [code_line hold 0]
 [code_line ldo_en {vdd}]
-vset_cp_en set_cp_en 0 pwl(0 0 $cp_en_time 0 [expr {$cp_en_time + 100e-12}] {vdd})
-xset_cp_en set_cp_en 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
+[code_line cp_en [expr {$pump ? "{vdd}" : 0}]]
 .ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1
 
 .control
@@ -151,8 +150,10 @@ proc ten_cycle_runs {fit} {
     set codes [dict create fine [dict get $fit fine] tail [dict get $fit tail]]
 
     # Find the feedback phase with the pump off
-    set anchor 40e-9
-    set deck [ten_cycle_deck prerun $fit 2e-9 1 [expr {$anchor + 1.5 * $t_ref}] $codes]
+    # The window opens 80 ns in, once ldo B has recovered from the oscillator's
+    # start and the output buffer swings from rail to rail.
+    set anchor 80e-9
+    set deck [ten_cycle_deck prerun $fit 2e-9 0 [expr {$anchor + 1.5 * $t_ref}] $codes]
     say "ten-cycle pre-run started"
     wave::run $deck
     set data [wave::read [file join $dir prerun.txt]]
@@ -169,13 +170,14 @@ proc ten_cycle_runs {fit} {
     say "feedback edge at [format %.4f [expr {$t_fb * 1e9}]] ns"
 
     # Start both runs, one a core
-    set cp_en_time [expr {$t_fb + $t_ref / 2}]
+    # The pump runs from the start and every reference edge keeps the same
+    # offset from the feedback edges that the pre-run found.
     set jobs {}
     foreach {name offset} {before -200e-12 after 200e-12} {
         set first_ref [expr {$t_fb + $offset}]
         set ref_delay [expr {fmod($first_ref - 50e-12, $t_ref)}]
-        set t_end [expr {$first_ref + 11.2 * $t_ref}]
-        lappend jobs [wave::start [ten_cycle_deck $name $fit $ref_delay $cp_en_time $t_end $codes]]
+        set t_end [expr {$first_ref + 10.3 * $t_ref}]
+        lappend jobs [wave::start [ten_cycle_deck $name $fit $ref_delay 1 $t_end $codes]]
         say "ten-cycle run $name started"
     }
     foreach job $jobs {
@@ -187,22 +189,30 @@ proc ten_cycle_runs {fit} {
         set data [wave::read [file join $dir $name.txt]]
         set t [dict get $data time]
 
-        # Pair each measured reference edge with its feedback edge
+        # Pair every reference edge with its feedback edge
+        set ref_all [wave::crossings $t [dict get $data v(ref)] [expr {$vdd / 2}] rise]
         set ref_edges {}
-        foreach time [wave::crossings $t [dict get $data v(ref)] [expr {$vdd / 2}] rise] {
-            if {$time > $cp_en_time} {
+        set ref_history {}
+        foreach time $ref_all {
+            if {$time > $t_fb - 1e-9} {
                 lappend ref_edges $time
             }
         }
         set ref_edges [lrange $ref_edges 0 10]
         if {[llength $ref_edges] < 11} {
-            error "run $name has only [llength $ref_edges] reference edges after the pump was enabled"
+            error "run $name has only [llength $ref_edges] reference edges in its window"
+        }
+        foreach time $ref_all {
+            if {$time < [lindex $ref_edges end]} {
+                lappend ref_history $time
+            }
         }
         set fb_all [wave::crossings $t [dict get $data v(xtop.fb)] 0.8 rise]
         set pairs [loop::edge_errors [lrange $ref_edges 0 9] $fb_all]
         if {[llength $pairs] != 20} {
             error "run $name paired only [expr {[llength $pairs] / 2}] of 10 cycles"
         }
+        set history [loop::edge_errors $ref_history $fb_all]
 
         # Read the control voltage 1 ns ahead of every reference edge
         set vctrl [dict get $data v(xtop.vctrl)]
@@ -215,7 +225,11 @@ proc ten_cycle_runs {fit} {
         foreach sample [lrange $samples 1 end] {
             lappend measured [expr {[wave::at $t $vctrl $sample] - $v_start}]
         }
-        set predicted [loop::predict_vctrl $pairs $icp $r_filter $c1 $c2 [lrange $samples 1 end]]
+        set predicted {}
+        set start [lindex [loop::predict_vctrl $history $icp $r_filter $c1 $c2 [lrange $samples 0 0]] 0]
+        foreach value [loop::predict_vctrl $history $icp $r_filter $c1 $c2 [lrange $samples 1 end]] {
+            lappend predicted [expr {$value - $start}]
+        }
         set ratio [loop::correction_ratio $measured $predicted]
         set errors_ps {}
         foreach {time error} $pairs {

@@ -59,6 +59,8 @@ proc loop::settle_time {pairs tolerance hold {start 0}} {
 }
 
 # Count full swings between low and high thresholds from t0 to t1
+# A swing counts where it reaches the high threshold, so the state before t0
+# is carried in and a swing that straddles t0 is counted once.
 proc loop::count_cycles {t v low high t0 t1} {
     if {$low >= $high} {
         error "loop::count_cycles: low threshold $low is not below high threshold $high"
@@ -66,16 +68,13 @@ proc loop::count_cycles {t v low high t0 t1} {
     set state unknown
     set count 0
     foreach time $t value $v {
-        if {$time < $t0} {
-            continue
-        }
         if {$time >= $t1} {
             break
         }
         if {$value <= $low} {
             set state low
         } elseif {$value >= $high} {
-            if {$state eq "low"} {
+            if {$state eq "low" && $time >= $t0} {
                 incr count
             }
             set state high

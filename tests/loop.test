@@ -49,6 +49,12 @@ test count-cycles-hysteresis "a wiggle that misses the high threshold is no cycl
     loop::count_cycles $t $v 0.32 1.28 0 9
 } -result 3
 
+test count-cycles-straddle "a swing that starts before the window counts once, in the window where it ends" -body {
+    set t {0 1 2 3 4 5 6}
+    set v {0 0.8 1.6 0 1.6 0 1.6}
+    list [loop::count_cycles $t $v 0.32 1.28 1.5 6.5] [loop::count_cycles $t $v 0.32 1.28 0 1.5]
+} -result {3 0}
+
 test count-cycles-order "thresholds in the wrong order fail" -body {
     loop::count_cycles {0 1} {0 1} 1.28 0.32 0 1
 } -returnCodes error -match glob -result "*not below*"
