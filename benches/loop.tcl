@@ -113,12 +113,21 @@ proc ten_cycle_deck {name fit ref_delay pump t_end codes} {
         }
     }
     set v_lock [dict get $fit v_lock]
+
+    # Relax the pre-run, which only has to place the feedback edge within a few ps
+    if {$pump} {
+        set reltol 1e-4
+        set max_step 5p
+    } else {
+        set reltol 1e-3
+        set max_step 10p
+    }
     return [write_deck [file join $dir $name.sp] "* Benco ten-cycle run $name
 .include $header
 .include $netlist
 .include $top
 .include $cells_hd
-.options method=trap reltol=1e-4
+.options method=trap reltol=$reltol
 
 vsupply vdd 0 {vdd}
 vsupply_a vdd_a 0 {vdd}
@@ -139,7 +148,7 @@ cload_n clk_n 0 250f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p $t_end 0 4p
+tran 2p $t_end 0 $max_step
 wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
 .endc
 .end"]
