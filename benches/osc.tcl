@@ -1,5 +1,6 @@
 # Oscillator bench
 
+set started [clock seconds]
 source [file join [file dirname [file normalize [info script]]] .. lib osc.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -163,3 +164,4 @@ wave::figure vswitch_top_v [dict get $top vswitch_max_v]
 wave::figure vjunction_top_v [dict get $top vjunction_max_v]
 wave::figure tail_top_ma [dict get $top tail_ma]
 wave::figure vdd_osc_top_v [dict get $top vdd_osc_v]
+puts "osc bench: finished in [expr {[clock seconds] - $started}] s"

@@ -1,5 +1,6 @@
 # Detector and pump bench
 
+set started [clock seconds]
 set root [pwd]
 source [file join $root lib pump.tcl]
 source [file join $root lib osc.tcl]
@@ -189,3 +190,4 @@ wave::figure spe_ps [expr {[dict get $result mean] * 1e12}]
 wave::figure spe_drift_ps [expr {[dict get $result drift] * 1e12}]
 wave::figure vctrl_ripple_mv [expr {($high - $low) * 1e3}]
 wave::figure spur_dbc $spur
+puts "pump: finished in [expr {[clock seconds] - $started}] s"
