@@ -103,7 +103,7 @@ proc settling_result {} {
 }
 
 # Ten-cycle run on transistors
-proc ten_cycle_deck {name fit ref_delay pump t_end codes} {
+proc ten_cycle_deck {name fit ref_delay cp_en_time t_end codes} {
     global dir header netlist top cells_hd vdd t_ref
     set coarse [dict get $fit coarse]
     set lines {}
@@ -114,20 +114,12 @@ proc ten_cycle_deck {name fit ref_delay pump t_end codes} {
     }
     set v_lock [dict get $fit v_lock]
 
-    # Relax the pre-run, which only has to place the feedback edge within a few ps
-    if {$pump} {
-        set reltol 1e-4
-        set max_step 5p
-    } else {
-        set reltol 1e-3
-        set max_step 10p
-    }
     return [write_deck [file join $dir $name.sp] "* Benco ten-cycle run $name
 .include $header
 .include $netlist
 .include $top
 .include $cells_hd
-.options method=trap reltol=$reltol
+.options method=trap reltol=1e-4
 
 vsupply vdd 0 {vdd}
 vsupply_a vdd_a 0 {vdd}
@@ -141,14 +133,15 @@ cload_n clk_n 0 250f
 [join $lines \n]
 [code_line hold 0]
 [code_line ldo_en {vdd}]
-[code_line cp_en [expr {$pump ? "{vdd}" : 0}]]
+vset_cp_en set_cp_en 0 pwl(0 0 $cp_en_time 0 [expr {$cp_en_time + 100e-12}] {vdd})
+xset_cp_en set_cp_en 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
 .ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p $t_end 0 $max_step
+tran 2p $t_end 0 5p
 wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
 .endc
 .end"]
@@ -162,7 +155,7 @@ proc ten_cycle_runs {fit} {
     # The window opens 80 ns in, once ldo B has recovered from the oscillator's
     # start and the output buffer swings from rail to rail.
     set anchor 80e-9
-    set deck [ten_cycle_deck prerun $fit 2e-9 0 [expr {$anchor + 1.5 * $t_ref}] $codes]
+    set deck [ten_cycle_deck prerun $fit 2e-9 1 [expr {$anchor + 1.5 * $t_ref}] $codes]
     say "ten-cycle pre-run started"
     wave::run $deck
     set data [wave::read [file join $dir prerun.txt]]
@@ -179,14 +172,15 @@ proc ten_cycle_runs {fit} {
     say "feedback edge at [format %.4f [expr {$t_fb * 1e9}]] ns"
 
     # Start both runs, one a core
-    # The pump runs from the start and every reference edge keeps the same
-    # offset from the feedback edges that the pre-run found.
+    # The pump stays off until half a cycle after the pre-run's feedback edge,
+    # so the feedback edges of both runs follow the pre-run's up to there.
+    set cp_en_time [expr {$t_fb + $t_ref / 2}]
     set jobs {}
     foreach {name offset} {before -200e-12 after 200e-12} {
-        set first_ref [expr {$t_fb + $offset}]
+        set first_ref [expr {$t_fb + $t_ref + $offset}]
         set ref_delay [expr {fmod($first_ref - 50e-12, $t_ref)}]
         set t_end [expr {$first_ref + 10.3 * $t_ref}]
-        lappend jobs [wave::start [ten_cycle_deck $name $fit $ref_delay 1 $t_end $codes]]
+        lappend jobs [wave::start [ten_cycle_deck $name $fit $ref_delay $cp_en_time $t_end $codes]]
         say "ten-cycle run $name started"
     }
     foreach job $jobs {
@@ -203,7 +197,7 @@ proc ten_cycle_runs {fit} {
         set ref_edges {}
         set ref_history {}
         foreach time $ref_all {
-            if {$time > $t_fb - 1e-9} {
+            if {$time > $cp_en_time} {
                 lappend ref_edges $time
             }
         }
@@ -211,7 +205,7 @@ proc ten_cycle_runs {fit} {
         if {[llength $ref_edges] < 11} {
             error "run $name has only [llength $ref_edges] reference edges in its window"
         }
-        foreach time $ref_all {
+        foreach time $ref_edges {
             if {$time < [lindex $ref_edges end]} {
                 lappend ref_history $time
             }

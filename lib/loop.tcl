@@ -83,15 +83,71 @@ proc loop::count_cycles {t v low high t0 t1} {
     return $count
 }
 
+# Times at which an output completes a swing through both thresholds
+proc loop::swing_times {t v low high} {
+    set state unknown
+    set times {}
+    foreach time $t value $v {
+        if {$value <= $low} {
+            set state low
+        } elseif {$value >= $high} {
+            if {$state eq "low"} {
+                lappend times $time
+            }
+            set state high
+        }
+    }
+    return $times
+}
+
+# Offset from each feedback edge that lies farthest from every output swing
+# Output swings keep a fixed phase to the feedback edges, so a window that
+# starts exactly at a feedback edge can catch a swing on either side of its
+# boundary. The offset puts the boundaries in the middle of the widest gap.
+proc loop::window_offset {t outputs fb_edges n low high} {
+    set span [expr {[lindex $fb_edges end] - [lindex $fb_edges 0]}]
+    set period [expr {$span / (([llength $fb_edges] - 1) * double($n))}]
+    set phases {}
+    foreach v $outputs {
+        foreach time [swing_times $t $v $low $high] {
+            if {$time < [lindex $fb_edges 0] || $time >= [lindex $fb_edges end]} {
+                continue
+            }
+            set phase [expr {fmod($time - [lindex $fb_edges 0], $period)}]
+            lappend phases [expr {$phase < 0 ? $phase + $period : $phase}]
+        }
+    }
+    if {[llength $phases] == 0} {
+        return 0.0
+    }
+    set phases [lsort -real $phases]
+    set best_gap [expr {[lindex $phases 0] + $period - [lindex $phases end]}]
+    set best_middle [expr {fmod([lindex $phases end] + $best_gap / 2.0, $period)}]
+    foreach earlier [lrange $phases 0 end-1] later [lrange $phases 1 end] {
+        if {$later - $earlier > $best_gap} {
+            set best_gap [expr {$later - $earlier}]
+            set best_middle [expr {($earlier + $later) / 2.0}]
+        }
+    }
+    return $best_middle
+}
+
 # Count the intervals between feedback edges whose output cycles differ from n
-# Each output must swing through both thresholds n times an interval.
+# Each output must swing through both thresholds n times an interval. Every
+# interval starts the same offset after its feedback edge, away from the swings.
 proc loop::count_errors {t outputs fb_edges n low high} {
     if {[llength $fb_edges] < 2} {
         error "loop::count_errors: fewer than two feedback edges"
     }
+    set offset [window_offset $t $outputs $fb_edges $n $low $high]
+    if {[lindex $fb_edges end] + $offset > [lindex $t end]} {
+        set offset 0.0
+    }
     set errors 0
     set counts {}
-    foreach t0 [lrange $fb_edges 0 end-1] t1 [lrange $fb_edges 1 end] {
+    foreach fb0 [lrange $fb_edges 0 end-1] fb1 [lrange $fb_edges 1 end] {
+        set t0 [expr {$fb0 + $offset}]
+        set t1 [expr {$fb1 + $offset}]
         set bad 0
         foreach v $outputs {
             set cycles [count_cycles $t $v $low $high $t0 $t1]

@@ -86,6 +86,27 @@ test count-errors-slow "an output at half rate fails in every interval" -body {
         [lindex [loop::count_errors $t [list $slow_on_t $fast] {0.1e-9 8.1e-9 16.1e-9} 32 0.32 1.28] 0]
 } -result {2 2}
 
+# Make a 4 GHz square wave, four samples a period, whose swings complete at t_first plus whole periods
+proc swings_at {t_first t_end} {
+    set t {}
+    set v {}
+    for {set i -8} {$t_first + $i * 62.5e-12 <= $t_end} {incr i} {
+        lappend t [expr {$t_first + $i * 62.5e-12}]
+        lappend v [expr {(($i + 400) % 4) < 2 ? 1.6 : 0.0}]
+    }
+    return [list $t $v]
+}
+
+test count-errors-edge-on-boundary "swings that complete exactly at the feedback edges still count 32" -body {
+    lassign [swings_at 0.1e-9 17e-9] t v
+    lindex [loop::count_errors $t [list $v] {0.1e-9 8.1e-9 16.1e-9} 32 0.32 1.28] 0
+} -result 0
+
+test window-offset-middle "the offset falls midway between swings" -body {
+    lassign [swings_at 0.25e-9 17e-9] t v
+    format %.0f [expr {[loop::window_offset $t [list $v] {0.1e-9 8.1e-9 16.1e-9} 32 0.32 1.28] * 1e12}]
+} -result 25
+
 test count-errors-one-edge "one feedback edge is no interval" -body {
     loop::count_errors {0 1} [list {0 1}] {0.5} 32 0.2 0.8
 } -returnCodes error -match glob -result "*fewer than two*"

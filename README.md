@@ -18,7 +18,27 @@ tank can swing more than the pair's 1.8 V devices tolerate. A regulator of its o
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic, at the corner named, from single bench runs through `signoff sim` that are
+named in the last column. The sign-off run of CI repeats every one of them and prints what it measured.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| cover_low (GHz) | at most 3.92 | 3.631 | 3.450 | see CI | osc bench |
+| cover_high (GHz) | at least 4.08 | 4.439 | 4.252 | see CI | osc bench |
+| band_overlap (%) | at least 20 | 47.7 | 39.3 | see CI | osc bench |
+| tank_swing (V, stretch) | above 2.4 | 1.89, unmet | 0.80, unmet | see CI | osc bench, default tail code 40 |
+| core_vgd (V, stretch) | at most 1.8 | 1.36 | 1.08 | see CI | osc bench |
+| ref_spur (dBc) | at most -42 | -72.8 | -76.9 | -80.6 | pump bench |
+| phase_error (ps) | within 80 | 7.7 | 8.1 | -0.6 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | see CI | | | pump bench, seeded mismatch at tt |
+| lock_tt_settle, lock_settle (us) | at most 10 | 1.79 | see CI | see CI | loop bench, settling run |
+| lock_tt_count, lock_count | 0 | see CI | unmet, see pending | see CI | loop bench, ten-cycle runs |
+| lock_tt_correction, lock_correction | 0.5 to 2.0 | -2.3 and 2.9, unmet | see CI | see CI | loop bench, ten-cycle runs (first tt run) |
+| power (mW) | at most 45 | 32.5 | | | loop bench, ten-cycle run before lock (first tt run) |
+| jitter, ripple_jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built yet | | | model bench |
+| logic and flow rows | | not built yet | | | logic and flow benches |
+
+The first tt loop run drew 0.37 mA from vdd, 10.86 mA through ldo A and 6.85 mA through ldo B.
 
 Every figure above comes from the schematic netlists in cells/, simulated by the benches through the sign-off
 command. None comes from an extracted layout, because no block is drawn yet, and none comes from the loop model,
