@@ -48,7 +48,9 @@ cases R1 to R3. Where the covering run does not exist yet, the table says
      - Two ten-cycle runs started 200 ps before and 200 ps after lock, the
        model predicting from each cycle's measured error, and a ratio printed
        for each run.
-     - loop bench at tt, ss and ff; the fault updn_swap (pump bench).
+     - loop bench at tt, ss and ff, which prints a ratio for each run; the
+       fault updn_swap on the pump bench. The ratios are unmet for now because
+       of the pump's enable transient, and stand in the pending list.
    * - F5
      - The band search can leave vctrl 0.3 to 0.4 V from mid-range.
      - medium
@@ -67,8 +69,9 @@ cases R1 to R3. Where the covering run does not exist yet, the table says
        corner.
      - high
      - The first div2 on vdd, driven by the drains' swing.
-     - make divider-speed, recorded in the divider speed note, and
-       count_errors of the loop bench at ss.
+     - make divider-speed, recorded in the divider speed note (4.70 GHz at
+       ss and -40 C is met with no margin), and count_errors of the loop bench
+       at ss, which fails at the output buffer and is listed as pending.
    * - F8
      - The power budget carried the output buffer 4.4 mW low.
      - medium
@@ -79,8 +82,9 @@ cases R1 to R3. Where the covering run does not exist yet, the table says
      - medium
      - A minimum tail code that still starts the oscillator on the top band
        at ss, and a return to the default code on cal_fail.
-     - Minimum code chosen in the osc block. The logic's cal_fail case is not
-       yet run.
+     - The osc block takes tail code 24 as the lowest calibration code, whose
+       start-up margin on the top band at ss is 1.27 (osc bench). The logic's
+       cal_fail case is not yet run.
    * - F10
      - The CI time budget left out the fault reruns and the drawn core.
      - medium
@@ -100,7 +104,9 @@ cases R1 to R3. Where the covering run does not exist yet, the table says
      - medium
      - count_errors counts full swings through 20% and 80% of vdd_clk at both
        loaded outputs between successive feedback edges.
-     - loop bench at tt, ss and ff.
+     - loop bench at tt, ss and ff. It shows the case at ss, where the
+       output buffer does not toggle from the drains' swing at the default
+       tail code, and the row stands in the pending list.
    * - R3
      - Power and device stress can be measured at a tail code that the
        product does not use.

@@ -18,19 +18,20 @@ tank can swing more than the pair's 1.8 V devices tolerate. A regulator of its o
 
 ## Results
 
-Figures are from the schematic, at the corner named, from single bench runs through `signoff sim` that are
-named in the last column. The sign-off run of CI repeats every one of them and prints what it measured.
+Figures are from the schematic, at the corner named. The osc and pump figures come from the sign-off run of
+commit 792c48f on a clean clone, and the loop figures from that run where the table says so, or else from the
+first complete loop run at tt through `signoff sim`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 3.92 | 3.631 | 3.450 | see CI | osc bench |
-| cover_high (GHz) | at least 4.08 | 4.439 | 4.252 | see CI | osc bench |
-| band_overlap (%) | at least 20 | 47.7 | 39.3 | see CI | osc bench |
-| tank_swing (V, stretch) | above 2.4 | 1.89, unmet | 0.80, unmet | see CI | osc bench, default tail code 40 |
-| core_vgd (V, stretch) | at most 1.8 | 1.36 | 1.08 | see CI | osc bench |
-| ref_spur (dBc) | at most -42 | -72.8 | -76.9 | -80.6 | pump bench |
-| phase_error (ps) | within 80 | 7.7 | 8.1 | -0.6 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | see CI | | | pump bench, seeded mismatch at tt |
+| cover_low (GHz) | at most 3.92 | 3.631 | 3.450 | 3.846 | osc bench |
+| cover_high (GHz) | at least 4.08 | 4.439 | 4.252 | 4.633 | osc bench |
+| band_overlap (%) | at least 20 | 47.7 | 39.3 | 46.6 | osc bench |
+| tank_swing (V, stretch) | above 2.4 | 1.89, unmet | 0.80, unmet | 2.62 | osc bench, default tail code 40 |
+| core_vgd (V, stretch) | at most 1.8 | 1.36 | 1.08 | 1.68 | osc bench |
+| ref_spur (dBc) | at most -42 | -78.4 | -76.9 | -80.6 | pump bench |
+| phase_error (ps) | within 80 | 7.8 | 8.1 | -0.6 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -17.7 to +19.0 | | | pump bench, seeded mismatch at tt |
 | lock_tt_settle, lock_settle (us) | at most 10 | 1.79 | see CI | see CI | loop bench, settling run |
 | lock_tt_count, lock_count | 0 | see CI | unmet, see pending | see CI | loop bench, ten-cycle runs |
 | lock_tt_correction, lock_correction | 0.5 to 2.0 | -2.3 and 2.9, unmet | see CI | see CI | loop bench, ten-cycle runs (first tt run) |
