@@ -19,8 +19,7 @@ tank can swing more than the pair's 1.8 V devices tolerate. A regulator of its o
 ## Results
 
 Figures are from the schematic, at the corner named. The osc and pump figures come from the sign-off run of
-commit 792c48f on a clean clone, and the loop figures from that run where the table says so, or else from the
-first complete loop run at tt through `signoff sim`.
+commit 792c48f on a clean clone, and so do the loop figures.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -32,14 +31,16 @@ first complete loop run at tt through `signoff sim`.
 | ref_spur (dBc) | at most -42 | -78.4 | -76.9 | -80.6 | pump bench |
 | phase_error (ps) | within 80 | 7.8 | 8.1 | -0.6 | pump bench |
 | phase_error_mismatch (ps) | within 80, 10 samples | -17.7 to +19.0 | | | pump bench, seeded mismatch at tt |
-| lock_tt_settle, lock_settle (us) | at most 10 | 1.79 | see CI | see CI | loop bench, settling run |
-| lock_tt_count, lock_count | 0 | see CI | unmet, see pending | see CI | loop bench, ten-cycle runs |
-| lock_tt_correction, lock_correction | 0.5 to 2.0 | -2.3 and 2.9, unmet | see CI | see CI | loop bench, ten-cycle runs (first tt run) |
-| power (mW) | at most 45 | 32.5 | | | loop bench, ten-cycle run before lock (first tt run) |
+| lock_tt_settle, lock_settle (us) | at most 10 | 1.79 | not settled in the 4.5 us window, unmet | not finished when this was written | loop bench, settling run |
+| lock_tt_count, lock_count | 0 | 0 | outbuf does not toggle, unmet | not finished when this was written | loop bench, ten-cycle runs |
+| lock_tt_correction, lock_correction | 0.5 to 2.0 | -1.90 and 2.88, unmet | vctrl moved -177 and -175 mV against +98 and -19 mV predicted, unmet | not finished when this was written | loop bench, ten-cycle runs |
+| power (mW) | at most 45 | 33.1 | | | loop bench, ten-cycle run before lock |
 | jitter, ripple_jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built yet | | | model bench |
 | logic and flow rows | | not built yet | | | logic and flow benches |
 
-The first tt loop run drew 0.37 mA from vdd, 10.86 mA through ldo A and 6.85 mA through ldo B.
+In the sign-off run at tt the loop drew 0.37 mA from vdd, 10.84 mA through ldo A and 7.19 mA through ldo B. At
+ss the loop bench stopped at the settling run, so the sign-off took none of its ss figures. The ss figures above
+are read from its log.
 
 Every figure above comes from the schematic netlists in cells/, simulated by the benches through the sign-off
 command. None comes from an extracted layout, because no block is drawn yet, and none comes from the loop model,
