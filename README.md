@@ -31,16 +31,16 @@ commit 792c48f on a clean clone, and so do the loop figures.
 | ref_spur (dBc) | at most -42 | -78.4 | -76.9 | -80.6 | pump bench |
 | phase_error (ps) | within 80 | 7.8 | 8.1 | -0.6 | pump bench |
 | phase_error_mismatch (ps) | within 80, 10 samples | -17.7 to +19.0 | | | pump bench, seeded mismatch at tt |
-| lock_tt_settle, lock_settle (us) | at most 10 | 1.79 | not settled in the 4.5 us window, unmet | not finished when this was written | loop bench, settling run |
-| lock_tt_count, lock_count | 0 | 0 | outbuf does not toggle, unmet | not finished when this was written | loop bench, ten-cycle runs |
-| lock_tt_correction, lock_correction | 0.5 to 2.0 | -1.90 and 2.88, unmet | vctrl moved -177 and -175 mV against +98 and -19 mV predicted, unmet | not finished when this was written | loop bench, ten-cycle runs |
+| lock_tt_settle, lock_settle (us) | at most 10 | 1.79 | not settled in the 4.5 us window, unmet | not settled in the 4.5 us window, unmet | loop bench, settling run |
+| lock_tt_count, lock_count | 0 | 0 | outbuf does not toggle, unmet | 0, read from the log | loop bench, ten-cycle runs |
+| lock_tt_correction, lock_correction | 0.5 to 2.0 | -1.90 and 2.88, unmet | vctrl moved -177 and -175 mV against +98 and -19 mV predicted, unmet | vctrl moved -63 and -113 mV against +120 and +8 mV predicted, unmet | loop bench, ten-cycle runs |
 | power (mW) | at most 45 | 33.1 | | | loop bench, ten-cycle run before lock |
 | jitter, ripple_jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built yet | | | model bench |
 | logic and flow rows | | not built yet | | | logic and flow benches |
 
 In the sign-off run at tt the loop drew 0.37 mA from vdd, 10.84 mA through ldo A and 7.19 mA through ldo B. At
-ss the loop bench stopped at the settling run, so the sign-off took none of its ss figures. The ss figures above
-are read from its log.
+ss and ff the loop bench stopped at the settling run, so the sign-off took none of those figures. The ss and ff
+loop figures above are read from the bench logs.
 
 Every figure above comes from the schematic netlists in cells/, simulated by the benches through the sign-off
 command. None comes from an extracted layout, because no block is drawn yet, and none comes from the loop model,
