@@ -53,7 +53,8 @@ proc code_line {name level} {
 
 # Settling run
 # Detector, pump, filter, bias and regulator B stay on transistors; the
-# oscillator and dividers are the phase-domain model fitted above.
+# oscillator and dividers are the phase-domain model fitted above. At the
+# default reltol of 1e-3 the error wandered by 10 ps from cycle to cycle.
 proc settling_deck {fit} {
     global dir header netlist top cells_hd osdi vdd t_ref divide f_target settle_time
     set v_lock [dict get $fit v_lock]
@@ -63,7 +64,7 @@ proc settling_deck {fit} {
 .include $netlist
 .include $top
 .include $cells_hd
-.options method=trap
+.options method=trap reltol=1e-4
 
 vsupply vdd 0 {vdd}
 vsupply_b vdd_b 0 {vdd}
@@ -83,7 +84,7 @@ set num_threads=1
 pre_osdi $osdi
 set wr_singlescale
 set wr_vecnames
-tran 100p $settle_time 0 200p
+tran 50p $settle_time 0 100p
 wrdata [file join $dir settle.txt] v(ref) v(fb)
 .endc
 .end"]
@@ -171,21 +172,30 @@ proc ten_cycle_runs {fit} {
     set t_fb [lindex $fb_edges 0]
     say "feedback edge at [format %.4f [expr {$t_fb * 1e9}]] ns"
 
-    # Start both runs, one a core
+    # Start both runs and the baseline, one a core
     # The pump stays off until half a cycle after the pre-run's feedback edge,
-    # so the feedback edges of both runs follow the pre-run's up to there.
+    # so the feedback edges of both runs follow the pre-run's up to there. The
+    # baseline keeps the pump off to the end, and its vctrl carries what the
+    # oscillator's start-up still does to the filter in the window.
     set cp_en_time [expr {$t_fb + $t_ref / 2}]
     set jobs {}
+    set t_last 0
     foreach {name offset} {before -200e-12 after 200e-12} {
         set first_ref [expr {$t_fb + $t_ref + $offset}]
         set ref_delay [expr {fmod($first_ref - 50e-12, $t_ref)}]
         set t_end [expr {$first_ref + 10.3 * $t_ref}]
+        set t_last [expr {max($t_last, $t_end)}]
         lappend jobs [wave::start [ten_cycle_deck $name $fit $ref_delay $cp_en_time $t_end $codes]]
         say "ten-cycle run $name started"
     }
+    lappend jobs [wave::start [ten_cycle_deck held $fit 2e-9 1 $t_last $codes]]
+    say "baseline run with the pump held off started"
     foreach job $jobs {
         wave::finish $job
     }
+    set held [wave::read [file join $dir held.txt]]
+    set t_held [dict get $held time]
+    set v_held [dict get $held v(xtop.vctrl)]
 
     set results {}
     foreach name {before after} {
@@ -223,11 +233,9 @@ proc ten_cycle_runs {fit} {
         foreach edge $ref_edges {
             lappend samples [expr {$edge - 1e-9}]
         }
-        set v_start [wave::at $t $vctrl [lindex $samples 0]]
-        set measured {}
-        foreach sample [lrange $samples 1 end] {
-            lappend measured [expr {[wave::at $t $vctrl $sample] - $v_start}]
-        }
+        set measured [loop::relative_changes $t $vctrl $t_held $v_held $samples]
+        set drift [expr {[wave::at $t_held $v_held [lindex $samples end]] - [wave::at $t_held $v_held [lindex $samples 0]]}]
+        say "run $name baseline moved [format %.2f [expr {$drift * 1e3}]] mV over the same samples"
         set predicted {}
         set start [lindex [loop::predict_vctrl $history $icp $r_filter $c1 $c2 [lrange $samples 0 0]] 0]
         foreach value [loop::predict_vctrl $history $icp $r_filter $c1 $c2 [lrange $samples 1 end]] {
@@ -281,9 +289,18 @@ if {[catch {
     say "settling run started"
     set results [ten_cycle_runs $fit]
     wave::finish $settle_job
-    lassign [settling_result] settle final
-    wave::figure settle_us [expr {$settle * 1e6}]
-    wave::figure settle_final_ps [expr {$final * 1e12}]
+
+    # An unsettled run leaves settle_us out, so that only its own row fails
+    if {[catch {settling_result} settled]} {
+        if {![string match "*has not stayed*" $settled]} {
+            error $settled
+        }
+        say "no settling time: $settled"
+    } else {
+        lassign $settled settle final
+        wave::figure settle_us [expr {$settle * 1e6}]
+        wave::figure settle_final_ps [expr {$final * 1e12}]
+    }
 
     set count_errors 0
     foreach name {before after} {

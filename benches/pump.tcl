@@ -78,6 +78,11 @@ xcp_up high 0 0 high out_up iref_up vdd vdd 0 cp
 xbias_dn iref_dn vref_dn vmid_dn vgate_dn vdd 0 bias
 xcp_dn 0 high high 0 out_dn iref_dn vdd vdd 0 cp
 
+* UP and DN both on, pump disabled
+vout_off out_off 0 $v_lock
+xbias_off iref_off vref_off vmid_off vgate_off vdd 0 bias
+xcp_off high 0 high 0 out_off iref_off 0 vdd 0 cp
+
 .control
 set num_threads=1
 op
@@ -85,28 +90,24 @@ set wr_singlescale
 set wr_vecnames
 let i_up = i(vout_up)
 let i_dn = -i(vout_dn)
+let i_off_up = i(vout_off)
 let v_one = v(vdd)
-wrdata [file join $dir pump_currents.txt] v_one i_up i_dn
+wrdata [file join $dir pump_currents.txt] v_one i_up i_dn i_off_up
 .endc
 .end"]
     wave::run $deck
     set data [wave::read [file join $dir pump_currents.txt]]
-    return [list [lindex [dict get $data i_up] 0] [lindex [dict get $data i_dn] 0]]
+    set currents {}
+    foreach name {i_up i_dn i_off_up} {
+        lappend currents [lindex [dict get $data $name] 0]
+    }
+    return $currents
 }
 
-# Closed loop
-# Detector, pump, filter, bias and regulator B are transistors, with the
-# phase-domain oscillator and divider at the measured gain.
-proc closed_loop {fit} {
-    global dir header netlist top osdi vdd vdd_clk
-    global t_ref divide f_target c_vctrl cycles t_start
-    set kvco [dict get $fit kvco]
-    set v_lock [dict get $fit v_lock]
-
-    # Start in lock: vctrl at the 4.0 GHz voltage, fb's 50% point on the reference's
-    set phi0 [expr {-2 * acos(-1) * fmod($t_start / $t_ref, 1.0)}]
-    set t_stop [expr {$t_start + ($cycles + 0.5) * $t_ref}]
-    set deck [write_deck [file join $dir pump_loop.sp] "* Benco pump closed loop
+# Detector, pump, filter, bias and regulator B, with the hold switch open
+proc pump_deck_start {title} {
+    global header netlist top
+    return "* $title
 .include $header
 .include $netlist
 .include $top
@@ -114,17 +115,64 @@ proc closed_loop {fit} {
 .options method=trap reltol=1e-4
 
 vsupply vdd 0 {vdd}
-vref_source ref_source 0 pulse(0 1.8 [expr {$t_start - 50e-12}] 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)
-rref_source ref_source ref 50
-
 xpump ref fb vctrl pe hold cp_en vref vmid vgate vdd_clk vdd 0 benco_pump
 xldob vdd vdd_clk vref vdd 0 ldo ratio=2.0
+vhold_in hold_in 0 0
+xhold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2"
+}
+
+# Step of vctrl when the pump is enabled
+# The detector sees no edge, so the pump's switches rest on the dump and
+# only cp_en moves. Its flops start reset.
+proc enable_step {v_lock} {
+    global dir
+    set t_enable 20e-9
+    set t_stop 200e-9
+    set deck [write_deck [file join $dir pump_enable.sp] "[pump_deck_start {Benco pump enable step}]
+vref_in ref 0 0
+vfb_in fb 0 0
+xvaractors vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ the varactor network seen through its coupling capacitors
+ven_in cp_en_in 0 pwl(0 0 $t_enable 0 [expr {$t_enable + 100e-12}] {vdd})
+xcp_en cp_en_in 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
+
+.ic v(vctrl)=$v_lock v(xpump.xlpf.mid)=$v_lock v(xpump.xpfd.qup)=0 v(xpump.xpfd.qdn)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 50p $t_stop 0 250p
+wrdata [file join $dir pump_enable.txt] v(vctrl) v(cp_en)
+.endc
+.end"]
+    wave::run $deck
+    set data [wave::read [file join $dir pump_enable.txt]]
+    set t [dict get $data time]
+    set vctrl [dict get $data v(vctrl)]
+    set before [wave::at $t $vctrl [expr {$t_enable - 1e-9}]]
+    set after [wave::at $t $vctrl [expr {$t_stop - 1e-9}]]
+    return [expr {$after - $before}]
+}
+
+# Closed loop
+# Detector, pump, filter, bias and regulator B are transistors, with the
+# phase-domain oscillator and divider at the measured gain.
+proc closed_loop {fit} {
+    global dir osdi vdd_clk
+    global t_ref divide f_target c_vctrl cycles t_start
+    set kvco [dict get $fit kvco]
+    set v_lock [dict get $fit v_lock]
+
+    # Start in lock: vctrl at the 4.0 GHz voltage, fb's 50% point on the reference's
+    set phi0 [expr {-2 * acos(-1) * fmod($t_start / $t_ref, 1.0)}]
+    set t_stop [expr {$t_start + ($cycles + 0.5) * $t_ref}]
+    set deck [write_deck [file join $dir pump_loop.sp] "[pump_deck_start {Benco pump closed loop}]
+vref_source ref_source 0 pulse(0 1.8 [expr {$t_start - 50e-12}] 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)
+rref_source ref_source ref 50
 nosc vctrl fb phase 0 pump_osc
 .model pump_osc phase_osc f0=$f_target kvco=$kvco vc0=$v_lock n=$divide fref=[expr {1.0 / $t_ref}] vhigh=$vdd_clk cin=$c_vctrl phi0=$phi0
 
-* controls, and the controller's synchroniser on pe
-vhold_in hold_in 0 0
-xhold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+* cp_en, and the controller's synchroniser on pe
 ven_in cp_en_in 0 {vdd}
 xcp_en cp_en_in 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
 xpe_load pe 0 0 vdd vdd pe_sync sky130_fd_sc_hd__buf_2
@@ -157,7 +205,14 @@ if {[catch {pump_currents [dict get $fit v_lock]} currents]} {
     puts stderr "pump bench: $currents"
     exit 1
 }
-lassign $currents i_up i_dn
+lassign $currents i_up i_dn i_off
+
+# Enable step
+if {[catch {enable_step [dict get $fit v_lock]} enable_step]} {
+    puts stderr "pump bench: $enable_step"
+    exit 1
+}
+say "vctrl moved [format %.2f [expr {$enable_step * 1e3}]] mV when the pump was enabled"
 
 # Closed loop and its measurements
 if {[catch {
@@ -186,8 +241,10 @@ wave::figure kvco_mhz_v [expr {[dict get $fit kvco] / 1e6}]
 wave::figure vctrl_lock_v [dict get $fit v_lock]
 wave::figure icp_up_ua [expr {$i_up * 1e6}]
 wave::figure icp_dn_ua [expr {$i_dn * 1e6}]
+wave::figure icp_disabled_ua [expr {$i_off * 1e6}]
 wave::figure spe_ps [expr {[dict get $result mean] * 1e12}]
 wave::figure spe_drift_ps [expr {[dict get $result drift] * 1e12}]
 wave::figure vctrl_ripple_mv [expr {($high - $low) * 1e3}]
 wave::figure spur_dbc $spur
+wave::figure enable_step_mv [expr {$enable_step * 1e3}]
 puts "pump: finished in [expr {[clock seconds] - $started}] s"

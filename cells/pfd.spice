@@ -32,7 +32,7 @@ xm sbm mb m vdd vss pfd_nand2 wn=0.42 wp=0.42
 xmb rb m mb vdd vss pfd_nand2 wn=0.42 wp=0.42
 xsets ck m rb sbs vdd vss pfd_nand3 wn=1.8 wp=1.3 $ clock-to-output path
 xq sbs qb q vdd vss pfd_nand2 wn=1.3 wp=2.6
-xqb rb q qb vdd vss pfd_nand2
+xqb rb q qb vdd vss pfd_nand2 wn=1.3 wp=2.6 $ drives the pump drive and the flag logic
 .ends pfd_flop
 
 * Edge-triggered D flip-flop, rising edge
@@ -47,13 +47,13 @@ xqb q n3 qb vdd vss pfd_nand2
 
 * Complementary switch drive
 * outb goes through an always-on transmission gate so that both outputs
-* see two stages. wn and wp skew the output stages.
-.subckt pfd_drive q out outb vdd vss wn=1.3 wp=2.6
+* see two stages. wn and wp skew the out stage, wnb and wpb the outb stage.
+.subckt pfd_drive q out outb vdd vss wn=1.3 wp=2.6 wnb=1.3 wpb=2.6
 xi1 q qn vdd vss pfd_inv wn=0.65 wp=1.3
 xi2 qn out vdd vss pfd_inv wn={wn} wp={wp}
 xtn q vdd qt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xi1's delay
 xtp q vss qt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi3 qt outb vdd vss pfd_inv wn={wn} wp={wp}
+xi3 qt outb vdd vss pfd_inv wn={wnb} wp={wpb}
 .ends pfd_drive
 
 .subckt pfd ref fb up upb dn dnb pe vdd_clk vss
@@ -72,21 +72,23 @@ xdn ckf qdn qdnb rb vdd_clk vss pfd_flop
 
 * Reset
 * The outputs are taken from the flops' qb, which rises one gate after rb
-* falls. The four inverters stretch the reset so that both pump switches
-* stay fully on for about 200 ps and no dead zone is left.
+* falls. The four inverters hold the later flop's qb low for about 300 ps,
+* so that its pulse reaches the rail and both pump switches are fully on.
+* With a 200 ps reset the later pulse was cut off before it settled, and the
+* detector's gain near zero error rose to twice its value at 300 ps.
 xboth qup qdn rst0 vdd_clk vss pfd_nand2
-xrd1 rst0 rst1 vdd_clk vss pfd_inv wn=0.42 wp=0.84
+xrd1 rst0 rst1 vdd_clk vss pfd_inv wn=0.42 wp=0.84 l=0.3 $ long channel sets most of the stretch
 xrd2 rst1 rst2 vdd_clk vss pfd_inv wn=0.42 wp=0.84
 xrd3 rst2 rst3 vdd_clk vss pfd_inv wn=0.65 wp=1.3
 xrd4 rst3 rb vdd_clk vss pfd_inv wn=2 wp=4 $ drives eight flop gates
 
 * Pump drive
 * Each output drives 10 fF of switch gate and 5 fF of wire. up rises slowly,
-* so the UP dump switch stays partly on through the reset overlap. The charge
-* it diverts offsets the charge that the UP steering node puts on vctrl at
-* turn-on, which otherwise set a static phase error near -40 ps at typical.
-xdrvup qupb upb up vdd_clk vss pfd_drive wn=5 wp=0.42 $ fast fall, slow rise
-xdrvdn qdnb dnb dn vdd_clk vss pfd_drive wn=0.8 wp=4 $ fast rise, so the DN switches make before they break
+* so the UP dump switch stays partly on at the start of each UP pulse, and
+* upb rises slowly, so the UP switch turns off late. dn falls slowly for the
+* same late turn-off of DN, which sets the zero-error charge near zero.
+xdrvup qupb upb up vdd_clk vss pfd_drive wn=5 wp=0.42 wnb=5 wpb=0.42 $ fast fall, slow rise
+xdrvdn qdnb dnb dn vdd_clk vss pfd_drive wn=0.8 wp=4 wnb=0.42 wpb=4 $ fast rise, so the DN switches make before they break
 
 * Exclusive part of up and dn
 * Take the flag from the flops' qb, ahead of the skewed pump drive

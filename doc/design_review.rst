@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they could
 show. The table keeps each failing case, its severity, the fix that the plan now
 carries and the test or run that covers it. A second review of the plan added
-cases R1 to R3. Where the covering run does not exist yet, the table says
-"not yet run".
+cases R1 to R3, and a review of the first transistor loop added L1 to L10.
+Where the covering run does not exist yet, the table says "not yet run".
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +49,8 @@ cases R1 to R3. Where the covering run does not exist yet, the table says
        model predicting from each cycle's measured error, and a ratio printed
        for each run.
      - loop bench at tt, ss and ff, which prints a ratio for each run; the
-       fault updn_swap on the pump bench. The ratios are unmet for now because
-       of the pump's enable transient, and stand in the pending list.
+       fault updn_swap on the pump bench. The enable transient that spoiled
+       the first ratios is case L2.
    * - F5
      - The band search can leave vctrl 0.3 to 0.4 V from mid-range.
      - medium
@@ -116,3 +116,68 @@ cases R1 to R3. Where the covering run does not exist yet, the table says
        runs.
      - Not yet run, because peakdet comes with the logic. The runs use the
        default code until then, and the case stands in the pending list.
+   * - L1
+     - vgate is a fixed tap and the tail a resistor, so the tail current
+       follows the threshold (5.7, 10.2 and 13.4 mA at code 40 at ss, tt
+       and ff).
+     - high
+     - vgate from a replica of a pair finger on a copy of the tail resistor.
+     - Not yet run.
+   * - L2
+     - The pump's bias collapsed while cp_en was low, and its enable pulled
+       vctrl down by about 180 mV in both ten-cycle runs.
+     - high
+     - The sources, sinks and replica stay biased, and cp_en only steers
+       both currents into the dump.
+     - The pump bench prints enable_step_mv and icp_disabled_ua at every
+       corner, and the loop bench's correction ratios at tt.
+   * - L3
+     - The whole CI run took 72.6 minutes, with the loop bench near 40
+       minutes a corner.
+     - high
+     - Transistor runs started from steady state, no more ngspice processes
+       than cores.
+     - Not yet run. CI prints each bench's time by corner.
+   * - L4
+     - The TSPC dividers that make the logic clocks lose their state at
+       125 MHz at ff, 125 C.
+     - high
+     - A static divider makes clk, and the cnt_clk stage gets keepers.
+     - Not yet run.
+   * - L5
+     - At ss the drains swing about 0.28 V at code 40 and outbuf does not
+       toggle.
+     - high
+     - L1, and a buffer input that toggles from the smallest calibrated
+       drain swing.
+     - lock_count at ss, which stands in the pending list. The divider speed
+       run from that swing is not yet run.
+   * - L6
+     - The first div2 loads one drain only.
+     - low
+     - An identical dummy on drv_n.
+     - Not yet run.
+   * - L7
+     - Amplitude, current and stress are read before the oscillator and
+       ldo A settle.
+     - high
+     - Read every such figure at steady state, and sweep ldo A's DC load to
+       17 mA.
+     - Not yet run.
+   * - L8
+     - The settling run stops at 4.5 us, before it settles at ss and ff.
+     - medium
+     - Run until settled, at most 11 us, and find the cause at ss and ff.
+     - Not yet run. lock_settle stands in the pending list.
+   * - L9
+     - The first div2 and its dummy load the tank by an amount that vdd
+       sets, which pushes the oscillator.
+     - high
+     - Couple both through MIM with a quiet bias.
+     - Not yet run.
+   * - L10
+     - The first div2's clocked gates see the drain peak, over the 1.98 V
+       rule at the top code.
+     - high
+     - As L9, and stress figures for every device on the drains.
+     - Not yet run.

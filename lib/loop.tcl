@@ -1,5 +1,7 @@
 # Loop measurement
 
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
 namespace eval loop {}
 
 # Pair each reference edge with the nearest feedback edge
@@ -180,6 +182,22 @@ proc loop::predict_vctrl {pairs icp r c1 c2 sample_times} {
         lappend predicted $v
     }
     return $predicted
+}
+
+# Change of v since the first sample time, less the same change of a baseline
+# The baseline is the same circuit with the pump held off, so what the
+# oscillator's start-up and the regulators' recovery do to v cancels.
+proc loop::relative_changes {t v t_base v_base sample_times} {
+    if {[llength $sample_times] < 2} {
+        error "loop::relative_changes: fewer than two sample times"
+    }
+    set first [lindex $sample_times 0]
+    set v0 [expr {[wave::at $t $v $first] - [wave::at $t_base $v_base $first]}]
+    set changes {}
+    foreach sample [lrange $sample_times 1 end] {
+        lappend changes [expr {[wave::at $t $v $sample] - [wave::at $t_base $v_base $sample] - $v0}]
+    }
+    return $changes
 }
 
 # Least-squares ratio of measured to predicted changes

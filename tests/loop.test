@@ -139,3 +139,26 @@ test ratio-zero "no predicted change fails" -body {
 } -returnCodes error -match glob -result "*too small*"
 
 cleanupTests
+
+# A ramp of 1 mV/ns on both, and a 5 mV step at 10 ns on the run alone
+set ramp_t {0 10e-9 10.001e-9 20e-9 30e-9}
+set base_v {0.8 0.81 0.81 0.82 0.83}
+set run_v {0.8 0.81 0.815 0.825 0.835}
+
+test relative-changes-step "the baseline's ramp cancels and the run's step remains" -body {
+    lmap value [loop::relative_changes $ramp_t $run_v $ramp_t $base_v {5e-9 15e-9 25e-9}] {format %.2f [expr {$value * 1e3}]}
+} -result {5.00 5.00}
+
+test relative-changes-sign "a step down gives a negative change, and swapping run and baseline flips it" -body {
+    list [format %.2f [expr {[lindex [loop::relative_changes $ramp_t $base_v $ramp_t $run_v {5e-9 25e-9}] 0] * 1e3}]] \
+        [format %.2f [expr {[lindex [loop::relative_changes $ramp_t $run_v $ramp_t $base_v {5e-9 25e-9}] 0] * 1e3}]]
+} -result {-5.00 5.00}
+
+test relative-changes-outside "a sample after the baseline ends fails" -body {
+    loop::relative_changes $ramp_t $run_v {0 10e-9} {0.8 0.81} {5e-9 25e-9}
+} -returnCodes error -match glob -result "*outside the data*"
+
+test relative-changes-one "a single sample time fails" -body {
+    loop::relative_changes $ramp_t $run_v $ramp_t $base_v {5e-9}
+} -returnCodes error -match glob -result "*fewer than two*"
+

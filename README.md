@@ -88,10 +88,12 @@ note in doc/.
 | Bench | What it runs | Figures |
 |---|---|---|
 | osc | The oscillator with coil, choke, tail, bias, ldo A and its real loads, at every coarse band at both ends of vctrl, and at the default and top tail codes | cover_low_ghz, cover_high_ghz, overlap_pct, tank_vdiff_v, vgd_max_v, and the device stress beside them |
-| pump | Kvco from two short oscillator runs, then pfd, cp, lpf and bias on transistors with ldo B, in a loop around the phase-domain oscillator of that gain | spe_ps, spur_dbc |
-| loop | A band search and Kvco fit on the oscillator, the settling run (pfd, cp, lpf, bias and ldo B on transistors, oscillator and dividers as the fitted phase-domain model) from 0.5 ns off lock, and two ten-cycle runs with every block on transistors, started 200 ps before and 200 ps after lock | settle_us, count_errors, correction_ratio (one for each run), power_mw with each supply's current |
+| pump | Kvco from two short oscillator runs, then pfd, cp, lpf and bias on transistors with ldo B, in a loop around the phase-domain oscillator of that gain, and the step of vctrl when cp_en rises | spe_ps, spur_dbc, enable_step_mv, icp_up_ua, icp_dn_ua, icp_disabled_ua |
+| loop | A band search and Kvco fit on the oscillator, the settling run (pfd, cp, lpf, bias and ldo B on transistors, oscillator and dividers as the fitted phase-domain model) from 0.5 ns off lock, and two ten-cycle runs with every block on transistors, started 200 ps before and 200 ps after lock, beside a third with the pump held off | settle_us, count_errors, correction_ratio (one for each run), power_mw with each supply's current |
 
 The ten-cycle runs count full swings through 20% and 80% of vdd_clk at both loaded outputs between successive
 feedback edges, so a cycle counts only when the output clock really toggles. The correction ratio compares the
 change of vctrl, read 1 ns ahead of every reference edge, with the change that the filter's equations predict
-from each cycle's measured phase error and the planned pump current.
+from each cycle's measured phase error and the planned pump current. The change of vctrl in the run with the
+pump held off is taken from each run's change first, because the oscillator's start-up still draws on vctrl
+through the filter in the window.
