@@ -18,8 +18,8 @@ tank can swing more than the pair's 1.8 V devices tolerate. A regulator of its o
 
 ## Results
 
-Figures are from the schematic, at the corner named. The osc and pump figures come from the sign-off run of
-commit 792c48f on a clean clone, and so do the loop figures.
+Figures are from the schematic, at the corner named, and come from the sign-off run of commit d7f53ab on a
+clean clone (CI run of this change).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -28,24 +28,41 @@ commit 792c48f on a clean clone, and so do the loop figures.
 | band_overlap (%) | at least 20 | 47.7 | 39.3 | 46.6 | osc bench |
 | tank_swing (V, stretch) | above 2.4 | 1.89, unmet | 0.80, unmet | 2.62 | osc bench, default tail code 40 |
 | core_vgd (V, stretch) | at most 1.8 | 1.36 | 1.08 | 1.68 | osc bench |
-| ref_spur (dBc) | at most -42 | -78.4 | -76.9 | -80.6 | pump bench |
-| phase_error (ps) | within 80 | 7.8 | 8.1 | -0.6 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | -17.7 to +19.0 | | | pump bench, seeded mismatch at tt |
-| lock_tt_settle, lock_settle (us) | at most 10 | 1.79 | not settled in the 4.5 us window, unmet | not settled in the 4.5 us window, unmet | loop bench, settling run |
-| lock_tt_count, lock_count | 0 | 0 | outbuf does not toggle, unmet | 0, read from the log | loop bench, ten-cycle runs |
-| lock_tt_correction, lock_correction | 0.5 to 2.0 | -1.90 and 2.88, unmet | vctrl moved -177 and -175 mV against +98 and -19 mV predicted, unmet | vctrl moved -63 and -113 mV against +120 and +8 mV predicted, unmet | loop bench, ten-cycle runs |
-| power (mW) | at most 45 | 33.1 | | | loop bench, ten-cycle run before lock |
+| ref_spur (dBc) | at most -42 | -78.7 | -76.8 | -78.1 | pump bench |
+| phase_error (ps) | within 80 | -18.8 | 15.7 | -27.3 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -63.9 to -9.0 | | | pump bench, seeded mismatch at tt |
+| lock_tt_settle, lock_settle (us) | at most 10 | 1.58 | 2.18 | 1.36 | loop bench, settling run |
+| lock_tt_count, lock_count | 0 | 0 | 20 of 20 periods, outbuf does not toggle, unmet | 0 | loop bench, ten-cycle runs |
+| lock_tt_correction, lock_correction | 0.5 to 2.0 | 1.77 and 0.95 | 0.92 and 0.42, unmet | 1.12 and 0.57 | loop bench, ten-cycle runs (before lock, after lock) |
+| power (mW) | at most 45 | 34.7 | | | loop bench, ten-cycle run before lock |
 | jitter, ripple_jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built yet | | | model bench |
 | logic and flow rows | | not built yet | | | logic and flow benches |
 
-In the sign-off run at tt the loop drew 0.37 mA from vdd, 10.84 mA through ldo A and 7.19 mA through ldo B. At
-ss and ff the loop bench stopped at the settling run, so the sign-off took none of those figures. The ss and ff
-loop figures above are read from the bench logs.
+In the sign-off run at tt the loop drew 0.78 mA from vdd, 11.21 mA through ldo A and 7.28 mA through ldo B.
+The settling runs settled to -17.4, 19.1 and -26.5 ps at tt, ss and ff.
+
+The pump delivers 197 uA at tt (170 uA at ss and 225 uA at ff, where Icp follows vref over the bias block's
+resistor). Raising cp_en moves vctrl by at most 0.013 mV at any corner, and with cp_en low the output carries
+at most 25 nA (pump bench, enable_step_mv and icp_disabled_ua).
 
 Every figure above comes from the schematic netlists in cells/, simulated by the benches through the sign-off
 command. None comes from an extracted layout, because no block is drawn yet, and none comes from the loop model,
 which is not built yet. The rows that are not met, and every part of the specification that is not built yet,
 stand in signoff/pending.
+
+## Bench time
+
+Wall time of each bench in minutes, from the same sign-off run on 8 cores, where the benches run side
+by side. The whole .ci/run took 96 minutes, against the 35 minutes that the plan budgets and the 120 minutes at which CI is
+stopped.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 17 | 12 | 17 |
+| pump | 11 | 10 | 12 |
+| loop | 59 | 48 | 70 |
+
+The ten mismatch samples of the pump bench took 7 to 11 minutes each.
 
 ## Getting started
 
@@ -56,9 +73,10 @@ make loop     # builds the behavioural model, then runs the loop bench at the ty
 make test     # builds, then runs the tests of the project's own measurement code
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/benco.toml`), which takes about half an hour on
-8 cores. `make divider-speed` sweeps the first divider's input at the slow corners and rewrites the divider speed
-note in doc/.
+`make signoff` runs the whole sign-off (`signoff run signoff/benco.toml`), which takes about an hour and a half
+on 8 cores (see the bench time table). `signoff run signoff/osc_core.toml` judges the drawn oscillator core,
+which is not drawn yet, so its one row stands open. `make divider-speed` sweeps the first divider's input at
+the slow corners and rewrites the divider speed note in doc/.
 
 ## Tools
 
