@@ -4,7 +4,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 OSDI := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
 
-.PHONY: all osdi test loop signoff clean
+.PHONY: all osdi test loop signoff clean rtl-check logic
 
 all: osdi
 
@@ -22,6 +22,16 @@ test: osdi
 # Run the loop bench at the typical corner
 loop: osdi
 	signoff sim signoff/benco.toml loop --corner tt
+
+# Synthesise the controller to generic cells, which shows that it is synthesisable
+rtl-check:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/*.sv --top ctrl; synth -top ctrl; check -assert; tee -o build/rtl/stat.txt stat"
+	@grep -E "cells|DFF" build/rtl/stat.txt
+
+# Run the logic bench
+logic:
+	$(TCLSH) benches/logic.tcl
 
 # Run the whole sign-off
 signoff: osdi
