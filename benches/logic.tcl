@@ -1,0 +1,75 @@
+# Controller logic bench
+
+set started [clock seconds]
+set root [pwd]
+source [file join $root lib wave.tcl]
+source [file join $root lib logic.tcl]
+
+proc say {text} {
+    puts "logic bench: $text"
+    flush stdout
+}
+
+proc give_up {text} {
+    puts stderr "logic bench: $text"
+    exit 1
+}
+
+# Work in the sign-off's run folder, or in build/ by hand
+if {[info exists ::env(SIGNOFF_DIR)]} {
+    set run_dir [file normalize $::env(SIGNOFF_DIR)]
+} else {
+    set run_dir [file join $root build logic]
+}
+file mkdir $run_dir
+
+# Compile the controller with its testbench
+set sources [concat [lsort [glob -nocomplain [file join $root rtl *.sv]]] \
+                    [lsort [glob -nocomplain [file join $root benches logic *.sv]]]]
+if {[llength $sources] < 2} {
+    give_up "no sources under rtl/ or benches/logic/"
+}
+set image [file join $run_dir logic.vvp]
+say "compiling [llength $sources] files"
+if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} message]} {
+    give_up "iverilog failed: $message"
+}
+if {$message ne ""} {
+    puts $message
+}
+
+# Run it, echoing each case as it finishes
+say "running the testbench"
+set log_path [file join $run_dir logic.log]
+set log [open $log_path w]
+set pipe [open |[list vvp -n $image 2>@1] r]
+set text ""
+while {[gets $pipe line] >= 0} {
+    puts $log $line
+    append text $line \n
+    if {[regexp {^CASE (\S+) (PASS|FAIL)(?: (.*))?$} $line -> name result detail]} {
+        say [expr {$detail eq "" ? "$name: [string tolower $result]" : "$name: [string tolower $result] ($detail)"}]
+    } elseif {[regexp {^NOTE (.+)$} $line -> note]} {
+        say "  $note"
+    }
+}
+close $log
+if {[catch {close $pipe} message]} {
+    give_up "vvp failed: $message"
+}
+
+# Read the log
+if {[catch {logic::parse $text} parsed]} {
+    give_up "$parsed (log in $log_path)"
+}
+set figures [logic::figures $parsed]
+dict for {name entry} [dict get $parsed cases] {
+    if {[lindex $entry 0] eq "FAIL"} {
+        say "miss: $name"
+    }
+}
+
+foreach name {failures unknown_outputs cases} {
+    wave::figure $name [dict get $figures $name] %.0f
+}
+say "finished in [expr {[clock seconds] - $started}] s"
