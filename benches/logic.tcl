@@ -42,7 +42,9 @@ if {$message ne ""} {
 say "running the testbench"
 set log_path [file join $run_dir logic.log]
 set log [open $log_path w]
-set pipe [open |[list vvp -n $image 2>@1] r]
+if {[catch {open |[list vvp -n $image 2>@1] r} pipe]} {
+    give_up "vvp failed to start: $pipe"
+}
 set text ""
 while {[gets $pipe line] >= 0} {
     puts $log $line
