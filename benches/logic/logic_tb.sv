@@ -206,6 +206,7 @@ module logic_tb;
         model.freq_step       = 0.0;
         model.divider_limit   = 10e9;
         model.pump_stuck      = 0;
+        model.vctrl_forced    = -1.0;
         model.trip_code       = 37;
         model.drop_toggles    = 0;
         model.clk_delay       = 1.0;
@@ -504,6 +505,44 @@ module logic_tb;
                            (model.band_frequency(coarse, fine) - 4.0e9) / 1e6));
     endtask
 
+    task automatic vctrl_at_rail();
+        bit reached;
+        real limit;
+        start_case("vctrl_at_rail");
+        model.vctrl_forced = 0.35;
+        wait_state(LOCKED, 150.0, reached);
+        limit = $realtime + 60000.0;
+        while ($realtime < limit) begin
+            @(posedge clk);
+            if (lock) begin
+                fail("lock asserted with vctrl held at its rail");
+                break;
+            end
+        end
+        end_case($sformatf("no lock in 60 us of LOCKED, codes %0d/%0d", coarse, fine));
+    endtask
+
+    task automatic enable_cycle();
+        bit reached;
+        real lock_us, enable_time;
+        start_case("enable_cycle");
+        wait_lock(150.0, reached);
+
+        // Clear enable in lock, then set it again
+        write_reg(CTRL_REG, 8'h04);
+        repeat (3) @(posedge clk);
+        if (state != IDLE || ldo_en || lock || cp_en || !hold) fail("enable cleared, but the loop is not shut down");
+        #1000;
+        write_reg(CTRL_REG, 8'h05);
+        enable_time = $realtime;
+        repeat (3) @(posedge clk);
+        if (state != SOFTSTART || !ldo_en) fail("enable set, but the soft-start did not begin");
+        wait_lock(150.0, reached);
+        lock_us = ($realtime - enable_time) / 1000.0;
+        if (reached) check_landing();
+        end_case($sformatf("lock %0.1f us after enable", lock_us));
+    endtask
+
     initial begin
         rst_n            = 1'b0;
         reg_addr         = STATUS_REG;
@@ -525,6 +564,8 @@ module logic_tb;
         reset_restart();
         manual_codes();
         cp_en_stuck_low();
+        vctrl_at_rail();
+        enable_cycle();
 
         $display("UNKNOWN %0d", unknown_outputs);
         $display("DONE %0d %0d", cases_run, cases_failed);

@@ -32,6 +32,7 @@ module loop_model (
     real    freq_step     = 0.0;
     real    divider_limit = 10e9;
     bit     pump_stuck    = 0;
+    real    vctrl_forced  = -1.0;
     integer trip_code     = 37;
     integer drop_toggles  = 0;
     real    clk_delay     = 1.0;
@@ -134,6 +135,7 @@ module loop_model (
         end else begin
             vctrl = vc1;
         end
+        if (vctrl_forced >= 0.0) vctrl = vctrl_forced;
 
         pe <= #0.5 (pfd_error * REF_PERIOD > 0.2 || pfd_error * REF_PERIOD < -0.2);
     end

@@ -133,6 +133,8 @@ pump and peak detector, and prints failures, unknown_outputs and cases.
 | reset_restart | rst_n pulsed during FINE, then restart written during AMPCAL: lock after each |
 | manual_codes | written codes on the outputs, no search, lock |
 | cp_en_stuck_low | pump stuck off: lock never asserts in 60 us of LOCKED |
+| vctrl_at_rail | vctrl held at 0.35 V from the start: lock never asserts in 60 us of LOCKED |
+| enable_cycle | enable cleared in lock shuts the loop down, and setting it again soft-starts and locks |
 
 Every case also checks on each clock that cp_en is never high with hold, that the loop stays held through search
 and calibration, and that no bias code under 24 is applied outside manual mode.
