@@ -80,32 +80,12 @@ module band_search #(
                          || (rejected_valid && count + 16'd1 < rejected_count);
 
     // Update the successive approximation
-    always_comb begin
-        result_next         = result;
-        kept_next           = kept_count;
-        rejected_next       = rejected_count;
-        kept_valid_next     = kept_valid;
-        rejected_valid_next = rejected_valid;
-        if (step == MEASURE) begin
-            if (too_fast) begin
-                result_next     = result | mask;
-                kept_next       = count;
-                kept_valid_next = 1'b1;
-            end else begin
-                rejected_next       = count;
-                rejected_valid_next = 1'b1;
-            end
-        end else begin
-            if (too_fast) begin
-                kept_next       = count;
-                kept_valid_next = 1'b1;
-            end else begin
-                rejected_next       = count;
-                rejected_valid_next = 1'b1;
-            end
-        end
-        mask_next = mask >> 1;
-    end
+    assign result_next         = (step == MEASURE && too_fast) ? result | mask : result;
+    assign mask_next           = mask >> 1;
+    assign kept_next           = too_fast ? count : kept_count;
+    assign kept_valid_next     = kept_valid || too_fast;
+    assign rejected_next       = too_fast ? rejected_count : count;
+    assign rejected_valid_next = rejected_valid || !too_fast;
 
     // Pick the final band, or the range edge that the target lies beyond
     assign fast_distance = kept_next - window;
