@@ -27,15 +27,20 @@ xcoil tank_p tank_n vss vss coil
 xchoke drv_p drv_n vdd_osc vss choke
 xtail tail b5 b4 b3 b2 b1 b0 vdd_osc vss osc_tail
 
-* output buffer and feedback dividers
+* output buffer, peak detector and feedback dividers
+* The dummy first divider keeps the two drains equally loaded, and its output
+* carries a copy of the second divider's clock load.
 xbuf drv_p drv_n clk_p clk_n vdd_clk vss outbuf
-xdiv2a drv_p div2_q div2_qb vdd vss div2
+xpeakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd vss peakdet
+xdiv2a drv_p div2_q div2_qb vdd vss div2_drain
+xdiv2a_dummy drv_n dummy_q dummy_qb vdd vss div2_drain
+xdummy_load dummy_q vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xdiv2b div2_q div4_q div4_qb vdd_clk vss div2
 xdiv8 div4_q fb vdd_clk vss div8
 
 * logic clocks
-xdivref ref clk clkb vdd vss div2
-xdivfb fb cnt_clk cnt_clkb vdd_clk vss div2
+xdivref ref clk clkb vdd vss div2_static
+xdivfb fb cnt_clk cnt_clkb vdd_clk vss div2_keeper
 
 * estimated wire loads
 cwire_vctrl vctrl vss 10f
@@ -46,4 +51,6 @@ cwire_clk clk vss 6f
 cwire_cnt cnt_clk vss 6f
 cwire_clkb clkb vss 2f
 cwire_cntb cnt_clkb vss 2f
+* amp_hi stays internal until the controller is placed here
+cwire_amp_hi amp_hi vss 10f
 .ends benco

@@ -158,3 +158,109 @@ proc divider::input_capacitance {t v i frequency t0 t1} {
     set susceptance [expr {($i_imaginary * $v_real - $i_real * $v_imaginary) / $magnitude}]
     return [expr {$susceptance / (2 * acos(-1) * $frequency)}]
 }
+
+# Write a corner header for hand runs outside the sign-off, from the PDK's combined models
+proc divider::corner_header {path process temp vdd} {
+    set levels [dict create tt {nom nom typical typical} ss {high high high high} ff {low low low low}]
+    if {![dict exists $levels $process]} {
+        error "divider::corner_header: no process corner '$process'"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "divider::corner_header: PDK_ROOT is not set"
+    }
+    lassign [dict get $levels $process] res cap rescap_res rescap_cap
+    set base [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set text "* $process, $temp C, $vdd V\n"
+    append text ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+    append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
+    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
+            continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
+            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/res_${rescap_res}__cap_${rescap_cap}.spice rescap/res_${rescap_res}__cap_${rescap_cap}__lin.spice] {
+        set included [file join $base $file]
+        if {![file exists $included]} {
+            error "divider::corner_header: $included is missing"
+        }
+        append text ".include $included\n"
+    }
+    append text ".option seed=1\n.temp $temp\n"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Copy a deck, setting the value of each named .param line
+# Every name must match exactly one .param line, so a renamed parameter fails.
+proc divider::set_params {text values} {
+    set lines {}
+    set seen [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.param\s+(\w+)\s*=} $line -> name] && [dict exists $values $name]} {
+            if {[dict exists $seen $name]} {
+                error "divider::set_params: .param $name appears twice"
+            }
+            dict set seen $name 1
+            set line ".param $name=[dict get $values $name]"
+        }
+        lappend lines $line
+    }
+    foreach name [dict keys $values] {
+        if {![dict exists $seen $name]} {
+            error "divider::set_params: the deck has no .param $name"
+        }
+    }
+    return [join $lines \n]
+}
+
+# Fill a run folder with a deck, its header, netlist and kit cells
+proc divider::prepare {dir deck header netlist values} {
+    file mkdir $dir
+    foreach {name source} [list header.spice $header netlist.spice $netlist] {
+        if {![file exists $source]} {
+            error "divider::prepare: $source is missing"
+        }
+        set target [file join $dir $name]
+        file delete $target
+        file copy $source $target
+    }
+    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set handle [open [file join $dir cells_hd.spice] w]
+    puts $handle ".include $cells"
+    close $handle
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    set path [file join $dir [file tail $deck]]
+    set handle [open $path w]
+    puts -nonewline $handle [set_params $text $values]
+    close $handle
+    return $path
+}
+
+# Netlist of some cells, one file, for hand runs outside the sign-off
+proc divider::cell_netlist {path root cells} {
+    set text ""
+    foreach cell $cells {
+        set handle [open [file join $root cells $cell.spice] r]
+        append text [read $handle] \n
+        close $handle
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Run a deck in its own folder and check its log
+proc divider::run_in {dir deck} {
+    set here [pwd]
+    cd $dir
+    set status [catch {wave::run [file tail $deck]} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+    return [file join $dir [file rootname [file tail $deck]].log]
+}
