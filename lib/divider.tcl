@@ -216,11 +216,13 @@ proc divider::set_params {text values} {
 
 # Fill a run folder with a deck, its header, netlist and kit cells
 proc divider::prepare {dir deck header netlist values} {
-    file mkdir $dir
-    foreach {name source} [list header.spice $header netlist.spice $netlist] {
+    foreach source [list $deck $header $netlist] {
         if {![file exists $source]} {
             error "divider::prepare: $source is missing"
         }
+    }
+    file mkdir $dir
+    foreach {name source} [list header.spice $header netlist.spice $netlist] {
         set target [file join $dir $name]
         file delete $target
         file copy $source $target

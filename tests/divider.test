@@ -152,4 +152,32 @@ test phasor-short-window "a window shorter than a cycle fails" -body {
     divider::phasor $t $v 4e9 0 0.2e-9
 } -returnCodes error -match glob -result "*no whole cycle*"
 
+test set-params-values "named .param lines take the new values and others stay" -body {
+    set text "title\n.param vdd=1.8\n.param frequency=4.0e9\n.param amplitude=0.3\nvvdd vdd 0 {vdd}"
+    divider::set_params $text [dict create frequency 4.7e9 vdd 1.71]
+} -result "title\n.param vdd=1.71\n.param frequency=4.7e9\n.param amplitude=0.3\nvvdd vdd 0 {vdd}"
+
+test set-params-missing "a parameter that the deck lacks fails" -body {
+    divider::set_params "title\n.param vdd=1.8" [dict create supply 1.6]
+} -returnCodes error -match glob -result "*no .param supply*"
+
+test set-params-twice "a parameter set on two lines fails" -body {
+    divider::set_params "title\n.param vdd=1.8\n.param vdd=1.9" [dict create vdd 1.71]
+} -returnCodes error -match glob -result "*appears twice*"
+
+test set-params-prefix "a parameter whose name only starts the same is left alone" -body {
+    divider::set_params "title\n.param vdd_clk=1.6\n.param vdd=1.8" [dict create vdd 1.71]
+} -result "title\n.param vdd_clk=1.6\n.param vdd=1.71"
+
+test corner-header-unknown "an unknown process corner fails" -body {
+    divider::corner_header [file join [temporaryDirectory] nokit.spice] nokit 25 1.8
+} -returnCodes error -match glob -result "*no process corner 'nokit'*"
+
+test prepare-missing-netlist "a missing netlist fails" -body {
+    set dir [file join [temporaryDirectory] prepare_missing]
+    set deck [makeFile "title\n.param vdd=1.8\n" deck_missing.sp]
+    set header [makeFile "* header\n" header_missing.spice]
+    divider::prepare $dir $deck $header [file join $dir none.spice] [dict create vdd 1.71]
+} -returnCodes error -match glob -result "*none.spice is missing*"
+
 cleanupTests
