@@ -30,7 +30,18 @@ signoff: osdi
 clean:
 	rm -rf build
 
+# Run the peak detector bench at the typical corner
+.PHONY: peakdet
+peakdet: osdi
+	signoff sim signoff/benco.toml peakdet --corner tt
+
 # Longer runs outside CI, whose results are recorded under doc/
-.PHONY: divider-speed
+.PHONY: divider-speed logic-clocks outbuf
 divider-speed:
 	$(TCLSH) benches/divider_speed.tcl
+
+logic-clocks:
+	$(TCLSH) benches/logic_clocks.tcl
+
+outbuf:
+	$(TCLSH) benches/outbuf.tcl

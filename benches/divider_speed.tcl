@@ -1,100 +1,63 @@
 # First divider speed sweep
 
+set started [clock seconds]
 set root [pwd]
 source [file join $root lib wave.tcl]
 source [file join $root lib divider.tcl]
 
 set run_dir [file join $root build divider_speed]
-file mkdir $run_dir
-set frequencies {3.6e9 4.0e9 4.45e9 4.7e9 5.0e9 5.3e9}
-set required 4.7e9
-set cases {{ss 125 1.71} {ss -40 1.71}}
+set deck [file join $root benches divider_speed.sp]
+set amplitude 0.3
+set frequencies {3.6e9 4.0e9 4.45e9 4.7e9 4.9e9 5.1e9 5.3e9}
+# Top band of each process in the sign-off run of the oscillator, plus 5%
+set required [dict create tt [expr {4.45e9 * 1.05}] ss [expr {4.25e9 * 1.05}] ff [expr {4.63e9 * 1.05}]]
+set cases {{ss 125 1.71} {ss -40 1.71} {tt 25 1.8} {ff -40 1.89} {ff 125 1.71}}
 if {[llength $argv] > 0} {
     set cases {}
     foreach item $argv {
         lappend cases [split $item :]
     }
 }
+set settle 4e-9
+set cycles 48
 
-# Write a corner header from the PDK
-proc write_header {path process temp vdd} {
-    set levels [dict create tt {nom nom typical typical} ss {high high high high} ff {low low low low}]
-    lassign [dict get $levels $process] res cap rescap_res rescap_cap
-    set base [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set handle [open $path w]
-    puts $handle "* $process, $temp C, $vdd V"
-    puts $handle ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1"
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
-            continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/res_${rescap_res}__cap_${rescap_cap}.spice rescap/res_${rescap_res}__cap_${rescap_cap}__lin.spice] {
-        puts $handle ".include [file join $base $file]"
-    }
-    puts $handle ".option seed=1\n.temp $temp\n.param vdd=$vdd"
-    close $handle
+# Run one point and count its bad periods
+proc run_point {label process temp vdd frequency} {
+    global run_dir deck netlist amplitude settle cycles
+    set name [format "%s_%.2fghz_%s" $label [expr {$frequency / 1e9}] $vdd]
+    set dir [file join $run_dir $name]
+    set header [divider::corner_header [file join $run_dir header_${label}_$vdd.spice] $process $temp $vdd]
+    set stop [expr {$settle + $cycles / $frequency}]
+    set path [divider::prepare $dir $deck $header $netlist [dict create vdd $vdd frequency $frequency \
+        amplitude $amplitude tstep [expr {1.0 / $frequency / 50}] tstop $stop]]
+    divider::run_in $dir $path
+    set waves [wave::read [file join $dir divider_speed.txt]]
+    set t [dict get $waves time]
+    set drive [dict get $waves v(drv_p)]
+    set t1 [lindex $t end]
+    set first [divider::bad_periods $t $drive 1.2 [dict get $waves v(q1)] [expr {$vdd / 2}] 2 $settle $t1]
+    set second [divider::bad_periods $t $drive 1.2 [dict get $waves v(q2)] 0.8 4 $settle $t1]
+    set capacitance [divider::input_capacitance $t $drive [dict get $waves iin] $frequency $settle $t1]
+    set current [wave::mean $t [dict get $waves idd] $settle $t1]
+    return [list $first $second $capacitance $current]
 }
 
-# Write one deck: drain-like source, first and second div2, div8
-proc write_deck {path header frequency vdd data} {
-    set step [expr {1.0 / $frequency / 50}]
-    set stop [expr {2e-9 + 48.0 / $frequency}]
-    set handle [open $path w]
-    puts $handle "First div2 at [format %.3f [expr {$frequency / 1e9}]] GHz
-.include $header
-.include [file join $::root cells div2.spice]
-.include [file join $::root cells div8.spice]
-* vdd_clk comes from a 1.6 V pin supply here, in place of ldo B
-vdd vdd 0 $vdd
-vdd_clk vdd_clk 0 1.6
-* drain stand-in: 1.2 V, 0.67 V sine, 100 ohm
-vdrain source 0 sin(1.2 0.67 $frequency)
-rdrain source drv_p 100
-xfirst drv_p q1 qb1 vdd 0 div2
-xsecond q1 q2 qb2 vdd_clk 0 div2
-xcounter q2 fb vdd_clk 0 div8
-cpfd fb 0 10f
-.options method=trap
-.tran $step $stop
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-let iin = (v(source) - v(drv_p)) / 100
-wrdata $data v(drv_p) v(q1) v(q2) iin
-.endc
-.end"
-    close $handle
-}
-
+file mkdir $run_dir
+set netlist [divider::cell_netlist [file join $run_dir netlist_cells.spice] $root {div2_drain div2 div8}]
 set results {}
 foreach case $cases {
     lassign $case process temp vdd
     set label "${process}_[string map {- m} $temp]"
-    set header [file join $run_dir header_$label.spice]
-    write_header $header $process $temp $vdd
     set highest 0
     set broken 0
     foreach frequency $frequencies {
-        set name [format "%s_%.2fghz" $label [expr {$frequency / 1e9}]]
-        set deck [file join $run_dir $name.sp]
-        set data [file join $run_dir $name.txt]
-        puts "running $name"
-        write_deck $deck $header $frequency $vdd $data
-        wave::run $deck
-        set waves [wave::read $data]
-        set t [dict get $waves time]
-        set t0 2e-9
-        set t1 [lindex $t end]
-        set drive [dict get $waves v(drv_p)]
-        set first [divider::bad_periods $t $drive 1.2 [dict get $waves v(q1)] [expr {$vdd / 2}] 2 $t0 $t1]
-        set second [divider::bad_periods $t $drive 1.2 [dict get $waves v(q2)] 0.8 4 $t0 $t1]
-        set capacitance [divider::input_capacitance $t $drive [dict get $waves iin] $frequency $t0 $t1]
-        puts "  $name: [expr {$first ? "first div2 wrong in $first periods" : "first div2 correct"}],\
+        puts [format "running %s at %.2f GHz from a %.2f V drain swing" $label [expr {$frequency / 1e9}] $amplitude]
+        flush stdout
+        lassign [run_point $label $process $temp $vdd $frequency] first second capacitance current
+        puts "  [expr {$first ? "first div2 wrong in $first periods" : "first div2 correct"}],\
             [expr {$second ? "second div2 wrong in $second periods" : "second div2 correct"}]"
-        lappend results [list $process $temp $vdd $frequency $first $second $capacitance]
-        if {$first == 0 && !$broken} {
+        lappend results [list $label $frequency $first $second $capacitance $current]
+        if {$first == 0 && $second == 0 && !$broken} {
             set highest $frequency
         } else {
             set broken 1
@@ -103,48 +66,69 @@ foreach case $cases {
     dict set summary $label [list $process $temp $vdd $highest]
 }
 
+# Measure how vdd moves the load on the drain, at 4 GHz at typical
+set loads {}
+foreach vdd {1.71 1.89} {
+    puts "running tt_25 at 4.00 GHz with vdd at $vdd V for the load's supply sensitivity"
+    flush stdout
+    lappend loads [lindex [run_point tt_25 tt 25 $vdd 4.0e9] 2]
+}
+set sensitivity [expr {([lindex $loads 1] - [lindex $loads 0]) / 0.18}]
+puts [format "drain load %.2f fF at 1.71 V, %.2f fF at 1.89 V, %.3f fF/V" \
+    [expr {[lindex $loads 0] * 1e15}] [expr {[lindex $loads 1] * 1e15}] [expr {$sensitivity * 1e15}]]
+
 # Write the record
 set handle [open [file join $root doc divider_speed.md] w]
 puts $handle "# First divider speed
 
-This page is written by `make divider-speed` (benches/divider_speed.tcl), which runs outside CI.
-Every figure comes from the schematic (cells/div2.spice and cells/div8.spice), with a sine source standing in
-for the drains: 1.2 V DC, 0.67 V amplitude, through 100 ohm into the first div2's clock input. The first div2 is
-loaded by the second div2, which drives div8. The second div2 and div8 run from a 1.6 V pin supply in place of ldo B.
-A division is correct when every output period in the 48 input cycles after the first 2 ns lasts exactly two input periods
-(four for the second div2). The first div2 must divide correctly up to the top band plus 5% ([format %.2f [expr {$required / 1e9}]] GHz).
+The first divider (div2_drain) takes a drain through a MIM capacitor into a self-biased inverter, so that its
+input rests at its own trip point and not at a level set by vdd. Three equal low-Vt gain stages and a driver then
+clock a TSPC divide-by-2 on vdd. The same cell, as a dummy, loads the other drain.
+
+This page is written by `make divider-speed` (benches/divider_speed.tcl, deck benches/divider_speed.sp), which
+runs outside CI. Every figure comes from the schematic. A sine of [format %.2f $amplitude] V amplitude about 1.2 V, behind 100 ohm,
+stands in for the drain. That is the smallest drain swing that the divider is designed for. The first divider is
+loaded by the second div2, which drives div8, and both run from a 1.6 V pin supply in place of ldo B. A
+division is correct when every output period in the $cycles input cycles after the first [expr {int($settle * 1e9)}] ns lasts exactly
+two input periods (four for the second div2). The first divider must divide correctly up to the top band of its
+process corner plus 5%, from the oscillator's sign-off run (4.45, 4.25 and 4.63 GHz at tt, ss and ff).
 
 ## Highest frequency divided correctly
 
-| Run | Process | Temperature | vdd | Highest correct | Required met |
-|---|---|---|---|---|---|"
+| Run | Process | Temperature | vdd | Highest correct | Required | Met |
+|---|---|---|---|---|---|---|"
+set failed 0
 foreach label [dict keys $summary] {
     lassign [dict get $summary $label] process temp vdd highest
-    set met [expr {$highest >= $required ? "yes" : "no"}]
+    set need [dict get $required $process]
+    set met [expr {$highest >= $need ? "yes" : "no"}]
+    if {$highest < $need} {
+        set failed 1
+    }
     set shown [expr {$highest > 0 ? "[format %.2f [expr {$highest / 1e9}]] GHz" : "none"}]
-    puts $handle "| divider_speed $label | $process | $temp C | $vdd V | $shown | $met |"
+    puts $handle [format "| divider_speed %s | %s | %s C | %s V | %s | %.2f GHz | %s |" \
+        $label $process $temp $vdd $shown [expr {$need / 1e9}] $met]
 }
 puts $handle "
+## Load on the drain
+
+The first divider's load on the drain at 4 GHz at tt is [format %.2f [expr {[lindex $loads 0] * 1e15}]] fF with vdd at 1.71 V and
+[format %.2f [expr {[lindex $loads 1] * 1e15}]] fF at 1.89 V, which is [format %.3f [expr {$sensitivity * 1e15}]] fF/V for one divider.
+
 ## Every point
 
 Bad periods count the output periods that did not last exactly the divide ratio. The input capacitance is the
-first div2's load on the drain node at the fundamental, taken from the source current.
+first divider's load on the drain at the fundamental, taken from the source current. The current is the first
+divider's draw from vdd.
 
-| Run | Input | First div2 bad periods | Second div2 bad periods | Input capacitance |
-|---|---|---|---|---|"
+| Run | Input | First div2 bad periods | Second div2 bad periods | Input capacitance | vdd current |
+|---|---|---|---|---|---|"
 foreach row $results {
-    lassign $row process temp vdd frequency first second capacitance
-    puts $handle [format "| divider_speed %s_%s | %.2f GHz | %d | %d | %.1f fF |" $process [string map {- m} $temp] \
-        [expr {$frequency / 1e9}] $first $second [expr {$capacitance * 1e15}]]
+    lassign $row label frequency first second capacitance current
+    puts $handle [format "| divider_speed %s | %.2f GHz | %d | %d | %.1f fF | %.2f mA |" $label \
+        [expr {$frequency / 1e9}] $first $second [expr {$capacitance * 1e15}] [expr {$current * 1e3}]]
 }
 close $handle
 puts "wrote doc/divider_speed.md"
-
-set failed 0
-foreach label [dict keys $summary] {
-    if {[lindex [dict get $summary $label] 3] < $required} {
-        puts "$label does not reach the required frequency"
-        set failed 1
-    }
-}
+puts "finished in [expr {[clock seconds] - $started}] s"
 exit $failed

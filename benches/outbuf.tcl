@@ -1,73 +1,100 @@
 # Output buffer bench
 
+set started [clock seconds]
 set root [pwd]
 source [file join $root lib wave.tcl]
 source [file join $root lib divider.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)]} {
-        puts stderr "outbuf.tcl: $name is not set"
-        exit 1
-    }
-}
-set frequency 4.0e9
+set run_dir [file join $root build outbuf]
+set deck [file join $root benches outbuf.sp]
 set supply 1.6
+set frequency 4.0e9
+set amplitude 0.3
 set t0 10e-9
 set t1 14e-9
-
-# Write the deck
-# vdd_clk is a 1.6 V pin supply here, in place of ldo B, so the current is the buffer's alone.
-set deck [file join $::env(SIGNOFF_DIR) outbuf.sp]
-set data [file join $::env(SIGNOFF_DIR) outbuf.txt]
-set handle [open $deck w]
-puts $handle "Output buffer at 4 GHz into 250 fF
-.include $::env(SIGNOFF_HEADER)
-.include $::env(SIGNOFF_NETLIST)
-vdd_clk vdd_clk 0 $supply
-* drain stand-ins: 1.2 V, 0.67 V sines in antiphase, 100 ohm each
-vdrain_p source_p 0 sin(1.2 0.67 $frequency)
-vdrain_n source_n 0 sin(1.2 -0.67 $frequency)
-rdrain_p source_p drv_p 100
-rdrain_n source_n drv_n 100
-xdut drv_p drv_n clk_p clk_n vdd_clk 0 outbuf
-cload_p clk_p 0 250f
-cload_n clk_n 0 250f
-.options method=trap
-.tran 1p [expr {$t1}]
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-let idd = -i(vdd_clk)
-let iin_p = (v(source_p) - v(drv_p)) / 100
-let iin_n = (v(source_n) - v(drv_n)) / 100
-wrdata $data v(drv_p) v(drv_n) v(clk_p) v(clk_n) idd iin_p iin_n
-.endc
-.end"
-close $handle
-
-# Run it
-puts "running outbuf at $::env(SIGNOFF_HEADER)"
-wave::run $deck
-set waves [wave::read $data]
-set t [dict get $waves time]
-
-# Measure both sides
-# The self-bias settles in about 10 ns, so only the last four cycles count.
-set swings {}
-foreach side {p n} {
-    set v [dict get $waves v(clk_$side)]
-    lassign [divider::swing $t $v $t0 $t1] low high
-    if {$high - $low < 0.8 * $supply} {
-        puts stderr "outbuf.tcl: clk_$side swings only [format %.3f [expr {$high - $low}]] V, edges not measured"
-        exit 1
+set cases {{tt 25 1.8} {ss 125 1.71} {ff -40 1.89} {ss -40 1.71} {ff 125 1.71}}
+if {[llength $argv] > 0} {
+    set cases {}
+    foreach item $argv {
+        lappend cases [split $item :]
     }
-    lappend swings [expr {$high - $low}]
-    wave::figure rise_ps_$side [expr {1e12 * [divider::edge_time $t $v rise $t0 $t1]}]
-    wave::figure fall_ps_$side [expr {1e12 * [divider::edge_time $t $v fall $t0 $t1]}]
-    wave::figure cin_ff_$side [expr {1e15 * [divider::input_capacitance $t [dict get $waves v(drv_$side)] \
-        [dict get $waves iin_$side] $frequency $t0 $t1]}]
 }
-wave::figure swing_v [tcl::mathfunc::min {*}$swings]
-wave::figure idd_ma [expr {1e3 * [wave::mean $t [dict get $waves idd] $t0 $t1]}]
+
+# Run each corner from the smallest drain swing
+file mkdir $run_dir
+set netlist [divider::cell_netlist [file join $run_dir netlist_cells.spice] $root {outbuf}]
+set results {}
+set failed 0
+foreach case $cases {
+    lassign $case process temp vdd
+    set label "${process}_[string map {- m} $temp]"
+    set dir [file join $run_dir $label]
+    set header [divider::corner_header [file join $run_dir header_$label.spice] $process $temp $vdd]
+    set path [divider::prepare $dir $deck $header $netlist \
+        [dict create supply $supply frequency $frequency amplitude $amplitude tstop $t1]]
+    puts "running outbuf $label from a $amplitude V drain swing"
+    flush stdout
+    divider::run_in $dir $path
+    set waves [wave::read [file join $dir outbuf.txt]]
+    set t [dict get $waves time]
+
+    # Measure both sides after the self-bias has settled
+    set row [dict create label $label process $process temp $temp vdd $vdd swings 1]
+    set worst_edge 0.0
+    set lowest_high Inf
+    set highest_low -Inf
+    foreach side {p n} {
+        set v [dict get $waves v(clk_$side)]
+        lassign [divider::swing $t $v $t0 $t1] low high
+        set lowest_high [expr {min($lowest_high, $high)}]
+        set highest_low [expr {max($highest_low, $low)}]
+        if {$high < 0.8 * $supply || $low > 0.2 * $supply} {
+            puts "  clk_$side swings only from [format %.3f $low] to [format %.3f $high] V"
+            set failed 1
+            dict set row swings 0
+            continue
+        }
+        set rise [divider::edge_time $t $v rise $t0 $t1]
+        set fall [divider::edge_time $t $v fall $t0 $t1]
+        set worst_edge [expr {max($worst_edge, $rise, $fall)}]
+    }
+    dict set row low_v $highest_low
+    dict set row high_v $lowest_high
+    dict set row edge_ps [expr {$worst_edge * 1e12}]
+    dict set row idd_ma [expr {1e3 * [wave::mean $t [dict get $waves idd] $t0 $t1]}]
+    if {[dict get $row swings]} {
+        puts [format "  outputs from %.3f to %.3f V, slowest 20 to 80%% edge %.1f ps, %.2f mA" \
+            $highest_low $lowest_high [dict get $row edge_ps] [dict get $row idd_ma]]
+        if {[dict get $row edge_ps] >= 60} {
+            set failed 1
+        }
+    }
+    lappend results $row
+}
+
+# Write the record
+set handle [open [file join $root doc outbuf.md] w]
+puts $handle "# Output buffer
+
+Each side of outbuf takes one drain through a MIM capacitor into a self-biased inverter, and two equal low-Vt
+gain stages then a taper of about 2.5 drive 250 fF. Every stage has a low-Vt NMOS at half the PMOS width, so
+that each trip point sits where the self-bias puts the first and the duty cycle stays near half.
+
+This page is written by `make outbuf` (benches/outbuf.tcl, deck benches/outbuf.sp), which runs outside CI.
+Every figure comes from the schematic. Sines of [format %.2f $amplitude] V amplitude about 1.2 V, in antiphase behind 100 ohm each,
+stand in for the drains at [format %.1f [expr {$frequency / 1e9}]] GHz. That is the smallest drain swing that the buffer is
+designed for. vdd_clk is a $supply V pin supply in place of ldo B, and each output drives 250 fF. The outputs must
+pass 20% and 80% of vdd_clk, with 20 to 80% edges under 60 ps, over the last four nanoseconds of a [expr {int($t1 * 1e9)}] ns run.
+
+| Run | Process | Temperature | vdd | Output low | Output high | Slowest edge | vdd_clk current |
+|---|---|---|---|---|---|---|---|"
+foreach row $results {
+    set edge [expr {[dict get $row swings] ? [format "%.1f ps" [dict get $row edge_ps]] : "no swing"}]
+    puts $handle [format "| outbuf %s | %s | %s C | %s V | %.3f V | %.3f V | %s | %.2f mA |" \
+        [dict get $row label] [dict get $row process] [dict get $row temp] [dict get $row vdd] \
+        [dict get $row low_v] [dict get $row high_v] $edge [dict get $row idd_ma]]
+}
+close $handle
+puts "wrote doc/outbuf.md"
+puts "finished in [expr {[clock seconds] - $started}] s"
+exit $failed

@@ -90,10 +90,10 @@ xamp_load amp_hi 0 0 vdd vdd amp_hi_sync sky130_fd_sc_hd__buf_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tank_p tank_n drv_p drv_n xcore.gate_p xcore.gate_n tail code amp_hi xpeakdet.sense @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xpair_n.msky130_fd_pr__nfet_01v8[vth]
+save tank_p tank_n drv_p drv_n xcore.gate_p xcore.gate_n tail code amp_hi xpeakdet.hit xpeakdet.rep_p xpeakdet.rep_n xpeakdet.dsum @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[vth] @m.xcore.xpair_n.msky130_fd_pr__nfet_01v8[vth]
 tran $&tstep $&tstop 0 $&tstep
 let vth_p = @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[vth]
 let vth_n = @m.xcore.xpair_n.msky130_fd_pr__nfet_01v8[vth]
-wrdata peakdet.txt v(tank_p) v(tank_n) v(drv_p) v(drv_n) v(xcore.gate_p) v(xcore.gate_n) v(code) v(amp_hi) v(xpeakdet.sense) vth_p vth_n
+wrdata peakdet.txt v(tank_p) v(tank_n) v(drv_p) v(drv_n) v(xcore.gate_p) v(xcore.gate_n) v(code) v(amp_hi) v(xpeakdet.hit) vth_p vth_n v(xpeakdet.rep_p) v(xpeakdet.rep_n) v(xpeakdet.dsum)
 .endc
 .end

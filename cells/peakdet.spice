@@ -3,22 +3,22 @@
 .subckt peakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd vss
 
 * Gate replicas
-* Each replica copies the core's gate transformer at a fifteenth of its size,
-* crossed the same way, so rep_p follows gate_p. It takes its own divider from
-* the tank, because the drains' ratio to the tank moves with the fine code.
-xctop_p tank_n rep_p sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, a fifteenth of the core's 600 fF
-xctop_n tank_p rep_n sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ as xctop_p
-xcbot_p rep_p vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 50 fF, with the detector gate gives the core's kB of 2.7
+* Each replica takes its own divider from the tank, crossed like the core's gate
+* transformer so that rep_p follows gate_p, because the drains' ratio to the
+* tank moves with the fine code. The replica swings about a fifth more than the
+* gate. At the edge that lifts its peak by about 90 mV, which is what the
+* detector needs over the pair's threshold: the body effect of the drain's
+* level, and the overdrive to reach the reference current.
+xctop_p tank_n rep_p sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 65 fF, so the replica swings about a fifth more than the gate
+xctop_n tank_p rep_n sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ as xctop_p
+xcbot_p rep_p vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 50 fF, sets the replica's ratio with xctop_p and the detector's gate
 xcbot_n rep_n vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ as xcbot_p
 xrrep_p rep_p vgate vss sky130_fd_pr__res_high_po_0p35 l=20 $ 22 kOhm, as the core's gate bias
 xrrep_n rep_n vgate vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrrep_p
 
 * Edge detectors
-* A detector conducts once its gate, a copy of the pair's gate, rises a
-* threshold above the drain. Its own threshold carries the body effect of the
-* drain's level, about 80 mV more than the pair's at its source, and the
-* detector is sized to draw the reference current about that far below its
-* threshold, so that the trip lands on the pair's edge.
+* A detector conducts once its gate, a copy of the pair's gate, rises about a
+* threshold above the drain.
 xdet_p dsum rep_p drv_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24 ps=29 $ same flavour and length as the pair
 xdet_n dsum rep_n drv_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24 ps=29 $ as xdet_p
 
@@ -31,7 +31,7 @@ xmmirror hit dsum vdd_osc vdd_osc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 
 xcavg dsum vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, averages the detector pulses over a few cycles
 xrref vdd_osc nref vss sky130_fd_pr__res_xhigh_po_0p35 l=50 $ about 300 kOhm, 2 uA reference
 xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a steady mirror
-xmsink hit nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmnref
+xmsink hit nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the reference, 1 uA
 
 * Threshold inverters on vdd_osc
 xmpi hitb hit vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -1,49 +1,72 @@
 # First divider speed
 
-This page is written by `make divider-speed` (benches/divider_speed.tcl), which runs outside CI.
-Every figure comes from the schematic (cells/div2.spice and cells/div8.spice), with a sine source standing in
-for the drains: 1.2 V DC, 0.67 V amplitude, through 100 ohm into the first div2's clock input. The first div2 is
-loaded by the second div2, which drives div8. The second div2 and div8 run from a 1.6 V pin supply in place of ldo B.
-A division is correct when every output period in the 48 input cycles after the first 2 ns lasts exactly two input periods
-(four for the second div2). The first div2 must divide correctly up to the top band plus 5% (4.70 GHz).
+The first divider (div2_drain) takes a drain through a MIM capacitor into a self-biased inverter, so that its
+input rests at its own trip point and not at a level set by vdd. Three equal low-Vt gain stages and a driver then
+clock a TSPC divide-by-2 on vdd. The same cell, as a dummy, loads the other drain.
+
+This page is written by `make divider-speed` (benches/divider_speed.tcl, deck benches/divider_speed.sp), which
+runs outside CI. Every figure comes from the schematic. A sine of 0.30 V amplitude about 1.2 V, behind 100 ohm,
+stands in for the drain. That is the smallest drain swing that the divider is designed for. The first divider is
+loaded by the second div2, which drives div8, and both run from a 1.6 V pin supply in place of ldo B. A
+division is correct when every output period in the 48 input cycles after the first 4 ns lasts exactly
+two input periods (four for the second div2). The first divider must divide correctly up to the top band of its
+process corner plus 5%, from the oscillator's sign-off run (4.45, 4.25 and 4.63 GHz at tt, ss and ff).
 
 ## Highest frequency divided correctly
 
-| Run | Process | Temperature | vdd | Highest correct | Required met |
-|---|---|---|---|---|---|
-| divider_speed ss_125 | ss | 125 C | 1.71 V | 5.30 GHz | yes |
-| divider_speed ss_m40 | ss | -40 C | 1.71 V | 4.70 GHz | yes |
-| divider_speed tt_25 | tt | 25 C | 1.8 V | 5.30 GHz | yes |
-| divider_speed ff_m40 | ff | -40 C | 1.89 V | 5.30 GHz | yes |
+| Run | Process | Temperature | vdd | Highest correct | Required | Met |
+|---|---|---|---|---|---|---|
+| divider_speed ss_125 | ss | 125 C | 1.71 V | 5.30 GHz | 4.46 GHz | yes |
+| divider_speed ss_m40 | ss | -40 C | 1.71 V | 4.70 GHz | 4.46 GHz | yes |
+| divider_speed tt_25 | tt | 25 C | 1.8 V | 5.30 GHz | 4.67 GHz | yes |
+| divider_speed ff_m40 | ff | -40 C | 1.89 V | 5.30 GHz | 4.86 GHz | yes |
+| divider_speed ff_125 | ff | 125 C | 1.71 V | 5.30 GHz | 4.86 GHz | yes |
+
+## Load on the drain
+
+The first divider's load on the drain at 4 GHz at tt is 8.14 fF with vdd at 1.71 V and
+8.42 fF at 1.89 V, which is 1.542 fF/V for one divider.
 
 ## Every point
 
 Bad periods count the output periods that did not last exactly the divide ratio. The input capacitance is the
-first div2's load on the drain node at the fundamental, taken from the source current.
+first divider's load on the drain at the fundamental, taken from the source current. The current is the first
+divider's draw from vdd.
 
-| Run | Input | First div2 bad periods | Second div2 bad periods | Input capacitance |
-|---|---|---|---|---|
-| divider_speed ss_125 | 3.60 GHz | 0 | 0 | 14.5 fF |
-| divider_speed ss_125 | 4.00 GHz | 0 | 0 | 14.4 fF |
-| divider_speed ss_125 | 4.45 GHz | 0 | 0 | 14.4 fF |
-| divider_speed ss_125 | 4.70 GHz | 0 | 0 | 14.5 fF |
-| divider_speed ss_125 | 5.00 GHz | 0 | 0 | 14.5 fF |
-| divider_speed ss_125 | 5.30 GHz | 0 | 11 | 14.6 fF |
-| divider_speed ss_m40 | 3.60 GHz | 0 | 0 | 11.7 fF |
-| divider_speed ss_m40 | 4.00 GHz | 0 | 0 | 11.6 fF |
-| divider_speed ss_m40 | 4.45 GHz | 0 | 0 | 11.6 fF |
-| divider_speed ss_m40 | 4.70 GHz | 0 | 0 | 11.6 fF |
-| divider_speed ss_m40 | 5.00 GHz | 23 | 11 | 11.7 fF |
-| divider_speed ss_m40 | 5.30 GHz | 23 | 11 | 11.5 fF |
-| divider_speed tt_25 | 3.60 GHz | 0 | 0 | 14.9 fF |
-| divider_speed tt_25 | 4.00 GHz | 0 | 0 | 14.8 fF |
-| divider_speed tt_25 | 4.45 GHz | 0 | 0 | 14.6 fF |
-| divider_speed tt_25 | 4.70 GHz | 0 | 0 | 14.6 fF |
-| divider_speed tt_25 | 5.00 GHz | 0 | 0 | 14.5 fF |
-| divider_speed tt_25 | 5.30 GHz | 0 | 0 | 14.5 fF |
-| divider_speed ff_m40 | 3.60 GHz | 0 | 0 | 16.3 fF |
-| divider_speed ff_m40 | 4.00 GHz | 0 | 0 | 16.0 fF |
-| divider_speed ff_m40 | 4.45 GHz | 0 | 0 | 15.8 fF |
-| divider_speed ff_m40 | 4.70 GHz | 0 | 0 | 15.7 fF |
-| divider_speed ff_m40 | 5.00 GHz | 0 | 0 | 15.6 fF |
-| divider_speed ff_m40 | 5.30 GHz | 0 | 0 | 15.5 fF |
+| Run | Input | First div2 bad periods | Second div2 bad periods | Input capacitance | vdd current |
+|---|---|---|---|---|---|
+| divider_speed ss_125 | 3.60 GHz | 0 | 0 | 8.3 fF | 0.55 mA |
+| divider_speed ss_125 | 4.00 GHz | 0 | 0 | 8.3 fF | 0.60 mA |
+| divider_speed ss_125 | 4.45 GHz | 0 | 0 | 8.3 fF | 0.65 mA |
+| divider_speed ss_125 | 4.70 GHz | 0 | 0 | 8.3 fF | 0.68 mA |
+| divider_speed ss_125 | 4.90 GHz | 0 | 0 | 8.3 fF | 0.69 mA |
+| divider_speed ss_125 | 5.10 GHz | 0 | 0 | 8.3 fF | 0.71 mA |
+| divider_speed ss_125 | 5.30 GHz | 0 | 0 | 8.3 fF | 0.72 mA |
+| divider_speed ss_m40 | 3.60 GHz | 0 | 0 | 7.9 fF | 0.47 mA |
+| divider_speed ss_m40 | 4.00 GHz | 0 | 0 | 7.9 fF | 0.51 mA |
+| divider_speed ss_m40 | 4.45 GHz | 0 | 0 | 8.0 fF | 0.54 mA |
+| divider_speed ss_m40 | 4.70 GHz | 0 | 0 | 8.0 fF | 0.55 mA |
+| divider_speed ss_m40 | 4.90 GHz | 0 | 1 | 8.0 fF | 0.55 mA |
+| divider_speed ss_m40 | 5.10 GHz | 23 | 11 | 8.0 fF | 0.31 mA |
+| divider_speed ss_m40 | 5.30 GHz | 23 | 11 | 8.0 fF | 0.23 mA |
+| divider_speed tt_25 | 3.60 GHz | 0 | 0 | 8.3 fF | 0.57 mA |
+| divider_speed tt_25 | 4.00 GHz | 0 | 0 | 8.3 fF | 0.63 mA |
+| divider_speed tt_25 | 4.45 GHz | 0 | 0 | 8.3 fF | 0.69 mA |
+| divider_speed tt_25 | 4.70 GHz | 0 | 0 | 8.2 fF | 0.72 mA |
+| divider_speed tt_25 | 4.90 GHz | 0 | 0 | 8.2 fF | 0.75 mA |
+| divider_speed tt_25 | 5.10 GHz | 0 | 0 | 8.2 fF | 0.77 mA |
+| divider_speed tt_25 | 5.30 GHz | 0 | 0 | 8.2 fF | 0.79 mA |
+| divider_speed ff_m40 | 3.60 GHz | 0 | 0 | 8.3 fF | 0.62 mA |
+| divider_speed ff_m40 | 4.00 GHz | 0 | 0 | 8.3 fF | 0.68 mA |
+| divider_speed ff_m40 | 4.45 GHz | 0 | 0 | 8.2 fF | 0.74 mA |
+| divider_speed ff_m40 | 4.70 GHz | 0 | 0 | 8.2 fF | 0.78 mA |
+| divider_speed ff_m40 | 4.90 GHz | 0 | 0 | 8.2 fF | 0.81 mA |
+| divider_speed ff_m40 | 5.10 GHz | 0 | 0 | 8.2 fF | 0.83 mA |
+| divider_speed ff_m40 | 5.30 GHz | 0 | 0 | 8.2 fF | 0.86 mA |
+| divider_speed ff_125 | 3.60 GHz | 0 | 0 | 8.3 fF | 0.64 mA |
+| divider_speed ff_125 | 4.00 GHz | 0 | 0 | 8.2 fF | 0.69 mA |
+| divider_speed ff_125 | 4.45 GHz | 0 | 0 | 8.2 fF | 0.75 mA |
+| divider_speed ff_125 | 4.70 GHz | 0 | 0 | 8.2 fF | 0.79 mA |
+| divider_speed ff_125 | 4.90 GHz | 0 | 0 | 8.1 fF | 0.81 mA |
+| divider_speed ff_125 | 5.10 GHz | 0 | 0 | 8.1 fF | 0.84 mA |
+| divider_speed ff_125 | 5.30 GHz | 0 | 0 | 8.1 fF | 0.86 mA |
