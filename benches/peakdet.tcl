@@ -16,12 +16,12 @@ set dir $::env(SIGNOFF_DIR)
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
 set supply [dict get {tt 1.8 ss 1.71 ff 1.89} $corner]
 
-# Ramp the tail code through the edge, one code every 1.2 ns
+# Ramp the tail code through the edge, one code every nanosecond
 # The detector averages over about a nanosecond, so a slower ramp only costs time.
-set values [dict create vdd $supply start_code 28 stop_code 56 hold 5n dwell 1.2n kick 0.04 tstep 8p tstop 40n]
+set values [dict create vdd $supply start_code 20 stop_code 56 hold 5n dwell 1n kick 0.04 tstep 8p tstop 42n]
 set deck [divider::prepare [file join $dir peakdet] [file join $root benches peakdet.sp] \
     $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $values]
-puts "peakdet bench at $corner: tail code 28 to 56 on coarse 8, fine 4"
+puts "peakdet bench at $corner: tail code 20 to 56 on coarse 8, fine 4"
 flush stdout
 if {[catch {divider::run_in [file dirname $deck] $deck} message]} {
     puts stderr "peakdet bench: $message"
@@ -32,6 +32,9 @@ if {[catch {divider::run_in [file dirname $deck] $deck} message]} {
 set data [wave::read [file join $dir peakdet peakdet.txt]]
 set rows [peakdet::cycles $data]
 set t0 5e-9
+lassign [lindex $rows end] last_time last_amplitude last_margin
+puts [format "at the end of the run the tank swings %.3f V with an edge margin of %+.3f V, amp_hi at %.2f V" \
+    $last_amplitude $last_margin [lindex [dict get $data v(amp_hi)] end]]
 if {[catch {
     lassign [peakdet::edge_amplitude $rows $t0] edge_time edge
     lassign [peakdet::trip_amplitude $rows [dict get $data time] [dict get $data v(amp_hi)] $supply $t0] trip_time trip

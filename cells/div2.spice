@@ -3,7 +3,7 @@
 .subckt div2 clk q qb vdd vss
 
 * Input latch, transparent while clk is low
-* clocked PMOS is low-Vt: the drains never pull clk below about 0.5 V, so a standard PMOS starves at ss, -40 C
+* clocked PMOS is low-Vt, for speed on the 1.6 V rail at ss, -40 C
 xmp1 p1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the clocked device in the stack
 xmp2 n1 clk p1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls n1 up within the short low phase at ss, -40 C
 xmn1 n1 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ n1 only drives one 1 um gate

@@ -9,20 +9,20 @@ xccpl drv a sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, four times the fir
 xrbias b1 a vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 130 kOhm, pole near 40 MHz, far below the 3.4 GHz lowest band
 
 * Input amplifier
-* Four equal low-Vt stages: at ss, 125 C a stage gains only about 2 at 4.9 GHz,
-* and equal sizes keep every trip point at the self-biased input's level.
+* Three equal stages with low-Vt NMOS, because at ss a stage gains only about 2
+* at 4.9 GHz, and equal sizes keep every trip point at the self-biased level.
 xmp1 b1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-Vt PMOS needs 0.35 um, too slow here
 xmn1 b1 a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt for gain at 1.71 V, 125 C
 xmp2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmp1
 xmn2 b2 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmn1
 xmp3 b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmp1
 xmn3 b3 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmn1
-xmp3b clk b3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the TSPC clock load, about 15 fF
-xmn3b clk b3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpd clk b3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the TSPC clock load, about 15 fF
+xmnd clk b3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Input latch, transparent while clk is low
 xmp4 p1 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5 n1 clk p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp5 n1 clk p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clk is full swing here, so a standard PMOS at 0.15 um suffices
 xmn4 n1 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Precharged stage
