@@ -34,7 +34,7 @@ the gate, which moves the trip by about 90 mV of gate-drain voltage at the edge.
 
 The peakdet bench (benches/peakdet.tcl, deck benches/peakdet.sp) runs the oscillator with its coil, choke,
 tail, bias block, both regulators and every load on the drains, on coarse band 8 and fine code 4 with vctrl at
-0.9 V. It holds the tail code at 28 for 5 ns and then raises it by one code every 1.2 ns to 56, and reads both
+0.9 V. It holds the tail code at 20 for 5 ns and then raises it by one code every nanosecond to 56, and reads both
 results from the same run. For every tank cycle it takes the differential amplitude and the edge margin, which
 is min(Vd) minus max(Vg) plus the pair's threshold as the kit's model reports it at the instant of max(Vg), on
 the worse side. The edge amplitude (edge_vdiff_v) is where the margin first falls through zero, and the trip
@@ -49,3 +49,12 @@ stands in this tree.
 
 | Corner | Edge (V, differential) | Trip (V, differential) | Error | Edge code | Trip code |
 |---|---|---|---|---|---|
+| tt | 1.826 | 1.931 | +5.7% | 46 | 48 |
+| ss | not reached by code 56 | | | | |
+| ff | 1.993 | 2.025 | +1.6% | 30 | 30 |
+
+At ss the drains did not reach the edge by the top of the ramp (code 56), because the pair's gates still sit at a
+fixed 0.8 V in this tree and the tail current at ss is about half that at tt (design review L1). Once vgate
+comes from a replica of the pair, the edge at ss falls near the same code as at tt and the ramp covers it. Each
+corner took 160 to 185 s on one core.
+
