@@ -184,6 +184,7 @@ proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
     append text "cload_n clk_n 0 250f\n"
     append text "xdiv_first drv_p q_first qb_first vdd 0 div2_drain\n"
     append text "xdiv_second q_first q_second qb_second vdd_clk 0 div2\n"
+    append text "* the dummy balances the drains, and its output carries the next stage's clock load\n"
     append text "xdiv_dummy drv_n q_dummy qb_dummy vdd 0 div2_drain\n"
     append text "xdummy_load q_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5\n"
     append text "xpeakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd 0 peakdet\n"

@@ -55,6 +55,7 @@ stands in this tree.
 
 At ss the drains did not reach the edge by the top of the ramp (code 56), because the pair's gates still sit at a
 fixed 0.8 V in this tree and the tail current at ss is about half that at tt (design review L1). Once vgate
-comes from a replica of the pair, the edge at ss falls near the same code as at tt and the ramp covers it. Each
+comes from a replica of the pair, the edge at ss is expected near the same code as at tt, inside the ramp, but
+that is not run yet. Each
 corner took 160 to 185 s on one core.
 
