@@ -41,7 +41,7 @@ foreach case $cases {
         set plain [divider::bad_periods $t [dict get $waves v(fb)] [expr {$supply / 2}] \
             [dict get $waves v(plain_q)] [expr {$supply / 2}] 2 $t0 $t1]
         puts "  static clk divider $static bad periods, cnt_clk divider with keepers $keeper, without keepers $plain"
-        lappend results [list $process $temp $vdd $supply $period $static $keeper $plain]
+        lappend results [list $name $process $temp $vdd $supply $period $static $keeper $plain]
     }
 }
 
@@ -65,9 +65,9 @@ last exactly two input periods, counted over $cycles input periods after the fir
 |---|---|---|---|---|---|---|---|---|"
 set failed 0
 foreach row $results {
-    lassign $row process temp vdd supply period static keeper plain
-    puts $handle [format "| logic_clocks %s_%s | %s | %s C | %s V | %s V | %.1f MHz | %d | %d | %d |" \
-        $process [string map {- m} $temp] $process $temp $vdd $supply [expr {1e-6 / $period}] $static $keeper $plain]
+    lassign $row name process temp vdd supply period static keeper plain
+    puts $handle [format "| logic_clocks %s | %s | %s C | %s V | %s V | %.1f MHz | %d | %d | %d |" \
+        $name $process $temp $vdd $supply [expr {1e-6 / $period}] $static $keeper $plain]
     if {$static || $keeper} {
         set failed 1
     }

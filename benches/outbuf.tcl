@@ -94,6 +94,9 @@ foreach row $results {
         [dict get $row label] [dict get $row process] [dict get $row temp] [dict get $row vdd] \
         [dict get $row low_v] [dict get $row high_v] $edge [dict get $row idd_ma]]
 }
+if {$failed} {
+    puts $handle "\nA row that does not swing or misses 60 ps is a listed miss, kept in the table."
+}
 close $handle
 puts "wrote doc/outbuf.md"
 puts "finished in [expr {[clock seconds] - $started}] s"

@@ -14,19 +14,19 @@ last exactly two input periods, counted over 18 input periods after the first tw
 
 | Run | Process | Temperature | vdd | cnt_clk supply | Input | clk divider bad periods | cnt_clk divider bad periods | Without keepers |
 |---|---|---|---|---|---|---|---|---|
-| logic_clocks ff_125 | ff | 125 C | 1.71 V | 1.6 V | 125.0 MHz | 0 | 0 | 17 |
-| logic_clocks ff_125 | ff | 125 C | 1.71 V | 1.6 V | 12.5 MHz | 0 | 0 | 242 |
-| logic_clocks ff_125 | ff | 125 C | 1.89 V | 1.6 V | 125.0 MHz | 0 | 0 | 17 |
-| logic_clocks ff_125 | ff | 125 C | 1.89 V | 1.6 V | 12.5 MHz | 0 | 0 | 236 |
-| logic_clocks ff_125 | ff | 125 C | 1.71 V | 1.71 V | 125.0 MHz | 0 | 0 | 17 |
-| logic_clocks ff_125 | ff | 125 C | 1.71 V | 1.71 V | 12.5 MHz | 0 | 0 | 289 |
-| logic_clocks ff_125 | ff | 125 C | 1.89 V | 1.89 V | 125.0 MHz | 0 | 0 | 17 |
-| logic_clocks ff_125 | ff | 125 C | 1.89 V | 1.89 V | 12.5 MHz | 0 | 0 | 323 |
-| logic_clocks ff_m40 | ff | -40 C | 1.89 V | 1.6 V | 125.0 MHz | 0 | 0 | 0 |
-| logic_clocks ff_m40 | ff | -40 C | 1.89 V | 1.6 V | 12.5 MHz | 0 | 0 | 0 |
-| logic_clocks ss_m40 | ss | -40 C | 1.71 V | 1.6 V | 125.0 MHz | 0 | 0 | 0 |
-| logic_clocks ss_m40 | ss | -40 C | 1.71 V | 1.6 V | 12.5 MHz | 0 | 0 | 0 |
-| logic_clocks ss_125 | ss | 125 C | 1.71 V | 1.6 V | 125.0 MHz | 0 | 0 | 0 |
-| logic_clocks ss_125 | ss | 125 C | 1.71 V | 1.6 V | 12.5 MHz | 0 | 0 | 15 |
-| logic_clocks tt_25 | tt | 25 C | 1.8 V | 1.6 V | 125.0 MHz | 0 | 0 | 0 |
-| logic_clocks tt_25 | tt | 25 C | 1.8 V | 1.6 V | 12.5 MHz | 0 | 0 | 0 |
+| logic_clocks ff_125_1.71_1.6_8ns | ff | 125 C | 1.71 V | 1.6 V | 125.0 MHz | 0 | 0 | 17 |
+| logic_clocks ff_125_1.71_1.6_80ns | ff | 125 C | 1.71 V | 1.6 V | 12.5 MHz | 0 | 0 | 242 |
+| logic_clocks ff_125_1.89_1.6_8ns | ff | 125 C | 1.89 V | 1.6 V | 125.0 MHz | 0 | 0 | 17 |
+| logic_clocks ff_125_1.89_1.6_80ns | ff | 125 C | 1.89 V | 1.6 V | 12.5 MHz | 0 | 0 | 236 |
+| logic_clocks ff_125_1.71_1.71_8ns | ff | 125 C | 1.71 V | 1.71 V | 125.0 MHz | 0 | 0 | 17 |
+| logic_clocks ff_125_1.71_1.71_80ns | ff | 125 C | 1.71 V | 1.71 V | 12.5 MHz | 0 | 0 | 289 |
+| logic_clocks ff_125_1.89_1.89_8ns | ff | 125 C | 1.89 V | 1.89 V | 125.0 MHz | 0 | 0 | 17 |
+| logic_clocks ff_125_1.89_1.89_80ns | ff | 125 C | 1.89 V | 1.89 V | 12.5 MHz | 0 | 0 | 323 |
+| logic_clocks ff_m40_1.89_1.6_8ns | ff | -40 C | 1.89 V | 1.6 V | 125.0 MHz | 0 | 0 | 0 |
+| logic_clocks ff_m40_1.89_1.6_80ns | ff | -40 C | 1.89 V | 1.6 V | 12.5 MHz | 0 | 0 | 0 |
+| logic_clocks ss_m40_1.71_1.6_8ns | ss | -40 C | 1.71 V | 1.6 V | 125.0 MHz | 0 | 0 | 0 |
+| logic_clocks ss_m40_1.71_1.6_80ns | ss | -40 C | 1.71 V | 1.6 V | 12.5 MHz | 0 | 0 | 0 |
+| logic_clocks ss_125_1.71_1.6_8ns | ss | 125 C | 1.71 V | 1.6 V | 125.0 MHz | 0 | 0 | 0 |
+| logic_clocks ss_125_1.71_1.6_80ns | ss | 125 C | 1.71 V | 1.6 V | 12.5 MHz | 0 | 0 | 15 |
+| logic_clocks tt_25_1.8_1.6_8ns | tt | 25 C | 1.8 V | 1.6 V | 125.0 MHz | 0 | 0 | 0 |
+| logic_clocks tt_25_1.8_1.6_80ns | tt | 25 C | 1.8 V | 1.6 V | 12.5 MHz | 0 | 0 | 0 |

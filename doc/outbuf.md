@@ -15,5 +15,7 @@ pass 20% and 80% of vdd_clk, with 20 to 80% edges under 60 ps, over the last fou
 | outbuf tt_25 | tt | 25 C | 1.8 V | -0.051 V | 1.661 V | 44.3 ps | 7.82 mA |
 | outbuf ss_125 | ss | 125 C | 1.71 V | -0.041 V | 1.632 V | 45.7 ps | 7.73 mA |
 | outbuf ff_m40 | ff | -40 C | 1.89 V | -0.048 V | 1.666 V | 40.9 ps | 7.88 mA |
-| outbuf ss_m40 | ss | -40 C | 1.71 V | -0.000 V | 0.000 V | 0.0 ps | 0.22 mA |
+| outbuf ss_m40 | ss | -40 C | 1.71 V | -0.000 V | 0.000 V | no swing | 0.22 mA |
 | outbuf ff_125 | ff | 125 C | 1.71 V | -0.030 V | 1.645 V | 39.0 ps | 8.51 mA |
+
+A row that does not swing or misses 60 ps is a listed miss, kept in the table.
