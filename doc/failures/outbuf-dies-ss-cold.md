@@ -6,4 +6,4 @@ The buffer now starts with two equal low-Vt gain stages, so that it reaches the 
 tt, ss (125 C), ff (-40 C) and at ff, 125 C (doc/outbuf.md). The slow-cold crossing is still unmet. There the
 outputs toggle for the first few nanoseconds and then stop, once the self-bias has settled, because a stage
 gains less than one into the taper at 4 GHz on 1.6 V. Coupling the third stage through a MIM with a self-bias of
-its own was tried and did not help.
+its own was tried and did not help, and neither did NMOS devices at a third of the PMOS width in place of a half.
