@@ -98,6 +98,9 @@ proc peakdet::amplitude_at {rows time} {
 # Tank amplitude when amp_hi first rises through half of vdd after t0
 proc peakdet::trip_amplitude {rows t amp_hi vdd t0} {
     set level [expr {0.5 * $vdd}]
+    if {[wave::at $t $amp_hi $t0] > $level} {
+        error "peakdet::trip_amplitude: amp_hi is already high at $t0"
+    }
     foreach time [wave::crossings $t $amp_hi $level rise] {
         if {$time >= $t0} {
             return [list $time [amplitude_at $rows $time]]
@@ -113,6 +116,9 @@ proc peakdet::edge_amplitude {rows t0} {
         lassign $row time amplitude margin
         if {$time < $t0} {
             continue
+        }
+        if {[llength $previous] == 0 && $margin <= 0} {
+            error "peakdet::edge_amplitude: the drains are already past the triode edge at $time"
         }
         if {[llength $previous] && [lindex $previous 2] > 0 && $margin <= 0} {
             lassign $previous time_a amplitude_a margin_a

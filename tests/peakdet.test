@@ -68,6 +68,10 @@ test edge-never "a run that stays short of the edge fails" -body {
     peakdet::edge_amplitude [peakdet::cycles [ramp 1.0 1.5 20e-9]] 0
 } -returnCodes error -match glob -result "*never reach the triode edge*"
 
+test edge-already-past "a run that starts past the edge fails" -body {
+    peakdet::edge_amplitude [peakdet::cycles [ramp 2.0 2.2 20e-9]] 0
+} -returnCodes error -match glob -result "*already past the triode edge*"
+
 test trip-known "amp_hi rising at 20 ns reads the amplitude there" -body {
     set data [ramp 1.2 2.2 40e-9]
     set t [dict get $data time]
@@ -89,6 +93,12 @@ test trip-after-start "a rise before the start of the window is skipped" -body {
     lassign [peakdet::trip_amplitude [peakdet::cycles $data] $t $amp_hi 1.8 5e-9] time amplitude
     format %.1f [expr {$time * 1e9}]
 } -result 30.0
+
+test trip-already-high "amp_hi that is high when the window opens fails" -body {
+    set data [ramp 1.2 2.2 40e-9]
+    set t [dict get $data time]
+    peakdet::trip_amplitude [peakdet::cycles $data] $t [lrepeat [llength $t] 1.8] 1.8 5e-9
+} -returnCodes error -match glob -result "*already high*"
 
 test trip-never "amp_hi that never rises fails" -body {
     set data [ramp 1.2 2.2 40e-9]
