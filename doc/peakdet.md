@@ -59,3 +59,7 @@ comes from a replica of the pair, the edge at ss is expected near the same code 
 that is not run yet. Each
 corner took 160 to 185 s on one core.
 
+To see the detector itself at ss, the bench's deck was also run by hand at ss, 125 C, 1.71 V with the gate bias
+held by a 0.9 V pin in place of the bias block's tap, which is a bring-up stand-in and not the design. There the
+edge fell at 1.562 V (code 38) and amp_hi tripped at 1.638 V (code 41), 4.9% above it.
+
