@@ -56,8 +56,7 @@ stands in this tree.
 At ss the drains did not reach the edge by the top of the ramp (code 56), because the pair's gates still sit at a
 fixed 0.8 V in this tree and the tail current at ss is about half that at tt (design review L1). Once vgate
 comes from a replica of the pair, the edge at ss is expected near the same code as at tt, inside the ramp, but
-that is not run yet. Each
-corner took 160 to 185 s on one core.
+that is not run yet. Each corner took 160 to 185 s on one core.
 
 To see the detector itself at ss, the bench's deck was also run by hand at ss, 125 C, 1.71 V with the gate bias
 held by a 0.9 V pin in place of the bias block's tap, which is a bring-up stand-in and not the design. There the
