@@ -50,10 +50,11 @@ stands in this tree.
 | Corner | Edge (V, differential) | Trip (V, differential) | Error | Edge code | Trip code |
 |---|---|---|---|---|---|
 | tt | 1.826 | 1.931 | +5.7% | 46 | 48 |
-| ss | not reached by code 56 | | | | |
+| ss | not reached by code 56 | not tripped | | | |
 | ff | 1.993 | 2.025 | +1.6% | 30 | 30 |
 
-At ss the drains did not reach the edge by the top of the ramp (code 56), because the pair's gates still sit at a
+At ss the tank swung only 0.948 V at the top of the ramp (code 56), with an edge margin of +0.412 V, and
+amp_hi stayed low, as it should. The drains do not reach the edge there because the pair's gates still sit at a
 fixed 0.8 V in this tree and the tail current at ss is about half that at tt (design review L1). Once vgate
 comes from a replica of the pair, the edge at ss is expected near the same code as at tt, inside the ramp, but
 that is not run yet. Each corner took 160 to 185 s on one core.
