@@ -4,9 +4,9 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 OSDI := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
 
-.PHONY: all osdi test loop signoff clean
+.PHONY: all osdi venv test loop noise signoff clean
 
-all: osdi
+all: osdi venv
 
 # Compile the behavioural models
 osdi: $(OSDI)
@@ -15,9 +15,25 @@ build/osdi/%.osdi: models/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# Python for the noise budget
+# The machine's python3 has no scipy, so the budget runs in its own environment.
+PYTHON := build/venv/bin/python
+venv: build/venv/installed
+
+build/venv/installed:
+	rm -rf build/venv
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib
+	touch $@
+
 # Run the measurement tests
-test: osdi
+test: osdi venv
 	$(TCLSH) tests/all.tcl
+	$(PYTHON) tests/test_noise_budget.py
+
+# Run the noise and ripple bench at the typical corner
+noise: osdi venv
+	signoff sim signoff/benco.toml noise --corner tt
 
 # Run the loop bench at the typical corner
 loop: osdi

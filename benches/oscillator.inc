@@ -1,0 +1,78 @@
+* Benco oscillator with its regulators and loads
+
+* chip supply pin
+vvdd vdd 0 {vdd}
+
+* start-up preload on vdd_osc, for the op only
+* The op finds the pair balanced, drawing about half of its oscillating
+* current. This sink makes up the difference until the tank, started near its
+* full amplitude, takes over at t = 0, so ldo A never sees the step that
+* would take it hundreds of nanoseconds to settle.
+ipreload vdd_osc 0 pwl(0 {i_preload} 20p 0)
+
+* bias, with the pump's input diode as the iref load
+xbias iref vref vmid vgate_bias vdd 0 bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* regulators
+xldo_a vdd vdd_osc_reg vref ldo_en 0 ldo ratio=1.5
+xldo_b vdd vdd_clk_reg vref vdd 0 ldo ratio=2.0
+
+* supply probes
+* Each probe ramps one supply, as the oscillator and its loads see it, by its
+* offset at its own time. It sits behind the regulator, so the regulator's
+* rejection stays out of the sensitivity and is taken from the AC run.
+vprobe_osc vdd_osc vdd_osc_reg pwl(0 0 {t_osc} 0 {t_osc+t_ramp} {dv_osc})
+vprobe_gate vgate vgate_bias 0
+vprobe_div vdd_div vdd pwl(0 0 {t_div} 0 {t_div+t_ramp} {dv_div})
+vprobe_clk vdd_clk vdd_clk_reg pwl(0 0 {t_clk} 0 {t_clk+t_ramp} {dv_clk})
+
+* codes and enables through kit buffers
+vset_c3 set_c3 0 {1.8*c3}
+xbuf_c3 set_c3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+vset_c2 set_c2 0 {1.8*c2}
+xbuf_c2 set_c2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+vset_c1 set_c1 0 {1.8*c1}
+xbuf_c1 set_c1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+vset_c0 set_c0 0 {1.8*c0}
+xbuf_c0 set_c0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+vset_f2 set_f2 0 {1.8*f2}
+xbuf_f2 set_f2 0 0 vdd vdd f2 sky130_fd_sc_hd__buf_2
+vset_f1 set_f1 0 {1.8*f1}
+xbuf_f1 set_f1 0 0 vdd vdd f1 sky130_fd_sc_hd__buf_2
+vset_f0 set_f0 0 {1.8*f0}
+xbuf_f0 set_f0 0 0 vdd vdd f0 sky130_fd_sc_hd__buf_2
+vset_b5 set_b5 0 {1.8*b5}
+xbuf_b5 set_b5 0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
+vset_b4 set_b4 0 {1.8*b4}
+xbuf_b4 set_b4 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+vset_b3 set_b3 0 {1.8*b3}
+xbuf_b3 set_b3 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+vset_b2 set_b2 0 {1.8*b2}
+xbuf_b2 set_b2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+vset_b1 set_b1 0 {1.8*b1}
+xbuf_b1 set_b1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+vset_b0 set_b0 0 {1.8*b0}
+xbuf_b0 set_b0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+vset_ldo_en set_ldo_en 0 1.8
+xbuf_ldo_en set_ldo_en 0 0 vdd vdd ldo_en sky130_fd_sc_hd__buf_2
+
+* control voltage through the filter's resistor, loaded by its C2
+vtune tune 0 {vtune}
+xrtune tune vctrl 0 sky130_fd_pr__res_high_po_0p35 l=12
+xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+
+* oscillator
+xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 osc_core
+xcoil tank_p tank_n 0 0 coil
+xchoke drv_p drv_n vdd_osc 0 choke
+vsense_tail tail tail_s 0
+xtail tail_s b5 b4 b3 b2 b1 b0 vdd_osc 0 osc_tail
+
+* loads on the drains
+xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf
+cload_p clk_p 0 250f
+cload_n clk_n 0 250f
+xdiv_first drv_p q_first qb_first vdd_div 0 div2
+xdiv_second q_first q_second qb_second vdd_clk 0 div2
+

@@ -1,0 +1,51 @@
+Benco divider and buffer delay against their supplies
+.include "header.spice"
+.include "netlist.spice"
+
+* drain stand-ins, 4 GHz sines in antiphase through 100 Ohm each
+.param f_drain=4e9 v_drain=1.2 a_drain=0.67 vhigh=1.6
+
+* supply offsets, raised one at a time between the runs
+.param dv_div=0 dv_clk=0
+vdiv vdd_div 0 {vdd+dv_div}
+vclk vdd_clk 0 {vhigh+dv_clk}
+
+vdrain_p source_p 0 sin({v_drain} {a_drain} {f_drain})
+vdrain_n source_n 0 sin({v_drain} {-a_drain} {f_drain})
+rdrain_p source_p drv_p 100
+rdrain_n source_n drv_n 100
+
+* output buffer into its loads
+xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf
+cload_p clk_p 0 250f
+cload_n clk_n 0 250f
+
+* first divider on vdd, then the second on vdd_clk
+xdiv_first drv_p q_first qb_first vdd_div 0 div2
+xdiv_second q_first q_second qb_second vdd_clk 0 div2
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save drv_p clk_p q_first q_second vdd_div vdd_clk
+tran 1p 14n 0 1p
+wrdata ripple_delay_0.txt v(drv_p) v(clk_p) v(q_first) v(q_second) v(vdd_div) v(vdd_clk)
+destroy all
+
+* first divider's supply up 50 mV
+alterparam dv_div = 0.05
+reset
+tran 1p 14n 0 1p
+wrdata ripple_delay_1.txt v(drv_p) v(clk_p) v(q_first) v(q_second) v(vdd_div) v(vdd_clk)
+destroy all
+
+* clock domain up 50 mV
+alterparam dv_div = 0
+alterparam dv_clk = 0.05
+reset
+tran 1p 14n 0 1p
+wrdata ripple_delay_2.txt v(drv_p) v(clk_p) v(q_first) v(q_second) v(vdd_div) v(vdd_clk)
+.endc
+.end

@@ -1,0 +1,36 @@
+Benco regulator rejection from the vdd pin
+.include "header.spice"
+.include "netlist.spice"
+
+* mean loads of the two domains in lock, and the ripple frequency
+.param i_osc=10.6m i_clk=7.3m f_ripple=1e6
+
+vvdd vdd 0 dc {vdd} ac 1
+
+* bias with the pump's input diode as its iref load
+xbias iref vref vmid vgate vdd 0 bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* regulators at their mean loads
+xldo_a vdd vdd_osc vref vdd 0 ldo ratio=1.5
+xldo_b vdd vdd_clk vref vdd 0 ldo ratio=2.0
+iload_a vdd_osc 0 {i_osc}
+iload_b vdd_clk 0 {i_clk}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 10 1e4 1e8
+let osc_re = real(v(vdd_osc))
+let osc_im = imag(v(vdd_osc))
+let clk_re = real(v(vdd_clk))
+let clk_im = imag(v(vdd_clk))
+let gate_re = real(v(vgate))
+let gate_im = imag(v(vgate))
+let ref_re = real(v(vref))
+let ref_im = imag(v(vref))
+wrdata ripple_ldo.txt osc_re osc_im clk_re clk_im gate_re gate_im ref_re ref_im
+.endc
+.end

@@ -1,0 +1,358 @@
+# Noise budget measurement
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval noise {
+    variable library [file normalize [file dirname [info script]]]
+    variable root [file dirname $library]
+    variable benches [file join $root benches]
+    variable cells_spice /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    if {[info exists ::env(PDK_ROOT)]} {
+        set cells_spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    }
+    variable python [file join $root build venv bin python]
+}
+
+proc noise::say {text} {
+    puts "noise: $text"
+    flush stdout
+}
+
+# Copy a deck from benches/ into a run folder with its parameters set
+# Every name in params must have its own .param entry in the deck, and the
+# includes header.spice, netlist.spice and stdcells.spice are pointed at the
+# corner's files. Any other relative include is taken from benches/.
+proc noise::prepare {name dir header netlist {params {}}} {
+    variable benches
+    variable cells_spice
+    set source [file join $benches $name]
+    if {![file exists $source]} {
+        error "noise::prepare: no deck $source"
+    }
+    set handle [open $source r]
+    set text [read $handle]
+    close $handle
+
+    set files [dict create header.spice [file normalize $header] \
+        netlist.spice [file normalize $netlist] stdcells.spice $cells_spice]
+    set found [dict create]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> file]} {
+            if {[dict exists $files $file]} {
+                set line ".include [dict get $files $file]"
+            } elseif {[file pathtype $file] eq "relative"} {
+                set line ".include [file join $benches $file]"
+            }
+        } elseif {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
+            set pairs [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|\S+)} $body]
+            set rebuilt {}
+            foreach {match key value} $pairs {
+                if {[dict exists $params $key]} {
+                    set value [dict get $params $key]
+                    dict set found $key 1
+                }
+                lappend rebuilt "$key=$value"
+            }
+            set line ".param [join $rebuilt { }]"
+        }
+        lappend lines $line
+    }
+    foreach key [dict keys $params] {
+        if {![dict exists $found $key]} {
+            error "noise::prepare: $name has no .param $key"
+        }
+    }
+    file mkdir $dir
+    set path [file join $dir $name]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# Run a prepared deck in its own folder, so its data files land beside it
+proc noise::run {deck} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b [file tail $deck] >& [file rootname [file tail $deck]].log} message]
+    cd $here
+    return [wave::check $deck [file rootname $deck].log $status $message]
+}
+
+# Start a prepared deck in the background, for wave::finish
+proc noise::start {deck} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set log [file rootname $deck].log
+    set pipe [open [list | ngspice -b [file tail $deck] >& $log] w]
+    cd $here
+    return [list $pipe $deck $log]
+}
+
+# Deck parameters for the fit's codes and lock voltage
+proc noise::code_params {fit} {
+    set params [dict create vtune [dict get $fit v_lock]]
+    foreach {prefix width key} {c 4 coarse f 3 fine b 6 tail} {
+        set code [dict get $fit $key]
+        if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $width)} {
+            error "noise::code_params: $key code '$code' does not fit in $width bits"
+        }
+        for {set bit 0} {$bit < $width} {incr bit} {
+            dict set params $prefix$bit [expr {($code >> $bit) & 1}]
+        }
+    }
+    return $params
+}
+
+# Geometry of the pair's positive half, read from the netlist
+proc noise::pair_geometry {netlist} {
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\s*xpair_p\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)$} $text -> model rest]} {
+        error "noise::pair_geometry: no xpair_p in $netlist"
+    }
+    if {[string tolower $model] ne "sky130_fd_pr__nfet_01v8"} {
+        error "noise::pair_geometry: xpair_p is a $model, and the noise deck copies a sky130_fd_pr__nfet_01v8"
+    }
+    set geometry [dict create]
+    foreach key {w l nf ad as pd ps} {
+        if {![regexp -nocase "(?:^|\\s)$key=(\[^\\s\$\]+)" $rest -> value]} {
+            error "noise::pair_geometry: xpair_p has no $key"
+        }
+        dict set geometry pair_$key $value
+    }
+    return $geometry
+}
+
+# Read "name = number" lines, failing on any other line
+proc noise::figures {text {where output}} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match "noise budget:*" $line]} {
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> name value]} {
+            error "noise::figures: $where has an unreadable line: $line"
+        }
+        set fields [regexp -all -inline {\S+} $value]
+        foreach field $fields {
+            if {![string is double -strict $field] || $field != $field} {
+                error "noise::figures: $where gives $name a non-number: $value"
+            }
+        }
+        dict set values $name $fields
+    }
+    return $values
+}
+
+# Run the budget script
+proc noise::python {arguments} {
+    variable python
+    variable library
+    if {![file executable $python]} {
+        error "noise::python: $python is missing; run make venv"
+    }
+    if {[catch {exec $python [file join $library noise_budget.py] {*}$arguments 2>@1} output]} {
+        error "noise::python: $output"
+    }
+    return $output
+}
+
+# Widths of every high pulse that starts and ends inside the data
+proc noise::pulse_widths {t v level} {
+    set rises [wave::crossings $t $v $level rise]
+    set falls [wave::crossings $t $v $level fall]
+    set widths {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend widths [expr {$fall - $rise}]
+                break
+            }
+        }
+    }
+    if {[llength $widths] == 0} {
+        error "noise::pulse_widths: no whole pulse above $level"
+    }
+    return $widths
+}
+
+# Detector reset pulse as a share of the reference period
+# The flops' qb outputs are read rather than up and dn, because the pump
+# drive skews the edges of up and dn on purpose and their crossings of
+# mid-rail do not give the time that the switches conduct.
+proc noise::pump_duty {dir header netlist v_lock t_ref {cycles 3}} {
+    set deck [prepare noise_pfd.sp $dir $header $netlist [dict create vlock $v_lock t_ref $t_ref]]
+    run $deck
+    set data [wave::read [file join $dir noise_pfd.txt]]
+    set t [dict get $data time]
+    set on {}
+    foreach name {v(xpfd.qupb) v(xpfd.qdnb)} {
+        set inverted [lmap value [dict get $data $name] {expr {-$value}}]
+        set widths [pulse_widths $t $inverted -0.8]
+        if {[llength $widths] < $cycles} {
+            error "noise::pump_duty: $name gave [llength $widths] pulses, fewer than $cycles"
+        }
+        lappend on [wave::mean_of [lrange $widths end-[expr {$cycles - 1}] end]]
+    }
+    lassign $on up dn
+    return [dict create up_s $up dn_s $dn duty [expr {0.5 * ($up + $dn) / $t_ref}]]
+}
+
+proc wave::mean_of {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Write the manifest that the budget script reads
+proc noise::manifest {path values} {
+    set handle [open $path w]
+    dict for {key value} $values {
+        puts $handle "$key = $value"
+    }
+    close $handle
+    return $path
+}
+
+# Kick and supply-step run of the oscillator, once a process
+# The figures are kept in memory, so the ripple budget in the same bench
+# reuses the run that the jitter budget made.
+namespace eval noise {
+    variable oscillator_runs [dict create]
+    variable kick [dict create \
+        kick_first_s 5e-9 kick_period_s 3.094e-9 kick_pairs 4 isf_harmonics 2 \
+        kick_settle_s 0.4e-9 kick_guard_s 0.02e-9 \
+        q_tank_c 15e-15 q_drain_c 10e-15 q_tail_c 50e-15 \
+        bias_time_s 29e-9 \
+        t_osc_s 31e-9 t_div_s 33e-9 t_clk_s 35e-9 \
+        dv_osc_v 0.02 dv_div_v 0.1 dv_clk_v 0.05 \
+        push_settle_s 0.7e-9 push_window_s 1.2e-9]
+}
+
+proc noise::oscillator {dir header netlist fit} {
+    variable oscillator_runs
+    variable kick
+    set key [list [file normalize $header] [file normalize $netlist] $fit]
+    if {[dict exists $oscillator_runs $key]} {
+        return [dict get $oscillator_runs $key]
+    }
+    set folder [file join $dir oscillator]
+    set params [code_params $fit]
+    say "kick and supply-step run at coarse [dict get $fit coarse], vctrl [format %.3f [dict get $fit v_lock]] V"
+    set deck [prepare noise_osc.sp $folder $header $netlist $params]
+    run $deck
+    manifest [file join $folder budget.txt] [dict merge $kick [dict create kick_wave noise_osc.txt]]
+    set result [figures [python [list oscillator $folder]] "the oscillator script"]
+    dict set result folder $folder
+    say "oscillator runs at [format %.4f [expr {[lindex [dict get $result f_run_hz] 0] / 1e9}]] GHz, tank [format %.3f [dict get $result tank_vdiff_v]] V"
+    dict set oscillator_runs $key $result
+    return $result
+}
+
+# Noise of the pump, filter, regulator, tail and pair at lock, once a process
+namespace eval noise {
+    variable source_runs [dict create]
+    variable bias_points 16
+}
+
+proc noise::sources {dir header netlist fit} {
+    variable source_runs
+    variable bias_points
+    set key [list [file normalize $header] [file normalize $netlist] $fit]
+    if {[dict exists $source_runs $key]} {
+        return [dict get $source_runs $key]
+    }
+    set oscillator [oscillator $dir $header $netlist $fit]
+
+    # Set the tail code, the pair's geometry and its bias at each phase
+    set params [dict merge [pair_geometry $netlist] [dict create \
+        vlock [dict get $fit v_lock] \
+        v_tail [lindex [dict get $oscillator tail_v] 0] \
+        i_osc [format %.4g [expr {[lindex [dict get $oscillator tail_ma] 0] * 1e-3}]]]]
+    dict for {name value} [code_params $fit] {
+        if {[string match b* $name]} {
+            dict set params $name $value
+        }
+    }
+    for {set k 0} {$k < $bias_points} {incr k} {
+        if {![dict exists $oscillator point$k]} {
+            error "noise::sources: the oscillator script gave no bias point $k"
+        }
+        lassign [dict get $oscillator point$k] drain gate source
+        dict set params vd$k $drain
+        dict set params vg$k $gate
+        dict set params vs$k $source
+    }
+    say "noise of pump, filter, regulator, tail and pair halves"
+    set folder [file join $dir sources]
+    run [prepare noise_sources.sp $folder $header $netlist $params]
+    set operating [wave::read [file join $folder noise_op.txt]]
+    set icp [lindex [dict get $operating icp] 0]
+
+    say "tank noise with the pair off"
+    set tank_folder [file join $dir tank]
+    set tank_params [code_params $fit]
+    foreach bit {b0 b1 b2 b3 b4 b5} {
+        dict set tank_params $bit 0
+    }
+    run [prepare noise_tank.sp $tank_folder $header $netlist $tank_params]
+
+    set result [dict create folder $folder tank_folder $tank_folder icp $icp \
+        vdd_osc [lindex [dict get $operating vdd_osc] 0]]
+    dict set source_runs $key $result
+    return $result
+}
+
+# Jitter budget at lock, for the bench
+# fit holds coarse, fine, tail, kvco and v_lock as osc::fit gives them.
+proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
+    file mkdir $dir
+    set oscillator [oscillator $dir $header $netlist $fit]
+    set sources [sources $dir $header $netlist $fit]
+
+    # Reset pulse of the detector at lock
+    set t_ref 8e-9
+    say "detector reset pulse at lock"
+    set duty [pump_duty [file join $dir pfd] $header $netlist [dict get $fit v_lock] $t_ref]
+
+    # Gather every input in one folder for the script
+    set folder [dict get $sources folder]
+    foreach name {noise_osc.txt pair_bias.txt} {
+        file copy -force [file join [dict get $oscillator folder] $name] [file join $folder $name]
+    }
+    file copy -force [file join [dict get $sources tank_folder] tank_noise.txt] [file join $folder tank_noise.txt]
+    variable kick
+    set values [dict merge $kick [dict create \
+        f0_hz 4.0e9 \
+        kvco_hz_per_v [dict get $fit kvco] \
+        icp_a [dict get $sources icp] \
+        divide 32 r_ohm 13e3 c1_f 40e-12 c2_f 1.2e-12 t_ref_s $t_ref \
+        pump_duty [dict get $duty duty] \
+        push_osc_hz_per_v [lindex [dict get $oscillator push_osc_hz_per_v] 0] \
+        kick_wave noise_osc.txt \
+        pump_noise pump_noise.txt filter_noise filter_noise.txt supply_noise supply_noise.txt \
+        tank_noise tank_noise.txt tail_noise tail_noise.txt \
+        pair_noise pair_noise.txt pair_bias pair_bias.txt]]
+    manifest [file join $folder budget.txt] $values
+    set arguments [list budget $folder --run $run]
+    if {$png ne ""} {
+        lappend arguments --png $png
+    }
+    set figures [figures [python $arguments] "the budget script"]
+    set result [dict create]
+    dict for {name value} $figures {
+        dict set result $name [lindex $value 0]
+    }
+    dict set result icp_ua [expr {[dict get $sources icp] * 1e6}]
+    dict set result reset_ps [expr {0.5 * ([dict get $duty up_s] + [dict get $duty dn_s]) * 1e12}]
+    foreach name {push_osc_hz_per_v isf_tank_rms isf_drain_rms isf_tail_rms tank_vdiff_v tail_ma} {
+        dict set result $name [lindex [dict get $oscillator $name] 0]
+    }
+    return $result
+}

@@ -1,0 +1,525 @@
+#!/usr/bin/env python3
+# Benco jitter budget
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+from scipy.optimize import brentq
+
+BOLTZMANN = 1.380649e-23
+F_LOW = 1e4
+F_HIGH = 1e8
+POINTS_PER_DECADE = 200
+
+
+class BudgetError(Exception):
+    pass
+
+
+def say(text):
+    print(f"noise budget: {text}", flush=True)
+
+
+# Input files
+
+def read_manifest(path):
+    if not os.path.exists(path):
+        raise BudgetError(f"no manifest {path}")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            if "=" not in text:
+                raise BudgetError(f"{path} line {number} is not 'name = value': {line.strip()}")
+            key, value = (part.strip() for part in text.split("=", 1))
+            if not key or not value:
+                raise BudgetError(f"{path} line {number} is not 'name = value': {line.strip()}")
+            values[key] = value
+    return values
+
+
+def number(manifest, key):
+    if key not in manifest:
+        raise BudgetError(f"the manifest has no {key}")
+    try:
+        value = float(manifest[key])
+    except ValueError:
+        raise BudgetError(f"{key} is not a number: {manifest[key]}") from None
+    if not math.isfinite(value):
+        raise BudgetError(f"{key} is not finite: {manifest[key]}")
+    return value
+
+
+def read_columns(path):
+    """Read a file written by ngspice's wrdata with wr_vecnames and wr_singlescale."""
+    if not os.path.exists(path):
+        raise BudgetError(f"no data file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise BudgetError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise BudgetError(f"{path} line {number} holds a non-number") from None
+    if not header or any(_is_number(name) for name in header):
+        raise BudgetError(f"{path} has no header line")
+    if len(rows) < 2:
+        raise BudgetError(f"{path} holds fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BudgetError(f"{path} holds a value that is not finite")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+        return True
+    except ValueError:
+        return False
+
+
+# Spectra
+
+def frequency_grid(f_low=F_LOW, f_high=F_HIGH, per_decade=POINTS_PER_DECADE):
+    count = int(round(per_decade * math.log10(f_high / f_low))) + 1
+    return np.logspace(math.log10(f_low), math.log10(f_high), count)
+
+
+def interpolate_loglog(f_source, s_source, f):
+    """Interpolate a positive spectrum on log axes, holding its ends flat."""
+    f_source = np.asarray(f_source, dtype=float)
+    s_source = np.asarray(s_source, dtype=float)
+    if np.any(f_source <= 0) or np.any(np.diff(f_source) <= 0):
+        raise BudgetError("a spectrum's frequencies must be positive and rising")
+    if np.any(s_source < 0) or not np.all(np.isfinite(s_source)):
+        raise BudgetError("a spectrum holds a negative or non-finite density")
+    floor = max(np.max(s_source) * 1e-30, 1e-300)
+    return np.exp(np.interp(np.log(f), np.log(f_source), np.log(np.maximum(s_source, floor))))
+
+
+def integrate(f, s, f_low=F_LOW, f_high=F_HIGH):
+    """Integrate a density between f_low and f_high, each piece as a power law."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f[0] > f_low * (1 + 1e-9) or f[-1] < f_high * (1 - 1e-9):
+        raise BudgetError(f"the spectrum spans {f[0]:.3g} to {f[-1]:.3g} Hz, not {f_low:.3g} to {f_high:.3g} Hz")
+    if np.any(s < 0) or not np.all(np.isfinite(s)):
+        raise BudgetError("the spectrum holds a negative or non-finite density")
+    keep = (f >= f_low * (1 - 1e-12)) & (f <= f_high * (1 + 1e-12))
+    f = f[keep]
+    s = s[keep]
+    total = 0.0
+    for f_a, f_b, s_a, s_b in zip(f[:-1], f[1:], s[:-1], s[1:]):
+        ratio = f_b / f_a
+        if s_a <= 0 or s_b <= 0:
+            total += 0.5 * (s_a + s_b) * (f_b - f_a)
+            continue
+        slope = math.log(s_b / s_a) / math.log(ratio)
+        if abs(slope + 1) < 1e-9:
+            total += s_a * f_a * math.log(ratio)
+        else:
+            total += s_a * f_a / (slope + 1) * (ratio ** (slope + 1) - 1)
+    return total
+
+
+def jitter_seconds(f, s_phi, f0, f_low=F_LOW, f_high=F_HIGH):
+    """Rms jitter from a one-sided phase noise density in rad^2/Hz."""
+    if f0 <= 0:
+        raise BudgetError("the carrier frequency must be positive")
+    return math.sqrt(integrate(f, s_phi, f_low, f_high)) / (2 * math.pi * f0)
+
+
+# Loop
+
+def filter_impedance(f, r, c1, c2):
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop_gain(f, loop):
+    """Icp Kvco Z(s) / (N s), with half a reference period of sampling delay."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    z = filter_impedance(f, loop["r"], loop["c1"], loop["c2"])
+    return loop["icp"] * loop["kvco"] * z / (loop["divide"] * s) * np.exp(-s * loop["t_ref"] / 2)
+
+
+def loop_transfers(f, loop):
+    gain = open_loop_gain(f, loop)
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    high_pass = 1 / (1 + gain)
+    vco = 2 * np.pi * loop["kvco"] / s
+    return {
+        "vco": np.abs(high_pass) ** 2,
+        "vctrl": np.abs(vco * high_pass) ** 2,
+        "current": np.abs(filter_impedance(f, loop["r"], loop["c1"], loop["c2"]) * vco * high_pass) ** 2,
+    }
+
+
+def unity_gain_frequency(loop):
+    def excess(log_f):
+        return math.log(abs(open_loop_gain(np.array([math.exp(log_f)]), loop)[0]))
+
+    low, high = math.log(1e4), math.log(1e9)
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise BudgetError("the open-loop gain does not cross unity between 10 kHz and 1 GHz")
+    return math.exp(brentq(excess, low, high, xtol=1e-9))
+
+
+# Oscillator impulse sensitivity
+
+def rising_crossings(t, v, level=0.0):
+    index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def phase_steps(edges, kick_times, settle, guard, drift_order=3):
+    """Phase and phase shift of the tank at each kick, from its zero crossings.
+
+    The edges between kicks form segments, each with its own offset, on one
+    period and a slow polynomial drift common to the whole run. A kick's phase
+    shift is the step between the offsets either side of it. Edges within
+    settle after a kick, or within guard before one, are left out."""
+    edges = np.asarray(edges, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    segment = np.full(len(edges), -1)
+    segment[edges < kick_times[0] - guard] = 0
+    bounds = np.append(kick_times, np.inf)
+    for k in range(len(kick_times)):
+        inside = (edges > kick_times[k] + settle) & (edges < bounds[k + 1] - guard)
+        segment[inside] = k + 1
+    used = segment >= 0
+    counts = np.bincount(segment[used], minlength=len(kick_times) + 1)
+    if np.any(counts < 2):
+        empty = int(np.argmin(counts))
+        raise BudgetError(f"the stretch after kick {empty - 1} holds {counts[empty]} edges, needs 2")
+    index = np.arange(len(edges))[used].astype(float)
+    scale = index[-1] if index[-1] > 0 else 1.0
+    columns = [segment[used] == j for j in range(len(kick_times) + 1)]
+    columns += [(index / scale) ** order for order in range(1, drift_order + 1)]
+    matrix = np.column_stack(columns).astype(float)
+    solution, *_ = np.linalg.lstsq(matrix, edges[used], rcond=None)
+    offsets = solution[:len(kick_times) + 1]
+    period = solution[len(kick_times) + 1] / scale
+    if period <= 0:
+        raise BudgetError("the fitted period is not positive")
+    steps = []
+    for k, t_kick in enumerate(kick_times):
+        previous = edges[edges <= t_kick]
+        if len(previous) == 0:
+            raise BudgetError(f"kick {k} comes before the first edge")
+        phase = 2 * math.pi * (((t_kick - previous[-1]) / period) % 1.0)
+        shift = offsets[k + 1] - offsets[k]
+        steps.append((phase, -2 * math.pi * shift / period, period))
+    return np.array(steps)
+
+
+def fourier_fit(phases, values, harmonics, charges=None):
+    """Least-squares Fourier series: c0, then (a_n, b_n) for each harmonic.
+
+    With charges, values are phase shifts and the series is their ratio to the
+    charge, fitted beside one offset that does not follow the charge's sign,
+    and the offset is dropped."""
+    phases = np.asarray(phases, dtype=float)
+    weight = np.ones_like(phases) if charges is None else np.asarray(charges, dtype=float)
+    unknowns = 2 * harmonics + 1 + (0 if charges is None else 1)
+    if len(phases) < unknowns:
+        raise BudgetError(f"{len(phases)} kicks cannot fit {harmonics} harmonics")
+    if charges is not None and (np.all(weight > 0) or np.all(weight < 0)):
+        raise BudgetError("kicks of one sign cannot tell the offset from the mean sensitivity")
+    columns = [weight]
+    for n in range(1, harmonics + 1):
+        columns += [weight * np.cos(n * phases), weight * np.sin(n * phases)]
+    if charges is not None:
+        columns.append(np.ones_like(phases))
+    matrix = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return coefficients[:2 * harmonics + 1]
+
+
+def fourier_eval(coefficients, phases):
+    result = np.full_like(np.asarray(phases, dtype=float), coefficients[0])
+    for n in range(1, (len(coefficients) - 1) // 2 + 1):
+        result += coefficients[2 * n - 1] * np.cos(n * phases) + coefficients[2 * n] * np.sin(n * phases)
+    return result
+
+
+def harmonic_powers(coefficients):
+    """c0^2, then |c_n|^2 / 2 for each harmonic, the weights of noise at n f0."""
+    powers = [coefficients[0] ** 2]
+    for n in range(1, (len(coefficients) - 1) // 2 + 1):
+        powers.append(0.5 * (coefficients[2 * n - 1] ** 2 + coefficients[2 * n] ** 2))
+    return np.array(powers)
+
+
+def stationary_phase_noise(f, coefficients, f_noise, s_noise, f0):
+    """Open-loop phase noise from a stationary current noise through an ISF in rad/C."""
+    powers = harmonic_powers(coefficients)
+    folded = powers[0] * interpolate_loglog(f_noise, s_noise, f)
+    for n in range(1, len(powers)):
+        folded = folded + powers[n] * interpolate_loglog(f_noise, s_noise, np.array([n * f0]))[0]
+    return folded / (2 * np.pi * f) ** 2
+
+
+def cyclostationary_phase_noise(f, coefficients, phases, f_noise, s_noise):
+    """Open-loop phase noise of a device whose noise follows the cycle.
+
+    s_noise has one row for each bias point at the given phases. The density at
+    the top frequency is taken as the white part, and what lies above it at
+    lower frequencies as flicker, which only the ISF's mean turns into phase."""
+    h = fourier_eval(coefficients, np.asarray(phases))
+    white = s_noise[:, -1]
+    white_term = np.mean(h ** 2 * white)
+    flicker = np.maximum(s_noise - white[:, None], 0.0)
+    mean_flicker = np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
+    flicker_term = interpolate_loglog(f_noise, np.maximum(mean_flicker, white_term * 1e-12), f)
+    return (white_term + flicker_term) / (2 * np.pi * f) ** 2
+
+
+# Budget
+
+def node_isf(node, harmonics):
+    return fourier_fit(node["phase"], node["shift"], harmonics, node["charge"])
+
+
+def load_oscillator(directory, manifest):
+    wave = read_columns(os.path.join(directory, manifest["kick_wave"]))
+    t = wave["time"]
+    vdiff = wave["v(tank_p)"] - wave["v(tank_n)"]
+    edges = rising_crossings(t, vdiff)
+    first = number(manifest, "kick_first_s")
+    spacing = number(manifest, "kick_period_s") / 3
+    count = 2 * int(number(manifest, "kick_pairs"))
+    times = first + spacing * np.arange(3 * count)
+    steps = phase_steps(edges, times, number(manifest, "kick_settle_s"), number(manifest, "kick_guard_s"))
+    nodes = {}
+    for offset, name in enumerate(("tank", "drain", "tail")):
+        chosen = steps[offset::3]
+        signs = np.where(np.arange(len(chosen)) % 2 == 0, 1.0, -1.0)
+        charges = number(manifest, f"q_{name}_c") * signs
+        nodes[name] = {"phase": chosen[:, 0], "shift": chosen[:, 1], "charge": charges}
+    period = float(np.median(steps[:, 2]))
+    return nodes, 1 / period, wave, edges
+
+
+def frequency_between(edges, t0, t1):
+    chosen = np.asarray(edges)
+    chosen = chosen[(chosen >= t0) & (chosen <= t1)]
+    if len(chosen) < 3:
+        raise BudgetError(f"only {len(chosen)} edges between {t0 * 1e9:.3f} and {t1 * 1e9:.3f} ns")
+    slope = np.polyfit(np.arange(len(chosen)), chosen, 1)[0]
+    return 1 / slope
+
+
+def pushing(edges, t_step, dv, settle, window):
+    """Frequency change per volt across a supply step at t_step."""
+    if dv == 0:
+        raise BudgetError("a supply step of zero gives no sensitivity")
+    before = frequency_between(edges, t_step - window, t_step)
+    after = frequency_between(edges, t_step + settle, t_step + settle + window)
+    return (after - before) / dv
+
+
+def bias_points(wave, edges, t_start, count):
+    """Pair bias at count phases of the cycle that starts at the first edge after t_start."""
+    edges = np.asarray(edges)
+    later = edges[edges > t_start]
+    if len(later) < 2:
+        raise BudgetError("no whole cycle after the bias time")
+    t0, t1 = later[0], later[1]
+    phases = 2 * np.pi * np.arange(count) / count
+    times = t0 + (t1 - t0) * np.arange(count) / count
+    t = wave["time"]
+    drain = np.interp(times, t, wave["v(drv_p)"])
+    gate = np.interp(times, t, wave["v(xcore.gate_p)"])
+    source = np.interp(times, t, wave["v(tail)"])
+    tail = float(np.mean(wave["v(tail)"][(t >= t0) & (t < t1)]))
+    return phases, drain, gate, source, tail
+
+
+def budget(directory, manifest_name="budget.txt"):
+    manifest = read_manifest(os.path.join(directory, manifest_name))
+    loop = {
+        "icp": number(manifest, "icp_a"),
+        "kvco": number(manifest, "kvco_hz_per_v"),
+        "divide": number(manifest, "divide"),
+        "r": number(manifest, "r_ohm"),
+        "c1": number(manifest, "c1_f"),
+        "c2": number(manifest, "c2_f"),
+        "t_ref": number(manifest, "t_ref_s"),
+    }
+    for key, value in loop.items():
+        if value <= 0:
+            raise BudgetError(f"the loop's {key} must be positive")
+    f0 = number(manifest, "f0_hz")
+    f = frequency_grid()
+    transfer = loop_transfers(f, loop)
+    sources = {}
+
+    # Pump and detector, on for the reset pulse of every cycle
+    pump = read_columns(os.path.join(directory, manifest["pump_noise"]))
+    duty = number(manifest, "pump_duty")
+    if not 0 < duty <= 1:
+        raise BudgetError(f"the pump's duty {duty} lies outside 0 to 1")
+    sources["pump"] = duty * interpolate_loglog(pump["frequency"], pump["onoise_spectrum"] ** 2, f) * transfer["current"]
+
+    # Filter, open-circuit noise at vctrl
+    lpf = read_columns(os.path.join(directory, manifest["filter_noise"]))
+    sources["filter"] = interpolate_loglog(lpf["frequency"], lpf["onoise_spectrum"] ** 2, f) * transfer["vctrl"]
+
+    # Regulator through the oscillator's pushing
+    supply = read_columns(os.path.join(directory, manifest["supply_noise"]))
+    pushing = number(manifest, "push_osc_hz_per_v")
+    s_supply = interpolate_loglog(supply["frequency"], supply["onoise_spectrum"] ** 2, f)
+    sources["regulator"] = pushing ** 2 * s_supply / f ** 2 * transfer["vco"]
+
+    # Oscillator, from the kicks and the noise at each node
+    nodes, f_run, _, _ = load_oscillator(directory, manifest)
+    harmonics = int(number(manifest, "isf_harmonics"))
+    oscillator = np.zeros_like(f)
+    parts = {}
+    for name in ("tank", "tail"):
+        data = read_columns(os.path.join(directory, manifest[f"{name}_noise"]))
+        coefficients = node_isf(nodes[name], harmonics)
+        parts[name] = stationary_phase_noise(f, coefficients, data["frequency"], data["onoise_spectrum"] ** 2, f_run)
+    pair = read_columns(os.path.join(directory, manifest["pair_noise"]))
+    pair_phases = read_columns(os.path.join(directory, manifest["pair_bias"]))["phase"]
+    if any(f"point{k}" not in pair for k in range(len(pair_phases))):
+        raise BudgetError(f"{manifest['pair_noise']} lacks a column for one of the {len(pair_phases)} bias points")
+    pair_rows = np.array([pair[f"point{k}"] for k in range(len(pair_phases))]) ** 2
+    coefficients = node_isf(nodes["drain"], harmonics)
+    # Both halves of the pair, the second half a cycle later, count alike
+    parts["pair"] = 2 * cyclostationary_phase_noise(f, coefficients, pair_phases, pair["frequency"], pair_rows)
+    for value in parts.values():
+        oscillator = oscillator + value
+    sources["oscillator"] = oscillator * transfer["vco"]
+
+    total = sum(sources.values())
+    jitter = jitter_seconds(f, total, f0)
+    variance = integrate(f, total)
+    result = {
+        "jitter_ps": jitter * 1e12,
+        "bandwidth_mhz": unity_gain_frequency(loop) / 1e6,
+        "f_run_ghz": f_run / 1e9,
+        "sources": {},
+        "oscillator_parts": {},
+    }
+    for name, s_phi in sources.items():
+        share = integrate(f, s_phi) / variance
+        result["sources"][name] = {"jitter_fs": jitter_seconds(f, s_phi, f0) * 1e15, "share_pct": 100 * share}
+    for name, s_phi in parts.items():
+        result["oscillator_parts"][name] = jitter_seconds(f, s_phi * transfer["vco"], f0) * 1e15
+    result["spectra"] = {"frequency": f, "total": total, **sources}
+    result["open_loop_oscillator"] = oscillator
+    return result
+
+
+def plot(result, path, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    spectra = result["spectra"]
+    f = spectra["frequency"]
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for name in ("oscillator", "pump", "filter", "regulator"):
+        axes.semilogx(f, 10 * np.log10(spectra[name] / 2), label=name)
+    axes.semilogx(f, 10 * np.log10(spectra["total"] / 2), "k", linewidth=2, label="total")
+    axes.set_xlabel("Offset from 4 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Closed-loop phase noise by source, {result['jitter_ps']:.3f} ps rms (estimate)", fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.01, f"Estimate from .noise and the impulse sensitivity, schematic, {run}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def command_oscillator(arguments):
+    manifest = read_manifest(os.path.join(arguments.directory, arguments.manifest))
+    nodes, f_run, wave, edges = load_oscillator(arguments.directory, manifest)
+    print(f"f_run_hz = {f_run:.9g}")
+    t = wave["time"]
+    t_bias = number(manifest, "bias_time_s")
+    late = (t >= t_bias) & (t <= t_bias + 2 / f_run)
+    vdiff = wave["v(tank_p)"] - wave["v(tank_n)"]
+    print(f"tank_vdiff_v = {0.5 * (vdiff[late].max() - vdiff[late].min()):.4g}")
+    print(f"tail_ma = {1e3 * np.mean(wave['i(vsense_tail)'][late]):.4g}")
+    drain = wave["v(drv_p)"][late]
+    print(f"drain_mean_v = {np.mean(drain):.4g}")
+    print(f"drain_swing_v = {0.5 * (drain.max() - drain.min()):.4g}")
+    harmonics = int(number(manifest, "isf_harmonics"))
+    for name in ("tank", "drain", "tail"):
+        coefficients = node_isf(nodes[name], harmonics)
+        print(f"isf_{name}_rms = {math.sqrt(np.sum(harmonic_powers(coefficients))):.4g}")
+    settle = number(manifest, "push_settle_s")
+    window = number(manifest, "push_window_s")
+    for name in ("osc", "div", "clk"):
+        value = pushing(edges, number(manifest, f"t_{name}_s"), number(manifest, f"dv_{name}_v"), settle, window)
+        print(f"push_{name}_hz_per_v = {value:.6g}")
+    phases, drain, gate, source, tail = bias_points(wave, edges, t_bias, arguments.count)
+    path = os.path.join(arguments.directory, "pair_bias.txt")
+    with open(path, "w") as handle:
+        handle.write("phase drain gate source\n")
+        for row in zip(phases, drain, gate, source):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    print(f"tail_v = {tail:.6g}")
+    for k, row in enumerate(zip(drain, gate, source)):
+        print(f"point{k} = " + " ".join(f"{value:.6g}" for value in row))
+
+
+def command_budget(arguments):
+    say(f"reading {arguments.directory}")
+    result = budget(arguments.directory, arguments.manifest)
+    print(f"jitter_ps = {result['jitter_ps']:.4g}")
+    for name, figures in result["sources"].items():
+        print(f"{name}_fs = {figures['jitter_fs']:.4g}")
+        print(f"{name}_share_pct = {figures['share_pct']:.4g}")
+    for name, value in result["oscillator_parts"].items():
+        print(f"oscillator_{name}_fs = {value:.4g}")
+    print(f"bandwidth_mhz = {result['bandwidth_mhz']:.4g}")
+    print(f"f_run_ghz = {result['f_run_ghz']:.6g}")
+    if arguments.png:
+        plot(result, arguments.png, arguments.run)
+        say(f"wrote {arguments.png}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Benco jitter budget, an estimate from .noise and the ISF")
+    commands = parser.add_subparsers(dest="command", required=True)
+    bias = commands.add_parser("oscillator", help="pushing, ISF and pair bias points from the kick run")
+    bias.add_argument("directory")
+    bias.add_argument("--manifest", default="budget.txt")
+    bias.add_argument("--count", type=int, default=16)
+    total = commands.add_parser("budget", help="integrated jitter and each source's share")
+    total.add_argument("directory")
+    total.add_argument("--manifest", default="budget.txt")
+    total.add_argument("--png")
+    total.add_argument("--run", default="unnamed run")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "oscillator":
+            command_oscillator(arguments)
+        else:
+            command_budget(arguments)
+    except BudgetError as problem:
+        print(f"noise budget failed: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,321 @@
+# Supply ripple budget
+
+source [file join [file dirname [file normalize [info script]]] noise.tcl]
+
+namespace eval ripple {
+    variable amplitude 0.030
+    variable frequency 1e6
+    variable loop [dict create r 13e3 c1 40e-12 c2 1.2e-12 divide 32 t_ref 8e-9]
+}
+
+# Open-loop gain Icp Kvco Z / (N s) at one frequency, as {real imaginary}
+# Half a reference period of sampling delay is included, as in the budget script.
+proc ripple::loop_gain {frequency icp kvco {overrides {}}} {
+    variable loop
+    set values [dict merge $loop $overrides]
+    dict with values {}
+    set w [expr {2 * acos(-1) * $frequency}]
+
+    # Z = (1 + s R C1) / (s Ct (1 + s R Cs)), with Ct = C1 + C2 and Cs = C1 C2 / Ct
+    set ct [expr {$c1 + $c2}]
+    set cs [expr {$c1 * $c2 / $ct}]
+    lassign [divide [list 1.0 [expr {$w * $r * $c1}]] \
+        [multiply [list 0.0 [expr {$w * $ct}]] [list 1.0 [expr {$w * $r * $cs}]]]] z_re z_im
+
+    # G = Icp Kvco Z / (N j w) e^(-j w T/2)
+    set scale [expr {$icp * $kvco / ($divide * $w)}]
+    set gain [multiply [list [expr {$scale * $z_im}] [expr {-$scale * $z_re}]] \
+        [list [expr {cos($w * $t_ref / 2)}] [expr {-sin($w * $t_ref / 2)}]]]
+    return $gain
+}
+
+proc ripple::multiply {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    return [list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]]
+}
+
+proc ripple::divide {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    set norm [expr {$b_re * $b_re + $b_im * $b_im}]
+    if {$norm == 0} {
+        error "ripple::divide: division by zero"
+    }
+    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $norm}] [expr {($a_im * $b_re - $a_re * $b_im) / $norm}]]
+}
+
+proc ripple::magnitude {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# Loop's high-pass |1/(1+G)| and low-pass |G/(1+G)| at one frequency
+proc ripple::loop_shapes {frequency icp kvco {overrides {}}} {
+    set gain [loop_gain $frequency $icp $kvco $overrides]
+    set one_plus [list [expr {1 + [lindex $gain 0]}] [lindex $gain 1]]
+    set high [magnitude [divide {1.0 0.0} $one_plus]]
+    set low [magnitude [divide $gain $one_plus]]
+    return [dict create high_pass $high low_pass $low]
+}
+
+# Peak-to-peak output jitter of each ripple path, in seconds
+# The pushing terms are phasors from the vdd pin in Hz per volt, the delays
+# in seconds per volt, each already multiplied by its regulator's transfer.
+# Terms add in magnitude, so the total is the worst phase alignment.
+proc ripple::combine {terms f0 amplitude frequency shapes} {
+    foreach key {pushing divider_delay feedback_delay buffer_delay} {
+        if {![dict exists $terms $key]} {
+            error "ripple::combine: no $key term"
+        }
+    }
+    if {$f0 <= 0 || $amplitude <= 0 || $frequency <= 0} {
+        error "ripple::combine: carrier, amplitude and frequency must be positive"
+    }
+    set high [dict get $shapes high_pass]
+    set low [dict get $shapes low_pass]
+
+    # oscillator, frequency deviation integrated into phase, high-passed by the loop
+    set deviation [expr {[magnitude [dict get $terms pushing]] * $amplitude}]
+    set oscillator [expr {2 * $deviation / (2 * acos(-1) * $f0 * $frequency) * $high}]
+
+    # delays inside the loop are followed by the output through the low-pass
+    set divider [expr {2 * abs([dict get $terms divider_delay]) * $amplitude * $low}]
+    set feedback [expr {2 * abs([dict get $terms feedback_delay]) * $amplitude * $low}]
+
+    # the buffer sits outside the loop
+    set buffer [expr {2 * abs([dict get $terms buffer_delay]) * $amplitude}]
+
+    set total [expr {$oscillator + $divider + $feedback + $buffer}]
+    return [dict create oscillator $oscillator divider $divider feedback $feedback buffer $buffer total $total]
+}
+
+# Delay from each input rise through level_in to the next output edge through level_out
+# Only output edges of the given kind count, and the mean is taken over the window.
+proc ripple::mean_delay {t v_in v_out level_in level_out edge_out t0 t1} {
+    set inputs [wave::crossings $t $v_in $level_in rise]
+    set outputs [wave::crossings $t $v_out $level_out $edge_out]
+    set delays {}
+    foreach output $outputs {
+        if {$output < $t0 || $output > $t1} {
+            continue
+        }
+        set latest ""
+        foreach input $inputs {
+            if {$input < $output} {
+                set latest $input
+            } else {
+                break
+            }
+        }
+        if {$latest eq ""} {
+            continue
+        }
+        lappend delays [expr {$output - $latest}]
+    }
+    if {[llength $delays] < 2} {
+        error "ripple::mean_delay: [llength $delays] output edges between $t0 and $t1"
+    }
+    return [wave::mean_of $delays]
+}
+
+# Regulator transfer from the vdd pin at one frequency, as {real imaginary}
+proc ripple::transfer_at {data name frequency} {
+    set f [dict get $data frequency]
+    set re [dict get $data ${name}_re]
+    set im [dict get $data ${name}_im]
+    if {$frequency < [lindex $f 0] || $frequency > [lindex $f end]} {
+        error "ripple::transfer_at: $frequency Hz lies outside the AC sweep"
+    }
+    return [list [wave::at $f $re $frequency] [wave::at $f $im $frequency]]
+}
+
+# Regulator rejection at the ripple frequency
+proc ripple::regulators {dir header netlist} {
+    variable frequency
+    set deck [noise::prepare ripple_ldo.sp $dir $header $netlist]
+    noise::run $deck
+    set data [wave::read [file join $dir ripple_ldo.txt]]
+    set result [dict create]
+    foreach name {osc clk gate ref} {
+        dict set result $name [transfer_at $data $name $frequency]
+    }
+    return $result
+}
+
+# Delay sensitivities of the first divider to vdd and of the buffer and second divider to vdd_clk
+proc ripple::delays {dir header netlist drain_mean drain_swing} {
+    set deck [noise::prepare ripple_delay.sp $dir $header $netlist \
+        [dict create v_drain $drain_mean a_drain $drain_swing]]
+    noise::run $deck
+    set t0 8e-9
+    set t1 14e-9
+    set runs {}
+    foreach index {0 1 2} {
+        set data [wave::read [file join $dir ripple_delay_$index.txt]]
+        set t [dict get $data time]
+        set drain [dict get $data v(drv_p)]
+        set clk_level [expr {0.5 * [wave::mean $t [dict get $data v(vdd_clk)] $t0 $t1]}]
+        set div_level [expr {0.5 * [wave::mean $t [dict get $data v(vdd_div)] $t0 $t1]}]
+        lappend runs [dict create \
+            vdd_div [wave::mean $t [dict get $data v(vdd_div)] $t0 $t1] \
+            vdd_clk [wave::mean $t [dict get $data v(vdd_clk)] $t0 $t1] \
+            buffer [mean_delay $t $drain [dict get $data v(clk_p)] $drain_mean $clk_level rise $t0 $t1] \
+            first [mean_delay $t $drain [dict get $data v(q_first)] $drain_mean $div_level rise $t0 $t1] \
+            second [mean_delay $t [dict get $data v(q_first)] [dict get $data v(q_second)] $div_level $clk_level rise $t0 $t1]]
+    }
+    lassign $runs base div clk
+    set dv_div [expr {[dict get $div vdd_div] - [dict get $base vdd_div]}]
+    set dv_clk [expr {[dict get $clk vdd_clk] - [dict get $base vdd_clk]}]
+    if {abs($dv_div) < 1e-3 || abs($dv_clk) < 1e-3} {
+        error "ripple::delays: the supply steps did not reach the circuit"
+    }
+    return [dict create \
+        first_s_per_v [expr {([dict get $div first] - [dict get $base first]) / $dv_div}] \
+        buffer_s_per_v [expr {([dict get $clk buffer] - [dict get $base buffer]) / $dv_clk}] \
+        second_s_per_v [expr {([dict get $clk second] - [dict get $base second]) / $dv_clk}] \
+        buffer_delay_s [dict get $base buffer] first_delay_s [dict get $base first]]
+}
+
+# Ripple budget at the buffer output, peak to peak, for the bench
+proc ripple::budget {dir header netlist fit {icp 200e-6}} {
+    variable amplitude
+    variable frequency
+    file mkdir $dir
+    set oscillator [noise::oscillator $dir $header $netlist $fit]
+
+    # Regulator rejection at 1 MHz
+    noise::say "regulator rejection at [expr {$frequency / 1e6}] MHz"
+    set regulators [regulators [file join $dir ripple_ldo] $header $netlist]
+    set h_osc [dict get $regulators osc]
+    set h_clk [dict get $regulators clk]
+
+    # Pushing from the vdd pin, each supply through its own path
+    set k_osc [lindex [dict get $oscillator push_osc_hz_per_v] 0]
+    set k_div [lindex [dict get $oscillator push_div_hz_per_v] 0]
+    set k_clk [lindex [dict get $oscillator push_clk_hz_per_v] 0]
+    set pushing [list \
+        [expr {$k_osc * [lindex $h_osc 0] + $k_div + $k_clk * [lindex $h_clk 0]}] \
+        [expr {$k_osc * [lindex $h_osc 1] + $k_clk * [lindex $h_clk 1]}]]
+
+    # Delay sensitivities
+    noise::say "divider and buffer delay against their supplies"
+    set delays [delays [file join $dir ripple_delay] $header $netlist \
+        [lindex [dict get $oscillator drain_mean_v] 0] [lindex [dict get $oscillator drain_swing_v] 0]]
+    set clk_gain [magnitude $h_clk]
+    set terms [dict create \
+        pushing $pushing \
+        divider_delay [dict get $delays first_s_per_v] \
+        feedback_delay [expr {[dict get $delays second_s_per_v] * $clk_gain}] \
+        buffer_delay [expr {[dict get $delays buffer_s_per_v] * $clk_gain}]]
+
+    set f0 [lindex [dict get $oscillator f_run_hz] 0]
+    set shapes [loop_shapes $frequency $icp [dict get $fit kvco]]
+    set parts [combine $terms $f0 $amplitude $frequency $shapes]
+    return [dict create \
+        ripple_pp_ps [expr {[dict get $parts total] * 1e12}] \
+        ripple_osc_pp_ps [expr {[dict get $parts oscillator] * 1e12}] \
+        ripple_div_pp_ps [expr {[dict get $parts divider] * 1e12}] \
+        ripple_feedback_pp_ps [expr {[dict get $parts feedback] * 1e12}] \
+        ripple_buffer_pp_ps [expr {[dict get $parts buffer] * 1e12}] \
+        ldo_a_rejection_db [expr {-20 * log10([magnitude $h_osc])}] \
+        ldo_b_rejection_db [expr {-20 * log10($clk_gain)}] \
+        vgate_rejection_db [expr {-20 * log10([magnitude [dict get $regulators gate]])}] \
+        push_osc_mhz_per_v [expr {$k_osc / 1e6}] \
+        push_div_mhz_per_v [expr {$k_div / 1e6}] \
+        push_clk_mhz_per_v [expr {$k_clk / 1e6}] \
+        push_pin_mhz_per_v [expr {[magnitude $pushing] / 1e6}] \
+        div_delay_ps_per_v [expr {[dict get $delays first_s_per_v] * 1e12}] \
+        second_delay_ps_per_v [expr {[dict get $delays second_s_per_v] * 1e12}] \
+        buffer_delay_ps_per_v [expr {[dict get $delays buffer_s_per_v] * 1e12}] \
+        buffer_delay_ps [expr {[dict get $delays buffer_delay_s] * 1e12}] \
+        loop_high_pass [dict get $shapes high_pass] \
+        loop_low_pass [dict get $shapes low_pass]]
+}
+
+# Mean, and amplitude at frequency, of samples y taken at times t
+# A least-squares fit of y = m + a cos(w t) + b sin(w t).
+proc ripple::sine_fit {t y frequency} {
+    if {[llength $t] < 4 || [llength $t] != [llength $y]} {
+        error "ripple::sine_fit: needs at least four paired samples"
+    }
+    set w [expr {2 * acos(-1) * $frequency}]
+    set sums [lrepeat 9 0.0]
+    set rhs [lrepeat 3 0.0]
+    foreach time $t value $y {
+        set row [list 1.0 [expr {cos($w * $time)}] [expr {sin($w * $time)}]]
+        for {set i 0} {$i < 3} {incr i} {
+            lset rhs $i [expr {[lindex $rhs $i] + [lindex $row $i] * $value}]
+            for {set j 0} {$j < 3} {incr j} {
+                set k [expr {3 * $i + $j}]
+                lset sums $k [expr {[lindex $sums $k] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    lassign [solve3 $sums $rhs] mean a b
+    return [dict create mean $mean amplitude [expr {hypot($a, $b)}]]
+}
+
+proc ripple::determinant {m} {
+    lassign $m a b c d e f g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+# Solve a 3 by 3 system by Cramer's rule
+proc ripple::solve3 {m r} {
+    set base [determinant $m]
+    if {abs($base) < 1e-30} {
+        error "ripple::solve3: the samples do not span a whole ripple cycle"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set copy $m
+        for {set row 0} {$row < 3} {incr row} {
+            lset copy [expr {3 * $row + $column}] [lindex $r $row]
+        }
+        lappend result [expr {[determinant $copy] / $base}]
+    }
+    return $result
+}
+
+# Buffer delay against time under ripple, from the ldo B transient
+# Every output rise is paired with the latest input rise before it.
+proc ripple::buffer_check {dir header netlist {t_start 100e-9} {drain_mean 1.16} {drain_swing 0.68}} {
+    variable frequency
+    variable amplitude
+    set deck [noise::prepare ripple_buffer.sp $dir $header $netlist \
+        [dict create a_ripple $amplitude f_ripple $frequency v_drain $drain_mean a_drain $drain_swing]]
+    noise::run $deck
+    set data [wave::read [file join $dir ripple_buffer.txt]]
+    set t [dict get $data time]
+    set inputs [wave::crossings $t [dict get $data v(drv_p)] $drain_mean rise]
+    set outputs [wave::crossings $t [dict get $data v(clk_p)] 0.8 rise]
+    set times {}
+    set delays {}
+    set index 0
+    set count [llength $inputs]
+    foreach output $outputs {
+        while {$index + 1 < $count && [lindex $inputs [expr {$index + 1}]] < $output} {
+            incr index
+        }
+        set input [lindex $inputs $index]
+        if {$input >= $output || $output < $t_start} {
+            continue
+        }
+        lappend times $output
+        lappend delays [expr {$output - $input}]
+    }
+    set delay [sine_fit $times $delays $frequency]
+    set supply {}
+    set supply_t {}
+    foreach time $t value [dict get $data v(vdd_clk)] {
+        if {$time >= $t_start} {
+            lappend supply_t $time
+            lappend supply $value
+        }
+    }
+    set rail [sine_fit $supply_t $supply $frequency]
+    return [dict create edges [llength $delays] \
+        buffer_pp_ps [expr {2e12 * [dict get $delay amplitude]}] \
+        delay_ps [expr {1e12 * [dict get $delay mean]}] \
+        vdd_clk_pp_mv [expr {2e3 * [dict get $rail amplitude]}]]
+}

@@ -1,0 +1,183 @@
+# Noise and ripple measurement tests
+package require tcltest 2
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib ripple.tcl]
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set scratch [makeDirectory noise_scratch]
+puts "noise tests in $scratch"
+
+# Deck preparation
+test prepare-sets-params "a deck's .param values are replaced and its includes pointed at the corner" -body {
+    set path [noise::prepare noise_pfd.sp $scratch /corner/header.spice /corner/cells.spice {vlock 0.81 t_ref 8e-9}]
+    set text [read_file $path]
+    list [regexp -line {^\.param vlock=0.81 t_ref=8e-9 t_edge=100p vhigh=1.6$} $text] \
+         [regexp -line {^\.include /corner/header.spice$} $text] \
+         [regexp -line {^\.include /corner/cells.spice$} $text]
+} -result {1 1 1}
+
+test prepare-unknown-param "a parameter the deck lacks fails" -body {
+    noise::prepare noise_pfd.sp $scratch h.spice n.spice {vlok 0.8}
+} -returnCodes error -match glob -result "*no .param vlok*"
+
+test prepare-missing-deck "a deck that does not exist fails" -body {
+    noise::prepare nothing.sp $scratch h.spice n.spice
+} -returnCodes error -match glob -result "*no deck*"
+
+# Codes
+test code-params-bits "codes become bits, least significant as bit 0" -body {
+    set params [noise::code_params {coarse 7 fine 4 tail 40 v_lock 0.78}]
+    list [dict get $params c3] [dict get $params c0] [dict get $params f2] [dict get $params f0] \
+         [dict get $params b5] [dict get $params b3] [dict get $params b0] [dict get $params vtune]
+} -result {0 1 1 0 1 1 0 0.78}
+
+test code-params-range "a code too wide for its bank fails" -body {
+    noise::code_params {coarse 16 fine 4 tail 40 v_lock 0.78}
+} -returnCodes error -match glob -result "*does not fit*"
+
+# Pair geometry
+test pair-geometry "the pair's sizes are read from the netlist" -body {
+    set path [write_file [file join $scratch pair.spice] ".subckt osc_core a b\nxpair_p drv_p gate_p tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 \$ note\n.ends\n"]
+    set geometry [noise::pair_geometry $path]
+    list [dict get $geometry pair_w] [dict get $geometry pair_nf] [dict get $geometry pair_ps]
+} -result {320 64 58}
+
+test pair-geometry-model "a pair of another device fails" -body {
+    set path [write_file [file join $scratch pair_other.spice] "xpair_p d g s vss nokit_nfet w=320 l=0.15 nf=64 ad=1 as=1 pd=1 ps=1\n"]
+    noise::pair_geometry $path
+} -returnCodes error -match glob -result "*nokit_nfet*"
+
+test pair-geometry-missing "a netlist without the pair fails" -body {
+    noise::pair_geometry [write_file [file join $scratch empty.spice] "* nothing\n"]
+} -returnCodes error -match glob -result "*no xpair_p*"
+
+# Script output
+test figures-read "figure lines are read, with lists kept" -body {
+    noise::figures "noise budget: reading x\njitter_ps = 0.42\npoint0 = 1.2 0.8 0.1\n"
+} -result {jitter_ps 0.42 point0 {1.2 0.8 0.1}}
+
+test figures-garbled "a line that is not a figure fails" -body {
+    noise::figures "jitter_ps = 0.42\nTraceback (most recent call last):\n"
+} -returnCodes error -match glob -result "*unreadable line*"
+
+test figures-not-number "a figure that is not a number fails" -body {
+    noise::figures "jitter_ps = nan\n"
+} -returnCodes error -match glob -result "*non-number*"
+
+# Pulse widths
+test pulse-widths "pulses of 200 and 300 ps read as such" -body {
+    set t {0 1e-9 1.01e-9 1.2e-9 1.21e-9 3e-9 3.01e-9 3.3e-9 3.31e-9 4e-9}
+    set v {0 0 1.6 1.6 0 0 1.6 1.6 0 0}
+    lmap width [noise::pulse_widths $t $v 0.8] {format %.1f [expr {$width * 1e12}]}
+} -result {200.0 300.0}
+
+test pulse-widths-none "a flat line has no pulse" -body {
+    noise::pulse_widths {0 1 2} {0 0 0} 0.8
+} -returnCodes error -match glob -result "*no whole pulse*"
+
+# Loop shaping at 1 MHz
+test loop-shapes-plan "the plan's loop high-passes 1 MHz to 0.676 and low-passes it to 1.060" -body {
+    set shapes [ripple::loop_shapes 1e6 200e-6 120e6]
+    list [format %.3f [dict get $shapes high_pass]] [format %.3f [dict get $shapes low_pass]]
+} -result {0.676 1.060}
+
+test loop-shapes-gain "doubling the gain lowers the high-pass at 1 MHz" -body {
+    set single [dict get [ripple::loop_shapes 1e6 200e-6 120e6] high_pass]
+    set double [dict get [ripple::loop_shapes 1e6 400e-6 120e6] high_pass]
+    expr {$double < 0.8 * $single}
+} -result 1
+
+# Combination
+test combine-known "each ripple term has its closed form" -body {
+    set terms [dict create pushing {1.0e6 0.0} divider_delay 20e-12 feedback_delay 2e-12 buffer_delay 5e-12]
+    set parts [ripple::combine $terms 4e9 0.03 1e6 {high_pass 0.5 low_pass 1.0}]
+    lmap name {oscillator divider feedback buffer total} {format %.4f [expr {[dict get $parts $name] * 1e12}]}
+} -result {1.1937 1.2000 0.1200 0.3000 2.8137}
+
+test combine-phasor "a pushing phasor counts by its magnitude" -body {
+    set terms [dict create pushing {0.6e6 0.8e6} divider_delay 0 feedback_delay 0 buffer_delay 0]
+    set parts [ripple::combine $terms 4e9 0.03 1e6 {high_pass 0.5 low_pass 1.0}]
+    format %.4f [expr {[dict get $parts oscillator] * 1e12}]
+} -result 1.1937
+
+test combine-negative "a delay that falls with supply counts as much as one that rises" -body {
+    set up [ripple::combine [dict create pushing {0 0} divider_delay 20e-12 feedback_delay 0 buffer_delay 0] 4e9 0.03 1e6 {high_pass 0.5 low_pass 1.0}]
+    set down [ripple::combine [dict create pushing {0 0} divider_delay -20e-12 feedback_delay 0 buffer_delay 0] 4e9 0.03 1e6 {high_pass 0.5 low_pass 1.0}]
+    expr {[dict get $up total] == [dict get $down total]}
+} -result 1
+
+test combine-missing "a missing term fails" -body {
+    ripple::combine {pushing {0 0} divider_delay 0 buffer_delay 0} 4e9 0.03 1e6 {high_pass 0.5 low_pass 1.0}
+} -returnCodes error -match glob -result "*no feedback_delay*"
+
+# Delay between edges
+proc clock_pair {delay period count} {
+    set t {}
+    set in {}
+    set out {}
+    for {set k 0} {$k < 40 * $count} {incr k} {
+        set time [expr {$k * $period / 40.0}]
+        lappend t $time
+        lappend in [expr {sin(2 * acos(-1) * $time / $period)}]
+        lappend out [expr {sin(2 * acos(-1) * ($time - $delay) / $period)}]
+    }
+    return [list $t $in $out]
+}
+
+test mean-delay-known "a 60 ps delay reads as 60 ps" -body {
+    lassign [clock_pair 60e-12 250e-12 12] t in out
+    format %.2f [expr {[ripple::mean_delay $t $in $out 0 0 rise 0.5e-9 2.9e-9] * 1e12}]
+} -result 60.00
+
+test mean-delay-order "input and output swapped give the rest of the period" -body {
+    lassign [clock_pair 60e-12 250e-12 12] t in out
+    format %.2f [expr {[ripple::mean_delay $t $out $in 0 0 rise 0.5e-9 2.9e-9] * 1e12}]
+} -result 190.00
+
+test mean-delay-empty "a window without output edges fails" -body {
+    lassign [clock_pair 60e-12 250e-12 12] t in out
+    ripple::mean_delay $t $in $out 0 0 rise 5e-9 6e-9
+} -returnCodes error -match glob -result "*output edges*"
+
+# Regulator transfer
+test transfer-at "the transfer is read at the ripple frequency" -body {
+    set data [dict create frequency {1e5 1e6 1e7} osc_re {0.01 0.02 0.04} osc_im {0 -0.01 -0.02}]
+    ripple::transfer_at $data osc 1e6
+} -result {0.02 -0.01}
+
+test transfer-outside "a frequency outside the sweep fails" -body {
+    ripple::transfer_at [dict create frequency {1e5 1e7} osc_re {0 0} osc_im {0 0}] osc 1e8
+} -returnCodes error -match glob -result "*outside*"
+
+# Sine fit
+test sine-fit-known "a 2 mV sine on 1.6 V reads as such" -body {
+    set t {}
+    set y {}
+    for {set k 0} {$k < 200} {incr k} {
+        set time [expr {$k * 5e-9}]
+        lappend t $time
+        lappend y [expr {1.6 + 0.002 * sin(2 * acos(-1) * 1e6 * $time + 0.7)}]
+    }
+    set fit [ripple::sine_fit $t $y 1e6]
+    list [format %.4f [dict get $fit mean]] [format %.5f [dict get $fit amplitude]]
+} -result {1.6000 0.00200}
+
+test sine-fit-short "too few samples fail" -body {
+    ripple::sine_fit {0 1e-9} {0 1} 1e6
+} -returnCodes error -match glob -result "*four*"
+
+cleanupTests

@@ -1,0 +1,158 @@
+# Jitter budget tests
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+import noise_budget as nb  # noqa: E402
+
+F0 = 4.0e9
+
+
+class Integration(unittest.TestCase):
+    def test_flat_profile(self):
+        f = nb.frequency_grid()
+        s = np.full_like(f, 1e-15)
+        expected = math.sqrt(1e-15 * (nb.F_HIGH - nb.F_LOW)) / (2 * math.pi * F0)
+        self.assertAlmostEqual(nb.jitter_seconds(f, s, F0) / expected, 1.0, delta=0.01)
+
+    def test_minus_twenty_db_per_decade(self):
+        f = nb.frequency_grid(per_decade=5)
+        s = 1e-3 / f ** 2
+        expected = 1e-3 * (1 / nb.F_LOW - 1 / nb.F_HIGH)
+        self.assertAlmostEqual(nb.integrate(f, s) / expected, 1.0, delta=1e-6)
+        # twice the density is root two in jitter, never two
+        ratio = nb.jitter_seconds(f, 2 * s, F0) / nb.jitter_seconds(f, s, F0)
+        self.assertAlmostEqual(ratio, math.sqrt(2), delta=1e-9)
+
+    def test_short_spectrum_fails(self):
+        f = np.logspace(5, 8, 31)
+        with self.assertRaises(nb.BudgetError):
+            nb.integrate(f, np.ones_like(f))
+
+    def test_negative_density_fails(self):
+        f = nb.frequency_grid(per_decade=5)
+        s = np.ones_like(f)
+        s[3] = -1
+        with self.assertRaises(nb.BudgetError):
+            nb.integrate(f, s)
+
+
+class Loop(unittest.TestCase):
+    plan = {"icp": 200e-6, "kvco": 120e6, "divide": 32, "r": 13e3, "c1": 40e-12, "c2": 1.2e-12, "t_ref": 8e-9}
+
+    def test_planned_bandwidth(self):
+        # the plan's loop crosses unity near 1.52 MHz
+        self.assertAlmostEqual(nb.unity_gain_frequency(self.plan) / 1e6, 1.52, delta=0.05)
+
+    def test_high_pass_shapes_oscillator(self):
+        transfer = nb.loop_transfers(np.array([1e4, 1e8]), self.plan)
+        self.assertLess(transfer["vco"][0], 1e-4)
+        self.assertAlmostEqual(transfer["vco"][1], 1.0, delta=0.05)
+
+    def test_current_transfer_at_low_offset(self):
+        # well inside the band a pump current i moves the output by 2 pi N i / Icp
+        f = np.array([1e4])
+        transfer = nb.loop_transfers(f, self.plan)
+        expected = (2 * math.pi * 32 / 200e-6) ** 2
+        self.assertAlmostEqual(transfer["current"][0] / expected, 1.0, delta=0.01)
+
+
+class ImpulseSensitivity(unittest.TestCase):
+    def make_edges(self, kicks, shift_of, period=250e-12, count=200):
+        """Edge times of an oscillator whose phase jumps at each kick."""
+        edges = []
+        phase_time = 0.0
+        for n in range(count):
+            t = n * period - phase_time
+            for t_kick in kicks:
+                if edges and edges[-1] < t_kick <= t:
+                    phase_time += shift_of(t_kick) * period / (2 * math.pi)
+                    t = n * period - phase_time
+            edges.append(t)
+        return np.array(edges)
+
+    def test_kick_sign_and_size(self):
+        period = 250e-12
+        kicks = [3e-9 + k * 1.0375e-9 for k in range(30)]
+        step = 0.01
+        edges = self.make_edges(kicks, lambda t: step * math.sin(2 * math.pi * (t % period) / period), period)
+        steps = nb.phase_steps(edges, kicks, 0.3e-9, 0.01e-9)
+        expected = step * np.sin(steps[:, 0])
+        # an earlier edge is a phase advance, so the sign must follow the kick
+        self.assertLess(np.max(np.abs(steps[:, 1] - expected)), 0.05 * step)
+
+    def test_fourier_fit_of_sine(self):
+        phases = 2 * np.pi * np.arange(8) / 8 + 0.1
+        coefficients = nb.fourier_fit(phases, 3.0 * np.sin(phases), 3)
+        self.assertAlmostEqual(coefficients[2], 3.0, places=9)
+        self.assertAlmostEqual(nb.harmonic_powers(coefficients)[1], 4.5, places=9)
+
+    def test_too_few_kicks_fail(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.fourier_fit(np.arange(4.0), np.zeros(4), 3)
+
+    def test_white_noise_through_sine_isf(self):
+        f = np.array([1e6])
+        coefficients = np.array([0.0, 0.0, 2e12, 0.0, 0.0, 0.0, 0.0])
+        s_noise = np.array([1e-22, 1e-22])
+        result = nb.stationary_phase_noise(f, coefficients, np.array([1e3, 1e11]), s_noise, F0)
+        expected = 0.5 * (2e12) ** 2 * 1e-22 / (2 * math.pi * 1e6) ** 2
+        self.assertAlmostEqual(result[0] / expected, 1.0, delta=1e-6)
+
+    def test_pushing(self):
+        edges = np.concatenate([np.arange(0, 2e-9, 250e-12), 2e-9 + np.arange(1, 13) * 249e-12])
+        value = nb.pushing(edges, 2e-9, 0.02, 0.2e-9, 1.0e-9)
+        expected = (1 / 249e-12 - 1 / 250e-12) / 0.02
+        self.assertAlmostEqual(value / expected, 1.0, delta=1e-6)
+
+
+class Inputs(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = self.folder.name
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, name, text):
+        with open(os.path.join(self.path, name), "w") as handle:
+            handle.write(text)
+
+    def test_missing_manifest_fails(self):
+        self.assertEqual(nb.main(["budget", self.path]), 1)
+
+    def test_garbled_manifest_fails(self):
+        self.write("budget.txt", "icp_a 200e-6\n")
+        with self.assertRaises(nb.BudgetError):
+            nb.read_manifest(os.path.join(self.path, "budget.txt"))
+
+    def test_missing_key_fails(self):
+        self.write("budget.txt", "icp_a = 200e-6\n")
+        with self.assertRaises(nb.BudgetError):
+            nb.budget(self.path)
+
+    def test_garbled_spectrum_fails(self):
+        self.write("pump.txt", " frequency onoise_spectrum\n 1e3 1e-12\n 1e4 nonsense\n")
+        with self.assertRaises(nb.BudgetError):
+            nb.read_columns(os.path.join(self.path, "pump.txt"))
+
+    def test_short_row_fails(self):
+        self.write("pump.txt", " frequency onoise_spectrum\n 1e3 1e-12\n 1e4\n")
+        with self.assertRaises(nb.BudgetError):
+            nb.read_columns(os.path.join(self.path, "pump.txt"))
+
+    def test_headerless_file_fails(self):
+        self.write("pump.txt", " 1e3 1e-12\n 1e4 1e-12\n 1e5 1e-12\n")
+        with self.assertRaises(nb.BudgetError):
+            nb.read_columns(os.path.join(self.path, "pump.txt"))
+
+
+if __name__ == "__main__":
+    print("running the jitter budget tests", flush=True)
+    unittest.main(verbosity=2)
