@@ -47,6 +47,10 @@ clean:
 	rm -rf build
 
 # Longer runs outside CI, whose results are recorded under doc/
-.PHONY: divider-speed
+.PHONY: divider-speed ripple-buffer
 divider-speed:
 	$(TCLSH) benches/divider_speed.tcl
+
+# The ldo B and outbuf transient under ripple, after make noise
+ripple-buffer:
+	$(TCLSH) benches/ripple_buffer.tcl
