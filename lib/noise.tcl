@@ -80,16 +80,6 @@ proc noise::run {deck} {
     return [wave::check $deck [file rootname $deck].log $status $message]
 }
 
-# Start a prepared deck in the background, for wave::finish
-proc noise::start {deck} {
-    set here [pwd]
-    cd [file dirname $deck]
-    set log [file rootname $deck].log
-    set pipe [open [list | ngspice -b [file tail $deck] >& $log] w]
-    cd $here
-    return [list $pipe $deck $log]
-}
-
 # Deck parameters for the fit's codes and lock voltage
 proc noise::code_params {fit} {
     set params [dict create vtune [dict get $fit v_lock]]
@@ -196,13 +186,13 @@ proc noise::pump_duty {dir header netlist v_lock t_ref {cycles 3}} {
         if {[llength $widths] < $cycles} {
             error "noise::pump_duty: $name gave [llength $widths] pulses, fewer than $cycles"
         }
-        lappend on [wave::mean_of [lrange $widths end-[expr {$cycles - 1}] end]]
+        lappend on [mean_of [lrange $widths end-[expr {$cycles - 1}] end]]
     }
     lassign $on up dn
     return [dict create up_s $up dn_s $dn duty [expr {0.5 * ($up + $dn) / $t_ref}]]
 }
 
-proc wave::mean_of {values} {
+proc noise::mean_of {values} {
     set sum 0.0
     foreach value $values {
         set sum [expr {$sum + $value}]

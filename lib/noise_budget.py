@@ -369,6 +369,7 @@ def budget(directory, manifest_name="budget.txt"):
     sources = {}
 
     # Pump and detector, on for the reset pulse of every cycle
+    # ngspice writes noise densities in V/sqrt(Hz), so each is squared here.
     pump = read_columns(os.path.join(directory, manifest["pump_noise"]))
     duty = number(manifest, "pump_duty")
     if not 0 < duty <= 1:
@@ -422,7 +423,6 @@ def budget(directory, manifest_name="budget.txt"):
     for name, s_phi in parts.items():
         result["oscillator_parts"][name] = jitter_seconds(f, s_phi * transfer["vco"], f0) * 1e15
     result["spectra"] = {"frequency": f, "total": total, **sources}
-    result["open_loop_oscillator"] = oscillator
     return result
 
 

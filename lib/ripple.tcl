@@ -115,7 +115,7 @@ proc ripple::mean_delay {t v_in v_out level_in level_out edge_out t0 t1} {
     if {[llength $delays] < 2} {
         error "ripple::mean_delay: [llength $delays] output edges between $t0 and $t1"
     }
-    return [wave::mean_of $delays]
+    return [noise::mean_of $delays]
 }
 
 # Regulator transfer from the vdd pin at one frequency, as {real imaginary}

@@ -93,6 +93,18 @@ class ImpulseSensitivity(unittest.TestCase):
         self.assertAlmostEqual(coefficients[2], 3.0, places=9)
         self.assertAlmostEqual(nb.harmonic_powers(coefficients)[1], 4.5, places=9)
 
+    def test_offset_that_ignores_sign_is_dropped(self):
+        phases = 2 * np.pi * np.arange(8) * 3 / 8 + 0.2
+        charges = 15e-15 * np.where(np.arange(8) % 2 == 0, 1.0, -1.0)
+        shifts = charges * 7e11 * np.cos(phases) - 3e-3
+        coefficients = nb.fourier_fit(phases, shifts, 2, charges)
+        self.assertAlmostEqual(coefficients[1] / 7e11, 1.0, places=6)
+        self.assertLess(abs(coefficients[0]), 1e6)
+
+    def test_kicks_of_one_sign_fail(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.fourier_fit(np.arange(8.0), np.zeros(8), 2, np.full(8, 15e-15))
+
     def test_too_few_kicks_fail(self):
         with self.assertRaises(nb.BudgetError):
             nb.fourier_fit(np.arange(4.0), np.zeros(4), 3)
