@@ -234,6 +234,9 @@ def fourier_fit(phases, values, harmonics, charges=None):
     and the offset is dropped."""
     phases = np.asarray(phases, dtype=float)
     weight = np.ones_like(phases) if charges is None else np.asarray(charges, dtype=float)
+    # Scale the charges to about one, so the offset's column does not swamp them
+    scale = np.max(np.abs(weight)) if np.any(weight) else 1.0
+    weight = weight / scale
     unknowns = 2 * harmonics + 1 + (0 if charges is None else 1)
     if len(phases) < unknowns:
         raise BudgetError(f"{len(phases)} kicks cannot fit {harmonics} harmonics")
@@ -246,7 +249,7 @@ def fourier_fit(phases, values, harmonics, charges=None):
         columns.append(np.ones_like(phases))
     matrix = np.column_stack(columns)
     coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
-    return coefficients[:2 * harmonics + 1]
+    return coefficients[:2 * harmonics + 1] / scale
 
 
 def fourier_eval(coefficients, phases):
