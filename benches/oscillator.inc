@@ -11,7 +11,7 @@ vvdd vdd 0 {vdd}
 ipreload vdd_osc 0 pwl(0 {i_preload} 20p 0)
 
 * bias, with the pump's input diode as the iref load
-xbias iref vref vmid vgate_bias vdd 0 bias
+xbias iref vref vmid vgate vdd 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * regulators
@@ -23,7 +23,6 @@ xldo_b vdd vdd_clk_reg vref vdd 0 ldo ratio=2.0
 * offset at its own time. It sits behind the regulator, so the regulator's
 * rejection stays out of the sensitivity and is taken from the AC run.
 vprobe_osc vdd_osc vdd_osc_reg pwl(0 0 {t_osc} 0 {t_osc+t_ramp} {dv_osc})
-vprobe_gate vgate vgate_bias 0
 vprobe_div vdd_div vdd pwl(0 0 {t_div} 0 {t_div+t_ramp} {dv_div})
 vprobe_clk vdd_clk vdd_clk_reg pwl(0 0 {t_clk} 0 {t_clk+t_ramp} {dv_clk})
 
