@@ -41,7 +41,7 @@ dict for {name value} $jitter {
 }
 
 # Ripple budget
-if {[catch {ripple::budget [file join $dir noise] $header $netlist $fit [expr {[dict get $jitter icp_ua] * 1e-6}]} ripple]} {
+if {[catch {ripple::budget [file join $dir noise] $header $netlist $fit} ripple]} {
     fail $ripple
 }
 dict for {name value} $ripple {

@@ -177,6 +177,14 @@ def unity_gain_frequency(loop):
     return math.exp(brentq(excess, low, high, xtol=1e-9))
 
 
+def phase_margin(loop):
+    """Phase margin in degrees, with the filter's, the integrator's and the delay's phase added unwrapped."""
+    f = unity_gain_frequency(loop)
+    z = filter_impedance(np.array([f]), loop["r"], loop["c1"], loop["c2"])[0]
+    phase = math.degrees(np.angle(z)) - 90 - math.degrees(math.pi * f * loop["t_ref"])
+    return 180 + phase
+
+
 # Oscillator impulse sensitivity
 
 def rising_crossings(t, v, level=0.0):
@@ -367,6 +375,9 @@ def budget(directory, manifest_name="budget.txt"):
         if value <= 0:
             raise BudgetError(f"the loop's {key} must be positive")
     f0 = number(manifest, "f0_hz")
+    margin = phase_margin(loop)
+    if margin <= 0:
+        raise BudgetError(f"the loop's phase margin is {margin:.1f} degrees, and an unstable loop has no noise budget")
     f = frequency_grid()
     transfer = loop_transfers(f, loop)
     sources = {}
@@ -416,6 +427,7 @@ def budget(directory, manifest_name="budget.txt"):
     result = {
         "jitter_ps": jitter * 1e12,
         "bandwidth_mhz": unity_gain_frequency(loop) / 1e6,
+        "phase_margin_deg": margin,
         "f_run_ghz": f_run / 1e9,
         "sources": {},
         "oscillator_parts": {},
@@ -494,6 +506,7 @@ def command_budget(arguments):
     for name, value in result["oscillator_parts"].items():
         print(f"oscillator_{name}_fs = {value:.4g}")
     print(f"bandwidth_mhz = {result['bandwidth_mhz']:.4g}")
+    print(f"phase_margin_deg = {result['phase_margin_deg']:.4g}")
     print(f"f_run_ghz = {result['f_run_ghz']:.6g}")
     if arguments.png:
         plot(result, arguments.png, arguments.run)

@@ -177,11 +177,14 @@ proc ripple::delays {dir header netlist drain_mean drain_swing} {
 }
 
 # Ripple budget at the buffer output, peak to peak, for the bench
-proc ripple::budget {dir header netlist fit {icp 200e-6}} {
+# The oscillator run and the pump current are shared with the jitter budget
+# when both run in one bench.
+proc ripple::budget {dir header netlist fit} {
     variable amplitude
     variable frequency
     file mkdir $dir
     set oscillator [noise::oscillator $dir $header $netlist $fit]
+    set icp [dict get [noise::sources $dir $header $netlist $fit] icp]
 
     # Regulator rejection at 1 MHz
     noise::say "regulator rejection at [expr {$frequency / 1e6}] MHz"

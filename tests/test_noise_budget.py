@@ -50,6 +50,14 @@ class Loop(unittest.TestCase):
         # the plan's loop crosses unity near 1.52 MHz
         self.assertAlmostEqual(nb.unity_gain_frequency(self.plan) / 1e6, 1.52, delta=0.05)
 
+    def test_planned_phase_margin(self):
+        # the plan gives 68 degrees with half a period of sampling delay
+        self.assertAlmostEqual(nb.phase_margin(self.plan), 68, delta=2)
+
+    def test_no_zero_is_unstable(self):
+        loop = dict(self.plan, r=1e-3)
+        self.assertLess(nb.phase_margin(loop), 0)
+
     def test_high_pass_shapes_oscillator(self):
         transfer = nb.loop_transfers(np.array([1e4, 1e8]), self.plan)
         self.assertLess(transfer["vco"][0], 1e-4)
