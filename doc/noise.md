@@ -2,7 +2,7 @@
 
 Benco's integrated jitter and its jitter under supply ripple are budgets built from transistor runs at the typical corner. ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise, never a measured random jitter.
 
-The Tcl procedures `noise::budget` (lib/noise.tcl) and `ripple::budget` (lib/ripple.tcl) run the decks, and both take the same arguments: a run folder, the corner's header and netlist, and the dictionary that `osc::fit` returns. Each returns a dictionary of figures. The decks are plain ngspice files under benches/, and the procedures only set their `.param` lines and point their includes at the corner's files, so you can open a deck in a run folder and run it by hand. Run `make noise` to get both budgets at tt through the sign-off command. The bench takes about 10 minutes on one core, of which the band search and Kvco fit take 3.
+The Tcl procedures `noise::budget` (lib/noise.tcl) and `ripple::budget` (lib/ripple.tcl) run the decks, and both take the same arguments: a run folder, the corner's header and netlist, and the dictionary that `osc::fit` returns. `noise::budget` also takes the path of the figure to draw and the name of the run. Each returns a dictionary of figures (jitter_ps and ripple_pp_ps, with their terms). The oscillator's kick run and the pump's noise run are kept in memory, so the second budget in one bench reuses them. The decks are plain ngspice files under benches/, and the procedures only set their `.param` lines and point their includes at the corner's files, so you can open a deck in a run folder and run it by hand. Run `make noise` to get both budgets at tt through the sign-off command. The bench takes about 10 minutes on one core, of which the band search and Kvco fit take 3.
 
 ## Jitter
 
@@ -67,6 +67,10 @@ The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make rip
 | Transient | Buffer delay, ps peak to peak | vdd_clk ripple, mV peak to peak |
 |---|---|---|
 | ldo B and outbuf, 1 us | pending | pending |
+
+## Planted fault
+
+tests/faults/iref_resistor_length.patch draws the bias block's current-setting resistor ten times too long. On a copy of the tree at commit c63a648 with the patch applied, the noise bench at tt gave Icp of 21.1 uA, a unity-gain frequency of 0.24 MHz and an integrated jitter of 1.63 ps (oscillator 1459 fs, pump 684 fs), above the 1.5 ps limit. The first choice, the same resistor drawn from the extra-high sheet poly, only brought Icp to 28.3 uA and the jitter to 1.35 ps, so it was not kept.
 
 ## What is not included
 
