@@ -60,7 +60,7 @@ The figure is written by benches/noise.tcl through lib/noise_budget.py, and come
 | Buffer delay | -179 ps/V | ldo B | 0.08 |
 | Total | | | 15.4 |
 
-Each pushing figure comes from a frequency step of 0.25 to 0.5 MHz, read over windows of 1.2 ns whose frequency scatters by about 0.1 MHz in the kick run, so the first divider's figure is good to about 30% and vdd_clk's only to its sign and order. The ripple row is not met (limit 8 ps). Both large terms come from the first divider on vdd. Its clocked PMOS loads the drains by an amount that follows vdd, which pushes the oscillator by about 5 MHz/V (the first loop's design review, case L9, estimated 7 MHz/V with a dummy). Its delay also moves by 100 ps/V, three times what the plan's 2.0 ps for this path allowed. Coupling the divider to the drains through MIM with a quiet bias removes the load term, but the delay term alone uses 6.3 ps of the 8 ps, so the first divider must also move onto a regulated supply or be made far less sensitive to its own.
+Each pushing figure comes from a frequency step of 0.25 to 0.5 MHz, read over windows of 1.2 ns. Two kick runs with different kicks before the steps gave the same three figures within 12%. The ripple row is not met (limit 8 ps). Both large terms come from the first divider on vdd. Its clocked PMOS loads the drains by an amount that follows vdd, which pushes the oscillator by about 5 MHz/V (the first loop's design review, case L9, estimated 7 MHz/V with a dummy). Its delay also moves by 100 ps/V, three times what the plan's 2.0 ps for this path allowed. Coupling the divider to the drains through MIM with a quiet bias removes the load term, but the delay term alone uses 6.3 ps of the 8 ps, so the first divider must also move onto a regulated supply or be made far less sensitive to its own.
 
 The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make ripple-buffer`, after `make noise`) checks the buffer term. Its result is kept in the table below.
 
