@@ -62,11 +62,13 @@ The figure is written by benches/noise.tcl through lib/noise_budget.py, and come
 
 Each pushing figure comes from a frequency step of 0.25 to 0.5 MHz, read over windows of 1.2 ns. Two kick runs with different kicks before the steps gave the same three figures within 12%. The ripple row is not met (limit 8 ps). Both large terms come from the first divider on vdd. Its clocked PMOS loads the drains by an amount that follows vdd, which pushes the oscillator by about 5 MHz/V (the first loop's design review, case L9, estimated 7 MHz/V with a dummy). Its delay also moves by 100 ps/V, three times what the plan's 2.0 ps for this path allowed. Coupling the divider to the drains through MIM with a quiet bias removes the load term, but the delay term alone uses 6.3 ps of the 8 ps, so the first divider must also move onto a regulated supply or be made far less sensitive to its own.
 
-The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make ripple-buffer`, after `make noise`) checks the buffer term. Its result is kept in the table below.
+The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make ripple-buffer`, after `make noise`) checks the buffer term. It runs the bias block and ldo B with the buffer and a 2.5 mA load for the rest of the clock domain, drives the buffer with the drain stand-ins at the levels of the kick run, and fits a 1 MHz sine to the buffer's delay and to vdd_clk from 100 ns on.
 
 | Transient | Buffer delay, ps peak to peak | vdd_clk ripple, mV peak to peak |
 |---|---|---|
-| ldo B and outbuf, 1 us | pending | pending |
+| ldo B and outbuf at tt, 1.02 us, commit 9d4c2a2 (484 s) | 0.30 | 1.41 |
+
+The buffer's delay follows vdd_clk at the 179 ps/V of the delay deck, but vdd_clk carries 3.3 times the ripple that the AC run predicts (0.43 mV), so the budget's 0.08 ps for this path is low by about that factor. The AC run loads ldo B with a steady 7.3 mA and no switching buffer. A fit of the same data from 300 ns, and one with a linear drift beside the sine, gave the same 0.30 ps, so ldo B's slow settling after the start does not explain the difference. Either way the buffer's share stays far below the limit, as the design review (case F6) asked to be shown.
 
 ## Planted fault
 
