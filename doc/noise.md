@@ -36,7 +36,7 @@ The pushing phasors are added, turned into phase at 1 MHz and high-passed by |1/
 
 ## Results
 
-From the noise bench at tt, schematic, commit 634d71a (`make noise`, 607 s). The oscillator ran at 4.009 GHz on coarse code 7 with a tank amplitude of 1.95 V, Kvco was 112.6 MHz/V, Icp 196.7 uA, the reset pulse 305 ps and the loop's unity-gain frequency 1.41 MHz.
+From the noise bench at tt, schematic, commit 634d71a (`make noise`, 607 s), repeated at commit 100e649 (553 s) with the same figures to the third digit and a phase margin of 68.1 degrees. The oscillator ran at 4.009 GHz on coarse code 7 with a tank amplitude of 1.95 V, Kvco was 112.6 MHz/V, Icp 196.7 uA, the reset pulse 305 ps and the loop's unity-gain frequency 1.41 MHz.
 
 | Jitter source | fs rms | Share of the variance (%) |
 |---|---|---|
