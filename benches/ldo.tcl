@@ -56,7 +56,7 @@ proc common {title} {
 .include $header
 .include $netlist
 .options method=trap
-xbias iref vref vmid vgate vbias 0 bias
+xbias iref vref vmid vtail vbias 0 bias
 vbsense vdd vbias 0
 visense iref idiode 0
 xdiode idiode idiode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -99,10 +99,10 @@ dc vdd $vdd 1.0 -0.002
 let vin = v(vdd)
 let vref = v(vref)
 let vmid = v(vmid)
-let vgate = v(vgate)
+let vtail = v(vtail)
 let iref = i(visense)
 let ibias = i(vbsense)
-wrdata [file join $run_dir ldo_dc.txt] vin vref vmid vgate iref ibias v(oa0) v(oa1) v(ob0) v(ob1)
+wrdata [file join $run_dir ldo_dc.txt] vin vref vmid vtail iref ibias v(oa0) v(oa1) v(ob0) v(ob1)
 .endc
 .end"
 
@@ -208,7 +208,7 @@ proc first {name} {
 wave::figure bias_vref_v [first vref]
 wave::figure bias_iref_ua [expr {[first iref] * 1e6}]
 wave::figure bias_vmid_v [first vmid]
-wave::figure bias_vgate_v [first vgate]
+wave::figure bias_vtail_v [first vtail]
 wave::figure bias_idd_ua [expr {[first ibias] * 1e6}]
 
 # Regulator DC figures

@@ -71,7 +71,7 @@ vsupply_b vdd_b 0 {vdd}
 vref_source ref_source 0 pulse(0 {vdd} [expr {$t_ref - 50e-12}] 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)
 rref_source ref_source ref 50
 
-xpump ref fb vctrl pe hold cp_en vref vmid vgate vdd_clk vdd 0 benco_pump
+xpump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd 0 benco_pump
 xldob vdd_b vdd_clk vref vdd 0 ldo ratio=2.0
 nosc vctrl fb phase 0 phase_osc_model
 .model phase_osc_model phase_osc f0=$f0 kvco=[dict get $fit kvco] vc0=0.9 n=$divide vhigh=1.6 phi0=[expr {-2 * acos(-1) * 500e-12 / $t_ref}]

@@ -71,16 +71,16 @@ vout_up out_up 0 $v_lock
 vout_dn out_dn 0 $v_lock
 
 * UP alone
-xbias_up iref_up vref_up vmid_up vgate_up vdd 0 bias
+xbias_up iref_up vref_up vmid_up vtail_up vdd 0 bias
 xcp_up high 0 0 high out_up iref_up vdd vdd 0 cp
 
 * DN alone
-xbias_dn iref_dn vref_dn vmid_dn vgate_dn vdd 0 bias
+xbias_dn iref_dn vref_dn vmid_dn vtail_dn vdd 0 bias
 xcp_dn 0 high high 0 out_dn iref_dn vdd vdd 0 cp
 
 * UP and DN both on, pump disabled
 vout_off out_off 0 $v_lock
-xbias_off iref_off vref_off vmid_off vgate_off vdd 0 bias
+xbias_off iref_off vref_off vmid_off vtail_off vdd 0 bias
 xcp_off high 0 high 0 out_off iref_off 0 vdd 0 cp
 
 .control
@@ -115,7 +115,7 @@ proc pump_deck_start {title} {
 .options method=trap reltol=1e-4
 
 vsupply vdd 0 {vdd}
-xpump ref fb vctrl pe hold cp_en vref vmid vgate vdd_clk vdd 0 benco_pump
+xpump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd 0 benco_pump
 xldob vdd vdd_clk vref vdd 0 ldo ratio=2.0
 vhold_in hold_in 0 0
 xhold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2"

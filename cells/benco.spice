@@ -1,11 +1,11 @@
 * Benco top level
 
 * Detector, pump, filter and bias
-.subckt benco_pump ref fb vctrl pe hold cp_en vref vmid vgate vdd_clk vdd vss
+.subckt benco_pump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd vss
 xpfd ref fb up upb dn dnb pe vdd_clk vss pfd
 xcp up upb dn dnb vctrl iref cp_en vdd vss cp
 xlpf vctrl vmid hold vdd vss lpf
-xbias iref vref vmid vgate vdd vss bias
+xbias iref vref vmid vtail vdd vss bias
 * estimated wire loads, pfd to pump
 cwire_up up vss 5f
 cwire_upb upb vss 5f
@@ -15,7 +15,7 @@ cwire_dnb dnb vss 5f
 
 * Whole PLL
 .subckt benco ref clk_p clk_n clk cnt_clk pe c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 hold cp_en ldo_en vdd vdd_a vdd_b vss
-xpump ref fb vctrl pe hold cp_en vref vmid vgate vdd_clk vdd vss benco_pump
+xpump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd vss benco_pump
 
 * regulators, A soft-started, B on from power-up
 xldoa vdd_a vdd_osc vref ldo_en vss ldo ratio=1.5
@@ -25,7 +25,7 @@ xldob vdd_b vdd_clk vref vdd vss ldo ratio=2.0
 xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc vss osc_core
 xcoil tank_p tank_n vss vss coil
 xchoke drv_p drv_n vdd_osc vss choke
-xtail tail b5 b4 b3 b2 b1 b0 vdd_osc vss osc_tail
+xtail tail vgate vtail b5 b4 b3 b2 b1 b0 vdd vss osc_tail
 
 * output buffer and feedback dividers
 xbuf drv_p drv_n clk_p clk_n vdd_clk vss outbuf

@@ -1,6 +1,6 @@
 * Bias and reference
 
-.subckt bias iref vref vmid vgate vdd vss
+.subckt bias iref vref vmid vtail vdd vss
 
 * beta multiplier
 xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cell, l=2 for matching
@@ -52,14 +52,21 @@ xra n09 n08 vss sky130_fd_pr__res_high_po_0p35 l=9.5
 xrb1 n08 n06 vss sky130_fd_pr__res_high_po_0p35 l=19.97
 xrc n06 vss vss sky130_fd_pr__res_high_po_0p35 l=61.9
 
+* tail reference, 0.2 V
+* The resistor is generic poly, whose sheet rises faster with temperature than
+* the high poly of the core and the tail. This tilts vtail up at the slow, hot
+* corner and down at the fast, cold one, where the pair's swing and so its
+* average current would otherwise spread the tail current further.
+xmp9 n02 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xmp5
+xrt n02 vss sky130_fd_pr__res_generic_po w=0.5 l=187 $ about 20 kohm, sets 11 mA at code 40 at tt
+
 * output filters
 xrfv n08 vref vss sky130_fd_pr__res_high_po_0p35 l=100
 xcfv vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, corner near 80 kHz with the string
 xrfm n09 vmid vss sky130_fd_pr__res_high_po_0p35 l=200
 xcfm vmid vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* The pair's gates take the 0.8 V tap, because its threshold is near 0.73 V.
-xrfg n08 vgate vss sky130_fd_pr__res_high_po_0p35 l=200
-xcfg vgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrft n02 vtail vss sky130_fd_pr__res_high_po_0p35 l=200 $ tail reference for the replica, 0.2 V
+xcft vtail vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * iref, vref forced across R_iref
 xmi1 gx nx ti vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

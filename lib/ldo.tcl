@@ -167,3 +167,60 @@ proc ldo::dropout {vin vout {tolerance 0.01}} {
     }
     return [lindex $times 0]
 }
+
+# Load regulation of one regulator from a DC load sweep
+# Returns the output at no load and at the largest load, the regulation
+# between them, and the worst error against the target over the sweep.
+proc ldo::load_regulation {load vout target} {
+    check_lists ldo::load_regulation 2 $load $vout
+    if {![string is double -strict $target] || $target <= 0} {
+        error "ldo::load_regulation: bad target '$target'"
+    }
+    set order [lsort -real -indices $load]
+    set first [lindex $order 0]
+    set last [lindex $order end]
+    set worst 0.0
+    foreach value $vout {
+        set error [expr {100.0 * ($value - $target) / $target}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    set idle [lindex $vout $first]
+    set full [lindex $vout $last]
+    return [dict create load_max_ma [lindex $load $last] v_idle $idle v_full $full \
+        regulation_mv [expr {1e3 * ($idle - $full)}] error_pct $worst]
+}
+
+# Copy a bench deck into a run folder with its .param values and includes set
+# Every name in params must have its own .param line in the deck. The deck's
+# own header.spice and netlist.spice includes and its wrdata files are pointed
+# at the run folder.
+proc ldo::place_deck {template dir params includes} {
+    set handle [open $template r]
+    set text [read $handle]
+    close $handle
+    set found {}
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name] && [dict exists $params $name]} {
+            set line ".param $name=[dict get $params $name]"
+            lappend found $name
+        } elseif {[regexp -nocase {^\.include\s+(\S+)$} $line -> file] && [dict exists $includes $file]} {
+            set line ".include [dict get $includes $file]"
+        } elseif {[regexp -nocase {^wrdata\s+(\S+)(.*)$} $line -> file rest]} {
+            set line "wrdata [file join $dir $file]$rest"
+        }
+        lappend lines $line
+    }
+    foreach name [dict keys $params] {
+        if {$name ni $found} {
+            error "ldo::place_deck: $template has no .param $name"
+        }
+    }
+    set path [file join $dir [file tail $template]]
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $path
+}

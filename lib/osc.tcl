@@ -14,13 +14,24 @@ namespace eval osc {
     variable default_fine 4
     variable default_tail 40
     variable min_tail_code 24
-    variable settle 1.5e-9
+    # A kick of 0.10 V sets about 47 mA in the coil, close to its current at
+    # the default code's amplitude, so the frequency settles within 0.5 ns.
+    variable settle 0.5e-9
     variable window 1.2e-9
     variable step 5e-12
+    variable kick 0.10
+    # steady-state points: run length, drift span and limit, retries
+    variable steady_kick 0.10
+    variable steady_stop 20e-9
+    variable drift_span 2e-9
+    variable drift_limit 0.5
+    variable steady_tries 2
+    # .nodeset lines from one operating point, to spare every later deck the gmin stepping
+    variable nodesets ""
     # "cells" runs the bias block and ldo A; "pins" puts ideal supplies on
-    # vdd_osc and vgate, for bring-up before those cells exist
+    # vdd_osc and the tail reference, for bring-up before those cells exist
     variable supplies cells
-    variable vgate_pin 0.80
+    variable vtail_pin 0.20
     # nodes that carry n-diffusion to the substrate, for the junction check
     variable junction_nodes {
         drv_p drv_n tail
@@ -136,7 +147,7 @@ proc osc::bits {code width} {
 proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
     variable cells_spice
     variable supplies
-    variable vgate_pin
+    variable vtail_pin
     set text "Benco oscillator with coil, choke, tail, regulator and loads\n"
     append text ".include $header\n"
     append text ".include $netlist\n"
@@ -150,7 +161,7 @@ proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
     append text "vvdd vdd 0 {vdd}\n\n"
     if {$supplies eq "cells"} {
         append text "* bias, with the pump's input diode as the iref load\n"
-        append text "xbias iref vref vmid vgate vdd 0 bias\n"
+        append text "xbias iref vref vmid vtail vdd 0 bias\n"
         append text "xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6\n\n"
         append text "* regulators\n"
         append text "xldo_a vdd vdd_osc vref ldo_en 0 ldo ratio=1.5\n"
@@ -159,7 +170,7 @@ proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
         append text "* ideal supplies at the oscillator pins, for bring-up only\n"
         append text "vvdd_osc vdd_osc 0 1.2\n"
         append text "vvdd_clk vdd_clk 0 1.6\n"
-        append text "vvgate vgate 0 $vgate_pin\n\n"
+        append text "vvtail vtail 0 $vtail_pin\n\n"
     }
 
     append text "* codes and enables through kit buffers\n"
@@ -177,7 +188,7 @@ proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
     append text "xcoil tank_p tank_n 0 0 coil\n"
     append text "xchoke drv_p drv_n vdd_osc 0 choke\n"
     append text "vsense_tail tail tail_s 0\n"
-    append text "xtail tail_s b5 b4 b3 b2 b1 b0 vdd_osc 0 osc_tail\n\n"
+    append text "xtail tail_s vgate vtail b5 b4 b3 b2 b1 b0 vdd 0 osc_tail\n\n"
     append text "* loads on the drains\n"
     append text "xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf\n"
     append text "cload_p clk_p 0 250f\n"
@@ -206,26 +217,36 @@ proc osc::preset {point} {
 }
 
 # Write one deck that runs every point in turn, each to its own data file
-proc osc::deck {path header netlist points} {
+proc osc::deck {path header netlist points {kick ""} {nets {}}} {
     variable supplies
     variable settle
     variable window
     variable step
     variable junction_nodes
 
+    if {$kick eq ""} {
+        set kick $osc::kick
+    }
     set root [file rootname $path]
     set text [subsystem $header $netlist]
+    append text $osc::nodesets
     append text "* kick the tank through the coil's current\n"
-    append text ".ic v(tank_p)=0.05 v(tank_n)=-0.05\n\n"
+    append text ".ic v(tank_p)=$kick v(tank_n)=-$kick\n\n"
 
     set vectors {v(tank_p) v(tank_n) v(drv_p) v(drv_n) v(xcore.gate_p) v(xcore.gate_n) v(tail) i(vsense_tail) v(vdd_osc) v(vctrl) v(xcore.vara_p) v(xcore.vara_n) v(xcore.varb_p) v(xcore.varb_n)}
     foreach node [lrange $junction_nodes 3 end] {
         lappend vectors v($node)
     }
+    set net_vectors {}
+    foreach net $nets {
+        lappend net_vectors v($net)
+    }
     set saves {}
-    foreach vector $vectors {
+    foreach vector [concat $vectors $net_vectors] {
         if {[regexp {^v\((.*)\)$} $vector -> node]} {
-            lappend saves $node
+            if {$node ni $saves} {
+                lappend saves $node
+            }
         } else {
             lappend saves [string map {i( "" ) #branch} $vector]
         }
@@ -251,6 +272,9 @@ proc osc::deck {path header netlist points} {
         append text "tran $step $stop 0 $step\n"
         set file ${root}_$index.txt
         append text "wrdata $file [join $vectors]\n"
+        if {[llength $net_vectors]} {
+            append text "wrdata ${root}_${index}_nets.txt [join $net_vectors]\n"
+        }
         append text "destroy all\n"
         lappend files $file
         incr index
@@ -307,6 +331,18 @@ proc osc::measure {path} {
     }
     dict set result oscillates 1
     dict set result freq_hz [wave::frequency $t $diff 0.0 $t0 $t1]
+
+    # Compare the last two halves of the drift span, where the run is long enough
+    variable drift_span
+    if {$t1 - $drift_span >= 0.3e-9} {
+        set start [expr {$t1 - $drift_span}]
+        set half [expr {$t1 - 0.5 * $drift_span}]
+        lassign [wave::extremes $t $diff $start $half] low_a high_a
+        lassign [wave::extremes $t $diff $half $t1] low_b high_b
+        set early [expr {$high_a - $low_a}]
+        set late [expr {$high_b - $low_b}]
+        dict set result tank_drift_pct [expr {100.0 * ($late - $early) / $late}]
+    }
 
     # Find device stress over the window
     set vds_max -Inf
@@ -397,6 +433,7 @@ proc osc::loop_deck {path header netlist point mode} {
     set root [file rootname $path]
     set core [open_core $netlist ${root}_core.spice]
     set text [subsystem $header $netlist osc_core_open [list $core]]
+    append text [nodesets_outside $osc::nodesets xcore]
     set phase_n [expr {$mode eq "differential" ? 180 : 0}]
     append text ".control\n"
     append text "set num_threads=1\n"
@@ -607,4 +644,360 @@ proc osc::band_frequency {dir header netlist coarse vctrl} {
     puts "osc fit: coarse [format %2d $coarse] at vctrl $vctrl V runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
     flush stdout
     return $frequency
+}
+
+# Join continuation lines and drop comments of SPICE text
+proc osc::logical_lines {text} {
+    set lines {}
+    foreach raw [split $text \n] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {\s[$;].*$} $line "" line
+        regsub -all {\s*=\s*} $line = line
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines]} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Nets and subcircuit of an instance line, or nothing for other elements
+proc osc::instance {line} {
+    set words {}
+    foreach word [regexp -all -inline {\S+} [string tolower $line]] {
+        if {[string first = $word] < 0} {
+            lappend words $word
+        }
+    }
+    if {[string index [lindex $words 0] 0] ne "x" || [llength $words] < 3} {
+        return {}
+    }
+    return [list [lindex $words 0] [lrange $words 1 end-1] [lindex $words end]]
+}
+
+# Subcircuit definitions of SPICE text, each as its ports and lines
+proc osc::subckts {text} {
+    set definitions [dict create]
+    set name ""
+    foreach line [logical_lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -- [lindex $words 0] {
+            .subckt {
+                set name [lindex $words 1]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0} {
+                        break
+                    }
+                    lappend ports $word
+                }
+                dict set definitions $name [dict create ports $ports lines {}]
+            }
+            .ends {
+                set name ""
+            }
+            default {
+                if {$name ne ""} {
+                    dict with definitions $name {
+                        lappend lines $line
+                    }
+                }
+            }
+        }
+    }
+    return $definitions
+}
+
+# Thin-oxide kit devices: the 1.8 V transistors and varactors
+proc osc::thin_oxide {subckt} {
+    return [regexp {^sky130_fd_pr__((special_)?[np]fet_01v8|cap_var)} $subckt]
+}
+
+# Thin-oxide devices under one instance, each as its path and terminal nets
+proc osc::devices_under {definitions path subckt nets} {
+    if {[thin_oxide $subckt]} {
+        return [list [list $path $nets]]
+    }
+    if {![dict exists $definitions $subckt]} {
+        return {}
+    }
+    set ports [dict get $definitions $subckt ports]
+    if {[llength $ports] != [llength $nets]} {
+        error "osc::devices_under: $path connects [llength $nets] nets to the [llength $ports] ports of $subckt"
+    }
+    set map [dict create 0 0 gnd 0]
+    foreach port $ports net $nets {
+        dict set map $port $net
+    }
+    set found {}
+    foreach line [dict get $definitions $subckt lines] {
+        set parsed [instance $line]
+        if {[llength $parsed] == 0} {
+            continue
+        }
+        lassign $parsed name local child
+        set mapped {}
+        foreach net $local {
+            lappend mapped [expr {[dict exists $map $net] ? [dict get $map $net] : "$path.$net"}]
+        }
+        lappend found {*}[devices_under $definitions $path.$name $child $mapped]
+    }
+    return $found
+}
+
+# Thin-oxide devices of every block on the drain nets of a deck
+# A block counts when a port sits on a drain or on a net that a capacitor at
+# the top level couples to a drain. Included files give the subcircuits.
+proc osc::drain_devices {text {drains {drv_p drv_n}}} {
+    set definitions [dict create]
+    set top {}
+    set inside 0
+    foreach line [logical_lines $text] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".include"} {
+            set file [string trim [lindex $line 1] {"'}]
+            set handle [open $file r]
+            set definitions [dict merge $definitions [subckts [::read $handle]]]
+            close $handle
+        } elseif {$word in {.subckt .control}} {
+            set inside 1
+        } elseif {$word in {.ends .endc}} {
+            set inside 0
+        } elseif {!$inside} {
+            lappend top $line
+        }
+    }
+    set definitions [dict merge $definitions [subckts $text]]
+
+    # Grow the drain nets through coupling capacitors
+    set nets [string tolower $drains]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach line $top {
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            set parsed [instance $line]
+            if {[string index [lindex $words 0] 0] eq "c"} {
+                set pair [lrange $words 1 2]
+            } elseif {[llength $parsed] && [string match sky130_fd_pr__cap_mim* [lindex $parsed 2]]} {
+                set pair [lrange [lindex $parsed 1] 0 1]
+            } else {
+                continue
+            }
+            lassign $pair a b
+            foreach {here there} [list $a $b $b $a] {
+                if {$here in $nets && $there ni $nets && $there ni {0 gnd}} {
+                    lappend nets $there
+                    set grown 1
+                }
+            }
+        }
+    }
+
+    set devices {}
+    foreach line $top {
+        set parsed [instance $line]
+        if {[llength $parsed] == 0} {
+            continue
+        }
+        lassign $parsed name local subckt
+        set attached 0
+        foreach net $local {
+            if {$net in $nets} {
+                set attached 1
+            }
+        }
+        if {$attached} {
+            lappend devices {*}[devices_under $definitions $name $subckt $local]
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "osc::drain_devices: no thin-oxide device found on [join $drains {, }]"
+    }
+    return $devices
+}
+
+# Nets to save for a device list, without ground
+proc osc::device_nets {devices} {
+    set nets {}
+    foreach device $devices {
+        foreach net [lindex $device 1] {
+            if {$net ni {0 gnd} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Largest terminal-to-terminal voltage of each device between t0 and t1, worst first
+proc osc::device_stress {path devices t0 t1} {
+    set data [wave::read $path]
+    set t [dict get $data time]
+    set rows {}
+    foreach device $devices {
+        lassign $device name nets
+        set columns {}
+        foreach net $nets {
+            if {$net in {0 gnd}} {
+                continue
+            }
+            if {![dict exists $data v($net)]} {
+                error "osc::device_stress: $path has no v($net) for $name"
+            }
+            lappend columns [dict get $data v($net)]
+        }
+        set grounded [expr {[llength $columns] < [llength $nets]}]
+        set worst -Inf
+        for {set k 0} {$k < [llength $t]} {incr k} {
+            set time [lindex $t $k]
+            if {$time < $t0 || $time > $t1} {
+                continue
+            }
+            set low [expr {$grounded ? 0.0 : Inf}]
+            set high [expr {$grounded ? 0.0 : -Inf}]
+            foreach column $columns {
+                set value [lindex $column $k]
+                set low [expr {min($low, $value)}]
+                set high [expr {max($high, $value)}]
+            }
+            set worst [expr {max($worst, $high - $low)}]
+        }
+        if {$worst == -Inf} {
+            error "osc::device_stress: no sample of $name between $t0 and $t1"
+        }
+        lappend rows [list $name $worst]
+    }
+    return [lsort -real -decreasing -index 1 $rows]
+}
+
+# Run points to steady state, each in its own deck, with the stress of every drain device
+# A point whose amplitude still drifts by more than the limit over the drift
+# span is run again for twice as long, up to the number of tries.
+proc osc::run_steady {dir header netlist points {name steady}} {
+    variable steady_kick
+    variable steady_stop
+    variable steady_tries
+    variable drift_span
+    variable drift_limit
+    variable window
+    file mkdir $dir
+
+    set probe [subsystem $header $netlist]
+    set devices [drain_devices $probe]
+    set nets [device_nets $devices]
+
+    set stops {}
+    foreach point $points {
+        lappend stops $steady_stop
+    }
+    set results [lrepeat [llength $points] {}]
+    set waiting [lsearch -all -integer -not [lrepeat [llength $points] -1] 0]
+    for {set try 1} {$try <= $steady_tries && [llength $waiting]} {incr try} {
+        set decks {}
+        set files {}
+        foreach index $waiting {
+            set point [dict remove [lindex $points $index] settle]
+            dict set point settle [expr {[lindex $stops $index] - $window}]
+            set kick [expr {[dict exists $point kick] ? [dict get $point kick] : $steady_kick}]
+            set deck [file join $dir ${name}_${index}_$try.sp]
+            lappend files [lindex [deck $deck $header $netlist [list $point] $kick $nets] 0]
+            lappend decks $deck
+        }
+        puts "osc steady: try $try, [llength $decks] points to [join [lmap index $waiting {expr {[lindex $stops $index] * 1e9}}] {, }] ns"
+        flush stdout
+        run_decks $decks
+
+        set still {}
+        foreach index $waiting file $files {
+            set result [measure $file]
+            if {![dict get $result oscillates]} {
+                error "osc::run_steady: no oscillation at point $index ([lindex $points $index])"
+            }
+            if {![dict exists $result tank_drift_pct]} {
+                error "osc::run_steady: $file is too short for the drift span"
+            }
+            set t1 [lindex $stops $index]
+            set rows [device_stress [file rootname $file]_nets.txt $devices [expr {$t1 - $drift_span}] $t1]
+            dict set result stress_rows $rows
+            dict set result stress_devices [llength $rows]
+            dict set result stress_max_v [lindex $rows 0 1]
+            dict set result stress_worst [lindex $rows 0 0]
+            dict set result stop_s $t1
+            lset results $index $result
+            if {abs([dict get $result tank_drift_pct]) > $drift_limit} {
+                lappend still $index
+                lset stops $index [expr {2 * $t1}]
+            }
+        }
+        set waiting $still
+    }
+    if {[llength $waiting]} {
+        set drifts [lmap index $waiting {format %.2f [dict get [lindex $results $index] tank_drift_pct]}]
+        error "osc::run_steady: points [join $waiting {, }] still drift by [join $drifts {, }]% after $steady_tries tries"
+    }
+    return $results
+}
+
+# Find the operating point at one point and keep it as .nodeset lines
+# The tank nodes are left out, because the decks set them with .ic.
+proc osc::prepare_nodesets {dir header netlist point} {
+    variable nodesets
+    file mkdir $dir
+    set dump [file join $dir nodes.txt]
+    set text [subsystem $header $netlist]
+    append text ".control\nset num_threads=1\n"
+    append text [preset $point]
+    append text "op\nprint all > $dump\n.endc\n.end\n"
+    set deck [write_text [file join $dir nodes.sp] $text]
+    file delete $dump
+    wave::run $deck
+    set nodesets [nodeset_lines $dump]
+    return [llength [split [string trim $nodesets] \n]]
+}
+
+# Turn an ngspice "print all" listing into .nodeset lines of node voltages
+proc osc::nodeset_lines {path} {
+    if {![file exists $path]} {
+        error "osc::nodeset_lines: no file $path"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    set lines "* operating point of an earlier run, as a starting guess\n"
+    set count 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "osc::nodeset_lines: $path has an unreadable line '$line'"
+        }
+        if {[regexp {[#@()]} $name] || $name in {tank_p tank_n}} {
+            continue
+        }
+        append lines ".nodeset v($name)=$value\n"
+        incr count
+    }
+    if {$count == 0} {
+        error "osc::nodeset_lines: $path holds no node voltage"
+    }
+    return $lines
+}
+
+# Drop the .nodeset lines of nodes under one instance
+proc osc::nodesets_outside {text instance} {
+    set kept ""
+    foreach line [split $text \n] {
+        if {![string match -nocase ".nodeset v($instance.*" $line]} {
+            append kept $line\n
+        }
+    }
+    return [string trimright $kept \n]\n
 }

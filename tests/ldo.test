@@ -173,4 +173,58 @@ test reach-falling "a falling crossing does not count" -body {
     ldo::reach_time {0 1 2} {1 0.5 0} 0.7
 } -returnCodes error -match glob -result "*never rises*"
 
+# Load regulation from a DC sweep
+
+test load-regulation "a sweep that sags 12 mV by 17 mA reads 12 mV and the worst error" -body {
+    set result [ldo::load_regulation {0 8.5 17} {1.210 1.205 1.198} 1.20]
+    list [format %.1f [dict get $result regulation_mv]] [format %.3f [dict get $result v_full]] \
+        [format %.3f [dict get $result error_pct]] [dict get $result load_max_ma]
+} -result {12.0 1.198 0.833 17}
+
+test load-regulation-order "a sweep from full load down gives the same figures" -body {
+    set result [ldo::load_regulation {17 8.5 0} {1.198 1.205 1.210} 1.20]
+    list [format %.1f [dict get $result regulation_mv]] [format %.3f [dict get $result error_pct]]
+} -result {12.0 0.833}
+
+test load-regulation-low "the worst error keeps its sign when the output falls below target" -body {
+    set result [ldo::load_regulation {0 6 12} {1.605 1.590 1.550} 1.60]
+    format %.3f [dict get $result error_pct]
+} -result -3.125
+
+test load-regulation-garbled "a sweep with a word in it fails" -body {
+    ldo::load_regulation {0 8.5 17} {1.210 low 1.198} 1.20
+} -returnCodes error -match glob -result "*non-number*"
+
+test load-regulation-short "a sweep of one point fails" -body {
+    ldo::load_regulation {0} {1.2} 1.20
+} -returnCodes error -match glob -result "*at least 2*"
+
+# Deck placement
+
+set cases [file join $here cases]
+proc write_case {name text} {
+    global cases
+    set handle [open [file join $cases $name] w]
+    puts -nonewline $handle $text
+    close $handle
+    return [file join $cases $name]
+}
+
+test place-deck "parameters, includes and data files are set" -body {
+    set template [write_case ldo_place.sp "title\n.include header.spice\n.param vdd=1.8\n.param load=1m\n.control\nwrdata out.txt v(a)\n.endc\n"]
+    file mkdir [file join $cases ldo_place]
+    set path [ldo::place_deck $template [file join $cases ldo_place] {vdd 1.71 load 17m} [list header.spice /corner/header.spice]]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    string map [list [file join $cases ldo_place] RUN] $text
+} -result "title\n.include /corner/header.spice\n.param vdd=1.71\n.param load=17m\n.control\nwrdata RUN/out.txt v(a)\n.endc\n"
+
+test place-deck-missing "a parameter the deck does not declare fails" -body {
+    set template [write_case ldo_place.sp "title\n.param vdd=1.8\n"]
+    ldo::place_deck $template [file join $cases ldo_place] {vdd 1.71 load 17m} {}
+} -returnCodes error -match glob -result "*no .param load*"
+
+file delete -force [file join $cases ldo_place] [file join $cases ldo_place.sp]
+
 cleanupTests

@@ -194,8 +194,157 @@ test modes-garbled "a loop file without loop columns fails" -body {
     osc::modes [file join $cases osc_loop_garbled.txt]
 } -returnCodes error -match glob -result "*not known*"
 
+# Amplitude drift over the last two nanoseconds
+
+# Write a 4 GHz tank whose amplitude steps from a to b at 2.5 ns
+proc stepped {path a b} {
+    set names {time v(tank_p) v(tank_n) v(drv_p) v(drv_n) v(xcore.gate_p) v(xcore.gate_n) v(tail) i(vsense_tail) v(vdd_osc) v(vctrl) v(xcore.vara_p) v(xcore.vara_n) v(xcore.varb_p) v(xcore.varb_n)}
+    foreach node [lrange $osc::junction_nodes 3 end] {
+        lappend names v($node)
+    }
+    set text "[join $names]\n"
+    set pi [expr {acos(-1)}]
+    for {set i 0} {$i <= 3500} {incr i} {
+        set t [expr {$i * 1e-12}]
+        set amplitude [expr {$t < 2.5e-9 ? $a : $b}]
+        set s [expr {sin(2 * $pi * 4e9 * $t)}]
+        set row [list $t [expr {0.5 * $amplitude * $s}] [expr {-0.5 * $amplitude * $s}] \
+            [expr {1.2 + 0.3 * $amplitude * $s}] [expr {1.2 - 0.3 * $amplitude * $s}] \
+            [expr {0.9 - 0.2 * $amplitude * $s}] [expr {0.9 + 0.2 * $amplitude * $s}] \
+            0.3 0.011 1.2 0.9 1.2 1.2 0.8 0.8]
+        foreach node [lrange $osc::junction_nodes 3 end] {
+            lappend row 0.8
+        }
+        append text "[join $row]\n"
+    }
+    write_file $path $text
+}
+
+test drift-rising "a swing that grows by 1% in the last nanosecond drifts by +0.99%" -body {
+    stepped [file join $cases osc_drift.txt] 2.0 2.02
+    format %.2f [dict get [osc::measure [file join $cases osc_drift.txt]] tank_drift_pct]
+} -result 0.99
+
+test drift-falling "a swing that shrinks by 2% drifts by -2.04%" -body {
+    stepped [file join $cases osc_drift.txt] 2.0 1.96
+    format %.2f [dict get [osc::measure [file join $cases osc_drift.txt]] tank_drift_pct]
+} -result -2.04
+
+test drift-steady "a steady swing does not drift" -body {
+    stepped [file join $cases osc_drift.txt] 2.0 2.0
+    format %.3f [dict get [osc::measure [file join $cases osc_drift.txt]] tank_drift_pct]
+} -result 0.000
+
+# Stress of the devices on the drains
+
+# Write a netlist with blocks on the drains, through a MIM, and off them
+proc stress_netlist {path} {
+    write_file $path {* test blocks
+.subckt pair d g s vss
+xa d g s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xb d g s vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+xr d g vss sky130_fd_pr__res_high_po_0p35 l=2
+.ends pair
+.subckt stage in out vdd vss
+xinner in mid vss vss pair
+xp out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29
+.ends stage
+}
+}
+
+proc stress_deck {netlist} {
+    return "title line
+.include $netlist
+xcore drv_p bias tail 0 pair
+xcouple drv_n coupled sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdivider coupled out vdd 0 stage
+xfar far out2 vdd 0 stage
+cload drv_p 0 10f
+xvar drv_n vctrl 0 sky130_fd_pr__cap_var_lvt w=8 l=0.25
+.control
+xignored drv_p x y 0 pair
+.endc
+.end
+"
+}
+
+test drain-devices "blocks on the drains, behind a MIM, and kit devices at the top count" -body {
+    stress_netlist [file join $cases osc_stress.spice]
+    set devices [osc::drain_devices [stress_deck [file join $cases osc_stress.spice]]]
+    lsort -index 0 $devices
+} -result {{xcore.xa {drv_p bias tail 0}} {xdivider.xinner.xa {coupled xdivider.mid 0 0}} {xdivider.xp {out xdivider.mid vdd vdd}} {xvar {drv_n vctrl 0}}}
+
+test drain-devices-none "a deck with nothing on the drains fails" -body {
+    stress_netlist [file join $cases osc_stress.spice]
+    osc::drain_devices "title\n.include [file join $cases osc_stress.spice]\nxfar far out vdd 0 stage\n.end\n"
+} -returnCodes error -match glob -result "*no thin-oxide device*"
+
+test drain-devices-ports "an instance with the wrong number of nets fails" -body {
+    stress_netlist [file join $cases osc_stress.spice]
+    osc::drain_devices "title\n.include [file join $cases osc_stress.spice]\nxcore drv_p bias 0 pair\n.end\n"
+} -returnCodes error -match glob -result "*3 nets to the 4 ports*"
+
+# Write node voltages of three devices, one of them grounded
+proc stress_waves {path} {
+    set text "time v(a) v(b) v(c) v(d)\n"
+    foreach {t a b c d} {
+        0e-9 1.0 0.0 0.5 0.2
+        1e-9 1.9 0.1 0.5 0.3
+        2e-9 0.2 1.6 0.5 0.9
+        3e-9 1.0 0.0 2.5 0.2
+    } {
+        append text "$t $a $b $c $d\n"
+    }
+    write_file $path $text
+}
+
+test stress-worst-first "terminal stress is the largest spread of a device's nets, worst first" -body {
+    stress_waves [file join $cases osc_stress.txt]
+    set devices {{first {a b}} {second {c d}} {third {d 0}}}
+    lmap row [osc::device_stress [file join $cases osc_stress.txt] $devices 0 2.5e-9] {
+        list [lindex $row 0] [format %.2f [lindex $row 1]]
+    }
+} -result {{first 1.80} {third 0.90} {second 0.40}}
+
+test stress-order "the worst device comes first whatever the listing order" -body {
+    stress_waves [file join $cases osc_stress.txt]
+    set devices {{third {d 0}} {second {c d}} {first {a b}}}
+    lmap row [osc::device_stress [file join $cases osc_stress.txt] $devices 0 2.5e-9] {lindex $row 0}
+} -result {first third second}
+
+test stress-window "samples outside the window do not count" -body {
+    stress_waves [file join $cases osc_stress.txt]
+    format %.2f [lindex [osc::device_stress [file join $cases osc_stress.txt] {{second {c d}}} 0 3e-9] 0 1]
+} -result 2.30
+
+test stress-missing-net "a device whose net was not saved fails" -body {
+    stress_waves [file join $cases osc_stress.txt]
+    osc::device_stress [file join $cases osc_stress.txt] {{lost {a e}}} 0 3e-9
+} -returnCodes error -match glob -result "*no v(e)*"
+
+# Starting guesses from an operating point
+
+test nodesets-read "node voltages become .nodeset lines, the tank and branches left out" -body {
+    write_file [file join $cases osc_nodes.txt] "tank_p = 0.0\nvdd_osc = 1.2\nxcore.gate_p = 8.0e-01\nvvdd#branch = -1e-2\n"
+    lrange [split [string trim [osc::nodeset_lines [file join $cases osc_nodes.txt]]] \n] 1 end
+} -result {{.nodeset v(vdd_osc)=1.2} {.nodeset v(xcore.gate_p)=8.0e-01}}
+
+test nodesets-garbled "an unreadable listing fails" -body {
+    write_file [file join $cases osc_nodes.txt] "vdd_osc = high\n"
+    osc::nodeset_lines [file join $cases osc_nodes.txt]
+} -returnCodes error -match glob -result "*unreadable*"
+
+test nodesets-missing "a missing listing fails" -body {
+    osc::nodeset_lines [file join $cases osc_absent_nodes.txt]
+} -returnCodes error -match glob -result "*no file*"
+
+test nodesets-outside "nodesets under one instance are dropped" -body {
+    osc::nodesets_outside ".nodeset v(xcore.gate_p)=0.8\n.nodeset v(vdd_osc)=1.2\n" xcore
+} -result ".nodeset v(vdd_osc)=1.2\n"
+
 # Remove the inputs written above
-foreach name {osc_measure.txt osc_garbled.txt osc_loop.txt osc_loop_garbled.txt} {
+foreach name {osc_measure.txt osc_garbled.txt osc_loop.txt osc_loop_garbled.txt osc_drift.txt osc_stress.spice osc_stress.txt osc_nodes.txt} {
     file delete [file join $cases $name]
 }
 
