@@ -2,8 +2,13 @@
 .subckt osc_core tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc vss
 
 * cross-coupled pair
-xpair_p drv_p gate_p tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ start-up margin 1.3 at ss with the gates at 0.8 V, 5 um fingers
-xpair_n drv_n gate_n tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ as xpair_p
+* Both devices sit in one p-well over deep n-well, with the well on the tail.
+* The drains peak near 2.06 V at the top tail code at ff, over the 1.98 V
+* allowed against a grounded body, while Vds stays below 1.9 V.
+xpair_p drv_p gate_p tail tail sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ 5 um fingers, start-up margin above 1.3 at the lowest code at ss
+xpair_n drv_n gate_n tail tail sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ as xpair_p
+xwell tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=700 perim=130 $ p-well of both devices, 50 by 14 um
+xdnw vss vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=1000 perim=140 $ deep n-well on vdd_osc
 
 * drain transformer
 * The choke cancels about 450 fF of the drain shunt at 4 GHz, so the MIM to

@@ -45,7 +45,9 @@ xsw5 leg5 b5 vss vss sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=64 ad=55.68 as=55.6
 * the same bits, and the amplifier holds that source at vtail. The pair then
 * runs at the replica's current density with its sources near vtail, so the
 * tail current is vtail over the code's resistance whatever the threshold.
-xrep vrep vrep rtail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16 $ two of the pair's 5 um fingers
+xrep vrep vrep rtail rtail sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16 $ two of the pair's 5 um fingers, body on its source as the pair's
+xrep_well rtail vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22 $ own p-well over deep n-well
+xrep_dnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32
 
 * replica legs, narrow poly of the same sheet, 64 times each tail leg
 xrr0 rtail rleg0 vss sky130_fd_pr__res_high_po_0p35 l=61.9

@@ -361,8 +361,17 @@ proc osc::measure {path} {
             set drain_peak [expr {max($drain_peak, $d)}]
         }
     }
+    # The drains' p-well sits on the tail, every other n-diffusion over the substrate
     set junction -Inf
     foreach node $junction_nodes {
+        if {$node in {drv_p drv_n}} {
+            foreach time $t d [dict get $data v($node)] s [dict get $data v(tail)] {
+                if {$time >= $t0 && $time <= $t1} {
+                    set junction [expr {max($junction, $s - $d)}]
+                }
+            }
+            continue
+        }
         lassign [wave::extremes $t [dict get $data v($node)] $t0 $t1] low high
         set junction [expr {max($junction, -$low)}]
     }
@@ -596,9 +605,15 @@ proc osc::run_point {dir header netlist coarse fine tailcode vctrl} {
 # the controller does, and the neighbouring band is kept where it lies nearer.
 # Two points 0.1 V either side of mid-range then give Kvco and the lock voltage.
 proc osc::fit {dir header netlist {target 4.0e9}} {
+    variable default_coarse
     variable default_fine
     variable default_tail
+    variable nodesets
     set mid 0.9
+    if {$nodesets eq ""} {
+        prepare_nodesets [file join $dir nodes] $header $netlist \
+            [dict create coarse $default_coarse fine $default_fine tail $default_tail vctrl $mid]
+    }
     set frequency_of [dict create]
     set coarse 0
     for {set bit 3} {$bit >= 0} {incr bit -1} {
