@@ -130,8 +130,17 @@ foreach row [dict get $top stress_rows] {
         incr over
     }
 }
-foreach row [lrange [dict get $top stress_rows] 0 4] {
-    puts [format "top code stress: %-28s %.3f V" [lindex $row 0] [lindex $row 1]]
+foreach {label result} [list default $default top $top] {
+    set worst_of [dict create]
+    foreach row [dict get $result stress_rows] {
+        set block [lindex [split [lindex $row 0] .] 0]
+        if {![dict exists $worst_of $block]} {
+            dict set worst_of $block $row
+        }
+    }
+    dict for {block row} $worst_of {
+        puts [format "%s code stress in %-12s %.3f V at %s" $label $block [lindex $row 1] [lindex $row 0]]
+    }
 }
 
 # Check the small-signal loop for modes other than the tank's

@@ -58,7 +58,7 @@ xrc n06 vss vss sky130_fd_pr__res_high_po_0p35 l=61.9
 * corner and down at the fast, cold one, where the pair's swing and so its
 * average current would otherwise spread the tail current further.
 xmp9 n02 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xmp5
-xrt n02 vss sky130_fd_pr__res_generic_po w=0.5 l=187 $ about 20 kohm, sets 11 mA at code 40 at tt
+xrt n02 vss sky130_fd_pr__res_generic_po w=0.5 l=179 $ about 20 kohm, sets 11 mA at code 40 at tt
 
 * output filters
 xrfv n08 vref vss sky130_fd_pr__res_high_po_0p35 l=100

@@ -43,47 +43,14 @@ xrvarb_n varb_n vbank vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrvara_p
 
 * varactors
 * Ten short devices a group rather than one wide one, because the kit
-* model's gate resistance runs along w and Q falls with its square.
-xvar_p1 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 $ short gate for Q, about 18 fF at full accumulation
-xvar_p2 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p3 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p4 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p5 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p6 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p7 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p8 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p9 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p10 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p11 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p12 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p13 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p14 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p15 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p16 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p17 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p18 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p19 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p20 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n1 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n2 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n3 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n4 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n5 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n6 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n7 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n8 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n9 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n10 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n11 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n12 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n13 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n14 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n15 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n16 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n17 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n18 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n19 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n20 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
+* model's gate resistance runs along w and Q falls with its square. Each group
+* is one instance with the kit's own multiplier vm=10, which scales the charge
+* and divides the gate resistance exactly as ten instances in parallel would,
+* at a tenth of the simulation cost.
+xvar_pa vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ short gate for Q, about 18 fF a device at full accumulation
+xvar_pb varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
+xvar_na vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
+xvar_nb varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
 
 * bank bias
 * An off switch node rests at vbank and follows the tank by 0.6 to 0.7 of its
