@@ -909,11 +909,12 @@ proc osc::run_steady {dir header netlist points {name steady}} {
     set nets [device_nets $devices]
 
     set stops {}
+    set waiting {}
     foreach point $points {
+        lappend waiting [llength $stops]
         lappend stops $steady_stop
     }
     set results [lrepeat [llength $points] {}]
-    set waiting [lsearch -all -integer -not [lrepeat [llength $points] -1] 0]
     for {set try 1} {$try <= $steady_tries && [llength $waiting]} {incr try} {
         set decks {}
         set files {}

@@ -196,17 +196,18 @@ test modes-garbled "a loop file without loop columns fails" -body {
 
 # Amplitude drift over the last two nanoseconds
 
-# Write a 4 GHz tank whose amplitude steps from a to b at 2.5 ns
-proc stepped {path a b} {
+# Write a 4 GHz tank whose amplitude steps from a to b 1 ns before its end
+proc stepped {path a b {length 3.5e-9}} {
     set names {time v(tank_p) v(tank_n) v(drv_p) v(drv_n) v(xcore.gate_p) v(xcore.gate_n) v(tail) i(vsense_tail) v(vdd_osc) v(vctrl) v(xcore.vara_p) v(xcore.vara_n) v(xcore.varb_p) v(xcore.varb_n)}
     foreach node [lrange $osc::junction_nodes 3 end] {
         lappend names v($node)
     }
     set text "[join $names]\n"
     set pi [expr {acos(-1)}]
-    for {set i 0} {$i <= 3500} {incr i} {
+    set last [expr {round($length / 1e-12)}]
+    for {set i 0} {$i <= $last} {incr i} {
         set t [expr {$i * 1e-12}]
-        set amplitude [expr {$t < 2.5e-9 ? $a : $b}]
+        set amplitude [expr {$t < $length - 1e-9 ? $a : $b}]
         set s [expr {sin(2 * $pi * 4e9 * $t)}]
         set row [list $t [expr {0.5 * $amplitude * $s}] [expr {-0.5 * $amplitude * $s}] \
             [expr {1.2 + 0.3 * $amplitude * $s}] [expr {1.2 - 0.3 * $amplitude * $s}] \
@@ -234,6 +235,52 @@ test drift-steady "a steady swing does not drift" -body {
     stepped [file join $cases osc_drift.txt] 2.0 2.0
     format %.3f [dict get [osc::measure [file join $cases osc_drift.txt]] tank_drift_pct]
 } -result 0.000
+
+# Steady-state runs, with the simulator replaced by written waveforms
+
+proc steady_netlist {path} {
+    write_file $path {* test core
+.subckt osc_core tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc vss
+xpair drv_p gate_p tail tail sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends osc_core
+}
+}
+
+# Stand in for ngspice: the first try of a deck drifts by 2%, later tries hold
+proc steady_runs {drifting_tries} {
+    proc ::osc::run_decks {decks} [string map [list TRIES $drifting_tries] {
+        foreach deck $decks {
+            regexp {_(\d+)\.sp$} $deck -> try
+            set root [file rootname $deck]
+            set length [expr {$try == 1 ? 3.5e-9 : 7e-9}]
+            stepped ${root}_0.txt 2.0 [expr {$try <= TRIES ? 1.96 : 2.0}] $length
+            set text "time v(drv_p) v(xcore.gate_p) v(tail)\n"
+            for {set i 0} {$i <= 70} {incr i} {
+                set t [expr {$i * $length / 70}]
+                append text "$t [expr {1.2 + 0.7 * sin($i)}] 0.9 0.3\n"
+            }
+            write_file ${root}_0_nets.txt $text
+        }
+    }]
+}
+
+test steady-retry "a point that still drifts runs again for twice as long" -body {
+    steady_netlist [file join $cases osc_steady.spice]
+    steady_runs 1
+    set osc::steady_stop 3.5e-9
+    set result [lindex [osc::run_steady [file join $cases osc_steady] [file join $cases osc_steady.spice] \
+        [file join $cases osc_steady.spice] [list [dict create coarse 8 fine 4 tail 40 vctrl 0.9]]] 0]
+    list [format %.1f [expr {[dict get $result stop_s] * 1e9}]] [format %.2f [dict get $result tank_drift_pct]] \
+        [dict get $result stress_worst] [dict get $result stress_devices]
+} -result {7.0 0.00 xcore.xpair 1}
+
+test steady-gives-up "a point that drifts on every try fails" -body {
+    steady_netlist [file join $cases osc_steady.spice]
+    steady_runs 2
+    set osc::steady_stop 3.5e-9
+    osc::run_steady [file join $cases osc_steady] [file join $cases osc_steady.spice] \
+        [file join $cases osc_steady.spice] [list [dict create coarse 8 fine 4 tail 40 vctrl 0.9]]
+} -returnCodes error -match glob -result "*still drift by -2.04%*"
 
 # Stress of the devices on the drains
 
@@ -344,8 +391,8 @@ test nodesets-outside "nodesets under one instance are dropped" -body {
 } -result ".nodeset v(vdd_osc)=1.2\n"
 
 # Remove the inputs written above
-foreach name {osc_measure.txt osc_garbled.txt osc_loop.txt osc_loop_garbled.txt osc_drift.txt osc_stress.spice osc_stress.txt osc_nodes.txt} {
-    file delete [file join $cases $name]
+foreach name {osc_measure.txt osc_garbled.txt osc_loop.txt osc_loop_garbled.txt osc_drift.txt osc_stress.spice osc_stress.txt osc_nodes.txt osc_steady.spice osc_steady} {
+    file delete -force [file join $cases $name]
 }
 
 cleanupTests

@@ -2,4 +2,4 @@
 
 The osc bench first measured the default point 5 ns after the start-up kick and read 1.78 V of tank swing at 9.7 mA (tt, schematic, with ldo A, the bias block and outbuf in place). A 40 ns run of the same point showed why. When the oscillation starts, the pair's average current rises from its 5.4 mA rest value to about 11 mA within a few nanoseconds, and ldo A, with 50 pF on its output, lets vdd_osc fall from 1.21 V to 1.06 V at 2 ns before its loop pulls it back to 1.20 V by about 10 ns. Over that time the tail current and the swing are both low.
 
-The default and top-code points now settle for 10 ns, after which the run reads 2.06 V and 11.2 mA, within 2% of the 40 ns run. The band points still measure 1.5 ns after the kick to stay within the bench's time budget. Their frequencies carry the droop, which at tt moves a band edge by about 8 MHz compared with a run where vdd_osc holds at 1.19 V. More output capacitance on ldo A would shorten the droop.
+The default and top-code points were then run for 10 ns, after which the run read 2.06 V and 11.2 mA, within 2% of the 40 ns run. That was still short of steady state at other codes and corners, and the bench now runs those points until the swing has stopped moving (see the note on figures read before steady state).
