@@ -442,7 +442,7 @@ proc osc::loop_deck {path header netlist point mode} {
     set root [file rootname $path]
     set core [open_core $netlist ${root}_core.spice]
     set text [subsystem $header $netlist osc_core_open [list $core]]
-    append text [nodesets_outside $osc::nodesets xcore]
+    append text $osc::nodesets
     set phase_n [expr {$mode eq "differential" ? 180 : 0}]
     append text ".control\n"
     append text "set num_threads=1\n"
