@@ -71,13 +71,11 @@ xrbias pbias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=35
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xptail atail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* amplifier
-* Standard-threshold PMOS inputs lift atail, so that the inputs stay saturated
-* while the output sits near 0.6 V to drive the feed.
-xin_r amir rtail atail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xin_t amp vtail atail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmir_a amir amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmir_b amp amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* amplifier, low-threshold PMOS inputs because both sit near 0.2 V
+xin_r amir rtail atail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_t amp vtail atail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmir_a amir amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmir_b amp amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Tie the compensation capacitor to vdd, so that the feed's gate follows vdd
 * above the loop's bandwidth and the replica current does not.
