@@ -2,8 +2,13 @@
 .subckt osc_core tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc vss
 
 * cross-coupled pair
-xpair_p drv_p gate_p tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ start-up margin 1.3 at ss with the gates at 0.8 V, 5 um fingers
-xpair_n drv_n gate_n tail vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ as xpair_p
+* Both devices sit in one p-well over deep n-well, with the well on the tail.
+* The drains peak near 2.06 V at the top tail code at ff, over the 1.98 V
+* allowed against a grounded body, while Vds stays below 1.9 V.
+xpair_p drv_p gate_p tail tail sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ 5 um fingers, start-up margin above 1.3 at the lowest code at ss
+xpair_n drv_n gate_n tail tail sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ as xpair_p
+xwell tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=700 perim=130 $ p-well of both devices, 50 by 14 um
+xdnw vss vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=1000 perim=140 $ deep n-well on vdd_osc
 
 * drain transformer
 * The choke cancels about 450 fF of the drain shunt at 4 GHz, so the MIM to
@@ -38,47 +43,14 @@ xrvarb_n varb_n vbank vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrvara_p
 
 * varactors
 * Ten short devices a group rather than one wide one, because the kit
-* model's gate resistance runs along w and Q falls with its square.
-xvar_p1 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 $ short gate for Q, about 18 fF at full accumulation
-xvar_p2 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p3 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p4 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p5 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p6 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p7 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p8 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p9 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p10 vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p11 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p12 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p13 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p14 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p15 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p16 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p17 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p18 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p19 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_p20 varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n1 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n2 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n3 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n4 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n5 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n6 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n7 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n8 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n9 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n10 vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n11 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n12 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n13 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n14 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n15 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n16 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n17 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n18 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n19 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
-xvar_n20 varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25
+* model's gate resistance runs along w and Q falls with its square. Each group
+* is one instance with the kit's own multiplier vm=10, which scales the charge
+* and divides the gate resistance exactly as ten instances in parallel would,
+* at a tenth of the simulation cost.
+xvar_pa vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ short gate for Q, about 18 fF a device at full accumulation
+xvar_pb varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
+xvar_na vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
+xvar_nb varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
 
 * bank bias
 * An off switch node rests at vbank and follows the tank by 0.6 to 0.7 of its
