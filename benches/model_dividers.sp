@@ -1,0 +1,44 @@
+* Benco loop model, divider and buffer delays on transistors
+
+.include corner_header.spice
+.include corner_netlist.spice
+
+.param v_drain=1.2 a_drain=0.5 f_osc=4g r_drain=50
+
+vsupply vdd 0 {vdd}
+
+* Bias and regulator B
+xbias iref vref vmid vgate vdd 0 bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xldob vdd vdd_clk vref vdd 0 ldo ratio=2.0
+
+* Drains, a differential sine through the tank's source resistance
+vdrive_p drive_p 0 sin({v_drain} {a_drain} {f_osc} 0 0 0)
+vdrive_n drive_n 0 sin({v_drain} {a_drain} {f_osc} 0 0 180)
+rdrive_p drive_p drv_p {r_drain}
+rdrive_n drive_n drv_n {r_drain}
+
+* Feedback chain as in the top level, with the detector and counter divider as fb's load
+xdiv2a drv_p div2_q div2_qb vdd 0 div2
+xdiv2b div2_q div4_q div4_qb vdd_clk 0 div2
+xdiv8 div4_q fb vdd_clk 0 div8
+xpfd 0 fb up upb dn dnb pe vdd_clk 0 pfd
+xdivfb fb cnt_clk cnt_clkb vdd_clk 0 div2
+cwire_fb fb 0 8f
+cwire_div2 div2_q 0 4f
+cwire_div4 div4_q 0 4f
+
+* Output buffer with its load
+xbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf
+cload_p clk_p 0 250f
+cload_n clk_n 0 250f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save drv_p div2_q div4_q fb clk_p vdd_clk
+tran 5p 18n 0 5p
+wrdata model_dividers.txt v(drv_p) v(div2_q) v(div4_q) v(fb) v(clk_p) v(vdd_clk)
+.endc
+.end
