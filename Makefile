@@ -3,10 +3,11 @@
 SHELL := /bin/bash
 TCLSH ?= tclsh
 OSDI := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
+COSIM := build/cosim/model_ctrl.vvp
 
-.PHONY: all osdi test loop signoff clean rtl-check logic
+.PHONY: all osdi cosim test loop model signoff clean rtl-check logic
 
-all: osdi
+all: osdi cosim
 
 # Compile the behavioural models
 osdi: $(OSDI)
@@ -15,6 +16,13 @@ build/osdi/%.osdi: models/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# Compile the controller for co-simulation in the loop model
+cosim: $(COSIM)
+
+build/cosim/model_ctrl.vvp: benches/model_ctrl.sv $(wildcard rtl/*.sv)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s model_ctrl $^
+
 # Run the measurement tests
 test: osdi
 	$(TCLSH) tests/all.tcl
@@ -22,6 +30,10 @@ test: osdi
 # Run the loop bench at the typical corner
 loop: osdi
 	signoff sim signoff/benco.toml loop --corner tt
+
+# Run the model bench at the typical corner
+model: osdi cosim
+	signoff sim signoff/benco.toml model --corner tt
 
 # Synthesise the controller to generic cells, which shows that it is synthesisable
 rtl-check:

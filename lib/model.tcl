@@ -107,6 +107,7 @@ proc model::crossover {freqs re im} {
 # Per-cycle phase error from the model's excess-phase node
 # The reference's edges fall at multiples of its period after t_first, and
 # the error is the feedback's lag in seconds, as loop::edge_errors gives it.
+# The phase is wrapped to one reference period, as the detector sees it.
 proc model::phase_errors {t phase fref t_first} {
     if {[llength $t] != [llength $phase] || [llength $t] < 2} {
         error "model::phase_errors: [llength $t] times and [llength $phase] phases"
@@ -123,8 +124,9 @@ proc model::phase_errors {t phase fref t_first} {
         if {$time < [lindex $t 0]} {
             continue
         }
-        set value [wave::at $t $phase $time]
-        lappend pairs $time [expr {-$value / (2 * acos(-1) * $fref)}]
+        set lag [expr {-[wave::at $t $phase $time]}]
+        set lag [expr {$lag - 2 * acos(-1) * floor(($lag + acos(-1)) / (2 * acos(-1)))}]
+        lappend pairs $time [expr {$lag / (2 * acos(-1) * $fref)}]
     }
     if {[llength $pairs] < 4} {
         error "model::phase_errors: fewer than two reference edges in the data"
@@ -304,4 +306,40 @@ proc model::landing_band {table target} {
         error "model::landing_band: empty band table"
     }
     return $best
+}
+
+# Tank amplitude at tail codes 0, 16, 32, 48 and 63 from the settled runs
+# Each run is a list of code, amplitude and settled flag. A run that has not
+# settled is left out, and the table is linear through zero and the settled
+# runs, continued with the last slope past the highest of them.
+proc model::amplitude_table {runs} {
+    set known [list [list 0 0.0]]
+    foreach run $runs {
+        if {[llength $run] != 3} {
+            error "model::amplitude_table: '$run' is not a code, an amplitude and a flag"
+        }
+        lassign $run code amplitude settled
+        check_numbers amplitude_table "run $code" [list $code $amplitude $settled]
+        if {$settled} {
+            lappend known [list $code $amplitude]
+        }
+    }
+    if {[llength $known] < 2} {
+        error "model::amplitude_table: no amplitude run has settled"
+    }
+    set known [lsort -real -index 0 $known]
+    set table [dict create]
+    foreach code {0 16 32 48 63} {
+        set segment [expr {[llength $known] - 2}]
+        for {set k 0} {$k < [llength $known] - 1} {incr k} {
+            if {$code <= [lindex $known [expr {$k + 1}] 0]} {
+                set segment $k
+                break
+            }
+        }
+        lassign [lindex $known $segment] code_a amp_a
+        lassign [lindex $known [expr {$segment + 1}]] code_b amp_b
+        dict set table $code [expr {$amp_a + ($amp_b - $amp_a) * ($code - $code_a) / double($code_b - $code_a)}]
+    }
+    return $table
 }

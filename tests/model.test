@@ -102,6 +102,11 @@ test phase-errors-sign "a lagging feedback gives a positive error" -body {
     lmap value $pairs {format %.1f [expr {$value * 1e12}]}
 } -result {8000.0 127.3 16000.0 -101.9}
 
+test phase-errors-wrap "a phase a whole cycle away gives the same error" -body {
+    set pairs [model::phase_errors {0 8e-9} [list [expr {-0.1 - 4 * acos(-1)}] [expr {0.2 + 2 * acos(-1)}]] 125e6 0]
+    lmap value $pairs {format %.1f [expr {$value * 1e12}]}
+} -result {0.0 127.3 8000.0 -254.6}
+
 test phase-errors-short "data without two reference edges fails" -body {
     model::phase_errors {0 1e-9} {0 0} 125e6 0
 } -returnCodes error -match glob -result "*fewer than two*"
@@ -264,5 +269,23 @@ test band-dead "a band that does not oscillate fails" -body {
 test band-nearest "the nearer band wins from either side" -body {
     list [model::landing_band {4.2e9 4.05e9 3.98e9} 4.0e9] [model::landing_band {4.2e9 4.01e9 3.9e9} 4.0e9]
 } -result {2 1}
+
+test amplitude-settled "unsettled runs are left out and the table runs through the settled ones" -body {
+    set table [model::amplitude_table {{16 0.55 0} {32 1.2 1} {48 1.9 0} {63 2.4 1}}]
+    lmap code {0 16 32 48 63} {format %.3f [dict get $table $code]}
+} -result {0.000 0.600 1.200 1.819 2.400}
+
+test amplitude-extend "the last slope continues past the highest settled code, in either order" -body {
+    list [lmap code {48 63} {format %.3f [dict get [model::amplitude_table {{32 1.2 1} {16 0.8 1}} ] $code]}] \
+         [lmap code {48 63} {format %.3f [dict get [model::amplitude_table {{16 0.8 1} {32 1.2 1}}] $code]}]
+} -result {{1.600 1.975} {1.600 1.975}}
+
+test amplitude-none "no settled run fails" -body {
+    model::amplitude_table {{16 0.5 0} {32 1.0 0}}
+} -returnCodes error -match glob -result "*no amplitude run has settled*"
+
+test amplitude-garbled "a garbled run fails" -body {
+    model::amplitude_table {{16 0.5} {32 1.0 1}}
+} -returnCodes error -match glob -result "*not a code, an amplitude and a flag*"
 
 cleanupTests
