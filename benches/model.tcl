@@ -156,6 +156,11 @@ proc measure_pump_filter {v_lock} {
     foreach name {i_up i_dn vmid r_hold} {
         dict set result $name [lindex [dict get $op $name] 0]
     }
+    foreach name {i_up i_dn} {
+        if {[dict get $result $name] < 50e-6} {
+            error "$name is only [dict get $result $name] A, so the pump's bias has not started"
+        }
+    }
     set filter [model::filter_fit [lindex [dict get $ac frequency] 0] \
         [lindex [dict get $ac vctrl_re] 0] [lindex [dict get $ac vctrl_im] 0] \
         [lindex [dict get $ac mid_re] 0] [lindex [dict get $ac mid_im] 0]]

@@ -18,6 +18,9 @@ vout_dn out_dn 0 {v_lock}
 xbias_dn iref_dn vref_dn vmid_dn vgate_dn vdd 0 bias
 xcp_dn 0 high high 0 out_dn iref_dn vdd vdd 0 cp
 
+* Steer the operating point to the started bias blocks, because they have an off state as well
+.nodeset v(vref_up)=0.8 v(vref_dn)=0.8
+
 * Filter with the hold switch open, 1 A of AC into vctrl
 iac 0 vctrl_ac dc 0 ac 1
 vmid_ac vmid_ac 0 {v_lock}

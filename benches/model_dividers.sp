@@ -12,6 +12,9 @@ xbias iref vref vmid vgate vdd 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xldob vdd vdd_clk vref vdd 0 ldo ratio=2.0
 
+* Steer the operating point to the started regulator, because it has an off state as well
+.nodeset v(vdd_clk)=1.6 v(vref)=0.8
+
 * Drains, a differential sine through the tank's source resistance
 vdrive_p drive_p 0 sin({v_drain} {a_drain} {f_osc} 0 0 0)
 vdrive_n drive_n 0 sin({v_drain} {a_drain} {f_osc} 0 0 180)
