@@ -5,7 +5,7 @@ set root [pwd]
 source [file join $root lib model.tcl]
 source [file join $root lib osc.tcl]
 
-proc say {text} {
+proc note {text} {
     puts "model bench: $text"
     flush stdout
 }
@@ -103,7 +103,7 @@ proc measure_bands {} {
     set table [model::band_table $results]
     set code 0
     foreach frequency $table {
-        say "coarse [format %2d $code] runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
+        note "coarse [format %2d $code] runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
         incr code
     }
     return [list $table $results]
@@ -140,7 +140,7 @@ proc measure_landing {coarse} {
     foreach code $amplitude_codes result [lrange $results 4 end] {
         set settled [expr {[dict get $result oscillates] && [dict get $result settled]}]
         lappend runs [list $code [dict get $result tank_vdiff_v] $settled]
-        say "tail code $code gives [format %.3f [dict get $result tank_vdiff_v]] V of tank amplitude[expr {$settled ? {} : {, not settled, so left out}}]"
+        note "tail code $code gives [format %.3f [dict get $result tank_vdiff_v]] V of tank amplitude[expr {$settled ? {} : {, not settled, so left out}}]"
     }
     set amplitudes [model::amplitude_table $runs]
     return [dict create kvco $kvco v_lock $v_lock fine_step $fine_step amplitudes $amplitudes]
@@ -259,14 +259,29 @@ proc step_response {fit {step 500e-12}} {
     return [model::phase_errors [dict get $data time] [dict get $data v(phase)] $f_ref [expr {1.0 / $f_ref}]]
 }
 
+# Model for the phase step from an oscillator fit made elsewhere
+# The loop bench has Kvco and the lock voltage from osc::fit already, so
+# only the pump and filter are measured here. Every band reads the landing
+# band's frequency at mid-range.
+proc step_fit {osc_fit} {
+    global f_target mid
+    set kvco [dict get $osc_fit kvco]
+    set v_lock [dict get $osc_fit v_lock]
+    set band [expr {$f_target + $kvco * ($mid - $v_lock)}]
+    set fit [dict create kvco $kvco v_lock $v_lock v_step $v_lock fine_step 0.0 tdiv 0.0 \
+        coarse [dict get $osc_fit coarse] fine $osc::default_fine \
+        bands [lrepeat 16 $band] amplitudes [dict create 0 0.0 16 0.0 32 0.0 48 0.0 63 0.0]]
+    return [dict merge $fit [measure_pump_filter $v_lock]]
+}
+
 # Measure every block at the corner and fit the model
 proc fit_model {} {
     global f_target mid
     file mkdir $::dir
-    say "corner $::corner: band table, 16 oscillator runs"
+    note "corner $::corner: band table, 16 oscillator runs"
     lassign [measure_bands] bands band_results
     set coarse [model::landing_band $bands $f_target]
-    say "landing on coarse $coarse, Kvco, fine step and amplitude runs"
+    note "landing on coarse $coarse, Kvco, fine step and amplitude runs"
     set fit [measure_landing $coarse]
     dict set fit bands $bands
     dict set fit coarse $coarse
@@ -277,13 +292,13 @@ proc fit_model {} {
     }
     dict set fit v_step [expr {$mid + ($f_target - [lindex $bands $coarse]) / [dict get $fit kvco]}]
 
-    say "pump, bias and filter at vctrl [format %.3f $v_lock] V"
+    note "pump, bias and filter at vctrl [format %.3f $v_lock] V"
     set fit [dict merge $fit [measure_pump_filter $v_lock]]
 
     set landing [lindex $band_results $coarse]
     set v_drain [dict get $landing vdd_osc_v]
     set a_drain [dict get $landing drain_swing_v]
-    say "divider and buffer delays with [format %.3f $a_drain] V of drain swing"
+    note "divider and buffer delays with [format %.3f $a_drain] V of drain swing"
     set delays [measure_delays $v_drain $a_drain]
     dict set fit delays $delays
     dict set fit tdiv [expr {[dict get $delays first] + [dict get $delays second] + [dict get $delays div8]}]
@@ -329,9 +344,9 @@ if {[catch {
         n $divide fref $f_ref]
 
     # Lock from reset
-    say "lock from reset with the controller in Icarus"
+    note "lock from reset with the controller in Icarus"
     set lock [lock_from_reset $fit]
-    say "codes at the end: coarse [dict get $lock coarse], fine [dict get $lock fine], bias [dict get $lock bias]"
+    note "codes at the end: coarse [dict get $lock coarse], fine [dict get $lock fine], bias [dict get $lock bias]"
     wave::figure lock_flag_us [expr {[dict get $lock flag_s] * 1e6}]
     wave::figure lock_settle_us [expr {[dict get $lock settle_s] * 1e6}]
     wave::figure lock_us [expr {[dict get $lock lock_s] * 1e6}]
@@ -339,4 +354,4 @@ if {[catch {
     puts stderr "model bench failed: $message"
     exit 1
 }
-say "finished in [expr {[clock seconds] - $started}] s"
+note "finished in [expr {[clock seconds] - $started}] s"

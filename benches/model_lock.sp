@@ -54,7 +54,7 @@ shold vctrl vmid hold 0 hold_switch
 
 .ic v(vctrl)={vmid} v(mid)={vmid}
 
-.options interp
+.options method=trap interp
 .control
 set num_threads=1
 pre_osdi build/osdi/benco_osc.osdi

@@ -49,6 +49,8 @@ cfilter2 vctrl 0 {c2}
 
 .ic v(vctrl)={v_start} v(mid)={v_start}
 
+.options method=trap
+
 .control
 set num_threads=1
 pre_osdi build/osdi/benco_osc.osdi

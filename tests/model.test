@@ -288,4 +288,41 @@ test amplitude-garbled "a garbled run fails" -body {
     model::amplitude_table {{16 0.5} {32 1.0 1}}
 } -returnCodes error -match glob -result "*not a code, an amplitude and a flag*"
 
+puts "model tests: co-simulation bit order"
+
+# Compile and run the counter case in a scratch folder
+proc counter_run {} {
+    set cases [file join [file dirname [file normalize [info script]]] cases]
+    set scratch [file join [temporaryDirectory] cosim_counter]
+    file delete -force $scratch
+    file mkdir $scratch
+    exec iverilog -g2012 -o [file join $scratch cosim_counter.vvp] [file join $cases cosim_counter.sv]
+    set handle [open [file join $cases cosim_counter.sp] r]
+    set text [read $handle]
+    close $handle
+    set text [string map [list cosim_counter.vvp [file join $scratch cosim_counter.vvp] \
+        cosim_counter.txt [file join $scratch cosim_counter.txt]] $text]
+    set handle [open [file join $scratch cosim_counter.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    wave::run [file join $scratch cosim_counter.sp]
+    return [wave::read [file join $scratch cosim_counter.txt]]
+}
+
+test cosim-order "the first node of a vector is its bit 0, the counter's top bit" -body {
+    set data [counter_run]
+    set t [dict get $data time]
+    set bits {}
+    foreach time {54e-9 94e-9} {
+        set value 0
+        foreach name {v(q3) v(q2) v(q1) v(q0)} {
+            set value [expr {2 * $value + ([wave::at $t [dict get $data $name] $time] > 0.9)}]
+        }
+        lappend bits $value
+    }
+    set bits
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] cosim_counter]
+} -result {4 8}
+
 cleanupTests
