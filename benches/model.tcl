@@ -37,8 +37,8 @@ set band_settle 1.0e-9
 set amplitude_codes {16 32 48 63}
 
 # Peak detector trip as a tank differential amplitude
-# This stands in for the transistor peak detector, which is not built yet:
-# the trip is taken at the plan's 2.0 V peak at the triode edge.
+# It stands in for the transistor peak detector, which is not built yet, and
+# is the plan's 2.0 V peak at the triode edge.
 set amp_trip 2.0
 
 # Lock is judged on the phase error staying within 100 ps of its final value
