@@ -256,7 +256,7 @@ proc step_response {fit {step 500e-12}} {
     dict set params tdiv 0
     run_deck model_step $params
     set data [wave::read [file join $dir model_step.txt]]
-    return [model::phase_errors [dict get $data time] [dict get $data v(phase)] $f_ref [expr {1.0 / $f_ref}]]
+    return [model::phase_errors [dict get $data time] [dict get $data v(phase)] $f_ref 0.0]
 }
 
 # Model for the phase step from an oscillator fit made elsewhere
