@@ -334,10 +334,9 @@ if {[catch {
     lassign [loop::settle_time $step 5e-12 1e-6] settle final
     wave::figure step_settle_us [expr {$settle * 1e6}]
 
-    # Noise and ripple at tt
-    # The noise and ripple procedures take the fit of this corner:
-    # kvco (Hz/V), icp (A, mean of i_up and i_dn), r, c1, c2 (ohm, F),
-    # the divide ratio and the reference frequency.
+    # Loop fit for the noise and ripple figures at tt
+    # kvco in Hz/V, icp in A (the mean of both pump currents), r in ohm,
+    # c1 and c2 in F, the divide ratio and the reference frequency in Hz.
     set loop_fit [dict create kvco [dict get $fit kvco] \
         icp [expr {0.5 * ([dict get $fit i_up] + [dict get $fit i_dn])}] \
         r [dict get $fit r] c1 [dict get $fit c1] c2 [dict get $fit c2] \
