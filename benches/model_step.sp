@@ -57,7 +57,7 @@ pre_osdi build/osdi/benco_osc.osdi
 pre_osdi build/osdi/benco_pump.osdi
 set wr_singlescale
 set wr_vecnames
-tran 160p 4.5u 0 160p uic
+tran 160p 4.5u 0 160p
 wrdata model_step.txt v(phase) v(vctrl)
 .endc
 .end
