@@ -44,6 +44,13 @@ own final value (the mean over its last microsecond), in percent of the settling
 its final value. Taking each sequence from its own final value leaves out the static phase error, which the
 averaged pump model does not have.
 
+The model's step (benches/model_step.sp) starts at time zero with the feedback 0.5 ns behind a reference
+edge, and its error is sampled at every reference edge from time zero. The settling run must start the same
+way. A feedback edge that comes before the first reference edge sets the detector's DN flop, which then
+holds the pump on until the reference arrives, so the run no longer starts as a clean phase step.
+step_fit in benches/model.tcl builds the model for this comparison from the loop bench's own oscillator fit,
+with only the pump and filter measured again.
+
 ## Peak detector stand-in
 
 Until the transistor peak detector is built, amp_hi comes from the model's tank amplitude against a trip of
@@ -57,4 +64,5 @@ detector's trip once it is measured.
 Every simulation is a plain deck under benches/ whose .param lines the bench sets. The bench writes each
 deck's filled-in copy to its run folder, where you can open and rerun it. Run `make all` first, which
 compiles the Verilog-A models and the controller for co-simulation, then `make model` for the typical corner.
-The bench takes about 10 core-minutes a corner, most of it in the 24 oscillator runs.
+The bench takes 8 to 10 core-minutes a corner, most of it in the 24 oscillator runs. The 16 band runs
+measure frequency from 1.0 ns, which reads within 3 MHz of the value from 1.5 ns at tt.
