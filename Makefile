@@ -3,10 +3,11 @@
 SHELL := /bin/bash
 TCLSH ?= tclsh
 OSDI := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
+COSIM := build/cosim/model_ctrl.vvp
 
-.PHONY: all osdi venv test loop noise signoff clean rtl-check logic
+.PHONY: all osdi cosim venv test loop model noise signoff clean rtl-check logic
 
-all: osdi venv
+all: osdi cosim venv
 
 # Compile the behavioural models
 osdi: $(OSDI)
@@ -26,8 +27,15 @@ build/venv/installed:
 	$(PYTHON) -m pip install --quiet numpy scipy matplotlib
 	touch $@
 
+# Compile the controller for co-simulation in the loop model
+cosim: $(COSIM)
+
+build/cosim/model_ctrl.vvp: benches/model_ctrl.sv $(wildcard rtl/*.sv)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s model_ctrl $^
+
 # Run the measurement tests
-test: osdi venv
+test: osdi cosim venv
 	$(TCLSH) tests/all.tcl
 	$(PYTHON) tests/test_noise_budget.py
 
@@ -38,6 +46,10 @@ noise: osdi venv
 # Run the loop bench at the typical corner
 loop: osdi
 	signoff sim signoff/benco.toml loop --corner tt
+
+# Run the model bench at the typical corner
+model: osdi cosim
+	signoff sim signoff/benco.toml model --corner tt
 
 # Synthesise the controller to generic cells, which shows that it is synthesisable
 rtl-check:
