@@ -4,6 +4,8 @@ set started [clock seconds]
 set root [pwd]
 source [file join $root lib model.tcl]
 source [file join $root lib osc.tcl]
+source [file join $root lib noise.tcl]
+source [file join $root lib ripple.tcl]
 
 proc note {text} {
     puts "model bench: $text"
@@ -334,13 +336,23 @@ if {[catch {
     lassign [loop::settle_time $step 5e-12 1e-6] settle final
     wave::figure step_settle_us [expr {$settle * 1e6}]
 
-    # Loop fit for the noise and ripple figures at tt
-    # kvco in Hz/V, icp in A (the mean of both pump currents), r in ohm,
-    # c1 and c2 in F, the divide ratio and the reference frequency in Hz.
-    set loop_fit [dict create kvco [dict get $fit kvco] \
-        icp [expr {0.5 * ([dict get $fit i_up] + [dict get $fit i_dn])}] \
-        r [dict get $fit r] c1 [dict get $fit c1] c2 [dict get $fit c2] \
-        n $divide fref $f_ref]
+    # Jitter and ripple budgets, at tt only
+    # Their rows hold at the typical corner alone. The budgets take the landing
+    # codes and Kvco of this fit at the default tail code.
+    if {$corner eq "tt"} {
+        set budget_fit [dict merge $fit [dict create tail $osc::default_tail]]
+        set noise_dir [file join $dir noise]
+        note "jitter budget from .noise and the impulse sensitivity, an estimate"
+        set jitter [noise::budget $noise_dir $header $netlist $budget_fit [file join $dir phase_noise.png] "model bench at tt"]
+        dict for {name value} $jitter {
+            wave::figure $name $value
+        }
+        note "ripple budget for 30 mV of 1 MHz ripple on vdd"
+        set ripple [ripple::budget $noise_dir $header $netlist $budget_fit]
+        dict for {name value} $ripple {
+            wave::figure $name $value
+        }
+    }
 
     # Lock from reset
     note "lock from reset with the controller in Icarus"

@@ -10,12 +10,12 @@ vhigh high 0 {vdd_clk}
 
 * UP alone, with its own bias block
 vout_up out_up 0 {v_lock}
-xbias_up iref_up vref_up vmid_up vgate_up vdd 0 bias
+xbias_up iref_up vref_up vmid_up vtail_up vdd 0 bias
 xcp_up high 0 0 high out_up iref_up vdd vdd 0 cp
 
 * DN alone
 vout_dn out_dn 0 {v_lock}
-xbias_dn iref_dn vref_dn vmid_dn vgate_dn vdd 0 bias
+xbias_dn iref_dn vref_dn vmid_dn vtail_dn vdd 0 bias
 xcp_dn 0 high high 0 out_dn iref_dn vdd vdd 0 cp
 
 * Steer the operating point to the started bias blocks, because they have an off state as well

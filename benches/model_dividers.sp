@@ -8,7 +8,7 @@
 vsupply vdd 0 {vdd}
 
 * Bias and regulator B
-xbias iref vref vmid vgate vdd 0 bias
+xbias iref vref vmid vtail vdd 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xldob vdd vdd_clk vref vdd 0 ldo ratio=2.0
 
@@ -22,11 +22,13 @@ rdrive_p drive_p drv_p {r_drain}
 rdrive_n drive_n drv_n {r_drain}
 
 * Feedback chain as in the top level, with the detector and counter divider as fb's load
-xdiv2a drv_p div2_q div2_qb vdd 0 div2
+xdiv2a drv_p div2_q div2_qb vdd 0 div2_drain
+xdiv2a_dummy drv_n dummy_q dummy_qb vdd 0 div2_drain
+xdummy_load dummy_q 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xdiv2b div2_q div4_q div4_qb vdd_clk 0 div2
 xdiv8 div4_q fb vdd_clk 0 div8
 xpfd 0 fb up upb dn dnb pe vdd_clk 0 pfd
-xdivfb fb cnt_clk cnt_clkb vdd_clk 0 div2
+xdivfb fb cnt_clk cnt_clkb vdd_clk 0 div2_keeper
 cwire_fb fb 0 8f
 cwire_div2 div2_q 0 4f
 cwire_div4 div4_q 0 4f
