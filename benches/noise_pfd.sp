@@ -16,7 +16,7 @@ rfb_source fb_source fb 50
 
 * detector into the pump, whose output is held at the lock voltage
 xpfd ref fb up upb dn dnb pe vdd_clk 0 pfd
-xbias iref vref vmid vgate vdd 0 bias
+xbias iref vref vmid vtail vdd 0 bias
 xcp up upb dn dnb out iref vdd vdd 0 cp
 vhold out 0 {vlock}
 

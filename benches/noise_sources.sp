@@ -36,14 +36,14 @@ vhigh high 0 {vhigh}
 * pump with both switches on, output held at the lock voltage
 * The held output's current is read through a zero-volt source, and the
 * current-controlled source turns it into a noiseless voltage of 1 V/A.
-xbias_pump iref_pump vref_pump vmid_pump vgate_pump vdd 0 bias
+xbias_pump iref_pump vref_pump vmid_pump vtail_pump vdd 0 bias
 xcp_on high 0 high 0 out_on iref_pump vdd vdd 0 cp
 vsense_pump out_on out_hold 0
 vhold_pump out_hold 0 dc {vlock} ac 1
 hpump pump_isc 0 vsense_pump 1
 
 * pump with UP alone, for Icp
-xbias_up iref_up vref_up vmid_up vgate_up vdd 0 bias
+xbias_up iref_up vref_up vmid_up vtail_up vdd 0 bias
 xcp_up high 0 0 high out_up iref_up vdd vdd 0 cp
 vhold_up out_up 0 {vlock}
 
@@ -55,7 +55,7 @@ rdc_lpf vctrl vlock_lpf 1e12 noisy=0
 vlock_lpf vlock_lpf 0 {vlock}
 
 * regulators at the oscillator's and the clock domain's mean load
-xbias_ldo iref_ldo vref_ldo vmid_ldo vgate_ldo vdd 0 bias
+xbias_ldo iref_ldo vref_ldo vmid_ldo vtail_ldo vdd 0 bias
 xiref_ldo iref_ldo iref_ldo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xldo_a vdd vdd_osc vref_ldo vdd 0 ldo ratio=1.5
 xldo_b vdd vdd_clk vref_ldo vdd 0 ldo ratio=2.0
@@ -63,8 +63,10 @@ iload_a vdd_osc 0 {i_osc}
 iload_b vdd_clk 0 {i_clk}
 
 * tail at its code, held at its mean voltage
-xtail tail_t b5_t b4_t b3_t b2_t b1_t b0_t vdd_tail 0 osc_tail
-vdd_tail vdd_tail 0 1.2
+* The replica takes its reference from the regulators' bias block. Its gate
+* output drives only its own filter here, because the gate path's noise is
+* not part of this run.
+xtail tail_t vgate_t vtail_ldo b5_t b4_t b3_t b2_t b1_t b0_t vdd 0 osc_tail
 vb5 b5_t 0 {1.8*b5}
 vb4 b4_t 0 {1.8*b4}
 vb3 b3_t 0 {1.8*b3}

@@ -11,7 +11,7 @@ vvdd vdd 0 {vdd}
 ipreload vdd_osc 0 pwl(0 {i_preload} 20p 0)
 
 * bias, with the pump's input diode as the iref load
-xbias iref vref vmid vgate vdd 0 bias
+xbias iref vref vmid vtail vdd 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * regulators
@@ -22,6 +22,10 @@ xldo_b vdd vdd_clk_reg vref vdd 0 ldo ratio=2.0
 * Each probe ramps one supply, as the oscillator and its loads see it, by its
 * offset at its own time. It sits behind the regulator, so the regulator's
 * rejection stays out of the sensitivity and is taken from the AC run.
+* vdd_div carries every drain load that sits on the pin itself: both first
+* dividers and the detector's output stage. The tail's replica amplifier stays
+* on the quiet pin, because its filtered gate output cannot follow a step in
+* the run's few nanoseconds and its path is taken from the AC run instead.
 vprobe_osc vdd_osc vdd_osc_reg pwl(0 0 {t_osc} 0 {t_osc+t_ramp} {dv_osc})
 vprobe_div vdd_div vdd pwl(0 0 {t_div} 0 {t_div+t_ramp} {dv_div})
 vprobe_clk vdd_clk vdd_clk_reg pwl(0 0 {t_clk} 0 {t_clk+t_ramp} {dv_clk})
@@ -66,12 +70,20 @@ xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 
 xcoil tank_p tank_n 0 0 coil
 xchoke drv_p drv_n vdd_osc 0 choke
 vsense_tail tail tail_s 0
-xtail tail_s b5 b4 b3 b2 b1 b0 vdd_osc 0 osc_tail
+xtail tail_s vgate vtail b5 b4 b3 b2 b1 b0 vdd 0 osc_tail
 
 * loads on the drains
 xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf
 cload_p clk_p 0 250f
 cload_n clk_n 0 250f
-xdiv_first drv_p q_first qb_first vdd_div 0 div2
+xdiv_first drv_p q_first qb_first vdd_div 0 div2_drain
 xdiv_second q_first q_second qb_second vdd_clk 0 div2
+
+* dummy first divider, its output loaded as the second divider's clock
+xdiv_dummy drv_n q_dummy qb_dummy vdd_div 0 div2_drain
+xdummy_load q_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+* peak detector, its output into the controller's synchroniser
+xpeakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd_div 0 peakdet
+xamp_load amp_hi 0 0 vdd vdd amp_hi_sync sky130_fd_sc_hd__buf_2
 

@@ -19,7 +19,7 @@ Benco peak detector on the running oscillator, tail code ramped
 
 * chip supply, bias and regulators
 vvdd vdd 0 {vdd}
-xbias iref vref vmid vgate vdd 0 bias
+xbias iref vref vmid vtail vdd 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xldo_a vdd vdd_osc vref ldo_en 0 ldo ratio=1.5
 xldo_b vdd vdd_clk vref vdd 0 ldo ratio=2.0
@@ -67,7 +67,7 @@ xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 osc_core
 xcoil tank_p tank_n 0 0 coil
 xchoke drv_p drv_n vdd_osc 0 choke
-xtail tail b5 b4 b3 b2 b1 b0 vdd_osc 0 osc_tail
+xtail tail vgate vtail b5 b4 b3 b2 b1 b0 vdd 0 osc_tail
 
 * Loads on the drains
 xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf

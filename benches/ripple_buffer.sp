@@ -9,7 +9,7 @@ Benco output buffer under supply ripple through ldo B
 vvdd vdd 0 dc {vdd} sin({vdd} {a_ripple} {f_ripple} 0 0 90)
 
 * bias and ldo B, with the dividers and detector as a mean load beside the buffer
-xbias iref vref vmid vgate vdd 0 bias
+xbias iref vref vmid vtail vdd 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xldo_b vdd vdd_clk vref vdd 0 ldo ratio=2.0
 iload_b vdd_clk 0 {i_rest}

@@ -21,8 +21,12 @@ cload_p clk_p 0 250f
 cload_n clk_n 0 250f
 
 * first divider on vdd, then the second on vdd_clk
-xdiv_first drv_p q_first qb_first vdd_div 0 div2
+xdiv_first drv_p q_first qb_first vdd_div 0 div2_drain
 xdiv_second q_first q_second qb_second vdd_clk 0 div2
+
+* dummy first divider on the other drain
+xdiv_dummy drv_n q_dummy qb_dummy vdd_div 0 div2_drain
+xdummy_load q_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 .options method=trap
 .control

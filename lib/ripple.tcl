@@ -129,14 +129,24 @@ proc ripple::transfer_at {data name frequency} {
     return [list [wave::at $f $re $frequency] [wave::at $f $im $frequency]]
 }
 
-# Regulator rejection at the ripple frequency
-proc ripple::regulators {dir header netlist} {
+# Transfers from the vdd pin at the ripple frequency
+# gate is the pair's gate bias, reached through the bias block's vtail and the
+# tail's replica amplifier at the fit's tail code.
+proc ripple::regulators {dir header netlist {fit {}}} {
     variable frequency
-    set deck [noise::prepare ripple_ldo.sp $dir $header $netlist]
+    set params [dict create]
+    if {[dict size $fit] > 0} {
+        dict for {name value} [noise::code_params $fit] {
+            if {[string match b* $name]} {
+                dict set params $name $value
+            }
+        }
+    }
+    set deck [noise::prepare ripple_ldo.sp $dir $header $netlist $params]
     noise::run $deck
     set data [wave::read [file join $dir ripple_ldo.txt]]
     set result [dict create]
-    foreach name {osc clk gate ref} {
+    foreach name {osc clk gate ref tail} {
         dict set result $name [transfer_at $data $name $frequency]
     }
     return $result
@@ -187,8 +197,8 @@ proc ripple::budget {dir header netlist fit} {
     set icp [dict get [noise::sources $dir $header $netlist $fit] icp]
 
     # Regulator rejection at 1 MHz
-    noise::say "regulator rejection at [expr {$frequency / 1e6}] MHz"
-    set regulators [regulators [file join $dir ripple_ldo] $header $netlist]
+    noise::say "regulator and gate bias rejection at [expr {$frequency / 1e6}] MHz"
+    set regulators [regulators [file join $dir ripple_ldo] $header $netlist $fit]
     set h_osc [dict get $regulators osc]
     set h_clk [dict get $regulators clk]
 
@@ -223,6 +233,7 @@ proc ripple::budget {dir header netlist fit} {
         ldo_a_rejection_db [expr {-20 * log10([magnitude $h_osc])}] \
         ldo_b_rejection_db [expr {-20 * log10($clk_gain)}] \
         vgate_rejection_db [expr {-20 * log10([magnitude [dict get $regulators gate]])}] \
+        vtail_rejection_db [expr {-20 * log10([magnitude [dict get $regulators tail]])}] \
         push_osc_mhz_per_v [expr {$k_osc / 1e6}] \
         push_div_mhz_per_v [expr {$k_div / 1e6}] \
         push_clk_mhz_per_v [expr {$k_clk / 1e6}] \
