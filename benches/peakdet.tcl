@@ -18,7 +18,9 @@ set supply [dict get {tt 1.8 ss 1.71 ff 1.89} $corner]
 
 # Ramp the tail code through the edge, one code every nanosecond
 # The detector averages over about a nanosecond, so a slower ramp only costs time.
-set values [dict create vdd $supply start_code 20 stop_code 56 hold 5n dwell 1n kick 0.04 tstep 8p tstop 42n]
+# The top code is held for the last 9 ns, because at ss the detector can trip
+# several nanoseconds after the edge and the run must still see it.
+set values [dict create vdd $supply start_code 20 stop_code 56 hold 5n dwell 1n kick 0.04 tstep 8p tstop 50n]
 set deck [divider::prepare [file join $dir peakdet] [file join $root benches peakdet.sp] \
     $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $values]
 puts "peakdet bench at $corner: tail code 20 to 56 on coarse 8, fine 4"

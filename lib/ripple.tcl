@@ -129,20 +129,23 @@ proc ripple::transfer_at {data name frequency} {
     return [list [wave::at $f $re $frequency] [wave::at $f $im $frequency]]
 }
 
+# Tail code bits of a fit, as the AC deck's parameters
+proc ripple::tail_params {fit} {
+    set params [dict create]
+    dict for {name value} [noise::code_params $fit] {
+        if {[string match b* $name]} {
+            dict set params $name $value
+        }
+    }
+    return $params
+}
+
 # Transfers from the vdd pin at the ripple frequency
 # gate is the pair's gate bias, reached through the bias block's vtail and the
 # tail's replica amplifier at the fit's tail code.
-proc ripple::regulators {dir header netlist {fit {}}} {
+proc ripple::regulators {dir header netlist fit} {
     variable frequency
-    set params [dict create]
-    if {[dict size $fit] > 0} {
-        dict for {name value} [noise::code_params $fit] {
-            if {[string match b* $name]} {
-                dict set params $name $value
-            }
-        }
-    }
-    set deck [noise::prepare ripple_ldo.sp $dir $header $netlist $params]
+    set deck [noise::prepare ripple_ldo.sp $dir $header $netlist [tail_params $fit]]
     noise::run $deck
     set data [wave::read [file join $dir ripple_ldo.txt]]
     set result [dict create]

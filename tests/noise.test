@@ -153,11 +153,93 @@ test mean-delay-empty "a window without output edges fails" -body {
     ripple::mean_delay $t $in $out 0 0 rise 5e-9 6e-9
 } -returnCodes error -match glob -result "*output edges*"
 
+# Deck ports
+proc cell_ports {} {
+    set ports [dict create]
+    foreach path [glob [file join $::here .. cells *.spice]] {
+        foreach {match name nodes} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)\s+([^=\n]*?)\s*$} [read_file $path]] {
+            dict set ports $name [llength $nodes]
+        }
+    }
+    return $ports
+}
+
+# Instances of cells as {cell nodes} pairs, comments and parameters dropped
+proc instances {text ports} {
+    set found {}
+    foreach line [split $text \n] {
+        regsub {\$.*$} $line {} line
+        if {![regexp -nocase {^\s*x} $line]} {
+            continue
+        }
+        set words [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
+        set cell [lindex $words end]
+        if {[dict exists $ports $cell]} {
+            lappend found [list $cell [lrange $words 1 end-1]]
+        }
+    }
+    return $found
+}
+
+# Instances whose node count is not their cell's, and bias outputs wired to the pair's gates
+proc port_misfits {text ports} {
+    set misfits {}
+    set tail_refs {}
+    set core_gates {}
+    foreach instance [instances $text $ports] {
+        lassign $instance cell nodes
+        if {[llength $nodes] != [dict get $ports $cell]} {
+            lappend misfits "$cell [join $nodes]"
+            continue
+        }
+        switch -- $cell {
+            bias {lappend tail_refs [lindex $nodes 3]}
+            osc_core {lappend core_gates [lindex $nodes 13]}
+        }
+    }
+    foreach net $tail_refs {
+        if {$net in $core_gates} {
+            lappend misfits "bias vtail on the pair's gate net $net"
+        }
+    }
+    return $misfits
+}
+
+test deck-ports "every bench deck instantiates the cells with their own port counts" -body {
+    set ports [cell_ports]
+    set misfits {}
+    foreach path [glob [file join $here .. benches *.sp] [file join $here .. benches *.inc]] {
+        foreach line [port_misfits [read_file $path] $ports] {
+            lappend misfits "[file tail $path]: $line"
+        }
+    }
+    list [dict get $ports bias] [dict get $ports osc_tail] [dict get $ports peakdet] $misfits
+} -result {6 11 9 {}}
+
+test deck-ports-old "the bias block and tail wired as before the replica are caught" -body {
+    port_misfits [join {
+        "xbias iref vref vmid vgate vdd 0 bias"
+        "xcore tp tn dp dn vc c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 osc_core"
+        "xtail tail b5 b4 b3 b2 b1 b0 vdd_osc 0 osc_tail \$ old"
+        "xok a b c d e f bias"
+    } \n] [cell_ports]
+} -result {{osc_tail tail b5 b4 b3 b2 b1 b0 vdd_osc 0} {bias vtail on the pair's gate net vgate}}
+
 # Regulator transfer
 test transfer-at "the transfer is read at the ripple frequency" -body {
     set data [dict create frequency {1e5 1e6 1e7} osc_re {0.01 0.02 0.04} osc_im {0 -0.01 -0.02}]
     ripple::transfer_at $data osc 1e6
 } -result {0.02 -0.01}
+
+test transfer-missing "a node the AC run did not write fails" -body {
+    ripple::transfer_at [dict create frequency {1e5 1e7} osc_re {0 0} osc_im {0 0}] gate 1e6
+} -returnCodes error -match glob -result "*gate_re*"
+
+test tail-params-deck "the AC deck takes the fit's tail code, and only that" -body {
+    set params [ripple::tail_params {coarse 7 fine 4 tail 41 v_lock 0.78}]
+    set path [noise::prepare ripple_ldo.sp $scratch /corner/header.spice /corner/cells.spice $params]
+    list [lsort [dict keys $params]] [regexp -line {^\.param b5=1 b4=0 b3=1 b2=0 b1=0 b0=1$} [read_file $path]]
+} -result {{b0 b1 b2 b3 b4 b5} 1}
 
 test transfer-outside "a frequency outside the sweep fails" -body {
     ripple::transfer_at [dict create frequency {1e5 1e7} osc_re {0 0} osc_im {0 0}] osc 1e8
