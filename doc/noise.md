@@ -17,7 +17,9 @@ The phase noise at the output is the sum of four sources, each shaped by the loo
 
 The loop gain is G = Icp Kvco Z(s) / (N s) with half a reference period of delay. It takes Kvco from `osc::fit`, Icp from the pump's operating point, and R, C1 and C2 at 13 kOhm, 40 pF and 1.2 pF. The density is integrated from 10 kHz to 100 MHz and divided by 2 pi times 4.0 GHz.
 
-The oscillator's impulse sensitivity comes from one transient. It starts the tank near its full amplitude and then kicks the tank (differentially), the positive drain and the tail, eight times each at different phases. Each node's kicks alternate in sign, and the phase step at each kick is fitted as a Fourier series that follows the charge, beside an offset that does not (see doc/failures/noise-kick-offset.md). The tank and the tail see stationary noise, taken as the short-circuit noise current of the network at that node from `.noise`. The pair's noise follows the cycle, so a copy of one half of the pair is biased at 16 points of the cycle, read from the same transient, and the density at 1 GHz is taken as its white part. The flicker part reaches the phase only through the mean of the drain's sensitivity. The same transient then steps vdd_osc, the first divider's supply and vdd_clk, one after another, for the pushing.
+The oscillator's impulse sensitivity comes from one transient. It starts the tank near its full amplitude and then kicks the tank (differentially), the positive drain and the tail, eight times each at different phases. Each node's kicks alternate in sign, and the phase step at each kick is fitted as a Fourier series that follows the charge, beside an offset that does not (see doc/failures/noise-kick-offset.md). The tank and the tail see stationary noise, taken as the short-circuit noise current of the network at that node from `.noise`. The pair's noise follows the cycle, so a copy of one half of the pair is biased at 16 points of the cycle, read from the same transient, and the density at 1 GHz is taken as its white part. The flicker part reaches the phase only through the mean of the drain's sensitivity. The same transient then steps vdd_osc, the pin supply of the drain loads (vdd_div) and vdd_clk, one after another, for the pushing.
+
+The oscillator deck (benches/oscillator.inc) carries every load that the top level puts on the drains: outbuf with 250 fF on each output, div2_drain on drv_p into the second div2, an identical div2_drain on drv_n whose output carries a copy of the second divider's clock load, and peakdet with its output into a kit buffer. vdd_div feeds both first dividers and the detector's output stage, which are the drain loads that sit on the pin itself. The tail's replica amplifier stays on the unstepped pin, because its gate filter and the core's gate resistors take tens of nanoseconds to pass a step, and its path is taken from the AC run instead (see below).
 
 The script lib/noise_budget.py does the arithmetic with numpy and scipy, and draws the phase noise by source. It runs in its own Python environment under build/venv, which `make venv` installs.
 
@@ -27,10 +29,12 @@ The ripple budget is 30 mV of 1 MHz on the vdd pin, peak to peak at the buffer o
 
 | Path | Sensitivity | From the pin |
 |---|---|---|
-| Oscillator pushing | frequency step per volt on vdd_osc, on the first divider's supply and on vdd_clk, each with the dividers and buffer on the drains | ldo A with the bias block for vdd_osc, the pin itself for the first divider, ldo B for vdd_clk, as complex transfers at 1 MHz from an AC run |
-| First divider delay | delay from the drain to its output per volt of its supply | the pin |
+| Oscillator pushing | frequency step per volt on vdd_osc, on vdd_div and on vdd_clk, each with the dividers, dummy, detector and buffer on the drains | ldo A with the bias block for vdd_osc, the pin itself for vdd_div, ldo B for vdd_clk, as complex transfers at 1 MHz from an AC run |
+| First divider delay | delay of div2_drain from the drain to its output per volt of its supply, with its dummy on the other drain | the pin |
 | Second divider delay | its own delay per volt of vdd_clk | ldo B |
 | Buffer delay | delay from the drain to clk_p per volt of vdd_clk | ldo B |
+
+The AC run (benches/ripple_ldo.sp) also carries the tail at the fit's code, with the pair's sources held at 0.2 V and the gate resistors stood in for by 1.3 pF. It gives the transfer from the pin to vtail and on to vgate through the replica amplifier, which is reported as vtail_rejection_db and vgate_rejection_db.
 
 The pushing phasors are added, turned into phase at 1 MHz and high-passed by |1/(1 + G)|. The divider delays sit inside the loop and reach the output through |G/(1 + G)|, and the buffer's delay reaches it directly. The four terms are then added in magnitude, which assumes the worst alignment of their phases.
 

@@ -44,22 +44,23 @@ in a run folder and run it by hand.
 
 ## Results
 
-Schematic, from `signoff sim signoff/benco.toml peakdet` at each corner, with the oscillator's gate bias as it
-stands in this tree.
+Schematic, from `signoff sim signoff/benco.toml peakdet` at each corner at commit 78710c7, with vgate from the
+tail's replica amplifier as in the top level.
 
-| Corner | Edge (V, differential) | Trip (V, differential) | Error | Edge code | Trip code |
-|---|---|---|---|---|---|
-| tt | 1.826 | 1.931 | +5.7% | 46 | 48 |
-| ss | not reached by code 56 | not tripped | | | |
-| ff | 1.993 | 2.025 | +1.6% | 30 | 30 |
+| Corner | Edge (V, differential) | Trip (V, differential) | Error | Edge code | Trip code | Run time |
+|---|---|---|---|---|---|---|
+| tt | 1.557 | 1.788 | +14.8% | 42 | 45 | 234 s |
+| ss | 1.384 | 1.598 | +15.4% | 51 | 56 | 239 s |
+| ff | 1.808 | 1.905 | +5.4% | 36 | 37 | 169 s |
 
-At ss the tank swung only 0.948 V at the top of the ramp (code 56), with an edge margin of +0.412 V, and
-amp_hi stayed low, as it should. The drains do not reach the edge there because the pair's gates still sit at a
-fixed 0.8 V in this tree and the tail current at ss is about half that at tt (design review L1). Once vgate
-comes from a replica of the pair, the edge at ss is expected near the same code as at tt, inside the ramp, but
-that is not run yet. Each corner took 160 to 185 s on one core.
+The error at tt and ss is above the 10% limit, so the detector trips late. With the gates at the former fixed
+0.8 V the same bench gave +5.7% at tt and +1.6% at ff. At ss the drains now reach the edge inside the ramp, as
+the replica bias was meant to achieve, but amp_hi rose only 5.6 ns after the edge, during the hold at code 56,
+with the edge margin at about -0.11 V. The bench therefore holds the top code for the last 9 ns of the run.
+The first run at ss, which stopped 1 ns after the top code was reached, saw amp_hi still rising at the end and
+could not give a trip.
 
-To see the detector itself at ss, the bench's deck was also run by hand at ss, 125 C, 1.71 V with the gate bias
-held by a 0.9 V pin in place of the bias block's tap, which is a bring-up stand-in and not the design. There the
-edge fell at 1.562 V (code 38) and amp_hi tripped at 1.638 V (code 41), 4.9% above it.
-
+Note that vgate passes through the replica's gate filter (about 100 kOhm and 2 pF), which cannot follow a
+ramp of one code every nanosecond. The amplitude at each code of this run is therefore not the settled
+amplitude of that code. Edge and trip are read at the same instants, so their comparison holds, but the codes
+are not those that the calibration would settle on.
