@@ -67,3 +67,8 @@ logic-clocks:
 
 outbuf:
 	$(TCLSH) benches/outbuf.tcl
+
+# Transistor power-up run outside CI, recorded in doc/power_up.md
+.PHONY: power-up
+power-up: cosim
+	$(TCLSH) benches/power_up.tcl

@@ -1,0 +1,76 @@
+Benco power-up, vdd ramped from 0 with the controller in Icarus
+
+* Corner and netlist, written beside this deck by benches/power_up.tcl
+.include header.spice
+.include netlist.spice
+.include cells_hd.spice
+
+.param vdd=1.8
+.param ramp=10u
+.param tstop=13u
+.param r_source=1
+.param l_source=1n
+.param period=8n
+
+* Supply pin, ramped through the package
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply supply_r {r_source}
+lsupply supply_r vdd {l_source}
+
+* Reference through 50 ohm with 100 ps edges
+* The reference driver sits on its own supply, so it swings fully from the start.
+vref_source ref_source 0 pulse(0 {vdd} 1n 100p 100p {period / 2 - 100p} {period})
+rref_source ref_source ref 50
+
+* Bias and both regulators on the vdd pin
+* A kit resistor at the pump's input voltage takes iref.
+xbias iref vref vmid vgate vdd 0 bias
+xiref_load iref 0 0 sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kOhm, 0.7 V at 20 uA
+xldoa vdd vdd_osc vref ldo_en 0 ldo ratio=1.5
+xldob vdd vdd_clk vref vdd 0 ldo ratio=2.0
+
+* The oscillator is left off ldo A's output to keep the run short. It cannot draw current before
+* ldo_en rises, because ldo A holds vdd_osc at ground through its discharge device until then.
+
+* Static clk divider on vdd
+xdivref ref clk clkb vdd 0 div2_static
+cwire_clk clk 0 6f
+cwire_clkb clkb 0 2f
+
+* Power-on reset, kit RC into a kit buffer
+* The RC lags the ramp by about 8 us, so the buffer, whose threshold follows vdd, releases rst_n
+* about a microsecond after vdd reaches its final value.
+xpor_r vdd por 0 sky130_fd_pr__res_xhigh_po_0p35 l=117 $ about 800 kOhm
+xpor_c por 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF
+xpor_buf por 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+
+* Controller input buffers on vdd
+xclk_buf clk 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_4
+* cnt_clk, amp_hi and pe stay low while the oscillator is off
+vquiet quiet 0 0
+
+* Controller in Icarus
+aadc [clk_tree quiet rst_n quiet quiet] [dclk dcnt_clk drst_n damp_hi dpe] to_logic
+.model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
+actrl [dclk dcnt_clk drst_n damp_hi dpe]
++ [dc3 dc2 dc1 dc0 df2 df1 df0 db5 db4 db3 db2 db1 db0 dhold dcp_en dldo_en dlock
++  dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] ctrl_logic
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["model_ctrl.vvp"] delay=1p
+adac [dldo_en] [set_ldo_en] to_analog
+.model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=100p t_fall=100p
+
+* ldo_en through a kit buffer on vdd
+* The codes, hold and cp_en reach no block here, so they stay digital.
+xset_ldo_en set_ldo_en 0 0 vdd vdd ldo_en sky130_fd_sc_hd__buf_2
+
+.options method=trap reltol=3e-3
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n $&tstop
+wrdata power_up.txt v(vdd) v(clk) v(rst_n) v(ldo_en) v(vdd_clk) v(vref) v(vdd_osc) v(por)
+.endc
+.end

@@ -1,0 +1,137 @@
+# Power-up measurement tests
+package require tcltest 2
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib power_up.tcl]
+
+# Make a supply ramp with a divided clock that starts at t_start
+# The supply rises from 0 to 1.8 V over 2 us. Before t_start the clock sits at a fifth of the
+# supply, and from then on it is a square wave of the given period with 1 ns edges, whose
+# rising edges cross half the supply 0.5 ns after each multiple of the period from t_start.
+proc clock_ramp {t_start period {t_stop 1.2e-6} {glitch ""}} {
+    set step 0.25e-9
+    set t {}
+    set v {}
+    set supply {}
+    for {set i 0} {$i * $step <= $t_stop} {incr i} {
+        set time [expr {$i * $step}]
+        set level [expr {1.8 * min(1.0, $time / 2e-6)}]
+        if {$time < $t_start} {
+            set value [expr {0.2 * $level}]
+        } else {
+            set phase [expr {fmod($time - $t_start, $period)}]
+            if {$phase < 1e-9} {
+                set value [expr {$level * $phase / 1e-9}]
+            } elseif {$phase < $period / 2} {
+                set value $level
+            } elseif {$phase < $period / 2 + 1e-9} {
+                set value [expr {$level * (1 - ($phase - $period / 2) / 1e-9)}]
+            } else {
+                set value 0.0
+            }
+        }
+        if {$glitch ne "" && abs($time - $glitch) < 0.6e-9} {
+            set value $level
+        }
+        lappend t $time
+        lappend v $value
+        lappend supply $level
+    }
+    return [list $t $v $supply]
+}
+
+test toggle-known "the clock counts from its first rising edge at 1.0005 us" -body {
+    lassign [clock_ramp 1e-6 16e-9] t v supply
+    set time [power_up::first_toggle $t $v $supply 16e-9 4]
+    expr {abs($time - 1.0005e-6) < 0.2e-9}
+} -result 1
+
+test toggle-later-start "a later start moves the answer with it" -body {
+    lassign [clock_ramp 0.6e-6 16e-9] t v supply
+    set time [power_up::first_toggle $t $v $supply 16e-9 4]
+    expr {abs($time - 0.6005e-6) < 0.2e-9}
+} -result 1
+
+test toggle-glitch "a single glitch before the clock starts is not taken" -body {
+    lassign [clock_ramp 1e-6 16e-9 1.2e-6 0.5e-6] t v supply
+    set time [power_up::first_toggle $t $v $supply 16e-9 4]
+    expr {abs($time - 1.0005e-6) < 0.2e-9}
+} -result 1
+
+test toggle-undivided "a clock at the reference period is not the controller's clock" -body {
+    lassign [clock_ramp 1e-6 8e-9] t v supply
+    power_up::first_toggle $t $v $supply 16e-9 4
+} -returnCodes error -match glob -result "*no run of 4 edges*"
+
+test toggle-too-short "three edges do not make a run of four" -body {
+    lassign [clock_ramp 1e-6 16e-9 1.045e-6] t v supply
+    power_up::first_toggle $t $v $supply 16e-9 4
+} -returnCodes error -match glob -result "*no run of 4 edges*"
+
+test toggle-none "a clock that never starts fails" -body {
+    lassign [clock_ramp 2e-6 16e-9] t v supply
+    power_up::first_toggle $t $v $supply 16e-9 4
+} -returnCodes error -match glob -result "*no run of 4 edges*"
+
+test toggle-lengths "clock and supply of different lengths fail" -body {
+    lassign [clock_ramp 1e-6 16e-9] t v supply
+    power_up::first_toggle $t $v [lrange $supply 1 end] 16e-9 4
+} -returnCodes error -match glob -result "*differ in length*"
+
+test toggle-garbled "a sample that is not a number fails" -body {
+    lassign [clock_ramp 1e-6 16e-9] t v supply
+    power_up::first_toggle $t [lreplace $v 10 10 nan?] $supply 16e-9 4
+} -returnCodes error -match glob -result "*not a number*"
+
+test toggle-empty "no data fails" -body {
+    power_up::first_toggle {} {} {} 16e-9 4
+} -returnCodes error -match glob -result "*fewer than two samples*"
+
+test toggle-period "a period of zero fails" -body {
+    lassign [clock_ramp 1e-6 16e-9] t v supply
+    power_up::first_toggle $t $v $supply 0 4
+} -returnCodes error -match glob -result "*period must be positive*"
+
+# Make an enable that rises from 0 to 1.8 V between t_rise and t_rise + 100 ns
+proc enable {t_rise {low 0.0}} {
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set time [expr {$i * 10e-9}]
+        set fraction [expr {min(1.0, max(0.0, ($time - $t_rise) / 100e-9))}]
+        lappend t $time
+        lappend v [expr {$low + (1.8 - $low) * $fraction}]
+    }
+    return [list $t $v]
+}
+
+test rise-known "the enable crosses 0.9 V at 2.05 us" -body {
+    lassign [enable 2e-6] t v
+    expr {abs([power_up::rise_time $t $v 0.9] - 2.05e-6) < 1e-10}
+} -result 1
+
+test rise-level "a higher level gives a later time" -body {
+    lassign [enable 2e-6] t v
+    expr {abs([power_up::rise_time $t $v 1.35] - 2.075e-6) < 1e-10}
+} -result 1
+
+test rise-falling "a signal that starts high and falls fails" -body {
+    lassign [enable 2e-6] t v
+    power_up::rise_time $t [lreverse $v] 0.9
+} -returnCodes error -match glob -result "*starts at or above*"
+
+test rise-never "a signal that never rises fails" -body {
+    lassign [enable 5e-6] t v
+    power_up::rise_time $t $v 0.9
+} -returnCodes error -match glob -result "*never rises*"
+
+test rise-lengths "time and value of different lengths fail" -body {
+    lassign [enable 2e-6] t v
+    power_up::rise_time $t [lrange $v 1 end] 0.9
+} -returnCodes error -match glob -result "*differ in length*"
+
+test rise-garbled "a first sample that is not a number fails" -body {
+    lassign [enable 2e-6] t v
+    power_up::rise_time $t [lreplace $v 0 0 x] 0.9
+} -returnCodes error -match glob -result "*not a number*"
+
+cleanupTests
