@@ -41,28 +41,10 @@ lappend cells benco
 file mkdir $run_dir
 set netlist [divider::cell_netlist [file join $run_dir netlist_cells.spice] $root $cells]
 
-# Run each corner in turn
-set results {}
-foreach case $cases {
-    lassign $case process temp vdd
-    set name [format "%s_%s_%s" $process [string map {- m} $temp] $vdd]
-    set dir [file join $run_dir $name]
-    set header [divider::corner_header [file join $run_dir header_$name.spice] $process $temp $vdd]
-    set path [divider::prepare $dir $deck $header $netlist [dict create vdd $vdd ramp $ramp tstop $t_stop \
-        r_source $r_source l_source $l_source period $period]]
-    file copy -force $vvp [file join $dir model_ctrl.vvp]
-    say "running $name"
-    set case_start [clock seconds]
-    set row [dict create name $name process $process temp $temp vdd $vdd failures {}]
-    if {[catch {divider::run_in $dir $path} message]} {
-        dict lappend row failures "the run failed: $message"
-        dict set row seconds [expr {[clock seconds] - $case_start}]
-        say "  [lindex [dict get $row failures] end]"
-        lappend results $row
-        continue
-    }
-    dict set row seconds [expr {[clock seconds] - $case_start}]
-    say "  ngspice took [dict get $row seconds] s"
+# Measure one finished run
+proc measure {row dir} {
+    global clk_period clk_edges vdd_clk_target vref_target
+    set vdd [dict get $row vdd]
 
     # Measure the clock, the reset and the enable
     set waves [wave::read [file join $dir power_up.txt]]
@@ -114,7 +96,7 @@ foreach case $cases {
     foreach failure [dict get $row failures] {
         say "  failure: $failure"
     }
-    lappend results $row
+    return $row
 }
 
 # Format a time in us or a voltage, or a dash where it is missing
@@ -125,9 +107,11 @@ proc show {row key scale format} {
     return [format $format [expr {[dict get $row $key] * $scale}]]
 }
 
-# Write the record
-set handle [open [file join $root doc power_up.md] w]
-puts $handle "# Power-up
+# Write the record, with a row for every corner
+proc write_record {results} {
+    global root ramp r_source l_source period t_stop clk_period clk_edges vdd_clk_target vref_target
+    set handle [open [file join $root doc power_up.md] w]
+    puts $handle "# Power-up
 
 At power-up the controller's clock (clk) comes from div2_static, a static divider on vdd that halves the
 reference, while ldo B (vdd_clk) and the bias block (vref) start by themselves. The controller raises ldo_en,
@@ -137,16 +121,24 @@ run shows that clk toggles before ldo_en rises, so the controller never waits on
 ## Running it
 
 Run `make power-up`. The target compiles the controller for Icarus and runs benches/power_up.tcl, which runs the
-deck benches/power_up.sp at each corner below in build/power_up/ and rewrites this page. The run takes several
-minutes a corner and stays outside CI. To repeat one corner by hand, run ngspice on the deck in its run folder.
+deck benches/power_up.sp at each corner below, one after the other, in build/power_up/ and rewrites this page. It
+stays outside CI, and it rewrites this page after each corner. `tclsh benches/power_up.tcl --record` measures the
+run folders again and rewrites the page without running ngspice, and lists a corner without a finished run as a
+failure. To repeat a corner by hand, run `ngspice -b power_up.sp` in that corner's run folder.
 
 ## Setup
 
-Every analog block is the schematic from cells/, in the top level benco with the oscillator, the dividers and the
-output buffer attached and 250 fF on each output. The controller runs in Icarus through d_cosim, with its default
-parameters. Each of its outputs drives the analog blocks through a kit buf_2 on vdd, and clk, cnt_clk and pe
-reach it through kit buffers on vdd. The SOFTSTART count is not cut short, because ldo_en rises as the
-controller enters SOFTSTART.
+The deck holds the schematics of the bias block, ldo A, ldo B and div2_static from cells/, connected as in the
+top level benco. The controller runs in Icarus through d_cosim with its default parameters and reads its inputs
+at a fixed 0.9 V threshold. clk reaches it through a kit clkbuf_4 on vdd, and ldo_en leaves it through a kit
+buf_2 on vdd into ldo A's enable. cnt_clk, amp_hi and pe are held low. The SOFTSTART count is not cut short,
+because ldo_en rises as the controller enters SOFTSTART.
+
+The oscillator, the pump, the feedback dividers and the output buffer are left out to keep the run short. With
+the oscillator on ldo A's output, a trial of the first half microsecond ran about three times slower. ldo A holds
+vdd_osc at ground through its discharge device until ldo_en rises, so the oscillator could draw no current
+before the run ends. ldo B carries only its own output capacitor, and iref flows into a kit resistor of about
+35 kOhm, near the pump's input voltage.
 
 | Setting | Value |
 |---|---|
@@ -157,42 +149,92 @@ controller enters SOFTSTART.
 
 The clock counts as toggling from the first of $clk_edges rising edges through half of vdd that are each
 [expr {$clk_period * 1e9}] ns apart within 10%. rst_n and ldo_en rise where they cross half of the corner's supply.
-A corner passes when clk toggles before ldo_en rises, vdd_clk is within 5% of $vdd_clk_target V and vref within
-3% of $vref_target V when ldo_en rises, and the drain difference stays below [expr {$drain_quiet * 1e3}] mV to the
-end of the run.
+A corner passes when clk toggles before ldo_en rises, and vdd_clk is within 5% of $vdd_clk_target V and vref within
+3% of $vref_target V when ldo_en rises.
 
 ## Results
 
 Every figure comes from the schematic.
 
-| Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_n release | ldo_en rise | vdd_clk there | vref there | Largest drain difference | ngspice time | Result |
+| Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_n release | ldo_en rise | vdd_clk there | vref there | vdd_osc at the end | ngspice time | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|"
-set failed 0
-foreach row $results {
-    set corner [format "%s, %s C, %s V" [dict get $row process] [dict get $row temp] [dict get $row vdd]]
-    if {[llength [dict get $row failures]]} {
-        set verdict "fail"
-        set failed 1
+    set failed 0
+    foreach row $results {
+        set corner [format "%s, %s C, %s V" [dict get $row process] [dict get $row temp] [dict get $row vdd]]
+        if {[llength [dict get $row failures]]} {
+            set verdict "fail"
+            set failed 1
+        } else {
+            set verdict "pass"
+        }
+        puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+            [dict get $row name] $corner \
+            [show $row clk 1e6 "%.3f us"] [show $row clk.vdd 1 "%.3f V"] [show $row clk.vdd_clk 1 "%.3f V"] \
+            [show $row clk.vref 1 "%.4f V"] [show $row rst_n 1e6 "%.3f us"] [show $row ldo_en 1e6 "%.3f us"] \
+            [show $row ldo_en.vdd_clk 1 "%.3f V"] [show $row ldo_en.vref 1 "%.4f V"] \
+            [show $row vdd_osc 1 "%.3f V"] [show $row seconds 1 "%.0f s"] $verdict]
+    }
+    set failures {}
+    foreach row $results {
+        foreach failure [dict get $row failures] {
+            lappend failures "- power_up [dict get $row name]: $failure"
+        }
+    }
+    if {[llength $failures]} {
+        puts $handle "\n## Failures\n\n[join $failures \n]"
+    }
+    close $handle
+    say "wrote doc/power_up.md"
+    return $failed
+}
+
+# Run each corner in turn, or with --record only measure the run folders
+set record_only [expr {"--record" in $argv}]
+set results {}
+foreach case $cases {
+    lassign $case process temp vdd
+    set name [format "%s_%s_%s" $process [string map {- m} $temp] $vdd]
+    set dir [file join $run_dir $name]
+    set row [dict create name $name process $process temp $temp vdd $vdd failures {}]
+    if {$record_only} {
+        if {![file exists [file join $dir power_up.txt]]} {
+            dict lappend row failures "the run did not finish"
+            lappend results $row
+            continue
+        }
+        if {[file exists [file join $dir seconds.txt]]} {
+            set handle [open [file join $dir seconds.txt] r]
+            dict set row seconds [string trim [read $handle]]
+            close $handle
+        }
+        say "measuring $name"
+        lappend results [measure $row $dir]
+        continue
+    }
+
+    set header [divider::corner_header [file join $run_dir header_$name.spice] $process $temp $vdd]
+    set path [divider::prepare $dir $deck $header $netlist [dict create vdd $vdd ramp $ramp tstop $t_stop \
+        r_source $r_source l_source $l_source period $period]]
+    file copy -force $vvp [file join $dir model_ctrl.vvp]
+    file delete [file join $dir power_up.txt] [file join $dir seconds.txt]
+    say "running $name"
+    set case_start [clock seconds]
+    set status [catch {divider::run_in $dir $path} message]
+    dict set row seconds [expr {[clock seconds] - $case_start}]
+    set handle [open [file join $dir seconds.txt] w]
+    puts $handle [dict get $row seconds]
+    close $handle
+    if {$status} {
+        dict lappend row failures "the run failed: $message"
+        say "  [lindex [dict get $row failures] end]"
     } else {
-        set verdict "pass"
+        say "  ngspice took [dict get $row seconds] s"
+        set row [measure $row $dir]
     }
-    puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s s | %s |" \
-        [dict get $row name] $corner \
-        [show $row clk 1e6 "%.3f us"] [show $row clk.vdd 1 "%.3f V"] [show $row clk.vdd_clk 1 "%.3f V"] \
-        [show $row clk.vref 1 "%.4f V"] [show $row rst_n 1e6 "%.3f us"] [show $row ldo_en 1e6 "%.3f us"] \
-        [show $row ldo_en.vdd_clk 1 "%.3f V"] [show $row ldo_en.vref 1 "%.4f V"] \
-        [show $row drain 1e3 "%.1f mV"] [dict get $row seconds] $verdict]
+    lappend results $row
+    write_record $results
 }
-set failures {}
-foreach row $results {
-    foreach failure [dict get $row failures] {
-        lappend failures "- power_up [dict get $row name]: $failure"
-    }
-}
-if {[llength $failures]} {
-    puts $handle "\n## Failures\n\n[join $failures \n]"
-}
-close $handle
-say "wrote doc/power_up.md"
+
+set failed [write_record $results]
 say "finished in [expr {[clock seconds] - $started}] s"
 exit $failed
