@@ -88,3 +88,8 @@ outbuf:
 .PHONY: ripple-buffer
 ripple-buffer:
 	$(TCLSH) benches/ripple_buffer.tcl
+
+# Transistor power-up run outside CI, recorded in doc/power_up.md
+.PHONY: power-up
+power-up: cosim
+	$(TCLSH) benches/power_up.tcl
