@@ -149,19 +149,72 @@ proc wave::at {t v time} {
     return [expr {[lindex $v $low] + $fraction * ([lindex $v $high] - [lindex $v $low])}]
 }
 
+# ngspice slots
+# Every ngspice process of every bench holds one of nproc lock files for as
+# long as it runs, so a sign-off run never has more ngspice processes than
+# cores. A run waits until a slot frees and never gives up; it takes no slot
+# while it waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
+# BENCO_NGSPICE_SLOT_DIR narrow a hand run to an allotment of its own.
+namespace eval wave {
+    variable slot_dir /tmp/benco-ngspice-slots
+    variable claim {
+        dir=$1
+        count=$2
+        shift 2
+        mkdir -p "$dir" || exit 1
+        while :; do
+            slot=0
+            while [ "$slot" -lt "$count" ]; do
+                flock -n -E 75 "$dir/slot$slot" "$@"
+                status=$?
+                if [ "$status" -ne 75 ]; then
+                    exit "$status"
+                fi
+                slot=$((slot + 1))
+            done
+            sleep 1
+        done
+    }
+}
+
+# Number of slots and their folder
+proc wave::slots {} {
+    variable slot_dir
+    set dir $slot_dir
+    if {[info exists ::env(BENCO_NGSPICE_SLOT_DIR)] && $::env(BENCO_NGSPICE_SLOT_DIR) ne ""} {
+        set dir $::env(BENCO_NGSPICE_SLOT_DIR)
+    }
+    if {[info exists ::env(BENCO_NGSPICE_SLOTS)] && $::env(BENCO_NGSPICE_SLOTS) ne ""} {
+        set count $::env(BENCO_NGSPICE_SLOTS)
+    } else {
+        set count [exec nproc]
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "wave::slots: slot count '$count' is not a positive whole number"
+    }
+    return [list $dir $count]
+}
+
+# Command that runs ngspice on a deck inside a slot
+proc wave::slot_command {deck} {
+    variable claim
+    lassign [slots] dir count
+    return [list sh -c $claim sh $dir $count ngspice -b $deck]
+}
+
 # Run ngspice in batch on a deck and fail on any error it reports
 proc wave::run {deck {log ""}} {
     if {$log eq ""} {
         set log [file rootname $deck].log
     }
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {exec {*}[slot_command $deck] >& $log} message]
     return [check $deck $log $status $message]
 }
 
 # Start ngspice on a deck in the background, one thread each
 proc wave::start {deck} {
     set log [file rootname $deck].log
-    set pipe [open [list | ngspice -b $deck >& $log] w]
+    set pipe [open [list | {*}[slot_command $deck] >& $log] w]
     return [list $pipe $deck $log]
 }
 
@@ -183,6 +236,7 @@ proc wave::check {deck log status message} {
     # ngspice steps gmin; ngspice rejects that iterate and goes on. Such an
     # error counts only when no completed stepping method follows it.
     set text [recovered_range_errors $text]
+    set text [requested_pauses $text]
     foreach pattern {
         {(?i)^\s*error}
         {(?i)timestep too small}
@@ -203,6 +257,14 @@ proc wave::check {deck log status message} {
         error "wave::run: ngspice failed on $deck: $message (see $log)"
     }
     return $log
+}
+
+# Remove the two lines that a deck's own stop command leaves
+# A control block that stops the transient with 'stop when' to look at the
+# waveforms before it resumes gets exactly this pair, which is no failure.
+proc wave::requested_pauses {text} {
+    regsub -all {doAnalyses: pause requested\n\s*(tran )?simulation interrupted\n} $text {} text
+    return $text
 }
 
 # Remove range errors that a completed gmin stepping recovered from

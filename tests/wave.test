@@ -126,4 +126,100 @@ test start-finish-good "two background runs finish with their logs" -body {
     lmap job $jobs {file tail [wave::finish $job]}
 } -result {good_a.log good_b.log}
 
+test pause-dropped "a requested pause is no failure" -body {
+    wave::requested_pauses "Initial Transient Solution\ndoAnalyses: pause requested\n\ntran simulation interrupted\nDone"
+} -result "Initial Transient Solution\nDone"
+
+test pause-other-interrupt "an interrupt without a requested pause stays" -body {
+    wave::requested_pauses "doAnalyses: iteration limit reached\ntran simulation interrupted"
+} -result "doAnalyses: iteration limit reached\ntran simulation interrupted"
+
+test stop-resume-run "a deck that stops and resumes passes the check" -body {
+    set deck [write_file [file join $scratch resume.sp] "resume deck\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n.control\nset num_threads=1\nstop when time > 5n\ntran 10p 20n\ndelete all\nresume\n.endc\n.end\n"]
+    file tail [wave::run $deck]
+} -result resume.log
+
+# Fake ngspice that records when it starts and ends
+set fake [makeDirectory wave_fake]
+set record [file join $fake record.txt]
+write_file [file join $fake ngspice] "#!/bin/sh\necho \"start \$(date +%s.%N)\" >> $record\nsleep 0.5\necho \"end \$(date +%s.%N)\" >> $record\n"
+file attributes [file join $fake ngspice] -permissions 0755
+set real_path $env(PATH)
+set real_slots [array get env BENCO_NGSPICE_*]
+
+# Return the most fake runs that were running at once
+proc most_at_once {record} {
+    set handle [open $record r]
+    set events {}
+    foreach line [split [string trim [read $handle]] \n] {
+        lassign $line kind time
+        lappend events [list $time [expr {$kind eq "start" ? 1 : -1}]]
+    }
+    close $handle
+    set running 0
+    set most 0
+    foreach event [lsort -real -index 0 $events] {
+        incr running [lindex $event 1]
+        set most [expr {max($most, $running)}]
+    }
+    return $most
+}
+
+# Start three fake runs at once and count the most that overlapped
+proc run_three {count} {
+    global fake record scratch
+    file delete $record
+    set ::env(BENCO_NGSPICE_SLOT_DIR) [file join $fake slots_$count]
+    set ::env(BENCO_NGSPICE_SLOTS) $count
+    set jobs {}
+    foreach name {one two three} {
+        lappend jobs [wave::start [write_file [file join $scratch slot_$name.sp] "slot deck\n.end\n"]]
+    }
+    foreach job $jobs {
+        wave::finish $job
+    }
+    return [most_at_once $record]
+}
+
+test slots-one "with one slot the runs take turns" -setup {
+    set env(PATH) "$fake:$real_path"
+} -body {
+    run_three 1
+} -cleanup {
+    set env(PATH) $real_path
+} -result 1
+
+test slots-two "with two slots at most two run at once" -setup {
+    set env(PATH) "$fake:$real_path"
+} -body {
+    run_three 2
+} -cleanup {
+    set env(PATH) $real_path
+} -result 2
+
+test slots-wait "a run waits for a held slot and then runs" -setup {
+    set env(PATH) "$fake:$real_path"
+    file delete $record
+    set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake held]
+    set env(BENCO_NGSPICE_SLOTS) 1
+    file mkdir $env(BENCO_NGSPICE_SLOT_DIR)
+    exec flock [file join $env(BENCO_NGSPICE_SLOT_DIR) slot0] sleep 2 &
+    after 200
+} -body {
+    set begun [clock milliseconds]
+    wave::run [write_file [file join $scratch slot_wait.sp] "slot deck\n.end\n"]
+    set waited [expr {[clock milliseconds] - $begun}]
+    list [expr {$waited >= 1700}] [most_at_once $record]
+} -cleanup {
+    set env(PATH) $real_path
+} -result {1 1}
+
+test slots-bad-count "a slot count that is not a whole number fails" -body {
+    set env(BENCO_NGSPICE_SLOTS) none
+    wave::slots
+} -cleanup {
+    array unset env BENCO_NGSPICE_*
+    array set env $real_slots
+} -returnCodes error -match glob -result "*positive whole number*"
+
 cleanupTests
