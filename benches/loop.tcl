@@ -31,8 +31,23 @@ set r_filter 13e3
 set c1 40e-12
 set c2 1.2e-12
 
-# Settling run length, about nine slow-pole time constants plus the 1 us hold
-set settle_time 4.5e-6
+# Settling run limits
+# The run is checked every 0.25 us from 1.25 us and ends once the error has
+# stayed within 5 ps for 1 us, or at 11 us.
+set settle_tolerance 5e-12
+set settle_hold 1e-6
+set settle_first 1.25e-6
+set settle_step 0.25e-6
+set settle_limit 11e-6
+
+# Ten-cycle runs
+# The pre-run brings the oscillator and both regulators to steady state
+# from a tank kick, with the pump disabled. Snapshots are written every
+# 0.5 ns over one feedback period from the anchor.
+set anchor 80e-9
+set snapshot_step 0.5e-9
+set snapshot_count 17
+set ten_cycle_reltol 1e-4
 
 proc say {text} {
     puts "loop bench: $text"
@@ -55,11 +70,15 @@ proc code_line {name level} {
 # Detector, pump, filter, bias and regulator B stay on transistors; the
 # oscillator and dividers are the phase-domain model fitted above. At the
 # default reltol of 1e-3 the error wandered by 10 ps from cycle to cycle.
+# Between chunks the control block reads the model's phase output, whose
+# spread over the last microsecond bounds the spread of the edge errors.
 proc settling_deck {fit} {
-    global dir header netlist top cells_hd osdi vdd t_ref divide f_target settle_time
+    global dir header netlist top cells_hd osdi vdd t_ref divide f_target f_ref
+    global settle_tolerance settle_hold settle_first settle_step settle_limit
     set v_lock [dict get $fit v_lock]
     set f0 [expr {$f_target + [dict get $fit kvco] * (0.9 - $v_lock)}]
-    set deck [write_deck [file join $dir settle.sp] "* Benco settling run
+    set spread_limit [expr {2 * acos(-1) * $f_ref * $settle_tolerance}]
+    return [write_deck [file join $dir settle.sp] "* Benco settling run
 .include $header
 .include $netlist
 .include $top
@@ -79,53 +98,86 @@ nosc vctrl fb phase 0 phase_osc_model
 [code_line cp_en {vdd}]
 .ic v(vctrl)=$v_lock v(xpump.xlpf.mid)=$v_lock
 
-.control
-set num_threads=1
-pre_osdi $osdi
-set wr_singlescale
-set wr_vecnames
-tran 50p $settle_time 0 100p
-wrdata [file join $dir settle.txt] v(ref) v(fb)
-.endc
+[wave::control "
+save ref fb phase vctrl
+let check = $settle_first
+let last = $settle_limit
+let spread_limit = $spread_limit
+let done = 0
+stop when time > $settle_first
+tran 50p $settle_limit 0 100p
+while done = 0
+    let from = check - $settle_hold
+    meas tran phase_low min v(phase) from=\$&from to=\$&check
+    meas tran phase_high max v(phase) from=\$&from to=\$&check
+    let spread = phase_high - phase_low
+    echo settling check at \$&check s: phase spread \$&spread rad
+    if spread < spread_limit
+        let done = 1
+    else
+        if check >= last
+            let done = 1
+        else
+            let check = check + $settle_step
+            if check > last
+                let check = last
+            end
+            delete all
+            stop when time > \$&check
+            resume
+        end
+    end
+end
+wrdata [file join $dir settle.txt] v(ref) v(fb) v(vctrl)
+" $osdi]
 .end"]
-    return $deck
 }
 
-# Measure the settling run
+# Measure the settling run and keep its cycle-by-cycle error
 proc settling_result {} {
-    global dir vdd
+    global dir vdd settle_tolerance settle_hold
     set data [wave::read [file join $dir settle.txt]]
     set t [dict get $data time]
     set ref_edges [wave::crossings $t [dict get $data v(ref)] [expr {$vdd / 2}] rise]
     set fb_edges [wave::crossings $t [dict get $data v(fb)] 0.8 rise]
     set pairs [loop::edge_errors $ref_edges $fb_edges]
-    say "settling run gave [expr {[llength $pairs] / 2}] cycles, first error [format %.1f [expr {[lindex $pairs 1] * 1e12}]] ps"
-    return [loop::settle_time $pairs 5e-12 1e-6 [lindex $pairs 0]]
+    loop::write_pairs [file join $dir settle_errors.txt] $pairs
+    set result [dict create pairs $pairs length [lindex $t end] \
+        first [lindex $pairs 1] last [lindex $pairs end] vctrl [lindex [dict get $data v(vctrl)] end]]
+    say "settling run ended at [format %.2f [expr {[lindex $t end] * 1e6}]] us after [expr {[llength $pairs] / 2}] cycles, first error [format %.1f [expr {[lindex $pairs 1] * 1e12}]] ps, last [format %.1f [expr {[lindex $pairs end] * 1e12}]] ps"
+    if {[catch {loop::settle_time $pairs $settle_tolerance $settle_hold [lindex $pairs 0]} settled]} {
+        if {![string match "*has not stayed*" $settled]} {
+            error $settled
+        }
+        say "no settling time: $settled"
+    } else {
+        lassign $settled settle final
+        dict set result settle $settle
+        dict set result final $final
+    }
+    return $result
 }
 
-# Ten-cycle run on transistors
-proc ten_cycle_deck {name fit ref_delay cp_en_time t_end codes} {
-    global dir header netlist top cells_hd vdd t_ref
-    set coarse [dict get $fit coarse]
+# Transistor deck shared by the pre-run and the ten-cycle runs
+proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
+    global dir header netlist top cells_hd
     set lines {}
-    foreach {prefix bits value} [list c 4 $coarse f 3 [dict get $codes fine] b 6 [dict get $codes tail]] {
+    foreach {prefix bits value} [list c 4 [dict get $fit coarse] f 3 [dict get $fit fine] b 6 [dict get $fit tail]] {
         for {set bit 0} {$bit < $bits} {incr bit} {
             lappend lines [code_line $prefix$bit [expr {($value >> $bit) & 1 ? "{vdd}" : 0}]]
         }
     }
-    set v_lock [dict get $fit v_lock]
-
     return [write_deck [file join $dir $name.sp] "* Benco ten-cycle run $name
 .include $header
 .include $netlist
 .include $top
 .include $cells_hd
-.options method=trap reltol=1e-4
+.options method=trap reltol=$reltol
 
 vsupply vdd 0 {vdd}
 vsupply_a vdd_a 0 {vdd}
 vsupply_b vdd_b 0 {vdd}
-vref_source ref_source 0 pulse(0 {vdd} $ref_delay 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)
+$ref_line
 rref_source ref_source ref 50
 
 xtop ref clk_p clk_n clk cnt_clk pe c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 hold cp_en ldo_en vdd vdd_a vdd_b 0 benco
@@ -134,120 +186,170 @@ cload_n clk_n 0 250f
 [join $lines \n]
 [code_line hold 0]
 [code_line ldo_en {vdd}]
-vset_cp_en set_cp_en 0 pwl(0 0 $cp_en_time 0 [expr {$cp_en_time + 100e-12}] {vdd})
-xset_cp_en set_cp_en 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
-.ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1
+[code_line cp_en $cp_en_level]
+$extra
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 2p $t_end 0 5p
-wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
-.endc
+$control
 .end"]
 }
 
-proc ten_cycle_runs {fit} {
-    global dir vdd t_ref icp r_filter c1 c2 divide
-    set codes [dict create fine [dict get $fit fine] tail [dict get $fit tail]]
+# Inductors of the coil and choke, with their series resistance and tap
+set inductors {
+    xtop.xcoil.lhalf_p xtop.tank_p xtop.xcoil.mid_p 2.15 0
+    xtop.xcoil.lhalf_n xtop.tank_n xtop.xcoil.mid_n 2.15 0
+    xtop.xchoke.lhalf_p xtop.drv_p xtop.xchoke.mid_p 10 xtop.vdd_osc
+    xtop.xchoke.lhalf_n xtop.drv_n xtop.xchoke.mid_n 10 xtop.vdd_osc
+}
 
-    # Find the feedback phase with the pump off
-    # The window opens 80 ns in, once ldo B has recovered from the oscillator's
-    # start and the output buffer swings from rail to rail.
-    set anchor 80e-9
-    set deck [ten_cycle_deck prerun $fit 2e-9 1 [expr {$anchor + 1.5 * $t_ref}] $codes]
+# Pre-run from a tank kick to steady state, with snapshots
+# The reference pulses are 1 ns wide here, so that whatever the feedback
+# phase, some snapshot finds the reference low and both detector flops reset.
+# reltol 1e-3 and 10 ps steps are enough, because the pre-run only places
+# the state that the ten-cycle runs start from.
+proc prerun {fit} {
+    global dir t_ref anchor snapshot_step snapshot_count inductors
+    set v_lock [dict get $fit v_lock]
+    set body {}
+    set stop [expr {$anchor + ($snapshot_count - 1) * $snapshot_step + 1.5e-9}]
+    lappend body "stop when time > $anchor" "tran 10p $stop 0 10p"
+    for {set k 0} {$k < $snapshot_count} {incr k} {
+        lappend body "wrnodev [file join $dir snapshot_$k.ic]" "delete all"
+        if {$k + 1 < $snapshot_count} {
+            lappend body "stop when time > [expr {$anchor + ($k + 1) * $snapshot_step}]"
+        }
+        lappend body resume
+    }
+    set currents {}
+    foreach {inductor end inner r tap} $inductors {
+        lappend currents "i(l.$inductor)"
+    }
+    lappend body "wrdata [file join $dir prerun.txt] v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) $currents"
+    set deck [transistor_deck prerun $fit 1e-3 \
+        "vref_source ref_source 0 pulse(0 {vdd} 2e-9 100p 100p 0.9e-9 $t_ref)" 0 \
+        ".ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1" \
+        [wave::control [join $body \n]]]
     say "ten-cycle pre-run started"
     wave::run $deck
-    set data [wave::read [file join $dir prerun.txt]]
-    set fb_edges {}
-    foreach time [wave::crossings [dict get $data time] [dict get $data v(xtop.fb)] 0.8 rise] {
-        if {$time >= $anchor} {
-            lappend fb_edges $time
-        }
-    }
-    if {[llength $fb_edges] == 0} {
-        error "no feedback edge after [expr {$anchor * 1e9}] ns in the pre-run"
-    }
-    set t_fb [lindex $fb_edges 0]
-    say "feedback edge at [format %.4f [expr {$t_fb * 1e9}]] ns"
+    return [wave::read [file join $dir prerun.txt]]
+}
 
-    # Start both runs and the baseline, one a core
-    # The pump stays off until half a cycle after the pre-run's feedback edge,
-    # so the feedback edges of both runs follow the pre-run's up to there. The
-    # baseline keeps the pump off to the end, and its vctrl carries what the
-    # oscillator's start-up still does to the filter in the window.
-    set cp_en_time [expr {$t_fb + $t_ref / 2}]
+# Report how far the pre-run still moved over its last feedback period
+proc steady_report {data} {
+    global anchor snapshot_step snapshot_count
+    set t [dict get $data time]
+    set t1 [expr {$anchor + ($snapshot_count - 1) * $snapshot_step}]
+    set t0 $anchor
+    set report {}
+    foreach {label name scale unit} {vctrl v(xtop.vctrl) 1e3 mV vdd_clk v(xtop.vdd_clk) 1e3 mV vdd_osc v(xtop.vdd_osc) 1e3 mV} {
+        set v [dict get $data $name]
+        set early [wave::mean $t $v $t0 [expr {$t0 + 2e-9}]]
+        set late [wave::mean $t $v [expr {$t1 - 2e-9}] $t1]
+        lappend report "$label [format %+.2f [expr {($late - $early) * $scale}]] $unit"
+    }
+    set difference {}
+    foreach p [dict get $data v(xtop.tank_p)] n [dict get $data v(xtop.tank_n)] {
+        lappend difference [expr {$p - $n}]
+    }
+    lassign [wave::extremes $t $difference $t0 [expr {$t0 + 2e-9}]] low_early high_early
+    lassign [wave::extremes $t $difference [expr {$t1 - 2e-9}] $t1] low_late high_late
+    lappend report "tank amplitude [format %.3f [expr {($high_late - $low_late) / 2}]] V, [format %+.2f [expr {100 * (($high_late - $low_late) / ($high_early - $low_early) - 1)}]] %"
+    say "pre-run over its last [format %.1f [expr {($t1 - $t0) * 1e9}]] ns: [join $report {, }]"
+}
+
+# Pick the snapshot and write the start of the ten-cycle runs
+# Nodes that a source drives, the reference and the inductors' inner nodes
+# are left to the operating point. cp_en is set high, so the pump runs from
+# the start. The operating point makes every inductor a short, so a source
+# into each inductor's inner node makes up its current to the pre-run's, and
+# falls to zero over the first picosecond. ngspice sets inductor currents
+# only with uic, and uic starts the kit's MOSFETs far from their node voltages.
+proc start_state {data} {
+    global dir vdd snapshot_count inductors
+    set t [dict get $data time]
+    set ref_edges [wave::crossings $t [dict get $data v(ref)] [expr {$vdd / 2}] rise]
+    set fb_edges [wave::crossings $t [dict get $data v(xtop.fb)] 0.8 rise]
+    set times {}
+    set busy {}
+    set snapshots {}
+    for {set k 0} {$k < $snapshot_count} {incr k} {
+        set snapshot [loop::read_snapshot [file join $dir snapshot_$k.ic]]
+        set time [dict get $snapshot time]
+        lappend snapshots $snapshot
+        lappend times $time
+        set vclk [wave::at $t [dict get $data v(xtop.vdd_clk)] $time]
+        lappend busy [expr {[wave::at $t [dict get $data v(ref)] $time] > 0.1 * $vdd
+            || [wave::at $t [dict get $data v(xtop.xpump.xpfd.qup)] $time] > 0.1 * $vclk
+            || [wave::at $t [dict get $data v(xtop.xpump.xpfd.qdn)] $time] > 0.1 * $vclk}]
+    }
+    lassign [loop::pick_snapshot $times $busy $ref_edges $fb_edges 1.2e-9 0.8e-9] index t_start fb_next
+    say "starting from the snapshot at [format %.3f [expr {$t_start * 1e9}]] ns, next feedback edge [format %.3f [expr {($fb_next - $t_start) * 1e9}]] ns later"
+
+    set nodes [dict get [lindex $snapshots $index] nodes]
+    set skip {vdd vdd_a vdd_b ref ref_source set_* xtop.xcoil.mid_* xtop.xchoke.mid_* *_int1}
+    set lines [list [loop::ic_lines $nodes $skip [dict create cp_en $vdd xtop.xpump.xcp.enb 0]]]
+    foreach {inductor end inner r tap} $inductors {
+        set v_tap [expr {$tap eq "0" ? 0.0 : [dict get $nodes $tap]}]
+        set i_wanted [wave::at $t [dict get $data i(l.$inductor)] $t_start]
+        set i_source [loop::inductor_start_current [dict get $nodes $end] $v_tap $r $i_wanted]
+        lappend lines "istart_[string map {. _} $inductor] 0 $inner pwl(0 $i_source 1p 0)"
+    }
+    return [dict create ic [join $lines \n] fb_next [expr {$fb_next - $t_start}]]
+}
+
+# Ten-cycle runs on transistors from the pre-run's steady state
+# The reference's first edge comes 200 ps before or after the next feedback
+# edge, or on it for the run in lock, which is the baseline of the other two.
+proc ten_cycle_runs {fit start} {
+    global dir vdd t_ref icp r_filter c1 c2 divide ten_cycle_reltol
+    set fb_next [dict get $start fb_next]
+
     set jobs {}
-    set t_last 0
-    foreach {name offset} {before -200e-12 after 200e-12} {
-        set first_ref [expr {$t_fb + $t_ref + $offset}]
-        set ref_delay [expr {fmod($first_ref - 50e-12, $t_ref)}]
+    set t_first [dict create]
+    foreach {name offset} {lock 0 before -200e-12 after 200e-12} {
+        set first_ref [expr {$fb_next + $offset}]
+        dict set t_first $name $first_ref
         set t_end [expr {$first_ref + 10.3 * $t_ref}]
-        set t_last [expr {max($t_last, $t_end)}]
-        lappend jobs [wave::start [ten_cycle_deck $name $fit $ref_delay $cp_en_time $t_end $codes]]
+        set ref_line "vref_source ref_source 0 pulse(0 {vdd} [expr {$first_ref - 50e-12}] 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)"
+        set control [wave::control "
+tran 5p $t_end 0 5p
+wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
+"]
+        lappend jobs [wave::start [transistor_deck $name $fit $ten_cycle_reltol $ref_line {vdd} [dict get $start ic] $control]]
         say "ten-cycle run $name started"
     }
-    lappend jobs [wave::start [ten_cycle_deck held $fit 2e-9 1 $t_last $codes]]
-    say "baseline run with the pump held off started"
     foreach job $jobs {
         wave::finish $job
     }
-    set held [wave::read [file join $dir held.txt]]
-    set t_held [dict get $held time]
-    set v_held [dict get $held v(xtop.vctrl)]
 
     set results {}
-    foreach name {before after} {
+    foreach name {lock before after} {
         set data [wave::read [file join $dir $name.txt]]
         set t [dict get $data time]
 
         # Pair every reference edge with its feedback edge
-        set ref_all [wave::crossings $t [dict get $data v(ref)] [expr {$vdd / 2}] rise]
-        set ref_edges {}
-        set ref_history {}
-        foreach time $ref_all {
-            if {$time > $cp_en_time} {
-                lappend ref_edges $time
-            }
-        }
-        set ref_edges [lrange $ref_edges 0 10]
+        set ref_edges [lrange [wave::crossings $t [dict get $data v(ref)] [expr {$vdd / 2}] rise] 0 10]
         if {[llength $ref_edges] < 11} {
-            error "run $name has only [llength $ref_edges] reference edges in its window"
-        }
-        foreach time $ref_edges {
-            if {$time < [lindex $ref_edges end]} {
-                lappend ref_history $time
-            }
+            error "run $name has only [llength $ref_edges] reference edges"
         }
         set fb_all [wave::crossings $t [dict get $data v(xtop.fb)] 0.8 rise]
         set pairs [loop::edge_errors [lrange $ref_edges 0 9] $fb_all]
         if {[llength $pairs] != 20} {
             error "run $name paired only [expr {[llength $pairs] / 2}] of 10 cycles"
         }
-        set history [loop::edge_errors $ref_history $fb_all]
 
         # Read the control voltage 1 ns ahead of every reference edge
-        set vctrl [dict get $data v(xtop.vctrl)]
         set samples {}
         foreach edge $ref_edges {
             lappend samples [expr {$edge - 1e-9}]
         }
-        set measured [loop::relative_changes $t $vctrl $t_held $v_held $samples]
-        set drift [expr {[wave::at $t_held $v_held [lindex $samples end]] - [wave::at $t_held $v_held [lindex $samples 0]]}]
-        say "run $name baseline moved [format %.2f [expr {$drift * 1e3}]] mV over the same samples"
-        set predicted {}
-        set start [lindex [loop::predict_vctrl $history $icp $r_filter $c1 $c2 [lrange $samples 0 0]] 0]
-        foreach value [loop::predict_vctrl $history $icp $r_filter $c1 $c2 [lrange $samples 1 end]] {
-            lappend predicted [expr {$value - $start}]
-        }
-        set ratio [loop::correction_ratio $measured $predicted]
+        set vctrl [dict get $data v(xtop.vctrl)]
+        set moved [expr {[wave::at $t $vctrl [lindex $samples end]] - [wave::at $t $vctrl [lindex $samples 0]]}]
         set errors_ps {}
         foreach {time error} $pairs {
             lappend errors_ps [format %.1f [expr {$error * 1e12}]]
         }
         say "run $name errors in ps: $errors_ps"
-        say "run $name control voltage moved [format %.2f [expr {[lindex $measured end] * 1e3}]] mV, predicted [format %.2f [expr {[lindex $predicted end] * 1e3}]] mV"
+        say "run $name control voltage moved [format %.2f [expr {$moved * 1e3}]] mV"
 
         # Count output cycles between feedback edges at both loaded outputs
         set fb_window {}
@@ -261,15 +363,48 @@ proc ten_cycle_runs {fit} {
         say "run $name output cycles per feedback period: $counts"
 
         # Average the supply currents over the measured cycles
-        set t0 [lindex $ref_edges 0]
-        set t1 [lindex $ref_edges end]
         set currents {}
         foreach source {vsupply vsupply_a vsupply_b} {
-            lappend currents [expr {-[wave::mean $t [dict get $data i($source)] $t0 $t1]}]
+            lappend currents [expr {-[wave::mean $t [dict get $data i($source)] [lindex $ref_edges 0] [lindex $ref_edges end]]}]
         }
-        dict set results $name [dict create ratio $ratio count_errors $count_errors currents $currents vclk $vclk]
+        dict set results $name [dict create t $t vctrl $vctrl samples $samples pairs $pairs \
+            count_errors $count_errors currents $currents moved $moved]
+    }
+
+    # Correct each run against the run in lock
+    # Both the measured and the predicted change are taken relative to the
+    # run in lock, so drift and the pump's static error cancel.
+    set lock [dict get $results lock]
+    foreach name {before after} {
+        set run [dict get $results $name]
+        set samples [dict get $run samples]
+        set measured [loop::relative_changes [dict get $run t] [dict get $run vctrl] [dict get $lock t] [dict get $lock vctrl] $samples]
+        set predicted {}
+        set run_errors [history [dict get $run pairs] $samples]
+        set lock_errors [history [dict get $lock pairs] $samples]
+        set run_start [lindex [loop::predict_vctrl $run_errors $icp $r_filter $c1 $c2 [lrange $samples 0 0]] 0]
+        set lock_start [lindex [loop::predict_vctrl $lock_errors $icp $r_filter $c1 $c2 [lrange $samples 0 0]] 0]
+        foreach run_value [loop::predict_vctrl $run_errors $icp $r_filter $c1 $c2 [lrange $samples 1 end]] \
+                lock_value [loop::predict_vctrl $lock_errors $icp $r_filter $c1 $c2 [lrange $samples 1 end]] {
+            lappend predicted [expr {($run_value - $run_start) - ($lock_value - $lock_start)}]
+        }
+        dict set results $name ratio [loop::correction_ratio $measured $predicted]
+        dict set results $name measured_mv [expr {[lindex $measured end] * 1e3}]
+        dict set results $name predicted_mv [expr {[lindex $predicted end] * 1e3}]
+        say "run $name against the run in lock: vctrl moved [format %.2f [expr {[lindex $measured end] * 1e3}]] mV, predicted [format %.2f [expr {[lindex $predicted end] * 1e3}]] mV"
     }
     return $results
+}
+
+# Errors of the pairs whose reference edge lies before the last sample
+proc history {pairs samples} {
+    set kept {}
+    foreach {time error} $pairs {
+        if {$time < [lindex $samples end]} {
+            lappend kept $time $error
+        }
+    }
+    return $kept
 }
 
 # Run the stages
@@ -287,28 +422,40 @@ if {[catch {
     # Run the settling run beside the transistor runs
     set settle_job [wave::start [settling_deck $fit]]
     say "settling run started"
-    set results [ten_cycle_runs $fit]
+    set data [prerun $fit]
+    steady_report $data
+    set results [ten_cycle_runs $fit [start_state $data]]
     wave::finish $settle_job
 
-    # An unsettled run leaves settle_us out, so that only its own row fails
-    if {[catch {settling_result} settled]} {
-        if {![string match "*has not stayed*" $settled]} {
-            error $settled
-        }
-        say "no settling time: $settled"
-    } else {
-        lassign $settled settle final
-        wave::figure settle_us [expr {$settle * 1e6}]
-        wave::figure settle_final_ps [expr {$final * 1e12}]
+    # Settling figures
+    # An unsettled run leaves settle_us out, so that only its own row fails.
+    # The cycle-by-cycle error stays in settle_errors.txt and settle_pairs.
+    set settled [settling_result]
+    set settle_pairs [dict get $settled pairs]
+    wave::figure settle_run_us [expr {[dict get $settled length] * 1e6}]
+    wave::figure settle_first_ps [expr {[dict get $settled first] * 1e12}]
+    wave::figure settle_last_ps [expr {[dict get $settled last] * 1e12}]
+    wave::figure settle_vctrl_v [dict get $settled vctrl]
+    if {[dict exists $settled settle]} {
+        wave::figure settle_us [expr {[dict get $settled settle] * 1e6}]
+        wave::figure settle_final_ps [expr {[dict get $settled final] * 1e12}]
     }
 
+    # Ten-cycle figures
     set count_errors 0
-    foreach name {before after} {
-        wave::figure correction_ratio [dict get $results $name ratio]
+    foreach name {lock before after} {
         incr count_errors [dict get $results $name count_errors]
     }
+    foreach name {before after} {
+        wave::figure correction_ratio [dict get $results $name ratio]
+    }
+    foreach name {before after} {
+        wave::figure vctrl_${name}_mv [dict get $results $name measured_mv]
+        wave::figure vctrl_${name}_predicted_mv [dict get $results $name predicted_mv]
+    }
+    wave::figure vctrl_lock_moved_mv [expr {[dict get $results lock moved] * 1e3}]
     wave::figure count_errors $count_errors
-    lassign [dict get $results before currents] i_core i_osc i_clk
+    lassign [dict get $results lock currents] i_core i_osc i_clk
     wave::figure i_vdd_ma [expr {$i_core * 1e3}]
     wave::figure i_ldo_a_ma [expr {$i_osc * 1e3}]
     wave::figure i_ldo_b_ma [expr {$i_clk * 1e3}]

@@ -47,10 +47,10 @@ set f_target [expr {$divide * $f_ref}]
 set vdd_clk 1.6
 # vctrl sees the varactor network through its coupling capacitors
 set c_vctrl 50e-15
-# The run is judged by count: 70 reference cycles, of which the last 30
+# The run is judged by count: 50 reference cycles, of which the last 30
 # make the window. From an aligned start the error comes within 1 ps of
 # its final value in about 20 cycles at every corner.
-set cycles 70
+set cycles 50
 set window 30
 set drift_limit 1e-12
 # The reference's 50% point falls at t_start and every period after it
@@ -83,17 +83,14 @@ vout_off out_off 0 $v_lock
 xbias_off iref_off vref_off vmid_off vgate_off vdd 0 bias
 xcp_off high 0 high 0 out_off iref_off 0 vdd 0 cp
 
-.control
-set num_threads=1
+[wave::control "
 op
-set wr_singlescale
-set wr_vecnames
 let i_up = i(vout_up)
 let i_dn = -i(vout_dn)
 let i_off_up = i(vout_off)
 let v_one = v(vdd)
 wrdata [file join $dir pump_currents.txt] v_one i_up i_dn i_off_up
-.endc
+"]
 .end"]
     wave::run $deck
     set data [wave::read [file join $dir pump_currents.txt]]
@@ -137,13 +134,10 @@ xcp_en cp_en_in 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
 
 .ic v(vctrl)=$v_lock v(xpump.xlpf.mid)=$v_lock v(xpump.xpfd.qup)=0 v(xpump.xpfd.qdn)=0
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+[wave::control "
 tran 50p $t_stop 0 250p
 wrdata [file join $dir pump_enable.txt] v(vctrl) v(cp_en)
-.endc
+"]
 .end"]
     wave::run $deck
     set data [wave::read [file join $dir pump_enable.txt]]
@@ -179,14 +173,10 @@ xpe_load pe 0 0 vdd vdd pe_sync sky130_fd_sc_hd__buf_2
 
 .ic v(vctrl)=$v_lock v(xpump.xlpf.mid)=$v_lock v(xpump.xpfd.qup)=0 v(xpump.xpfd.qdn)=0
 
-.control
-set num_threads=1
-pre_osdi $osdi
-set wr_singlescale
-set wr_vecnames
+[wave::control "
 tran 50p $t_stop 0 250p
 wrdata [file join $dir pump_loop.txt] v(ref) v(fb) v(vctrl) v(phase)
-.endc
+" $osdi]
 .end"]
     say "closed loop of $cycles reference cycles started"
     wave::run $deck

@@ -216,3 +216,127 @@ proc loop::correction_ratio {measured predicted} {
     }
     return [expr {$cross / $square}]
 }
+
+# Read the node voltages that ngspice's wrnodev wrote
+# Returns a dict with the recorded time and a dict of node voltages.
+proc loop::read_snapshot {path} {
+    if {![file exists $path]} {
+        error "loop::read_snapshot: no file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set time ""
+    set nodes [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\*\s*Recorded at simulation time:\s*(\S+)$} $line -> value]} {
+            set time $value
+            continue
+        }
+        if {[string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)$} $line -> node value]
+            || ![string is double -strict $value]} {
+            error "loop::read_snapshot: $path has an unreadable line '$line'"
+        }
+        dict set nodes $node $value
+    }
+    if {![string is double -strict $time]} {
+        error "loop::read_snapshot: $path gives no recording time"
+    }
+    if {[dict size $nodes] == 0} {
+        error "loop::read_snapshot: $path holds no node voltages"
+    }
+    return [dict create time $time nodes $nodes]
+}
+
+# .ic lines for a snapshot, less the skipped nodes, with some values replaced
+# Each skip entry is a glob pattern on the node name.
+proc loop::ic_lines {nodes skip {overrides {}}} {
+    set lines {}
+    dict for {node value} $nodes {
+        if {[dict exists $overrides $node]} {
+            continue
+        }
+        set skipped 0
+        foreach pattern $skip {
+            if {[string match $pattern $node]} {
+                set skipped 1
+                break
+            }
+        }
+        if {!$skipped} {
+            lappend lines ".ic v($node)=$value"
+        }
+    }
+    dict for {node value} $overrides {
+        lappend lines ".ic v($node)=$value"
+    }
+    return [join $lines \n]
+}
+
+# Current that a source into an inductor's inner node must carry
+# With its outer end held by .ic the operating point makes the inductor a
+# short, so the series resistor to the tap sets the current. The source
+# into the node between inductor and resistor makes up the difference.
+proc loop::inductor_start_current {v_end v_tap r i_wanted} {
+    if {$r <= 0} {
+        error "loop::inductor_start_current: the series resistance must be positive"
+    }
+    return [expr {($v_end - $v_tap) / $r - $i_wanted}]
+}
+
+# Pick the snapshot to start the ten-cycle runs from
+# A snapshot is quiet when the reference is low and both detector flops are
+# reset (busy is 0), and no reference or feedback edge came within guard
+# before it. Of the quiet ones, the one nearest ahead of the next feedback
+# edge, but at least lead before it, is taken. Returns its index, its time
+# and that feedback edge.
+proc loop::pick_snapshot {times busy ref_edges fb_edges guard lead} {
+    if {[llength $times] != [llength $busy] || [llength $times] == 0} {
+        error "loop::pick_snapshot: [llength $times] snapshot times and [llength $busy] busy flags"
+    }
+    set best ""
+    set index 0
+    foreach time $times flag $busy {
+        set valid [expr {!$flag}]
+        foreach edge [concat $ref_edges $fb_edges] {
+            if {$edge <= $time && $edge > $time - $guard} {
+                set valid 0
+            }
+        }
+        set next ""
+        foreach edge $fb_edges {
+            if {$edge > $time} {
+                set next $edge
+                break
+            }
+        }
+        if {$valid && $next ne "" && $next - $time >= $lead} {
+            if {$best eq "" || $next - $time < [lindex $best 2] - [lindex $best 1]} {
+                set best [list $index $time $next]
+            }
+        }
+        incr index
+    }
+    if {$best eq ""} {
+        error "loop::pick_snapshot: no quiet snapshot at least [expr {$lead * 1e9}] ns ahead of a feedback edge"
+    }
+    return $best
+}
+
+# Write the settling run's cycle-by-cycle error, one time and error a line
+proc loop::write_pairs {path pairs} {
+    set handle [open $path w]
+    puts $handle "time error"
+    foreach {time error} $pairs {
+        puts $handle "$time $error"
+    }
+    close $handle
+    return $path
+}

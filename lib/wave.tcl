@@ -1,7 +1,7 @@
 # Waveform measurement
 
 namespace eval wave {
-    namespace export read crossings frequency mean extremes at run figure
+    namespace export read crossings frequency mean extremes at run figure control
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames
@@ -295,6 +295,22 @@ proc wave::recovered_range_errors {text} {
         lappend kept $line
     }
     return [join $kept \n]
+}
+
+# Control block of a deck
+# Every run takes one thread and writes wrdata with a single time column and
+# vector names, which wave::read expects.
+proc wave::control {body {osdi ""}} {
+    set lines [list .control "set num_threads=1"]
+    if {$osdi ne ""} {
+        lappend lines "pre_osdi $osdi"
+    }
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    foreach line [split [string trim $body \n] \n] {
+        lappend lines [string trimright $line]
+    }
+    lappend lines .endc
+    return [join $lines \n]
 }
 
 # Print one figure in the form the sign-off reads

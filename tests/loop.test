@@ -138,6 +138,73 @@ test ratio-zero "no predicted change fails" -body {
     loop::correction_ratio {1e-3 2e-3} {0 0}
 } -returnCodes error -match glob -result "*too small*"
 
+# Snapshots written by wrnodev
+set scratch [makeDirectory loop_scratch]
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test snapshot-read "a wrnodev file gives its time and node voltages" -body {
+    set path [write_file [file join $scratch good.ic] "* Intermediate Transient Solution\n* Circuit: * deck\n* Recorded at simulation time: 8.05e-08\n.ic v(vdd) = 1.8\n.ic v(xtop.tank_p) = -0.61\n"]
+    set snapshot [loop::read_snapshot $path]
+    list [dict get $snapshot time] [dict get $snapshot nodes]
+} -result {8.05e-08 {vdd 1.8 xtop.tank_p -0.61}}
+
+test snapshot-missing "a missing snapshot fails" -body {
+    loop::read_snapshot [file join $scratch none.ic]
+} -returnCodes error -match glob -result "*no file*"
+
+test snapshot-garbled "a garbled line fails" -body {
+    loop::read_snapshot [write_file [file join $scratch bad.ic] "* Recorded at simulation time: 8e-08\n.ic v(vdd) = one\n"]
+} -returnCodes error -match glob -result "*unreadable line*"
+
+test snapshot-no-time "a snapshot without its time fails" -body {
+    loop::read_snapshot [write_file [file join $scratch notime.ic] ".ic v(vdd) = 1.8\n"]
+} -returnCodes error -match glob -result "*no recording time*"
+
+test ic-lines-skip "skipped nodes go, overrides replace their value" -body {
+    loop::ic_lines {vdd 1.8 set_c0 1.8 cp_en 0.0 xtop.tank_p 0.5 xtop.xcoil.mid_p 0.01} {vdd set_* xtop.xcoil.mid_*} {cp_en 1.8}
+} -result ".ic v(xtop.tank_p)=0.5\n.ic v(cp_en)=1.8"
+
+test inductor-current-makeup "the source carries the resistor's current less the wanted one" -body {
+    list [loop::inductor_start_current 0.43 0 2.15 0.05] [loop::inductor_start_current 1.1 1.2 10 -0.006]
+} -match glob -result {0.15000000000000* -0.00399999999999*}
+
+test inductor-current-bad "a resistance that is not positive fails" -body {
+    loop::inductor_start_current 0.4 0 0 0.1
+} -returnCodes error -match glob -result "*positive*"
+
+test pick-snapshot-nearest "the quiet snapshot nearest ahead of the feedback edge is taken" -body {
+    loop::pick_snapshot {80e-9 81e-9 82e-9 83e-9} {0 0 0 0} {74e-9} {76e-9 84e-9} 1.2e-9 0.8e-9
+} -result {3 83e-9 84e-9}
+
+test pick-snapshot-lead "a snapshot too close to the feedback edge is passed over" -body {
+    lindex [loop::pick_snapshot {80e-9 81e-9 82e-9 83.5e-9} {0 0 0 0} {74e-9} {76e-9 84e-9} 1.2e-9 0.8e-9] 0
+} -result 2
+
+test pick-snapshot-busy "a busy snapshot or one just after an edge is passed over" -body {
+    lindex [loop::pick_snapshot {80e-9 81e-9 82e-9 83e-9} {0 0 1 0} {82.5e-9} {76e-9 84e-9} 1.2e-9 0.8e-9] 0
+} -result 1
+
+test pick-snapshot-none "no quiet snapshot fails" -body {
+    loop::pick_snapshot {80e-9 81e-9} {1 1} {74e-9} {76e-9 84e-9} 1.2e-9 0.8e-9
+} -returnCodes error -match glob -result "*no quiet snapshot*"
+
+test pick-snapshot-lengths "unequal lists fail" -body {
+    loop::pick_snapshot {80e-9 81e-9} {0} {74e-9} {84e-9} 1.2e-9 0.8e-9
+} -returnCodes error -match glob -result "*busy flags*"
+
+test write-pairs "settling pairs are written one time and error a line" -body {
+    set path [loop::write_pairs [file join $scratch pairs.txt] {8e-9 5e-10 1.6e-8 4.5e-10}]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set text
+} -result "time error\n8e-9 5e-10\n1.6e-8 4.5e-10\n"
+
 cleanupTests
 
 # A ramp of 1 mV/ns on both, and a 5 mV step at 10 ns on the run alone

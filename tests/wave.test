@@ -139,6 +139,14 @@ test stop-resume-run "a deck that stops and resumes passes the check" -body {
     file tail [wave::run $deck]
 } -result resume.log
 
+test control-plain "a control block holds one thread and the wrdata settings around its body" -body {
+    wave::control "\nop\nif 1\n    wrdata out.txt v(a)\nend\n"
+} -result ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nop\nif 1\n    wrdata out.txt v(a)\nend\n.endc"
+
+test control-osdi "a control block loads a compiled model before the run" -body {
+    lindex [split [wave::control "tran 1p 1n" model.osdi] \n] 2
+} -result "pre_osdi model.osdi"
+
 # Fake ngspice that records when it starts and ends
 set fake [makeDirectory wave_fake]
 set record [file join $fake record.txt]
