@@ -320,7 +320,12 @@ wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vct
     foreach job $jobs {
         wave::finish $job
     }
+    return [ten_cycle_measure]
+}
 
+# Measure the three ten-cycle runs
+proc ten_cycle_measure {} {
+    global dir vdd icp r_filter c1 c2 divide
     set results {}
     foreach name {lock before after} {
         set data [wave::read [file join $dir $name.txt]]

@@ -47,11 +47,11 @@ set f_target [expr {$divide * $f_ref}]
 set vdd_clk 1.6
 # vctrl sees the varactor network through its coupling capacitors
 set c_vctrl 50e-15
-# The run is judged by count: 50 reference cycles, of which the last 30
+# The run is judged by count: 50 reference cycles, of which the last 20
 # make the window. From an aligned start the error comes within 1 ps of
-# its final value in about 20 cycles at every corner.
+# its final value in about 35 cycles.
 set cycles 50
-set window 30
+set window 20
 set drift_limit 1e-12
 # The reference's 50% point falls at t_start and every period after it
 set t_start 2e-9

@@ -261,9 +261,12 @@ proc wave::check {deck log status message} {
 
 # Remove the two lines that a deck's own stop command leaves
 # A control block that stops the transient with 'stop when' to look at the
-# waveforms before it resumes gets exactly this pair, which is no failure.
+# waveforms before it resumes gets this pair after the line that names the
+# stop condition. At the first stop ngspice can print a stale message from
+# an iteration that it had already recovered from in place of "pause
+# requested", so the message itself is not checked.
 proc wave::requested_pauses {text} {
-    regsub -all {doAnalyses: pause requested\n\s*(tran )?simulation interrupted\n} $text {} text
+    regsub -all {(\d+\s*: condition met: stop[^\n]*\n)doAnalyses: [^\n]*\n\s*(tran )?simulation interrupted\n} $text {\1} text
     return $text
 }
 

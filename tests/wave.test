@@ -127,12 +127,16 @@ test start-finish-good "two background runs finish with their logs" -body {
 } -result {good_a.log good_b.log}
 
 test pause-dropped "a requested pause is no failure" -body {
-    wave::requested_pauses "Initial Transient Solution\ndoAnalyses: pause requested\n\ntran simulation interrupted\nDone"
-} -result "Initial Transient Solution\nDone"
+    wave::requested_pauses "Initial Transient Solution\n1 : condition met: stop  when time > 5e-09\ndoAnalyses: pause requested\n\ntran simulation interrupted\nDone"
+} -result "Initial Transient Solution\n1 : condition met: stop  when time > 5e-09\nDone"
 
-test pause-other-interrupt "an interrupt without a requested pause stays" -body {
-    wave::requested_pauses "doAnalyses: iteration limit reached\ntran simulation interrupted"
-} -result "doAnalyses: iteration limit reached\ntran simulation interrupted"
+test pause-stale-message "a stale message at a requested pause is no failure" -body {
+    wave::requested_pauses "1 : condition met: stop  when time > 8e-08\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n17: condition met: stop  when time > 8.05e-08\ndoAnalyses: pause requested\n\nsimulation interrupted\nDone"
+} -result "1 : condition met: stop  when time > 8e-08\n17: condition met: stop  when time > 8.05e-08\nDone"
+
+test pause-other-interrupt "an interrupt without a stop condition stays" -body {
+    wave::requested_pauses "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+} -result "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
 
 test stop-resume-run "a deck that stops and resumes passes the check" -body {
     set deck [write_file [file join $scratch resume.sp] "resume deck\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n.control\nset num_threads=1\nstop when time > 5n\ntran 10p 20n\ndelete all\nresume\n.endc\n.end\n"]
