@@ -48,6 +48,7 @@ set anchor 80e-9
 set snapshot_step 0.5e-9
 set snapshot_count 17
 set ten_cycle_reltol 1e-4
+set sample_width 1e-9
 
 proc say {text} {
     puts "loop bench: $text"
@@ -281,7 +282,7 @@ proc start_state {data} {
             || [wave::at $t [dict get $data v(xtop.xpump.xpfd.qup)] $time] > 0.1 * $vclk
             || [wave::at $t [dict get $data v(xtop.xpump.xpfd.qdn)] $time] > 0.1 * $vclk}]
     }
-    lassign [loop::pick_snapshot $times $busy $ref_edges $fb_edges 1.2e-9 0.8e-9] index t_start fb_next
+    lassign [loop::pick_snapshot $times $busy $ref_edges $fb_edges 1.2e-9 1.5e-9] index t_start fb_next
     say "starting from the snapshot at [format %.3f [expr {$t_start * 1e9}]] ns, next feedback edge [format %.3f [expr {($fb_next - $t_start) * 1e9}]] ns later"
 
     set nodes [dict get [lindex $snapshots $index] nodes]
@@ -325,7 +326,7 @@ wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vct
 
 # Measure the three ten-cycle runs
 proc ten_cycle_measure {} {
-    global dir vdd icp r_filter c1 c2 divide
+    global dir vdd icp r_filter c1 c2 divide sample_width
     set results {}
     foreach name {lock before after} {
         set data [wave::read [file join $dir $name.txt]]
@@ -342,13 +343,16 @@ proc ten_cycle_measure {} {
             error "run $name paired only [expr {[llength $pairs] / 2}] of 10 cycles"
         }
 
-        # Read the control voltage 1 ns ahead of every reference edge
+        # Average the control voltage over 1 ns, 0.5 ns ahead of every reference edge
+        # vctrl carries about 36 mV peak to peak at twice the oscillator
+        # frequency from the varactors, so a single point reads up to 18 mV
+        # off. Four oscillator cycles cancel it.
         set samples {}
         foreach edge $ref_edges {
             lappend samples [expr {$edge - 1e-9}]
         }
         set vctrl [dict get $data v(xtop.vctrl)]
-        set moved [expr {[wave::at $t $vctrl [lindex $samples end]] - [wave::at $t $vctrl [lindex $samples 0]]}]
+        set moved [expr {[loop::sample $t $vctrl [lindex $samples end] $sample_width] - [loop::sample $t $vctrl [lindex $samples 0] $sample_width]}]
         set errors_ps {}
         foreach {time error} $pairs {
             lappend errors_ps [format %.1f [expr {$error * 1e12}]]
@@ -383,7 +387,7 @@ proc ten_cycle_measure {} {
     foreach name {before after} {
         set run [dict get $results $name]
         set samples [dict get $run samples]
-        set measured [loop::relative_changes [dict get $run t] [dict get $run vctrl] [dict get $lock t] [dict get $lock vctrl] $samples]
+        set measured [loop::relative_changes [dict get $run t] [dict get $run vctrl] [dict get $lock t] [dict get $lock vctrl] $samples $sample_width]
         set predicted {}
         set run_errors [history [dict get $run pairs] $samples]
         set lock_errors [history [dict get $lock pairs] $samples]

@@ -185,19 +185,28 @@ proc loop::predict_vctrl {pairs icp r c1 c2 sample_times} {
 }
 
 # Change of v since the first sample time, less the same change of a baseline
-# The baseline is the same circuit with the pump held off, so what the
-# oscillator's start-up and the regulators' recovery do to v cancels.
-proc loop::relative_changes {t v t_base v_base sample_times} {
+# The baseline is the same circuit in lock, so drift common to both cancels.
+# With a width, each sample is the mean over that span centred on its time,
+# which removes a ripple whose period divides the width.
+proc loop::relative_changes {t v t_base v_base sample_times {width 0}} {
     if {[llength $sample_times] < 2} {
         error "loop::relative_changes: fewer than two sample times"
     }
     set first [lindex $sample_times 0]
-    set v0 [expr {[wave::at $t $v $first] - [wave::at $t_base $v_base $first]}]
+    set v0 [expr {[sample $t $v $first $width] - [sample $t_base $v_base $first $width]}]
     set changes {}
-    foreach sample [lrange $sample_times 1 end] {
-        lappend changes [expr {[wave::at $t $v $sample] - [wave::at $t_base $v_base $sample] - $v0}]
+    foreach time [lrange $sample_times 1 end] {
+        lappend changes [expr {[sample $t $v $time $width] - [sample $t_base $v_base $time $width] - $v0}]
     }
     return $changes
+}
+
+# Value of v at a time, or its mean over a span centred there
+proc loop::sample {t v time {width 0}} {
+    if {$width <= 0} {
+        return [wave::at $t $v $time]
+    }
+    return [wave::mean $t $v [expr {$time - $width / 2.0}] [expr {$time + $width / 2.0}]]
 }
 
 # Least-squares ratio of measured to predicted changes

@@ -138,6 +138,26 @@ test ratio-zero "no predicted change fails" -body {
     loop::correction_ratio {1e-3 2e-3} {0 0}
 } -returnCodes error -match glob -result "*too small*"
 
+test relative-changes-ripple "a 8 GHz ripple averages out over a 1 ns span and not at a point" -body {
+    set t {}
+    set v {}
+    set v_base {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {$i * 5e-12}]
+        set ripple [expr {0.018 * sin(2 * acos(-1) * 8e9 * $time + 2.0 * $time / 10e-9)}]
+        lappend t $time
+        lappend v [expr {0.8 + ($time > 10e-9 ? 0.030 : 0.0) + $ripple}]
+        lappend v_base [expr {0.8 + 0.018 * sin(2 * acos(-1) * 8e9 * $time)}]
+    }
+    set averaged [lindex [loop::relative_changes $t $v $t $v_base {5.03e-9 15.03e-9} 1e-9] 0]
+    set point [lindex [loop::relative_changes $t $v $t $v_base {5.03e-9 15.03e-9}] 0]
+    list [expr {abs($averaged - 0.030) < 0.0005}] [expr {abs($point - 0.030) > 0.002}]
+} -result {1 1}
+
+test sample-outside "a span past the data fails" -body {
+    loop::sample {0 1e-9 2e-9} {0 1 2} 1.8e-9 1e-9
+} -returnCodes error -match glob -result "*outside*"
+
 # Snapshots written by wrnodev
 set scratch [makeDirectory loop_scratch]
 proc write_file {path text} {
