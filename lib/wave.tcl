@@ -152,8 +152,10 @@ proc wave::at {t v time} {
 # ngspice slots
 # Every ngspice process of every bench holds one of nproc lock files for as
 # long as it runs, so a sign-off run never has more ngspice processes than
-# cores. A run waits until a slot frees and never gives up; it takes no slot
-# while it waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
+# cores. Waiting runs queue on one more lock file, and only the head of the
+# queue looks for a free slot, so a run cannot be passed over for ever. A
+# run waits until a slot frees and never gives up; it holds no slot while
+# it waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
 # BENCO_NGSPICE_SLOT_DIR narrow a hand run to an allotment of its own.
 namespace eval wave {
     variable slot_dir /tmp/benco-ngspice-slots
@@ -162,17 +164,22 @@ namespace eval wave {
         count=$2
         shift 2
         mkdir -p "$dir" || exit 1
+        exec 9>>"$dir/queue" || exit 1
+        flock 9 || exit 1
         while :; do
             slot=0
             while [ "$slot" -lt "$count" ]; do
-                flock -n -E 75 "$dir/slot$slot" "$@"
-                status=$?
-                if [ "$status" -ne 75 ]; then
-                    exit "$status"
+                exec 8>>"$dir/slot$slot" || exit 1
+                if flock -n 8; then
+                    flock -u 9
+                    exec 9>&-
+                    "$@"
+                    exit $?
                 fi
+                exec 8>&-
                 slot=$((slot + 1))
             done
-            sleep 1
+            sleep 0.2
         done
     }
 }

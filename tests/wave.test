@@ -154,7 +154,7 @@ test control-osdi "a control block loads a compiled model before the run" -body 
 # Fake ngspice that records when it starts and ends
 set fake [makeDirectory wave_fake]
 set record [file join $fake record.txt]
-write_file [file join $fake ngspice] "#!/bin/sh\necho \"start \$(date +%s.%N)\" >> $record\nsleep 0.5\necho \"end \$(date +%s.%N)\" >> $record\n"
+write_file [file join $fake ngspice] "#!/bin/sh\necho \"start \$(date +%s.%N) \$2\" >> $record\nsleep 0.5\necho \"end \$(date +%s.%N)\" >> $record\n"
 file attributes [file join $fake ngspice] -permissions 0755
 set real_path $env(PATH)
 set real_slots [array get env BENCO_NGSPICE_*]
@@ -225,6 +225,36 @@ test slots-wait "a run waits for a held slot and then runs" -setup {
 } -cleanup {
     set env(PATH) $real_path
 } -result {1 1}
+
+test slots-queue "runs that wait for one slot start in the order they came" -setup {
+    set env(PATH) "$fake:$real_path"
+    file delete $record
+    set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake queue]
+    set env(BENCO_NGSPICE_SLOTS) 1
+    file mkdir $env(BENCO_NGSPICE_SLOT_DIR)
+    exec flock [file join $env(BENCO_NGSPICE_SLOT_DIR) slot0] sleep 1.5 &
+    after 200
+} -body {
+    set jobs {}
+    foreach name {first second third} {
+        lappend jobs [wave::start [write_file [file join $scratch queue_$name.sp] "slot deck\n.end\n"]]
+        after 300
+    }
+    foreach job $jobs {
+        wave::finish $job
+    }
+    set handle [open $record r]
+    set order {}
+    foreach line [split [string trim [read $handle]] \n] {
+        if {[lindex $line 0] eq "start"} {
+            lappend order [file rootname [file tail [lindex $line 2]]]
+        }
+    }
+    close $handle
+    set order
+} -cleanup {
+    set env(PATH) $real_path
+} -result {queue_first queue_second queue_third}
 
 test slots-bad-count "a slot count that is not a whole number fails" -body {
     set env(BENCO_NGSPICE_SLOTS) none
