@@ -205,8 +205,9 @@ set inductors {
 # Pre-run from a tank kick to steady state, with snapshots
 # The reference pulses are 1 ns wide here, so that whatever the feedback
 # phase, some snapshot finds the reference low and both detector flops reset.
-# reltol 1e-3 and 10 ps steps are enough, because the pre-run only places
-# the state that the ten-cycle runs start from.
+# 10 ps steps are enough, because the pre-run only places the state that the
+# ten-cycle runs start from. reltol stays at 1e-4, because at 1e-3 the
+# operating point from the kick failed at ff.
 proc prerun {fit} {
     global dir t_ref anchor snapshot_step snapshot_count inductors
     set v_lock [dict get $fit v_lock]
@@ -225,7 +226,7 @@ proc prerun {fit} {
         lappend currents "i(l.$inductor)"
     }
     lappend body "wrdata [file join $dir prerun.txt] v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) $currents"
-    set deck [transistor_deck prerun $fit 1e-3 \
+    set deck [transistor_deck prerun $fit 1e-4 \
         "vref_source ref_source 0 pulse(0 {vdd} 2e-9 100p 100p 0.9e-9 $t_ref)" 0 \
         ".ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1" \
         [wave::control [join $body \n]]]

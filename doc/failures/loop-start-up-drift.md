@@ -13,3 +13,11 @@ pre-run's reference phase, so its detector sees errors of about 4 ns, and at ff 
 about 10 mV within the window, so the two runs' baselines differ there (+13.9 and -23.0 mV over their
 samples, loop bench of this change at ff, schematic). Starting the transistor runs from the oscillator's
 steady amplitude would remove the drift itself, and would also cut the run time.
+
+The ten-cycle runs now start from a snapshot of a pre-run that has run 80 ns past the kick, with the pump
+running from the first time point, and the baseline is a third run started from the same snapshot with its
+reference edge on the feedback edge. Each run's change of vctrl and its predicted change are both taken
+less those of the run in lock. A further cause of scattered ratios was found on the way. vctrl carries
+about 36 mV peak to peak at 8 GHz from the varactors, so a single sample read up to 18 mV off, and the
+samples are now the mean over 1 ns. On the same waveforms at tt, point samples gave ratios of 0.92 and
+1.47, and 1 ns means gave 0.96 and 0.92 (tt run of this change, schematic).
