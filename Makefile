@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 OSDI := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
 COSIM := build/cosim/model_ctrl.vvp
 
-.PHONY: all osdi cosim venv test loop model noise signoff clean rtl-check logic
+.PHONY: all osdi cosim venv test loop model signoff clean rtl-check logic
 
 all: osdi cosim venv
 
@@ -39,16 +39,12 @@ test: osdi cosim venv
 	$(TCLSH) tests/all.tcl
 	$(PYTHON) tests/test_noise_budget.py
 
-# Run the noise and ripple bench at the typical corner
-noise: osdi venv
-	signoff sim signoff/benco.toml noise --corner tt
-
 # Run the loop bench at the typical corner
 loop: osdi
 	signoff sim signoff/benco.toml loop --corner tt
 
 # Run the model bench at the typical corner
-model: osdi cosim
+model: osdi cosim venv
 	signoff sim signoff/benco.toml model --corner tt
 
 # Synthesise the controller to generic cells, which shows that it is synthesisable
@@ -84,7 +80,7 @@ logic-clocks:
 outbuf:
 	$(TCLSH) benches/outbuf.tcl
 
-# The ldo B and outbuf transient under ripple, after make noise
+# The ldo B and outbuf transient under ripple, after make model
 .PHONY: ripple-buffer
 ripple-buffer:
 	$(TCLSH) benches/ripple_buffer.tcl

@@ -4,8 +4,8 @@ set started [clock seconds]
 set root [pwd]
 source [file join $root lib ripple.tcl]
 
-# Take the typical corner's header and netlist from the last noise bench run
-set corner_dir [file join $root build signoff benco.sim.noise spec noise tt]
+# Take the typical corner's header and netlist from the last model bench run
+set corner_dir [file join $root build signoff benco.sim.model spec model tt]
 lassign $argv header netlist
 if {$header eq ""} {
     set header [file join $corner_dir header.spice]
@@ -15,7 +15,7 @@ if {$netlist eq ""} {
 }
 foreach path [list $header $netlist] {
     if {![file exists $path]} {
-        puts stderr "ripple buffer: no $path; run make noise first, or name a header and a netlist"
+        puts stderr "ripple buffer: no $path; run make model first, or name a header and a netlist"
         exit 1
     }
 }

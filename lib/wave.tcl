@@ -1,7 +1,7 @@
 # Waveform measurement
 
 namespace eval wave {
-    namespace export read crossings frequency mean extremes at run figure
+    namespace export read crossings frequency mean extremes at run figure control
 }
 
 # Read a wrdata file written with wr_singlescale and wr_vecnames
@@ -149,19 +149,79 @@ proc wave::at {t v time} {
     return [expr {[lindex $v $low] + $fraction * ([lindex $v $high] - [lindex $v $low])}]
 }
 
+# ngspice slots
+# Every ngspice process of every bench holds one of nproc lock files for as
+# long as it runs, so a sign-off run never has more ngspice processes than
+# cores. Waiting runs queue on one more lock file, and only the head of the
+# queue looks for a free slot, so a run cannot be passed over for ever. A
+# run waits until a slot frees and never gives up; it holds no slot while
+# it waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
+# BENCO_NGSPICE_SLOT_DIR narrow a hand run to an allotment of its own.
+namespace eval wave {
+    variable slot_dir /tmp/benco-ngspice-slots
+    variable claim {
+        dir=$1
+        count=$2
+        shift 2
+        mkdir -p "$dir" || exit 1
+        exec 9>>"$dir/queue" || exit 1
+        flock 9 || exit 1
+        while :; do
+            slot=0
+            while [ "$slot" -lt "$count" ]; do
+                exec 8>>"$dir/slot$slot" || exit 1
+                if flock -n 8; then
+                    flock -u 9
+                    exec 9>&-
+                    "$@"
+                    exit $?
+                fi
+                exec 8>&-
+                slot=$((slot + 1))
+            done
+            sleep 0.2
+        done
+    }
+}
+
+# Number of slots and their folder
+proc wave::slots {} {
+    variable slot_dir
+    set dir $slot_dir
+    if {[info exists ::env(BENCO_NGSPICE_SLOT_DIR)] && $::env(BENCO_NGSPICE_SLOT_DIR) ne ""} {
+        set dir $::env(BENCO_NGSPICE_SLOT_DIR)
+    }
+    if {[info exists ::env(BENCO_NGSPICE_SLOTS)] && $::env(BENCO_NGSPICE_SLOTS) ne ""} {
+        set count $::env(BENCO_NGSPICE_SLOTS)
+    } else {
+        set count [exec nproc]
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "wave::slots: slot count '$count' is not a positive whole number"
+    }
+    return [list $dir $count]
+}
+
+# Command that runs ngspice on a deck inside a slot
+proc wave::slot_command {deck} {
+    variable claim
+    lassign [slots] dir count
+    return [list sh -c $claim sh $dir $count ngspice -b $deck]
+}
+
 # Run ngspice in batch on a deck and fail on any error it reports
 proc wave::run {deck {log ""}} {
     if {$log eq ""} {
         set log [file rootname $deck].log
     }
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {exec {*}[slot_command $deck] >& $log} message]
     return [check $deck $log $status $message]
 }
 
 # Start ngspice on a deck in the background, one thread each
 proc wave::start {deck} {
     set log [file rootname $deck].log
-    set pipe [open [list | ngspice -b $deck >& $log] w]
+    set pipe [open [list | {*}[slot_command $deck] >& $log] w]
     return [list $pipe $deck $log]
 }
 
@@ -183,6 +243,7 @@ proc wave::check {deck log status message} {
     # ngspice steps gmin; ngspice rejects that iterate and goes on. Such an
     # error counts only when no completed stepping method follows it.
     set text [recovered_range_errors $text]
+    set text [requested_pauses $text]
     foreach pattern {
         {(?i)^\s*error}
         {(?i)timestep too small}
@@ -203,6 +264,17 @@ proc wave::check {deck log status message} {
         error "wave::run: ngspice failed on $deck: $message (see $log)"
     }
     return $log
+}
+
+# Remove the two lines that a deck's own stop command leaves
+# A control block that stops the transient with 'stop when' to look at the
+# waveforms before it resumes gets this pair after the line that names the
+# stop condition. At the first stop ngspice can print a stale message from
+# an iteration that it had already recovered from in place of "pause
+# requested", so the message itself is not checked.
+proc wave::requested_pauses {text} {
+    regsub -all {(\d+\s*: condition met: stop[^\n]*\n)doAnalyses: [^\n]*\n\s*(tran )?simulation interrupted\n} $text {\1} text
+    return $text
 }
 
 # Remove range errors that a completed gmin stepping recovered from
@@ -233,6 +305,22 @@ proc wave::recovered_range_errors {text} {
         lappend kept $line
     }
     return [join $kept \n]
+}
+
+# Control block of a deck
+# Every run takes one thread and writes wrdata with a single time column and
+# vector names, which wave::read expects.
+proc wave::control {body {osdi ""}} {
+    set lines [list .control "set num_threads=1"]
+    if {$osdi ne ""} {
+        lappend lines "pre_osdi $osdi"
+    }
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    foreach line [split [string trim $body \n] \n] {
+        lappend lines [string trimright $line]
+    }
+    lappend lines .endc
+    return [join $lines \n]
 }
 
 # Print one figure in the form the sign-off reads
