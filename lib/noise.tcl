@@ -75,7 +75,8 @@ proc noise::prepare {name dir header netlist {params {}}} {
 proc noise::run {deck} {
     set here [pwd]
     cd [file dirname $deck]
-    set status [catch {exec ngspice -b [file tail $deck] >& [file rootname [file tail $deck]].log} message]
+    # One of the machine's ngspice slots, as every other run takes
+    set status [catch {exec {*}[wave::slot_command [file tail $deck]] >& [file rootname [file tail $deck]].log} message]
     cd $here
     return [wave::check $deck [file rootname $deck].log $status $message]
 }
