@@ -194,7 +194,9 @@ proc wave::slots {} {
     if {[info exists ::env(BENCO_NGSPICE_SLOTS)] && $::env(BENCO_NGSPICE_SLOTS) ne ""} {
         set count $::env(BENCO_NGSPICE_SLOTS)
     } else {
-        set count [exec nproc]
+        # Ask for the machine's cores without OMP_NUM_THREADS, which signoff sets to
+        # 1 and which nproc obeys; the slots would otherwise shrink to one.
+        set count [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
     }
     if {![string is integer -strict $count] || $count < 1} {
         error "wave::slots: slot count '$count' is not a positive whole number"

@@ -264,4 +264,16 @@ test slots-bad-count "a slot count that is not a whole number fails" -body {
     array set env $real_slots
 } -returnCodes error -match glob -result "*positive whole number*"
 
+test slots-threads "one OpenMP thread a run does not shrink the slots to one" -setup {
+    array unset env BENCO_NGSPICE_*
+    set real_threads [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[lindex [wave::slots] 1] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    array unset env OMP_NUM_THREADS
+    array set env $real_threads
+    array set env $real_slots
+} -result 1
+
 cleanupTests
