@@ -29,11 +29,8 @@ proc say {message} {
 }
 
 # Take the corner supply from the header
-set handle [open $header r]
-set header_text [read $handle]
-close $handle
-if {![regexp -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $header_text -> vdd]} {
-    fail "no .param vdd in $header"
+if {[catch {osc::supply $header} vdd]} {
+    fail $vdd
 }
 
 set fine $osc::default_fine
@@ -75,12 +72,33 @@ foreach label $labels result $results {
     dict set result_of $label $result
 }
 
-# Run the default and top codes to steady state
+# Run the default and top codes to steady state, with the detector read
 say "default and top tail codes to steady state"
-if {[catch {osc::run_steady [file join $dir steady] $header $netlist [list $default_point $top_point]} steady]} {
+set osc::width 4
+if {[catch {osc::trial_runs [file join $dir steady] $header $netlist $default_point \
+        [list $osc::default_tail $top_code] $vdd} steady]} {
     fail $steady
 }
 lassign $steady default top
+
+# Find the code that the SAR reaches with the transistor detector
+say "amplitude SAR on transistors"
+if {[catch {osc::calibrated_code [file join $dir calibration] $header $netlist \
+        [dict remove $default_point tail]} calibration]} {
+    fail $calibration
+}
+set calibrated_code [dict get $calibration code]
+foreach trial [dict get $calibration trials] {
+    lassign $trial code tripped
+    puts "SAR trial at tail code $code: amp_hi [expr {$tripped ? "high" : "low"}]"
+}
+if {[dict exists $calibration runs $calibrated_code]} {
+    set calibrated [dict get $calibration runs $calibrated_code]
+} elseif {$calibrated_code == $osc::default_tail} {
+    set calibrated $default
+} else {
+    fail "the SAR ended on code $calibrated_code, which it never ran"
+}
 
 # Build the band table
 set bands {}
@@ -110,36 +128,52 @@ foreach label {minus plus fine_low fine_high} {
     }
 }
 
-# Write the stress of every device on the drains at both codes
+# Write the stress of every device on the drains at each code
+set stress_runs [list default $default calibrated $calibrated top $top]
 set handle [open [file join $dir osc_stress.csv] w]
-puts $handle "device,default_v,top_v"
+puts $handle "device,default_v,calibrated_v,top_v"
 foreach row [lsort -index 0 [dict get $default stress_rows]] {
-    lassign $row device value
-    set top_value ""
-    foreach other [dict get $top stress_rows] {
-        if {[lindex $other 0] eq $device} {
-            set top_value [format %.4f [lindex $other 1]]
+    set device [lindex $row 0]
+    set values {}
+    foreach {label result} $stress_runs {
+        set value ""
+        foreach other [dict get $result stress_rows] {
+            if {[lindex $other 0] eq $device} {
+                set value [format %.4f [lindex $other 1]]
+            }
         }
+        lappend values $value
     }
-    puts $handle [format "%s,%.4f,%s" $device $value $top_value]
+    puts $handle "$device,[join $values ,]"
 }
 close $handle
-set over 0
-foreach row [dict get $top stress_rows] {
-    if {[lindex $row 1] > 1.98} {
-        incr over
-    }
-}
-foreach {label result} [list default $default top $top] {
+
+# Take the worst device of each block on the drains
+# xdiv_first and xdiv_dummy are the first divider and its dummy, and the
+# outbuf's devices see the drains through its coupling capacitors.
+set stress_blocks {xcore core xdiv_first div xdiv_dummy dummy xoutbuf outbuf xpeakdet peakdet}
+set stress_limit 1.98
+foreach {label result} $stress_runs {
     set worst_of [dict create]
+    set over 0
     foreach row [dict get $result stress_rows] {
         set block [lindex [split [lindex $row 0] .] 0]
         if {![dict exists $worst_of $block]} {
             dict set worst_of $block $row
         }
+        if {[lindex $row 1] > $stress_limit} {
+            incr over
+        }
     }
+    dict set over_of $label $over
+    dict set worst_by_run $label $worst_of
     dict for {block row} $worst_of {
         puts [format "%s code stress in %-12s %.3f V at %s" $label $block [lindex $row 1] [lindex $row 0]]
+    }
+    foreach {block short} $stress_blocks {
+        if {![dict exists $worst_of $block]} {
+            fail "no device of $block among the drain devices at the $label code"
+        }
     }
 }
 
@@ -214,9 +248,36 @@ wave::figure vds_top_v [dict get $top vds_max_v]
 wave::figure vswitch_top_v [dict get $top vswitch_max_v]
 wave::figure vjunction_top_v [dict get $top vjunction_max_v]
 wave::figure drain_stress_top_v [dict get $top stress_max_v]
-wave::figure drain_stress_over_top $over %d
+wave::figure drain_stress_over_top [dict get $over_of top] %d
 wave::figure drain_devices [dict get $top stress_devices] %d
+wave::figure amp_hi_default [dict get $default tripped] %d
+wave::figure amp_hi_top [dict get $top tripped] %d
 puts "worst device at the top code: [dict get $top stress_worst]"
+
+# calibrated tail code, at steady state
+wave::figure calibrated_code $calibrated_code %d
+wave::figure cal_fail [dict get $calibration cal_fail] %d
+wave::figure calibration_runs [dict size [dict get $calibration runs]] %d
+wave::figure tank_vdiff_cal_v [dict get $calibrated tank_vdiff_v]
+wave::figure tank_drift_cal_pct [dict get $calibrated tank_drift_pct]
+wave::figure edge_margin_cal_v [dict get $calibrated margin]
+wave::figure tail_cal_ma [dict get $calibrated tail_ma]
+wave::figure vdd_osc_cal_v [dict get $calibrated vdd_osc_v]
+wave::figure vgd_cal_v [dict get $calibrated vgd_max_v]
+wave::figure vds_cal_v [dict get $calibrated vds_max_v]
+wave::figure drain_peak_cal_v [dict get $calibrated drain_peak_v]
+wave::figure vjunction_cal_v [dict get $calibrated vjunction_max_v]
+wave::figure vswitch_cal_v [dict get $calibrated vswitch_max_v]
+wave::figure drain_stress_cal_v [dict get $calibrated stress_max_v]
+wave::figure drain_stress_over_cal [dict get $over_of calibrated] %d
+puts "worst device at the calibrated code: [dict get $calibrated stress_worst]"
+
+# worst device of each block on the drains, against the 1.98 V rule
+foreach {label short_label} {calibrated cal top top} {
+    foreach {block short} $stress_blocks {
+        wave::figure stress_${short_label}_${short}_v [lindex [dict get $worst_by_run $label $block] 1]
+    }
+}
 
 wave::figure startup_margin [dict get $loop tank_margin]
 wave::figure other_mode_margin [dict get $loop other_margin]

@@ -1,10 +1,8 @@
 # Peak detector bench
 
 set started [clock seconds]
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib wave.tcl]
-source [file join $root lib divider.tcl]
-source [file join $root lib peakdet.tcl]
+set library [file join [file dirname [file normalize [info script]]] .. lib]
+source [file join $library osc.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} {
@@ -12,42 +10,83 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         exit 1
     }
 }
-set dir $::env(SIGNOFF_DIR)
+set dir [file normalize $::env(SIGNOFF_DIR)]
+set header [file normalize $::env(SIGNOFF_HEADER)]
+set netlist [file normalize $::env(SIGNOFF_NETLIST)]
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
-set supply [dict get {tt 1.8 ss 1.71 ff 1.89} $corner]
+file mkdir $dir
 
-# Ramp the tail code through the edge, one code every nanosecond
-# The detector averages over about a nanosecond, so a slower ramp only costs time.
-# The top code is held for the last 9 ns, because at ss the detector can trip
-# several nanoseconds after the edge and the run must still see it.
-set values [dict create vdd $supply start_code 20 stop_code 56 hold 5n dwell 1n kick 0.04 tstep 8p tstop 50n]
-set deck [divider::prepare [file join $dir peakdet] [file join $root benches peakdet.sp] \
-    $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $values]
-puts "peakdet bench at $corner: tail code 20 to 56 on coarse 8, fine 4"
-flush stdout
-if {[catch {divider::run_in [file dirname $deck] $deck} message]} {
+proc fail {message} {
     puts stderr "peakdet bench: $message"
     exit 1
 }
 
-# Read the trip and the edge from the same run
-set data [wave::read [file join $dir peakdet peakdet.txt]]
-set rows [peakdet::cycles $data]
-set t0 5e-9
-lassign [lindex $rows end] last_time last_amplitude last_margin
-puts [format "at the end of the run the tank swings %.3f V with an edge margin of %+.3f V, amp_hi at %.2f V" \
-    $last_amplitude $last_margin [lindex [dict get $data v(amp_hi)] end]]
+proc say {message} {
+    global corner started
+    puts "peakdet bench at $corner, [expr {[clock seconds] - $started}] s: $message"
+    flush stdout
+}
+
+# Run up to four codes at once, each from steady state
+# Every code is a run of its own, because vgate's replica filter (about
+# 100 kOhm and 2 pF) cannot follow a code that changes within a run.
+set osc::width 4
+set point [dict create coarse $osc::default_coarse fine $osc::default_fine vctrl 0.9]
+set lowest 16
+set highest 63
+set rounds 5
+
+say "operating point at the default codes"
+if {[catch {osc::prepare_nodesets [file join $dir nodes] $header $netlist \
+        [dict merge $point [dict create tail $osc::default_tail]]} count]} {
+    fail $count
+}
+
+# Close in on the edge and the trip until each lies between neighbouring codes
+set readings [dict create]
+set codes {36 48}
+for {set round 1} {[llength $codes]} {incr round} {
+    if {$round > $rounds} {
+        fail "the edge and the trip are not between neighbouring codes after $rounds rounds"
+    }
+    say "round $round, tail codes [join $codes {, }]"
+    if {[catch {osc::trial_runs [file join $dir round$round] $header $netlist $point $codes} results]} {
+        fail $results
+    }
+    foreach reading $results {
+        set code [dict get $reading code]
+        dict set readings $code $reading
+        puts [format "tail code %2d: %.3f V differential, edge margin %+.3f V, detector at %.3g of the sink, amp_hi %s, drift %+.2f%%" \
+            $code [dict get $reading amplitude] [dict get $reading margin] [dict get $reading ratio] \
+            [expr {[dict get $reading tripped] ? "high" : "low"}] [dict get $reading tank_drift_pct]]
+    }
+    if {[catch {peakdet::next_codes $readings $lowest $highest} codes]} {
+        fail $codes
+    }
+}
+
+# Read the edge and the trip between their codes
 if {[catch {
-    lassign [peakdet::edge_amplitude $rows $t0] edge_time edge
-    lassign [peakdet::trip_amplitude $rows [dict get $data time] [dict get $data v(amp_hi)] $supply $t0] trip_time trip
+    lassign [peakdet::crossing $readings edge] edge_below edge
+    lassign [peakdet::crossing $readings trip] trip_below trip fraction
 } message]} {
-    puts stderr "peakdet bench: $message"
-    exit 1
+    fail $message
 }
-puts [format "edge reached at %.2f ns, amp_hi rose at %.2f ns" [expr {$edge_time * 1e9}] [expr {$trip_time * 1e9}]]
+if {$fraction < 0 || $fraction > 1} {
+    puts [format "note: the detector current crosses the sink's %.2f of the way from code %d to %d, outside the codes where amp_hi rises" \
+        $fraction $trip_below [expr {$trip_below + 1}]]
+}
+puts [format "edge between codes %d and %d, amp_hi rises between codes %d and %d" \
+    $edge_below [expr {$edge_below + 1}] $trip_below [expr {$trip_below + 1}]]
+
 wave::figure edge_vdiff_v $edge
 wave::figure trip_vdiff_v $trip
 wave::figure trip_error_pct [expr {100.0 * ($trip - $edge) / $edge}]
-wave::figure edge_code [wave::at [dict get $data time] [dict get $data v(code)] $edge_time] %.0f
-wave::figure trip_code [wave::at [dict get $data time] [dict get $data v(code)] $trip_time] %.0f
-puts "finished in [expr {[clock seconds] - $started}] s"
+wave::figure edge_code [expr {$edge_below + 1}] %d
+wave::figure trip_code [expr {$trip_below + 1}] %d
+wave::figure trip_low_vdiff_v [dict get $readings $trip_below amplitude]
+wave::figure trip_high_vdiff_v [dict get $readings [expr {$trip_below + 1}] amplitude]
+wave::figure runs [dict size $readings] %d
+set seconds [expr {[clock seconds] - $started}]
+wave::figure peakdet_bench_s $seconds %d
+say "finished in $seconds s"

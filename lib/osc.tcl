@@ -1,6 +1,7 @@
 # Oscillator measurement
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] peakdet.tcl]
 
 namespace eval osc {
     namespace export coverage run_point run_points measure deck
@@ -26,6 +27,8 @@ namespace eval osc {
     variable drift_span 2e-9
     variable drift_limit 0.5
     variable steady_tries 2
+    # ngspice processes that one bench runs at once
+    variable width 2
     # .nodeset lines from one operating point, to spare every later deck the gmin stepping
     variable nodesets ""
     # "cells" runs the bias block and ldo A; "pins" puts ideal supplies on
@@ -222,7 +225,9 @@ proc osc::preset {point} {
 }
 
 # Write one deck that runs every point in turn, each to its own data file
-proc osc::deck {path header netlist points {kick ""} {nets {}}} {
+# probes pairs a column name with a vector that is not a node voltage, such as
+# a device's threshold or current; both go to the nets file with the nets.
+proc osc::deck {path header netlist points {kick ""} {nets {}} {probes {}}} {
     variable supplies
     variable settle
     variable window
@@ -247,6 +252,9 @@ proc osc::deck {path header netlist points {kick ""} {nets {}}} {
         lappend net_vectors v($net)
     }
     set saves {}
+    dict for {column vector} $probes {
+        lappend saves $vector
+    }
     foreach vector [concat $vectors $net_vectors] {
         if {[regexp {^v\((.*)\)$} $vector -> node]} {
             if {$node ni $saves} {
@@ -277,8 +285,12 @@ proc osc::deck {path header netlist points {kick ""} {nets {}}} {
         append text "tran $step $stop 0 $step\n"
         set file ${root}_$index.txt
         append text "wrdata $file [join $vectors]\n"
-        if {[llength $net_vectors]} {
-            append text "wrdata ${root}_${index}_nets.txt [join $net_vectors]\n"
+        dict for {column vector} $probes {
+            append text "let $column = $vector\n"
+        }
+        set columns [concat $net_vectors [dict keys $probes]]
+        if {[llength $columns]} {
+            append text "wrdata ${root}_${index}_nets.txt [join $columns]\n"
         }
         append text "destroy all\n"
         lappend files $file
@@ -541,13 +553,14 @@ proc osc::startup {dir header netlist point} {
         other_margin $other_gain other_mode $other modes_differential $differential modes_common $common]
 }
 
-# Run several decks at once, at most two ngspice processes
+# Run several decks at once, at most width ngspice processes
 proc osc::run_decks {decks} {
     variable library
+    variable width
     set pending $decks
     while {[llength $pending]} {
-        set batch [lrange $pending 0 1]
-        set pending [lrange $pending 2 end]
+        set batch [lrange $pending 0 [expr {$width - 1}]]
+        set pending [lrange $pending $width end]
         set pipes {}
         foreach deck $batch {
             set script "source [list [file join $library wave.tcl]]\nwave::run [list $deck]\n"
@@ -900,7 +913,7 @@ proc osc::device_stress {path devices t0 t1} {
 # Run points to steady state, each in its own deck, with the stress of every drain device
 # A point whose amplitude still drifts by more than the limit over the drift
 # span is run again for twice as long, up to the number of tries.
-proc osc::run_steady {dir header netlist points {name steady}} {
+proc osc::run_steady {dir header netlist points {name steady} {nets {}} {probes {}}} {
     variable steady_kick
     variable steady_stop
     variable steady_tries
@@ -909,9 +922,12 @@ proc osc::run_steady {dir header netlist points {name steady}} {
     variable window
     file mkdir $dir
 
-    set probe [subsystem $header $netlist]
-    set devices [drain_devices $probe]
-    set nets [device_nets $devices]
+    set devices [drain_devices [subsystem $header $netlist]]
+    foreach net [device_nets $devices] {
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
 
     set stops {}
     set waiting {}
@@ -928,7 +944,7 @@ proc osc::run_steady {dir header netlist points {name steady}} {
             dict set point settle [expr {[lindex $stops $index] - $window}]
             set kick [expr {[dict exists $point kick] ? [dict get $point kick] : $steady_kick}]
             set deck [file join $dir ${name}_${index}_$try.sp]
-            lappend files [lindex [deck $deck $header $netlist [list $point] $kick $nets] 0]
+            lappend files [lindex [deck $deck $header $netlist [list $point] $kick $nets $probes] 0]
             lappend decks $deck
         }
         puts "osc steady: try $try, [llength $decks] points to [join [lmap index $waiting {expr {[lindex $stops $index] * 1e9}}] {, }] ns"
@@ -945,7 +961,9 @@ proc osc::run_steady {dir header netlist points {name steady}} {
                 error "osc::run_steady: $file is too short for the drift span"
             }
             set t1 [lindex $stops $index]
-            set rows [device_stress [file rootname $file]_nets.txt $devices [expr {$t1 - $drift_span}] $t1]
+            dict set result data_file $file
+            dict set result nets_file [file rootname $file]_nets.txt
+            set rows [device_stress [dict get $result nets_file] $devices [expr {$t1 - $drift_span}] $t1]
             dict set result stress_rows $rows
             dict set result stress_devices [llength $rows]
             dict set result stress_max_v [lindex $rows 0 1]
@@ -1021,4 +1039,148 @@ proc osc::nodesets_outside {text instance} {
         }
     }
     return [string trimright $kept \n]\n
+}
+
+# Corner supply from a header's .param vdd
+proc osc::supply {header} {
+    set handle [open $header r]
+    set text [::read $handle]
+    close $handle
+    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $text -> vdd]} {
+        error "osc::supply: no .param vdd in $header"
+    }
+    return $vdd
+}
+
+# Start-up kick for a tail code, close to the coil current of its amplitude
+# The amplitude grows with the code up to the triode edge and little beyond,
+# so the kick stops at the top code's 0.13 V.
+proc osc::kick_for {code} {
+    return [expr {min(0.0025 * $code, 0.13)}]
+}
+
+# Run tail codes from steady state with the detector read at the end
+# point gives the band, fine code and vctrl. Returns one dict a code, the
+# run_steady figures with the peak detector's reading and the code added.
+proc osc::trial_runs {dir header netlist point codes {vdd ""}} {
+    variable drift_span
+    if {$vdd eq ""} {
+        set vdd [supply $header]
+    }
+    set points {}
+    foreach code $codes {
+        lappend points [dict merge $point [dict create tail $code kick [kick_for $code]]]
+    }
+    set folder [file join $dir tail_[join $codes _]]
+    set results [run_steady $folder $header $netlist $points tail $peakdet::nets $peakdet::probes]
+    set readings {}
+    foreach code $codes result $results {
+        set data [dict merge [wave::read [dict get $result data_file]] [wave::read [dict get $result nets_file]]]
+        set t1 [dict get $result stop_s]
+        set reading [peakdet::reading $data [expr {$t1 - $drift_span}] $t1 $vdd]
+        lappend readings [dict merge $result $reading [dict create code $code]]
+    }
+    return $readings
+}
+
+# Codes that the SAR may try next, down to depth tried bits
+# A bit whose trial lies under the minimum is kept without a trial, as in
+# amp_cal, and takes no depth.
+proc osc::sar_frontier {result mask min_code depth known} {
+    if {$mask == 0 || $depth == 0} {
+        return {}
+    }
+    set trial [expr {$result | $mask}]
+    set next [expr {$mask >> 1}]
+    if {$trial < $min_code} {
+        return [sar_frontier $trial $next $min_code $depth $known]
+    }
+    if {[dict exists $known $trial]} {
+        set after [expr {[dict get $known $trial] ? $result : $trial}]
+        return [sar_frontier $after $next $min_code $depth $known]
+    }
+    set codes [list $trial]
+    foreach after [list $trial $result] {
+        foreach code [sar_frontier $after $next $min_code [expr {$depth - 1}] $known] {
+            if {$code ni $codes} {
+                lappend codes $code
+            }
+        }
+    }
+    return $codes
+}
+
+# Amplitude SAR of the controller on bias[5:0], as amp_cal runs it
+# command is called with a list of tail codes and must return, for each, 1
+# when amp_hi was seen high and 0 when not. Each call asks for every code
+# that the next depth tried bits may need, so that its runs can go in
+# parallel; depth 1 asks for the controller's trials one at a time. A result
+# under min_code or at the top code sets cal_fail and returns default_code.
+proc osc::sar {command {depth 2} {min_code ""} {default_code ""}} {
+    variable min_tail_code
+    variable default_tail
+    if {$min_code eq ""} {
+        set min_code $min_tail_code
+    }
+    if {$default_code eq ""} {
+        set default_code $default_tail
+    }
+    set known [dict create]
+    set trials {}
+    set calls {}
+    set result 0
+    for {set mask 32} {$mask > 0} {set mask [expr {$mask >> 1}]} {
+        set trial [expr {$result | $mask}]
+        if {$trial < $min_code} {
+            set result $trial
+            continue
+        }
+        if {![dict exists $known $trial]} {
+            set codes [sar_frontier $result $mask $min_code $depth $known]
+            set answers [{*}$command $codes]
+            if {[llength $answers] != [llength $codes]} {
+                error "osc::sar: [llength $answers] answers for the [llength $codes] codes $codes"
+            }
+            foreach code $codes answer $answers {
+                if {$answer ni {0 1}} {
+                    error "osc::sar: the answer for code $code is '$answer', not 0 or 1"
+                }
+                dict set known $code $answer
+            }
+            lappend calls $codes
+        }
+        set tripped [dict get $known $trial]
+        lappend trials [list $trial $tripped]
+        if {!$tripped} {
+            set result $trial
+        }
+    }
+    set fail [expr {$result < $min_code || $result == 63}]
+    return [dict create code [expr {$fail ? $default_code : $result}] cal_fail $fail result $result \
+        trials $trials calls $calls]
+}
+
+# Tail code that the SAR reaches with the transistor peak detector
+# point gives coarse, fine and vctrl; every trial runs the oscillator with its
+# loads and peakdet from steady state through trial_runs. The result is the
+# dict of osc::sar with runs added, the trial_runs dict of every code run.
+# Call prepare_nodesets first, or every deck finds its operating point alone.
+proc osc::calibrated_code {dir header netlist point {depth 2}} {
+    variable calibration_runs
+    set calibration_runs [dict create]
+    set command [list apply {{dir header netlist point vdd codes} {
+        set answers {}
+        foreach reading [osc::trial_runs $dir $header $netlist $point $codes $vdd] {
+            dict set osc::calibration_runs [dict get $reading code] $reading
+            lappend answers [dict get $reading tripped]
+            puts [format "osc calibration: tail code %2d swings %.3f V, edge margin %+.3f V, amp_hi %s" \
+                [dict get $reading code] [dict get $reading amplitude] [dict get $reading margin] \
+                [expr {[dict get $reading tripped] ? "high" : "low"}]]
+            flush stdout
+        }
+        return $answers
+    }} $dir $header $netlist $point [supply $header]]
+    set search [sar $command $depth]
+    dict set search runs $calibration_runs
+    return $search
 }

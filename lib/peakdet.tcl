@@ -130,3 +130,178 @@ proc peakdet::edge_amplitude {rows t0} {
     }
     error "peakdet::edge_amplitude: the drains never reach the triode edge after $t0"
 }
+
+# Detector columns that a steady-state oscillator run must save
+# The sink takes half of the reference branch's current, because xmsink is
+# half as wide as xmnref, so the detector trips where its current reaches
+# half of the reference branch's.
+namespace eval peakdet {
+    variable probes {
+        vth_p @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[vth]
+        vth_n @m.xcore.xpair_n.msky130_fd_pr__nfet_01v8[vth]
+        detector_a @m.xpeakdet.xmdiode.msky130_fd_pr__pfet_01v8_lvt[id]
+        reference_a @m.xpeakdet.xmnref.msky130_fd_pr__nfet_01v8[id]
+    }
+    variable nets {amp_hi}
+    variable sink_share 0.5
+}
+
+# Read the detector at the end of a steady-state run
+# data holds the tank, drains, gates and the probes above. Over t0 to t1 it
+# gives the mean cycle amplitude, the least edge margin, whether amp_hi rose
+# above half of vdd at any sample, and the detector current over the sink's.
+proc peakdet::reading {data t0 t1 vdd} {
+    variable sink_share
+    foreach name {time v(amp_hi) detector_a reference_a} {
+        if {![dict exists $data $name]} {
+            error "peakdet::reading: no $name in the data"
+        }
+    }
+    set inside {}
+    foreach row [cycles $data] {
+        if {[lindex $row 0] >= $t0 && [lindex $row 0] <= $t1} {
+            lappend inside $row
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "peakdet::reading: fewer than two tank cycles between $t0 and $t1"
+    }
+    set sum 0.0
+    set margin Inf
+    foreach row $inside {
+        set sum [expr {$sum + [lindex $row 1]}]
+        set margin [expr {min($margin, [lindex $row 2])}]
+    }
+    set t [dict get $data time]
+    lassign [wave::extremes $t [dict get $data v(amp_hi)] $t0 $t1] low high
+    set detector [expr {abs([wave::mean $t [dict get $data detector_a] $t0 $t1])}]
+    set sink [expr {$sink_share * abs([wave::mean $t [dict get $data reference_a] $t0 $t1])}]
+    if {$sink <= 0} {
+        error "peakdet::reading: the reference draws no current"
+    }
+    return [dict create amplitude [expr {$sum / [llength $inside]}] margin $margin \
+        tripped [expr {$high > 0.5 * $vdd}] ratio [expr {$detector / $sink}]]
+}
+
+# Codes on either side of a change, as the last code without it and the first with it
+# feature is edge (margin at or below zero) or trip (amp_hi high); either end
+# is empty when no code read so far lies on that side.
+proc peakdet::bracket {readings feature} {
+    set below ""
+    set above ""
+    foreach code [lsort -integer [dict keys $readings]] {
+        set reading [dict get $readings $code]
+        if {$feature eq "edge"} {
+            set past [expr {[dict get $reading margin] <= 0}]
+        } elseif {$feature eq "trip"} {
+            set past [dict get $reading tripped]
+        } else {
+            error "peakdet::bracket: no feature '$feature'"
+        }
+        if {$past} {
+            if {$above eq ""} {
+                set above $code
+            }
+        } elseif {$above ne ""} {
+            error "peakdet::bracket: the $feature is passed at code $above but not at code $code above it"
+        } else {
+            set below $code
+        }
+    }
+    return [list $below $above]
+}
+
+# Value whose sign change marks a feature: minus the margin, or the log of the current ratio
+proc peakdet::level {reading feature} {
+    if {$feature eq "edge"} {
+        return [expr {-[dict get $reading margin]}]
+    }
+    set ratio [dict get $reading ratio]
+    if {$ratio <= 0} {
+        return -50.0
+    }
+    return [expr {log($ratio)}]
+}
+
+# Codes to run next so that both the edge and the trip lie between neighbouring codes
+# Each feature's crossing is estimated from a straight line through the
+# nearest codes read, and the two codes around the estimate are proposed.
+proc peakdet::next_codes {readings lowest highest} {
+    if {[dict size $readings] == 0} {
+        error "peakdet::next_codes: no code has been read"
+    }
+    set codes {}
+    foreach feature {edge trip} {
+        lassign [bracket $readings $feature] below above
+        if {$below ne "" && $above ne ""} {
+            if {$above == $below + 1} {
+                continue
+            }
+            set first $below
+            set second $above
+            set floor [expr {$below + 1}]
+            set ceiling [expr {$above - 1}]
+        } elseif {$below ne ""} {
+            if {$below >= $highest} {
+                error "peakdet::next_codes: no $feature up to code $highest"
+            }
+            set read [lsort -integer [dict keys $readings]]
+            set second $below
+            set first [expr {[llength $read] > 1 ? [lindex $read end-1] : ""}]
+            set floor [expr {$below + 1}]
+            set ceiling $highest
+        } else {
+            if {$above <= $lowest} {
+                error "peakdet::next_codes: the $feature is already passed at code $lowest"
+            }
+            set read [lsort -integer [dict keys $readings]]
+            set first $above
+            set second [expr {[llength $read] > 1 ? [lindex $read 1] : ""}]
+            set floor $lowest
+            set ceiling [expr {$above - 1}]
+        }
+
+        # Estimate the crossing, or step by eight from a lone code
+        if {$first eq "" || $second eq ""} {
+            set guess [expr {$below ne "" ? $below + 8 : $above - 8}]
+        } else {
+            set level_first [level [dict get $readings $first] $feature]
+            set level_second [level [dict get $readings $second] $feature]
+            if {$level_second == $level_first} {
+                set guess [expr {0.5 * ($floor + $ceiling)}]
+            } else {
+                set guess [expr {$first + ($second - $first) * $level_first / ($level_first - $level_second)}]
+            }
+        }
+        set guess [expr {min(max($guess, $floor), $ceiling)}]
+        foreach code [list [expr {int(floor($guess))}] [expr {int(floor($guess)) + 1}]] {
+            set code [expr {min(max($code, $floor), $ceiling)}]
+            if {![dict exists $readings $code] && $code ni $codes} {
+                lappend codes $code
+            }
+        }
+    }
+    return [lsort -integer $codes]
+}
+
+# Tank amplitude where a feature crosses between its neighbouring codes
+# Returns the lower code, the amplitude and the fraction of the way from the
+# lower code's level to the upper's, which lies outside 0 to 1 only when the
+# detector's current and amp_hi disagree.
+proc peakdet::crossing {readings feature} {
+    lassign [bracket $readings $feature] below above
+    if {$below eq "" || $above eq "" || $above != $below + 1} {
+        error "peakdet::crossing: the $feature does not lie between neighbouring codes"
+    }
+    set low [dict get $readings $below]
+    set high [dict get $readings $above]
+    set level_low [level $low $feature]
+    set level_high [level $high $feature]
+    set fraction [expr {$level_high == $level_low ? 0.5 : -$level_low / ($level_high - $level_low)}]
+
+    # Keep the trip between its codes, because amp_hi places it there whatever the current says
+    set placed [expr {min(max($fraction, 0.0), 1.0)}]
+    set amplitude_low [dict get $low amplitude]
+    set amplitude_high [dict get $high amplitude]
+    return [list $below [expr {$amplitude_low + $placed * ($amplitude_high - $amplitude_low)}] $fraction]
+}

@@ -395,4 +395,78 @@ foreach name {osc_measure.txt osc_garbled.txt osc_loop.txt osc_loop_garbled.txt 
     file delete -force [file join $cases $name]
 }
 
+# Amplitude SAR, with a stand-in detector that trips from a known code up
+
+# Answer for each code whether it trips, and keep every call
+proc stand_in {trip codes} {
+    lappend ::asked $codes
+    lmap code $codes {expr {$code >= $trip}}
+}
+
+proc search {trip {depth 2}} {
+    set ::asked {}
+    osc::sar [list stand_in $trip] $depth
+}
+
+test sar-middle "a detector that trips from code 45 leaves code 44" -body {
+    set result [search 45]
+    list [dict get $result code] [dict get $result cal_fail]
+} -result {44 0}
+
+test sar-low "a detector that trips from code 30 leaves code 29" -body {
+    set result [search 30]
+    list [dict get $result code] [dict get $result cal_fail]
+} -result {29 0}
+
+test sar-trials "one bit at a time the trials are those of amp_cal" -body {
+    dict get [search 45 1] trials
+} -result {{32 0} {48 1} {40 0} {44 0} {46 1} {45 1}}
+
+test sar-lookahead "looking two bits ahead gives the same code in half the calls" -body {
+    set one [search 37 1]
+    set calls_one [llength $::asked]
+    set two [search 37 2]
+    list [dict get $one code] [dict get $two code] $calls_one [llength $::asked] [dict get $one trials] [dict get $two trials]
+} -result {36 36 6 3 {{32 0} {48 1} {40 1} {36 0} {38 1} {37 1}} {{32 0} {48 1} {40 1} {36 0} {38 1} {37 1}}}
+
+test sar-minimum "codes under the minimum are kept untried" -body {
+    set result [search 27 1]
+    list [dict get $result code] [dict get $result trials] [lsort -integer -unique [concat {*}$::asked]]
+} -result {26 {{32 1} {24 0} {28 1} {26 0} {27 1}} {24 26 27 28 32}}
+
+test sar-never-trips "a detector that never trips ends at the top code and falls back" -body {
+    set result [search 64]
+    list [dict get $result result] [dict get $result code] [dict get $result cal_fail]
+} -result {63 40 1}
+
+test sar-always-trips "a detector that always trips ends under the minimum and falls back" -body {
+    set result [search 0]
+    list [dict get $result result] [dict get $result code] [dict get $result cal_fail]
+} -result {23 40 1}
+
+test sar-lowest "a detector that trips from code 25 leaves the minimum code" -body {
+    set result [search 25 3]
+    list [dict get $result code] [dict get $result cal_fail]
+} -result {24 0}
+
+test sar-short-answer "an answer list of the wrong length fails" -body {
+    osc::sar {apply {{codes} {return 0}}} 2
+} -returnCodes error -match glob -result "*1 answers for the 3 codes*"
+
+test sar-garbled-answer "an answer that is not 0 or 1 fails" -body {
+    osc::sar {apply {{codes} {lmap code $codes {expr {"high"}}}}} 1
+} -returnCodes error -match glob -result "*is 'high', not 0 or 1*"
+
+test kick-scales "the kick follows the code up to the top code's" -body {
+    list [osc::kick_for 40] [osc::kick_for 63]
+} -result {0.1 0.13}
+
+test supply-read "the corner supply comes from the header" -body {
+    osc::supply [write_file [file join $cases header_vdd.spice] "* ss\n.param vdd = 1.71\n"]
+} -result 1.71
+
+test supply-missing "a header without vdd fails" -body {
+    osc::supply [write_file [file join $cases header_none.spice] "* ss\n.param temp=125\n"]
+} -returnCodes error -match glob -result "*no .param vdd*"
+
 cleanupTests

@@ -117,4 +117,131 @@ test cycles-flat "a tank that does not swing fails" -body {
     peakdet::cycles $data
 } -returnCodes error -match glob -result "*fewer than two whole cycles*"
 
+# Steady-state readings
+
+# Make a steady run of a given amplitude with the detector's columns
+proc steady {amplitude detector_ua reference_ua amp_hi_high} {
+    set data [ramp $amplitude $amplitude 3e-9]
+    set count [llength [dict get $data time]]
+    dict set data detector_a [lrepeat $count [expr {-1e-6 * $detector_ua}]]
+    dict set data reference_a [lrepeat $count [expr {1e-6 * $reference_ua}]]
+    set amp_hi {}
+    foreach time [dict get $data time] {
+        lappend amp_hi [expr {$amp_hi_high && $time > 2.9e-9 ? 1.8 : 0.0}]
+    }
+    dict set data v(amp_hi) $amp_hi
+    return $data
+}
+
+test reading-known "a steady run gives its amplitude, margin, current ratio and amp_hi" -body {
+    set reading [peakdet::reading [steady 1.5 0.5 2.0 0] 1e-9 3e-9 1.8]
+    list [expr {abs([dict get $reading amplitude] - 3.0) < 0.01}] [expr {abs([dict get $reading margin] - 0.1) < 0.005}] \
+        [format %.3f [dict get $reading ratio]] [dict get $reading tripped]
+} -result {1 1 0.500 0}
+
+test reading-trip-late "amp_hi high for the last sample of the window counts" -body {
+    dict get [peakdet::reading [steady 1.5 0.5 2.0 1] 1e-9 3e-9 1.8] tripped
+} -result 1
+
+test reading-half-vdd "amp_hi at 1.0 V is high on 1.8 V and low on 2.4 V" -body {
+    set data [steady 1.5 0.5 2.0 1]
+    dict set data v(amp_hi) [lmap value [dict get $data v(amp_hi)] {expr {$value > 0 ? 1.0 : 0.0}}]
+    list [dict get [peakdet::reading $data 1e-9 3e-9 1.8] tripped] [dict get [peakdet::reading $data 1e-9 3e-9 2.4] tripped]
+} -result {1 0}
+
+test reading-missing "a run without the detector current fails" -body {
+    set data [steady 1.5 0.5 2.0 0]
+    dict unset data detector_a
+    peakdet::reading $data 1e-9 3e-9 1.8
+} -returnCodes error -match glob -result "*no detector_a*"
+
+test reading-no-reference "a reference that draws nothing fails" -body {
+    peakdet::reading [steady 1.5 0.5 0.0 0] 1e-9 3e-9 1.8
+} -returnCodes error -match glob -result "*draws no current*"
+
+# Search over tail codes, with a stand-in oscillator
+# The amplitude is 0.04 V a code, the margin falls through zero at code 44.25
+# and the detector's current reaches the sink's at code 46.5.
+proc stand_in {code {edge 44.25} {trip 46.5}} {
+    dict create amplitude [expr {0.04 * $code}] margin [expr {0.02 * ($edge - $code)}] \
+        ratio [expr {exp(0.5 * ($code - $trip))}] tripped [expr {$code >= $trip}]
+}
+
+proc read_codes {codes args} {
+    set readings [dict create]
+    foreach code $codes {
+        dict set readings $code [stand_in $code {*}$args]
+    }
+    return $readings
+}
+
+test next-from-two "two codes below both lead to the codes around each crossing" -body {
+    peakdet::next_codes [read_codes {36 40}] 16 63
+} -result {44 45 46 47}
+
+test next-inside "codes on both sides lead to the codes around each crossing" -body {
+    peakdet::next_codes [read_codes {36 52}] 16 63
+} -result {44 45 46 47}
+
+test next-from-above "two codes above both lead down to the crossings" -body {
+    peakdet::next_codes [read_codes {52 56}] 16 63
+} -result {44 45 46 47}
+
+test next-done "nothing is left once both lie between neighbouring codes" -body {
+    peakdet::next_codes [read_codes {36 44 45 46 47 52}] 16 63
+} -result {}
+
+test next-lone "a lone code below steps up by eight" -body {
+    peakdet::next_codes [read_codes {30}] 16 63
+} -result {38 39}
+
+test next-clipped "an estimate past the top code is held at the top code" -body {
+    peakdet::next_codes [read_codes {36 40} 70 75] 16 63
+} -result 63
+
+test next-never "no edge up to the top code fails" -body {
+    peakdet::next_codes [read_codes {40 63} 70 75] 16 63
+} -returnCodes error -match glob -result "*no edge up to code 63*"
+
+test next-already "an edge passed at the lowest code fails" -body {
+    peakdet::next_codes [read_codes {16 30} 10 12] 16 63
+} -returnCodes error -match glob -result "*already passed at code 16*"
+
+test next-none "an empty set of readings fails" -body {
+    peakdet::next_codes {} 16 63
+} -returnCodes error -match glob -result "*no code has been read*"
+
+test bracket-order "the bracket is the same whatever order the codes were read in" -body {
+    set forward [read_codes {36 44 45 52}]
+    set backward [read_codes {52 45 44 36}]
+    list [peakdet::bracket $forward edge] [peakdet::bracket $backward edge] [peakdet::bracket $backward trip]
+} -result {{44 45} {44 45} {45 52}}
+
+test bracket-out-of-order "a code past the edge below one short of it fails" -body {
+    set readings [read_codes {40 44}]
+    dict set readings 40 margin -0.1
+    peakdet::bracket $readings edge
+} -returnCodes error -match glob -result "*passed at code 40 but not at code 44*"
+
+test crossing-edge "the edge amplitude is interpolated on the margin" -body {
+    lassign [peakdet::crossing [read_codes {44 45 46 47}] edge] below amplitude fraction
+    list $below [format %.3f $amplitude] [format %.2f $fraction]
+} -result {44 1.770 0.25}
+
+test crossing-trip "the trip amplitude is interpolated on the log of the current ratio" -body {
+    lassign [peakdet::crossing [read_codes {44 45 46 47}] trip] below amplitude fraction
+    list $below [format %.3f $amplitude] [format %.2f $fraction]
+} -result {46 1.860 0.50}
+
+test crossing-held "a current crossing outside the amp_hi codes is held at the nearer code" -body {
+    set readings [read_codes {46 47}]
+    dict set readings 46 ratio 1.2
+    lassign [peakdet::crossing $readings trip] below amplitude fraction
+    list $below [format %.3f $amplitude] [expr {$fraction < 0}]
+} -result {46 1.840 1}
+
+test crossing-wide "a crossing between codes that are not neighbours fails" -body {
+    peakdet::crossing [read_codes {40 50}] edge
+} -returnCodes error -match glob -result "*not lie between neighbouring codes*"
+
 cleanupTests

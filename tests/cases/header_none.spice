@@ -1,0 +1,2 @@
+* ss
+.param temp=125
