@@ -83,8 +83,9 @@ lassign $steady default top
 
 # Find the code that the SAR reaches with the transistor detector
 say "amplitude SAR on transistors"
+# Its trials step at 8 ps, which puts the sampled peaks within 0.5% of the swing.
 if {[catch {osc::calibrated_code [file join $dir calibration] $header $netlist \
-        [dict remove $default_point tail]} calibration]} {
+        [dict merge [dict remove $default_point tail] [dict create step 8e-12]]} calibration]} {
     fail $calibration
 }
 set calibrated_code [dict get $calibration code]

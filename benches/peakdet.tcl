@@ -29,9 +29,10 @@ proc say {message} {
 
 # Run up to four codes at once, each from steady state
 # Every code is a run of its own, because vgate's replica filter (about
-# 100 kOhm and 2 pF) cannot follow a code that changes within a run.
+# 100 kOhm and 2 pF) cannot follow a code that changes within a run. A step
+# of 8 ps puts the sampled peaks within 0.5% of the swing.
 set osc::width 4
-set point [dict create coarse $osc::default_coarse fine $osc::default_fine vctrl 0.9]
+set point [dict create coarse $osc::default_coarse fine $osc::default_fine vctrl 0.9 step 8e-12]
 set lowest 16
 set highest 63
 set rounds 5
@@ -44,7 +45,7 @@ if {[catch {osc::prepare_nodesets [file join $dir nodes] $header $netlist \
 
 # Close in on the edge and the trip until each lies between neighbouring codes
 set readings [dict create]
-set codes {36 48}
+set codes {28 36 44}
 for {set round 1} {[llength $codes]} {incr round} {
     if {$round > $rounds} {
         fail "the edge and the trip are not between neighbouring codes after $rounds rounds"

@@ -273,6 +273,7 @@ proc osc::deck {path header netlist points {kick ""} {nets {}} {probes {}}} {
     set files {}
     set index 0
     foreach point $points {
+        set point_step [expr {[dict exists $point step] ? [dict get $point step] : $step}]
         set stop [expr {$settle + $window}]
         if {[dict exists $point settle]} {
             set stop [expr {[dict get $point settle] + $window}]
@@ -282,7 +283,7 @@ proc osc::deck {path header netlist points {kick ""} {nets {}} {probes {}}} {
             # With ideal supplies ngspice drops the .ic kick unless an op comes first
             append text "op\n"
         }
-        append text "tran $step $stop 0 $step\n"
+        append text "tran $point_step $stop 0 $point_step\n"
         set file ${root}_$index.txt
         append text "wrdata $file [join $vectors]\n"
         dict for {column vector} $probes {

@@ -273,6 +273,11 @@ proc peakdet::next_codes {readings lowest highest} {
                 set guess [expr {$first + ($second - $first) * $level_first / ($level_first - $level_second)}]
             }
         }
+        # Step at most eight codes past the codes read, because the current ratio bends
+        if {$below eq "" || $above eq ""} {
+            set nearest [expr {$below ne "" ? $below : $above}]
+            set guess [expr {min(max($guess, $nearest - 8), $nearest + 8)}]
+        }
         set guess [expr {min(max($guess, $floor), $ceiling)}]
         foreach code [list [expr {int(floor($guess))}] [expr {int(floor($guess)) + 1}]] {
             set code [expr {min(max($code, $floor), $ceiling)}]

@@ -195,8 +195,16 @@ test next-lone "a lone code below steps up by eight" -body {
     peakdet::next_codes [read_codes {30}] 16 63
 } -result {38 39}
 
-test next-clipped "an estimate past the top code is held at the top code" -body {
+test next-far "an estimate far past the codes read steps eight codes" -body {
     peakdet::next_codes [read_codes {36 40} 70 75] 16 63
+} -result {48 49}
+
+test next-far-down "a far estimate below steps eight codes down" -body {
+    peakdet::next_codes [read_codes {40 44} 20 18] 16 63
+} -result {32 33}
+
+test next-clipped "an estimate past the top code is held at the top code" -body {
+    peakdet::next_codes [read_codes {50 58} 70 75] 16 63
 } -result 63
 
 test next-never "no edge up to the top code fails" -body {
