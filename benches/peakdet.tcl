@@ -66,27 +66,32 @@ for {set round 1} {[llength $codes]} {incr round} {
     }
 }
 
-# Read the edge and the trip between their codes
+# Read the edge on the margin, and the trip as the codes around amp_hi's rise
+# The trip is known only to lie between the amplitudes of those two codes, so
+# its error is taken at the end farther from the edge.
 if {[catch {
     lassign [peakdet::crossing $readings edge] edge_below edge
-    lassign [peakdet::crossing $readings trip] trip_below trip fraction
+    lassign [peakdet::bracket $readings trip] trip_below trip_above
 } message]} {
     fail $message
 }
-if {$fraction < 0 || $fraction > 1} {
-    puts [format "note: the detector current crosses the sink's %.2f of the way from code %d to %d, outside the codes where amp_hi rises" \
-        $fraction $trip_below [expr {$trip_below + 1}]]
-}
 puts [format "edge between codes %d and %d, amp_hi rises between codes %d and %d" \
-    $edge_below [expr {$edge_below + 1}] $trip_below [expr {$trip_below + 1}]]
+    $edge_below [expr {$edge_below + 1}] $trip_below $trip_above]
+set trip_low [dict get $readings $trip_below amplitude]
+set trip_high [dict get $readings $trip_above amplitude]
+if {[catch {peakdet::trip_error $edge $trip_low $trip_high} errors]} {
+    fail $errors
+}
+lassign $errors error_low error_high error_worst
 
 wave::figure edge_vdiff_v $edge
-wave::figure trip_vdiff_v $trip
-wave::figure trip_error_pct [expr {100.0 * ($trip - $edge) / $edge}]
+wave::figure trip_low_vdiff_v $trip_low
+wave::figure trip_high_vdiff_v $trip_high
+wave::figure trip_error_low_pct $error_low
+wave::figure trip_error_high_pct $error_high
+wave::figure trip_error_pct $error_worst
 wave::figure edge_code [expr {$edge_below + 1}] %d
-wave::figure trip_code [expr {$trip_below + 1}] %d
-wave::figure trip_low_vdiff_v [dict get $readings $trip_below amplitude]
-wave::figure trip_high_vdiff_v [dict get $readings [expr {$trip_below + 1}] amplitude]
+wave::figure trip_code $trip_above %d
 wave::figure runs [dict size $readings] %d
 set seconds [expr {[clock seconds] - $started}]
 wave::figure peakdet_bench_s $seconds %d

@@ -290,9 +290,7 @@ proc peakdet::next_codes {readings lowest highest} {
 }
 
 # Tank amplitude where a feature crosses between its neighbouring codes
-# Returns the lower code, the amplitude and the fraction of the way from the
-# lower code's level to the upper's, which lies outside 0 to 1 only when the
-# detector's current and amp_hi disagree.
+# Returns the lower code and the amplitude, interpolated on the feature's level.
 proc peakdet::crossing {readings feature} {
     lassign [bracket $readings $feature] below above
     if {$below eq "" || $above eq "" || $above != $below + 1} {
@@ -303,10 +301,20 @@ proc peakdet::crossing {readings feature} {
     set level_low [level $low $feature]
     set level_high [level $high $feature]
     set fraction [expr {$level_high == $level_low ? 0.5 : -$level_low / ($level_high - $level_low)}]
-
-    # Keep the trip between its codes, because amp_hi places it there whatever the current says
-    set placed [expr {min(max($fraction, 0.0), 1.0)}]
     set amplitude_low [dict get $low amplitude]
     set amplitude_high [dict get $high amplitude]
-    return [list $below [expr {$amplitude_low + $placed * ($amplitude_high - $amplitude_low)}] $fraction]
+    return [list $below [expr {$amplitude_low + $fraction * ($amplitude_high - $amplitude_low)}]]
+}
+
+# Errors of the trip's two amplitudes against the edge, in percent, and the larger of them
+proc peakdet::trip_error {edge low high} {
+    if {$edge <= 0} {
+        error "peakdet::trip_error: edge amplitude $edge is not positive"
+    }
+    if {$low > $high} {
+        error "peakdet::trip_error: the lower code swings more ($low V) than the upper ($high V)"
+    }
+    set error_low [expr {100.0 * ($low - $edge) / $edge}]
+    set error_high [expr {100.0 * ($high - $edge) / $edge}]
+    return [list $error_low $error_high [expr {abs($error_low) > abs($error_high) ? $error_low : $error_high}]]
 }

@@ -232,24 +232,33 @@ test bracket-out-of-order "a code past the edge below one short of it fails" -bo
 } -returnCodes error -match glob -result "*passed at code 40 but not at code 44*"
 
 test crossing-edge "the edge amplitude is interpolated on the margin" -body {
-    lassign [peakdet::crossing [read_codes {44 45 46 47}] edge] below amplitude fraction
-    list $below [format %.3f $amplitude] [format %.2f $fraction]
-} -result {44 1.770 0.25}
+    lassign [peakdet::crossing [read_codes {44 45 46 47}] edge] below amplitude
+    list $below [format %.3f $amplitude]
+} -result {44 1.770}
 
-test crossing-trip "the trip amplitude is interpolated on the log of the current ratio" -body {
-    lassign [peakdet::crossing [read_codes {44 45 46 47}] trip] below amplitude fraction
-    list $below [format %.3f $amplitude] [format %.2f $fraction]
-} -result {46 1.860 0.50}
-
-test crossing-held "a current crossing outside the amp_hi codes is held at the nearer code" -body {
-    set readings [read_codes {46 47}]
-    dict set readings 46 ratio 1.2
-    lassign [peakdet::crossing $readings trip] below amplitude fraction
-    list $below [format %.3f $amplitude] [expr {$fraction < 0}]
-} -result {46 1.840 1}
+test crossing-trip "the current ratio is interpolated on its log" -body {
+    lassign [peakdet::crossing [read_codes {44 45 46 47}] trip] below amplitude
+    list $below [format %.3f $amplitude]
+} -result {46 1.860}
 
 test crossing-wide "a crossing between codes that are not neighbours fails" -body {
     peakdet::crossing [read_codes {40 50}] edge
 } -returnCodes error -match glob -result "*not lie between neighbouring codes*"
+
+test trip-error-below "a trip below the edge is judged at its lower code" -body {
+    lmap value [peakdet::trip_error 1.6 1.5 1.58] {format %.2f $value}
+} -result {-6.25 -1.25 -6.25}
+
+test trip-error-above "a trip above the edge is judged at its upper code" -body {
+    lmap value [peakdet::trip_error 1.6 1.62 1.7] {format %.2f $value}
+} -result {1.25 6.25 6.25}
+
+test trip-error-across "a trip across the edge is judged at the farther end" -body {
+    lmap value [peakdet::trip_error 1.6 1.52 1.65] {format %.2f $value}
+} -result {-5.00 3.12 -5.00}
+
+test trip-error-order "codes in the wrong order fail" -body {
+    peakdet::trip_error 1.6 1.7 1.5
+} -returnCodes error -match glob -result "*lower code swings more*"
 
 cleanupTests
