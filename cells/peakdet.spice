@@ -5,14 +5,13 @@
 * Gate replicas
 * Each replica takes its own divider from the tank, crossed like the core's gate
 * transformer so that rep_p follows gate_p, because the drains' ratio to the
-* tank moves with the fine code. The replica swings about a fifth more than the
-* gate. At the edge that lifts its peak by about 90 mV, which is what the
-* detector needs over the pair's threshold: the body effect of the drain's
-* level, and the overdrive to reach the reference current.
-xctop_p tank_n rep_p sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 65 fF, so the replica swings about a fifth more than the gate
-xctop_n tank_p rep_n sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ as xctop_p
-xcbot_p rep_p vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 50 fF, sets the replica's ratio with xctop_p and the detector's gate
-xcbot_n rep_n vss sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ as xcbot_p
+* tank moves with the fine code. The replica swings about as much as the gate,
+* because the wide detector already draws the reference current below its
+* threshold, which offsets the body effect of the drain's level.
+xctop_p tank_n rep_p sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56 fF, with the detector's gate about 34 fF, the replica swings as the gate
+xctop_n tank_p rep_n sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ as xctop_p
+xcbot_p rep_p vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ 68 fF, sets the replica's ratio with xctop_p and the detector's gate
+xcbot_n rep_n vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ as xcbot_p
 xrrep_p rep_p vgate vss sky130_fd_pr__res_high_po_0p35 l=20 $ 22 kOhm, as the core's gate bias
 xrrep_n rep_n vgate vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrrep_p
 
