@@ -155,17 +155,10 @@ close $handle
 set stress_blocks {xcore core xdiv_first div xdiv_dummy dummy xoutbuf outbuf xpeakdet peakdet}
 set stress_limit 1.98
 foreach {label result} $stress_runs {
-    set worst_of [dict create]
-    set over 0
-    foreach row [dict get $result stress_rows] {
-        set block [lindex [split [lindex $row 0] .] 0]
-        if {![dict exists $worst_of $block]} {
-            dict set worst_of $block $row
-        }
-        if {[lindex $row 1] > $stress_limit} {
-            incr over
-        }
+    if {[catch {osc::block_stress [dict get $result stress_rows] $stress_limit} found]} {
+        fail $found
     }
+    lassign $found worst_of over
     dict set over_of $label $over
     dict set worst_by_run $label $worst_of
     dict for {block row} $worst_of {

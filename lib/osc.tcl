@@ -1185,3 +1185,24 @@ proc osc::calibrated_code {dir header netlist point {depth 2}} {
     dict set search runs $calibration_runs
     return $search
 }
+
+# Worst device of each top-level block among stress rows, and how many rows exceed a limit
+# Returns a dict of block to its worst row, and the count.
+proc osc::block_stress {rows limit} {
+    set worst_of [dict create]
+    set over 0
+    foreach row $rows {
+        lassign $row device value
+        if {![string is double -strict $value]} {
+            error "osc::block_stress: $device has no stress value ($value)"
+        }
+        set block [lindex [split $device .] 0]
+        if {![dict exists $worst_of $block] || $value > [lindex [dict get $worst_of $block] 1]} {
+            dict set worst_of $block $row
+        }
+        if {$value > $limit} {
+            incr over
+        }
+    }
+    return [list $worst_of $over]
+}

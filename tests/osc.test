@@ -469,4 +469,20 @@ test supply-missing "a header without vdd fails" -body {
     osc::supply [write_file [file join $cases header_none.spice] "* ss\n.param temp=125\n"]
 } -returnCodes error -match glob -result "*no .param vdd*"
 
+test block-stress-worst "each block keeps its worst device, whatever the order" -body {
+    set rows {{xcore.xpair_p 1.70} {xdiv_first.xmn1 1.20} {xcore.xsw_c0 1.99} {xdiv_first.xmp1 1.50}}
+    lassign [osc::block_stress $rows 1.98] forward over_forward
+    lassign [osc::block_stress [lreverse $rows] 1.98] backward over_backward
+    list [dict get $forward xcore] [dict get $forward xdiv_first] [dict get $backward xcore] \
+        [dict get $backward xdiv_first] $over_forward $over_backward
+} -result {{xcore.xsw_c0 1.99} {xdiv_first.xmp1 1.50} {xcore.xsw_c0 1.99} {xdiv_first.xmp1 1.50} 1 1}
+
+test block-stress-limit "a device exactly at the limit is not over it" -body {
+    lindex [osc::block_stress {{xcore.a 1.98} {xcore.b 2.10} {xpeakdet.c 2.00}} 1.98] 1
+} -result 2
+
+test block-stress-garbled "a row without a number fails" -body {
+    osc::block_stress {{xcore.a high}} 1.98
+} -returnCodes error -match glob -result "*no stress value*"
+
 cleanupTests
