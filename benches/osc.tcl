@@ -252,17 +252,14 @@ puts "worst device at the top code: [dict get $top stress_worst]"
 wave::figure calibrated_code $calibrated_code %d
 wave::figure cal_fail [dict get $calibration cal_fail] %d
 wave::figure calibration_runs [dict size [dict get $calibration runs]] %d
-wave::figure tank_vdiff_cal_v [dict get $calibrated tank_vdiff_v]
-wave::figure tank_drift_cal_pct [dict get $calibrated tank_drift_pct]
-wave::figure edge_margin_cal_v [dict get $calibrated margin]
-wave::figure tail_cal_ma [dict get $calibrated tail_ma]
-wave::figure vdd_osc_cal_v [dict get $calibrated vdd_osc_v]
-wave::figure vgd_cal_v [dict get $calibrated vgd_max_v]
-wave::figure vds_cal_v [dict get $calibrated vds_max_v]
-wave::figure drain_peak_cal_v [dict get $calibrated drain_peak_v]
-wave::figure vjunction_cal_v [dict get $calibrated vjunction_max_v]
-wave::figure vswitch_cal_v [dict get $calibrated vswitch_max_v]
-wave::figure drain_stress_cal_v [dict get $calibrated stress_max_v]
+foreach {name key} {
+    tank_vdiff_cal_v tank_vdiff_v tank_drift_cal_pct tank_drift_pct edge_margin_cal_v margin
+    tail_cal_ma tail_ma vdd_osc_cal_v vdd_osc_v vgd_cal_v vgd_max_v vds_cal_v vds_max_v
+    drain_peak_cal_v drain_peak_v vjunction_cal_v vjunction_max_v vswitch_cal_v vswitch_max_v
+    drain_stress_cal_v stress_max_v
+} {
+    wave::figure $name [dict get $calibrated $key]
+}
 wave::figure drain_stress_over_cal [dict get $over_of calibrated] %d
 puts "worst device at the calibrated code: [dict get $calibrated stress_worst]"
 
