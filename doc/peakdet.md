@@ -9,17 +9,17 @@ falls to the highest gate voltage minus the pair's threshold. amp_hi is then hig
 The pair's gates lie inside osc_core, so peakdet makes its own copy of each gate from the tank through a MIM
 divider, crossed as in the core and biased from vgate through 22 kOhm. A copy taken from the drains would follow
 the fine code, because the fine bank sits on the drains and moves their ratio to the tank. Only MIM capacitors
-touch the tank, and the two dividers load each tank side with about 30 fF.
+touch the tank, and the two dividers load each tank side with about 36 fF.
 
 Each detector is an NMOS of the pair's flavour and length with its source on a drain and its gate on the copy of
 that side's gate. It conducts near the drain's minimum once the gate-drain voltage nears a threshold. The two
-detectors share a drain (dsum) that a low-Vt PMOS diode on vdd_osc holds near 0.8 V, above the drain's lowest
-level, so only the gate-drain voltage sets their current. A mirror compares that current with a 1 uA reference,
-and a level shifter turns the result into amp_hi on vdd.
+detectors share a drain (dsum) that a low-Vt PMOS diode on vdd_osc holds above the drain's lowest level, so only
+the gate-drain voltage sets their current. A mirror compares that current with a 1 uA sink, and a level shifter
+turns the result into amp_hi on vdd.
 
-A detector's threshold carries the body effect of the drain's level, and it needs some overdrive to reach the
-reference, so it would trip late if its gate copy were exact. The copy therefore swings about a fifth more than
-the gate, which moves the trip by about 90 mV of gate-drain voltage at the edge.
+A detector's threshold carries the body effect of the drain's level, but the detector is wide and draws the
+sink's current well below its threshold. The two about cancel, so the copy swings as much as the gate (0.36 of
+the single-ended tank swing).
 
 | Port | Direction | Domain | Meaning |
 |---|---|---|---|
@@ -32,35 +32,103 @@ the gate, which moves the trip by about 90 mV of gate-drain voltage at the edge.
 
 ## Bench
 
-The peakdet bench (benches/peakdet.tcl, deck benches/peakdet.sp) runs the oscillator with its coil, choke,
-tail, bias block, both regulators and every load on the drains, on coarse band 8 and fine code 4 with vctrl at
-0.9 V. It holds the tail code at 20 for 5 ns and then raises it by one code every nanosecond to 56, and reads both
-results from the same run. For every tank cycle it takes the differential amplitude and the edge margin, which
+The peakdet bench (benches/peakdet.tcl) runs the oscillator with its coil, choke, tail, bias block, both
+regulators and every load on the drains, on coarse band 8 and fine code 4 with vctrl at 0.9 V. Each tail code is
+a run of its own that starts from the operating point of that code, with a kick near its amplitude, and lasts
+20 ns at an 8 ps step. A code cannot change within a run, because vgate comes through the replica's gate filter
+(about 100 kOhm and 2 pF) and would lag the code by hundreds of nanoseconds. Every figure is read over the last
+2 ns, where the swing moves by less than 0.5%.
+
+Each run gives the differential amplitude, the edge margin and whether amp_hi rose above half of vdd. The margin
 is min(Vd) minus max(Vg) plus the pair's threshold as the kit's model reports it at the instant of max(Vg), on
-the worse side. The edge amplitude (edge_vdiff_v) is where the margin first falls through zero, and the trip
-amplitude (trip_vdiff_v) is the amplitude when amp_hi first rises through half of vdd. trip_error_pct is their
-difference over the edge amplitude and must lie within 10%. You can run it with `make peakdet`, or open the deck
-in a run folder and run it by hand.
+the worse side. The bench starts at codes 28, 36 and 44 and runs up to four codes at a time, chosen from straight
+lines through the codes already read, until both the edge and the rise of amp_hi lie between neighbouring codes.
+
+| Figure | Meaning |
+|---|---|
+| edge_vdiff_v | Amplitude where the margin falls through zero, interpolated between its two codes |
+| trip_low_vdiff_v, trip_high_vdiff_v | Amplitudes of the last code with amp_hi low and the first with amp_hi high |
+| trip_error_low_pct, trip_error_high_pct | Their error against the edge |
+| trip_error_pct | The larger of the two, which must lie within 10% |
+| edge_code, trip_code | First code past the edge, first code with amp_hi high |
+| runs | Codes run |
+
+The trip is known only to lie between the two codes around the rise of amp_hi, so its error is judged at the
+end farther from the edge. You can run the bench with `make peakdet`, and every deck stays in its run folder.
 
 ## Results
 
-Schematic, from `signoff sim signoff/benco.toml peakdet` at each corner at commit 78710c7, with vgate from the
-tail's replica amplifier as in the top level.
+Schematic, from `signoff sim signoff/benco.toml peakdet --corner <corner>` at commit 809b863, with vgate from the
+tail's replica amplifier as in the top level. The run times include waits for an ngspice slot.
 
-| Corner | Edge (V, differential) | Trip (V, differential) | Error | Edge code | Trip code | Run time |
+| Corner | Edge (V, differential) | Trip between (V) | Error | Edge code | Trip code | Runs | Run time |
+|---|---|---|---|---|---|---|---|
+| tt | 1.617 | 1.578 and 1.649 | -2.4% to +1.9% | 34 | 34 | 6 | 186 s |
+| ss | 1.399 | 1.346 and 1.401 | -3.8% to +0.2% | 39 | 39 | 7 | 661 s |
+| ff | 1.832 | 1.794 and 1.863 | -2.1% to +1.7% | 30 | 30 | 8 | 242 s |
+
+amp_hi rises at the first code past the edge at every corner. The causes of the earlier misses are kept in the
+failure notes on the detector.
+
+Note that the edge lies at 1.4 to 1.8 V differential, below the 2.0 V that the plan expects at 11 mA, because
+the settled amplitude at a code is higher than the plan assumed and the edge comes at codes 30 to 39.
+
+## Amplitude calibration on transistors
+
+`osc::calibrated_code dir header netlist point ?depth?` in lib/osc.tcl runs the controller's amplitude SAR on
+the transistor oscillator with its loads and this detector. point gives coarse, fine and vctrl (and may set
+step). Each trial code is a steady-state run as in the bench above, and a trial counts as tripped when amp_hi
+rises above half of vdd in its last 2 ns. The search follows amp_cal in the RTL: bits from the top, a trial under
+code 24 kept without a run, and a result under 24 or at 63 setting cal_fail and returning code 40. The proc asks
+for the trials of the next depth bits (two by default) at once, so that they run in parallel, and returns a dict.
+
+| Key | Meaning |
+|---|---|
+| code | Code that the controller would apply |
+| cal_fail | 1 when no code sits at the edge |
+| result | SAR register at the end, before the fall-back |
+| trials | Trial codes in the controller's order, each with 1 when amp_hi tripped |
+| calls | Codes run by each batch, including trials that the search did not need |
+| runs | For every code run, the steady-state figures with the detector's reading |
+
+Call `osc::prepare_nodesets` first, or every deck finds its own operating point. The osc bench prints the code
+(osc.calibrated_code, osc.cal_fail) at each corner, and reads the tank amplitude, tail current and every stress
+figure at that code and at the top code.
+
+Schematic, from `signoff sim signoff/benco.toml osc --corner <corner>` at commit 8569862, on coarse band 8 and
+fine code 4 with vctrl at 0.9 V. The calibrated code's figures come from its SAR trial, at an 8 ps step, and
+the top code's from a run at a 5 ps step. The run times include waits for an ngspice slot.
+
+| Corner | Code | cal_fail | Amplitude (V) | Tail (mA) | Edge margin (V) | Top code amplitude (V) | Top code tail (mA) | Runs | Bench time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 33 | 0 | 1.579 | 8.87 | +0.023 | 2.462 | 15.42 | 9 | 394 s |
+| ss | 38 | 0 | 1.345 | 8.79 | +0.034 | 2.090 | 14.40 | 9 | 893 s |
+| ff | 29 | 0 | 1.797 | 9.05 | +0.021 | 2.740 | 15.94 | 7 | 1439 s |
+
+Each search ran the trials of amp_cal in three batches of up to three codes (five trials at ff, where code 24
+was kept without a run). amp_hi was high at the top code at every corner, and the calibrated code is the last code
+before the edge at every corner.
+
+## Device stress on the drains
+
+The osc bench finds every thin-oxide device in a block with a port on a drain, or behind a MIM on a drain, and
+takes the largest voltage between any two of its terminals over the last 2 ns of the steady runs. It writes every
+device to osc_stress.csv in its run folder and prints the worst device of each block at the calibrated and top
+codes (stress_cal_core_v, stress_top_div_v and so on) against the 1.98 V rule.
+
+Largest terminal voltage of the worst device in each block (V), from the same runs:
+
+| Corner | Code | Core | First divider | Its dummy | outbuf | peakdet |
 |---|---|---|---|---|---|---|
-| tt | 1.557 | 1.788 | +14.8% | 42 | 45 | 234 s |
-| ss | 1.384 | 1.598 | +15.4% | 51 | 56 | 239 s |
-| ff | 1.808 | 1.905 | +5.4% | 36 | 37 | 169 s |
+| tt | 33 | 1.818 | 2.147 | 2.146 | 1.541 | 1.800 |
+| tt | 63 | 1.937 | 2.151 | 2.152 | 1.583 | 1.942 |
+| ss | 38 | 1.734 | 2.001 | 2.001 | 1.485 | 1.710 |
+| ss | 63 | 1.901 | 2.000 | 2.000 | 1.440 | 1.818 |
+| ff | 29 | 1.903 | 2.260 | 2.259 | 1.607 | 1.890 |
+| ff | 63 | 1.912 | 2.260 | 2.262 | 1.633 | 2.033 |
 
-The error at tt and ss is above the 10% limit, so the detector trips late. With the gates at the former fixed
-0.8 V the same bench gave +5.7% at tt and +1.6% at ff. At ss the drains now reach the edge inside the ramp, as
-the replica bias was meant to achieve, but amp_hi rose only 5.6 ns after the edge, during the hold at code 56,
-with the edge margin at about -0.11 V. The bench therefore holds the top code for the last 9 ns of the run.
-The first run at ss, which stopped 1 ns after the top code was reached, saw amp_hi still rising at the end and
-could not give a trip.
-
-Note that vgate passes through the replica's gate filter (about 100 kOhm and 2 pF), which cannot follow a
-ramp of one code every nanosecond. The amplitude at each code of this run is therefore not the settled
-amplitude of that code. Edge and trip are read at the same instants, so their comparison holds, but the codes
-are not those that the calibration would settle on.
+The core and outbuf stay within 1.98 V at both codes at every corner, and peakdet at the calibrated code. At the
+top code at ff the drains peak at 2.03 V, which lies across each detector's source and substrate. The first
+divider and its dummy exceed the rule at every code and corner, because a latch node inside the divider swings past
+the rails on its own clock. The failure notes on the first divider's latch node and on the detector's body give the
+causes.
