@@ -70,8 +70,9 @@ tail's replica amplifier as in the top level. The run times include waits for an
 amp_hi rises at the first code past the edge at every corner. The causes of the earlier misses are kept in the
 failure notes on the detector.
 
-Note that the edge lies at 1.4 to 1.8 V differential, below the 2.0 V that the plan expects at 11 mA, because
-the settled amplitude at a code is higher than the plan assumed and the edge comes at codes 30 to 39.
+Note that the edge lies at 1.4 to 1.8 V differential, below the 2.0 V that the architecture plans at the edge.
+The edge amplitude follows from vdd_osc, vgate, the pair's threshold and the drain and gate ratios (kc_ratio and
+kb_ratio of the osc bench), not from the detector, so it belongs to the oscillator's design.
 
 ## Amplitude calibration on transistors
 
