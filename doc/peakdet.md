@@ -106,7 +106,7 @@ the top code's from a run at a 5 ps step. The run times include waits for an ngs
 | ss | 38 | 0 | 1.345 | 8.79 | +0.034 | 2.090 | 14.40 | 9 | 893 s |
 | ff | 29 | 0 | 1.797 | 9.05 | +0.021 | 2.740 | 15.94 | 7 | 1439 s |
 
-A repeat at tt at commit 1fa6cc5 gave the same figures in 451 s. Each search ran the trials of amp_cal in three batches of up to three codes (five trials at ff, where code 24
+A repeat at tt at commit 34e5569 gave the same figures in 451 s. Each search ran the trials of amp_cal in three batches of up to three codes (five trials at ff, where code 24
 was kept without a run). amp_hi was high at the top code at every corner, and the calibrated code is the last code
 before the edge at every corner.
 
