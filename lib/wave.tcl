@@ -194,7 +194,9 @@ proc wave::slots {} {
     if {[info exists ::env(BENCO_NGSPICE_SLOTS)] && $::env(BENCO_NGSPICE_SLOTS) ne ""} {
         set count $::env(BENCO_NGSPICE_SLOTS)
     } else {
-        set count [exec nproc]
+        # Count every online core, because nproc follows OMP_NUM_THREADS, which
+        # signoff sets to 1 for a bench, and one slot would then hold up the queue
+        set count [exec getconf _NPROCESSORS_ONLN]
     }
     if {![string is integer -strict $count] || $count < 1} {
         error "wave::slots: slot count '$count' is not a positive whole number"

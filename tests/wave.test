@@ -256,6 +256,18 @@ test slots-queue "runs that wait for one slot start in the order they came" -set
     set env(PATH) $real_path
 } -result {queue_first queue_second queue_third}
 
+test slots-threads "the slot count is the machine's cores whatever OMP_NUM_THREADS says" -setup {
+    array unset env BENCO_NGSPICE_*
+    set threads [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[lindex [wave::slots] 1] == [exec nproc --all]}
+} -cleanup {
+    array unset env OMP_NUM_THREADS
+    array set env $threads
+    array set env $real_slots
+} -result 1
+
 test slots-bad-count "a slot count that is not a whole number fails" -body {
     set env(BENCO_NGSPICE_SLOTS) none
     wave::slots
