@@ -12,6 +12,17 @@ proc note {text} {
     flush stdout
 }
 
+# Core seconds of the finished ngspice runs
+# Each slot shell waits for its ngspice, so the children's time of this
+# process holds all of them.
+proc child_seconds {} {
+    set handle [open /proc/self/stat r]
+    set fields [split [lindex [split [read $handle] )] 1]]
+    close $handle
+    set ticks [exec getconf CLK_TCK]
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
+}
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         puts stderr "model bench: $name is not set"
@@ -35,13 +46,18 @@ set mid 0.9
 # value from 1.5 ns at tt and saves a fifth of their time
 set band_settle 1.0e-9
 
-# Tail codes whose amplitude sets the model's amplitude table
-set amplitude_codes {16 32 48 63}
-
-# Peak detector trip as a tank differential amplitude
-# It stands in for the transistor peak detector, which is not built yet, and
-# is the plan's 2.0 V peak at the triode edge.
-set amp_trip 2.0
+# Detector runs
+# Each holds one tail code for 18 ns, which ldo A needs to recover from the
+# oscillator's start. The small kick lets the amplitude rise to its steady
+# value from below, because after the overshoot of a larger kick the detector
+# holds amp_hi high for many nanoseconds. Two rounds of two codes leave the
+# trip code within a bracket of about five codes, which the model splits in
+# the middle.
+set trip_stop 18e-9
+set trip_kick 0.01
+set trip_window 2e-9
+set trip_rounds 2
+set trip_per_round 2
 
 # Lock is judged on the phase error staying within 100 ps of its final value
 set lock_tolerance 100e-12
@@ -94,6 +110,27 @@ proc oscillator_points {name points} {
     return $results
 }
 
+# Run oscillator points split over two decks side by side
+proc oscillator_halves {name points} {
+    global dir header netlist
+    set half [expr {([llength $points] + 1) / 2}]
+    set jobs {}
+    set files {}
+    foreach part [list [lrange $points 0 [expr {$half - 1}]] [lrange $points $half end]] index {0 1} {
+        set deck [file join $dir ${name}_$index.sp]
+        lappend files {*}[osc::deck $deck $header $netlist $part]
+        lappend jobs [wave::start $deck]
+    }
+    foreach job $jobs {
+        wave::finish $job
+    }
+    set results {}
+    foreach file $files {
+        lappend results [osc::measure $file]
+    }
+    return $results
+}
+
 # Band table at mid-range
 proc measure_bands {} {
     global mid band_settle
@@ -101,7 +138,7 @@ proc measure_bands {} {
     for {set code 0} {$code < 16} {incr code} {
         lappend points [dict create coarse $code fine $osc::default_fine tail $osc::default_tail vctrl $mid settle $band_settle]
     }
-    set results [oscillator_points model_bands $points]
+    set results [oscillator_halves model_bands $points]
     set table [model::band_table $results]
     set code 0
     foreach frequency $table {
@@ -111,9 +148,9 @@ proc measure_bands {} {
     return [list $table $results]
 }
 
-# Kvco, fine step and amplitude table on the landing band
+# Kvco and fine step on the landing band
 proc measure_landing {coarse} {
-    global mid amplitude_codes f_target
+    global mid f_target
     set fine $osc::default_fine
     set tail $osc::default_tail
     set points [list \
@@ -121,9 +158,6 @@ proc measure_landing {coarse} {
         [dict create coarse $coarse fine $fine tail $tail vctrl [expr {$mid + 0.1}]] \
         [dict create coarse $coarse fine 0 tail $tail vctrl $mid] \
         [dict create coarse $coarse fine 7 tail $tail vctrl $mid]]
-    foreach code $amplitude_codes {
-        lappend points [dict create coarse $coarse fine $fine tail $code vctrl $mid]
-    }
     set results [oscillator_points model_landing $points]
     foreach index {0 1 2 3} {
         if {![dict get [lindex $results $index] oscillates]} {
@@ -138,14 +172,66 @@ proc measure_landing {coarse} {
     }
     set v_lock [expr {$mid - 0.1 + ($f_target - $f_low) / $kvco}]
     set fine_step [expr {([dict get [lindex $results 3] freq_hz] - [dict get [lindex $results 2] freq_hz]) / 7.0}]
-    set runs {}
-    foreach code $amplitude_codes result [lrange $results 4 end] {
-        set settled [expr {[dict get $result oscillates] && [dict get $result settled]}]
-        lappend runs [list $code [dict get $result tank_vdiff_v] $settled]
-        note "tail code $code gives [format %.3f [dict get $result tank_vdiff_v]] V of tank amplitude[expr {$settled ? {} : {, not settled, so left out}}]"
+    return [dict create kvco $kvco v_lock $v_lock fine_step $fine_step]
+}
+
+# Start one round of detector runs on the landing band
+# The calibration runs with hold on, so vctrl sits at mid-range. Each code
+# runs in its own deck, and the decks run side by side.
+proc start_trip_round {coarse codes} {
+    global dir header netlist mid trip_stop trip_kick
+    set jobs {}
+    foreach code $codes {
+        set point [dict create coarse $coarse fine $osc::default_fine tail $code vctrl $mid \
+            settle [expr {$trip_stop - $osc::window}]]
+        set deck [file join $dir model_trip_$code.sp]
+        set file [lindex [osc::deck $deck $header $netlist [list $point] $trip_kick {amp_hi}] 0]
+        lappend jobs [list $code [wave::start $deck] $file]
     }
-    set amplitudes [model::amplitude_table $runs]
-    return [dict create kvco $kvco v_lock $v_lock fine_step $fine_step amplitudes $amplitudes]
+    return $jobs
+}
+
+# Wait for a round and read each code's amplitude and amp_hi
+proc finish_trip_round {jobs} {
+    global vdd trip_stop trip_window
+    set runs {}
+    foreach job $jobs {
+        lassign $job code run file
+        wave::finish $run
+        set result [osc::measure $file]
+        if {![dict get $result oscillates]} {
+            error "tail code $code does not oscillate on the landing band"
+        }
+        set nets [wave::read [file rootname $file]_nets.txt]
+        set t [dict get $nets time]
+        set tripped [model::tripped $t [dict get $nets v(amp_hi)] $vdd [expr {[lindex $t end] - $trip_window}]]
+        set amplitude [dict get $result tank_vdiff_v]
+        note [format "tail code %d swings %.3f V (drift %+.2f%%, vdd_osc %.3f V), amp_hi %s" \
+            $code $amplitude [dict get $result tank_drift_pct] [dict get $result vdd_osc_v] [expr {$tripped ? "high" : "low"}]]
+        lappend runs [dict create code $code tripped $tripped amplitude $amplitude]
+    }
+    return $runs
+}
+
+# Fold a round into the bracket and the amplitude runs
+proc fold_trip_round {trip runs} {
+    set flags {}
+    foreach run $runs {
+        lappend flags [list [dict get $run code] [dict get $run tripped]]
+        dict lappend trip runs [list [dict get $run code] [dict get $run amplitude] 1]
+    }
+    lassign [model::trip_bracket [dict get $trip low] [dict get $trip high] $flags] low high
+    dict set trip low $low
+    dict set trip high $high
+    note "the trip code lies above $low and at or below $high"
+    return $trip
+}
+
+# Amplitude table and model trip level from the detector runs
+proc trip_result {trip} {
+    set amplitudes [model::amplitude_table [dict get $trip runs]]
+    set level [model::trip_level $amplitudes [dict get $trip low] [dict get $trip high]]
+    return [dict create amplitudes $amplitudes amp_trip $level trip_low [dict get $trip low] trip_high [dict get $trip high]]
 }
 
 # Pump currents, bias and filter on transistors
@@ -224,9 +310,9 @@ proc model_params {fit} {
 
 # Lock from reset with the controller in Icarus
 proc lock_from_reset {fit} {
-    global dir amp_trip f_ref lock_tolerance lock_hold
+    global dir f_ref lock_tolerance lock_hold
     set params [model_params $fit]
-    dict set params amp_trip $amp_trip
+    dict set params amp_trip [dict get $fit amp_trip]
     dict set params vmid [dict get $fit vmid]
     dict set params r_hold [dict get $fit r_hold]
     run_deck model_lock $params
@@ -277,14 +363,27 @@ proc step_fit {osc_fit} {
 }
 
 # Measure every block at the corner and fit the model
+# The detector runs go side by side with the landing, pump and delay runs.
 proc fit_model {} {
-    global f_target mid
+    global f_target mid trip_rounds trip_per_round
     file mkdir $::dir
     note "corner $::corner: band table, 16 oscillator runs"
     lassign [measure_bands] bands band_results
     set coarse [model::landing_band $bands $f_target]
-    note "landing on coarse $coarse, Kvco, fine step and amplitude runs"
+    set trip [dict create low [expr {$osc::min_tail_code - 1}] high 64 runs {}]
+    set codes [model::trip_codes [dict get $trip low] [dict get $trip high] $trip_per_round]
+    note "landing on coarse $coarse, Kvco and fine step runs, and detector runs at tail codes [join $codes {, }]"
+    set round [start_trip_round $coarse $codes]
     set fit [measure_landing $coarse]
+    set trip [fold_trip_round $trip [finish_trip_round $round]]
+    set round {}
+    if {$trip_rounds > 1} {
+        set codes [model::trip_codes [dict get $trip low] [dict get $trip high] $trip_per_round]
+        if {[llength $codes]} {
+            note "detector runs at tail codes [join $codes {, }]"
+            set round [start_trip_round $coarse $codes]
+        }
+    }
     dict set fit bands $bands
     dict set fit coarse $coarse
     dict set fit fine $osc::default_fine
@@ -304,7 +403,21 @@ proc fit_model {} {
     set delays [measure_delays $v_drain $a_drain]
     dict set fit delays $delays
     dict set fit tdiv [expr {[dict get $delays first] + [dict get $delays second] + [dict get $delays div8]}]
-    return $fit
+
+    # Collect the later detector rounds
+    for {set count 2} {$count <= $trip_rounds} {incr count} {
+        if {[llength $round] == 0} {
+            break
+        }
+        set trip [fold_trip_round $trip [finish_trip_round $round]]
+        set round {}
+        set codes [model::trip_codes [dict get $trip low] [dict get $trip high] $trip_per_round]
+        if {$count < $trip_rounds && [llength $codes]} {
+            note "detector runs at tail codes [join $codes {, }]"
+            set round [start_trip_round $coarse $codes]
+        }
+    }
+    return [dict merge $fit [trip_result $trip]]
 }
 
 if {[info exists model_bench_no_main]} {
@@ -325,6 +438,9 @@ if {[catch {
         wave::figure delay_${stage}_ps [expr {[dict get $fit delays $stage] * 1e12}]
     }
     wave::figure outbuf_swing_v [dict get $fit delays outbuf_swing]
+    wave::figure trip_low_code [dict get $fit trip_low] %.0f
+    wave::figure trip_high_code [dict get $fit trip_high] %.0f
+    wave::figure trip_vdiff_v [dict get $fit amp_trip]
 
     # Loop gain
     set gain [loop_gain $fit]
@@ -358,6 +474,7 @@ if {[catch {
     note "lock from reset with the controller in Icarus"
     set lock [lock_from_reset $fit]
     note "codes at the end: coarse [dict get $lock coarse], fine [dict get $lock fine], bias [dict get $lock bias]"
+    wave::figure bias_code [dict get $lock bias] %.0f
     wave::figure lock_flag_us [expr {[dict get $lock flag_s] * 1e6}]
     wave::figure lock_settle_us [expr {[dict get $lock settle_s] * 1e6}]
     wave::figure lock_us [expr {[dict get $lock lock_s] * 1e6}]
@@ -365,4 +482,4 @@ if {[catch {
     puts stderr "model bench failed: $message"
     exit 1
 }
-note "finished in [expr {[clock seconds] - $started}] s"
+note [format "finished in %.1f minutes, %.1f core-minutes of ngspice" [expr {([clock seconds] - $started) / 60.0}] [expr {[child_seconds] / 60.0}]]

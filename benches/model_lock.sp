@@ -18,7 +18,7 @@
 vclk clk 0 pulse(0 {vlogic} {0.5 / fref} 100p 100p {1 / fref - 100p} {2 / fref})
 vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vlogic})
 
-* Peak detector stand-in, a comparator on the model's tank amplitude
+* Peak detector, a comparator on the model's tank amplitude at the measured trip
 bamp_hi amp_hi 0 v = {vlogic} * 0.5 * (1 + tanh((v(amp) - {amp_trip}) / 0.01))
 
 * Controller in Icarus

@@ -343,3 +343,104 @@ proc model::amplitude_table {runs} {
     }
     return $table
 }
+
+# Tail codes that split the detector's bracket into equal parts
+# The trip code, the lowest code at which amp_hi is high, lies above low and
+# at or below high. The codes split that span into count + 1 nearly equal parts.
+proc model::trip_codes {low high count} {
+    check_numbers trip_codes "bracket ends" [list $low $high $count]
+    if {$high <= $low} {
+        error "model::trip_codes: the bracket ($low, $high\] is empty"
+    }
+    set codes {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set code [expr {$low + int(round(double($k) * ($high - $low) / ($count + 1)))}]
+        if {$code > $low && $code < $high && $code ni $codes} {
+            lappend codes $code
+        }
+    }
+    return $codes
+}
+
+# Narrow the trip bracket with detector runs
+# Each run is a code and whether amp_hi was high at steady state. A code that
+# trips at or below one that does not fails, because the calibration takes the
+# detector's answer to rise with the code.
+proc model::trip_bracket {low high runs} {
+    set first_low $low
+    set first_high $high
+    foreach run $runs {
+        if {[llength $run] != 2} {
+            error "model::trip_bracket: '$run' is not a code and a flag"
+        }
+        lassign $run code tripped
+        check_numbers trip_bracket "run $code" [list $code $tripped]
+        if {$tripped} {
+            set high [expr {min($high, $code)}]
+        } else {
+            set low [expr {max($low, $code)}]
+        }
+    }
+    if {$low >= $high} {
+        error "model::trip_bracket: amp_hi is high at code $high but low at code $low"
+    }
+    return [list $low $high]
+}
+
+# Whether a detector run ends with amp_hi high
+# amp_hi counts as high where it rises above half of vdd at any time from t0
+# on, as the calibration counts a trip seen anywhere in its sample window.
+proc model::tripped {t amp_hi vdd t0} {
+    if {[llength $t] != [llength $amp_hi] || [llength $t] < 2} {
+        error "model::tripped: [llength $t] times and [llength $amp_hi] amp_hi samples"
+    }
+    check_numbers tripped "amp_hi samples" $amp_hi
+    if {$t0 >= [lindex $t end]} {
+        error "model::tripped: the run ends before [format %.4g $t0] s"
+    }
+    lassign [wave::extremes $t $amp_hi $t0 [lindex $t end]] low high
+    return [expr {$high > 0.5 * $vdd}]
+}
+
+# Tank amplitude at a tail code, interpolated in the table as benco_osc does
+proc model::table_amplitude {table code} {
+    foreach key {0 16 32 48 63} {
+        if {![dict exists $table $key]} {
+            error "model::table_amplitude: the table has no code $key"
+        }
+    }
+    check_numbers table_amplitude "table and code" [concat [dict values $table] [list $code]]
+    if {$code < 16} {
+        set pair {0 16}
+    } elseif {$code < 32} {
+        set pair {16 32}
+    } elseif {$code < 48} {
+        set pair {32 48}
+    } else {
+        set pair {48 63}
+    }
+    lassign $pair a b
+    set amp_a [dict get $table $a]
+    set amp_b [dict get $table $b]
+    return [expr {$amp_a + ($amp_b - $amp_a) * ($code - $a) / double($b - $a)}]
+}
+
+# Trip level of the model's comparator
+# The model's amp_hi rises at its own table's amplitude halfway between the
+# highest code that stayed low and the lowest that tripped, so that its
+# calibration splits the codes where the detector runs did. The table must
+# rise with the code for that to hold.
+proc model::trip_level {table low high} {
+    set previous -Inf
+    foreach key {0 16 32 48 63} {
+        set amplitude [table_amplitude $table $key]
+        if {$amplitude <= $previous} {
+            error "model::trip_level: the amplitude table does not rise at code $key"
+        }
+        set previous $amplitude
+    }
+    if {$high <= $low} {
+        error "model::trip_level: the bracket ($low, $high\] is empty"
+    }
+    return [table_amplitude $table [expr {0.5 * ($low + $high)}]]
+}

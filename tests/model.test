@@ -288,6 +288,93 @@ test amplitude-garbled "a garbled run fails" -body {
     model::amplitude_table {{16 0.5} {32 1.0 1}}
 } -returnCodes error -match glob -result "*not a code, an amplitude and a flag*"
 
+puts "model tests: detector trip"
+
+test trip-codes-thirds "two codes split the calibration range in thirds" -body {
+    model::trip_codes 23 64 2
+} -result {37 50}
+
+test trip-codes-narrow "a bracket two codes wide leaves one code to run" -body {
+    model::trip_codes 41 43 2
+} -result 42
+
+test trip-codes-closed "a bracket of one code leaves nothing to run" -body {
+    model::trip_codes 41 42 2
+} -result {}
+
+test trip-codes-empty "an empty bracket fails" -body {
+    model::trip_codes 44 44 2
+} -returnCodes error -match glob -result "*is empty*"
+
+test trip-bracket "a low and a high run narrow the bracket, in either order" -body {
+    list [model::trip_bracket 23 64 {{37 0} {50 1}}] [model::trip_bracket 23 64 {{50 1} {37 0}}]
+} -result {{37 50} {37 50}}
+
+test trip-bracket-keep "runs outside the bracket do not widen it" -body {
+    model::trip_bracket 41 46 {{30 0} {55 1}}
+} -result {41 46}
+
+test trip-bracket-swapped "a code that trips below one that does not fails" -body {
+    model::trip_bracket 23 64 {{37 1} {50 0}}
+} -returnCodes error -match glob -result "*high at code 37 but low at code 50*"
+
+test trip-bracket-garbled "a run without its flag fails" -body {
+    model::trip_bracket 23 64 {{37} {50 1}}
+} -returnCodes error -match glob -result "*not a code and a flag*"
+
+# amp_hi rising through half of vdd at 5 ns
+set trip_t {0 4e-9 6e-9 10e-9}
+set trip_rise {0 0 1.8 1.8}
+
+test tripped-high "amp_hi high in the window reads high" -body {
+    model::tripped $trip_t $trip_rise 1.8 8e-9
+} -result 1
+
+test tripped-low "amp_hi that rises only after the window's start still counts" -body {
+    model::tripped $trip_t $trip_rise 1.8 2e-9
+} -result 1
+
+test tripped-fallen "amp_hi high only before the window reads low" -body {
+    model::tripped $trip_t {1.8 1.8 0 0} 1.8 8e-9
+} -result 0
+
+test tripped-half "amp_hi at a third of vdd reads low" -body {
+    model::tripped $trip_t {0 0.6 0.6 0.6} 1.8 2e-9
+} -result 0
+
+test tripped-late "a window that starts after the run fails" -body {
+    model::tripped $trip_t $trip_rise 1.8 12e-9
+} -returnCodes error -match glob -result "*ends before*"
+
+test tripped-garbled "a non-number fails" -body {
+    model::tripped $trip_t {0 0 nan 1.8} 1.8 2e-9
+} -returnCodes error -match glob -result "*non-number*"
+
+set trip_table {0 0.0 16 0.8 32 1.6 48 2.0 63 2.3}
+
+test table-amplitude "the table is read as benco_osc reads it" -body {
+    lmap code {8 40 55.5 63} {format %.4f [model::table_amplitude $trip_table $code]}
+} -result {0.4000 1.8000 2.1500 2.3000}
+
+test table-missing "a table without code 63 fails" -body {
+    model::table_amplitude {0 0.0 16 0.8 32 1.6 48 2.0} 40
+} -returnCodes error -match glob -result "*no code 63*"
+
+test trip-level-split "the model trips between the bracket's ends" -body {
+    set level [model::trip_level $trip_table 41 46]
+    list [format %.4f $level] \
+        [expr {[model::table_amplitude $trip_table 43] < $level}] \
+        [expr {[model::table_amplitude $trip_table 44] > $level}]
+} -result {1.8875 1 1}
+
+test trip-level-none "with no code tripping the level lies above the top code" -body {
+    expr {[model::trip_level $trip_table 63 64] > [model::table_amplitude $trip_table 63]}
+} -result 1
+
+test trip-level-falling "a table that falls with the code fails" -body {
+    model::trip_level {0 0.0 16 0.8 32 1.6 48 1.5 63 2.3} 41 46
+} -returnCodes error -match glob -result "*does not rise at code 48*"
+
 puts "model tests: co-simulation bit order"
 
 # Compile and run the counter case in a scratch folder

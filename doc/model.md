@@ -10,8 +10,8 @@ gives the phase margin, bandwidth and lock time of the specification's model row
 | Part | Model | Fitted from |
 |---|---|---|
 | Oscillator | models/benco_osc.va. Frequency is the band table at the coarse code plus the fine step times (fine − 4) plus Kvco times (vctrl − 0.9 V). The excess phase is integrated, and fb and cnt_clk are smooth square waves of the divided phase. | 16 coarse bands at vctrl 0.9 V, then Kvco from vctrl 0.8 and 1.0 V and the fine step from fine codes 0 and 7 on the landing band |
-| Tank amplitude | A table over tail codes 0, 16, 32, 48 and 63, linear between them | Oscillator runs at tail codes 16, 32, 48 and 63 on the landing band |
-| Peak detector | Comparator of the model's tank amplitude at 2.0 V peak differential | A stand-in, see below |
+| Tank amplitude | A table over tail codes 0, 16, 32, 48 and 63, linear between them | The steady amplitudes of the detector runs, drawn through zero |
+| Peak detector | Comparator of the model's tank amplitude at the trip level | Steady-state runs of the oscillator with the transistor peak detector at four tail codes on the landing band, see below |
 | Detector and pump | models/benco_pump.va. The pump's charge per cycle is averaged, so the current is Icp times the phase error over 2 pi, with the UP and DN currents apart. pe is raised while the error exceeds 200 ps. | Pump currents at the lock voltage (benches/model_blocks.sp) |
 | Filter | R, C1 and C2, with the hold switch to vmid | One AC point of the lpf cell at 2 MHz, and the hold switch's resistance and vmid at the operating point |
 | Dividers | Divide by 32 in the oscillator model, with the stage delays as a fixed offset | First div2, second div2 and div8 driven by a 4 GHz sine of the measured drain swing (benches/model_dividers.sp) |
@@ -51,13 +51,30 @@ holds the pump on until the reference arrives, so the run no longer starts as a 
 step_fit in benches/model.tcl builds the model for this comparison from the loop bench's own oscillator fit,
 with only the pump and filter measured again.
 
-## Peak detector stand-in
+## Peak detector trip
 
-Until the transistor peak detector is built, amp_hi comes from the model's tank amplitude against a trip of
-2.0 V peak differential, which is the plan's amplitude at the triode edge. The amplitude per tail code comes
-from short oscillator runs of 2.7 ns. A run whose amplitude has not settled within 5% is left out, and the
-table is drawn through zero and the settled runs. Replace amp_trip in benches/model.tcl with the peak
-detector's trip once it is measured.
+The trip is measured on whatever peakdet cell the netlist holds, with the oscillator, its coil, choke, tail,
+bias block, both regulators and every drain load on transistors. A detector run holds one tail code on the
+landing band with vctrl at 0.9 V, as the calibration sees it while hold is on, and runs for 18 ns, which ldo A
+needs to recover from the oscillator's start. The run reads the tank amplitude over its last 1.2 ns and counts
+amp_hi as high if it rises above half of vdd in its last 2 ns, as the calibration counts a trip seen anywhere
+in its sample window. The tank starts from a kick of 0.01 V, so that its amplitude rises to the steady value
+from below. After the overshoot of the usual 0.10 V kick the detector holds amp_hi high for many nanoseconds,
+and at ss code 28 read high at a steady 0.92 V. The tail code must be held, because vgate comes through
+the replica's 200 ns gate filter, so a ramp of the code, as in the peakdet bench, does not give the settled
+answer of each code.
+
+The trip code is the lowest code at which amp_hi is high. The first round runs codes 37 and 50, which split
+the calibration range above the minimum code 24 in thirds, and the second round splits the bracket that
+the first leaves in the same way, so the trip code ends within a bracket of about five codes. The rounds
+run side by side with the landing, pump and delay runs. The model's comparator trips at its own table's
+amplitude halfway across the bracket, so that the model's calibration ends in its middle. A code that trips
+below one that does not fails the bench, as does an amplitude table that does not rise with the code.
+If no run trips, the level lies above the amplitude at code 63, and the model's calibration ends in
+cal_fail, as the circuit's would.
+
+The bench prints the bracket (trip_low_code, trip_high_code), the model's level (trip_vdiff_v) and the
+bias code at the end of the lock run (bias_code).
 
 ## Running by hand
 
