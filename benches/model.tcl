@@ -244,9 +244,13 @@ proc measure_pump_filter {v_lock} {
     foreach name {i_up i_dn vmid r_hold} {
         dict set result $name [lindex [dict get $op $name] 0]
     }
+    # Warn of a pump far below its 200 uA, and go on, so that the rows show it
     foreach name {i_up i_dn} {
+        if {[dict get $result $name] <= 0} {
+            error "$name is [dict get $result $name] A, so the pump does not pump"
+        }
         if {[dict get $result $name] < 50e-6} {
-            error "$name is only [dict get $result $name] A, so the pump's bias has not started"
+            note "$name is only [format %.3g [expr {[dict get $result $name] * 1e6}]] uA, a quarter of the plan or less"
         }
     }
     set filter [model::filter_fit [lindex [dict get $ac frequency] 0] \
@@ -319,7 +323,12 @@ proc lock_from_reset {fit} {
     set data [wave::read [file join $dir model_lock.txt]]
     set t [dict get $data time]
     set pairs [model::phase_errors $t [dict get $data v(phase)] $f_ref [expr {1.0 / $f_ref}]]
-    set result [model::lock_time $t [dict get $data v(lock)] 0.9 $pairs $lock_tolerance $lock_hold]
+    if {[catch {model::lock_time $t [dict get $data v(lock)] 0.9 $pairs $lock_tolerance $lock_hold} result]} {
+        if {![string match "*lock flag is low*" $result] && ![string match "*has not stayed within*" $result]} {
+            error $result
+        }
+        set result [dict create unlocked $result]
+    }
 
     # Read the codes at the end of the run
     foreach {name bits} {coarse {c3 c2 c1 c0} fine {f2 f1 f0} bias {b5 b4 b3 b2 b1 b0}} {
@@ -448,9 +457,16 @@ if {[catch {
     wave::figure bw_mhz [expr {[dict get $gain bw_hz] / 1e6}]
 
     # Phase step from lock
+    # A loop that has not settled by the end of the run leaves its figure out.
     set step [step_response $fit]
-    lassign [loop::settle_time $step 5e-12 1e-6] settle final
-    wave::figure step_settle_us [expr {$settle * 1e6}]
+    if {[catch {loop::settle_time $step 5e-12 1e-6} settled]} {
+        if {![string match "*has not stayed within*" $settled]} {
+            error $settled
+        }
+        note "no step_settle_us: $settled"
+    } else {
+        wave::figure step_settle_us [expr {[lindex $settled 0] * 1e6}]
+    }
 
     # Jitter and ripple budgets, at tt only
     # Their rows hold at the typical corner alone. The budgets take the landing
@@ -472,12 +488,17 @@ if {[catch {
 
     # Lock from reset
     note "lock from reset with the controller in Icarus"
+    # A model that never locks leaves lock_us out, so that its row fails as unmeasured
     set lock [lock_from_reset $fit]
     note "codes at the end: coarse [dict get $lock coarse], fine [dict get $lock fine], bias [dict get $lock bias]"
     wave::figure bias_code [dict get $lock bias] %.0f
-    wave::figure lock_flag_us [expr {[dict get $lock flag_s] * 1e6}]
-    wave::figure lock_settle_us [expr {[dict get $lock settle_s] * 1e6}]
-    wave::figure lock_us [expr {[dict get $lock lock_s] * 1e6}]
+    if {[dict exists $lock unlocked]} {
+        note "no lock_us: [dict get $lock unlocked]"
+    } else {
+        wave::figure lock_flag_us [expr {[dict get $lock flag_s] * 1e6}]
+        wave::figure lock_settle_us [expr {[dict get $lock settle_s] * 1e6}]
+        wave::figure lock_us [expr {[dict get $lock lock_s] * 1e6}]
+    }
 } message]} {
     puts stderr "model bench failed: $message"
     exit 1

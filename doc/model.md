@@ -33,6 +33,11 @@ frequency in the model.
 | lock_us | The later of the lock flag rising for good and the phase error settling for good within 100 ps of its final value, from reset, in benches/model_lock.sp. The final value is the mean over the last microsecond of the 160 us run. |
 | step_settle_us | Time for the model's phase error to settle within 5 ps after a 0.5 ns step from lock, as the settling run of the loop bench is judged (benches/model_step.sp) |
 
+A figure that the model cannot give is left out with a note in the log, so that its row fails as unmeasured:
+lock_us when the lock flag is low at the end of the run or the error has not settled, and step_settle_us when
+the step has not settled by the end of its 4.5 us run. A pump current under 50 uA is noted and the bench goes
+on. Any simulation that fails still stops the bench.
+
 The bench also prints the fitted parameters (Kvco, the fine step, both pump currents, R, C1, C2, the stage
 delays and the buffer's swing in the delay run), and the lock flag and settling times apart.
 
