@@ -426,10 +426,11 @@ proc model::table_amplitude {table code} {
 }
 
 # Trip level of the model's comparator
-# The model's amp_hi rises at its own table's amplitude halfway between the
-# highest code that stayed low and the lowest that tripped, so that its
-# calibration splits the codes where the detector runs did. The table must
-# rise with the code for that to hold.
+# The model's amp_hi rises at its own table's amplitude in the middle of the
+# bracket, so that its calibration splits the codes where the detector runs
+# did. The middle is moved to half a code, because at a whole code the
+# comparator would sit at half its swing. The table must rise with the code
+# for that to hold.
 proc model::trip_level {table low high} {
     set previous -Inf
     foreach key {0 16 32 48 63} {
@@ -442,5 +443,5 @@ proc model::trip_level {table low high} {
     if {$high <= $low} {
         error "model::trip_level: the bracket ($low, $high\] is empty"
     }
-    return [table_amplitude $table [expr {0.5 * ($low + $high)}]]
+    return [table_amplitude $table [expr {floor(0.5 * ($low + $high)) + 0.5}]]
 }

@@ -367,6 +367,13 @@ test trip-level-split "the model trips between the bracket's ends" -body {
         [expr {[model::table_amplitude $trip_table 44] > $level}]
 } -result {1.8875 1 1}
 
+test trip-level-even "an even bracket puts the level half a code from a whole code" -body {
+    set level [model::trip_level $trip_table 28 32]
+    list [format %.4f $level] \
+        [expr {[model::table_amplitude $trip_table 30] < $level}] \
+        [expr {[model::table_amplitude $trip_table 31] > $level}]
+} -result {1.5250 1 1}
+
 test trip-level-none "with no code tripping the level lies above the top code" -body {
     expr {[model::trip_level $trip_table 63 64] > [model::table_amplitude $trip_table 63]}
 } -result 1

@@ -73,8 +73,9 @@ The trip code is the lowest code at which amp_hi is high. The first round runs c
 the calibration range above the minimum code 24 in thirds, and the second round splits the bracket that
 the first leaves in the same way, so the trip code ends within a bracket of about five codes. The rounds
 run side by side with the landing, pump and delay runs. The model's comparator trips at its own table's
-amplitude halfway across the bracket, so that the model's calibration ends in its middle. A code that trips
-below one that does not fails the bench, as does an amplitude table that does not rise with the code.
+amplitude in the middle of the bracket, moved to half a code, so that the model's calibration ends inside
+it. A code that trips below one that does not fails the bench, as does an amplitude table that does not rise
+with the code.
 If no run trips, the level lies above the amplitude at code 63, and the model's calibration ends in
 cal_fail, as the circuit's would.
 
