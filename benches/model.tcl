@@ -244,7 +244,13 @@ proc measure_pump_filter {v_lock} {
     foreach name {i_up i_dn vmid r_hold} {
         dict set result $name [lindex [dict get $op $name] 0]
     }
-    # Warn of a pump far below its 200 uA, and go on, so that the rows show it
+    # Stop on a bias block that has not started, and only warn of a weak pump
+    # A bias block on its second, currentless solution leaves vmid far from
+    # 0.9 V, while a weak pump from a started bias block is measured, so that
+    # its rows show it.
+    if {abs([dict get $result vmid] - 0.9) > 0.1} {
+        error "vmid is [format %.3f [dict get $result vmid]] V, so the pump's bias block has not started"
+    }
     foreach name {i_up i_dn} {
         if {[dict get $result $name] <= 0} {
             error "$name is [dict get $result $name] A, so the pump does not pump"

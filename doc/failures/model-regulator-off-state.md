@@ -7,4 +7,7 @@ was enough for the solver to land on it, and the first run of the same deck had 
 
 The divider and pump decks of the model now carry a .nodeset of vref at 0.8 V (and vdd_clk at 1.6 V in
 the divider deck), which steers the operating point to the started regulator. The bench also fails when
-either pump current comes out below 50 uA, so that an unstarted bias block cannot pass as a weak pump.
+vmid from the pump's bias block lies more than 0.1 V from 0.9 V, so that an unstarted bias block cannot
+pass as a weak pump. It first failed on either pump current below 50 uA, which also stopped the bench on
+a pump that is really weak with its bias started, so that the rows could not show it. Such a pump is now
+noted and measured.
