@@ -474,9 +474,24 @@ if {[catch {
         wave::figure step_settle_us [expr {[lindex $settled 0] * 1e6}]
     }
 
+    # Lock from reset
+    # A model that never locks leaves lock_us out, so that its row fails as unmeasured.
+    note "lock from reset with the controller in Icarus"
+    set lock [lock_from_reset $fit]
+    note "codes at the end: coarse [dict get $lock coarse], fine [dict get $lock fine], bias [dict get $lock bias]"
+    wave::figure bias_code [dict get $lock bias] %.0f
+    if {[dict exists $lock unlocked]} {
+        note "no lock_us: [dict get $lock unlocked]"
+    } else {
+        wave::figure lock_flag_us [expr {[dict get $lock flag_s] * 1e6}]
+        wave::figure lock_settle_us [expr {[dict get $lock settle_s] * 1e6}]
+        wave::figure lock_us [expr {[dict get $lock lock_s] * 1e6}]
+    }
+
     # Jitter and ripple budgets, at tt only
     # Their rows hold at the typical corner alone. The budgets take the landing
-    # codes and Kvco of this fit at the default tail code.
+    # codes and Kvco of this fit at the default tail code. They come last, so
+    # that the log keeps the loop's figures when a budget run fails.
     if {$corner eq "tt"} {
         set budget_fit [dict merge $fit [dict create tail $osc::default_tail]]
         set noise_dir [file join $dir noise]
@@ -490,20 +505,6 @@ if {[catch {
         dict for {name value} $ripple {
             wave::figure $name $value
         }
-    }
-
-    # Lock from reset
-    note "lock from reset with the controller in Icarus"
-    # A model that never locks leaves lock_us out, so that its row fails as unmeasured
-    set lock [lock_from_reset $fit]
-    note "codes at the end: coarse [dict get $lock coarse], fine [dict get $lock fine], bias [dict get $lock bias]"
-    wave::figure bias_code [dict get $lock bias] %.0f
-    if {[dict exists $lock unlocked]} {
-        note "no lock_us: [dict get $lock unlocked]"
-    } else {
-        wave::figure lock_flag_us [expr {[dict get $lock flag_s] * 1e6}]
-        wave::figure lock_settle_us [expr {[dict get $lock settle_s] * 1e6}]
-        wave::figure lock_us [expr {[dict get $lock lock_s] * 1e6}]
     }
 } message]} {
     puts stderr "model bench failed: $message"
