@@ -82,10 +82,31 @@ cal_fail, as the circuit's would.
 The bench prints the bracket (trip_low_code, trip_high_code), the model's level (trip_vdiff_v) and the
 bias code at the end of the lock run (bias_code).
 
+## Results
+
+Model fitted to the schematic. ss and ff come from the clean part of a sign-off run of the fault
+iref_resistor_length (`signoff run` on a copy of signoff/benco.toml that lists the model bench and that
+fault alone, `--only spec,faults`, commit a6b5961). tt comes from a direct run of the bench's fit, loop
+gain and lock at commit 96536fa on the same netlist, with the budgets left out, because the same
+sign-off run stopped at tt in the jitter budget's tank noise deck, whose operating point did not converge.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg | 67.12 | 67.81 | 65.18 |
+| bw_mhz | 1.158 | 0.9306 | 1.261 |
+| lock_us | 112.8 | 112.8 | 111.3 |
+| Trip code bracket | (32, 37] | (32, 37] | (28, 32] |
+| Steady amplitude at the bracket's ends (V) | 1.586, 1.891 | 1.234, 1.561 | 1.591, 1.854 |
+| bias_code at the end of the lock run | 34 | 34 | 30 |
+| Minutes, core-minutes of ngspice | 14.3, 6.7 | 8.6, 10.0 | 4.1, 6.4 |
+
+The times include waits for ngspice slots that other benches held, and ss and ff ran side by side with tt.
+
 ## Running by hand
 
 Every simulation is a plain deck under benches/ whose .param lines the bench sets. The bench writes each
 deck's filled-in copy to its run folder, where you can open and rerun it. Run `make all` first, which
 compiles the Verilog-A models and the controller for co-simulation, then `make model` for the typical corner.
-The bench takes 8 to 10 core-minutes a corner, most of it in the 24 oscillator runs. The 16 band runs
-measure frequency from 1.0 ns, which reads within 3 MHz of the value from 1.5 ns at tt.
+The 16 band runs are split over two decks that run side by side. They measure frequency from 1.0 ns, which
+reads within 3 MHz of the value from 1.5 ns at tt. The bench prints its time and the core-minutes of its
+ngspice runs at the end.
