@@ -193,7 +193,7 @@ proc start_trip_round {coarse codes} {
 
 # Wait for a round and read each code's amplitude and amp_hi
 proc finish_trip_round {jobs} {
-    global vdd trip_stop trip_window
+    global vdd trip_window
     set runs {}
     foreach job $jobs {
         lassign $job code run file
