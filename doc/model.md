@@ -75,9 +75,8 @@ the first leaves in the same way, so the trip code ends within a bracket of abou
 run side by side with the landing, pump and delay runs. The model's comparator trips at its own table's
 amplitude in the middle of the bracket, moved to half a code, so that the model's calibration ends inside
 it. A code that trips below one that does not fails the bench, as does an amplitude table that does not rise
-with the code.
-If no run trips, the level lies above the amplitude at code 63, and the model's calibration ends in
-cal_fail, as the circuit's would.
+with the code. If no run trips, the level lies above the amplitude at code 63, and the model's calibration
+ends in cal_fail, as the circuit's would.
 
 The bench prints the bracket (trip_low_code, trip_high_code), the model's level (trip_vdiff_v) and the
 bias code at the end of the lock run (bias_code).
