@@ -194,9 +194,9 @@ proc wave::slots {} {
     if {[info exists ::env(BENCO_NGSPICE_SLOTS)] && $::env(BENCO_NGSPICE_SLOTS) ne ""} {
         set count $::env(BENCO_NGSPICE_SLOTS)
     } else {
-        # Ask for the machine's cores without OMP_NUM_THREADS, which signoff sets to
-        # 1 and which nproc obeys; the slots would otherwise shrink to one.
-        set count [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+        # Count every online core, because nproc follows OMP_NUM_THREADS, which
+        # signoff sets to 1 for a bench, and one slot would then hold up the queue
+        set count [exec getconf _NPROCESSORS_ONLN]
     }
     if {![string is integer -strict $count] || $count < 1} {
         error "wave::slots: slot count '$count' is not a positive whole number"

@@ -256,6 +256,18 @@ test slots-queue "runs that wait for one slot start in the order they came" -set
     set env(PATH) $real_path
 } -result {queue_first queue_second queue_third}
 
+test slots-threads "the slot count is the machine's cores whatever OMP_NUM_THREADS says" -setup {
+    array unset env BENCO_NGSPICE_*
+    set threads [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[lindex [wave::slots] 1] == [exec nproc --all]}
+} -cleanup {
+    array unset env OMP_NUM_THREADS
+    array set env $threads
+    array set env $real_slots
+} -result 1
+
 test slots-bad-count "a slot count that is not a whole number fails" -body {
     set env(BENCO_NGSPICE_SLOTS) none
     wave::slots
@@ -263,17 +275,5 @@ test slots-bad-count "a slot count that is not a whole number fails" -body {
     array unset env BENCO_NGSPICE_*
     array set env $real_slots
 } -returnCodes error -match glob -result "*positive whole number*"
-
-test slots-threads "one OpenMP thread a run does not shrink the slots to one" -setup {
-    array unset env BENCO_NGSPICE_*
-    set real_threads [array get env OMP_NUM_THREADS]
-    set env(OMP_NUM_THREADS) 1
-} -body {
-    expr {[lindex [wave::slots] 1] == [exec env -u OMP_NUM_THREADS nproc]}
-} -cleanup {
-    array unset env OMP_NUM_THREADS
-    array set env $real_threads
-    array set env $real_slots
-} -result 1
 
 cleanupTests

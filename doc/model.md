@@ -10,8 +10,8 @@ gives the phase margin, bandwidth and lock time of the specification's model row
 | Part | Model | Fitted from |
 |---|---|---|
 | Oscillator | models/benco_osc.va. Frequency is the band table at the coarse code plus the fine step times (fine − 4) plus Kvco times (vctrl − 0.9 V). The excess phase is integrated, and fb and cnt_clk are smooth square waves of the divided phase. | 16 coarse bands at vctrl 0.9 V, then Kvco from vctrl 0.8 and 1.0 V and the fine step from fine codes 0 and 7 on the landing band |
-| Tank amplitude | A table over tail codes 0, 16, 32, 48 and 63, linear between them | Oscillator runs at tail codes 16, 32, 48 and 63 on the landing band |
-| Peak detector | Comparator of the model's tank amplitude at 2.0 V peak differential | A stand-in, see below |
+| Tank amplitude | A table over tail codes 0, 16, 32, 48 and 63, linear between them | The steady amplitudes of the detector runs, drawn through zero |
+| Peak detector | Comparator of the model's tank amplitude at the trip level | Steady-state runs of the oscillator with the transistor peak detector at four tail codes on the landing band, see below |
 | Detector and pump | models/benco_pump.va. The pump's charge per cycle is averaged, so the current is Icp times the phase error over 2 pi, with the UP and DN currents apart. pe is raised while the error exceeds 200 ps. | Pump currents at the lock voltage (benches/model_blocks.sp) |
 | Filter | R, C1 and C2, with the hold switch to vmid | One AC point of the lpf cell at 2 MHz, and the hold switch's resistance and vmid at the operating point |
 | Dividers | Divide by 32 in the oscillator model, with the stage delays as a fixed offset | First div2, second div2 and div8 driven by a 4 GHz sine of the measured drain swing (benches/model_dividers.sp) |
@@ -33,6 +33,11 @@ frequency in the model.
 | lock_us | The later of the lock flag rising for good and the phase error settling for good within 100 ps of its final value, from reset, in benches/model_lock.sp. The final value is the mean over the last microsecond of the 160 us run. |
 | step_settle_us | Time for the model's phase error to settle within 5 ps after a 0.5 ns step from lock, as the settling run of the loop bench is judged (benches/model_step.sp) |
 
+A figure that the model cannot give is left out with a note in the log, so that its row fails as unmeasured:
+lock_us when the lock flag is low at the end of the run or the error has not settled, and step_settle_us when
+the step has not settled by the end of its 4.5 us run. A pump current under 50 uA is noted and the bench goes
+on. Any simulation that fails still stops the bench.
+
 The bench also prints the fitted parameters (Kvco, the fine step, both pump currents, R, C1, C2, the stage
 delays and the buffer's swing in the delay run), and the lock flag and settling times apart.
 
@@ -51,18 +56,56 @@ holds the pump on until the reference arrives, so the run no longer starts as a 
 step_fit in benches/model.tcl builds the model for this comparison from the loop bench's own oscillator fit,
 with only the pump and filter measured again.
 
-## Peak detector stand-in
+## Peak detector trip
 
-Until the transistor peak detector is built, amp_hi comes from the model's tank amplitude against a trip of
-2.0 V peak differential, which is the plan's amplitude at the triode edge. The amplitude per tail code comes
-from short oscillator runs of 2.7 ns. A run whose amplitude has not settled within 5% is left out, and the
-table is drawn through zero and the settled runs. Replace amp_trip in benches/model.tcl with the peak
-detector's trip once it is measured.
+The trip is measured on whatever peakdet cell the netlist holds, with the oscillator, its coil, choke, tail,
+bias block, both regulators and every drain load on transistors. A detector run holds one tail code on the
+landing band with vctrl at 0.9 V, as the calibration sees it while hold is on, and runs for 18 ns, which ldo A
+needs to recover from the oscillator's start. The run reads the tank amplitude over its last 1.2 ns and counts
+amp_hi as high if it rises above half of vdd in its last 2 ns, as the calibration counts a trip seen anywhere
+in its sample window. The tank starts from a kick of 0.01 V, so that its amplitude rises to the steady value
+from below. After the overshoot of the usual 0.10 V kick the detector holds amp_hi high for many nanoseconds,
+and at ss code 28 read high at a steady 0.92 V. The tail code must be held, because vgate comes through
+the replica's 200 ns gate filter, so a ramp of the code, as in the peakdet bench, does not give the settled
+answer of each code.
+
+The trip code is the lowest code at which amp_hi is high. The first round runs codes 37 and 50, which split
+the calibration range above the minimum code 24 in thirds, and the second round splits the bracket that
+the first leaves in the same way, so the trip code ends within a bracket of about five codes. The rounds
+run side by side with the landing, pump and delay runs. The model's comparator trips at its own table's
+amplitude in the middle of the bracket, moved to half a code, so that the model's calibration ends inside
+it. A code that trips below one that does not fails the bench, as does an amplitude table that does not rise
+with the code. If no run trips, the level lies above the amplitude at code 63, and the model's calibration
+ends in cal_fail, as the circuit's would.
+
+The bench prints the bracket (trip_low_code, trip_high_code), the model's level (trip_vdiff_v) and the
+bias code at the end of the lock run (bias_code).
+
+## Results
+
+Model fitted to the schematic. ss and ff come from the clean part of a sign-off run of the fault
+iref_resistor_length (`signoff run` on a copy of signoff/benco.toml that lists the model bench and that
+fault alone, `--only spec,faults`, commit a6b5961). tt comes from a direct run of the bench's fit, loop
+gain and lock at commit 96536fa on the same netlist, with the budgets left out, because the same
+sign-off run stopped at tt in the jitter budget's tank noise deck, whose operating point did not converge.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pm_deg | 67.12 | 67.81 | 65.18 |
+| bw_mhz | 1.158 | 0.9306 | 1.261 |
+| lock_us | 112.8 | 112.8 | 111.3 |
+| Trip code bracket | (32, 37] | (32, 37] | (28, 32] |
+| Steady amplitude at the bracket's ends (V) | 1.586, 1.891 | 1.234, 1.561 | 1.591, 1.854 |
+| bias_code at the end of the lock run | 34 | 34 | 30 |
+| Minutes, core-minutes of ngspice | 14.3, 6.7 | 8.6, 10.0 | 4.1, 6.4 |
+
+The times include waits for ngspice slots that other benches held, and ss and ff ran side by side with tt.
 
 ## Running by hand
 
 Every simulation is a plain deck under benches/ whose .param lines the bench sets. The bench writes each
 deck's filled-in copy to its run folder, where you can open and rerun it. Run `make all` first, which
 compiles the Verilog-A models and the controller for co-simulation, then `make model` for the typical corner.
-The bench takes 8 to 10 core-minutes a corner, most of it in the 24 oscillator runs. The 16 band runs
-measure frequency from 1.0 ns, which reads within 3 MHz of the value from 1.5 ns at tt.
+The 16 band runs are split over two decks that run side by side. They measure frequency from 1.0 ns, which
+reads within 3 MHz of the value from 1.5 ns at tt. The bench prints its time and the core-minutes of its
+ngspice runs at the end.
