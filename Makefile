@@ -80,6 +80,19 @@ logic-clocks:
 outbuf:
 	$(TCLSH) benches/outbuf.tcl
 
+# Jitter and ripple budgets at tt, through the model bench's header and netlist
+# FIT="coarse 6 kvco 91.34e6 v_lock 0.745" takes the model bench's fit in place
+# of a new band search; HEADER and NETLIST name another corner's files.
+.PHONY: budgets
+budgets: venv
+	$(TCLSH) benches/budgets.tcl $(if $(HEADER),-header $(HEADER)) $(if $(NETLIST),-netlist $(NETLIST)) $(if $(FIT),-fit "$(FIT)")
+
+# Regulator rejection from 1 kHz to 1 GHz, one corner a run after signoff sim at
+# that corner; the table and doc/ldo_rejection.png follow once tt, ss and ff have run
+.PHONY: ldo-rejection
+ldo-rejection: venv
+	$(TCLSH) benches/ldo_rejection.tcl -corner $(or $(CORNER),tt) $(if $(HEADER),-header $(HEADER)) $(if $(NETLIST),-netlist $(NETLIST))
+
 # The ldo B and outbuf transient under ripple, after make model
 .PHONY: ripple-buffer
 ripple-buffer:

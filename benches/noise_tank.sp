@@ -4,12 +4,19 @@ Benco tank noise with the pair off
 .include "stdcells.spice"
 .include "oscillator.inc"
 
-* codes with the tail off, and the lock voltage
-.param c3=0 c2=1 c1=1 c0=1 f2=1 f1=0 f0=0 b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
+* codes and lock voltage
+.param c3=0 c2=1 c1=1 c0=1 f2=1 f1=0 f0=0 b5=1 b4=0 b3=1 b2=0 b1=0 b0=0
 .param vtune=0.778
 
 * no preload and no supply steps
 .param i_preload=0 dv_osc=0 dv_div=0 dv_clk=0 t_ramp=300p t_osc=1 t_div=1 t_clk=1
+
+* hold the pair off through its gate bias
+* Tail code 0 leaves the replica's source and the pair's tail without a DC
+* path, and ngspice finds no operating point. The tail stays at the lock code
+* and vgate is grounded instead, so the pair is off with its sources at
+* ground. Above 1 GHz the 2 pF gate filter grounds vgate at lock as well.
+vgate_off vgate 0 0
 
 * short the tank and read the current through the short
 * With the pair off the network is passive apart from the regulators, and

@@ -39,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 10 1e4 1e8
+ac dec 20 1e3 1e9
 let osc_re = real(v(vdd_osc))
 let osc_im = imag(v(vdd_osc))
 let clk_re = real(v(vdd_clk))

@@ -288,11 +288,7 @@ proc noise::sources {dir header netlist fit} {
 
     say "tank noise with the pair off"
     set tank_folder [file join $dir tank]
-    set tank_params [code_params $fit]
-    foreach bit {b0 b1 b2 b3 b4 b5} {
-        dict set tank_params $bit 0
-    }
-    run [prepare noise_tank.sp $tank_folder $header $netlist $tank_params]
+    run [prepare noise_tank.sp $tank_folder $header $netlist [code_params $fit]]
 
     set result [dict create folder $folder tank_folder $tank_folder icp $icp \
         vdd_osc [lindex [dict get $operating vdd_osc] 0]]

@@ -513,6 +513,46 @@ def command_budget(arguments):
         say(f"wrote {arguments.png}")
 
 
+def rejection_db(data, name):
+    """Rejection from the vdd pin in dB, from an AC run's real and imaginary columns."""
+    for column in (f"{name}_re", f"{name}_im"):
+        if column not in data:
+            raise BudgetError(f"the AC data has no column {column}")
+    magnitude = np.hypot(data[f"{name}_re"], data[f"{name}_im"])
+    if np.any(magnitude <= 0):
+        raise BudgetError(f"{name} has a zero transfer, which has no rejection in dB")
+    return -20 * np.log10(magnitude)
+
+
+def command_rejection(arguments):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs = []
+    for item in arguments.corners:
+        if "=" not in item:
+            raise BudgetError(f"a corner is given as NAME=PATH, not {item}")
+        corner, path = item.split("=", 1)
+        runs.append((corner, read_columns(path)))
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100, sharey=True)
+    styles = {"tt": "-", "ss": "--", "ff": ":"}
+    for axis, (name, title) in zip(axes, (("osc", "ldo A, vdd_osc"), ("clk", "ldo B, vdd_clk"))):
+        for corner, data in runs:
+            axis.semilogx(data["frequency"], rejection_db(data, name), styles.get(corner, "-"), label=corner)
+        axis.axhline(30, color="grey", linewidth=0.8)
+        axis.set_title(title, fontsize=10)
+        axis.set_xlabel("Frequency (Hz)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("Rejection from vdd (dB)")
+    axes[0].legend(fontsize=8)
+    figure.text(0.01, 0.01, f"AC run with the bias block at mean loads, schematic, {arguments.run}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(arguments.png)
+    plt.close(figure)
+    say(f"wrote {arguments.png}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Benco jitter budget, an estimate from .noise and the ISF")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -525,10 +565,16 @@ def main(argv):
     total.add_argument("--manifest", default="budget.txt")
     total.add_argument("--png")
     total.add_argument("--run", default="unnamed run")
+    ldo = commands.add_parser("rejection", help="plot of the regulators' rejection from the vdd pin")
+    ldo.add_argument("corners", nargs="+", help="NAME=PATH of each corner's AC data")
+    ldo.add_argument("--png", required=True)
+    ldo.add_argument("--run", default="unnamed run")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "oscillator":
             command_oscillator(arguments)
+        elif arguments.command == "rejection":
+            command_rejection(arguments)
         else:
             command_budget(arguments)
     except BudgetError as problem:

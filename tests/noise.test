@@ -225,6 +225,15 @@ test deck-ports-old "the bias block and tail wired as before the replica are cau
     } \n] [cell_ports]
 } -result {{osc_tail tail b5 b4 b3 b2 b1 b0 vdd_osc 0} {bias vtail on the pair's gate net vgate}}
 
+# Tank deck
+test tank-deck-pair-off "the tank deck takes the fit's codes and holds the pair off through its gate bias" -body {
+    set path [noise::prepare noise_tank.sp $scratch /corner/header.spice /corner/cells.spice \
+        [noise::code_params {coarse 6 fine 4 tail 40 v_lock 0.745}]]
+    set text [read_file $path]
+    list [regexp -line {^\.param c3=0 c2=1 c1=1 c0=0 f2=1 f1=0 f0=0 b5=1 b4=0 b3=1 b2=0 b1=0 b0=0$} $text] \
+         [regexp -line {^vgate_off vgate 0 0$} $text]
+} -result {1 1}
+
 # Regulator transfer
 test transfer-at "the transfer is read at the ripple frequency" -body {
     set data [dict create frequency {1e5 1e6 1e7} osc_re {0.01 0.02 0.04} osc_im {0 -0.01 -0.02}]

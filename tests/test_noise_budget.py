@@ -173,6 +173,28 @@ class Inputs(unittest.TestCase):
             nb.read_columns(os.path.join(self.path, "pump.txt"))
 
 
+class Rejection(unittest.TestCase):
+    def test_known_transfers(self):
+        # 0.01 in phase and 0.1 in quadrature are 40 and 20 dB
+        data = {"osc_re": np.array([0.01, 0.0]), "osc_im": np.array([0.0, -0.1])}
+        np.testing.assert_allclose(nb.rejection_db(data, "osc"), [40.0, 20.0], atol=1e-9)
+
+    def test_gain_is_negative_rejection(self):
+        data = {"clk_re": np.array([2.0]), "clk_im": np.array([0.0])}
+        self.assertAlmostEqual(nb.rejection_db(data, "clk")[0], -6.0206, places=3)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.rejection_db({"osc_re": np.array([0.1])}, "osc")
+
+    def test_zero_transfer_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.rejection_db({"osc_re": np.array([0.0]), "osc_im": np.array([0.0])}, "osc")
+
+    def test_corner_without_path_fails(self):
+        self.assertEqual(nb.main(["rejection", "tt", "--png", os.devnull]), 1)
+
+
 if __name__ == "__main__":
     print("running the jitter budget tests", flush=True)
     unittest.main(verbosity=2)

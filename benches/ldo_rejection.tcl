@@ -1,0 +1,128 @@
+# Regulator rejection across frequency
+
+set started [clock seconds]
+set root [pwd]
+source [file join $root lib ripple.tcl]
+source [file join $root lib ldo.tcl]
+
+proc fail {message} {
+    puts stderr "ldo rejection: $message"
+    exit 1
+}
+
+proc say {text} {
+    puts "ldo rejection: $text"
+    flush stdout
+}
+
+# Read the options
+# Each corner takes the header and netlist that signoff sim last wrote for any
+# bench at that corner, unless -header and -netlist name them.
+set options [dict create -corner "" -header "" -netlist "" -dir [file join $root build ldo_rejection] \
+    -png [file join $root doc ldo_rejection.png]]
+if {[llength $argv] % 2} {
+    fail "options come in pairs: [join [dict keys $options] {, }]"
+}
+foreach {name value} $argv {
+    if {![dict exists $options $name]} {
+        fail "unknown option $name; the options are [join [dict keys $options] {, }]"
+    }
+    dict set options $name $value
+}
+set corner [dict get $options -corner]
+set dir [file normalize [dict get $options -dir]]
+set corners {tt ss ff}
+set frequencies {1e3 1e4 1e5 1e6 1e7 1e8 1e9}
+set labels {{1 kHz} {10 kHz} {100 kHz} {1 MHz} {10 MHz} {100 MHz} {1 GHz}}
+set outputs {osc "ldo A (vdd_osc)" clk "ldo B (vdd_clk)" gate "vgate" ref "vref"}
+
+# Run the AC deck at one corner
+if {$corner ne ""} {
+    if {$corner ni $corners} {
+        fail "-corner must be one of $corners, not $corner"
+    }
+    set header [dict get $options -header]
+    set netlist [dict get $options -netlist]
+    if {$header eq ""} {
+        set found [lsort -decreasing -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} \
+            [glob -nocomplain [file join $root build signoff * spec * $corner header.spice]]]
+        if {[llength $found] == 0} {
+            fail "no header for $corner under build/signoff; run signoff sim at $corner first, or name -header and -netlist"
+        }
+        set header [lindex $found 0]
+        set netlist [file join [file dirname $header] cells.spice]
+    }
+    foreach path [list $header $netlist] {
+        if {![file exists $path]} {
+            fail "no $path"
+        }
+    }
+    set run_dir [file join $dir $corner]
+    file delete -force $run_dir
+    say "$corner: bias, ldo A at 10.6 mA and ldo B at 7.3 mA, 1 kHz to 1 GHz"
+    say "$corner: header $header"
+    set deck [noise::prepare ripple_ldo.sp $run_dir $header $netlist]
+    if {[catch {noise::run $deck} message]} {
+        fail $message
+    }
+    set commit [exec git -C $root rev-parse --short HEAD]
+    set handle [open [file join $run_dir source.txt] w]
+    puts $handle "header = $header\nnetlist = $netlist\ncommit = $commit"
+    close $handle
+    set data [wave::read [file join $run_dir ripple_ldo.txt]]
+    foreach {name label} $outputs {
+        foreach frequency $frequencies label $labels {
+            set value [ldo::rejection_db [dict get $data frequency] [dict get $data ${name}_re] [dict get $data ${name}_im] $frequency]
+            wave::figure ${name}_rejection_[string tolower [string map {{ } {}} $label]]_db $value %.1f
+        }
+    }
+}
+
+# Gather every corner that has run, and draw them once all three have
+set ready {}
+foreach name $corners {
+    if {[file exists [file join $dir $name ripple_ldo.txt]]} {
+        lappend ready $name
+    }
+}
+if {[llength $ready] < [llength $corners]} {
+    say "corners with data: [join $ready {, }]; the table and plot wait for $corners"
+    say "finished in [expr {[clock seconds] - $started}] s"
+    exit 0
+}
+set table [open [file join $dir table.md] w]
+puts $table "| Output | Corner | [join $labels { | }] |"
+puts $table "|---|---|[string repeat ---| [llength $frequencies]]"
+foreach {name label} $outputs {
+    foreach name_corner $corners {
+        set data [wave::read [file join $dir $name_corner ripple_ldo.txt]]
+        set cells {}
+        foreach frequency $frequencies {
+            lappend cells [format %.1f [ldo::rejection_db [dict get $data frequency] [dict get $data ${name}_re] [dict get $data ${name}_im] $frequency]]
+        }
+        puts $table "| $label | $name_corner | [join $cells { | }] |"
+    }
+}
+close $table
+say "wrote [file join $dir table.md]"
+set commits {}
+foreach name_corner $corners {
+    set handle [open [file join $dir $name_corner source.txt] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^commit = (\S+)$} $text -> commit]} {
+        fail "$name_corner/source.txt names no commit"
+    }
+    if {$commit ni $commits} {
+        lappend commits $commit
+    }
+}
+set arguments [list rejection --png [dict get $options -png] --run "make ldo-rejection, commit [join $commits {, }]"]
+foreach name_corner $corners {
+    lappend arguments $name_corner=[file join $dir $name_corner ripple_ldo.txt]
+}
+if {[catch {noise::python $arguments} message]} {
+    fail $message
+}
+puts $message
+say "finished in [expr {[clock seconds] - $started}] s"
