@@ -19,16 +19,16 @@ xldo_a vdd vdd_osc_reg vref ldo_en 0 ldo ratio=1.5
 xldo_b vdd vdd_clk_reg vref vdd 0 ldo ratio=2.0
 
 * supply probes
-* Each probe ramps one supply, as the oscillator and its loads see it, by its
-* offset at its own time. It sits behind the regulator, so the regulator's
+* Each probe offsets one supply, as the oscillator and its loads see it, by
+* dc_* from the operating point on and then ramps it by dv_* at its own time. It sits behind the regulator, so the regulator's
 * rejection stays out of the sensitivity and is taken from the AC run.
 * vdd_div carries every drain load that sits on the pin itself: both first
 * dividers and the detector's output stage. The tail's replica amplifier stays
 * on the quiet pin, because its filtered gate output cannot follow a step in
 * the run's few nanoseconds and its path is taken from the AC run instead.
-vprobe_osc vdd_osc vdd_osc_reg pwl(0 0 {t_osc} 0 {t_osc+t_ramp} {dv_osc})
-vprobe_div vdd_div vdd pwl(0 0 {t_div} 0 {t_div+t_ramp} {dv_div})
-vprobe_clk vdd_clk vdd_clk_reg pwl(0 0 {t_clk} 0 {t_clk+t_ramp} {dv_clk})
+vprobe_osc vdd_osc vdd_osc_reg pwl(0 {dc_osc} {t_osc} {dc_osc} {t_osc+t_ramp} {dc_osc+dv_osc})
+vprobe_div vdd_div vdd pwl(0 {dc_div} {t_div} {dc_div} {t_div+t_ramp} {dc_div+dv_div})
+vprobe_clk vdd_clk vdd_clk_reg pwl(0 {dc_clk} {t_clk} {dc_clk} {t_clk+t_ramp} {dc_clk+dv_clk})
 
 * codes and enables through kit buffers
 vset_c3 set_c3 0 {1.8*c3}

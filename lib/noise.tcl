@@ -246,6 +246,64 @@ proc noise::oscillator {dir header netlist fit} {
     return $result
 }
 
+# Pushing by each supply, from runs with the offset held since the operating point
+# The four runs go in parallel, each in its own folder and ngspice slot.
+namespace eval noise {
+    variable push_runs [dict create]
+    variable push_offsets [dict create osc 0.02 div 0.1 clk 0.05]
+    variable push_window {12e-9 24e-9}
+}
+
+proc noise::pushing {dir header netlist fit} {
+    variable push_runs
+    variable push_offsets
+    variable push_window
+    set key [list [file normalize $header] [file normalize $netlist] $fit]
+    if {[dict exists $push_runs $key]} {
+        return [dict get $push_runs $key]
+    }
+    say "supply pushing from four runs with held offsets"
+    set runs [dict create base [dict create]]
+    dict for {name offset} $push_offsets {
+        dict set runs $name [dict create dc_$name $offset]
+    }
+    set here [pwd]
+    set jobs {}
+    dict for {name offsets} $runs {
+        set deck [prepare noise_push.sp [file join $dir push_$name] $header $netlist \
+            [dict merge [code_params $fit] $offsets]]
+        cd [file dirname $deck]
+        set status [catch {wave::start $deck} job]
+        cd $here
+        if {$status} {
+            error "noise::pushing: $job"
+        }
+        lappend jobs $name $job
+    }
+    set failures {}
+    foreach {name job} $jobs {
+        if {[catch {wave::finish $job} message]} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "noise::pushing: [join $failures {; }]"
+    }
+    lassign $push_window t0 t1
+    set frequency [dict create]
+    foreach name [dict keys $runs] {
+        set data [wave::read [file join $dir push_$name noise_push.txt]]
+        dict set frequency $name [wave::frequency [dict get $data time] [dict get $data vdiff] 0.0 $t0 $t1]
+    }
+    set result [dict create f_base_hz [dict get $frequency base]]
+    dict for {name offset} $push_offsets {
+        dict set result push_${name}_hz_per_v \
+            [expr {([dict get $frequency $name] - [dict get $frequency base]) / $offset}]
+    }
+    dict set push_runs $key $result
+    return $result
+}
+
 # Noise of the pump, filter, regulator, tail and pair at lock, once a process
 namespace eval noise {
     variable source_runs [dict create]
@@ -296,12 +354,36 @@ proc noise::sources {dir header netlist fit} {
     return $result
 }
 
+# Loop components for the budgets
+# The model bench's fit carries the pump current and filter it measured, and
+# the budgets take those so that their loop is the model's. A fit without
+# them takes Icp from the pump's operating point and the filter as drawn.
+proc noise::loop_values {fit icp_op} {
+    set values [dict create icp $icp_op r 13e3 c1 40e-12 c2 1.2e-12]
+    if {[dict exists $fit i_up] && [dict exists $fit i_dn]} {
+        dict set values icp [expr {0.5 * ([dict get $fit i_up] + [dict get $fit i_dn])}]
+    }
+    foreach key {r c1 c2} {
+        if {[dict exists $fit $key]} {
+            dict set values $key [dict get $fit $key]
+        }
+    }
+    dict for {key value} $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "noise::loop_values: $key is not a positive number: $value"
+        }
+    }
+    return $values
+}
+
 # Jitter budget at lock, for the bench
 # fit holds coarse, fine, tail, kvco and v_lock as osc::fit gives them.
 proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
     file mkdir $dir
     set oscillator [oscillator $dir $header $netlist $fit]
     set sources [sources $dir $header $netlist $fit]
+    set push [pushing $dir $header $netlist $fit]
+    set loop [loop_values $fit [dict get $sources icp]]
 
     # Reset pulse of the detector at lock
     set t_ref 8e-9
@@ -318,10 +400,10 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
     set values [dict merge $kick [dict create \
         f0_hz 4.0e9 \
         kvco_hz_per_v [dict get $fit kvco] \
-        icp_a [dict get $sources icp] \
-        divide 32 r_ohm 13e3 c1_f 40e-12 c2_f 1.2e-12 t_ref_s $t_ref \
+        icp_a [dict get $loop icp] \
+        divide 32 r_ohm [dict get $loop r] c1_f [dict get $loop c1] c2_f [dict get $loop c2] t_ref_s $t_ref \
         pump_duty [dict get $duty duty] \
-        push_osc_hz_per_v [lindex [dict get $oscillator push_osc_hz_per_v] 0] \
+        push_osc_hz_per_v [dict get $push push_osc_hz_per_v] \
         kick_wave noise_osc.txt \
         pump_noise pump_noise.txt filter_noise filter_noise.txt supply_noise supply_noise.txt \
         tank_noise tank_noise.txt tail_noise tail_noise.txt \
@@ -336,9 +418,11 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
     dict for {name value} $figures {
         dict set result $name [lindex $value 0]
     }
-    dict set result icp_ua [expr {[dict get $sources icp] * 1e6}]
+    dict set result icp_ua [expr {[dict get $loop icp] * 1e6}]
+    dict set result icp_op_ua [expr {[dict get $sources icp] * 1e6}]
+    dict set result push_osc_hz_per_v [dict get $push push_osc_hz_per_v]
     dict set result reset_ps [expr {0.5 * ([dict get $duty up_s] + [dict get $duty dn_s]) * 1e12}]
-    foreach name {push_osc_hz_per_v isf_tank_rms isf_drain_rms isf_tail_rms tank_vdiff_v tail_ma} {
+    foreach name {isf_tank_rms isf_drain_rms isf_tail_rms tank_vdiff_v tail_ma} {
         dict set result $name [lindex [dict get $oscillator $name] 0]
     }
     return $result

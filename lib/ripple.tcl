@@ -197,7 +197,8 @@ proc ripple::budget {dir header netlist fit} {
     variable frequency
     file mkdir $dir
     set oscillator [noise::oscillator $dir $header $netlist $fit]
-    set icp [dict get [noise::sources $dir $header $netlist $fit] icp]
+    set push [noise::pushing $dir $header $netlist $fit]
+    set loop [noise::loop_values $fit [dict get [noise::sources $dir $header $netlist $fit] icp]]
 
     # Regulator rejection at 1 MHz
     noise::say "regulator and gate bias rejection at [expr {$frequency / 1e6}] MHz"
@@ -206,9 +207,9 @@ proc ripple::budget {dir header netlist fit} {
     set h_clk [dict get $regulators clk]
 
     # Pushing from the vdd pin, each supply through its own path
-    set k_osc [lindex [dict get $oscillator push_osc_hz_per_v] 0]
-    set k_div [lindex [dict get $oscillator push_div_hz_per_v] 0]
-    set k_clk [lindex [dict get $oscillator push_clk_hz_per_v] 0]
+    set k_osc [dict get $push push_osc_hz_per_v]
+    set k_div [dict get $push push_div_hz_per_v]
+    set k_clk [dict get $push push_clk_hz_per_v]
     set pushing [list \
         [expr {$k_osc * [lindex $h_osc 0] + $k_div + $k_clk * [lindex $h_clk 0]}] \
         [expr {$k_osc * [lindex $h_osc 1] + $k_clk * [lindex $h_clk 1]}]]
@@ -225,7 +226,8 @@ proc ripple::budget {dir header netlist fit} {
         buffer_delay [expr {[dict get $delays buffer_s_per_v] * $clk_gain}]]
 
     set f0 [lindex [dict get $oscillator f_run_hz] 0]
-    set shapes [loop_shapes $frequency $icp [dict get $fit kvco]]
+    set shapes [loop_shapes $frequency [dict get $loop icp] [dict get $fit kvco] \
+        [dict create r [dict get $loop r] c1 [dict get $loop c1] c2 [dict get $loop c2]]]
     set parts [combine $terms $f0 $amplitude $frequency $shapes]
     return [dict create \
         ripple_pp_ps [expr {[dict get $parts total] * 1e12}] \
@@ -241,6 +243,9 @@ proc ripple::budget {dir header netlist fit} {
         push_div_mhz_per_v [expr {$k_div / 1e6}] \
         push_clk_mhz_per_v [expr {$k_clk / 1e6}] \
         push_pin_mhz_per_v [expr {[magnitude $pushing] / 1e6}] \
+        push_osc_step_mhz_per_v [expr {[lindex [dict get $oscillator push_osc_hz_per_v] 0] / 1e6}] \
+        push_div_step_mhz_per_v [expr {[lindex [dict get $oscillator push_div_hz_per_v] 0] / 1e6}] \
+        push_clk_step_mhz_per_v [expr {[lindex [dict get $oscillator push_clk_hz_per_v] 0] / 1e6}] \
         div_delay_ps_per_v [expr {[dict get $delays first_s_per_v] * 1e12}] \
         second_delay_ps_per_v [expr {[dict get $delays second_s_per_v] * 1e12}] \
         buffer_delay_ps_per_v [expr {[dict get $delays buffer_s_per_v] * 1e12}] \

@@ -225,6 +225,29 @@ test deck-ports-old "the bias block and tail wired as before the replica are cau
     } \n] [cell_ports]
 } -result {{osc_tail tail b5 b4 b3 b2 b1 b0 vdd_osc 0} {bias vtail on the pair's gate net vgate}}
 
+# Loop components
+test loop-values-fit "the fit's pump current and filter take the place of the operating point's" -body {
+    set values [noise::loop_values {kvco 9e7 i_up 190e-6 i_dn 200e-6 r 12e3 c1 41e-12 c2 1.3e-12} 240e-6]
+    list [format %.3g [dict get $values icp]] [dict get $values r] [dict get $values c1] [dict get $values c2]
+} -result {0.000195 12e3 41e-12 1.3e-12}
+
+test loop-values-default "without a pump in the fit, Icp comes from the operating point" -body {
+    set values [noise::loop_values {kvco 9e7} 240e-6]
+    list [dict get $values icp] [dict get $values r] [dict get $values c2]
+} -result {240e-6 13e3 1.2e-12}
+
+test loop-values-garbled "a filter value that is not a number fails" -body {
+    noise::loop_values {r none} 240e-6
+} -returnCodes error -match glob -result "*r is not a positive number*"
+
+# Pushing deck
+test push-deck-offsets "the pushing deck holds an offset from the operating point and steps nothing" -body {
+    set params [dict merge [noise::code_params {coarse 6 fine 4 tail 40 v_lock 0.745}] {dc_div 0.1}]
+    set text [read_file [noise::prepare noise_push.sp $scratch /corner/header.spice /corner/cells.spice $params]]
+    list [regexp -line {^\.param dc_osc=0 dc_div=0.1 dc_clk=0$} $text] \
+         [regexp -line {^\.param dv_osc=0 dv_div=0 dv_clk=0 } $text]
+} -result {1 1}
+
 # Tank deck
 test tank-deck-pair-off "the tank deck takes the fit's codes and holds the pair off through its gate bias" -body {
     set path [noise::prepare noise_tank.sp $scratch /corner/header.spice /corner/cells.spice \
