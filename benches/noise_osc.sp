@@ -18,7 +18,7 @@ Benco oscillator impulse sensitivity and supply pushing
 
 * supply steps after the kicks
 .param dv_osc=20m dv_div=100m dv_clk=50m t_ramp=300p
-.param t_osc=31n t_div=33n t_clk=35n dc_osc=0 dc_div=0 dc_clk=0
+.param t_osc=31n t_div=33n t_clk=35n dc_osc=0 dc_div=0 dc_clk=0 dc_gate=0
 
 * kicks, tank differential, then drain, then tail
 * Triangles of width_kick carry q into the node. The pulse width is 1 fs

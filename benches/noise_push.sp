@@ -16,7 +16,7 @@ Benco oscillator frequency under held supply offsets
 * The bank bias and the varactor wells follow vdd_osc with time constants of
 * 3 to 5 ns, so a step read within a few nanoseconds misses most of their
 * effect. An offset that is already in the operating point has settled.
-.param dc_osc=0 dc_div=0 dc_clk=0
+.param dc_osc=0 dc_div=0 dc_clk=0 dc_gate=0
 .param dv_osc=0 dv_div=0 dv_clk=0 t_ramp=300p t_osc=1 t_div=1 t_clk=1
 
 * start the tank near its full amplitude

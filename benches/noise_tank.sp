@@ -10,7 +10,7 @@ Benco tank noise with the pair off
 
 * no preload and no supply steps
 .param i_preload=0 dv_osc=0 dv_div=0 dv_clk=0 t_ramp=300p t_osc=1 t_div=1 t_clk=1
-.param dc_osc=0 dc_div=0 dc_clk=0
+.param dc_osc=0 dc_div=0 dc_clk=0 dc_gate=0
 
 * hold the pair off through its gate bias
 * Tail code 0 leaves the replica's source and the pair's tail without a DC

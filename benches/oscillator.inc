@@ -70,7 +70,10 @@ xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 
 xcoil tank_p tank_n 0 0 coil
 xchoke drv_p drv_n vdd_osc 0 choke
 vsense_tail tail tail_s 0
-xtail tail_s vgate vtail b5 b4 b3 b2 b1 b0 vdd 0 osc_tail
+xtail tail_s vgate_tail vtail b5 b4 b3 b2 b1 b0 vdd 0 osc_tail
+
+* gate bias probe, an offset held from the operating point for the pushing runs
+vprobe_gate vgate vgate_tail {dc_gate}
 
 * loads on the drains
 xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf

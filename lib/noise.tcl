@@ -247,10 +247,10 @@ proc noise::oscillator {dir header netlist fit} {
 }
 
 # Pushing by each supply, from runs with the offset held since the operating point
-# The four runs go in parallel, each in its own folder and ngspice slot.
+# The five runs go in parallel, each in its own folder and ngspice slot.
 namespace eval noise {
     variable push_runs [dict create]
-    variable push_offsets [dict create osc 0.02 div 0.1 clk 0.05]
+    variable push_offsets [dict create osc 0.02 div 0.1 clk 0.05 gate 0.01]
     variable push_window {12e-9 24e-9}
 }
 
@@ -262,7 +262,7 @@ proc noise::pushing {dir header netlist fit} {
     if {[dict exists $push_runs $key]} {
         return [dict get $push_runs $key]
     }
-    say "supply pushing from four runs with held offsets"
+    say "supply and gate bias pushing from five runs with held offsets"
     set runs [dict create base [dict create]]
     dict for {name offset} $push_offsets {
         dict set runs $name [dict create dc_$name $offset]

@@ -206,13 +206,15 @@ proc ripple::budget {dir header netlist fit} {
     set h_osc [dict get $regulators osc]
     set h_clk [dict get $regulators clk]
 
-    # Pushing from the vdd pin, each supply through its own path
+    # Pushing from the vdd pin, each supply and the gate bias through its own path
     set k_osc [dict get $push push_osc_hz_per_v]
     set k_div [dict get $push push_div_hz_per_v]
     set k_clk [dict get $push push_clk_hz_per_v]
+    set k_gate [dict get $push push_gate_hz_per_v]
+    set h_gate [dict get $regulators gate]
     set pushing [list \
-        [expr {$k_osc * [lindex $h_osc 0] + $k_div + $k_clk * [lindex $h_clk 0]}] \
-        [expr {$k_osc * [lindex $h_osc 1] + $k_clk * [lindex $h_clk 1]}]]
+        [expr {$k_osc * [lindex $h_osc 0] + $k_div + $k_clk * [lindex $h_clk 0] + $k_gate * [lindex $h_gate 0]}] \
+        [expr {$k_osc * [lindex $h_osc 1] + $k_clk * [lindex $h_clk 1] + $k_gate * [lindex $h_gate 1]}]]
 
     # Delay sensitivities
     noise::say "divider and buffer delay against their supplies"
@@ -242,6 +244,7 @@ proc ripple::budget {dir header netlist fit} {
         push_osc_mhz_per_v [expr {$k_osc / 1e6}] \
         push_div_mhz_per_v [expr {$k_div / 1e6}] \
         push_clk_mhz_per_v [expr {$k_clk / 1e6}] \
+        push_gate_mhz_per_v [expr {$k_gate / 1e6}] \
         push_pin_mhz_per_v [expr {[magnitude $pushing] / 1e6}] \
         push_osc_step_mhz_per_v [expr {[lindex [dict get $oscillator push_osc_hz_per_v] 0] / 1e6}] \
         push_div_step_mhz_per_v [expr {[lindex [dict get $oscillator push_div_hz_per_v] 0] / 1e6}] \

@@ -244,7 +244,7 @@ test loop-values-garbled "a filter value that is not a number fails" -body {
 test push-deck-offsets "the pushing deck holds an offset from the operating point and steps nothing" -body {
     set params [dict merge [noise::code_params {coarse 6 fine 4 tail 40 v_lock 0.745}] {dc_div 0.1}]
     set text [read_file [noise::prepare noise_push.sp $scratch /corner/header.spice /corner/cells.spice $params]]
-    list [regexp -line {^\.param dc_osc=0 dc_div=0.1 dc_clk=0$} $text] \
+    list [regexp -line {^\.param dc_osc=0 dc_div=0.1 dc_clk=0 dc_gate=0$} $text] \
          [regexp -line {^\.param dv_osc=0 dv_div=0 dv_clk=0 } $text]
 } -result {1 1}
 
