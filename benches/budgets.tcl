@@ -17,19 +17,12 @@ proc say {text} {
 
 # Read the options
 set corner_dir [file join $root build signoff benco.sim.model spec model tt]
-set options [dict create \
-    -header [file join $corner_dir header.spice] \
-    -netlist [file join $corner_dir cells.spice] \
-    -fit "" \
-    -dir [file join $root build budgets]]
-if {[llength $argv] % 2} {
-    fail "options come in pairs: [join [dict keys $options] {, }]"
-}
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        fail "unknown option $name; the options are [join [dict keys $options] {, }]"
-    }
-    dict set options $name $value
+if {[catch {noise::options $argv [dict create \
+        -header [file join $corner_dir header.spice] \
+        -netlist [file join $corner_dir cells.spice] \
+        -fit "" \
+        -dir [file join $root build budgets]]} options]} {
+    fail $options
 }
 set header [file normalize [dict get $options -header]]
 set netlist [file normalize [dict get $options -netlist]]
@@ -75,7 +68,10 @@ say "netlist $netlist"
 # Jitter budget, an estimate
 set noise_dir [file join $dir noise]
 say "jitter budget from .noise and the impulse sensitivity, an estimate"
-if {[catch {noise::budget $noise_dir $header $netlist $fit [file join $dir phase_noise.png] "budgets at tt"} jitter]} {
+if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+    set commit "no commit"
+}
+if {[catch {noise::budget $noise_dir $header $netlist $fit [file join $dir phase_noise.png] "make budgets at tt, commit $commit"} jitter]} {
     fail $jitter
 }
 dict for {name value} $jitter {

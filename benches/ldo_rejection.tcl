@@ -1,16 +1,16 @@
 # Regulator rejection across frequency
 
-set started [clock seconds]
 set root [pwd]
 source [file join $root lib ripple.tcl]
 source [file join $root lib ldo.tcl]
+set started [clock seconds]
 
-proc fail {message} {
-    puts stderr "ldo rejection: $message"
-    exit 1
-}
-
-proc say {text} {
+# Report progress, or a failure and stop
+proc say {text {failed 0}} {
+    if {$failed} {
+        puts stderr "ldo rejection: $text"
+        exit 1
+    }
     puts "ldo rejection: $text"
     flush stdout
 }
@@ -18,16 +18,9 @@ proc say {text} {
 # Read the options
 # Each corner takes the header and netlist that signoff sim last wrote for any
 # bench at that corner, unless -header and -netlist name them.
-set options [dict create -corner "" -header "" -netlist "" -dir [file join $root build ldo_rejection] \
-    -png [file join $root doc ldo_rejection.png]]
-if {[llength $argv] % 2} {
-    fail "options come in pairs: [join [dict keys $options] {, }]"
-}
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        fail "unknown option $name; the options are [join [dict keys $options] {, }]"
-    }
-    dict set options $name $value
+if {[catch {noise::options $argv [dict create -corner "" -header "" -netlist "" \
+        -dir [file join $root build ldo_rejection] -png [file join $root doc ldo_rejection.png]]} options]} {
+    say $options 1
 }
 set corner [dict get $options -corner]
 set dir [file normalize [dict get $options -dir]]
@@ -39,7 +32,7 @@ set outputs {osc "ldo A (vdd_osc)" clk "ldo B (vdd_clk)" gate "vgate" ref "vref"
 # Run the AC deck at one corner
 if {$corner ne ""} {
     if {$corner ni $corners} {
-        fail "-corner must be one of $corners, not $corner"
+        say "-corner must be one of $corners, not $corner" 1
     }
     set header [dict get $options -header]
     set netlist [dict get $options -netlist]
@@ -47,14 +40,14 @@ if {$corner ne ""} {
         set found [lsort -decreasing -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} \
             [glob -nocomplain [file join $root build signoff * spec * $corner header.spice]]]
         if {[llength $found] == 0} {
-            fail "no header for $corner under build/signoff; run signoff sim at $corner first, or name -header and -netlist"
+            say "no header for $corner under build/signoff; run signoff sim at $corner first, or name -header and -netlist" 1
         }
         set header [lindex $found 0]
         set netlist [file join [file dirname $header] cells.spice]
     }
     foreach path [list $header $netlist] {
         if {![file exists $path]} {
-            fail "no $path"
+            say "no $path" 1
         }
     }
     set run_dir [file join $dir $corner]
@@ -63,7 +56,7 @@ if {$corner ne ""} {
     say "$corner: header $header"
     set deck [noise::prepare ripple_ldo.sp $run_dir $header $netlist]
     if {[catch {noise::run $deck} message]} {
-        fail $message
+        say $message 1
     }
     set commit [exec git -C $root rev-parse --short HEAD]
     set handle [open [file join $run_dir source.txt] w]
@@ -111,7 +104,7 @@ foreach name_corner $corners {
     set text [read $handle]
     close $handle
     if {![regexp -line {^commit = (\S+)$} $text -> commit]} {
-        fail "$name_corner/source.txt names no commit"
+        say "$name_corner/source.txt names no commit" 1
     }
     if {$commit ni $commits} {
         lappend commits $commit
@@ -122,7 +115,7 @@ foreach name_corner $corners {
     lappend arguments $name_corner=[file join $dir $name_corner ripple_ldo.txt]
 }
 if {[catch {noise::python $arguments} message]} {
-    fail $message
+    say $message 1
 }
 puts $message
 say "finished in [expr {[clock seconds] - $started}] s"

@@ -64,8 +64,8 @@ iload_b vdd_clk 0 {i_clk}
 
 * tail at its code, held at its mean voltage
 * The replica takes its reference from the regulators' bias block. Its gate
-* output drives only its own filter here, because the gate path's noise is
-* not part of this run.
+* output drives only its own filter here. Below 100 MHz the core's and the
+* detector's gate resistors pass vgate's noise to the gates whole.
 xtail tail_t vgate_t vtail_ldo b5_t b4_t b3_t b2_t b1_t b0_t vdd 0 osc_tail
 vb5 b5_t 0 {1.8*b5}
 vb4 b4_t 0 {1.8*b4}
@@ -234,5 +234,10 @@ let point13 = noise35.onoise_spectrum
 let point14 = noise37.onoise_spectrum
 let point15 = noise39.onoise_spectrum
 wrdata pair_noise.txt point0 point1 point2 point3 point4 point5 point6 point7 point8 point9 point10 point11 point12 point13 point14 point15
+
+* gate bias from the bias block and the replica, 1 kHz to 1 GHz
+noise v(vgate_t) vvdd dec 20 1e3 1e9
+setplot noise41
+wrdata gate_noise.txt onoise_spectrum
 .endc
 .end

@@ -117,6 +117,21 @@ proc noise::pair_geometry {netlist} {
     return $geometry
 }
 
+# Options of a script, as name and value pairs over their defaults
+proc noise::options {arguments defaults} {
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: [join [dict keys $defaults] {, }]"
+    }
+    set options $defaults
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            error "unknown option $name; the options are [join [dict keys $defaults] {, }]"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
 # Read "name = number" lines, failing on any other line
 proc noise::figures {text {where output}} {
     set values [dict create]
@@ -404,6 +419,8 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
         divide 32 r_ohm [dict get $loop r] c1_f [dict get $loop c1] c2_f [dict get $loop c2] t_ref_s $t_ref \
         pump_duty [dict get $duty duty] \
         push_osc_hz_per_v [dict get $push push_osc_hz_per_v] \
+        push_gate_hz_per_v [dict get $push push_gate_hz_per_v] \
+        gate_noise gate_noise.txt \
         kick_wave noise_osc.txt \
         pump_noise pump_noise.txt filter_noise filter_noise.txt supply_noise supply_noise.txt \
         tank_noise tank_noise.txt tail_noise tail_noise.txt \
@@ -421,6 +438,7 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
     dict set result icp_ua [expr {[dict get $loop icp] * 1e6}]
     dict set result icp_op_ua [expr {[dict get $sources icp] * 1e6}]
     dict set result push_osc_hz_per_v [dict get $push push_osc_hz_per_v]
+    dict set result push_gate_hz_per_v [dict get $push push_gate_hz_per_v]
     dict set result reset_ps [expr {0.5 * ([dict get $duty up_s] + [dict get $duty dn_s]) * 1e12}]
     foreach name {isf_tank_rms isf_drain_rms isf_tail_rms tank_vdiff_v tail_ma} {
         dict set result $name [lindex [dict get $oscillator $name] 0]

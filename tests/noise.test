@@ -225,6 +225,19 @@ test deck-ports-old "the bias block and tail wired as before the replica are cau
     } \n] [cell_ports]
 } -result {{osc_tail tail b5 b4 b3 b2 b1 b0 vdd_osc 0} {bias vtail on the pair's gate net vgate}}
 
+# Script options
+test options-known "given options replace their defaults, the rest keep theirs" -body {
+    noise::options {-fit {coarse 6}} {-header h.spice -fit ""}
+} -result {-header h.spice -fit {coarse 6}}
+
+test options-unknown "an option the script does not take fails" -body {
+    noise::options {-corner tt} {-header h.spice}
+} -returnCodes error -match glob -result "*unknown option -corner*"
+
+test options-odd "an option without its value fails" -body {
+    noise::options {-header} {-header h.spice}
+} -returnCodes error -match glob -result "*pairs*"
+
 # Loop components
 test loop-values-fit "the fit's pump current and filter take the place of the operating point's" -body {
     set values [noise::loop_values {kvco 9e7 i_up 190e-6 i_dn 200e-6 r 12e3 c1 41e-12 c2 1.3e-12} 240e-6]
