@@ -360,6 +360,12 @@ def bias_points(wave, edges, t_start, count):
     return phases, drain, gate, source, tail
 
 
+def pushed_phase_noise(f, pushing, f_source, density):
+    """Open-loop phase noise from a voltage density in V/sqrt(Hz) through a pushing in Hz/V."""
+    s_volts = interpolate_loglog(f_source, np.asarray(density, dtype=float) ** 2, f)
+    return pushing ** 2 * s_volts / np.asarray(f, dtype=float) ** 2
+
+
 def budget(directory, manifest_name="budget.txt"):
     manifest = read_manifest(os.path.join(directory, manifest_name))
     loop = {
@@ -394,11 +400,12 @@ def budget(directory, manifest_name="budget.txt"):
     lpf = read_columns(os.path.join(directory, manifest["filter_noise"]))
     sources["filter"] = interpolate_loglog(lpf["frequency"], lpf["onoise_spectrum"] ** 2, f) * transfer["vctrl"]
 
-    # Regulator through the oscillator's pushing
-    supply = read_columns(os.path.join(directory, manifest["supply_noise"]))
-    pushing = number(manifest, "push_osc_hz_per_v")
-    s_supply = interpolate_loglog(supply["frequency"], supply["onoise_spectrum"] ** 2, f)
-    sources["regulator"] = pushing ** 2 * s_supply / f ** 2 * transfer["vco"]
+    # Regulator and gate bias through the oscillator's pushing
+    for name, noise_key, pushing_key in (("regulator", "supply_noise", "push_osc_hz_per_v"),
+                                         ("gate_bias", "gate_noise", "push_gate_hz_per_v")):
+        data = read_columns(os.path.join(directory, manifest[noise_key]))
+        sources[name] = pushed_phase_noise(f, number(manifest, pushing_key),
+                                           data["frequency"], data["onoise_spectrum"]) * transfer["vco"]
 
     # Oscillator, from the kicks and the noise at each node
     nodes, f_run, _, _ = load_oscillator(directory, manifest)
@@ -449,8 +456,8 @@ def plot(result, path, run):
     spectra = result["spectra"]
     f = spectra["frequency"]
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for name in ("oscillator", "pump", "filter", "regulator"):
-        axes.semilogx(f, 10 * np.log10(spectra[name] / 2), label=name)
+    for name in ("oscillator", "pump", "filter", "regulator", "gate_bias"):
+        axes.semilogx(f, 10 * np.log10(spectra[name] / 2), label=name.replace("_", " "))
     axes.semilogx(f, 10 * np.log10(spectra["total"] / 2), "k", linewidth=2, label="total")
     axes.set_xlabel("Offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

@@ -173,6 +173,25 @@ class Inputs(unittest.TestCase):
             nb.read_columns(os.path.join(self.path, "pump.txt"))
 
 
+class Pushing(unittest.TestCase):
+    def test_flat_density_falls_as_one_over_f_squared(self):
+        # 1 uV/sqrt(Hz) through 1 MHz/V is 1 Hz/sqrt(Hz), so 1/f^2 rad^2/Hz
+        f = np.array([1e3, 1e4, 1e5])
+        s = nb.pushed_phase_noise(f, 1e6, np.array([1e2, 1e9]), np.array([1e-6, 1e-6]))
+        np.testing.assert_allclose(s, 1 / f ** 2, rtol=1e-9)
+
+    def test_sign_of_pushing_does_not_matter(self):
+        f = np.array([1e4])
+        source = (np.array([1e2, 1e9]), np.array([3e-7, 3e-7]))
+        self.assertAlmostEqual(nb.pushed_phase_noise(f, -2e6, *source)[0], nb.pushed_phase_noise(f, 2e6, *source)[0])
+
+    def test_twice_the_pushing_is_four_times_the_density(self):
+        f = np.array([1e5])
+        source = (np.array([1e2, 1e9]), np.array([1e-7, 1e-8]))
+        ratio = nb.pushed_phase_noise(f, 2e6, *source)[0] / nb.pushed_phase_noise(f, 1e6, *source)[0]
+        self.assertAlmostEqual(ratio, 4.0)
+
+
 class Rejection(unittest.TestCase):
     def test_known_transfers(self):
         # 0.01 in phase and 0.1 in quadrature are 40 and 20 dB
