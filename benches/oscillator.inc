@@ -19,16 +19,16 @@ xldo_a vdd vdd_osc_reg vref ldo_en 0 ldo ratio=1.5
 xldo_b vdd vdd_clk_reg vref vdd 0 ldo ratio=2.0
 
 * supply probes
-* Each probe ramps one supply, as the oscillator and its loads see it, by its
-* offset at its own time. It sits behind the regulator, so the regulator's
+* Each probe offsets one supply, as the oscillator and its loads see it, by
+* dc_* from the operating point on and then ramps it by dv_* at its own time. It sits behind the regulator, so the regulator's
 * rejection stays out of the sensitivity and is taken from the AC run.
 * vdd_div carries every drain load that sits on the pin itself: both first
 * dividers and the detector's output stage. The tail's replica amplifier stays
 * on the quiet pin, because its filtered gate output cannot follow a step in
 * the run's few nanoseconds and its path is taken from the AC run instead.
-vprobe_osc vdd_osc vdd_osc_reg pwl(0 0 {t_osc} 0 {t_osc+t_ramp} {dv_osc})
-vprobe_div vdd_div vdd pwl(0 0 {t_div} 0 {t_div+t_ramp} {dv_div})
-vprobe_clk vdd_clk vdd_clk_reg pwl(0 0 {t_clk} 0 {t_clk+t_ramp} {dv_clk})
+vprobe_osc vdd_osc vdd_osc_reg pwl(0 {dc_osc} {t_osc} {dc_osc} {t_osc+t_ramp} {dc_osc+dv_osc})
+vprobe_div vdd_div vdd pwl(0 {dc_div} {t_div} {dc_div} {t_div+t_ramp} {dc_div+dv_div})
+vprobe_clk vdd_clk vdd_clk_reg pwl(0 {dc_clk} {t_clk} {dc_clk} {t_clk+t_ramp} {dc_clk+dv_clk})
 
 * codes and enables through kit buffers
 vset_c3 set_c3 0 {1.8*c3}
@@ -70,7 +70,10 @@ xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 
 xcoil tank_p tank_n 0 0 coil
 xchoke drv_p drv_n vdd_osc 0 choke
 vsense_tail tail tail_s 0
-xtail tail_s vgate vtail b5 b4 b3 b2 b1 b0 vdd 0 osc_tail
+xtail tail_s vgate_tail vtail b5 b4 b3 b2 b1 b0 vdd 0 osc_tail
+
+* gate bias probe, an offset held from the operating point for the pushing runs
+vprobe_gate vgate vgate_tail {dc_gate}
 
 * loads on the drains
 xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf

@@ -360,6 +360,12 @@ def bias_points(wave, edges, t_start, count):
     return phases, drain, gate, source, tail
 
 
+def pushed_phase_noise(f, pushing, f_source, density):
+    """Open-loop phase noise from a voltage density in V/sqrt(Hz) through a pushing in Hz/V."""
+    s_volts = interpolate_loglog(f_source, np.asarray(density, dtype=float) ** 2, f)
+    return pushing ** 2 * s_volts / np.asarray(f, dtype=float) ** 2
+
+
 def budget(directory, manifest_name="budget.txt"):
     manifest = read_manifest(os.path.join(directory, manifest_name))
     loop = {
@@ -394,11 +400,12 @@ def budget(directory, manifest_name="budget.txt"):
     lpf = read_columns(os.path.join(directory, manifest["filter_noise"]))
     sources["filter"] = interpolate_loglog(lpf["frequency"], lpf["onoise_spectrum"] ** 2, f) * transfer["vctrl"]
 
-    # Regulator through the oscillator's pushing
-    supply = read_columns(os.path.join(directory, manifest["supply_noise"]))
-    pushing = number(manifest, "push_osc_hz_per_v")
-    s_supply = interpolate_loglog(supply["frequency"], supply["onoise_spectrum"] ** 2, f)
-    sources["regulator"] = pushing ** 2 * s_supply / f ** 2 * transfer["vco"]
+    # Regulator and gate bias through the oscillator's pushing
+    for name, noise_key, pushing_key in (("regulator", "supply_noise", "push_osc_hz_per_v"),
+                                         ("gate_bias", "gate_noise", "push_gate_hz_per_v")):
+        data = read_columns(os.path.join(directory, manifest[noise_key]))
+        sources[name] = pushed_phase_noise(f, number(manifest, pushing_key),
+                                           data["frequency"], data["onoise_spectrum"]) * transfer["vco"]
 
     # Oscillator, from the kicks and the noise at each node
     nodes, f_run, _, _ = load_oscillator(directory, manifest)
@@ -449,8 +456,8 @@ def plot(result, path, run):
     spectra = result["spectra"]
     f = spectra["frequency"]
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for name in ("oscillator", "pump", "filter", "regulator"):
-        axes.semilogx(f, 10 * np.log10(spectra[name] / 2), label=name)
+    for name in ("oscillator", "pump", "filter", "regulator", "gate_bias"):
+        axes.semilogx(f, 10 * np.log10(spectra[name] / 2), label=name.replace("_", " "))
     axes.semilogx(f, 10 * np.log10(spectra["total"] / 2), "k", linewidth=2, label="total")
     axes.set_xlabel("Offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
@@ -513,6 +520,46 @@ def command_budget(arguments):
         say(f"wrote {arguments.png}")
 
 
+def rejection_db(data, name):
+    """Rejection from the vdd pin in dB, from an AC run's real and imaginary columns."""
+    for column in (f"{name}_re", f"{name}_im"):
+        if column not in data:
+            raise BudgetError(f"the AC data has no column {column}")
+    magnitude = np.hypot(data[f"{name}_re"], data[f"{name}_im"])
+    if np.any(magnitude <= 0):
+        raise BudgetError(f"{name} has a zero transfer, which has no rejection in dB")
+    return -20 * np.log10(magnitude)
+
+
+def command_rejection(arguments):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs = []
+    for item in arguments.corners:
+        if "=" not in item:
+            raise BudgetError(f"a corner is given as NAME=PATH, not {item}")
+        corner, path = item.split("=", 1)
+        runs.append((corner, read_columns(path)))
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100, sharey=True)
+    styles = {"tt": "-", "ss": "--", "ff": ":"}
+    for axis, (name, title) in zip(axes, (("osc", "ldo A, vdd_osc"), ("clk", "ldo B, vdd_clk"))):
+        for corner, data in runs:
+            axis.semilogx(data["frequency"], rejection_db(data, name), styles.get(corner, "-"), label=corner)
+        axis.axhline(30, color="grey", linewidth=0.8)
+        axis.set_title(title, fontsize=10)
+        axis.set_xlabel("Frequency (Hz)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("Rejection from vdd (dB)")
+    axes[0].legend(fontsize=8)
+    figure.text(0.01, 0.01, f"AC run with the bias block at mean loads, schematic, {arguments.run}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(arguments.png)
+    plt.close(figure)
+    say(f"wrote {arguments.png}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Benco jitter budget, an estimate from .noise and the ISF")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -525,10 +572,16 @@ def main(argv):
     total.add_argument("--manifest", default="budget.txt")
     total.add_argument("--png")
     total.add_argument("--run", default="unnamed run")
+    ldo = commands.add_parser("rejection", help="plot of the regulators' rejection from the vdd pin")
+    ldo.add_argument("corners", nargs="+", help="NAME=PATH of each corner's AC data")
+    ldo.add_argument("--png", required=True)
+    ldo.add_argument("--run", default="unnamed run")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "oscillator":
             command_oscillator(arguments)
+        elif arguments.command == "rejection":
+            command_rejection(arguments)
         else:
             command_budget(arguments)
     except BudgetError as problem:

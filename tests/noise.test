@@ -225,6 +225,51 @@ test deck-ports-old "the bias block and tail wired as before the replica are cau
     } \n] [cell_ports]
 } -result {{osc_tail tail b5 b4 b3 b2 b1 b0 vdd_osc 0} {bias vtail on the pair's gate net vgate}}
 
+# Script options
+test options-known "given options replace their defaults, the rest keep theirs" -body {
+    noise::options {-fit {coarse 6}} {-header h.spice -fit ""}
+} -result {-header h.spice -fit {coarse 6}}
+
+test options-unknown "an option the script does not take fails" -body {
+    noise::options {-corner tt} {-header h.spice}
+} -returnCodes error -match glob -result "*unknown option -corner*"
+
+test options-odd "an option without its value fails" -body {
+    noise::options {-header} {-header h.spice}
+} -returnCodes error -match glob -result "*pairs*"
+
+# Loop components
+test loop-values-fit "the fit's pump current and filter take the place of the operating point's" -body {
+    set values [noise::loop_values {kvco 9e7 i_up 190e-6 i_dn 200e-6 r 12e3 c1 41e-12 c2 1.3e-12} 240e-6]
+    list [format %.3g [dict get $values icp]] [dict get $values r] [dict get $values c1] [dict get $values c2]
+} -result {0.000195 12e3 41e-12 1.3e-12}
+
+test loop-values-default "without a pump in the fit, Icp comes from the operating point" -body {
+    set values [noise::loop_values {kvco 9e7} 240e-6]
+    list [dict get $values icp] [dict get $values r] [dict get $values c2]
+} -result {240e-6 13e3 1.2e-12}
+
+test loop-values-garbled "a filter value that is not a number fails" -body {
+    noise::loop_values {r none} 240e-6
+} -returnCodes error -match glob -result "*r is not a positive number*"
+
+# Pushing deck
+test push-deck-offsets "the pushing deck holds an offset from the operating point and steps nothing" -body {
+    set params [dict merge [noise::code_params {coarse 6 fine 4 tail 40 v_lock 0.745}] {dc_div 0.1}]
+    set text [read_file [noise::prepare noise_push.sp $scratch /corner/header.spice /corner/cells.spice $params]]
+    list [regexp -line {^\.param dc_osc=0 dc_div=0.1 dc_clk=0 dc_gate=0$} $text] \
+         [regexp -line {^\.param dv_osc=0 dv_div=0 dv_clk=0 } $text]
+} -result {1 1}
+
+# Tank deck
+test tank-deck-pair-off "the tank deck takes the fit's codes and holds the pair off through its gate bias" -body {
+    set path [noise::prepare noise_tank.sp $scratch /corner/header.spice /corner/cells.spice \
+        [noise::code_params {coarse 6 fine 4 tail 40 v_lock 0.745}]]
+    set text [read_file $path]
+    list [regexp -line {^\.param c3=0 c2=1 c1=1 c0=0 f2=1 f1=0 f0=0 b5=1 b4=0 b3=1 b2=0 b1=0 b0=0$} $text] \
+         [regexp -line {^vgate_off vgate 0 0$} $text]
+} -result {1 1}
+
 # Regulator transfer
 test transfer-at "the transfer is read at the ripple frequency" -body {
     set data [dict create frequency {1e5 1e6 1e7} osc_re {0.01 0.02 0.04} osc_im {0 -0.01 -0.02}]
