@@ -160,18 +160,29 @@ proc divider::input_capacitance {t v i frequency t0 t1} {
 }
 
 # Write a corner header for hand runs outside the sign-off, from the PDK's combined models
-proc divider::corner_header {path process temp vdd} {
+# The resistors and capacitors follow the process (high at ss, low at ff)
+# unless passives names their own level, as the crossings do.
+proc divider::corner_header {path process temp vdd {passives ""}} {
     set levels [dict create tt {nom nom typical typical} ss {high high high high} ff {low low low low}]
     if {![dict exists $levels $process]} {
         error "divider::corner_header: no process corner '$process'"
+    }
+    if {$passives ni {"" low high}} {
+        error "divider::corner_header: passives must be low or high, not '$passives'"
     }
     if {![info exists ::env(PDK_ROOT)]} {
         error "divider::corner_header: PDK_ROOT is not set"
     }
     lassign [dict get $levels $process] res cap rescap_res rescap_cap
+    if {$passives ne ""} {
+        lassign [list $passives $passives $passives $passives] res cap rescap_res rescap_cap
+    }
     set base [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set text "* $process, $temp C, $vdd V\n"
-    append text ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+    set text "* $process, $temp C, $vdd V"
+    if {$passives ne ""} {
+        append text ", resistors and capacitors $passives"
+    }
+    append text "\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
     append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
     foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
             continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
@@ -184,7 +195,7 @@ proc divider::corner_header {path process temp vdd} {
         }
         append text ".include $included\n"
     }
-    append text ".option seed=1\n.temp $temp\n"
+    append text ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
