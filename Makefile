@@ -89,3 +89,8 @@ ripple-buffer:
 .PHONY: power-up
 power-up: cosim
 	$(TCLSH) benches/power_up.tcl
+
+# Each block's shortest bench at the crossings, outside CI, recorded in doc/crossings.md
+.PHONY: crossings
+crossings:
+	$(TCLSH) benches/crossings.tcl

@@ -11,7 +11,8 @@ Benco regulator load regulation, both regulators swept from no load to full load
 * chip supply and bias, with the pump's input diode as the iref load
 vvdd vdd 0 {vdd}
 xbias iref vref vmid vtail vdd 0 bias
-xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+viref iref iref_diode 0
+xiref iref_diode iref_diode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * regulators, A enabled
 xldo_a vdd vdd_osc vref vdd 0 ldo ratio=1.5
@@ -31,6 +32,7 @@ set wr_vecnames
 dc vfraction 0 1 0.025
 let load_a_ma = i(vsense_a) * 1000
 let load_b_ma = i(vsense_b) * 1000
-wrdata ldo_load.txt load_a_ma load_b_ma v(vdd_osc) v(vdd_clk) v(vref)
+let iref_ua = i(viref) * 1e6
+wrdata ldo_load.txt load_a_ma load_b_ma v(vdd_osc) v(vdd_clk) v(vref) v(vmid) v(vtail) iref_ua
 .endc
 .end

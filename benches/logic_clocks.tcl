@@ -34,12 +34,10 @@ foreach case $cases {
         set t [dict get $waves time]
         set t0 [expr {2 * $period}]
         set t1 [lindex $t end]
-        set static [divider::bad_periods $t [dict get $waves v(ref)] [expr {$vdd / 2}] \
-            [dict get $waves v(clk)] [expr {$vdd / 2}] 2 $t0 $t1]
-        set keeper [divider::bad_periods $t [dict get $waves v(fb)] [expr {$supply / 2}] \
-            [dict get $waves v(cnt_clk)] [expr {$supply / 2}] 2 $t0 $t1]
-        set plain [divider::bad_periods $t [dict get $waves v(fb)] [expr {$supply / 2}] \
-            [dict get $waves v(plain_q)] [expr {$supply / 2}] 2 $t0 $t1]
+        set errors [divider::logic_clock_errors $waves $vdd $supply $t0 $t1]
+        foreach name {static keeper plain} {
+            set $name [dict get $errors $name]
+        }
         puts "  static clk divider $static bad periods, cnt_clk divider with keepers $keeper, without keepers $plain"
         lappend results [list $name $process $temp $vdd $supply $period $static $keeper $plain]
     }

@@ -49,36 +49,21 @@ foreach case $cases {
     set t [dict get $waves time]
 
     # Measure both sides after the self-bias has settled
-    set row [dict create label $label process $process temp $temp vdd $vdd swings 1 \
-        passives [expr {$passives eq "" ? "as process" : $passives}]]
-    set worst_edge 0.0
-    set lowest_high Inf
-    set highest_low -Inf
-    foreach side {p n} {
-        set v [dict get $waves v(clk_$side)]
-        lassign [divider::swing $t $v $t0 $t1] low high
-        set lowest_high [expr {min($lowest_high, $high)}]
-        set highest_low [expr {max($highest_low, $low)}]
-        if {$high < 0.8 * $supply || $low > 0.2 * $supply} {
-            puts "  clk_$side swings only from [format %.3f $low] to [format %.3f $high] V"
-            set failed 1
-            dict set row swings 0
-            continue
-        }
-        set rise [divider::edge_time $t $v rise $t0 $t1]
-        set fall [divider::edge_time $t $v fall $t0 $t1]
-        set worst_edge [expr {max($worst_edge, $rise, $fall)}]
-    }
-    dict set row low_v $highest_low
-    dict set row high_v $lowest_high
-    dict set row edge_ps [expr {$worst_edge * 1e12}]
-    dict set row idd_ma [expr {1e3 * [wave::mean $t [dict get $waves idd] $t0 $t1]}]
+    set outputs [divider::buffer_outputs $t [list [dict get $waves v(clk_p)] [dict get $waves v(clk_n)]] $supply $t0 $t1]
+    set row [dict create label $label process $process temp $temp vdd $vdd \
+        passives [expr {$passives eq "" ? "as process" : $passives}] \
+        swings [dict get $outputs swings] low_v [dict get $outputs low_v] high_v [dict get $outputs high_v] \
+        edge_ps [expr {[dict get $outputs edge_s] * 1e12}] \
+        idd_ma [expr {1e3 * [wave::mean $t [dict get $waves idd] $t0 $t1]}]]
     if {[dict get $row swings]} {
         puts [format "  outputs from %.3f to %.3f V, slowest 20 to 80%% edge %.1f ps, %.2f mA" \
-            $highest_low $lowest_high [dict get $row edge_ps] [dict get $row idd_ma]]
+            [dict get $row low_v] [dict get $row high_v] [dict get $row edge_ps] [dict get $row idd_ma]]
         if {[dict get $row edge_ps] >= 60} {
             set failed 1
         }
+    } else {
+        puts [format "  the outputs swing only between %.3f and %.3f V" [dict get $row low_v] [dict get $row high_v]]
+        set failed 1
     }
     lappend results $row
 }

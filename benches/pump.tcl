@@ -56,51 +56,6 @@ set drift_limit 1e-12
 # The reference's 50% point falls at t_start and every period after it
 set t_start 2e-9
 
-# Pump currents at the lock voltage
-# Each pump has its own bias block, with one path held on and its output
-# held at the lock voltage.
-proc pump_currents {v_lock} {
-    global dir header netlist vdd vdd_clk
-    set deck [write_deck [file join $dir pump_currents.sp] "* Benco pump currents
-.include $header
-.include $netlist
-
-vsupply vdd 0 {vdd}
-vhigh high 0 $vdd_clk
-vout_up out_up 0 $v_lock
-vout_dn out_dn 0 $v_lock
-
-* UP alone
-xbias_up iref_up vref_up vmid_up vtail_up vdd 0 bias
-xcp_up high 0 0 high out_up iref_up vdd vdd 0 cp
-
-* DN alone
-xbias_dn iref_dn vref_dn vmid_dn vtail_dn vdd 0 bias
-xcp_dn 0 high high 0 out_dn iref_dn vdd vdd 0 cp
-
-* UP and DN both on, pump disabled
-vout_off out_off 0 $v_lock
-xbias_off iref_off vref_off vmid_off vtail_off vdd 0 bias
-xcp_off high 0 high 0 out_off iref_off 0 vdd 0 cp
-
-[wave::control "
-op
-let i_up = i(vout_up)
-let i_dn = -i(vout_dn)
-let i_off_up = i(vout_off)
-let v_one = v(vdd)
-wrdata [file join $dir pump_currents.txt] v_one i_up i_dn i_off_up
-"]
-.end"]
-    wave::run $deck
-    set data [wave::read [file join $dir pump_currents.txt]]
-    set currents {}
-    foreach name {i_up i_dn i_off_up} {
-        lappend currents [lindex [dict get $data $name] 0]
-    }
-    return $currents
-}
-
 # Detector, pump, filter, bias and regulator B, with the hold switch open
 proc pump_deck_start {title} {
     global header netlist top
@@ -191,7 +146,7 @@ if {[catch {osc::fit [file join $dir fit] $header $netlist $f_target} fit]} {
 say "corner $corner, lock at vctrl [format %.3f [dict get $fit v_lock]] V"
 
 # Pump currents
-if {[catch {pump_currents [dict get $fit v_lock]} currents]} {
+if {[catch {pump::currents $dir $header $netlist $vdd $vdd_clk [dict get $fit v_lock]} currents]} {
     puts stderr "pump bench: $currents"
     exit 1
 }

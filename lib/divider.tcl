@@ -104,6 +104,51 @@ proc divider::edge_time {t v edge t0 t1} {
     return $worst
 }
 
+# Bad periods of the three logic clock dividers in a logic_clocks run
+# clk halves ref on vdd; cnt_clk (with keepers) and plain_q (without) halve fb on vdd_clk.
+proc divider::logic_clock_errors {waves vdd supply_clk t0 t1} {
+    foreach name {time v(ref) v(clk) v(fb) v(cnt_clk) v(plain_q)} {
+        if {![dict exists $waves $name]} {
+            error "divider::logic_clock_errors: the run has no $name"
+        }
+    }
+    set t [dict get $waves time]
+    set result [dict create static [bad_periods $t [dict get $waves v(ref)] [expr {$vdd / 2}] \
+        [dict get $waves v(clk)] [expr {$vdd / 2}] 2 $t0 $t1]]
+    foreach {key output} {keeper v(cnt_clk) plain v(plain_q)} {
+        dict set result $key [bad_periods $t [dict get $waves v(fb)] [expr {$supply_clk / 2}] \
+            [dict get $waves $output] [expr {$supply_clk / 2}] 2 $t0 $t1]
+    }
+    return $result
+}
+
+# Levels and slowest 20 to 80% edge of a buffer's outputs between t0 and t1
+# An output that does not pass 20% and 80% of the supply clears swings and
+# adds no edge. The levels are the highest low and the lowest high.
+proc divider::buffer_outputs {t outputs supply t0 t1} {
+    if {![string is double -strict $supply] || $supply <= 0} {
+        error "divider::buffer_outputs: bad supply '$supply'"
+    }
+    set worst 0.0
+    set lowest_high Inf
+    set highest_low -Inf
+    set swings 1
+    foreach v $outputs {
+        if {[llength $v] != [llength $t]} {
+            error "divider::buffer_outputs: an output and the time differ in length"
+        }
+        lassign [wave::extremes $t $v $t0 $t1] low high
+        set lowest_high [expr {min($lowest_high, $high)}]
+        set highest_low [expr {max($highest_low, $low)}]
+        if {$high < 0.8 * $supply || $low > 0.2 * $supply} {
+            set swings 0
+            continue
+        }
+        set worst [expr {max($worst, [edge_time $t $v rise $t0 $t1], [edge_time $t $v fall $t0 $t1])}]
+    }
+    return [dict create swings $swings low_v $highest_low high_v $lowest_high edge_s $worst]
+}
+
 # Fundamental phasor of v at frequency over whole cycles from t0, as {real imaginary}
 proc divider::phasor {t v frequency t0 t1} {
     if {[llength $t] != [llength $v]} {

@@ -3,6 +3,9 @@
 if {[namespace which -command ::wave::crossings] eq ""} {
     source [file join [file dirname [file normalize [info script]]] wave.tcl]
 }
+if {[namespace which -command ::divider::prepare] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] divider.tcl]
+}
 
 namespace eval peakdet {
     namespace export cycles first_crossing trip_amplitude edge_amplitude
@@ -129,4 +132,32 @@ proc peakdet::edge_amplitude {rows t0} {
         set previous $row
     }
     error "peakdet::edge_amplitude: the drains never reach the triode edge after $t0"
+}
+
+# Run the peakdet deck with the tail code ramped through the edge, and read the trip and the edge
+# The detector averages over about a nanosecond, so a slower ramp than one
+# code a nanosecond only costs time. The top code is held for the last 9 ns,
+# because at ss the detector can trip several nanoseconds after the edge.
+proc peakdet::run {dir deck header netlist supply} {
+    set values [dict create vdd $supply start_code 20 stop_code 56 hold 5n dwell 1n kick 0.04 tstep 8p tstop 50n]
+    set path [divider::prepare $dir $deck $header $netlist $values]
+    divider::run_in $dir $path
+    set data [wave::read [file join $dir peakdet.txt]]
+    set rows [cycles $data]
+    set t0 5e-9
+    lassign [lindex $rows end] last_time last_amplitude last_margin
+    set result [dict create last_amplitude $last_amplitude last_margin $last_margin \
+        amp_hi_end [lindex [dict get $data v(amp_hi)] end]]
+    if {[catch {
+        lassign [edge_amplitude $rows $t0] edge_time edge
+        lassign [trip_amplitude $rows [dict get $data time] [dict get $data v(amp_hi)] $supply $t0] trip_time trip
+    } message]} {
+        error [format "%s (at the end of the run the tank swings %.3f V with an edge margin of %+.3f V, amp_hi at %.2f V)" \
+            $message $last_amplitude $last_margin [dict get $result amp_hi_end]]
+    }
+    set time [dict get $data time]
+    set code [dict get $data v(code)]
+    return [dict merge $result [dict create edge_time $edge_time edge $edge trip_time $trip_time trip $trip \
+        trip_error_pct [expr {100.0 * ($trip - $edge) / $edge}] \
+        edge_code [wave::at $time $code $edge_time] trip_code [wave::at $time $code $trip_time]]]
 }

@@ -180,4 +180,99 @@ test prepare-missing-netlist "a missing netlist fails" -body {
     divider::prepare $dir $deck $header [file join $dir none.spice] [dict create vdd 1.71]
 } -returnCodes error -match glob -result "*none.spice is missing*"
 
+# Scale a list of samples by a factor
+proc scaled {values factor} {
+    return [lmap value $values {expr {$value * $factor}}]
+}
+
+test buffer-outputs-edge "40 ps linear edges on 1.6 V give 24 ps from 20 to 80%" -body {
+    lassign [square 250e-12 40e-12 4e-9 1e-12] t v
+    set result [divider::buffer_outputs $t [list [scaled $v 1.6] [scaled $v 1.6]] 1.6 1e-9 4e-9]
+    list [dict get $result swings] [format %.1f [expr {[dict get $result edge_s] * 1e12}]] \
+        [format %.2f [dict get $result low_v]] [format %.2f [dict get $result high_v]]
+} -result {1 24.0 0.00 1.60}
+
+test buffer-outputs-worst-first "the slower output sets the edge when it comes first" -body {
+    lassign [square 250e-12 40e-12 4e-9 1e-12] t fast
+    lassign [square 250e-12 60e-12 4e-9 1e-12] t slow
+    set result [divider::buffer_outputs $t [list [scaled $slow 1.6] [scaled $fast 1.6]] 1.6 1e-9 4e-9]
+    format %.1f [expr {[dict get $result edge_s] * 1e12}]
+} -result 36.0
+
+test buffer-outputs-worst-second "the slower output sets the edge when it comes second" -body {
+    lassign [square 250e-12 40e-12 4e-9 1e-12] t fast
+    lassign [square 250e-12 60e-12 4e-9 1e-12] t slow
+    set result [divider::buffer_outputs $t [list [scaled $fast 1.6] [scaled $slow 1.6]] 1.6 1e-9 4e-9]
+    format %.1f [expr {[dict get $result edge_s] * 1e12}]
+} -result 36.0
+
+test buffer-outputs-short-swing "an output that stays below 80% of the supply clears swings" -body {
+    lassign [square 250e-12 40e-12 4e-9 1e-12] t v
+    set result [divider::buffer_outputs $t [list [scaled $v 1.6] [scaled $v 1.2]] 1.6 1e-9 4e-9]
+    list [dict get $result swings] [format %.2f [dict get $result high_v]]
+} -result {0 1.20}
+
+test buffer-outputs-stuck "a flat output clears swings without an error" -body {
+    lassign [square 250e-12 40e-12 4e-9 1e-12] t v
+    set result [divider::buffer_outputs $t [list [scaled $v 1.6] [scaled $v 0.0]] 1.6 1e-9 4e-9]
+    list [dict get $result swings] [format %.2f [dict get $result low_v]] [format %.2f [dict get $result high_v]]
+} -result {0 0.00 0.00}
+
+test buffer-outputs-bad-supply "a supply that is not a number fails" -body {
+    lassign [square 250e-12 40e-12 4e-9 1e-12] t v
+    divider::buffer_outputs $t [list $v] vdd 1e-9 4e-9
+} -returnCodes error -match glob -result "*bad supply 'vdd'*"
+
+test buffer-outputs-short-list "an output shorter than the time fails" -body {
+    lassign [square 250e-12 40e-12 4e-9 1e-12] t v
+    divider::buffer_outputs $t [list [lrange $v 0 end-1]] 1.6 1e-9 4e-9
+} -returnCodes error -match glob -result "*differ in length*"
+
+test corner-header-passives "a crossing header takes the passives' level apart from the process" -body {
+    set path [divider::corner_header [file join [temporaryDirectory] crossing.spice] ss -40 1.71 low]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    file delete $path
+    list [regexp {parameters_fet_ss} $text] [regexp {parameters_res_low} $text] [regexp {res_low__cap_low\.spice} $text] \
+        [regexp {res_high} $text] [regexp -line {^\.param vdd=1\.71$} $text] [regexp -line {^\.temp -40$} $text]
+} -result {1 1 1 0 1 1}
+
+test corner-header-bad-passives "a passives level other than low or high fails" -body {
+    divider::corner_header [file join [temporaryDirectory] nokit.spice] ss -40 1.71 typical
+} -returnCodes error -match glob -result "*passives must be low or high*"
+
+# Make the columns of a logic_clocks run, each output given by its period and delay
+proc logic_run {clk cnt_clk plain} {
+    lassign [square 8e-9 100e-12 160e-9 50e-12] t ref
+    set waves [dict create time $t v(ref) [scaled $ref 1.8] v(fb) [scaled $ref 1.6]]
+    foreach {name shape supply} [list v(clk) $clk 1.8 v(cnt_clk) $cnt_clk 1.6 v(plain_q) $plain 1.6] {
+        lassign $shape period delay
+        dict set waves $name [scaled [lindex [square $period 100e-12 160e-9 50e-12 $delay] 1] $supply]
+    }
+    return $waves
+}
+
+test logic-clock-errors-clean "three clean halvings have no bad period" -body {
+    set waves [logic_run {16e-9 1e-9} {16e-9 1e-9} {16e-9 1e-9}]
+    divider::logic_clock_errors $waves 1.8 1.6 16e-9 160e-9
+} -result {static 0 keeper 0 plain 0}
+
+test logic-clock-errors-keeper "a cnt_clk that follows fb counts against the keeper stage alone" -body {
+    set waves [logic_run {16e-9 1e-9} {8e-9 1e-9} {16e-9 1e-9}]
+    set result [divider::logic_clock_errors $waves 1.8 1.6 16e-9 160e-9]
+    list [dict get $result static] [expr {[dict get $result keeper] >= 8}] [dict get $result plain]
+} -result {0 1 0}
+
+test logic-clock-errors-static "a clk that follows ref counts against the static stage alone" -body {
+    set waves [logic_run {8e-9 1e-9} {16e-9 1e-9} {16e-9 1e-9}]
+    set result [divider::logic_clock_errors $waves 1.8 1.6 16e-9 160e-9]
+    list [expr {[dict get $result static] >= 8}] [dict get $result keeper] [dict get $result plain]
+} -result {1 0 0}
+
+test logic-clock-errors-missing "a run without cnt_clk fails" -body {
+    set waves [dict remove [logic_run {16e-9 1e-9} {16e-9 1e-9} {16e-9 1e-9}] v(cnt_clk)]
+    divider::logic_clock_errors $waves 1.8 1.6 16e-9 160e-9
+} -returnCodes error -match glob -result "*no v(cnt_clk)*"
+
 cleanupTests
