@@ -23,7 +23,7 @@ set plans [dict create \
     bias {{benches/ldo_load.sp, no load} {vref within 3% of 0.80 V}} \
     ldo {{benches/ldo_load.sp, A to 17 mA and B to 12 mA} {each output within 2% of 1.20 V (A) or 1.60 V (B) over the sweep, the plan's tolerance for A applied to B too}} \
     cp {{pump currents (lib/pump.tcl) at vctrl 0.35, 0.9 and 1.45 V} {UP and DN above 50 uA, and within 2% of each other, at each vctrl}} \
-    osc {{oscillator to steady state at coarse 8, fine 4, tail code 40, vctrl 0.9 V (lib/osc.tcl)} {it oscillates and settles, vdd_osc within 2% of 1.20 V, every drain device within 1.98 V}} \
+    osc {{oscillator to steady state at coarse 8, fine 4, tail code 40, vctrl 0.9 V, and coarse 0 and 15 at vctrl 0.35 and 1.45 V (lib/osc.tcl)} {it oscillates and settles, vdd_osc within 2% of 1.20 V, every drain device within 1.98 V, and the two bands reach past 4.08 and 3.92 GHz}} \
     div2_drain {{benches/divider_speed.sp, 0.3 V drain swing at the process's top band plus 5%} {no bad period in either div2 over 48 input cycles}} \
     logic_clocks {{benches/logic_clocks.sp at 125 MHz, cnt_clk stage on 1.6 V} {no bad period in the clk or the cnt_clk divider over 18 input cycles}} \
     outbuf {{benches/outbuf.sp, 0.3 V drain swing at 4 GHz, 250 fF a side} {both outputs pass 20% and 80% of vdd_clk, 20 to 80% edges under 60 ps}} \
@@ -106,9 +106,30 @@ proc run_osc {dir header netlist crossing} {
     figure "drain swing" [dict get $result drain_swing_v] V
     figure "tail current" [dict get $result tail_ma] mA %.2f
     figure vdd_osc [dict get $result vdd_osc_v] V
-    figure "worst drain device" [dict get $result stress_max_v] V
+    figure "worst drain device ([dict get $result stress_worst])" [dict get $result stress_max_v] V
     check "vdd_osc within 2% of 1.20 V" [expr {abs([dict get $result vdd_osc_v] - 1.20) <= 0.02 * 1.20}]
     check "every drain device within 1.98 V" [expr {[dict get $result stress_max_v] <= 1.98}]
+
+    # Run both ends of the highest and the lowest band
+    set ends {}
+    foreach coarse {0 15} {
+        foreach vctrl {0.35 1.45} {
+            lappend ends [dict create coarse $coarse fine $osc::default_fine tail $osc::default_tail vctrl $vctrl]
+        }
+    }
+    set frequencies {}
+    foreach point $ends result [osc::run_points [file join $dir bands] $header $netlist $ends] {
+        if {![dict get $result oscillates]} {
+            error "no oscillation at coarse [dict get $point coarse], vctrl [dict get $point vctrl] V"
+        }
+        lappend frequencies [dict get $result freq_hz]
+    }
+    set top [tcl::mathfunc::max {*}[lrange $frequencies 0 1]]
+    set bottom [tcl::mathfunc::min {*}[lrange $frequencies 2 3]]
+    figure "coarse 0 top" [expr {$top / 1e9}] GHz %.3f
+    figure "coarse 15 bottom" [expr {$bottom / 1e9}] GHz %.3f
+    check "coarse 0 reaches the specification's cover_high of 4.08 GHz" [expr {$top >= 4.08e9}]
+    check "coarse 15 reaches the specification's cover_low of 3.92 GHz" [expr {$bottom <= 3.92e9}]
 }
 
 proc run_div2_drain {dir header netlist crossing} {
@@ -316,7 +337,7 @@ dict for {name crossing} $crossings {
         if {[dict exists $result figures]} {
             foreach item [dict get $result figures] {
                 lassign $item label value unit
-                lappend shown [string trim "$label $value $unit"]
+                lappend shown [string trim [expr {$unit eq "%" ? "$label $value%" : "$label $value $unit"}]]
             }
         }
         set verdict [string map {| /} [dict get $result verdict]]
