@@ -10,4 +10,4 @@ At ss, -40 C the standard PMOS has a threshold of 0.86 V and the low-Vt NMOS 0.6
 
 ## Fix
 
-The two gain stages now use the kit's low-Vt PMOS (pfet_01v8_lvt, 5.4/0.35 um) beside the low-Vt NMOS, and a second MIM with a 130 kOhm self-bias couples them into the taper, because their trip point no longer matches the taper's. Each gain stage then gains about 2 at 4 GHz at ss, -40 C. `make outbuf` meets 20 to 80% edges under 60 ps in every run of doc/outbuf.md, the slow-cold crossing included (49.4 ps with resistors and capacitors low, 47.2 ps with them high). The longer PMOS doubles the first stage's gate, which adds about 5 fF to each drain's load through the coupling capacitor.
+The two gain stages now use the kit's low-Vt PMOS (pfet_01v8_lvt, 5.4/0.35 um) beside the low-Vt NMOS, and a second MIM with a 130 kOhm self-bias couples them into the taper, because their trip point no longer matches the taper's. Each gain stage then gains about 2 at 4 GHz at ss, -40 C. `make outbuf` meets 20 to 80% edges under 60 ps in every run of doc/outbuf.md, the slow-cold crossing included (49.4 ps with resistors and capacitors low, 47.2 ps with them high). The longer PMOS doubles the first stage's gate, so each drain's load at 4 GHz rises from 9.7 to 14.6 fF at tt (outbuf.sp by hand, from the source current), which lowers the oscillator's bands slightly. The osc bench has not been rerun with the new buffer.
