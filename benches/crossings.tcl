@@ -21,7 +21,7 @@ set drain_swing 0.3
 # What each block runs and when it works, for the record
 set plans [dict create \
     bias {{benches/ldo_load.sp, no load} {vref within 3% of 0.80 V}} \
-    ldo {{benches/ldo_load.sp, A to 17 mA and B to 12 mA} {each output within 2% of 1.20 V (A) or 1.60 V (B) over the sweep, the plan's tolerance for A applied to B too}} \
+    ldo {{benches/ldo_load.sp, A to 17 mA and B to 12 mA} {each output within 2% of 1.20 V (A) or 1.60 V (B) over the sweep}} \
     cp {{pump currents (lib/pump.tcl) at vctrl 0.35, 0.9 and 1.45 V} {UP and DN above 50 uA, and within 2% of each other, at each vctrl}} \
     osc {{oscillator to steady state at coarse 8, fine 4, tail code 40, vctrl 0.9 V, and coarse 0 and 15 at vctrl 0.35 and 1.45 V (lib/osc.tcl)} {it oscillates and settles, vdd_osc within 2% of 1.20 V, every drain device within 1.98 V, and the two bands reach past 4.08 and 3.92 GHz}} \
     div2_drain {{benches/divider_speed.sp, 0.3 V drain swing at the process's top band plus 5%} {no bad period in either div2 over 48 input cycles}} \
@@ -319,6 +319,11 @@ Every run holds one of the machine's ngspice slots, and its files stay in build/
 the wall time of the block's run, waits for a free slot included.
 
 ## Runs
+
+Each rule takes the planned values in Benco architecture (section Blocks, with its 1.98 V rule for every device
+on the drains), and the peak detector's 10% from its own page, with two additions: ldo B is held to the 2% that the table gives ldo A, and the pump's currents must exceed 50 uA, which
+shows that its bias has started. The bands are checked at their ends only, against the specification's
+cover_low and cover_high.
 
 | Block | Run | Works when |
 |---|---|---|"
