@@ -157,15 +157,8 @@ proc run_div2_drain {dir header netlist crossing} {
 proc run_logic_clocks {dir header netlist crossing} {
     global root vdd_clk
     set vdd [dict get $crossing vdd]
-    set period 8e-9
-    set deck [divider::prepare $dir [file join $root benches logic_clocks.sp] $header $netlist \
-        [dict create vdd $vdd supply_clk $vdd_clk period $period tstop [expr {20 * $period + 1e-9}]]]
-    divider::run_in $dir $deck
-    set waves [wave::read [file join $dir logic_clocks.txt]]
-    set t [dict get $waves time]
-    set t0 [expr {2 * $period}]
-    set t1 [lindex $t end]
-    set errors [divider::logic_clock_errors $waves $vdd $vdd_clk $t0 $t1]
+    set errors [divider::logic_clock_run $dir [file join $root benches logic_clocks.sp] $header $netlist \
+        $vdd $vdd_clk 8e-9 18]
     figure "clk divider bad periods" [dict get $errors static] "" %d
     figure "cnt_clk divider bad periods" [dict get $errors keeper] "" %d
     check "no bad period" [expr {[dict get $errors static] == 0 && [dict get $errors keeper] == 0}]

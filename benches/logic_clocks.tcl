@@ -24,19 +24,11 @@ foreach case $cases {
     foreach period $periods {
         set name [format "%s_%s_%s_%s_%gns" $process [string map {- m} $temp] $vdd $supply [expr {$period * 1e9}]]
         set dir [file join $run_dir $name]
-        set t_stop [expr {(2 + $cycles) * $period + 1e-9}]
-        set path [divider::prepare $dir $deck $header $netlist \
-            [dict create vdd $vdd supply_clk $supply period $period tstop $t_stop]]
         puts "running $name"
         flush stdout
-        divider::run_in $dir $path
-        set waves [wave::read [file join $dir logic_clocks.txt]]
-        set t [dict get $waves time]
-        set t0 [expr {2 * $period}]
-        set t1 [lindex $t end]
-        set errors [divider::logic_clock_errors $waves $vdd $supply $t0 $t1]
-        foreach name {static keeper plain} {
-            set $name [dict get $errors $name]
+        set errors [divider::logic_clock_run $dir $deck $header $netlist $vdd $supply $period $cycles]
+        foreach key {static keeper plain} {
+            set $key [dict get $errors $key]
         }
         puts "  static clk divider $static bad periods, cnt_clk divider with keepers $keeper, without keepers $plain"
         lappend results [list $name $process $temp $vdd $supply $period $static $keeper $plain]

@@ -122,6 +122,15 @@ proc divider::logic_clock_errors {waves vdd supply_clk t0 t1} {
     return $result
 }
 
+# Run the logic clock deck for a number of input cycles after the first two, and count its bad periods
+proc divider::logic_clock_run {dir deck header netlist vdd supply_clk period cycles} {
+    set path [prepare $dir $deck $header $netlist [dict create vdd $vdd supply_clk $supply_clk period $period \
+        tstop [expr {(2 + $cycles) * $period + 1e-9}]]]
+    run_in $dir $path
+    set waves [wave::read [file join $dir logic_clocks.txt]]
+    return [logic_clock_errors $waves $vdd $supply_clk [expr {2 * $period}] [lindex [dict get $waves time] end]]
+}
+
 # Levels and slowest 20 to 80% edge of a buffer's outputs between t0 and t1
 # An output that does not pass 20% and 80% of the supply clears swings and
 # adds no edge. The levels are the highest low and the lowest high.
