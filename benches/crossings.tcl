@@ -85,15 +85,18 @@ proc run_cp {dir header netlist crossing} {
             pump_currents_[string map {. p} $v_out]] up down off
         figure "UP at $v_out V" [expr {$up * 1e6}] uA %.1f
         figure "DN at $v_out V" [expr {$down * 1e6}] uA %.1f
-        check "UP and DN above 50 uA at vctrl $v_out V, so the bias has started" [expr {min($up, $down) > 50e-6}]
-        if {$up + $down <= 0} {
+        if {$v_out == 0.9} {
+            figure "disabled at 0.9 V" [expr {$off * 1e9}] nA %.1f
+        }
+
+        # Skip the match where the bias has not started, since it then compares leakage
+        set started [expr {min($up, $down) > 50e-6}]
+        check "UP and DN above 50 uA at vctrl $v_out V, so the bias has started" $started
+        if {!$started} {
             continue
         }
         set mismatch [expr {200.0 * ($up - $down) / ($up + $down)}]
         check "UP and DN within 2% at vctrl $v_out V ([format %+.1f $mismatch]%)" [expr {abs($mismatch) <= 2.0}]
-        if {$v_out == 0.9} {
-            figure "disabled at 0.9 V" [expr {$off * 1e9}] nA %.1f
-        }
     }
 }
 

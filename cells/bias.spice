@@ -12,7 +12,7 @@ xmp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 * start-up, off once nb rises
 xms1a sm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, two in series for about 1 uA
 xms1b su vss sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms2 su nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ must overpower the pull-up with nb near threshold
+xms2 su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ must overpower the pull-up with nb near threshold, and low Vt because the injector lifts nb only to about 0.56 V when cold at 1.71 V
 xms3 pb su nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bandgap core, Vbe/R1 plus dVbe/R0 in every branch
