@@ -217,8 +217,9 @@ if {[lindex $argv 0] eq "run"} {
     exit $status
 }
 
-# Narrow the run to the blocks named on the command line
-if {[llength $argv] > 0} {
+# Narrow the run to the blocks named on the command line, which leaves the record alone
+set narrowed [expr {[llength $argv] > 0}]
+if {$narrowed} {
     foreach block $argv {
         if {$block ni $blocks} {
             puts stderr "crossings: no block $block (blocks: $blocks)"
@@ -289,6 +290,11 @@ foreach job $jobs {
     dict set result verdict $verdict
     dict set results $name $block $result
     say "$block at $name: $verdict ([format %.1f [expr {[dict get $result seconds] / 60.0}]] min)"
+}
+
+if {$narrowed} {
+    say "a run of some blocks leaves doc/crossings.md as it was"
+    exit $failed
 }
 
 # Write the record

@@ -109,8 +109,8 @@ proc pump::spur_dbc {kvco amplitude fref} {
 }
 
 # Pump currents with the output held at one voltage
-# Each pump has its own bias block, with one path held on. The deck takes vdd
-# from the header's .param vdd, and the gates are driven from a vdd_clk pin.
+# Each pump has its own bias block, with one path held on, and the gates are
+# driven from a vdd_clk pin.
 proc pump::currents {dir header netlist vdd vdd_clk v_out {name pump_currents}} {
     file mkdir $dir
     set deck [file join $dir $name.sp]
