@@ -24,22 +24,12 @@ foreach case $cases {
     foreach period $periods {
         set name [format "%s_%s_%s_%s_%gns" $process [string map {- m} $temp] $vdd $supply [expr {$period * 1e9}]]
         set dir [file join $run_dir $name]
-        set t_stop [expr {(2 + $cycles) * $period + 1e-9}]
-        set path [divider::prepare $dir $deck $header $netlist \
-            [dict create vdd $vdd supply_clk $supply period $period tstop $t_stop]]
         puts "running $name"
         flush stdout
-        divider::run_in $dir $path
-        set waves [wave::read [file join $dir logic_clocks.txt]]
-        set t [dict get $waves time]
-        set t0 [expr {2 * $period}]
-        set t1 [lindex $t end]
-        set static [divider::bad_periods $t [dict get $waves v(ref)] [expr {$vdd / 2}] \
-            [dict get $waves v(clk)] [expr {$vdd / 2}] 2 $t0 $t1]
-        set keeper [divider::bad_periods $t [dict get $waves v(fb)] [expr {$supply / 2}] \
-            [dict get $waves v(cnt_clk)] [expr {$supply / 2}] 2 $t0 $t1]
-        set plain [divider::bad_periods $t [dict get $waves v(fb)] [expr {$supply / 2}] \
-            [dict get $waves v(plain_q)] [expr {$supply / 2}] 2 $t0 $t1]
+        set errors [divider::logic_clock_run $dir $deck $header $netlist $vdd $supply $period $cycles]
+        foreach key {static keeper plain} {
+            set $key [dict get $errors $key]
+        }
         puts "  static clk divider $static bad periods, cnt_clk divider with keepers $keeper, without keepers $plain"
         lappend results [list $name $process $temp $vdd $supply $period $static $keeper $plain]
     }

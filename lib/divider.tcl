@@ -104,6 +104,60 @@ proc divider::edge_time {t v edge t0 t1} {
     return $worst
 }
 
+# Bad periods of the three logic clock dividers in a logic_clocks run
+# clk halves ref on vdd; cnt_clk (with keepers) and plain_q (without) halve fb on vdd_clk.
+proc divider::logic_clock_errors {waves vdd supply_clk t0 t1} {
+    foreach name {time v(ref) v(clk) v(fb) v(cnt_clk) v(plain_q)} {
+        if {![dict exists $waves $name]} {
+            error "divider::logic_clock_errors: the run has no $name"
+        }
+    }
+    set t [dict get $waves time]
+    set result [dict create static [bad_periods $t [dict get $waves v(ref)] [expr {$vdd / 2}] \
+        [dict get $waves v(clk)] [expr {$vdd / 2}] 2 $t0 $t1]]
+    foreach {key output} {keeper v(cnt_clk) plain v(plain_q)} {
+        dict set result $key [bad_periods $t [dict get $waves v(fb)] [expr {$supply_clk / 2}] \
+            [dict get $waves $output] [expr {$supply_clk / 2}] 2 $t0 $t1]
+    }
+    return $result
+}
+
+# Run the logic clock deck for a number of input cycles after the first two, and count its bad periods
+proc divider::logic_clock_run {dir deck header netlist vdd supply_clk period cycles} {
+    set path [prepare $dir $deck $header $netlist [dict create vdd $vdd supply_clk $supply_clk period $period \
+        tstop [expr {(2 + $cycles) * $period + 1e-9}]]]
+    run_in $dir $path
+    set waves [wave::read [file join $dir logic_clocks.txt]]
+    return [logic_clock_errors $waves $vdd $supply_clk [expr {2 * $period}] [lindex [dict get $waves time] end]]
+}
+
+# Levels and slowest 20 to 80% edge of a buffer's outputs between t0 and t1
+# An output that does not pass 20% and 80% of the supply clears swings and
+# adds no edge. The levels are the highest low and the lowest high.
+proc divider::buffer_outputs {t outputs supply t0 t1} {
+    if {![string is double -strict $supply] || $supply <= 0} {
+        error "divider::buffer_outputs: bad supply '$supply'"
+    }
+    set worst 0.0
+    set lowest_high Inf
+    set highest_low -Inf
+    set swings 1
+    foreach v $outputs {
+        if {[llength $v] != [llength $t]} {
+            error "divider::buffer_outputs: an output and the time differ in length"
+        }
+        lassign [wave::extremes $t $v $t0 $t1] low high
+        set lowest_high [expr {min($lowest_high, $high)}]
+        set highest_low [expr {max($highest_low, $low)}]
+        if {$high < 0.8 * $supply || $low > 0.2 * $supply} {
+            set swings 0
+            continue
+        }
+        set worst [expr {max($worst, [edge_time $t $v rise $t0 $t1], [edge_time $t $v fall $t0 $t1])}]
+    }
+    return [dict create swings $swings low_v $highest_low high_v $lowest_high edge_s $worst]
+}
+
 # Fundamental phasor of v at frequency over whole cycles from t0, as {real imaginary}
 proc divider::phasor {t v frequency t0 t1} {
     if {[llength $t] != [llength $v]} {
@@ -160,18 +214,29 @@ proc divider::input_capacitance {t v i frequency t0 t1} {
 }
 
 # Write a corner header for hand runs outside the sign-off, from the PDK's combined models
-proc divider::corner_header {path process temp vdd} {
+# The resistors and capacitors follow the process (high at ss, low at ff)
+# unless passives names their own level, as the crossings do.
+proc divider::corner_header {path process temp vdd {passives ""}} {
     set levels [dict create tt {nom nom typical typical} ss {high high high high} ff {low low low low}]
     if {![dict exists $levels $process]} {
         error "divider::corner_header: no process corner '$process'"
+    }
+    if {$passives ni {"" low high}} {
+        error "divider::corner_header: passives must be low or high, not '$passives'"
     }
     if {![info exists ::env(PDK_ROOT)]} {
         error "divider::corner_header: PDK_ROOT is not set"
     }
     lassign [dict get $levels $process] res cap rescap_res rescap_cap
+    if {$passives ne ""} {
+        lassign [list $passives $passives $passives $passives] res cap rescap_res rescap_cap
+    }
     set base [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set text "* $process, $temp C, $vdd V\n"
-    append text ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+    set text "* $process, $temp C, $vdd V"
+    if {$passives ne ""} {
+        append text ", resistors and capacitors $passives"
+    }
+    append text "\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
     append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
     foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
             continuous/parameters_cap_$cap.spice continuous/models_global.spice continuous/models_fet.spice \
@@ -184,7 +249,7 @@ proc divider::corner_header {path process temp vdd} {
         }
         append text ".include $included\n"
     }
-    append text ".option seed=1\n.temp $temp\n"
+    append text ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
