@@ -86,8 +86,12 @@ xmk1 kick ny vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 xmk2 kick ny vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmk3 bg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 uA, slews bg in well under 1 us
 
-* settle timer, high while the core is off and for about 4 us after it starts
+* settle timer, high while the multiplier or the core is off and for about 4 us after both run
+* On a slow ramp at tt and ff the multiplier and the core come up together, so ny alone never falls.
 xmt1 timer ny vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the timer within tens of ns
+xmt7 su_n su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt8 su_n su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt9 timer su_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2 timer ny tr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtm tr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=120 $ about 700 kOhm
 xct timer vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF
