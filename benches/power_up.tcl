@@ -14,7 +14,7 @@ proc say {text} {
 set run_dir [file join $root build power_up]
 set deck [file join $root benches power_up.sp]
 set vvp [file join $root build cosim model_ctrl.vvp]
-set cases {{ss 125 1.71} {ff -40 1.89}}
+set cases {{tt 25 1.8} {ss 125 1.71} {ff -40 1.89}}
 set ramp 10e-6
 set t_stop 13e-6
 set r_source 1
@@ -77,6 +77,17 @@ proc measure {row dir} {
             [dict get $row $key.vdd] [dict get $row $key.vdd_clk] [dict get $row $key.vref]]
     }
 
+    # Time from which vref and vdd_clk stay within their bands
+    foreach {vector target tolerance} [list vref $vref_target 0.03 vdd_clk $vdd_clk_target 0.05] {
+        if {[catch {power_up::settle_time $t [dict get $waves v($vector)] $target $tolerance} time]} {
+            dict lappend row failures "$vector: $time"
+            say "  $vector: $time"
+            continue
+        }
+        dict set row $vector.settled $time
+        say [format "  %s settled at %.3f us" $vector [expr {$time * 1e6}]]
+    }
+
     # Judge the sequence
     if {[dict exists $row clk] && [dict exists $row ldo_en] && [dict get $row clk] >= [dict get $row ldo_en]} {
         dict lappend row failures "ldo_en rose before clk toggled"
@@ -89,6 +100,11 @@ proc measure {row dir} {
         }
         if {abs($vref - $vref_target) > 0.03 * $vref_target} {
             dict lappend row failures [format "vref is %.4f V at the enable" $vref]
+        }
+        foreach vector {vref vdd_clk} {
+            if {[dict exists $row $vector.settled] && [dict get $row $vector.settled] >= [dict get $row ldo_en]} {
+                dict lappend row failures "$vector settles after the enable"
+            }
         }
     }
     dict set row vdd_osc [lindex [dict get $waves v(vdd_osc)] end]
@@ -107,24 +123,44 @@ proc show {row key scale format} {
     return [format $format [expr {[dict get $row $key] * $scale}]]
 }
 
+# Commit of the tree, marked where the cells, benches or library differ from it
+proc source_commit {} {
+    global root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        return "unknown"
+    }
+    if {![catch {exec git -C $root status --porcelain -- cells benches lib} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
 # Write the record, with a row for every corner
 proc write_record {results} {
     global root ramp r_source l_source period t_stop clk_period clk_edges vdd_clk_target vref_target
     set handle [open [file join $root doc power_up.md] w]
     puts $handle "# Power-up
 
+<!-- Written by benches/power_up.tcl (make power-up). Edit the script, not this page. -->
+
 At power-up the controller's clock (clk) comes from div2_static, a static divider on vdd that halves the
 reference, while ldo B (vdd_clk) and the bias block (vref) start by themselves. The controller raises ldo_en,
 which soft-starts ldo A and the oscillator, once its reset is released and it has seen a few clock edges. This
-run shows that clk toggles before ldo_en rises, so the controller never waits on a supply that it enables itself.
+run shows that clk toggles before ldo_en rises, so the controller never waits on a supply that it enables
+itself, and that vref and vdd_clk have settled by the time ldo_en rises.
+
+The bias block cannot run until vdd covers the source-gate voltage of its PMOS mirrors, 1.2 to 1.4 V, so its
+core starts near 1.25 V at ss, 125 C and near the top of the ramp at tt and ff. A kick on the core's mirror gate
+turns the core on as soon as the beta multiplier runs, and a replica string with four times the current drives
+the filter capacitors of vref, vmid and vtail for about 4 us, after which the output filters take over.
 
 ## Running it
 
 Run `make power-up`. The target compiles the controller for Icarus and runs benches/power_up.tcl, which runs the
-deck benches/power_up.sp at each corner below, one after the other, in build/power_up/ and rewrites this page. It
-stays outside CI, and it rewrites this page after each corner. `tclsh benches/power_up.tcl --record` measures the
-run folders again and rewrites the page without running ngspice, and lists a corner without a finished run as a
-failure. To repeat a corner by hand, run `ngspice -b power_up.sp` in that corner's run folder.
+deck benches/power_up.sp at each corner below, one after the other, in build/power_up/, and rewrites this page
+after each corner. The run stays outside CI. `tclsh benches/power_up.tcl --record` measures the run folders
+again and rewrites the page without running ngspice, and lists a corner without a finished run as a failure.
+To repeat a corner by hand, run `ngspice -b power_up.sp` in that corner's run folder.
 
 ## Setup
 
@@ -136,9 +172,10 @@ because ldo_en rises as the controller enters SOFTSTART.
 
 The oscillator, the pump, the feedback dividers and the output buffer are left out to keep the run short. With
 the oscillator on ldo A's output, a trial of the first half microsecond ran about three times slower. ldo A holds
-vdd_osc at ground through its discharge device until ldo_en rises, so the oscillator could draw no current
-before the run ends. ldo B carries only its own output capacitor, and iref flows into a kit resistor of about
-35 kOhm, near the pump's input voltage.
+vdd_osc at ground through its discharge device until ldo_en rises, and its soft start has a time constant near
+6 us, so the run ends with vdd_osc far below the level at which the oscillator could start. The run therefore
+shows nothing of the oscillator's start, which the osc bench covers. ldo B carries only its own output
+capacitor, and iref flows into a kit resistor of about 35 kOhm, near the pump's input voltage.
 
 | Setting | Value |
 |---|---|
@@ -149,29 +186,36 @@ before the run ends. ldo B carries only its own output capacitor, and iref flows
 
 The clock counts as toggling from the first of $clk_edges rising edges through half of vdd that are each
 [expr {$clk_period * 1e9}] ns apart within 10%. rst_n and ldo_en rise where they cross half of the corner's supply.
-A corner passes when clk toggles before ldo_en rises, and vdd_clk is within 5% of $vdd_clk_target V and vref within
-3% of $vref_target V when ldo_en rises.
+vref and vdd_clk count as settled from the time after which they stay within 3% of $vref_target V and 5% of
+$vdd_clk_target V up to the end of the run. A corner passes when clk toggles before ldo_en rises, vref and
+vdd_clk have settled before it, and they are within those bands when it rises.
 
 ## Results
 
-Every figure comes from the schematic.
+Every figure comes from the schematic, in the run of `make power-up` at commit [source_commit].
 
-| Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_n release | ldo_en rise | vdd_clk there | vref there | vdd_osc at the end | ngspice time | Result |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+| Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_n release | ldo_en rise |
+|---|---|---|---|---|---|---|---|"
+    foreach row $results {
+        puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s |" \
+            [dict get $row name] [corner_name $row] \
+            [show $row clk 1e6 "%.3f us"] [show $row clk.vdd 1 "%.3f V"] [show $row clk.vdd_clk 1 "%.3f V"] \
+            [show $row clk.vref 1 "%.4f V"] [show $row rst_n 1e6 "%.3f us"] [show $row ldo_en 1e6 "%.3f us"]]
+    }
+    puts $handle "
+| Run | vref settled | vdd_clk settled | vref at ldo_en | vdd_clk at ldo_en | vdd_osc at the end | ngspice time | Result |
+|---|---|---|---|---|---|---|---|"
     set failed 0
     foreach row $results {
-        set corner [format "%s, %s C, %s V" [dict get $row process] [dict get $row temp] [dict get $row vdd]]
         if {[llength [dict get $row failures]]} {
             set verdict "fail"
             set failed 1
         } else {
             set verdict "pass"
         }
-        puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
-            [dict get $row name] $corner \
-            [show $row clk 1e6 "%.3f us"] [show $row clk.vdd 1 "%.3f V"] [show $row clk.vdd_clk 1 "%.3f V"] \
-            [show $row clk.vref 1 "%.4f V"] [show $row rst_n 1e6 "%.3f us"] [show $row ldo_en 1e6 "%.3f us"] \
-            [show $row ldo_en.vdd_clk 1 "%.3f V"] [show $row ldo_en.vref 1 "%.4f V"] \
+        puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s |" \
+            [dict get $row name] [show $row vref.settled 1e6 "%.3f us"] [show $row vdd_clk.settled 1e6 "%.3f us"] \
+            [show $row ldo_en.vref 1 "%.4f V"] [show $row ldo_en.vdd_clk 1 "%.3f V"] \
             [show $row vdd_osc 1 "%.3f V"] [show $row seconds 1 "%.0f s"] $verdict]
     }
     set failures {}
@@ -186,6 +230,11 @@ Every figure comes from the schematic.
     close $handle
     say "wrote doc/power_up.md"
     return $failed
+}
+
+# Corner of a row as process, temperature and supply
+proc corner_name {row} {
+    return [format "%s, %s C, %s V" [dict get $row process] [dict get $row temp] [dict get $row vdd]]
 }
 
 # Run each corner in turn, or with --record only measure the run folders

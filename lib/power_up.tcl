@@ -5,7 +5,7 @@ if {[namespace which -command ::wave::crossings] eq ""} {
 }
 
 namespace eval power_up {
-    namespace export first_toggle rise_time
+    namespace export first_toggle rise_time settle_time
 }
 
 # Time of the first rising edge of a clock that then keeps its period
@@ -72,4 +72,49 @@ proc power_up::rise_time {t v level} {
         error "power_up::rise_time: the signal never rises through $level"
     }
     return [lindex $edges 0]
+}
+
+# Time from which v stays within a fraction tolerance of target up to the last sample
+# The answer is interpolated on the edge of the band that v last crossed into it.
+proc power_up::settle_time {t v target tolerance} {
+    if {[llength $t] != [llength $v]} {
+        error "power_up::settle_time: time and value differ in length"
+    }
+    if {[llength $t] < 2} {
+        error "power_up::settle_time: fewer than two samples"
+    }
+    if {![string is double -strict $target] || $target == 0} {
+        error "power_up::settle_time: target must be a nonzero number, not $target"
+    }
+    if {![string is double -strict $tolerance] || $tolerance <= 0} {
+        error "power_up::settle_time: tolerance must be positive, not $tolerance"
+    }
+    foreach value $v {
+        if {![string is double -strict $value]} {
+            error "power_up::settle_time: a sample is not a number"
+        }
+    }
+    set low [expr {$target - abs($target) * $tolerance}]
+    set high [expr {$target + abs($target) * $tolerance}]
+
+    # Walk back from the end to the last sample outside the band
+    for {set i [expr {[llength $v] - 1}]} {$i >= 0} {incr i -1} {
+        set value [lindex $v $i]
+        if {$value < $low || $value > $high} {
+            break
+        }
+    }
+    if {$i == [llength $v] - 1} {
+        error "power_up::settle_time: the signal ends outside [format %.4g $target] within [format %.3g [expr {100.0 * $tolerance}]]%"
+    }
+    if {$i < 0} {
+        return [lindex $t 0]
+    }
+
+    # Interpolate to the edge crossed between sample i and the next
+    set edge [expr {$value < $low ? $low : $high}]
+    set t0 [lindex $t $i]
+    set t1 [lindex $t [expr {$i + 1}]]
+    set v1 [lindex $v [expr {$i + 1}]]
+    return [expr {$t0 + ($t1 - $t0) * ($edge - $value) / ($v1 - $value)}]
 }

@@ -134,4 +134,90 @@ test rise-garbled "a first sample that is not a number fails" -body {
     power_up::rise_time $t [lreplace $v 0 0 x] 0.9
 } -returnCodes error -match glob -result "*not a number*"
 
+# Make a supply that approaches target exponentially from start, with a time constant tau
+# Sampled every 10 ns to 6 us. Before start it sits at from.
+proc approach {target tau start {from 0.0}} {
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set time [expr {$i * 10e-9}]
+        if {$time < $start} {
+            set value $from
+        } else {
+            set value [expr {$target + ($from - $target) * exp(-($time - $start) / $tau)}]
+        }
+        lappend t $time
+        lappend v $value
+    }
+    return [list $t $v]
+}
+
+test settle-known "a rise with tau 0.5 us from 1 us enters 3% at 2.753 us" -body {
+    lassign [approach 0.8 0.5e-6 1e-6] t v
+    set time [power_up::settle_time $t $v 0.8 0.03]
+    expr {abs($time - (1e-6 + 0.5e-6 * log(1 / 0.03))) < 5e-9}
+} -result 1
+
+test settle-tighter "1% takes until 3.303 us" -body {
+    lassign [approach 0.8 0.5e-6 1e-6] t v
+    set time [power_up::settle_time $t $v 0.8 0.01]
+    expr {abs($time - (1e-6 + 0.5e-6 * log(100))) < 5e-9}
+} -result 1
+
+test settle-falling "a fall from 1.8 V to 1.6 V with tau 0.2 us enters 5% at 1.339 us" -body {
+    lassign [approach 1.6 0.2e-6 1e-6 1.8] t v
+    set time [power_up::settle_time $t $v 1.6 0.05]
+    expr {abs($time - (1e-6 + 0.2e-6 * log(0.2 / 0.08))) < 5e-9}
+} -result 1
+
+test settle-overshoot "a signal that passes through the band and comes back is settled on its return" -body {
+    # ramp to 0.9 V by 1 us, hold, then fall to 0.8 V between 2 and 2.1 us
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set time [expr {$i * 10e-9}]
+        if {$time < 1e-6} {
+            set value [expr {0.9 * $time / 1e-6}]
+        } elseif {$time < 2e-6} {
+            set value 0.9
+        } elseif {$time < 2.1e-6} {
+            set value [expr {0.9 - 0.1 * ($time - 2e-6) / 0.1e-6}]
+        } else {
+            set value 0.8
+        }
+        lappend t $time
+        lappend v $value
+    }
+    set time [power_up::settle_time $t $v 0.8 0.03]
+    expr {abs($time - 2.076e-6) < 1e-9}
+} -result 1
+
+test settle-inside "a signal inside the band throughout is settled from its first sample" -body {
+    power_up::settle_time {0 1e-6 2e-6} {0.79 0.81 0.80} 0.8 0.03
+} -result 0
+
+test settle-never "a signal that ends outside the band fails" -body {
+    lassign [approach 0.7 0.5e-6 1e-6] t v
+    power_up::settle_time $t $v 0.8 0.03
+} -returnCodes error -match glob -result "*ends outside*"
+
+test settle-lengths "time and value of different lengths fail" -body {
+    lassign [approach 0.8 0.5e-6 1e-6] t v
+    power_up::settle_time $t [lrange $v 1 end] 0.8 0.03
+} -returnCodes error -match glob -result "*differ in length*"
+
+test settle-garbled "a sample that is not a number fails" -body {
+    lassign [approach 0.8 0.5e-6 1e-6] t v
+    power_up::settle_time $t [lreplace $v 50 50 -] 0.8 0.03
+} -returnCodes error -match glob -result "*not a number*"
+
+test settle-empty "no data fails" -body {
+    power_up::settle_time {} {} 0.8 0.03
+} -returnCodes error -match glob -result "*fewer than two samples*"
+
+test settle-tolerance "a tolerance of zero fails" -body {
+    lassign [approach 0.8 0.5e-6 1e-6] t v
+    power_up::settle_time $t $v 0.8 0
+} -returnCodes error -match glob -result "*tolerance must be positive*"
+
 cleanupTests
