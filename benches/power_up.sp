@@ -38,11 +38,15 @@ cwire_clk clk 0 6f
 cwire_clkb clkb 0 2f
 
 * Power-on reset, kit RC into a kit buffer
-* The RC lags the ramp by about 8 us, so the buffer, whose threshold follows vdd, releases rst_n
-* about a microsecond after vdd reaches its final value.
+* The RC lags the ramp by about 8 us at ss, so the buffer, whose threshold follows vdd, releases rst_pin
+* near the end of the ramp, earlier at tt and ff where the resistor is lower.
 xpor_r vdd por 0 sky130_fd_pr__res_xhigh_po_0p35 l=117 $ about 800 kOhm
 xpor_c por 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF
-xpor_buf por 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xpor_buf por 0 0 vdd vdd rst_pin sky130_fd_sc_hd__buf_2
+
+* Controller reset, held until vdd_clk is good
+xpower_good rst_pin rst_n vdd_clk vref vdd 0 power_good
+cwire_rst_n rst_n 0 10f
 
 * Controller input buffers on vdd
 xclk_buf clk 0 0 vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_4
@@ -71,6 +75,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n $&tstop
-wrdata power_up.txt v(vdd) v(clk) v(rst_n) v(ldo_en) v(vdd_clk) v(vref) v(vdd_osc) v(por)
+wrdata power_up.txt v(vdd) v(clk) v(rst_pin) v(rst_n) v(ldo_en) v(vdd_clk) v(vref) v(vdd_osc) v(por)
 .endc
 .end

@@ -52,6 +52,7 @@ proc measure {row dir} {
     set supply [dict get $waves v(vdd)]
     foreach {key script} {
         clk {power_up::first_toggle $t [dict get $waves v(clk)] $supply $clk_period $clk_edges}
+        rst_pin {power_up::rise_time $t [dict get $waves v(rst_pin)] [expr {$vdd / 2}]}
         rst_n {power_up::rise_time $t [dict get $waves v(rst_n)] [expr {$vdd / 2}]}
         ldo_en {power_up::rise_time $t [dict get $waves v(ldo_en)] [expr {$vdd / 2}]}
     } {
@@ -154,6 +155,11 @@ core starts near 1.25 V at ss, 125 C and near the top of the ramp at tt and ff. 
 turns the core on as soon as the beta multiplier runs, and a replica string with four times the current drives
 the filter capacitors of vref, vmid and vtail for about 4 us, after which the output filters take over.
 
+The controller's reset (rst_n) comes from the reset pin (rst_pin) through the power_good cell, which holds it
+low until vdd_clk has stayed above 1.92 times vref (about 1.54 V, 96% of ldo B's output) for about 0.7 us. The
+power-on RC of this run releases rst_pin earlier at tt and ff, where its resistor is lower, than ldo B comes up,
+so without the cell ldo_en would rise while vdd_clk is still below its band.
+
 ## Running it
 
 Run `make power-up`. The target compiles the controller for Icarus and runs benches/power_up.tcl, which runs the
@@ -164,8 +170,8 @@ To repeat a corner by hand, run `ngspice -b power_up.sp` in that corner's run fo
 
 ## Setup
 
-The deck holds the schematics of the bias block, ldo A, ldo B and div2_static from cells/, connected as in the
-top level benco. The controller runs in Icarus through d_cosim with its default parameters and reads its inputs
+The deck holds the schematics of the bias block, ldo A, ldo B, div2_static and power_good from cells/,
+connected as in the top level benco, with power_good between the reset pin and the controller. The controller runs in Icarus through d_cosim with its default parameters and reads its inputs
 at a fixed 0.9 V threshold. clk reaches it through a kit clkbuf_4 on vdd, and ldo_en leaves it through a kit
 buf_2 on vdd into ldo A's enable. cnt_clk, amp_hi and pe are held low. The SOFTSTART count is not cut short,
 because ldo_en rises as the controller enters SOFTSTART.
@@ -181,11 +187,12 @@ capacitor, and iref flows into a kit resistor of about 35 kOhm, near the pump's 
 |---|---|
 | vdd pin | ramped from 0 to the corner's supply over [expr {$ramp * 1e6}] us, through $r_source ohm and [expr {$l_source * 1e9}] nH |
 | Reference | [expr {1e-6 / $period}] MHz through 50 ohm with 100 ps edges, swinging to the corner's supply from the start |
-| rst_n | a kit RC on vdd (res_xhigh_po_0p35, l = 117 um, about 800 kOhm, and a 70 um square cap_mim_m3_1, about 10 pF) into a kit buf_2 on vdd |
+| rst_pin | a kit RC on vdd (res_xhigh_po_0p35, l = 117 um, about 800 kOhm, and a 70 um square cap_mim_m3_1, about 10 pF) into a kit buf_2 on vdd |
+| rst_n | rst_pin through the power_good cell, which holds it low until vdd_clk is good |
 | Run length | [expr {$t_stop * 1e6}] us, time step at most 1 ns, trap integration |
 
 The clock counts as toggling from the first of $clk_edges rising edges through half of vdd that are each
-[expr {$clk_period * 1e9}] ns apart within 10%. rst_n and ldo_en rise where they cross half of the corner's supply.
+[expr {$clk_period * 1e9}] ns apart within 10%. rst_pin, rst_n and ldo_en rise where they cross half of the corner's supply.
 vref and vdd_clk count as settled from the time after which they stay within 3% of $vref_target V and 5% of
 $vdd_clk_target V up to the end of the run. A corner passes when clk toggles before ldo_en rises, vref and
 vdd_clk have settled before it, and they are within those bands when it rises.
@@ -194,13 +201,14 @@ vdd_clk have settled before it, and they are within those bands when it rises.
 
 Every figure comes from the schematic, in the run of `make power-up` at commit [source_commit].
 
-| Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_n release | ldo_en rise |
-|---|---|---|---|---|---|---|---|"
+| Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_pin release | rst_n release | ldo_en rise |
+|---|---|---|---|---|---|---|---|---|"
     foreach row $results {
-        puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s |" \
+        puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
             [dict get $row name] [corner_name $row] \
             [show $row clk 1e6 "%.3f us"] [show $row clk.vdd 1 "%.3f V"] [show $row clk.vdd_clk 1 "%.3f V"] \
-            [show $row clk.vref 1 "%.4f V"] [show $row rst_n 1e6 "%.3f us"] [show $row ldo_en 1e6 "%.3f us"]]
+            [show $row clk.vref 1 "%.4f V"] [show $row rst_pin 1e6 "%.3f us"] [show $row rst_n 1e6 "%.3f us"] \
+            [show $row ldo_en 1e6 "%.3f us"]]
     }
     puts $handle "
 | Run | vref settled | vdd_clk settled | vref at ldo_en | vdd_clk at ldo_en | vdd_osc at the end | ngspice time | Result |
