@@ -178,10 +178,11 @@ because ldo_en rises as the controller enters SOFTSTART.
 
 The oscillator, the pump, the feedback dividers and the output buffer are left out to keep the run short. With
 the oscillator on ldo A's output, a trial of the first half microsecond ran about three times slower. ldo A holds
-vdd_osc at ground through its discharge device until ldo_en rises, and its soft start has a time constant near
-6 us, so the run ends with vdd_osc far below the level at which the oscillator could start. The run therefore
-shows nothing of the oscillator's start, which the osc bench covers. ldo B carries only its own output
-capacitor, and iref flows into a kit resistor of about 35 kOhm, near the pump's input voltage.
+vdd_osc at ground through its discharge device until ldo_en rises. The run ends about a microsecond after
+ldo_en rises, while ldo A's soft start, whose time constant is near 6 us, is still under way (vdd_osc column).
+It therefore ends before the oscillator starts and shows nothing of that start, which the osc bench's
+start-up margin covers. ldo B carries only its own output capacitor, and iref flows into a kit resistor of
+about 35 kOhm, near the pump's input voltage.
 
 | Setting | Value |
 |---|---|
@@ -199,7 +200,7 @@ vdd_clk have settled before it, and they are within those bands when it rises.
 
 ## Results
 
-Every figure comes from the schematic, in the run of `make power-up` at commit [source_commit].
+Every figure comes from the schematic, in the runs of `make power-up` at commit [join [lsort -unique [lmap row $results {dict get $row commit}]] {, }].
 
 | Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_pin release | rst_n release | ldo_en rise |
 |---|---|---|---|---|---|---|---|---|"
@@ -252,7 +253,12 @@ foreach case $cases {
     lassign $case process temp vdd
     set name [format "%s_%s_%s" $process [string map {- m} $temp] $vdd]
     set dir [file join $run_dir $name]
-    set row [dict create name $name process $process temp $temp vdd $vdd failures {}]
+    set row [dict create name $name process $process temp $temp vdd $vdd failures {} commit unknown]
+    if {$record_only && [file exists [file join $dir commit.txt]]} {
+        set handle [open [file join $dir commit.txt] r]
+        dict set row commit [string trim [read $handle]]
+        close $handle
+    }
     if {$record_only} {
         if {![file exists [file join $dir power_up.txt]]} {
             dict lappend row failures "the run did not finish"
@@ -273,9 +279,13 @@ foreach case $cases {
     set path [divider::prepare $dir $deck $header $netlist [dict create vdd $vdd ramp $ramp tstop $t_stop \
         r_source $r_source l_source $l_source period $period]]
     file copy -force $vvp [file join $dir model_ctrl.vvp]
-    file delete [file join $dir power_up.txt] [file join $dir seconds.txt]
+    file delete [file join $dir power_up.txt] [file join $dir seconds.txt] [file join $dir commit.txt]
+    set handle [open [file join $dir commit.txt] w]
+    puts $handle [source_commit]
+    close $handle
     say "running $name"
     set case_start [clock seconds]
+    dict set row commit [source_commit]
     set status [catch {divider::run_in $dir $path} message]
     dict set row seconds [expr {[clock seconds] - $case_start}]
     set handle [open [file join $dir seconds.txt] w]

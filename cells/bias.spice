@@ -79,28 +79,28 @@ xmi7 iref gi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps
 xriref nx vss vss sky130_fd_pr__res_high_po_0p35 l=39 $ 0.8 V / 40k = 20 uA
 xcgi gi vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* core kick, pulls bg down while the core carries less than the sink
+* kick bg down while the core carries less than the sink
 * The amplifier alone discharges bg with about 1 uA of its tail, which keeps the core off until vdd is near its
 * final value at ss. xmp8 cannot help there, because it only lifts na to one Vbe.
-xmk1 kick ny vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmk1 kick ny vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, drives one gate
 xmk2 kick ny vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmk3 bg kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 10 uA, slews bg in well under 1 us
 
-* settle timer, high while the multiplier or the core is off and for about 4 us after both run
+* time the settle, high while the multiplier or the core is off and for about 4 us after both run
 * On a slow ramp at tt and ff the multiplier and the core come up together, so ny alone never falls.
 xmt1 timer ny vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the timer within tens of ns
-xmt7 su_n su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt7 su_n su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, light load on su
 xmt8 su_n su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmt9 timer su_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2 timer ny tr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt9 timer su_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmt1
+xmt2 timer ny tr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small against xrtm, which sets the time
 xrtm tr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=120 $ about 700 kOhm
 xct timer vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF
 xmt3 settle_n timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long pair, little crowbar current on the slow edge
 xmt4 settle_n timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmt5 settle settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmt5 settle settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the three switches
 xmt6 settle settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* replica string, four copies of xmp5 into four copies of the output string
+* drive the filters from four copies of xmp5 into four copies of the output string
 * While settle is high it drives the filter capacitors directly, at a quarter of the string's impedance and
 * four times its current, so vref and vmid settle in under 1 us instead of about 3 us of the filters.
 xmr1 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copies of xmp5
@@ -120,11 +120,11 @@ xrra4 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.5
 xrrb4 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=19.97
 xrrc4 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=61.9
 
-* replica release
+* release the replica
 * The taps let go first. The foot then opens over about 1 us, because a sudden rise of rep09 to vdd kicks bg
 * through the copies and dips vref by 5 mV.
 xmr5 repb release vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2 mV at 40 uA
-xrr release settle vss sky130_fd_pr__res_xhigh_po_0p35 l=120
+xrr release settle vss sky130_fd_pr__res_xhigh_po_0p35 l=120 $ about 700 kOhm with xcr, about 1 us
 xcr release vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xms4 vref settle rep08 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold to pass 0.9 V, l=0.5 for low leakage
 xms5 vmid settle rep09 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
