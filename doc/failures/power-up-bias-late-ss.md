@@ -56,8 +56,9 @@ block's supply current rose by 0.06 uA at ss (leakage of the new devices) and by
 An operating-point deck of the bias block alone gives changes below 0.001% in all four. The same bench shows ldo B ready after 10.98, 10.79 and 10.88 us at tt, ss and ff, against
 18.07, 20.81 and 16.38 us before.
 
-With both fixes the power-up run passes at tt, ss and ff (`make power-up`, runs power_up tt_25_1.8,
-ss_125_1.71 and ff_m40_1.89, schematic). Every figure is listed in the power-up record (doc/power_up.md).
+With both fixes the power-up run passes at tt, ss and ff (`make power-up` at commit fc5c618, runs power_up
+tt_25_1.8, ss_125_1.71 and ff_m40_1.89, schematic, 38 minutes for the three). The Results section of Power-up
+holds every figure.
 
 | Corner | rst_pin release | rst_n release | ldo_en rise | vref settled (3%) | vdd_clk settled (5%) | vref at ldo_en | vdd_clk at ldo_en |
 |---|---|---|---|---|---|---|---|
