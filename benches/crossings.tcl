@@ -190,8 +190,16 @@ proc run_peakdet {dir header netlist crossing} {
     global root
     set env [list SIGNOFF_DIR=[file join $dir bench] SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
         SIGNOFF_CORNER=[dict get $crossing process] SIGNOFF_VDD=[dict get $crossing vdd]]
-    if {[catch {exec env {*}$env tclsh [file join $root benches peakdet.tcl] 2>@1} output]} {
-        error "peakdet bench: [lindex [split [string trim $output] \n] end]"
+    set status [catch {exec env {*}$env tclsh [file join $root benches peakdet.tcl] 2>@1} output]
+    set handle [open [file join $dir bench.log] w]
+    puts $handle $output
+    close $handle
+    if {$status} {
+        set reason [lsearch -inline -all -regexp [split $output \n] {^peakdet bench: }]
+        if {![llength $reason]} {
+            set reason [list [lindex [split [string trim $output] \n] end]]
+        }
+        error "[lindex $reason end] (see bench.log)"
     }
     set result [dict create]
     foreach line [split $output \n] {

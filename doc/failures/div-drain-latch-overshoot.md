@@ -10,5 +10,35 @@ n1 is the output of the input latch. While clk is high, xmp5 is off and n1 holds
 the gate of xmn5, so the full-swing clk edge couples through xmp5's gate-drain overlap and lifts n1 above vdd, or
 pushes it below ground. xmn5, xmp5 and xmn7 follow.
 
-Not fixed: the divider cell lies outside this work. A keeper on n1, or more capacitance there than xmp5's
-overlap, would hold it within the rails.
+The attempts below were made on a hand deck that drives the cell as the divider speed bench does (a sine about
+1.2 V behind 100 ohm, the second div2 and div8 on a 1.6 V pin), at the top band plus 5% of each corner, and
+reads the largest voltage between the terminals of every device over the last 20 input cycles (schematic). In
+that deck the cell as it was reads 2.151 V at tt, 1.997 V at ss and 2.263 V at ff, close to the osc bench. At ff
+the supply is 1.89 V, so every node may pass the rails by only 90 mV, and the clock driver's own output (clk)
+already reaches 2.03 V.
+
+1. Dummy devices with source and drain shorted, half the width of the clocked device and gated by b3, the clock's
+   complement, on n1, p1 (PMOS, 2 um), n2 (PMOS, 1 um) and x3 (NMOS, 0.5 um). n1 then stays between -0.11 and
+   1.78 V at ff. The worst device reads 1.940 V at tt, 1.929 V at ss and 2.087 V at ff (xmn5). A dummy on x2 made
+   its undershoot worse (-0.42 V), because b3 leads clk and the dummy kicks x2 while it floats, so it was left
+   out. `make divider-speed` (commit 19056b8) then fails at ss. At 125 C the second div2 miscounts from 4.45 GHz,
+   at -40 C from 4.70 GHz, so the highest correct point at both temperatures falls short of the 4.46 GHz required.
+2. The same dummies with the whole cell behind a 240 ohm high_po resistor and a 1 pF MIM, so that the cell's own
+   current lowers its supply most at ff. The worst device reads 1.868 V at ff, but the first divider no longer
+   divides at ss (125 C and -40 C) at 4.46 GHz from 0.30 V, nor at -40 C from 0.45 V.
+3. A 150 ohm resistor in its place reads 1.938 V at ff and also fails at ss, -40 C, because the input amplifier
+   loses gain on the lower supply.
+4. The 150 ohm resistor with the three gain stages left on vdd, so that only the clock driver, the latches and the
+   output buffer sit on the dropped supply, reads 2.004 V at ff (xmn5). With 240 ohm it reads 1.953 V at ff,
+   1.895 V at tt and 1.827 V at ss, and the first divider divides at ss, -40 C, 4.46 GHz. `make divider-speed`
+   (commit 63d9ed2) fails at ss all the same. The first divider miscounts from 4.45 GHz at 125 C, and the second
+   div2, clocked by q on the lowered supply, miscounts from 4.00 GHz at 125 C and from 4.45 GHz at -40 C.
+   In the osc bench at ff (commit 63d9ed2) the same cell reads 2.088 to 2.129 V (xmp5) on the real drains, so
+   the hand deck's drive understates the stress at ff.
+
+Not fixed. The cell is back at its main version (commit e98db18), because every version that meets the rule at ff
+loses the speed at ss. The fault is not the drain's swing but the margin at ff, where the 1.89 V supply leaves
+90 mV for every edge. A cell that meets both would need a lowered supply for the latches with its own level
+shifter back to vdd at q, or a latch form without floating nodes whose clock edges are slowed, and both cost
+the speed that ss lacks. The smallest calibrated drain swing (1.35 V differential at ss over the osc bench's
+kc_ratio of 1.41, about 0.48 V) is larger than the 0.30 V that the speed bench drives, which leaves some room.
