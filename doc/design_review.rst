@@ -6,7 +6,7 @@ They worked concrete cases through it and reported only faults that they could
 show. The table keeps each failing case, its severity, the fix that the plan now
 carries and the test or run that covers it. A second review of the plan added
 cases R1 to R3, and a review of the first transistor loop added L1 to L10.
-Where the covering run does not exist yet, the table says "not yet run".
+Where a covering run leaves the case open, the pending list carries it.
 
 .. list-table::
    :header-rows: 1
@@ -23,24 +23,31 @@ Where the covering run does not exist yet, the table says "not yet run".
      - high
      - Drains fed through a center-tapped choke from vdd_osc, outside the
        drawn core.
-     - osc bench prints drain_peak_v, vds_max_v, vgd_max_v and
-       vjunction_max_v at every corner. The trip of amp_hi below the top code
-       is not yet run, because peakdet comes with the logic.
+     - osc bench prints drain_peak_cal_v, vds_cal_v, vgd_cal_v and
+       vjunction_cal_v at the calibrated code at every corner. amp_hi trips
+       below the top code at every corner, at 1.35 to 1.80 V of differential
+       swing, below the 1.8 V asked at tt and ss (pending list).
    * - F2
      - The controller's clock came from a supply that only the controller
        enables, so the part never started.
      - high
      - ldo B and bias start by themselves, and the div2 that makes clk runs
-       on vdd.
-     - cells/benco.spice wires it so. The power-up run with the sequencer in
-       d_cosim is not yet run.
+       on vdd. A start-up kick and replica settle in the bias block, and a
+       power_good cell on vdd_clk in the reset path.
+     - make power-up, vdd ramped over 10 us at tt, ss and ff with the
+       sequencer in d_cosim (power-up record): clk toggles from 4.6 to
+       4.9 us, ldo_en rises at 11.7 to 12.5 us after power_good releases
+       rst_n, with vref within 3% and vdd_clk within 5%. power_good is not
+       yet in the top level (pending list).
    * - F3
      - A 64-cycle count window resolves 62.5 MHz, coarser than the varactor
        band, so lock could assert with the pump off.
      - high
      - Lock judged by phase through the pfd's pe flag, loss of lock on eight
        flagged cycles or a count slip.
-     - pfd drives pe. The logic and model cases are not yet run.
+     - The logic bench's cases (normal lock, real slip with auto_relock,
+       count sampled on a cnt_clk edge) and the model's lock from reset at
+       tt, ss and ff.
    * - F4
      - A 20 ps test error is smaller than a legal static offset, so the
        correction could flip sign on a good loop.
@@ -56,14 +63,17 @@ Where the covering run does not exist yet, the table says "not yet run".
      - medium
      - Count the neighbouring band and keep the nearer, fine LSB about
        16 MHz, loop gain budgeted at the worst landing point.
-     - Not yet run (model with a shifted band table).
+     - The logic bench's shifted band table (search_fail) and its normal
+       lock case; the model's lock from reset at every corner.
    * - F6
      - The supply-ripple budget missed the buffer's delay and the loop's
        shaping of the oscillator term.
      - high
      - outbuf on ldo B, filtered regulator references, only the first div2
        on vdd.
-     - Not yet run (model.ripple_pp_ps and the ldo B transient with outbuf).
+     - model.ripple_pp_ps at tt, with each path's term, and the ldo B
+       transient with outbuf (make ripple-buffer). The first divider's delay
+       on vdd keeps the row over its limit (pending list).
    * - F7
      - A TSPC divide-by-2 on 1.60 V cannot reach the top band at the slow
        corner.
@@ -83,8 +93,9 @@ Where the covering run does not exist yet, the table says "not yet run".
      - A minimum tail code that still starts the oscillator on the top band
        at ss, and a return to the default code on cal_fail.
      - The osc block takes tail code 24 as the lowest calibration code, whose
-       start-up margin on the top band at ss is 1.27 (osc bench). The logic's
-       cal_fail case is not yet run.
+       start-up margin on the top band at ss is at least 1.3 (osc bench). The
+       logic bench's unreachable-calibration case (cal_fail, default code)
+       and the transistor SAR's stand-in tests in both directions.
    * - F10
      - The CI time budget left out the fault reruns and the drawn core.
      - medium
@@ -97,7 +108,9 @@ Where the covering run does not exist yet, the table says "not yet run".
      - medium
      - Latch the count difference at lock and flag only a change of two or
        more counts, leaving single slips to pe.
-     - The logic is not built yet. The rule stands in the pending list.
+     - The logic bench's case with the count sampled on a cnt_clk edge (no
+       loss of lock), and the planted fault slip_one_count, which the logic
+       bench catches.
    * - R2
      - No row checked that the output clock toggles at the slow and fast
        corners.
@@ -114,15 +127,19 @@ Where the covering run does not exist yet, the table says "not yet run".
      - Find the code that the amplitude SAR reaches with the transistor peak
        detector, and preset it in the osc amplitude run and the ten-cycle
        runs.
-     - Not yet run, because peakdet comes with the logic. The runs use the
-       default code until then, and the case stands in the pending list.
+     - osc::calibrated_code runs the SAR on the transistor oscillator and
+       peakdet from steady state. The osc bench prints calibrated_code and
+       the amplitude, current and stress there. The ten-cycle runs still
+       preset the default code (pending list).
    * - L1
      - vgate is a fixed tap and the tail a resistor, so the tail current
        follows the threshold (5.7, 10.2 and 13.4 mA at code 40 at ss, tt
        and ff).
      - high
      - vgate from a replica of a pair finger on a copy of the tail resistor.
-     - Not yet run.
+     - osc bench at tt, ss and ff: tail current at code 40 of 11.24, 9.62
+       and 12.18 mA, and start-up margin at the lowest code of 1.62, 1.33 and
+       2.05.
    * - L2
      - The pump's bias collapsed while cp_en was low, and its enable pulled
        vctrl down by about 180 mV in both ten-cycle runs.
@@ -136,48 +153,59 @@ Where the covering run does not exist yet, the table says "not yet run".
        minutes a corner.
      - high
      - Transistor runs started from steady state, no more ngspice processes
-       than cores.
-     - Not yet run. CI prints each bench's time by corner.
+       than cores (one slot a core, counted past signoff's
+       OMP_NUM_THREADS).
+     - CI prints each bench's time by corner, and the README's bench-time
+       table names the run.
    * - L4
      - The TSPC dividers that make the logic clocks lose their state at
        125 MHz at ff, 125 C.
      - high
      - A static divider makes clk, and the cnt_clk stage gets keepers.
-     - Not yet run.
+     - make logic-clocks, and the crossings record at both crossings: no
+       bad period in either divider.
    * - L5
      - At ss the drains swing about 0.28 V at code 40 and outbuf does not
        toggle.
      - high
      - L1, and a buffer input that toggles from the smallest calibrated
        drain swing.
-     - lock_count at ss, which stands in the pending list. The divider speed
-       run from that swing is not yet run.
+     - make outbuf: full swing from a 0.3 V drain swing at every corner and
+       at both crossings (49.4 ps at slow_cold), and make divider-speed from
+       the same swing. lock_count at ss comes from the loop bench.
    * - L6
      - The first div2 loads one drain only.
      - low
      - An identical dummy on drv_n.
-     - Not yet run.
+     - Every bench's oscillator carries the dummy, and the osc bench prints
+       its stress beside the first divider's.
    * - L7
      - Amplitude, current and stress are read before the oscillator and
        ldo A settle.
      - high
      - Read every such figure at steady state, and sweep ldo A's DC load to
        17 mA.
-     - Not yet run.
+     - osc bench, with the amplitude's drift over the window; ldo A at
+       17 mA reads 1.211, 1.210 and 1.198 V at tt, ss and ff.
    * - L8
      - The settling run stops at 4.5 us, before it settles at ss and ff.
      - medium
      - Run until settled, at most 11 us, and find the cause at ss and ff.
-     - Not yet run. lock_settle stands in the pending list.
+     - loop bench at tt, ss and ff (settle_us), and the note on the slow
+       rise of the settling error at ss.
    * - L9
      - The first div2 and its dummy load the tank by an amount that vdd
        sets, which pushes the oscillator.
      - high
      - Couple both through MIM with a quiet bias.
-     - Not yet run.
+     - The ripple budget's pushing from vdd_div with every drain load
+       attached, held since the operating point: -0.65 MHz/V.
    * - L10
      - The first div2's clocked gates see the drain peak, over the 1.98 V
        rule at the top code.
      - high
      - As L9, and stress figures for every device on the drains.
-     - Not yet run.
+     - osc bench prints stress_cal_*_v and stress_top_*_v for the core,
+       first divider, dummy, outbuf and peakdet. The first divider's latch
+       node, and peakdet at the top code at ff, stay over the rule
+       (pending list).
