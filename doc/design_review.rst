@@ -209,3 +209,30 @@ Where a covering run leaves the case open, the pending list carries it.
        first divider, dummy, outbuf and peakdet. The first divider's latch
        node, and peakdet at the top code at ff, stay over the rule
        (pending list).
+
+Cases not taken
+---------------
+
+The review of the first loop raised four more cases, which the plan does not
+carry as faults of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Reason
+   * - Output counts that slip across reference edges
+     - The loop bench counts output swings between feedback edges, so a
+       sliding phase cannot change the count.
+   * - False slips while locked
+     - Already a rule of ctrl from the second review (R1): the count
+       difference is latched at lock, and only a change of two counts or
+       more is flagged.
+   * - cnt_clk from a static divider
+     - The specification asks for a TSPC stage there, so it keeps that form
+       with keepers (L4).
+   * - The benches' run-time table
+     - Taken as L3. The loop bench repeats the model's measurements, because
+       benches share no results, and the calibrated code comes from short
+       oscillator runs.
