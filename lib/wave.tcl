@@ -194,7 +194,9 @@ proc wave::slots {} {
     if {[info exists ::env(BENCO_NGSPICE_SLOTS)] && $::env(BENCO_NGSPICE_SLOTS) ne ""} {
         set count $::env(BENCO_NGSPICE_SLOTS)
     } else {
-        set count [exec nproc]
+        # Count every core, because nproc alone obeys OMP_NUM_THREADS, which
+        # the sign-off sets to 1 and which would leave its benches one slot.
+        set count [exec nproc --all]
     }
     if {![string is integer -strict $count] || $count < 1} {
         error "wave::slots: slot count '$count' is not a positive whole number"

@@ -256,6 +256,16 @@ test slots-queue "runs that wait for one slot start in the order they came" -set
     set env(PATH) $real_path
 } -result {queue_first queue_second queue_third}
 
+test slots-thread-limit "a one-thread limit on each process leaves every core a slot" -setup {
+    array unset env BENCO_NGSPICE_*
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[lindex [wave::slots] 1] == [exec nproc --all]}
+} -cleanup {
+    unset env(OMP_NUM_THREADS)
+    array set env $real_slots
+} -result 1
+
 test slots-bad-count "a slot count that is not a whole number fails" -body {
     set env(BENCO_NGSPICE_SLOTS) none
     wave::slots
