@@ -17,6 +17,10 @@ set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 
+# Model procs for the phase step
+set model_bench_no_main 1
+source [file join $root benches model.tcl]
+
 set top [file join $root cells benco.spice]
 set cells_hd [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set osdi [file join $root build osdi phase_osc.osdi]
@@ -26,10 +30,6 @@ set f_target 4.0e9
 set f_ref 125e6
 set t_ref [expr {1.0 / $f_ref}]
 set divide 32
-set icp 200e-6
-set r_filter 13e3
-set c1 40e-12
-set c2 1.2e-12
 
 # Settling run limits
 # The run is checked every 0.25 us from 1.25 us and ends once the error has
@@ -39,6 +39,10 @@ set settle_hold 1e-6
 set settle_first 1.25e-6
 set settle_step 0.25e-6
 set settle_limit 11e-6
+
+# Phase step of the settling run, the model's own
+# The feedback edge lags the reference's 50% point by this much at the start.
+set phase_step 500e-12
 
 # Ten-cycle runs
 # The pre-run brings the oscillator and both regulators to steady state
@@ -50,8 +54,10 @@ set snapshot_count 17
 set ten_cycle_reltol 1e-4
 set sample_width 1e-9
 
+# Print progress with the minutes since the bench started
+set bench_start [clock seconds]
 proc say {text} {
-    puts "loop bench: $text"
+    puts "loop bench: [format %.1f [expr {([clock seconds] - $::bench_start) / 60.0}]] min: $text"
     flush stdout
 }
 
@@ -73,12 +79,18 @@ proc code_line {name level} {
 # default reltol of 1e-3 the error wandered by 10 ps from cycle to cycle.
 # Between chunks the control block reads the model's phase output, whose
 # spread over the last microsecond bounds the spread of the edge errors.
+# The reference edge starts at time zero, and the feedback edge follows the
+# reference's 50% point by the model's step, as in the model's own step run.
+# Loads follow the top level: the static divider on ref, the keeper divider
+# and wire on fb, and on vctrl its wire and the varactor network seen through
+# its coupling capacitors. vtail and vref drive only gates elsewhere.
 proc settling_deck {fit} {
-    global dir header netlist top cells_hd osdi vdd t_ref divide f_target f_ref
+    global dir header netlist top cells_hd osdi vdd t_ref divide f_target f_ref phase_step
     global settle_tolerance settle_hold settle_first settle_step settle_limit
     set v_lock [dict get $fit v_lock]
     set f0 [expr {$f_target + [dict get $fit kvco] * (0.9 - $v_lock)}]
     set spread_limit [expr {2 * acos(-1) * $f_ref * $settle_tolerance}]
+    set fb_delay [expr {$phase_step + 50e-12}]
     return [write_deck [file join $dir settle.sp] "* Benco settling run
 .include $header
 .include $netlist
@@ -88,19 +100,31 @@ proc settling_deck {fit} {
 
 vsupply vdd 0 {vdd}
 vsupply_b vdd_b 0 {vdd}
-vref_source ref_source 0 pulse(0 {vdd} [expr {$t_ref - 50e-12}] 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)
+vref_source ref_source 0 pulse(0 {vdd} 0 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)
 rref_source ref_source ref 50
 
 xpump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd 0 benco_pump
 xldob vdd_b vdd_clk vref vdd 0 ldo ratio=2.0
 nosc vctrl fb phase 0 phase_osc_model
-.model phase_osc_model phase_osc f0=$f0 kvco=[dict get $fit kvco] vc0=0.9 n=$divide vhigh=1.6 phi0=[expr {-2 * acos(-1) * 500e-12 / $t_ref}]
+.model phase_osc_model phase_osc f0=$f0 kvco=[dict get $fit kvco] vc0=0.9 n=$divide vhigh=1.6 cin=0 phi0=[expr {-2 * acos(-1) * $fb_delay / $t_ref}]
 [code_line hold 0]
-[code_line cp_en {vdd}]
-.ic v(vctrl)=$v_lock v(xpump.xlpf.mid)=$v_lock
+[code_line cp_en "{vdd}"]
+
+* next stages
+xdivref ref clk clkb vdd 0 div2_static
+xdivfb fb cnt_clk cnt_clkb vdd_clk 0 div2_keeper
+xvaractors vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+cwire_vctrl vctrl 0 10f
+cwire_fb fb 0 8f
+cwire_clk clk 0 6f
+cwire_cnt cnt_clk 0 6f
+cwire_clkb clkb 0 2f
+cwire_cntb cnt_clkb 0 2f
+
+.ic v(vctrl)=$v_lock v(xpump.xlpf.mid)=$v_lock v(xpump.xpfd.qup)=0 v(xpump.xpfd.qdn)=0
 
 [wave::control "
-save ref fb phase vctrl
+save ref fb phase vctrl xpump.xlpf.mid vdd_clk vref vmid vtail xpump.iref xpump.xcp.pbias xpump.xcp.rep xpump.xcp.dump xpump.xpfd.qup xpump.xpfd.qdn
 let check = $settle_first
 let last = $settle_limit
 let spread_limit = $spread_limit
@@ -130,6 +154,7 @@ while done = 0
     end
 end
 wrdata [file join $dir settle.txt] v(ref) v(fb) v(vctrl)
+wrdata [file join $dir settle_nodes.txt] v(xpump.xlpf.mid) v(vdd_clk) v(vref) v(vmid) v(vtail) v(xpump.iref) v(xpump.xcp.pbias) v(xpump.xcp.rep) v(xpump.xcp.dump) v(xpump.xpfd.qup) v(xpump.xpfd.qdn)
 " $osdi]
 .end"]
 }
@@ -186,7 +211,7 @@ cload_p clk_p 0 250f
 cload_n clk_n 0 250f
 [join $lines \n]
 [code_line hold 0]
-[code_line ldo_en {vdd}]
+[code_line ldo_en "{vdd}"]
 [code_line cp_en $cp_en_level]
 $extra
 
@@ -301,8 +326,8 @@ proc start_state {data} {
 # Ten-cycle runs on transistors from the pre-run's steady state
 # The reference's first edge comes 200 ps before or after the next feedback
 # edge, or on it for the run in lock, which is the baseline of the other two.
-proc ten_cycle_runs {fit start} {
-    global dir vdd t_ref icp r_filter c1 c2 divide ten_cycle_reltol
+proc ten_cycle_runs {fit model_fit start} {
+    global dir vdd t_ref divide ten_cycle_reltol
     set fb_next [dict get $start fb_next]
 
     set jobs {}
@@ -316,18 +341,25 @@ proc ten_cycle_runs {fit start} {
 tran 5p $t_end 0 5p
 wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
 "]
-        lappend jobs [wave::start [transistor_deck $name $fit $ten_cycle_reltol $ref_line {vdd} [dict get $start ic] $control]]
+        lappend jobs [wave::start [transistor_deck $name $fit $ten_cycle_reltol $ref_line "{vdd}" [dict get $start ic] $control]]
         say "ten-cycle run $name started"
     }
     foreach job $jobs {
         wave::finish $job
     }
-    return [ten_cycle_measure]
+    return [ten_cycle_measure $model_fit]
 }
 
 # Measure the three ten-cycle runs
-proc ten_cycle_measure {} {
-    global dir vdd icp r_filter c1 c2 divide sample_width
+# The predicted change takes the pump currents and filter of this corner's
+# model, the UP current for a late feedback edge and the DN current for an
+# early one.
+proc ten_cycle_measure {model_fit} {
+    global dir vdd divide sample_width
+    set icp [list [dict get $model_fit i_up] [dict get $model_fit i_dn]]
+    set r_filter [dict get $model_fit r]
+    set c1 [dict get $model_fit c1]
+    set c2 [dict get $model_fit c2]
     set results {}
     foreach name {lock before after} {
         set data [wave::read [file join $dir $name.txt]]
@@ -418,44 +450,53 @@ proc history {pairs samples} {
 }
 
 # Run the stages
-set started [clock seconds]
+# The oscillator fit feeds every other stage. After it, each stage prints its
+# figures as soon as it has them, and a stage that fails leaves the others'
+# figures standing before the bench exits with an error.
 if {[info exists loop_bench_no_main]} {
     return
 }
+file mkdir $dir
 if {[catch {
-    file mkdir $dir
     set fit [osc::fit [file join $dir fit] $header $netlist $f_target]
-    say "coarse [dict get $fit coarse], 4.0 GHz at vctrl [format %.3f [dict get $fit v_lock]] V"
-    wave::figure kvco_mhz_v [expr {[dict get $fit kvco] / 1e6}]
-    wave::figure vctrl_lock_v [dict get $fit v_lock]
+} message]} {
+    puts stderr "loop bench failed: $message"
+    exit 1
+}
+say "coarse [dict get $fit coarse], 4.0 GHz at vctrl [format %.3f [dict get $fit v_lock]] V, tail code [dict get $fit tail]"
+wave::figure kvco_mhz_v [expr {[dict get $fit kvco] / 1e6}]
+wave::figure vctrl_lock_v [dict get $fit v_lock]
+set failures {}
 
-    # Run the settling run beside the transistor runs
-    set settle_job [wave::start [settling_deck $fit]]
-    say "settling run started"
+# Start the settling run beside the model and transistor runs
+set settle_job [wave::start [settling_deck $fit]]
+say "settling run started"
+
+# Model of this corner, and its response to the settling run's step
+if {[catch {
+    set model_fit [step_fit $fit]
+    foreach {name key scale} {icp_up_ua i_up 1e6 icp_dn_ua i_dn 1e6 r_filter_kohm r 1e-3 c1_pf c1 1e12 c2_pf c2 1e12} {
+        wave::figure $name [expr {[dict get $model_fit $key] * $scale}]
+    }
+    set model_step [step_response $model_fit $phase_step]
+    say "model step response computed"
+} message]} {
+    lappend failures "model: $message"
+}
+
+# Ten-cycle runs
+if {[catch {
+    if {![info exists model_fit]} {
+        error "no model fit to predict the correction from"
+    }
     set data [prerun $fit]
     steady_report $data
-    set results [ten_cycle_runs $fit [start_state $data]]
-    wave::finish $settle_job
-
-    # Settling figures
-    # An unsettled run leaves settle_us out, so that only its own row fails.
-    # The cycle-by-cycle error stays in settle_errors.txt and settle_pairs.
-    set settled [settling_result]
-    set settle_pairs [dict get $settled pairs]
-    wave::figure settle_run_us [expr {[dict get $settled length] * 1e6}]
-    wave::figure settle_first_ps [expr {[dict get $settled first] * 1e12}]
-    wave::figure settle_last_ps [expr {[dict get $settled last] * 1e12}]
-    wave::figure settle_vctrl_v [dict get $settled vctrl]
-    if {[dict exists $settled settle]} {
-        wave::figure settle_us [expr {[dict get $settled settle] * 1e6}]
-        wave::figure settle_final_ps [expr {[dict get $settled final] * 1e12}]
-    }
-
-    # Ten-cycle figures
+    set results [ten_cycle_runs $fit $model_fit [start_state $data]]
     set count_errors 0
     foreach name {lock before after} {
         incr count_errors [dict get $results $name count_errors]
     }
+    wave::figure count_errors $count_errors
     foreach name {before after} {
         wave::figure correction_ratio [dict get $results $name ratio]
     }
@@ -464,14 +505,42 @@ if {[catch {
         wave::figure vctrl_${name}_predicted_mv [dict get $results $name predicted_mv]
     }
     wave::figure vctrl_lock_moved_mv [expr {[dict get $results lock moved] * 1e3}]
-    wave::figure count_errors $count_errors
     lassign [dict get $results lock currents] i_core i_osc i_clk
     wave::figure i_vdd_ma [expr {$i_core * 1e3}]
     wave::figure i_ldo_a_ma [expr {$i_osc * 1e3}]
     wave::figure i_ldo_b_ma [expr {$i_clk * 1e3}]
     wave::figure power_mw [expr {($i_core + $i_osc + $i_clk) * $vdd * 1e3}]
 } message]} {
-    puts stderr "loop bench failed: $message"
+    lappend failures "ten-cycle runs: $message"
+}
+
+# Settling figures
+# An unsettled run leaves settle_us out, so that only its own row fails.
+# The cycle-by-cycle error stays in settle_errors.txt.
+if {[catch {
+    wave::finish $settle_job
+    set settled [settling_result]
+    wave::figure settle_run_us [expr {[dict get $settled length] * 1e6}]
+    wave::figure settle_first_ps [expr {[dict get $settled first] * 1e12}]
+    wave::figure settle_last_ps [expr {[dict get $settled last] * 1e12}]
+    wave::figure settle_vctrl_v [dict get $settled vctrl]
+    if {[dict exists $settled settle]} {
+        wave::figure settle_us [expr {[dict get $settled settle] * 1e6}]
+        wave::figure settle_final_ps [expr {[dict get $settled final] * 1e12}]
+    }
+    if {[info exists model_step]} {
+        lassign [loop::settle_time $model_step $settle_tolerance $settle_hold] model_settle
+        wave::figure model_settle_us [expr {$model_settle * 1e6}]
+        wave::figure agreement_pct [model::agreement_pct [dict get $settled pairs] $model_step]
+    }
+} message]} {
+    lappend failures "settling run: $message"
+}
+
+if {[llength $failures]} {
+    foreach failure $failures {
+        puts stderr "loop bench failed: $failure"
+    }
     exit 1
 }
-say "finished in [expr {[clock seconds] - $started}] s"
+say "finished"

@@ -166,7 +166,16 @@ proc loop::count_errors {t outputs fb_edges n low high} {
 # Predict the control voltage change from the measured pump pulses
 # Each error e is a charge icp*e into the filter node: it steps the node by
 # q/c2, which relaxes towards q/(c1+c2) with the time constant r*c1*c2/(c1+c2).
+# icp is one current, or the UP current for a late feedback edge and the DN
+# current for an early one.
 proc loop::predict_vctrl {pairs icp r c1 c2 sample_times} {
+    if {[llength $icp] == 1} {
+        set icp [list $icp $icp]
+    }
+    if {[llength $icp] != 2} {
+        error "loop::predict_vctrl: icp must be one current or an UP and a DN current, not '$icp'"
+    }
+    lassign $icp i_up i_dn
     set total [expr {$c1 + $c2}]
     set tau [expr {$r * $c1 * $c2 / $total}]
     set predicted {}
@@ -176,7 +185,7 @@ proc loop::predict_vctrl {pairs icp r c1 c2 sample_times} {
             if {$time >= $sample} {
                 continue
             }
-            set charge [expr {$icp * $error}]
+            set charge [expr {($error > 0 ? $i_up : $i_dn) * $error}]
             set v [expr {$v + $charge / $total + $charge * (1.0 / $c2 - 1.0 / $total) * exp(-($sample - $time) / $tau)}]
         }
         lappend predicted $v

@@ -122,6 +122,16 @@ test predict-sign "a leading feedback edge lowers the control voltage" -body {
     expr {[lindex [loop::predict_vctrl $pairs 200e-6 13e3 40e-12 1.2e-12 {8e-9}] 0] < 0}
 } -result 1
 
+test predict-up-down "a late edge takes the UP current and an early one the DN current" -body {
+    set late [lindex [loop::predict_vctrl {0 100e-12} {200e-6 100e-6} 13e3 40e-12 1.2e-12 {1e-6}] 0]
+    set early [lindex [loop::predict_vctrl {0 -100e-12} {200e-6 100e-6} 13e3 40e-12 1.2e-12 {1e-6}] 0]
+    list [format %.4f [expr {$late * 1e3}]] [format %.4f [expr {$early * 1e3}]]
+} -result {0.4854 -0.2427}
+
+test predict-bad-current "three currents fail" -body {
+    loop::predict_vctrl {0 100e-12} {1 2 3} 13e3 40e-12 1.2e-12 {1e-6}
+} -returnCodes error -match glob -result "*UP and a DN*"
+
 test ratio-exact "equal changes give a ratio of one, a doubled response two" -body {
     list [loop::correction_ratio {1 2 3} {1 2 3}] [loop::correction_ratio {2 4 6} {1 2 3}]
 } -result {1.0 2.0}
@@ -225,8 +235,6 @@ test write-pairs "settling pairs are written one time and error a line" -body {
     set text
 } -result "time error\n8e-9 5e-10\n1.6e-8 4.5e-10\n"
 
-cleanupTests
-
 # A ramp of 1 mV/ns on both, and a 5 mV step at 10 ns on the run alone
 set ramp_t {0 10e-9 10.001e-9 20e-9 30e-9}
 set base_v {0.8 0.81 0.81 0.82 0.83}
@@ -248,4 +256,81 @@ test relative-changes-outside "a sample after the baseline ends fails" -body {
 test relative-changes-one "a single sample time fails" -body {
     loop::relative_changes $ramp_t $run_v $ramp_t $base_v {5e-9}
 } -returnCodes error -match glob -result "*fewer than two*"
+
+# Decks of the loop bench
+array set env {SIGNOFF_HEADER /corner/header.spice SIGNOFF_NETLIST /corner/cells.spice SIGNOFF_CORNER tt SIGNOFF_VDD 1.8}
+set env(SIGNOFF_DIR) $scratch
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set loop_bench_no_main 1
+cd [file join [file dirname [file normalize [info script]]] ..]
+source benches/loop.tcl
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Port counts of the project's cells and the top level's subcircuits
+proc cell_ports {} {
+    set ports [dict create]
+    foreach path [glob cells/*.spice] {
+        foreach {match name nodes parameters} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)\s+([^=\n]*?)\s*(\S+=.*)?$} [read_text $path]] {
+            dict set ports [string tolower $name] [llength $nodes]
+        }
+    }
+    return $ports
+}
+
+# Instances of project cells whose node count is not the cell's
+proc port_misfits {text} {
+    set ports [cell_ports]
+    set misfits {}
+    set used {}
+    foreach line [split $text \n] {
+        regsub {\$.*$} $line {} line
+        if {![regexp -nocase {^\s*x} $line]} {
+            continue
+        }
+        set words [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
+        set cell [string tolower [lindex $words end]]
+        if {[dict exists $ports $cell]} {
+            lappend used $cell
+            if {[llength $words] - 2 != [dict get $ports $cell]} {
+                lappend misfits $line
+            }
+        }
+    }
+    return [list [lsort -unique $used] $misfits]
+}
+
+set deck_fit {coarse 7 fine 4 tail 40 kvco 120e6 v_lock 0.85}
+
+test settle-deck-ports "the settling deck loads the pump, ldo B and the logic clock dividers with their own port counts" -body {
+    port_misfits [read_text [settling_deck $deck_fit]]
+} -result {{benco_pump div2_keeper div2_static ldo} {}}
+
+test ten-cycle-deck-ports "the ten-cycle deck instantiates the top level with its port count" -body {
+    port_misfits [read_text [transistor_deck probe $deck_fit 1e-4 "vref_source ref_source 0 0" 0 "" ""]]
+} -result {benco {}}
+
+test deck-ports-miswired "an instance with a port missing is caught" -body {
+    lindex [port_misfits "xpump ref fb vctrl pe hold cp_en vref vmid vdd_clk vdd 0 benco_pump"] 1
+} -result {{xpump ref fb vctrl pe hold cp_en vref vmid vdd_clk vdd 0 benco_pump}}
+
+# The reference's first edge starts at time zero, and fb follows its 50% point by the model's step
+test settle-deck-step "fb's first rising edge lags the reference's first 50% point by 500 ps" -body {
+    set text [read_text [settling_deck $deck_fit]]
+    regexp -line {^vref_source ref_source 0 pulse\(0 \{vdd\} (\S+) (\S+) } $text -> delay rise
+    regexp -line {phi0=(\S+)} $text -> phi0
+    set rise [string map {p e-12} $rise]
+    set t_ref_edge [expr {$delay + $rise / 2.0}]
+    set t_fb_edge [expr {-$phi0 / (2 * acos(-1) * 125e6)}]
+    list [format %.1f [expr {$t_ref_edge * 1e12}]] [format %.1f [expr {($t_fb_edge - $t_ref_edge) * 1e12}]]
+} -result {50.0 500.0}
+
+cleanupTests
 
