@@ -46,13 +46,13 @@ set phase_step 500e-12
 
 # Ten-cycle runs
 # The pre-run brings the oscillator and both regulators to steady state
-# from a tank kick, with the pump disabled. Snapshots are written every
-# 0.5 ns over one feedback period from the anchor. By 60 ns the tank
-# amplitude and vdd_osc have settled, and vdd_clk rises by less than 1 mV/ns
-# as ldo B recovers from the buffer's start.
-set anchor 60e-9
+# from a tank kick, with the pump disabled. By 60 ns the tank amplitude and
+# vdd_osc have settled, and vdd_clk rises by less than 1 mV/ns as ldo B
+# recovers from the buffer's start. Snapshots are written every 0.5 ns from
+# the anchor, over a reference period on either side of the pre-run's
+# reference shift.
+set anchor 58e-9
 set snapshot_step 0.5e-9
-set snapshot_count 17
 set ten_cycle_reltol 1e-3
 set sample_width 1e-9
 
@@ -230,15 +230,30 @@ set inductors {
 }
 
 # Pre-run from a tank kick to steady state, with snapshots
-# The reference pulses are 1 ns wide here, so that whatever the feedback
-# phase, some snapshot finds the reference low and both detector flops reset.
+# The reference pulses are 1 ns wide here, and a snapshot is quiet where the
+# reference is low and both detector flops are reset. Which flop a feedback
+# edge leaves set until the next reference edge depends on the start, so the
+# reference shifts by half a period after the first stretch of snapshots, and
+# either the stretch before or the one after holds a quiet snapshot.
 # 10 ps steps and the ten-cycle runs' reltol are enough, because the
 # pre-run only places the state that the ten-cycle runs start from.
 proc prerun {fit} {
-    global dir t_ref anchor snapshot_step snapshot_count inductors
+    global dir t_ref vdd anchor snapshot_step snapshot_count inductors
     set v_lock [dict get $fit v_lock]
-    set body {}
+    set end_guess [expr {$anchor + 3 * $t_ref}]
+    lassign [loop::prerun_edges 2.05e-9 $t_ref [expr {$anchor + $t_ref}] $end_guess] edges extra
+    set last [expr {$extra + $t_ref + 1e-9}]
+    set snapshot_count [expr {int(ceil(($last - $anchor) / $snapshot_step)) + 1}]
     set stop [expr {$anchor + ($snapshot_count - 1) * $snapshot_step + 1.5e-9}]
+    set points {0 0}
+    foreach edge $edges {
+        foreach {time level} [list [expr {$edge - 50e-12}] 0 [expr {$edge + 50e-12}] $vdd \
+                [expr {$edge + 0.95e-9}] $vdd [expr {$edge + 1.05e-9}] 0] {
+            lappend points [format %.6g $time] $level
+        }
+    }
+
+    set body {}
     lappend body "stop when time > $anchor" "tran 10p $stop 0 10p"
     for {set k 0} {$k < $snapshot_count} {incr k} {
         lappend body "wrnodev [file join $dir snapshot_$k.ic]" "delete all"
@@ -253,10 +268,10 @@ proc prerun {fit} {
     }
     lappend body "wrdata [file join $dir prerun.txt] v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) $currents"
     set deck [transistor_deck prerun $fit $::ten_cycle_reltol \
-        "vref_source ref_source 0 pulse(0 {vdd} 2e-9 100p 100p 0.9e-9 $t_ref)" 0 \
+        "vref_source ref_source 0 pwl([join $points])" 0 \
         ".ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1" \
         [wave::control [join $body \n]]]
-    say "ten-cycle pre-run started"
+    say "ten-cycle pre-run started, $snapshot_count snapshots from [format %.1f [expr {$anchor * 1e9}]] ns, reference shifted at [format %.2f [expr {$extra * 1e9}]] ns"
     wave::run $deck
     return [wave::read [file join $dir prerun.txt]]
 }

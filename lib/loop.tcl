@@ -309,6 +309,30 @@ proc loop::inductor_start_current {v_end v_tap r i_wanted} {
     return [expr {($v_end - $v_tap) / $r - $i_wanted}]
 }
 
+# Reference edges of the pre-run, and the time of the extra edge
+# Edges come a period apart from first. The first edge at or after shift is
+# followed by an extra edge half a period later, and the edges go on a period
+# apart from there. A detector whose flop stays set for most of a period
+# before the shift has its feedback edge near the middle of the period after
+# it, so one of the two stretches holds a quiet spell.
+proc loop::prerun_edges {first period shift stop} {
+    if {$period <= 0 || $stop <= $shift || $shift < $first} {
+        error "loop::prerun_edges: no edges from $first to $stop with the shift at $shift"
+    }
+    set edges {}
+    set edge $first
+    while {$edge < $shift} {
+        lappend edges $edge
+        set edge [expr {$edge + $period}]
+    }
+    lappend edges $edge
+    set extra [expr {$edge + $period / 2.0}]
+    for {set edge $extra} {$edge < $stop} {set edge [expr {$edge + $period}]} {
+        lappend edges $edge
+    }
+    return [list $edges $extra]
+}
+
 # Pick the snapshot to start the ten-cycle runs from
 # A snapshot is quiet when the reference is low and both detector flops are
 # reset (busy is 0), and no reference or feedback edge came within guard

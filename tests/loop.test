@@ -227,6 +227,15 @@ test pick-snapshot-lengths "unequal lists fail" -body {
     loop::pick_snapshot {80e-9 81e-9} {0} {74e-9} {84e-9} 1.2e-9 0.8e-9
 } -returnCodes error -match glob -result "*busy flags*"
 
+test prerun-edges-shift "one extra edge half a period after the first edge past the shift" -body {
+    lassign [loop::prerun_edges 2e-9 8e-9 20e-9 45e-9] edges extra
+    list [lmap edge $edges {format %.0f [expr {$edge * 1e9}]}] [format %.0f [expr {$extra * 1e9}]]
+} -result {{2 10 18 26 30 38} 30}
+
+test prerun-edges-bad "a shift past the stop fails" -body {
+    loop::prerun_edges 2e-9 8e-9 50e-9 45e-9
+} -returnCodes error -match glob -result "*no edges*"
+
 test write-pairs "settling pairs are written one time and error a line" -body {
     set path [loop::write_pairs [file join $scratch pairs.txt] {8e-9 5e-10 1.6e-8 4.5e-10}]
     set handle [open $path r]

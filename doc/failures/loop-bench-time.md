@@ -1,0 +1,39 @@
+# Loop bench time
+
+The loop bench took 59, 48 and 70 minutes at tt, ss and ff in the last sign-off run, against a target of
+15 minutes a corner.
+
+## One ngspice slot under the sign-off
+
+The sign-off sets OMP_NUM_THREADS=1 for its benches, and `nproc` obeys that variable, so wave::slots gave
+every bench under the sign-off a single slot. All of their ngspice runs then queued for slot 0, whatever
+the machine's load. The three ten-cycle runs and the settling run, which the bench starts side by side,
+ran one after the other. A bench waiting at the head of the queue for slot 0 also held up every hand run
+behind it, although seven slots were free. In the first tt run of the fixed phase step, the oscillator
+fit's operating point and first band took 4 minutes in the queue, and later runs stood still for minutes
+with one ngspice process on the machine.
+
+The slots now count every core (`nproc --all`), and a test sets OMP_NUM_THREADS=1 and checks the count.
+
+## Time by stage at tt
+
+Loop bench at tt, schematic, commit a0597c9, with the slots fixed and the machine shared with other runs:
+
+| Stage | Minutes |
+|---|---|
+| Oscillator fit, 6 band and Kvco runs | 1.6 |
+| Pump and filter fit, model step | under 0.1 |
+| Pre-run to 89.5 ns at reltol 1e-4 | 20.5 |
+| Three ten-cycle runs side by side at reltol 1e-4 | 17.7 |
+| Settling run to 2.75 us, beside the pre-run | 8 |
+| Whole bench | 39.8 |
+
+The pre-run's anchor then moved from 80 to 60 ns and both the pre-run and the ten-cycle runs to
+reltol 1e-3 (see reltol of the ten-cycle runs). In the pre-run at tt the tank amplitude settles
+within 40 ns of the kick and vdd_osc within 60 ns. vdd_clk sags to 1.39 V when the output buffer starts
+and recovers with a time constant of about 25 ns, so it still rises by 0.6 mV/ns at 60 ns. That drift is
+common to the three ten-cycle runs, so it drops out of the correction ratio.
+
+The settling run at reltol 1e-4 costs about 3 minutes a microsecond at tt. A larger maximum step does not
+help (0.5 us took 111 s at 200 ps against 117 s at 100 ps), because the error control sets the step. A
+corner that does not settle runs the full 11 us and then sets the bench's time.
