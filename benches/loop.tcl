@@ -235,8 +235,9 @@ set inductors {
 # edge leaves set until the next reference edge depends on the start, so the
 # reference shifts by half a period after the first stretch of snapshots, and
 # either the stretch before or the one after holds a quiet snapshot.
-# 10 ps steps and the ten-cycle runs' reltol are enough, because the
-# pre-run only places the state that the ten-cycle runs start from.
+# The pre-run takes the ten-cycle runs' reltol and 5 ps steps. Trapezoidal
+# steps of 10 ps at reltol 1e-3 ran the tank 0.4% slow against the 5 ps steps
+# of the ten-cycle runs, so the feedback edges drifted from the start.
 proc prerun {fit} {
     global dir t_ref vdd anchor snapshot_step snapshot_count inductors
     set v_lock [dict get $fit v_lock]
@@ -254,7 +255,7 @@ proc prerun {fit} {
     }
 
     set body {}
-    lappend body "stop when time > $anchor" "tran 10p $stop 0 10p"
+    lappend body "stop when time > $anchor" "tran 5p $stop 0 5p"
     for {set k 0} {$k < $snapshot_count} {incr k} {
         lappend body "wrnodev [file join $dir snapshot_$k.ic]" "delete all"
         if {$k + 1 < $snapshot_count} {
@@ -324,7 +325,8 @@ proc start_state {data} {
             || [wave::at $t [dict get $data v(xtop.xpump.xpfd.qup)] $time] > 0.1 * $vclk
             || [wave::at $t [dict get $data v(xtop.xpump.xpfd.qdn)] $time] > 0.1 * $vclk}]
     }
-    lassign [loop::pick_snapshot $times $busy $ref_edges $fb_edges 1.2e-9 1.5e-9] index t_start fb_next
+    # Leave room for the early run's first reference edge and its first 1 ns sample before it
+    lassign [loop::pick_snapshot $times $busy $ref_edges $fb_edges 1.2e-9 2.0e-9] index t_start fb_next
     say "starting from the snapshot at [format %.3f [expr {$t_start * 1e9}]] ns, next feedback edge [format %.3f [expr {($fb_next - $t_start) * 1e9}]] ns later"
 
     set nodes [dict get [lindex $snapshots $index] nodes]
