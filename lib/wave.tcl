@@ -153,9 +153,11 @@ proc wave::at {t v time} {
 # Every ngspice process of every bench holds one of nproc lock files for as
 # long as it runs, so a sign-off run never has more ngspice processes than
 # cores. Waiting runs queue on one more lock file, and only the head of the
-# queue looks for a free slot, so a run cannot be passed over for ever. A
-# run waits until a slot frees and never gives up; it holds no slot while
-# it waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
+# queue looks for a free slot every 0.2 s, so a run is not passed over. A run
+# that has waited 5 s for the queue also looks once every 5 s, because a head
+# that counts fewer slots can wait for one busy slot while the others are
+# free. A run waits until a slot frees and never gives up; it holds no slot
+# while it waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
 # BENCO_NGSPICE_SLOT_DIR narrow a hand run to an allotment of its own.
 namespace eval wave {
     variable slot_dir /tmp/benco-ngspice-slots
@@ -165,8 +167,11 @@ namespace eval wave {
         shift 2
         mkdir -p "$dir" || exit 1
         exec 9>>"$dir/queue" || exit 1
-        flock 9 || exit 1
+        queued=0
         while :; do
+            if [ "$queued" = 0 ] && flock -w 5 9; then
+                queued=1
+            fi
             slot=0
             while [ "$slot" -lt "$count" ]; do
                 exec 8>>"$dir/slot$slot" || exit 1
@@ -179,7 +184,9 @@ namespace eval wave {
                 exec 8>&-
                 slot=$((slot + 1))
             done
-            sleep 0.2
+            if [ "$queued" = 1 ]; then
+                sleep 0.2
+            fi
         done
     }
 }

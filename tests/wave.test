@@ -266,6 +266,28 @@ test slots-thread-limit "a one-thread limit on each process leaves every core a 
     array set env $real_slots
 } -result 1
 
+test slots-narrow-head "a head that waits for one busy slot holds up no run that can take another" -setup {
+    set env(PATH) "$fake:$real_path"
+    file delete $record
+    set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake narrow]
+    file mkdir $env(BENCO_NGSPICE_SLOT_DIR)
+    exec flock [file join $env(BENCO_NGSPICE_SLOT_DIR) slot0] sleep 8 &
+    after 200
+} -body {
+    set begun [clock milliseconds]
+    set env(BENCO_NGSPICE_SLOTS) 1
+    set narrow [wave::start [write_file [file join $scratch narrow_one.sp] "slot deck\n.end\n"]]
+    after 300
+    set env(BENCO_NGSPICE_SLOTS) 2
+    wave::run [write_file [file join $scratch narrow_two.sp] "slot deck\n.end\n"]
+    set waited [expr {[clock milliseconds] - $begun}]
+    wave::finish $narrow
+    set late [expr {[clock milliseconds] - $begun}]
+    list [expr {$waited < 7000}] [expr {$late >= 7800}]
+} -cleanup {
+    set env(PATH) $real_path
+} -result {1 1}
+
 test slots-bad-count "a slot count that is not a whole number fails" -body {
     set env(BENCO_NGSPICE_SLOTS) none
     wave::slots
