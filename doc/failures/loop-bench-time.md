@@ -15,6 +15,12 @@ with one ngspice process on the machine.
 
 The slots now count every core (`nproc --all`), and a test sets OMP_NUM_THREADS=1 and checks the count.
 
+A head of the queue that counts fewer slots than the others still holds them all up while it waits for a
+busy slot, and runs from trees that still count one slot did so for minutes on the shared machine. A run
+that has waited 5 s for the queue now also looks for a free slot itself, every 5 s, while the head keeps
+looking every 0.2 s. The number of ngspice processes stays bounded by the slots, and a test checks that
+a run which can take a second slot is not held up by a head that waits for the first.
+
 ## Time by stage at tt
 
 Loop bench at tt, schematic, commit a0597c9, with the slots fixed and the machine shared with other runs:
