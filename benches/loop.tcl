@@ -53,7 +53,8 @@ set phase_step 500e-12
 # reference shift.
 set anchor 58e-9
 set snapshot_step 0.5e-9
-set ten_cycle_reltol 1e-3
+set prerun_reltol 1e-3
+set ten_cycle_reltol 1e-4
 set sample_width 1e-9
 
 # Print progress with the minutes since the bench started
@@ -235,7 +236,7 @@ set inductors {
 # edge leaves set until the next reference edge depends on the start, so the
 # reference shifts by half a period after the first stretch of snapshots, and
 # either the stretch before or the one after holds a quiet snapshot.
-# The pre-run takes the ten-cycle runs' reltol and 5 ps steps. Trapezoidal
+# The pre-run takes reltol 1e-3 and the ten-cycle runs' 5 ps steps. Trapezoidal
 # steps of 10 ps at reltol 1e-3 ran the tank 0.4% slow against the 5 ps steps
 # of the ten-cycle runs, so the feedback edges drifted from the start.
 proc prerun {fit} {
@@ -268,7 +269,7 @@ proc prerun {fit} {
         lappend currents "i(l.$inductor)"
     }
     lappend body "wrdata [file join $dir prerun.txt] v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) $currents"
-    set deck [transistor_deck prerun $fit $::ten_cycle_reltol \
+    set deck [transistor_deck prerun $fit $::prerun_reltol \
         "vref_source ref_source 0 pwl([join $points])" 0 \
         ".ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1" \
         [wave::control [join $body \n]]]
