@@ -34,12 +34,18 @@ Loop bench at tt, schematic, commit a0597c9, with the slots fixed and the machin
 | Settling run to 2.75 us, beside the pre-run | 8 |
 | Whole bench | 39.8 |
 
-The pre-run's anchor then moved from 80 to 60 ns and both the pre-run and the ten-cycle runs to
-reltol 1e-3 (see reltol of the ten-cycle runs). In the pre-run at tt the tank amplitude settles
-within 40 ns of the kick and vdd_osc within 60 ns. vdd_clk sags to 1.39 V when the output buffer starts
-and recovers with a time constant of about 25 ns, so it still rises by 0.6 mV/ns at 60 ns. That drift is
-common to the three ten-cycle runs, so it drops out of the correction ratio.
+The pre-run then moved to reltol 1e-3 with 5 ps steps, and its snapshots start at 58 ns instead of 80 ns
+(see reltol of the ten-cycle runs, and Pre-run tank slower than the ten-cycle runs). At ss it took
+7.4 minutes. In the pre-run at tt the tank amplitude settles within 40 ns of the kick and vdd_osc within
+60 ns. vdd_clk sags to 1.39 V when the output buffer starts and recovers with a time constant of about
+25 ns, so it still rises by 0.6 mV/ns at 60 ns at tt and by 1.2 mV/ns at ss. That drift is common to the
+three ten-cycle runs, so it drops out of the correction ratio.
+
+The ten-cycle runs stay at reltol 1e-4 and take about 18 minutes side by side, so the bench needs about
+27 minutes a corner, against the target of 15. The ten-cycle runs are the larger part. At 1e-3 they would
+take under half as long, but two of them failed to converge at ss.
 
 The settling run at reltol 1e-4 costs about 3 minutes a microsecond at tt. A larger maximum step does not
-help (0.5 us took 111 s at 200 ps against 117 s at 100 ps), because the error control sets the step. A
-corner that does not settle runs the full 11 us and then sets the bench's time.
+help (0.5 us took 111 s at 200 ps against 117 s at 100 ps), because the error control sets the step. It
+runs beside the pre-run and the ten-cycle runs, and a corner that does not settle runs the full 11 us,
+about 33 minutes, and then sets the bench's time.
