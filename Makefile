@@ -40,7 +40,7 @@ test: osdi cosim venv
 	$(PYTHON) tests/test_noise_budget.py
 
 # Run the loop bench at the typical corner
-loop: osdi
+loop: osdi cosim
 	signoff sim signoff/benco.toml loop --corner tt
 
 # Run the model bench at the typical corner
