@@ -24,6 +24,12 @@ nanosecond, and a period in which fb jumps counts 29 output cycles instead of 32
 Which side of the edge the divider ends on at ss depends on vdd_clk, and in the ten-cycle runs vdd_clk
 still rises by about 40 mV over the window.
 
+In the loop bench at ss with the present pre-run (schematic, commit cf912b2) the ten-cycle runs started
+from the snapshot at 73.5 ns, just before that early feedback edge, and counted 3 periods without 32 output
+cycles (count_errors 3). The run in lock also moved vctrl by -41.6 mV where the run in lock at tt moved it
+by 3.7 mV. The per-period counts and edges of that run were not kept, so the count errors are tied to the
+race only by their corner, their timing and the pre-run's evidence above.
+
 Not fixed. div8 is not a block of the loop bench's own, and the fix belongs in the divider: retime q2 on
 the falling edge of div4_q, which lies half a period from where q2 changes at ss, or derive fb from a
 counter whose last bit changes one flop delay after the clock.
