@@ -24,7 +24,7 @@ nanosecond, and a period in which fb jumps counts 29 output cycles instead of 32
 Which side of the edge the divider ends on at ss depends on vdd_clk, and in the ten-cycle runs vdd_clk
 still rises by about 40 mV over the window.
 
-In the loop bench at ss with the present pre-run (schematic, commit cf912b2) the ten-cycle runs started
+In the loop bench at ss with the present pre-run (schematic, commit acb3b8e) the ten-cycle runs started
 from the snapshot at 73.5 ns, just before that early feedback edge, and counted 3 periods without 32 output
 cycles (count_errors 3). The run in lock also moved vctrl by -41.6 mV where the run in lock at tt moved it
 by 3.7 mV. The per-period counts and edges of that run were not kept, so the count errors are tied to the
