@@ -41,8 +41,8 @@ The pre-run then moved to reltol 1e-3 with 5 ps steps, and its snapshots start a
 25 ns, so it still rises by 0.6 mV/ns at 60 ns at tt and by 1.2 mV/ns at ss. That drift is common to the
 three ten-cycle runs, so it drops out of the correction ratio.
 
-The ten-cycle runs stay at reltol 1e-4 and take about 18 minutes side by side, so the bench needs about
-27 minutes a corner, against the target of 15. The ten-cycle runs are the larger part. At 1e-3 they would
+The ten-cycle runs stay at reltol 1e-4 and take 18 to 24 minutes side by side, so the bench took
+28.9 minutes at ss and 33.7 at ff (commit acb3b8e, shared machine), against the target of 15. At 1e-3 they would
 take under half as long, but two of them failed to converge at ss.
 
 The settling run at reltol 1e-4 costs about 3 minutes a microsecond at tt. A larger maximum step does not
