@@ -1,9 +1,15 @@
-# Peak detector misses at both crossings
+# Peak detector at the crossings
 
-The peakdet run of `make crossings` ramps the tail code from 20 to 56 on coarse 8, fine 4 (benches/peakdet.sp, schematic).
+The first crossings run ramped the tail code from 20 to 56 in one run. Because vgate's replica filter cannot
+follow a code a nanosecond, that ramp showed the tank collapsing at the step across the top bit at slow_cold and
+gave a trip error of -76.5%. The detector bench now reads every code from its own steady state, and the crossings
+run that bench (`make crossings`, schematic).
 
-At the slow-cold crossing the drains reach the triode edge at code 28, with 1.654 V of differential swing, but amp_hi rises only at code 35, 7 ns later. Between the two, at the step from code 31 to 32, the tank's swing falls from 1.94 V to 0.39 V within about 2 ns and then recovers, so the trip is read at 0.388 V and the trip error is -76.5%. The collapse follows the step in which the five lower tail bits turn off and the top bit turns on, and the replica bias of the tail has not been looked at through that step.
+At slow_cold the trip lies within 10% of the edge (+8.2%, edge at code 25, trip at code 26, commit f9d0228).
 
-At the fast-hot crossing the resistors are high, so the tail draws only 7.7 mA at code 40 against 13.1 mA at the slow-cold crossing. At code 56 the tank swings 1.498 V with the edge still 0.061 V away, so the drains never reach the edge in the ramp and the run gives no figure. The amplitude calibration would end at its top code there.
-
-Not fixed. Both cases must be looked at with the calibration: the ramp should go on to code 63, and the step across the top bit should be run with the replica amplifier's response in view.
+At fast_hot the bench gives no trip. amp_hi reads high at every code that it ran, from code 40 up, although at code
+40 the detector carries only 0.34 of its sink's current and the drains sit 0.39 V from the edge. The edge itself
+lies between codes 58 and 59 (1.60 to 1.63 V differential), because the high resistors leave the tail at 7.7 mA at
+code 40. So the detector's output stage holds amp_hi high when hot at 1.71 V, most likely from leakage in the level
+shifter, and the amplitude calibration would end at its lowest code there. Run by hand with
+`tclsh benches/crossings.tcl run peakdet fast_hot` (commit fa2a60b, 3.7 min). Not fixed.
