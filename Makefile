@@ -38,6 +38,7 @@ build/cosim/model_ctrl.vvp: benches/model_ctrl.sv $(wildcard rtl/*.sv)
 test: osdi cosim venv
 	$(TCLSH) tests/all.tcl
 	$(PYTHON) tests/test_noise_budget.py
+	$(PYTHON) tests/test_plots.py
 
 # Run the loop bench at the typical corner
 loop: osdi cosim
@@ -107,3 +108,10 @@ power-up: cosim
 .PHONY: crossings
 crossings:
 	$(TCLSH) benches/crossings.tcl
+
+# Tuning curves and lock transient into doc/ from a finished model bench run
+# RUN names another run folder than the one make model writes, and COMMIT the
+# commit that the run was made at, HEAD by default.
+.PHONY: plots
+plots: venv
+	$(PYTHON) lib/plots.py $(or $(RUN),build/signoff/benco.sim.model/spec/model/$(or $(CORNER),tt)) --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))
