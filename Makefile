@@ -59,7 +59,7 @@ logic:
 	$(TCLSH) benches/logic.tcl
 
 # Run the whole sign-off
-signoff: osdi
+signoff: all
 	signoff run signoff/benco.toml
 
 clean:
