@@ -3,115 +3,140 @@
 Benco is a 4.0 GHz integer-N charge-pump PLL for SKY130 at 1.8 V. It clocks the forwarded-clock lane of an
 8 Gb/s-per-pin DDR die-to-die transmitter from a 125 MHz reference. The oscillator is an NMOS cross-coupled LC
 oscillator whose tank is fully decoupled from the pair by capacitive transformers of MIM capacitors, so that the
-tank can swing more than the pair's 1.8 V devices tolerate. A regulator of its own feeds the oscillator.
+tank can swing more than the pair's 1.8 V devices tolerate. A regulator of its own feeds the oscillator, and a
+SystemVerilog controller brings the loop up from reset: band search, amplitude calibration and lock detection.
 
 ```
  ref 125 MHz ─► pfd ─ up/dn ─► cp ─► lpf ─ vctrl ─► osc_core ◄─► coil (tank, pi model)
- (50 ohm, 100 ps)  ▲   └ pe                          │    ▲
-                   │ fb 125 MHz                      │    └──── choke (drain feed, pi model)
-                   │                                 ├─ drv ─► outbuf ─► clk_p / clk_n (250 fF each)
-                   └──── div8 ◄── div2 ◄── div2 ◄────┘
- ref ─► div2 ─► clk 62.5 MHz           fb ─► div2 ─► cnt_clk          (for the controller, not built yet)
- vdd 1.8 V ─► bias ─► ldo A ─► vdd_osc 1.20 V (oscillator, tail, choke tap)
-                    └► ldo B ─► vdd_clk 1.60 V (outbuf, later dividers, pfd)
+ (50 ohm, 100 ps)  ▲   └ pe ─┐          ▲ hold       │  ▲ ▲
+                   │         │          │            │  │ └── osc_tail (6-bit code, replica gate bias)
+                   │ fb      │          │            │  └──── choke (drain feed, pi model)
+                   │ 125 MHz │          │            ├─ drv ─► outbuf ─► clk_p / clk_n (250 fF each)
+                   │         │          │            ├─ drv ─► div2_drain ─► div2 ─► div8 (retimed) ─┐
+                   │         │          │            ├─ drv_n ─► div2_drain (dummy)                   │
+                   └─────────┼──────────┼────────────┼──────────────────────────────────────────────┘
+                             │          │            └─ drains, gates ─► peakdet ─► amp_hi
+ ref ─► div2_static ─► clk 62.5 MHz ─► ctrl (SystemVerilog) ◄── amp_hi, pe, cnt_clk ◄── div2_keeper ◄── fb
+                                 │ coarse[3:0] fine[2:0] bias[5:0] hold cp_en ldo_en
+ vdd 1.8 V ─► bias ─► ldo A ─► vdd_osc 1.20 V (oscillator, tail, choke tap, peak detector)
+                    └► ldo B ─► vdd_clk 1.60 V (outbuf, second div2, div8, div2_keeper, pfd)
 ```
 
 ## Results
 
-Figures are from the schematic, at the corner named, and come from the sign-off run of commit d7f53ab on a
-clean clone (CI run of this change).
+Figures come from the schematic netlists in cells/ or from the loop model fitted to them, at the corner named, in
+the sign-off run of commit f5b16dc on a clean clone (the CI run named under Bench time) unless the row names
+another run. None comes from an extracted layout, because no block is drawn yet. Jitter is an estimate from
+simulated noise densities and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 3.92 | 3.631 | 3.450 | 3.846 | osc bench |
-| cover_high (GHz) | at least 4.08 | 4.439 | 4.252 | 4.633 | osc bench |
-| band_overlap (%) | at least 20 | 47.7 | 39.3 | 46.6 | osc bench |
-| tank_swing (V, stretch) | above 2.4 | 1.89, unmet | 0.80, unmet | 2.62 | osc bench, default tail code 40 |
-| core_vgd (V, stretch) | at most 1.8 | 1.36 | 1.08 | 1.68 | osc bench |
-| ref_spur (dBc) | at most -42 | -78.7 | -76.8 | -78.1 | pump bench |
-| phase_error (ps) | within 80 | -18.8 | 15.7 | -27.3 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | -63.9 to -9.0 | | | pump bench, seeded mismatch at tt |
-| lock_tt_settle, lock_settle (us) | at most 10 | 1.58 | 2.18 | 1.36 | loop bench, settling run |
-| lock_tt_count, lock_count | 0 | 0 | 20 of 20 periods, outbuf does not toggle, unmet | 0 | loop bench, ten-cycle runs |
-| lock_tt_correction, lock_correction | 0.5 to 2.0 | 1.77 and 0.95 | 0.92 and 0.42, unmet | 1.12 and 0.57 | loop bench, ten-cycle runs (before lock, after lock) |
-| power (mW) | at most 45 | 34.7 | | | loop bench, ten-cycle run before lock |
-| jitter, ripple_jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built yet | | | model bench |
-| logic and flow rows | | not built yet | | | logic and flow benches |
+| cover_low (GHz) | at most 3.92 | 3.609 | 3.432 | 3.81 | osc bench |
+| cover_high (GHz) | at least 4.08 | 4.368 | 4.181 | 4.574 | osc bench |
+| band_overlap (%) | at least 20 | 43.1 | 27.65 | 49.81 | osc bench |
+| tank_swing (V, stretch) | at least 2.4 | 1.948, missed | 1.46, missed | 2.296, missed | osc bench, default tail code 40 |
+| core_vgd (V, stretch) | at most 1.8 | 1.205 | 0.9452 | 1.416 | osc bench |
+| ref_spur (dBc) | at most -42 | -79.61 | -81.61 | -78.49 | pump bench |
+| phase_error (ps) | within 80 | -17.88 | 14.22 | -26.23 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -57.1 to -3.9 |  |  | pump bench, seeded mismatch at tt |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.9448 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 18.65, unmet |  |  | model bench at tt, ripple budget |
+| phase_margin (deg) | at least 50 | 67.17 | 67.79 | 65.19 | model bench |
+| bandwidth (MHz) | 0.9 to 2.1 | 1.168 | 0.9274 | 1.262 | model bench |
+| lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
+| lock_settle (us) | at most 10 | 1.576 | 2.128 | 1.296 | loop bench, settling run |
+| lock_count | 0 | 0 | 7, unmet | 0 | loop bench, ten-cycle runs |
+| lock_correction | 0.5 to 2.0 | 0.978 and 0.933 | 0.646 and 0.602 | 0.988 and 0.962 | loop bench, ten-cycle runs before and after lock |
+| model_agreement (%) | at most 20 | 3.488 | 11.34 | 5.125 | loop bench against the model |
+| power (mW) | at most 45 | 40.2 |  |  | loop bench, ten-cycle run |
+| logic_bench, logic_reset, logic_cases | 0, 0, at least 6 | 0, 0, 16 |  |  | logic bench |
+| flow rows and logic_power |  | not built yet |  |  | controller flow |
 
-In the sign-off run at tt the loop drew 0.78 mA from vdd, 11.21 mA through ldo A and 7.28 mA through ldo B.
-The settling runs settled to -17.4, 19.1 and -26.5 ps at tt, ss and ff.
+The calibrated tail code that the amplitude SAR reaches with the transistor peak detector is 34, 38 and 29 at tt, ss and ff, where the tank swings 1.64, 1.337 and 1.785 V (osc bench). At tt the loop drew 1.94 mA from vdd, 11.66 mA through ldo A and 8.74 mA through ldo B. The jitter estimate at tt is 771.5 fs from the oscillator, 368.8 fs from the gate bias, 395.6 fs from the detector and pump, 63.3 fs from the filter and 30.6 fs from the regulator. Of the ripple figure, 13.25 ps comes from the first divider on the vdd pin.
 
-The pump delivers 197 uA at tt (170 uA at ss and 225 uA at ff, where Icp follows vref over the bias block's
-resistor). Raising cp_en moves vctrl by at most 0.013 mV at any corner, and with cp_en low the output carries
-at most 25 nA (pump bench, enable_step_mv and icp_disabled_ua).
-
-Every figure above comes from the schematic netlists in cells/, simulated by the benches through the sign-off
-command. None comes from an extracted layout, because no block is drawn yet, and none comes from the loop model,
-which is not built yet. The rows that are not met, and every part of the specification that is not built yet,
-stand in signoff/pending.
+Every row that is not met, and every part of the specification that is not built yet, stands in signoff/pending
+with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time of each bench in minutes, from the same sign-off run on 8 cores, where the benches run side
-by side. The whole .ci/run took 96 minutes, against the 35 minutes that the plan budgets and the 120 minutes at which CI is
-stopped.
+Wall time of each bench in minutes, from the .ci/run of commit f5b16dc on a clean clone on this 8-core machine
+(2026-12-21, 09:30 to FINISH_TIME UTC), where the benches run side by side and wait for the machine's eight ngspice slots.
+The wall times include those waits. The whole .ci/run took CI_MINUTES minutes, against the 35 minutes that design
+review L3 asks for and the 120 at which CI is stopped, so the bench cost stands in the pending list.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 17 | 12 | 17 |
-| pump | 11 | 10 | 12 |
-| loop | 59 | 48 | 70 |
+| osc | 12.5 | 23.3 | 11.2 |
+| pump | 4.0 | 4.3 | 4.5 |
+| model | 38.9 | 15.6 | 12.8 |
+| loop | 34.5 | 37.7 | 50.5 |
+| logic | 0.3 | | |
 
-The ten mismatch samples of the pump bench took 7 to 11 minutes each.
+The ten mismatch samples of the pump bench took 2.9 to 5.8 minutes each. The model bench at tt carries the
+jitter and ripple budgets (47.6 core-minutes of ngspice). The peak detector bench feeds no locked row, so the
+sign-off does not run it; `make peakdet` runs it at tt, and its page gives every corner.
 
 ## Getting started
 
 You need the tools below on your PATH and the SKY130 PDK under `$PDK_ROOT`. Two commands cover the daily work:
 
 ```
-make loop     # builds the behavioural model, then runs the loop bench at the typical corner
-make test     # builds, then runs the tests of the project's own measurement code
+make test      # sets up (Verilog-A models, the controller for co-simulation, the Python environment), then runs the tests
+make signoff   # the main job: every bench at every corner, judged against the specification's limits
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/benco.toml`), which takes about an hour and a half
-on 8 cores (see the bench time table). `signoff run signoff/osc_core.toml` judges the drawn oscillator core,
-which is not drawn yet, so its one row stands open. `make divider-speed` sweeps the first divider's input at
-the slow corners and rewrites the divider speed note in doc/.
+`make signoff` runs `signoff run signoff/benco.toml`. The last line of its output is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`signoff run signoff/osc_core.toml` judges the drawn oscillator core, which is not drawn yet, so its row stands
+open. To run one bench at one corner, use `signoff sim signoff/benco.toml <bench> --corner tt`, or the make
+targets below.
+
+| Target | What it runs |
+|---|---|
+| `make model`, `make loop`, `make peakdet` | That sign-off bench at tt |
+| `make logic` | The controller's self-checking Icarus bench |
+| `make rtl-check` | Yosys synthesis of the controller to generic cells |
+| `make budgets` | The jitter and ripple budgets at tt from a model bench run's header and netlist |
+| `make ldo-rejection CORNER=tt` | Regulator rejection from 1 kHz to 1 GHz (Regulator rejection page) |
+| `make divider-speed`, `make logic-clocks`, `make outbuf` | Block runs outside CI, recorded under doc/ |
+| `make crossings` | Each block's shortest bench at slow-cold and fast-hot, recorded in the crossings page |
+| `make power-up` | The transistor power-up run with the controller in d_cosim (Power-up page) |
+| `make plots` | The tuning curves and lock transient from a model bench run |
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| signoff | The project's sign-off command. `signoff run signoff/benco.toml` runs every bench at every corner and judges the figures against the specification's limits. The last line of its output is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
-| ngspice 45 | Every simulation, one thread a run |
-| OpenVAF | Compiles the phase-domain oscillator model in models/ |
+| signoff | The project's sign-off command. It runs every bench at every corner and judges the figures against the specification's limits; only SIGNOFF PASS is signed off |
+| ngspice 45 | Every simulation, one thread a run, with d_cosim for the controller in the loop model |
+| OpenVAF | Compiles the Verilog-A oscillator and pump models in models/ |
+| Icarus Verilog | The logic bench, and the controller in the loop model through d_cosim |
+| Yosys (with read_slang) | Synthesis check of the controller |
 | Tcl 8.6 with tcltest | Benches, measurement code and its tests |
-| SKY130 PDK (sky130A) | Device models and the kit's standard cells that preset the codes |
-| make, patch | Build, and the planted fault of the sign-off |
+| Python 3 with numpy, scipy and matplotlib | The noise budget and the plots, in build/venv (`make venv`) |
+| SKY130 PDK (sky130A) | Device models and the standard cells used at the block edges |
+| make, patch | Build, and the planted faults of the sign-off |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit a block, and the top level benco.spice that the benches include |
-| models/ | The phase-domain oscillator and divider in Verilog-A, used by the pump bench and the settling run |
-| benches/ | The Tcl benches that the sign-off runs (osc, pump, loop) and own benches (ldo, outbuf, divider speed) |
-| lib/ | Measurement code shared by the benches |
-| tests/ | Tests of the measurement code, their input files, and the planted faults |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review table, the divider speed note and a note for each design failure |
+| cells/ | One SPICE subcircuit a block, and the top level benco.spice |
+| rtl/ | The controller in SystemVerilog, one module a file |
+| models/ | Verilog-A oscillator and pump models for the loop model and the settling run |
+| benches/ | Sign-off benches (osc, peakdet, pump, model, loop, logic), their ngspice decks, and the runs outside CI |
+| lib/ | Measurement code shared by the benches, the noise budget and the plot generator |
+| tests/ | Tests of the measurement code, their input files in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| doc/ | Block pages, the design review table, plots, and a note for each design failure in doc/failures/ |
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| osc | The oscillator with coil, choke, tail, bias, ldo A and its real loads, at every coarse band at both ends of vctrl, and at the default and top tail codes | cover_low_ghz, cover_high_ghz, overlap_pct, tank_vdiff_v, vgd_max_v, and the device stress beside them |
-| pump | Kvco from two short oscillator runs, then pfd, cp, lpf and bias on transistors with ldo B, in a loop around the phase-domain oscillator of that gain, and the step of vctrl when cp_en rises | spe_ps, spur_dbc, enable_step_mv, icp_up_ua, icp_dn_ua, icp_disabled_ua |
-| loop | A band search and Kvco fit on the oscillator, the settling run (pfd, cp, lpf, bias and ldo B on transistors, oscillator and dividers as the fitted phase-domain model) from 0.5 ns off lock, and two ten-cycle runs with every block on transistors, started 200 ps before and 200 ps after lock, beside a third with the pump held off | settle_us, count_errors, correction_ratio (one for each run), power_mw with each supply's current |
-
-The ten-cycle runs count full swings through 20% and 80% of vdd_clk at both loaded outputs between successive
-feedback edges, so a cycle counts only when the output clock really toggles. The correction ratio compares the
-change of vctrl, read 1 ns ahead of every reference edge, with the change that the filter's equations predict
-from each cycle's measured phase error and the planned pump current. The change of vctrl in the run with the
-pump held off is taken from each run's change first, because the oscillator's start-up still draws on vctrl
-through the filter in the window.
+| osc | The oscillator with coil, choke, tail, bias, ldo A and every drain load, at every coarse band at both ends of vctrl, at the default and top tail codes, and at the code that the amplitude SAR reaches with the transistor peak detector, each from steady state, and ldo A's load sweep | cover_low_ghz, cover_high_ghz, overlap_pct, tank_vdiff_v, vgd_max_v, calibrated_code, and device stress per block on the drains |
+| peakdet | The oscillator and peak detector at each tail code from steady state, closing in on the triode edge and amp_hi's rise | edge and trip amplitudes, trip_error_pct |
+| pump | Kvco from two short oscillator runs, then pfd, cp, lpf and bias on transistors in a loop around the phase-domain oscillator, and the step of vctrl when cp_en rises; ten seeded mismatch samples at tt | spe_ps, spur_dbc, enable_step_mv, pump currents |
+| model | Band table, Kvco, pump, filter, divider and buffer delays and the detector's trip code on transistors, fitted into the behavioural loop with the controller in Icarus; at tt also the jitter and ripple budgets | pm_deg, bw_mhz, lock_us, jitter_ps and ripple_pp_ps with their terms |
+| loop | The settling run from the model's 500 ps phase step with pfd, cp, lpf and bias on transistors, its agreement with the model, and three ten-cycle runs on the whole top level from a steady-state snapshot | settle_us, agreement_pct, count_errors, correction_ratio, power_mw |
+| logic | The controller's self-checking Icarus bench around a behavioural oscillator and detector | failures, unknown_outputs, cases |
