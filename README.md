@@ -128,7 +128,7 @@ targets below.
 | lib/ | Measurement code shared by the benches, the noise budget and the plot generator |
 | tests/ | Tests of the measurement code, their input files in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
-| doc/ | Block pages, the design review table, plots, and a note for each design failure in doc/failures/ |
+| doc/ | The datasheet, block pages, the design review table, plots, and a note for each design failure in doc/failures/ |
 
 ## Benches
 
