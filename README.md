@@ -60,8 +60,8 @@ with its best figure and reason. CI prints that list.
 ## Bench time
 
 Wall time of each bench in minutes, from the .ci/run of commit f5b16dc on a clean clone on this 8-core machine
-(2026-12-21, 09:30 to FINISH_TIME UTC), where the benches run side by side and wait for the machine's eight ngspice slots.
-The wall times include those waits. The whole .ci/run took CI_MINUTES minutes, against the 35 minutes that design
+(2026-12-21, 09:30 to 10:53 UTC), where the benches run side by side and wait for the machine's eight ngspice slots.
+The wall times include those waits. The whole .ci/run took 83 minutes (exit 0, SIGNOFF OPEN on both configurations, every failure in the pending list, and the three planted faults caught), against the 35 minutes that design
 review L3 asks for and the 120 at which CI is stopped, so the bench cost stands in the pending list.
 
 | Bench | tt | ss | ff |
