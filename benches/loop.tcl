@@ -187,6 +187,34 @@ proc settling_result {} {
     return $result
 }
 
+# Move the fit to the tail code that the SAR reaches with the transistor detector
+# The SAR's trials step at 8 ps and run the tank slow against the fit's 5 ps
+# steps, so one more fit-length run at the calibrated code gives the lock voltage.
+proc calibrate {fit} {
+    global dir header netlist f_target
+    set point [dict create coarse [dict get $fit coarse] fine [dict get $fit fine] \
+        vctrl [dict get $fit v_lock] step 8e-12]
+    set calibration [osc::calibrated_code [file join $dir calibration] $header $netlist $point]
+    set code [dict get $calibration code]
+    foreach trial [dict get $calibration trials] {
+        lassign $trial trial_code tripped
+        say "SAR trial at tail code $trial_code: amp_hi [expr {$tripped ? "high" : "low"}]"
+    }
+    if {[dict get $calibration cal_fail]} {
+        say "the SAR set cal_fail and leaves the default tail code $code"
+    }
+    if {$code == [dict get $fit tail]} {
+        return [dict merge $fit [dict create calibration $calibration]]
+    }
+    set result [osc::run_point [file join $dir fit_tail_$code] $header $netlist \
+        [dict get $fit coarse] [dict get $fit fine] $code [dict get $fit v_lock]]
+    set v_lock [expr {[dict get $fit v_lock] + ($f_target - [dict get $result freq_hz]) / [dict get $fit kvco]}]
+    if {$v_lock < 0.35 || $v_lock > 1.45} {
+        error "tail code $code needs vctrl [format %.3f $v_lock] V on coarse [dict get $fit coarse]"
+    }
+    return [dict merge $fit [dict create tail $code v_lock $v_lock calibration $calibration]]
+}
+
 # Transistor deck shared by the pre-run and the ten-cycle runs
 proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
     global dir header netlist top cells_hd
@@ -503,10 +531,24 @@ if {[catch {
     lappend failures "model: $message"
 }
 
+# Take the calibrated tail code for the transistor runs
+say "amplitude SAR on transistors"
+if {[catch {calibrate $fit} calibrated]} {
+    lappend failures "calibration: $calibrated"
+} else {
+    set fit $calibrated
+    say "tail code [dict get $fit tail], 4.0 GHz at vctrl [format %.3f [dict get $fit v_lock]] V"
+    wave::figure calibrated_code [dict get $fit tail] %d
+    wave::figure vctrl_calibrated_v [dict get $fit v_lock]
+}
+
 # Ten-cycle runs
 if {[catch {
     if {![info exists model_fit]} {
         error "no model fit to predict the correction from"
+    }
+    if {![dict exists $fit calibration]} {
+        error "no calibrated tail code to run at"
     }
     set data [prerun $fit]
     steady_report $data
@@ -562,4 +604,4 @@ if {[llength $failures]} {
     }
     exit 1
 }
-say "finished"
+say [format "finished, %.1f core-minutes of ngspice" [expr {[child_seconds] / 60.0}]]

@@ -49,3 +49,22 @@ The settling run at reltol 1e-4 costs about 3 minutes a microsecond at tt. A lar
 help (0.5 us took 111 s at 200 ps against 117 s at 100 ps), because the error control sets the step. It
 runs beside the pre-run and the ten-cycle runs, and a corner that does not settle runs the full 11 us,
 about 33 minutes, and then sets the bench's time.
+
+## Looser truncation error
+
+The three ten-cycle decks of the CI run of f5b16dc at tt were run again from the same snapshot with ngspice's
+trtol raised from 7 to 30, reltol and the 5 ps maximum step unchanged (decks run by hand side by side, schematic).
+The Newton iterations fell from about 2.6 per picosecond to 1.4, and each run took 9.3 minutes on a shared
+machine against 23 in the CI run. The steps grew from 3.2 ps to 4.6 ps on average, and the figures moved
+with them.
+
+| Figure | trtol 7 (CI run) | trtol 30 |
+|---|---|---|
+| correction_ratio, reference early | 0.978 | 1.170 |
+| correction_ratio, reference late | 0.933 | 1.129 |
+| Last error of the early run (ps) | 95.9 | 118.2 |
+| Current from the vdd pin (mA) | 1.94 | 2.03 |
+
+Trapezoidal steps of 4.6 ps run a 4 GHz tank about 0.1% slow, which is 9 ps a reference period, so the
+ten-cycle decks keep the default trtol. Their cost stays near 12 core-minutes each, or about 110 of the
+loop bench's core-minutes over the three corners.
