@@ -604,4 +604,4 @@ if {[llength $failures]} {
     }
     exit 1
 }
-say [format "finished, %.1f core-minutes of ngspice" [expr {[child_seconds] / 60.0}]]
+say [format "finished, %.1f core-minutes of ngspice" [expr {[wave::child_seconds] / 60.0}]]

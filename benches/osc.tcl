@@ -284,4 +284,4 @@ foreach name {a b} sweep [list $load_a $load_b] {
 
 set seconds [expr {[clock seconds] - $started}]
 wave::figure osc_bench_s $seconds %d
-puts "osc bench: finished in $seconds s"
+puts [format "osc bench: finished in %d s, %.1f core-minutes of ngspice" $seconds [expr {[wave::child_seconds] / 60.0}]]

@@ -192,4 +192,4 @@ wave::figure spe_drift_ps [expr {[dict get $result drift] * 1e12}]
 wave::figure vctrl_ripple_mv [expr {($high - $low) * 1e3}]
 wave::figure spur_dbc $spur
 wave::figure enable_step_mv [expr {$enable_step * 1e3}]
-puts "pump: finished in [expr {[clock seconds] - $started}] s"
+puts [format "pump: finished in %d s, %.1f core-minutes of ngspice" [expr {[clock seconds] - $started}] [expr {[wave::child_seconds] / 60.0}]]

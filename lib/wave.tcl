@@ -333,6 +333,15 @@ proc wave::control {body {osdi ""}} {
 }
 
 # Print one figure in the form the sign-off reads
+# CPU time of the finished child processes, in seconds
+proc wave::child_seconds {} {
+    set handle [open /proc/self/stat r]
+    set fields [split [lindex [split [::read $handle] )] 1]]
+    close $handle
+    set ticks [exec getconf CLK_TCK]
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
+}
+
 proc wave::figure {name value {format %.4g}} {
     if {![string is double -strict $value] || $value != $value} {
         error "wave::figure: $name has no number ($value)"

@@ -298,4 +298,14 @@ test slots-bad-count "a slot count that is not a whole number fails" -body {
     array set env $real_slots
 } -returnCodes error -match glob -result "*positive whole number*"
 
+
+test child-seconds-counts-children "a child that spins for CPU time is counted, once it has ended" -body {
+    set before [wave::child_seconds]
+    set wall [clock milliseconds]
+    exec sh -c {i=0; while [ $i -lt 300000 ]; do i=$((i + 1)); done}
+    set spent [expr {[wave::child_seconds] - $before}]
+    set elapsed [expr {([clock milliseconds] - $wall) / 1000.0}]
+    list [expr {$spent > 0.2 * $elapsed}] [expr {$spent <= $elapsed + 0.05}]
+} -result {1 1}
+
 cleanupTests
