@@ -130,8 +130,10 @@ Where a covering run leaves the case open, the pending list carries it.
        runs.
      - osc::calibrated_code runs the SAR on the transistor oscillator and
        peakdet from steady state. The osc bench prints calibrated_code and
-       the amplitude, current and stress there. The ten-cycle runs still
-       preset the default code (pending list).
+       the amplitude, current and stress there. The loop bench runs the
+       same SAR on its own band and lock voltage, and presets the code it
+       reaches in the pre-run and the ten-cycle runs (34 at tt in the loop
+       bench run of 283c0e2, schematic).
    * - L1
      - vgate is a fixed tap and the tail a resistor, so the tail current
        follows the threshold (5.7, 10.2 and 13.4 mA at code 40 at ss, tt
