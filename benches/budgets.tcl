@@ -35,8 +35,9 @@ foreach path [list $header $netlist] {
 file mkdir $dir
 
 # Take the fit from the options, or run osc::fit
-# A fit from the model bench needs coarse, kvco and v_lock. Fine and tail
-# default to the codes that the model bench gives the budgets.
+# A fit from the model bench needs coarse, kvco and v_lock. Fine defaults to
+# the code that the model bench gives the budgets, and tail to the default
+# code, so give tail as the code that the model bench's lock ends at.
 set given [dict get $options -fit]
 if {$given ne ""} {
     if {[catch {dict size $given}] } {
@@ -70,6 +71,9 @@ set noise_dir [file join $dir noise]
 say "jitter budget from .noise and the impulse sensitivity, an estimate"
 if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
     set commit "no commit"
+}
+if {[catch {ripple::start $noise_dir $header $netlist $fit} message]} {
+    fail $message
 }
 if {[catch {noise::budget $noise_dir $header $netlist $fit [file join $dir phase_noise.png] "make budgets at tt, commit $commit"} jitter]} {
     fail $jitter

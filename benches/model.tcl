@@ -490,11 +490,12 @@ if {[catch {
 
     # Jitter and ripple budgets, at tt only
     # Their rows hold at the typical corner alone. The budgets take the landing
-    # codes and Kvco of this fit at the default tail code. They come last, so
-    # that the log keeps the loop's figures when a budget run fails.
+    # codes and Kvco of this fit at the tail code that the lock ends at. They
+    # come last, so that the log keeps the loop's figures when a budget run fails.
     if {$corner eq "tt"} {
-        set budget_fit [dict merge $fit [dict create tail $osc::default_tail]]
+        set budget_fit [dict merge $fit [dict create tail [dict get $lock bias]]]
         set noise_dir [file join $dir noise]
+        ripple::start $noise_dir $header $netlist $budget_fit
         note "jitter budget from .noise and the impulse sensitivity, an estimate"
         set jitter [noise::budget $noise_dir $header $netlist $budget_fit [file join $dir phase_noise.png] "model bench at tt"]
         dict for {name value} $jitter {

@@ -26,6 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p 31n 0 5p
-wrdata noise_pfd.txt v(xpfd.qupb) v(xpfd.qdnb)
+wrdata noise_pfd.txt v(xpfd.qupb) v(xpfd.qdnb) v(ref) v(xpfd.refn) v(xpfd.ckr) v(xpfd.xup.sbs) v(xpfd.qup) v(xpfd.xdrvup.qn)
++ v(fb) v(xpfd.fbn) v(xpfd.ckf) v(xpfd.xdn.sbs) v(xpfd.qdn) v(xpfd.xdrvdn.qn)
 .endc
 .end

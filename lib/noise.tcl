@@ -71,6 +71,17 @@ proc noise::prepare {name dir header netlist {params {}}} {
     return $path
 }
 
+# Prepare a deck in its folder and start it, unless it has been started
+proc noise::launch {name dir header netlist {params {}}} {
+    variable jobs
+    set deck [file join $dir $name]
+    if {![dict exists $jobs $deck]} {
+        prepare $name $dir $header $netlist $params
+        begin $deck
+    }
+    return $deck
+}
+
 # Run a prepared deck in its own folder, so its data files land beside it
 proc noise::run {deck} {
     set here [pwd]
@@ -79,6 +90,60 @@ proc noise::run {deck} {
     set status [catch {exec {*}[wave::slot_command [file tail $deck]] >& [file rootname [file tail $deck]].log} message]
     cd $here
     return [wave::check $deck [file rootname $deck].log $status $message]
+}
+
+# Runs in the background, by deck path
+# Every run that needs no other run's result is started at once, each in its
+# own folder and ngspice slot, and each procedure below waits only for the
+# runs whose data it reads.
+namespace eval noise {
+    variable jobs [dict create]
+}
+
+# Start a prepared deck in its folder, unless it has been started already
+proc noise::begin {deck} {
+    variable jobs
+    if {[dict exists $jobs $deck]} {
+        return
+    }
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {wave::start $deck} job]
+    cd $here
+    if {$status} {
+        error "noise::begin: $job"
+    }
+    dict set jobs $deck [dict create state running job $job]
+}
+
+# Wait for a started deck and check its log, once
+proc noise::await {deck} {
+    variable jobs
+    if {![dict exists $jobs $deck]} {
+        error "noise::await: $deck was never started"
+    }
+    set entry [dict get $jobs $deck]
+    switch [dict get $entry state] {
+        running {
+            if {[catch {wave::finish [dict get $entry job]} message]} {
+                dict set jobs $deck [dict create state failed message $message]
+                error $message
+            }
+            dict set jobs $deck [dict create state done]
+        }
+        failed {
+            error [dict get $entry message]
+        }
+    }
+    return [file rootname $deck].log
+}
+
+# Wait for every started deck, so that none is left running after a failure
+proc noise::await_all {} {
+    variable jobs
+    foreach deck [dict keys $jobs] {
+        catch {await $deck}
+    }
 }
 
 # Deck parameters for the fit's codes and lock voltage
@@ -191,8 +256,7 @@ proc noise::pulse_widths {t v level} {
 # drive skews the edges of up and dn on purpose and their crossings of
 # mid-rail do not give the time that the switches conduct.
 proc noise::pump_duty {dir header netlist v_lock t_ref {cycles 3}} {
-    set deck [prepare noise_pfd.sp $dir $header $netlist [dict create vlock $v_lock t_ref $t_ref]]
-    run $deck
+    await [launch noise_pfd.sp $dir $header $netlist [dict create vlock $v_lock t_ref $t_ref]]
     set data [wave::read [file join $dir noise_pfd.txt]]
     set t [dict get $data time]
     set on {}
@@ -241,23 +305,32 @@ namespace eval noise {
         push_settle_s 0.7e-9 push_window_s 1.2e-9]
 }
 
+# Runs that need the oscillator's figures are started from its hooks, each
+# called with the run folder, header, netlist, fit and those figures.
+namespace eval noise {
+    variable oscillator_hooks {noise::start_sources}
+}
+
 proc noise::oscillator {dir header netlist fit} {
     variable oscillator_runs
+    variable oscillator_hooks
     variable kick
     set key [list [file normalize $header] [file normalize $netlist] $fit]
     if {[dict exists $oscillator_runs $key]} {
         return [dict get $oscillator_runs $key]
     }
     set folder [file join $dir oscillator]
-    set params [code_params $fit]
-    say "kick and supply-step run at coarse [dict get $fit coarse], vctrl [format %.3f [dict get $fit v_lock]] V"
-    set deck [prepare noise_osc.sp $folder $header $netlist $params]
-    run $deck
+    set deck [launch noise_osc.sp $folder $header $netlist [code_params $fit]]
+    say "kick and supply-step run at coarse [dict get $fit coarse], tail code [dict get $fit tail], vctrl [format %.3f [dict get $fit v_lock]] V"
+    await $deck
     manifest [file join $folder budget.txt] [dict merge $kick [dict create kick_wave noise_osc.txt]]
     set result [figures [python [list oscillator $folder]] "the oscillator script"]
     dict set result folder $folder
     say "oscillator runs at [format %.4f [expr {[lindex [dict get $result f_run_hz] 0] / 1e9}]] GHz, tank [format %.3f [dict get $result tank_vdiff_v]] V"
     dict set oscillator_runs $key $result
+    foreach hook $oscillator_hooks {
+        {*}$hook $dir $header $netlist $fit $result
+    }
     return $result
 }
 
@@ -277,27 +350,11 @@ proc noise::pushing {dir header netlist fit} {
     if {[dict exists $push_runs $key]} {
         return [dict get $push_runs $key]
     }
+    set decks [start_pushing $dir $header $netlist $fit]
     say "supply and gate bias pushing from five runs with held offsets"
-    set runs [dict create base [dict create]]
-    dict for {name offset} $push_offsets {
-        dict set runs $name [dict create dc_$name $offset]
-    }
-    set here [pwd]
-    set jobs {}
-    dict for {name offsets} $runs {
-        set deck [prepare noise_push.sp [file join $dir push_$name] $header $netlist \
-            [dict merge [code_params $fit] $offsets]]
-        cd [file dirname $deck]
-        set status [catch {wave::start $deck} job]
-        cd $here
-        if {$status} {
-            error "noise::pushing: $job"
-        }
-        lappend jobs $name $job
-    }
     set failures {}
-    foreach {name job} $jobs {
-        if {[catch {wave::finish $job} message]} {
+    foreach {name deck} $decks {
+        if {[catch {await $deck} message]} {
             lappend failures $message
         }
     }
@@ -306,7 +363,7 @@ proc noise::pushing {dir header netlist fit} {
     }
     lassign $push_window t0 t1
     set frequency [dict create]
-    foreach name [dict keys $runs] {
+    foreach name [dict keys $decks] {
         set data [wave::read [file join $dir push_$name noise_push.txt]]
         dict set frequency $name [wave::frequency [dict get $data time] [dict get $data vdiff] 0.0 $t0 $t1]
     }
@@ -319,6 +376,21 @@ proc noise::pushing {dir header netlist fit} {
     return $result
 }
 
+# Start the five pushing runs, one as in lock and one for each held offset
+proc noise::start_pushing {dir header netlist fit} {
+    variable push_offsets
+    set runs [dict create base [dict create]]
+    dict for {name offset} $push_offsets {
+        dict set runs $name [dict create dc_$name $offset]
+    }
+    set decks [dict create]
+    dict for {name offsets} $runs {
+        dict set decks $name [launch noise_push.sp [file join $dir push_$name] $header $netlist \
+            [dict merge [code_params $fit] $offsets]]
+    }
+    return $decks
+}
+
 # Noise of the pump, filter, regulator, tail and pair at lock, once a process
 namespace eval noise {
     variable source_runs [dict create]
@@ -327,12 +399,30 @@ namespace eval noise {
 
 proc noise::sources {dir header netlist fit} {
     variable source_runs
-    variable bias_points
     set key [list [file normalize $header] [file normalize $netlist] $fit]
     if {[dict exists $source_runs $key]} {
         return [dict get $source_runs $key]
     }
     set oscillator [oscillator $dir $header $netlist $fit]
+    say "noise of pump, filter, regulator, tail and pair halves"
+    set folder [file join $dir sources]
+    await [start_sources $dir $header $netlist $fit $oscillator]
+    set operating [wave::read [file join $folder noise_op.txt]]
+    set icp [lindex [dict get $operating icp] 0]
+
+    say "tank noise with the pair off"
+    set tank_folder [file join $dir tank]
+    await [launch noise_tank.sp $tank_folder $header $netlist [code_params $fit]]
+
+    set result [dict create folder $folder tank_folder $tank_folder icp $icp \
+        vdd_osc [lindex [dict get $operating vdd_osc] 0]]
+    dict set source_runs $key $result
+    return $result
+}
+
+# Start the noise sources deck at the oscillator's bias points
+proc noise::start_sources {dir header netlist fit oscillator} {
+    variable bias_points
 
     # Set the tail code, the pair's geometry and its bias at each phase
     set params [dict merge [pair_geometry $netlist] [dict create \
@@ -353,20 +443,7 @@ proc noise::sources {dir header netlist fit} {
         dict set params vg$k $gate
         dict set params vs$k $source
     }
-    say "noise of pump, filter, regulator, tail and pair halves"
-    set folder [file join $dir sources]
-    run [prepare noise_sources.sp $folder $header $netlist $params]
-    set operating [wave::read [file join $folder noise_op.txt]]
-    set icp [lindex [dict get $operating icp] 0]
-
-    say "tank noise with the pair off"
-    set tank_folder [file join $dir tank]
-    run [prepare noise_tank.sp $tank_folder $header $netlist [code_params $fit]]
-
-    set result [dict create folder $folder tank_folder $tank_folder icp $icp \
-        vdd_osc [lindex [dict get $operating vdd_osc] 0]]
-    dict set source_runs $key $result
-    return $result
+    return [launch noise_sources.sp [file join $dir sources] $header $netlist $params]
 }
 
 # Loop components for the budgets
@@ -391,19 +468,47 @@ proc noise::loop_values {fit icp_op} {
     return $values
 }
 
+# Start every budget run that needs no other run's result
+namespace eval noise {
+    variable t_ref 8e-9
+    variable edge_stages {ref1 ref2 set q qb drive up dn divider}
+}
+
+proc noise::start {dir header netlist fit} {
+    variable t_ref
+    file mkdir $dir
+
+    # Start the kick run first and the short runs before the pushing runs,
+    # because the kick run is the longest and short runs free their slots soon
+    launch noise_osc.sp [file join $dir oscillator] $header $netlist [code_params $fit]
+    launch noise_tank.sp [file join $dir tank] $header $netlist [code_params $fit]
+    launch noise_pfd.sp [file join $dir pfd] $header $netlist [dict create vlock [dict get $fit v_lock] t_ref $t_ref]
+    launch noise_edges.sp [file join $dir edges] $header $netlist
+    start_pushing $dir $header $netlist $fit
+}
+
 # Jitter budget at lock, for the bench
 # fit holds coarse, fine, tail, kvco and v_lock as osc::fit gives them.
 proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
-    file mkdir $dir
-    set oscillator [oscillator $dir $header $netlist $fit]
-    set sources [sources $dir $header $netlist $fit]
-    set push [pushing $dir $header $netlist $fit]
-    set loop [loop_values $fit [dict get $sources icp]]
+    variable t_ref
+    variable edge_stages
+    start $dir $header $netlist $fit
+    if {[catch {
+        set oscillator [oscillator $dir $header $netlist $fit]
+        set sources [sources $dir $header $netlist $fit]
+        set push [pushing $dir $header $netlist $fit]
 
-    # Reset pulse of the detector at lock
-    set t_ref 8e-9
-    say "detector reset pulse at lock"
-    set duty [pump_duty [file join $dir pfd] $header $netlist [dict get $fit v_lock] $t_ref]
+        # Reset pulse of the detector at lock
+        say "detector reset pulse at lock"
+        set duty [pump_duty [file join $dir pfd] $header $netlist [dict get $fit v_lock] $t_ref]
+
+        say "edge noise of the detector's gates and the first divider"
+        await [file join $dir edges noise_edges.sp]
+    } message options]} {
+        await_all
+        return -options $options $message
+    }
+    set loop [loop_values $fit [dict get $sources icp]]
 
     # Gather every input in one folder for the script
     set folder [dict get $sources folder]
@@ -411,6 +516,10 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
         file copy -force [file join [dict get $oscillator folder] $name] [file join $folder $name]
     }
     file copy -force [file join [dict get $sources tank_folder] tank_noise.txt] [file join $folder tank_noise.txt]
+    file copy -force [file join $dir pfd noise_pfd.txt] [file join $folder noise_pfd.txt]
+    foreach name [concat op $edge_stages] {
+        file copy -force [file join $dir edges edge_$name.txt] [file join $folder edge_$name.txt]
+    }
     variable kick
     set values [dict merge $kick [dict create \
         f0_hz 4.0e9 \
@@ -424,7 +533,9 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
         kick_wave noise_osc.txt \
         pump_noise pump_noise.txt filter_noise filter_noise.txt supply_noise supply_noise.txt \
         tank_noise tank_noise.txt tail_noise tail_noise.txt \
-        pair_noise pair_noise.txt pair_bias pair_bias.txt]]
+        pair_noise pair_noise.txt pair_bias pair_bias.txt \
+        edge_wave noise_pfd.txt edge_bias edge_op.txt edge_settle_s 9e-9 \
+        drain_swing_v [lindex [dict get $oscillator drain_swing_v] 0]]]
     manifest [file join $folder budget.txt] $values
     set arguments [list budget $folder --run $run]
     if {$png ne ""} {

@@ -55,7 +55,7 @@ def number(manifest, key):
     return value
 
 
-def read_columns(path):
+def read_columns(path, minimum_rows=2):
     """Read a file written by ngspice's wrdata with wr_vecnames and wr_singlescale."""
     if not os.path.exists(path):
         raise BudgetError(f"no data file {path}")
@@ -74,8 +74,8 @@ def read_columns(path):
                 raise BudgetError(f"{path} line {number} holds a non-number") from None
     if not header or any(_is_number(name) for name in header):
         raise BudgetError(f"{path} has no header line")
-    if len(rows) < 2:
-        raise BudgetError(f"{path} holds fewer than two rows")
+    if len(rows) < minimum_rows:
+        raise BudgetError(f"{path} holds fewer than {minimum_rows} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise BudgetError(f"{path} holds a value that is not finite")
@@ -161,6 +161,7 @@ def loop_transfers(f, loop):
     high_pass = 1 / (1 + gain)
     vco = 2 * np.pi * loop["kvco"] / s
     return {
+        "input": np.abs(gain * high_pass) ** 2,
         "vco": np.abs(high_pass) ** 2,
         "vctrl": np.abs(vco * high_pass) ** 2,
         "current": np.abs(filter_impedance(f, loop["r"], loop["c1"], loop["c2"]) * vco * high_pass) ** 2,
@@ -366,6 +367,102 @@ def pushed_phase_noise(f, pushing, f_source, density):
     return pushing ** 2 * s_volts / np.asarray(f, dtype=float) ** 2
 
 
+# Edge noise of the detector's gates and the first divider
+# Each row names the source it counts in, the stage's noise file, and the
+# node in the detector's transient that drives the stage, with its edge.
+# Both inputs have the same buffer and flop, so each of those stages counts
+# twice, once with the reference's slopes and once with the feedback's.
+EDGE_STAGES = (
+    ("reference_buffer", "ref1", "v(ref)", "rise"),
+    ("reference_buffer", "ref2", "v(xpfd.refn)", "fall"),
+    ("detector", "ref1", "v(fb)", "rise"),
+    ("detector", "ref2", "v(xpfd.fbn)", "fall"),
+    ("detector", "set", "v(xpfd.ckr)", "rise"),
+    ("detector", "q", "v(xpfd.xup.sbs)", "fall"),
+    ("detector", "qb", "v(xpfd.qup)", "rise"),
+    ("detector", "drive", "v(xpfd.qupb)", "fall"),
+    ("detector", "up", "v(xpfd.xdrvup.qn)", "rise"),
+    ("detector", "set", "v(xpfd.ckf)", "rise"),
+    ("detector", "q", "v(xpfd.xdn.sbs)", "fall"),
+    ("detector", "qb", "v(xpfd.qdn)", "rise"),
+    ("detector", "drive", "v(xpfd.qdnb)", "fall"),
+    ("detector", "dn", "v(xpfd.xdrvdn.qn)", "rise"),
+)
+
+
+def edge_slope(t, v, level, edge, t_start):
+    """Mean |dv/dt| where v crosses level on the given edge after t_start."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    elif edge == "fall":
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    else:
+        raise BudgetError(f"an edge is rise or fall, not {edge}")
+    index = index[t[index] >= t_start]
+    if len(index) < 2:
+        raise BudgetError(f"only {len(index)} {edge} edges through {level:.3f} V after {t_start * 1e9:.1f} ns")
+    slopes = np.abs((v[index + 1] - v[index]) / (t[index + 1] - t[index]))
+    return float(np.mean(slopes))
+
+
+def edge_timing_noise(f, stage, slope, f_ref, f_signal=None):
+    """One-sided density of an edge's timing error in s^2/Hz, sampled once a reference period.
+
+    stage holds the stage's output and input-referred noise from .noise at its
+    trip point. The output noise is referred to the input through the stage's
+    gain at f_signal, or at the lowest frequency if none is given, and divided
+    by the input's slope. Below half the reference frequency that density moves
+    the crossing directly; the noise above it, band-limited by the stage's own
+    response, folds into a white floor."""
+    if slope <= 0:
+        raise BudgetError("an edge's slope must be positive")
+    f_noise = stage["frequency"]
+    s_in = stage["inoise_spectrum"] ** 2
+    s_out = stage["onoise_spectrum"] ** 2
+    if np.any(s_in <= 0):
+        raise BudgetError("a stage's input-referred noise is zero, so it has no gain")
+    gain = s_out / s_in
+    if f_signal is None:
+        reference_gain = gain[0]
+    else:
+        if not f_noise[0] <= f_signal <= f_noise[-1]:
+            raise BudgetError(f"the stage's noise does not reach {f_signal:.3g} Hz")
+        reference_gain = float(np.interp(math.log(f_signal), np.log(f_noise), gain))
+    above = f_noise >= f_ref / 2
+    if np.count_nonzero(above) < 2:
+        raise BudgetError(f"the stage's noise stops at {f_noise[-1]:.3g} Hz, below half the reference")
+    folded = integrate(f_noise[above], s_out[above], f_noise[above][0], f_noise[-1]) / reference_gain
+    low = interpolate_loglog(f_noise, s_out / reference_gain, f) * (np.asarray(f) < f_ref / 2)
+    return (low + 2 * folded / f_ref) / slope ** 2
+
+
+def edge_sources(directory, manifest, f, f0, transfer):
+    """Phase noise of the reference buffer, the detector's gates and the first divider."""
+    f_ref = 1 / number(manifest, "t_ref_s")
+    wave = read_columns(os.path.join(directory, manifest["edge_wave"]))
+    bias = read_columns(os.path.join(directory, manifest["edge_bias"]), minimum_rows=1)
+    settle = number(manifest, "edge_settle_s")
+    stages = {}
+    timing = {"reference_buffer": np.zeros_like(f), "detector": np.zeros_like(f), "divider": np.zeros_like(f)}
+    for source, stage, node, edge in EDGE_STAGES:
+        if stage not in stages:
+            stages[stage] = read_columns(os.path.join(directory, f"edge_{stage}.txt"))
+        if stage not in bias or node not in wave:
+            raise BudgetError(f"no trip point for {stage} or no waveform {node}")
+        slope = edge_slope(wave["time"], wave[node], float(bias[stage][0]), edge, settle)
+        timing[source] = timing[source] + edge_timing_noise(f, stages[stage], slope, f_ref)
+
+    # The divider's amplifier sees the drain's sine, whose slope at its mean is 2 pi f a
+    # Its input is coupled through a capacitor with a pole near 40 MHz, so its
+    # noise is referred to the drain through the gain at the carrier.
+    divider = read_columns(os.path.join(directory, "edge_divider.txt"))
+    drain_slope = 2 * math.pi * f0 * number(manifest, "drain_swing_v")
+    timing["divider"] = edge_timing_noise(f, divider, drain_slope, f_ref, f_signal=f0)
+    return {name: (2 * math.pi * f0) ** 2 * value * transfer["input"] for name, value in timing.items()}
+
+
 def budget(directory, manifest_name="budget.txt"):
     manifest = read_manifest(os.path.join(directory, manifest_name))
     loop = {
@@ -427,6 +524,7 @@ def budget(directory, manifest_name="budget.txt"):
     for value in parts.values():
         oscillator = oscillator + value
     sources["oscillator"] = oscillator * transfer["vco"]
+    sources.update(edge_sources(directory, manifest, f, f0, transfer))
 
     total = sum(sources.values())
     jitter = jitter_seconds(f, total, f0)
@@ -456,7 +554,7 @@ def plot(result, path, run):
     spectra = result["spectra"]
     f = spectra["frequency"]
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for name in ("oscillator", "pump", "filter", "regulator", "gate_bias"):
+    for name in ("oscillator", "pump", "filter", "regulator", "gate_bias", "reference_buffer", "detector", "divider"):
         axes.semilogx(f, 10 * np.log10(spectra[name] / 2), label=name.replace("_", " "))
     axes.semilogx(f, 10 * np.log10(spectra["total"] / 2), "k", linewidth=2, label="total")
     axes.set_xlabel("Offset from 4 GHz (Hz)")

@@ -145,8 +145,7 @@ proc ripple::tail_params {fit} {
 # tail's replica amplifier at the fit's tail code.
 proc ripple::regulators {dir header netlist fit} {
     variable frequency
-    set deck [noise::prepare ripple_ldo.sp $dir $header $netlist [tail_params $fit]]
-    noise::run $deck
+    noise::await [noise::launch ripple_ldo.sp $dir $header $netlist [tail_params $fit]]
     set data [wave::read [file join $dir ripple_ldo.txt]]
     set result [dict create]
     foreach name {osc clk gate ref tail} {
@@ -155,11 +154,33 @@ proc ripple::regulators {dir header netlist fit} {
     return $result
 }
 
+# Change of a delay between two runs, taken within half the input's period
+# Each delay is read from the latest input edge, so it lies between zero and
+# one period. A stage whose output moves across its input edge then reads a
+# whole period more or less, which is no delay change.
+proc ripple::delay_change {before after period} {
+    foreach value [list $before $after $period] {
+        if {![string is double -strict $value]} {
+            error "ripple::delay_change: '$value' is not a number"
+        }
+    }
+    if {$period <= 0} {
+        error "ripple::delay_change: the period must be positive"
+    }
+    set change [expr {$after - $before}]
+    return [expr {$change - $period * round($change / $period)}]
+}
+
+# Start the delay deck at the drain levels of the kick run
+proc ripple::start_delays {dir header netlist fit oscillator} {
+    noise::launch ripple_delay.sp [file join $dir ripple_delay] $header $netlist \
+        [dict create v_drain [lindex [dict get $oscillator drain_mean_v] 0] a_drain [lindex [dict get $oscillator drain_swing_v] 0]]
+}
+
 # Delay sensitivities of the first divider to vdd and of the buffer and second divider to vdd_clk
 proc ripple::delays {dir header netlist drain_mean drain_swing} {
-    set deck [noise::prepare ripple_delay.sp $dir $header $netlist \
+    noise::await [noise::launch ripple_delay.sp $dir $header $netlist \
         [dict create v_drain $drain_mean a_drain $drain_swing]]
-    noise::run $deck
     set t0 8e-9
     set t1 14e-9
     set runs {}
@@ -169,6 +190,10 @@ proc ripple::delays {dir header netlist drain_mean drain_swing} {
         set drain [dict get $data v(drv_p)]
         set clk_level [expr {0.5 * [wave::mean $t [dict get $data v(vdd_clk)] $t0 $t1]}]
         set div_level [expr {0.5 * [wave::mean $t [dict get $data v(vdd_div)] $t0 $t1]}]
+        if {$index == 0} {
+            set drain_period [expr {1.0 / [wave::frequency $t $drain $drain_mean $t0 $t1]}]
+            set first_period [expr {1.0 / [wave::frequency $t [dict get $data v(q_first)] $div_level $t0 $t1]}]
+        }
         lappend runs [dict create \
             vdd_div [wave::mean $t [dict get $data v(vdd_div)] $t0 $t1] \
             vdd_clk [wave::mean $t [dict get $data v(vdd_clk)] $t0 $t1] \
@@ -183,10 +208,21 @@ proc ripple::delays {dir header netlist drain_mean drain_swing} {
         error "ripple::delays: the supply steps did not reach the circuit"
     }
     return [dict create \
-        first_s_per_v [expr {([dict get $div first] - [dict get $base first]) / $dv_div}] \
-        buffer_s_per_v [expr {([dict get $clk buffer] - [dict get $base buffer]) / $dv_clk}] \
-        second_s_per_v [expr {([dict get $clk second] - [dict get $base second]) / $dv_clk}] \
+        first_s_per_v [expr {[delay_change [dict get $base first] [dict get $div first] $drain_period] / $dv_div}] \
+        buffer_s_per_v [expr {[delay_change [dict get $base buffer] [dict get $clk buffer] $drain_period] / $dv_clk}] \
+        second_s_per_v [expr {[delay_change [dict get $base second] [dict get $clk second] $first_period] / $dv_clk}] \
         buffer_delay_s [dict get $base buffer] first_delay_s [dict get $base first]]
+}
+
+# Start the ripple budget's runs beside the jitter budget's
+# The regulators' AC run needs nothing else, and the delay deck starts as
+# soon as the kick run has given the drain levels.
+proc ripple::start {dir header netlist fit} {
+    if {"ripple::start_delays" ni $noise::oscillator_hooks} {
+        lappend noise::oscillator_hooks ripple::start_delays
+    }
+    noise::start $dir $header $netlist $fit
+    noise::launch ripple_ldo.sp [file join $dir ripple_ldo] $header $netlist [tail_params $fit]
 }
 
 # Ripple budget at the buffer output, peak to peak, for the bench
@@ -195,7 +231,7 @@ proc ripple::delays {dir header netlist drain_mean drain_swing} {
 proc ripple::budget {dir header netlist fit} {
     variable amplitude
     variable frequency
-    file mkdir $dir
+    start $dir $header $netlist $fit
     set oscillator [noise::oscillator $dir $header $netlist $fit]
     set push [noise::pushing $dir $header $netlist $fit]
     set loop [noise::loop_values $fit [dict get [noise::sources $dir $header $netlist $fit] icp]]

@@ -153,6 +153,31 @@ test mean-delay-empty "a window without output edges fails" -body {
     ripple::mean_delay $t $in $out 0 0 rise 5e-9 6e-9
 } -returnCodes error -match glob -result "*output edges*"
 
+test delay-change-small "a delay that grows by 2 ps reads +2 ps" -body {
+    format %.2f [expr {[ripple::delay_change 50e-12 52e-12 250e-12] * 1e12}]
+} -result 2.00
+
+test delay-change-wrap "an output edge that moves ahead of its input reads as the small change, not a period" -body {
+    format %.2f [expr {[ripple::delay_change 8.36e-12 248.03e-12 250e-12] * 1e12}]
+} -result -10.33
+
+test delay-change-order "the runs swapped give the change with the other sign" -body {
+    format %.2f [expr {[ripple::delay_change 248.03e-12 8.36e-12 250e-12] * 1e12}]
+} -result 10.33
+
+test delay-change-garbled "a delay that is not a number fails" -body {
+    ripple::delay_change 8e-12 none 250e-12
+} -returnCodes error -match glob -result "*not a number*"
+
+test delay-change-period "a period of zero fails" -body {
+    ripple::delay_change 8e-12 9e-12 0
+} -returnCodes error -match glob -result "*positive*"
+
+# Background runs
+test await-unknown "waiting for a deck that was never started fails" -body {
+    noise::await [file join $scratch never.sp]
+} -returnCodes error -match glob -result "*never started*"
+
 # Deck ports
 proc cell_ports {} {
     set ports [dict create]

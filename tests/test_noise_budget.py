@@ -214,6 +214,73 @@ class Rejection(unittest.TestCase):
         self.assertEqual(nb.main(["rejection", "tt", "--png", os.devnull]), 1)
 
 
+class EdgeNoise(unittest.TestCase):
+    @staticmethod
+    def triangle():
+        # rises at 2 V/ns for 0.5 ns, falls at 1 V/ns for 1 ns, four times
+        t = np.linspace(0, 6e-9, 6001)
+        phase = np.mod(t, 1.5e-9)
+        v = np.where(phase < 0.5e-9, 2e9 * phase, 1.0 - 1e9 * (phase - 0.5e-9))
+        return t, v
+
+    @staticmethod
+    def white_stage(density, gain=1.0, f_top=1e10):
+        f = np.logspace(3, math.log10(f_top), 141)
+        out = np.full_like(f, math.sqrt(density))
+        return {"frequency": f, "onoise_spectrum": out, "inoise_spectrum": out / gain}
+
+    def test_slopes_of_each_edge(self):
+        t, v = self.triangle()
+        self.assertAlmostEqual(nb.edge_slope(t, v, 0.5, "rise", 0.0) / 2e9, 1.0, delta=1e-6)
+        self.assertAlmostEqual(nb.edge_slope(t, v, 0.5, "fall", 0.0) / 1e9, 1.0, delta=1e-6)
+
+    def test_too_few_edges_fail(self):
+        t, v = self.triangle()
+        with self.assertRaises(nb.BudgetError):
+            nb.edge_slope(t, v, 0.5, "rise", 5e-9)
+
+    def test_unknown_edge_fails(self):
+        t, v = self.triangle()
+        with self.assertRaises(nb.BudgetError):
+            nb.edge_slope(t, v, 0.5, "both", 0.0)
+
+    def test_white_noise_known_density(self):
+        f_ref = 125e6
+        stage = self.white_stage(1e-16)
+        f = nb.frequency_grid()
+        density = nb.edge_timing_noise(f, stage, 1e10, f_ref)
+        folded = 1e-16 * (1e10 - f_ref / 2) * 2 / f_ref
+        below = f < f_ref / 2
+        self.assertAlmostEqual(density[below][0] / ((1e-16 + folded) / 1e20), 1.0, delta=0.02)
+        self.assertAlmostEqual(density[~below][-1] / (folded / 1e20), 1.0, delta=0.02)
+
+    def test_twice_the_slope_is_a_quarter(self):
+        f = nb.frequency_grid()
+        stage = self.white_stage(1e-16)
+        ratio = nb.edge_timing_noise(f, stage, 1e10, 125e6) / nb.edge_timing_noise(f, stage, 2e10, 125e6)
+        self.assertTrue(np.allclose(ratio, 4.0))
+
+    def test_gain_at_the_signal(self):
+        # a stage with ten times the gain at the signal refers its output noise a hundred times lower
+        f = nb.frequency_grid()
+        stage = self.white_stage(1e-16)
+        stage["inoise_spectrum"] = np.where(stage["frequency"] > 1e9, stage["onoise_spectrum"] / 10,
+                                            stage["onoise_spectrum"])
+        plain = nb.edge_timing_noise(f, stage, 1e10, 125e6)
+        referred = nb.edge_timing_noise(f, stage, 1e10, 125e6, f_signal=4e9)
+        self.assertTrue(np.allclose(plain / referred, 100.0))
+
+    def test_signal_outside_the_sweep_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.edge_timing_noise(nb.frequency_grid(), self.white_stage(1e-16, f_top=1e9), 1e10, 125e6, f_signal=4e9)
+
+    def test_zero_input_noise_fails(self):
+        stage = self.white_stage(1e-16)
+        stage["inoise_spectrum"] = np.zeros_like(stage["frequency"])
+        with self.assertRaises(nb.BudgetError):
+            nb.edge_timing_noise(nb.frequency_grid(), stage, 1e10, 125e6)
+
+
 if __name__ == "__main__":
     print("running the jitter budget tests", flush=True)
     unittest.main(verbosity=2)
