@@ -4,15 +4,19 @@ Benco's integrated jitter and its jitter under supply ripple are budgets built f
 
 The Tcl procedures `noise::budget` (lib/noise.tcl) and `ripple::budget` (lib/ripple.tcl) run the decks, and both take the same arguments: a run folder, the corner's header and netlist, and the fit that the model bench makes (coarse, fine and tail codes, Kvco, the lock voltage, and the pump current and filter it measured). `noise::budget` also takes the path of the figure to draw and the name of the run. Each returns a dictionary of figures (jitter_ps and ripple_pp_ps, with their terms). The oscillator's runs and the pump's noise run are kept in memory, so the second budget in one bench reuses them. The decks are plain ngspice files under benches/, and the procedures only set their `.param` lines and point their includes at the corner's files, so you can open a deck in a run folder and run it by hand. Every run takes one of the machine's ngspice slots through lib/wave.tcl.
 
+`ripple::start`, which the model bench calls before both budgets, starts every run that needs no other run's result at once, each in its own folder and slot: the kick run, the five pushing runs, the tank deck, the detector's transient, the edge noise deck and the regulators' AC run. The noise sources deck and the delay deck need the kick run's bias points and drain levels, so they start as soon as it ends. The kick run is the longest (about 7 minutes with the machine nearly idle in the CI run of f5b16dc, 11.5 with every slot busy) and sets the budgets' wall time, so the model bench at tt needs its own fit (about 3 minutes) plus about 8 minutes. The budgets take the tail code that the model bench's lock from reset ends at (34 at tt), not the default code 40.
+
+ngspice's trtol option does not shorten the kick run, because its time step is held by the 2 ps maximum and not by the truncation error. With trtol=30 and the same reltol and maximum step, the kick run at tt (coarse 6, fine 4, tail code 34, vctrl 0.745 V, schematic, this tree's netlist) took 10.0 minutes against 10.3 without it, on a busy machine, and moved the drain's impulse sensitivity by 0.5%, so the budgets do not use it. Ending the kick run before its supply steps would save a sixth of it, but the last stretch of edges then changes and the tank's sensitivity moves by 11%, so the steps stay.
+
 The model bench calls both budgets at tt after its own fit. To run them alone, use `make budgets`, which takes the header and netlist that `signoff sim signoff/benco.toml model --corner tt` last wrote in your tree (or HEADER and NETLIST), and either runs `osc::fit` or takes the model bench's fit from FIT:
 
-    make budgets HEADER=... NETLIST=... FIT="coarse 6 kvco 91.34e6 v_lock 0.745 i_up 196.5e-6 i_dn 196.5e-6 r 13e3 c1 40.01e-12 c2 1.224e-12"
+    make budgets HEADER=... NETLIST=... FIT="coarse 6 tail 34 kvco 92.17e6 v_lock 0.7663 i_up 196.6e-6 i_dn 196.7e-6 r 13e3 c1 40.01e-12 c2 1.224e-12"
 
-Its figures go to the terminal and its runs to build/budgets. It takes about 15 minutes, or 3 more for the band search and Kvco fit.
+Its figures go to the terminal and its runs to build/budgets. It takes as long as the kick run and about a minute more, or 3 more for the band search and Kvco fit. Give tail as the code that the model bench's lock ends at, because without it the default code 40 is taken.
 
 ## Jitter
 
-The phase noise at the output is the sum of four sources, each shaped by the loop:
+The phase noise at the output is the sum of eight sources, each shaped by the loop:
 
 | Source | What is simulated | Shaping |
 |---|---|---|
@@ -20,10 +24,18 @@ The phase noise at the output is the sum of four sources, each shaped by the loo
 | Filter | `.noise` at vctrl of the filter alone, vctrl left open | Kvco/s over 1 + G |
 | Regulator | `.noise` at vdd_osc of ldo A with the bias block, at the oscillator's mean load, times the oscillator's pushing by vdd_osc | 1/(1 + G) |
 | Oscillator | device noise at the tank, the drains and the tail, through the impulse sensitivity of each node | 1/(1 + G) |
+| Gate bias | `.noise` at vgate from the bias block and the tail's replica, times the oscillator's pushing by vgate | 1/(1 + G) |
+| Reference buffer | `.noise` of the detector's two inverters on ref, each at its trip point, over the slope of its input edge | G/(1 + G), times N |
+| Detector's gates | the same for the detector's two inverters on fb, each flop's set, q and qb gates and the pump drive's two stages | G/(1 + G), times N |
+| Divider | the same for the first divider's three-stage input amplifier on the drain's sine | G/(1 + G), times N |
 
 The loop gain is G = Icp Kvco Z(s) / (N s) with half a reference period of delay. It takes Kvco, Icp and R, C1 and C2 from the fit, so that the budgets see the model's loop. A fit without the pump and filter takes Icp from the pump's operating point and the filter as drawn (13 kOhm, 40 pF, 1.2 pF). The density is integrated from 10 kHz to 100 MHz and divided by 2 pi times 4.0 GHz.
 
 The oscillator's impulse sensitivity comes from one transient. It starts the tank near its full amplitude and then kicks the tank (differentially), the positive drain and the tail, eight times each at different phases. Each node's kicks alternate in sign, and the phase step at each kick is fitted as a Fourier series that follows the charge, beside an offset that does not (see the failure note "Phase offset at every kick"). The tank and the tail see stationary noise, taken as the short-circuit noise current of the network at that node from `.noise`. For the tank the pair is held off by grounding its gate bias, with the tail at the lock code (see "Tank noise deck finds no operating point at tail code 0"). The pair's noise follows the cycle, so a copy of one half of the pair is biased at 16 points of the cycle, read from the same transient, and the density at 1 GHz is taken as its white part. The flicker part reaches the phase only through the mean of the drain's sensitivity.
+
+The edge noise deck (benches/noise_edges.sp) takes each gate that an edge passes through on its way to the pump, with the sizes that pfd.spice gives it, and holds its switching input at its own trip point by a noiseless 1 GOhm from its output. The noise source reaches the input through 1 F, so that above 1 kHz the gate is open loop at the bias point it crosses on the edge, and copies of the gates that load it in the detector hang on its output. The first divider's input amplifier biases itself, so it is run whole from a drain stand-in. The slope of every gate's input edge comes from the detector's transient at lock, read where it crosses that gate's trip point, and the drain's slope is 2 pi f a from the kick run's drain swing.
+
+Each gate's output noise is referred to its input through its low-frequency gain (the divider's through its gain at 4 GHz, because its input is coupled through a capacitor whose pole lies near 40 MHz) and divided by the slope squared. The edge samples that noise once a reference period. Below half the reference frequency it moves the crossing directly, and what lies above, band-limited by the gate's own response, folds into a white floor of twice its variance over the reference frequency. The timing noise reaches the output as the reference's does, through G/(1 + G) and times (2 pi 4.0 GHz) squared. The detector's reset path is left out, because it ends both pulses together and moves no net charge, and so are the second divider, div8 and the first divider's latches, whose inputs are full-swing edges of 20 to 50 ps. The reference's own source lies outside Benco.
 
 The oscillator's pushing comes from five more runs without kicks, which go in parallel: one as in lock, and one each with vdd_osc 20 mV higher, the drain loads' pin supply (vdd_div) 100 mV higher, vdd_clk 50 mV higher and vgate 10 mV higher. Each offset is held from the operating point on, and the frequencies are compared over 12 to 24 ns. The bank bias and the varactor wells follow vdd_osc with time constants of 3 to 5 ns, so a step read within a few nanoseconds gives the wrong figure (see "Pushing read across a supply step too soon"). The kick run still steps the three supplies at its end, and the budgets print those figures beside the held ones.
 
@@ -48,36 +60,41 @@ The pushing phasors are added, turned into phase at 1 MHz and high-passed by |1/
 
 ## Results
 
-All figures come from the schematic at tt, through `make budgets` with the code of commit cc0ba05 (run on a copy of the tree) and the header and netlist of the model bench's sign-off run (`signoff sim signoff/benco.toml model --corner tt`, commit cd090d2) and that run's fit: coarse 6, fine 4, tail code 40, Kvco 91.34 MHz/V, vctrl 0.745 V at lock, Icp 196.5 uA, R 13 kOhm, C1 40.01 pF and C2 1.224 pF. The run took 832 s. The oscillator ran at 4.010 GHz with a tank amplitude of 1.96 V and a tail current of 11.3 mA, the reset pulse lasted 305 ps, and the loop's unity-gain frequency was 1.157 MHz with 67.1 degrees of phase margin.
+All figures come from the schematic at tt, from the model bench's run `signoff sim signoff/benco.toml model --corner tt` on the code of commit 801c4e9 (the run preceded only that commit's new launch order), with the fit of that run: coarse 6, fine 4, tail code 34 (where the lock from reset ends), Kvco 92.17 MHz/V, vctrl 0.766 V at lock, Icp 196.6 uA, R 13 kOhm, C1 40.01 pF and C2 1.224 pF. The oscillator ran at 4.012 GHz with a tank amplitude of 1.66 V and a tail current of 9.18 mA, the reset pulse lasted 305 ps, and the loop's unity-gain frequency was 1.168 MHz with 67.2 degrees of phase margin.
+
+The bench took 21.2 minutes and 60.8 core-minutes of ngspice, while other benches held seven of the machine's eight slots: 5.8 minutes for the fit and 15.4 for the budgets, of which the kick run took 11.5 and the noise sources deck waited 3 for a slot. On an idle machine the fit takes about 3 minutes and the kick run about 7 (CI run of f5b16dc), so the bench should take about 11, but that was not run here.
 
 | Jitter source | fs rms | Share of the variance (%) |
 |---|---|---|
-| Oscillator | 850 | 70.8 |
-| Detector and pump | 443 | 19.2 |
-| Gate bias | 312 | 9.5 |
-| Filter | 63 | 0.4 |
-| Regulator | 34 | 0.1 |
-| Total (estimate) | 1011 | |
+| Oscillator | 723 | 75.4 |
+| Detector and pump | 396 | 22.6 |
+| Filter | 63 | 0.58 |
+| Gate bias | 61 | 0.53 |
+| Regulator | 57 | 0.48 |
+| Divider | 45 | 0.30 |
+| Detector's gates | 26 | 0.10 |
+| Reference buffer | 8 | 0.01 |
+| Total (estimate) | 832 | |
 
-Of the oscillator's 850 fs, the pair gives 849, the tank 45 and the tail 20. The gate bias term is the noise at vgate from the bias block and the replica amplifier (63 nV/sqrt(Hz) at 1 MHz), through the oscillator's pushing by vgate of -78.6 MHz/V. The specification's limit is 1.5 ps and its stretch 1.2 ps. The pair's share has grown from 280 fs in the previous record (commit 634d71a), with the replica gate bias and the detector and dividers on the drains, and the loop is slower than then (1.157 against 1.41 MHz), so it filters less of the oscillator. The pump's operating point gives 237.8 uA against the model's 196.5 uA, and with it the budget would have read 1.38 MHz and a lower jitter.
+Of the oscillator's 723 fs, the pair gives 721, the tank 38 and the tail 22. The gate bias term is the noise at vgate from the bias block and the replica amplifier, through the oscillator's pushing by vgate of +15.9 MHz/V at tail code 34 (against -78.6 MHz/V at code 40 in the previous record, commit cc0ba05, whose total was 1011 fs). The specification's limit is 1.5 ps and its stretch 1.2 ps. The reference buffer, the detector's gates and the first divider give 53 fs together, against the 150 fs that the architecture's jitter budget allows them. Most of the divider's share is flicker of its self-biased input amplifier, which moves its trip point against the drain's slow sine.
 
 ![Closed-loop phase noise by source](noise_phase_noise.png)
 
 The figure is drawn by lib/noise_budget.py from the run above, an estimate on the schematic.
 
-The model bench at tt in this tree (commit 83c7110, `signoff sim signoff/benco.toml model --corner tt`) got through its fit, the kick run, the noise sources and the tank deck, and then ran out of its 30 minutes while its pushing runs waited for ngspice slots. Its fit took 16 minutes and the budgets need about 14 more on a quiet machine. Its kick run, from the same header, netlist and deck parameters, found 4.0098 GHz and a tank amplitude of 1.99 V against 4.0103 GHz and 1.96 V here, so the kick run repeats to about 1% in amplitude between the sign-off environment and a hand run.
-
 | Ripple path | Sensitivity | Transfer at 1 MHz | ps peak to peak |
 |---|---|---|---|
-| Oscillator pushing | -28.2 MHz/V on vdd_osc, -0.65 MHz/V on vdd_div, -1.01 MHz/V on vdd_clk, -78.6 MHz/V on vgate | ldo A -50.4 dB, ldo B -41.2 dB, vgate -36.2 dB, 1.46 MHz/V from the pin in all, loop high-pass 0.84 | 2.93 |
-| First divider delay | -224 ps/V | the pin, loop low-pass 0.98 | 13.23 |
-| Second divider delay | -111 ps/V | ldo B, loop low-pass | 0.06 |
-| Buffer delay | -193 ps/V | ldo B | 0.10 |
-| Total | | | 16.3 |
+| Oscillator pushing | -47.1 MHz/V on vdd_osc, -0.72 MHz/V on vdd_div, -2.01 MHz/V on vdd_clk, +15.9 MHz/V on vgate | ldo A -53.4 dB, ldo B -43.1 dB, vgate -36.1 dB, 0.84 MHz/V from the pin in all, loop high-pass 0.83 | 1.66 |
+| First divider delay | -228.5 ps/V | the pin, loop low-pass 0.99 | 13.53 |
+| Second divider delay | -111.3 ps/V | ldo B, loop low-pass | 0.05 |
+| Buffer delay | -211.3 ps/V | ldo B | 0.09 |
+| Total | | | 15.33 |
 
-The steps at the end of the kick run read +31.4, -4.75 and -4.0 MHz/V for vdd_osc, vdd_div and vdd_clk, against the held offsets' -28.2, -0.65 and -1.01 MHz/V. Before the change the oscillator term was 8.1 ps. Of the 1.46 MHz/V that reaches the oscillator from the pin, 1.22 MHz/V comes through vgate, so the replica amplifier's rejection sets most of the oscillator term.
+The steps at the end of the kick run read +25.5, -3.69 and -6.58 MHz/V for vdd_osc, vdd_div and vdd_clk, against the held offsets' -47.1, -0.72 and -2.01 MHz/V.
 
-The ripple row is not met (limit 8 ps). Nearly all of it is the first divider's delay, which follows the pin by 224 ps/V (see the failure note "First divider's delay follows vdd"). Without it the total would be 3.1 ps. The oscillator's pushing through ldo A is small, because ldo A rejects the pin by 50.4 dB at 1 MHz.
+The ripple row is not met (limit 8 ps). Nearly all of it is the first divider's delay, which follows the pin by 228.5 ps/V (see the failure note "First divider's delay follows vdd"). Without it the total would be 1.8 ps.
+
+The buffer term was 2.01 ps in the CI run of f5b16dc, from a slope of 4792 ps/V. That slope was a measurement error and not the buffer. The new outbuf's delay in the delay deck is only 12.7 ps from the drain's mean to half of vdd_clk, and with vdd_clk 50 mV higher its output edge moved ahead of its input edge and was paired with the input edge one drain period earlier (see the failure note "Buffer delay slope read across a whole period"). Delay changes are now taken within half the input's period, and the buffer's slope reads -211.3 ps/V, near the -193 ps/V of the earlier buffer.
 
 The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make ripple-buffer`, after `make model`) checks the buffer term. It runs the bias block and ldo B with the buffer and a 2.5 mA load for the rest of the clock domain, drives the buffer with the drain stand-ins at the levels of the kick run, and fits a 1 MHz sine to the buffer's delay and to vdd_clk from 100 ns on.
 
@@ -93,5 +110,5 @@ tests/faults/iref_resistor_length.patch draws the bias block's current-setting r
 
 ## What is not included
 
-- The noise of the reference buffer, the detector's own gates and the dividers. The plan gives this path 150 fs.
+- The detector's reset path, the second divider, div8 and the first divider's latches (see Jitter).
 - Correlation between the terms of the ripple budget, which are added in magnitude.
