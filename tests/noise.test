@@ -173,6 +173,48 @@ test delay-change-period "a period of zero fails" -body {
     ripple::delay_change 8e-12 9e-12 0
 } -returnCodes error -match glob -result "*positive*"
 
+# Edge noise deck against the detector
+proc gate_sizes {text name {keys {wn wp l}}} {
+    if {![regexp -line -nocase "^\\s*$name\\s+(.*)$" $text -> rest]} {
+        error "no instance $name"
+    }
+    set sizes {}
+    foreach key $keys {
+        if {[regexp -nocase "(?:^|\\s)$key=(\\S+)" $rest -> value]} {
+            lappend sizes $key=$value
+        }
+    }
+    return $sizes
+}
+
+proc edge_deck_mismatches {deck pfd} {
+    set pairs {
+        xref1 xref1 {wn wp l} xref2 xref2 {wn wp l} xset xsets {wn wp} xq xq {wn wp}
+        xqb xqb {wn wp} xdrive xi1 {wn wp l} xup xdrvup {wn wp} xdn xdrvdn {wn wp}
+    }
+    set found {}
+    foreach {copy original keys} $pairs {
+        if {[gate_sizes $deck $copy $keys] ne [gate_sizes $pfd $original $keys]} {
+            lappend found $copy
+        }
+    }
+    return $found
+}
+
+test edge-deck-sizes "every gate in the edge noise deck has the detector's sizes" -body {
+    edge_deck_mismatches [read_file [file join $here .. benches noise_edges.sp]] [read_file [file join $here .. cells pfd.spice]]
+} -result {}
+
+test edge-deck-sizes-changed "a detector gate resized without its copy is caught" -body {
+    set pfd [string map {"xref2 refn ckr vdd_clk vss pfd_inv wn=2 wp=4" "xref2 refn ckr vdd_clk vss pfd_inv wn=3 wp=6"} \
+        [read_file [file join $here .. cells pfd.spice]]]
+    edge_deck_mismatches [read_file [file join $here .. benches noise_edges.sp]] $pfd
+} -result xref2
+
+test edge-deck-sizes-missing "a gate missing from the detector fails" -body {
+    edge_deck_mismatches [read_file [file join $here .. benches noise_edges.sp]] "* empty\n"
+} -returnCodes error -match glob -result "*no instance*"
+
 # Background runs
 test await-unknown "waiting for a deck that was never started fails" -body {
     noise::await [file join $scratch never.sp]

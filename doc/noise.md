@@ -6,7 +6,7 @@ The Tcl procedures `noise::budget` (lib/noise.tcl) and `ripple::budget` (lib/rip
 
 `ripple::start`, which the model bench calls before both budgets, starts every run that needs no other run's result at once, each in its own folder and slot: the kick run, the five pushing runs, the tank deck, the detector's transient, the edge noise deck and the regulators' AC run. The noise sources deck and the delay deck need the kick run's bias points and drain levels, so they start as soon as it ends. The kick run is the longest (about 7 minutes with the machine nearly idle in the CI run of f5b16dc, 11.5 with every slot busy) and sets the budgets' wall time, so the model bench at tt needs its own fit (about 3 minutes) plus about 8 minutes. The budgets take the tail code that the model bench's lock from reset ends at (34 at tt), not the default code 40.
 
-ngspice's trtol option does not shorten the kick run, because its time step is held by the 2 ps maximum and not by the truncation error. With trtol=30 and the same reltol and maximum step, the kick run at tt (coarse 6, fine 4, tail code 34, vctrl 0.745 V, schematic, this tree's netlist) took 10.0 minutes against 10.3 without it, on a busy machine, and moved the drain's impulse sensitivity by 0.5%, so the budgets do not use it. Ending the kick run before its supply steps would save a sixth of it, but the last stretch of edges then changes and the tank's sensitivity moves by 11%, so the steps stay.
+ngspice's trtol option does not shorten the kick run, because its time step is held by the 2 ps maximum and not by the truncation error. With trtol=30 and the same reltol and maximum step, the kick run at tt (coarse 6, fine 4, tail code 34, vctrl 0.745 V, schematic, this tree's netlist) took 10.0 minutes against 10.3 without it, on a busy machine, and moved the drain's impulse sensitivity by 0.5%, so the budgets do not use it. Ending the kick run before its supply steps would save a sixth of it, but the last stretch of edges then changes and the tank's sensitivity moves by 11%, so the steps stay. Reading the pushing runs over 8 to 16 ns instead of 12 to 24 ns would save a third of their time, but in the run under Results it moves the pushing by vgate from +15.9 to +20.4 MHz/V and by vdd_clk from -2.01 to -1.45 MHz/V, so the runs keep their length. The same comparison shows that the pushing by vgate at tail code 34 is known to about 30% only, which could move the gate bias term of the jitter by up to about 20 fs and the total by about 2 fs.
 
 The model bench calls both budgets at tt after its own fit. To run them alone, use `make budgets`, which takes the header and netlist that `signoff sim signoff/benco.toml model --corner tt` last wrote in your tree (or HEADER and NETLIST), and either runs `osc::fit` or takes the model bench's fit from FIT:
 
