@@ -4,7 +4,7 @@ Benco's integrated jitter and its jitter under supply ripple are budgets built f
 
 The Tcl procedures `noise::budget` (lib/noise.tcl) and `ripple::budget` (lib/ripple.tcl) run the decks, and both take the same arguments: a run folder, the corner's header and netlist, and the fit that the model bench makes (coarse, fine and tail codes, Kvco, the lock voltage, and the pump current and filter it measured). `noise::budget` also takes the path of the figure to draw and the name of the run. Each returns a dictionary of figures (jitter_ps and ripple_pp_ps, with their terms). The oscillator's runs and the pump's noise run are kept in memory, so the second budget in one bench reuses them. The decks are plain ngspice files under benches/, and the procedures only set their `.param` lines and point their includes at the corner's files, so you can open a deck in a run folder and run it by hand. Every run takes one of the machine's ngspice slots through lib/wave.tcl.
 
-`ripple::start`, which the model bench calls before both budgets, starts every run that needs no other run's result at once, each in its own folder and slot: the kick run, the five pushing runs, the tank deck, the detector's transient, the edge noise deck and the regulators' AC run. The noise sources deck and the delay deck need the kick run's bias points and drain levels, so they start as soon as it ends. The kick run is the longest (about 7 minutes with the machine nearly idle in the CI run of f5b16dc, 11.5 with every slot busy) and sets the budgets' wall time, so the model bench at tt needs its own fit (about 3 minutes) plus about 8 minutes. The budgets take the tail code that the model bench's lock from reset ends at (34 at tt), not the default code 40.
+`ripple::start`, which the model bench calls before both budgets, starts every run that needs no other run's result at once, each in its own folder and slot: the kick run, the five pushing runs, the tank deck, the detector's transient, the edge noise deck and the regulators' AC run. The noise sources deck and the delay deck need the kick run's bias points and drain levels, so they start as soon as it ends. The kick run is the longest (about 7 minutes with the machine nearly idle in the CI run of f5b16dc, 9.8 to 11.5 with other benches running) and sets the budgets' wall time, so the model bench at tt needs its own fit (about 3 minutes) plus about 8 minutes. The budgets take the tail code that the model bench's lock from reset ends at (34 at tt), not the default code 40.
 
 ngspice's trtol option does not shorten the kick run, because its time step is held by the 2 ps maximum and not by the truncation error. With trtol=30 and the same reltol and maximum step, the kick run at tt (coarse 6, fine 4, tail code 34, vctrl 0.745 V, schematic, this tree's netlist) took 10.0 minutes against 10.3 without it, on a busy machine, and moved the drain's impulse sensitivity by 0.5%, so the budgets do not use it. Ending the kick run before its supply steps would save a sixth of it, but the last stretch of edges then changes and the tank's sensitivity moves by 11%, so the steps stay. Reading the pushing runs over 8 to 16 ns instead of 12 to 24 ns would save a third of their time, but in the run under Results it moves the pushing by vgate from +15.9 to +20.4 MHz/V and by vdd_clk from -2.01 to -1.45 MHz/V, so the runs keep their length. The same comparison shows that the pushing by vgate at tail code 34 is known to about 30% only, which could move the gate bias term of the jitter by up to about 20 fs and the total by about 2 fs.
 
@@ -60,9 +60,9 @@ The pushing phasors are added, turned into phase at 1 MHz and high-passed by |1/
 
 ## Results
 
-All figures come from the schematic at tt, from the model bench's run `signoff sim signoff/benco.toml model --corner tt` on the code of commit 801c4e9 (the run preceded only that commit's new launch order), with the fit of that run: coarse 6, fine 4, tail code 34 (where the lock from reset ends), Kvco 92.17 MHz/V, vctrl 0.766 V at lock, Icp 196.6 uA, R 13 kOhm, C1 40.01 pF and C2 1.224 pF. The oscillator ran at 4.012 GHz with a tank amplitude of 1.66 V and a tail current of 9.18 mA, the reset pulse lasted 305 ps, and the loop's unity-gain frequency was 1.168 MHz with 67.2 degrees of phase margin.
+All figures come from the schematic at tt, from the model bench's run `signoff sim signoff/benco.toml model --corner tt` at commit 37906b7, with the fit of that run: coarse 6, fine 4, tail code 34 (where the lock from reset ends), Kvco 92.17 MHz/V, vctrl 0.766 V at lock, Icp 196.6 uA, R 13 kOhm, C1 40.01 pF and C2 1.224 pF. The oscillator ran at 4.012 GHz with a tank amplitude of 1.66 V and a tail current of 9.18 mA, the reset pulse lasted 305 ps, and the loop's unity-gain frequency was 1.168 MHz with 67.2 degrees of phase margin.
 
-The bench took 21.2 minutes and 60.8 core-minutes of ngspice, while other benches held seven of the machine's eight slots: 5.8 minutes for the fit and 15.4 for the budgets, of which the kick run took 11.5 and the noise sources deck waited 3 for a slot. On an idle machine the fit takes about 3 minutes and the kick run about 7 (CI run of f5b16dc), so the bench should take about 11, but that was not run here.
+The bench took 15.0 minutes and 53.0 core-minutes of ngspice, with other benches running beside it (load average 6 to 8 on the 8 cores): 4.6 minutes for the fit, 9.8 for the kick run and 0.6 after it. An earlier run of the same code with every other slot busy took 21.2 minutes (60.8 core-minutes) and gave the same figures. On an idle machine the fit takes about 3 minutes and the kick run about 7 (CI run of f5b16dc), so the bench should take about 11, but no idle run was made.
 
 | Jitter source | fs rms | Share of the variance (%) |
 |---|---|---|
@@ -106,7 +106,7 @@ The buffer's delay follows vdd_clk at the rate of the delay deck, but vdd_clk ca
 
 ## Planted fault
 
-tests/faults/iref_resistor_length.patch draws the bias block's current-setting resistor ten times too long. On a copy of the tree at commit c63a648 with the patch applied, the noise bench at tt gave Icp of 21.1 uA, a unity-gain frequency of 0.24 MHz and an integrated jitter of 1.63 ps (oscillator 1459 fs, pump 684 fs), above the 1.5 ps limit. The first choice, the same resistor drawn from the extra-high sheet poly, only brought Icp to 28.3 uA and the jitter to 1.35 ps, so it was not kept.
+tests/faults/iref_resistor_length.patch draws the bias block's current-setting resistor ten times too long. On a copy of the tree with the code of commit 801c4e9 and the patch applied, the model bench at tt (`signoff sim signoff/benco.toml model --corner tt`, schematic, 21.8 minutes) gave Icp of 21.0 uA, a unity-gain frequency of 0.213 MHz with 33 degrees of phase margin and an integrated jitter of 3.89 ps (oscillator 3788 fs, pump 681 fs), above the 1.5 ps limit. The first choice, the same resistor drawn from the extra-high sheet poly, only brought Icp to 28.3 uA and the jitter to 1.35 ps (noise bench at commit c63a648), so it was not kept.
 
 ## What is not included
 
