@@ -100,9 +100,23 @@ ripple-buffer:
 	$(TCLSH) benches/ripple_buffer.tcl
 
 # Transistor power-up run outside CI, recorded in doc/power_up.md
-.PHONY: power-up
-power-up: cosim
+# The repeats take the controller with short counts, so that FINE comes within 4 us.
+POWER_UP_CTRL := build/cosim/power_up_ctrl.vvp build/cosim/power_up_ctrl_short.vvp
+.PHONY: power-up power-up-repeats
+power-up: $(POWER_UP_CTRL)
 	$(TCLSH) benches/power_up.tcl
+
+power-up-repeats: $(POWER_UP_CTRL)
+	$(TCLSH) benches/power_up.tcl --repeats
+
+build/cosim/power_up_ctrl.vvp: benches/power_up_ctrl.sv $(wildcard rtl/*.sv)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s power_up_ctrl $^
+
+build/cosim/power_up_ctrl_short.vvp: benches/power_up_ctrl.sv $(wildcard rtl/*.sv)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s power_up_ctrl -Ppower_up_ctrl.SOFTSTART_CYCLES=125 \
+		-Ppower_up_ctrl.SETTLE_CYCLES=4 -Ppower_up_ctrl.COARSE_WINDOW=16 -Ppower_up_ctrl.FINE_WINDOW=32 $^
 
 # Each block's shortest bench at the crossings, outside CI, recorded in doc/crossings.md
 .PHONY: crossings

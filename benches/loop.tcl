@@ -209,9 +209,12 @@ vsupply_b vdd_b 0 {vdd}
 $ref_line
 rref_source ref_source ref 50
 
-xtop ref clk_p clk_n clk cnt_clk pe c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 hold cp_en ldo_en vdd vdd_a vdd_b 0 benco
+xtop ref clk_p clk_n clk cnt_clk rst_pin rst_n amp_hi pe c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 hold cp_en ldo_en vdd vdd_a vdd_b 0 benco
 cload_p clk_p 0 250f
 cload_n clk_n 0 250f
+xload_rst_n rst_n 0 0 vdd vdd rst_n_ctrl sky130_fd_sc_hd__buf_2
+xload_amp_hi amp_hi 0 0 vdd vdd amp_hi_ctrl sky130_fd_sc_hd__buf_2
+[code_line rst_pin "{vdd}"]
 [join $lines \n]
 [code_line hold 0]
 [code_line ldo_en "{vdd}"]

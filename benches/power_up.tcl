@@ -13,10 +13,22 @@ proc say {text} {
 
 set run_dir [file join $root build power_up]
 set deck [file join $root benches power_up.sp]
-set vvp [file join $root build cosim model_ctrl.vvp]
-set cases {{tt 25 1.8} {ss 125 1.71} {ff -40 1.89}}
+set cosim [file join $root build cosim]
+set cases {{tt 25 1.8 ramp} {ss 125 1.71 ramp} {ff -40 1.89 ramp}}
+set repeats {{tt 25 1.8 pulse} {tt 25 1.8 restart}}
 set ramp 10e-6
 set t_stop 13e-6
+
+# Repeats of design review F2, from steady state at the full supply
+# The reset pin is held low until t_release, and the event falls in FINE. The controller's short
+# counts put FINE from about 4.0 to 5.8 us.
+set t_release 0.5e-6
+set t_event 4.8e-6
+set pulse_width 0.2e-6
+set restart_width 24e-9
+set repeat_stop 5.8e-6
+set fine_state 3
+set softstart_state 1
 set r_source 1
 set l_source 1e-9
 set period 8e-9
@@ -25,8 +37,10 @@ set clk_edges 4
 set vdd_clk_target 1.60
 set vref_target 0.80
 
-if {![file exists $vvp]} {
-    error "$vvp is missing, run make cosim first"
+foreach name {power_up_ctrl power_up_ctrl_short} {
+    if {![file exists [file join $cosim $name.vvp]]} {
+        error "[file join $cosim $name.vvp] is missing, run make power-up"
+    }
 }
 
 # Gather every cell, the top level last
@@ -116,6 +130,115 @@ proc measure {row dir} {
     return $row
 }
 
+# Measure one finished repeat
+proc measure_repeat {row dir} {
+    global clk_period vdd_clk_target vref_target t_event pulse_width repeat_stop fine_state softstart_state
+    set vdd [dict get $row vdd]
+    set kind [dict get $row kind]
+    set half [expr {$vdd / 2}]
+    set waves [wave::read [file join $dir power_up.txt]]
+    set t [dict get $waves time]
+    set bits [list [dict get $waves v(state2)] [dict get $waves v(state1)] [dict get $waves v(state0)]]
+    set from [expr {$t_event - 0.5e-6}]
+    set end [lindex $t end]
+    if {$end < 0.999 * $repeat_stop} {
+        dict lappend row failures [format "the run ends at %.3f us" [expr {$end * 1e6}]]
+        return $row
+    }
+
+    # State where the event falls
+    dict set row state [power_up::state_at $t $bits 0.9 [expr {$t_event - 1e-9}]]
+    say "  state [dict get $row state] at the event"
+    if {[dict get $row state] != $fine_state} {
+        dict lappend row failures "the event falls in state [dict get $row state], not FINE"
+    }
+
+    # Reset and enable edges, and the return to SOFTSTART
+    if {$kind eq "pulse"} {
+        set release [expr {$t_event + $pulse_width}]
+        set steps [list \
+            rst_n.fall {power_up::crossing_after $t [dict get $waves v(rst_n)] $half fall $t_event} \
+            ldo_en.fall {power_up::crossing_after $t [dict get $waves v(ldo_en)] $half fall $t_event} \
+            rst_n.rise {power_up::crossing_after $t [dict get $waves v(rst_n)] $half rise $release} \
+            ldo_en.rise {power_up::crossing_after $t [dict get $waves v(ldo_en)] $half rise $release} \
+            softstart {power_up::state_entry $t $bits 0.9 $softstart_state $release 50e-9}]
+    } else {
+        set steps [list softstart {power_up::state_entry $t $bits 0.9 $softstart_state $t_event 50e-9}]
+    }
+    foreach {key script} $steps {
+        if {[catch $script time]} {
+            dict lappend row failures "$key: $time"
+            say "  $key: $time"
+            continue
+        }
+        dict set row $key $time
+        say [format "  %s at %.3f us" $key [expr {$time * 1e6}]]
+    }
+    if {$kind eq "restart"} {
+        lassign [wave::extremes $t [dict get $waves v(ldo_en)] $from $end] low high
+        dict set row ldo_en.low $low
+        say [format "  ldo_en at least %.3f V from %.2f us" $low [expr {$from * 1e6}]]
+        if {$low < $half} {
+            dict lappend row failures [format "ldo_en falls to %.3f V after the restart" $low]
+        }
+    }
+
+    # Clock and supplies through the event
+    if {[catch {power_up::period_range $t [dict get $waves v(clk)] [dict get $waves v(vdd)] $from $end} range]} {
+        dict lappend row failures "clk: $range"
+    } else {
+        lassign $range shortest longest
+        dict set row clk.shortest $shortest
+        dict set row clk.longest $longest
+        say [format "  clk periods %.2f to %.2f ns" [expr {$shortest * 1e9}] [expr {$longest * 1e9}]]
+        if {abs($shortest - $clk_period) > 0.1 * $clk_period || abs($longest - $clk_period) > 0.1 * $clk_period} {
+            dict lappend row failures "clk misses its period through the event"
+        }
+    }
+    foreach {vector target tolerance} [list vref $vref_target 0.03 vdd_clk $vdd_clk_target 0.05] {
+        lassign [wave::extremes $t [dict get $waves v($vector)] $from $end] low high
+        dict set row $vector.low $low
+        dict set row $vector.high $high
+        say [format "  %s %.4f to %.4f V" $vector $low $high]
+        if {$low < (1 - $tolerance) * $target || $high > (1 + $tolerance) * $target} {
+            dict lappend row failures "$vector leaves its band through the event"
+        }
+    }
+    dict set row vdd_osc.event [wave::at $t [dict get $waves v(vdd_osc)] $t_event]
+    dict set row vdd_osc [lindex [dict get $waves v(vdd_osc)] end]
+    foreach failure [dict get $row failures] {
+        say "  failure: $failure"
+    }
+    return $row
+}
+
+# Stimulus of a run: the supply, the reset pin's test input and the restart request
+proc stimulus {path kind vdd} {
+    global ramp t_release t_event pulse_width restart_width
+    set edge 100e-12
+    if {$kind eq "ramp"} {
+        set lines [list "vsupply supply 0 pwl(0 0 $ramp $vdd)" "vpin pin_source 0 pwl(0 0 $ramp $vdd)" \
+            "vrestart restart 0 0"]
+    } else {
+        set pin [list 0 0 $t_release 0 [expr {$t_release + $edge}] $vdd]
+        set restart 0
+        if {$kind eq "pulse"} {
+            lappend pin $t_event $vdd [expr {$t_event + $edge}] 0 \
+                [expr {$t_event + $pulse_width}] 0 [expr {$t_event + $pulse_width + $edge}] $vdd
+        } elseif {$kind eq "restart"} {
+            set restart "pwl(0 0 $t_event 0 [expr {$t_event + $edge}] $vdd [expr {$t_event + $restart_width}] $vdd\
+ [expr {$t_event + $restart_width + $edge}] 0)"
+        } else {
+            error "stimulus: no run kind '$kind'"
+        }
+        set lines [list "vsupply supply 0 $vdd" "vpin pin_source 0 pwl([join [lmap value $pin {format %.6g $value}]])" \
+            "vrestart restart 0 $restart"]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
 # Format a time in us or a voltage, or a dash where it is missing
 proc show {row key scale format} {
     if {![dict exists $row $key]} {
@@ -136,13 +259,28 @@ proc source_commit {} {
     return $commit
 }
 
-# Write the record, with a row for every corner
+# Commits of some rows, for the record
+proc commits {rows} {
+    return [join [lsort -unique [lmap row $rows {dict get $row commit}]] {, }]
+}
+
+# Write the record, with a row for every run
 proc write_record {results} {
     global root ramp r_source l_source period t_stop clk_period clk_edges vdd_clk_target vref_target
+    global t_release t_event pulse_width restart_width repeat_stop
+    set ramps {}
+    set repeats {}
+    foreach row $results {
+        if {[dict get $row kind] eq "ramp"} {
+            lappend ramps $row
+        } else {
+            lappend repeats $row
+        }
+    }
     set handle [open [file join $root doc power_up.md] w]
     puts $handle "# Power-up
 
-<!-- Written by benches/power_up.tcl (make power-up). Edit the script, not this page. -->
+<!-- Written by benches/power_up.tcl (make power-up and make power-up-repeats). Edit the script, not this page. -->
 
 At power-up the controller's clock (clk) comes from div2_static, a static divider on vdd that halves the
 reference, while ldo B (vdd_clk) and the bias block (vref) start by themselves. The controller raises ldo_en,
@@ -150,37 +288,47 @@ which soft-starts ldo A and the oscillator, once its reset is released and it ha
 run shows that clk toggles before ldo_en rises, so the controller never waits on a supply that it enables
 itself, and that vref and vdd_clk have settled by the time ldo_en rises.
 
-The bias block cannot run until vdd covers the source-gate voltage of its PMOS mirrors, 1.2 to 1.4 V, so its
-core starts near 1.25 V at ss, 125 C and near the top of the ramp at tt and ff. A kick on the core's mirror gate
-turns the core on as soon as the beta multiplier runs, and a replica string with four times the current drives
-the filter capacitors of vref, vmid and vtail for about 4 us, after which the output filters take over.
+The bias block cannot run until vdd covers the source-gate voltage of its PMOS mirrors, 1.2 to 1.4 V. A
+low-Vt sense device turns its core on as soon as the beta multiplier can run, and a replica string with four
+times the current drives the filter capacitors of vref, vmid and vtail for about 4 us, after which the output
+filters take over.
 
-The controller's reset (rst_n) comes from the reset pin (rst_pin) through the power_good cell, which holds it
-low until vdd_clk has stayed above 1.92 times vref (about 1.54 V, 96% of ldo B's output) for about 0.7 us. The
-power-on RC of this run releases rst_pin earlier at tt and ff, where its resistor is lower, than ldo B comes up,
-so without the cell ldo_en would rise while vdd_clk is still below its band.
+The controller's reset (rst_n) comes from the top level's reset pin (rst_pin) through the power_good cell, which
+holds it low until vdd_clk has stayed above 1.92 times vref (about 1.54 V, 96% of ldo B's output) for about
+0.7 us. Once vdd_clk is good, rst_n follows rst_pin within a few gate delays. The power-on RC of this run
+releases rst_pin earlier at tt and ff, where its resistor is lower, than ldo B comes up, so without the cell
+ldo_en would rise while vdd_clk is still below its band.
+
+The repeats of design review F2 start from steady state at the full supply and pulse the reset pin, or set
+the restart bit, while the controller is in FINE. A reset pulse clears the controller, so ldo_en falls and
+ldo A discharges vdd_osc, and the sequence starts again at SOFTSTART when the pin is released. The restart bit
+sends the controller to SOFTSTART with ldo_en held high. In both, clk must keep its period and vref and vdd_clk
+must stay in their bands, because neither depends on the controller.
 
 ## Running it
 
-Run `make power-up`. The target compiles the controller for Icarus and runs benches/power_up.tcl, which runs the
-deck benches/power_up.sp at each corner below, one after the other, in build/power_up/, and rewrites this page
-after each corner. The run stays outside CI. `tclsh benches/power_up.tcl --record` measures the run folders
-again and rewrites the page without running ngspice, and lists a corner without a finished run as a failure.
-To repeat a corner by hand, run `ngspice -b power_up.sp` in that corner's run folder.
+Run `make power-up` for the corners and `make power-up-repeats` for the repeats. Both targets compile the
+controller for Icarus and run benches/power_up.tcl, which runs the deck benches/power_up.sp once for each row
+below, one after the other, in build/power_up/, and rewrites this page after each run. The runs stay outside CI.
+`tclsh benches/power_up.tcl --record` measures the run folders again and rewrites the page without running
+ngspice, and lists a run without a finished folder as a failure. To repeat a run by hand, run
+`ngspice -b power_up.sp` in its run folder.
 
 ## Setup
 
-The deck holds the schematics of the bias block, ldo A, ldo B, div2_static and power_good from cells/,
-connected as in the top level benco, with power_good between the reset pin and the controller. The controller runs in Icarus through d_cosim with its default parameters and reads its inputs
-at a fixed 0.9 V threshold. clk reaches it through a kit clkbuf_4 on vdd, and ldo_en leaves it through a kit
-buf_2 on vdd into ldo A's enable. cnt_clk, amp_hi and pe are held low. The SOFTSTART count is not cut short,
-because ldo_en rises as the controller enters SOFTSTART.
+The deck instantiates benco_supply from the top level (cells/benco.spice), which holds ldo A, ldo B,
+div2_static and power_good with their wire loads, and the bias block beside it, all on the vdd pin. The
+controller runs in Icarus through d_cosim in a wrapper (benches/power_up_ctrl.sv) that also brings out its
+state and lets the deck write the restart bit, and it reads its inputs at a fixed 0.9 V threshold. clk reaches
+it through a kit clkbuf_4 on vdd and rst_n through a kit buf_2, and ldo_en leaves it through a kit buf_2 on
+vdd into ldo A's enable. cnt_clk, amp_hi and pe are held low, so the band search counts nothing and runs
+through its steps at their planned length.
 
 The oscillator, the pump, the feedback dividers and the output buffer are left out to keep the run short. With
 the oscillator on ldo A's output, a trial of the first half microsecond ran about three times slower. ldo A holds
-vdd_osc at ground through its discharge device until ldo_en rises. The run ends about a microsecond after
-ldo_en rises, while ldo A's soft start, whose time constant is near 6 us, is still under way (vdd_osc column).
-It therefore ends before the oscillator starts and shows nothing of that start, which the osc bench's
+vdd_osc at ground through its discharge device until ldo_en rises. The corner runs end about a microsecond
+after ldo_en rises, while ldo A's soft start, whose time constant is near 6 us, is still under way (vdd_osc
+column). They therefore end before the oscillator starts and show nothing of that start, which the osc bench's
 start-up margin covers. ldo B carries only its own output capacitor, and iref flows into a kit resistor of
 about 35 kOhm, near the pump's input voltage.
 
@@ -188,9 +336,20 @@ about 35 kOhm, near the pump's input voltage.
 |---|---|
 | vdd pin | ramped from 0 to the corner's supply over [expr {$ramp * 1e6}] us, through $r_source ohm and [expr {$l_source * 1e9}] nH |
 | Reference | [expr {1e-6 / $period}] MHz through 50 ohm with 100 ps edges, swinging to the corner's supply from the start |
-| rst_pin | a kit RC on vdd (res_xhigh_po_0p35, l = 117 um, about 800 kOhm, and a 70 um square cap_mim_m3_1, about 10 pF) into a kit buf_2 on vdd |
-| rst_n | rst_pin through the power_good cell, which holds it low until vdd_clk is good |
+| rst_pin | a kit RC on vdd (res_xhigh_po_0p35, l = 117 um, about 800 kOhm, and a 70 um square cap_mim_m3_1, about 10 pF) and a test input through a kit buf_2, into a kit and2_2 on vdd |
+| rst_n | rst_pin through the top level's power_good cell |
+| Controller | default counts (SOFTSTART 1250 clk cycles) |
 | Run length | [expr {$t_stop * 1e6}] us, time step at most 1 ns, trap integration |
+
+The repeats differ as follows.
+
+| Setting | Value |
+|---|---|
+| vdd pin | at the corner's supply from the DC operating point |
+| Test input | low until [expr {$t_release * 1e6}] us, so that the controller starts from reset; in the pulse run low again from [expr {$t_event * 1e6}] us for [expr {$pulse_width * 1e6}] us |
+| Restart bit | in the restart run, written through the register port with enable and auto_relock for [expr {$restart_width * 1e9}] ns from [expr {$t_event * 1e6}] us |
+| Controller | short counts (SOFTSTART 125 clk cycles, settle 4, windows 16 and 32), which put FINE from about 4.0 to 5.8 us; the states and their order are those of the default counts |
+| Run length | [expr {$repeat_stop * 1e6}] us |
 
 The clock counts as toggling from the first of $clk_edges rising edges through half of vdd that are each
 [expr {$clk_period * 1e9}] ns apart within 10%. rst_pin, rst_n and ldo_en rise where they cross half of the corner's supply.
@@ -198,13 +357,18 @@ vref and vdd_clk count as settled from the time after which they stay within 3% 
 $vdd_clk_target V up to the end of the run. A corner passes when clk toggles before ldo_en rises, vref and
 vdd_clk have settled before it, and they are within those bands when it rises.
 
+A repeat passes when the event falls in FINE, the controller enters SOFTSTART again after it, and from
+0.5 us before the event to the end of the run every clk period lies within 10% of [expr {$clk_period * 1e9}] ns and
+vref and vdd_clk stay within the bands above. The pulse run must also show rst_n and ldo_en falling after the
+pulse starts and rising again after it ends, and the restart run must keep ldo_en above half of the supply.
+
 ## Results
 
-Every figure comes from the schematic, in the runs of `make power-up` at commit [join [lsort -unique [lmap row $results {dict get $row commit}]] {, }].
+Every figure comes from the schematic, in the runs of `make power-up` at commit [commits $ramps].
 
 | Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_pin release | rst_n release | ldo_en rise |
 |---|---|---|---|---|---|---|---|---|"
-    foreach row $results {
+    foreach row $ramps {
         puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
             [dict get $row name] [corner_name $row] \
             [show $row clk 1e6 "%.3f us"] [show $row clk.vdd 1 "%.3f V"] [show $row clk.vdd_clk 1 "%.3f V"] \
@@ -214,23 +378,52 @@ Every figure comes from the schematic, in the runs of `make power-up` at commit 
     puts $handle "
 | Run | vref settled | vdd_clk settled | vref at ldo_en | vdd_clk at ldo_en | vdd_osc at the end | ngspice time | Result |
 |---|---|---|---|---|---|---|---|"
-    set failed 0
-    foreach row $results {
-        if {[llength [dict get $row failures]]} {
-            set verdict "fail"
-            set failed 1
-        } else {
-            set verdict "pass"
-        }
+    foreach row $ramps {
         puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s |" \
             [dict get $row name] [show $row vref.settled 1e6 "%.3f us"] [show $row vdd_clk.settled 1e6 "%.3f us"] \
             [show $row ldo_en.vref 1 "%.4f V"] [show $row ldo_en.vdd_clk 1 "%.3f V"] \
-            [show $row vdd_osc 1 "%.3f V"] [show $row seconds 1 "%.0f s"] $verdict]
+            [show $row vdd_osc 1 "%.3f V"] [show $row seconds 1 "%.0f s"] [verdict $row]]
     }
+    puts $handle "
+The repeats come from the schematic, in the runs of `make power-up-repeats` at commit [commits $repeats]. Times are
+in us from the start of the run, and the event falls at [expr {$t_event * 1e6}] us.
+
+| Run | Corner | State at the event | rst_n falls | ldo_en falls | rst_n rises | ldo_en rises | SOFTSTART from | ldo_en lowest |
+|---|---|---|---|---|---|---|---|---|"
+    foreach row $repeats {
+        puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+            [dict get $row name] [corner_name $row] [state_name $row] \
+            [show $row rst_n.fall 1e6 "%.3f"] [show $row ldo_en.fall 1e6 "%.3f"] \
+            [show $row rst_n.rise 1e6 "%.3f"] [show $row ldo_en.rise 1e6 "%.3f"] \
+            [show $row softstart 1e6 "%.3f"] [show $row ldo_en.low 1 "%.3f V"]]
+    }
+    puts $handle "
+| Run | clk periods | vref | vdd_clk | vdd_osc at the event | vdd_osc at the end | ngspice time | Result |
+|---|---|---|---|---|---|---|---|"
+    foreach row $repeats {
+        set periods none
+        if {[dict exists $row clk.shortest]} {
+            set periods [format "%.2f to %.2f ns" [expr {[dict get $row clk.shortest] * 1e9}] \
+                [expr {[dict get $row clk.longest] * 1e9}]]
+        }
+        set ranges {}
+        foreach vector {vref vdd_clk} {
+            if {[dict exists $row $vector.low]} {
+                lappend ranges [format "%.4f to %.4f V" [dict get $row $vector.low] [dict get $row $vector.high]]
+            } else {
+                lappend ranges none
+            }
+        }
+        puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s |" \
+            [dict get $row name] $periods {*}$ranges [show $row vdd_osc.event 1 "%.3f V"] \
+            [show $row vdd_osc 1 "%.3f V"] [show $row seconds 1 "%.0f s"] [verdict $row]]
+    }
+    set failed 0
     set failures {}
     foreach row $results {
         foreach failure [dict get $row failures] {
             lappend failures "- power_up [dict get $row name]: $failure"
+            set failed 1
         }
     }
     if {[llength $failures]} {
@@ -241,44 +434,76 @@ Every figure comes from the schematic, in the runs of `make power-up` at commit 
     return $failed
 }
 
+# Verdict of a row
+proc verdict {row} {
+    return [expr {[llength [dict get $row failures]] ? "fail" : "pass"}]
+}
+
+# Name of the controller's state at the event
+proc state_name {row} {
+    set names {IDLE SOFTSTART COARSE FINE AMPCAL ACQUIRE LOCKED}
+    if {![dict exists $row state]} {
+        return none
+    }
+    return [lindex $names [dict get $row state]]
+}
+
 # Corner of a row as process, temperature and supply
 proc corner_name {row} {
     return [format "%s, %s C, %s V" [dict get $row process] [dict get $row temp] [dict get $row vdd]]
 }
 
-# Run each corner in turn, or with --record only measure the run folders
-set record_only [expr {"--record" in $argv}]
-set results {}
-foreach case $cases {
-    lassign $case process temp vdd
+# Row of a run before it is measured
+proc new_row {case} {
+    lassign $case process temp vdd kind
     set name [format "%s_%s_%s" $process [string map {- m} $temp] $vdd]
-    set dir [file join $run_dir $name]
-    set row [dict create name $name process $process temp $temp vdd $vdd failures {} commit unknown]
-    if {$record_only && [file exists [file join $dir commit.txt]]} {
-        set handle [open [file join $dir commit.txt] r]
-        dict set row commit [string trim [read $handle]]
-        close $handle
+    if {$kind ne "ramp"} {
+        append name _$kind
     }
-    if {$record_only} {
-        if {![file exists [file join $dir power_up.txt]]} {
-            dict lappend row failures "the run did not finish"
-            lappend results $row
-            continue
-        }
-        if {[file exists [file join $dir seconds.txt]]} {
-            set handle [open [file join $dir seconds.txt] r]
-            dict set row seconds [string trim [read $handle]]
+    return [dict create name $name process $process temp $temp vdd $vdd kind $kind failures {} commit unknown]
+}
+
+# Measure a run of either kind
+proc measure_run {row dir} {
+    if {[dict get $row kind] eq "ramp"} {
+        return [measure $row $dir]
+    }
+    return [measure_repeat $row $dir]
+}
+
+# Measure a run folder left by an earlier run
+proc from_folder {row} {
+    global run_dir
+    set dir [file join $run_dir [dict get $row name]]
+    foreach {key file} {commit commit.txt seconds seconds.txt} {
+        if {[file exists [file join $dir $file]]} {
+            set handle [open [file join $dir $file] r]
+            dict set row $key [string trim [read $handle]]
             close $handle
         }
-        say "measuring $name"
-        lappend results [measure $row $dir]
-        continue
     }
+    if {![file exists [file join $dir power_up.txt]]} {
+        dict lappend row failures "the run did not finish"
+        return $row
+    }
+    say "measuring [dict get $row name]"
+    return [measure_run $row $dir]
+}
 
-    set header [divider::corner_header [file join $run_dir header_$name.spice] $process $temp $vdd]
-    set path [divider::prepare $dir $deck $header $netlist [dict create vdd $vdd ramp $ramp tstop $t_stop \
+# Run one case in its folder and measure it
+proc run_case {row} {
+    global run_dir deck netlist cosim t_stop repeat_stop r_source l_source period
+    set name [dict get $row name]
+    set kind [dict get $row kind]
+    set dir [file join $run_dir $name]
+    set header [divider::corner_header [file join $run_dir header_$name.spice] \
+        [dict get $row process] [dict get $row temp] [dict get $row vdd]]
+    set stop [expr {$kind eq "ramp" ? $t_stop : $repeat_stop}]
+    set path [divider::prepare $dir $deck $header $netlist [dict create vdd [dict get $row vdd] tstop $stop \
         r_source $r_source l_source $l_source period $period]]
-    file copy -force $vvp [file join $dir model_ctrl.vvp]
+    stimulus [file join $dir stimulus.spice] $kind [dict get $row vdd]
+    set vvp [expr {$kind eq "ramp" ? "power_up_ctrl.vvp" : "power_up_ctrl_short.vvp"}]
+    file copy -force [file join $cosim $vvp] [file join $dir power_up_ctrl.vvp]
     file delete [file join $dir power_up.txt] [file join $dir seconds.txt] [file join $dir commit.txt]
     set handle [open [file join $dir commit.txt] w]
     puts $handle [source_commit]
@@ -294,14 +519,39 @@ foreach case $cases {
     if {$status} {
         dict lappend row failures "the run failed: $message"
         say "  [lindex [dict get $row failures] end]"
-    } else {
-        say "  ngspice took [dict get $row seconds] s"
-        set row [measure $row $dir]
+        return $row
     }
-    lappend results $row
-    write_record $results
+    say "  ngspice took [dict get $row seconds] s"
+    return [measure_run $row $dir]
 }
 
-set failed [write_record $results]
+# Run the corners, or with --repeats the repeats, one after the other
+# Every other run is measured from its folder, and --record runs nothing.
+set record_only [expr {"--record" in $argv}]
+set chosen [expr {"--repeats" in $argv ? $repeats : $cases}]
+set rows [dict create]
+set pending {}
+foreach case [concat $cases $repeats] {
+    set row [new_row $case]
+    if {!$record_only && $case in $chosen} {
+        dict lappend row failures "the run has not finished yet"
+        lappend pending $case
+    } else {
+        set row [from_folder $row]
+    }
+    dict set rows [dict get $row name] $row
+}
+set failed 0
+foreach case $pending {
+    set row [run_case [new_row $case]]
+    dict set rows [dict get $row name] $row
+    if {[llength [dict get $row failures]]} {
+        set failed 1
+    }
+    write_record [dict values $rows]
+}
+if {[write_record [dict values $rows]] && $record_only} {
+    set failed 1
+}
 say "finished in [expr {[clock seconds] - $started}] s"
 exit $failed

@@ -13,13 +13,26 @@ cwire_dn dn vss 5f
 cwire_dnb dnb vss 5f
 .ends benco_pump
 
-* Whole PLL
-.subckt benco ref clk_p clk_n clk cnt_clk pe c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 hold cp_en ldo_en vdd vdd_a vdd_b vss
-xpump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd vss benco_pump
-
-* regulators, A soft-started, B on from power-up
+* Regulators, logic clock and reset gate
+* These come up from the vdd pin before the controller raises ldo_en, and the
+* power-up bench runs this group on its own.
+.subckt benco_supply ref clk rst_pin rst_n ldo_en vref vdd_osc vdd_clk vdd vdd_a vdd_b vss
 xldoa vdd_a vdd_osc vref ldo_en vss ldo ratio=1.5
 xldob vdd_b vdd_clk vref vdd vss ldo ratio=2.0
+xdivref ref clk clkb vdd vss div2_static
+xpower_good rst_pin rst_n vdd_clk vref vdd vss power_good
+* estimated wire loads
+cwire_clk clk vss 6f
+cwire_clkb clkb vss 2f
+cwire_rst_pin rst_pin vss 4f
+.ends benco_supply
+
+* Whole PLL
+.subckt benco ref clk_p clk_n clk cnt_clk rst_pin rst_n amp_hi pe c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 hold cp_en ldo_en vdd vdd_a vdd_b vss
+xpump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd vss benco_pump
+
+* regulators, A soft-started, B on from power-up, clk divider and reset gate
+xsupply ref clk rst_pin rst_n ldo_en vref vdd_osc vdd_clk vdd vdd_a vdd_b vss benco_supply
 
 * oscillator
 xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc vss osc_core
@@ -38,8 +51,7 @@ xdummy_load dummy_q vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xdiv2b div2_q div4_q div4_qb vdd_clk vss div2
 xdiv8 div4_q fb vdd_clk vss div8
 
-* logic clocks
-xdivref ref clk clkb vdd vss div2_static
+* feedback count clock
 xdivfb fb cnt_clk cnt_clkb vdd_clk vss div2_keeper
 
 * estimated wire loads
@@ -47,10 +59,7 @@ cwire_vctrl vctrl vss 10f
 cwire_fb fb vss 8f
 cwire_div2 div2_q vss 4f
 cwire_div4 div4_q vss 4f
-cwire_clk clk vss 6f
 cwire_cnt cnt_clk vss 6f
-cwire_clkb clkb vss 2f
 cwire_cntb cnt_clkb vss 2f
-* amp_hi stays internal until the controller is placed here
 cwire_amp_hi amp_hi vss 10f
 .ends benco

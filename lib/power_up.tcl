@@ -5,7 +5,7 @@ if {[namespace which -command ::wave::crossings] eq ""} {
 }
 
 namespace eval power_up {
-    namespace export first_toggle rise_time settle_time
+    namespace export first_toggle rise_time settle_time crossing_after period_range state_at state_entry
 }
 
 # Time of the first rising edge of a clock that then keeps its period
@@ -117,4 +117,119 @@ proc power_up::settle_time {t v target tolerance} {
     set t1 [lindex $t [expr {$i + 1}]]
     set v1 [lindex $v [expr {$i + 1}]]
     return [expr {$t0 + ($t1 - $t0) * ($edge - $value) / ($v1 - $value)}]
+}
+
+# Check that time and value lists match and hold only numbers
+proc power_up::check_samples {caller t args} {
+    if {[llength $t] < 2} {
+        error "power_up::$caller: fewer than two samples"
+    }
+    foreach v $args {
+        if {[llength $v] != [llength $t]} {
+            error "power_up::$caller: time and value differ in length"
+        }
+    }
+    foreach v [list $t {*}$args] {
+        foreach value $v {
+            if {![string is double -strict $value]} {
+                error "power_up::$caller: a sample is not a number"
+            }
+        }
+    }
+}
+
+# First time at or after t0 where v crosses level, edge rise or fall
+proc power_up::crossing_after {t v level edge t0} {
+    check_samples crossing_after $t $v
+    if {$edge ni {rise fall}} {
+        error "power_up::crossing_after: edge must be rise or fall, not $edge"
+    }
+    foreach time [wave::crossings $t $v $level $edge] {
+        if {$time >= $t0} {
+            return $time
+        }
+    }
+    error "power_up::crossing_after: no $edge through $level after [format %.4g $t0] s"
+}
+
+# Shortest and longest step between clock rises from t0 to t1
+# A rise is a crossing of half the local supply. The steps from t0 to the first rise and from
+# the last rise to t1 count as well, so a clock that stops inside the window shows a long step.
+proc power_up::period_range {t v supply t0 t1} {
+    check_samples period_range $t $v $supply
+    if {$t1 <= $t0} {
+        error "power_up::period_range: the window ends before it starts"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        error "power_up::period_range: the window lies outside the samples"
+    }
+    set difference {}
+    foreach value $v level $supply {
+        lappend difference [expr {$value - 0.5 * $level}]
+    }
+    set edges {}
+    foreach time [wave::crossings $t $difference 0.0 rise] {
+        if {$time >= $t0 && $time <= $t1} {
+            lappend edges $time
+        }
+    }
+    if {[llength $edges] < 2} {
+        error "power_up::period_range: fewer than two rises in the window"
+    }
+    set shortest Inf
+    set longest [expr {max([lindex $edges 0] - $t0, $t1 - [lindex $edges end])}]
+    foreach previous [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        set shortest [expr {min($shortest, $next - $previous)}]
+        set longest [expr {max($longest, $next - $previous)}]
+    }
+    return [list $shortest $longest]
+}
+
+# State number at a time, from bit waveforms given most significant first
+# Each bit is read against level, interpolated between samples.
+proc power_up::state_at {t bits level time} {
+    if {[llength $bits] == 0} {
+        error "power_up::state_at: no bits"
+    }
+    check_samples state_at $t {*}$bits
+    if {$time < [lindex $t 0] || $time > [lindex $t end]} {
+        error "power_up::state_at: [format %.4g $time] s lies outside the samples"
+    }
+    set state 0
+    foreach bit $bits {
+        set state [expr {2 * $state + ([wave::at $t $bit $time] > $level)}]
+    }
+    return $state
+}
+
+# First sample time at or after t0 from which the bits hold state for at least hold seconds
+# The hold skips the few picoseconds where the bits change one after the other.
+proc power_up::state_entry {t bits level state t0 hold} {
+    if {[llength $bits] == 0} {
+        error "power_up::state_entry: no bits"
+    }
+    check_samples state_entry $t {*}$bits
+    set start ""
+    set count [llength $t]
+    for {set i 0} {$i < $count} {incr i} {
+        set time [lindex $t $i]
+        if {$time < $t0} {
+            continue
+        }
+        set value 0
+        foreach bit $bits {
+            set value [expr {2 * $value + ([lindex $bit $i] > $level)}]
+        }
+        if {$value != $state} {
+            set start ""
+            continue
+        }
+        if {$start eq ""} {
+            set start $time
+        }
+        if {$time - $start >= $hold} {
+            return $start
+        }
+    }
+    error "power_up::state_entry: state $state is not held for [format %.3g $hold] s after [format %.4g $t0] s"
 }
