@@ -55,6 +55,20 @@ lappend cells benco
 file mkdir $run_dir
 set netlist [divider::cell_netlist [file join $run_dir netlist_cells.spice] $root $cells]
 
+# Evaluate each script of steps in the caller for a time, and keep it or its failure in the row
+proc take_times {row_name steps} {
+    upvar 1 $row_name row
+    foreach {key script} $steps {
+        if {[catch {uplevel 1 $script} time]} {
+            dict lappend row failures "$key: $time"
+            say "  $key: $time"
+            continue
+        }
+        dict set row $key $time
+        say [format "  %s at %.3f us" $key [expr {$time * 1e6}]]
+    }
+}
+
 # Measure one finished run
 proc measure {row dir} {
     global clk_period clk_edges vdd_clk_target vref_target
@@ -64,19 +78,11 @@ proc measure {row dir} {
     set waves [wave::read [file join $dir power_up.txt]]
     set t [dict get $waves time]
     set supply [dict get $waves v(vdd)]
-    foreach {key script} {
+    take_times row {
         clk {power_up::first_toggle $t [dict get $waves v(clk)] $supply $clk_period $clk_edges}
         rst_pin {power_up::rise_time $t [dict get $waves v(rst_pin)] [expr {$vdd / 2}]}
         rst_n {power_up::rise_time $t [dict get $waves v(rst_n)] [expr {$vdd / 2}]}
         ldo_en {power_up::rise_time $t [dict get $waves v(ldo_en)] [expr {$vdd / 2}]}
-    } {
-        if {[catch $script time]} {
-            dict lappend row failures "$key: $time"
-            say "  $key: $time"
-            continue
-        }
-        dict set row $key $time
-        say [format "  %s at %.3f us" $key [expr {$time * 1e6}]]
     }
 
     # Read the supplies at the clock's first edge and at the enable
@@ -147,10 +153,14 @@ proc measure_repeat {row dir} {
     }
 
     # State where the event falls
-    dict set row state [power_up::state_at $t $bits 0.9 [expr {$t_event - 1e-9}]]
-    say "  state [dict get $row state] at the event"
-    if {[dict get $row state] != $fine_state} {
-        dict lappend row failures "the event falls in state [dict get $row state], not FINE"
+    if {[catch {power_up::state_at $t $bits 0.9 [expr {$t_event - 1e-9}]} state]} {
+        dict lappend row failures "state: $state"
+    } else {
+        dict set row state $state
+        say "  state $state at the event"
+        if {$state != $fine_state} {
+            dict lappend row failures "the event falls in state $state, not FINE"
+        }
     }
 
     # Reset and enable edges, and the return to SOFTSTART
@@ -165,15 +175,7 @@ proc measure_repeat {row dir} {
     } else {
         set steps [list softstart {power_up::state_entry $t $bits 0.9 $softstart_state $t_event 50e-9}]
     }
-    foreach {key script} $steps {
-        if {[catch $script time]} {
-            dict lappend row failures "$key: $time"
-            say "  $key: $time"
-            continue
-        }
-        dict set row $key $time
-        say [format "  %s at %.3f us" $key [expr {$time * 1e6}]]
-    }
+    take_times row $steps
     if {$kind eq "restart"} {
         lassign [wave::extremes $t [dict get $waves v(ldo_en)] $from $end] low high
         dict set row ldo_en.low $low
@@ -261,7 +263,11 @@ proc source_commit {} {
 
 # Commits of some rows, for the record
 proc commits {rows} {
-    return [join [lsort -unique [lmap row $rows {dict get $row commit}]] {, }]
+    set known [lsearch -all -inline -not -exact [lmap row $rows {dict get $row commit}] unknown]
+    if {[llength $known] == 0} {
+        return "none yet"
+    }
+    return [join [lsort -unique $known] {, }]
 }
 
 # Write the record, with a row for every run
@@ -464,11 +470,15 @@ proc new_row {case} {
 }
 
 # Measure a run of either kind
+# A measurement that stops on an error leaves that error as the row's failure.
 proc measure_run {row dir} {
-    if {[dict get $row kind] eq "ramp"} {
-        return [measure $row $dir]
+    set command [expr {[dict get $row kind] eq "ramp" ? "measure" : "measure_repeat"}]
+    if {[catch {$command $row $dir} measured]} {
+        dict lappend row failures "the measurement stopped: $measured"
+        say "  [lindex [dict get $row failures] end]"
+        return $row
     }
-    return [measure_repeat $row $dir]
+    return $measured
 }
 
 # Measure a run folder left by an earlier run

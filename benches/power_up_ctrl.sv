@@ -15,12 +15,6 @@ module power_up_ctrl #(
     output wire [0:4] outputs
 );
 
-    wire [7:0] reg_rdata;
-    wire [3:0] coarse;
-    wire [2:0] fine;
-    wire [5:0] bias;
-    wire       hold;
-    wire       cp_en;
     wire       ldo_en;
     wire       lock;
     wire [2:0] state;
@@ -39,12 +33,12 @@ module power_up_ctrl #(
         .reg_addr (4'd0),
         .reg_wdata(8'b0000_0111),
         .reg_we   (inputs[5]),
-        .reg_rdata(reg_rdata),
-        .coarse   (coarse),
-        .fine     (fine),
-        .bias     (bias),
-        .hold     (hold),
-        .cp_en    (cp_en),
+        .reg_rdata(),
+        .coarse   (),
+        .fine     (),
+        .bias     (),
+        .hold     (),
+        .cp_en    (),
         .ldo_en   (ldo_en),
         .lock     (lock)
     );

@@ -220,4 +220,193 @@ test settle-tolerance "a tolerance of zero fails" -body {
     power_up::settle_time $t $v 0.8 0
 } -returnCodes error -match glob -result "*tolerance must be positive*"
 
+# Make a 1.8 V clock with 1 ns edges whose rises cross 0.9 V at the given times
+# It is sampled every 0.25 ns up to t_stop, with the supply flat at 1.8 V.
+proc pulses {rises t_stop} {
+    set t {}
+    set v {}
+    set supply {}
+    set k 0
+    for {set i 0} {$i * 0.25e-9 <= $t_stop} {incr i} {
+        set time [expr {$i * 0.25e-9}]
+        while {$k + 1 < [llength $rises] && $time >= [lindex $rises [expr {$k + 1}]] - 0.5e-9} {
+            incr k
+        }
+        set phase [expr {$time - ([lindex $rises $k] - 0.5e-9)}]
+        if {$phase < 0} {
+            set value 0.0
+        } elseif {$phase < 1e-9} {
+            set value [expr {1.8 * $phase / 1e-9}]
+        } elseif {$phase < 8e-9} {
+            set value 1.8
+        } elseif {$phase < 9e-9} {
+            set value [expr {1.8 * (1 - ($phase - 8e-9) / 1e-9)}]
+        } else {
+            set value 0.0
+        }
+        lappend t $time
+        lappend v $value
+        lappend supply 1.8
+    }
+    return [list $t $v $supply]
+}
+
+proc regular {first count period} {
+    set rises {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rises [expr {$first + $i * $period}]
+    }
+    return $rises
+}
+
+test period-known "a regular 16 ns clock spans 16 to 16 ns" -body {
+    lassign [pulses [regular 20e-9 40 16e-9] 0.7e-6] t v supply
+    lassign [power_up::period_range $t $v $supply 0.1e-6 0.6e-6] shortest longest
+    expr {abs($shortest - 16e-9) < 0.1e-9 && abs($longest - 16e-9) < 0.1e-9}
+} -result 1
+
+test period-missing "a missing edge doubles the longest step" -body {
+    set rises [lreplace [regular 20e-9 40 16e-9] 20 20]
+    lassign [pulses $rises 0.7e-6] t v supply
+    lassign [power_up::period_range $t $v $supply 0.1e-6 0.6e-6] shortest longest
+    expr {abs($shortest - 16e-9) < 0.1e-9 && abs($longest - 32e-9) < 0.1e-9}
+} -result 1
+
+test period-extra "an extra edge 9 ns after another gives a short step" -body {
+    set rises [lsort -real [concat [regular 20e-9 40 16e-9] [expr {20e-9 + 20 * 16e-9 + 9e-9}]]]
+    lassign [pulses $rises 0.7e-6] t v supply
+    lassign [power_up::period_range $t $v $supply 0.1e-6 0.6e-6] shortest longest
+    expr {abs($shortest - 7e-9) < 0.1e-9 && abs($longest - 16e-9) < 0.1e-9}
+} -result 1
+
+test period-stops "a clock that stops inside the window shows the time to the window's end" -body {
+    lassign [pulses [regular 20e-9 20 16e-9] 0.7e-6] t v supply
+    lassign [power_up::period_range $t $v $supply 0.1e-6 0.6e-6] shortest longest
+    expr {abs($longest - (0.6e-6 - (20e-9 + 19 * 16e-9))) < 0.1e-9}
+} -result 1
+
+test period-outside "a window beyond the samples fails" -body {
+    lassign [pulses [regular 20e-9 40 16e-9] 0.7e-6] t v supply
+    power_up::period_range $t $v $supply 0.1e-6 0.8e-6
+} -returnCodes error -match glob -result "*outside the samples*"
+
+test period-none "a flat clock fails" -body {
+    power_up::period_range {0 1e-6 2e-6} {0 0 0} {1.8 1.8 1.8} 0 2e-6
+} -returnCodes error -match glob -result "*fewer than two rises*"
+
+test period-garbled "a sample that is not a number fails" -body {
+    lassign [pulses [regular 20e-9 40 16e-9] 0.7e-6] t v supply
+    power_up::period_range $t [lreplace $v 10 10 nan?] $supply 0.1e-6 0.6e-6
+} -returnCodes error -match glob -result "*not a number*"
+
+test period-lengths "clock and supply of different lengths fail" -body {
+    lassign [pulses [regular 20e-9 40 16e-9] 0.7e-6] t v supply
+    power_up::period_range $t $v [lrange $supply 1 end] 0.1e-6 0.6e-6
+} -returnCodes error -match glob -result "*differ in length*"
+
+# Make an enable that falls through 0.9 V at 2.05 us and rises through it at 3.05 us
+proc dip {} {
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set time [expr {$i * 10e-9}]
+        set down [expr {min(1.0, max(0.0, ($time - 2e-6) / 100e-9))}]
+        set up [expr {min(1.0, max(0.0, ($time - 3e-6) / 100e-9))}]
+        lappend t $time
+        lappend v [expr {1.8 * (1 - $down + $up)}]
+    }
+    return [list $t $v]
+}
+
+test after-fall "the enable falls through 0.9 V at 2.05 us" -body {
+    lassign [dip] t v
+    expr {abs([power_up::crossing_after $t $v 0.9 fall 1e-6] - 2.05e-6) < 1e-10}
+} -result 1
+
+test after-rise "the enable rises through 0.9 V at 3.05 us" -body {
+    lassign [dip] t v
+    expr {abs([power_up::crossing_after $t $v 0.9 rise 1e-6] - 3.05e-6) < 1e-10}
+} -result 1
+
+test after-later "a crossing before t0 is not taken" -body {
+    lassign [dip] t v
+    power_up::crossing_after $t $v 0.9 fall 2.5e-6
+} -returnCodes error -match glob -result "*no fall through 0.9*"
+
+test after-edge "an edge that is neither rise nor fall fails" -body {
+    lassign [dip] t v
+    power_up::crossing_after $t $v 0.9 both 0
+} -returnCodes error -match glob -result "*rise or fall*"
+
+test after-garbled "a sample that is not a number fails" -body {
+    lassign [dip] t v
+    power_up::crossing_after $t [lreplace $v 3 3 x] 0.9 fall 0
+} -returnCodes error -match glob -result "*not a number*"
+
+# Make three state bits, most significant first, for the states 0, 1, 3, 0 and 1
+# The states change at 1, 2, 3 and 4 us. At 3 us bit 1 falls 20 ps after bit 0, so the
+# bits pass through state 2 for 20 ps. Samples fall every 10 ps around each change.
+proc states {} {
+    set t {}
+    set b2 {}
+    set b1 {}
+    set b0 {}
+    foreach {change offsets states} {
+        0 {0} {0}
+        1e-6 {-10 0 10} {0 1 1}
+        2e-6 {-10 0 10} {1 3 3}
+        3e-6 {-10 0 10 20 30} {3 3 2 2 0}
+        4e-6 {-10 0 10} {0 1 1}
+        5e-6 {0} {1}
+    } {
+        foreach offset $offsets state $states {
+            lappend t [expr {$change + $offset * 1e-12}]
+            lappend b2 [expr {$state & 4 ? 1.8 : 0.0}]
+            lappend b1 [expr {$state & 2 ? 1.8 : 0.0}]
+            lappend b0 [expr {$state & 1 ? 1.8 : 0.0}]
+        }
+    }
+    return [list $t [list $b2 $b1 $b0]]
+}
+
+test state-known "the bits read 3 at 2.5 us" -body {
+    lassign [states] t bits
+    power_up::state_at $t $bits 0.9 2.5e-6
+} -result 3
+
+test state-order "the same bits read least significant first give 6" -body {
+    lassign [states] t bits
+    power_up::state_at $t [lreverse $bits] 0.9 2.5e-6
+} -result 6
+
+test state-outside "a time beyond the samples fails" -body {
+    lassign [states] t bits
+    power_up::state_at $t $bits 0.9 6e-6
+} -returnCodes error -match glob -result "*outside the samples*"
+
+test state-garbled "a bit sample that is not a number fails" -body {
+    lassign [states] t bits
+    power_up::state_at $t [lreplace $bits 1 1 [lreplace [lindex $bits 1] 2 2 high]] 0.9 2.5e-6
+} -returnCodes error -match glob -result "*not a number*"
+
+test entry-known "state 1 is entered at 1 us" -body {
+    lassign [states] t bits
+    expr {abs([power_up::state_entry $t $bits 0.9 1 0 0.5e-6] - 1e-6) < 1e-15}
+} -result 1
+
+test entry-later "after 2.5 us state 1 is entered again at 4 us" -body {
+    lassign [states] t bits
+    expr {abs([power_up::state_entry $t $bits 0.9 1 2.5e-6 0.5e-6] - 4e-6) < 1e-15}
+} -result 1
+
+test entry-passing "the 20 ps pass through state 2 is not an entry" -body {
+    lassign [states] t bits
+    power_up::state_entry $t $bits 0.9 2 0 1e-9
+} -returnCodes error -match glob -result "*not held*"
+
+test entry-lengths "bits of different lengths fail" -body {
+    lassign [states] t bits
+    power_up::state_entry $t [lreplace $bits 0 0 [lrange [lindex $bits 0] 1 end]] 0.9 1 0 1e-9
+} -returnCodes error -match glob -result "*differ in length*"
+
 cleanupTests
