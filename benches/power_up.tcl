@@ -294,10 +294,10 @@ which soft-starts ldo A and the oscillator, once its reset is released and it ha
 run shows that clk toggles before ldo_en rises, so the controller never waits on a supply that it enables
 itself, and that vref and vdd_clk have settled by the time ldo_en rises.
 
-The bias block cannot run until vdd covers the source-gate voltage of its PMOS mirrors, 1.2 to 1.4 V. A
-low-Vt sense device turns its core on as soon as the beta multiplier can run, and a replica string with four
-times the current drives the filter capacitors of vref, vmid and vtail for about 4 us, after which the output
-filters take over.
+The bias block cannot run until vdd covers the source-gate voltage of its PMOS mirrors, 1.2 to 1.4 V. The
+beta multiplier's start-up device is low-Vt, so that it also acts cold at 1.71 V, and a kick on the core's
+mirror gate turns the core on as soon as the multiplier runs. A replica string with four times the current
+drives the filter capacitors of vref, vmid and vtail for about 4 us, after which the output filters take over.
 
 The controller's reset (rst_n) comes from the top level's reset pin (rst_pin) through the power_good cell, which
 holds it low until vdd_clk has stayed above 1.92 times vref (about 1.54 V, 96% of ldo B's output) for about
