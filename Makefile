@@ -103,11 +103,12 @@ ripple-buffer:
 # The repeats take the controller with short counts, so that FINE comes within 4 us.
 POWER_UP_CTRL := build/cosim/power_up_ctrl.vvp build/cosim/power_up_ctrl_short.vvp
 .PHONY: power-up power-up-repeats
+# CORNERS="ss ff" keeps the runs at those process corners.
 power-up: $(POWER_UP_CTRL)
-	$(TCLSH) benches/power_up.tcl
+	$(TCLSH) benches/power_up.tcl $(if $(CORNERS),--corners "$(CORNERS)")
 
 power-up-repeats: $(POWER_UP_CTRL)
-	$(TCLSH) benches/power_up.tcl --repeats
+	$(TCLSH) benches/power_up.tcl --repeats $(if $(CORNERS),--corners "$(CORNERS)")
 
 build/cosim/power_up_ctrl.vvp: benches/power_up_ctrl.sv $(wildcard rtl/*.sv)
 	@mkdir -p $(dir $@)

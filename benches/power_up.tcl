@@ -15,7 +15,8 @@ set run_dir [file join $root build power_up]
 set deck [file join $root benches power_up.sp]
 set cosim [file join $root build cosim]
 set cases {{tt 25 1.8 ramp} {ss 125 1.71 ramp} {ff -40 1.89 ramp}}
-set repeats {{tt 25 1.8 pulse} {tt 25 1.8 restart}}
+set repeats {{tt 25 1.8 pulse} {tt 25 1.8 restart} {ss 125 1.71 pulse} {ss 125 1.71 restart}
+    {ff -40 1.89 pulse} {ff -40 1.89 restart}}
 set ramp 10e-6
 set t_stop 13e-6
 
@@ -536,9 +537,18 @@ proc run_case {row} {
 }
 
 # Run the corners, or with --repeats the repeats, one after the other
-# Every other run is measured from its folder, and --record runs nothing.
+# --corners with a list such as "ss ff" keeps the runs at those process corners. Every other run is
+# measured from its folder, and --record runs nothing.
 set record_only [expr {"--record" in $argv}]
 set chosen [expr {"--repeats" in $argv ? $repeats : $cases}]
+set position [lsearch -exact $argv --corners]
+if {$position >= 0} {
+    set corners [lindex $argv [expr {$position + 1}]]
+    if {$corners eq ""} {
+        error "--corners needs a list of process corners"
+    }
+    set chosen [lmap case $chosen {expr {[lindex $case 0] in $corners ? $case : [continue]}}]
+}
 set rows [dict create]
 set pending {}
 foreach case [concat $cases $repeats] {
