@@ -398,11 +398,17 @@ in us from the start of the run, and the event falls at [expr {$t_event * 1e6}] 
 | Run | Corner | State at the event | rst_n falls | ldo_en falls | rst_n rises | ldo_en rises | SOFTSTART from | ldo_en lowest |
 |---|---|---|---|---|---|---|---|---|"
     foreach row $repeats {
+        set edges [lrepeat 4 "not judged"]
+        set lowest "not judged"
+        if {[dict get $row kind] eq "pulse"} {
+            set edges [list [show $row rst_n.fall 1e6 "%.3f"] [show $row ldo_en.fall 1e6 "%.3f"] \
+                [show $row rst_n.rise 1e6 "%.3f"] [show $row ldo_en.rise 1e6 "%.3f"]]
+        } else {
+            set lowest [show $row ldo_en.low 1 "%.3f V"]
+        }
         puts $handle [format "| power_up %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
-            [dict get $row name] [corner_name $row] [state_name $row] \
-            [show $row rst_n.fall 1e6 "%.3f"] [show $row ldo_en.fall 1e6 "%.3f"] \
-            [show $row rst_n.rise 1e6 "%.3f"] [show $row ldo_en.rise 1e6 "%.3f"] \
-            [show $row softstart 1e6 "%.3f"] [show $row ldo_en.low 1 "%.3f V"]]
+            [dict get $row name] [corner_name $row] [state_name $row] {*}$edges \
+            [show $row softstart 1e6 "%.3f"] $lowest]
     }
     puts $handle "
 | Run | clk periods | vref | vdd_clk | vdd_osc at the event | vdd_osc at the end | ngspice time | Result |

@@ -1,6 +1,6 @@
 # Power-up
 
-<!-- Written by benches/power_up.tcl (make power-up). Edit the script, not this page. -->
+<!-- Written by benches/power_up.tcl (make power-up and make power-up-repeats). Edit the script, not this page. -->
 
 At power-up the controller's clock (clk) comes from div2_static, a static divider on vdd that halves the
 reference, while ldo B (vdd_clk) and the bias block (vref) start by themselves. The controller raises ldo_en,
@@ -8,37 +8,47 @@ which soft-starts ldo A and the oscillator, once its reset is released and it ha
 run shows that clk toggles before ldo_en rises, so the controller never waits on a supply that it enables
 itself, and that vref and vdd_clk have settled by the time ldo_en rises.
 
-The bias block cannot run until vdd covers the source-gate voltage of its PMOS mirrors, 1.2 to 1.4 V, so its
-core starts near 1.25 V at ss, 125 C and near the top of the ramp at tt and ff. A kick on the core's mirror gate
-turns the core on as soon as the beta multiplier runs, and a replica string with four times the current drives
-the filter capacitors of vref, vmid and vtail for about 4 us, after which the output filters take over.
+The bias block cannot run until vdd covers the source-gate voltage of its PMOS mirrors, 1.2 to 1.4 V. The
+beta multiplier's start-up device is low-Vt, so that it also acts cold at 1.71 V, and a kick on the core's
+mirror gate turns the core on as soon as the multiplier runs. A replica string with four times the current
+drives the filter capacitors of vref, vmid and vtail for about 4 us, after which the output filters take over.
 
-The controller's reset (rst_n) comes from the reset pin (rst_pin) through the power_good cell, which holds it
-low until vdd_clk has stayed above 1.92 times vref (about 1.54 V, 96% of ldo B's output) for about 0.7 us. The
-power-on RC of this run releases rst_pin earlier at tt and ff, where its resistor is lower, than ldo B comes up,
-so without the cell ldo_en would rise while vdd_clk is still below its band.
+The controller's reset (rst_n) comes from the top level's reset pin (rst_pin) through the power_good cell, which
+holds it low until vdd_clk has stayed above 1.92 times vref (about 1.54 V, 96% of ldo B's output) for about
+0.7 us. Once vdd_clk is good, rst_n follows rst_pin within a few gate delays. The power-on RC of this run
+releases rst_pin earlier at tt and ff, where its resistor is lower, than ldo B comes up, so without the cell
+ldo_en would rise while vdd_clk is still below its band.
+
+The repeats of design review F2 start from steady state at the full supply and pulse the reset pin, or set
+the restart bit, while the controller is in FINE. A reset pulse clears the controller, so ldo_en falls and
+ldo A discharges vdd_osc, and the sequence starts again at SOFTSTART when the pin is released. The restart bit
+sends the controller to SOFTSTART with ldo_en held high. In both, clk must keep its period and vref and vdd_clk
+must stay in their bands, because neither depends on the controller.
 
 ## Running it
 
-Run `make power-up`. The target compiles the controller for Icarus and runs benches/power_up.tcl, which runs the
-deck benches/power_up.sp at each corner below, one after the other, in build/power_up/, and rewrites this page
-after each corner. The run stays outside CI. `tclsh benches/power_up.tcl --record` measures the run folders
-again and rewrites the page without running ngspice, and lists a corner without a finished run as a failure.
-To repeat a corner by hand, run `ngspice -b power_up.sp` in that corner's run folder.
+Run `make power-up` for the corners and `make power-up-repeats` for the repeats. Both targets compile the
+controller for Icarus and run benches/power_up.tcl, which runs the deck benches/power_up.sp once for each row
+below, one after the other, in build/power_up/, and rewrites this page after each run. The runs stay outside CI.
+`tclsh benches/power_up.tcl --record` measures the run folders again and rewrites the page without running
+ngspice, and lists a run without a finished folder as a failure. To repeat a run by hand, run
+`ngspice -b power_up.sp` in its run folder.
 
 ## Setup
 
-The deck holds the schematics of the bias block, ldo A, ldo B, div2_static and power_good from cells/,
-connected as in the top level benco, with power_good between the reset pin and the controller. The controller runs in Icarus through d_cosim with its default parameters and reads its inputs
-at a fixed 0.9 V threshold. clk reaches it through a kit clkbuf_4 on vdd, and ldo_en leaves it through a kit
-buf_2 on vdd into ldo A's enable. cnt_clk, amp_hi and pe are held low. The SOFTSTART count is not cut short,
-because ldo_en rises as the controller enters SOFTSTART.
+The deck instantiates benco_supply from the top level (cells/benco.spice), which holds ldo A, ldo B,
+div2_static and power_good with their wire loads, and the bias block beside it, all on the vdd pin. The
+controller runs in Icarus through d_cosim in a wrapper (benches/power_up_ctrl.sv) that also brings out its
+state and lets the deck write the restart bit, and it reads its inputs at a fixed 0.9 V threshold. clk reaches
+it through a kit clkbuf_4 on vdd and rst_n through a kit buf_2, and ldo_en leaves it through a kit buf_2 on
+vdd into ldo A's enable. cnt_clk, amp_hi and pe are held low, so the band search counts nothing and runs
+through its steps at their planned length.
 
 The oscillator, the pump, the feedback dividers and the output buffer are left out to keep the run short. With
 the oscillator on ldo A's output, a trial of the first half microsecond ran about three times slower. ldo A holds
-vdd_osc at ground through its discharge device until ldo_en rises. The run ends about a microsecond after
-ldo_en rises, while ldo A's soft start, whose time constant is near 6 us, is still under way (vdd_osc column).
-It therefore ends before the oscillator starts and shows nothing of that start, which the osc bench's
+vdd_osc at ground through its discharge device until ldo_en rises. The corner runs end about a microsecond
+after ldo_en rises, while ldo A's soft start, whose time constant is near 6 us, is still under way (vdd_osc
+column). They therefore end before the oscillator starts and show nothing of that start, which the osc bench's
 start-up margin covers. ldo B carries only its own output capacitor, and iref flows into a kit resistor of
 about 35 kOhm, near the pump's input voltage.
 
@@ -46,9 +56,20 @@ about 35 kOhm, near the pump's input voltage.
 |---|---|
 | vdd pin | ramped from 0 to the corner's supply over 10.0 us, through 1 ohm and 1.0 nH |
 | Reference | 124.99999999999999 MHz through 50 ohm with 100 ps edges, swinging to the corner's supply from the start |
-| rst_pin | a kit RC on vdd (res_xhigh_po_0p35, l = 117 um, about 800 kOhm, and a 70 um square cap_mim_m3_1, about 10 pF) into a kit buf_2 on vdd |
-| rst_n | rst_pin through the power_good cell, which holds it low until vdd_clk is good |
+| rst_pin | a kit RC on vdd (res_xhigh_po_0p35, l = 117 um, about 800 kOhm, and a 70 um square cap_mim_m3_1, about 10 pF) and a test input through a kit buf_2, into a kit and2_2 on vdd |
+| rst_n | rst_pin through the top level's power_good cell |
+| Controller | default counts (SOFTSTART 1250 clk cycles) |
 | Run length | 13.0 us, time step at most 1 ns, trap integration |
+
+The repeats differ as follows.
+
+| Setting | Value |
+|---|---|
+| vdd pin | at the corner's supply from the DC operating point |
+| Test input | low until 0.5 us, so that the controller starts from reset; in the pulse run low again from 4.8 us for 0.19999999999999998 us |
+| Restart bit | in the restart run, written through the register port with enable and auto_relock for 24.0 ns from 4.8 us |
+| Controller | short counts (SOFTSTART 125 clk cycles, settle 4, windows 16 and 32), which put FINE from about 4.0 to 5.8 us; the states and their order are those of the default counts |
+| Run length | 5.800000000000001 us |
 
 The clock counts as toggling from the first of 4 rising edges through half of vdd that are each
 16.0 ns apart within 10%. rst_pin, rst_n and ldo_en rise where they cross half of the corner's supply.
@@ -56,18 +77,44 @@ vref and vdd_clk count as settled from the time after which they stay within 3% 
 1.60 V up to the end of the run. A corner passes when clk toggles before ldo_en rises, vref and
 vdd_clk have settled before it, and they are within those bands when it rises.
 
+A repeat passes when the event falls in FINE, the controller enters SOFTSTART again after it, and from
+0.5 us before the event to the end of the run every clk period lies within 10% of 16.0 ns and
+vref and vdd_clk stay within the bands above. The pulse run must also show rst_n and ldo_en falling after the
+pulse starts and rising again after it ends, and the restart run must keep ldo_en above half of the supply.
+
 ## Results
 
-Every figure comes from the schematic, in the runs of `make power-up` at commit fc5c618.
+Every figure comes from the schematic, in the runs of `make power-up` at commit 79001cc.
 
 | Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_pin release | rst_n release | ldo_en rise |
 |---|---|---|---|---|---|---|---|---|
-| power_up tt_25_1.8 | tt, 25 C, 1.8 V | 4.813 us | 0.866 V | 0.002 V | 0.0003 V | 10.538 us | 12.034 us | 12.089 us |
-| power_up ss_125_1.71 | ss, 125 C, 1.71 V | 4.581 us | 0.783 V | 0.008 V | 0.0003 V | 12.418 us | 12.421 us | 12.482 us |
-| power_up ff_m40_1.89 | ff, -40 C, 1.89 V | 4.869 us | 0.920 V | 0.001 V | 0.0003 V | 8.381 us | 11.685 us | 11.745 us |
+| power_up tt_25_1.8 | tt, 25 C, 1.8 V | 4.813 us | 0.866 V | 0.002 V | 0.0003 V | 10.387 us | 11.604 us | 11.657 us |
+| power_up ss_125_1.71 | ss, 125 C, 1.71 V | 4.581 us | 0.783 V | 0.008 V | 0.0003 V | 11.954 us | 12.133 us | 12.194 us |
+| power_up ff_m40_1.89 | ff, -40 C, 1.89 V | 4.869 us | 0.920 V | 0.001 V | 0.0003 V | 8.308 us | 11.387 us | 11.441 us |
 
 | Run | vref settled | vdd_clk settled | vref at ldo_en | vdd_clk at ldo_en | vdd_osc at the end | ngspice time | Result |
 |---|---|---|---|---|---|---|---|
-| power_up tt_25_1.8 | 9.954 us | 10.828 us | 0.8050 V | 1.609 V | 0.793 V | 655 s | pass |
-| power_up ss_125_1.71 | 9.440 us | 10.544 us | 0.8050 V | 1.616 V | 0.377 V | 818 s | pass |
-| power_up ff_m40_1.89 | 10.292 us | 10.864 us | 0.7940 V | 1.588 V | 0.873 V | 809 s | pass |
+| power_up tt_25_1.8 | 9.533 us | 10.397 us | 0.8050 V | 1.609 V | 0.820 V | 940 s | pass |
+| power_up ss_125_1.71 | 9.460 us | 10.565 us | 0.8056 V | 1.612 V | 0.697 V | 723 s | pass |
+| power_up ff_m40_1.89 | 9.993 us | 10.566 us | 0.7940 V | 1.588 V | 0.893 V | 784 s | pass |
+
+The repeats come from the schematic, in the runs of `make power-up-repeats` at commit 6242bf7, 9c8a856. Times are
+in us from the start of the run, and the event falls at 4.8 us.
+
+| Run | Corner | State at the event | rst_n falls | ldo_en falls | rst_n rises | ldo_en rises | SOFTSTART from | ldo_en lowest |
+|---|---|---|---|---|---|---|---|---|
+| power_up tt_25_1.8_pulse | tt, 25 C, 1.8 V | FINE | 4.800 | 4.801 | 5.000 | 5.049 | 5.033 | not judged |
+| power_up tt_25_1.8_restart | tt, 25 C, 1.8 V | FINE | not judged | not judged | not judged | not judged | 4.825 | 1.796 V |
+| power_up ss_125_1.71_pulse | ss, 125 C, 1.71 V | FINE | 4.801 | 4.801 | 5.001 | 5.050 | 5.034 | not judged |
+| power_up ss_125_1.71_restart | ss, 125 C, 1.71 V | FINE | not judged | not judged | not judged | not judged | 4.826 | 1.707 V |
+| power_up ff_m40_1.89_pulse | ff, -40 C, 1.89 V | FINE | 4.800 | 4.801 | 5.000 | 5.049 | 5.033 | not judged |
+| power_up ff_m40_1.89_restart | ff, -40 C, 1.89 V | FINE | not judged | not judged | not judged | not judged | 4.825 | 1.885 V |
+
+| Run | clk periods | vref | vdd_clk | vdd_osc at the event | vdd_osc at the end | ngspice time | Result |
+|---|---|---|---|---|---|---|---|
+| power_up tt_25_1.8_pulse | 16.00 to 16.00 ns | 0.7904 to 0.7939 V | 1.5966 to 1.5986 V | 0.962 V | 0.778 V | 233 s | pass |
+| power_up tt_25_1.8_restart | 16.00 to 16.00 ns | 0.7921 to 0.7929 V | 1.5975 to 1.5983 V | 0.962 V | 0.998 V | 244 s | pass |
+| power_up ss_125_1.71_pulse | 16.00 to 16.00 ns | 0.7898 to 0.7927 V | 1.5976 to 1.6002 V | 0.881 V | 0.715 V | 202 s | pass |
+| power_up ss_125_1.71_restart | 16.00 to 16.00 ns | 0.7911 to 0.7914 V | 1.5979 to 1.6002 V | 0.881 V | 0.918 V | 197 s | pass |
+| power_up ff_m40_1.89_pulse | 16.00 to 16.00 ns | 0.7815 to 0.7856 V | 1.5780 to 1.5811 V | 1.022 V | 0.835 V | 222 s | pass |
+| power_up ff_m40_1.89_restart | 16.00 to 16.00 ns | 0.7835 to 0.7851 V | 1.5788 to 1.5817 V | 1.022 V | 1.055 V | 233 s | pass |
