@@ -342,7 +342,7 @@ about 35 kOhm, near the pump's input voltage.
 | Setting | Value |
 |---|---|
 | vdd pin | ramped from 0 to the corner's supply over [expr {$ramp * 1e6}] us, through $r_source ohm and [expr {$l_source * 1e9}] nH |
-| Reference | [expr {1e-6 / $period}] MHz through 50 ohm with 100 ps edges, swinging to the corner's supply from the start |
+| Reference | [format %.4g [expr {1e-6 / $period}]] MHz through 50 ohm with 100 ps edges, swinging to the corner's supply from the start |
 | rst_pin | a kit RC on vdd (res_xhigh_po_0p35, l = 117 um, about 800 kOhm, and a 70 um square cap_mim_m3_1, about 10 pF) and a test input through a kit buf_2, into a kit and2_2 on vdd |
 | rst_n | rst_pin through the top level's power_good cell |
 | Controller | default counts (SOFTSTART 1250 clk cycles) |
@@ -353,10 +353,10 @@ The repeats differ as follows.
 | Setting | Value |
 |---|---|
 | vdd pin | at the corner's supply from the DC operating point |
-| Test input | low until [expr {$t_release * 1e6}] us, so that the controller starts from reset; in the pulse run low again from [expr {$t_event * 1e6}] us for [expr {$pulse_width * 1e6}] us |
-| Restart bit | in the restart run, written through the register port with enable and auto_relock for [expr {$restart_width * 1e9}] ns from [expr {$t_event * 1e6}] us |
+| Test input | low until [expr {$t_release * 1e6}] us, so that the controller starts from reset; in the pulse run low again from [expr {$t_event * 1e6}] us for [format %.4g [expr {$pulse_width * 1e6}]] us |
+| Restart bit | in the restart run, written through the register port with enable and auto_relock for [format %.4g [expr {$restart_width * 1e9}]] ns from [expr {$t_event * 1e6}] us |
 | Controller | short counts (SOFTSTART 125 clk cycles, settle 4, windows 16 and 32), which put FINE from about 4.0 to 5.8 us; the states and their order are those of the default counts |
-| Run length | [expr {$repeat_stop * 1e6}] us |
+| Run length | [format %.4g [expr {$repeat_stop * 1e6}]] us |
 
 The clock counts as toggling from the first of $clk_edges rising edges through half of vdd that are each
 [expr {$clk_period * 1e9}] ns apart within 10%. rst_pin, rst_n and ldo_en rise where they cross half of the corner's supply.

@@ -55,7 +55,7 @@ about 35 kOhm, near the pump's input voltage.
 | Setting | Value |
 |---|---|
 | vdd pin | ramped from 0 to the corner's supply over 10.0 us, through 1 ohm and 1.0 nH |
-| Reference | 124.99999999999999 MHz through 50 ohm with 100 ps edges, swinging to the corner's supply from the start |
+| Reference | 125 MHz through 50 ohm with 100 ps edges, swinging to the corner's supply from the start |
 | rst_pin | a kit RC on vdd (res_xhigh_po_0p35, l = 117 um, about 800 kOhm, and a 70 um square cap_mim_m3_1, about 10 pF) and a test input through a kit buf_2, into a kit and2_2 on vdd |
 | rst_n | rst_pin through the top level's power_good cell |
 | Controller | default counts (SOFTSTART 1250 clk cycles) |
@@ -66,10 +66,10 @@ The repeats differ as follows.
 | Setting | Value |
 |---|---|
 | vdd pin | at the corner's supply from the DC operating point |
-| Test input | low until 0.5 us, so that the controller starts from reset; in the pulse run low again from 4.8 us for 0.19999999999999998 us |
-| Restart bit | in the restart run, written through the register port with enable and auto_relock for 24.0 ns from 4.8 us |
+| Test input | low until 0.5 us, so that the controller starts from reset; in the pulse run low again from 4.8 us for 0.2 us |
+| Restart bit | in the restart run, written through the register port with enable and auto_relock for 24 ns from 4.8 us |
 | Controller | short counts (SOFTSTART 125 clk cycles, settle 4, windows 16 and 32), which put FINE from about 4.0 to 5.8 us; the states and their order are those of the default counts |
-| Run length | 5.800000000000001 us |
+| Run length | 5.8 us |
 
 The clock counts as toggling from the first of 4 rising edges through half of vdd that are each
 16.0 ns apart within 10%. rst_pin, rst_n and ldo_en rise where they cross half of the corner's supply.
