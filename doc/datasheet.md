@@ -12,6 +12,9 @@ Every figure below comes from the .ci/run of commit f5b16dc on a clean clone, at
 | clk_p, clk_n | out | 4.0 GHz differential clock, 250 fF a side |
 | clk | out | 62.5 MHz controller clock, ref halved by a static divider on vdd |
 | cnt_clk | out | fb halved, for the controller's band search |
+| rst_pin | in | Reset pin, low to reset |
+| rst_n | out | Reset to the controller, held low by power_good until vdd_clk has stayed above 1.92 vref for about 0.7 us |
+| amp_hi | out | Peak detector's flag, to the controller's amplitude SAR |
 | pe | out | Phase-error flag of the detector |
 | c3..c0, f2..f0, b5..b0 | in | Coarse, fine and tail codes from the controller |
 | hold, cp_en, ldo_en | in | Filter hold, pump enable, oscillator regulator enable |
