@@ -12,14 +12,15 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
                    │         │          │            │  │ └── osc_tail (6-bit code, replica gate bias)
                    │ fb      │          │            │  └──── choke (drain feed, pi model)
                    │ 125 MHz │          │            ├─ drv ─► outbuf ─► clk_p / clk_n (250 fF each)
-                   │         │          │            ├─ drv ─► div2_drain ─► div2 ─► div8 (retimed) ─┐
+                   │         │          │            ├─ drv ─► div2_drain ─► div2 ─► div8 ───────────┐
                    │         │          │            ├─ drv_n ─► div2_drain (dummy)                   │
                    └─────────┼──────────┼────────────┼──────────────────────────────────────────────┘
                              │          │            └─ drains, gates ─► peakdet ─► amp_hi
  ref ─► div2_static ─► clk 62.5 MHz ─► ctrl (SystemVerilog) ◄── amp_hi, pe, cnt_clk ◄── div2_keeper ◄── fb
+                                 │       ▲ rst_n ◄── power_good ◄── rst_pin
                                  │ coarse[3:0] fine[2:0] bias[5:0] hold cp_en ldo_en
  vdd 1.8 V ─► bias ─► ldo A ─► vdd_osc 1.20 V (oscillator, tail, choke tap, peak detector)
-                    └► ldo B ─► vdd_clk 1.60 V (outbuf, second div2, div8, div2_keeper, pfd)
+                    └► ldo B ─► vdd_clk 1.60 V (outbuf, second div2, div8, div2_keeper, pfd, power_good)
 ```
 
 ## Results
