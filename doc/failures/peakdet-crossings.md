@@ -5,11 +5,67 @@ follow a code a nanosecond, that ramp showed the tank collapsing at the step acr
 gave a trip error of -76.5%. The detector bench now reads every code from its own steady state, and the crossings
 run that bench (`make crossings`, schematic).
 
-At slow_cold the trip lies within 10% of the edge (+8.2%, edge at code 25, trip at code 26, commit f9d0228).
+At slow_cold the trip lay within 10% of the edge (+8.2%, edge at code 25, trip at code 26, commit f9d0228), and
+again at commit fa2a60b (`make crossings`, 4.9 min).
 
-At fast_hot the bench gives no trip. amp_hi reads high at every code that it ran, from code 40 up, although at code
-40 the detector carries only 0.34 of its sink's current and the drains sit 0.39 V from the edge. The edge itself
-lies between codes 58 and 59 (1.60 to 1.63 V differential), because the high resistors leave the tail at 7.7 mA at
-code 40. So the detector's output stage holds amp_hi high when hot at 1.71 V, most likely from leakage in the level
-shifter, and the amplitude calibration would end at its lowest code there. Run by hand with
-`tclsh benches/crossings.tcl run peakdet fast_hot` (commit fa2a60b, 3.7 min). Not fixed.
+At fast_hot the bench gave no trip. amp_hi read high at every code that it ran, from code 40 up, although at code
+40 the detector carried only 0.34 of its sink's current and the drains sat 0.39 V from the edge. The edge lies
+between codes 58 and 59 (1.60 to 1.63 V differential), because the high resistors leave the tail at 7.7 mA at
+code 40. Run by hand with `tclsh benches/crossings.tcl run peakdet fast_hot` (commit fa2a60b, 3.7 min).
+
+## Cause at fast_hot
+
+The level shifter was not at fault. In the runs of commit 28d60ee at fast_hot (same command, schematic), hit
+itself sat at 0.81 V at code 44 with the detector at 0.25 uA against a sink of 0.59 uA, and the level shifter
+followed it. Two faults in the current comparison held hit high:
+
+- The mirror pair was 0.5 um long. Hot and fast, a lvt PMOS of that length carries 1 uA at only 0.1 V of
+  gate drive, so the diode sat with 0.1 V across it while the mirror had 0.6 V, and drain-induced barrier
+  lowering made the mirror the stronger. With the comparison alone at ff, 125 C and high resistors (DC, hit held
+  at 0.6 V), 0.25 uA in the diode gave 0.49 uA in the mirror, and with no current at all the mirror still leaked
+  0.13 uA.
+- dsum recovered too slowly from the start-up kick. Each code's run starts with a kick near the tt amplitude,
+  which pulls dsum to about 0.6 V at fast_hot. dsum then climbs back on the detectors' fraction of a uA through
+  about 120 fF (the 20 fF capacitor and the gates of the mirror pair), with a time constant near 10 ns, and hit
+  was still falling through the inverter's threshold at the end of the 20 ns run.
+
+## Two attempts, not kept
+
+Both attempts lengthened the mirror pair, and the second made it 2/1 um. With the comparison alone (DC, hit at 0.6 V, 0.25 to 1 uA in the diode) its
+current lies within 4% of the diode's at tt, ss and ff and at slow_cold, and 8 to 18% above it at fast_hot,
+where it leaks 17 nA. The second attempt also removed the capacitor on dsum, because
+a detector pulse of 0.5 uA over a 250 ps cycle moves it by only a few mV on the devices' own capacitance. Both
+raised the sink from 0.5 to 0.85 of the reference branch (xmsink 0.85/4 um), because the detector's current at the
+edge is about five times larger at fast_hot (2.7 uA at code 59) than at ss (0.49 uA at code 40). At the old share
+of 0.5 the detector's current at fast_hot in the runs of attempt 1 reaches the sink near code 53, six codes before
+the edge (an estimate from those runs, not run).
+
+| Attempt | Mirror pair | dsum capacitor | Sink share | fast_hot trip code | fast_hot error | tt trip code | tt error |
+|---|---|---|---|---|---|---|---|
+| 1 | 4/1 um | 20 fF | 0.85 | 46 | -27.9% | 36 | +9.0% |
+| 2 | 2/1 um | none | 0.85 | 55 | -8.7% | 36 | +9.0% |
+
+Attempt 1 still tripped 13 codes early at fast_hot, because the wider mirror pair slowed dsum further. The
+figures come from `tclsh benches/crossings.tcl run peakdet fast_hot` (2.4 min for attempt 1, 4.0 min for attempt 2)
+and `signoff sim signoff/benco.toml peakdet --corner tt` (3.7 and 2.3 min), all from the schematic. Both ran
+on commit 28d60ee with the attempt's cell in place of the detector.
+
+## slow_cold after the second attempt
+
+The second attempt breaks the detector at slow_cold. `tclsh benches/crossings.tcl run peakdet slow_cold` (commit 28d60ee
+with the cell of attempt 2, schematic, 3.2 min) puts the edge at code 25 (1.717 V) and the trip at code 36 (2.253 to 2.281 V), +32.8%. The
+longer mirror pair needs more gate drive, so dsum sits lower, and cold and slow it lies only 0.04 V above the
+drains' lowest level (0.552 V against 0.513 V at code 25, 0.408 V against 0.365 V at code 36). The detectors then
+work in triode, their current grows only from 0.15 to 1.5 uA between codes 25 and 36, and it reaches the raised
+sink eleven codes late. The next attempt should give dsum its headroom back without capacitance, for
+example a shorter diode than mirror with a cascode on the mirror's drain, and must be run at both crossings and
+at tt, ss and ff.
+
+With that cell the trip also lies late at tt (two codes after the first code past the edge, +9.0%) and early at
+fast_hot (-8.7%), each close to the 10% limit. The detector's current at the edge differs by about five times
+between the corners, and a fixed
+sink can only split the difference. A sink that rises with temperature would centre both, and was not tried.
+
+Neither attempt is in the cell. The second trades a detector that never trips when hot for one that trips eleven
+codes late when cold, and moves the calibrated code at tt two codes past the edge, so the detector stays as it was
+and the fast_hot miss stays open.
