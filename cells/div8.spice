@@ -1,4 +1,4 @@
-* Static divide-by-8 with retimed output
+* Synchronous divide-by-8
 
 .subckt div8 clk fb vdd_clk vss
 
@@ -35,21 +35,29 @@ cwire_q q vss 0.5f
 cwire_qn qn vss 0.5f
 .ends div8_flop
 
-* Ripple counter, each bit clocked by the previous bit's qn
-xbit0 qn0 clk q0 qn0 vdd_clk vss div8_flop
-xbit1 qn1 qn0 q1 qn1 vdd_clk vss div8_flop
-xbit2 qn2 qn1 q2 qn2 vdd_clk vss div8_flop
+* Twisted ring of four flops, every one on clk
+* Each flop takes another flop's output, so every input settles one clock-to-q delay after the edge at every
+* corner. Bit 2 also needs bit 0 or its own bit, which sends the eight unused states into the count within five
+* clocks.
+xbit0 qn3 clk q0 qn0 vdd_clk vss div8_flop
+xbit1 q0 clk q1 qn1 vdd_clk vss div8_flop
+xbit2 d2 clk q2 qn2 vdd_clk vss div8_flop
+xbit3 q2 clk q3 qn3 vdd_clk vss div8_flop
 
-* Retime the top bit on clk
-* The counter settles about three clock-to-q delays after clk, well inside the 1 ns period, so fb keeps
-* only the retimer's own delay.
-xretime q2 clk q3 qn3 vdd_clk vss div8_flop
+* Restore unused states, d2 = q1 and (q0 or q2)
+xmn20 d2 qn1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the count passes through this device, as strong as the flop's inverters
+xmn21 d2 qn0 x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+xmn22 x2 qn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp20 d2 qn1 y2 vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, twice the flop's PMOS
+xmp21 y2 qn0 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp22 y2 qn2 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Drive the pfd's fb input
+* Drive the pfd's fb input from the last flop
 xmpo fb qn3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fb sees the pfd input buffer and a long wire
 xmno fb qn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Estimated wire loads
 cwire_clk clk vss 2f
+cwire_d2 d2 vss 0.5f
 cwire_fb fb vss 5f
 .ends div8
