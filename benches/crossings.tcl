@@ -24,7 +24,7 @@ set plans [dict create \
     ldo {{benches/ldo_load.sp, A to 17 mA and B to 12 mA} {each output within 2% of 1.20 V (A) or 1.60 V (B) over the sweep}} \
     cp {{pump currents (lib/pump.tcl) at vctrl 0.35, 0.9 and 1.45 V} {UP and DN above 50 uA, and within 2% of each other, at each vctrl}} \
     osc {{oscillator to steady state at coarse 8, fine 4, tail code 40, vctrl 0.9 V, and coarse 0 and 15 at vctrl 0.35 and 1.45 V (lib/osc.tcl)} {it oscillates and settles, vdd_osc within 2% of 1.20 V, every drain device within 1.98 V, and the two bands reach past 4.08 and 3.92 GHz}} \
-    div2_drain {{benches/divider_speed.sp, 0.3 V drain swing at the process's top band plus 5%} {no bad period in either div2 over 48 input cycles}} \
+    div2_drain {{benches/divider_speed.sp, 0.3 V drain swing at the process's top band plus 5%} {no bad period in either div2 or div8 over 160 input cycles, and div8's flop inputs 150 ps clear of clk's rising edge on both sides}} \
     logic_clocks {{benches/logic_clocks.sp at 125 MHz, cnt_clk stage on 1.6 V} {no bad period in the clk or the cnt_clk divider over 18 input cycles}} \
     outbuf {{benches/outbuf.sp, 0.3 V drain swing at 4 GHz, 250 fF a side} {both outputs pass 20% and 80% of vdd_clk, 20 to 80% edges under 60 ps}} \
     peakdet {{benches/peakdet.tcl, each tail code from steady state} {amp_hi rises, and the trip lies within 10% of the edge amplitude}}]
@@ -136,13 +136,13 @@ proc run_osc {dir header netlist crossing} {
 }
 
 proc run_div2_drain {dir header netlist crossing} {
-    global root top_band drain_swing
+    global root top_band drain_swing vdd_clk
     set frequency [expr {1.05 * [dict get $top_band [dict get $crossing process]]}]
     set settle 4e-9
-    set stop [expr {$settle + 48 / $frequency}]
+    set stop [expr {$settle + 160 / $frequency}]
     set deck [divider::prepare $dir [file join $root benches divider_speed.sp] $header $netlist \
         [dict create vdd [dict get $crossing vdd] frequency $frequency amplitude $drain_swing \
-            tstep [expr {1.0 / $frequency / 50}] tstop $stop]]
+            tstep [expr {1.0 / $frequency / 50}] tstop $stop supply_clk $vdd_clk]]
     divider::run_in $dir $deck
     set waves [wave::read [file join $dir divider_speed.txt]]
     set t [dict get $waves time]
@@ -155,6 +155,17 @@ proc run_div2_drain {dir header netlist crossing} {
     figure "second div2 bad periods" $second "" %d
     figure "drain load" [expr {1e15 * [divider::input_capacitance $t $drive [dict get $waves iin] $frequency $settle $stop]}] fF %.1f
     check "no bad period" [expr {$first == 0 && $second == 0}]
+
+    # Time div8 on the second div2's output
+    set timing [divider::div8_timing $waves $vdd_clk $settle $stop]
+    figure "div8 bad periods" [dict get $timing bad_periods] "" %d
+    figure "div8 inputs after clk" [expr {1e12 * [dict get $timing hold_s]}] ps %.0f
+    figure "div8 inputs before clk" [expr {1e12 * [dict get $timing setup_s]}] ps %.0f
+    figure "fb after clk" [expr {1e12 * [dict get $timing delay_s]}] ps %.0f
+    check "div8 divides by 8" [expr {[dict get $timing bad_periods] == 0}]
+    set clearance $divider::input_clearance
+    check "div8's flop inputs [format %.0f [expr {$clearance * 1e12}]] ps clear of clk" \
+        [expr {min([dict get $timing hold_s], [dict get $timing setup_s]) >= $clearance}]
 }
 
 proc run_logic_clocks {dir header netlist crossing} {

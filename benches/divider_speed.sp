@@ -9,10 +9,11 @@ Benco first divider from a small drain swing
 .param amplitude=0.3
 .param tstep=5p
 .param tstop=14n
+.param supply_clk=1.6
 
-* vdd_clk is a 1.6 V pin supply here, in place of ldo B
+* vdd_clk is a pin supply here, in place of ldo B
 vvdd vdd 0 {vdd}
-vvdd_clk vdd_clk 0 1.6
+vvdd_clk vdd_clk 0 {supply_clk}
 
 * Drain stand-in, 1.2 V with a sine behind 100 ohm
 vdrain source 0 sin(1.2 {amplitude} {frequency})
@@ -35,6 +36,6 @@ set wr_vecnames
 tran $&tstep $&tstop
 let iin = (v(source) - v(drv_p)) / 100
 let idd = -i(vvdd)
-wrdata divider_speed.txt v(drv_p) v(q1) v(q2) iin idd
+wrdata divider_speed.txt v(drv_p) v(q1) v(q2) v(fb) v(xcounter.qn3) v(xcounter.q0) v(xcounter.d2) v(xcounter.q2) iin idd
 .endc
 .end

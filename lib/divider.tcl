@@ -5,7 +5,14 @@ if {[namespace which -command ::wave::crossings] eq ""} {
 }
 
 namespace eval divider {
-    namespace export bad_periods edge_time swing phasor input_capacitance
+    namespace export bad_periods edge_time swing phasor input_capacitance clock_offsets div8_timing
+
+    # div8's flop inputs as benches/divider_speed.sp writes them
+    variable counter_inputs {v(xcounter.qn3) v(xcounter.q0) v(xcounter.d2) v(xcounter.q2)}
+
+    # Keep div8's flop inputs this far from clk's rising edge, beyond the 110 ps or so that a flop's
+    # master takes to close at ss, -40 C
+    variable input_clearance 150e-12
 }
 
 # Count output periods between t0 and t1 that do not last exactly ratio input periods
@@ -54,6 +61,96 @@ proc divider::bad_periods {t v_in level_in v_out level_out ratio t0 t1} {
         incr bad [expr {$expected - $periods}]
     }
     return $bad
+}
+
+# Time from the last clock edge before each edge, and to the first clock edge after it, as pairs
+# An edge without a clock edge on both sides is left out.
+proc divider::clock_offsets {clock_edges edges} {
+    set offsets {}
+    foreach edge $edges {
+        set previous ""
+        set next ""
+        foreach clock $clock_edges {
+            if {$clock <= $edge} {
+                set previous $clock
+            } else {
+                set next $clock
+                break
+            }
+        }
+        if {$previous ne "" && $next ne ""} {
+            lappend offsets [list [expr {$edge - $previous}] [expr {$next - $edge}]]
+        }
+    }
+    return $offsets
+}
+
+# div8's bad periods, the closest approach of its flop inputs to clk's rising edge, and fb's delay
+# The clock is the second div2's output (v(q2)). hold is the shortest time from a clock edge to
+# an input change, setup the shortest time from an input change to the next clock edge.
+proc divider::div8_timing {waves supply t0 t1} {
+    variable counter_inputs
+    foreach name [concat time v(q2) v(fb) $counter_inputs] {
+        if {![dict exists $waves $name]} {
+            error "divider::div8_timing: the run has no $name"
+        }
+        foreach value [dict get $waves $name] {
+            if {![string is double -strict $value]} {
+                error "divider::div8_timing: $name holds a non-number '$value'"
+            }
+        }
+    }
+    set t [dict get $waves time]
+    set level [expr {$supply / 2.0}]
+    set clock [wave::crossings $t [dict get $waves v(q2)] $level rise]
+    set bad [bad_periods $t [dict get $waves v(q2)] $level [dict get $waves v(fb)] $level 8 $t0 $t1]
+
+    # Find the input change nearest to a clock edge on either side
+    set hold Inf
+    set setup Inf
+    foreach name $counter_inputs {
+        if {[llength [dict get $waves $name]] != [llength $t]} {
+            error "divider::div8_timing: $name and the time differ in length"
+        }
+        set changes {}
+        foreach time [wave::crossings $t [dict get $waves $name] $level both] {
+            if {$time >= $t0 && $time <= $t1} {
+                lappend changes $time
+            }
+        }
+        set offsets [clock_offsets $clock $changes]
+        if {![llength $offsets]} {
+            error "divider::div8_timing: $name does not change between clock edges from $t0 to $t1"
+        }
+        foreach pair $offsets {
+            lassign $pair after before
+            if {$after < $hold} {
+                set hold $after
+                set hold_input $name
+            }
+            if {$before < $setup} {
+                set setup $before
+                set setup_input $name
+            }
+        }
+    }
+
+    # Average fb's rise after the clock edge that launched it
+    set delays {}
+    foreach time [wave::crossings $t [dict get $waves v(fb)] $level rise] {
+        if {$time < $t0 || $time > $t1} {
+            continue
+        }
+        foreach pair [clock_offsets $clock [list $time]] {
+            lappend delays [lindex $pair 0]
+        }
+    }
+    if {[llength $delays] < 2} {
+        error "divider::div8_timing: [llength $delays] rising fb edges between $t0 and $t1"
+    }
+    set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    return [dict create bad_periods $bad hold_s $hold hold_input $hold_input setup_s $setup \
+        setup_input $setup_input delay_s $delay]
 }
 
 # Low and high level of v between t0 and t1, from its extremes

@@ -275,4 +275,101 @@ test logic-clock-errors-missing "a run without cnt_clk fails" -body {
     divider::logic_clock_errors $waves 1.8 1.6 16e-9 160e-9
 } -returnCodes error -match glob -result "*no v(cnt_clk)*"
 
+# Make a pulse train from 0 to 1 with linear edges, rising at delay and high for a fraction of the period
+proc pulses {period high edge t_end step delay} {
+    set v {}
+    for {set i 0} {$i * $step <= $t_end} {incr i} {
+        set phase [expr {fmod($i * $step - $delay + 10 * $period, $period)}]
+        set fall [expr {$high * $period}]
+        if {$phase < $edge} {
+            lappend v [expr {$phase / $edge}]
+        } elseif {$phase < $fall} {
+            lappend v 1.0
+        } elseif {$phase < $fall + $edge} {
+            lappend v [expr {1.0 - ($phase - $fall) / $edge}]
+        } else {
+            lappend v 0.0
+        }
+    }
+    return $v
+}
+
+# Build a div8 run on 1.6 V: a 1 ns clock high for 0.3 ns, fb and the flop inputs as delays after its rise
+# Each edge takes 50 ps, so every crossing of mid-supply lies 25 ps after the nominal time.
+proc div8_run {fb_period fb_delay input_delays} {
+    set step 5e-12
+    set t_end 40e-9
+    set t {}
+    for {set i 0} {$i * $step <= $t_end} {incr i} {
+        lappend t [expr {$i * $step}]
+    }
+    set waves [dict create time $t v(q2) [scaled [pulses 1e-9 0.3 50e-12 $t_end $step 0] 1.6] \
+        v(fb) [scaled [pulses $fb_period 0.5 50e-12 $t_end $step $fb_delay] 1.6]]
+    foreach name $divider::counter_inputs delay $input_delays {
+        dict set waves $name [scaled [pulses 2e-9 0.5 50e-12 $t_end $step $delay] 1.6]
+    }
+    return $waves
+}
+
+proc picoseconds {timing} {
+    set result {}
+    foreach name {bad_periods hold_s setup_s delay_s} {
+        set value [dict get $timing $name]
+        lappend result [expr {$name eq "bad_periods" ? $value : round($value * 1e12)}]
+    }
+    return $result
+}
+
+test div8-timing-known "inputs 0.25 and 0.6 ns after the clock give 250 ps hold and 400 ps setup" -body {
+    set waves [div8_run 8e-9 0.3e-9 {0.35e-9 0.25e-9 0.6e-9 0.35e-9}]
+    set timing [divider::div8_timing $waves 1.6 2e-9 38e-9]
+    list {*}[picoseconds $timing] [dict get $timing hold_input] [dict get $timing setup_input]
+} -result {0 250 400 300 v(xcounter.q0) v(xcounter.d2)}
+
+test div8-timing-order "the worst inputs are found in the other order too" -body {
+    set waves [div8_run 8e-9 0.3e-9 {0.35e-9 0.6e-9 0.25e-9 0.35e-9}]
+    set timing [divider::div8_timing $waves 1.6 2e-9 38e-9]
+    list {*}[picoseconds $timing] [dict get $timing hold_input] [dict get $timing setup_input]
+} -result {0 250 400 300 v(xcounter.d2) v(xcounter.q0)}
+
+test div8-timing-race "an input that changes 20 ps before the clock gives 20 ps setup" -body {
+    set waves [div8_run 8e-9 0.3e-9 {0.35e-9 0.35e-9 0.35e-9 0.98e-9}]
+    lrange [picoseconds [divider::div8_timing $waves 1.6 2e-9 38e-9]] 1 2
+} -result {350 20}
+
+test div8-timing-by-four "an fb that divides by 4 has bad periods" -body {
+    set waves [div8_run 4e-9 0.3e-9 {0.35e-9 0.35e-9 0.35e-9 0.35e-9}]
+    expr {[dict get [divider::div8_timing $waves 1.6 2e-9 38e-9] bad_periods] >= 3}
+} -result 1
+
+test div8-timing-delay-period "an fb one clock period later still reads its delay after the last edge" -body {
+    set waves [div8_run 8e-9 1.3e-9 {0.35e-9 0.35e-9 0.35e-9 0.35e-9}]
+    lindex [picoseconds [divider::div8_timing $waves 1.6 2e-9 38e-9]] 3
+} -result 300
+
+test div8-timing-no-fb "a run without fb fails" -body {
+    set waves [dict remove [div8_run 8e-9 0.3e-9 {0.35e-9 0.35e-9 0.35e-9 0.35e-9}] v(fb)]
+    divider::div8_timing $waves 1.6 2e-9 38e-9
+} -returnCodes error -match glob -result "*no v(fb)*"
+
+test div8-timing-stuck-input "a flop input that never changes fails" -body {
+    set waves [div8_run 8e-9 0.3e-9 {0.35e-9 0.35e-9 0.35e-9 0.35e-9}]
+    dict set waves v(xcounter.d2) [lrepeat [llength [dict get $waves time]] 0.0]
+    divider::div8_timing $waves 1.6 2e-9 38e-9
+} -returnCodes error -match glob -result "*v(xcounter.d2) does not change*"
+
+test div8-timing-garbled "a flop input with a word among its values fails" -body {
+    set waves [div8_run 8e-9 0.3e-9 {0.35e-9 0.35e-9 0.35e-9 0.35e-9}]
+    dict set waves v(xcounter.q0) [lreplace [dict get $waves v(xcounter.q0)] 100 100 high]
+    divider::div8_timing $waves 1.6 2e-9 38e-9
+} -returnCodes error -match glob -result "*v(xcounter.q0) holds a non-number 'high'*"
+
+test clock-offsets-pairs "each edge gets its distance from the clock edges either side" -body {
+    set result {}
+    foreach pair [divider::clock_offsets {0 1 2 3} {0.25 1.5 2.875 3.5}] {
+        lappend result [lmap value $pair {format %.3f $value}]
+    }
+    set result
+} -result {{0.250 0.750} {0.500 0.500} {0.875 0.125}}
+
 cleanupTests
