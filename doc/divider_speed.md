@@ -5,12 +5,17 @@ input rests at its own trip point and not at a level set by vdd. Three equal low
 clock a TSPC divide-by-2 on vdd. The same cell, as a dummy, loads the other drain.
 
 This page is written by `make divider-speed` (benches/divider_speed.tcl, deck benches/divider_speed.sp), which
-runs outside CI. Every figure comes from the schematic. A sine of 0.30 V amplitude about 1.2 V, behind 100 ohm,
+runs outside CI. Every figure comes from the schematic, at commit ce36f48. A sine of 0.30 V amplitude about 1.2 V, behind 100 ohm,
 stands in for the drain. That is the smallest drain swing that the divider is designed for. The first divider is
 loaded by the second div2, which drives div8, and both run from a 1.6 V pin supply in place of ldo B. A
 division is correct when every output period in the 48 input cycles after the first 4 ns lasts exactly
 two input periods (four for the second div2). The first divider must divide correctly up to the top band of its
 process corner plus 5%, from the oscillator's sign-off run (4.45, 4.25 and 4.63 GHz at tt, ss and ff).
+
+div8 is a twisted ring of four transmission-gate flops, all on the second div2's output (clk), and fb is
+buffered from the last flop. It is timed at the same top frequencies over 160 input cycles. Every input of its
+flops (qn3, q0, d2 and q2) must change at least 150 ps after a rising edge of clk and at least 150 ps
+before the next, with no bad fb period against a ratio of 8. Both windows and fb's delay are timed at half of vdd_clk.
 
 ## Highest frequency divided correctly
 
@@ -21,6 +26,19 @@ process corner plus 5%, from the oscillator's sign-off run (4.45, 4.25 and 4.63 
 | divider_speed tt_25 | tt | 25 C | 1.8 V | 5.30 GHz | 4.67 GHz | yes |
 | divider_speed ff_m40 | ff | -40 C | 1.89 V | 5.30 GHz | 4.86 GHz | yes |
 | divider_speed ff_125 | ff | 125 C | 1.71 V | 5.30 GHz | 4.86 GHz | yes |
+
+## div8 timing
+
+| Run | Input | Bad fb periods | Nearest input after clk | Nearest input before clk | fb after clk | Met |
+|---|---|---|---|---|---|---|
+| divider_speed ss_125 | 4.46 GHz | 0 | 235 ps (q0) | 506 ps (d2) | 402 ps | yes |
+| divider_speed ss_m40 | 4.46 GHz | 0 | 244 ps (q0) | 482 ps (d2) | 421 ps | yes |
+| divider_speed tt_25 | 4.67 GHz | 0 | 193 ps (q0) | 539 ps (d2) | 333 ps | yes |
+| divider_speed ff_m40 | 4.86 GHz | 0 | 166 ps (q0) | 562 ps (d2) | 287 ps | yes |
+| divider_speed ff_125 | 4.86 GHz | 0 | 159 ps (q0) | 569 ps (d2) | 277 ps | yes |
+
+At tt, 25 C and 4 GHz, fb's delay after clk is 356.0 ps with vdd_clk at 1.55 V and 314.0 ps at
+1.65 V, which is -420 ps/V.
 
 ## Load on the drain
 
