@@ -62,3 +62,5 @@ The loop bench at ss (`signoff sim signoff/benco.toml loop --corner ss`, commit 
 minutes) gave count_errors 0 and correction_ratio 0.7456 and 0.7856. The run in lock moved vctrl by
 -0.07 mV. In its pre-run every fb period after the first counted 32 tank cycles, from 8.8 to 80.8 ns, while
 vdd_clk rose from 1.465 to 1.572 V.
+The same run after merging the ten-cycle runs' calibrated tail code (commit a1745b3, tail code 35, 38.2
+minutes) gave count_errors 0 and correction_ratio 0.7445 and 0.7852, with vctrl moving -5.2 mV in lock.
