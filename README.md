@@ -26,7 +26,7 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
 ## Results
 
 Figures come from the schematic netlists in cells/ or from the loop model fitted to them, at the corner named, in
-the sign-off run of commit f5b16dc on a clean clone (the CI run named under Bench time) unless the row names
+the sign-off run of commit adbd5e9 on a clean clone (the CI run named under Bench time) unless the row names
 another run. None comes from an extracted layout, because no block is drawn yet. Jitter is an estimate from
 simulated noise densities and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
 
@@ -40,20 +40,20 @@ simulated noise densities and the oscillator's simulated impulse sensitivity, no
 | ref_spur (dBc) | at most -42 | -79.61 | -81.61 | -78.49 | pump bench |
 | phase_error (ps) | within 80 | -17.88 | 14.22 | -26.23 | pump bench |
 | phase_error_mismatch (ps) | within 80, 10 samples | -57.1 to -3.9 |  |  | pump bench, seeded mismatch at tt |
-| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.9448 |  |  | model bench at tt, noise budget |
-| ripple_jitter (ps p-p) | at most 8 | 18.65, unmet |  |  | model bench at tt, ripple budget |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.8322 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 15.33, unmet |  |  | model bench at tt, ripple budget |
 | phase_margin (deg) | at least 50 | 67.17 | 67.79 | 65.19 | model bench |
 | bandwidth (MHz) | 0.9 to 2.1 | 1.168 | 0.9274 | 1.262 | model bench |
 | lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
 | lock_settle (us) | at most 10 | 1.576 | 2.128 | 1.296 | loop bench, settling run |
-| lock_count | 0 | 0 | 7, unmet | 0 | loop bench, ten-cycle runs |
-| lock_correction | 0.5 to 2.0 | 0.978 and 0.933 | 0.646 and 0.602 | 0.988 and 0.962 | loop bench, ten-cycle runs before and after lock |
+| lock_count | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs |
+| lock_correction | 0.5 to 2.0 | 0.972 and 0.935 | 0.783 and 0.741 | 0.995 and 0.953 | loop bench, ten-cycle runs before and after lock |
 | model_agreement (%) | at most 20 | 3.488 | 11.34 | 5.125 | loop bench against the model |
-| power (mW) | at most 45 | 40.2 |  |  | loop bench, ten-cycle run |
+| power (mW) | at most 45 | 36.27 |  |  | loop bench, ten-cycle run |
 | logic_bench, logic_reset, logic_cases | 0, 0, at least 6 | 0, 0, 16 |  |  | logic bench |
 | flow rows and logic_power |  | not built yet |  |  | controller flow |
 
-The calibrated tail code that the amplitude SAR reaches with the transistor peak detector is 34, 38 and 29 at tt, ss and ff, where the tank swings 1.64, 1.337 and 1.785 V (osc bench). At tt the loop drew 1.94 mA from vdd, 11.66 mA through ldo A and 8.74 mA through ldo B. The jitter estimate at tt is 771.5 fs from the oscillator, 368.8 fs from the gate bias, 395.6 fs from the detector and pump, 63.3 fs from the filter and 30.6 fs from the regulator. Of the ripple figure, 13.25 ps comes from the first divider on the vdd pin.
+The calibrated tail code that the amplitude SAR reaches with the transistor peak detector is 34, 38 and 29 at tt, ss and ff in the osc bench, where the tank swings 1.64, 1.337 and 1.785 V. The loop bench runs the same SAR at its own lock voltage and reaches 34, 35 and 30, and its ten-cycle runs start at those codes. At tt the loop drew 1.929 mA from vdd, 9.494 mA through ldo A and 8.726 mA through ldo B. The jitter estimate at tt is 722.6 fs from the oscillator, 395.6 fs from the detector and pump, 63.3 fs from the filter, 60.8 fs from the gate bias, 57.5 fs from the regulator, 45.4 fs from the first divider's input amplifier, 26.3 fs from the detector's gates and 8.3 fs from the reference buffer, at the tail code 34 that the model's lock from reset ends at. Of the ripple figure, 13.53 ps comes from the first divider on the vdd pin.
 
 Every row that is not met, and every part of the specification that is not built yet, stands in signoff/pending
 with its best figure and reason. CI prints that list.

@@ -2,7 +2,7 @@
 
 Benco is a 4.0 GHz integer-N charge-pump PLL on SKY130 for the forwarded clock of an 8 Gb/s-per-pin DDR die-to-die transmitter. It multiplies a 125 MHz reference by 32 with an LC oscillator whose tank is decoupled from the pair by MIM transformers, runs the oscillator from a regulator of its own, and brings itself up from reset with a SystemVerilog controller.
 
-Every figure below comes from the .ci/run of commit f5b16dc on a clean clone, at the corners tt (25 C, 1.80 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). The source column says whether a figure comes from the schematic netlists or from the loop model fitted to them. No figure comes from an extracted layout, and no area is given, because no block is drawn yet. Jitter is an estimate from simulated noise densities and the oscillator's simulated impulse sensitivity.
+Every figure below comes from the .ci/run of commit adbd5e9 on a clean clone, at the corners tt (25 C, 1.80 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). The source column says whether a figure comes from the schematic netlists or from the loop model fitted to them. No figure comes from an extracted layout, and no area is given, because no block is drawn yet. Jitter is an estimate from simulated noise densities and the oscillator's simulated impulse sensitivity.
 
 ## Pins
 
@@ -39,19 +39,19 @@ Every figure below comes from the .ci/run of commit f5b16dc on a clean clone, at
 | Loop bandwidth | MHz | 1.168 | 0.9274 | 1.262 | model |
 | Lock time from reset | us | 112.8 | 112.8 | 111.3 | model |
 | Settling time after a 500 ps phase step | us | 1.576 | 2.128 | 1.296 | schematic |
-| Output count errors over ten cycles |  | 0 | 7 | 0 | schematic |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | ps | 0.9448 | | | model from schematic noise |
-| Jitter for 30 mV of 1 MHz ripple on vdd | ps p-p | 18.65 | | | model from schematic sensitivities |
-| Power | mW | 40.2 | 35.29 | 44.83 | schematic |
+| Output count errors over ten cycles |  | 0 | 0 | 0 | schematic |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | ps | 0.8322 | | | model from schematic noise |
+| Jitter for 30 mV of 1 MHz ripple on vdd | ps p-p | 15.33 | | | model from schematic sensitivities |
+| Power in lock | mW | 36.27 | 32.51 | 39.23 | schematic, at the loop bench's calibrated codes 34, 35 and 30 |
 
-The specification's limits, and which rows are met, are in the README's results table. Rows that are not met stand in the pending list: supply-ripple jitter, the output count at ss, the device stress of the first divider and the detector on the drains, and the controller's flow figures.
+The specification's limits, and which rows are met, are in the README's results table. Rows that are not met stand in the pending list: supply-ripple jitter, the device stress of the first divider and the detector on the drains, and the controller's flow figures.
 
 ## Supplies
 
 | Domain | Source | Nominal | Current at tt |
 |---|---|---|---|
-| vdd | pin | 1.8 V | 1.94 mA |
-| vdd_osc | ldo A | 1.20 V | 11.66 mA |
-| vdd_clk | ldo B | 1.60 V | 8.74 mA |
+| vdd | pin | 1.8 V | 1.929 mA |
+| vdd_osc | ldo A | 1.20 V | 9.494 mA |
+| vdd_clk | ldo B | 1.60 V | 8.726 mA |
 
 ldo A holds 1.211, 1.21 and 1.198 V at 17 mA at tt, ss and ff (osc bench). Its rejection from the vdd pin at 1 MHz and the rest of the regulators' figures across frequency are on the Regulator rejection page.

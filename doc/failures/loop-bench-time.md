@@ -68,3 +68,10 @@ with them.
 Trapezoidal steps of 4.6 ps run a 4 GHz tank about 0.1% slow, which is 9 ps a reference period, so the
 ten-cycle decks keep the default trtol. Their cost stays near 12 core-minutes each, or about 110 of the
 loop bench's core-minutes over the three corners.
+
+## The SAR in the loop bench
+
+The ten-cycle runs now start at the code that the amplitude SAR reaches with the transistor detector, and the
+loop bench runs that SAR itself, because benches share no results. In the CI run of adbd5e9 its three rounds
+of three 20 ns oscillator runs took 12 minutes at tt with every slot busy, and the bench took 40.8, 49.8 and
+36.2 minutes at tt, ss and ff (73.6, 74.4 and 69.9 core-minutes of ngspice), against 15 minutes a corner.
