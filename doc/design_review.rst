@@ -100,9 +100,10 @@ Where a covering run leaves the case open, the pending list carries it.
      - The CI time budget left out the fault reruns and the drawn core.
      - medium
      - Faults aimed at short rows, loop bench given 45 minutes.
-     - CI prints each bench's time per corner and sample, and the README's
-       bench-time table records the whole run of f5b16dc: 83 minutes, over
-       the 35 asked, with the three faults caught (pending list).
+     - CI prints each bench's time and core-minutes per corner and sample,
+       and the README's bench-time table records the whole run of adbd5e9:
+       67 minutes, over the 35 asked, with the three faults caught in 8
+       minutes after the benches (pending list).
    * - R1
      - The slip detector can flag loss of lock while the loop is locked,
        because clk and cnt_clk edges can coincide in lock.

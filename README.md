@@ -60,22 +60,27 @@ with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time of each bench in minutes, from the .ci/run of commit f5b16dc on a clean clone on this 8-core machine
-(2026-12-21, 09:30 to 10:53 UTC), where the benches run side by side and wait for the machine's eight ngspice slots.
-The wall times include those waits. The whole .ci/run took 83 minutes (exit 0, SIGNOFF OPEN on both configurations, every failure in the pending list, and the three planted faults caught), against the 35 minutes that design
-review L3 asks for and the 120 at which CI is stopped, so the bench cost stands in the pending list.
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit adbd5e9 on a clean clone on this
+8-core machine (2026-12-21, 14:35 to 15:42 UTC), where the benches run side by side and wait for the machine's
+eight ngspice slots. The wall times include those waits. The whole .ci/run took 67 minutes (exit 0, SIGNOFF OPEN
+on both configurations, every failure in the pending list, and the three planted faults caught), against the 35
+minutes that design review L3 asks for and the 120 at which CI is stopped, so the bench cost stands in the
+pending list.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 12.5 | 23.3 | 11.2 |
-| pump | 4.0 | 4.3 | 4.5 |
-| model | 38.9 | 15.6 | 12.8 |
-| loop | 34.5 | 37.7 | 50.5 |
-| logic | 0.3 | | |
+| osc, minutes (core-minutes) | 8.0 (11.6) | 21.6 (21.6) | 7.8 (11.3) |
+| pump | 2.7 (1.6) | 2.8 (1.7) | 3.3 (1.9) |
+| model | 18.3 (45.3) | 14.1 (11.3) | 4.9 (7.1) |
+| loop | 40.8 (73.6) | 49.8 (74.4) | 36.2 (69.9) |
+| logic | 0.2 | | |
 
-The ten mismatch samples of the pump bench took 2.9 to 5.8 minutes each. The model bench at tt carries the
-jitter and ripple budgets (47.6 core-minutes of ngspice). The peak detector bench feeds no locked row, so the
-sign-off does not run it; `make peakdet` runs it at tt, and its page gives every corner.
+The ten mismatch samples of the pump bench took 2.3 to 4.9 minutes each (1.5 to 2.2 core-minutes). The model
+bench at tt carries the jitter and ripple budgets. The loop bench spends most of its time in the amplitude SAR
+(three rounds of three oscillator runs, 12 minutes at tt) and in the three ten-cycle runs at reltol 1e-4. The
+faults took 8 minutes after the benches, most of it in the model bench at tt with the bias fault (7.9 minutes,
+27.4 core-minutes). The peak detector bench feeds no locked row, so the sign-off does not run it; `make peakdet`
+runs it at tt, and its page gives every corner.
 
 ## Getting started
 
@@ -101,7 +106,7 @@ targets below.
 | `make ldo-rejection CORNER=tt` | Regulator rejection from 1 kHz to 1 GHz (Regulator rejection page) |
 | `make divider-speed`, `make logic-clocks`, `make outbuf` | Block runs outside CI, recorded under doc/ |
 | `make crossings` | Each block's shortest bench at slow-cold and fast-hot, recorded in the crossings page |
-| `make power-up` | The transistor power-up run with the controller in d_cosim (Power-up page) |
+| `make power-up`, `make power-up-repeats` | The transistor power-up run with the controller in d_cosim, and its design review F2 repeats (Power-up page) |
 | `make plots` | The tuning curves and lock transient from a model bench run |
 
 ## Tools
