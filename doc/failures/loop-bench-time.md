@@ -75,3 +75,10 @@ The ten-cycle runs now start at the code that the amplitude SAR reaches with the
 loop bench runs that SAR itself, because benches share no results. In the CI run of adbd5e9 its three rounds
 of three 20 ns oscillator runs took 12 minutes at tt with every slot busy, and the bench took 40.8, 49.8 and
 36.2 minutes at tt, ss and ff (73.6, 74.4 and 69.9 core-minutes of ngspice), against 15 minutes a corner.
+
+The SAR's 12 minutes are the slot queue, not the runs. Its round of three 20 ns runs at tt (codes 33, 34 and 35,
+coarse 6, vctrl 0.766 V, 8 ps steps, header and netlist of the CI run of adbd5e9, run by hand with
+osc::trial_runs on an idle machine) took 43 s and 1.0 core-minute with the operating point. Ending the runs at
+12 ns saves a third of that, but raises the drift over the last 2 ns from under 0.08% to 0.29% and the
+amplitude by 1.5%, so the runs keep 20 ns. With the benches side by side the whole run is set by its
+core-minutes, about 385 in the CI run of adbd5e9, and the loop bench's three corners hold 218 of them.
