@@ -81,4 +81,4 @@ coarse 6, vctrl 0.766 V, 8 ps steps, header and netlist of the CI run of adbd5e9
 osc::trial_runs on an idle machine) took 43 s and 1.0 core-minute with the operating point. Ending the runs at
 12 ns saves a third of that, but raises the drift over the last 2 ns from under 0.08% to 0.29% and the
 amplitude by 1.5%, so the runs keep 20 ns. With the benches side by side the whole run is set by its
-core-minutes, about 385 in the CI run of adbd5e9, and the loop bench's three corners hold 218 of them.
+core-minutes, about 380 in the CI run of adbd5e9 with the faults, and the loop bench's three corners hold 218 of them.
