@@ -12,17 +12,6 @@ proc note {text} {
     flush stdout
 }
 
-# Core seconds of the finished ngspice runs
-# Each slot shell waits for its ngspice, so the children's time of this
-# process holds all of them.
-proc child_seconds {} {
-    set handle [open /proc/self/stat r]
-    set fields [split [lindex [split [read $handle] )] 1]]
-    close $handle
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
-}
-
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         puts stderr "model bench: $name is not set"
@@ -511,4 +500,4 @@ if {[catch {
     puts stderr "model bench failed: $message"
     exit 1
 }
-note [format "finished in %.1f minutes, %.1f core-minutes of ngspice" [expr {([clock seconds] - $started) / 60.0}] [expr {[child_seconds] / 60.0}]]
+note [format "finished in %.1f minutes, %.1f core-minutes of ngspice" [expr {([clock seconds] - $started) / 60.0}] [expr {[wave::child_seconds] / 60.0}]]

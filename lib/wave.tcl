@@ -332,8 +332,9 @@ proc wave::control {body {osdi ""}} {
     return [join $lines \n]
 }
 
-# Print one figure in the form the sign-off reads
-# CPU time of the finished child processes, in seconds
+# Core seconds of the finished ngspice runs
+# Each slot shell waits for its ngspice, so the children's time of this
+# process holds all of them.
 proc wave::child_seconds {} {
     set handle [open /proc/self/stat r]
     set fields [split [lindex [split [::read $handle] )] 1]]
@@ -342,6 +343,7 @@ proc wave::child_seconds {} {
     return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
 }
 
+# Print one figure in the form the sign-off reads
 proc wave::figure {name value {format %.4g}} {
     if {![string is double -strict $value] || $value != $value} {
         error "wave::figure: $name has no number ($value)"
