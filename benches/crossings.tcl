@@ -21,7 +21,7 @@ set drain_swing 0.3
 # What each block runs and when it works, for the record
 set plans [dict create \
     bias {{benches/ldo_load.sp, no load} {vref within 3% of 0.80 V}} \
-    ldo {{benches/ldo_load.sp, A to 17 mA and B to 12 mA} {each output within 2% of 1.20 V (A) or 1.60 V (B) over the sweep}} \
+    ldo {{benches/ldo_load.sp, A to 17 mA, B to 12 mA and C to 3 mA} {each output within 2% of 1.20 V (A), 1.60 V (B) or 1.525 V (C) over the sweep}} \
     cp {{pump currents (lib/pump.tcl) at vctrl 0.35, 0.9 and 1.45 V} {UP and DN above 50 uA, and within 2% of each other, at each vctrl}} \
     osc {{oscillator to steady state at coarse 8, fine 4, tail code 40, vctrl 0.9 V, and coarse 0 and 15 at vctrl 0.35 and 1.45 V (lib/osc.tcl)} {it oscillates and settles, vdd_osc within 2% of 1.20 V, every drain device within 1.98 V, and the two bands reach past 4.08 and 3.92 GHz}} \
     div2_drain {{benches/divider_speed.sp, 0.3 V drain swing at the process's top band plus 5%} {no bad period in either div2 or div8 over 160 input cycles, and div8's flop inputs 150 ps clear of clk's rising edge on both sides}} \
@@ -53,7 +53,7 @@ proc check {text ok} {
 proc load_sweep {dir header netlist vdd} {
     global root
     set deck [ldo::place_deck [file join $root benches ldo_load.sp] $dir \
-        [dict create vdd $vdd load_a 17m load_b 12m] [dict create header.spice $header netlist.spice $netlist]]
+        [dict create vdd $vdd load_a 17m load_b 12m load_c 3m] [dict create header.spice $header netlist.spice $netlist]]
     wave::run $deck
     return [wave::read [file join $dir ldo_load.txt]]
 }
@@ -70,7 +70,7 @@ proc run_bias {dir header netlist crossing} {
 
 proc run_ldo {dir header netlist crossing} {
     set sweep [load_sweep $dir $header $netlist [dict get $crossing vdd]]
-    foreach name {a b} node {vdd_osc vdd_clk} target {1.20 1.60} {
+    foreach name {a b c} node {vdd_osc vdd_clk vdd_div} target {1.20 1.60 1.525} {
         set regulation [ldo::load_regulation [dict get $sweep load_${name}_ma] [dict get $sweep v($node)] $target]
         figure "[string toupper $name] at [format %.0f [dict get $regulation load_max_ma]] mA" [dict get $regulation v_full] V
         figure "[string toupper $name] worst error" [dict get $regulation error_pct] % %+.2f
@@ -148,7 +148,9 @@ proc run_div2_drain {dir header netlist crossing} {
     set t [dict get $waves time]
     set drive [dict get $waves v(drv_p)]
     set stop [lindex $t end]
-    set first [divider::bad_periods $t $drive 1.2 [dict get $waves v(q1)] [expr {[dict get $crossing vdd] / 2}] 2 $settle $stop]
+    set half_div [expr {0.5 * [wave::mean $t [dict get $waves v(vdd_div)] $settle $stop]}]
+    set first [divider::bad_periods $t $drive 1.2 [dict get $waves v(q1)] $half_div 2 $settle $stop]
+    figure "ldo C" [expr {2 * $half_div}] V
     set second [divider::bad_periods $t $drive 1.2 [dict get $waves v(q2)] 0.8 4 $settle $stop]
     figure input [expr {$frequency / 1e9}] GHz %.2f
     figure "first div2 bad periods" $first "" %d

@@ -45,11 +45,12 @@ proc run_point {label process temp vdd frequency} {
     set t [dict get $waves time]
     set drive [dict get $waves v(drv_p)]
     set t1 [lindex $t end]
-    set first [divider::bad_periods $t $drive 1.2 [dict get $waves v(q1)] [expr {$vdd / 2}] 2 $settle $t1]
+    set half_div [expr {0.5 * [wave::mean $t [dict get $waves v(vdd_div)] $settle $t1]}]
+    set first [divider::bad_periods $t $drive 1.2 [dict get $waves v(q1)] $half_div 2 $settle $t1]
     set second [divider::bad_periods $t $drive 1.2 [dict get $waves v(q2)] 0.8 4 $settle $t1]
     set capacitance [divider::input_capacitance $t $drive [dict get $waves iin] $frequency $settle $t1]
     set current [wave::mean $t [dict get $waves idd] $settle $t1]
-    return [list $first $second $capacitance $current]
+    return [list $first $second $capacitance $current [expr {2 * $half_div}]]
 }
 
 # Time div8 over a longer run
@@ -61,17 +62,18 @@ proc run_counter {label process temp vdd frequency clock_supply} {
 }
 
 file mkdir $run_dir
-set netlist [divider::cell_netlist [file join $run_dir netlist_cells.spice] $root {div2_drain div2 div8}]
+set netlist [divider::cell_netlist [file join $run_dir netlist_cells.spice] $root {div2_drain div2 div8 bias ldo}]
 set results {}
 foreach case $cases {
     lassign $case process temp vdd
     set label "${process}_[string map {- m} $temp]"
     set highest 0
     set broken 0
-    foreach frequency $frequencies {
+    set rail 0
+    foreach frequency [lsort -real -unique [concat $frequencies [dict get $required $process]]] {
         puts [format "running %s at %.2f GHz from a %.2f V drain swing" $label [expr {$frequency / 1e9}] $amplitude]
         flush stdout
-        lassign [run_point $label $process $temp $vdd $frequency] first second capacitance current
+        lassign [run_point $label $process $temp $vdd $frequency] first second capacitance current rail
         puts "  [expr {$first ? "first div2 wrong in $first periods" : "first div2 correct"}],\
             [expr {$second ? "second div2 wrong in $second periods" : "second div2 correct"}]"
         lappend results [list $label $frequency $first $second $capacitance $current]
@@ -81,7 +83,7 @@ foreach case $cases {
             set broken 1
         }
     }
-    dict set summary $label [list $process $temp $vdd $highest]
+    dict set summary $label [list $process $temp $vdd $highest $rail]
 }
 
 # Time div8 at each process's top band plus 5%
@@ -110,7 +112,7 @@ set delay_slope [expr {([lindex $delays 1] - [lindex $delays 0]) / 0.1}]
 puts [format "fb delay %.1f ps at 1.55 V, %.1f ps at 1.65 V, %.0f ps/V" \
     [expr {[lindex $delays 0] * 1e12}] [expr {[lindex $delays 1] * 1e12}] [expr {$delay_slope * 1e12}]]
 
-# Measure how vdd moves the load on the drain, at 4 GHz at typical
+# Measure how vdd moves the load on the drain through ldo C, at 4 GHz at typical
 set loads {}
 foreach vdd {1.71 1.89} {
     puts "running tt_25 at 4.00 GHz with vdd at $vdd V for the load's supply sensitivity"
@@ -131,17 +133,21 @@ if {[exec git -C $root status --porcelain -- cells benches lib] ne ""} {
 set handle [open [file join $root doc divider_speed.md] w]
 puts $handle "# First divider speed
 
-The first divider (div2_drain) takes a drain through a MIM capacitor into a self-biased inverter, so that its
-input rests at its own trip point and not at a level set by vdd. Three equal low-Vt gain stages and a driver then
-clock a TSPC divide-by-2 on vdd. The same cell, as a dummy, loads the other drain.
+The first divider (div2_drain) and its dummy run from ldo C at 1.525 V. The cell takes a drain through a MIM
+capacitor into two low-Vt NMOS stages with resistor loads, then a low-Vt inverter at its own trip point and a
+driver clock a TSPC divide-by-2. Every stage biases itself through a high resistor, so that its input rests at
+its own operating point and not at a level set by a supply. The same cell, as a dummy, loads the other drain.
 
 This page is written by `make divider-speed` (benches/divider_speed.tcl, deck benches/divider_speed.sp), which
 runs outside CI. Every figure comes from the schematic, at commit $commit. A sine of [format %.2f $amplitude] V amplitude about 1.2 V, behind 100 ohm,
-stands in for the drain. That is the smallest drain swing that the divider is designed for. The first divider is
-loaded by the second div2, which drives div8, and both run from a 1.6 V pin supply in place of ldo B. A
+stands in for the drain. That is the smallest drain swing that the divider is designed for. The first divider
+runs from ldo C with the bias block, both on vdd, so its supply is ldo C's own level at each corner and
+temperature. It is loaded by the second div2, which drives div8, and both run from a 1.6 V pin supply in place
+of ldo B. A
 division is correct when every output period in the $cycles input cycles after the first [expr {int($settle * 1e9)}] ns lasts exactly
 two input periods (four for the second div2). The first divider must divide correctly up to the top band of its
-process corner plus 5%, from the oscillator's sign-off run (4.45, 4.25 and 4.63 GHz at tt, ss and ff).
+process corner plus 5%, from the oscillator's sign-off run (4.45, 4.25 and 4.63 GHz at tt, ss and ff). The
+sweep includes that frequency.
 
 div8 is a twisted ring of four transmission-gate flops, all on the second div2's output (clk), and fb is
 buffered from the last flop. It is timed at the same top frequencies over $counter_cycles input cycles. Every input of its
@@ -150,19 +156,19 @@ before the next, with no bad fb period against a ratio of 8. Both windows and fb
 
 ## Highest frequency divided correctly
 
-| Run | Process | Temperature | vdd | Highest correct | Required | Met |
-|---|---|---|---|---|---|---|"
+| Run | Process | Temperature | vdd | ldo C | Highest correct | Required | Met |
+|---|---|---|---|---|---|---|---|"
 set failed 0
 foreach label [dict keys $summary] {
-    lassign [dict get $summary $label] process temp vdd highest
+    lassign [dict get $summary $label] process temp vdd highest rail
     set need [dict get $required $process]
     set met [expr {$highest >= $need ? "yes" : "no"}]
     if {$highest < $need} {
         set failed 1
     }
     set shown [expr {$highest > 0 ? "[format %.2f [expr {$highest / 1e9}]] GHz" : "none"}]
-    puts $handle [format "| divider_speed %s | %s | %s C | %s V | %s | %.2f GHz | %s |" \
-        $label $process $temp $vdd $shown [expr {$need / 1e9}] $met]
+    puts $handle [format "| divider_speed %s | %s | %s C | %s V | %.3f V | %s | %.2f GHz | %s |" \
+        $label $process $temp $vdd $rail $shown [expr {$need / 1e9}] $met]
 }
 puts $handle "
 ## div8 timing
@@ -191,15 +197,15 @@ At tt, 25 C and 4 GHz, fb's delay after clk is [format %.1f [expr {[lindex $dela
 ## Load on the drain
 
 The first divider's load on the drain at 4 GHz at tt is [format %.2f [expr {[lindex $loads 0] * 1e15}]] fF with vdd at 1.71 V and
-[format %.2f [expr {[lindex $loads 1] * 1e15}]] fF at 1.89 V, which is [format %.3f [expr {$sensitivity * 1e15}]] fF/V for one divider.
+[format %.2f [expr {[lindex $loads 1] * 1e15}]] fF at 1.89 V, through ldo C, which is [format %.3f [expr {$sensitivity * 1e15}]] fF/V of vdd for one divider.
 
 ## Every point
 
 Bad periods count the output periods that did not last exactly the divide ratio. The input capacitance is the
 first divider's load on the drain at the fundamental, taken from the source current. The current is the first
-divider's draw from vdd.
+divider's draw from ldo C.
 
-| Run | Input | First div2 bad periods | Second div2 bad periods | Input capacitance | vdd current |
+| Run | Input | First div2 bad periods | Second div2 bad periods | Input capacitance | ldo C current |
 |---|---|---|---|---|---|"
 foreach row $results {
     lassign $row label frequency first second capacitance current

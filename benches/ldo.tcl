@@ -36,11 +36,13 @@ if {![regexp -line -nocase {^\s*\.subckt\s+outbuf\s} $netlist_text]} {
     exit 1
 }
 
-# Rated loads, 17 mA at 1.20 V and 12 mA at 1.60 V, and light loads of 1 and 3 mA
+# Rated loads, 17 mA at 1.20 V, 12 mA at 1.60 V and 3 mA at 1.525 V, and light loads
 set load_a [format %.4g [expr {1.20 / 17e-3}]]
 set load_b [format %.4g [expr {1.60 / 12e-3}]]
+set load_c [format %.4g [expr {1.525 / 3e-3}]]
 set light_a [list [format %.4g [expr {1.20 / 1e-3}]] [format %.4g [expr {1.20 / 3e-3}]]]
 set light_b [list [format %.4g [expr {1.60 / 1e-3}]] [format %.4g [expr {1.60 / 3e-3}]]]
+set light_c [list [format %.4g [expr {1.525 / 0.3e-3}]] [format %.4g [expr {1.525 / 1e-3}]]]
 
 # Timing of the power-up and soft-start run
 set t_enable 30e-6
@@ -91,6 +93,9 @@ ra1 oa1 0 $load_a
 xb0 vdd ob0 vref vdd 0 ldo ratio=2.0
 xb1 vdd ob1 vref vdd 0 ldo ratio=2.0
 rb1 ob1 0 $load_b
+xc0 vdd oc0 vref vdd 0 ldo ratio=1.90625
+xc1 vdd oc1 vref vdd 0 ldo ratio=1.90625
+rc1 oc1 0 $load_c
 .control
 set num_threads=1
 set wr_singlescale
@@ -102,7 +107,7 @@ let vmid = v(vmid)
 let vtail = v(vtail)
 let iref = i(visense)
 let ibias = i(vbsense)
-wrdata [file join $run_dir ldo_dc.txt] vin vref vmid vtail iref ibias v(oa0) v(oa1) v(ob0) v(ob1)
+wrdata [file join $run_dir ldo_dc.txt] vin vref vmid vtail iref ibias v(oa0) v(oa1) v(ob0) v(ob1) v(oc0) v(oc1)
 .endc
 .end"
 
@@ -112,7 +117,7 @@ set ac [common "ldo bench, rejection and loop gain"]
 append ac "vdd vdd 0 dc $vdd ac 0
 vprobe vref vrefl 0 ac 0
 "
-foreach instance {a b} ratio {1.5 2.0} full [list $load_a $load_b] light [list $light_a $light_b] {
+foreach instance {a b c} ratio {1.5 2.0 1.90625} full [list $load_a $load_b $load_c] light [list $light_a $light_b $light_c] {
     foreach index {0 1 2 3} resistor [concat {{}} [list $full] $light] {
         append ac "x$instance$index vdd o$instance$index vrefl vdd 0 ldo ratio=$ratio\n"
         if {$resistor ne ""} {
@@ -120,7 +125,7 @@ foreach instance {a b} ratio {1.5 2.0} full [list $load_a $load_b] light [list $
         }
     }
 }
-set nodes {oa0 oa1 oa2 oa3 ob0 ob1 ob2 ob3}
+set nodes {oa0 oa1 oa2 oa3 ob0 ob1 ob2 ob3 oc0 oc1 oc2 oc3}
 append ac ".control
 set num_threads=1
 set wr_singlescale
@@ -145,7 +150,7 @@ append ac "wrdata [file join $run_dir ldo_loop.txt] [join [lmap out $nodes {set 
 .endc
 .end"
 
-# Write the transient deck, power-up of ldo B, then soft start and release of ldo A
+# Write the transient deck, power-up of ldo B and C, then soft start and release of ldo A
 set tran [common "ldo bench, power-up and soft start"]
 append tran ".include $cells
 vdd vdd 0 pwl 0 0 10u $vdd
@@ -155,13 +160,15 @@ xa vdd oa vref ena 0 ldo ratio=1.5
 ra oa 0 $load_a
 xb vdd ob vref vdd 0 ldo ratio=2.0
 rb ob 0 $load_b
+xc vdd oc vref vdd 0 ldo ratio=1.90625
+rc oc 0 $load_c
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10n $t_stop 0 20n
 let vin = v(vdd)
-wrdata [file join $run_dir ldo_tran.txt] vin v(vref) v(oa) v(ob)
+wrdata [file join $run_dir ldo_tran.txt] vin v(vref) v(oa) v(ob) v(oc)
 .endc
 .end"
 
@@ -212,7 +219,7 @@ wave::figure bias_vtail_v [first vtail]
 wave::figure bias_idd_ua [expr {[first ibias] * 1e6}]
 
 # Regulator DC figures
-foreach instance {a b} {
+foreach instance {a b c} {
     set idle [first v(o${instance}0)]
     set loaded [first v(o${instance}1)]
     wave::figure ${instance}_vout_v $loaded
@@ -226,7 +233,7 @@ foreach instance {a b} {
 # Rejection at 1 MHz idle and loaded, and phase margin over the four loads
 set psrr [load ldo_psrr.txt]
 set loop [load ldo_loop.txt]
-foreach instance {a b} {
+foreach instance {a b c} {
     set margins {}
     foreach index {0 1 2 3} {
         set node o$instance$index
@@ -244,17 +251,19 @@ foreach instance {a b} {
     wave::figure ${instance}_pm_min_deg [tcl::mathfunc::min {*}$margins]
 }
 
-# Cut the power-up window of ldo B and the soft-start window of ldo A
+# Cut the power-up windows of ldo B and C and the soft-start window of ldo A
 set wave [load ldo_tran.txt]
 set t [dict get $wave time]
 set window_b {}
 set window_b_t {}
+set window_c {}
 set window_a {}
 set window_a_t {}
-foreach time $t vb [dict get $wave v(ob)] va [dict get $wave v(oa)] {
+foreach time $t vb [dict get $wave v(ob)] vc [dict get $wave v(oc)] va [dict get $wave v(oa)] {
     if {$time <= $b_window} {
         lappend window_b_t $time
         lappend window_b $vb
+        lappend window_c $vc
     }
     if {$time >= $t_enable - 1e-6 && $time <= $a_window} {
         lappend window_a_t $time
@@ -264,7 +273,7 @@ foreach time $t vb [dict get $wave v(ob)] va [dict get $wave v(oa)] {
 
 # Measure each rise against the regulated value of the DC run
 set misses {}
-foreach instance {b a} samples [list $window_b $window_a] times [list $window_b_t $window_a_t] start [list 0 $t_enable] {
+foreach instance {b c a} samples [list $window_b $window_c $window_a] times [list $window_b_t $window_b_t $window_a_t] start [list 0 0 $t_enable] {
     set target [first v(o${instance}1)]
     set reached [lindex $samples end]
     wave::figure ${instance}_window_end_pct [expr {100.0 * $reached / $target}]
@@ -278,7 +287,7 @@ foreach instance {b a} samples [list $window_b $window_a] times [list $window_b_
     if {[catch {ldo::reach_time $times $samples [expr {0.95 * $target}]} ready]} {
         fail "$instance settling: $ready"
     }
-    wave::figure [expr {$instance eq "a" ? "a_softstart_us" : "b_startup_us"}] [expr {$rise * 1e6}]
+    wave::figure [expr {$instance eq "a" ? "a_softstart_us" : "${instance}_startup_us"}] [expr {$rise * 1e6}]
     wave::figure ${instance}_ready_us [expr {($ready - $start) * 1e6}]
 }
 wave::figure a_off_v [wave::at $t [dict get $wave v(oa)] $t_stop]

@@ -27,7 +27,9 @@ set dir [file normalize [dict get $options -dir]]
 set corners {tt ss ff}
 set frequencies {1e3 1e4 1e5 1e6 1e7 1e8 1e9}
 set labels {{1 kHz} {10 kHz} {100 kHz} {1 MHz} {10 MHz} {100 MHz} {1 GHz}}
-set outputs {osc "ldo A (vdd_osc)" clk "ldo B (vdd_clk)" gate "vgate" ref "vref"}
+set outputs {osc "ldo A (vdd_osc)" clk "ldo B (vdd_clk)" div "ldo C (vdd_div)" gate "vgate" ref "vref"}
+# Rated loads: A feeds the oscillator, B the clock domain and C both first dividers
+set loads [dict create i_osc 17m i_clk 12m i_div 3m]
 
 # Run the AC deck at one corner
 if {$corner ne ""} {
@@ -52,9 +54,9 @@ if {$corner ne ""} {
     }
     set run_dir [file join $dir $corner]
     file delete -force $run_dir
-    say "$corner: bias, ldo A at 10.6 mA and ldo B at 7.3 mA, 1 kHz to 1 GHz"
+    say "$corner: bias, ldo A at 17 mA, ldo B at 12 mA and ldo C at 3 mA, 1 kHz to 1 GHz"
     say "$corner: header $header"
-    set deck [noise::prepare ripple_ldo.sp $run_dir $header $netlist]
+    set deck [noise::prepare ripple_ldo.sp $run_dir $header $netlist $loads]
     if {[catch {noise::run $deck} message]} {
         say $message 1
     }

@@ -7,13 +7,14 @@
 
 vsupply vdd 0 {vdd}
 
-* Bias and regulator B
+* Bias and regulators B and C
 xbias iref vref vmid vtail vdd 0 bias
 xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xldob vdd vdd_clk vref vdd 0 ldo ratio=2.0
+xldoc vdd vdd_div vref vdd 0 ldo ratio=1.90625
 
-* Steer the operating point to the started regulator, because it has an off state as well
-.nodeset v(vdd_clk)=1.6 v(vref)=0.8
+* Steer the operating point to the started regulators, because they have an off state as well
+.nodeset v(vdd_clk)=1.6 v(vdd_div)=1.525 v(vref)=0.8
 
 * Drains, a differential sine through the tank's source resistance
 vdrive_p drive_p 0 sin({v_drain} {a_drain} {f_osc} 0 0 0)
@@ -22,8 +23,8 @@ rdrive_p drive_p drv_p {r_drain}
 rdrive_n drive_n drv_n {r_drain}
 
 * Feedback chain as in the top level, with the detector and counter divider as fb's load
-xdiv2a drv_p div2_q div2_qb vdd 0 div2_drain
-xdiv2a_dummy drv_n dummy_q dummy_qb vdd 0 div2_drain
+xdiv2a drv_p div2_q div2_qb vdd_div 0 div2_drain
+xdiv2a_dummy drv_n dummy_q dummy_qb vdd_div 0 div2_drain
 xdummy_load dummy_q 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xdiv2b div2_q div4_q div4_qb vdd_clk 0 div2
 xdiv8 div4_q fb vdd_clk 0 div8

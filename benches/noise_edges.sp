@@ -77,8 +77,9 @@ cload_dn out_dn 0 15f
 * first divider's input amplifier, biased by its own resistor, from a drain through 100 Ohm
 vdrain src_drain 0 dc {v_drain} ac 1
 rdrain src_drain drv 100 noisy=0
-xdiv drv q_div qb_div vdd 0 div2_drain
+xdiv drv q_div qb_div vdd_div 0 div2_drain
 vdd vdd 0 {vdd}
+vdd_div vdd_div 0 1.525
 
 .control
 set num_threads=1

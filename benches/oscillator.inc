@@ -17,13 +17,16 @@ xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 * regulators
 xldo_a vdd vdd_osc_reg vref ldo_en 0 ldo ratio=1.5
 xldo_b vdd vdd_clk_reg vref vdd 0 ldo ratio=2.0
+xldo_c vdd vdd_first vref vdd 0 ldo ratio=1.90625
 
 * supply probes
 * Each probe offsets one supply, as the oscillator and its loads see it, by
 * dc_* from the operating point on and then ramps it by dv_* at its own time. It sits behind the regulator, so the regulator's
 * rejection stays out of the sensitivity and is taken from the AC run.
-* vdd_div carries every drain load that sits on the pin itself: both first
-* dividers and the detector's output stage. The tail's replica amplifier stays
+* vdd_div carries the drain load that sits on the pin itself, the detector's
+* output stage. Both first dividers sit on ldo C's output with no probe, because
+* their load reaches the drains only through ldo C's rejection (divider speed
+* record for the load's slope against that supply). The tail's replica amplifier stays
 * on the quiet pin, because its filtered gate output cannot follow a step in
 * the run's few nanoseconds and its path is taken from the AC run instead.
 vprobe_osc vdd_osc vdd_osc_reg pwl(0 {dc_osc} {t_osc} {dc_osc} {t_osc+t_ramp} {dc_osc+dv_osc})
@@ -79,11 +82,11 @@ vprobe_gate vgate vgate_tail {dc_gate}
 xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf
 cload_p clk_p 0 250f
 cload_n clk_n 0 250f
-xdiv_first drv_p q_first qb_first vdd_div 0 div2_drain
+xdiv_first drv_p q_first qb_first vdd_first 0 div2_drain
 xdiv_second q_first q_second qb_second vdd_clk 0 div2
 
 * dummy first divider, its output loaded as the second divider's clock
-xdiv_dummy drv_n q_dummy qb_dummy vdd_div 0 div2_drain
+xdiv_dummy drv_n q_dummy qb_dummy vdd_first 0 div2_drain
 xdummy_load q_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * peak detector, its output into the controller's synchroniser

@@ -3,11 +3,11 @@ Benco divider and buffer delay against their supplies
 .include "netlist.spice"
 
 * drain stand-ins, 4 GHz sines in antiphase through 100 Ohm each
-.param f_drain=4e9 v_drain=1.2 a_drain=0.67 vhigh=1.6
+.param f_drain=4e9 v_drain=1.2 a_drain=0.67 vhigh=1.6 vfirst=1.525
 
 * supply offsets, raised one at a time between the runs
 .param dv_div=0 dv_clk=0
-vdiv vdd_div 0 {vdd+dv_div}
+vdiv vdd_div 0 {vfirst+dv_div}
 vclk vdd_clk 0 {vhigh+dv_clk}
 
 vdrain_p source_p 0 sin({v_drain} {a_drain} {f_drain})
@@ -20,7 +20,7 @@ xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf
 cload_p clk_p 0 250f
 cload_n clk_n 0 250f
 
-* first divider on vdd, then the second on vdd_clk
+* first divider on ldo C's 1.525 V, then the second on vdd_clk
 xdiv_first drv_p q_first qb_first vdd_div 0 div2_drain
 xdiv_second q_first q_second qb_second vdd_clk 0 div2
 

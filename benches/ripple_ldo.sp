@@ -2,8 +2,8 @@ Benco regulator rejection from the vdd pin
 .include "header.spice"
 .include "netlist.spice"
 
-* mean loads of the two domains in lock, and the ripple frequency
-.param i_osc=10.6m i_clk=7.3m f_ripple=1e6
+* mean loads of the three domains in lock, and the ripple frequency
+.param i_osc=10.6m i_clk=7.3m i_div=2.4m f_ripple=1e6
 
 * tail code at lock
 .param b5=1 b4=0 b3=1 b2=0 b1=0 b0=0
@@ -17,8 +17,10 @@ xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 * regulators at their mean loads
 xldo_a vdd vdd_osc vref vdd 0 ldo ratio=1.5
 xldo_b vdd vdd_clk vref vdd 0 ldo ratio=2.0
+xldo_c vdd vdd_div vref vdd 0 ldo ratio=1.90625
 iload_a vdd_osc 0 {i_osc}
 iload_b vdd_clk 0 {i_clk}
+iload_c vdd_div 0 {i_div}
 
 * tail replica from vtail to the pair's gate bias
 * The pair's sources are held at the tail reference and the core's and
@@ -44,12 +46,14 @@ let osc_re = real(v(vdd_osc))
 let osc_im = imag(v(vdd_osc))
 let clk_re = real(v(vdd_clk))
 let clk_im = imag(v(vdd_clk))
+let div_re = real(v(vdd_div))
+let div_im = imag(v(vdd_div))
 let gate_re = real(v(vgate))
 let gate_im = imag(v(vgate))
 let ref_re = real(v(vref))
 let ref_im = imag(v(vref))
 let tail_re = real(v(vtail))
 let tail_im = imag(v(vtail))
-wrdata ripple_ldo.txt osc_re osc_im clk_re clk_im gate_re gate_im ref_re ref_im tail_re tail_im
+wrdata ripple_ldo.txt osc_re osc_im clk_re clk_im div_re div_im gate_re gate_im ref_re ref_im tail_re tail_im
 .endc
 .end

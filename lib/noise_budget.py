@@ -640,9 +640,10 @@ def command_rejection(arguments):
             raise BudgetError(f"a corner is given as NAME=PATH, not {item}")
         corner, path = item.split("=", 1)
         runs.append((corner, read_columns(path)))
-    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100, sharey=True)
+    figure, axes = plt.subplots(1, 3, figsize=(10.5, 3.4), dpi=100, sharey=True)
     styles = {"tt": "-", "ss": "--", "ff": ":"}
-    for axis, (name, title) in zip(axes, (("osc", "ldo A, vdd_osc"), ("clk", "ldo B, vdd_clk"))):
+    panels = (("osc", "ldo A, vdd_osc"), ("clk", "ldo B, vdd_clk"), ("div", "ldo C, vdd_div"))
+    for axis, (name, title) in zip(axes, panels):
         for corner, data in runs:
             axis.semilogx(data["frequency"], rejection_db(data, name), styles.get(corner, "-"), label=corner)
         axis.axhline(30, color="grey", linewidth=0.8)
@@ -651,7 +652,7 @@ def command_rejection(arguments):
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("Rejection from vdd (dB)")
     axes[0].legend(fontsize=8)
-    figure.text(0.01, 0.01, f"AC run with the bias block at mean loads, schematic, {arguments.run}", fontsize=7)
+    figure.text(0.01, 0.01, f"AC run with the bias block at rated loads, schematic, {arguments.run}", fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(arguments.png)
     plt.close(figure)

@@ -168,11 +168,13 @@ proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
         append text "xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6\n\n"
         append text "* regulators\n"
         append text "xldo_a vdd vdd_osc vref ldo_en 0 ldo ratio=1.5\n"
-        append text "xldo_b vdd vdd_clk vref vdd 0 ldo ratio=2.0\n\n"
+        append text "xldo_b vdd vdd_clk vref vdd 0 ldo ratio=2.0\n"
+        append text "xldo_c vdd vdd_div vref vdd 0 ldo ratio=1.90625\n\n"
     } else {
         append text "* ideal supplies at the oscillator pins, for bring-up only\n"
         append text "vvdd_osc vdd_osc 0 1.2\n"
         append text "vvdd_clk vdd_clk 0 1.6\n"
+        append text "vvdd_div vdd_div 0 1.525\n"
         append text "vvtail vtail 0 $vtail_pin\n\n"
     }
 
@@ -196,10 +198,10 @@ proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
     append text "xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf\n"
     append text "cload_p clk_p 0 250f\n"
     append text "cload_n clk_n 0 250f\n"
-    append text "xdiv_first drv_p q_first qb_first vdd 0 div2_drain\n"
+    append text "xdiv_first drv_p q_first qb_first vdd_div 0 div2_drain\n"
     append text "xdiv_second q_first q_second qb_second vdd_clk 0 div2\n"
     append text "* the dummy balances the drains, and its output carries the next stage's clock load\n"
-    append text "xdiv_dummy drv_n q_dummy qb_dummy vdd 0 div2_drain\n"
+    append text "xdiv_dummy drv_n q_dummy qb_dummy vdd_div 0 div2_drain\n"
     append text "xdummy_load q_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5\n"
     append text "xpeakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd 0 peakdet\n"
     append text "xamp_load amp_hi 0 0 vdd vdd amp_hi_sync sky130_fd_sc_hd__buf_2\n\n"

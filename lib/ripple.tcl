@@ -148,7 +148,7 @@ proc ripple::regulators {dir header netlist fit} {
     noise::await [noise::launch ripple_ldo.sp $dir $header $netlist [tail_params $fit]]
     set data [wave::read [file join $dir ripple_ldo.txt]]
     set result [dict create]
-    foreach name {osc clk gate ref tail} {
+    foreach name {osc clk div gate ref tail} {
         dict set result $name [transfer_at $data $name $frequency]
     }
     return $result
@@ -177,7 +177,7 @@ proc ripple::start_delays {dir header netlist fit oscillator} {
         [dict create v_drain [lindex [dict get $oscillator drain_mean_v] 0] a_drain [lindex [dict get $oscillator drain_swing_v] 0]]
 }
 
-# Delay sensitivities of the first divider to vdd and of the buffer and second divider to vdd_clk
+# Delay sensitivities of the first divider to its own supply and of the buffer and second divider to vdd_clk
 proc ripple::delays {dir header netlist drain_mean drain_swing} {
     noise::await [noise::launch ripple_delay.sp $dir $header $netlist \
         [dict create v_drain $drain_mean a_drain $drain_swing]]
@@ -241,6 +241,7 @@ proc ripple::budget {dir header netlist fit} {
     set regulators [regulators [file join $dir ripple_ldo] $header $netlist $fit]
     set h_osc [dict get $regulators osc]
     set h_clk [dict get $regulators clk]
+    set h_div [dict get $regulators div]
 
     # Pushing from the vdd pin, each supply and the gate bias through its own path
     set k_osc [dict get $push push_osc_hz_per_v]
@@ -257,9 +258,10 @@ proc ripple::budget {dir header netlist fit} {
     set delays [delays [file join $dir ripple_delay] $header $netlist \
         [lindex [dict get $oscillator drain_mean_v] 0] [lindex [dict get $oscillator drain_swing_v] 0]]
     set clk_gain [magnitude $h_clk]
+    set div_gain [magnitude $h_div]
     set terms [dict create \
         pushing $pushing \
-        divider_delay [dict get $delays first_s_per_v] \
+        divider_delay [expr {[dict get $delays first_s_per_v] * $div_gain}] \
         feedback_delay [expr {[dict get $delays second_s_per_v] * $clk_gain}] \
         buffer_delay [expr {[dict get $delays buffer_s_per_v] * $clk_gain}]]
 
@@ -275,6 +277,7 @@ proc ripple::budget {dir header netlist fit} {
         ripple_buffer_pp_ps [expr {[dict get $parts buffer] * 1e12}] \
         ldo_a_rejection_db [expr {-20 * log10([magnitude $h_osc])}] \
         ldo_b_rejection_db [expr {-20 * log10($clk_gain)}] \
+        ldo_c_rejection_db [expr {-20 * log10($div_gain)}] \
         vgate_rejection_db [expr {-20 * log10([magnitude [dict get $regulators gate]])}] \
         vtail_rejection_db [expr {-20 * log10([magnitude [dict get $regulators tail]])}] \
         push_osc_mhz_per_v [expr {$k_osc / 1e6}] \
