@@ -31,7 +31,7 @@ xiref_load iref 0 0 sky130_fd_pr__res_high_po_0p35 l=34 $ about 35 kOhm, 0.7 V a
 * Top level's regulators, clk divider and reset gate, all on the vdd pin
 * The oscillator is left off ldo A's output to keep the run short. It cannot draw current before
 * ldo_en rises, because ldo A holds vdd_osc at ground through its discharge device until then.
-xsupply ref clk rst_pin rst_n ldo_en vref vdd_osc vdd_clk vdd vdd vdd 0 benco_supply
+xsupply ref clk rst_pin rst_n ldo_en vref vdd_osc vdd_clk vdd_div vdd vdd vdd 0 benco_supply
 
 * Power-on reset, kit RC and the test input into a kit AND gate
 * The RC lags the ramp by about 8 us at ss, so the gate, whose threshold follows vdd, releases rst_pin
@@ -71,6 +71,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n $&tstop
-wrdata power_up.txt v(vdd) v(clk) v(rst_pin) v(rst_n) v(ldo_en) v(vdd_clk) v(vref) v(vdd_osc) v(por) v(state2) v(state1) v(state0)
+wrdata power_up.txt v(vdd) v(clk) v(rst_pin) v(rst_n) v(ldo_en) v(vdd_clk) v(vdd_div) v(vref) v(vdd_osc) v(por) v(state2) v(state1) v(state0)
 .endc
 .end

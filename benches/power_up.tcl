@@ -36,6 +36,7 @@ set period 8e-9
 set clk_period 16e-9
 set clk_edges 4
 set vdd_clk_target 1.60
+set vdd_div_target 1.525
 set vref_target 0.80
 
 foreach name {power_up_ctrl power_up_ctrl_short} {
@@ -72,7 +73,7 @@ proc take_times {row_name steps} {
 
 # Measure one finished run
 proc measure {row dir} {
-    global clk_period clk_edges vdd_clk_target vref_target
+    global clk_period clk_edges vdd_clk_target vdd_div_target vref_target
     set vdd [dict get $row vdd]
 
     # Measure the clock, the reset and the enable
@@ -92,11 +93,11 @@ proc measure {row dir} {
             continue
         }
         set time [dict get $row $key]
-        foreach vector {vdd vdd_clk vref} {
+        foreach vector {vdd vdd_clk vdd_div vref} {
             dict set row $key.$vector [wave::at $t [dict get $waves v($vector)] $time]
         }
-        say [format "  at %s: vdd %.3f V, vdd_clk %.3f V, vref %.4f V" $key \
-            [dict get $row $key.vdd] [dict get $row $key.vdd_clk] [dict get $row $key.vref]]
+        say [format "  at %s: vdd %.3f V, vdd_clk %.3f V, vdd_div %.3f V, vref %.4f V" $key \
+            [dict get $row $key.vdd] [dict get $row $key.vdd_clk] [dict get $row $key.vdd_div] [dict get $row $key.vref]]
     }
 
     # Time from which vref and vdd_clk stay within their bands
@@ -119,6 +120,10 @@ proc measure {row dir} {
         set vref [dict get $row ldo_en.vref]
         if {abs($vdd_clk - $vdd_clk_target) > 0.05 * $vdd_clk_target} {
             dict lappend row failures [format "vdd_clk is %.3f V at the enable" $vdd_clk]
+        }
+        set vdd_div [dict get $row ldo_en.vdd_div]
+        if {abs($vdd_div - $vdd_div_target) > 0.05 * $vdd_div_target} {
+            dict lappend row failures [format "vdd_div is %.3f V at the enable" $vdd_div]
         }
         if {abs($vref - $vref_target) > 0.03 * $vref_target} {
             dict lappend row failures [format "vref is %.4f V at the enable" $vref]
