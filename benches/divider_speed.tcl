@@ -143,8 +143,7 @@ runs outside CI. Every figure comes from the schematic, at commit $commit. A sin
 stands in for the drain. That is the smallest drain swing that the divider is designed for. The first divider
 runs from ldo C with the bias block, both on vdd, so its supply is ldo C's own level at each corner and
 temperature. It is loaded by the second div2, which drives div8, and both run from a 1.6 V pin supply in place
-of ldo B. A
-division is correct when every output period in the $cycles input cycles after the first [expr {int($settle * 1e9)}] ns lasts exactly
+of ldo B. A division is correct when every output period in the $cycles input cycles after the first [expr {int($settle * 1e9)}] ns lasts exactly
 two input periods (four for the second div2). The first divider must divide correctly up to the top band of its
 process corner plus 5%, from the oscillator's sign-off run (4.45, 4.25 and 4.63 GHz at tt, ss and ff). The
 sweep includes that frequency.

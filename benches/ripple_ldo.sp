@@ -3,6 +3,7 @@ Benco regulator rejection from the vdd pin
 .include "netlist.spice"
 
 * mean loads of the three domains in lock, and the ripple frequency
+* ldo C carries both first dividers, about 1 mA each at 4 GHz at tt, rounded up.
 .param i_osc=10.6m i_clk=7.3m i_div=2.4m f_ripple=1e6
 
 * tail code at lock
