@@ -3,3 +3,8 @@
 In the regulator load sweep of `make crossings` (benches/ldo_load.sp, schematic) at the fast-hot crossing, vdd_clk is 1.632 V at no load and 1.620 V at 12 mA. The no-load value is 2.02% above 1.60 V, just outside the 2% that the plan sets for ldo A and that the crossings hold ldo B to as well. vref is 0.807 V there, which accounts for 0.9%, and the rest is the regulator's own error at light load. ldo A stays within 1.98%.
 
 Not fixed. vdd_clk feeds the buffer, the later dividers and the detector, which all meet their benches on 1.6 V, so 32 mV more is not expected to matter, but no run at 1.632 V was made.
+
+ldo C, the first divider's regulator, shows the same at the same crossing. In `make crossings` at commit ee41dd6
+(schematic) vdd_div is 2.03% above its 1.525 V at no load and 1.550 V at 3 mA. Not fixed either. The divider
+speed record runs the first divider from ldo C's own level at ff, 125 C (1.533 V) and it divides up to 5.30 GHz
+there.

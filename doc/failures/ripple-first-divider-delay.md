@@ -13,3 +13,11 @@ Three attempts were made on the cell, each in the same delay deck at tt with the
 The second attempt, with the load drawn 2% long in the slave to leave the balanced operating point, would give about 5.2 ps (-88 ps/V) and a ripple figure near 8.3 ps, still over the limit. It was not kept, also because it did not divide from a drain swing of 0.3 V at 3.6 GHz at any of tt, ss at 125 C and -40 C, or ff at -40 C and 125 C (divider speed deck, schematic): the clock pair is not switched by the 0.23 V that reaches it, and its output stayed high. The same sizing with the long load in the master instead settled into a mode that follows the clock without dividing, even at the kick run's 0.67 V swing. A current-mode first divider needs a larger clock swing at its pair, or a pair with less overdrive, and a guard against that mode, before it can stand in the design.
 
 The limit is out of reach in this cell for now. The current-mode latches with the conversion to full swing on vdd_clk would leave about 20 to 27 ps/V, or 1.3 to 1.7 ps, but that needs a second supply port on div2_drain and a change at the top level.
+
+Fixed by the way left above, with a regulator of the divider's own. The first divider and its dummy now run
+from a third instance of the ldo cell (ldo C, 1.525 V nominal, commit 6b7f5ab), with a new input amplifier
+that works on that supply (note "First divider stops on a regulated supply at ss, -40 C"). The ripple budget
+takes the divider's delay slope against ldo C's output from the delay deck and multiplies it by ldo C's
+transfer from the vdd pin at 1 MHz in the regulators' AC run, as it already did for the later dividers and the
+buffer through ldo B. In `signoff sim signoff/benco.toml model --corner tt` at commit c211ad1 (schematic) the
+delay moves by -299.9 ps/V, ldo C rejects 41.1 dB, and the term is 0.156 ps of a 0.936 ps total, against 8 ps.
