@@ -214,6 +214,27 @@ proc ripple::delays {dir header netlist drain_mean drain_swing} {
         buffer_delay_s [dict get $base buffer] first_delay_s [dict get $base first]]
 }
 
+# Delay terms from the vdd pin, each slope times its own regulator's transfer
+# The first divider sits on ldo C, and the second divider, div8 and the buffer on ldo B.
+proc ripple::delay_terms {delays h_div h_clk} {
+    foreach key {first_s_per_v second_s_per_v buffer_s_per_v} {
+        if {![dict exists $delays $key] || ![string is double -strict [dict get $delays $key]]} {
+            error "ripple::delay_terms: no number for $key"
+        }
+    }
+    foreach transfer [list $h_div $h_clk] {
+        if {[llength $transfer] != 2} {
+            error "ripple::delay_terms: a transfer is {real imaginary}, not '$transfer'"
+        }
+    }
+    set div_gain [magnitude $h_div]
+    set clk_gain [magnitude $h_clk]
+    return [dict create \
+        divider_delay [expr {[dict get $delays first_s_per_v] * $div_gain}] \
+        feedback_delay [expr {[dict get $delays second_s_per_v] * $clk_gain}] \
+        buffer_delay [expr {[dict get $delays buffer_s_per_v] * $clk_gain}]]
+}
+
 # Start the ripple budget's runs beside the jitter budget's
 # The regulators' AC run needs nothing else, and the delay deck starts as
 # soon as the kick run has given the drain levels.
@@ -259,11 +280,7 @@ proc ripple::budget {dir header netlist fit} {
         [lindex [dict get $oscillator drain_mean_v] 0] [lindex [dict get $oscillator drain_swing_v] 0]]
     set clk_gain [magnitude $h_clk]
     set div_gain [magnitude $h_div]
-    set terms [dict create \
-        pushing $pushing \
-        divider_delay [expr {[dict get $delays first_s_per_v] * $div_gain}] \
-        feedback_delay [expr {[dict get $delays second_s_per_v] * $clk_gain}] \
-        buffer_delay [expr {[dict get $delays buffer_s_per_v] * $clk_gain}]]
+    set terms [dict merge [dict create pushing $pushing] [delay_terms $delays $h_div $h_clk]]
 
     set f0 [lindex [dict get $oscillator f_run_hz] 0]
     set shapes [loop_shapes $frequency [dict get $loop icp] [dict get $fit kvco] \

@@ -124,6 +124,25 @@ test combine-missing "a missing term fails" -body {
     ripple::combine {pushing {0 0} divider_delay 0 buffer_delay 0} 4e9 0.03 1e6 {high_pass 0.5 low_pass 1.0}
 } -returnCodes error -match glob -result "*no feedback_delay*"
 
+# Delay terms through the regulators
+test delay-terms-known "each delay slope takes its own regulator's transfer" -body {
+    set terms [ripple::delay_terms {first_s_per_v -300e-12 second_s_per_v -100e-12 buffer_s_per_v -200e-12} {0.006 0.008} {0.03 -0.04}]
+    lmap name {divider_delay feedback_delay buffer_delay} {format %.2f [expr {[dict get $terms $name] * 1e12}]}
+} -result {-3.00 -5.00 -10.00}
+
+test delay-terms-swapped "the first divider's slope does not take ldo B's transfer" -body {
+    set terms [ripple::delay_terms {first_s_per_v -300e-12 second_s_per_v 0 buffer_s_per_v 0} {0.01 0} {0.5 0}]
+    format %.2f [expr {[dict get $terms divider_delay] * 1e12}]
+} -result -3.00
+
+test delay-terms-missing "a missing slope fails" -body {
+    ripple::delay_terms {first_s_per_v -300e-12 buffer_s_per_v 0} {0.01 0} {0.5 0}
+} -returnCodes error -match glob -result "*second_s_per_v*"
+
+test delay-terms-garbled "a transfer that is not a pair fails" -body {
+    ripple::delay_terms {first_s_per_v 0 second_s_per_v 0 buffer_s_per_v 0} {0.01} {0.5 0}
+} -returnCodes error -match glob -result "*real imaginary*"
+
 # Delay between edges
 proc clock_pair {delay period count} {
     set t {}

@@ -42,3 +42,10 @@ loses the speed at ss. The fault is not the drain's swing but the margin at ff, 
 shifter back to vdd at q, or a latch form without floating nodes whose clock edges are slowed, and both cost
 the speed that ss lacks. The smallest calibrated drain swing (1.35 V differential at ss over the osc bench's
 kc_ratio of 1.41, about 0.48 V) is larger than the 0.30 V that the speed bench drives, which leaves some room.
+
+Fixed by the lowered supply named above, taken from a regulator of the divider's own. The first divider and
+its dummy run from ldo C at 1.525 V nominal (commit 6b7f5ab), so n1's overshoot starts from that rail and not
+from the 1.89 V pin. The osc bench reads both dividers' worst device (xmn4) at 1.823 to 1.829 V at tt and ff
+over the default, calibrated and top codes (`signoff sim signoff/benco.toml osc` at tt and ff, commit
+c211ad1, schematic), and at 1.773 to 1.775 V at ss. The divider keeps its speed at ss (note "First divider
+stops on a regulated supply at ss, -40 C").
