@@ -47,7 +47,7 @@ Fixed by the lowered supply named above, taken from a regulator of the divider's
 its dummy run from ldo C at 1.525 V nominal (commit 6b7f5ab), so n1's overshoot starts from that rail and not
 from the 1.89 V pin. The osc bench reads both dividers' worst device (xmn4) at 1.823 to 1.829 V at tt and ff
 over the default, calibrated and top codes (`signoff sim signoff/benco.toml osc` at tt and ff, commit
-c211ad1, schematic), and at 1.775 V at ss (the osc bench run by hand at commit c1757b3 with the header and
+c211ad1, schematic), and at 1.775 V at ss (the osc bench run by hand at commit ee41dd6 with the header and
 netlist that `signoff sim` wrote at ss, whose own run was stopped by its 35-minute time-out while it waited for
 ngspice slots). The divider keeps its speed at ss (note "First divider stops on a regulated supply at ss,
 -40 C").
