@@ -36,7 +36,6 @@ set period 8e-9
 set clk_period 16e-9
 set clk_edges 4
 set vdd_clk_target 1.60
-set vdd_div_target 1.525
 set vref_target 0.80
 
 foreach name {power_up_ctrl power_up_ctrl_short} {
@@ -73,7 +72,7 @@ proc take_times {row_name steps} {
 
 # Measure one finished run
 proc measure {row dir} {
-    global clk_period clk_edges vdd_clk_target vdd_div_target vref_target
+    global clk_period clk_edges vdd_clk_target vref_target
     set vdd [dict get $row vdd]
 
     # Measure the clock, the reset and the enable
@@ -88,6 +87,8 @@ proc measure {row dir} {
     }
 
     # Read the supplies at the clock's first edge and at the enable
+    # vdd_div is read but not judged here, because the first divider is first
+    # used in COARSE, 20 us after the enable, beyond the end of this run.
     foreach key {clk ldo_en} {
         if {![dict exists $row $key]} {
             continue
@@ -120,10 +121,6 @@ proc measure {row dir} {
         set vref [dict get $row ldo_en.vref]
         if {abs($vdd_clk - $vdd_clk_target) > 0.05 * $vdd_clk_target} {
             dict lappend row failures [format "vdd_clk is %.3f V at the enable" $vdd_clk]
-        }
-        set vdd_div [dict get $row ldo_en.vdd_div]
-        if {abs($vdd_div - $vdd_div_target) > 0.05 * $vdd_div_target} {
-            dict lappend row failures [format "vdd_div is %.3f V at the enable" $vdd_div]
         }
         if {abs($vref - $vref_target) > 0.03 * $vref_target} {
             dict lappend row failures [format "vref is %.4f V at the enable" $vref]
