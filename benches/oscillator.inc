@@ -25,8 +25,8 @@ xldo_c vdd vdd_first vref vdd 0 ldo ratio=1.90625
 * rejection stays out of the sensitivity and is taken from the AC run.
 * vdd_div carries the drain load that sits on the pin itself, the detector's
 * output stage. Both first dividers sit on ldo C's output with no probe, because
-* their load reaches the drains only through ldo C's rejection (divider speed
-* record for the load's slope against that supply). The tail's replica amplifier stays
+* their load reaches the drains only through ldo C's rejection (the divider speed
+* record gives the load's slope against vdd through ldo C). The tail's replica amplifier stays
 * on the quiet pin, because its filtered gate output cannot follow a step in
 * the run's few nanoseconds and its path is taken from the AC run instead.
 vprobe_osc vdd_osc vdd_osc_reg pwl(0 {dc_osc} {t_osc} {dc_osc} {t_osc+t_ramp} {dc_osc+dv_osc})
