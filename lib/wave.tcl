@@ -159,25 +159,47 @@ proc wave::at {t v time} {
 # free. A run waits until a slot frees and never gives up; it holds no slot
 # while it waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
 # BENCO_NGSPICE_SLOT_DIR narrow a hand run to an allotment of its own.
+# Runs of the first class (BENCO_NGSPICE_PRIORITY=first) queue on a lock
+# file of their own and hold a shared lock on the file "first" while they
+# wait. A run of the normal class takes no slot while that lock is held, so
+# the bench that sets the sign-off's length is never kept waiting behind
+# shorter ones.
 namespace eval wave {
     variable slot_dir /tmp/benco-ngspice-slots
     variable claim {
         dir=$1
         count=$2
-        shift 2
+        class=$3
+        shift 3
         mkdir -p "$dir" || exit 1
-        exec 9>>"$dir/queue" || exit 1
+        queue="$dir/queue"
+        if [ "$class" = first ]; then
+            exec 7>>"$dir/first" || exit 1
+            flock -s 7 || exit 1
+            queue="$dir/queue_first"
+        fi
+        exec 9>>"$queue" || exit 1
         queued=0
         while :; do
             if [ "$queued" = 0 ] && flock -w 5 9; then
                 queued=1
             fi
+            ahead=0
+            if [ "$class" != first ]; then
+                exec 6>>"$dir/first" || exit 1
+                if flock -n 6; then
+                    flock -u 6
+                else
+                    ahead=1
+                fi
+                exec 6>&-
+            fi
             slot=0
-            while [ "$slot" -lt "$count" ]; do
+            while [ "$ahead" = 0 ] && [ "$slot" -lt "$count" ]; do
                 exec 8>>"$dir/slot$slot" || exit 1
                 if flock -n 8; then
                     flock -u 9
-                    exec 9>&-
+                    exec 9>&- 7>&-
                     "$@"
                     exit $?
                 fi
@@ -211,11 +233,23 @@ proc wave::slots {} {
     return [list $dir $count]
 }
 
+# Queue class of this process's runs, first or normal
+proc wave::priority {} {
+    set class normal
+    if {[info exists ::env(BENCO_NGSPICE_PRIORITY)] && $::env(BENCO_NGSPICE_PRIORITY) ne ""} {
+        set class $::env(BENCO_NGSPICE_PRIORITY)
+    }
+    if {$class ni {first normal}} {
+        error "wave::priority: queue class '$class' is neither first nor normal"
+    }
+    return $class
+}
+
 # Command that runs ngspice on a deck inside a slot
 proc wave::slot_command {deck} {
     variable claim
     lassign [slots] dir count
-    return [list sh -c $claim sh $dir $count ngspice -b $deck]
+    return [list sh -c $claim sh $dir $count [priority] ngspice -b $deck]
 }
 
 # Run ngspice in batch on a deck and fail on any error it reports

@@ -256,6 +256,68 @@ test slots-queue "runs that wait for one slot start in the order they came" -set
     set env(PATH) $real_path
 } -result {queue_first queue_second queue_third}
 
+test slots-first-class "a run of the first class takes a freed slot before normal runs that came earlier" -setup {
+    set env(PATH) "$fake:$real_path"
+    file delete $record
+    set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake first]
+    set env(BENCO_NGSPICE_SLOTS) 1
+    file mkdir $env(BENCO_NGSPICE_SLOT_DIR)
+    exec flock [file join $env(BENCO_NGSPICE_SLOT_DIR) slot0] sleep 1.5 &
+    after 200
+} -body {
+    set jobs {}
+    foreach {name class} {early normal late normal urgent first} {
+        set env(BENCO_NGSPICE_PRIORITY) $class
+        lappend jobs [wave::start [write_file [file join $scratch class_$name.sp] "slot deck\n.end\n"]]
+        after 300
+    }
+    foreach job $jobs {
+        wave::finish $job
+    }
+    set handle [open $record r]
+    set order {}
+    foreach line [split [string trim [read $handle]] \n] {
+        if {[lindex $line 0] eq "start"} {
+            lappend order [file rootname [file tail [lindex $line 2]]]
+        }
+    }
+    close $handle
+    list $order [most_at_once $record]
+} -cleanup {
+    set env(PATH) $real_path
+    array unset env BENCO_NGSPICE_PRIORITY
+} -result {{class_urgent class_early class_late} 1}
+
+test slots-first-class-bound "runs of both classes together stay within the slots" -setup {
+    set env(PATH) "$fake:$real_path"
+    file delete $record
+    set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake bound]
+    set env(BENCO_NGSPICE_SLOTS) 2
+} -body {
+    set jobs {}
+    foreach {name class} {one first two normal three first four normal five normal} {
+        set env(BENCO_NGSPICE_PRIORITY) $class
+        lappend jobs [wave::start [write_file [file join $scratch bound_$name.sp] "slot deck\n.end\n"]]
+    }
+    foreach job $jobs {
+        wave::finish $job
+    }
+    set handle [open $record r]
+    set runs [llength [regexp -all -inline {(?n)^start} [read $handle]]]
+    close $handle
+    list $runs [most_at_once $record]
+} -cleanup {
+    set env(PATH) $real_path
+    array unset env BENCO_NGSPICE_PRIORITY
+} -result {5 2}
+
+test slots-bad-class "a queue class other than first or normal fails" -body {
+    set env(BENCO_NGSPICE_PRIORITY) urgent
+    wave::priority
+} -cleanup {
+    array unset env BENCO_NGSPICE_PRIORITY
+} -returnCodes error -match glob -result "*neither first nor normal*"
+
 test slots-threads "the slot count is the machine's cores whatever OMP_NUM_THREADS says" -setup {
     array unset env BENCO_NGSPICE_*
     set threads [array get env OMP_NUM_THREADS]
