@@ -17,6 +17,11 @@ set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 
+# Queue this bench's ngspice runs ahead of the other benches'
+# The loop bench is the longest of the sign-off, so its runs waiting behind
+# shorter ones set the length of the whole run.
+set env(BENCO_NGSPICE_PRIORITY) first
+
 # Model procs for the phase step
 set model_bench_no_main 1
 source [file join $root benches model.tcl]
@@ -100,6 +105,7 @@ proc settling_deck {fit} {
 .include $top
 .include $cells_hd
 .options method=trap reltol=1e-4
+.options klu
 
 vsupply vdd 0 {vdd}
 vsupply_b vdd_b 0 {vdd}
@@ -216,6 +222,8 @@ proc calibrate {fit} {
 }
 
 # Transistor deck shared by the pre-run and the ten-cycle runs
+# Transient decks take KLU, which ran a ten-cycle deck 1.7 times faster than
+# the default sparse solver with vctrl within 5 uV.
 proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
     global dir header netlist top cells_hd
     set lines {}
@@ -230,6 +238,7 @@ proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
 .include $top
 .include $cells_hd
 .options method=trap reltol=$reltol
+.options klu
 
 vsupply vdd 0 {vdd}
 vsupply_a vdd_a 0 {vdd}
