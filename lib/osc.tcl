@@ -239,6 +239,7 @@ proc osc::deck {path header netlist points {kick ""} {nets {}} {probes {}}} {
     }
     set root [file rootname $path]
     set text [subsystem $header $netlist]
+    append text ".options klu\n"
     append text $osc::nodesets
     append text "* kick the tank through the coil's current\n"
     append text ".ic v(tank_p)=$kick v(tank_n)=-$kick\n\n"
