@@ -26,6 +26,9 @@ set env(BENCO_NGSPICE_PRIORITY) first
 set model_bench_no_main 1
 source [file join $root benches model.tcl]
 
+# Run the SAR's three trial codes of a round side by side
+set osc::width 3
+
 set top [file join $root cells benco.spice]
 set cells_hd [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set osdi [file join $root build osdi phase_osc.osdi]
