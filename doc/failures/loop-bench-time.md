@@ -82,3 +82,76 @@ osc::trial_runs on an idle machine) took 43 s and 1.0 core-minute with the opera
 12 ns saves a third of that, but raises the drift over the last 2 ns from under 0.08% to 0.29% and the
 amplitude by 1.5%, so the runs keep 20 ns. With the benches side by side the whole run is set by its
 core-minutes, about 380 in the CI run of adbd5e9 with the faults, and the loop bench's three corners hold 218 of them.
+
+## Time by stage at ss
+
+The table below gives the loop bench at ss (schematic, `signoff sim` with three ngspice slots on a machine that
+other benches kept fully loaded) before and after KLU and the queue order described below. Core-minutes of a
+stage come from the CPU time of its ngspice processes, sampled every 5 s, and the whole bench's from its own
+last line. The run at d3027f4 reproduced the CI run of adbd5e9 figure for figure (correction ratios 0.7826 and
+0.7406, settle_us 2.128, agreement_pct 11.34), so its 105.7 core-minutes against the CI run's 74.4 come from
+the machine's load, not from the decks.
+
+| Stage | d3027f4, default solver | 4b06acf, KLU, first in the queue |
+|---|---|---|
+| Oscillator fit, 7 runs | under 1 | 0.8 |
+| Amplitude SAR, 9 runs of 20 ns, default solver in both | about 14 (10.6 minutes of which was queue and rounds) | 13.7 |
+| Settling run to 3.25 us | 9.7 | 9.7 |
+| Pre-run to 81 ns | 12.1 | 10.5 |
+| Ten-cycle runs, lock, before and after | 22.6, 22.4 and 24.8 | 21.1, 18.9 and 19.8 |
+| Whole bench, core-minutes | 105.7 | 95.7 |
+| Whole bench, minutes | 50.5 | 45.2 |
+
+The SAR's three rounds took 11.8 and 10.6 minutes of the bench's time, the pre-run 12.2 and 11.1, and the
+ten-cycle runs side by side 25.5 and 21.7. The sampling of the first run began after four of its SAR runs had
+finished, so its SAR figure is the rest of the bench's total. KLU gave the whole ten-cycle runs 1.17 times, the
+pre-run 1.15 times and the settling run nothing, far from the 1.7 times that 3.8 ns of a ten-cycle deck showed
+at tt on an idle machine. The loop bench therefore still costs about 96 core-minutes at ss on a loaded machine,
+against about 40 a corner.
+
+## KLU in the transient decks
+
+The ten-cycle runs, the pre-run, the settling run, the pump bench's decks, the oscillator decks that carry no
+.nodeset lines and the noise budget's pushing and detector transients take `.options klu`. The kick run of the
+jitter budget keeps the default solver, because with KLU its transient stopped at 6.04 ns with too small a time
+step at xcore.varb_p, the varactor's log(cosh()) out of range (model bench at tt, schematic, 4ed332b). Decks with
+.nodeset lines keep it too. KLU cannot place the nodesets of the varactors' internal nodes cg_int1, and the
+oscillator fit stopped with "out of memory" (loop bench at ss, 4ed332b). With those four nodesets left out, the
+operating point of the same deck diverged. So the oscillator fit, the amplitude SAR of the loop bench, the osc
+bench and the pump bench's fit still run on the default solver. Noise decks keep it as well, because KLU breaks
+.noise.
+
+| Figure at ss | d3027f4, default solver | 4b06acf, KLU |
+|---|---|---|
+| correction_ratio, reference before lock | 0.7826 | 0.7855 |
+| correction_ratio, reference after lock | 0.7406 | 0.7454 |
+| vctrl moved in the run in lock (mV) | -8.63 | -5.74 |
+| count_errors | 0 | 0 |
+| power_mw | 32.51 | 32.65 |
+| settle_us | 2.128 | 2.128 |
+| agreement_pct | 11.34 | 11.39 |
+| calibrated_code | 35 | 35 |
+
+The pre-run with KLU reached a tank amplitude of 1.483 V against 1.476 V, and the ten-cycle runs started from
+the snapshot at 77.5 ns in place of 64.5 ns, on the other side of the reference shift. The run in lock then moved
+by 2.9 mV less, while both correction ratios moved by under 0.7%, which is what the run in lock is there for.
+
+## Queue order
+
+The loop bench sets BENCO_NGSPICE_PRIORITY=first, and wave::slot_command passes that class to the slot claim.
+A run of the first class holds a shared lock on the file "first" in the slot folder while it waits and queues
+on a queue file of its own. A run of the normal class takes no slot while that lock is held. A run that has
+started is never stopped, so a loop bench run can still wait for one that holds a slot, but not for one that
+came to the queue after it. The number of ngspice processes stays bounded by the slots, and tests/wave.test
+checks both the order and the bound.
+
+## Three ten-cycle runs
+
+The bench keeps the run in lock. At ss the pre-run's vdd_clk still rises by 20 mV over its last 21.5 ns, and in
+the run in lock vctrl moves by -8.6 mV over ten cycles, from the pump's static error and that drift together
+(loop bench at ss, d3027f4). Both are common to the three runs and cancel against the run in lock. Taken without
+it, each run against its own start, the same waveforms give correction ratios of 0.988 and 0.628 in place of
+0.783 and 0.741. The difference of the run before and the run after lock also cancels the common part, but it
+gives one ratio (0.763) for UP and DN together, so a pump whose DN half delivered nothing would still read
+about 0.5 and pass. A drift term fitted to each run does not help either, because over ten cycles the predicted
+change and the drift both grow steadily and cannot be told apart.
