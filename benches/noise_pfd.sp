@@ -21,7 +21,6 @@ xcp up upb dn dnb out iref vdd vdd 0 cp
 vhold out 0 {vlock}
 
 .options method=trap
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

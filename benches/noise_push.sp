@@ -4,7 +4,6 @@ Benco oscillator frequency under held supply offsets
 .include "stdcells.spice"
 .include "oscillator.inc"
 .options method=trap reltol=1e-4
-.options klu
 
 * codes and lock voltage
 .param c3=0 c2=1 c1=1 c0=1 f2=1 f1=0 f0=0 b5=1 b4=0 b3=1 b2=0 b1=0 b0=0
