@@ -108,7 +108,6 @@ proc settling_deck {fit} {
 .include $top
 .include $cells_hd
 .options method=trap reltol=1e-4
-.options klu
 
 vsupply vdd 0 {vdd}
 vsupply_b vdd_b 0 {vdd}

@@ -95,7 +95,7 @@ the machine's load, not from the decks.
 | Stage | d3027f4, default solver | 4b06acf, KLU, first in the queue |
 |---|---|---|
 | Oscillator fit, 7 runs | under 1 | 0.8 |
-| Amplitude SAR, 9 runs of 20 ns, default solver in both | about 14 (10.6 minutes of which was queue and rounds) | 13.7 |
+| Amplitude SAR, 9 runs of 20 ns, default solver in both | about 14 | 13.7 |
 | Settling run to 3.25 us | 9.7 | 9.7 |
 | Pre-run to 81 ns | 12.1 | 10.5 |
 | Ten-cycle runs, lock, before and after | 22.6, 22.4 and 24.8 | 21.1, 18.9 and 19.8 |
@@ -111,15 +111,18 @@ against about 40 a corner.
 
 ## KLU in the transient decks
 
-The ten-cycle runs, the pre-run, the settling run, the pump bench's decks, the oscillator decks that carry no
-.nodeset lines and the noise budget's pushing and detector transients take `.options klu`. The kick run of the
-jitter budget keeps the default solver, because with KLU its transient stopped at 6.04 ns with too small a time
-step at xcore.varb_p, the varactor's log(cosh()) out of range (model bench at tt, schematic, 4ed332b). Decks with
-.nodeset lines keep it too. KLU cannot place the nodesets of the varactors' internal nodes cg_int1, and the
-oscillator fit stopped with "out of memory" (loop bench at ss, 4ed332b). With those four nodesets left out, the
-operating point of the same deck diverged. So the oscillator fit, the amplitude SAR of the loop bench, the osc
-bench and the pump bench's fit still run on the default solver. Noise decks keep it as well, because KLU breaks
-.noise.
+The ten-cycle runs, the pre-run, the pump bench's decks and the oscillator decks that carry no .nodeset lines
+take `.options klu`. The settling run went back to the default solver, because KLU saved it nothing at ss
+(9.73 core-minutes against 9.72) and moved agreement_pct from 11.34 to 11.39. The transients of the jitter budget keep the default solver. With KLU the
+kick run stopped at 6.04 ns with too small a time step at xcore.varb_p, after the varactor's log(cosh()) went out
+of range (model bench at tt, schematic, 4ed332b). The pushing run as in lock did finish, in 2.7 core-minutes
+against 4.8, but between 12 and 24 ns it ran at 4.006159 GHz against 4.004865 GHz with the default solver (the
+same deck run by hand), and that 1.3 MHz is large against the shifts that the pushing figures are read from.
+Decks with .nodeset lines keep the default solver too. KLU cannot place the nodesets of the varactors' internal
+nodes cg_int1, and the oscillator fit stopped with "out of memory" (loop bench at ss, 4ed332b). With those four
+nodesets left out, the operating point of the same deck diverged. So the oscillator fit, the amplitude SAR of
+the loop bench, the osc bench and the pump bench's fit still run on the default solver. Noise decks keep it
+as well, because KLU breaks .noise.
 
 | Figure at ss | d3027f4, default solver | 4b06acf, KLU |
 |---|---|---|
