@@ -121,8 +121,10 @@ same deck run by hand), and that 1.3 MHz is large against the shifts that the pu
 Decks with .nodeset lines keep the default solver too. KLU cannot place the nodesets of the varactors' internal
 nodes cg_int1, and the oscillator fit stopped with "out of memory" (loop bench at ss, 4ed332b). With those four
 nodesets left out, the operating point of the same deck diverged. So the oscillator fit, the amplitude SAR of
-the loop bench, the osc bench and the pump bench's fit still run on the default solver. Noise decks keep it
-as well, because KLU breaks .noise.
+the loop bench, the osc bench and the pump bench's fit still run on the default solver. The SAR trial at code 35
+of the loop bench at ss ran in 42 s with KLU and without its nodesets, against about 2 minutes, but after 20 ns
+its tank read 1.458 V against 1.507 V and its edge margin +64 mV against -18 mV (the same deck run by hand), so
+the SAR could end on another code. Noise decks keep the default solver as well, because KLU breaks .noise.
 
 | Figure at ss | d3027f4, default solver | 4b06acf, KLU |
 |---|---|---|
