@@ -224,8 +224,8 @@ proc calibrate {fit} {
 }
 
 # Transistor deck shared by the pre-run and the ten-cycle runs
-# Transient decks take KLU, which ran a ten-cycle deck 1.7 times faster than
-# the default sparse solver with vctrl within 5 uV.
+# KLU runs these decks about 1.15 times faster than the default solver at ss.
+# The settling run gains nothing from it and keeps the default.
 proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
     global dir header netlist top cells_hd
     set lines {}

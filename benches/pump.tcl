@@ -65,7 +65,6 @@ proc pump_deck_start {title} {
 .include $top
 .include $osc::cells_spice
 .options method=trap reltol=1e-4
-.options klu
 
 vsupply vdd 0 {vdd}
 xpump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd 0 benco_pump

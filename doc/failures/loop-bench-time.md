@@ -111,9 +111,10 @@ against about 40 a corner.
 
 ## KLU in the transient decks
 
-The ten-cycle runs, the pre-run, the pump bench's decks and the oscillator decks that carry no .nodeset lines
-take `.options klu`. The settling run went back to the default solver, because KLU saved it nothing at ss
-(9.73 core-minutes against 9.72) and moved agreement_pct from 11.34 to 11.39. The transients of the jitter budget keep the default solver. With KLU the
+The ten-cycle runs, the pre-run and the oscillator decks that carry no .nodeset lines take `.options klu`. The
+settling run went back to the default solver, because KLU saved it nothing at ss (9.73 core-minutes against
+9.72) and moved agreement_pct from 11.34 to 11.39. The pump bench's decks hold the same blocks as the settling
+run and keep the default solver too. The transients of the jitter budget keep the default solver. With KLU the
 kick run stopped at 6.04 ns with too small a time step at xcore.varb_p, after the varactor's log(cosh()) went out
 of range (model bench at tt, schematic, 4ed332b). The pushing run as in lock did finish, in 2.7 core-minutes
 against 4.8, but between 12 and 24 ns it ran at 4.006159 GHz against 4.004865 GHz with the default solver (the
