@@ -153,8 +153,8 @@ checks both the order and the bound.
 
 The order does not shorten the whole run, it only chooses which bench waits. With three slots shared by the
 loop bench at ss and the other benches run by hand, the model bench at tt passed its 45 minutes and the pump
-bench at tt its 25 (4b06acf, schematic), both still in their first oscillator runs or budget runs while the loop
-bench held every slot. Every bench's limit counts from the start of the sign-off, so on eight slots the whole
+bench at tt its 25 (4b06acf, schematic), the model bench in its budget runs and the pump bench in its
+oscillator fit, while the loop bench held every slot. Every bench's limit counts from the start of the sign-off, so on eight slots the whole
 run still needs its core-minutes cut by about a third before any order lets every bench finish in time.
 
 ## Three ten-cycle runs
