@@ -103,8 +103,9 @@ the machine's load, not from the decks.
 | Whole bench, minutes | 50.5 | 45.2 |
 
 The SAR's three rounds took 11.8 and 10.6 minutes of the bench's time, the pre-run 12.2 and 11.1, and the
-ten-cycle runs side by side 25.5 and 21.7. The sampling of the first run began after four of its SAR runs had
-finished, so its SAR figure is the rest of the bench's total. KLU gave the whole ten-cycle runs 1.17 times, the
+ten-cycle runs side by side 25.5 and 21.7. The sampling of the first run began after five of its nine SAR runs
+had finished, so its SAR figure is the rest of the bench's total. The settling run has since gone back to the
+deck of d3027f4, so its figures are those of the first column. KLU gave the whole ten-cycle runs 1.17 times, the
 pre-run 1.15 times and the settling run nothing, far from the 1.7 times that 3.8 ns of a ten-cycle deck showed
 at tt on an idle machine. The loop bench therefore still costs about 96 core-minutes at ss on a loaded machine,
 against about 40 a corner.
@@ -154,8 +155,9 @@ checks both the order and the bound.
 The order does not shorten the whole run, it only chooses which bench waits. With three slots shared by the
 loop bench at ss and the other benches run by hand, the model bench at tt passed its 45 minutes and the pump
 bench at tt its 25 (4b06acf, schematic), the model bench in its budget runs and the pump bench in its
-oscillator fit, while the loop bench held every slot. Every bench's limit counts from the start of the sign-off, so on eight slots the whole
-run still needs its core-minutes cut by about a third before any order lets every bench finish in time.
+oscillator fit, while the loop bench held every slot. Every bench's limit counts from the start of the
+sign-off, so on eight slots the whole run still needs its core-minutes cut by about a third before any order
+lets every bench finish in time.
 
 ## Three ten-cycle runs
 
