@@ -239,10 +239,6 @@ proc osc::deck {path header netlist points {kick ""} {nets {}} {probes {}}} {
     }
     set root [file rootname $path]
     set text [subsystem $header $netlist]
-    # KLU cannot place some of the .nodeset lines and stops, so only decks without them take it
-    if {$osc::nodesets eq ""} {
-        append text ".options klu\n"
-    }
     append text $osc::nodesets
     append text "* kick the tank through the coil's current\n"
     append text ".ic v(tank_p)=$kick v(tank_n)=-$kick\n\n"

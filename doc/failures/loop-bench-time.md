@@ -112,8 +112,12 @@ against about 40 a corner.
 
 ## KLU in the transient decks
 
-The ten-cycle runs, the pre-run and the oscillator decks that carry no .nodeset lines take `.options klu`. The
-settling run went back to the default solver, because KLU saved it nothing at ss (9.73 core-minutes against
+The ten-cycle runs and the pre-run take `.options klu`. The oscillator decks of the model bench, which carry no
+.nodeset lines, ran with KLU too. The model bench at tt then took 40.9 core-minutes and 18.1 minutes
+(fdd7690, schematic), with pm_deg 67.18, bw_mhz 1.169 and lock_us 112.8, but the lock voltage that the budgets
+take moved in its fifth digit, and jitter_ps read 0.8358 against 0.8322 in the CI run of adbd5e9, with the gate
+bias term at 64.6 fs against 60.8 and ripple_pp_ps at 15.36 against 15.33. No saving of those decks was measured
+apart from the machine's load, so they went back to the default solver. The settling run went back to it too, because KLU saved it nothing at ss (9.73 core-minutes against
 9.72) and moved agreement_pct from 11.34 to 11.39. The pump bench's decks hold the same blocks as the settling
 run and keep the default solver too. The transients of the jitter budget keep the default solver. With KLU the
 kick run stopped at 6.04 ns with too small a time step at xcore.varb_p, after the varactor's log(cosh()) went out
