@@ -112,25 +112,28 @@ against about 40 a corner.
 
 ## KLU in the transient decks
 
-The ten-cycle runs and the pre-run take `.options klu`. The oscillator decks of the model bench, which carry no
-.nodeset lines, ran with KLU too. The model bench at tt then took 40.9 core-minutes and 18.1 minutes
-(fdd7690, schematic), with pm_deg 67.18, bw_mhz 1.169 and lock_us 112.8, but the lock voltage that the budgets
-take moved in its fifth digit, and jitter_ps read 0.8358 against 0.8322 in the CI run of adbd5e9, with the gate
-bias term at 64.6 fs against 60.8 and ripple_pp_ps at 15.36 against 15.33. No saving of those decks was measured
-apart from the machine's load, so they went back to the default solver. The settling run went back to it too, because KLU saved it nothing at ss (9.73 core-minutes against
-9.72) and moved agreement_pct from 11.34 to 11.39. The pump bench's decks hold the same blocks as the settling
-run and keep the default solver too. The transients of the jitter budget keep the default solver. With KLU the
-kick run stopped at 6.04 ns with too small a time step at xcore.varb_p, after the varactor's log(cosh()) went out
-of range (model bench at tt, schematic, 4ed332b). The pushing run as in lock did finish, in 2.7 core-minutes
-against 4.8, but between 12 and 24 ns it ran at 4.006159 GHz against 4.004865 GHz with the default solver (the
-same deck run by hand), and that 1.3 MHz is large against the shifts that the pushing figures are read from.
-Decks with .nodeset lines keep the default solver too. KLU cannot place the nodesets of the varactors' internal
-nodes cg_int1, and the oscillator fit stopped with "out of memory" (loop bench at ss, 4ed332b). With those four
-nodesets left out, the operating point of the same deck diverged. So the oscillator fit, the amplitude SAR of
-the loop bench, the osc bench and the pump bench's fit still run on the default solver. The SAR trial at code 35
-of the loop bench at ss ran in 42 s with KLU and without its nodesets, against about 2 minutes, but after 20 ns
-its tank read 1.458 V against 1.507 V and its edge margin +64 mV against -18 mV (the same deck run by hand), so
-the SAR could end on another code. Noise decks keep the default solver as well, because KLU breaks .noise.
+The ten-cycle runs and the pre-run take `.options klu`. Every other deck keeps the default solver, for the
+reasons below.
+
+- Settling run: KLU saved it nothing at ss (9.73 core-minutes against 9.72) and moved agreement_pct from 11.34
+  to 11.39. The pump bench's decks hold the same blocks and stay on the default solver too.
+- Kick run of the jitter budget: with KLU its transient stopped at 6.04 ns with too small a time step at
+  xcore.varb_p, after the varactor's log(cosh()) went out of range (model bench at tt, schematic, 4ed332b).
+- Pushing runs: the run as in lock finished in 2.7 core-minutes against 4.8, but between 12 and 24 ns it ran
+  at 4.006159 GHz against 4.004865 GHz with the default solver (the same deck run by hand). That 1.3 MHz is
+  large against the shifts that the pushing figures are read from.
+- Oscillator decks with .nodeset lines (the oscillator fit, the loop bench's SAR, the osc bench, the pump
+  bench's fit): KLU cannot place the nodesets of the varactors' internal nodes cg_int1, and the oscillator fit
+  stopped with "out of memory" (loop bench at ss, 4ed332b). With those four nodesets left out, the operating
+  point of the same deck diverged. The SAR trial at code 35 of the loop bench at ss ran in 42 s with KLU and
+  without any nodesets, against about 2 minutes, but after 20 ns its tank read 1.458 V against 1.507 V and its
+  edge margin +64 mV against -18 mV (the same deck run by hand), so the SAR could end on another code.
+- Oscillator decks of the model bench, which carry no nodesets: with KLU the model bench at tt took
+  40.9 core-minutes and 18.1 minutes (fdd7690, schematic) with pm_deg 67.18, bw_mhz 1.169 and lock_us 112.8 as
+  before, but the lock voltage that the budgets take moved in its fifth digit. jitter_ps read 0.8358 against
+  0.8322 in the CI run of adbd5e9, the gate bias term 64.6 fs against 60.8 and ripple_pp_ps 15.36 against
+  15.33. No saving of those decks could be told from the machine's load, so they went back.
+- Noise decks, because KLU breaks .noise.
 
 | Figure at ss | d3027f4, default solver | 4b06acf, KLU |
 |---|---|---|
@@ -169,7 +172,7 @@ The bench keeps the run in lock. At ss the pre-run's vdd_clk still rises by 20 m
 the run in lock vctrl moves by -8.6 mV over ten cycles, from the pump's static error and that drift together
 (loop bench at ss, d3027f4). Both are common to the three runs and cancel against the run in lock. Taken without
 it, each run against its own start, the same waveforms give correction ratios of 0.988 and 0.628 in place of
-0.783 and 0.741. The difference of the run before and the run after lock also cancels the common part, but it
+0.783 and 0.741, and those of the run at 4b06acf 1.001 and 0.615 in place of 0.786 and 0.745. The difference of the run before and the run after lock also cancels the common part, but it
 gives one ratio (0.763) for UP and DN together, so a pump whose DN half delivered nothing would still read
 about 0.5 and pass. A drift term fitted to each run does not help either, because over ten cycles the predicted
 change and the drift both grow steadily and cannot be told apart.
