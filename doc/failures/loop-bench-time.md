@@ -112,8 +112,10 @@ against about 40 a corner.
 
 ## KLU in the transient decks
 
-The ten-cycle runs and the pre-run take `.options klu`. Every other deck keeps the default solver, for the
-reasons below.
+The ten-cycle runs and the pre-run take `.options klu`. The whole loop bench has run with KLU at ss only. At tt
+and ff only the operating point and first 3 ns of the pre-run and the first 1 ns of the run in lock were run
+with it (the decks of the run at ss on those corners' models, by hand), and both converged. Every other deck
+keeps the default solver, for the reasons below.
 
 - Settling run: KLU saved it nothing at ss (9.73 core-minutes against 9.72) and moved agreement_pct from 11.34
   to 11.39. The pump bench's decks hold the same blocks and stay on the default solver too.
