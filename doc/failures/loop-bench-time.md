@@ -107,7 +107,7 @@ ten-cycle runs side by side 25.5 and 21.7. The sampling of the first run began a
 had finished, so its SAR figure is the rest of the bench's total. The settling run has since gone back to the
 deck of d3027f4, so its figures are those of the first column. KLU gave the whole ten-cycle runs 1.17 times, the
 pre-run 1.15 times and the settling run nothing, far from the 1.7 times that 3.8 ns of a ten-cycle deck showed
-at tt on an idle machine. The loop bench therefore still costs about 96 core-minutes at ss on a loaded machine,
+at tt. The loop bench therefore still costs about 96 core-minutes at ss on a loaded machine,
 against about 40 a corner.
 
 ## KLU in the transient decks
