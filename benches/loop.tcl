@@ -17,10 +17,8 @@ set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 
-# Queue this bench's ngspice runs ahead of the other benches'
-# The loop bench is the longest of the sign-off, so its runs waiting behind
-# shorter ones set the length of the whole run.
-set env(BENCO_NGSPICE_PRIORITY) first
+# Take this bench's place in the slot queue from its time limit
+wave::set_deadline [file join $root signoff benco.toml] loop
 
 # Model procs for the phase step
 set model_bench_no_main 1

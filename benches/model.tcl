@@ -427,6 +427,10 @@ proc fit_model {} {
 if {[info exists model_bench_no_main]} {
     return
 }
+
+# Take this bench's place in the slot queue from its time limit
+wave::set_deadline [file join $root signoff benco.toml] model
+
 if {[catch {
     set fit [fit_model]
     wave::figure kvco_mhz_v [expr {[dict get $fit kvco] / 1e6}]

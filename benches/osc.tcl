@@ -5,6 +5,9 @@ set library [file join [file dirname [file normalize [info script]]] .. lib]
 source [file join $library osc.tcl]
 source [file join $library ldo.tcl]
 
+# Take this bench's place in the slot queue from its time limit
+wave::set_deadline [file join $library .. signoff benco.toml] osc
+
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} {
         puts stderr "osc bench: $name is not set"

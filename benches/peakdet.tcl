@@ -4,6 +4,9 @@ set started [clock seconds]
 set library [file join [file dirname [file normalize [info script]]] .. lib]
 source [file join $library osc.tcl]
 
+# Take this bench's place in the slot queue from its time limit
+wave::set_deadline [file join $library .. signoff benco.toml] peakdet
+
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} {
         puts stderr "peakdet bench: $name is not set"

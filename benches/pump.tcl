@@ -5,6 +5,9 @@ set root [pwd]
 source [file join $root lib pump.tcl]
 source [file join $root lib osc.tcl]
 
+# Take this bench's place in the slot queue from its time limit
+wave::set_deadline [file join $root signoff benco.toml] pump
+
 proc say {text} {
     puts "pump: $text"
     flush stdout

@@ -152,63 +152,58 @@ proc wave::at {t v time} {
 # ngspice slots
 # Every ngspice process of every bench holds one of nproc lock files for as
 # long as it runs, so a sign-off run never has more ngspice processes than
-# cores. Waiting runs queue on one more lock file, and only the head of the
-# queue looks for a free slot every 0.2 s, so a run is not passed over. A run
-# that has waited 5 s for the queue also looks once every 5 s, because a head
-# that counts fewer slots can wait for one busy slot while the others are
-# free. A run waits until a slot frees and never gives up; it holds no slot
-# while it waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
+# cores. A waiting run leaves a ticket named by its bench's deadline, its
+# arrival time, its slot count and its process. The run with the earliest
+# live ticket looks for a free slot every 0.2 s, and the others look only at
+# slots past the head's count, which the head can never take. Runs with
+# equal deadlines start in the order they came, and a run with no deadline
+# queues behind every run that has one. A ticket whose process has died is
+# removed by the next waiter, so a bench that was stopped holds up nobody. A
+# run waits until a slot frees and never gives up; it holds no slot while it
+# waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
 # BENCO_NGSPICE_SLOT_DIR narrow a hand run to an allotment of its own.
-# Runs of the first class (BENCO_NGSPICE_PRIORITY=first) queue on a lock
-# file of their own and hold a shared lock on the file "first" while they
-# wait. A run of the normal class takes no slot while that lock is held, so
-# the bench that sets the sign-off's length is never kept waiting behind
-# shorter ones.
 namespace eval wave {
     variable slot_dir /tmp/benco-ngspice-slots
+    variable no_deadline 9999999999
     variable claim {
         dir=$1
         count=$2
-        class=$3
+        deadline=$3
         shift 3
-        mkdir -p "$dir" || exit 1
-        queue="$dir/queue"
-        if [ "$class" = first ]; then
-            exec 7>>"$dir/first" || exit 1
-            flock -s 7 || exit 1
-            queue="$dir/queue_first"
-        fi
-        exec 9>>"$queue" || exit 1
-        queued=0
+        LC_ALL=C
+        export LC_ALL
+        mkdir -p "$dir/waiting" || exit 1
+        ticket="$dir/waiting/$(printf %010d "$deadline").$(date +%s%N).$count.$$"
+        : > "$ticket" || exit 1
+        trap 'rm -f "$ticket"' EXIT
+        trap 'exit 1' HUP INT TERM
         while :; do
-            if [ "$queued" = 0 ] && flock -w 5 9; then
-                queued=1
-            fi
-            ahead=0
-            if [ "$class" != first ]; then
-                exec 6>>"$dir/first" || exit 1
-                if flock -n 6; then
-                    flock -u 6
-                else
-                    ahead=1
+            [ -e "$ticket" ] || : > "$ticket" || exit 1
+            head=$ticket
+            for file in "$dir"/waiting/*; do
+                [ -e "$file" ] || continue
+                if kill -0 "${file##*.}" 2>/dev/null; then
+                    head=$file
+                    break
                 fi
-                exec 6>&-
-            fi
+                rm -f "$file"
+            done
             slot=0
-            while [ "$ahead" = 0 ] && [ "$slot" -lt "$count" ]; do
+            if [ "$head" != "$ticket" ]; then
+                rest=${head%.*}
+                slot=${rest##*.}
+            fi
+            while [ "$slot" -lt "$count" ]; do
                 exec 8>>"$dir/slot$slot" || exit 1
                 if flock -n 8; then
-                    flock -u 9
-                    exec 9>&- 7>&-
+                    rm -f "$ticket"
                     "$@"
                     exit $?
                 fi
                 exec 8>&-
                 slot=$((slot + 1))
             done
-            if [ "$queued" = 1 ]; then
-                sleep 0.2
-            fi
+            sleep 0.2
         done
     }
 }
@@ -233,23 +228,69 @@ proc wave::slots {} {
     return [list $dir $count]
 }
 
-# Queue class of this process's runs, first or normal
-proc wave::priority {} {
-    set class normal
-    if {[info exists ::env(BENCO_NGSPICE_PRIORITY)] && $::env(BENCO_NGSPICE_PRIORITY) ne ""} {
-        set class $::env(BENCO_NGSPICE_PRIORITY)
+# Deadline of this process's runs, in seconds since the epoch
+proc wave::deadline {} {
+    variable no_deadline
+    if {![info exists ::env(BENCO_NGSPICE_DEADLINE)] || $::env(BENCO_NGSPICE_DEADLINE) eq ""} {
+        return $no_deadline
     }
-    if {$class ni {first normal}} {
-        error "wave::priority: queue class '$class' is neither first nor normal"
+    set deadline $::env(BENCO_NGSPICE_DEADLINE)
+    if {![string is wideinteger -strict $deadline] || $deadline < 0 || $deadline > $no_deadline} {
+        error "wave::deadline: deadline '$deadline' is not a time in whole seconds"
     }
-    return $class
+    return $deadline
+}
+
+# Time limit of a bench in the sign-off configuration, in minutes
+proc wave::bench_minutes {config bench} {
+    set handle [open $config r]
+    set lines [split [::read $handle] \n]
+    close $handle
+    set table ""
+    set name ""
+    set found 0
+    set minutes ""
+    foreach line [concat $lines {{[[end]]}}] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?([^\]]*)\]\]?$} $line -> next]} {
+            if {$table eq "bench" && $name eq $bench} {
+                incr found
+                set value $minutes
+            }
+            set table $next
+            set name ""
+            set minutes ""
+        } elseif {$table eq "bench"} {
+            regexp {^name\s*=\s*"([^"]*)"$} $line -> name
+            regexp {^minutes\s*=\s*(\S+)$} $line -> minutes
+        }
+    }
+    if {$found == 0} {
+        error "wave::bench_minutes: $config has no bench $bench"
+    }
+    if {$found > 1} {
+        error "wave::bench_minutes: $config has $found benches named $bench"
+    }
+    if {![string is double -strict $value] || $value <= 0} {
+        error "wave::bench_minutes: bench $bench in $config has no time limit in minutes ('$value')"
+    }
+    return $value
+}
+
+# Give this bench's runs the deadline that the sign-off's time limit sets
+# The shorter a bench's remaining time, the sooner its runs take a free slot,
+# so a long bench cannot starve a short one past its limit.
+proc wave::set_deadline {config bench} {
+    set minutes [bench_minutes $config $bench]
+    set ::env(BENCO_NGSPICE_DEADLINE) [expr {[clock seconds] + int(ceil($minutes * 60))}]
+    return $::env(BENCO_NGSPICE_DEADLINE)
 }
 
 # Command that runs ngspice on a deck inside a slot
 proc wave::slot_command {deck} {
     variable claim
     lassign [slots] dir count
-    return [list sh -c $claim sh $dir $count [priority] ngspice -b $deck]
+    return [list sh -c $claim sh $dir $count [deadline] ngspice -b $deck]
 }
 
 # Run ngspice in batch on a deck and fail on any error it reports

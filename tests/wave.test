@@ -256,19 +256,19 @@ test slots-queue "runs that wait for one slot start in the order they came" -set
     set env(PATH) $real_path
 } -result {queue_first queue_second queue_third}
 
-test slots-first-class "a run of the first class takes a freed slot before normal runs that came earlier" -setup {
-    set env(PATH) "$fake:$real_path"
+# Start fake runs with the given deadlines while one slot is held, and return their start order
+proc deadline_order {folder names deadlines} {
+    global env fake record scratch
     file delete $record
-    set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake first]
+    set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake $folder]
     set env(BENCO_NGSPICE_SLOTS) 1
     file mkdir $env(BENCO_NGSPICE_SLOT_DIR)
     exec flock [file join $env(BENCO_NGSPICE_SLOT_DIR) slot0] sleep 1.5 &
     after 200
-} -body {
     set jobs {}
-    foreach {name class} {early normal late normal urgent first} {
-        set env(BENCO_NGSPICE_PRIORITY) $class
-        lappend jobs [wave::start [write_file [file join $scratch class_$name.sp] "slot deck\n.end\n"]]
+    foreach name $names deadline $deadlines {
+        set env(BENCO_NGSPICE_DEADLINE) $deadline
+        lappend jobs [wave::start [write_file [file join $scratch ${folder}_$name.sp] "slot deck\n.end\n"]]
         after 300
     }
     foreach job $jobs {
@@ -278,25 +278,49 @@ test slots-first-class "a run of the first class takes a freed slot before norma
     set order {}
     foreach line [split [string trim [read $handle]] \n] {
         if {[lindex $line 0] eq "start"} {
-            lappend order [file rootname [file tail [lindex $line 2]]]
+            lappend order [string range [file rootname [file tail [lindex $line 2]]] [string length ${folder}_] end]
         }
     }
     close $handle
-    list $order [most_at_once $record]
+    return [list $order [most_at_once $record]]
+}
+
+test slots-deadline-first "a run with an earlier deadline takes a freed slot before runs that came earlier" -setup {
+    set env(PATH) "$fake:$real_path"
+} -body {
+    deadline_order early {late later urgent} {2000000300 2000000200 2000000100}
 } -cleanup {
     set env(PATH) $real_path
-    array unset env BENCO_NGSPICE_PRIORITY
-} -result {{class_urgent class_early class_late} 1}
+    array unset env BENCO_NGSPICE_DEADLINE
+} -result {{urgent later late} 1}
 
-test slots-first-class-bound "runs of both classes together stay within the slots" -setup {
+test slots-deadline-last "a run with the latest deadline waits for one that came later" -setup {
+    set env(PATH) "$fake:$real_path"
+} -body {
+    deadline_order late {slow fast} {2000000100 1999999900}
+} -cleanup {
+    set env(PATH) $real_path
+    array unset env BENCO_NGSPICE_DEADLINE
+} -result {{fast slow} 1}
+
+test slots-deadline-none "a run with no deadline queues behind runs that have one" -setup {
+    set env(PATH) "$fake:$real_path"
+} -body {
+    deadline_order none {hand bench} {{} 2000000000}
+} -cleanup {
+    set env(PATH) $real_path
+    array unset env BENCO_NGSPICE_DEADLINE
+} -result {{bench hand} 1}
+
+test slots-deadline-bound "runs with mixed deadlines stay within the slots" -setup {
     set env(PATH) "$fake:$real_path"
     file delete $record
     set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake bound]
     set env(BENCO_NGSPICE_SLOTS) 2
 } -body {
     set jobs {}
-    foreach {name class} {one first two normal three first four normal five normal} {
-        set env(BENCO_NGSPICE_PRIORITY) $class
+    foreach {name deadline} {one 2000000500 two 2000000100 three {} four 2000000300 five 2000000100} {
+        set env(BENCO_NGSPICE_DEADLINE) $deadline
         lappend jobs [wave::start [write_file [file join $scratch bound_$name.sp] "slot deck\n.end\n"]]
     }
     foreach job $jobs {
@@ -308,15 +332,68 @@ test slots-first-class-bound "runs of both classes together stay within the slot
     list $runs [most_at_once $record]
 } -cleanup {
     set env(PATH) $real_path
-    array unset env BENCO_NGSPICE_PRIORITY
+    array unset env BENCO_NGSPICE_DEADLINE
 } -result {5 2}
 
-test slots-bad-class "a queue class other than first or normal fails" -body {
-    set env(BENCO_NGSPICE_PRIORITY) urgent
-    wave::priority
+test slots-deadline-stale "a ticket left by a run that died holds up no run" -setup {
+    set env(PATH) "$fake:$real_path"
+    file delete $record
+    set env(BENCO_NGSPICE_SLOT_DIR) [file join $fake stale]
+    set env(BENCO_NGSPICE_SLOTS) 1
+    file mkdir [file join $env(BENCO_NGSPICE_SLOT_DIR) waiting]
+    set dead [exec sh -c {sh -c 'echo $$' }]
+    write_file [file join $env(BENCO_NGSPICE_SLOT_DIR) waiting 0000000001.1000000000000000000.1.$dead] ""
+} -body {
+    set begun [clock milliseconds]
+    set env(BENCO_NGSPICE_DEADLINE) 2000000000
+    wave::run [write_file [file join $scratch stale_run.sp] "slot deck\n.end\n"]
+    list [expr {[clock milliseconds] - $begun < 3000}] [glob -nocomplain -directory [file join $env(BENCO_NGSPICE_SLOT_DIR) waiting] *]
 } -cleanup {
-    array unset env BENCO_NGSPICE_PRIORITY
-} -returnCodes error -match glob -result "*neither first nor normal*"
+    set env(PATH) $real_path
+    array unset env BENCO_NGSPICE_DEADLINE
+} -result {1 {}}
+
+test deadline-garbled "a deadline that is not whole seconds fails" -body {
+    set env(BENCO_NGSPICE_DEADLINE) 12.5
+    wave::deadline
+} -cleanup {
+    array unset env BENCO_NGSPICE_DEADLINE
+} -returnCodes error -match glob -result "*not a time in whole seconds*"
+
+test deadline-unset "a run outside a bench has no deadline" -body {
+    array unset env BENCO_NGSPICE_DEADLINE
+    expr {[wave::deadline] == $wave::no_deadline}
+} -result 1
+
+set limits [file join [file dirname [file normalize [info script]]] cases bench_minutes.toml]
+
+test bench-minutes-known "each bench's time limit is read from its own table" -body {
+    list [wave::bench_minutes $limits short] [wave::bench_minutes $limits long]
+} -result {5 60}
+
+test bench-minutes-missing "a bench that the configuration lacks fails" -body {
+    wave::bench_minutes $limits nokit_bench
+} -returnCodes error -match glob -result "*has no bench nokit_bench*"
+
+test bench-minutes-garbled "a bench whose limit is not a number fails" -body {
+    wave::bench_minutes $limits garbled
+} -returnCodes error -match glob -result "*no time limit in minutes*"
+
+test bench-minutes-absent "a bench with no limit fails" -body {
+    wave::bench_minutes $limits open
+} -returnCodes error -match glob -result "*no time limit in minutes*"
+
+test bench-minutes-no-file "a missing configuration fails" -body {
+    wave::bench_minutes [file join $scratch none.toml] short
+} -returnCodes error -match glob -result "*no such file*"
+
+test set-deadline "a bench's deadline is its limit from now" -body {
+    set now [clock seconds]
+    set deadline [wave::set_deadline $limits long]
+    expr {$deadline - $now >= 3600 && $deadline - $now <= 3601 && [wave::deadline] == $deadline}
+} -cleanup {
+    array unset env BENCO_NGSPICE_DEADLINE
+} -result 1
 
 test slots-threads "the slot count is the machine's cores whatever OMP_NUM_THREADS says" -setup {
     array unset env BENCO_NGSPICE_*

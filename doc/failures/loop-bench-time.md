@@ -154,19 +154,21 @@ by 2.9 mV less, while both correction ratios moved by under 0.7%, which is what 
 
 ## Queue order
 
-The loop bench sets BENCO_NGSPICE_PRIORITY=first, and wave::slot_command passes that class to the slot claim.
-A run of the first class holds a shared lock on the file "first" in the slot folder while it waits and queues
-on a queue file of its own. A run of the normal class takes no slot while that lock is held. A run that has
-started is never stopped, so a loop bench run can still wait for one that holds a slot, but not for one that
-came to the queue after it. The number of ngspice processes stays bounded by the slots, and tests/wave.test
-checks both the order and the bound.
+A first attempt let the loop bench's runs take every free slot ahead of the other benches'. With three slots
+shared by the loop bench at ss and the other benches run by hand, the model bench at tt passed its 45 minutes
+and the pump bench at tt its 25 (4b06acf, schematic), the model bench in its budget runs and the pump bench in
+its oscillator fit, while the loop bench held every slot. The sign-off starts at most one bench command a
+core and times each from its own start, so a bench that waits for slots uses up its own limit. A fixed order
+of benches therefore only chooses which one runs out of time.
 
-The order does not shorten the whole run, it only chooses which bench waits. With three slots shared by the
-loop bench at ss and the other benches run by hand, the model bench at tt passed its 45 minutes and the pump
-bench at tt its 25 (4b06acf, schematic), the model bench in its budget runs and the pump bench in its
-oscillator fit, while the loop bench held every slot. Every bench's limit counts from the start of the
-sign-off, so on eight slots the whole run still needs its core-minutes cut by about a third before any order
-lets every bench finish in time.
+The slots are now handed out by deadline. Each bench sets BENCO_NGSPICE_DEADLINE to its start plus the time
+limit that signoff/benco.toml gives it (wave::set_deadline), and a waiting run leaves a ticket in the slot
+folder named by that deadline. The run with the earliest deadline takes the next free slot, runs with equal
+deadlines go in the order they came, and hand runs with no deadline go last. A short bench that started
+early (the pump's samples, the osc bench) is then served before a long one that started later, and the loop
+bench, whose limit is the longest, takes what the others leave until its own deadline comes nearest. The
+number of ngspice processes stays bounded by the slots, and tests/wave.test checks the order, the bound, a
+run with no deadline and a ticket left by a run that died.
 
 ## Three ten-cycle runs
 
