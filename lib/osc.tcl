@@ -622,7 +622,8 @@ proc osc::run_point {dir header netlist coarse fine tailcode vctrl} {
 # Pick the coarse band for a target and fit Kvco there
 # A binary search at mid-range vctrl finds the last band above the target, as
 # the controller does, and the neighbouring band is kept where it lies nearer.
-# Two points 0.1 V either side of mid-range then give Kvco and the lock voltage.
+# A point 0.1 V from mid-range towards the target gives a first lock voltage,
+# and Kvco is then read 50 mV either side of it.
 proc osc::fit {dir header netlist {target 4.0e9}} {
     variable default_coarse
     variable default_fine
@@ -655,17 +656,72 @@ proc osc::fit {dir header netlist {target 4.0e9}} {
         }
     }
 
-    set f_low [band_frequency $dir $header $netlist $coarse [expr {$mid - 0.1}]]
-    set f_high [band_frequency $dir $header $netlist $coarse [expr {$mid + 0.1}]]
-    set kvco [expr {($f_high - $f_low) / 0.2}]
-    if {$kvco <= 0} {
-        error "osc::fit: the frequency does not rise with vctrl on coarse code $coarse"
+    # Estimate the lock voltage from mid-range and one more point
+    set f_mid [dict get $frequency_of $coarse]
+    set v_probe [expr {$f_mid > $target ? $mid - 0.1 : $mid + 0.1}]
+    set f_probe [band_frequency $dir $header $netlist $coarse $v_probe]
+    if {$v_probe < $mid} {
+        set first [lock_slope $v_probe $f_probe $mid $f_mid $target]
+    } else {
+        set first [lock_slope $mid $f_mid $v_probe $f_probe $target]
     }
-    set v_lock [expr {$mid - 0.1 + ($target - $f_low) / $kvco}]
+    set v_first [dict get $first v_lock]
+    if {$v_first < 0.35 || $v_first > 1.45} {
+        error "osc::fit: coarse code $coarse reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_first] V"
+    }
+
+    # Read Kvco either side of the lock voltage
+    set fit [lock_window [list osc::fit_pair $dir $header $netlist $coarse] $v_first $target]
+    set v_lock [dict get $fit v_lock]
     if {$v_lock < 0.35 || $v_lock > 1.45} {
         error "osc::fit: coarse code $coarse reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
     }
-    return [dict create coarse $coarse fine $default_fine tail $default_tail kvco $kvco v_lock $v_lock]
+    return [dict create coarse $coarse fine $default_fine tail $default_tail kvco [dict get $fit kvco] v_lock $v_lock]
+}
+
+# Frequencies of the fit's coarse band at two control voltages
+proc osc::fit_pair {dir header netlist coarse v_low v_high} {
+    return [list [band_frequency $dir $header $netlist $coarse $v_low] [band_frequency $dir $header $netlist $coarse $v_high]]
+}
+
+# Kvco and lock voltage from two points on a band
+proc osc::lock_slope {v_low f_low v_high f_high target} {
+    foreach value [list $v_low $f_low $v_high $f_high $target] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "osc::lock_slope: '$value' is not a number"
+        }
+    }
+    if {$v_high <= $v_low} {
+        error "osc::lock_slope: the points at $v_low and $v_high V are not in rising order"
+    }
+    set kvco [expr {($f_high - $f_low) / ($v_high - $v_low)}]
+    if {$kvco <= 0} {
+        error "osc::lock_slope: the frequency does not rise with vctrl from $v_low to $v_high V"
+    }
+    return [dict create kvco $kvco v_lock [expr {$v_low + ($target - $f_low) / $kvco}]]
+}
+
+# Kvco read at the lock voltage plus and minus span
+# measure is a command that takes two control voltages and returns their
+# frequencies. The pair moves to each new lock voltage until that lies within
+# half the span of the pair's centre, so Kvco is the slope across the point
+# where the loop settles rather than across mid-range.
+proc osc::lock_window {measure v_guess target {span 0.05} {tries 3}} {
+    for {set try 1} {$try <= $tries} {incr try} {
+        set v_low [expr {$v_guess - $span}]
+        set v_high [expr {$v_guess + $span}]
+        set frequencies [{*}$measure $v_low $v_high]
+        if {[llength $frequencies] != 2} {
+            error "osc::lock_window: the measurement gave '$frequencies', not two frequencies"
+        }
+        lassign $frequencies f_low f_high
+        set fit [lock_slope $v_low $f_low $v_high $f_high $target]
+        if {abs([dict get $fit v_lock] - $v_guess) <= 0.5 * $span} {
+            return [dict merge $fit [dict create v_low $v_low v_high $v_high f_low $f_low f_high $f_high pairs $try]]
+        }
+        set v_guess [dict get $fit v_lock]
+    }
+    error "osc::lock_window: the lock voltage still lies more than [expr {0.5 * $span}] V from the pair after $tries pairs"
 }
 
 # Run one point of the fit in its own folder

@@ -485,4 +485,64 @@ test block-stress-garbled "a row without a number fails" -body {
     osc::block_stress {{xcore.a high}} 1.98
 } -returnCodes error -match glob -result "*no stress value*"
 
+# Kvco at the lock voltage
+
+# Band of 4.0 GHz at 0.9 V with 120 MHz/V there and a curvature of 60 MHz/V^2
+proc curved_band {v} {
+    return [expr {4.0e9 + 120e6 * ($v - 0.9) + 60e6 * ($v - 0.9) * ($v - 0.9)}]
+}
+
+proc curved_pair {v_low v_high} {
+    global pair_calls
+    lappend pair_calls [format %.3f $v_low] [format %.3f $v_high]
+    return [list [curved_band $v_low] [curved_band $v_high]]
+}
+
+puts "osc tests: Kvco at the lock voltage"
+
+test lock-slope-known "two points 0.2 V apart give their slope and the crossing" -body {
+    set fit [osc::lock_slope 0.8 3.98e9 1.0 4.02e9 3.99e9]
+    list [format %.1f [expr {[dict get $fit kvco] / 1e6}]] [format %.3f [dict get $fit v_lock]]
+} -result {200.0 0.850}
+
+test lock-slope-order "points out of order fail rather than give a negative slope" -body {
+    osc::lock_slope 1.0 4.02e9 0.8 3.98e9 4.0e9
+} -returnCodes error -match glob -result "*not in rising order*"
+
+test lock-slope-falling "a band that falls with vctrl fails" -body {
+    osc::lock_slope 0.8 4.02e9 1.0 3.98e9 4.0e9
+} -returnCodes error -match glob -result "*does not rise*"
+
+test lock-slope-garbled "a missing frequency fails" -body {
+    osc::lock_slope 0.8 {} 1.0 3.98e9 4.0e9
+} -returnCodes error -match glob -result "*not a number*"
+
+test lock-window-below "a lock below mid-range reads the slope there, not mid-range's 120 MHz/V" -body {
+    set pair_calls {}
+    # 3.9784 GHz lies at 0.7 V, where the slope is 96 MHz/V
+    set fit [osc::lock_window curved_pair 0.70 3.9784e9]
+    list [format %.2f [expr {[dict get $fit kvco] / 1e6}]] [format %.4f [dict get $fit v_lock]] $pair_calls
+} -result {96.00 0.6984 {0.650 0.750}}
+
+test lock-window-above "a lock above mid-range reads the larger slope there" -body {
+    set pair_calls {}
+    # 4.0264 GHz lies at 1.1 V, where the slope is 144 MHz/V
+    set fit [osc::lock_window curved_pair 1.10 4.0264e9]
+    list [format %.2f [expr {[dict get $fit kvco] / 1e6}]] [format %.4f [dict get $fit v_lock]] $pair_calls
+} -result {144.00 1.0990 {1.050 1.150}}
+
+test lock-window-moves "a first guess 0.1 V off moves the pair once" -body {
+    set pair_calls {}
+    set fit [osc::lock_window curved_pair 0.80 3.9784e9]
+    list [format %.1f [expr {[dict get $fit kvco] / 1e6}]] [format %.3f [dict get $fit v_lock]] [dict get $fit pairs] $pair_calls
+} -result {96.5 0.698 2 {0.750 0.850 0.654 0.754}}
+
+test lock-window-gives-up "a lock voltage that keeps running away fails" -body {
+    osc::lock_window {apply {{v_low v_high} {list 3.985e9 3.995e9}}} 0.9 4.0e9 0.05 2
+} -returnCodes error -match glob -result "*after 2 pairs*"
+
+test lock-window-garbled "a measurement that gives one frequency fails" -body {
+    osc::lock_window {apply {{v_low v_high} {list 4.0e9}}} 0.9 4.0e9
+} -returnCodes error -match glob -result "*not two frequencies*"
+
 cleanupTests
