@@ -240,31 +240,54 @@ proc model::filter_fit {frequency vctrl_re vctrl_im mid_re mid_im} {
     return [dict create r [expr {$tau / $c1}] c1 $c1 c2 $c2]
 }
 
-# Mean delay from each output edge back to the latest input edge before it
-# Only output edges after t0 count, and each must have an input edge no more
-# than max_delay before it.
-proc model::stage_delay {input_edges output_edges t0 max_delay} {
+# Mean delay from each output edge back to the input edge that caused it
+# The caller passes the input edges of the polarity that the cell turns into
+# the output edges. The causing edge is the latest of them at least min_delay
+# before the output edge and at most max_delay before it. A stage slower than
+# one input period would otherwise be paired with the following input edge,
+# so the window starts at the stage's own minimum delay. Only output edges
+# after t0 count. A delay within a tenth of the window of either end could
+# belong to the neighbouring input edge, and delays that spread over more
+# than half the window mix two pairings, so both fail.
+proc model::stage_delay {input_edges output_edges t0 min_delay max_delay} {
     check_numbers stage_delay edges [concat $input_edges $output_edges]
+    check_numbers stage_delay "window and start" [list $t0 $min_delay $max_delay]
+    if {$input_edges ne [lsort -real $input_edges]} {
+        error "model::stage_delay: the input edges are not in time order"
+    }
+    if {$min_delay < 0 || $max_delay <= $min_delay} {
+        error "model::stage_delay: the window from [expr {$min_delay * 1e12}] to [expr {$max_delay * 1e12}] ps is empty or negative"
+    }
     set delays {}
     foreach t_out $output_edges {
         if {$t_out < $t0} {
             continue
         }
-        set latest ""
+        set cause ""
         foreach t_in $input_edges {
-            if {$t_in < $t_out} {
-                set latest $t_in
+            if {$t_in <= $t_out - $min_delay} {
+                set cause $t_in
             } else {
                 break
             }
         }
-        if {$latest eq "" || $t_out - $latest > $max_delay} {
-            error "model::stage_delay: no input edge within [expr {$max_delay * 1e12}] ps before the output edge at [format %.4g $t_out] s"
+        if {$cause eq "" || $t_out - $cause > $max_delay} {
+            error "model::stage_delay: no input edge from [expr {$min_delay * 1e12}] to [expr {$max_delay * 1e12}] ps before the output edge at [format %.4g $t_out] s"
         }
-        lappend delays [expr {$t_out - $latest}]
+        lappend delays [expr {$t_out - $cause}]
     }
     if {[llength $delays] == 0} {
         error "model::stage_delay: no output edge after [format %.4g $t0] s"
+    }
+    set sorted [lsort -real $delays]
+    set shortest [lindex $sorted 0]
+    set longest [lindex $sorted end]
+    set width [expr {$max_delay - $min_delay}]
+    if {$longest - $shortest > 0.5 * $width} {
+        error "model::stage_delay: the delays spread from [format %.1f [expr {$shortest * 1e12}]] to [format %.1f [expr {$longest * 1e12}]] ps, so some are paired with a neighbouring input edge"
+    }
+    if {$shortest < $min_delay + 0.1 * $width || $longest > $max_delay - 0.1 * $width} {
+        error "model::stage_delay: delays from [format %.1f [expr {$shortest * 1e12}]] to [format %.1f [expr {$longest * 1e12}]] ps lie near an end of the window from [format %.1f [expr {$min_delay * 1e12}]] to [format %.1f [expr {$max_delay * 1e12}]] ps"
     }
     set sum 0.0
     foreach delay $delays {

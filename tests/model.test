@@ -241,13 +241,79 @@ test filter-garbled "a missing AC value fails" -body {
     model::filter_fit 2e6 1 {} 1 1
 } -returnCodes error -match glob -result "*non-number*"
 
-test delay-latest "each output edge is measured from the latest input edge" -body {
-    format %.1f [expr {[model::stage_delay {0 250e-12 500e-12 750e-12} {320e-12 820e-12} 0 250e-12] * 1e12}]
-} -result 70.0
+# Stage of a 4 GHz sine input whose output edges follow by delay, sampled every 1 ps
+# An inverting stage turns each falling input edge into a rising output edge.
+proc stage_case {delay inverting} {
+    set pi [expr {acos(-1)}]
+    set t {}
+    set v_in {}
+    set v_out {}
+    for {set k 0} {$k <= 5000} {incr k} {
+        set time [expr {$k * 1e-12}]
+        lappend t $time
+        lappend v_in [expr {0.6 * sin(2 * $pi * 4e9 * $time)}]
+        set out [expr {tanh(5 * sin(2 * $pi * 4e9 * ($time - $delay)))}]
+        lappend v_out [expr {$inverting ? -$out : $out}]
+    }
+    set edges [wave::crossings $t $v_in 0.0 [expr {$inverting ? "fall" : "rise"}]]
+    return [list $edges [wave::crossings $t $v_out 0.0 rise]]
+}
 
-test delay-none "an output edge with no input edge close enough fails" -body {
-    model::stage_delay {0 100e-12} {900e-12} 0 250e-12
+proc delay_ps {args} {
+    format %.1f [expr {[model::stage_delay {*}$args] * 1e12}]
+}
+
+test delay-half-period "a 120 ps stage reads 120 ps in both polarities" -body {
+    lassign [stage_case 120e-12 0] inputs outputs
+    lassign [stage_case 120e-12 1] falls inverted
+    list [delay_ps $inputs $outputs 1e-9 0 250e-12] [delay_ps $falls $inverted 1e-9 0 250e-12]
+} -result {120.0 120.0}
+
+test delay-whole-period "a 245 ps stage reads 245 ps in both polarities from a window starting at 150 ps" -body {
+    lassign [stage_case 245e-12 0] inputs outputs
+    lassign [stage_case 245e-12 1] falls inverted
+    list [delay_ps $inputs $outputs 1e-9 150e-12 400e-12] [delay_ps $falls $inverted 1e-9 150e-12 400e-12]
+} -result {245.0 245.0}
+
+test delay-over-period "a 330 ps stage is read whole, not as the 80 ps after the next input edge" -body {
+    lassign [stage_case 330e-12 0] inputs outputs
+    delay_ps $inputs $outputs 1e-9 150e-12 400e-12
+} -result 330.0
+
+test delay-polarity "an inverting stage timed from its rising input edges reads half a period off" -body {
+    lassign [stage_case 60e-12 1] falls inverted
+    lassign [stage_case 60e-12 0] rises
+    list [delay_ps $falls $inverted 1e-9 0 250e-12] [delay_ps $rises $inverted 1e-9 0 250e-12]
+} -result {60.0 185.0}
+
+test delay-window-edge "a delay at the end of a window from zero fails rather than read 0 or 245 ps" -body {
+    lassign [stage_case 245e-12 0] inputs outputs
+    model::stage_delay $inputs $outputs 1e-9 0 250e-12
+} -returnCodes error -match glob -result "*near an end of the window*"
+
+test delay-mixed "delays that jump by a period mix two pairings and fail" -body {
+    model::stage_delay {0 250e-12 500e-12 750e-12 1000e-12} {290e-12 740e-12 1050e-12} 0 0 250e-12
+} -returnCodes error -match glob -result "*spread from 40.0 to 240.0*"
+
+test delay-none "an output edge with no input edge in its window fails" -body {
+    model::stage_delay {0 100e-12} {900e-12} 0 0 250e-12
 } -returnCodes error -match glob -result "*no input edge*"
+
+test delay-no-output "no output edge after the start fails" -body {
+    model::stage_delay {0 250e-12} {100e-12} 1e-9 0 250e-12
+} -returnCodes error -match glob -result "*no output edge*"
+
+test delay-garbled "a garbled edge fails" -body {
+    model::stage_delay {0 x 500e-12} {620e-12} 0 0 250e-12
+} -returnCodes error -match glob -result "*non-number*"
+
+test delay-unsorted "input edges out of order fail" -body {
+    model::stage_delay {500e-12 0 250e-12} {620e-12} 0 0 250e-12
+} -returnCodes error -match glob -result "*not in time order*"
+
+test delay-empty-window "a window that ends before it starts fails" -body {
+    model::stage_delay {0 250e-12} {320e-12} 0 200e-12 150e-12
+} -returnCodes error -match glob -result "*empty or negative*"
 
 test band-table "the band table keeps code order" -body {
     set results {}
