@@ -138,6 +138,8 @@ proc measure_bands {} {
 }
 
 # Kvco and fine step on the landing band
+# Points 0.1 V either side of mid-range give a first lock voltage, and Kvco is
+# then read 50 mV either side of it, where the loop settles.
 proc measure_landing {coarse} {
     global mid f_target
     set fine $osc::default_fine
@@ -153,16 +155,39 @@ proc measure_landing {coarse} {
             error "the landing band does not oscillate at point $index"
         }
     }
-    set f_low [dict get [lindex $results 0] freq_hz]
-    set f_high [dict get [lindex $results 1] freq_hz]
-    set kvco [expr {($f_high - $f_low) / 0.2}]
-    if {$kvco <= 0} {
-        error "the frequency does not rise with vctrl on coarse code $coarse"
+    set first [osc::lock_slope [expr {$mid - 0.1}] [dict get [lindex $results 0] freq_hz] \
+        [expr {$mid + 0.1}] [dict get [lindex $results 1] freq_hz] $f_target]
+    set v_first [dict get $first v_lock]
+    if {$v_first < 0.35 || $v_first > 1.45} {
+        error "coarse code $coarse reaches [expr {$f_target / 1e9}] GHz only at vctrl [format %.3f $v_first] V"
     }
-    set v_lock [expr {$mid - 0.1 + ($f_target - $f_low) / $kvco}]
+    note [format "first lock voltage %.3f V from vctrl 0.8 and 1.0 V (%.2f MHz/V)" $v_first [expr {[dict get $first kvco] / 1e6}]]
+    set lock [osc::lock_window [list landing_pair $coarse] $v_first $f_target]
+    note [format "Kvco %.2f MHz/V from vctrl %.3f to %.3f V, lock at %.3f V" [expr {[dict get $lock kvco] / 1e6}] \
+        [dict get $lock v_low] [dict get $lock v_high] [dict get $lock v_lock]]
     set fine_step [expr {([dict get [lindex $results 3] freq_hz] - [dict get [lindex $results 2] freq_hz]) / 7.0}]
-    return [dict create kvco $kvco v_lock $v_lock fine_step $fine_step]
+    return [dict create kvco [dict get $lock kvco] v_lock [dict get $lock v_lock] fine_step $fine_step \
+        kvco_mid [dict get $first kvco]]
 }
+
+# Frequencies of the landing band at two control voltages, in one deck
+proc landing_pair {coarse v_low v_high} {
+    global landing_pairs
+    incr landing_pairs
+    set points {}
+    foreach vctrl [list $v_low $v_high] {
+        lappend points [dict create coarse $coarse fine $osc::default_fine tail $osc::default_tail vctrl $vctrl]
+    }
+    set frequencies {}
+    foreach result [oscillator_points model_landing_lock$landing_pairs $points] vctrl [list $v_low $v_high] {
+        if {![dict get $result oscillates]} {
+            error "the landing band does not oscillate at vctrl [format %.3f $vctrl] V"
+        }
+        lappend frequencies [dict get $result freq_hz]
+    }
+    return $frequencies
+}
+set landing_pairs 0
 
 # Start one round of detector runs on the landing band
 # The calibration runs with hold on, so vctrl sits at mid-range. Each code
@@ -255,6 +280,11 @@ proc measure_pump_filter {v_lock} {
 }
 
 # Divider and buffer delays on transistors
+# Every stage turns a rising input edge into a rising output edge: the buffer
+# has six inverters, and each divider switches on its clock's rise. The first
+# divider and the buffer take longer than one drain period, so each output
+# edge is paired with the latest input edge that lies at least the stage's
+# minimum delay before it (hand readings on the model page).
 proc measure_delays {v_drain a_drain} {
     global dir f_target vdd
     run_deck model_dividers [dict create v_drain $v_drain a_drain $a_drain f_osc $f_target]
@@ -272,10 +302,10 @@ proc measure_delays {v_drain a_drain} {
     set output [wave::crossings $t [dict get $data v(clk_p)] [expr {0.5 * ($low + $high)}] rise]
     set period [expr {1.0 / $f_target}]
     return [dict create \
-        first [model::stage_delay $drive $first $t0 $period] \
-        second [model::stage_delay $first $second $t0 [expr {2 * $period}]] \
-        div8 [model::stage_delay $second $fb $t0 [expr {4 * $period}]] \
-        outbuf [model::stage_delay $drive $output $t0 $period] \
+        first [model::stage_delay $drive $first $t0 185e-12 [expr {185e-12 + $period}]] \
+        second [model::stage_delay $first $second $t0 0 [expr {2 * $period}]] \
+        div8 [model::stage_delay $second $fb $t0 0 [expr {4 * $period}]] \
+        outbuf [model::stage_delay $drive $output $t0 150e-12 [expr {150e-12 + $period}]] \
         outbuf_swing [expr {$high - $low}]]
 }
 
