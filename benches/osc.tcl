@@ -217,12 +217,16 @@ wave::figure kvco_mhz_v $kvco
 wave::figure fine_range_mhz $fine_range
 wave::figure fine_lsb_mhz [expr {$fine_range / 7.0}]
 
+# tank swing and gate-drain rows at the calibrated code, where the loop runs
+wave::figure tank_vdiff_v [dict get $calibrated tank_vdiff_v]
+wave::figure vgd_max_v [dict get $calibrated vgd_max_v]
+
 # default tail code, at steady state
-wave::figure tank_vdiff_v [dict get $default tank_vdiff_v]
+wave::figure tank_vdiff_default_v [dict get $default tank_vdiff_v]
 wave::figure tank_drift_pct [dict get $default tank_drift_pct]
 wave::figure tail_ma [dict get $default tail_ma]
 wave::figure vdd_osc_v [dict get $default vdd_osc_v]
-wave::figure vgd_max_v [dict get $default vgd_max_v]
+wave::figure vgd_default_v [dict get $default vgd_max_v]
 wave::figure vds_max_v [dict get $default vds_max_v]
 wave::figure drain_peak_v [dict get $default drain_peak_v]
 wave::figure vjunction_max_v [dict get $default vjunction_max_v]
