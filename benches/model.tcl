@@ -137,9 +137,11 @@ proc measure_bands {} {
     return [list $table $results]
 }
 
-# Kvco and fine step on the landing band
-# Points 0.1 V either side of mid-range give a first lock voltage, and Kvco is
-# then read 50 mV either side of it, where the loop settles.
+# Kvco, fine step and fine code on the landing band
+# The fine code is the one nearest the target at mid-range, which the
+# controller's fine search leaves. Points 0.1 V either side of mid-range give
+# a first lock voltage on that code, and Kvco is then read 50 mV either side
+# of it, where the loop settles.
 proc measure_landing {coarse} {
     global mid f_target
     set fine $osc::default_fine
@@ -155,28 +157,31 @@ proc measure_landing {coarse} {
             error "the landing band does not oscillate at point $index"
         }
     }
-    set first [osc::lock_slope [expr {$mid - 0.1}] [dict get [lindex $results 0] freq_hz] \
-        [expr {$mid + 0.1}] [dict get [lindex $results 1] freq_hz] $f_target]
-    set v_first [dict get $first v_lock]
+    lassign [lmap result $results {dict get $result freq_hz}] f_below f_above f_fine0 f_fine7
+    set fine_step [expr {($f_fine7 - $f_fine0) / 7.0}]
+    set first [osc::lock_slope [expr {$mid - 0.1}] $f_below [expr {$mid + 0.1}] $f_above $f_target]
+    set kvco_mid [dict get $first kvco]
+    set f_default [expr {$f_below + 0.1 * $kvco_mid}]
+    set code [osc::fine_code $f_default $fine_step $f_target]
+    set v_first [expr {[dict get $first v_lock] - $fine_step * ($code - $fine) / $kvco_mid}]
     if {$v_first < 0.35 || $v_first > 1.45} {
-        error "coarse code $coarse reaches [expr {$f_target / 1e9}] GHz only at vctrl [format %.3f $v_first] V"
+        error "coarse code $coarse, fine code $code reaches [expr {$f_target / 1e9}] GHz only at vctrl [format %.3f $v_first] V"
     }
-    note [format "first lock voltage %.3f V from vctrl 0.8 and 1.0 V (%.2f MHz/V)" $v_first [expr {[dict get $first kvco] / 1e6}]]
-    set lock [osc::lock_window [list landing_pair $coarse] $v_first $f_target]
+    note [format "fine code %d, first lock voltage %.3f V from vctrl 0.8 and 1.0 V (%.2f MHz/V)" $code $v_first [expr {$kvco_mid / 1e6}]]
+    set lock [osc::lock_window [list landing_pair $coarse $code] $v_first $f_target]
     note [format "Kvco %.2f MHz/V from vctrl %.3f to %.3f V, lock at %.3f V" [expr {[dict get $lock kvco] / 1e6}] \
         [dict get $lock v_low] [dict get $lock v_high] [dict get $lock v_lock]]
-    set fine_step [expr {([dict get [lindex $results 3] freq_hz] - [dict get [lindex $results 2] freq_hz]) / 7.0}]
     return [dict create kvco [dict get $lock kvco] v_lock [dict get $lock v_lock] fine_step $fine_step \
-        kvco_mid [dict get $first kvco]]
+        fine $code kvco_mid $kvco_mid]
 }
 
 # Frequencies of the landing band at two control voltages, in one deck
-proc landing_pair {coarse v_low v_high} {
+proc landing_pair {coarse fine v_low v_high} {
     global landing_pairs
     incr landing_pairs
     set points {}
     foreach vctrl [list $v_low $v_high] {
-        lappend points [dict create coarse $coarse fine $osc::default_fine tail $osc::default_tail vctrl $vctrl]
+        lappend points [dict create coarse $coarse fine $fine tail $osc::default_tail vctrl $vctrl]
     }
     set frequencies {}
     foreach result [oscillator_points model_landing_lock$landing_pairs $points] vctrl [list $v_low $v_high] {
@@ -391,7 +396,7 @@ proc step_fit {osc_fit} {
     set v_lock [dict get $osc_fit v_lock]
     set band [expr {$f_target + $kvco * ($mid - $v_lock)}]
     set fit [dict create kvco $kvco v_lock $v_lock v_step $v_lock fine_step 0.0 tdiv 0.0 \
-        coarse [dict get $osc_fit coarse] fine $osc::default_fine \
+        coarse [dict get $osc_fit coarse] fine [dict get $osc_fit fine] \
         bands [lrepeat 16 $band] amplitudes [dict create 0 0.0 16 0.0 32 0.0 48 0.0 63 0.0]]
     return [dict merge $fit [measure_pump_filter $v_lock]]
 }
@@ -420,12 +425,14 @@ proc fit_model {} {
     }
     dict set fit bands $bands
     dict set fit coarse $coarse
-    dict set fit fine $osc::default_fine
     set v_lock [dict get $fit v_lock]
     if {$v_lock < 0.35 || $v_lock > 1.45} {
         error "coarse code $coarse reaches [expr {$f_target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
     }
-    dict set fit v_step [expr {$mid + ($f_target - [lindex $bands $coarse]) / [dict get $fit kvco]}]
+
+    # Start the model's step where its own oscillator meets the target on these codes
+    set f_codes [expr {[lindex $bands $coarse] + [dict get $fit fine_step] * ([dict get $fit fine] - $osc::default_fine)}]
+    dict set fit v_step [expr {$mid + ($f_target - $f_codes) / [dict get $fit kvco]}]
 
     note "pump, bias and filter at vctrl [format %.3f $v_lock] V"
     set fit [dict merge $fit [measure_pump_filter $v_lock]]
@@ -460,7 +467,9 @@ if {[info exists model_bench_no_main]} {
 if {[catch {
     set fit [fit_model]
     wave::figure kvco_mhz_v [expr {[dict get $fit kvco] / 1e6}]
+    wave::figure kvco_mid_mhz_v [expr {[dict get $fit kvco_mid] / 1e6}]
     wave::figure vctrl_lock_v [dict get $fit v_lock]
+    wave::figure fine_code [dict get $fit fine] %.0f
     wave::figure fine_step_mhz [expr {[dict get $fit fine_step] / 1e6}]
     wave::figure icp_up_ua [expr {[dict get $fit i_up] * 1e6}]
     wave::figure icp_dn_ua [expr {[dict get $fit i_dn] * 1e6}]
@@ -477,6 +486,11 @@ if {[catch {
     wave::figure trip_vdiff_v [dict get $fit amp_trip]
 
     # Loop gain
+    # loop_gain_pct compares Icp R Kvco with the 2 pi N times 1.5 MHz that puts
+    # the crossover of a loop without its zero and pole on 1.5 MHz.
+    set icp [expr {0.5 * ([dict get $fit i_up] + [dict get $fit i_dn])}]
+    set nominal [expr {2 * acos(-1) * $divide * 1.5e6}]
+    wave::figure loop_gain_pct [expr {100.0 * ($icp * [dict get $fit r] * [dict get $fit kvco] / $nominal - 1)}]
     set gain [loop_gain $fit]
     wave::figure pm_deg [dict get $gain pm_deg]
     wave::figure bw_mhz [expr {[dict get $gain bw_hz] / 1e6}]
@@ -499,6 +513,9 @@ if {[catch {
     set lock [lock_from_reset $fit]
     note "codes at the end: coarse [dict get $lock coarse], fine [dict get $lock fine], bias [dict get $lock bias]"
     wave::figure bias_code [dict get $lock bias] %.0f
+    if {[dict get $lock coarse] != [dict get $fit coarse] || [dict get $lock fine] != [dict get $fit fine]} {
+        note "Kvco was read on coarse [dict get $fit coarse], fine [dict get $fit fine], not on the codes the lock ends at"
+    }
     if {[dict exists $lock unlocked]} {
         note "no lock_us: [dict get $lock unlocked]"
     } else {

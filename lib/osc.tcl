@@ -619,11 +619,12 @@ proc osc::run_point {dir header netlist coarse fine tailcode vctrl} {
     return $result
 }
 
-# Pick the coarse band for a target and fit Kvco there
+# Pick the coarse band and fine code for a target and fit Kvco there
 # A binary search at mid-range vctrl finds the last band above the target, as
 # the controller does, and the neighbouring band is kept where it lies nearer.
-# A point 0.1 V from mid-range towards the target gives a first lock voltage,
-# and Kvco is then read 50 mV either side of it.
+# The fine code nearest the target at mid-range follows from fine codes 0 and
+# 7, as the controller's fine search would leave it, and Kvco is then read
+# 50 mV either side of the lock voltage on that code.
 proc osc::fit {dir header netlist {target 4.0e9}} {
     variable default_coarse
     variable default_fine
@@ -656,32 +657,46 @@ proc osc::fit {dir header netlist {target 4.0e9}} {
         }
     }
 
-    # Estimate the lock voltage from mid-range and one more point
-    set f_mid [dict get $frequency_of $coarse]
-    set v_probe [expr {$f_mid > $target ? $mid - 0.1 : $mid + 0.1}]
-    set f_probe [band_frequency $dir $header $netlist $coarse $v_probe]
-    if {$v_probe < $mid} {
-        set first [lock_slope $v_probe $f_probe $mid $f_mid $target]
-    } else {
-        set first [lock_slope $mid $f_mid $v_probe $f_probe $target]
-    }
-    set v_first [dict get $first v_lock]
-    if {$v_first < 0.35 || $v_first > 1.45} {
-        error "osc::fit: coarse code $coarse reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_first] V"
-    }
+    # Choose the fine code from the ends of the fine bank
+    set f_low [band_frequency $dir $header $netlist $coarse $mid 0]
+    set f_high [band_frequency $dir $header $netlist $coarse $mid 7]
+    set fine [fine_code [dict get $frequency_of $coarse] [expr {($f_high - $f_low) / 7.0}] $target]
 
     # Read Kvco either side of the lock voltage
-    set fit [lock_window [list osc::fit_pair $dir $header $netlist $coarse] $v_first $target]
+    set fit [lock_window [list osc::fit_pair $dir $header $netlist $coarse $fine] $mid $target]
     set v_lock [dict get $fit v_lock]
     if {$v_lock < 0.35 || $v_lock > 1.45} {
-        error "osc::fit: coarse code $coarse reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
+        error "osc::fit: coarse code $coarse, fine code $fine reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
     }
-    return [dict create coarse $coarse fine $default_fine tail $default_tail kvco [dict get $fit kvco] v_lock $v_lock]
+    return [dict create coarse $coarse fine $fine tail $default_tail kvco [dict get $fit kvco] v_lock $v_lock]
 }
 
-# Frequencies of the fit's coarse band at two control voltages
-proc osc::fit_pair {dir header netlist coarse v_low v_high} {
-    return [list [band_frequency $dir $header $netlist $coarse $v_low] [band_frequency $dir $header $netlist $coarse $v_high]]
+# Fine code whose frequency at mid-range lies nearest the target
+# f_default is the frequency at the default code, and step the change per code.
+proc osc::fine_code {f_default step target} {
+    variable default_fine
+    foreach value [list $f_default $step $target] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "osc::fine_code: '$value' is not a number"
+        }
+    }
+    if {$step == 0} {
+        error "osc::fine_code: the fine bank does not move the frequency"
+    }
+    set best $default_fine
+    for {set code 0} {$code < 8} {incr code} {
+        set error [expr {abs($f_default + $step * ($code - $default_fine) - $target)}]
+        if {$error < abs($f_default + $step * ($best - $default_fine) - $target)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# Frequencies of the fit's codes at two control voltages
+proc osc::fit_pair {dir header netlist coarse fine v_low v_high} {
+    return [list [band_frequency $dir $header $netlist $coarse $v_low $fine] \
+        [band_frequency $dir $header $netlist $coarse $v_high $fine]]
 }
 
 # Kvco and lock voltage from two points on a band
@@ -725,13 +740,16 @@ proc osc::lock_window {measure v_guess target {span 0.05} {tries 3}} {
 }
 
 # Run one point of the fit in its own folder
-proc osc::band_frequency {dir header netlist coarse vctrl} {
+proc osc::band_frequency {dir header netlist coarse vctrl {fine ""}} {
     variable default_fine
     variable default_tail
-    set folder [file join $dir fit_c${coarse}_[format %.2f $vctrl]]
-    set point [run_point $folder $header $netlist $coarse $default_fine $default_tail $vctrl]
+    if {$fine eq ""} {
+        set fine $default_fine
+    }
+    set folder [file join $dir fit_c${coarse}_f${fine}_[format %.3f $vctrl]]
+    set point [run_point $folder $header $netlist $coarse $fine $default_tail $vctrl]
     set frequency [dict get $point freq_hz]
-    puts "osc fit: coarse [format %2d $coarse] at vctrl $vctrl V runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
+    puts "osc fit: coarse [format %2d $coarse], fine $fine at vctrl [format %.3f $vctrl] V runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
     flush stdout
     return $frequency
 }

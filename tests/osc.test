@@ -545,4 +545,28 @@ test lock-window-garbled "a measurement that gives one frequency fails" -body {
     osc::lock_window {apply {{v_low v_high} {list 4.0e9}}} 0.9 4.0e9
 } -returnCodes error -match glob -result "*not two frequencies*"
 
+test fine-code-falling "a bank that lowers the frequency by 12 MHz a code moves 14 MHz high to code 5" -body {
+    osc::fine_code 4.014e9 -12e6 4.0e9
+} -result 5
+
+test fine-code-rising "a bank that raises it by 8 MHz a code moves 17 MHz low to code 6" -body {
+    osc::fine_code 3.983e9 8e6 4.0e9
+} -result 6
+
+test fine-code-stays "a default code within half a step keeps code 4" -body {
+    list [osc::fine_code 4.005e9 -12e6 4.0e9] [osc::fine_code 3.995e9 -12e6 4.0e9]
+} -result {4 4}
+
+test fine-code-end "a target beyond the bank ends on the last code" -body {
+    list [osc::fine_code 4.2e9 -12e6 4.0e9] [osc::fine_code 3.8e9 -12e6 4.0e9]
+} -result {7 0}
+
+test fine-code-flat "a bank that does not move the frequency fails" -body {
+    osc::fine_code 4.0e9 0 4.0e9
+} -returnCodes error -match glob -result "*does not move*"
+
+test fine-code-garbled "a missing step fails" -body {
+    osc::fine_code 4.0e9 {} 4.0e9
+} -returnCodes error -match glob -result "*not a number*"
+
 cleanupTests
