@@ -9,12 +9,12 @@ gives the phase margin, bandwidth and lock time of the specification's model row
 
 | Part | Model | Fitted from |
 |---|---|---|
-| Oscillator | models/benco_osc.va. Frequency is the band table at the coarse code plus the fine step times (fine − 4) plus Kvco times (vctrl − 0.9 V). The excess phase is integrated, and fb and cnt_clk are smooth square waves of the divided phase. | 16 coarse bands at vctrl 0.9 V, then Kvco from vctrl 0.8 and 1.0 V and the fine step from fine codes 0 and 7 on the landing band |
+| Oscillator | models/benco_osc.va. Frequency is the band table at the coarse code plus the fine step times (fine − 4) plus Kvco times (vctrl − 0.9 V). The excess phase is integrated, and fb and cnt_clk are smooth square waves of the divided phase. | 16 coarse bands at vctrl 0.9 V, then on the landing band the fine step from fine codes 0 and 7 and Kvco at the lock point (see below) |
 | Tank amplitude | A table over tail codes 0, 16, 32, 48 and 63, linear between them | The steady amplitudes of the detector runs, drawn through zero |
 | Peak detector | Comparator of the model's tank amplitude at the trip level | Steady-state runs of the oscillator with the transistor peak detector at four tail codes on the landing band, see below |
 | Detector and pump | models/benco_pump.va. The pump's charge per cycle is averaged, so the current is Icp times the phase error over 2 pi, with the UP and DN currents apart. pe is raised while the error exceeds 200 ps. | Pump currents at the lock voltage (benches/model_blocks.sp) |
 | Filter | R, C1 and C2, with the hold switch to vmid | One AC point of the lpf cell at 2 MHz, and the hold switch's resistance and vmid at the operating point |
-| Dividers | Divide by 32 in the oscillator model, with the stage delays as a fixed offset | First div2, second div2 and div8 driven by a 4 GHz sine of the measured drain swing (benches/model_dividers.sp) |
+| Dividers | Divide by 32 in the oscillator model, with the stage delays as a fixed offset | First div2, second div2 and div8 driven by a 4 GHz sine of the measured drain swing (benches/model_dividers.sp), timed as under Stage delays |
 | Controller | rtl/ctrl.sv, compiled with benches/model_ctrl.sv into build/cosim/model_ctrl.vvp | |
 
 The detector's error is wrapped to one reference period, so a cycle slip costs one cycle as in the circuit.
@@ -29,7 +29,11 @@ frequency in the model.
 
 | Figure | Meaning |
 |---|---|
-| pm_deg, bw_mhz | Phase margin and unity-gain frequency of the open-loop gain Icp R Kvco with the filter, N = 32 and a half-period sampling delay, from an AC run of benches/model_gain.sp at the landing band's Kvco. Icp is the mean of the UP and DN currents. |
+| pm_deg, bw_mhz | Phase margin and unity-gain frequency of the open-loop gain Icp R Kvco with the filter, N = 32 and a half-period sampling delay, from an AC run of benches/model_gain.sp at the Kvco of the lock point. Icp is the mean of the UP and DN currents. |
+| kvco_mhz_v, vctrl_lock_v, fine_code | Kvco at the lock point, the lock voltage and the fine code that it is read on |
+| kvco_mid_mhz_v | The slope between vctrl 0.8 and 1.0 V on fine code 4, which gives the first estimate of the lock voltage |
+| loop_gain_pct | Icp R Kvco against 2π N times 1.5 MHz, the gain that puts the crossover of a loop without its zero and pole on 1.5 MHz |
+| delay_first_ps, delay_second_ps, delay_div8_ps, delay_outbuf_ps | Stage delays, see Stage delays |
 | lock_us | The later of the lock flag rising for good and the phase error settling for good within 100 ps of its final value, from reset, in benches/model_lock.sp. The final value is the mean over the last microsecond of the 160 us run. |
 | step_settle_us | Time for the model's phase error to settle within 5 ps after a 0.5 ns step from lock, as the settling run of the loop bench is judged (benches/model_step.sp) |
 
@@ -40,6 +44,69 @@ on. Any simulation that fails still stops the bench.
 
 The bench also prints the fitted parameters (Kvco, the fine step, both pump currents, R, C1, C2, the stage
 delays and the buffer's swing in the delay run), and the lock flag and settling times apart.
+
+## Kvco at the lock point
+
+The loop locks near mid-range on the fine code that the controller's fine search leaves, the code whose
+frequency at vctrl 0.9 V lies nearest 4.0 GHz. Kvco is read there, because the varactor's slope changes
+along vctrl, most of all at ss, where it falls from 72.6 MHz/V between 0.8 and 1.0 V to 36 MHz/V at 1.25 V.
+The bench runs the landing band at vctrl 0.8 and 1.0 V on fine code 4 and at fine codes 0 and 7 at 0.9 V.
+These give the fine step, the fine code and a first lock voltage on that code. Two runs 50 mV either side of
+the first lock voltage then give Kvco and the lock voltage. When the lock voltage lies more than 25 mV from
+the centre of the pair, the pair is run again around it, up to three pairs in all. osc::fit, which the loop
+and pump benches use, picks its fine code in the same way from its own runs at 0.9 V and starts its first
+pair at 0.9 V. The lock from reset must end on the codes that Kvco was read on, and the bench notes it in the
+log when it does not.
+
+Icp R follows vref, because the pump's current is vref over a resistor of the same high poly as the filter's
+R. The spread of the loop gain over the corners is therefore the spread of Kvco at the lock point, and R is
+chosen to put the crossover near 1.5 MHz at tt with equal margins at ss and ff. loop_gain_pct measures the
+gain against 2π N times 1.5 MHz, and must stay between −27% and +37%.
+
+## Stage delays
+
+Every stage on the path turns a rising input edge into a rising output edge. The buffer has six inverters,
+and each divider switches on its clock's rise. The drive edge is taken where drv_p rises through its mean,
+the first divider's edge where div2_q rises through half of vdd, the later dividers' where their outputs rise
+through half of vdd_clk, and the buffer's where clk_p rises through the middle of its own swing. The first
+divider and the buffer take longer than one drain period (250 ps), so each output edge is paired with the
+latest input edge that lies at least the stage's minimum delay before it and at most one input period more.
+The minimum delay is 185 ps for the first divider and 150 ps for the buffer, each about 50 ps under the
+fastest hand reading below. The second divider and div8 are faster than one period of their own input, and
+their windows start at zero. A stage fails the bench when a delay lies within a tenth of its window of
+either end, or when the delays spread over more than half the window, because such a delay can belong to the
+neighbouring input edge. Timing from the latest input edge alone read the buffer at 57.8, 69.8 and 144.2 ps
+at tt, ss and ff. At ff its delay lies close to one period and the pairing switched during the run between
+the right edge and the next one.
+
+The table gives the hand reading of one edge at each corner, made on a copy of benches/model_dividers.sp at
+the model bench's own drain levels with every inner node of the buffer and the first divider saved (commit
+86021cd, schematic). The clk_p edge that follows 10 ns is traced back stage by stage, each node timed at the
+middle of its own swing. A coupling capacitor passes the edge with a few picoseconds of lead or lag, and each
+gate delays it. The bench's figure is the mean from 4 to 18 ns of the same waveforms.
+
+| Stage delay (ps) | tt | ss | ff |
+|---|---|---|---|
+| Drive level and swing (V) | 1.128, 0.681 | 1.141, 0.596 | 1.123, 0.761 |
+| drv_p to xbuf.a_p | 1.7 | 2.5 | −0.6 |
+| xbuf.a_p to b1_p | 41.5 | 44.1 | 36.5 |
+| b1_p to b2_p | 48.5 | 57.5 | 36.0 |
+| b2_p to a3_p | 0.2 | 2.8 | −0.6 |
+| a3_p to b3_p | 51.0 | 56.1 | 38.0 |
+| b3_p to b4_p | 72.0 | 79.4 | 60.3 |
+| b4_p to b5_p | 40.1 | 43.7 | 29.6 |
+| b5_p to clk_p | 66.9 | 86.9 | 49.7 |
+| Buffer, hand reading of one edge | 321.9 | 373.0 | 249.0 |
+| Buffer, bench (delay_outbuf_ps) | 307.8 | 319.8 | 249.4 |
+| drv_p to xdiv2a.a, a to clk, clk to div2_q | −2.0, 110.4, 191.0 | −1.6, 139.7, 247.0 | −1.8, 84.0, 151.1 |
+| First divider, hand reading of one edge | 299.5 | 385.1 | 233.3 |
+| First divider, bench (delay_first_ps) | 294.4 | 380.7 | 227.9 |
+
+The first divider's delay holds within about 2 ps over the run, and its clock-to-output delay alternates
+between two values on alternate edges. The buffer's does not hold. Its self-biased input stages take tens of
+nanoseconds to settle from the deck's start, so its delay moves by 50 to 90 ps over the 18 ns run, and at ss
+clk_p stops toggling from about 11 to 14 ns before it recovers. The buffer's figure is therefore the mean of
+an unsettled run. It sits outside the loop and enters no row.
 
 ## Agreement with the settling run
 
