@@ -150,23 +150,30 @@ bias code at the end of the lock run (bias_code).
 
 ## Results
 
-Model fitted to the schematic. ss and ff come from the clean part of a sign-off run of the fault
-iref_resistor_length (`signoff run` on a copy of signoff/benco.toml that lists the model bench and that
-fault alone, `--only spec,faults`, commit a6b5961). tt comes from a direct run of the bench's fit, loop
-gain and lock at commit 96536fa on the same netlist, with the budgets left out, because the same
-sign-off run stopped at tt in the jitter budget's tank noise deck, whose operating point did not converge.
+Model fitted to the schematic at commit 86021cd, from `signoff sim signoff/benco.toml model --corner
+tt,ss,ff -j 3 --out build/signoff/model_final` (ss and ff) and `signoff sim signoff/benco.toml model
+--corner tt --out build/signoff/model_tt` (tt, with the jitter and ripple budgets).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pm_deg | 67.12 | 67.81 | 65.18 |
-| bw_mhz | 1.158 | 0.9306 | 1.261 |
+| pm_deg | 67.78 | 68.74 | 67.97 |
+| bw_mhz | 1.555 | 1.082 | 1.71 |
+| loop_gain_pct | +8.248 | −25.1 | +17.76 |
+| Coarse and fine code, Kvco read on them and at the lock's end | 6 and 5 | 3 and 3 | 11 and 4 |
+| vctrl_lock_v | 0.8961 | 0.9754 | 0.9072 |
+| kvco_mhz_v (kvco_mid_mhz_v) | 89.76 (92.17) | 61.58 (72.56) | 99.25 (99.22) |
+| Icp (mean of UP and DN, uA), R (kOhm) | 197.1, 18.46 | 170.3, 21.55 | 225.7, 15.86 |
 | lock_us | 112.8 | 112.8 | 111.3 |
-| Trip code bracket | (32, 37] | (32, 37] | (28, 32] |
-| Steady amplitude at the bracket's ends (V) | 1.586, 1.891 | 1.234, 1.561 | 1.591, 1.854 |
-| bias_code at the end of the lock run | 34 | 34 | 30 |
-| Minutes, core-minutes of ngspice | 14.3, 6.7 | 8.6, 10.0 | 4.1, 6.4 |
+| step_settle_us | 1.92 | 2.488 | 1.568 |
+| Trip code bracket | (32, 37] | (37, 41] | (28, 32] |
+| Steady amplitude at the bracket's ends (V) | 1.584, 1.889 | 1.559, 1.760 | 1.588, 1.853 |
+| bias_code at the end of the lock run | 34 | 39 | 30 |
+| Minutes, core-minutes of ngspice | TT_TIME | 38.8, 15.4 | 25.7, 9.2 |
 
-The times include waits for ngspice slots that other benches held, and ss and ff ran side by side with tt.
+The times include waits for ngspice slots, because the three corners, the pump bench and a settling run
+shared two slots. A hand run of the loop bench's oscillator fit, settling run and model step at ss on the same
+tree (the bench's procedures sourced with loop_bench_no_main, schematic) settled in 2.232 us, against 2.496 us
+for the model, and the two agreed within 8.564%. Its fit read 61.07 MHz/V at 0.9758 V on coarse 3 and fine 3.
 
 ## Tuning curves and lock transient
 
@@ -183,7 +190,8 @@ build/signoff/model_ff_final`, at commit f579678, drawn with
 ![Oscillator frequency against vctrl for the 16 coarse bands at ff, model fit](tuning_curves.png)
 
 The model bench runs each coarse band on the schematic at one vctrl (0.9 V) and fine code 4, and measures
-Kvco on the landing band alone (coarse 11 at ff, 99.1 MHz/V from its runs at 0.8 and 1.0 V), so every band
+Kvco on the landing band alone (coarse 11 at ff, 99.1 MHz/V from its runs at 0.8 and 1.0 V at commit
+f579678, before Kvco was read at the lock point), so every band
 is drawn as the model's straight line through its measured point with that Kvco. The lines show the
 model's tuning over the pump's range of 0.35 to 1.45 V, not the schematic's, whose band ends the osc bench
 measures.

@@ -10,8 +10,8 @@ voltage is 0.770 V at tt and 1.252 V at ss, and at ss the varactor's slope there
 On the codes that the search leaves (fine 5, 3 and 4 at tt, ss and ff), the lock voltage is 0.896, 0.975 and
 0.907 V, Kvco 50 mV either side of it is 89.8, 61.6 and 99.3 MHz/V, and the crossover with the 13 kOhm filter
 was 1.142, 0.796 and 1.262 MHz. So ss lay below the specification's 0.9 MHz. These figures come from hand runs
-of the model bench's band, landing, pump and loop-gain procedures on the schematic at commit 86021cd's parent
-with the bench's fine-code choice, not from a sign-off run.
+of the model bench's band, landing, pump and loop-gain procedures on the schematic, with the fit of commit
+86021cd and the 13 kOhm filter, not from a sign-off run.
 
 Icp R follows vref, as intended (2.56, 2.58 and 2.52 V at tt, ss and ff), so the spread of the crossover is
 the spread of Kvco at the lock point. The ss varactor bends over near 1 V, and its Kvco at lock is 69% of
@@ -23,3 +23,8 @@ its centre. The filter's R is 18.46 kOhm at tt (17.6 um of the same high poly, w
 the crossover near 1.5 MHz and leaves ss and ff about 4% inside the 1.035 and 1.785 MHz that keep 15% of
 margin to the limits. R alone was changed, so that the pump's currents, its matching and its headroom at the
 ends of the vctrl range stay as they were, and the bias block's current-setting resistor is untouched.
+
+The model bench at commit 86021cd (signoff sim, schematic) now gives a crossover of 1.555, 1.082 and 1.71 MHz
+at tt, ss and ff, with 67.78, 68.74 and 67.97 degrees of phase margin. Icp R Kvco lies +8.2%, −25.1% and
++17.8% from 2π N times 1.5 MHz. Against tt's own gain, ss lies at −31%, outside the −27% that the loop gain
+is held to, and no setting of Icp or R changes that.
