@@ -293,7 +293,7 @@ proc wave::recovered_range_errors {text} {
     set count [llength $lines]
     for {set i 0} {$i < $count} {incr i} {
         set line [lindex $lines $i]
-        if {[regexp {^Error: \S+ out of range for \w+$} $line]
+        if {[regexp {^Error: \S+( \S+)? out of range for \S+$} $line]
             && [regexp {^\s+in line b\.} [lindex $lines [expr {$i + 1}]]]} {
             set recovered 0
             for {set j [expr {$i + 2}]} {$j < $count} {incr j} {

@@ -100,6 +100,10 @@ test range-error-recovered "a range error that gmin stepping recovers from is dr
     wave::recovered_range_errors "Error: 2192.29 out of range for cosh\n    in line b.xcore.xvar_n20.bcg\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nDone"
 } -result "\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nDone"
 
+test range-error-product "a product out of range in the same stepping is dropped too" -body {
+    wave::recovered_range_errors "Error: 11795 out of range for cosh\n    in line b.xcore.xvar_nb.bcg\n\nNote: Starting dynamic gmin stepping\n\nError: 7.13914e+307, 8 out of range for *\n    in line b.xcore.xvar_na.bcg\n\nNote: Dynamic gmin stepping completed\nDone"
+} -result "\nNote: Starting dynamic gmin stepping\n\n\nNote: Dynamic gmin stepping completed\nDone"
+
 test range-error-kept "a range error with no completed stepping after it stays" -body {
     wave::recovered_range_errors "Error: 2192.29 out of range for cosh\n    in line b.x1.bcg\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed"
 } -match glob -result "Error: 2192.29*"
