@@ -150,9 +150,10 @@ bias code at the end of the lock run (bias_code).
 
 ## Results
 
-Model fitted to the schematic at commit 86021cd, from `signoff sim signoff/benco.toml model --corner
-tt,ss,ff -j 3 --out build/signoff/model_final` (ss and ff) and `signoff sim signoff/benco.toml model
---corner tt --out build/signoff/model_tt` (tt, with the jitter and ripple budgets).
+Model fitted to the schematic, from `signoff sim signoff/benco.toml model --corner tt,ss,ff -j 3 --out
+build/signoff/model_final` at commit 86021cd (ss and ff) and `signoff sim signoff/benco.toml model --corner
+tt --out build/signoff/model_tt2` at commit eb93d16 (tt, with the jitter and ripple budgets). At tt the
+jitter estimate is 0.7803 ps and the ripple budget 15.58 ps peak to peak.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -168,7 +169,7 @@ tt,ss,ff -j 3 --out build/signoff/model_final` (ss and ff) and `signoff sim sign
 | Trip code bracket | (32, 37] | (37, 41] | (28, 32] |
 | Steady amplitude at the bracket's ends (V) | 1.584, 1.889 | 1.559, 1.760 | 1.588, 1.853 |
 | bias_code at the end of the lock run | 34 | 39 | 30 |
-| Minutes, core-minutes of ngspice | TT_TIME | 38.8, 15.4 | 25.7, 9.2 |
+| Minutes, core-minutes of ngspice | 15.7, 28.5 | 38.8, 15.4 | 25.7, 9.2 |
 
 The times include waits for ngspice slots, because the three corners, the pump bench and a settling run
 shared two slots. A hand run of the loop bench's oscillator fit, settling run and model step at ss on the same
