@@ -72,7 +72,7 @@ through half of vdd_clk, and the buffer's where clk_p rises through the middle o
 divider and the buffer take longer than one drain period (250 ps), so each output edge is paired with the
 latest input edge that lies at least the stage's minimum delay before it and at most one input period more.
 The minimum delay is 185 ps for the first divider and 150 ps for the buffer, about 50 and 100 ps under the
-fastest hand readings below, and each window reaches about 45 and 30 ps past the slowest bench figure. The second divider and div8 are faster than one period of their own input, and
+fastest hand readings below, and the windows end about 50 and 27 ps after the slowest. The second divider and div8 are faster than one period of their own input, and
 their windows start at zero. A stage fails the bench when a delay lies within a tenth of its window of
 either end, or when the delays spread over more than half the window, because such a delay can belong to the
 neighbouring input edge. Timing from the latest input edge alone read the buffer at 57.8, 69.8 and 144.2 ps
