@@ -621,10 +621,12 @@ proc osc::run_point {dir header netlist coarse fine tailcode vctrl} {
     return $result
 }
 
-# Pick the coarse band for a target and fit Kvco there
+# Pick the coarse band and fine code for a target and fit Kvco there
 # A binary search at mid-range vctrl finds the last band above the target, as
 # the controller does, and the neighbouring band is kept where it lies nearer.
-# Two points 0.1 V either side of mid-range then give Kvco and the lock voltage.
+# The fine code nearest the target at mid-range follows from fine codes 0 and
+# 7, as the controller's fine search would leave it, and Kvco is then read
+# 50 mV either side of the lock voltage on that code.
 proc osc::fit {dir header netlist {target 4.0e9}} {
     variable default_coarse
     variable default_fine
@@ -657,27 +659,99 @@ proc osc::fit {dir header netlist {target 4.0e9}} {
         }
     }
 
-    set f_low [band_frequency $dir $header $netlist $coarse [expr {$mid - 0.1}]]
-    set f_high [band_frequency $dir $header $netlist $coarse [expr {$mid + 0.1}]]
-    set kvco [expr {($f_high - $f_low) / 0.2}]
-    if {$kvco <= 0} {
-        error "osc::fit: the frequency does not rise with vctrl on coarse code $coarse"
-    }
-    set v_lock [expr {$mid - 0.1 + ($target - $f_low) / $kvco}]
+    # Choose the fine code from the ends of the fine bank
+    set f_low [band_frequency $dir $header $netlist $coarse $mid 0]
+    set f_high [band_frequency $dir $header $netlist $coarse $mid 7]
+    set fine [fine_code [dict get $frequency_of $coarse] [expr {($f_high - $f_low) / 7.0}] $target]
+
+    # Read Kvco either side of the lock voltage
+    set fit [lock_window [list osc::fit_pair $dir $header $netlist $coarse $fine] $mid $target]
+    set v_lock [dict get $fit v_lock]
     if {$v_lock < 0.35 || $v_lock > 1.45} {
-        error "osc::fit: coarse code $coarse reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
+        error "osc::fit: coarse code $coarse, fine code $fine reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
     }
-    return [dict create coarse $coarse fine $default_fine tail $default_tail kvco $kvco v_lock $v_lock]
+    return [dict create coarse $coarse fine $fine tail $default_tail kvco [dict get $fit kvco] v_lock $v_lock]
+}
+
+# Fine code whose frequency at mid-range lies nearest the target
+# f_default is the frequency at the default code, and step the change per code.
+proc osc::fine_code {f_default step target} {
+    variable default_fine
+    foreach value [list $f_default $step $target] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "osc::fine_code: '$value' is not a number"
+        }
+    }
+    if {$step == 0} {
+        error "osc::fine_code: the fine bank does not move the frequency"
+    }
+    set best $default_fine
+    for {set code 0} {$code < 8} {incr code} {
+        set error [expr {abs($f_default + $step * ($code - $default_fine) - $target)}]
+        if {$error < abs($f_default + $step * ($best - $default_fine) - $target)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# Frequencies of the fit's codes at two control voltages
+proc osc::fit_pair {dir header netlist coarse fine v_low v_high} {
+    return [list [band_frequency $dir $header $netlist $coarse $v_low $fine] \
+        [band_frequency $dir $header $netlist $coarse $v_high $fine]]
+}
+
+# Kvco and lock voltage from two points on a band
+proc osc::lock_slope {v_low f_low v_high f_high target} {
+    foreach value [list $v_low $f_low $v_high $f_high $target] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "osc::lock_slope: '$value' is not a number"
+        }
+    }
+    if {$v_high <= $v_low} {
+        error "osc::lock_slope: the points at $v_low and $v_high V are not in rising order"
+    }
+    set kvco [expr {($f_high - $f_low) / ($v_high - $v_low)}]
+    if {$kvco <= 0} {
+        error "osc::lock_slope: the frequency does not rise with vctrl from $v_low to $v_high V"
+    }
+    return [dict create kvco $kvco v_lock [expr {$v_low + ($target - $f_low) / $kvco}]]
+}
+
+# Kvco read at the lock voltage plus and minus span
+# measure is a command that takes two control voltages and returns their
+# frequencies. The pair moves to each new lock voltage until that lies within
+# half the span of the pair's centre, so Kvco is the slope across the point
+# where the loop settles rather than across mid-range.
+proc osc::lock_window {measure v_guess target {span 0.05} {tries 3}} {
+    for {set try 1} {$try <= $tries} {incr try} {
+        set v_low [expr {$v_guess - $span}]
+        set v_high [expr {$v_guess + $span}]
+        set frequencies [{*}$measure $v_low $v_high]
+        if {[llength $frequencies] != 2} {
+            error "osc::lock_window: the measurement gave '$frequencies', not two frequencies"
+        }
+        lassign $frequencies f_low f_high
+        set fit [lock_slope $v_low $f_low $v_high $f_high $target]
+        if {abs([dict get $fit v_lock] - $v_guess) <= 0.5 * $span} {
+            return [dict merge $fit [dict create v_low $v_low v_high $v_high f_low $f_low f_high $f_high pairs $try]]
+        }
+        set v_guess [dict get $fit v_lock]
+    }
+    error "osc::lock_window: the lock voltage still lies more than [expr {0.5 * $span}] V from the pair after $tries pairs"
 }
 
 # Run one point of the fit in its own folder
-proc osc::band_frequency {dir header netlist coarse vctrl} {
+proc osc::band_frequency {dir header netlist coarse vctrl {fine ""}} {
     variable default_fine
     variable default_tail
-    set folder [file join $dir fit_c${coarse}_[format %.2f $vctrl]]
-    set point [run_point $folder $header $netlist $coarse $default_fine $default_tail $vctrl]
+    if {$fine eq ""} {
+        set fine $default_fine
+    }
+    set folder [file join $dir fit_c${coarse}_f${fine}_[format %.3f $vctrl]]
+    set point [run_point $folder $header $netlist $coarse $fine $default_tail $vctrl]
     set frequency [dict get $point freq_hz]
-    puts "osc fit: coarse [format %2d $coarse] at vctrl $vctrl V runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
+    puts "osc fit: coarse [format %2d $coarse], fine $fine at vctrl [format %.3f $vctrl] V runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
     flush stdout
     return $frequency
 }

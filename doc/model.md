@@ -9,12 +9,12 @@ gives the phase margin, bandwidth and lock time of the specification's model row
 
 | Part | Model | Fitted from |
 |---|---|---|
-| Oscillator | models/benco_osc.va. Frequency is the band table at the coarse code plus the fine step times (fine − 4) plus Kvco times (vctrl − 0.9 V). The excess phase is integrated, and fb and cnt_clk are smooth square waves of the divided phase. | 16 coarse bands at vctrl 0.9 V, then Kvco from vctrl 0.8 and 1.0 V and the fine step from fine codes 0 and 7 on the landing band |
+| Oscillator | models/benco_osc.va. Frequency is the band table at the coarse code plus the fine step times (fine − 4) plus Kvco times (vctrl − 0.9 V). The excess phase is integrated, and fb and cnt_clk are smooth square waves of the divided phase. | 16 coarse bands at vctrl 0.9 V, then on the landing band the fine step from fine codes 0 and 7 and Kvco at the lock point (see below) |
 | Tank amplitude | A table over tail codes 0, 16, 32, 48 and 63, linear between them | The steady amplitudes of the detector runs, drawn through zero |
 | Peak detector | Comparator of the model's tank amplitude at the trip level | Steady-state runs of the oscillator with the transistor peak detector at four tail codes on the landing band, see below |
 | Detector and pump | models/benco_pump.va. The pump's charge per cycle is averaged, so the current is Icp times the phase error over 2 pi, with the UP and DN currents apart. pe is raised while the error exceeds 200 ps. | Pump currents at the lock voltage (benches/model_blocks.sp) |
 | Filter | R, C1 and C2, with the hold switch to vmid | One AC point of the lpf cell at 2 MHz, and the hold switch's resistance and vmid at the operating point |
-| Dividers | Divide by 32 in the oscillator model, with the stage delays as a fixed offset | First div2, second div2 and div8 driven by a 4 GHz sine of the measured drain swing (benches/model_dividers.sp) |
+| Dividers | Divide by 32 in the oscillator model, with the stage delays as a fixed offset | First div2, second div2 and div8 driven by a 4 GHz sine of the measured drain swing (benches/model_dividers.sp), timed as under Stage delays |
 | Controller | rtl/ctrl.sv, compiled with benches/model_ctrl.sv into build/cosim/model_ctrl.vvp | |
 
 The detector's error is wrapped to one reference period, so a cycle slip costs one cycle as in the circuit.
@@ -29,7 +29,11 @@ frequency in the model.
 
 | Figure | Meaning |
 |---|---|
-| pm_deg, bw_mhz | Phase margin and unity-gain frequency of the open-loop gain Icp R Kvco with the filter, N = 32 and a half-period sampling delay, from an AC run of benches/model_gain.sp at the landing band's Kvco. Icp is the mean of the UP and DN currents. |
+| pm_deg, bw_mhz | Phase margin and unity-gain frequency of the open-loop gain Icp R Kvco with the filter, N = 32 and a half-period sampling delay, from an AC run of benches/model_gain.sp at the Kvco of the lock point. Icp is the mean of the UP and DN currents. |
+| kvco_mhz_v, vctrl_lock_v, fine_code | Kvco at the lock point, the lock voltage and the fine code that it is read on |
+| kvco_mid_mhz_v | The slope between vctrl 0.8 and 1.0 V on fine code 4, which gives the first estimate of the lock voltage |
+| loop_gain_pct | Icp R Kvco against 2π N times 1.5 MHz, the gain that puts the crossover of a loop without its zero and pole on 1.5 MHz |
+| delay_first_ps, delay_second_ps, delay_div8_ps, delay_outbuf_ps | Stage delays, see Stage delays |
 | lock_us | The later of the lock flag rising for good and the phase error settling for good within 100 ps of its final value, from reset, in benches/model_lock.sp. The final value is the mean over the last microsecond of the 160 us run. |
 | step_settle_us | Time for the model's phase error to settle within 5 ps after a 0.5 ns step from lock, as the settling run of the loop bench is judged (benches/model_step.sp) |
 
@@ -40,6 +44,69 @@ on. Any simulation that fails still stops the bench.
 
 The bench also prints the fitted parameters (Kvco, the fine step, both pump currents, R, C1, C2, the stage
 delays and the buffer's swing in the delay run), and the lock flag and settling times apart.
+
+## Kvco at the lock point
+
+The loop locks near mid-range on the fine code that the controller's fine search leaves, the code whose
+frequency at vctrl 0.9 V lies nearest 4.0 GHz. Kvco is read there, because the varactor's slope changes
+along vctrl, most of all at ss, where it falls from 72.6 MHz/V between 0.8 and 1.0 V to 36 MHz/V at 1.25 V.
+The bench runs the landing band at vctrl 0.8 and 1.0 V on fine code 4 and at fine codes 0 and 7 at 0.9 V.
+These give the fine step, the fine code and a first lock voltage on that code. Two runs 50 mV either side of
+the first lock voltage then give Kvco and the lock voltage. When the lock voltage lies more than 25 mV from
+the centre of the pair, the pair is run again around it, up to three pairs in all. osc::fit, which the loop
+and pump benches use, picks its fine code in the same way from its own runs at 0.9 V and starts its first
+pair at 0.9 V. The lock from reset must end on the codes that Kvco was read on, and the bench notes it in the
+log when it does not.
+
+Icp R follows vref, because the pump's current is vref over a resistor of the same high poly as the filter's
+R. The spread of the loop gain over the corners is therefore the spread of Kvco at the lock point, and R is
+chosen to put the crossover near 1.5 MHz at tt with equal margins at ss and ff. loop_gain_pct measures the
+gain against 2π N times 1.5 MHz, and must stay between −27% and +37%.
+
+## Stage delays
+
+Every stage on the path turns a rising input edge into a rising output edge. The buffer has six inverters,
+and each divider switches on its clock's rise. The drive edge is taken where drv_p rises through its mean,
+the first divider's edge where div2_q rises through half of vdd, the later dividers' where their outputs rise
+through half of vdd_clk, and the buffer's where clk_p rises through the middle of its own swing. The first
+divider and the buffer take longer than one drain period (250 ps), so each output edge is paired with the
+latest input edge that lies at least the stage's minimum delay before it and at most one input period more.
+The minimum delay is 185 ps for the first divider and 150 ps for the buffer, about 50 and 100 ps under the
+fastest hand readings below, and the windows end about 50 and 27 ps after the slowest. The second divider and div8 are faster than one period of their own input, and
+their windows start at zero. A stage fails the bench when a delay lies within a tenth of its window of
+either end, or when the delays spread over more than half the window, because such a delay can belong to the
+neighbouring input edge. Timing from the latest input edge alone read the buffer at 57.8, 69.8 and 144.2 ps
+at tt, ss and ff. At ff its delay lies close to one period and the pairing switched during the run between
+the right edge and the next one.
+
+The table gives the hand reading of one edge at each corner, made on a copy of benches/model_dividers.sp at
+the model bench's own drain levels with every inner node of the buffer and the first divider saved (commit
+86021cd, schematic). The clk_p edge that follows 10 ns is traced back stage by stage, each node timed at the
+middle of its own swing. A coupling capacitor passes the edge with a few picoseconds of lead or lag, and each
+gate delays it. The bench's figure is the mean from 4 to 18 ns of the same waveforms.
+
+| Stage delay (ps) | tt | ss | ff |
+|---|---|---|---|
+| Drive level and swing (V) | 1.128, 0.681 | 1.141, 0.596 | 1.123, 0.761 |
+| drv_p to xbuf.a_p | 1.7 | 2.5 | −0.6 |
+| xbuf.a_p to b1_p | 41.5 | 44.1 | 36.5 |
+| b1_p to b2_p | 48.5 | 57.5 | 36.0 |
+| b2_p to a3_p | 0.2 | 2.8 | −0.6 |
+| a3_p to b3_p | 51.0 | 56.1 | 38.0 |
+| b3_p to b4_p | 72.0 | 79.4 | 60.3 |
+| b4_p to b5_p | 40.1 | 43.7 | 29.6 |
+| b5_p to clk_p | 66.9 | 86.9 | 49.7 |
+| Buffer, hand reading of one edge | 321.9 | 373.0 | 249.0 |
+| Buffer, bench (delay_outbuf_ps) | 307.8 | 319.8 | 249.4 |
+| drv_p to xdiv2a.a, a to clk, clk to div2_q | −2.0, 110.4, 191.0 | −1.6, 139.7, 247.0 | −1.8, 84.0, 151.1 |
+| First divider, hand reading of one edge | 299.5 | 385.1 | 233.3 |
+| First divider, bench (delay_first_ps) | 294.4 | 380.7 | 227.9 |
+
+The first divider's delay holds within about 2 ps over the run, and its clock-to-output delay alternates
+between two values on alternate edges. The buffer's does not hold. Its self-biased input stages take tens of
+nanoseconds to settle from the deck's start, so its delay moves by 50 to 90 ps over the 18 ns run, and at ss
+clk_p stops toggling from about 11 to 14 ns before it recovers. The buffer's figure is therefore the mean of
+an unsettled run. It sits outside the loop and enters no row.
 
 ## Agreement with the settling run
 
@@ -83,23 +150,31 @@ bias code at the end of the lock run (bias_code).
 
 ## Results
 
-Model fitted to the schematic. ss and ff come from the clean part of a sign-off run of the fault
-iref_resistor_length (`signoff run` on a copy of signoff/benco.toml that lists the model bench and that
-fault alone, `--only spec,faults`, commit a6b5961). tt comes from a direct run of the bench's fit, loop
-gain and lock at commit 96536fa on the same netlist, with the budgets left out, because the same
-sign-off run stopped at tt in the jitter budget's tank noise deck, whose operating point did not converge.
+Model fitted to the schematic, from `signoff sim signoff/benco.toml model --corner tt,ss,ff -j 3 --out
+build/signoff/model_final` at commit 86021cd (ss and ff) and `signoff sim signoff/benco.toml model --corner
+tt --out build/signoff/model_tt2` at commit eb93d16 (tt, with the jitter and ripple budgets). At tt the
+jitter estimate is 0.7803 ps and the ripple budget 15.58 ps peak to peak.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| pm_deg | 67.12 | 67.81 | 65.18 |
-| bw_mhz | 1.158 | 0.9306 | 1.261 |
+| pm_deg | 67.78 | 68.74 | 67.97 |
+| bw_mhz | 1.555 | 1.082 | 1.71 |
+| loop_gain_pct | +8.248 | −25.1 | +17.76 |
+| Coarse and fine code, Kvco read on them and at the lock's end | 6 and 5 | 3 and 3 | 11 and 4 |
+| vctrl_lock_v | 0.8961 | 0.9754 | 0.9072 |
+| kvco_mhz_v (kvco_mid_mhz_v) | 89.76 (92.17) | 61.58 (72.56) | 99.25 (99.22) |
+| Icp (mean of UP and DN, uA), R (kOhm) | 197.1, 18.46 | 170.3, 21.55 | 225.7, 15.86 |
 | lock_us | 112.8 | 112.8 | 111.3 |
-| Trip code bracket | (32, 37] | (32, 37] | (28, 32] |
-| Steady amplitude at the bracket's ends (V) | 1.586, 1.891 | 1.234, 1.561 | 1.591, 1.854 |
-| bias_code at the end of the lock run | 34 | 34 | 30 |
-| Minutes, core-minutes of ngspice | 14.3, 6.7 | 8.6, 10.0 | 4.1, 6.4 |
+| step_settle_us | 1.92 | 2.488 | 1.568 |
+| Trip code bracket | (32, 37] | (37, 41] | (28, 32] |
+| Steady amplitude at the bracket's ends (V) | 1.584, 1.889 | 1.559, 1.760 | 1.588, 1.853 |
+| bias_code at the end of the lock run | 34 | 39 | 30 |
+| Minutes, core-minutes of ngspice | 15.7, 28.5 | 38.8, 15.4 | 25.7, 9.2 |
 
-The times include waits for ngspice slots that other benches held, and ss and ff ran side by side with tt.
+The times include waits for ngspice slots, because the three corners, the pump bench and a settling run
+shared two slots. A hand run of the loop bench's oscillator fit, settling run and model step at ss on the same
+tree (the bench's procedures sourced with loop_bench_no_main, schematic) settled in 2.232 us, against 2.496 us
+for the model, and the two agreed within 8.564%. Its fit read 61.07 MHz/V at 0.9758 V on coarse 3 and fine 3.
 
 ## Tuning curves and lock transient
 
@@ -116,7 +191,8 @@ build/signoff/model_ff_final`, at commit f579678, drawn with
 ![Oscillator frequency against vctrl for the 16 coarse bands at ff, model fit](tuning_curves.png)
 
 The model bench runs each coarse band on the schematic at one vctrl (0.9 V) and fine code 4, and measures
-Kvco on the landing band alone (coarse 11 at ff, 99.1 MHz/V from its runs at 0.8 and 1.0 V), so every band
+Kvco on the landing band alone (coarse 11 at ff, 99.1 MHz/V from its runs at 0.8 and 1.0 V at commit
+f579678, before Kvco was read at the lock point), so every band
 is drawn as the model's straight line through its measured point with that Kvco. The lines show the
 model's tuning over the pump's range of 0.35 to 1.45 V, not the schematic's, whose band ends the osc bench
 measures.
