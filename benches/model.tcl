@@ -295,7 +295,11 @@ proc measure_delays {v_drain a_drain} {
     run_deck model_dividers [dict create v_drain $v_drain a_drain $a_drain f_osc $f_target]
     set data [wave::read [file join $dir model_dividers.txt]]
     set t [dict get $data time]
-    set t0 4e-9
+
+    # Read the delays once ldo B has recovered from the load step of the run's start
+    # At ss, vdd_clk sags to about 1.42 V about 9 ns into the run, and the
+    # buffer's output can stop there for a few nanoseconds.
+    set t0 40e-9
     set half_clk [expr {0.5 * [wave::mean $t [dict get $data v(vdd_clk)] $t0 [lindex $t end]]}]
     set drive [wave::crossings $t [dict get $data v(drv_p)] $v_drain rise]
     set first [wave::crossings $t [dict get $data v(div2_q)] [expr {0.5 * $vdd}] rise]

@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save drv_p div2_q div4_q fb clk_p vdd_clk
-tran 5p 18n 0 5p
+tran 5p 60n 0 5p
 wrdata model_dividers.txt v(drv_p) v(div2_q) v(div4_q) v(fb) v(clk_p) v(vdd_clk)
 .endc
 .end

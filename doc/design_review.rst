@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they could
 show. The table keeps each failing case, its severity, the fix that the plan now
 carries and the test or run that covers it. A second review of the plan added
-cases R1 to R3, and a review of the first transistor loop added L1 to L10.
+cases R1 to R3, a review of the first transistor loop added L1 to L10, and a
+review of the calibrated loop added C1 to C14.
 Where a covering run leaves the case open, the pending list carries it.
 
 .. list-table::
@@ -213,6 +214,109 @@ Where a covering run leaves the case open, the pending list carries it.
        first divider, dummy, outbuf and peakdet. The first divider's latch
        node, and peakdet at the top code at ff, stay over the rule
        (pending list).
+   * - C1
+     - The first divider sits on the vdd pin, so its delay moves by
+       -228.5 ps/V (13.5 ps of the 15.3 ps ripple figure), and its latch
+       node overshoots the rail to 2.15, 2.00 and 2.26 V at tt, ss and ff.
+     - high
+     - The first divider and its dummy run from ldo C, a third instance of
+       the ldo cell at 1.525 V, with a low-threshold input amplifier that
+       works from that rail.
+     - model bench at tt (ripple_pp_ps), osc bench stress of both first
+       dividers at tt, ss and ff (1.829, 1.775 and 1.826 V), make
+       divider-speed at ss (4.90 GHz at 125 C and 4.70 GHz at -40 C from
+       0.3 V of drain swing, against 4.46), and the crossings.
+   * - C2
+     - ldo B has about 110 mV across its pass device at ss, so it rejects
+       only 7.6 dB at 1 MHz.
+     - high
+     - Not closed. A 1.5 V rail, a wider pass device and a wider
+       feed-forward capacitor reach 22 to 35 dB at ss but lose tt, and a
+       1.45 V rail stops outbuf at ss, -40 C.
+     - make ldo-rejection at full load: ldo B 30.7, 5.1 and 44.4 dB at tt,
+       ss and ff (pending list, four attempts in the note on ldo B's
+       headroom).
+   * - C3
+     - A band count halved by the divider behind cnt_clk is read as a slow
+       band, so the search walks to band 0.
+     - high
+     - A count below half the window is judged too fast.
+     - Not yet run.
+   * - C4
+     - ACQUIRE and LOCKED without lock wait for ever, with lock and lol low.
+     - high
+     - A time-out raises lol and, with auto_relock, restarts at COARSE.
+     - Not yet run.
+   * - C5
+     - A search aborted mid-SAR keeps its trial code through the next band
+       search.
+     - medium
+     - Leaving the search early returns the default code.
+     - Not yet run.
+   * - C6
+     - Leaving manual mode while locked applies stale codes with the pump
+       running.
+     - medium
+     - Leaving manual mode restarts at COARSE.
+     - Not yet run.
+   * - C7
+     - Logic bench cases that do not check what their names claim.
+     - medium
+     - Each case asserts its band, lock, lol, retry or bias, with at least
+       16 cases.
+     - Not yet run (the locked limit now asks for 16 cases, which the
+       present 16 meet).
+   * - C8
+     - Kvco is read between 0.8 and 1.0 V, away from the lock point, and
+       the crossover sits at 1.17 MHz at tt and 0.927 MHz at ss.
+     - high
+     - Kvco read 50 mV either side of the lock voltage on the fine code
+       that the search leaves, and the filter's R raised from 13.0 to
+       18.46 kOhm to centre the crossover.
+     - model bench bw_mhz and pm_deg at tt, ss and ff, the osc.test lock and
+       fine-code tests, and the pump bench's spur and static error. The
+       spread of the loop gain at ss stays open (pending list).
+   * - C9
+     - The pair's noise term is overstated by kicks that go from ground into
+       the drain.
+     - high
+     - Kick between tail and drain, and check the DC term against a held
+       current.
+     - Not yet run.
+   * - C10
+     - Band-limited pump noise is folded with the duty cycle instead of its
+       square.
+     - medium
+     - Fold with the gate's Fourier weights.
+     - Not yet run.
+   * - C11
+     - tank_swing and core_vgd are read at code 40, where the loop never
+       runs.
+     - medium
+     - Both read at the calibrated code, and the 1.98 V rule still at the
+       top code.
+     - osc bench tank_vdiff_v and vgd_max_v at the calibrated code.
+   * - C12
+     - amp_hi trips at every code from 40 up at fast-hot.
+     - high
+     - For the detector's next design.
+     - Not yet run (crossings row on the pending list).
+   * - C13
+     - The sign-off took 88 minutes and failed on the loop bench's time-out
+       at ss.
+     - high
+     - KLU in the pre-run and ten-cycle decks, the SAR's trials side by
+       side, and ngspice slots handed out by each bench's deadline.
+     - The README's bench-time table from a clean-clone .ci/run. The loop
+       bench's core-minutes stay above the budget (pending list).
+   * - C14
+     - The buffer's delay pairs each output edge with the latest drive edge
+       before it, so it reads a period short or switches between two edges.
+     - medium
+     - Each output edge is paired with the edge that caused it, within a
+       window from the stage's minimum delay.
+     - model.test delay tests near half and near a whole period in both
+       polarities, and the hand readings in the model page.
 
 Cases not taken
 ---------------
@@ -240,3 +344,21 @@ carry as faults of their own.
      - Taken as L3. The loop bench repeats the model's measurements, because
        benches share no results, and the calibrated code comes from short
        oscillator runs.
+
+The review of the calibrated loop raised three more cases, which the plan
+does not carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Reason
+   * - Ripple read as 30 mV peak to peak
+     - The 30 mV is taken as the amplitude (60 mV peak to peak), the harder
+       reading.
+   * - Agreement measured on fitted crossover frequencies
+     - The specification asks for agreement on the response to a phase
+       step, which the loop bench compares edge by edge.
+   * - The minimum code instead of the default after cal_fail
+     - The default code is the plan's, and C5 covers the longer exposure.

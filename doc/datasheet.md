@@ -19,7 +19,7 @@ Every figure below comes from the .ci/run of commit adbd5e9 on a clean clone, at
 | c3..c0, f2..f0, b5..b0 | in | Coarse, fine and tail codes from the controller |
 | hold, cp_en, ldo_en | in | Filter hold, pump enable, oscillator regulator enable |
 | vdd | supply | 1.8 V within 5% |
-| vdd_a, vdd_b | supply | Inputs of ldo A and ldo B |
+| vdd_a, vdd_b | supply | Input of ldo A, and input of ldo B and ldo C |
 | vss | supply | Ground |
 
 ## Performance
