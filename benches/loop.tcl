@@ -222,8 +222,8 @@ proc calibrate {fit} {
 }
 
 # Transistor deck shared by the pre-run and the ten-cycle runs
-# KLU runs these decks about 1.15 times faster than the default solver at ss.
-# The settling run gains nothing from it and keeps the default.
+# These decks keep the default solver. Under the sign-off's ngspice settings
+# KLU stopped the run in lock at ss at its first step, on a varactor's cosh.
 proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
     global dir header netlist top cells_hd
     set lines {}
@@ -238,7 +238,6 @@ proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
 .include $top
 .include $cells_hd
 .options method=trap reltol=$reltol
-.options klu
 
 vsupply vdd 0 {vdd}
 vsupply_a vdd_a 0 {vdd}

@@ -39,7 +39,7 @@ Each gate's output noise is referred to its input through its low-frequency gain
 
 The oscillator's pushing comes from five more runs without kicks, which go in parallel: one as in lock, and one each with vdd_osc 20 mV higher, the drain loads' pin supply (vdd_div) 100 mV higher, vdd_clk 50 mV higher and vgate 10 mV higher. Each offset is held from the operating point on, and the frequencies are compared over 12 to 24 ns. The bank bias and the varactor wells follow vdd_osc with time constants of 3 to 5 ns, so a step read within a few nanoseconds gives the wrong figure (see "Pushing read across a supply step too soon"). The kick run still steps the three supplies at its end, and the budgets print those figures beside the held ones.
 
-The oscillator deck (benches/oscillator.inc) carries every load that the top level puts on the drains: outbuf with 250 fF on each output, div2_drain on drv_p into the second div2, an identical div2_drain on drv_n whose output carries a copy of the second divider's clock load, and peakdet with its output into a kit buffer. vdd_div feeds both first dividers and the detector's output stage, which are the loads that sit on the pin itself. The tail's replica amplifier stays on the unstepped pin, and its path from the pin to vgate is taken from the AC run.
+The oscillator deck (benches/oscillator.inc) carries every load that the top level puts on the drains: outbuf with 250 fF on each output, div2_drain on drv_p into the second div2, an identical div2_drain on drv_n whose output carries a copy of the second divider's clock load, and peakdet with its output into a kit buffer. vdd_div feeds the detector's output stage, the one drain load that sits on the pin itself. Both first dividers sit on ldo C (vdd_first in the deck), whose rejection keeps their load's slope against the pin small. The tail's replica amplifier stays on the unstepped pin, and its path from the pin to vgate is taken from the AC run.
 
 The script lib/noise_budget.py does the arithmetic with numpy and scipy, and draws the phase noise by source. It runs in its own Python environment under build/venv, which `make venv` installs.
 
@@ -50,11 +50,11 @@ The ripple budget is 30 mV of 1 MHz on the vdd pin, peak to peak at the buffer o
 | Path | Sensitivity | From the pin |
 |---|---|---|
 | Oscillator pushing | frequency change per volt on vdd_osc, vdd_div, vdd_clk and vgate, with the dividers, dummy, detector and buffer on the drains | ldo A with the bias block for vdd_osc, the pin itself for vdd_div, ldo B for vdd_clk, the bias block and the tail's replica for vgate, as complex transfers at 1 MHz from an AC run |
-| First divider delay | delay of div2_drain from the drain to its output per volt of its supply, with its dummy on the other drain | the pin |
+| First divider delay | delay of div2_drain from the drain to its output per volt of its supply, with its dummy on the other drain | ldo C |
 | Second divider delay | its own delay per volt of vdd_clk | ldo B |
 | Buffer delay | delay from the drain to clk_p per volt of vdd_clk | ldo B |
 
-The AC run (benches/ripple_ldo.sp) holds both regulators at their mean loads and the tail at the fit's code, with the pair's sources held at 0.2 V and the gate resistors stood in for by 1.3 pF. The same deck gives the regulators' rejection from 1 kHz to 1 GHz at every corner (see "Regulator rejection").
+The AC run (benches/ripple_ldo.sp) holds the three regulators at their mean loads and the tail at the fit's code, with the pair's sources held at 0.2 V and the gate resistors stood in for by 1.3 pF. The same deck gives the regulators' rejection from 1 kHz to 1 GHz at every corner (see "Regulator rejection").
 
 The pushing phasors are added, turned into phase at 1 MHz and high-passed by |1/(1 + G)|. The divider delays sit inside the loop and reach the output through |G/(1 + G)|, and the buffer's delay reaches it directly. The four terms are then added in magnitude, which assumes the worst alignment of their phases.
 

@@ -180,3 +180,14 @@ it, each run against its own start, the same waveforms give correction ratios of
 gives one ratio (0.763) for UP and DN together, so a pump whose DN half delivered nothing would still read
 about 0.5 and pass. A drift term fitted to each run does not help either, because over ten cycles the predicted
 change and the drift both grow steadily and cannot be told apart.
+
+## KLU taken out of the ten-cycle decks
+
+In the clean-clone .ci/run of 29ea226 the loop bench at ss stopped in its run in lock at the first step:
+"1087.99 out of range for cosh" in the varactor xtop.xcore.xvar_pb, then "Timestep too small" at 1e-14 s on
+xtop.xcore.xvar_pa.p2. The same deck run by hand from that run's folder went on past 8 ns, with KLU and without
+it. It failed again, at the same step, only under the sign-off's ngspice start-up file (ngbehavior=hsa,
+norefvalue, numdgt=10) and with KLU. Without KLU, under that file, it ran 150 s of transient with no error. KLU
+gave these decks only 1.15 times, so the pre-run and the ten-cycle runs went back to the default solver, and
+no deck of the project selects KLU now. A deck tried by hand must take the sign-off's start-up file
+(SPICE_USERINIT_DIR set to the run's build/signoff/NAME/spice folder) to behave as it does in the sign-off.
