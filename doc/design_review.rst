@@ -222,8 +222,9 @@ Where a covering run leaves the case open, the pending list carries it.
      - The first divider and its dummy run from ldo C, a third instance of
        the ldo cell at 1.525 V, with a low-threshold input amplifier that
        works from that rail.
-     - model bench at tt (ripple_pp_ps), osc bench stress of both first
-       dividers at tt, ss and ff (1.829, 1.775 and 1.826 V), make
+     - model bench at tt, ripple_pp_ps 0.483 ps in the CI run of a479520,
+       osc bench stress of both first dividers at tt, ss and ff (1.829,
+       1.775 and 1.826 V at the top code in that run), make
        divider-speed at ss (4.90 GHz at 125 C and 4.70 GHz at -40 C from
        0.3 V of drain swing, against 4.46), and the crossings.
    * - C2
@@ -273,7 +274,8 @@ Where a covering run leaves the case open, the pending list carries it.
      - Kvco read 50 mV either side of the lock voltage on the fine code
        that the search leaves, and the filter's R raised from 13.0 to
        18.46 kOhm to centre the crossover.
-     - model bench bw_mhz and pm_deg at tt, ss and ff, the osc.test lock and
+     - model bench bw_mhz 1.567, 1.096 and 1.723 MHz and pm_deg 67.7 to 68.7
+       at tt, ss and ff (CI run of a479520), the osc.test lock and
        fine-code tests, and the pump bench's spur and static error. The
        spread of the loop gain at ss stays open (pending list).
    * - C9
@@ -295,7 +297,8 @@ Where a covering run leaves the case open, the pending list carries it.
      - medium
      - Both read at the calibrated code, and the 1.98 V rule still at the
        top code.
-     - osc bench tank_vdiff_v and vgd_max_v at the calibrated code.
+     - osc bench tank_vdiff_v and vgd_max_v at the calibrated code (1.645
+       and 1.065 V at code 34 at tt in the CI run of a479520).
    * - C12
      - amp_hi trips at every code from 40 up at fast-hot.
      - high

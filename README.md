@@ -27,61 +27,70 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
 ## Results
 
 Figures come from the schematic netlists in cells/ or from the loop model fitted to them, at the corner named, in
-the sign-off run of commit adbd5e9 on a clean clone (the CI run named under Bench time) unless the row names
+the sign-off run of commit a479520 on a clean clone (the CI run named under Bench time) unless the row names
 another run. None comes from an extracted layout, because no block is drawn yet. Jitter is an estimate from
 simulated noise densities and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 3.92 | 3.609 | 3.432 | 3.81 | osc bench |
-| cover_high (GHz) | at least 4.08 | 4.368 | 4.181 | 4.574 | osc bench |
-| band_overlap (%) | at least 20 | 43.1 | 27.65 | 49.81 | osc bench |
-| tank_swing (V, stretch) | at least 2.4 | 1.948, missed | 1.46, missed | 2.296, missed | osc bench, default tail code 40 |
-| core_vgd (V, stretch) | at most 1.8 | 1.205 | 0.9452 | 1.416 | osc bench |
-| ref_spur (dBc) | at most -42 | -79.61 | -81.61 | -78.49 | pump bench |
-| phase_error (ps) | within 80 | -17.88 | 14.22 | -26.23 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | -57.1 to -3.9 |  |  | pump bench, seeded mismatch at tt |
-| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.8322 |  |  | model bench at tt, noise budget |
-| ripple_jitter (ps p-p) | at most 8 | 15.33, unmet |  |  | model bench at tt, ripple budget |
-| phase_margin (deg) | at least 50 | 67.17 | 67.79 | 65.19 | model bench |
-| bandwidth (MHz) | 0.9 to 2.1 | 1.168 | 0.9274 | 1.262 | model bench |
+| cover_low (GHz) | at most 3.92 | 3.61 | 3.432 | 3.81 | osc bench |
+| cover_high (GHz) | at least 4.08 | 4.368 | 4.181 | 4.575 | osc bench |
+| band_overlap (%) | at least 20 | 43.14 | 27.9 | 49.93 | osc bench |
+| tank_swing (V, stretch) | at least 2.4 | 1.645, missed | 1.342, missed | 1.789, missed | osc bench, calibrated tail code |
+| core_vgd (V, stretch) | at most 1.8 | 1.065 | 0.8927 | 1.179 | osc bench, calibrated tail code |
+| ref_spur (dBc) | at most -42 | -79.91 | -83.21 | -78.86 | pump bench |
+| phase_error (ps) | within 80 | -18.21 | 6.824 | -25.96 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -58.39 to -8.162 |  |  | pump bench, seeded mismatch at tt |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.7742 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 0.4834 |  |  | model bench at tt, ripple budget |
+| phase_margin (deg) | at least 50 | 67.73 | 68.7 | 67.95 | model bench |
+| bandwidth (MHz) | 0.9 to 2.1 | 1.567 | 1.096 | 1.723 | model bench |
 | lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
-| lock_settle (us) | at most 10 | 1.576 | 2.128 | 1.296 | loop bench, settling run |
+| lock_settle (us) | at most 10 | 1.72 | 2.248 | 1.488 | loop bench, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs |
-| lock_correction | 0.5 to 2.0 | 0.972 and 0.935 | 0.783 and 0.741 | 0.995 and 0.953 | loop bench, ten-cycle runs before and after lock |
-| model_agreement (%) | at most 20 | 3.488 | 11.34 | 5.125 | loop bench against the model |
-| power (mW) | at most 45 | 36.27 |  |  | loop bench, ten-cycle run |
-| logic_bench, logic_reset, logic_cases | 0, 0, at least 6 | 0, 0, 16 |  |  | logic bench |
+| lock_correction | 0.5 to 2.0 | 0.9383 and 0.9104 | 0.8894 and 0.8725 | 0.9503 and 0.9053 | loop bench, ten-cycle runs before and after lock |
+| model_agreement (%) | at most 20 | 3.735 | 8.52 | 5.436 | loop bench against the model |
+| power (mW) | at most 45 | 38.58 |  |  | loop bench, ten-cycle run |
+| logic_bench, logic_reset, logic_cases | 0, 0, at least 16 | 0, 0, 16 |  |  | logic bench |
 | flow rows and logic_power |  | not built yet |  |  | controller flow |
 
-The calibrated tail code that the amplitude SAR reaches with the transistor peak detector is 34, 38 and 29 at tt, ss and ff in the osc bench, where the tank swings 1.64, 1.337 and 1.785 V. The loop bench runs the same SAR at its own lock voltage and reaches 34, 35 and 30, and its ten-cycle runs start at those codes. At tt the loop drew 1.929 mA from vdd, 9.494 mA through ldo A and 8.726 mA through ldo B. The jitter estimate at tt is 722.6 fs from the oscillator, 395.6 fs from the detector and pump, 63.3 fs from the filter, 60.8 fs from the gate bias, 57.5 fs from the regulator, 45.4 fs from the first divider's input amplifier, 26.3 fs from the detector's gates and 8.3 fs from the reference buffer, at the tail code 34 that the model's lock from reset ends at. Of the ripple figure, 13.53 ps comes from the first divider on the vdd pin.
+The calibrated tail code that the amplitude SAR reaches with the transistor peak detector is 34, 38 and 29 at tt,
+ss and ff in the osc bench, and tank_swing and core_vgd are read there. The loop bench runs the same SAR at its own
+lock point and reaches 34, 34 and 30, and its ten-cycle runs start at those codes. The loop locks on the fine code
+that the band search leaves (5, 3 and 4 at tt, ss and ff), and Kvco is read 50 mV either side of the lock
+voltage there: 90.5, 62.39 and 100 MHz/V at 0.893, 0.972 and 0.903 V in the model bench. The filter's R of
+18.46 kOhm at tt puts the crossover at 1.567 MHz. At tt the loop drew 0.6587 mA from vdd, 9.485 mA through ldo A and 11.29 mA through ldo B and ldo C together. The jitter estimate at tt is 648.5 fs from the
+oscillator, 413.7 fs from the detector and pump, 63.0 fs from the filter, 50.3 fs from the regulator, 27.1 fs from
+the detector's gates, 15.9 fs from the first divider's input amplifier, 9.2 fs from the gate bias and 8.5 fs from
+the reference buffer. The first divider now runs from ldo C, and its delay term in the ripple figure is 0.164 ps.
 
 Every row that is not met, and every part of the specification that is not built yet, stands in signoff/pending
 with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time and ngspice core-minutes of each bench, from the .ci/run of commit adbd5e9 on a clean clone on this
-8-core machine (2026-12-21, 14:35 to 15:42 UTC), where the benches run side by side and wait for the machine's
-eight ngspice slots. The wall times include those waits. The whole .ci/run took 67 minutes (exit 0, SIGNOFF OPEN
-on both configurations, every failure in the pending list, and the three planted faults caught), against the 35
-minutes that design review L3 asks for and the 120 at which CI is stopped, so the bench cost stands in the
-pending list.
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit a479520 on a clean clone on this
+8-core machine (2026-12-21, 22:26 to 23:11 UTC), where the sign-off starts at most eight bench commands at once
+and their ngspice runs share eight slots. A run waiting for a slot is served in the order of its bench's
+deadline, the bench's start plus its time limit, so short benches that started early go first. The wall times
+include the waits. The sign-off of the specification took 34.9 minutes, and the whole .ci/run 45 minutes
+and about 264 core-minutes with the faults (exit 0, SIGNOFF OPEN on both configurations, every failure in the
+pending list, and the three planted faults caught), against the 40 minutes and 250 core-minutes that the design
+review asks for, so the bench cost stands in the pending list.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc, minutes (core-minutes) | 8.0 (11.6) | 21.6 (21.6) | 7.8 (11.3) |
-| pump | 2.7 (1.6) | 2.8 (1.7) | 3.3 (1.9) |
-| model | 18.3 (45.3) | 14.1 (11.3) | 4.9 (7.1) |
-| loop | 40.8 (73.6) | 49.8 (74.4) | 36.2 (69.9) |
-| logic | 0.2 | | |
+| osc, minutes (core-minutes) | 7.3 (8.3) | 9.7 (14.5) | 6.2 (7.0) |
+| pump | 1.4 (1.2) | 1.7 (1.4) | 1.6 (1.4) |
+| model | 12.1 (31.3) | 6.8 (8.3) | 5.0 (5.9) |
+| loop | 22.8 (44.5) | 30.0 (48.1) | 24.2 (43.4) |
+| logic | 0.1 | | |
 
-The ten mismatch samples of the pump bench took 2.3 to 4.9 minutes each (1.5 to 2.2 core-minutes). The model
-bench at tt carries the jitter and ripple budgets. The loop bench spends most of its time in the amplitude SAR
-(three rounds of three oscillator runs, 12 minutes at tt) and in the three ten-cycle runs at reltol 1e-4. The
-faults took 8 minutes after the benches, most of it in the model bench at tt with the bias fault (7.9 minutes,
-27.4 core-minutes). The peak detector bench feeds no locked row, so the sign-off does not run it; `make peakdet`
-runs it at tt, and its page gives every corner.
+The ten mismatch samples of the pump bench took 1.4 to 2.4 minutes each (1.2 to 2.3 core-minutes). The model
+bench at tt carries the jitter and ripple budgets. The loop bench spends most of its core-minutes in its three
+ten-cycle runs at reltol 1e-4, and its wall time in the oscillator fit, the
+amplitude SAR and the pre-run, which run one after the other before them. The faults took 9.2 minutes after the benches, most of it in the model bench at tt with the bias fault (9.1 minutes, 29.0 core-minutes), which read Icp 21.1 uA and 3.5 ps of jitter there. The peak detector bench feeds
+no locked row, so the sign-off does not run it; `make peakdet` runs it at tt, and its page gives every corner.
 
 ## Getting started
 

@@ -2,7 +2,7 @@
 
 Benco is a 4.0 GHz integer-N charge-pump PLL on SKY130 for the forwarded clock of an 8 Gb/s-per-pin DDR die-to-die transmitter. It multiplies a 125 MHz reference by 32 with an LC oscillator whose tank is decoupled from the pair by MIM transformers, runs the oscillator from a regulator of its own, and brings itself up from reset with a SystemVerilog controller.
 
-Every figure below comes from the .ci/run of commit adbd5e9 on a clean clone, at the corners tt (25 C, 1.80 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). The source column says whether a figure comes from the schematic netlists or from the loop model fitted to them. No figure comes from an extracted layout, and no area is given, because no block is drawn yet. Jitter is an estimate from simulated noise densities and the oscillator's simulated impulse sensitivity.
+Every figure below comes from the .ci/run of commit a479520 on a clean clone, at the corners tt (25 C, 1.80 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). The source column says whether a figure comes from the schematic netlists or from the loop model fitted to them. No figure comes from an extracted layout, and no area is given, because no block is drawn yet. Jitter is an estimate from simulated noise densities and the oscillator's simulated impulse sensitivity.
 
 ## Pins
 
@@ -26,32 +26,35 @@ Every figure below comes from the .ci/run of commit adbd5e9 on a clean clone, at
 
 | Parameter | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency covered | GHz | 3.609 | 3.432 | 3.81 | schematic |
-| Highest frequency covered | GHz | 4.368 | 4.181 | 4.574 | schematic |
-| Least band overlap | % | 43.1 | 27.65 | 49.81 | schematic |
-| Kvco at the landing band | MHz/V | 92.17 | 72.56 | 99.22 | schematic |
+| Lowest frequency covered | GHz | 3.61 | 3.432 | 3.81 | schematic |
+| Highest frequency covered | GHz | 4.368 | 4.181 | 4.575 | schematic |
+| Least band overlap | % | 43.14 | 27.9 | 49.93 | schematic |
+| Fine code at lock | | 5 | 3 | 4 | schematic |
+| Kvco at the lock point | MHz/V | 90.5 | 62.39 | 100 | schematic |
 | Calibrated tail code |  | 34 | 38 | 29 | schematic |
-| Tank amplitude at the calibrated code | V | 1.64 | 1.337 | 1.785 | schematic |
-| Pump current (UP) | uA | 196.6 | 169.8 | 226.5 | schematic |
-| Static phase error | ps | -17.88 | 14.22 | -26.23 | schematic |
-| Reference spur | dBc | -79.61 | -81.61 | -78.49 | schematic |
-| Phase margin | deg | 67.17 | 67.79 | 65.19 | model |
-| Loop bandwidth | MHz | 1.168 | 0.9274 | 1.262 | model |
+| Tank amplitude at the calibrated code | V | 1.645 | 1.342 | 1.789 | schematic |
+| Pump current (UP) | uA | 197 | 169.5 | 226.5 | schematic |
+| Filter R | kOhm | 18.46 | 21.55 | 15.86 | schematic |
+| Static phase error | ps | -18.21 | 6.824 | -25.96 | schematic |
+| Reference spur | dBc | -79.91 | -83.21 | -78.86 | schematic |
+| Phase margin | deg | 67.73 | 68.7 | 67.95 | model |
+| Loop bandwidth | MHz | 1.567 | 1.096 | 1.723 | model |
 | Lock time from reset | us | 112.8 | 112.8 | 111.3 | model |
-| Settling time after a 500 ps phase step | us | 1.576 | 2.128 | 1.296 | schematic |
+| Settling time after a 500 ps phase step | us | 1.72 | 2.248 | 1.488 | schematic |
 | Output count errors over ten cycles |  | 0 | 0 | 0 | schematic |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | ps | 0.8322 | | | model from schematic noise |
-| Jitter for 30 mV of 1 MHz ripple on vdd | ps p-p | 15.33 | | | model from schematic sensitivities |
-| Power in lock | mW | 36.27 | 32.51 | 39.23 | schematic, at the loop bench's calibrated codes 34, 35 and 30 |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | ps | 0.7742 | | | model from schematic noise |
+| Jitter for 30 mV of 1 MHz ripple on vdd | ps p-p | 0.4834 | | | model from schematic sensitivities |
+| Power in lock | mW | 38.58 | 33.66 | 42.05 | schematic, at the loop bench's calibrated codes 34, 34 and 30 |
 
-The specification's limits, and which rows are met, are in the README's results table. Rows that are not met stand in the pending list: supply-ripple jitter, the device stress of the first divider and the detector on the drains, and the controller's flow figures.
+The specification's limits, and which rows are met, are in the README's results table. Rows that are not met stand in the pending list: the detector's stress at the top code at ff, ldo B's rejection at ss, and the controller's flow figures.
 
 ## Supplies
 
 | Domain | Source | Nominal | Current at tt |
 |---|---|---|---|
-| vdd | pin | 1.8 V | 1.929 mA |
-| vdd_osc | ldo A | 1.20 V | 9.494 mA |
-| vdd_clk | ldo B | 1.60 V | 8.726 mA |
+| vdd | pin | 1.8 V | 0.6587 mA |
+| vdd_osc | ldo A | 1.20 V | 9.485 mA |
+| vdd_clk | ldo B | 1.60 V | 11.29 mA, with ldo C |
+| vdd_div | ldo C, from ldo B's input | 1.525 V | |
 
-ldo A holds 1.211, 1.21 and 1.198 V at 17 mA at tt, ss and ff (osc bench). Its rejection from the vdd pin at 1 MHz and the rest of the regulators' figures across frequency are on the Regulator rejection page.
+ldo A holds 1.211, 1.21 and 1.198 V at 17 mA and ldo B 1.614, 1.615 and 1.593 V at 12 mA at tt, ss and ff (osc bench). ldo C feeds only the first divider and its dummy. The regulators' rejection across frequency is on the Regulator rejection page.

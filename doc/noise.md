@@ -60,41 +60,49 @@ The pushing phasors are added, turned into phase at 1 MHz and high-passed by |1/
 
 ## Results
 
-All figures come from the schematic at tt, from the model bench's run `signoff sim signoff/benco.toml model --corner tt` at commit 37906b7, with the fit of that run: coarse 6, fine 4, tail code 34 (where the lock from reset ends), Kvco 92.17 MHz/V, vctrl 0.766 V at lock, Icp 196.6 uA, R 13 kOhm, C1 40.01 pF and C2 1.224 pF. The oscillator ran at 4.012 GHz with a tank amplitude of 1.66 V and a tail current of 9.18 mA, the reset pulse lasted 305 ps, and the loop's unity-gain frequency was 1.168 MHz with 67.2 degrees of phase margin.
-
-The bench took 15.0 minutes and 53.0 core-minutes of ngspice, with other benches running beside it (load average 6 to 8 on the 8 cores): 4.6 minutes for the fit, 9.8 for the kick run and 0.6 after it. An earlier run of the same code with every other slot busy took 21.2 minutes (60.8 core-minutes) and gave the same figures. On an idle machine the fit takes about 3 minutes and the kick run about 7 (CI run of f5b16dc), so the bench should take about 11, but no idle run was made.
+All figures come from the schematic at tt, from the model bench in the clean-clone .ci/run of commit a479520,
+with the fit of that run: coarse 6, fine 5, tail code 34 (where the lock from reset ends), Kvco 90.5 MHz/V read
+50 mV either side of the lock voltage of 0.893 V, Icp 197 uA, R 18.46 kOhm, C1 40.01 pF and C2 1.224 pF. The
+oscillator ran at 4.013 GHz with a tank amplitude of 1.664 V and a tail current of 9.195 mA, the reset pulse
+lasted 305 ps, and the loop's unity-gain frequency was 1.567 MHz with 67.7 degrees of phase margin. The bench
+took 12.1 minutes and 31.3 core-minutes of ngspice, beside the other benches.
 
 | Jitter source | fs rms | Share of the variance (%) |
 |---|---|---|
-| Oscillator | 723 | 75.4 |
-| Detector and pump | 396 | 22.6 |
-| Filter | 63 | 0.58 |
-| Gate bias | 61 | 0.53 |
-| Regulator | 57 | 0.48 |
-| Divider | 45 | 0.30 |
-| Detector's gates | 26 | 0.10 |
-| Reference buffer | 8 | 0.01 |
-| Total (estimate) | 832 | |
+| Oscillator | 648.5 | 70.2 |
+| Detector and pump | 413.7 | 28.6 |
+| Filter | 63.0 | 0.66 |
+| Regulator | 50.3 | 0.42 |
+| Detector's gates | 27.1 | 0.12 |
+| Divider | 15.9 | 0.04 |
+| Gate bias | 9.2 | 0.01 |
+| Reference buffer | 8.5 | 0.01 |
+| Total (estimate) | 774.2 | |
 
-Of the oscillator's 723 fs, the pair gives 721, the tank 38 and the tail 22. The gate bias term is the noise at vgate from the bias block and the replica amplifier, through the oscillator's pushing by vgate of +15.9 MHz/V at tail code 34 (against -78.6 MHz/V at code 40 in the previous record, commit cc0ba05, whose total was 1011 fs). The specification's limit is 1.5 ps and its stretch 1.2 ps. The reference buffer, the detector's gates and the first divider give 53 fs together, against the 150 fs that the architecture's jitter budget allows them. Most of the divider's share is flicker of its self-biased input amplifier, which moves its trip point against the drain's slow sine.
+Of the oscillator's 648.5 fs, the pair gives 647.3, the tank 34.9 and the tail 18.3. The specification's limit is
+1.5 ps and its stretch 1.2 ps. The divider term is the first divider's input amplifier on ldo C (45.4 fs when it
+ran from the vdd pin).
 
 ![Closed-loop phase noise by source](noise_phase_noise.png)
 
-The figure is drawn by lib/noise_budget.py from the run above, an estimate on the schematic.
+The figure is drawn by lib/noise_budget.py in the model bench at tt of that run (phase_noise.png in the bench's
+folder, copied here), an estimate on the schematic.
 
 | Ripple path | Sensitivity | Transfer at 1 MHz | ps peak to peak |
 |---|---|---|---|
-| Oscillator pushing | -47.1 MHz/V on vdd_osc, -0.72 MHz/V on vdd_div, -2.01 MHz/V on vdd_clk, +15.9 MHz/V on vgate | ldo A -53.4 dB, ldo B -43.1 dB, vgate -36.1 dB, 0.84 MHz/V from the pin in all, loop high-pass 0.83 | 1.66 |
-| First divider delay | -228.5 ps/V | the pin, loop low-pass 0.99 | 13.53 |
-| Second divider delay | -111.3 ps/V | ldo B, loop low-pass | 0.05 |
-| Buffer delay | -211.3 ps/V | ldo B | 0.09 |
-| Total | | | 15.33 |
+| Oscillator pushing | -45.97 MHz/V on vdd_osc, -0.008 MHz/V on vdd_div, -1.63 MHz/V on vdd_clk, -3.03 MHz/V on vgate | ldo A -53.4 dB, ldo B -43.2 dB, vgate -36.1 dB, 0.12 MHz/V from the pin in all, loop high-pass 0.64 | 0.185 |
+| First divider delay | -299.8 ps/V on vdd_div | ldo C -41.1 dB, loop low-pass 1.04 | 0.164 |
+| Second divider delay | -107.9 ps/V | ldo B, loop low-pass | 0.046 |
+| Buffer delay | -211.6 ps/V | ldo B | 0.088 |
+| Total | | | 0.483 |
 
-The steps at the end of the kick run read +25.5, -3.69 and -6.58 MHz/V for vdd_osc, vdd_div and vdd_clk, against the held offsets' -47.1, -0.72 and -2.01 MHz/V.
+The steps at the end of the kick run read +21.6, -3.24 and -5.88 MHz/V for vdd_osc, vdd_div and vdd_clk, against
+the held offsets above.
 
-The ripple row is not met (limit 8 ps). Nearly all of it is the first divider's delay, which follows the pin by 228.5 ps/V (see the failure note "First divider's delay follows vdd"). Without it the total would be 1.8 ps.
-
-The buffer term was 2.01 ps in the CI run of f5b16dc, from a slope of 4792 ps/V. That slope was a measurement error and not the buffer. The new outbuf's delay in the delay deck is only 12.7 ps from the drain's mean to half of vdd_clk, and with vdd_clk 50 mV higher its output edge moved ahead of its input edge and was paired with the input edge one drain period earlier (see the failure note "Buffer delay slope read across a whole period"). Delay changes are now taken within half the input's period, and the buffer's slope reads -211.3 ps/V, near the -193 ps/V of the earlier buffer.
+The ripple row is met (limit 8 ps). It stood at 15.3 ps while the first divider ran from the vdd pin, with
+13.5 ps of it from that divider's delay (see the failure note "First divider's delay follows vdd"). The
+first divider and its dummy now run from ldo C, so its slope of -299.8 ps/V reaches the pin only through ldo C's
+41.1 dB.
 
 The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make ripple-buffer`, after `make model`) checks the buffer term. It runs the bias block and ldo B with the buffer and a 2.5 mA load for the rest of the clock domain, drives the buffer with the drain stand-ins at the levels of the kick run, and fits a 1 MHz sine to the buffer's delay and to vdd_clk from 100 ns on.
 

@@ -191,3 +191,14 @@ norefvalue, numdgt=10) and with KLU. Without KLU, under that file, it ran 150 s 
 gave these decks only 1.15 times, so the pre-run and the ten-cycle runs went back to the default solver, and
 no deck of the project selects KLU now. A deck tried by hand must take the sign-off's start-up file
 (SPICE_USERINIT_DIR set to the run's build/signoff/NAME/spice folder) to behave as it does in the sign-off.
+
+## Time in the CI run of a479520
+
+With the slots handed out by deadline and the default solver in every deck, the clean-clone .ci/run of a479520
+gave the loop bench 22.8, 30.0 and 24.2 minutes at tt, ss and ff, and 44.5, 48.1 and 43.4 core-minutes. The
+loop bench at ss started about 5 minutes into the sign-off and finished within its limit, against the CI run of
+823987c, where it passed its 60-minute limit. Its stages at ss ran one after the other: oscillator fit to
+8.3 minutes, amplitude SAR to 12.4, pre-run to 17.7, and the three ten-cycle runs side by side to 30.0. The
+fit now also reads the fine bank's ends and Kvco at the lock point, and takes about 7 minutes of wall time
+against 1.6 before. The core-minutes are still above the 40 a corner asked, and the ss bench sits at half of
+its limit, not under it.
