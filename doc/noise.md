@@ -116,6 +116,8 @@ The buffer's delay follows vdd_clk at the rate of the delay deck, but vdd_clk ca
 
 tests/faults/iref_resistor_length.patch draws the bias block's current-setting resistor ten times too long. On a copy of the tree with the code of commit 801c4e9 and the patch applied, the model bench at tt (`signoff sim signoff/benco.toml model --corner tt`, schematic, 21.8 minutes) gave Icp of 21.0 uA, a unity-gain frequency of 0.213 MHz with 33 degrees of phase margin and an integrated jitter of 3.89 ps (oscillator 3788 fs, pump 681 fs), above the 1.5 ps limit. The first choice, the same resistor drawn from the extra-high sheet poly, only brought Icp to 28.3 uA and the jitter to 1.35 ps (noise bench at commit c63a648), so it was not kept.
 
+The sign-off now aims this fault at the pump current rows of signoff/benco.toml (150 to 250 uA about the architecture's 200 uA), which the pump bench judges in about 1.5 minutes a corner. Aimed at the jitter row, it ran the whole model bench at tt, 9.1 minutes and 29 core-minutes at the end of the clean-clone .ci/run of a479520. With the patch on a copy of the tree at a4f2345, the pump bench at tt printed an UP current of 21.1 uA (`signoff sim signoff/benco.toml pump --corner tt --samples 0`, schematic).
+
 ## What is not included
 
 - The detector's reset path, the second divider, div8 and the first divider's latches (see Jitter).
