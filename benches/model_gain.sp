@@ -1,6 +1,6 @@
 * Benco loop model, open-loop gain
 
-.param icp=200u r_filter=13k c1=40p c2=1.2p kvco=120meg n=32 fref=125meg
+.param icp=200u r_filter=18.46k c1=40p c2=1.2p kvco=120meg n=32 fref=125meg
 
 * Phase error in, one radian
 verror error 0 dc 0 ac 1

@@ -10,7 +10,7 @@
 .param amp_trip=2.0
 
 * Pump and filter fit
-.param icp_up=200u icp_dn=200u r_filter=13k c1=40p c2=1.2p vmid=0.9 r_hold=10k
+.param icp_up=200u icp_dn=200u r_filter=18.46k c1=40p c2=1.2p vmid=0.9 r_hold=10k
 
 .param fref=125meg vlogic=1.8 t_reset=100n
 

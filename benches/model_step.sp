@@ -7,7 +7,7 @@
 .param amp0=0 amp16=0.8 amp32=1.6 amp48=2.2 amp63=2.6
 
 * Pump and filter fit
-.param icp_up=200u icp_dn=200u r_filter=13k c1=40p c2=1.2p
+.param icp_up=200u icp_dn=200u r_filter=18.46k c1=40p c2=1.2p
 
 * Codes and start
 .param coarse=8 fine=4 bias=40 v_start=0.9 step_time=500p

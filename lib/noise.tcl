@@ -451,7 +451,7 @@ proc noise::start_sources {dir header netlist fit oscillator} {
 # the budgets take those so that their loop is the model's. A fit without
 # them takes Icp from the pump's operating point and the filter as drawn.
 proc noise::loop_values {fit icp_op} {
-    set values [dict create icp $icp_op r 13e3 c1 40e-12 c2 1.2e-12]
+    set values [dict create icp $icp_op r 18.46e3 c1 40e-12 c2 1.2e-12]
     if {[dict exists $fit i_up] && [dict exists $fit i_dn]} {
         dict set values icp [expr {0.5 * ([dict get $fit i_up] + [dict get $fit i_dn])}]
     }

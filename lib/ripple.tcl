@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] noise.tcl]
 namespace eval ripple {
     variable amplitude 0.030
     variable frequency 1e6
-    variable loop [dict create r 13e3 c1 40e-12 c2 1.2e-12 divide 32 t_ref 8e-9]
+    variable loop [dict create r 18.46e3 c1 40e-12 c2 1.2e-12 divide 32 t_ref 8e-9]
 }
 
 # Open-loop gain Icp Kvco Z / (N s) at one frequency, as {real imaginary}

@@ -90,10 +90,10 @@ test pulse-widths-none "a flat line has no pulse" -body {
 } -returnCodes error -match glob -result "*no whole pulse*"
 
 # Loop shaping at 1 MHz
-test loop-shapes-plan "the plan's loop high-passes 1 MHz to 0.676 and low-passes it to 1.060" -body {
+test loop-shapes-plan "the drawn loop high-passes 1 MHz to 0.492 and low-passes it to 1.067" -body {
     set shapes [ripple::loop_shapes 1e6 200e-6 120e6]
     list [format %.3f [dict get $shapes high_pass]] [format %.3f [dict get $shapes low_pass]]
-} -result {0.676 1.060}
+} -result {0.492 1.067}
 
 test loop-shapes-gain "doubling the gain lowers the high-pass at 1 MHz" -body {
     set single [dict get [ripple::loop_shapes 1e6 200e-6 120e6] high_pass]
@@ -333,7 +333,7 @@ test loop-values-fit "the fit's pump current and filter take the place of the op
 test loop-values-default "without a pump in the fit, Icp comes from the operating point" -body {
     set values [noise::loop_values {kvco 9e7} 240e-6]
     list [dict get $values icp] [dict get $values r] [dict get $values c2]
-} -result {240e-6 13e3 1.2e-12}
+} -result {240e-6 18.46e3 1.2e-12}
 
 test loop-values-garbled "a filter value that is not a number fails" -body {
     noise::loop_values {r none} 240e-6

@@ -22,9 +22,9 @@ module loop_model (
     localparam real VAR_GAIN    = 0.0743;
     localparam real VMID        = 0.9;
 
-    // Pump and filter: Icp 200 uA, R 13 kOhm, C1 40 pF, one update a reference cycle
+    // Pump and filter: Icp 200 uA, R 18.46 kOhm, C1 40 pF, one update a reference cycle
     localparam real REF_PERIOD  = 8.0;
-    localparam real PROPORTIONAL = 200e-6 * 13e3;
+    localparam real PROPORTIONAL = 200e-6 * 18.46e3;
     localparam real INTEGRAL     = 200e-6 * 8e-9 / 40e-12;
 
     // Knobs that the cases set
