@@ -291,7 +291,7 @@ proc measure_pump_filter {v_lock} {
 # edge is paired with the latest input edge that lies at least the stage's
 # minimum delay before it (hand readings on the model page).
 proc measure_delays {v_drain a_drain} {
-    global dir f_target vdd
+    global dir f_target
     run_deck model_dividers [dict create v_drain $v_drain a_drain $a_drain f_osc $f_target]
     set data [wave::read [file join $dir model_dividers.txt]]
     set t [dict get $data time]
@@ -301,8 +301,9 @@ proc measure_delays {v_drain a_drain} {
     # buffer's output can stop there for a few nanoseconds.
     set t0 40e-9
     set half_clk [expr {0.5 * [wave::mean $t [dict get $data v(vdd_clk)] $t0 [lindex $t end]]}]
+    set half_div [expr {0.5 * [wave::mean $t [dict get $data v(vdd_div)] $t0 [lindex $t end]]}]
     set drive [wave::crossings $t [dict get $data v(drv_p)] $v_drain rise]
-    set first [wave::crossings $t [dict get $data v(div2_q)] [expr {0.5 * $vdd}] rise]
+    set first [wave::crossings $t [dict get $data v(div2_q)] $half_div rise]
     set second [wave::crossings $t [dict get $data v(div4_q)] $half_clk rise]
     set fb [wave::crossings $t [dict get $data v(fb)] $half_clk rise]
 

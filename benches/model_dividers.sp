@@ -43,8 +43,8 @@ cload_n clk_n 0 250f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save drv_p div2_q div4_q fb clk_p vdd_clk
+save drv_p div2_q div4_q fb clk_p vdd_clk vdd_div
 tran 5p 60n 0 5p
-wrdata model_dividers.txt v(drv_p) v(div2_q) v(div4_q) v(fb) v(clk_p) v(vdd_clk)
+wrdata model_dividers.txt v(drv_p) v(div2_q) v(div4_q) v(fb) v(clk_p) v(vdd_clk) v(vdd_div)
 .endc
 .end

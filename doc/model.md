@@ -67,7 +67,7 @@ gain against 2π N times 1.5 MHz, and must stay between −27% and +37%.
 
 Every stage on the path turns a rising input edge into a rising output edge. The buffer has six inverters,
 and each divider switches on its clock's rise. The drive edge is taken where drv_p rises through its mean,
-the first divider's edge where div2_q rises through half of vdd, the later dividers' where their outputs rise
+the first divider's edge where div2_q rises through half of its own rail (vdd_div, from ldo C), the later dividers' where their outputs rise
 through half of vdd_clk, and the buffer's where clk_p rises through the middle of its own swing. The first
 divider and the buffer take longer than one drain period (250 ps), so each output edge is paired with the
 latest input edge that lies at least the stage's minimum delay before it and at most one input period more.
