@@ -79,6 +79,8 @@ neighbouring input edge. Timing from the latest input edge alone read the buffer
 at tt, ss and ff. At ff its delay lies close to one period and the pairing switched during the run between
 the right edge and the next one.
 
+The first divider runs from ldo C at 1.525 V, so its output is timed at half of vdd_div. Timed at half of vdd, as before, its delay read 331.9 ps at tt and the second divider's 237.7 ps (clean-clone CI run of a479520). The same deck at half of vdd_div gives 324.5 and 246.0 ps, and their sum moves by under 1 ps (measure_delays on that run's tt header and netlist, commit d82b84c, schematic).
+
 The table gives the hand reading of one edge at each corner, made on a copy of benches/model_dividers.sp at
 the model bench's own drain levels with every inner node of the buffer and the first divider saved (commit
 86021cd, schematic). The clk_p edge that follows 10 ns is traced back stage by stage, each node timed at the
