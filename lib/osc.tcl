@@ -622,11 +622,12 @@ proc osc::run_point {dir header netlist coarse fine tailcode vctrl} {
 }
 
 # Pick the coarse band and fine code for a target and fit Kvco there
-# A binary search at mid-range vctrl finds the last band above the target, as
+# The band search at mid-range vctrl finds the last band above the target, as
 # the controller does, and the neighbouring band is kept where it lies nearer.
 # The fine code nearest the target at mid-range follows from fine codes 0 and
 # 7, as the controller's fine search would leave it, and Kvco is then read
-# 50 mV either side of the lock voltage on that code.
+# 50 mV either side of the lock voltage on that code. The points of each round
+# run side by side.
 proc osc::fit {dir header netlist {target 4.0e9}} {
     variable default_coarse
     variable default_fine
@@ -637,32 +638,15 @@ proc osc::fit {dir header netlist {target 4.0e9}} {
         prepare_nodesets [file join $dir nodes] $header $netlist \
             [dict create coarse $default_coarse fine $default_fine tail $default_tail vctrl $mid]
     }
-    set frequency_of [dict create]
-    set coarse 0
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$coarse | (1 << $bit)}]
-        dict set frequency_of $trial [band_frequency $dir $header $netlist $trial $mid]
-        if {[dict get $frequency_of $trial] > $target} {
-            set coarse $trial
-        }
-    }
-    if {![dict exists $frequency_of $coarse]} {
-        dict set frequency_of $coarse [band_frequency $dir $header $netlist $coarse $mid]
-    }
-    if {$coarse < 15} {
-        set next [expr {$coarse + 1}]
-        if {![dict exists $frequency_of $next]} {
-            dict set frequency_of $next [band_frequency $dir $header $netlist $next $mid]
-        }
-        if {abs([dict get $frequency_of $next] - $target) < abs([dict get $frequency_of $coarse] - $target)} {
-            set coarse $next
-        }
-    }
+
+    # Search the coarse bands
+    set search [band_search [list osc::fit_bands $dir $header $netlist $mid] $target]
+    set coarse [dict get $search coarse]
+    set f_coarse [dict get $search frequencies $coarse]
 
     # Choose the fine code from the ends of the fine bank
-    set f_low [band_frequency $dir $header $netlist $coarse $mid 0]
-    set f_high [band_frequency $dir $header $netlist $coarse $mid 7]
-    set fine [fine_code [dict get $frequency_of $coarse] [expr {($f_high - $f_low) / 7.0}] $target]
+    lassign [fit_points $dir $header $netlist [list [list $coarse 0 $mid] [list $coarse 7 $mid]]] f_low f_high
+    set fine [fine_code $f_coarse [expr {($f_high - $f_low) / 7.0}] $target]
 
     # Read Kvco either side of the lock voltage
     set fit [lock_window [list osc::fit_pair $dir $header $netlist $coarse $fine] $mid $target]
@@ -671,6 +655,90 @@ proc osc::fit {dir header netlist {target 4.0e9}} {
         error "osc::fit: coarse code $coarse, fine code $fine reaches [expr {$target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
     }
     return [dict create coarse $coarse fine $fine tail $default_tail kvco [dict get $fit kvco] v_lock $v_lock]
+}
+
+# Last band above the target, searched in rounds of up to width codes
+# measure is called with a list of coarse codes and returns their frequencies.
+# Each round splits the codes still open into equal parts, so with band
+# frequencies that fall with the code it ends on the code that the
+# controller's binary search reaches. Code 0 is never a trial, as there. A
+# round that puts a band above the target over one below it fails, because
+# the bands would then not fall with the code. The band above the result is
+# kept where it lies nearer the target, and a last round runs whichever of
+# the two is not known yet.
+proc osc::band_search {measure target {codes 16} {width 3}} {
+    if {![string is integer -strict $width] || $width < 1} {
+        error "osc::band_search: width '$width' is not a positive whole number"
+    }
+    set known [dict create]
+    set rounds {}
+    set low 0
+    set high [expr {$codes - 1}]
+    while {$low < $high} {
+        set count [expr {$high - $low + 1}]
+        set trials {}
+        for {set part 1} {$part <= $width} {incr part} {
+            set code [expr {$low + $count * $part / ($width + 1)}]
+            if {$code > $low && $code ni $trials} {
+                lappend trials $code
+            }
+        }
+        set known [band_round $measure $trials $known]
+        lappend rounds $trials
+
+        # Narrow the open codes
+        foreach code $trials {
+            if {[dict get $known $code] > $target} {
+                set low [expr {max($low, $code)}]
+            } else {
+                set high [expr {min($high, $code - 1)}]
+            }
+        }
+        if {$low > $high} {
+            set table [lmap code [lsort -integer [dict keys $known]] {
+                format "%d at %.4f GHz" $code [expr {[dict get $known $code] / 1e9}]
+            }]
+            error "osc::band_search: the bands do not fall with the code ([join $table {, }])"
+        }
+    }
+    set above $low
+
+    # Run the result and the band above when not known
+    set missing {}
+    foreach code [list $above [expr {$above + 1}]] {
+        if {$code < $codes && ![dict exists $known $code]} {
+            lappend missing $code
+        }
+    }
+    if {[llength $missing]} {
+        set known [band_round $measure $missing $known]
+        lappend rounds $missing
+    }
+
+    # Keep the nearer of the two
+    set coarse $above
+    if {$above + 1 < $codes} {
+        set next [expr {$above + 1}]
+        if {abs([dict get $known $next] - $target) < abs([dict get $known $above] - $target)} {
+            set coarse $next
+        }
+    }
+    return [dict create coarse $coarse above $above frequencies $known rounds $rounds]
+}
+
+# Measure one round of the band search and add it to the known bands
+proc osc::band_round {measure codes known} {
+    set frequencies [{*}$measure $codes]
+    if {[llength $frequencies] != [llength $codes]} {
+        error "osc::band_search: the measurement gave [llength $frequencies] frequencies for the codes $codes"
+    }
+    foreach code $codes frequency $frequencies {
+        if {![string is double -strict $frequency] || !($frequency > 0 && $frequency < Inf)} {
+            error "osc::band_search: the frequency of coarse code $code is '$frequency'"
+        }
+        dict set known $code $frequency
+    }
+    return $known
 }
 
 # Fine code whose frequency at mid-range lies nearest the target
@@ -695,10 +763,15 @@ proc osc::fine_code {f_default step target} {
     return $best
 }
 
+# Frequencies of coarse codes at the default fine code
+proc osc::fit_bands {dir header netlist vctrl codes} {
+    variable default_fine
+    return [fit_points $dir $header $netlist [lmap code $codes {list $code $default_fine $vctrl}]]
+}
+
 # Frequencies of the fit's codes at two control voltages
 proc osc::fit_pair {dir header netlist coarse fine v_low v_high} {
-    return [list [band_frequency $dir $header $netlist $coarse $v_low $fine] \
-        [band_frequency $dir $header $netlist $coarse $v_high $fine]]
+    return [fit_points $dir $header $netlist [list [list $coarse $fine $v_low] [list $coarse $fine $v_high]]]
 }
 
 # Kvco and lock voltage from two points on a band
@@ -741,19 +814,71 @@ proc osc::lock_window {measure v_guess target {span 0.05} {tries 3}} {
     error "osc::lock_window: the lock voltage still lies more than [expr {0.5 * $span}] V from the pair after $tries pairs"
 }
 
-# Run one point of the fit in its own folder
-proc osc::band_frequency {dir header netlist coarse vctrl {fine ""}} {
-    variable default_fine
+# Run points of the fit side by side, each in its own folder
+# points holds the coarse code, fine code and vctrl of each. Every started
+# run is waited for before a failure is raised, so that none is left running.
+proc osc::fit_points {dir header netlist points} {
     variable default_tail
-    if {$fine eq ""} {
-        set fine $default_fine
+
+    # Write every deck
+    set decks {}
+    set files {}
+    set names {}
+    foreach point $points {
+        lassign $point coarse fine vctrl
+        set folder [file join $dir fit_c${coarse}_f${fine}_[format %.3f $vctrl]]
+        file mkdir $folder
+        set deck [file join $folder osc_point.sp]
+        set spec [dict create coarse $coarse fine $fine tail $default_tail vctrl $vctrl]
+        lappend files [lindex [deck $deck $header $netlist [list $spec]] 0]
+        lappend decks $deck
+        lappend names [format "coarse %d, fine %d at vctrl %.3f V" $coarse $fine $vctrl]
     }
-    set folder [file join $dir fit_c${coarse}_f${fine}_[format %.3f $vctrl]]
-    set point [run_point $folder $header $netlist $coarse $fine $default_tail $vctrl]
-    set frequency [dict get $point freq_hz]
-    puts "osc fit: coarse [format %2d $coarse], fine $fine at vctrl [format %.3f $vctrl] V runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
+
+    # Start them and wait for all
+    set jobs {}
+    set failures {}
+    foreach deck $decks name $names {
+        if {[catch {wave::start $deck} job]} {
+            lappend failures "$name: $job"
+            break
+        }
+        lappend jobs $job
+    }
+    set finished {}
+    foreach job $jobs name [lrange $names 0 [llength $jobs]-1] {
+        if {[catch {wave::finish $job} message]} {
+            lappend failures "$name: $message"
+            lappend finished 0
+        } else {
+            lappend finished 1
+        }
+    }
+
+    # Measure the runs that finished
+    set frequencies {}
+    foreach file $files name $names point $points done $finished {
+        if {$done ne "1"} {
+            continue
+        }
+        if {[catch {measure $file} result]} {
+            lappend failures "$name: $result"
+            continue
+        }
+        if {![dict get $result oscillates]} {
+            lappend failures "$name: no oscillation"
+            continue
+        }
+        set frequency [dict get $result freq_hz]
+        lappend frequencies $frequency
+        lassign $point coarse fine vctrl
+        puts "osc fit: coarse [format %2d $coarse], fine $fine at vctrl [format %.3f $vctrl] V runs at [format %.4f [expr {$frequency / 1e9}]] GHz"
+    }
     flush stdout
-    return $frequency
+    if {[llength $failures]} {
+        error "osc::fit: [join $failures {; }]"
+    }
+    return $frequencies
 }
 
 # Join continuation lines and drop comments of SPICE text

@@ -485,6 +485,169 @@ test block-stress-garbled "a row without a number fails" -body {
     osc::block_stress {{xcore.a high}} 1.98
 } -returnCodes error -match glob -result "*no stress value*"
 
+# Coarse band search, with a stand-in table of band frequencies
+
+# Give the frequency of each code from a table and keep every call
+proc band_table {table codes} {
+    lappend ::asked $codes
+    lmap code $codes {lindex $table $code}
+}
+
+# Bands that fall by 40 MHz a code from the given top
+proc falling_bands {top} {
+    set table {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend table [expr {$top - 40e6 * $code}]
+    }
+    return $table
+}
+
+# The controller's binary search one code at a time, as the fit ran it before
+proc binary_search {table target} {
+    set coarse 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$coarse | (1 << $bit)}]
+        if {[lindex $table $trial] > $target} {
+            set coarse $trial
+        }
+    }
+    if {$coarse < 15} {
+        set next [expr {$coarse + 1}]
+        if {abs([lindex $table $next] - $target) < abs([lindex $table $coarse] - $target)} {
+            set coarse $next
+        }
+    }
+    return $coarse
+}
+
+proc band_search {table {width 3}} {
+    set ::asked {}
+    osc::band_search [list band_table $table] 4.0e9 16 $width
+}
+
+puts "osc tests: coarse band search"
+
+test band-search-middle "bands from 4.33 GHz leave code 8 at 4.01 GHz in two rounds" -body {
+    set search [band_search [falling_bands 4.33e9]]
+    list [dict get $search coarse] [dict get $search above] [dict get $search rounds] $::asked
+} -result {8 8 {{4 8 12} {9 10 11}} {{4 8 12} {9 10 11}}}
+
+test band-search-binary "every crossing gives the binary search's code in at most three rounds of three" -body {
+    set differ {}
+    set longest 0
+    set widest 0
+    for {set crossing -1} {$crossing <= 16} {incr crossing} {
+        foreach offset {5e6 15e6 25e6 35e6} {
+            set table [falling_bands [expr {4.0e9 + 40e6 * $crossing + $offset - 40e6}]]
+            set search [band_search $table]
+            if {[dict get $search coarse] != [binary_search $table 4.0e9]} {
+                lappend differ [list $crossing $offset]
+            }
+            set longest [expr {max($longest, [llength [dict get $search rounds]])}]
+            foreach round [dict get $search rounds] {
+                set widest [expr {max($widest, [llength $round])}]
+            }
+        }
+    }
+    list $differ $longest $widest
+} -result {{} 3 3}
+
+test band-search-top "with every band above the target the search ends on code 15" -body {
+    set search [band_search [falling_bands 4.9e9]]
+    list [dict get $search coarse] [dict get $search rounds]
+} -result {15 {{4 8 12} {13 14 15}}}
+
+test band-search-bottom "with no band above the target code 0 is run in a third round and kept" -body {
+    set search [band_search [falling_bands 3.95e9]]
+    list [dict get $search coarse] [dict get $search above] [dict get $search rounds]
+} -result {0 0 {{4 8 12} {1 2 3} 0}}
+
+test band-search-nearer "the band above is taken when it lies nearer the target" -body {
+    # code 5 runs at 4.03 GHz and code 6 at 3.99 GHz
+    set search [band_search [falling_bands 4.23e9]]
+    list [dict get $search above] [dict get $search coarse] [dict get $search rounds]
+} -result {5 6 {{4 8 12} {5 6 7}}}
+
+test band-search-farther "the band above is left when it lies farther from the target" -body {
+    # code 5 runs at 4.01 GHz and code 6 at 3.97 GHz
+    set search [band_search [falling_bands 4.21e9]]
+    list [dict get $search above] [dict get $search coarse]
+} -result {5 5}
+
+test band-search-one-wide "one code a round asks for the binary search's trials" -body {
+    set search [band_search [falling_bands 4.13e9] 1]
+    list [dict get $search coarse] $::asked
+} -result {3 {8 4 2 3}}
+
+test band-search-rising "bands that rise with the code fail" -body {
+    band_search [lreverse [falling_bands 4.33e9]]
+} -returnCodes error -match glob -result "*do not fall with the code (4 at *"
+
+test band-search-short "a measurement of the wrong length fails" -body {
+    osc::band_search {apply {{codes} {list 4.1e9 3.9e9}}} 4.0e9
+} -returnCodes error -match glob -result "*gave 2 frequencies for the codes 4 8 12*"
+
+test band-search-garbled "a measurement that is not a frequency fails" -body {
+    osc::band_search {apply {{codes} {list 4.1e9 fast 3.9e9}}} 4.0e9
+} -returnCodes error -match glob -result "*coarse code 8 is 'fast'*"
+
+test band-search-not-a-number "a frequency of NaN fails" -body {
+    osc::band_search {apply {{codes} {list 4.1e9 NaN 3.9e9}}} 4.0e9
+} -returnCodes error -match glob -result "*coarse code 8 is 'NaN'*"
+
+# Points of the fit side by side, with the simulator replaced by written waveforms
+
+# Stand in for ngspice: write a tank at the coarse code's frequency and
+# fail the run of one folder
+proc fit_runs {failing} {
+    set ::finished {}
+    rename ::wave::start ::wave::real_start
+    rename ::wave::finish ::wave::real_finish
+    proc ::wave::start {deck} {
+        regexp {fit_c(\d+)_} $deck -> coarse
+        synthetic [file rootname $deck]_0.txt [expr {4.33e9 - 40e6 * $coarse}] 1.0 0.667 0.4
+        return $deck
+    }
+    proc ::wave::finish {job} [string map [list FAILING $failing] {
+        lappend ::finished [file tail [file dirname $job]]
+        if {[string match *FAILING* $job]} {
+            error "wave::run: ngspice failed on $job"
+        }
+        return [file rootname $job].log
+    }]
+}
+
+proc real_runs {} {
+    rename ::wave::start {}
+    rename ::wave::finish {}
+    rename ::wave::real_start ::wave::start
+    rename ::wave::real_finish ::wave::finish
+}
+
+test fit-points-order "each point runs in its own folder and returns its frequency in order" -setup {
+    steady_netlist [file join $cases osc_fit.spice]
+    fit_runs nothing
+} -body {
+    set netlist [file join $cases osc_fit.spice]
+    set frequencies [osc::fit_points [file join $cases osc_fit] $netlist $netlist {{12 4 0.9} {4 4 0.9} {8 4 0.85}}]
+    list [lmap frequency $frequencies {format %.2f [expr {$frequency / 1e9}]}] $::finished
+} -cleanup {
+    real_runs
+} -result {{3.85 4.17 4.01} {fit_c12_f4_0.900 fit_c4_f4_0.900 fit_c8_f4_0.850}}
+
+test fit-points-failure "a failed point fails the round by name once every run has ended" -setup {
+    steady_netlist [file join $cases osc_fit.spice]
+    fit_runs fit_c4_
+} -body {
+    set netlist [file join $cases osc_fit.spice]
+    set status [catch {osc::fit_points [file join $cases osc_fit] $netlist $netlist {{4 4 0.9} {8 4 0.9} {12 4 0.9}}} message]
+    list $status [string match "osc::fit: coarse 4, fine 4 at vctrl 0.900 V: wave::run: ngspice failed*" $message] $::finished
+} -cleanup {
+    real_runs
+} -result {1 1 {fit_c4_f4_0.900 fit_c8_f4_0.900 fit_c12_f4_0.900}}
+
+file delete -force [file join $cases osc_fit] [file join $cases osc_fit.spice]
+
 # Kvco at the lock voltage
 
 # Band of 4.0 GHz at 0.9 V with 120 MHz/V there and a curvature of 60 MHz/V^2
