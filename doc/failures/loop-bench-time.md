@@ -202,3 +202,31 @@ loop bench at ss started about 5 minutes into the sign-off and finished within i
 fit now also reads the fine bank's ends and Kvco at the lock point, and takes about 7 minutes of wall time
 against 1.6 before. The core-minutes are still above the 40 a corner asked, and the ss bench sits at half of
 its limit, not under it.
+
+## Fit points side by side
+
+osc::fit runs the points of each round side by side, each in its own folder and ngspice slot. The coarse search
+asks for codes 4, 8 and 12 and then for the three codes inside the interval left, which reaches the last band
+above the target that the controller's binary search reaches, provided the band frequency falls with the code.
+A round in which it does not stops the fit. The fine bank's ends form one round and each pair of the Kvco fit
+another, so at ss the fit takes five rounds and twelve runs, where it took ten runs one after the other. Codes
+12 and 1 are the two runs that the binary search did not need.
+
+The loop bench at ss was run with commit 52a213c through `signoff sim`, with four ngspice slots of its own on a
+machine that other work kept at a load of about three (schematic). It gave coarse 3, fine 3, 60.84 MHz/V at
+0.9703 V, calibrated code 34, correction ratios 0.8894 and 0.8725, settle_us 2.248, agreement_pct 8.52 and
+33.66 mW, and every other figure it prints, as in the CI run of a479520. The waveforms of the four fit decks
+compared (coarse 3 at fine 0 and 4, and the last pair) are byte for byte the same.
+
+| Stage ends at (minutes) | CI run of a479520 | 52a213c, own four slots |
+|---|---|---|
+| Oscillator fit | 8.3 | 0.4 |
+| Amplitude SAR | 12.4 | 4.3 |
+| Pre-run | 17.7 | 9.1 |
+| Ten-cycle runs, whole bench | 30.0 | 18.1 |
+| Core-minutes of ngspice | 48.1 | 45.3 |
+
+The fit took 24 s from its operating point to the end of its last pair, about 5 s a round. The SAR and the
+pre-run took about as long as in the CI run (3.9 and 4.8 minutes against 4.1 and 5.3), while each fit point of
+the CI run took 50 s. Most of the fit's 8.3 minutes there was therefore spent waiting for slots, and its saving
+in a loaded sign-off is set by the queue, which hands the loop bench's runs out last.
