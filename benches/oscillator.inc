@@ -90,6 +90,6 @@ xdiv_dummy drv_n q_dummy qb_dummy vdd_first 0 div2_drain
 xdummy_load q_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * peak detector, its output into the controller's synchroniser
-xpeakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd_div 0 peakdet
+xpeakdet tank_p tank_n drv_p drv_n tail vgate amp_hi vdd_osc vdd_div 0 peakdet
 xamp_load amp_hi 0 0 vdd vdd amp_hi_sync sky130_fd_sc_hd__buf_2
 

@@ -47,7 +47,7 @@ xtail tail vgate vtail b5 b4 b3 b2 b1 b0 vdd vss osc_tail
 * The dummy first divider keeps the two drains equally loaded, and its output
 * carries a copy of the second divider's clock load.
 xbuf drv_p drv_n clk_p clk_n vdd_clk vss outbuf
-xpeakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd vss peakdet
+xpeakdet tank_p tank_n drv_p drv_n tail vgate amp_hi vdd_osc vdd vss peakdet
 xdiv2a drv_p div2_q div2_qb vdd_div vss div2_drain
 xdiv2a_dummy drv_n dummy_q dummy_qb vdd_div vss div2_drain
 xdummy_load dummy_q vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5

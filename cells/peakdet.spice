@@ -1,6 +1,6 @@
 * Triode-edge peak detector
 
-.subckt peakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd vss
+.subckt peakdet tank_p tank_n drv_p drv_n tail vgate amp_hi vdd_osc vdd vss
 
 * Gate replicas
 * Each replica takes its own divider from the tank, crossed like the core's gate
@@ -17,9 +17,13 @@ xrrep_n rep_n vgate vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrrep_p
 
 * Edge detectors
 * A detector conducts once its gate, a copy of the pair's gate, rises about a
-* threshold above the drain.
-xdet_p dsum rep_p drv_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24 ps=29 $ same flavour and length as the pair
-xdet_n dsum rep_n drv_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24 ps=29 $ as xdet_p
+* threshold above the drain. Both sit in one p-well over deep n-well with the
+* well on the pair's tail, as the pair's own well is, so that a drain's peak
+* falls across the pair's Vds and not across a junction to the substrate.
+xdet_p dsum rep_p drv_p tail sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24 ps=29 $ same flavour and length as the pair
+xdet_n dsum rep_n drv_n tail sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.6 pd=24 ps=29 $ as xdet_p
+xwell tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=40 $ p-well of both detectors and a tap, 12 by 8 um
+xdnw vss vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=252 perim=64 $ deep n-well on vdd_osc, 18 by 14 um
 
 * Current comparison
 * The low-Vt diode holds dsum near 0.8 V, above the drain's lowest level at
@@ -51,6 +55,7 @@ cwire_rep_p rep_p vss 1f
 cwire_rep_n rep_n vss 1f
 cwire_drv_p drv_p vss 2f
 cwire_drv_n drv_n vss 2f
+cwire_tail tail vss 3f
 cwire_dsum dsum vss 2f
 cwire_hit hit vss 1f
 cwire_amp_hi amp_hi vss 5f

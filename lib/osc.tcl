@@ -203,7 +203,7 @@ proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
     append text "* the dummy balances the drains, and its output carries the next stage's clock load\n"
     append text "xdiv_dummy drv_n q_dummy qb_dummy vdd_div 0 div2_drain\n"
     append text "xdummy_load q_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5\n"
-    append text "xpeakdet tank_p tank_n drv_p drv_n vgate amp_hi vdd_osc vdd 0 peakdet\n"
+    append text "xpeakdet tank_p tank_n drv_p drv_n tail vgate amp_hi vdd_osc vdd 0 peakdet\n"
     append text "xamp_load amp_hi 0 0 vdd vdd amp_hi_sync sky130_fd_sc_hd__buf_2\n\n"
     return $text
 }
