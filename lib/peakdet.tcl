@@ -132,9 +132,9 @@ proc peakdet::edge_amplitude {rows t0} {
 }
 
 # Detector columns that a steady-state oscillator run must save
-# The sink copies the reference branch's current, because xmsink is as wide
-# and as long as xmnref, so the detector trips where its current reaches the
-# reference branch's.
+# The sink takes 1.25 times the reference branch's current, because xmsink
+# is 1.25 times as wide as xmnref, so the detector trips where its current
+# reaches 1.25 times the reference branch's.
 namespace eval peakdet {
     variable probes {
         vth_p @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[vth]
@@ -143,7 +143,7 @@ namespace eval peakdet {
         reference_a @m.xpeakdet.xmnref.msky130_fd_pr__nfet_01v8[id]
     }
     variable nets {amp_hi}
-    variable sink_share 1.0
+    variable sink_share 1.25
 }
 
 # Read the detector at the end of a steady-state run
