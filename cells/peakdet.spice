@@ -6,8 +6,8 @@
 * Each replica takes its own divider from the tank, crossed like the core's gate
 * transformer so that rep_p follows gate_p, because the drains' ratio to the
 * tank moves with the fine code. The replica swings about as much as the gate,
-* because the wide detector already draws the reference current below its
-* threshold, which offsets the body effect of the drain's level.
+* because the wide detector already draws the sink's current below its
+* threshold, which offsets the body effect of the drain's level above the tail.
 xctop_p tank_n rep_p sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56 fF, with the detector's gate about 34 fF, the replica swings as the gate
 xctop_n tank_p rep_n sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ as xctop_p
 xcbot_p rep_p vss sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ 68 fF, sets the replica's ratio with xctop_p and the detector's gate
@@ -34,7 +34,7 @@ xmmirror hit dsum vdd_osc vdd_osc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 
 xcavg dsum vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, averages the detector pulses over a few cycles
 xrref vdd_osc nref vss sky130_fd_pr__res_xhigh_po_0p35 l=50 $ about 300 kOhm, 2 uA reference
 xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a steady mirror
-xmsink hit nref vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.363 as=0.363 pd=2.83 ps=2.83 $ 1.25 times the reference, 2.5 uA, since the well on the tail lowers the detectors' threshold
+xmsink hit nref vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.363 as=0.363 pd=3.08 ps=3.08 $ 1.25 times the reference, 2.5 uA, since the well on the tail lowers the detectors' threshold
 
 * Threshold inverters on vdd_osc
 xmpi hitb hit vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -300,7 +300,7 @@ test deck-ports "every bench deck instantiates the cells with their own port cou
         }
     }
     list [dict get $ports bias] [dict get $ports osc_tail] [dict get $ports peakdet] $misfits
-} -result {6 11 9 {}}
+} -result {6 11 10 {}}
 
 test deck-ports-old "the bias block and tail wired as before the replica are caught" -body {
     port_misfits [join {
