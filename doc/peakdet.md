@@ -14,17 +14,23 @@ touch the tank, and the two dividers load each tank side with about 36 fF.
 Each detector is an NMOS of the pair's flavour and length with its source on a drain and its gate on the copy of
 that side's gate. It conducts near the drain's minimum once the gate-drain voltage nears a threshold. The two
 detectors share a drain (dsum) that a low-Vt PMOS diode on vdd_osc holds above the drain's lowest level, so only
-the gate-drain voltage sets their current. A mirror compares that current with a 1 uA sink, and a level shifter
-turns the result into amp_hi on vdd.
+the gate-drain voltage sets their current. A mirror compares that current with a 2.5 uA sink (1.25 times a 2 uA
+reference), and a level shifter turns the result into amp_hi on vdd.
 
-A detector's threshold carries the body effect of the drain's level, but the detector is wide and draws the
-sink's current well below its threshold. The two about cancel, so the copy swings as much as the gate (0.36 of
-the single-ended tank swing).
+Both detectors sit in one p-well over deep n-well, and the well is tied to the pair's tail, as the pair's own
+well is. A drain's peak then lies across the pair's Vds and not across a junction to the substrate, which would
+see the whole drain voltage (2.03 V at the top code at ff, over the 1.98 V device rule). The well needs no bias of
+its own and follows the tail at every code and corner.
+
+A detector's threshold carries the body effect of the drain's level above the tail, which is the pair's Vds at
+the drain's minimum. The detector is wide and draws the sink's current below its threshold, and the two about
+cancel, so the copy swings as much as the gate (0.36 of the single-ended tank swing).
 
 | Port | Direction | Domain | Meaning |
 |---|---|---|---|
 | tank_p, tank_n | in | tank | Tank nodes, through MIM only |
 | drv_p, drv_n | in | drains | The pair's drains |
+| tail | in | tail | The pair's tail, which holds the detectors' p-well |
 | vgate | in | bias | The pair's gate bias |
 | amp_hi | out | vdd | High once the drains reach the edge of triode |
 | vdd_osc | supply | 1.20 V | Detector, comparison and threshold inverters |
@@ -58,17 +64,18 @@ end farther from the edge. You can run the bench with `make peakdet`, and every 
 
 ## Results
 
-Schematic, from `signoff sim signoff/benco.toml peakdet --corner <corner>` at commit 809b863, with vgate from the
+Schematic, from `signoff sim signoff/benco.toml peakdet --corner <corner>` at commit 2cf44db, with vgate from the
 tail's replica amplifier as in the top level. The run times include waits for an ngspice slot.
 
 | Corner | Edge (V, differential) | Trip between (V) | Error | Edge code | Trip code | Runs | Run time |
 |---|---|---|---|---|---|---|---|
-| tt | 1.617 | 1.578 and 1.649 | -2.4% to +1.9% | 34 | 34 | 6 | 186 s |
-| ss | 1.399 | 1.346 and 1.401 | -3.8% to +0.2% | 39 | 39 | 7 | 661 s |
-| ff | 1.832 | 1.794 and 1.863 | -2.1% to +1.7% | 30 | 30 | 8 | 242 s |
+| tt | 1.618 | 1.580 and 1.651 | -2.4% to +2.0% | 34 | 34 | 6 | 56 s |
+| ss | 1.401 | 1.349 and 1.403 | -3.7% to +0.2% | 39 | 39 | 7 | 250 s |
+| ff | 1.831 | 1.715 and 1.787 | -6.3% to -2.4% | 30 | 29 | 6 | 87 s |
 
-amp_hi rises at the first code past the edge at every corner. The causes of the earlier misses are kept in the
-failure notes on the detector.
+amp_hi rises at the first code past the edge at tt and ss. At ff it rises one code earlier, at code 29, whose
+edge margin is only +0.023 V, because the detector there already draws 1.26 times the sink. The causes of the
+earlier misses are kept in the failure notes on the detector.
 
 Note that the edge lies at 1.4 to 1.8 V differential, below the 2.0 V that the architecture plans at the edge.
 The edge amplitude follows from vdd_osc, vgate, the pair's threshold and the drain and gate ratios (kc_ratio and
@@ -96,19 +103,19 @@ Call `osc::prepare_nodesets` first, or every deck finds its own operating point.
 (osc.calibrated_code, osc.cal_fail) at each corner, and reads the tank amplitude, tail current and every stress
 figure at that code and at the top code.
 
-Schematic, from `signoff sim signoff/benco.toml osc --corner <corner>` at commit 8569862, on coarse band 8 and
+Schematic, from `signoff sim signoff/benco.toml osc --corner <corner>` at commit 2cf44db, on coarse band 8 and
 fine code 4 with vctrl at 0.9 V. The calibrated code's figures come from its SAR trial, at an 8 ps step, and
 the top code's from a run at a 5 ps step. The run times include waits for an ngspice slot.
 
 | Corner | Code | cal_fail | Amplitude (V) | Tail (mA) | Edge margin (V) | Top code amplitude (V) | Top code tail (mA) | Runs | Bench time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 33 | 0 | 1.579 | 8.87 | +0.023 | 2.462 | 15.42 | 9 | 394 s |
-| ss | 38 | 0 | 1.345 | 8.79 | +0.034 | 2.090 | 14.40 | 9 | 893 s |
-| ff | 29 | 0 | 1.797 | 9.05 | +0.021 | 2.740 | 15.94 | 7 | 1439 s |
+| tt | 33 | 0 | 1.581 | 8.89 | +0.022 | 2.460 | 15.43 | 9 | 246 s |
+| ss | 38 | 0 | 1.348 | 8.81 | +0.033 | 2.090 | 14.43 | 9 | 474 s |
+| ff | 28 | 0 | 1.715 | 8.66 | +0.066 | 2.738 | 15.96 | 7 | 209 s |
 
-A repeat at tt at commit 34e5569 gave the same figures in 451 s. Each search ran the trials of amp_cal in three batches of up to three codes (five trials at ff, where code 24
-was kept without a run). amp_hi was high at the top code at every corner, and the calibrated code is the last code
-before the edge at every corner.
+Each search ran the trials of amp_cal in batches of up to three codes (five trials at ff). amp_hi was high at the
+top code at every corner. The calibrated code is the last code before the edge at tt and ss, and two codes before
+it at ff, where the trip lies one code early.
 
 ## Device stress on the drains
 
@@ -121,15 +128,14 @@ Largest terminal voltage of the worst device in each block (V), from the same ru
 
 | Corner | Code | Core | First divider | Its dummy | outbuf | peakdet |
 |---|---|---|---|---|---|---|
-| tt | 33 | 1.818 | 2.147 | 2.146 | 1.541 | 1.800 |
-| tt | 63 | 1.937 | 2.151 | 2.152 | 1.583 | 1.942 |
-| ss | 38 | 1.734 | 2.001 | 2.001 | 1.485 | 1.710 |
-| ss | 63 | 1.901 | 2.000 | 2.000 | 1.440 | 1.818 |
-| ff | 29 | 1.903 | 2.260 | 2.259 | 1.607 | 1.890 |
-| ff | 63 | 1.912 | 2.260 | 2.262 | 1.633 | 2.033 |
+| tt | 33 | 1.818 | 1.830 | 1.826 | 1.608 | 1.800 |
+| tt | 63 | 1.936 | 1.828 | 1.827 | 1.672 | 1.804 |
+| ss | 38 | 1.734 | 1.775 | 1.774 | 1.628 | 1.710 |
+| ss | 63 | 1.900 | 1.774 | 1.773 | 1.561 | 1.713 |
+| ff | 28 | 1.902 | 1.823 | 1.821 | 1.636 | 1.890 |
+| ff | 63 | 1.912 | 1.826 | 1.825 | 1.684 | 1.895 |
 
-The core and outbuf stay within 1.98 V at both codes at every corner, and peakdet at the calibrated code. At the
-top code at ff the drains peak at 2.03 V, which lies across each detector's source and substrate. The first
-divider and its dummy exceed the rule at every code and corner, because a latch node inside the divider swings past
-the rails on its own clock. The failure notes on the first divider's latch node and on the detector's body give the
-causes.
+Every block stays within 1.98 V at both codes at every corner. Each detector reads the pair's own Vds, because its
+well sits on the tail (1.860 V at the top code at ff, where the drain peaks at 2.03 V against the substrate), and
+peakdet's worst device is then a level-shifter device at vdd. The failure notes on the first divider's latch node
+and on the detector's body give the history of both blocks.
