@@ -17,8 +17,17 @@ set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 
-# Take this bench's place in the slot queue from its time limit
-wave::set_deadline [file join $root signoff benco.toml] loop
+# Take this bench's place in the slot queue from its time limit and planned minutes
+# The plans follow the stage times in the clean-clone CI run of 1b63ce0, with
+# every slot busy: fit 1, SAR 4, pre-run 4 to 5, the ten-cycle runs side by
+# side 10 at tt and ff and 13 at ss, and the settling run beside them 6.
+set plan_fit 1.0
+set plan_sar 4.0
+set plan_prerun [expr {$corner eq "ff" ? 4.0 : 5.0}]
+set plan_ten_cycle [expr {$corner eq "ss" ? 13.0 : 10.0}]
+set plan_settle 6.0
+wave::set_deadline [file join $root signoff benco.toml] loop \
+    [expr {$plan_fit + $plan_sar + $plan_prerun + $plan_ten_cycle}]
 
 # Model procs for the phase step
 set model_bench_no_main 1
@@ -527,7 +536,10 @@ wave::figure vctrl_lock_v [dict get $fit v_lock]
 set failures {}
 
 # Start the settling run beside the model and transistor runs
+# It is off the path to the ten-cycle runs, so it queues by its own length.
+wave::plan $plan_settle
 set settle_job [wave::start [settling_deck $fit]]
+wave::plan [expr {$plan_sar + $plan_prerun + $plan_ten_cycle}]
 say "settling run started"
 
 # Model of this corner, and its response to the settling run's step
@@ -561,8 +573,10 @@ if {[catch {
     if {![dict exists $fit calibration]} {
         error "no calibrated tail code to run at"
     }
+    wave::plan [expr {$plan_prerun + $plan_ten_cycle}]
     set data [prerun $fit]
     steady_report $data
+    wave::plan $plan_ten_cycle
     set results [ten_cycle_runs $fit $model_fit [start_state $data]]
     set count_errors 0
     foreach name {lock before after} {

@@ -470,8 +470,12 @@ if {[info exists model_bench_no_main]} {
     return
 }
 
-# Take this bench's place in the slot queue from its time limit
-wave::set_deadline [file join $root signoff benco.toml] model
+# Take this bench's place in the slot queue from its time limit and planned minutes
+# The plans follow the stage times in the clean-clone CI runs of a479520 and
+# 1b63ce0: the fit and loop figures 5 to 6.5 minutes, and the jitter and
+# ripple budgets 6.5 more at tt.
+set plan_budgets [expr {$corner eq "tt" ? 6.5 : 0.0}]
+wave::set_deadline [file join $root signoff benco.toml] model [expr {($corner eq "tt" ? 5.0 : 6.5) + $plan_budgets}]
 
 if {[catch {
     set fit [fit_model]
@@ -538,6 +542,7 @@ if {[catch {
     # codes and Kvco of this fit at the tail code that the lock ends at. They
     # come last, so that the log keeps the loop's figures when a budget run fails.
     if {$corner eq "tt"} {
+        wave::plan $plan_budgets
         set budget_fit [dict merge $fit [dict create tail [dict get $lock bias]]]
         set noise_dir [file join $dir noise]
         ripple::start $noise_dir $header $netlist $budget_fit

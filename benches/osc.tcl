@@ -5,8 +5,18 @@ set library [file join [file dirname [file normalize [info script]]] .. lib]
 source [file join $library osc.tcl]
 source [file join $library ldo.tcl]
 
-# Take this bench's place in the slot queue from its time limit
-wave::set_deadline [file join $library .. signoff benco.toml] osc
+# Take this bench's place in the slot queue from its time limit and planned minutes
+# The plans follow the stage times in the clean-clone CI run of 1b63ce0, with
+# every slot busy: bands 2, steady state 2, the SAR's six trials one after
+# another about 4 at tt and ff and 7 at ss, and the loop gain and regulator
+# runs 1.
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
+set plan_bands 2.0
+set plan_steady 2.0
+set plan_sar [expr {$corner eq "ss" ? 7.0 : 4.0}]
+set plan_rest 1.0
+wave::set_deadline [file join $library .. signoff benco.toml] osc \
+    [expr {$plan_bands + $plan_steady + $plan_sar + $plan_rest}]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} {
@@ -17,7 +27,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set header [file normalize $::env(SIGNOFF_HEADER)]
 set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
 file mkdir $dir
 
 proc fail {message} {
@@ -77,6 +86,7 @@ foreach label $labels result $results {
 
 # Run the default and top codes to steady state, with the detector read
 say "default and top tail codes to steady state"
+wave::plan [expr {$plan_steady + $plan_sar + $plan_rest}]
 set osc::width 4
 if {[catch {osc::trial_runs [file join $dir steady] $header $netlist $default_point \
         [list $osc::default_tail $top_code] $vdd} steady]} {
@@ -85,10 +95,14 @@ if {[catch {osc::trial_runs [file join $dir steady] $header $netlist $default_po
 lassign $steady default top
 
 # Find the code that the SAR reaches with the transistor detector
+# Its trials step at 8 ps, which puts the sampled peaks within 0.5% of the
+# swing. They go one at a time, as the controller's do, because this bench
+# has time to spare and the loop bench, whose runs set the sign-off's length,
+# needs the slots while the SAR runs.
 say "amplitude SAR on transistors"
-# Its trials step at 8 ps, which puts the sampled peaks within 0.5% of the swing.
+wave::plan [expr {$plan_sar + $plan_rest}]
 if {[catch {osc::calibrated_code [file join $dir calibration] $header $netlist \
-        [dict merge [dict remove $default_point tail] [dict create step 8e-12]]} calibration]} {
+        [dict merge [dict remove $default_point tail] [dict create step 8e-12]] 1} calibration]} {
     fail $calibration
 }
 set calibrated_code [dict get $calibration code]
@@ -176,6 +190,7 @@ foreach {label result} $stress_runs {
 
 # Check the small-signal loop for modes other than the tank's
 say "loop gain at the default codes"
+wave::plan $plan_rest
 if {[catch {osc::startup [file join $dir loop_default] $header $netlist $default_point} loop]} {
     fail $loop
 }

@@ -5,8 +5,9 @@ set root [pwd]
 source [file join $root lib pump.tcl]
 source [file join $root lib osc.tcl]
 
-# Take this bench's place in the slot queue from its time limit
-wave::set_deadline [file join $root signoff benco.toml] pump
+# Take this bench's place in the slot queue from its time limit and planned minutes
+# A pump run took about 1.5 minutes in the clean-clone CI runs of a479520 and 1b63ce0.
+wave::set_deadline [file join $root signoff benco.toml] pump 1.5
 
 proc say {text} {
     puts "pump: $text"

@@ -152,16 +152,17 @@ proc wave::at {t v time} {
 # ngspice slots
 # Every ngspice process of every bench holds one of nproc lock files for as
 # long as it runs, so a sign-off run never has more ngspice processes than
-# cores. A waiting run leaves a ticket named by its bench's deadline, its
-# arrival time, its slot count and its process. The run with the earliest
-# live ticket looks for a free slot every 0.2 s, and the others look only at
-# slots past the head's count, which the head can never take. Runs with
-# equal deadlines start in the order they came, and a run with no deadline
-# queues behind every run that has one. A ticket whose process has died is
-# removed by the next waiter, so a bench that was stopped holds up nobody. A
-# run waits until a slot frees and never gives up; it holds no slot while it
-# waits, so benches cannot deadlock. BENCO_NGSPICE_SLOTS and
-# BENCO_NGSPICE_SLOT_DIR narrow a hand run to an allotment of its own.
+# cores. A waiting run leaves a ticket named by its bench's deadline (the
+# latest start that wave::plan sets), its arrival time, its slot count and its
+# process. The run with the earliest live ticket looks for a free slot every
+# 0.2 s, and the others look only at slots past the head's count, which the
+# head can never take. Runs with equal deadlines start in the order they came,
+# and a run with no deadline queues behind every run that has one. A ticket
+# whose process has died is removed by the next waiter, so a bench that was
+# stopped holds up nobody. A run waits until a slot frees and never gives up;
+# it holds no slot while it waits, so benches cannot deadlock.
+# BENCO_NGSPICE_SLOTS and BENCO_NGSPICE_SLOT_DIR narrow a hand run to an
+# allotment of its own.
 namespace eval wave {
     variable slot_dir /tmp/benco-ngspice-slots
     variable no_deadline 9999999999
@@ -277,13 +278,37 @@ proc wave::bench_minutes {config bench} {
     return $value
 }
 
-# Give this bench's runs the deadline that the sign-off's time limit sets
-# The shorter a bench's remaining time, the sooner its runs take a free slot,
-# so a long bench cannot starve a short one past its limit.
-proc wave::set_deadline {config bench} {
+# Give this bench's runs their place in the slot queue
+# A bench is due at half of its time limit in the sign-off configuration.
+# Its runs queue by the latest time at which the bench can start the work it
+# still plans and be done when due, so a long bench with little time to spare
+# goes ahead of a short one that has plenty, whatever their limits. planned is
+# the bench's own estimate of its minutes, and wave::plan lowers it as the
+# bench goes on.
+proc wave::set_deadline {config bench {planned 0}} {
     set minutes [bench_minutes $config $bench]
-    set ::env(BENCO_NGSPICE_DEADLINE) [expr {[clock seconds] + int(ceil($minutes * 60))}]
-    return $::env(BENCO_NGSPICE_DEADLINE)
+    set ::env(BENCO_NGSPICE_DUE) [expr {[clock seconds] + int(ceil($minutes * 30))}]
+    return [plan $planned]
+}
+
+# Set the latest start of this bench's next runs from its remaining minutes
+proc wave::plan {minutes} {
+    if {![info exists ::env(BENCO_NGSPICE_DUE)]} {
+        error "wave::plan: the bench has no due time, so wave::set_deadline must come first"
+    }
+    set due $::env(BENCO_NGSPICE_DUE)
+    if {![string is wideinteger -strict $due] || $due < 0} {
+        error "wave::plan: due time '$due' is not a time in whole seconds"
+    }
+    if {![string is double -strict $minutes] || $minutes != $minutes || $minutes < 0} {
+        error "wave::plan: '$minutes' is not a number of minutes"
+    }
+    set latest [expr {$due - int(round($minutes * 60))}]
+    if {$latest < 0} {
+        error "wave::plan: $minutes minutes reach back past the epoch"
+    }
+    set ::env(BENCO_NGSPICE_DEADLINE) $latest
+    return $latest
 }
 
 # Command that runs ngspice on a deck inside a slot

@@ -391,13 +391,70 @@ test bench-minutes-no-file "a missing configuration fails" -body {
     wave::bench_minutes [file join $scratch none.toml] short
 } -returnCodes error -match glob -result "*no such file*"
 
-test set-deadline "a bench's deadline is its limit from now" -body {
+test set-deadline "a bench with no plan is due at half its limit from now" -body {
     set now [clock seconds]
     set deadline [wave::set_deadline $limits long]
-    expr {$deadline - $now >= 3600 && $deadline - $now <= 3601 && [wave::deadline] == $deadline}
+    expr {$deadline - $now >= 1800 && $deadline - $now <= 1801 && [wave::deadline] == $deadline}
 } -cleanup {
     array unset env BENCO_NGSPICE_DEADLINE
+    array unset env BENCO_NGSPICE_DUE
 } -result 1
+
+test set-deadline-planned "a bench's runs queue by its due time less its planned minutes" -body {
+    set now [clock seconds]
+    set deadline [wave::set_deadline $limits long 20]
+    expr {$deadline - $now >= 600 && $deadline - $now <= 601}
+} -cleanup {
+    array unset env BENCO_NGSPICE_DEADLINE
+    array unset env BENCO_NGSPICE_DUE
+} -result 1
+
+test plan-order "more remaining work gives an earlier place, less a later one" -body {
+    set env(BENCO_NGSPICE_DUE) 2000003000
+    set long [wave::plan 30]
+    set short [wave::plan 5]
+    set again [wave::plan 30]
+    list [expr {2000003000 - $long}] [expr {2000003000 - $short}] [expr {$again == $long}] [wave::deadline]
+} -cleanup {
+    array unset env BENCO_NGSPICE_DEADLINE
+    array unset env BENCO_NGSPICE_DUE
+} -result {1800 300 1 2000001200}
+
+test plan-long-bench-first "a long bench with little spare time goes ahead of a short one with more" -body {
+    set now [clock seconds]
+    set short [wave::set_deadline $limits short 0.5]
+    set long [wave::set_deadline $limits long 29]
+    expr {$long < $short}
+} -cleanup {
+    array unset env BENCO_NGSPICE_DEADLINE
+    array unset env BENCO_NGSPICE_DUE
+} -result 1
+
+test plan-no-due "a plan before the bench's due time is set fails" -body {
+    array unset env BENCO_NGSPICE_DUE
+    wave::plan 3
+} -returnCodes error -match glob -result "*no due time*"
+
+test plan-garbled "a plan that is not a number of minutes fails" -body {
+    set env(BENCO_NGSPICE_DUE) 2000003000
+    wave::plan soon
+} -cleanup {
+    array unset env BENCO_NGSPICE_DUE
+} -returnCodes error -match glob -result "*not a number of minutes*"
+
+test plan-negative "a negative plan fails" -body {
+    set env(BENCO_NGSPICE_DUE) 2000003000
+    wave::plan -2
+} -cleanup {
+    array unset env BENCO_NGSPICE_DUE
+} -returnCodes error -match glob -result "*not a number of minutes*"
+
+test plan-due-garbled "a due time that is not whole seconds fails" -body {
+    set env(BENCO_NGSPICE_DUE) tomorrow
+    wave::plan 2
+} -cleanup {
+    array unset env BENCO_NGSPICE_DUE
+} -returnCodes error -match glob -result "*not a time in whole seconds*"
 
 test slots-threads "the slot count is the machine's cores whatever OMP_NUM_THREADS says" -setup {
     array unset env BENCO_NGSPICE_*

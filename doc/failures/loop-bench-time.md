@@ -230,3 +230,29 @@ The fit took 24 s from its operating point to the end of its last pair, about 5 
 pre-run took about as long as in the CI run (3.9 and 4.8 minutes against 4.1 and 5.3), while each fit point of
 the CI run took 50 s. Most of the fit's 8.3 minutes there was therefore spent waiting for slots, and its saving
 in a loaded sign-off is set by the queue, which hands the loop bench's runs out last.
+
+## Time in the CI run of 1b63ce0
+
+The clean-clone .ci/run of 1b63ce0, with the fit's rounds side by side and the bias fault aimed at the pump
+bench, passed in 38.7 minutes and about 228 core-minutes with the faults (exit 0, SIGNOFF OPEN). The faults took
+2.8 minutes, against 9.2 before. The loop bench took 23.0, 30.6 and 22.3 minutes at tt, ss and ff (41.4, 46.3 and
+41.0 core-minutes), so at ss it still passed half of its limit.
+
+The sign-off starts the bench commands in the order of the specification's rows (osc, pump and its samples,
+model, loop), whatever the order of the benches in signoff/benco.toml, and the loop bench at ss started 4.5
+minutes in. Under the deadline order it then came last in the queue. Its fit took until 8.0 minutes of its own
+time while the osc bench's SARs, three trials a corner side by side, and the model benches held the slots, its
+SAR until 12.1, the pre-run until 17.0, and the ten-cycle runs 13.6 minutes more beside the other corners' and
+the model bench's budget runs. The other benches finished far inside half of their limits: the osc bench at ss
+in 11.7 of 35 minutes, the model bench at tt in 11.3 of 45 and the pump runs in under 2.5 of 25.
+
+## Queue by latest start
+
+A bench is now due at half of its time limit, and each of its runs queues by the latest time at which the bench
+can start the work it still plans and be done when due. The loop, osc, model and pump benches give their
+planned minutes per stage from the stage times above (wave::plan), so the loop bench, with the least time to
+spare, goes ahead of the model benches and the pump samples, which have the most. The loop bench's settling run
+is off the path to its ten-cycle runs and queues by its own length. The osc bench's SAR now runs its six trials
+one after another, as the controller does, which leaves the slots that its three-wide rounds held to the loop
+bench's fit and SAR. Every trial is the same deck at the same code as before, so the calibrated code is the same
+where the detector's flag rises with the code.
