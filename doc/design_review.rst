@@ -211,9 +211,11 @@ Where a covering run leaves the case open, the pending list carries it.
      - high
      - As L9, and stress figures for every device on the drains.
      - osc bench prints stress_cal_*_v and stress_top_*_v for the core,
-       first divider, dummy, outbuf and peakdet. The first divider's latch
-       node, and peakdet at the top code at ff, stay over the rule
-       (pending list).
+       first divider, dummy, outbuf and peakdet. With the first divider on
+       ldo C and the detectors' well on the pair's tail, every device
+       stays within the rule at both codes at tt, ss and ff: worst 1.936,
+       1.900 and 1.912 V at the top code, in the core's varactor (CI run
+       of 7e01d38).
    * - C1
      - The first divider sits on the vdd pin, so its delay moves by
        -228.5 ps/V (13.5 ps of the 15.3 ps ripple figure), and its latch
@@ -274,8 +276,8 @@ Where a covering run leaves the case open, the pending list carries it.
      - Kvco read 50 mV either side of the lock voltage on the fine code
        that the search leaves, and the filter's R raised from 13.0 to
        18.46 kOhm to centre the crossover.
-     - model bench bw_mhz 1.567, 1.096 and 1.723 MHz and pm_deg 67.7 to 68.7
-       at tt, ss and ff (CI run of a479520), the osc.test lock and
+     - model bench bw_mhz 1.594, 1.093 and 1.733 MHz and pm_deg 67.6 to 68.7
+       at tt, ss and ff (CI run of 7e01d38), the osc.test lock and
        fine-code tests, and the pump bench's spur and static error. The
        spread of the loop gain at ss stays open (pending list).
    * - C9
@@ -297,8 +299,8 @@ Where a covering run leaves the case open, the pending list carries it.
      - medium
      - Both read at the calibrated code, and the 1.98 V rule still at the
        top code.
-     - osc bench tank_vdiff_v and vgd_max_v at the calibrated code (1.645
-       and 1.065 V at code 34 at tt in the CI run of a479520).
+     - osc bench tank_vdiff_v and vgd_max_v at the calibrated code (1.581
+       and 1.036 V at code 33 at tt in the CI run of 7e01d38).
    * - C12
      - amp_hi trips at every code from 40 up at fast-hot.
      - high
@@ -308,10 +310,15 @@ Where a covering run leaves the case open, the pending list carries it.
      - The sign-off took 88 minutes and failed on the loop bench's time-out
        at ss.
      - high
-     - KLU in the pre-run and ten-cycle decks, the SAR's trials side by
-       side, and ngspice slots handed out by each bench's deadline.
-     - The README's bench-time table from a clean-clone .ci/run. The loop
-       bench's core-minutes stay above the budget (pending list).
+     - The loop bench's SAR trials and oscillator fit run side by side,
+       ngspice slots go to the run whose bench has the least time to spare
+       against half of its limit, the osc bench's SAR runs one trial at a
+       time, and the bias fault is judged by the pump bench. KLU was tried
+       and taken out again.
+     - The README's bench-time table from the clean-clone .ci/run of
+       7e01d38: 38.5 minutes and about 242 core-minutes, every bench under
+       half of its time-out. The loop bench's core-minutes stay above the
+       budget (pending list).
    * - C14
      - The buffer's delay pairs each output edge with the latest drive edge
        before it, so it reads a period short or switches between two edges.

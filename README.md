@@ -27,70 +27,80 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
 ## Results
 
 Figures come from the schematic netlists in cells/ or from the loop model fitted to them, at the corner named, in
-the sign-off run of commit a479520 on a clean clone (the CI run named under Bench time) unless the row names
+the sign-off run of commit 7e01d38 on a clean clone (the CI run named under Bench time) unless the row names
 another run. None comes from an extracted layout, because no block is drawn yet. Jitter is an estimate from
 simulated noise densities and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 3.92 | 3.61 | 3.432 | 3.81 | osc bench |
+| cover_low (GHz) | at most 3.92 | 3.61 | 3.433 | 3.811 | osc bench |
 | cover_high (GHz) | at least 4.08 | 4.368 | 4.181 | 4.575 | osc bench |
-| band_overlap (%) | at least 20 | 43.14 | 27.9 | 49.93 | osc bench |
-| tank_swing (V, stretch) | at least 2.4 | 1.645, missed | 1.342, missed | 1.789, missed | osc bench, calibrated tail code |
-| core_vgd (V, stretch) | at most 1.8 | 1.065 | 0.8927 | 1.179 | osc bench, calibrated tail code |
-| ref_spur (dBc) | at most -42 | -79.91 | -83.21 | -78.86 | pump bench |
-| phase_error (ps) | within 80 | -18.21 | 6.824 | -25.96 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | -58.39 to -8.162 |  |  | pump bench, seeded mismatch at tt |
-| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.7742 |  |  | model bench at tt, noise budget |
-| ripple_jitter (ps p-p) | at most 8 | 0.4834 |  |  | model bench at tt, ripple budget |
-| phase_margin (deg) | at least 50 | 67.73 | 68.7 | 67.95 | model bench |
-| bandwidth (MHz) | 0.9 to 2.1 | 1.567 | 1.096 | 1.723 | model bench |
+| band_overlap (%) | at least 20 | 42.97 | 27.55 | 49.95 | osc bench |
+| tank_swing (V, stretch) | at least 2.4 | 1.581, missed | 1.348, missed | 1.715, missed | osc bench, calibrated tail code |
+| core_vgd (V, stretch) | at most 1.8 | 1.036 | 0.895 | 1.147 | osc bench, calibrated tail code |
+| ref_spur (dBc) | at most -42 | -79.86 | -83.21 | -78.91 | pump bench |
+| phase_error (ps) | within 80 | -18.14 | 6.706 | -26.03 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -58.7 to -7.959 |  |  | pump bench, seeded mismatch at tt |
+| pump_current_up, pump_current_dn (uA) | 150 to 250 | 197, 197 | 169.5, 171 | 226.5, 224.8 | pump bench, the project's own rows |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.777 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 0.5604 |  |  | model bench at tt, ripple budget |
+| phase_margin (deg) | at least 50 | 67.62 | 68.7 | 67.93 | model bench |
+| bandwidth (MHz) | 0.9 to 2.1 | 1.594 | 1.093 | 1.733 | model bench |
 | lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
-| lock_settle (us) | at most 10 | 1.72 | 2.248 | 1.488 | loop bench, settling run |
+| lock_settle (us) | at most 10 | 1.728 | 2.248 | 1.48 | loop bench, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs |
-| lock_correction | 0.5 to 2.0 | 0.9383 and 0.9104 | 0.8894 and 0.8725 | 0.9503 and 0.9053 | loop bench, ten-cycle runs before and after lock |
-| model_agreement (%) | at most 20 | 3.735 | 8.52 | 5.436 | loop bench against the model |
-| power (mW) | at most 45 | 38.58 |  |  | loop bench, ten-cycle run |
+| lock_correction | 0.5 to 2.0 | 0.9395 and 0.9081 | 0.8897 and 0.8713 | 0.9501 and 0.905 | loop bench, ten-cycle runs before and after lock |
+| model_agreement (%) | at most 20 | 3.728 | 8.372 | 5.427 | loop bench against the model |
+| power (mW) | at most 45 | 38.7 |  |  | loop bench, ten-cycle run |
 | logic_bench, logic_reset, logic_cases | 0, 0, at least 16 | 0, 0, 16 |  |  | logic bench |
 | flow rows and logic_power |  | not built yet |  |  | controller flow |
 
-The calibrated tail code that the amplitude SAR reaches with the transistor peak detector is 34, 38 and 29 at tt,
-ss and ff in the osc bench, and tank_swing and core_vgd are read there. The loop bench runs the same SAR at its own
-lock point and reaches 34, 34 and 30, and its ten-cycle runs start at those codes. The loop locks on the fine code
-that the band search leaves (5, 3 and 4 at tt, ss and ff), and Kvco is read 50 mV either side of the lock
-voltage there: 90.5, 62.39 and 100 MHz/V at 0.893, 0.972 and 0.903 V in the model bench. The filter's R of
-18.46 kOhm at tt puts the crossover at 1.567 MHz. At tt the loop drew 0.6587 mA from vdd, 9.485 mA through ldo A and 11.29 mA through ldo B and ldo C together. The jitter estimate at tt is 648.5 fs from the
-oscillator, 413.7 fs from the detector and pump, 63.0 fs from the filter, 50.3 fs from the regulator, 27.1 fs from
-the detector's gates, 15.9 fs from the first divider's input amplifier, 9.2 fs from the gate bias and 8.5 fs from
-the reference buffer. The first divider now runs from ldo C, and its delay term in the ripple figure is 0.164 ps.
+The pump current rows are the project's own, in signoff/benco.toml: the architecture sets Icp at 200 uA, and a
+current outside 150 to 250 uA would move the loop gain past its window. The calibrated tail code that the
+amplitude SAR reaches with the transistor peak detector is 33, 38 and 28 at tt, ss and ff in the osc bench, and
+tank_swing and core_vgd are read there. The loop bench runs the same SAR at its own lock point and reaches 34, 34
+and 30, and its ten-cycle runs start at those codes. The loop locks on the fine code that the band search leaves
+(5, 3 and 4 at tt, ss and ff), and Kvco is read 50 mV either side of the lock voltage there: 92.15, 62.24 and
+100.7 MHz/V at 0.886, 0.967 and 0.896 V in the model bench. The filter's R of 18.46 kOhm at tt puts the
+crossover at 1.594 MHz. At tt the loop drew 0.6585 mA from vdd, 9.547 mA through ldo A and 11.29 mA through ldo B
+and ldo C together. The jitter estimate at tt is 650.8 fs from the oscillator, 415.2 fs from the detector and
+pump, 63.6 fs from the filter, 48.4 fs from the regulator, 27.2 fs from the detector's gates, 19.7 fs from the
+gate bias, 16.0 fs from the first divider's input amplifier and 8.5 fs from the reference buffer. The first
+divider runs from ldo C, and its delay term in the ripple figure is 0.165 ps. Every device on the drains stays
+within the 1.98 V rule at the calibrated and the top code at every corner, the worst being the core's varactor
+at 1.936 V at the top code at tt.
 
 Every row that is not met, and every part of the specification that is not built yet, stands in signoff/pending
 with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time and ngspice core-minutes of each bench, from the .ci/run of commit a479520 on a clean clone on this
-8-core machine (2026-12-21, 22:26 to 23:11 UTC), where the sign-off starts at most eight bench commands at once
-and their ngspice runs share eight slots. A run waiting for a slot is served in the order of its bench's
-deadline, the bench's start plus its time limit, so short benches that started early go first. The wall times
-include the waits. The sign-off of the specification took 34.9 minutes, and the whole .ci/run 45 minutes
-and about 264 core-minutes with the faults (exit 0, SIGNOFF OPEN on both configurations, every failure in the
-pending list, and the three planted faults caught), against the 40 minutes and 250 core-minutes that the design
-review asks for, so the bench cost stands in the pending list.
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 7e01d38 on a clean clone on this
+8-core machine (2026-12-22, 02:19 to 02:58 UTC). The sign-off starts at most eight bench commands at once, in
+the order of the specification's rows (osc, pump and its samples, model, loop), and their ngspice runs share
+eight slots. Each bench is due at half of its time limit, and a run waiting for a slot is served in the order of
+the latest time at which its bench can start the work it still plans and be done when due, so the loop bench,
+with the least time to spare, goes ahead of the model benches and the pump samples. The wall times include the
+waits. The whole .ci/run took 38.5 minutes and about 242 core-minutes with the faults (exit 0, SIGNOFF OPEN on
+both configurations, every failure in the pending list, and the three planted faults caught in 2.8 minutes),
+and every bench finished in under half of its time limit.
 
-| Bench | tt | ss | ff |
+| Bench (limit) | tt | ss | ff |
 |---|---|---|---|
-| osc, minutes (core-minutes) | 7.3 (8.3) | 9.7 (14.5) | 6.2 (7.0) |
-| pump | 1.4 (1.2) | 1.7 (1.4) | 1.6 (1.4) |
-| model | 12.1 (31.3) | 6.8 (8.3) | 5.0 (5.9) |
-| loop | 22.8 (44.5) | 30.0 (48.1) | 24.2 (43.4) |
-| logic | 0.1 | | |
+| osc (35 minutes), minutes (core-minutes) | 6.0 (6.6) | 11.8 (11.5) | 5.3 (6.0) |
+| pump (25) | 2.6 (1.4) | 2.6 (1.5) | 2.7 (1.6) |
+| model (45) | 10.5 (31.0) | 11.1 (8.2) | 13.5 (5.8) |
+| loop (60) | 19.7 (46.0) | 25.3 (52.5) | 29.1 (44.8) |
+| logic (5) | 0.1 | | |
 
-The ten mismatch samples of the pump bench took 1.4 to 2.4 minutes each (1.2 to 2.3 core-minutes). The model
+The ten mismatch samples of the pump bench took 1.1 to 2.7 minutes each (1.3 to 2.6 core-minutes). The model
 bench at tt carries the jitter and ripple budgets. The loop bench spends most of its core-minutes in its three
-ten-cycle runs at reltol 1e-4, and its wall time in the oscillator fit, the
-amplitude SAR and the pre-run, which run one after the other before them. The faults took 9.2 minutes after the benches, most of it in the model bench at tt with the bias fault (9.1 minutes, 29.0 core-minutes), which read Icp 21.1 uA and 3.5 ps of jitter there. The peak detector bench feeds
-no locked row, so the sign-off does not run it; `make peakdet` runs it at tt, and its page gives every corner.
+ten-cycle runs at reltol 1e-4. At 8 cores the nine ten-cycle runs of the three corners cannot all run at once,
+and those at ff, last in the queue, ran from 12.2 to 29.1 minutes of the bench's time. The loop bench's core-minutes stay above the
+40 a corner that the design review asks for (pending list). The faults are judged by the pump and logic benches:
+the bias fault read an UP current of 21.1, 18.4 and 24.0 uA at tt, ss and ff against the pump current rows' floor of 150 uA. The
+peak detector bench feeds no row, so the sign-off does not run it; `make peakdet` runs it at tt, and its page
+gives every corner.
 
 ## Getting started
 
