@@ -259,7 +259,7 @@ where the detector's flag rises with the code.
 
 The clean-clone .ci/run of 7e01d38 took 38.5 minutes and about 242 core-minutes with the faults. The loop bench
 took 19.7, 25.3 and 29.1 minutes at tt, ss and ff (46.0, 52.5 and 44.8 core-minutes), each under half of its
-limit, and at ss its fit ended at 1.5 minutes and its ten-cycle runs started at 12.3, against 8.0 and 17.0 in
+limit, and at ss its fit ended at 0.7 minutes and its ten-cycle runs started at 12.3, against 8.0 and 17.0 in
 the run of 1b63ce0. The other benches gave up some of their spare time: the model bench at ff took 13.5 minutes
 against 7.5, and the pump runs 2.6 against 1.6, both still far under half of their limits. The ten-cycle runs at
 ff, last in the queue among the three corners, ran from 12.2 to 29.1 minutes of their bench's time, because the
