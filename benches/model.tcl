@@ -474,8 +474,9 @@ if {[info exists model_bench_no_main]} {
 # The plans follow the stage times in the clean-clone CI runs of a479520 and
 # 1b63ce0: the fit and loop figures 5 to 6.5 minutes, and the jitter and
 # ripple budgets 6.5 more at tt.
+set plan_figures [expr {$corner eq "tt" ? 5.0 : 6.5}]
 set plan_budgets [expr {$corner eq "tt" ? 6.5 : 0.0}]
-wave::set_deadline [file join $root signoff benco.toml] model [expr {($corner eq "tt" ? 5.0 : 6.5) + $plan_budgets}]
+wave::set_deadline [file join $root signoff benco.toml] model [expr {$plan_figures + $plan_budgets}]
 
 if {[catch {
     set fit [fit_model]
