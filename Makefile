@@ -60,7 +60,7 @@ logic:
 
 # Run the whole sign-off
 signoff: all
-	signoff run signoff/benco.toml
+	signoff run signoff/benco.toml -j 24
 
 clean:
 	rm -rf build

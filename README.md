@@ -111,7 +111,8 @@ make test      # sets up (Verilog-A models, the controller for co-simulation, th
 make signoff   # the main job: every bench at every corner, judged against the specification's limits
 ```
 
-`make signoff` runs `signoff run signoff/benco.toml`. The last line of its output is the verdict, and only
+`make signoff` runs `signoff run signoff/benco.toml -j 24`, which starts every bench command at once and leaves the
+sharing of the cores to the benches' ngspice queue. The last line of its output is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 `signoff run signoff/osc_core.toml` judges the drawn oscillator core, which is not drawn yet, so its row stands
 open. To run one bench at one corner, use `signoff sim signoff/benco.toml <bench> --corner tt`, or the make
