@@ -41,10 +41,13 @@ module amp_cal #(
         end else begin
             if (clear) cal_fail <= 1'b0;
 
+            // Return the default code when the search is left before it ends,
+            // so that no trial code stays on the tail
             if (!run) begin
                 active  <= 1'b0;
                 waiting <= 1'b0;
                 done    <= 1'b0;
+                if (active && !done) bias <= 6'(DEFAULT_CODE);
 
             // Start from the top bit
             end else if (!active) begin

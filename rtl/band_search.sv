@@ -37,10 +37,12 @@ module band_search #(
     logic [15:0] kept_count;
     logic [15:0] rejected_count;
     logic        kept_valid;
+    logic        kept_halved;
     logic        rejected_valid;
 
     logic [15:0] window;
     logic [3:0]  top_code;
+    logic        halved;
     logic        too_fast;
     logic        divider_fault;
     logic [3:0]  result_next;
@@ -48,6 +50,7 @@ module band_search #(
     logic [15:0] kept_next;
     logic [15:0] rejected_next;
     logic        kept_valid_next;
+    logic        kept_halved_next;
     logic        rejected_valid_next;
     logic [15:0] fast_distance;
     logic [15:0] slow_distance;
@@ -70,13 +73,18 @@ module band_search #(
     // Judge the count of the band just measured
     assign window   = fine_phase ? 16'(FINE_WINDOW) : 16'(COARSE_WINDOW);
     assign top_code = fine_phase ? 4'd7 : 4'd15;
-    assign too_fast = count > window;
+
+    // A count under three quarters of the window means under 3.0 GHz, below
+    // every band of the bank. The divider feeding cnt_clk gives such a count
+    // when it halves a band faster than it can follow (any band up to 6 GHz),
+    // so the band is judged too fast and the search moves to higher codes.
+    assign halved   = count < (window >> 1) + (window >> 2);
+    assign too_fast = count > window || halved;
 
     // A higher code always gives a lower frequency, so a count that rises with
-    // the code by two or more, or falls below half the window, means that the
-    // divider feeding cnt_clk has dropped edges.
-    assign divider_fault = (count < (window >> 1))
-                         || (kept_valid && count > kept_count + 16'd1)
+    // the code by two or more means that the divider has dropped edges too.
+    assign divider_fault = halved
+                         || (kept_valid && !kept_halved && count > kept_count + 16'd1)
                          || (rejected_valid && count + 16'd1 < rejected_count);
 
     // Update the successive approximation
@@ -84,17 +92,19 @@ module band_search #(
     assign mask_next           = mask >> 1;
     assign kept_next           = too_fast ? count : kept_count;
     assign kept_valid_next     = kept_valid || too_fast;
+    assign kept_halved_next    = too_fast ? halved : kept_halved;
     assign rejected_next       = too_fast ? rejected_count : count;
     assign rejected_valid_next = rejected_valid || !too_fast;
 
-    // Pick the final band, or the range edge that the target lies beyond
+    // Pick the final band, or the range edge that the target lies beyond.
+    // A halved count says nothing about the distance, so the slow band wins.
     assign fast_distance = kept_next - window;
     assign slow_distance = window - rejected_next;
 
     always_comb begin
         if (!rejected_valid_next) chosen = top_code;
         else if (!kept_valid_next) chosen = '0;
-        else if (slow_distance < fast_distance) chosen = result_next + 1'b1;
+        else if (kept_halved_next || slow_distance < fast_distance) chosen = result_next + 1'b1;
         else chosen = result_next;
     end
 
@@ -114,6 +124,7 @@ module band_search #(
             kept_count     <= '0;
             rejected_count <= '0;
             kept_valid     <= 1'b0;
+            kept_halved    <= 1'b0;
             rejected_valid <= 1'b0;
         end else begin
             start <= 1'b0;
@@ -136,6 +147,7 @@ module band_search #(
                 coarse         <= 4'b1000;
                 fine           <= 3'(DEFAULT_FINE);
                 kept_valid     <= 1'b0;
+                kept_halved    <= 1'b0;
                 rejected_valid <= 1'b0;
                 start          <= 1'b1;
 
@@ -146,6 +158,7 @@ module band_search #(
                 kept_count     <= kept_next;
                 rejected_count <= rejected_next;
                 kept_valid     <= kept_valid_next;
+                kept_halved    <= kept_halved_next;
                 rejected_valid <= rejected_valid_next;
                 if (divider_fault) search_fail <= 1'b1;
 
@@ -178,6 +191,7 @@ module band_search #(
                         mask           <= 4'b0100;
                         fine           <= 3'b100;
                         kept_valid     <= 1'b0;
+                        kept_halved    <= 1'b0;
                         rejected_valid <= 1'b0;
                         start          <= 1'b1;
                     end

@@ -10,6 +10,7 @@ module ctrl #(
     parameter int SAR_SAMPLE_CYCLES = 32,
     parameter int ACQUIRE_CYCLES    = 625,
     parameter int LOCK_CYCLES       = 256,
+    parameter int TIMEOUT_CYCLES    = 2500,
     parameter int LOL_CYCLES        = 8,
     parameter int SLIP_COUNTS       = 2,
     parameter int MIN_BIAS          = 24,
@@ -47,7 +48,13 @@ module ctrl #(
 
     state_t      state;
     logic [15:0] timer;
+    logic [15:0] unlocked_cycles;
+    logic        timed_out;
     logic        lol;
+    logic        pumping;
+    logic        manual_previous;
+    logic        leaving_manual;
+    logic        manual_codes;
 
     logic        rst_n_clk;
     logic        rst_n_cnt;
@@ -214,6 +221,26 @@ module ctrl #(
         .manual_bias  (manual_bias)
     );
 
+    // Time out a loop that shows no lock in ACQUIRE or LOCKED. The count runs
+    // from the start of ACQUIRE, so a normal lock (10 us of ACQUIRE and 256
+    // clean cycles) comes 14.1 us into the 40 us allowed.
+    assign pumping   = state == ACQUIRE || state == LOCKED;
+    assign timed_out = pumping && !locked && unlocked_cycles == 16'(TIMEOUT_CYCLES - 1);
+
+    always_ff @(posedge clk or negedge rst_n_clk) begin
+        if (!rst_n_clk) unlocked_cycles <= '0;
+        else if (!pumping || locked || timed_out) unlocked_cycles <= '0;
+        else unlocked_cycles <= unlocked_cycles + 1'b1;
+    end
+
+    // Leaving manual mode searches again, because the codes change
+    assign leaving_manual = manual_previous && !manual;
+
+    always_ff @(posedge clk or negedge rst_n_clk) begin
+        if (!rst_n_clk) manual_previous <= 1'b0;
+        else manual_previous <= manual;
+    end
+
     // Step through the start-up sequence
     always_ff @(posedge clk or negedge rst_n_clk) begin
         if (!rst_n_clk) begin
@@ -221,7 +248,7 @@ module ctrl #(
             timer <= '0;
             lol   <= 1'b0;
         end else begin
-            if (lost) lol <= 1'b1;
+            if (lost || timed_out) lol <= 1'b1;
             else if (lol_clear || restart) lol <= 1'b0;
 
             if (!enable) begin
@@ -229,6 +256,8 @@ module ctrl #(
             end else if (restart) begin
                 state <= SOFTSTART;
                 timer <= 16'(SOFTSTART_CYCLES - 1);
+            end else if (leaving_manual && pumping) begin
+                state <= COARSE;
             end else begin
                 case (state)
                     IDLE: begin
@@ -261,19 +290,17 @@ module ctrl #(
                         end
                     end
 
-                    ACQUIRE: begin
-                        if (timer != 0) timer <= timer - 1'b1;
-                        else state <= LOCKED;
-                    end
-
-                    LOCKED: begin
-                        if (lost && auto_relock) begin
+                    ACQUIRE, LOCKED: begin
+                        if ((lost || timed_out) && auto_relock) begin
                             if (manual) begin
                                 state <= ACQUIRE;
                                 timer <= 16'(ACQUIRE_CYCLES - 1);
                             end else begin
                                 state <= COARSE;
                             end
+                        end else if (state == ACQUIRE) begin
+                            if (timer != 0) timer <= timer - 1'b1;
+                            else state <= LOCKED;
                         end
                     end
 
@@ -283,7 +310,11 @@ module ctrl #(
         end
     end
 
-    // Register every output so that no decode glitch reaches the analog blocks
+    // Register every output so that no decode glitch reaches the analog blocks.
+    // The manual codes stay one cycle after manual is cleared, so that hold
+    // is already high when the search codes arrive.
+    assign manual_codes = manual || manual_previous;
+
     always_ff @(posedge clk or negedge rst_n_clk) begin
         if (!rst_n_clk) begin
             coarse <= 4'(DEFAULT_COARSE);
@@ -294,13 +325,13 @@ module ctrl #(
             ldo_en <= 1'b0;
             lock   <= 1'b0;
         end else begin
-            coarse <= manual ? manual_coarse : search_coarse;
-            fine   <= manual ? manual_fine : search_fine;
-            bias   <= manual ? manual_bias : cal_bias;
-            hold   <= !(state == ACQUIRE || state == LOCKED);
-            cp_en  <= state == ACQUIRE || state == LOCKED;
+            coarse <= manual_codes ? manual_coarse : search_coarse;
+            fine   <= manual_codes ? manual_fine : search_fine;
+            bias   <= manual_codes ? manual_bias : cal_bias;
+            hold   <= !pumping || leaving_manual;
+            cp_en  <= pumping && !leaving_manual;
             ldo_en <= state != IDLE;
-            lock   <= locked && state == LOCKED;
+            lock   <= locked && state == LOCKED && !leaving_manual;
         end
     end
 

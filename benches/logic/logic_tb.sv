@@ -20,6 +20,8 @@ module logic_tb;
     localparam int  MIN_BIAS     = 24;
     localparam int  DEFAULT_BIAS = 40;
     localparam real LANDING_HZ   = 12e6;
+    localparam real TIMEOUT_US   = 40.0;
+    localparam real DIVIDER_HZ   = 4.1e9;
 
     logic       rst_n;
     logic [3:0] reg_addr;
@@ -161,7 +163,7 @@ module logic_tb;
         limit = $realtime + limit_us * 1000.0;
         while (state != wanted && $realtime < limit) @(posedge clk);
         reached = state == wanted;
-        if (!reached) fail($sformatf("state %0d not reached within %0.1f us", wanted, limit_us));
+        if (!reached) fail($sformatf("%s not reached within %0.1f us", state_name(wanted), limit_us));
     endtask
 
     task automatic wait_lock(input real limit_us, output bit reached);
@@ -195,6 +197,77 @@ module logic_tb;
         lol         = value[1];
         cal_fail    = value[2];
         search_fail = value[3];
+    endtask
+
+    // Name a state
+    function automatic string state_name(input integer code);
+        case (code)
+            IDLE:      return "IDLE";
+            SOFTSTART: return "SOFTSTART";
+            COARSE:    return "COARSE";
+            FINE:      return "FINE";
+            AMPCAL:    return "AMPCAL";
+            ACQUIRE:   return "ACQUIRE";
+            LOCKED:    return "LOCKED";
+            default:   return $sformatf("state %0d", code);
+        endcase
+    endfunction
+
+    // Report a time, or its absence
+    function automatic string after(input bit reached, input real time_us, input string what);
+        string text;
+        if (reached) text = $sformatf("%0.1f us %s", time_us, what);
+        else text = $sformatf("none %s", what);
+        return text;
+    endfunction
+
+    // Wait for lol, or for lock, which ends the wait too
+    task automatic wait_lol(input real limit_us, output bit reached);
+        real limit;
+        limit = $realtime + limit_us * 1000.0;
+        while (!dut.lol && !lock && $realtime < limit) @(posedge clk);
+        reached = dut.lol;
+        if (lock) fail("lock asserted");
+        else if (!reached) fail($sformatf("lol not set within %0.1f us", limit_us));
+    endtask
+
+    // Check the time-out from the start of ACQUIRE, and the retry at COARSE
+    task automatic expect_timeout(input real acquire_time, input bit relock, output string outcome);
+        bit reached;
+        real timeout_us;
+        wait_lol(TIMEOUT_US + 20.0, reached);
+        timeout_us = ($realtime - acquire_time) / 1000.0;
+        if (reached && (timeout_us < TIMEOUT_US - 0.5 || timeout_us > TIMEOUT_US + 0.5))
+            fail($sformatf("lol %0.2f us after ACQUIRE, not %0.1f us", timeout_us, TIMEOUT_US));
+        repeat (3) @(posedge clk);
+        if (relock && state != COARSE) fail($sformatf("%s after the time-out, not COARSE", state_name(state)));
+        if (!relock && state != LOCKED) fail($sformatf("%s after the time-out, not LOCKED", state_name(state)));
+        outcome = $sformatf("lol %s, then %s", after(reached, timeout_us, "after ACQUIRE"), state_name(state));
+    endtask
+
+    // Wait for a bias code on the outputs
+    task automatic wait_bias(input integer code, input real limit_us, output bit reached);
+        real limit;
+        limit = $realtime + limit_us * 1000.0;
+        while (bias != code && $realtime < limit) @(posedge clk);
+        reached = bias == code;
+        if (!reached) fail($sformatf("bias code %0d not tried within %0.1f us", code, limit_us));
+    endtask
+
+    // Hold the bias to one code until a state is reached
+    task automatic hold_bias(input integer code, input integer until_state, input real limit_us);
+        real limit;
+        bit reported;
+        limit    = $realtime + limit_us * 1000.0;
+        reported = 0;
+        while (state != until_state && $realtime < limit) begin
+            @(posedge clk);
+            if (bias != code && !reported) begin
+                fail($sformatf("bias code %0d in %s, not %0d", bias, state_name(state), code));
+                reported = 1;
+            end
+        end
+        if (state != until_state) fail($sformatf("%s not reached within %0.1f us", state_name(until_state), limit_us));
     endtask
 
     // Put the model back to its defaults and reset the controller
@@ -320,21 +393,42 @@ module logic_tb;
     task automatic divider_limit();
         bit reached;
         bit locked, lol, cal_fail, search_fail;
-        integer next_trial;
+        string  halved_codes;
+        integer fault_trial;
+        real lock_us;
         start_case("divider_limit");
-        model.divider_limit = 4.1e9;
+        model.divider_limit = DIVIDER_HZ;
 
-        // The fault must show mid-search, before the search reaches an edge
+        // Count the coarse trials that the divider halves, and see the fault flagged
         wait_state(COARSE, 30.0, reached);
-        while (!dut.search_fail && state == COARSE) @(posedge clk);
-        next_trial = dut.search_coarse;
-        if (!dut.search_fail || next_trial == 0) fail("search_fail did not rise during the coarse search");
+        halved_codes = "";
+        fault_trial  = -1;
+        while (state == COARSE) begin
+            @(posedge clk);
+            if (dut.search.counter.counting && dut.search.counter.timer == 0
+                && model.band_frequency(coarse, fine) > DIVIDER_HZ)
+                halved_codes = {halved_codes, $sformatf(" %0d", coarse)};
+            if (dut.search_fail && fault_trial < 0) fault_trial = coarse;
+        end
+        if (halved_codes == "") fail("no coarse trial ran above the divider's limit");
+        if (fault_trial < 0) fail("search_fail did not rise during the coarse search");
 
-        wait_state(ACQUIRE, 150.0, reached);
-        read_status(locked, lol, cal_fail, search_fail);
-        if (!search_fail) fail("search_fail is not set");
-        end_case($sformatf("search_fail from the coarse trial before %0d, codes %0d/%0d",
-                           next_trial, coarse, fine));
+        // The search steps away from the halved bands and the loop locks
+        wait_lock(150.0, reached);
+        lock_us = ($realtime - reset_release) / 1000.0;
+        if (reached) begin
+            check_landing();
+            if (coarse != normal_coarse || fine != normal_fine)
+                fail($sformatf("codes %0d/%0d, not %0d/%0d as without the limit", coarse, fine,
+                               normal_coarse, normal_fine));
+            if (bias != model.trip_code - 1) fail($sformatf("bias code %0d, edge below %0d", bias, model.trip_code));
+            read_status(locked, lol, cal_fail, search_fail);
+            if (!search_fail) fail("search_fail is not set");
+            if (lol) fail("lol is set");
+        end
+        end_case($sformatf("count halved on coarse%s, search_fail at coarse %0d, lock %s on codes %0d/%0d, %0.2f MHz from 4.0 GHz at vmid",
+                           halved_codes, fault_trial, after(reached, lock_us, "from reset"), coarse, fine,
+                           (model.band_frequency(coarse, fine) - 4.0e9) / 1e6));
     endtask
 
     task automatic lock_count_edge();
@@ -391,8 +485,8 @@ module logic_tb;
         read_status(locked, lol, cal_fail, search_fail);
         if (!lol) fail("lol is not set");
         repeat (4) @(posedge clk);
-        if (relock && state != COARSE && state != FINE) fail($sformatf("state %0d after lol, not COARSE", state));
-        if (!relock && state != LOCKED) fail($sformatf("state %0d after lol, not LOCKED", state));
+        if (relock && state != COARSE && state != FINE) fail($sformatf("%s after lol, not COARSE", state_name(state)));
+        if (!relock && state != LOCKED) fail($sformatf("%s after lol, not LOCKED", state_name(state)));
 
         // Relock, with lol kept until it is cleared
         limit = $realtime;
@@ -434,7 +528,8 @@ module logic_tb;
 
     task automatic reset_restart();
         bit reached;
-        real lock_us, restart_time;
+        real lock_us, relock_us, restart_time;
+        integer trial;
         start_case("reset_restart");
 
         // Reset in the middle of the fine search
@@ -451,17 +546,38 @@ module logic_tb;
         reset_release = $realtime;
         visited = 0;
 
-        // Restart from the register during calibration
-        wait_state(AMPCAL, 150.0, reached);
+        // Lock after the reset
+        wait_lock(150.0, reached);
+        lock_us = ($realtime - reset_release) / 1000.0;
+        if (reached) begin
+            check_landing();
+            if (bias != normal_bias) fail($sformatf("bias code %0d after the reset, not %0d", bias, normal_bias));
+        end
+
+        // Restart in lock, which keeps the calibrated code until the next calibration
         write_reg(CTRL_REG, 8'h07);
         repeat (3) @(posedge clk);
-        if (state != SOFTSTART) fail($sformatf("state %0d after restart, not SOFTSTART", state));
+        if (state != SOFTSTART) fail($sformatf("%s after restart, not SOFTSTART", state_name(state)));
         if (!ldo_en) fail("ldo_en fell at restart");
+        hold_bias(normal_bias, AMPCAL, 150.0);
+
+        // Restart again on the first trial code, which must not stay on the tail
+        while (bias == normal_bias && state == AMPCAL) @(posedge clk);
+        trial = bias;
+        write_reg(CTRL_REG, 8'h07);
+        repeat (4) @(posedge clk);
+        if (state != SOFTSTART) fail($sformatf("%s after restart, not SOFTSTART", state_name(state)));
+        if (bias != DEFAULT_BIAS) fail($sformatf("bias code %0d after restart at trial %0d, not the default", bias, trial));
         restart_time = $realtime;
+        hold_bias(DEFAULT_BIAS, AMPCAL, 150.0);
         wait_lock(150.0, reached);
-        lock_us = ($realtime - restart_time) / 1000.0;
-        if (reached) check_landing();
-        end_case($sformatf("lock %0.1f us after the restart", lock_us));
+        relock_us = ($realtime - restart_time) / 1000.0;
+        if (reached) begin
+            check_landing();
+            if (bias != normal_bias) fail($sformatf("bias code %0d after the rerun, not %0d", bias, normal_bias));
+        end
+        end_case($sformatf("lock %0.1f us after the reset, restart on trial %0d, lock %s with bias %0d",
+                           lock_us, trial, after(reached, relock_us, "after it"), bias));
     endtask
 
     task automatic manual_codes();
@@ -488,38 +604,192 @@ module logic_tb;
 
     task automatic cp_en_stuck_low();
         bit reached;
-        real limit;
+        bit locked, lol, cal_fail, search_fail;
+        real acquire_time, lock_us, release_time;
+        string outcome;
         start_case("cp_en_stuck_low");
         model.pump_stuck = 1;
-        wait_state(LOCKED, 150.0, reached);
+        wait_state(ACQUIRE, 150.0, reached);
+        acquire_time = $realtime;
+        repeat (2) @(posedge clk);
         if (!cp_en) fail("cp_en is not raised by the controller");
-        limit = $realtime + 60000.0;
-        while ($realtime < limit) begin
-            @(posedge clk);
-            if (lock) begin
-                fail("lock asserted with the pump stuck off");
-                break;
-            end
+
+        // lol at the time-out and a retry from COARSE
+        expect_timeout(acquire_time, 1, outcome);
+
+        // The retry locks once the pump works
+        model.pump_stuck = 0;
+        release_time = $realtime;
+        wait_lock(150.0, reached);
+        lock_us = ($realtime - release_time) / 1000.0;
+        if (reached) begin
+            check_landing();
+            read_status(locked, lol, cal_fail, search_fail);
+            if (!lol) fail("lol did not stay set");
         end
-        end_case($sformatf("no lock in 60 us of LOCKED, %0.2f MHz from 4.0 GHz at vmid",
-                           (model.band_frequency(coarse, fine) - 4.0e9) / 1e6));
+        end_case($sformatf("%s, lock %s", outcome, after(reached, lock_us, "after the pump came back")));
     endtask
 
     task automatic vctrl_at_rail();
         bit reached;
-        real limit;
+        bit locked, lol, cal_fail, search_fail;
+        real acquire_time, lock_us, release_time;
+        string first, second;
         start_case("vctrl_at_rail");
         model.vctrl_forced = 0.35;
-        wait_state(LOCKED, 150.0, reached);
-        limit = $realtime + 60000.0;
+        wait_state(ACQUIRE, 150.0, reached);
+        acquire_time = $realtime;
+        expect_timeout(acquire_time, 1, first);
+
+        // Clear lol, and the retry times out again while vctrl stays at its rail
+        write_reg(STATUS_REG, 8'h02);
+        read_status(locked, lol, cal_fail, search_fail);
+        if (lol) fail("lol did not clear");
+        wait_state(ACQUIRE, 150.0, reached);
+        acquire_time = $realtime;
+        expect_timeout(acquire_time, 1, second);
+
+        // Release vctrl, and the next retry locks
+        model.vctrl_forced = -1.0;
+        release_time = $realtime;
+        wait_lock(150.0, reached);
+        lock_us = ($realtime - release_time) / 1000.0;
+        if (reached) check_landing();
+        end_case($sformatf("%s; %s; lock %s", first, second, after(reached, lock_us, "after the release")));
+    endtask
+
+    task automatic timeout_no_relock();
+        bit reached;
+        bit locked, lol, cal_fail, search_fail;
+        integer first_coarse, first_fine;
+        real acquire_time, lock_us, release_time, limit;
+        string outcome;
+        start_case("timeout_no_relock");
+        write_reg(CTRL_REG, 8'h01);
+        model.pump_stuck = 1;
+        wait_state(ACQUIRE, 150.0, reached);
+        acquire_time = $realtime;
+        first_coarse = coarse;
+        first_fine   = fine;
+
+        // lol at the time-out, and the loop keeps running on its codes
+        expect_timeout(acquire_time, 0, outcome);
+        limit = $realtime + 5000.0;
         while ($realtime < limit) begin
             @(posedge clk);
-            if (lock) begin
-                fail("lock asserted with vctrl held at its rail");
+            if (state != LOCKED || !cp_en || hold) begin
+                fail($sformatf("%s, cp_en %0d, hold %0d after the time-out without auto_relock",
+                               state_name(state), cp_en, hold));
                 break;
             end
         end
-        end_case($sformatf("no lock in 60 us of LOCKED, codes %0d/%0d", coarse, fine));
+
+        // Lock in LOCKED once the pump works
+        model.pump_stuck = 0;
+        release_time = $realtime;
+        wait_lock(20.0, reached);
+        lock_us = ($realtime - release_time) / 1000.0;
+        if (coarse != first_coarse || fine != first_fine) fail("the codes changed without auto_relock");
+        read_status(locked, lol, cal_fail, search_fail);
+        if (!lol) fail("lol did not stay set");
+        end_case($sformatf("%s, lock %s", outcome, after(reached, lock_us, "after the pump came back")));
+    endtask
+
+    task automatic ampcal_abort();
+        bit reached;
+        real lock_us;
+        start_case("ampcal_abort");
+
+        // Restart on trial 48, past the edge
+        wait_state(AMPCAL, 150.0, reached);
+        wait_bias(48, 10.0, reached);
+        write_reg(CTRL_REG, 8'h07);
+        repeat (3) @(posedge clk);
+        if (state != SOFTSTART) fail($sformatf("%s after restart, not SOFTSTART", state_name(state)));
+        hold_bias(DEFAULT_BIAS, AMPCAL, 150.0);
+
+        // Clear enable on trial 48 of the rerun
+        wait_bias(48, 10.0, reached);
+        write_reg(CTRL_REG, 8'h04);
+        repeat (4) @(posedge clk);
+        if (state != IDLE) fail($sformatf("%s with enable clear, not IDLE", state_name(state)));
+        if (bias != DEFAULT_BIAS) fail($sformatf("bias code %0d with enable clear, not the default", bias));
+        write_reg(CTRL_REG, 8'h05);
+        hold_bias(DEFAULT_BIAS, AMPCAL, 150.0);
+
+        // Set manual on trial 48, then clear it, and the search runs at the default code
+        wait_bias(48, 10.0, reached);
+        manual_mode = 1;
+        write_reg(CTRL_REG, 8'h0d);
+        #2000;
+        write_reg(CTRL_REG, 8'h05);
+        manual_mode = 0;
+        repeat (3) @(posedge clk);
+        if (state != COARSE) fail($sformatf("%s after manual is cleared, not COARSE", state_name(state)));
+        hold_bias(DEFAULT_BIAS, AMPCAL, 150.0);
+
+        // The last run calibrates and locks
+        wait_lock(150.0, reached);
+        lock_us = ($realtime - reset_release) / 1000.0;
+        if (reached) begin
+            check_landing();
+            if (bias != normal_bias) fail($sformatf("bias code %0d at lock, not %0d", bias, normal_bias));
+        end
+        end_case($sformatf("aborts by restart, enable and manual on trial 48, lock %s on codes %0d/%0d/%0d",
+                           after(reached, lock_us, "from reset"), coarse, fine, bias));
+    endtask
+
+    task automatic manual_exit();
+        bit reached;
+        bit locked, lol, cal_fail, search_fail;
+        bit restarted;
+        integer manual_fine;
+        real lock_us, exit_time;
+        start_case("manual_exit");
+
+        // Lock in manual mode one fine code off the searched band, without auto_relock
+        manual_mode = 1;
+        manual_fine = normal_fine + 1;
+        write_reg(COARSE_REG, 8'(normal_coarse));
+        write_reg(FINE_REG, 8'(manual_fine));
+        write_reg(BIAS_REG, 8'(normal_bias));
+        write_reg(CTRL_REG, 8'h09);
+        wait_lock(150.0, reached);
+        hold_lock(5.0, reached);
+
+        // Clear manual: the pump stops before the codes change
+        write_reg(CTRL_REG, 8'h01);
+        manual_mode = 0;
+        exit_time = $realtime;
+        restarted = 0;
+        while (!restarted && $realtime < exit_time + 1000.0) begin
+            @(posedge clk);
+            if ((cp_en || !hold || lock) && (coarse != normal_coarse || fine != manual_fine || bias != normal_bias)) begin
+                fail($sformatf("codes %0d/%0d/%0d applied with cp_en %0d, hold %0d, lock %0d",
+                               coarse, fine, bias, cp_en, hold, lock));
+                break;
+            end
+            restarted = state == COARSE;
+        end
+        if (!restarted) fail($sformatf("%s after manual is cleared, not COARSE", state_name(state)));
+
+        // Search, calibrate and lock on the searched codes
+        visited = 0;
+        wait_lock(150.0, reached);
+        lock_us = ($realtime - exit_time) / 1000.0;
+        if (reached) begin
+            check_landing();
+            if (coarse != normal_coarse || fine != normal_fine || bias != normal_bias)
+                fail($sformatf("codes %0d/%0d/%0d, not %0d/%0d/%0d", coarse, fine, bias,
+                               normal_coarse, normal_fine, normal_bias));
+            if ((visited & ((1 << COARSE) | (1 << FINE) | (1 << AMPCAL))) != ((1 << COARSE) | (1 << FINE) | (1 << AMPCAL)))
+                fail($sformatf("states visited %b, not the searches", visited));
+            read_status(locked, lol, cal_fail, search_fail);
+            if (lol) fail("lol is set");
+        end
+        end_case($sformatf("codes %0d/%0d/%0d in manual mode, %s when manual is cleared, lock %s on %0d/%0d/%0d",
+                           normal_coarse, manual_fine, normal_bias, state_name(restarted ? COARSE : state),
+                           after(reached, lock_us, "later"), coarse, fine, bias));
     endtask
 
     task automatic enable_cycle();
@@ -565,7 +835,10 @@ module logic_tb;
         manual_codes();
         cp_en_stuck_low();
         vctrl_at_rail();
+        timeout_no_relock();
         enable_cycle();
+        ampcal_abort();
+        manual_exit();
 
         $display("UNKNOWN %0d", unknown_outputs);
         $display("DONE %0d %0d", cases_run, cases_failed);
