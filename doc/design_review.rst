@@ -243,32 +243,52 @@ Where a covering run leaves the case open, the pending list carries it.
      - A band count halved by the divider behind cnt_clk is read as a slow
        band, so the search walks to band 0.
      - high
-     - A count below half the window is judged too fast.
-     - Not yet run.
+     - A count below three quarters of the window is judged too fast, and a
+       halved faster neighbour loses to the slower band. The review's half
+       window misses the case, because a band halved between 4.1 and 4.5 GHz
+       counts 131 to 144 of 256.
+     - Logic bench at commit 2abf7db (Icarus, RTL), divider_limit: coarse 4
+       halved, search_fail, lock at 112.7 us on codes 7/3 as without the
+       limit. The case fails on the controller of ea40e0d (no lock, codes
+       0/0) and with the threshold at half the window.
    * - C4
      - ACQUIRE and LOCKED without lock wait for ever, with lock and lol low.
      - high
-     - A time-out raises lol and, with auto_relock, restarts at COARSE.
-     - Not yet run.
+     - A time-out of 2500 clk cycles (40 us) from the start of ACQUIRE raises
+       lol and, with auto_relock, restarts at COARSE. A normal lock comes
+       14.1 us after ACQUIRE begins.
+     - Logic bench at commit 2abf7db, cp_en_stuck_low, vctrl_at_rail and
+       timeout_no_relock: lol 40.0 us after ACQUIRE, restart at COARSE (or
+       LOCKED kept without auto_relock), and lock once the fault is removed.
+       All three fail on the controller of ea40e0d. The model bench's lock
+       deck at tt (behavioural model) gave lock_us 112.8 in the CI run of
+       7e01d38, and 112.8 again when rerun with the controller of 2abf7db.
    * - C5
      - A search aborted mid-SAR keeps its trial code through the next band
        search.
      - medium
      - Leaving the search early returns the default code.
-     - Not yet run.
+     - Logic bench at commit 2abf7db, ampcal_abort (restart, enable cleared
+       and manual set on trial 48) and reset_restart (restart on trial 32):
+       bias 40 up to the next AMPCAL, then lock with bias 36. Both fail on
+       the controller of ea40e0d.
    * - C6
      - Leaving manual mode while locked applies stale codes with the pump
        running.
      - medium
-     - Leaving manual mode restarts at COARSE.
-     - Not yet run.
+     - Leaving manual mode restarts at COARSE, and hold rises on the edge at
+       which the manual codes are dropped.
+     - Logic bench at commit 2abf7db, manual_exit: no other code with cp_en
+       high, restart at COARSE, lock on 7/3/36 92.7 us later, lol clear. It
+       fails on the controller of ea40e0d (8/4/40 applied in LOCKED).
    * - C7
      - Logic bench cases that do not check what their names claim.
      - medium
      - Each case asserts its band, lock, lol, retry or bias, with at least
        16 cases.
-     - Not yet run (the locked limit now asks for 16 cases, which the
-       present 16 meet).
+     - Logic bench at commit 2abf7db: 19 cases, no failures. Seven new or
+       strengthened cases fail on the controller of ea40e0d, and the planted
+       slip fault still fails lock_count_edge.
    * - C8
      - Kvco is read between 0.8 and 1.0 V, away from the lock point, and
        the crossover sits at 1.17 MHz at tt and 0.927 MHz at ss.

@@ -21,6 +21,11 @@ test parse-case-result "each case keeps its result and detail" -body {
     list [lindex [dict get $cases lock_count_edge] 0] [lindex [dict get $cases normal_lock] 1]
 } -result {FAIL {lock at 112.7 us, codes 7/3/36, 1.87 MHz from 4.0 GHz at vmid}}
 
+test parse-detail-kept-whole "a detail with semicolons and a failing case read as a miss" -body {
+    set parsed [logic::parse "CASE vctrl_at_rail FAIL lol 40.0 us after ACQUIRE, then COARSE; lol none after ACQUIRE, then LOCKED; lock none after the release\nNOTE vctrl_at_rail: lol not set within 60.0 us at 2177.637 us\nCASE normal_lock PASS lock at 112.7 us\nUNKNOWN 0\nDONE 2 1\n"]
+    list [dict get [logic::figures $parsed] failures] [dict get $parsed cases vctrl_at_rail] [llength [dict get $parsed notes]]
+} -result {1 {FAIL {lol 40.0 us after ACQUIRE, then COARSE; lol none after ACQUIRE, then LOCKED; lock none after the release}} 1}
+
 test parse-truncated "a log that stops before DONE fails" -body {
     logic::parse [read_case logic_log_truncated.txt]
 } -returnCodes error -match glob -result "*ends before DONE*"

@@ -77,9 +77,10 @@ ACQUIRE in manual mode). Otherwise it stays in LOCKED and asserts lock again aft
 A loop that never locks is caught by a time-out. When ACQUIRE and LOCKED together last TIMEOUT_CYCLES (2500 clk
 cycles, 40.0 us) without lock, lol is set and the same restart follows as for a loss of lock. The count starts at
 ACQUIRE, and again after each loss of lock or time-out. A normal lock needs the 10.0 us of ACQUIRE and 4.1 us of
-clean cycles, and the loop settles well inside ACQUIRE. In the model bench at tt (behavioural model, CI run of
-7e01d38) the phase error stays within 100 ps of its final value from 0.15 us after ACQUIRE begins. The time-out
-leaves about 26 us beyond a normal lock, more than six lock-detector windows, for a slower acquisition. Without
+clean cycles, and the loop settles well inside ACQUIRE. In the model bench (behavioural model, CI run of
+7e01d38) the phase error stays within 100 ps of its final value from 0.15, 0.30 and 0.94 us after ACQUIRE begins
+at tt, ss and ff, and lock comes 14.1 us after it at each corner. The time-out leaves about 26 us beyond a normal
+lock, more than six lock-detector windows, for a slower acquisition. Without
 auto_relock the controller stays in LOCKED with lol set, and the time-out repeats while lock stays low.
 
 ## Ports
