@@ -1,4 +1,4 @@
-Benco oscillator impulse sensitivity and supply pushing
+Benco oscillator kicks and pushing
 .include "header.spice"
 .include "netlist.spice"
 .include "stdcells.spice"
@@ -12,26 +12,34 @@ Benco oscillator impulse sensitivity and supply pushing
 * op-only sink that stands in for the oscillation's extra current
 .param i_preload=5.8m
 
-* charge kicks, one node after another, every node's kicks alternating in sign
-.param q_tank=15f q_drain=10f q_tail=50f
-.param t_first=5n period_kick=3.094n width_kick=10p count_pair=4
+* one offset, held from the operating point on, and no supply steps
+* The bank bias and the varactor wells follow vdd_osc with time constants of
+* 3 to 5 ns, so a step read within a few nanoseconds misses most of their
+* effect. An offset that is already in the operating point has settled.
+.param dc_osc=0 dc_div=0 dc_clk=0 dc_gate=0 i_hold=0
+.param dv_osc=0 dv_div=0 dv_clk=0 t_ramp=300p t_osc=1 t_div=1 t_clk=1
 
-* supply steps after the kicks
-.param dv_osc=20m dv_div=100m dv_clk=50m t_ramp=300p
-.param t_osc=31n t_div=33n t_clk=35n dc_osc=0 dc_div=0 dc_clk=0 dc_gate=0
+* held current from the tail into the positive drain
+ihold tail drv_p {i_hold}
 
-* kicks, tank differential, then drain, then tail
-* Triangles of width_kick carry q into the node. The pulse width is 1 fs
-* rather than 0, because ngspice reads a zero width as the whole run. Each
-* node's kicks alternate in sign so that any effect that does not follow the
-* sign of the charge, such as the integrator's own error at a kick, can be
-* told apart from the node's sensitivity.
-ikick_tank_plus tank_n tank_p pulse(0 {2*q_tank/width_kick} {t_first} {width_kick/2} {width_kick/2} 1f {2*period_kick} {count_pair})
-ikick_tank_minus tank_p tank_n pulse(0 {2*q_tank/width_kick} {t_first+period_kick} {width_kick/2} {width_kick/2} 1f {2*period_kick} {count_pair})
-ikick_drain_plus 0 drv_p pulse(0 {2*q_drain/width_kick} {t_first+period_kick/3} {width_kick/2} {width_kick/2} 1f {2*period_kick} {count_pair})
-ikick_drain_minus drv_p 0 pulse(0 {2*q_drain/width_kick} {t_first+4*period_kick/3} {width_kick/2} {width_kick/2} 1f {2*period_kick} {count_pair})
-ikick_tail_plus 0 tail pulse(0 {2*q_tail/width_kick} {t_first+2*period_kick/3} {width_kick/2} {width_kick/2} 1f {2*period_kick} {count_pair})
-ikick_tail_minus tail 0 pulse(0 {2*q_tail/width_kick} {t_first+5*period_kick/3} {width_kick/2} {width_kick/2} 1f {2*period_kick} {count_pair})
+* charge kicks, the tank, the pair, the tail and the pair again in every round
+* Each kick is a Gaussian of sigma_kick, which sets no breakpoint, so the run
+* without charges takes the same time steps up to the first kick and serves
+* as the reference of the kicked run. The pair's kicks go from the tail into
+* the drain, the path of its channel noise. Each node's kicks alternate in sign.
+* Every brace below stands in parentheses, because ngspice pastes a brace's
+* text into a B source's expression as it stands.
+.param q_tank=0 q_pair=0 q_tail=0
+.param t_first=4n slot=0.4n rounds=10 sigma_kick=4p
+btank tank_n tank_p i=({q_tank/(2.5066283*sigma_kick)}) * exp(-0.5 * ((time - ({t_first}) - ({4*slot}) * floor((time - ({t_first})) / ({4*slot}) + 0.5)) / ({sigma_kick}))^2)
++ * (1 - 2 * (floor((time - ({t_first})) / ({4*slot}) + 0.5) - 2 * floor(floor((time - ({t_first})) / ({4*slot}) + 0.5) / 2)))
++ * u((time - ({t_first})) / ({4*slot}) + 0.5) * u(({rounds}) - 0.5 - (time - ({t_first})) / ({4*slot}))
+bpair tail drv_p i=({q_pair/(2.5066283*sigma_kick)}) * exp(-0.5 * ((time - ({t_first+slot}) - ({2*slot}) * floor((time - ({t_first+slot})) / ({2*slot}) + 0.5)) / ({sigma_kick}))^2)
++ * (1 - 2 * (floor((time - ({t_first+slot})) / ({2*slot}) + 0.5) - 2 * floor(floor((time - ({t_first+slot})) / ({2*slot}) + 0.5) / 2)))
++ * u((time - ({t_first+slot})) / ({2*slot}) + 0.5) * u(({2*rounds}) - 0.5 - (time - ({t_first+slot})) / ({2*slot}))
+btail 0 tail i=({q_tail/(2.5066283*sigma_kick)}) * exp(-0.5 * ((time - ({t_first+2*slot}) - ({4*slot}) * floor((time - ({t_first+2*slot})) / ({4*slot}) + 0.5)) / ({sigma_kick}))^2)
++ * (1 - 2 * (floor((time - ({t_first+2*slot})) / ({4*slot}) + 0.5) - 2 * floor(floor((time - ({t_first+2*slot})) / ({4*slot}) + 0.5) / 2)))
++ * u((time - ({t_first+2*slot})) / ({4*slot}) + 0.5) * u(({rounds}) - 0.5 - (time - ({t_first+2*slot})) / ({4*slot}))
 
 * start the tank near its full amplitude
 * The op puts V/4.3 Ohm through the coil, and that current sets the first swing.
@@ -42,7 +50,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save tank_p tank_n drv_p xcore.gate_p tail vdd_osc vsense_tail#branch
-tran 2p 37n 0 2p
-wrdata noise_osc.txt v(tank_p) v(tank_n) v(drv_p) v(xcore.gate_p) v(tail) v(vdd_osc) i(vsense_tail)
+tran 2p 20.4n 0 2p
+let vdiff = v(tank_p) - v(tank_n)
+wrdata noise_osc.txt vdiff v(drv_p) v(xcore.gate_p) v(tail) v(vdd_osc) i(vsense_tail)
 .endc
 .end

@@ -78,97 +78,98 @@ vhold_tail tail_hold 0 dc {v_tail} ac 1
 htail tail_isc 0 vsense_tail 1
 
 * one copy of a pair half at each bias point
-xpair0 d0 g0 s0 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+* Each copy's body sits on its source, as the pair's p-well sits on the tail in the core.
+xpair0 d0 g0 s0 s0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd0 dh0 0 {vd0}
 vsense0 d0 dh0 0
 vg0 g0 0 dc {vg0} ac 1
 vs0 s0 0 {vs0}
 hpair0 pair0 0 vsense0 1
-xpair1 d1 g1 s1 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair1 d1 g1 s1 s1 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd1 dh1 0 {vd1}
 vsense1 d1 dh1 0
 vg1 g1 0 dc {vg1} ac 1
 vs1 s1 0 {vs1}
 hpair1 pair1 0 vsense1 1
-xpair2 d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair2 d2 g2 s2 s2 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd2 dh2 0 {vd2}
 vsense2 d2 dh2 0
 vg2 g2 0 dc {vg2} ac 1
 vs2 s2 0 {vs2}
 hpair2 pair2 0 vsense2 1
-xpair3 d3 g3 s3 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair3 d3 g3 s3 s3 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd3 dh3 0 {vd3}
 vsense3 d3 dh3 0
 vg3 g3 0 dc {vg3} ac 1
 vs3 s3 0 {vs3}
 hpair3 pair3 0 vsense3 1
-xpair4 d4 g4 s4 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair4 d4 g4 s4 s4 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd4 dh4 0 {vd4}
 vsense4 d4 dh4 0
 vg4 g4 0 dc {vg4} ac 1
 vs4 s4 0 {vs4}
 hpair4 pair4 0 vsense4 1
-xpair5 d5 g5 s5 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair5 d5 g5 s5 s5 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd5 dh5 0 {vd5}
 vsense5 d5 dh5 0
 vg5 g5 0 dc {vg5} ac 1
 vs5 s5 0 {vs5}
 hpair5 pair5 0 vsense5 1
-xpair6 d6 g6 s6 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair6 d6 g6 s6 s6 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd6 dh6 0 {vd6}
 vsense6 d6 dh6 0
 vg6 g6 0 dc {vg6} ac 1
 vs6 s6 0 {vs6}
 hpair6 pair6 0 vsense6 1
-xpair7 d7 g7 s7 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair7 d7 g7 s7 s7 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd7 dh7 0 {vd7}
 vsense7 d7 dh7 0
 vg7 g7 0 dc {vg7} ac 1
 vs7 s7 0 {vs7}
 hpair7 pair7 0 vsense7 1
-xpair8 d8 g8 s8 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair8 d8 g8 s8 s8 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd8 dh8 0 {vd8}
 vsense8 d8 dh8 0
 vg8 g8 0 dc {vg8} ac 1
 vs8 s8 0 {vs8}
 hpair8 pair8 0 vsense8 1
-xpair9 d9 g9 s9 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair9 d9 g9 s9 s9 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd9 dh9 0 {vd9}
 vsense9 d9 dh9 0
 vg9 g9 0 dc {vg9} ac 1
 vs9 s9 0 {vs9}
 hpair9 pair9 0 vsense9 1
-xpair10 d10 g10 s10 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair10 d10 g10 s10 s10 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd10 dh10 0 {vd10}
 vsense10 d10 dh10 0
 vg10 g10 0 dc {vg10} ac 1
 vs10 s10 0 {vs10}
 hpair10 pair10 0 vsense10 1
-xpair11 d11 g11 s11 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair11 d11 g11 s11 s11 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd11 dh11 0 {vd11}
 vsense11 d11 dh11 0
 vg11 g11 0 dc {vg11} ac 1
 vs11 s11 0 {vs11}
 hpair11 pair11 0 vsense11 1
-xpair12 d12 g12 s12 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair12 d12 g12 s12 s12 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd12 dh12 0 {vd12}
 vsense12 d12 dh12 0
 vg12 g12 0 dc {vg12} ac 1
 vs12 s12 0 {vs12}
 hpair12 pair12 0 vsense12 1
-xpair13 d13 g13 s13 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair13 d13 g13 s13 s13 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd13 dh13 0 {vd13}
 vsense13 d13 dh13 0
 vg13 g13 0 dc {vg13} ac 1
 vs13 s13 0 {vs13}
 hpair13 pair13 0 vsense13 1
-xpair14 d14 g14 s14 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair14 d14 g14 s14 s14 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd14 dh14 0 {vd14}
 vsense14 d14 dh14 0
 vg14 g14 0 dc {vg14} ac 1
 vs14 s14 0 {vs14}
 hpair14 pair14 0 vsense14 1
-xpair15 d15 g15 s15 0 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
+xpair15 d15 g15 s15 s15 sky130_fd_pr__nfet_01v8 w={pair_w} l={pair_l} nf={pair_nf} ad={pair_ad} as={pair_as} pd={pair_pd} ps={pair_ps}
 vd15 dh15 0 {vd15}
 vsense15 d15 dh15 0
 vg15 g15 0 dc {vg15} ac 1
@@ -185,8 +186,11 @@ let vdd_osc = v(vdd_osc)
 let vdd_clk = v(vdd_clk)
 wrdata noise_op.txt icp vdd_osc vdd_clk
 
-* pump, filter, regulator A and tail, offsets 1 kHz to 1 GHz
-noise v(pump_isc) vhold_pump dec 20 1e3 1e9
+* pump, filter, regulator A and tail from 1 kHz
+* The pump and the tail run to 20 GHz. The detector's gate folds the pump's
+* noise down from every harmonic of the reference out to about 1/(0.04 T_ref),
+* and the tail's noise is read at f0 and 2 f0.
+noise v(pump_isc) vhold_pump dec 20 1e3 2e10
 noise v(vctrl) vmid_lpf dec 20 1e3 1e9
 noise v(vdd_osc) vvdd dec 20 1e3 1e9
 noise v(tail_isc) vhold_tail dec 20 1e3 2e10

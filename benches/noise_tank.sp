@@ -21,8 +21,10 @@ vgate_off vgate 0 0
 
 * short the tank and read the current through the short
 * With the pair off the network is passive apart from the regulators, and
-* the short-circuit current is its Norton noise as the tank sees it.
-vshort tank_p tank_n 0
+* the short-circuit current is its Norton noise as the tank sees it. The
+* same short, given 1 V of AC after the noise run, gives the tank's
+* admittance for its Q.
+vshort tank_p tank_n dc 0 ac 0
 htank tank_isc 0 vshort 1
 
 * input source for .noise, which needs one with an AC value
@@ -36,5 +38,12 @@ set wr_vecnames
 noise v(tank_isc) vnoise_in dec 40 1e9 2e10
 setplot noise1
 wrdata tank_noise.txt onoise_spectrum
+
+* differential admittance near the carrier, the current into tank_p per volt
+alter vshort acmag=1
+ac lin 81 3.6e9 4.4e9
+let y_re = -real(i(vshort))
+let y_im = -imag(i(vshort))
+wrdata tank_admittance.txt y_re y_im
 .endc
 .end

@@ -290,25 +290,35 @@ proc noise::manifest {path values} {
     return $path
 }
 
-# Kick and supply-step run of the oscillator, once a process
-# The figures are kept in memory, so the ripple budget in the same bench
-# reuses the run that the jitter budget made.
+# Kicked run of the oscillator and its reference, once a process
+# The kicked run and the pushing run without offsets are the same deck, so
+# the second is the first's reference. The figures are kept in memory, so the
+# ripple budget in the same bench reuses the runs that the jitter budget made.
+# The deck's stop time must cover the kicks and one slot more.
 namespace eval noise {
     variable oscillator_runs [dict create]
     variable kick [dict create \
-        kick_first_s 5e-9 kick_period_s 3.094e-9 kick_pairs 4 isf_harmonics 2 \
-        kick_settle_s 0.4e-9 kick_guard_s 0.02e-9 \
-        q_tank_c 15e-15 q_drain_c 10e-15 q_tail_c 50e-15 \
-        bias_time_s 29e-9 \
-        t_osc_s 31e-9 t_div_s 33e-9 t_clk_s 35e-9 \
-        dv_osc_v 0.02 dv_div_v 0.1 dv_clk_v 0.05 \
-        push_settle_s 0.7e-9 push_window_s 1.2e-9]
+        kick_first_s 4e-9 kick_slot_s 0.4e-9 kick_rounds 10 kick_order {tank pair tail pair} \
+        kick_sigma_s 4e-12 kick_settle_s 0.15e-9 kick_guard_s 0.02e-9 isf_harmonics 2 \
+        q_tank_c 15e-15 q_pair_c 20e-15 q_tail_c 50e-15 \
+        bias_time_s 19.5e-9]
 }
 
 # Runs that need the oscillator's figures are started from its hooks, each
 # called with the run folder, header, netlist, fit and those figures.
 namespace eval noise {
     variable oscillator_hooks {noise::start_sources}
+}
+
+# Deck parameters of the kicked run
+proc noise::kick_params {} {
+    variable kick
+    set params [dict create]
+    foreach {param key} {t_first kick_first_s slot kick_slot_s rounds kick_rounds sigma_kick kick_sigma_s \
+            q_tank q_tank_c q_pair q_pair_c q_tail q_tail_c} {
+        dict set params $param [dict get $kick $key]
+    }
+    return $params
 }
 
 proc noise::oscillator {dir header netlist fit} {
@@ -320,10 +330,13 @@ proc noise::oscillator {dir header netlist fit} {
         return [dict get $oscillator_runs $key]
     }
     set folder [file join $dir oscillator]
-    set deck [launch noise_osc.sp $folder $header $netlist [code_params $fit]]
-    say "kick and supply-step run at coarse [dict get $fit coarse], tail code [dict get $fit tail], vctrl [format %.3f [dict get $fit v_lock]] V"
+    set deck [launch noise_osc.sp $folder $header $netlist [dict merge [code_params $fit] [kick_params]]]
+    set reference [launch noise_osc.sp [file join $dir push_base] $header $netlist [code_params $fit]]
+    say "kicked run and its reference at coarse [dict get $fit coarse], tail code [dict get $fit tail], vctrl [format %.3f [dict get $fit v_lock]] V"
     await $deck
-    manifest [file join $folder budget.txt] [dict merge $kick [dict create kick_wave noise_osc.txt]]
+    await $reference
+    file copy -force [file join $dir push_base noise_osc.txt] [file join $folder reference.txt]
+    manifest [file join $folder budget.txt] [dict merge $kick [dict create kick_wave noise_osc.txt reference_wave reference.txt]]
     set result [figures [python [list oscillator $folder]] "the oscillator script"]
     dict set result folder $folder
     say "oscillator runs at [format %.4f [expr {[lindex [dict get $result f_run_hz] 0] / 1e9}]] GHz, tank [format %.3f [dict get $result tank_vdiff_v]] V"
@@ -335,11 +348,13 @@ proc noise::oscillator {dir header netlist fit} {
 }
 
 # Pushing by each supply, from runs with the offset held since the operating point
-# The five runs go in parallel, each in its own folder and ngspice slot.
+# The runs go in parallel, each in its own folder and ngspice slot. The run
+# with the held current from the tail into the drain gives the DC term of the
+# pair's impulse sensitivity, 2 pi df / I, against which the kicks' is checked.
 namespace eval noise {
     variable push_runs [dict create]
-    variable push_offsets [dict create osc 0.02 div 0.1 clk 0.05 gate 0.01]
-    variable push_window {12e-9 24e-9}
+    variable push_offsets [dict create osc 0.02 div 0.1 clk 0.05 gate 0.01 hold 100e-6]
+    variable push_window {8e-9 20e-9}
 }
 
 proc noise::pushing {dir header netlist fit} {
@@ -351,7 +366,7 @@ proc noise::pushing {dir header netlist fit} {
         return [dict get $push_runs $key]
     }
     set decks [start_pushing $dir $header $netlist $fit]
-    say "supply and gate bias pushing from five runs with held offsets"
+    say "supply and gate bias pushing from runs with held offsets"
     set failures {}
     foreach {name deck} $decks {
         if {[catch {await $deck} message]} {
@@ -364,28 +379,36 @@ proc noise::pushing {dir header netlist fit} {
     lassign $push_window t0 t1
     set frequency [dict create]
     foreach name [dict keys $decks] {
-        set data [wave::read [file join $dir push_$name noise_push.txt]]
+        set data [wave::read [file join $dir push_$name noise_osc.txt]]
         dict set frequency $name [wave::frequency [dict get $data time] [dict get $data vdiff] 0.0 $t0 $t1]
     }
     set result [dict create f_base_hz [dict get $frequency base]]
     dict for {name offset} $push_offsets {
-        dict set result push_${name}_hz_per_v \
-            [expr {([dict get $frequency $name] - [dict get $frequency base]) / $offset}]
+        set slope [expr {([dict get $frequency $name] - [dict get $frequency base]) / $offset}]
+        if {$name eq "hold"} {
+            dict set result isf_pair_c0_held [expr {2 * acos(-1) * $slope}]
+        } else {
+            dict set result push_${name}_hz_per_v $slope
+        }
     }
     dict set push_runs $key $result
     return $result
 }
 
-# Start the five pushing runs, one as in lock and one for each held offset
+# Start the pushing runs, one as in lock and one for each held offset
 proc noise::start_pushing {dir header netlist fit} {
     variable push_offsets
     set runs [dict create base [dict create]]
     dict for {name offset} $push_offsets {
-        dict set runs $name [dict create dc_$name $offset]
+        if {$name eq "hold"} {
+            dict set runs $name [dict create i_hold $offset]
+        } else {
+            dict set runs $name [dict create dc_$name $offset]
+        }
     }
     set decks [dict create]
     dict for {name offsets} $runs {
-        dict set decks $name [launch noise_push.sp [file join $dir push_$name] $header $netlist \
+        dict set decks $name [launch noise_osc.sp [file join $dir push_$name] $header $netlist \
             [dict merge [code_params $fit] $offsets]]
     }
     return $decks
@@ -478,9 +501,11 @@ proc noise::start {dir header netlist fit} {
     variable t_ref
     file mkdir $dir
 
-    # Start the kick run first and the short runs before the pushing runs,
-    # because the kick run is the longest and short runs free their slots soon
-    launch noise_osc.sp [file join $dir oscillator] $header $netlist [code_params $fit]
+    # Start the kicked run and its reference first and the short runs before
+    # the other pushing runs, because the oscillator's figures start the
+    # sources and delay decks, and short runs free their slots soon
+    launch noise_osc.sp [file join $dir oscillator] $header $netlist [dict merge [code_params $fit] [kick_params]]
+    launch noise_osc.sp [file join $dir push_base] $header $netlist [code_params $fit]
     launch noise_tank.sp [file join $dir tank] $header $netlist [code_params $fit]
     launch noise_pfd.sp [file join $dir pfd] $header $netlist [dict create vlock [dict get $fit v_lock] t_ref $t_ref]
     launch noise_edges.sp [file join $dir edges] $header $netlist
@@ -512,10 +537,12 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
 
     # Gather every input in one folder for the script
     set folder [dict get $sources folder]
-    foreach name {noise_osc.txt pair_bias.txt} {
+    foreach name {noise_osc.txt reference.txt pair_bias.txt} {
         file copy -force [file join [dict get $oscillator folder] $name] [file join $folder $name]
     }
-    file copy -force [file join [dict get $sources tank_folder] tank_noise.txt] [file join $folder tank_noise.txt]
+    foreach name {tank_noise.txt tank_admittance.txt} {
+        file copy -force [file join [dict get $sources tank_folder] $name] [file join $folder $name]
+    }
     file copy -force [file join $dir pfd noise_pfd.txt] [file join $folder noise_pfd.txt]
     foreach name [concat op $edge_stages] {
         file copy -force [file join $dir edges edge_$name.txt] [file join $folder edge_$name.txt]
@@ -530,11 +557,14 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
         push_osc_hz_per_v [dict get $push push_osc_hz_per_v] \
         push_gate_hz_per_v [dict get $push push_gate_hz_per_v] \
         gate_noise gate_noise.txt \
-        kick_wave noise_osc.txt \
+        kick_wave noise_osc.txt reference_wave reference.txt \
         pump_noise pump_noise.txt filter_noise filter_noise.txt supply_noise supply_noise.txt \
-        tank_noise tank_noise.txt tail_noise tail_noise.txt \
+        tank_noise tank_noise.txt tank_admittance tank_admittance.txt tail_noise tail_noise.txt \
         pair_noise pair_noise.txt pair_bias pair_bias.txt \
         edge_wave noise_pfd.txt edge_bias edge_op.txt edge_settle_s 9e-9 \
+        tank_vdiff_v [lindex [dict get $oscillator tank_vdiff_v] 0] \
+        tail_a [expr {[lindex [dict get $oscillator tail_ma] 0] * 1e-3}] \
+        gate_swing_v [lindex [dict get $oscillator gate_swing_v] 0] \
         drain_swing_v [lindex [dict get $oscillator drain_swing_v] 0]]]
     manifest [file join $folder budget.txt] $values
     set arguments [list budget $folder --run $run]
@@ -551,7 +581,8 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
     dict set result push_osc_hz_per_v [dict get $push push_osc_hz_per_v]
     dict set result push_gate_hz_per_v [dict get $push push_gate_hz_per_v]
     dict set result reset_ps [expr {0.5 * ([dict get $duty up_s] + [dict get $duty dn_s]) * 1e12}]
-    foreach name {isf_tank_rms isf_drain_rms isf_tail_rms tank_vdiff_v tail_ma} {
+    dict set result isf_pair_c0_held [dict get $push isf_pair_c0_held]
+    foreach name {isf_tank_rms isf_pair_rms isf_tail_rms tank_vdiff_v tail_ma} {
         dict set result $name [lindex [dict get $oscillator $name] 0]
     }
     return $result

@@ -186,6 +186,42 @@ def phase_margin(loop):
     return 180 + phase
 
 
+# Pump noise through the detector's gate
+
+def gate_weights(duty, harmonics):
+    """Power of each harmonic of a gate that is on for duty of its period, d^2 sinc^2(k d), from k = 0."""
+    k = np.arange(harmonics + 1)
+    return duty ** 2 * np.sinc(k * duty) ** 2
+
+
+def gated_noise(f, f_noise, s_noise, duty, f_ref):
+    """Mean density of a stationary noise that a gate passes for duty of every reference period.
+
+    Each harmonic k of the gate moves the noise near k f_ref down to f with the
+    weight d^2 sinc^2(k d). Noise much wider than the reference then keeps d of
+    its density, and noise narrower than the reference keeps about d^2. The
+    harmonics past the end of the spectrum take its last density, so that the
+    weights add up to d."""
+    f = np.asarray(f, dtype=float)
+    f_noise = np.asarray(f_noise, dtype=float)
+    if not 0 < duty <= 1:
+        raise BudgetError(f"the gate's duty {duty} lies outside 0 to 1")
+    if f_ref <= 0:
+        raise BudgetError("the reference frequency must be positive")
+    harmonics = int(math.floor((f_noise[-1] - np.max(f)) / f_ref))
+    if harmonics < 1:
+        raise BudgetError(f"the noise stops at {f_noise[-1]:.3g} Hz, short of the reference's first harmonic")
+    weights = gate_weights(duty, harmonics)
+    folded = weights[0] * interpolate_loglog(f_noise, s_noise, f)
+    for k in range(1, harmonics + 1):
+        upper = interpolate_loglog(f_noise, s_noise, k * f_ref + f)
+        lower = interpolate_loglog(f_noise, s_noise, np.maximum(np.abs(k * f_ref - f), f_noise[0]))
+        folded = folded + weights[k] * (upper + lower)
+    rest = duty - weights[0] - 2 * np.sum(weights[1:])
+    top = interpolate_loglog(f_noise, s_noise, np.array([f_noise[-1]]))[0]
+    return folded + max(rest, 0.0) * top
+
+
 # Oscillator impulse sensitivity
 
 def rising_crossings(t, v, level=0.0):
@@ -194,44 +230,54 @@ def rising_crossings(t, v, level=0.0):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def phase_steps(edges, kick_times, settle, guard, drift_order=3):
-    """Phase and phase shift of the tank at each kick, from its zero crossings.
+def zero_crossings(t, v):
+    """Times where v crosses zero either way, in order."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    index = np.nonzero(((v[:-1] < 0) & (v[1:] >= 0)) | ((v[:-1] > 0) & (v[1:] <= 0)))[0]
+    fraction = -v[index] / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
 
-    The edges between kicks form segments, each with its own offset, on one
-    period and a slow polynomial drift common to the whole run. A kick's phase
-    shift is the step between the offsets either side of it. Edges within
-    settle after a kick, or within guard before one, are left out."""
-    edges = np.asarray(edges, dtype=float)
+
+def kick_steps(kicked, reference, rising, kick_times, settle, guard, start_tolerance=1e-13):
+    """Phase of the reference at each kick and the phase step that the kick left.
+
+    kicked and reference are the zero crossings of the kicked run and of the
+    same deck without kicks, and rising the reference's rising crossings. The
+    two runs share their operating point and start, so the difference of their
+    crossings holds the kicks' steps without the start's drift. Crossings
+    within settle after a kick or guard before one are left out, and the rest
+    between two kicks are averaged into that stretch's level."""
+    kicked = np.asarray(kicked, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    rising = np.asarray(rising, dtype=float)
     kick_times = np.asarray(kick_times, dtype=float)
-    segment = np.full(len(edges), -1)
-    segment[edges < kick_times[0] - guard] = 0
+    count = min(len(kicked), len(reference))
+    if count < 4 or len(kick_times) == 0:
+        raise BudgetError("the kicked run or its reference has too few crossings")
+    times = reference[:count]
+    shift = kicked[:count] - times
+    before = times < kick_times[0] - guard
+    if np.count_nonzero(before) < 2:
+        raise BudgetError("fewer than two crossings come before the first kick")
+    if np.max(np.abs(shift[before])) > start_tolerance:
+        raise BudgetError("the kicked run and its reference part before the first kick, so they are not the same deck")
     bounds = np.append(kick_times, np.inf)
-    for k in range(len(kick_times)):
-        inside = (edges > kick_times[k] + settle) & (edges < bounds[k + 1] - guard)
-        segment[inside] = k + 1
-    used = segment >= 0
-    counts = np.bincount(segment[used], minlength=len(kick_times) + 1)
-    if np.any(counts < 2):
-        empty = int(np.argmin(counts))
-        raise BudgetError(f"the stretch after kick {empty - 1} holds {counts[empty]} edges, needs 2")
-    index = np.arange(len(edges))[used].astype(float)
-    scale = index[-1] if index[-1] > 0 else 1.0
-    columns = [segment[used] == j for j in range(len(kick_times) + 1)]
-    columns += [(index / scale) ** order for order in range(1, drift_order + 1)]
-    matrix = np.column_stack(columns).astype(float)
-    solution, *_ = np.linalg.lstsq(matrix, edges[used], rcond=None)
-    offsets = solution[:len(kick_times) + 1]
-    period = solution[len(kick_times) + 1] / scale
-    if period <= 0:
-        raise BudgetError("the fitted period is not positive")
+    levels = [float(np.mean(shift[before]))]
+    for k, t_kick in enumerate(kick_times):
+        inside = (times > t_kick + settle) & (times < bounds[k + 1] - guard)
+        if not np.any(inside):
+            raise BudgetError(f"no crossing settles between kick {k} at {t_kick * 1e9:.3f} ns and the next")
+        levels.append(float(np.mean(shift[inside])))
     steps = []
     for k, t_kick in enumerate(kick_times):
-        previous = edges[edges <= t_kick]
-        if len(previous) == 0:
-            raise BudgetError(f"kick {k} comes before the first edge")
-        phase = 2 * math.pi * (((t_kick - previous[-1]) / period) % 1.0)
-        shift = offsets[k + 1] - offsets[k]
-        steps.append((phase, -2 * math.pi * shift / period, period))
+        previous = rising[rising <= t_kick]
+        following = rising[rising > t_kick]
+        if len(previous) == 0 or len(following) == 0:
+            raise BudgetError(f"kick {k} at {t_kick * 1e9:.3f} ns has no rising edge on both sides")
+        period = following[0] - previous[-1]
+        phase = 2 * math.pi * (t_kick - previous[-1]) / period
+        steps.append((phase, -2 * math.pi * (levels[k + 1] - levels[k]) / period, period))
     return np.array(steps)
 
 
@@ -306,24 +352,123 @@ def node_isf(node, harmonics):
     return fourier_fit(node["phase"], node["shift"], harmonics, node["charge"])
 
 
+KICK_NODES = ("tank", "pair", "tail")
+
+
+def kick_schedule(manifest):
+    """Time and node of every kick: kick_order repeated kick_rounds times, one slot apart."""
+    order = manifest.get("kick_order", "").split()
+    if not order or any(name not in KICK_NODES for name in order):
+        raise BudgetError(f"kick_order '{manifest.get('kick_order', '')}' must name {', '.join(KICK_NODES)}")
+    missing = [name for name in KICK_NODES if name not in order]
+    if missing:
+        raise BudgetError(f"kick_order never kicks {', '.join(missing)}")
+    rounds = number(manifest, "kick_rounds")
+    if rounds < 1 or rounds != int(rounds):
+        raise BudgetError(f"kick_rounds must be a whole number of rounds, not {rounds}")
+    count = len(order) * int(rounds)
+    times = number(manifest, "kick_first_s") + number(manifest, "kick_slot_s") * np.arange(count)
+    return times, order * int(rounds)
+
+
+def oscillator_wave(directory, name):
+    wave = read_columns(os.path.join(directory, name))
+    for column in ("time", "vdiff"):
+        if column not in wave:
+            raise BudgetError(f"{name} has no column {column}")
+    return wave
+
+
 def load_oscillator(directory, manifest):
-    wave = read_columns(os.path.join(directory, manifest["kick_wave"]))
-    t = wave["time"]
-    vdiff = wave["v(tank_p)"] - wave["v(tank_n)"]
-    edges = rising_crossings(t, vdiff)
-    first = number(manifest, "kick_first_s")
-    spacing = number(manifest, "kick_period_s") / 3
-    count = 2 * int(number(manifest, "kick_pairs"))
-    times = first + spacing * np.arange(3 * count)
-    steps = phase_steps(edges, times, number(manifest, "kick_settle_s"), number(manifest, "kick_guard_s"))
+    """Impulse sensitivity data of each kicked node, and the frequency of the run without kicks.
+
+    Each node's kicks alternate in sign, the first one positive."""
+    kicked = oscillator_wave(directory, manifest["kick_wave"])
+    reference = oscillator_wave(directory, manifest["reference_wave"])
+    times, names = kick_schedule(manifest)
+    rising = rising_crossings(reference["time"], reference["vdiff"])
+    steps = kick_steps(zero_crossings(kicked["time"], kicked["vdiff"]),
+                       zero_crossings(reference["time"], reference["vdiff"]), rising, times,
+                       number(manifest, "kick_settle_s"), number(manifest, "kick_guard_s"))
     nodes = {}
-    for offset, name in enumerate(("tank", "drain", "tail")):
-        chosen = steps[offset::3]
+    for name in KICK_NODES:
+        chosen = steps[[index for index, node in enumerate(names) if node == name]]
         signs = np.where(np.arange(len(chosen)) % 2 == 0, 1.0, -1.0)
         charges = number(manifest, f"q_{name}_c") * signs
         nodes[name] = {"phase": chosen[:, 0], "shift": chosen[:, 1], "charge": charges}
     period = float(np.median(steps[:, 2]))
-    return nodes, 1 / period, wave, edges
+    return nodes, 1 / period
+
+
+# Hand estimates
+# The pair's channel noise factor is the long-channel 2/3, and the tank is
+# taken at the typical corner's 25 C.
+CHANNEL_NOISE = 2.0 / 3.0
+TEMPERATURE = 298.15
+
+
+def tank_loss(data, f0):
+    """Parallel resistance and loaded Q of the tank at f0, from its differential admittance.
+
+    Near resonance Y = G + jB with dB/df = 4 pi C, so Q = 2 pi f0 C / G = f0 (dB/df) / (2 G)."""
+    for column in ("frequency", "y_re", "y_im"):
+        if column not in data:
+            raise BudgetError(f"the tank's admittance has no column {column}")
+    frequency = data["frequency"]
+    if not frequency[0] < f0 < frequency[-1]:
+        raise BudgetError(f"the tank's admittance runs from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, not across {f0:.4g} Hz")
+    conductance = float(np.interp(f0, frequency, data["y_re"]))
+    slope = float(np.interp(f0, frequency, np.gradient(data["y_im"], frequency)))
+    if conductance <= 0 or slope <= 0:
+        raise BudgetError(f"the tank at {f0:.4g} Hz has G = {conductance:.3g} S and dB/df = {slope:.3g} S/Hz, not a lossy resonator")
+    return 1 / conductance, f0 * slope / (2 * conductance)
+
+
+def leeson_phase_noise(f, f0, q, resistance, amplitude, excess):
+    """One-sided phase noise 2 L(f) in rad^2/Hz, with L = (4 F k T R / V0^2) (f0 / (2 Q f))^2."""
+    f = np.asarray(f, dtype=float)
+    return 8 * excess * BOLTZMANN * TEMPERATURE * resistance / amplitude ** 2 * (f0 / (2 * q * f)) ** 2
+
+
+def pair_excess(tail, resistance, amplitude, gate_ratio, drain_ratio):
+    """Noise factor of the pair, 4 gamma I R / (pi V0) for a cross-coupled pair, times kB / kC^2.
+
+    The gate swing is the tank's over kB, which widens the time both halves
+    conduct by kB, and the drain noise reaches the tank through the drain
+    transformer, divided by kC^2 in power."""
+    return CHANNEL_NOISE * 4 * tail * resistance / (math.pi * amplitude) * gate_ratio / drain_ratio ** 2
+
+
+def spot_dbc(f, s_phi, offset):
+    return 10 * math.log10(float(np.interp(math.log(offset), np.log(f), s_phi)) / 2)
+
+
+def hand_estimates(directory, manifest, f, loop, f_run, parts, pump_current, pump_phase):
+    """Leeson for the tank and pair, 2 pi N / Icp times the gated current for the pump.
+
+    Each hand figure takes the loop as a brick wall at its unity-gain
+    frequency, high-pass for the oscillator and low-pass for the pump."""
+    f0 = number(manifest, "f0_hz")
+    amplitude = number(manifest, "tank_vdiff_v")
+    resistance, q = tank_loss(read_columns(os.path.join(directory, manifest["tank_admittance"])), f_run)
+    gate_ratio = 0.5 * amplitude / number(manifest, "gate_swing_v")
+    drain_ratio = 0.5 * amplitude / number(manifest, "drain_swing_v")
+    excess = pair_excess(number(manifest, "tail_a"), resistance, amplitude, gate_ratio, drain_ratio)
+    crossover = unity_gain_frequency(loop)
+    above = (f >= crossover).astype(float)
+    leeson = {"tank": leeson_phase_noise(f, f_run, q, resistance, amplitude, 1.0)}
+    leeson["pair"] = excess * leeson["tank"]
+    figures = {"tank_q": q, "tank_r_ohm": resistance, "gate_ratio": gate_ratio, "drain_ratio": drain_ratio,
+               "pair_excess": excess}
+    for name in ("tank", "pair"):
+        figures[f"oscillator_{name}_leeson_fs"] = jitter_seconds(f, leeson[name] * above, f0) * 1e15
+        figures[f"oscillator_{name}_dbc_1mhz"] = spot_dbc(f, parts[name], 1e6)
+        figures[f"oscillator_{name}_leeson_dbc_1mhz"] = spot_dbc(f, leeson[name], 1e6)
+    gain = (2 * math.pi * loop["divide"] / loop["icp"]) ** 2
+    figures["pump_hand_fs"] = jitter_seconds(f, gain * pump_current * (1 - above), f0) * 1e15
+    figures["pump_dbc_100khz"] = spot_dbc(f, pump_phase, 1e5)
+    figures["pump_hand_dbc_100khz"] = spot_dbc(f, gain * pump_current, 1e5)
+    return figures
 
 
 def frequency_between(edges, t0, t1):
@@ -333,15 +478,6 @@ def frequency_between(edges, t0, t1):
         raise BudgetError(f"only {len(chosen)} edges between {t0 * 1e9:.3f} and {t1 * 1e9:.3f} ns")
     slope = np.polyfit(np.arange(len(chosen)), chosen, 1)[0]
     return 1 / slope
-
-
-def pushing(edges, t_step, dv, settle, window):
-    """Frequency change per volt across a supply step at t_step."""
-    if dv == 0:
-        raise BudgetError("a supply step of zero gives no sensitivity")
-    before = frequency_between(edges, t_step - window, t_step)
-    after = frequency_between(edges, t_step + settle, t_step + settle + window)
-    return (after - before) / dv
 
 
 def bias_points(wave, edges, t_start, count):
@@ -488,10 +624,9 @@ def budget(directory, manifest_name="budget.txt"):
     # Pump and detector, on for the reset pulse of every cycle
     # ngspice writes noise densities in V/sqrt(Hz), so each is squared here.
     pump = read_columns(os.path.join(directory, manifest["pump_noise"]))
-    duty = number(manifest, "pump_duty")
-    if not 0 < duty <= 1:
-        raise BudgetError(f"the pump's duty {duty} lies outside 0 to 1")
-    sources["pump"] = duty * interpolate_loglog(pump["frequency"], pump["onoise_spectrum"] ** 2, f) * transfer["current"]
+    pump_current = gated_noise(f, pump["frequency"], pump["onoise_spectrum"] ** 2,
+                               number(manifest, "pump_duty"), 1 / loop["t_ref"])
+    sources["pump"] = pump_current * transfer["current"]
 
     # Filter, open-circuit noise at vctrl
     lpf = read_columns(os.path.join(directory, manifest["filter_noise"]))
@@ -505,22 +640,21 @@ def budget(directory, manifest_name="budget.txt"):
                                            data["frequency"], data["onoise_spectrum"]) * transfer["vco"]
 
     # Oscillator, from the kicks and the noise at each node
-    nodes, f_run, _, _ = load_oscillator(directory, manifest)
+    nodes, f_run = load_oscillator(directory, manifest)
     harmonics = int(number(manifest, "isf_harmonics"))
     oscillator = np.zeros_like(f)
     parts = {}
+    isf = {name: node_isf(nodes[name], harmonics) for name in nodes}
     for name in ("tank", "tail"):
         data = read_columns(os.path.join(directory, manifest[f"{name}_noise"]))
-        coefficients = node_isf(nodes[name], harmonics)
-        parts[name] = stationary_phase_noise(f, coefficients, data["frequency"], data["onoise_spectrum"] ** 2, f_run)
+        parts[name] = stationary_phase_noise(f, isf[name], data["frequency"], data["onoise_spectrum"] ** 2, f_run)
     pair = read_columns(os.path.join(directory, manifest["pair_noise"]))
     pair_phases = read_columns(os.path.join(directory, manifest["pair_bias"]))["phase"]
     if any(f"point{k}" not in pair for k in range(len(pair_phases))):
         raise BudgetError(f"{manifest['pair_noise']} lacks a column for one of the {len(pair_phases)} bias points")
     pair_rows = np.array([pair[f"point{k}"] for k in range(len(pair_phases))]) ** 2
-    coefficients = node_isf(nodes["drain"], harmonics)
     # Both halves of the pair, the second half a cycle later, count alike
-    parts["pair"] = 2 * cyclostationary_phase_noise(f, coefficients, pair_phases, pair["frequency"], pair_rows)
+    parts["pair"] = 2 * cyclostationary_phase_noise(f, isf["pair"], pair_phases, pair["frequency"], pair_rows)
     for value in parts.values():
         oscillator = oscillator + value
     sources["oscillator"] = oscillator * transfer["vco"]
@@ -542,6 +676,8 @@ def budget(directory, manifest_name="budget.txt"):
         result["sources"][name] = {"jitter_fs": jitter_seconds(f, s_phi, f0) * 1e15, "share_pct": 100 * share}
     for name, s_phi in parts.items():
         result["oscillator_parts"][name] = jitter_seconds(f, s_phi * transfer["vco"], f0) * 1e15
+    result["isf_pair_c0"] = isf["pair"][0]
+    result["hand"] = hand_estimates(directory, manifest, f, loop, f_run, parts, pump_current, sources["pump"])
     result["spectra"] = {"frequency": f, "total": total, **sources}
     return result
 
@@ -570,26 +706,38 @@ def plot(result, path, run):
 
 def command_oscillator(arguments):
     manifest = read_manifest(os.path.join(arguments.directory, arguments.manifest))
-    nodes, f_run, wave, edges = load_oscillator(arguments.directory, manifest)
+    nodes, f_run = load_oscillator(arguments.directory, manifest)
     print(f"f_run_hz = {f_run:.9g}")
+
+    # Levels over two cycles of the run without kicks
+    wave = oscillator_wave(arguments.directory, manifest["reference_wave"])
+    for column in ("v(drv_p)", "v(xcore.gate_p)", "v(tail)", "i(vsense_tail)"):
+        if column not in wave:
+            raise BudgetError(f"{manifest['reference_wave']} has no column {column}")
     t = wave["time"]
     t_bias = number(manifest, "bias_time_s")
     late = (t >= t_bias) & (t <= t_bias + 2 / f_run)
-    vdiff = wave["v(tank_p)"] - wave["v(tank_n)"]
+    if np.count_nonzero(late) < 20:
+        raise BudgetError(f"the run without kicks ends before {t_bias * 1e9:.2f} ns plus two cycles")
+    vdiff = wave["vdiff"]
     print(f"tank_vdiff_v = {0.5 * (vdiff[late].max() - vdiff[late].min()):.4g}")
     print(f"tail_ma = {1e3 * np.mean(wave['i(vsense_tail)'][late]):.4g}")
     drain = wave["v(drv_p)"][late]
+    gate = wave["v(xcore.gate_p)"][late]
     print(f"drain_mean_v = {np.mean(drain):.4g}")
     print(f"drain_swing_v = {0.5 * (drain.max() - drain.min()):.4g}")
+    print(f"gate_swing_v = {0.5 * (gate.max() - gate.min()):.4g}")
+
+    # Impulse sensitivity of each node
     harmonics = int(number(manifest, "isf_harmonics"))
-    for name in ("tank", "drain", "tail"):
+    for name in KICK_NODES:
         coefficients = node_isf(nodes[name], harmonics)
         print(f"isf_{name}_rms = {math.sqrt(np.sum(harmonic_powers(coefficients))):.4g}")
-    settle = number(manifest, "push_settle_s")
-    window = number(manifest, "push_window_s")
-    for name in ("osc", "div", "clk"):
-        value = pushing(edges, number(manifest, f"t_{name}_s"), number(manifest, f"dv_{name}_v"), settle, window)
-        print(f"push_{name}_hz_per_v = {value:.6g}")
+        print(f"isf_{name}_c0 = {coefficients[0]:.4g}")
+        print(f"isf_{name}_c1 = {math.hypot(coefficients[1], coefficients[2]):.4g}")
+
+    # Pair bias points for the noise copies
+    edges = rising_crossings(t, vdiff)
     phases, drain, gate, source, tail = bias_points(wave, edges, t_bias, arguments.count)
     path = os.path.join(arguments.directory, "pair_bias.txt")
     with open(path, "w") as handle:
@@ -610,6 +758,9 @@ def command_budget(arguments):
         print(f"{name}_share_pct = {figures['share_pct']:.4g}")
     for name, value in result["oscillator_parts"].items():
         print(f"oscillator_{name}_fs = {value:.4g}")
+    for name, value in result["hand"].items():
+        print(f"{name} = {value:.4g}")
+    print(f"isf_pair_c0 = {result['isf_pair_c0']:.4g}")
     print(f"bandwidth_mhz = {result['bandwidth_mhz']:.4g}")
     print(f"phase_margin_deg = {result['phase_margin_deg']:.4g}")
     print(f"f_run_ghz = {result['f_run_ghz']:.6g}")

@@ -302,9 +302,6 @@ proc ripple::budget {dir header netlist fit} {
         push_clk_mhz_per_v [expr {$k_clk / 1e6}] \
         push_gate_mhz_per_v [expr {$k_gate / 1e6}] \
         push_pin_mhz_per_v [expr {[magnitude $pushing] / 1e6}] \
-        push_osc_step_mhz_per_v [expr {[lindex [dict get $oscillator push_osc_hz_per_v] 0] / 1e6}] \
-        push_div_step_mhz_per_v [expr {[lindex [dict get $oscillator push_div_hz_per_v] 0] / 1e6}] \
-        push_clk_step_mhz_per_v [expr {[lindex [dict get $oscillator push_clk_hz_per_v] 0] / 1e6}] \
         div_delay_ps_per_v [expr {[dict get $delays first_s_per_v] * 1e12}] \
         second_delay_ps_per_v [expr {[dict get $delays second_s_per_v] * 1e12}] \
         buffer_delay_ps_per_v [expr {[dict get $delays buffer_s_per_v] * 1e12}] \

@@ -339,13 +339,66 @@ test loop-values-garbled "a filter value that is not a number fails" -body {
     noise::loop_values {r none} 240e-6
 } -returnCodes error -match glob -result "*r is not a positive number*"
 
-# Pushing deck
-test push-deck-offsets "the pushing deck holds an offset from the operating point and steps nothing" -body {
+# Oscillator deck
+test push-deck-offsets "a pushing run holds its offset from the operating point and steps and kicks nothing" -body {
     set params [dict merge [noise::code_params {coarse 6 fine 4 tail 40 v_lock 0.745}] {dc_div 0.1}]
-    set text [read_file [noise::prepare noise_push.sp $scratch /corner/header.spice /corner/cells.spice $params]]
-    list [regexp -line {^\.param dc_osc=0 dc_div=0.1 dc_clk=0 dc_gate=0$} $text] \
-         [regexp -line {^\.param dv_osc=0 dv_div=0 dv_clk=0 } $text]
-} -result {1 1}
+    set text [read_file [noise::prepare noise_osc.sp $scratch /corner/header.spice /corner/cells.spice $params]]
+    list [regexp -line {^\.param dc_osc=0 dc_div=0.1 dc_clk=0 dc_gate=0 i_hold=0$} $text] \
+         [regexp -line {^\.param dv_osc=0 dv_div=0 dv_clk=0 } $text] \
+         [regexp -line {^\.param q_tank=0 q_pair=0 q_tail=0$} $text]
+} -result {1 1 1}
+
+test kick-deck-charges "the kicked run takes the budget's charges and schedule" -body {
+    set params [dict merge [noise::code_params {coarse 6 fine 4 tail 40 v_lock 0.745}] [noise::kick_params]]
+    set text [read_file [noise::prepare noise_osc.sp $scratch /corner/header.spice /corner/cells.spice $params]]
+    list [regexp -line {^\.param q_tank=15e-15 q_pair=20e-15 q_tail=50e-15$} $text] \
+         [regexp -line {^\.param t_first=4e-9 slot=0.4e-9 rounds=10 sigma_kick=4e-12$} $text] \
+         [regexp -line {^bpair tail drv_p } $text]
+} -result {1 1 1}
+
+test kick-deck-length "the oscillator deck runs a slot past its last kick" -body {
+    set text [read_file [file join $noise::benches noise_osc.sp]]
+    regexp -line {^tran \S+ (\S+)n } $text -> stop
+    dict with noise::kick {}
+    set last [expr {$kick_first_s + (4 * $kick_rounds - 1) * $kick_slot_s}]
+    list [llength $kick_order] [expr {abs($stop * 1e-9 - $last - 2 * $kick_slot_s) < 1e-12}] \
+        [expr {$bias_time_s + 0.5e-9 <= $stop * 1e-9}]
+} -result {4 1 1}
+
+# A sine at the given frequency, as a pushing run writes it
+proc push_wave {path frequency} {
+    file mkdir [file dirname $path]
+    set lines [list "time vdiff"]
+    for {set k 0} {$k <= 10200} {incr k} {
+        set t [expr {$k * 2e-12}]
+        lappend lines [format "%.6e %.9e" $t [expr {sin(2 * acos(-1) * $frequency * $t)}]]
+    }
+    write_file $path [join $lines \n]
+}
+
+# Pushing runs that have finished, with their frequencies given
+proc finished_pushing {dir frequencies} {
+    dict for {name frequency} $frequencies {
+        set deck [file join $dir push_$name noise_osc.sp]
+        dict set noise::jobs $deck [dict create state done]
+        push_wave [file join $dir push_$name noise_osc.txt] $frequency
+    }
+}
+
+test pushing-held-current "the held current's shift gives the pair's DC term, 2 pi df / I" -body {
+    set dir [file join $scratch pushing]
+    # 100 uA and +120 kHz give 7.54e9 rad/C, vdd_osc's 20 mV and -0.9 MHz give -45 MHz/V
+    finished_pushing $dir {base 4.0e9 osc 3.9991e9 div 4.0e9 clk 4.0e9 gate 4.0e9 hold 4.00012e9}
+    set result [noise::pushing $dir /h.spice /n.spice {coarse 6 fine 4 tail 34 v_lock 0.8}]
+    list [format %.3g [dict get $result isf_pair_c0_held]] [format %.3g [dict get $result push_osc_hz_per_v]]
+} -result {7.54e+09 -4.5e+07}
+
+test pushing-missing-run "a pushing run whose data is missing fails" -body {
+    set dir [file join $scratch pushing_missing]
+    finished_pushing $dir {base 4.0e9 osc 4.0e9 div 4.0e9 clk 4.0e9 gate 4.0e9}
+    dict set noise::jobs [file join $dir push_hold noise_osc.sp] [dict create state done]
+    noise::pushing $dir /h.spice /n.spice {coarse 6 fine 4 tail 35 v_lock 0.8}
+} -returnCodes error -match glob -result "*no file*push_hold*"
 
 # Tank deck
 test tank-deck-pair-off "the tank deck takes the fit's codes and holds the pair off through its gate bias" -body {

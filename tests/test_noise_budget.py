@@ -72,28 +72,84 @@ class Loop(unittest.TestCase):
 
 
 class ImpulseSensitivity(unittest.TestCase):
-    def make_edges(self, kicks, shift_of, period=250e-12, count=200):
-        """Edge times of an oscillator whose phase jumps at each kick."""
-        edges = []
-        phase_time = 0.0
-        for n in range(count):
-            t = n * period - phase_time
-            for t_kick in kicks:
-                if edges and edges[-1] < t_kick <= t:
-                    phase_time += shift_of(t_kick) * period / (2 * math.pi)
-                    t = n * period - phase_time
-            edges.append(t)
-        return np.array(edges)
+    period = 250e-12
 
-    def test_kick_sign_and_size(self):
-        period = 250e-12
-        kicks = [3e-9 + k * 1.0375e-9 for k in range(30)]
+    def crossings(self, kicks, shift_of, count=160):
+        """Zero crossings of an oscillator whose phase steps by shift_of(phase) at each kick, and its rising ones."""
+        delay = 0.0
+        pending = list(kicks)
+        times = []
+        for n in range(count):
+            nominal = n * self.period / 2
+            while pending and pending[0] < nominal + delay:
+                t_kick = pending.pop(0)
+                phase = 2 * math.pi * ((t_kick % self.period) / self.period)
+                delay -= shift_of(phase) * self.period / (2 * math.pi)
+            times.append(nominal + delay)
+        times = np.array(times)
+        return times, times[::2]
+
+    def schedule(self, count=40, first=3e-9, slot=0.4e-9):
+        return first + slot * np.arange(count)
+
+    def test_step_sign_and_size(self):
+        kicks = self.schedule()
         step = 0.01
-        edges = self.make_edges(kicks, lambda t: step * math.sin(2 * math.pi * (t % period) / period), period)
-        steps = nb.phase_steps(edges, kicks, 0.3e-9, 0.01e-9)
+        kicked, _ = self.crossings(list(kicks), lambda phase: step * math.sin(phase))
+        reference, rising = self.crossings([], lambda phase: 0.0)
+        steps = nb.kick_steps(kicked, reference, rising, kicks, 0.1e-9, 0.01e-9)
+        # an earlier crossing is a phase advance, so the sign must follow the kick
         expected = step * np.sin(steps[:, 0])
-        # an earlier edge is a phase advance, so the sign must follow the kick
-        self.assertLess(np.max(np.abs(steps[:, 1] - expected)), 0.05 * step)
+        self.assertLess(np.max(np.abs(steps[:, 1] - expected)), 0.02 * step)
+        self.assertAlmostEqual(float(np.median(steps[:, 2])), self.period, delta=1e-15)
+
+    def test_symmetric_case_has_no_dc_term(self):
+        # a node kicked with +q at phase p acts as -q at p + pi, so only odd harmonics remain
+        kicks = self.schedule()
+        charges = 15e-15 * np.where(np.arange(len(kicks)) % 2 == 0, 1.0, -1.0)
+        sign = iter(charges / 15e-15)
+        kicked, _ = self.crossings(list(kicks), lambda phase: next(sign) * 15e-15 * 6e11 * math.cos(phase))
+        reference, rising = self.crossings([], lambda phase: 0.0)
+        steps = nb.kick_steps(kicked, reference, rising, kicks, 0.1e-9, 0.01e-9)
+        coefficients = nb.fourier_fit(steps[:, 0], steps[:, 1], 2, charges)
+        self.assertLess(abs(coefficients[0]), 0.01 * 6e11)
+        self.assertAlmostEqual(math.hypot(coefficients[1], coefficients[2]) / 6e11, 1.0, delta=0.01)
+
+    def test_known_dc_term(self):
+        kicks = self.schedule()
+        charges = 20e-15 * np.where(np.arange(len(kicks)) % 2 == 0, 1.0, -1.0)
+        sign = iter(charges / 20e-15)
+        kicked, _ = self.crossings(list(kicks), lambda phase: next(sign) * 20e-15 * (3e10 + 2e11 * math.sin(phase)))
+        reference, rising = self.crossings([], lambda phase: 0.0)
+        steps = nb.kick_steps(kicked, reference, rising, kicks, 0.1e-9, 0.01e-9)
+        coefficients = nb.fourier_fit(steps[:, 0], steps[:, 1], 2, charges)
+        self.assertAlmostEqual(coefficients[0] / 3e10, 1.0, delta=0.05)
+
+    def test_runs_that_part_before_the_kicks_fail(self):
+        kicks = self.schedule()
+        reference, rising = self.crossings([], lambda phase: 0.0)
+        with self.assertRaises(nb.BudgetError):
+            nb.kick_steps(reference + 1e-12, reference, rising, kicks, 0.1e-9, 0.01e-9)
+
+    def test_kick_without_settled_crossing_fails(self):
+        kicks = self.schedule()
+        reference, rising = self.crossings([], lambda phase: 0.0)
+        with self.assertRaises(nb.BudgetError):
+            nb.kick_steps(reference, reference, rising, kicks, 0.45e-9, 0.01e-9)
+
+    def test_schedule(self):
+        times, names = nb.kick_schedule({"kick_order": "tank pair tail pair", "kick_rounds": "2",
+                                         "kick_first_s": "4e-9", "kick_slot_s": "0.4e-9"})
+        self.assertEqual(names, ["tank", "pair", "tail", "pair"] * 2)
+        self.assertAlmostEqual(times[-1], 4e-9 + 7 * 0.4e-9, delta=1e-18)
+
+    def test_schedule_garbled(self):
+        for order in ("tank pair", "tank drain tail", ""):
+            with self.assertRaises(nb.BudgetError):
+                nb.kick_schedule({"kick_order": order, "kick_rounds": "2", "kick_first_s": "4e-9", "kick_slot_s": "0.4e-9"})
+        with self.assertRaises(nb.BudgetError):
+            nb.kick_schedule({"kick_order": "tank pair tail", "kick_rounds": "2.5",
+                              "kick_first_s": "4e-9", "kick_slot_s": "0.4e-9"})
 
     def test_fourier_fit_of_sine(self):
         phases = 2 * np.pi * np.arange(8) / 8 + 0.1
@@ -125,11 +181,81 @@ class ImpulseSensitivity(unittest.TestCase):
         expected = 0.5 * (2e12) ** 2 * 1e-22 / (2 * math.pi * 1e6) ** 2
         self.assertAlmostEqual(result[0] / expected, 1.0, delta=1e-6)
 
-    def test_pushing(self):
-        edges = np.concatenate([np.arange(0, 2e-9, 250e-12), 2e-9 + np.arange(1, 13) * 249e-12])
-        value = nb.pushing(edges, 2e-9, 0.02, 0.2e-9, 1.0e-9)
-        expected = (1 / 249e-12 - 1 / 250e-12) / 0.02
-        self.assertAlmostEqual(value / expected, 1.0, delta=1e-6)
+
+class GatedNoise(unittest.TestCase):
+    f_ref = 125e6
+    f_noise = np.logspace(3, math.log10(2e10), 300)
+
+    def test_white_noise_keeps_the_duty(self):
+        f = nb.frequency_grid()
+        for duty in (0.038, 0.5):
+            folded = nb.gated_noise(f, self.f_noise, np.full_like(self.f_noise, 1e-22), duty, self.f_ref)
+            np.testing.assert_allclose(folded / 1e-22, duty, rtol=0.01)
+
+    def test_narrow_noise_keeps_the_duty_squared(self):
+        # a pole at 1 MHz, far inside the reference, folds almost nothing down
+        f = np.array([1e4, 1e5])
+        s = 1e-22 / (1 + (self.f_noise / 1e6) ** 2)
+        folded = nb.gated_noise(f, self.f_noise, s, 0.038, self.f_ref)
+        expected = 0.038 ** 2 * 1e-22 / (1 + (f / 1e6) ** 2)
+        np.testing.assert_allclose(folded / expected, 1.0, rtol=0.02)
+
+    def test_noise_at_one_harmonic(self):
+        # noise only near 2 f_ref lands at low offsets with the weight d^2 sinc^2(2 d), from both sides
+        duty = 0.25
+        f_noise = np.array([1e3, 2.4e8, 2.45e8, 2.55e8, 2.6e8, 5e9])
+        s = np.array([1e-40, 1e-40, 1e-22, 1e-22, 1e-40, 1e-40])
+        folded = nb.gated_noise(np.array([1e4]), f_noise, s, duty, self.f_ref)[0]
+        expected = 2 * duty ** 2 * np.sinc(2 * duty) ** 2 * 1e-22
+        self.assertAlmostEqual(folded / expected, 1.0, delta=0.01)
+
+    def test_duty_outside_fails(self):
+        for duty in (0.0, -0.1, 1.5):
+            with self.assertRaises(nb.BudgetError):
+                nb.gated_noise(np.array([1e4]), self.f_noise, np.ones_like(self.f_noise), duty, self.f_ref)
+
+    def test_spectrum_short_of_the_reference_fails(self):
+        f_noise = np.logspace(3, 8, 50)
+        with self.assertRaises(nb.BudgetError):
+            nb.gated_noise(nb.frequency_grid(), f_noise, np.ones_like(f_noise), 0.04, self.f_ref)
+
+
+class HandEstimates(unittest.TestCase):
+    @staticmethod
+    def resonator(r, l, c, f):
+        w = 2 * np.pi * f
+        y = 1 / r + 1j * (w * c - 1 / (w * l))
+        return {"frequency": f, "y_re": y.real, "y_im": y.imag}
+
+    def test_tank_loss_of_known_resonator(self):
+        l, c, r = 2e-9, 0.8e-12, 400.0
+        f0 = 1 / (2 * math.pi * math.sqrt(l * c))
+        data = self.resonator(r, l, c, np.linspace(0.9 * f0, 1.1 * f0, 401))
+        resistance, q = nb.tank_loss(data, f0)
+        self.assertAlmostEqual(resistance / r, 1.0, delta=1e-6)
+        self.assertAlmostEqual(q / (r * 2 * math.pi * f0 * c), 1.0, delta=1e-3)
+
+    def test_tank_loss_outside_the_sweep_fails(self):
+        data = self.resonator(400.0, 2e-9, 0.8e-12, np.linspace(3e9, 3.5e9, 11))
+        with self.assertRaises(nb.BudgetError):
+            nb.tank_loss(data, 4e9)
+
+    def test_tank_loss_missing_column_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.tank_loss({"frequency": np.array([1.0, 2.0]), "y_re": np.array([1.0, 1.0])}, 1.5)
+
+    def test_leeson_known_value(self):
+        # 4 k T R / V0^2 (f0 / 2 Q f)^2 with R 400, V0 1.6, Q 10 at 4 GHz, 1 MHz, 25 C: -129.9 dBc/Hz
+        s_phi = nb.leeson_phase_noise(np.array([1e6]), 4e9, 10.0, 400.0, 1.6, 1.0)[0]
+        self.assertAlmostEqual(10 * math.log10(s_phi / 2), -129.9, delta=0.1)
+        twice = nb.leeson_phase_noise(np.array([1e6]), 4e9, 10.0, 400.0, 1.6, 2.0)[0]
+        self.assertAlmostEqual(twice / s_phi, 2.0)
+
+    def test_pair_excess_of_a_cross_coupled_pair(self):
+        # in the current-limited case V0 = 4 I R / pi, and with kB = kC = 1 the factor is gamma
+        excess = nb.pair_excess(10e-3, 400.0, 4 * 10e-3 * 400.0 / math.pi, 1.0, 1.0)
+        self.assertAlmostEqual(excess, nb.CHANNEL_NOISE)
+        self.assertAlmostEqual(nb.pair_excess(10e-3, 400.0, 1.6, 2.0, 2.0) / nb.pair_excess(10e-3, 400.0, 1.6, 1.0, 1.0), 0.5)
 
 
 class Inputs(unittest.TestCase):
