@@ -30,7 +30,7 @@ ihold tail drv_p {i_hold}
 * Every brace below stands in parentheses, because ngspice pastes a brace's
 * text into a B source's expression as it stands.
 .param q_tank=0 q_pair=0 q_tail=0
-.param t_first=4n slot=0.4n rounds=10 sigma_kick=4p
+.param t_first=4n slot=0.3n rounds=10 sigma_kick=4p
 btank tank_n tank_p i=({q_tank/(2.5066283*sigma_kick)}) * exp(-0.5 * ((time - ({t_first}) - ({4*slot}) * floor((time - ({t_first})) / ({4*slot}) + 0.5)) / ({sigma_kick}))^2)
 + * (1 - 2 * (floor((time - ({t_first})) / ({4*slot}) + 0.5) - 2 * floor(floor((time - ({t_first})) / ({4*slot}) + 0.5) / 2)))
 + * u((time - ({t_first})) / ({4*slot}) + 0.5) * u(({rounds}) - 0.5 - (time - ({t_first})) / ({4*slot}))
@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save tank_p tank_n drv_p xcore.gate_p tail vdd_osc vsense_tail#branch
-tran 2p 20.4n 0 2p
+tran 2p 16.3n 0 2p
 let vdiff = v(tank_p) - v(tank_n)
 wrdata noise_osc.txt vdiff v(drv_p) v(xcore.gate_p) v(tail) v(vdd_osc) i(vsense_tail)
 .endc

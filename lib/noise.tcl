@@ -298,10 +298,10 @@ proc noise::manifest {path values} {
 namespace eval noise {
     variable oscillator_runs [dict create]
     variable kick [dict create \
-        kick_first_s 4e-9 kick_slot_s 0.4e-9 kick_rounds 10 kick_order {tank pair tail pair} \
-        kick_sigma_s 4e-12 kick_settle_s 0.15e-9 kick_guard_s 0.02e-9 isf_harmonics 2 \
+        kick_first_s 4e-9 kick_slot_s 0.3e-9 kick_rounds 10 kick_order {tank pair tail pair} \
+        kick_sigma_s 4e-12 kick_settle_s 0.1e-9 kick_guard_s 0.02e-9 isf_harmonics 2 \
         q_tank_c 15e-15 q_pair_c 20e-15 q_tail_c 50e-15 \
-        bias_time_s 19.5e-9]
+        bias_time_s 15.5e-9]
 }
 
 # Runs that need the oscillator's figures are started from its hooks, each
@@ -354,7 +354,7 @@ proc noise::oscillator {dir header netlist fit} {
 namespace eval noise {
     variable push_runs [dict create]
     variable push_offsets [dict create osc 0.02 div 0.1 clk 0.05 gate 0.01 hold 100e-6]
-    variable push_window {8e-9 20e-9}
+    variable push_window {8e-9 16e-9}
 }
 
 proc noise::pushing {dir header netlist fit} {

@@ -352,7 +352,7 @@ test kick-deck-charges "the kicked run takes the budget's charges and schedule" 
     set params [dict merge [noise::code_params {coarse 6 fine 4 tail 40 v_lock 0.745}] [noise::kick_params]]
     set text [read_file [noise::prepare noise_osc.sp $scratch /corner/header.spice /corner/cells.spice $params]]
     list [regexp -line {^\.param q_tank=15e-15 q_pair=20e-15 q_tail=50e-15$} $text] \
-         [regexp -line {^\.param t_first=4e-9 slot=0.4e-9 rounds=10 sigma_kick=4e-12$} $text] \
+         [regexp -line {^\.param t_first=4e-9 slot=0.3e-9 rounds=10 sigma_kick=4e-12$} $text] \
          [regexp -line {^bpair tail drv_p } $text]
 } -result {1 1 1}
 
