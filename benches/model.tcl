@@ -471,11 +471,12 @@ if {[info exists model_bench_no_main]} {
 }
 
 # Take this bench's place in the slot queue from its time limit and planned minutes
-# The plans follow the stage times in the clean-clone CI runs of a479520 and
-# 1b63ce0: the fit and loop figures 5 to 6.5 minutes, and the jitter and
-# ripple budgets 6.5 more at tt.
-set plan_figures [expr {$corner eq "tt" ? 5.0 : 6.5}]
-set plan_budgets [expr {$corner eq "tt" ? 6.5 : 0.0}]
+# The plans follow the stage times of the clean-clone CI runs of a479520 and
+# 1b63ce0 at ss and ff (6.5 minutes of fit and loop figures), and of the model
+# bench at tt at da2986a with three ngspice slots of its own (3.5 minutes of
+# fit and loop figures, then 7.0 of jitter and ripple budgets).
+set plan_figures [expr {$corner eq "tt" ? 3.5 : 6.5}]
+set plan_budgets [expr {$corner eq "tt" ? 7.0 : 0.0}]
 wave::set_deadline [file join $root signoff benco.toml] model [expr {$plan_figures + $plan_budgets}]
 
 if {[catch {

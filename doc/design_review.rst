@@ -286,13 +286,23 @@ Where a covering run leaves the case open, the pending list carries it.
      - high
      - Kick between tail and drain, and check the DC term against a held
        current.
-     - Not yet run.
+     - Model bench at tt at da2986a: 20 tail-to-drain kicks among 40 in one
+       run against a reference run, the pair's DC term 2.04e10 rad/C from the
+       kicks against 8.05e9 from 100 uA held from tail to drain, the copies'
+       bodies on the tail, and the pair at 37.0 fs (-124.6 dBc/Hz at 1 MHz)
+       beside Leeson's 24.0 fs (-125.3 dBc/Hz). test_noise_budget.py checks
+       the DC term of a symmetric case and of a known one, and noise.test
+       the held current's 2 pi df / I.
    * - C10
      - Band-limited pump noise is folded with the duty cycle instead of its
        square.
      - medium
      - Fold with the gate's Fourier weights.
-     - Not yet run.
+     - Model bench at tt at da2986a: the pump at 179.1 fs in place of 415.2
+       fs on the same spectrum, -112.7 dBc/Hz at 100 kHz beside 2 pi N / Icp
+       times the folded current's -112.9. test_noise_budget.py folds white
+       noise (d), noise inside the reference (d squared) and noise at one
+       harmonic (d^2 sinc^2(k d)).
    * - C11
      - tank_swing and core_vgd are read at code 40, where the loop never
        runs.

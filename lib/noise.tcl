@@ -294,7 +294,7 @@ proc noise::manifest {path values} {
 # The kicked run and the pushing run without offsets are the same deck, so
 # the second is the first's reference. The figures are kept in memory, so the
 # ripple budget in the same bench reuses the runs that the jitter budget made.
-# The deck's stop time must cover the kicks and one slot more.
+# The deck's stop time must lie two slots past the last kick.
 namespace eval noise {
     variable oscillator_runs [dict create]
     variable kick [dict create \

@@ -471,15 +471,6 @@ def hand_estimates(directory, manifest, f, loop, f_run, parts, pump_current, pum
     return figures
 
 
-def frequency_between(edges, t0, t1):
-    chosen = np.asarray(edges)
-    chosen = chosen[(chosen >= t0) & (chosen <= t1)]
-    if len(chosen) < 3:
-        raise BudgetError(f"only {len(chosen)} edges between {t0 * 1e9:.3f} and {t1 * 1e9:.3f} ns")
-    slope = np.polyfit(np.arange(len(chosen)), chosen, 1)[0]
-    return 1 / slope
-
-
 def bias_points(wave, edges, t_start, count):
     """Pair bias at count phases of the cycle that starts at the first edge after t_start."""
     edges = np.asarray(edges)

@@ -4,15 +4,15 @@ Benco's integrated jitter and its jitter under supply ripple are budgets built f
 
 The Tcl procedures `noise::budget` (lib/noise.tcl) and `ripple::budget` (lib/ripple.tcl) run the decks, and both take the same arguments: a run folder, the corner's header and netlist, and the fit that the model bench makes (coarse, fine and tail codes, Kvco, the lock voltage, and the pump current and filter it measured). `noise::budget` also takes the path of the figure to draw and the name of the run. Each returns a dictionary of figures (jitter_ps and ripple_pp_ps, with their terms). The oscillator's runs and the pump's noise run are kept in memory, so the second budget in one bench reuses them. The decks are plain ngspice files under benches/, and the procedures only set their `.param` lines and point their includes at the corner's files, so you can open a deck in a run folder and run it by hand. Every run takes one of the machine's ngspice slots through lib/wave.tcl.
 
-`ripple::start`, which the model bench calls before both budgets, starts every run that needs no other run's result at once, each in its own folder and slot: the kick run, the five pushing runs, the tank deck, the detector's transient, the edge noise deck and the regulators' AC run. The noise sources deck and the delay deck need the kick run's bias points and drain levels, so they start as soon as it ends. The kick run is the longest (about 7 minutes with the machine nearly idle in the CI run of f5b16dc, 9.8 to 11.5 with other benches running) and sets the budgets' wall time, so the model bench at tt needs its own fit (about 3 minutes) plus about 8 minutes. The budgets take the tail code that the model bench's lock from reset ends at (34 at tt), not the default code 40.
+`ripple::start`, which the model bench calls before both budgets, starts every run that needs no other run's result at once, each in its own folder and slot: the kicked oscillator run and its reference, the tank deck, the detector's transient, the edge noise deck, the five other oscillator runs with held offsets and the regulators' AC run. The noise sources deck and the delay deck need the reference run's bias points and drain levels, so they start as soon as it ends. Each of the seven oscillator runs is 16.3 ns of the same deck (benches/noise_osc.sp) and takes about 2.3 minutes, so with three ngspice slots the budgets take about 7 minutes after the model bench's own fit, and less where more slots are free. The budgets take the tail code that the model bench's lock from reset ends at (34 at tt), not the default code 40.
 
-ngspice's trtol option does not shorten the kick run, because its time step is held by the 2 ps maximum and not by the truncation error. With trtol=30 and the same reltol and maximum step, the kick run at tt (coarse 6, fine 4, tail code 34, vctrl 0.745 V, schematic, this tree's netlist) took 10.0 minutes against 10.3 without it, on a busy machine, and moved the drain's impulse sensitivity by 0.5%, so the budgets do not use it. Ending the kick run before its supply steps would save a sixth of it, but the last stretch of edges then changes and the tank's sensitivity moves by 11%, so the steps stay. Reading the pushing runs over 8 to 16 ns instead of 12 to 24 ns would save a third of their time, but in the run under Results it moves the pushing by vgate from +15.9 to +20.4 MHz/V and by vdd_clk from -2.01 to -1.45 MHz/V, so the runs keep their length. The same comparison shows that the pushing by vgate at tail code 34 is known to about 30% only, which could move the gate bias term of the jitter by up to about 20 fs and the total by about 2 fs.
+The oscillator runs keep reltol 1e-4 and a 2 ps maximum step, which holds their time step (see "Looser truncation error" in the loop bench's time note for what larger steps do to a 4 GHz tank). ngspice's trtol option does not shorten them, because the maximum step and not the truncation error sets the step: with trtol=30 the old 37 ns kick run took 10.0 minutes against 10.3 without it, on a busy machine, and moved the drain's impulse sensitivity by 0.5%.
 
 The model bench calls both budgets at tt after its own fit. To run them alone, use `make budgets`, which takes the header and netlist that `signoff sim signoff/benco.toml model --corner tt` last wrote in your tree (or HEADER and NETLIST), and either runs `osc::fit` or takes the model bench's fit from FIT:
 
-    make budgets HEADER=... NETLIST=... FIT="coarse 6 tail 34 kvco 92.17e6 v_lock 0.7663 i_up 196.6e-6 i_dn 196.7e-6 r 13e3 c1 40.01e-12 c2 1.224e-12"
+    make budgets HEADER=... NETLIST=... FIT="coarse 6 fine 5 tail 34 kvco 92.15e6 v_lock 0.8857 i_up 197.0e-6 i_dn 197.0e-6 r 18.46e3 c1 40.01e-12 c2 1.224e-12"
 
-Its figures go to the terminal and its runs to build/budgets. It takes as long as the kick run and about a minute more, or 3 more for the band search and Kvco fit. Give tail as the code that the model bench's lock ends at, because without it the default code 40 is taken.
+Its figures go to the terminal and its runs to build/budgets. It takes about as long as the budget stage of the model bench, or 3 minutes more for the band search and Kvco fit. Give tail as the code that the model bench's lock ends at, because without it the default code 40 is taken.
 
 ## Jitter
 
@@ -20,10 +20,10 @@ The phase noise at the output is the sum of eight sources, each shaped by the lo
 
 | Source | What is simulated | Shaping |
 |---|---|---|
-| Detector and pump | `.noise` of the pump's output current with both switches on and the output held at the lock voltage, times the share of the period that the reset pulse lasts | Z(s) Kvco/s over 1 + G |
+| Detector and pump | `.noise` of the pump's output current with both switches on and the output held at the lock voltage, to 20 GHz, folded by the detector's reset pulse | Z(s) Kvco/s over 1 + G |
 | Filter | `.noise` at vctrl of the filter alone, vctrl left open | Kvco/s over 1 + G |
 | Regulator | `.noise` at vdd_osc of ldo A with the bias block, at the oscillator's mean load, times the oscillator's pushing by vdd_osc | 1/(1 + G) |
-| Oscillator | device noise at the tank, the drains and the tail, through the impulse sensitivity of each node | 1/(1 + G) |
+| Oscillator | device noise at the tank, between the tail and the drains, and at the tail, through the impulse sensitivity of each | 1/(1 + G) |
 | Gate bias | `.noise` at vgate from the bias block and the tail's replica, times the oscillator's pushing by vgate | 1/(1 + G) |
 | Reference buffer | `.noise` of the detector's two inverters on ref, each at its trip point, over the slope of its input edge | G/(1 + G), times N |
 | Detector's gates | the same for the detector's two inverters on fb, each flop's set, q and qb gates and the pump drive's two stages | G/(1 + G), times N |
@@ -31,15 +31,31 @@ The phase noise at the output is the sum of eight sources, each shaped by the lo
 
 The loop gain is G = Icp Kvco Z(s) / (N s) with half a reference period of delay. It takes Kvco, Icp and R, C1 and C2 from the fit, so that the budgets see the model's loop. A fit without the pump and filter takes Icp from the pump's operating point and the filter as drawn (18.46 kOhm, 40 pF, 1.2 pF). The density is integrated from 10 kHz to 100 MHz and divided by 2 pi times 4.0 GHz.
 
-The oscillator's impulse sensitivity comes from one transient. It starts the tank near its full amplitude and then kicks the tank (differentially), the positive drain and the tail, eight times each at different phases. Each node's kicks alternate in sign, and the phase step at each kick is fitted as a Fourier series that follows the charge, beside an offset that does not (see the failure note "Phase offset at every kick"). The tank and the tail see stationary noise, taken as the short-circuit noise current of the network at that node from `.noise`. For the tank the pair is held off by grounding its gate bias, with the tail at the lock code (see "Tank noise deck finds no operating point at tail code 0"). The pair's noise follows the cycle, so a copy of one half of the pair is biased at 16 points of the cycle, read from the same transient, and the density at 1 GHz is taken as its white part. The flicker part reaches the phase only through the mean of the drain's sensitivity.
+### Pump
 
-The edge noise deck (benches/noise_edges.sp) takes each gate that an edge passes through on its way to the pump, with the sizes that pfd.spice gives it, and holds its switching input at its own trip point by a noiseless 1 GOhm from its output. The noise source reaches the input through 1 F, so that above 1 kHz the gate is open loop at the bias point it crosses on the edge, and copies of the gates that load it in the detector hang on its output. The first divider's input amplifier biases itself, so it is run whole from a drain stand-in. The slope of every gate's input edge comes from the detector's transient at lock, read where it crosses that gate's trip point, and the drain's slope is 2 pi f a from the kick run's drain swing.
+The pump's noise reaches the filter only while the reset pulse holds both switches on, a share d of the reference period (0.038 at tt). Such a gate passes the noise near each harmonic k of the reference down to low offsets with the weight d^2 sinc^2(k d), so noise far wider than the reference keeps d of its density, and noise narrower than the reference, such as the mirror's and bias block's flicker, keeps about d squared. The budget folds the measured spectrum with these weights out to 20 GHz, and the harmonics past that take its last density, so that white noise keeps d exactly (see the failure note "Pump noise folded with the duty cycle"). The reset pulse's width comes from the detector's transient at lock, as the mean on-time of the two flops.
+
+### Oscillator
+
+The oscillator's impulse sensitivity comes from one kicked run against a reference run. Both are the same deck, which starts the tank near its full amplitude, and the reference is the pushing run without offsets, so the difference of their zero crossings holds the kicks' phase steps without the start's drift (see "Pair noise kicked from ground into the drain"). From 4 ns on, a kick comes every 0.3 ns in rounds of four, the tank differentially, the pair from the tail into the positive drain, the tail from ground, and the pair again, ten rounds in all, so the pair takes 20 kicks and the tank and the tail 10 each. Each kick is a Gaussian of 4 ps sigma, which sets no breakpoint in ngspice, and each node's kicks alternate in sign. The crossings within 0.1 ns after a kick are left out and the rest up to the next kick averaged, and the step of each kick is fitted as a Fourier series to the second harmonic that follows the charge, beside an offset that does not (see "Phase offset at every kick").
+
+A seventh oscillator run holds 100 uA from the tail into the positive drain from the operating point on. Its frequency shift against the reference run gives the DC term of the pair's sensitivity, c0 = 2 pi df / I, which carries the pair's flicker noise, and the budget prints it beside the kicks' DC term (isf_pair_c0_held and isf_pair_c0).
+
+The tank and the tail see stationary noise, taken as the short-circuit noise current of the network at that node from `.noise`. For the tank the pair is held off by grounding its gate bias, with the tail at the lock code (see "Tank noise deck finds no operating point at tail code 0"), and the same deck's AC run gives the tank's differential admittance near the carrier. The pair's noise follows the cycle, so a copy of one half of the pair, with its body on its source as the core's p-well is on the tail, is biased at 16 points of a cycle of the reference run, and the density at 1 GHz is taken as its white part. The flicker part reaches the phase only through the mean of the sensitivity weighted by each point's flicker amplitude.
+
+### Hand estimates
+
+The budget prints the tank, pair and pump terms beside hand estimates. The tank's parallel resistance R and loaded Q come from its admittance at the running frequency, Q = f0 (dB/df) / (2 G), and Leeson's formula gives L(f) = (4 F k T R / V0^2) (f0 / (2 Q f))^2 with the tank's amplitude V0, with F = 1 for the tank. For the pair, F is 4 gamma I R / (pi V0) for a cross-coupled pair with tail current I, times kB / kC^2, because the gate sees the tank's swing over kB, which lengthens the time both halves conduct by kB, and the drain's noise reaches the tank through the drain transformer, divided by kC^2 in power (the fully decoupled tank paper, Section III-A). kB and kC are read as the tank's swing over the gate's and the drain's in the reference run, and gamma is the long-channel 2/3. The pump's hand estimate is 2 pi N / Icp times the folded current noise. Each hand figure in fs takes the loop as a brick wall at its unity-gain frequency, and the spot figures are open-loop phase noise at 1 MHz for the oscillator and closed-loop at 100 kHz for the pump.
+
+### Edges and pushing
+
+The edge noise deck (benches/noise_edges.sp) takes each gate that an edge passes through on its way to the pump, with the sizes that pfd.spice gives it, and holds its switching input at its own trip point by a noiseless 1 GOhm from its output. The noise source reaches the input through 1 F, so that above 1 kHz the gate is open loop at the bias point it crosses on the edge, and copies of the gates that load it in the detector hang on its output. The first divider's input amplifier biases itself, so it is run whole from a drain stand-in. The slope of every gate's input edge comes from the detector's transient at lock, read where it crosses that gate's trip point, and the drain's slope is 2 pi f a from the reference run's drain swing.
 
 Each gate's output noise is referred to its input through its low-frequency gain (the divider's through its gain at 4 GHz, because its input is coupled through a capacitor whose pole lies near 40 MHz) and divided by the slope squared. The edge samples that noise once a reference period. Below half the reference frequency it moves the crossing directly, and what lies above, band-limited by the gate's own response, folds into a white floor of twice its variance over the reference frequency. The timing noise reaches the output as the reference's does, through G/(1 + G) and times (2 pi 4.0 GHz) squared. The detector's reset path is left out, because it ends both pulses together and moves no net charge, and so are the second divider, div8 and the first divider's latches, whose inputs are full-swing edges of 20 to 50 ps. The reference's own source lies outside Benco.
 
-The oscillator's pushing comes from five more runs without kicks, which go in parallel: one as in lock, and one each with vdd_osc 20 mV higher, the drain loads' pin supply (vdd_div) 100 mV higher, vdd_clk 50 mV higher and vgate 10 mV higher. Each offset is held from the operating point on, and the frequencies are compared over 12 to 24 ns. The bank bias and the varactor wells follow vdd_osc with time constants of 3 to 5 ns, so a step read within a few nanoseconds gives the wrong figure (see "Pushing read across a supply step too soon"). The kick run still steps the three supplies at its end, and the budgets print those figures beside the held ones.
+The oscillator's pushing comes from the reference run and four more runs without kicks, with vdd_osc 20 mV higher, the drain loads' pin supply (vdd_div) 100 mV higher, vdd_clk 50 mV higher and vgate 10 mV higher. Each offset is held from the operating point on, and the frequencies are compared over 8 to 16 ns. The bank bias and the varactor wells follow vdd_osc with time constants of 3 to 5 ns, so a step read within a few nanoseconds gives the wrong figure (see "Pushing read across a supply step too soon"). The kicked run carries no supply steps. The pushing by vgate, vdd_clk and vdd_div shifts the frequency by 15 to 70 kHz, about as much as the runs' own spread from one window to the next, so those three figures are known to about 50% only.
 
-The oscillator deck (benches/oscillator.inc) carries every load that the top level puts on the drains: outbuf with 250 fF on each output, div2_drain on drv_p into the second div2, an identical div2_drain on drv_n whose output carries a copy of the second divider's clock load, and peakdet with its output into a kit buffer. vdd_div feeds the detector's output stage, the one drain load that sits on the pin itself. Both first dividers sit on ldo C (vdd_first in the deck), whose rejection keeps their load's slope against the pin small. The tail's replica amplifier stays on the unstepped pin, and its path from the pin to vgate is taken from the AC run.
+The oscillator deck (benches/noise_osc.sp, with benches/oscillator.inc) carries every load that the top level puts on the drains: outbuf with 250 fF on each output, div2_drain on drv_p into the second div2, an identical div2_drain on drv_n whose output carries a copy of the second divider's clock load, and peakdet with its output into a kit buffer. vdd_div feeds the detector's output stage, the one drain load that sits on the pin itself. Both first dividers sit on ldo C (vdd_first in the deck), whose rejection keeps their load's slope against the pin small. The tail's replica amplifier stays on the unstepped pin, and its path from the pin to vgate is taken from the AC run.
 
 The script lib/noise_budget.py does the arithmetic with numpy and scipy, and draws the phase noise by source. It runs in its own Python environment under build/venv, which `make venv` installs.
 
@@ -60,49 +76,52 @@ The pushing phasors are added, turned into phase at 1 MHz and high-passed by |1/
 
 ## Results
 
-All figures come from the schematic at tt, from the model bench in the clean-clone .ci/run of commit a479520,
-with the fit of that run: coarse 6, fine 5, tail code 34 (where the lock from reset ends), Kvco 90.5 MHz/V read
-50 mV either side of the lock voltage of 0.893 V, Icp 197 uA, R 18.46 kOhm, C1 40.01 pF and C2 1.224 pF. The
-oscillator ran at 4.013 GHz with a tank amplitude of 1.664 V and a tail current of 9.195 mA, the reset pulse
-lasted 305 ps, and the loop's unity-gain frequency was 1.567 MHz with 67.7 degrees of phase margin. The bench
-took 12.1 minutes and 31.3 core-minutes of ngspice, beside the other benches.
+All figures come from the schematic at tt, from the model bench (`signoff sim signoff/benco.toml model --corner tt --schematic`) at commit da2986a, with three ngspice slots of its own, and with the fit of that run: coarse 6, fine 5, tail code 34 (where the lock from reset ends), Kvco 92.15 MHz/V read 50 mV either side of the lock voltage of 0.886 V, Icp 197 uA, R 18.46 kOhm, C1 40.01 pF and C2 1.224 pF. The oscillator ran at 4.008 GHz with a tank amplitude of 1.686 V and a tail current of 9.33 mA, the reset pulse lasted 305 ps, and the loop's unity-gain frequency was 1.594 MHz with 67.6 degrees of phase margin. The bench took 10.5 minutes and 23.9 core-minutes of ngspice, 3.4 minutes for its fit and loop figures and 7.1 for the budgets.
 
-| Jitter source | fs rms | Share of the variance (%) |
-|---|---|---|
-| Oscillator | 648.5 | 70.2 |
-| Detector and pump | 413.7 | 28.6 |
-| Filter | 63.0 | 0.66 |
-| Regulator | 50.3 | 0.42 |
-| Detector's gates | 27.1 | 0.12 |
-| Divider | 15.9 | 0.04 |
-| Gate bias | 9.2 | 0.01 |
-| Reference buffer | 8.5 | 0.01 |
-| Total (estimate) | 774.2 | |
+| Jitter source | fs rms | Share of the variance (%) | Hand estimate |
+|---|---|---|---|
+| Detector and pump | 179.1 | 77.5 | 133.9 fs; -112.9 dBc/Hz at 100 kHz against the budget's -112.7 |
+| Filter | 63.6 | 9.8 | |
+| Regulator | 47.2 | 5.4 | |
+| Oscillator, pair | 37.0 | | 24.0 fs (Leeson, F = 2.42); -125.3 dBc/Hz at 1 MHz open loop against the budget's -124.6 |
+| Oscillator, tank | 20.2 | | 15.4 fs (Leeson, F = 1); -129.1 dBc/Hz at 1 MHz open loop against the budget's -130.0 |
+| Oscillator, tail | 11.5 | | |
+| Oscillator, all | 43.7 | 4.6 | |
+| Detector's gates | 27.2 | 1.8 | |
+| Divider | 15.8 | 0.6 | |
+| Gate bias | 10.5 | 0.3 | |
+| Reference buffer | 8.5 | 0.2 | |
+| Total (estimate) | 203.5 | | |
 
-Of the oscillator's 648.5 fs, the pair gives 647.3, the tank 34.9 and the tail 18.3. The specification's limit is
-1.5 ps and its stretch 1.2 ps. The divider term is the first divider's input amplifier on ldo C (45.4 fs when it
-ran from the vdd pin).
+The tank's admittance gives R = 409 Ohm and Q = 8.8 with the pair off, and the reference run gives kB = 2.71 and kC = 1.47. The hand estimates leave out flicker noise and take the loop as a brick wall, which is why the fs figures fall below the budget's while the spot figures agree within 1 dB. Of the pair's 37.0 fs, 35.8 fs is white noise and 9.4 fs flicker. The kicks give the pair's DC term as 2.04e10 rad/C, about a tenth of its fundamental of 2.0e11 rad/C, and the held current gives 8.05e9 rad/C. The sign agrees and the size does not, so the pair's flicker part is known to about a factor of two: with the held current's DC term the pair would give 49.3 fs and the total 0.207 ps. The tank's DC term reads 2.7% of its fundamental, where the oscillator's symmetry gives zero.
+
+The specification's limit is 1.5 ps and its stretch 1.2 ps. Before the kicks moved to the tail and the pump's folding was corrected, the estimate was 0.777 ps at tt (CI run of 7e01d38, model bench at tt, schematic), with 649.6 fs from the pair, 34.7 fs from the tank and 415.2 fs from the pump (see the failure notes "Pair noise kicked from ground into the drain" and "Pump noise folded with the duty cycle").
 
 ![Closed-loop phase noise by source](noise_phase_noise.png)
 
-The figure is drawn by lib/noise_budget.py in the model bench at tt of that run (phase_noise.png in the bench's
-folder, copied here), an estimate on the schematic.
+The figure is drawn by lib/noise_budget.py in the model bench at tt of that run (phase_noise.png in the bench's folder, copied here), an estimate on the schematic.
 
 | Ripple path | Sensitivity | Transfer at 1 MHz | ps peak to peak |
 |---|---|---|---|
-| Oscillator pushing | -45.97 MHz/V on vdd_osc, -0.008 MHz/V on vdd_div, -1.63 MHz/V on vdd_clk, -3.03 MHz/V on vgate | ldo A -53.4 dB, ldo B -43.2 dB, vgate -36.1 dB, 0.12 MHz/V from the pin in all, loop high-pass 0.64 | 0.185 |
-| First divider delay | -299.8 ps/V on vdd_div | ldo C -41.1 dB, loop low-pass 1.04 | 0.164 |
-| Second divider delay | -107.9 ps/V | ldo B, loop low-pass | 0.046 |
-| Buffer delay | -211.6 ps/V | ldo B | 0.088 |
-| Total | | | 0.483 |
+| Oscillator pushing | -43.48 MHz/V on vdd_osc, -0.054 MHz/V on vdd_div, -1.33 MHz/V on vdd_clk, -3.51 MHz/V on vgate | ldo A -53.4 dB, ldo B -43.2 dB, vgate -36.1 dB, 0.16 MHz/V from the pin in all, loop high-pass 0.63 | 0.245 |
+| First divider delay | -299.9 ps/V on vdd_div | ldo C -41.1 dB, loop low-pass 1.04 | 0.165 |
+| Second divider delay | -107.9 ps/V | ldo B, loop low-pass | 0.047 |
+| Buffer delay | -211.2 ps/V | ldo B | 0.088 |
+| Total | | | 0.544 |
 
-The steps at the end of the kick run read +21.6, -3.24 and -5.88 MHz/V for vdd_osc, vdd_div and vdd_clk, against
-the held offsets above.
+The ripple row is met (limit 8 ps). It stood at 15.3 ps while the first divider ran from the vdd pin, with 13.5 ps of it from that divider's delay (see the failure note "First divider's delay follows vdd"). The first divider and its dummy now run from ldo C, so its slope of -299.9 ps/V reaches the pin only through ldo C's 41.1 dB.
 
-The ripple row is met (limit 8 ps). It stood at 15.3 ps while the first divider ran from the vdd pin, with
-13.5 ps of it from that divider's delay (see the failure note "First divider's delay follows vdd"). The
-first divider and its dummy now run from ldo C, so its slope of -299.8 ps/V reaches the pin only through ldo C's
-41.1 dB.
+### Time
+
+The budgets used to take a 37 ns kick run with supply steps at its end, which the held offsets had replaced, and five 24 ns pushing runs, 157 ns of oscillator transient in all. They now take seven runs of 16.3 ns, 114 ns in all with the held-current run, and the kicked run is shorter than the old one by more than half.
+
+| Model bench at tt, schematic | Minutes | Core-minutes of ngspice |
+|---|---|---|
+| CI run of 7e01d38, 37 ns kick run and 24 ns pushing runs | 10.5 | 31.0 |
+| 9d00b21, own three slots, 20.4 ns runs, kicks 0.4 ns apart | 12.1 | 27.4 |
+| da2986a, own three slots, 16.3 ns runs, kicks 0.3 ns apart | 10.5 | 23.9 |
+
+The CI run shared the machine's eight cores with the other benches, so its minutes are not those of three slots. The step from 20.4 to 16.3 ns moved jitter_ps from 0.2055 to 0.2035 ps and ripple_pp_ps from 0.5555 to 0.5438 ps, the pushing by vdd_osc from -44.08 to -43.48 MHz/V, the pair's sensitivity's rms from 1.564e11 to 1.558e11 rad/C and the tank's from 4.54e11 to 4.64e11 rad/C. The small terms moved more: the pair from 45.2 to 37.0 fs, with its DC term from 1.67e10 to 2.04e10 rad/C, the tail from 10.4 to 11.5 fs and the gate bias from 15.5 to 10.5 fs, with the pushing by vgate from -5.19 to -3.51 MHz/V, all inside the spreads given above. With kicks 0.3 ns apart the tank's second harmonic, zero by symmetry, rose from 1.1% to 5.6% of its fundamental.
 
 The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make ripple-buffer`, after `make model`) checks the buffer term. It runs the bias block and ldo B with the buffer and a 2.5 mA load for the rest of the clock domain, drives the buffer with the drain stand-ins at the levels of the kick run, and fits a 1 MHz sine to the buffer's delay and to vdd_clk from 100 ns on.
 
@@ -114,11 +133,14 @@ The buffer's delay follows vdd_clk at the rate of the delay deck, but vdd_clk ca
 
 ## Planted fault
 
-tests/faults/iref_resistor_length.patch draws the bias block's current-setting resistor ten times too long. On a copy of the tree with the code of commit 801c4e9 and the patch applied, the model bench at tt (`signoff sim signoff/benco.toml model --corner tt`, schematic, 21.8 minutes) gave Icp of 21.0 uA, a unity-gain frequency of 0.213 MHz with 33 degrees of phase margin and an integrated jitter of 3.89 ps (oscillator 3788 fs, pump 681 fs), above the 1.5 ps limit. The first choice, the same resistor drawn from the extra-high sheet poly, only brought Icp to 28.3 uA and the jitter to 1.35 ps (noise bench at commit c63a648), so it was not kept.
+tests/faults/iref_resistor_length.patch draws the bias block's current-setting resistor ten times too long. The sign-off aims it at the pump current rows of signoff/benco.toml (150 to 250 uA about the architecture's 200 uA), which the pump bench judges in about 1.5 minutes a corner; with the patch on a copy of the tree at a4f2345, the pump bench at tt printed an UP current of 21.1 uA (`signoff sim signoff/benco.toml pump --corner tt --samples 0`, schematic). Before the budget's corrections the same fault gave an integrated jitter of 3.89 ps at tt (model bench on a copy of 801c4e9), mostly the pair's flicker noise through the loop's collapsed bandwidth.
 
-The sign-off now aims this fault at the pump current rows of signoff/benco.toml (150 to 250 uA about the architecture's 200 uA), which the pump bench judges in about 1.5 minutes a corner. Aimed at the jitter row, it ran the whole model bench at tt, 9.1 minutes and 29 core-minutes at the end of the clean-clone .ci/run of a479520. With the patch on a copy of the tree at a4f2345, the pump bench at tt printed an UP current of 21.1 uA (`signoff sim signoff/benco.toml pump --corner tt --samples 0`, schematic).
+On a copy of the tree at da2986a with the patch applied, the model bench at tt (`signoff sim signoff/benco.toml model --corner tt --schematic`, 10.3 minutes, 23.4 core-minutes) gave Icp of 21.1 uA, a unity-gain frequency of 0.235 MHz with 45.3 degrees of phase margin, an integrated jitter of 0.419 ps (pump 254 fs, regulator 226 fs, filter 191 fs, oscillator 125 fs, of which the pair 107 fs) and a ripple jitter of 0.350 ps. With the corrected budget this fault therefore moves no row that holds at tt alone. At tt it fails the bandwidth and phase margin rows, which hold at every corner.
+
+tests/faults/ldo_bias_resistor_length.patch is a fault that a row holding at tt alone catches with the corrected budget. It draws the bias resistor of the regulators' error amplifier ten times too long, so the amplifier's tail falls from about 50 uA to a tenth. On a copy of the tree at da2986a with the patch applied, the model bench at tt (same command, 10.1 minutes, 23.1 core-minutes) gave a ripple jitter of 15.6 ps against the 8 ps limit, with ldo A, B and C rejecting 18.6, 12.2 and 16.3 dB at 1 MHz in place of 53.4, 43.2 and 41.1 dB (oscillator pushing 7.99 ps, first divider 2.88 ps, buffer 3.09 ps, second divider 1.65 ps). Its jitter estimate was 0.219 ps, and every other row of the bench was met. The regulators also sag under load, vdd_osc to about 1.07 V in the detector runs against 1.19 V without the patch. Aiming it at the ripple_jitter row is left to the sign-off's configuration.
 
 ## What is not included
 
 - The detector's reset path, the second divider, div8 and the first divider's latches (see Jitter).
 - Correlation between the terms of the ripple budget, which are added in magnitude.
+- The pair's flicker noise beyond what its sensitivity's DC term and the copies' bias points give, which the two readings of that term bound to about a factor of two.
