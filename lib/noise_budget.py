@@ -439,12 +439,18 @@ def pair_excess(tail, resistance, amplitude, gate_ratio, drain_ratio):
     return CHANNEL_NOISE * 4 * tail * resistance / (math.pi * amplitude) * gate_ratio / drain_ratio ** 2
 
 
+def resistor_phase_noise(f, resistance, kvco):
+    """One-sided phase noise in rad^2/Hz of a resistor's 4 k T R on vctrl, Kvco^2 / f^2 with the loop open."""
+    f = np.asarray(f, dtype=float)
+    return 4 * BOLTZMANN * TEMPERATURE * resistance * (kvco / f) ** 2
+
+
 def spot_dbc(f, s_phi, offset):
     return 10 * math.log10(float(np.interp(math.log(offset), np.log(f), s_phi)) / 2)
 
 
 def hand_estimates(directory, manifest, f, loop, f_run, parts, pump_current, pump_phase):
-    """Leeson for the tank and pair, 2 pi N / Icp times the gated current for the pump.
+    """Leeson for the tank and pair, 2 pi N / Icp times the gated current for the pump, 4 k T R for the filter.
 
     Each hand figure takes the loop as a brick wall at its unity-gain
     frequency, high-pass for the oscillator and low-pass for the pump."""
@@ -468,6 +474,7 @@ def hand_estimates(directory, manifest, f, loop, f_run, parts, pump_current, pum
     figures["pump_hand_fs"] = jitter_seconds(f, gain * pump_current * (1 - above), f0) * 1e15
     figures["pump_dbc_100khz"] = spot_dbc(f, pump_phase, 1e5)
     figures["pump_hand_dbc_100khz"] = spot_dbc(f, gain * pump_current, 1e5)
+    figures["filter_hand_fs"] = jitter_seconds(f, resistor_phase_noise(f, loop["r"], loop["kvco"]) * above, f0) * 1e15
     return figures
 
 

@@ -251,6 +251,13 @@ class HandEstimates(unittest.TestCase):
         twice = nb.leeson_phase_noise(np.array([1e6]), 4e9, 10.0, 400.0, 1.6, 2.0)[0]
         self.assertAlmostEqual(twice / s_phi, 2.0)
 
+    def test_resistor_phase_noise_known_value(self):
+        # 4 k T R (Kvco / f)^2 with 18.46 kOhm, 92 MHz/V at 1 MHz, 25 C: 2.573e-12 rad^2/Hz, -118.9 dBc/Hz
+        s_phi = nb.resistor_phase_noise(np.array([1e6, 0.5e6]), 18.46e3, 92e6)
+        self.assertAlmostEqual(s_phi[0] / 2.573e-12, 1.0, delta=0.005)
+        self.assertAlmostEqual(s_phi[1] / s_phi[0], 4.0)
+        self.assertAlmostEqual(nb.resistor_phase_noise(np.array([1e6]), 2 * 18.46e3, 92e6)[0] / s_phi[0], 2.0)
+
     def test_pair_excess_of_a_cross_coupled_pair(self):
         # in the current-limited case V0 = 4 I R / pi, and with kB = kC = 1 the factor is gamma
         excess = nb.pair_excess(10e-3, 400.0, 4 * 10e-3 * 400.0 / math.pi, 1.0, 1.0)

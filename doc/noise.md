@@ -45,7 +45,7 @@ The tank and the tail see stationary noise, taken as the short-circuit noise cur
 
 ### Hand estimates
 
-The budget prints the tank, pair and pump terms beside hand estimates. The tank's parallel resistance R and loaded Q come from its admittance at the running frequency, Q = f0 (dB/df) / (2 G), and Leeson's formula gives L(f) = (4 F k T R / V0^2) (f0 / (2 Q f))^2 with the tank's amplitude V0, with F = 1 for the tank. For the pair, F is 4 gamma I R / (pi V0) for a cross-coupled pair with tail current I, times kB / kC^2, because the gate sees the tank's swing over kB, which lengthens the time both halves conduct by kB, and the drain's noise reaches the tank through the drain transformer, divided by kC^2 in power (the fully decoupled tank paper, Section III-A). kB and kC are read as the tank's swing over the gate's and the drain's in the reference run, and gamma is the long-channel 2/3. The pump's hand estimate is 2 pi N / Icp times the folded current noise. Each hand figure in fs takes the loop as a brick wall at its unity-gain frequency, and the spot figures are open-loop phase noise at 1 MHz for the oscillator and closed-loop at 100 kHz for the pump.
+The budget prints the tank, pair and pump terms beside hand estimates. The tank's parallel resistance R and loaded Q come from its admittance at the running frequency, Q = f0 (dB/df) / (2 G), and Leeson's formula gives L(f) = (4 F k T R / V0^2) (f0 / (2 Q f))^2 with the tank's amplitude V0, with F = 1 for the tank. For the pair, F is 4 gamma I R / (pi V0) for a cross-coupled pair with tail current I, times kB / kC^2, because the gate sees the tank's swing over kB, which lengthens the time both halves conduct by kB, and the drain's noise reaches the tank through the drain transformer, divided by kC^2 in power (the fully decoupled tank paper, Section III-A). kB and kC are read as the tank's swing over the gate's and the drain's in the reference run, and gamma is the long-channel 2/3. The pump's hand estimate is 2 pi N / Icp times the folded current noise, and the filter's is the resistor's 4 k T R on vctrl, Kvco^2 / f^2 in phase. Each hand figure in fs takes the loop as a brick wall at its unity-gain frequency, and the spot figures are open-loop phase noise at 1 MHz for the oscillator and closed-loop at 100 kHz for the pump.
 
 ### Edges and pushing
 
@@ -81,7 +81,7 @@ All figures come from the schematic at tt, from the model bench (`signoff sim si
 | Jitter source | fs rms | Share of the variance (%) | Hand estimate |
 |---|---|---|---|
 | Detector and pump | 179.1 | 77.5 | 133.9 fs; -112.9 dBc/Hz at 100 kHz against the budget's -112.7 |
-| Filter | 63.6 | 9.8 | |
+| Filter | 63.6 | 9.8 | 50.2 fs (4 k T R (Kvco / f)^2 above the crossover) |
 | Regulator | 47.2 | 5.4 | |
 | Oscillator, pair | 37.0 | | 24.0 fs (Leeson, F = 2.42); -125.3 dBc/Hz at 1 MHz open loop against the budget's -124.6 |
 | Oscillator, tank | 20.2 | | 15.4 fs (Leeson, F = 1); -129.1 dBc/Hz at 1 MHz open loop against the budget's -130.0 |
@@ -92,6 +92,8 @@ All figures come from the schematic at tt, from the model bench (`signoff sim si
 | Gate bias | 10.5 | 0.3 | |
 | Reference buffer | 8.5 | 0.2 | |
 | Total (estimate) | 203.5 | | |
+
+The filter's hand figure comes from the budget script run again on that run's files after the filter estimate was added.
 
 The tank's admittance gives R = 409 Ohm and Q = 8.8 with the pair off, and the reference run gives kB = 2.71 and kC = 1.47. The hand estimates leave out flicker noise and take the loop as a brick wall, which is why the fs figures fall below the budget's while the spot figures agree within 1 dB. Of the pair's 37.0 fs, 35.8 fs is white noise and 9.4 fs flicker. The kicks give the pair's DC term as 2.04e10 rad/C, about a tenth of its fundamental of 2.0e11 rad/C, and the held current gives 8.05e9 rad/C. The sign agrees and the size does not, so the pair's flicker part is known to about a factor of two: with the held current's DC term the pair would give 49.3 fs and the total 0.207 ps. The tank's DC term reads 2.7% of its fundamental, where the oscillator's symmetry gives zero.
 
