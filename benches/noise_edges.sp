@@ -97,6 +97,18 @@ let dn = v(in_dn)
 let divider = v(xdiv.b3)
 wrdata edge_op.txt ref1 ref2 set q qb drive up dn divider
 
+* transconductance of each stage's switching devices, for the hand estimates
+let ref1 = @m.xref1.xn.msky130_fd_pr__nfet_01v8[gm] + @m.xref1.xp.msky130_fd_pr__pfet_01v8[gm]
+let ref2 = @m.xref2.xn.msky130_fd_pr__nfet_01v8[gm] + @m.xref2.xp.msky130_fd_pr__pfet_01v8[gm]
+let set = @m.xset.xn1.msky130_fd_pr__nfet_01v8[gm] + @m.xset.xp1.msky130_fd_pr__pfet_01v8[gm]
+let q = @m.xq.xn1.msky130_fd_pr__nfet_01v8[gm] + @m.xq.xp1.msky130_fd_pr__pfet_01v8[gm]
+let qb = @m.xqb.xn2.msky130_fd_pr__nfet_01v8[gm] + @m.xqb.xp2.msky130_fd_pr__pfet_01v8[gm]
+let drive = @m.xdrive.xn.msky130_fd_pr__nfet_01v8[gm] + @m.xdrive.xp.msky130_fd_pr__pfet_01v8[gm]
+let up = @m.xup.xn.msky130_fd_pr__nfet_01v8[gm] + @m.xup.xp.msky130_fd_pr__pfet_01v8[gm]
+let dn = @m.xdn.xn.msky130_fd_pr__nfet_01v8[gm] + @m.xdn.xp.msky130_fd_pr__pfet_01v8[gm]
+let divider = @m.xdiv.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
+wrdata edge_gm.txt ref1 ref2 set q qb drive up dn divider
+
 * each stage from 1 kHz to 20 GHz
 noise v(out_ref1) vin_ref1 dec 20 1e3 2e10
 noise v(out_ref2) vin_ref2 dec 20 1e3 2e10

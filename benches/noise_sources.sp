@@ -186,6 +186,18 @@ let vdd_osc = v(vdd_osc)
 let vdd_clk = v(vdd_clk)
 wrdata noise_op.txt icp vdd_osc vdd_clk
 
+* quantities for the hand estimates
+* ldo A's error amplifier, the tail replica's amplifier and replica, and the tail's resistance
+let ldo_gain = v(vdd_osc) / v(vref_ldo)
+let ldo_gm_in = @m.xldo_a.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let ldo_gm_load = @m.xldo_a.xm3.msky130_fd_pr__pfet_01v8[gm]
+let replica_gm_in = @m.xtail.xin_t.msky130_fd_pr__pfet_01v8_lvt[gm]
+let replica_gm_load = @m.xtail.xmir_b.msky130_fd_pr__nfet_01v8[gm]
+let replica_gm = @m.xtail.xrep.msky130_fd_pr__nfet_01v8[gm]
+let replica_ohm = v(xtail.rtail) / @m.xtail.xrep.msky130_fd_pr__nfet_01v8[id]
+let tail_ohm = v(tail_t) / abs(i(vsense_tail))
+wrdata hand_op.txt ldo_gain ldo_gm_in ldo_gm_load replica_gm_in replica_gm_load replica_gm replica_ohm tail_ohm
+
 * pump, filter, regulator A and tail from 1 kHz
 * The pump and the tail run to 20 GHz. The detector's gate folds the pump's
 * noise down from every harmonic of the reference out to about 1/(0.04 T_ref),

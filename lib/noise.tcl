@@ -544,7 +544,7 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
         file copy -force [file join [dict get $sources tank_folder] $name] [file join $folder $name]
     }
     file copy -force [file join $dir pfd noise_pfd.txt] [file join $folder noise_pfd.txt]
-    foreach name [concat op $edge_stages] {
+    foreach name [concat op gm $edge_stages] {
         file copy -force [file join $dir edges edge_$name.txt] [file join $folder edge_$name.txt]
     }
     variable kick
@@ -562,6 +562,7 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
         tank_noise tank_noise.txt tank_admittance tank_admittance.txt tail_noise tail_noise.txt \
         pair_noise pair_noise.txt pair_bias pair_bias.txt \
         edge_wave noise_pfd.txt edge_bias edge_op.txt edge_settle_s 9e-9 \
+        hand_op hand_op.txt edge_gm edge_gm.txt \
         tank_vdiff_v [lindex [dict get $oscillator tank_vdiff_v] 0] \
         tail_a [expr {[lindex [dict get $oscillator tail_ma] 0] * 1e-3}] \
         gate_swing_v [lindex [dict get $oscillator gate_swing_v] 0] \

@@ -401,10 +401,14 @@ def load_oscillator(directory, manifest):
 
 
 # Hand estimates
-# The pair's channel noise factor is the long-channel 2/3, and the tank is
+# The channel noise factor is the long-channel 2/3, and every device is
 # taken at the typical corner's 25 C.
 CHANNEL_NOISE = 2.0 / 3.0
 TEMPERATURE = 298.15
+
+# Gate filter of the tail replica, as drawn in osc_tail
+GATE_FILTER_OHM = 100e3
+GATE_FILTER_F = 2e-12
 
 
 def tank_loss(data, f0):
@@ -439,42 +443,194 @@ def pair_excess(tail, resistance, amplitude, gate_ratio, drain_ratio):
     return CHANNEL_NOISE * 4 * tail * resistance / (math.pi * amplitude) * gate_ratio / drain_ratio ** 2
 
 
+def tail_excess(resistance, tail_resistance, drain_ratio):
+    """Noise factor of the tail, R / (pi^2 R_tail kC^2), from its 4 k T / R_tail near 2 f0.
+
+    The pair passes the tail's current to the tank as i sw(t) / 2, where sw
+    switches between -1 and 1 with a fundamental of 4 / pi, so noise near
+    2 f0 lands at f0 +- f with 1 / pi^2 of its density. It reaches the tank
+    through the drain transformer, divided by kC^2 as the pair's own noise."""
+    if tail_resistance <= 0:
+        raise BudgetError(f"the tail's resistance {tail_resistance:.4g} Ohm is not positive")
+    return resistance / (math.pi ** 2 * tail_resistance * drain_ratio ** 2)
+
+
 def resistor_phase_noise(f, resistance, kvco):
     """One-sided phase noise in rad^2/Hz of a resistor's 4 k T R on vctrl, Kvco^2 / f^2 with the loop open."""
     f = np.asarray(f, dtype=float)
     return 4 * BOLTZMANN * TEMPERATURE * resistance * (kvco / f) ** 2
 
 
+def thermal_density(gm):
+    """Input-referred white density of one device, 4 k T gamma / gm, in V^2/Hz."""
+    if gm <= 0:
+        raise BudgetError(f"a transconductance of {gm:.4g} S has no thermal noise figure")
+    return 4 * BOLTZMANN * TEMPERATURE * CHANNEL_NOISE / gm
+
+
+def pair_density(gm_in, gm_load):
+    """Input-referred density of a differential pair on a mirror, 2 (4 k T gamma / gm_in) (1 + gm_load / gm_in)."""
+    return 2 * thermal_density(gm_in) * (1 + gm_load / gm_in)
+
+
+def regulator_density(gain, gm_in, gm_load):
+    """White density on the regulator's output, its error amplifier's input noise times the closed-loop gain squared."""
+    if gain < 1:
+        raise BudgetError(f"a regulator's closed-loop gain of {gain:.4g} lies below one")
+    return gain ** 2 * pair_density(gm_in, gm_load)
+
+
+def gate_bias_density(f, gm_in, gm_load, gm_replica, r_replica):
+    """Density on vgate, (S_pair (1 + 1 / (gm_rep R_rep))^2 + 4 k T R_f) / (1 + (f / f_f)^2).
+
+    The replica's amplifier holds the replica's source at vtail, so its input
+    noise reaches the replica's gate with the replica's own Vgs change on top.
+    The gate filter's resistor adds its 4 k T R_f, and the filter's pole
+    f_f = 1 / (2 pi R_f C_f) cuts both."""
+    if gm_replica <= 0 or r_replica <= 0:
+        raise BudgetError("the replica's gm and resistance must be positive")
+    source = pair_density(gm_in, gm_load) * (1 + 1 / (gm_replica * r_replica)) ** 2
+    resistor = 4 * BOLTZMANN * TEMPERATURE * GATE_FILTER_OHM
+    corner = 1 / (2 * math.pi * GATE_FILTER_OHM * GATE_FILTER_F)
+    return (source + resistor) / (1 + (np.asarray(f, dtype=float) / corner) ** 2)
+
+
+def noise_bandwidth(stage, f_signal=None):
+    """Noise bandwidth of a stage, the integral of |H(f)|^2 over |H(f_signal)|^2, with H = onoise / inoise.
+
+    Without f_signal the gain at the lowest frequency is taken."""
+    f = stage["frequency"]
+    if np.any(stage["inoise_spectrum"] <= 0):
+        raise BudgetError("a stage's input-referred noise is zero, so it has no gain")
+    gain = (stage["onoise_spectrum"] / stage["inoise_spectrum"]) ** 2
+    if f_signal is None:
+        reference = gain[0]
+    elif f[0] <= f_signal <= f[-1]:
+        reference = float(np.interp(math.log(f_signal), np.log(f), gain))
+    else:
+        raise BudgetError(f"the stage's gain does not reach {f_signal:.3g} Hz")
+    return integrate(f, gain, f[0], f[-1]) / reference
+
+
+def sampled_edge_density(gm, bandwidth, slope, f_ref):
+    """White density of an edge's timing error sampled once a reference period, 2 sigma^2 / f_ref.
+
+    sigma^2 = (4 k T gamma / gm) B / slope^2 is the stage's thermal noise over
+    its noise bandwidth B, referred to its input and divided by the slope."""
+    if slope <= 0 or bandwidth <= 0 or f_ref <= 0:
+        raise BudgetError("an edge needs a positive slope, noise bandwidth and reference frequency")
+    return 2 * thermal_density(gm) * bandwidth / slope ** 2 / f_ref
+
+
 def spot_dbc(f, s_phi, offset):
     return 10 * math.log10(float(np.interp(math.log(offset), np.log(f), s_phi)) / 2)
 
 
-def hand_estimates(directory, manifest, f, loop, f_run, parts, pump_current, pump_phase):
-    """Leeson for the tank and pair, 2 pi N / Icp times the gated current for the pump, 4 k T R for the filter.
+def manifest_file(directory, manifest, key):
+    if key not in manifest:
+        raise BudgetError(f"the manifest names no {key} file")
+    return os.path.join(directory, manifest[key])
 
-    Each hand figure takes the loop as a brick wall at its unity-gain
-    frequency, high-pass for the oscillator and low-pass for the pump."""
+
+def operating_values(path, names):
+    """Named values from a file of ngspice operating-point figures, each positive."""
+    data = read_columns(path, minimum_rows=1)
+    values = {}
+    for name in names:
+        if name not in data:
+            raise BudgetError(f"{path} has no value {name}")
+        values[name] = float(data[name][0])
+        if values[name] <= 0:
+            raise BudgetError(f"{name} in {path} is {values[name]:.4g}, not positive")
+    return values
+
+
+HAND_OP = ("ldo_gain", "ldo_gm_in", "ldo_gm_load", "replica_gm_in", "replica_gm_load", "replica_gm",
+           "replica_ohm", "tail_ohm")
+
+
+def hand_oscillator(directory, manifest, f, f_run, parts, tail_ohm, above):
+    """Leeson for the tank, and for the pair and the tail with their noise factors."""
     f0 = number(manifest, "f0_hz")
     amplitude = number(manifest, "tank_vdiff_v")
     resistance, q = tank_loss(read_columns(os.path.join(directory, manifest["tank_admittance"])), f_run)
     gate_ratio = 0.5 * amplitude / number(manifest, "gate_swing_v")
     drain_ratio = 0.5 * amplitude / number(manifest, "drain_swing_v")
-    excess = pair_excess(number(manifest, "tail_a"), resistance, amplitude, gate_ratio, drain_ratio)
+    excess = {"tank": 1.0,
+              "pair": pair_excess(number(manifest, "tail_a"), resistance, amplitude, gate_ratio, drain_ratio),
+              "tail": tail_excess(resistance, tail_ohm, drain_ratio)}
+    figures = {"tank_q": q, "tank_r_ohm": resistance, "gate_ratio": gate_ratio, "drain_ratio": drain_ratio,
+               "pair_excess": excess["pair"], "tail_ohm": tail_ohm, "tail_excess": excess["tail"]}
+    for name, factor in excess.items():
+        leeson = leeson_phase_noise(f, f_run, q, resistance, amplitude, factor)
+        label = "hand" if name == "tail" else "leeson"
+        figures[f"oscillator_{name}_{label}_fs"] = jitter_seconds(f, leeson * above, f0) * 1e15
+        figures[f"oscillator_{name}_dbc_1mhz"] = spot_dbc(f, parts[name], 1e6)
+        figures[f"oscillator_{name}_{label}_dbc_1mhz"] = spot_dbc(f, leeson, 1e6)
+    return figures
+
+
+def hand_supplies(manifest, f, pushed, op, above):
+    """Regulator and gate bias, Kpush^2 S_v / f^2 above the crossover."""
+    f0 = number(manifest, "f0_hz")
+    supply = regulator_density(op["ldo_gain"], op["ldo_gm_in"], op["ldo_gm_load"]) * np.ones_like(f)
+    gate = gate_bias_density(f, op["replica_gm_in"], op["replica_gm_load"], op["replica_gm"], op["replica_ohm"])
+    figures = {"regulator_hand_nv": 1e9 * math.sqrt(supply[0])}
+    for name, pushing_key, density in (("regulator", "push_osc_hz_per_v", supply),
+                                       ("gate_bias", "push_gate_hz_per_v", gate)):
+        s_phi = number(manifest, pushing_key) ** 2 * density / f ** 2
+        figures[f"{name}_hand_fs"] = jitter_seconds(f, s_phi * above, f0) * 1e15
+        figures[f"{name}_dbc_1mhz"] = spot_dbc(f, pushed[name], 1e6)
+        figures[f"{name}_hand_dbc_1mhz"] = spot_dbc(f, s_phi, 1e6)
+    return figures
+
+
+def hand_edges(directory, manifest, f, sources, crossover):
+    """Each edge's sampled thermal noise, (2 pi f0)^2 2 sigma^2 / f_ref below the crossover."""
+    f0 = number(manifest, "f0_hz")
+    f_ref = 1 / number(manifest, "t_ref_s")
+    wave = read_columns(os.path.join(directory, manifest["edge_wave"]))
+    bias = read_columns(os.path.join(directory, manifest["edge_bias"]), minimum_rows=1)
+    stages = {stage for _, stage, _, _ in EDGE_STAGES} | {"divider"}
+    gm = operating_values(manifest_file(directory, manifest, "edge_gm"), sorted(stages))
+    density = {"reference_buffer": 0.0, "detector": 0.0, "divider": 0.0}
+    for source, stage, node, edge in EDGE_STAGES:
+        if stage not in bias or node not in wave:
+            raise BudgetError(f"no trip point for {stage} or no waveform {node}")
+        slope = edge_slope(wave["time"], wave[node], float(bias[stage][0]), edge, number(manifest, "edge_settle_s"))
+        bandwidth = noise_bandwidth(read_columns(os.path.join(directory, f"edge_{stage}.txt")))
+        density[source] += sampled_edge_density(gm[stage], bandwidth, slope, f_ref)
+    divider = read_columns(os.path.join(directory, "edge_divider.txt"))
+    drain_slope = 2 * math.pi * f0 * number(manifest, "drain_swing_v")
+    density["divider"] = sampled_edge_density(gm["divider"], noise_bandwidth(divider, f0), drain_slope, f_ref)
+    figures = {}
+    for name, value in density.items():
+        s_phi = (2 * math.pi * f0) ** 2 * value * np.ones_like(f)
+        figures[f"{name}_hand_fs"] = jitter_seconds(f, s_phi * (f < crossover), f0) * 1e15
+        figures[f"{name}_dbc_100khz"] = spot_dbc(f, sources[name], 1e5)
+        figures[f"{name}_hand_dbc_100khz"] = spot_dbc(f, s_phi, 1e5)
+    return figures
+
+
+def hand_estimates(directory, manifest, f, loop, f_run, spectra):
+    """Hand figures beside every term, each with the loop as a brick wall at its unity-gain frequency.
+
+    The brick wall is a high-pass for the oscillator, the regulator and the
+    gate bias, and a low-pass for the pump and the edges. The pump's figure
+    is 2 pi N / Icp times the gated current, and the filter's 4 k T R on
+    vctrl with the loop open."""
+    f0 = number(manifest, "f0_hz")
+    op = operating_values(manifest_file(directory, manifest, "hand_op"), HAND_OP)
     crossover = unity_gain_frequency(loop)
     above = (f >= crossover).astype(float)
-    leeson = {"tank": leeson_phase_noise(f, f_run, q, resistance, amplitude, 1.0)}
-    leeson["pair"] = excess * leeson["tank"]
-    figures = {"tank_q": q, "tank_r_ohm": resistance, "gate_ratio": gate_ratio, "drain_ratio": drain_ratio,
-               "pair_excess": excess}
-    for name in ("tank", "pair"):
-        figures[f"oscillator_{name}_leeson_fs"] = jitter_seconds(f, leeson[name] * above, f0) * 1e15
-        figures[f"oscillator_{name}_dbc_1mhz"] = spot_dbc(f, parts[name], 1e6)
-        figures[f"oscillator_{name}_leeson_dbc_1mhz"] = spot_dbc(f, leeson[name], 1e6)
+    figures = hand_oscillator(directory, manifest, f, f_run, spectra["parts"], op["tail_ohm"], above)
     gain = (2 * math.pi * loop["divide"] / loop["icp"]) ** 2
-    figures["pump_hand_fs"] = jitter_seconds(f, gain * pump_current * (1 - above), f0) * 1e15
-    figures["pump_dbc_100khz"] = spot_dbc(f, pump_phase, 1e5)
-    figures["pump_hand_dbc_100khz"] = spot_dbc(f, gain * pump_current, 1e5)
+    figures["pump_hand_fs"] = jitter_seconds(f, gain * spectra["pump_current"] * (1 - above), f0) * 1e15
+    figures["pump_dbc_100khz"] = spot_dbc(f, spectra["sources"]["pump"], 1e5)
+    figures["pump_hand_dbc_100khz"] = spot_dbc(f, gain * spectra["pump_current"], 1e5)
     figures["filter_hand_fs"] = jitter_seconds(f, resistor_phase_noise(f, loop["r"], loop["kvco"]) * above, f0) * 1e15
+    figures.update(hand_supplies(manifest, f, spectra["pushed"], op, above))
+    figures.update(hand_edges(directory, manifest, f, spectra["sources"], crossover))
     return figures
 
 
@@ -631,11 +787,12 @@ def budget(directory, manifest_name="budget.txt"):
     sources["filter"] = interpolate_loglog(lpf["frequency"], lpf["onoise_spectrum"] ** 2, f) * transfer["vctrl"]
 
     # Regulator and gate bias through the oscillator's pushing
+    pushed = {}
     for name, noise_key, pushing_key in (("regulator", "supply_noise", "push_osc_hz_per_v"),
                                          ("gate_bias", "gate_noise", "push_gate_hz_per_v")):
         data = read_columns(os.path.join(directory, manifest[noise_key]))
-        sources[name] = pushed_phase_noise(f, number(manifest, pushing_key),
-                                           data["frequency"], data["onoise_spectrum"]) * transfer["vco"]
+        pushed[name] = pushed_phase_noise(f, number(manifest, pushing_key), data["frequency"], data["onoise_spectrum"])
+        sources[name] = pushed[name] * transfer["vco"]
 
     # Oscillator, from the kicks and the noise at each node
     nodes, f_run = load_oscillator(directory, manifest)
@@ -675,7 +832,8 @@ def budget(directory, manifest_name="budget.txt"):
     for name, s_phi in parts.items():
         result["oscillator_parts"][name] = jitter_seconds(f, s_phi * transfer["vco"], f0) * 1e15
     result["isf_pair_c0"] = isf["pair"][0]
-    result["hand"] = hand_estimates(directory, manifest, f, loop, f_run, parts, pump_current, sources["pump"])
+    spectra = {"parts": parts, "pump_current": pump_current, "pushed": pushed, "sources": sources}
+    result["hand"] = hand_estimates(directory, manifest, f, loop, f_run, spectra)
     result["spectra"] = {"frequency": f, "total": total, **sources}
     return result
 

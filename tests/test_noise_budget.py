@@ -265,6 +265,135 @@ class HandEstimates(unittest.TestCase):
         self.assertAlmostEqual(nb.pair_excess(10e-3, 400.0, 1.6, 2.0, 2.0) / nb.pair_excess(10e-3, 400.0, 1.6, 1.0, 1.0), 0.5)
 
 
+class HandSources(unittest.TestCase):
+    # 4 k T gamma at 25 C with gamma 2/3
+    FOUR_KT_GAMMA = 4 * 1.380649e-23 * 298.15 * 2 / 3
+
+    def test_thermal_density_known_value(self):
+        # 1 mS gives 1.098e-17 V^2/Hz, 3.31 nV/sqrt(Hz)
+        self.assertAlmostEqual(nb.thermal_density(1e-3) / 1.0977e-17, 1.0, delta=1e-3)
+        self.assertAlmostEqual(nb.thermal_density(2e-3) / nb.thermal_density(1e-3), 0.5)
+
+    def test_pair_on_a_mirror(self):
+        # both inputs count, and a load of half the input's gm adds half again
+        self.assertAlmostEqual(nb.pair_density(1e-3, 0.5e-3) / 3.293e-17, 1.0, delta=1e-3)
+
+    def test_regulator_density_known_value(self):
+        # a gain of 1.5 multiplies the amplifier's density by 2.25
+        self.assertAlmostEqual(nb.regulator_density(1.5, 1e-3, 0.5e-3) / 7.409e-17, 1.0, delta=1e-3)
+
+    def test_regulator_below_unity_gain_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.regulator_density(0.67, 1e-3, 0.5e-3)
+
+    def test_zero_transconductance_fails(self):
+        for gm in (0.0, -1e-3):
+            with self.assertRaises(nb.BudgetError):
+                nb.thermal_density(gm)
+
+    def test_gate_bias_known_value(self):
+        # pair 25 uS on 25 uS, replica with gm R = 1, then 100 kOhm and 2 pF
+        corner = 1 / (2 * math.pi * nb.GATE_FILTER_OHM * nb.GATE_FILTER_F)
+        density = nb.gate_bias_density(np.array([1.0, corner]), 25e-6, 25e-6, 1e-3, 1e3)
+        expected = 2 * self.FOUR_KT_GAMMA / 25e-6 * 2 * 4 + 4 * 1.380649e-23 * 298.15 * 1e5
+        self.assertAlmostEqual(density[0] / expected, 1.0, delta=1e-6)
+        self.assertAlmostEqual(density[0] / 8.672e-15, 1.0, delta=1e-3)
+        self.assertAlmostEqual(density[1] / density[0], 0.5, delta=1e-6)
+
+    def test_gate_bias_without_replica_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.gate_bias_density(np.array([1e6]), 25e-6, 25e-6, 0.0, 1e3)
+
+    def test_tail_excess_known_value(self):
+        # R / (pi^2 R_tail kC^2): 400 Ohm over 40 Ohm is 1.013, and kC = 2 quarters it
+        self.assertAlmostEqual(nb.tail_excess(400.0, 40.0, 1.0), 1.0132, delta=1e-3)
+        self.assertAlmostEqual(nb.tail_excess(400.0, 40.0, 2.0) / nb.tail_excess(400.0, 40.0, 1.0), 0.25)
+
+    def test_tail_without_resistance_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.tail_excess(400.0, 0.0, 1.0)
+
+
+class HandEdges(unittest.TestCase):
+    @staticmethod
+    def single_pole(gain, pole, f_top=1e13):
+        f = np.logspace(3, math.log10(f_top), 201)
+        inoise = np.full_like(f, 1e-8)
+        return {"frequency": f, "inoise_spectrum": inoise, "onoise_spectrum": inoise * gain / np.sqrt(1 + (f / pole) ** 2)}
+
+    def test_single_pole_bandwidth(self):
+        # pi / 2 times the pole, whatever the gain
+        for gain in (1.0, 12.0):
+            bandwidth = nb.noise_bandwidth(self.single_pole(gain, 1e8))
+            self.assertAlmostEqual(bandwidth / (math.pi / 2 * 1e8), 1.0, delta=0.01)
+
+    def test_bandwidth_referred_to_the_signal(self):
+        # at ten times the pole the gain is a tenth, so the bandwidth is about a hundred times larger
+        stage = self.single_pole(12.0, 1e8)
+        ratio = nb.noise_bandwidth(stage, 1e9) / nb.noise_bandwidth(stage)
+        self.assertAlmostEqual(ratio, 101.0, delta=1.0)
+
+    def test_bandwidth_outside_the_sweep_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.noise_bandwidth(self.single_pole(12.0, 1e8, f_top=1e9), 4e9)
+
+    def test_bandwidth_without_gain_fails(self):
+        stage = self.single_pole(12.0, 1e8)
+        stage["inoise_spectrum"] = np.zeros_like(stage["frequency"])
+        with self.assertRaises(nb.BudgetError):
+            nb.noise_bandwidth(stage)
+
+    def test_sampled_edge_known_value(self):
+        # 1 mS over 100 MHz at 10 V/ns is 1.098e-29 s^2, white at 2 sigma^2 / 125 MHz
+        density = nb.sampled_edge_density(1e-3, 1e8, 1e10, 125e6)
+        self.assertAlmostEqual(density / 1.756e-37, 1.0, delta=1e-3)
+        self.assertAlmostEqual(nb.sampled_edge_density(1e-3, 1e8, 2e10, 125e6) / density, 0.25)
+
+    def test_flat_edge_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.sampled_edge_density(1e-3, 1e8, 0.0, 125e6)
+
+
+class HandInputs(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "hand_op.txt")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text):
+        with open(self.path, "w") as handle:
+            handle.write(text)
+
+    def test_values_read(self):
+        self.write(" vdd ldo_gm_in tail_ohm\n 1.8 3.9e-4 30.7\n")
+        values = nb.operating_values(self.path, ("ldo_gm_in", "tail_ohm"))
+        self.assertEqual(values, {"ldo_gm_in": 3.9e-4, "tail_ohm": 30.7})
+
+    def test_missing_value_fails(self):
+        self.write(" vdd ldo_gm_in\n 1.8 3.9e-4\n")
+        with self.assertRaises(nb.BudgetError):
+            nb.operating_values(self.path, ("ldo_gm_in", "tail_ohm"))
+
+    def test_negative_value_fails(self):
+        self.write(" vdd tail_ohm\n 1.8 -30.7\n")
+        with self.assertRaises(nb.BudgetError):
+            nb.operating_values(self.path, ("tail_ohm",))
+
+    def test_garbled_value_fails(self):
+        self.write(" vdd tail_ohm\n 1.8 ohm\n")
+        with self.assertRaises(nb.BudgetError):
+            nb.operating_values(self.path, ("tail_ohm",))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.operating_values(self.path, ("tail_ohm",))
+
+    def test_manifest_without_the_file_fails(self):
+        with self.assertRaises(nb.BudgetError):
+            nb.manifest_file(self.folder.name, {"edge_gm": "edge_gm.txt"}, "hand_op")
+
 class Inputs(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
