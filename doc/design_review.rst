@@ -312,7 +312,11 @@ Where a covering run leaves the case open, the pending list carries it.
        bodies on the tail, and the pair at 37.0 fs (-124.6 dBc/Hz at 1 MHz)
        beside Leeson's 24.0 fs (-125.3 dBc/Hz). test_noise_budget.py checks
        the DC term of a symmetric case and of a known one, and noise.test
-       the held current's 2 pi df / I.
+       the held current's 2 pi df / I. Every term of the budget now has its
+       hand estimate (budget script at c6f465a on that run's files). The
+       tail gives 12.2 fs against 11.5 and the regulator 19.2 against 47.2,
+       and the gate bias and edge terms, which leave out flicker noise, come
+       out 3 to 7 times low (see "Results" in the jitter and ripple budgets).
    * - C10
      - Band-limited pump noise is folded with the duty cycle instead of its
        square.

@@ -45,7 +45,17 @@ The tank and the tail see stationary noise, taken as the short-circuit noise cur
 
 ### Hand estimates
 
-The budget prints the tank, pair and pump terms beside hand estimates. The tank's parallel resistance R and loaded Q come from its admittance at the running frequency, Q = f0 (dB/df) / (2 G), and Leeson's formula gives L(f) = (4 F k T R / V0^2) (f0 / (2 Q f))^2 with the tank's amplitude V0, with F = 1 for the tank. For the pair, F is 4 gamma I R / (pi V0) for a cross-coupled pair with tail current I, times kB / kC^2, because the gate sees the tank's swing over kB, which lengthens the time both halves conduct by kB, and the drain's noise reaches the tank through the drain transformer, divided by kC^2 in power (the fully decoupled tank paper, Section III-A). kB and kC are read as the tank's swing over the gate's and the drain's in the reference run, and gamma is the long-channel 2/3. The pump's hand estimate is 2 pi N / Icp times the folded current noise, and the filter's is the resistor's 4 k T R on vctrl, Kvco^2 / f^2 in phase. Each hand figure in fs takes the loop as a brick wall at its unity-gain frequency, and the spot figures are open-loop phase noise at 1 MHz for the oscillator and closed-loop at 100 kHz for the pump.
+The budget prints every term beside a hand estimate, a first-order formula from a few device and circuit quantities of the same run, so that you can tell a wrong spectrum or transfer from a real noise source. The quantities that the other runs do not give are operating-point figures, which the sources deck writes to hand_op.txt (ldo A's error amplifier, the tail replica's amplifier and replica, and the tail's resistance) and the edge deck to edge_gm.txt (the transconductance of each stage's switching devices at its trip point). The channel noise factor gamma is the long-channel 2/3 throughout.
+
+The tank's parallel resistance R and loaded Q come from its admittance at the running frequency, Q = f0 (dB/df) / (2 G), and Leeson's formula gives L(f) = (4 F k T R / V0^2) (f0 / (2 Q f))^2 with the tank's amplitude V0, with F = 1 for the tank. For the pair, F is 4 gamma I R / (pi V0) for a cross-coupled pair with tail current I, times kB / kC^2, because the gate sees the tank's swing over kB, which lengthens the time both halves conduct by kB, and the drain's noise reaches the tank through the drain transformer, divided by kC^2 in power (the fully decoupled tank paper, Section III-A). kB and kC are read as the tank's swing over the gate's and the drain's in the reference run.
+
+The tail's resistor legs carry 4 k T / R_tail, with R_tail the held tail voltage over its current in the sources deck. The pair passes the tail's current to the tank as i sw(t) / 2, where sw switches between -1 and 1 with a fundamental of 4 / pi, so noise near 2 f0 lands beside the carrier with 1 / pi^2 of its density. It reaches the tank through the drain transformer as the pair's own noise does, which gives F = R / (pi^2 R_tail kC^2) in Leeson's formula.
+
+The regulator's figure is the input noise of ldo A's error amplifier, 2 (4 k T gamma / gm1) (1 + gm3 / gm1) for its input pair on a mirror, times the closed-loop gain vdd_osc / vref squared. It is taken as white and turned into phase by the pushing, Kpush^2 / f^2. The gate bias takes the input noise of the tail replica's amplifier in the same way, times (1 + 1 / (gm_rep R_rep))^2 because the replica's gate-source voltage follows the current that its source voltage sets. The gate filter's resistor adds its 4 k T R, and the filter's pole (100 kOhm and 2 pF, 800 kHz) cuts both.
+
+Each gate on an edge's path adds 4 k T gamma / (gm_n + gm_p) at its trip point, over the stage's noise bandwidth, which is the integral of its gain squared over the gain at the signal (pi/2 times the output pole for a single pole). Divided by the input's slope squared, this is the variance sigma^2 of the edge's crossing, and sampled once a reference period it is white at 2 sigma^2 / f_ref. The divider takes the gm of its first amplifier stage, and its bandwidth is referred to the gain at 4.0 GHz, as in the budget. The pump's hand estimate is 2 pi N / Icp times the folded current noise, and the filter's is the resistor's 4 k T R on vctrl, Kvco^2 / f^2 in phase.
+
+Each hand figure in fs takes the loop as a brick wall at its unity-gain frequency, a high-pass for the oscillator, the filter, the regulator and the gate bias, and a low-pass for the pump and the edges. The spot figures are open-loop phase noise at 1 MHz for the oscillator and the supplies, and closed-loop at 100 kHz for the pump and the edges.
 
 ### Edges and pushing
 
@@ -82,20 +92,28 @@ All figures come from the schematic at tt, from the model bench (`signoff sim si
 |---|---|---|---|
 | Detector and pump | 179.1 | 77.5 | 133.9 fs; -112.9 dBc/Hz at 100 kHz against the budget's -112.7 |
 | Filter | 63.6 | 9.8 | 50.2 fs (4 k T R (Kvco / f)^2 above the crossover) |
-| Regulator | 47.2 | 5.4 | |
+| Regulator | 47.2 | 5.4 | 19.2 fs (14.1 nV/sqrt(Hz) on vdd_osc); -127.2 dBc/Hz at 1 MHz open loop against the budget's -123.3 |
 | Oscillator, pair | 37.0 | | 24.0 fs (Leeson, F = 2.42); -125.3 dBc/Hz at 1 MHz open loop against the budget's -124.6 |
 | Oscillator, tank | 20.2 | | 15.4 fs (Leeson, F = 1); -129.1 dBc/Hz at 1 MHz open loop against the budget's -130.0 |
-| Oscillator, tail | 11.5 | | |
-| Oscillator, all | 43.7 | 4.6 | |
-| Detector's gates | 27.2 | 1.8 | |
-| Divider | 15.8 | 0.6 | |
-| Gate bias | 10.5 | 0.3 | |
-| Reference buffer | 8.5 | 0.2 | |
-| Total (estimate) | 203.5 | | |
+| Oscillator, tail | 11.5 | | 12.2 fs (Leeson, F = 0.63); -131.2 dBc/Hz at 1 MHz open loop against the budget's -134.8 |
+| Oscillator, all | 43.7 | 4.6 | 31.1 fs (the three above, added in power) |
+| Detector's gates | 27.2 | 1.8 | 4.0 fs (thermal noise only); -144.9 dBc/Hz at 100 kHz against the budget's -124.8 |
+| Divider | 15.8 | 0.6 | 5.3 fs; -142.4 dBc/Hz at 100 kHz against the budget's -135.7 |
+| Gate bias | 10.5 | 0.3 | 2.2 fs; -139.0 dBc/Hz at 1 MHz open loop against the budget's -136.2 |
+| Reference buffer | 8.5 | 0.2 | 1.2 fs (thermal noise only); -155.2 dBc/Hz at 100 kHz against the budget's -134.8 |
+| Total (estimate) | 203.5 | | 147.8 fs (all hand figures added in power) |
 
-The filter's hand figure comes from the budget script run again on that run's files after the filter estimate was added.
+The budget's figures are those of the model bench. The hand figures come from the budget script at commit c6f465a, run on that bench's files, with the sources deck and the edge deck of that commit run alone on the bench's header, netlist and parameters to write the operating-point figures that the hand estimates need (hand_op.txt and edge_gm.txt). The two decks were not run through the whole bench. Every file they share with the bench's run matches it exactly, so the budget's own figures did not move.
 
-The tank's admittance gives R = 409 Ohm and Q = 8.8 with the pair off, and the reference run gives kB = 2.71 and kC = 1.47. The hand estimates leave out flicker noise and take the loop as a brick wall, which is why the fs figures fall below the budget's while the spot figures agree within 1 dB. Of the pair's 37.0 fs, 35.8 fs is white noise and 9.4 fs flicker. The kicks give the pair's DC term as 2.04e10 rad/C, about a tenth of its fundamental of 2.0e11 rad/C, and the held current gives 8.05e9 rad/C. The sign agrees and the size does not, so the pair's flicker part is known to about a factor of two: with the held current's DC term the pair would give 49.3 fs and the total 0.207 ps. The tank's DC term reads 2.7% of its fundamental, where the oscillator's symmetry gives zero.
+The tank's admittance gives R = 409 Ohm and Q = 8.8 with the pair off, and the reference run gives kB = 2.71 and kC = 1.47. The hand estimates for the tank and pair leave out flicker noise and take the loop as a brick wall, which is why their fs figures fall below the budget's while the spot figures agree within 1 dB. Of the pair's 37.0 fs, 35.8 fs is white noise and 9.4 fs flicker. The kicks give the pair's DC term as 2.04e10 rad/C, about a tenth of its fundamental of 2.0e11 rad/C, and the held current gives 8.05e9 rad/C. The sign agrees and the size does not, so the pair's flicker part is known to about a factor of two: with the held current's DC term the pair would give 49.3 fs and the total 0.207 ps. The tank's DC term reads 2.7% of its fundamental, where the oscillator's symmetry gives zero.
+
+The tank, the pair, the tail, the pump and the filter agree with the budget within a factor of 1.6, and the regulator within 2.5. The tail's resistance reads 30.7 Ohm, which gives F = 0.63. The regulator's hand density of 14.1 nV/sqrt(Hz) (gm1 0.394 mS, gm3 0.226 mS, gain 1.508) lies below the 22 nV/sqrt(Hz) that `.noise` gives on vdd_osc from 0.3 to 30 MHz, because the feedback divider, the pass device and the amplifier's flicker noise are left out. Half of the budget's regulator variance also lies below the crossover, where the brick wall passes none.
+
+Three hand figures fall further from the budget, each for a reason that the formula leaves out on purpose:
+
+- The gate bias (2.2 against 10.5 fs). 97% of the budget's variance lies between 100 kHz and the crossover, where the gate filter passes the replica amplifier's flicker noise and the loop's high-pass 1/(1 + G) still passes part of it. The brick wall passes none of it. At 1 MHz the hand density lies within 2.8 dB of the budget's.
+- The detector's gates and the reference buffer (4.0 against 27.2 fs and 1.2 against 8.5 fs). The gates' flicker noise moves the crossings directly below half the reference frequency, and at 1 MHz it is about seven times the folded white floor, which is why the budget's density at 100 kHz lies 20 dB above the thermal figure. The white floor itself is about 2.2 times the hand's 4 k T gamma / gm, which leaves out the short channel's excess noise. The closed loop G/(1 + G) also passes white noise over 1.95 times the crossover, where the brick wall takes it once.
+- The divider (5.3 against 15.8 fs). Its input is coupled through a capacitor with a pole near 40 MHz, so flicker noise does not reach it. The first stage's load resistor, the later stages and the self-bias resistors make its folded noise 4.5 times the first stage's thermal noise, and the loop adds its factor of 1.95.
 
 The specification's limit is 1.5 ps and its stretch 1.2 ps. Before the kicks moved to the tail and the pump's folding was corrected, the estimate was 0.777 ps at tt (CI run of 7e01d38, model bench at tt, schematic), with 649.6 fs from the pair, 34.7 fs from the tank and 415.2 fs from the pump (see the failure notes "Pair noise kicked from ground into the drain" and "Pump noise folded with the duty cycle").
 
