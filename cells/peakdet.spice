@@ -25,30 +25,26 @@ xdet_n dsum rep_n drv_n tail sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=
 xwell tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=40 $ p-well of both detectors and a tap, 12 by 8 um
 xdnw vss vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=252 perim=64 $ deep n-well on vdd_osc, 18 by 14 um
 
-* Current comparison
-* The low-Vt diode holds dsum near 0.8 V, above the drain's lowest level at
-* the edge, so the detectors stay in saturation and only the gate-drain
-* voltage sets their current.
-xmdiode dsum dsum vdd_osc vdd_osc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt for headroom on 1.2 V
-xmmirror hit dsum vdd_osc vdd_osc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdiode
-xcavg dsum vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, averages the detector pulses over a few cycles
-xrref vdd_osc nref vss sky130_fd_pr__res_xhigh_po_0p35 l=50 $ about 300 kOhm, 2 uA reference
-xmnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for a steady mirror
-xmsink hit nref vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.363 as=0.363 pd=3.08 ps=3.08 $ 1.25 times the reference, 2.5 uA, since the well on the tail lowers the detectors' threshold
+* Current comparison on vdd
+* The diode sits on vdd, so dsum stays 0.25 V or more above the drains' lowest
+* level at the edge even slow and cold, and the detectors stay in saturation.
+xmdiode dsum dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt and wide for headroom, 2 um long so the mirror copies within 2% hot and fast
+xmmirror hit dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmdiode
 
-* Threshold inverters on vdd_osc
-xmpi hitb hit vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Sink
+* The sink's gate sits at a fixed fraction of vdd_osc, near the point where
+* its threshold and mobility drifts cancel, so its current follows the process
+* as the detector's current at the edge does and changes little with temperature.
+xrtop vdd_osc vbias vss sky130_fd_pr__res_xhigh_po_0p35 l=28 $ with xrbot puts vbias at 0.72 of vdd_osc, 2 uA
+xrbot vbias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=72 $ same width as xrtop, so the ratio holds over corners
+xmsink hit vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 uA at tt, 4 uA at ss and 7 uA at ff
+xmsink_copy vdd_osc vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ held in saturation, so the detector bench reads the sink's current on both sides of the trip
+
+* Output inverters on vdd
+xmpi hitb hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmni hitb hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmpb hitd hitb vdd_osc vdd_osc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmnb hitd hitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Level shift to vdd
-xmls1 shift_a hitd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the cross-coupled PMOS with only 1.2 V on its gate
-xmls2 shift_b hitb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmls1
-xmlp1 shift_a shift_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak and long
-xmlp2 shift_b shift_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmlp1
-xmpo amp_hi shift_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the controller's synchroniser
-xmno amp_hi shift_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpo amp_hi hitb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the controller's synchroniser
+xmno amp_hi hitb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Estimated wire loads
 cwire_rep_p rep_p vss 1f
@@ -57,6 +53,8 @@ cwire_drv_p drv_p vss 2f
 cwire_drv_n drv_n vss 2f
 cwire_tail tail vss 3f
 cwire_dsum dsum vss 2f
+cwire_vbias vbias vss 2f
 cwire_hit hit vss 1f
+cwire_hitb hitb vss 1f
 cwire_amp_hi amp_hi vss 5f
 .ends peakdet

@@ -132,18 +132,16 @@ proc peakdet::edge_amplitude {rows t0} {
 }
 
 # Detector columns that a steady-state oscillator run must save
-# The sink takes 1.25 times the reference branch's current, because xmsink
-# is 1.25 times as wide as xmnref, so the detector trips where its current
-# reaches 1.25 times the reference branch's.
+# The sink's copy has the sink's gate and size but its drain on vdd_osc, so it
+# gives the sink's current in saturation whatever hit does.
 namespace eval peakdet {
     variable probes {
         vth_p @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[vth]
         vth_n @m.xcore.xpair_n.msky130_fd_pr__nfet_01v8[vth]
         detector_a @m.xpeakdet.xmdiode.msky130_fd_pr__pfet_01v8_lvt[id]
-        reference_a @m.xpeakdet.xmnref.msky130_fd_pr__nfet_01v8[id]
+        reference_a @m.xpeakdet.xmsink_copy.msky130_fd_pr__nfet_01v8[id]
     }
     variable nets {amp_hi}
-    variable sink_share 1.25
 }
 
 # Read the detector at the end of a steady-state run
@@ -151,7 +149,6 @@ namespace eval peakdet {
 # gives the mean cycle amplitude, the least edge margin, whether amp_hi rose
 # above half of vdd at any sample, and the detector current over the sink's.
 proc peakdet::reading {data t0 t1 vdd} {
-    variable sink_share
     foreach name {time v(amp_hi) detector_a reference_a} {
         if {![dict exists $data $name]} {
             error "peakdet::reading: no $name in the data"
@@ -175,7 +172,7 @@ proc peakdet::reading {data t0 t1 vdd} {
     set t [dict get $data time]
     lassign [wave::extremes $t [dict get $data v(amp_hi)] $t0 $t1] low high
     set detector [expr {abs([wave::mean $t [dict get $data detector_a] $t0 $t1])}]
-    set sink [expr {$sink_share * abs([wave::mean $t [dict get $data reference_a] $t0 $t1])}]
+    set sink [expr {abs([wave::mean $t [dict get $data reference_a] $t0 $t1])}]
     if {$sink <= 0} {
         error "peakdet::reading: the reference draws no current"
     }

@@ -137,7 +137,7 @@ test reading-known "a steady run gives its amplitude, margin, current ratio and 
     set reading [peakdet::reading [steady 1.5 0.5 2.0 0] 1e-9 3e-9 1.8]
     list [expr {abs([dict get $reading amplitude] - 3.0) < 0.01}] [expr {abs([dict get $reading margin] - 0.1) < 0.005}] \
         [format %.3f [dict get $reading ratio]] [dict get $reading tripped]
-} -result {1 1 0.200 0}
+} -result {1 1 0.250 0}
 
 test reading-trip-late "amp_hi high for the last sample of the window counts" -body {
     dict get [peakdet::reading [steady 1.5 0.5 2.0 1] 1e-9 3e-9 1.8] tripped
