@@ -37,8 +37,8 @@ xmmirror hit dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 * as the detector's current at the edge does and changes little with temperature.
 xrtop vdd_osc vbias vss sky130_fd_pr__res_xhigh_po_0p35 l=28 $ with xrbot puts vbias at 0.72 of vdd_osc, 2 uA
 xrbot vbias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=72 $ same width as xrtop, so the ratio holds over corners
-xmsink hit vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 uA at tt, 4 uA at ss and 7 uA at ff
-xmsink_copy vdd_osc vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ held in saturation, so the detector bench reads the sink's current on both sides of the trip
+xmsink hit vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2.1 uA at tt, 1.7 uA at ss and 2.7 uA at ff
+xmsink_copy vdd_osc vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ held in saturation, so the detector bench reads the sink's current on both sides of the trip
 
 * Output inverters on vdd
 xmpi hitb hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
