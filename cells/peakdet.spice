@@ -26,19 +26,17 @@ xwell tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=40 
 xdnw vss vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=252 perim=64 $ deep n-well on vdd_osc, 18 by 14 um
 
 * Current comparison on vdd
-* The diode sits on vdd, so dsum stays 0.25 V or more above the drains' lowest
-* level at the edge even slow and cold, and the detectors stay in saturation.
-xmdiode dsum dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt and wide for headroom, 2 um long so the mirror copies within 2% hot and fast
-xmmirror hit dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmdiode
+* The diode sits on vdd, so dsum stays above the drains' lowest level at the
+* edge even slow and cold, and the detectors stay in saturation.
+xmdiode dsum dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt for headroom, 2 um long so the mirror copies within 3% hot and fast, narrow so dsum settles within 10 ns of a kick
+xmmirror hit dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmdiode
 
 * Sink
-* The sink's gate sits at a fixed fraction of vdd_osc, near the point where
-* its threshold and mobility drifts cancel, so its current follows the process
-* as the detector's current at the edge does and changes little with temperature.
-xrtop vdd_osc vbias vss sky130_fd_pr__res_xhigh_po_0p35 l=28 $ with xrbot puts vbias at 0.72 of vdd_osc, 2 uA
-xrbot vbias vss vss sky130_fd_pr__res_xhigh_po_0p35 l=72 $ same width as xrtop, so the ratio holds over corners
-xmsink hit vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2.1 uA at tt, 1.7 uA at ss and 2.7 uA at ff
-xmsink_copy vdd_osc vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ held in saturation, so the detector bench reads the sink's current on both sides of the trip
+* The sink's gate sits on vdd_osc, well above threshold, where mobility sets
+* its current. It then falls with temperature and rises with the process
+* corner, as the detector's current at the edge does.
+xmsink hit vdd_osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 3.3 uA at tt, 2.4 uA at ss and 4.6 uA at ff
+xmsink_copy vdd_osc vdd_osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ held in saturation, so the detector bench reads the sink's current on both sides of the trip
 
 * Output inverters on vdd
 xmpi hitb hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -53,7 +51,6 @@ cwire_drv_p drv_p vss 2f
 cwire_drv_n drv_n vss 2f
 cwire_tail tail vss 3f
 cwire_dsum dsum vss 2f
-cwire_vbias vbias vss 2f
 cwire_hit hit vss 1f
 cwire_hitb hitb vss 1f
 cwire_amp_hi amp_hi vss 5f
