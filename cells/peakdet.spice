@@ -35,8 +35,8 @@ xmmirror hit dsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd
 * The sink's gate sits on vdd_osc, well above threshold, where mobility sets
 * its current. It then falls with temperature and rises with the process
 * corner, as the detector's current at the edge does.
-xmsink hit vdd_osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 3.3 uA at tt, 2.4 uA at ss and 4.6 uA at ff
-xmsink_copy vdd_osc vdd_osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ held in saturation, so the detector bench reads the sink's current on both sides of the trip
+xmsink hit vdd_osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2.3 uA at tt, 1.7 uA at ss and 3.3 uA at ff
+xmsink_copy vdd_osc vdd_osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ held in saturation, so the detector bench reads the sink's current on both sides of the trip
 
 * Output inverters on vdd
 xmpi hitb hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
