@@ -304,8 +304,13 @@ Where a covering run leaves the case open, the pending list carries it.
    * - C12
      - amp_hi trips at every code from 40 up at fast-hot.
      - high
-     - For the detector's next design.
-     - Not yet run (crossings row on the pending list).
+     - The current comparison moves to vdd with a 1/2 um low-Vt mirror, so
+       the detectors keep their headroom and the copy holds within 3% hot,
+       and the sink's gate sits on vdd_osc, so that its current follows the
+       detectors' current at the edge over process and temperature.
+     - Detector bench at tt, ss and ff and its crossings runs at slow-cold
+       and fast-hot (commit 1567b5e, schematic): trip within 6.7% of the
+       edge at all five, -2.5, +4.3, -6.7, +3.9 and -6.7%.
    * - C13
      - The sign-off took 88 minutes and failed on the loop bench's time-out
        at ss.

@@ -16,6 +16,9 @@ headers do, with the passives' level set apart from the process (divider::corner
 Every run holds one of the machine's ngspice slots, and its files stay in build/crossings. The run time is
 the wall time of the block's run, waits for a free slot included.
 
+The peakdet and osc rows come from `tclsh benches/crossings.tcl run <block> <crossing>` at commit 1567b5e, run
+one at a time after the detector's comparison moved to vdd, and the other rows from ee41dd6.
+
 ## Runs
 
 Each rule takes the planned values in Benco architecture (section Blocks, with its 1.98 V rule for every device
@@ -41,11 +44,11 @@ cover_low and cover_high.
 | bias | vref 0.791 V, vmid 0.890 V, vtail 0.201 V, iref 24.76 uA | works | 0.1 min |
 | ldo | A at 17 mA 1.194 V, A worst error -0.53%, B at 12 mA 1.587 V, B worst error -0.78%, C at 3 mA 1.517 V, C worst error -0.55% | works | 0.1 min |
 | cp | UP at 0.35 V 288.4 uA, DN at 0.35 V 292.3 uA, UP at 0.9 V 301.6 uA, DN at 0.9 V 304.7 uA, disabled at 0.9 V -0.0 nA, UP at 1.45 V 245.9 uA, DN at 1.45 V 305.9 uA | fails: UP and DN within 2% at vctrl 1.45 V (-21.8%) | 1.4 min |
-| osc | frequency 4.1184 GHz, tank swing 2.400 V, drain swing 0.781 V, tail current 13.08 mA, vdd_osc 1.186 V, worst drain device (xcore.xvar_pa) 1.929 V, coarse 0 top 4.540 GHz, coarse 15 bottom 3.823 GHz | works | 6.9 min |
+| osc | frequency 4.1186 GHz, tank swing 2.400 V, drain swing 0.782 V, tail current 13.07 mA, vdd_osc 1.187 V, worst drain device (xcore.xvar_pa) 1.928 V, coarse 0 top 4.540 GHz, coarse 15 bottom 3.824 GHz | works | 0.8 min |
 | div2_drain | ldo C 1.507 V, input 4.46 GHz, first div2 bad periods 0, second div2 bad periods 0, drain load 7.9 fF, div8 bad periods 0, div8 inputs after clk 244 ps, div8 inputs before clk 481 ps, fb after clk 421 ps | works | 1.1 min |
 | logic_clocks | clk divider bad periods 0, cnt_clk divider bad periods 0 | works | 0.5 min |
 | outbuf | output low -0.070 V, output high 1.562 V, slowest edge 49.4 ps, vdd_clk current 6.96 mA | works | 1.2 min |
-| peakdet | edge amplitude 1.717 V, trip amplitude, low end 1.780 V, trip amplitude, high end 1.860 V, trip error +8.3%, edge code 25, trip code 26 | works | 12.8 min |
+| peakdet | edge amplitude 1.718 V, trip amplitude, low end 1.692 V, trip amplitude, high end 1.784 V, trip error +3.9%, edge code 25, trip code 25 | works | 2.1 min |
 
 ## fast_hot
 
@@ -54,8 +57,8 @@ cover_low and cover_high.
 | bias | vref 0.807 V, vmid 0.908 V, vtail 0.183 V, iref 16.28 uA | works | 1.4 min |
 | ldo | A at 17 mA 1.214 V, A worst error +1.98%, B at 12 mA 1.620 V, B worst error +2.02%, C at 3 mA 1.550 V, C worst error +2.03% | fails: ldo B within 2% of 1.60 V, ldo C within 2% of 1.525 V | 1.2 min |
 | cp | UP at 0.35 V 171.5 uA, DN at 0.35 V 171.8 uA, UP at 0.9 V 180.0 uA, DN at 0.9 V 180.7 uA, disabled at 0.9 V -0.0 nA, UP at 1.45 V 179.3 uA, DN at 1.45 V 181.5 uA | works | 8.0 min |
-| osc | frequency 3.7282 GHz, tank swing 0.995 V, drain swing 0.362 V, tail current 7.67 mA, vdd_osc 1.207 V, worst drain device (xpeakdet.xmlp1) 1.833 V, coarse 0 top 4.213 GHz, coarse 15 bottom 3.408 GHz | works | 4.9 min |
+| osc | frequency 3.7286 GHz, tank swing 0.996 V, drain swing 0.362 V, tail current 7.67 mA, vdd_osc 1.207 V, worst drain device (xdiv_dummy.xmp5) 1.787 V, coarse 0 top 4.214 GHz, coarse 15 bottom 3.408 GHz | works | 0.7 min |
 | div2_drain | ldo C 1.537 V, input 4.86 GHz, first div2 bad periods 0, second div2 bad periods 0, drain load 8.3 fF, div8 bad periods 0, div8 inputs after clk 159 ps, div8 inputs before clk 569 ps, fb after clk 277 ps | works | 0.7 min |
 | logic_clocks | clk divider bad periods 0, cnt_clk divider bad periods 0 | works | 6.6 min |
 | outbuf | output low -0.030 V, output high 1.641 V, slowest edge 38.8 ps, vdd_clk current 8.64 mA | works | 7.1 min |
-| peakdet |  | run failed: peakdet bench: the edge and the trip are not between neighbouring codes after 5 rounds (see bench.log) | 14.6 min |
+| peakdet | edge amplitude 1.608 V, trip amplitude, low end 1.501 V, trip amplitude, high end 1.538 V, trip error -6.7%, edge code 59, trip code 56 | works | 1.6 min |

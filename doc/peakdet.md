@@ -13,9 +13,22 @@ touch the tank, and the two dividers load each tank side with about 36 fF.
 
 Each detector is an NMOS of the pair's flavour and length with its source on a drain and its gate on the copy of
 that side's gate. It conducts near the drain's minimum once the gate-drain voltage nears a threshold. The two
-detectors share a drain (dsum) that a low-Vt PMOS diode on vdd_osc holds above the drain's lowest level, so only
-the gate-drain voltage sets their current. A mirror compares that current with a 2.5 uA sink (1.25 times a 2 uA
-reference), and a level shifter turns the result into amp_hi on vdd.
+detectors share a drain (dsum) that a low-Vt PMOS diode on vdd holds well above the drain's lowest level, so only
+the gate-drain voltage sets their current. A PMOS mirror of the same size copies that current into hit against an
+NMOS sink, and two inverters on vdd turn hit into amp_hi.
+
+The detectors' current at the edge is not the same at every corner. It rises three to five times from the slow to
+the fast process and falls with temperature, because the detector sits near its threshold at the edge, where the
+kit's corners move its current at a given gate-drain voltage. The sink therefore has its gate on vdd_osc, well
+above its threshold, where mobility sets its current, so that it too rises with the process corner and falls
+with temperature. It draws about 2.3, 1.7 and 3.3 uA at tt, ss and ff (DC, drain at 0.8 V). A copy of the sink
+with its drain on vdd_osc gives the bench the sink's current in saturation, whatever hit does.
+
+The mirror pair is 1/2 um. A 2 um length keeps the copy within 3% of the diode hot and fast (DC, 1 to 3 uA),
+where a 0.5 um pair copied up to 1.8 times as much. The narrow width keeps dsum's capacitance small, so that the
+comparison settles soon after the start-up kick of each run. At fast_hot, at code 54, where the detector draws
+half of the sink, hit falls below 0.3 V within 14 ns, while a 4/2 um pair left it high at the end of the 20 ns
+run (see the note on the detector at the crossings).
 
 Both detectors sit in one p-well over deep n-well, and the well is tied to the pair's tail, as the pair's own
 well is. A drain's peak then lies across the pair's Vds and not across a junction to the substrate, which would
@@ -33,8 +46,8 @@ cancel, so the copy swings as much as the gate (0.36 of the single-ended tank sw
 | tail | in | tail | The pair's tail, which holds the detectors' p-well |
 | vgate | in | bias | The pair's gate bias |
 | amp_hi | out | vdd | High once the drains reach the edge of triode |
-| vdd_osc | supply | 1.20 V | Detector, comparison and threshold inverters |
-| vdd | supply | 1.8 V | Level shifter and output |
+| vdd_osc | supply | 1.20 V | The detectors' well's deep n-well and the sink's gate |
+| vdd | supply | 1.8 V | Diode, mirror and output inverters |
 
 ## Bench
 
@@ -64,18 +77,21 @@ end farther from the edge. You can run the bench with `make peakdet`, and every 
 
 ## Results
 
-Schematic, from `signoff sim signoff/benco.toml peakdet --corner <corner>` at commit 2cf44db, with vgate from the
-tail's replica amplifier as in the top level. The run times include waits for an ngspice slot.
+Schematic, from `signoff sim signoff/benco.toml peakdet --corner <corner> --schematic` at commit 1567b5e, with
+vgate from the tail's replica amplifier as in the top level, and from `tclsh benches/crossings.tcl run peakdet
+<crossing>` at the same commit for the crossings. The run times include waits for an ngspice slot.
 
 | Corner | Edge (V, differential) | Trip between (V) | Error | Edge code | Trip code | Runs | Run time |
 |---|---|---|---|---|---|---|---|
-| tt | 1.618 | 1.580 and 1.651 | -2.4% to +2.0% | 34 | 34 | 6 | 56 s |
-| ss | 1.401 | 1.349 and 1.403 | -3.7% to +0.2% | 39 | 39 | 7 | 250 s |
-| ff | 1.831 | 1.715 and 1.787 | -6.3% to -2.4% | 30 | 29 | 6 | 87 s |
+| tt | 1.619 | 1.578 and 1.647 | -2.5% to +1.8% | 34 | 34 | 6 | 76 s |
+| ss | 1.399 | 1.402 and 1.459 | +0.2% to +4.3% | 39 | 40 | 7 | 259 s |
+| ff | 1.833 | 1.711 and 1.786 | -6.7% to -2.6% | 30 | 29 | 6 | 89 s |
+| slow_cold | 1.718 | 1.692 and 1.784 | -1.5% to +3.9% | 25 | 25 | 9 | 128 s |
+| fast_hot | 1.608 | 1.501 and 1.538 | -6.7% to -4.4% | 59 | 56 | 11 | 97 s |
 
-amp_hi rises at the first code past the edge at tt and ss. At ff it rises one code earlier, at code 29, whose
-edge margin is only +0.023 V, because the detector there already draws 1.26 times the sink. The causes of the
-earlier misses are kept in the failure notes on the detector.
+amp_hi is low at every code where the detector carries less than 0.84 of the sink and high at every code where
+it carries more than 1.04. The trip lies within 10% of the edge at every corner and crossing, by 6.7% at worst.
+The causes of the earlier misses are kept in the failure notes on the detector.
 
 Note that the edge lies at 1.4 to 1.8 V differential, below the 2.0 V that the architecture plans at the edge.
 The edge amplitude follows from vdd_osc, vgate, the pair's threshold and the drain and gate ratios (kc_ratio and
@@ -103,19 +119,20 @@ Call `osc::prepare_nodesets` first, or every deck finds its own operating point.
 (osc.calibrated_code, osc.cal_fail) at each corner, and reads the tank amplitude, tail current and every stress
 figure at that code and at the top code.
 
-Schematic, from `signoff sim signoff/benco.toml osc --corner <corner>` at commit 2cf44db, on coarse band 8 and
-fine code 4 with vctrl at 0.9 V. The calibrated code's figures come from its SAR trial, at an 8 ps step, and
-the top code's from a run at a 5 ps step. The run times include waits for an ngspice slot.
+Schematic, from `signoff sim signoff/benco.toml osc --corner <corner> --schematic` at commit 1567b5e, on coarse
+band 8 and fine code 4 with vctrl at 0.9 V. The calibrated code's figures come from its SAR trial, at an 8 ps
+step, and the top code's from a run at a 5 ps step. The run times include waits for an ngspice slot.
 
-| Corner | Code | cal_fail | Amplitude (V) | Tail (mA) | Edge margin (V) | Top code amplitude (V) | Top code tail (mA) | Runs | Bench time |
+| Corner | Code | cal_fail | Amplitude (V) | Tail (mA) | Edge margin (V) | Top code amplitude (V) | Top code tail (mA) | Trials | Bench time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 33 | 0 | 1.581 | 8.89 | +0.022 | 2.460 | 15.43 | 9 | 246 s |
-| ss | 38 | 0 | 1.348 | 8.81 | +0.033 | 2.090 | 14.43 | 9 | 474 s |
-| ff | 28 | 0 | 1.715 | 8.66 | +0.066 | 2.738 | 15.96 | 7 | 209 s |
+| tt | 33 | 0 | 1.579 | 8.88 | +0.024 | 2.460 | 15.41 | 6 | 317 s |
+| ss | 39 | 0 | 1.401 | 9.12 | -0.002 | 2.090 | 14.42 | 6 | 573 s |
+| ff | 28 | 0 | 1.712 | 8.64 | +0.068 | 2.738 | 15.93 | 5 | 257 s |
 
-Each search ran the trials of amp_cal in batches of up to three codes (five trials at ff). amp_hi was high at the
-top code at every corner. The calibrated code is the last code before the edge at tt and ss, and two codes before
-it at ff, where the trip lies one code early.
+amp_hi was high at the top code at every corner. The calibrated code is the last code before the edge at tt, the
+first code past it at ss, where the edge falls 2 mV short of code 39, and two codes before it at ff, where the
+trip lies one code early. Before the comparison moved to vdd (commit 2cf44db) the codes were 33, 38 and 28, with
+1.581, 1.348 and 1.715 V, so only ss moved, by one code and 0.053 V.
 
 ## Device stress on the drains
 
@@ -128,14 +145,16 @@ Largest terminal voltage of the worst device in each block (V), from the same ru
 
 | Corner | Code | Core | First divider | Its dummy | outbuf | peakdet |
 |---|---|---|---|---|---|---|
-| tt | 33 | 1.818 | 1.830 | 1.826 | 1.608 | 1.800 |
-| tt | 63 | 1.936 | 1.828 | 1.827 | 1.672 | 1.804 |
-| ss | 38 | 1.734 | 1.775 | 1.774 | 1.628 | 1.710 |
-| ss | 63 | 1.900 | 1.774 | 1.773 | 1.561 | 1.713 |
-| ff | 28 | 1.902 | 1.823 | 1.821 | 1.636 | 1.890 |
-| ff | 63 | 1.912 | 1.826 | 1.825 | 1.684 | 1.895 |
+| tt | 33 | 1.818 | 1.828 | 1.826 | 1.611 | 1.801 |
+| tt | 63 | 1.936 | 1.830 | 1.829 | 1.672 | 1.829 |
+| ss | 39 | 1.735 | 1.775 | 1.774 | 1.622 | 1.711 |
+| ss | 63 | 1.901 | 1.774 | 1.773 | 1.561 | 1.714 |
+| ff | 28 | 1.902 | 1.824 | 1.821 | 1.635 | 1.891 |
+| ff | 63 | 1.912 | 1.826 | 1.826 | 1.683 | 1.946 |
 
 Every block stays within 1.98 V at both codes at every corner. Each detector reads the pair's own Vds, because its
-well sits on the tail (1.860 V at the top code at ff, where the drain peaks at 2.03 V against the substrate), and
-peakdet's worst device is then a level-shifter device at vdd. The failure notes on the first divider's latch node
-and on the detector's body give the history of both blocks.
+well sits on the tail (1.860 V at the top code at ff). peakdet's worst device is an output inverter or the sink
+at vdd, except at the top code at tt and ff, where hit rises 30 to 56 mV above vdd. At the top code at ff the
+detectors pull dsum between 0.21 and 0.50 V every cycle, and hit follows through the mirror between 1.74 and
+1.95 V, which puts the sink and the first inverter at 1.946 V, 34 mV under the rule. The failure notes on the first divider's latch node and on the detector's body give the
+history of both blocks.

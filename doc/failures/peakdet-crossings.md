@@ -69,3 +69,74 @@ sink can only split the difference. A sink that rises with temperature would cen
 Neither attempt is in the cell. The second trades a detector that never trips when hot for one that trips eleven
 codes late when cold, and moves the calibrated code at tt two codes past the edge, so the detector stays as it was
 and the fast_hot miss stays open.
+
+## Rerun on the detector with its well on the tail
+
+The crossings were run again on the detector of commit ea40e0d, with its well on the pair's tail and the 2.5 uA
+sink (`tclsh benches/crossings.tcl run peakdet fast_hot` and `slow_cold`, schematic). The bench now finds the trip
+at fast_hot, but early, and the trip at slow_cold is late:
+
+| Crossing | Edge code | Edge (V) | Trip code | Trip between (V) | Error | Run time |
+|---|---|---|---|---|---|---|
+| fast_hot | 59 | 1.611 | 53 | 1.405 and 1.436 | -12.8% | 2.3 min |
+| slow_cold | 25 | 1.717 | 28 | 1.928 and 1.984 | +15.6% | 2.1 min |
+
+amp_hi rose with the detector at 0.57 of the sink at fast_hot and at 1.4 to 1.7 of it at slow_cold, so the
+mirror, by that reading, still copied about 1.8 times the diode's current hot and 0.65 times cold. dsum sat only 0.03 V above the
+drains' lowest level at the edge at slow_cold (0.56 V against 0.53 V), where the diode on vdd_osc leaves no
+headroom. The detector bench at tt, ss and ff on the same commit gave the figures of the detector's page before
+this change (edge and trip codes 34 and 34, 39 and 39, 30 and 29).
+
+## Attempts 3 to 6
+
+The detectors and their gate copies are unchanged. The current comparison moves to vdd: a low-Vt PMOS diode on
+vdd holds dsum, a PMOS mirror of the same size copies the detector's current into hit, and an NMOS sink pulls hit
+down. Two inverters on vdd drive amp_hi, so the level shifter goes. With the diode on vdd, dsum sits at least
+0.18 V above the drains' lowest level at the code before the trip at every corner and crossing (0.18 V at code 24
+at slow_cold in attempt 6), and the detectors stay in saturation there. Past the edge at slow_cold their larger
+current pulls dsum to within 0.03 to 0.07 V of the drains' lowest level, but they then carry 1.8 to 3.7 times the
+sink. A
+2 um mirror copies within 3% of the diode at every corner alone (DC, 1 to 3 uA, output at 0.85 V), against the
+0.65 to 1.8 of the 0.5 um mirror.
+
+With the detectors saturated, their current at the edge still changes about nine times over the corners, from
+about 1.2 uA at ss to 11 uA at ff (an estimate from the current ratios of attempt 3's runs and the sink's DC
+current), rising with the process corner and falling with temperature. A fixed current share cannot follow that, so each attempt changes the sink's bias:
+
+| Attempt | Commit | Mirror pair | Sink |
+|---|---|---|---|
+| 3 | 78afa5f | 4/2 um lvt | 0.42/0.5 um, gate at 0.72 of vdd_osc from two xhigh_po resistors |
+| 4 | 11d2ac7 | 4/2 um lvt | as 3, 2 um long |
+| 5 | cbbc6fb | 1/2 um lvt | 0.42/5 um, gate on vdd_osc |
+| 6 | 1567b5e | 1/2 um lvt | 0.42/7 um, gate on vdd_osc |
+
+A sink near its zero-temperature-coefficient point (attempts 3 and 4) follows the process, but not the
+detector's fall with temperature. Its gate on vdd_osc puts it well above threshold (attempts 5 and 6), where
+mobility sets its current, so it falls with temperature too. A copy of the sink with its drain on vdd_osc gives
+the bench the sink's current in saturation. In attempt 6 amp_hi is low at every code where the detector carries
+less than 0.84 of the sink and high at every code where it carries more than 1.04, at every corner and crossing.
+
+Attempt 4 missed at fast_hot for another reason. The 4/2 um mirror pair put about 140 fF on dsum, so after each
+run's kick dsum took 15 ns to come back to its steady level, and hit was still falling at the end of the 20 ns
+run at code 54, where the detector carried only 0.69 of the sink. With the 1/2 um pair of attempts 5 and 6 and
+attempt 4's sink, the same code's hit falls below 0.3 V within 14 ns (osc::trial_runs at fast_hot by hand,
+schematic).
+
+Trip error against the edge, from `tclsh benches/crossings.tcl run peakdet <crossing>` and `signoff sim
+signoff/benco.toml peakdet --corner <corner> --schematic`, all from the schematic at the commit of each attempt
+(attempt 3 ran on the same cells before they were committed). Each cell gives edge code, trip code and the error
+at the end farther from the edge:
+
+| Attempt | tt | ss | ff | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| 3 | 34, 35, +5.7% | 39, 42, +11.5% | 30, 30, -2.5% | 25, 25, +3.7% | 59, 60, +3.4% |
+| 4 | 34, 34, -2.5% | 39, 39, -3.6% | 30, 29, -6.4% | 25, 24, -7.2% | 59, 54, -10.6% |
+| 5 | 34, 35, +5.6% | 39, 41, +8.2% | 30, 30, -2.6% | 25, 25, +3.8% | 59, 57, -4.5% |
+| 6 | 34, 34, -2.5% | 39, 40, +4.3% | 30, 29, -6.7% | 25, 25, +3.9% | 59, 56, -6.7% |
+
+Bench times for attempt 6: 76, 259 and 89 s at tt, ss and ff, 128 s at slow_cold and 97 s at fast_hot.
+
+Attempt 6 is kept. It trips within 10% of the edge at the three corners and both crossings, with 6.7% as its
+largest error. From the current ratios of its runs, the sink would have to grow by about 60% or shrink by about
+40% before a corner or crossing trips more than 10% from the edge (code 42 at ss, code 54 at fast_hot), an
+estimate that was not run.
