@@ -19,7 +19,7 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
  ref ─► div2_static ─► clk 62.5 MHz ─► ctrl (SystemVerilog) ◄── amp_hi, pe, cnt_clk ◄── div2_keeper ◄── fb
                                  │       ▲ rst_n ◄── power_good ◄── rst_pin
                                  │ coarse[3:0] fine[2:0] bias[5:0] hold cp_en ldo_en
- vdd 1.8 V ─► bias ─► ldo A ─► vdd_osc 1.20 V (oscillator, tail, choke tap, peak detector)
+ vdd 1.8 V ─► bias ─► ldo A ─► vdd_osc 1.20 V (oscillator, tail, choke tap, peak detectors; their comparison on vdd)
                     ├► ldo B ─► vdd_clk 1.60 V (outbuf, second div2, div8, div2_keeper, pfd, power_good)
                     └► ldo C ─► vdd_div 1.525 V (div2_drain and its dummy), from ldo B's input pin
 ```
