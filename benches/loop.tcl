@@ -18,14 +18,15 @@ set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 
 # Take this bench's place in the slot queue from its time limit and planned minutes
-# The plans follow the stage times in the clean-clone CI run of 1b63ce0, with
-# every slot busy: fit 1, SAR 4, pre-run 4 to 5, the ten-cycle runs side by
-# side 10 at tt and ff and 13 at ss, and the settling run beside them 6.
+# The plans follow the stage times in the clean-clone CI run of d049565, with
+# every slot busy: fit 1, SAR 3, pre-run 4.5 at ff and 6 at tt and ss, the
+# ten-cycle runs side by side 13 at tt and ss and 19.5 at ff, and the settling
+# run beside them 10.
 set plan_fit 1.0
-set plan_sar 4.0
-set plan_prerun [expr {$corner eq "ff" ? 4.0 : 5.0}]
-set plan_ten_cycle [expr {$corner eq "ss" ? 13.0 : 10.0}]
-set plan_settle 6.0
+set plan_sar 3.0
+set plan_prerun [expr {$corner eq "ff" ? 4.5 : 6.0}]
+set plan_ten_cycle [expr {$corner eq "ff" ? 19.5 : 13.0}]
+set plan_settle 10.0
 wave::set_deadline [file join $root signoff benco.toml] loop \
     [expr {$plan_fit + $plan_sar + $plan_prerun + $plan_ten_cycle}]
 

@@ -471,11 +471,13 @@ if {[info exists model_bench_no_main]} {
 }
 
 # Take this bench's place in the slot queue from its time limit and planned minutes
-# The plans follow the stage times of the clean-clone CI runs of a479520 and
-# 1b63ce0 at ss and ff (6.5 minutes of fit and loop figures), and of the model
-# bench at tt at da2986a with three ngspice slots of its own (3.5 minutes of
-# fit and loop figures, then 7.0 of jitter and ripple budgets).
-set plan_figures [expr {$corner eq "tt" ? 3.5 : 6.5}]
+# The plans follow the bench times at ss and ff in the clean-clone CI run of
+# 7e01d38 (11.1 and 13.5 minutes of fit and loop figures), and the model bench
+# at tt at da2986a with three ngspice slots of its own (3.5 minutes of fit and
+# loop figures, then 7.0 of jitter and ripple budgets). At ss and ff the lock
+# run must come before the nine ten-cycle runs of the loop bench take the
+# slots, which it waited behind for about 9 minutes in the CI run of d049565.
+set plan_figures [expr {$corner eq "tt" ? 3.5 : 11.0}]
 set plan_budgets [expr {$corner eq "tt" ? 7.0 : 0.0}]
 wave::set_deadline [file join $root signoff benco.toml] model [expr {$plan_figures + $plan_budgets}]
 

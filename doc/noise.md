@@ -157,7 +157,7 @@ tests/faults/iref_resistor_length.patch draws the bias block's current-setting r
 
 On a copy of the tree at da2986a with the patch applied, the model bench at tt (`signoff sim signoff/benco.toml model --corner tt --schematic`, 10.3 minutes, 23.4 core-minutes) gave Icp of 21.1 uA, a unity-gain frequency of 0.235 MHz with 45.3 degrees of phase margin, an integrated jitter of 0.419 ps (pump 254 fs, regulator 226 fs, filter 191 fs, oscillator 125 fs, of which the pair 107 fs) and a ripple jitter of 0.350 ps. With the corrected budget this fault therefore moves no row that holds at tt alone. At tt it fails the bandwidth and phase margin rows, which hold at every corner.
 
-tests/faults/ldo_bias_resistor_length.patch is a fault that a row holding at tt alone catches with the corrected budget. It draws the bias resistor of the regulators' error amplifier ten times too long, so the amplifier's tail falls from about 50 uA to a tenth. On a copy of the tree at da2986a with the patch applied, the model bench at tt (same command, 10.1 minutes, 23.1 core-minutes) gave a ripple jitter of 15.6 ps against the 8 ps limit, with ldo A, B and C rejecting 18.6, 12.2 and 16.3 dB at 1 MHz in place of 53.4, 43.2 and 41.1 dB (oscillator pushing 7.99 ps, first divider 2.88 ps, buffer 3.09 ps, second divider 1.65 ps). Its jitter estimate was 0.219 ps, and every other row of the bench was met. The regulators also sag under load, vdd_osc to about 1.07 V in the detector runs against 1.19 V without the patch. Aiming it at the ripple_jitter row is left to the sign-off's configuration.
+tests/faults/ldo_bias_resistor_length.patch is a fault that a row holding at tt alone catches with the corrected budget. It draws the bias resistor of the regulators' error amplifier ten times too long, so the amplifier's tail falls from about 50 uA to a tenth. On a copy of the tree at da2986a with the patch applied, the model bench at tt (same command, 10.1 minutes, 23.1 core-minutes) gave a ripple jitter of 15.6 ps against the 8 ps limit, with ldo A, B and C rejecting 18.6, 12.2 and 16.3 dB at 1 MHz in place of 53.4, 43.2 and 41.1 dB (oscillator pushing 7.99 ps, first divider 2.88 ps, buffer 3.09 ps, second divider 1.65 ps). Its jitter estimate was 0.219 ps, and every other row of the bench was met. The regulators also sag under load, vdd_osc to about 1.07 V in the detector runs against 1.19 V without the patch. The sign-off aims it at the ripple_jitter row, so that a planted circuit fault is still caught by a row that holds at tt alone.
 
 ## What is not included
 
