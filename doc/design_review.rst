@@ -317,6 +317,11 @@ Where a covering run leaves the case open, the pending list carries it.
        tail gives 12.2 fs against 11.5 and the regulator 19.2 against 47.2,
        and the gate bias and edge terms, which leave out flicker noise, come
        out 3 to 7 times low (see "Results" in the jitter and ripple budgets).
+       The clean-clone CI run of c03873b printed 0.2032 ps at tt with every
+       term beside its hand estimate. The kicks' and the held current's DC
+       terms disagree by 2.5 times (pending list). The bias fault no longer
+       moves a row that holds at tt alone, so a regulator bias fault is
+       aimed at ripple_jitter, which it moved to 15.72 ps in that run.
    * - C10
      - Band-limited pump noise is folded with the duty cycle instead of its
        square.
@@ -333,8 +338,8 @@ Where a covering run leaves the case open, the pending list carries it.
      - medium
      - Both read at the calibrated code, and the 1.98 V rule still at the
        top code.
-     - osc bench tank_vdiff_v and vgd_max_v at the calibrated code (1.581
-       and 1.036 V at code 33 at tt in the CI run of 7e01d38).
+     - osc bench tank_vdiff_v and vgd_max_v at the calibrated code (1.579
+       and 1.035 V at code 33 at tt in the CI run of c03873b).
    * - C12
      - amp_hi trips at every code from 40 up at fast-hot.
      - high
@@ -344,7 +349,9 @@ Where a covering run leaves the case open, the pending list carries it.
        detectors' current at the edge over process and temperature.
      - Detector bench at tt, ss and ff and its crossings runs at slow-cold
        and fast-hot (commit 1567b5e, schematic): trip within 6.7% of the
-       edge at all five, -2.5, +4.3, -6.7, +3.9 and -6.7%.
+       edge at all five, -2.5, +4.3, -6.7, +3.9 and -6.7%. The osc bench
+       in the CI run of c03873b calibrated to codes 33, 39 and 28 with
+       every device within 1.98 V.
    * - C13
      - The sign-off took 88 minutes and failed on the loop bench's time-out
        at ss.
@@ -353,10 +360,14 @@ Where a covering run leaves the case open, the pending list carries it.
        ngspice slots go to the run whose bench has the least time to spare
        against half of its limit, the osc bench's SAR runs one trial at a
        time, and the bias fault is judged by the pump bench. KLU was tried
-       and taken out again.
+       and taken out again. The sign-off starts every bench command at
+       once, and the benches plan their queue places from the stage times
+       of the previous CI run.
      - The README's bench-time table from the clean-clone .ci/run of
-       7e01d38: 38.5 minutes and about 242 core-minutes, every bench under
-       half of its time-out. The loop bench's core-minutes stay above the
+       c03873b: 37.3 minutes and about 244 core-minutes with four faults,
+       one of which runs the model bench at tt again. Every bench finished
+       under half of its time-out except the osc bench at tt and ff (20.0
+       minutes against 17.5). The loop bench's core-minutes stay above the
        budget (pending list).
    * - C14
      - The buffer's delay pairs each output edge with the latest drive edge

@@ -27,79 +27,85 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
 ## Results
 
 Figures come from the schematic netlists in cells/ or from the loop model fitted to them, at the corner named, in
-the sign-off run of commit 7e01d38 on a clean clone (the CI run named under Bench time) unless the row names
+the sign-off run of commit c03873b on a clean clone (the CI run named under Bench time) unless the row names
 another run. None comes from an extracted layout, because no block is drawn yet. Jitter is an estimate from
 simulated noise densities and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 3.92 | 3.61 | 3.433 | 3.811 | osc bench |
-| cover_high (GHz) | at least 4.08 | 4.368 | 4.181 | 4.575 | osc bench |
-| band_overlap (%) | at least 20 | 42.97 | 27.55 | 49.95 | osc bench |
-| tank_swing (V, stretch) | at least 2.4 | 1.581, missed | 1.348, missed | 1.715, missed | osc bench, calibrated tail code |
-| core_vgd (V, stretch) | at most 1.8 | 1.036 | 0.895 | 1.147 | osc bench, calibrated tail code |
-| ref_spur (dBc) | at most -42 | -79.86 | -83.21 | -78.91 | pump bench |
-| phase_error (ps) | within 80 | -18.14 | 6.706 | -26.03 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | -58.7 to -7.959 |  |  | pump bench, seeded mismatch at tt |
+| cover_low (GHz) | at most 3.92 | 3.61 | 3.432 | 3.811 | osc bench |
+| cover_high (GHz) | at least 4.08 | 4.368 | 4.181 | 4.576 | osc bench |
+| band_overlap (%) | at least 20 | 42.95 | 27.69 | 49.98 | osc bench |
+| tank_swing (V, stretch) | at least 2.4 | 1.579, missed | 1.401, missed | 1.712, missed | osc bench, calibrated tail code |
+| core_vgd (V, stretch) | at most 1.8 | 1.035 | 0.9207 | 1.147 | osc bench, calibrated tail code |
+| ref_spur (dBc) | at most -42 | -79.81 | -83.16 | -78.89 | pump bench |
+| phase_error (ps) | within 80 | -18.23 | 6.709 | -26.05 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -58.03 to -7.928 |  |  | pump bench, seeded mismatch at tt |
 | pump_current_up, pump_current_dn (uA) | 150 to 250 | 197, 197 | 169.5, 171 | 226.5, 224.8 | pump bench, the project's own rows |
-| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.777 |  |  | model bench at tt, noise budget |
-| ripple_jitter (ps p-p) | at most 8 | 0.5604 |  |  | model bench at tt, ripple budget |
-| phase_margin (deg) | at least 50 | 67.62 | 68.7 | 67.93 | model bench |
-| bandwidth (MHz) | 0.9 to 2.1 | 1.594 | 1.093 | 1.733 | model bench |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.2032 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 0.5533 |  |  | model bench at tt, ripple budget |
+| phase_margin (deg) | at least 50 | 67.66 | 68.63 | 67.94 | model bench |
+| bandwidth (MHz) | 0.9 to 2.1 | 1.584 | 1.112 | 1.73 | model bench |
 | lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
-| lock_settle (us) | at most 10 | 1.728 | 2.248 | 1.48 | loop bench, settling run |
+| lock_settle (us) | at most 10 | 1.728 | 2.216 | 1.48 | loop bench, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs |
-| lock_correction | 0.5 to 2.0 | 0.9395 and 0.9081 | 0.8897 and 0.8713 | 0.9501 and 0.905 | loop bench, ten-cycle runs before and after lock |
-| model_agreement (%) | at most 20 | 3.728 | 8.372 | 5.427 | loop bench against the model |
-| power (mW) | at most 45 | 38.7 |  |  | loop bench, ten-cycle run |
-| logic_bench, logic_reset, logic_cases | 0, 0, at least 16 | 0, 0, 16 |  |  | logic bench |
+| lock_correction | 0.5 to 2.0 | 0.9386 and 0.9103 | 0.8902 and 0.8727 | 0.9501 and 0.9049 | loop bench, ten-cycle runs before and after lock |
+| model_agreement (%) | at most 20 | 3.728 | 8.363 | 5.431 | loop bench against the model |
+| power (mW) | at most 45 | 38.67 |  |  | loop bench, ten-cycle run |
+| logic_bench, logic_reset, logic_cases | 0, 0, at least 16 | 0, 0, 19 |  |  | logic bench |
 | flow rows and logic_power |  | not built yet |  |  | controller flow |
 
 The pump current rows are the project's own, in signoff/benco.toml: the architecture sets Icp at 200 uA, and a
 current outside 150 to 250 uA would move the loop gain past its window. The calibrated tail code that the
-amplitude SAR reaches with the transistor peak detector is 33, 38 and 28 at tt, ss and ff in the osc bench, and
-tank_swing and core_vgd are read there. The loop bench runs the same SAR at its own lock point and reaches 34, 34
-and 30, and its ten-cycle runs start at those codes. The loop locks on the fine code that the band search leaves
-(5, 3 and 4 at tt, ss and ff), and Kvco is read 50 mV either side of the lock voltage there: 92.15, 62.24 and
-100.7 MHz/V at 0.886, 0.967 and 0.896 V in the model bench. The filter's R of 18.46 kOhm at tt puts the
-crossover at 1.594 MHz. At tt the loop drew 0.6585 mA from vdd, 9.547 mA through ldo A and 11.29 mA through ldo B
-and ldo C together. The jitter estimate at tt is 650.8 fs from the oscillator, 415.2 fs from the detector and
-pump, 63.6 fs from the filter, 48.4 fs from the regulator, 27.2 fs from the detector's gates, 19.7 fs from the
-gate bias, 16.0 fs from the first divider's input amplifier and 8.5 fs from the reference buffer. The first
-divider runs from ldo C, and its delay term in the ripple figure is 0.165 ps. Every device on the drains stays
-within the 1.98 V rule at the calibrated and the top code at every corner, the worst being the core's varactor
-at 1.936 V at the top code at tt.
+amplitude SAR reaches with the transistor peak detector is 33, 39 and 28 at tt, ss and ff in the osc bench, and
+tank_swing and core_vgd are read there. The detector trips within 10% of the triode edge at tt, ss, ff and at
+both crossings (its page and the crossings record). The loop bench runs the same SAR at its own lock point and
+reaches 34, 34 and 30, and its ten-cycle runs start at those codes. The loop locks on the fine code that the
+band search leaves (5, 3 and 4 at tt, ss and ff), and Kvco is read 50 mV either side of the lock voltage there:
+91.53, 63.4 and 100.5 MHz/V at 0.886, 0.967 and 0.896 V in the model bench. The filter's R of 18.46 kOhm at tt
+puts the crossover at 1.584 MHz. At tt the loop drew 0.6597 mA from vdd, 9.53 mA through ldo A and 11.29 mA
+through ldo B and ldo C together.
+
+The jitter estimate at tt is 178.6 fs from the detector and pump, 63.3 fs from the filter, 48.4 fs from the
+regulator, 44.4 fs from the oscillator (pair 37.8, tank 20.3, tail 11.6), 27.1 fs from the detector's gates,
+15.8 fs from the first divider's input amplifier and 8.5 fs from the reference buffer. The budget prints a hand
+estimate beside every term; the page on the jitter and ripple budgets compares them. The gate bias term read
+0.036 fs in this run, against 10.5 fs in the model bench at da2986a, because its pushing figure lies within
+the spread between runs (pending list). The first divider runs from ldo C, and its delay term in the ripple
+figure is 0.165 ps. Every device on the drains stays within the 1.98 V rule at the calibrated and the top code
+at every corner, the worst being the peak detector at 1.946 V at the top code at ff.
 
 Every row that is not met, and every part of the specification that is not built yet, stands in signoff/pending
 with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 7e01d38 on a clean clone on this
-8-core machine (2026-12-22, 02:19 to 02:58 UTC). The sign-off starts at most eight bench commands at once, in
-the order of the specification's rows (osc, pump and its samples, model, loop), and their ngspice runs share
-eight slots. Each bench is due at half of its time limit, and a run waiting for a slot is served in the order of
-the latest time at which its bench can start the work it still plans and be done when due, so the loop bench,
-with the least time to spare, goes ahead of the model benches and the pump samples. The wall times include the
-waits. The whole .ci/run took 38.5 minutes and about 242 core-minutes with the faults (exit 0, SIGNOFF OPEN on
-both configurations, every failure in the pending list, and the three planted faults caught in 2.8 minutes),
-and every bench finished in under half of its time limit.
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit c03873b on a clean clone on this
+8-core machine (2026-12-22, 06:35 to 07:13 UTC). The sign-off starts every bench command at once (`-j 24`), and
+their ngspice runs share eight slots. Each bench is due at half of its time limit, and a run waiting for a slot
+is served in the order of the latest time at which its bench can start the work it still plans and be done when
+due, so the loop bench at ff, with the least time to spare, goes first. The wall times include the waits. The
+whole .ci/run took 37.3 minutes and about 244 core-minutes with the faults (exit 0, SIGNOFF OPEN on both
+configurations, every failure in the pending list, and the four planted faults caught in 6.5 minutes). Every
+bench finished in under half of its time limit except the osc bench at tt and ff, which took 20.0 minutes
+against 17.5 (pending list).
 
 | Bench (limit) | tt | ss | ff |
 |---|---|---|---|
-| osc (35 minutes), minutes (core-minutes) | 6.0 (6.6) | 11.8 (11.5) | 5.3 (6.0) |
-| pump (25) | 2.6 (1.4) | 2.6 (1.5) | 2.7 (1.6) |
-| model (45) | 10.5 (31.0) | 11.1 (8.2) | 13.5 (5.8) |
-| loop (60) | 19.7 (46.0) | 25.3 (52.5) | 29.1 (44.8) |
-| logic (5) | 0.1 | | |
+| osc (35 minutes), minutes (core-minutes) | 20.0 (6.9) | 13.9 (11.3) | 20.0 (6.1) |
+| pump (25) | 8.1 (1.4) | 8.7 (1.6) | 7.4 (1.6) |
+| model (45) | 20.9 (24.0) | 16.1 (8.1) | 14.3 (5.7) |
+| loop (60) | 26.1 (43.0) | 29.9 (48.1) | 26.0 (42.5) |
+| logic (5) | 0.2 | | |
 
-The ten mismatch samples of the pump bench took 1.1 to 2.7 minutes each (1.3 to 2.6 core-minutes). The model
-bench at tt carries the jitter and ripple budgets. The loop bench spends most of its core-minutes in its three
-ten-cycle runs at reltol 1e-4. At 8 cores the nine ten-cycle runs of the three corners cannot all run at once,
-and those at ff, last in the queue, ran from 12.2 to 29.1 minutes of the bench's time. The loop bench's core-minutes stay above the
-40 a corner that the design review asks for (pending list). The faults are judged by the pump and logic benches:
-the bias fault read an UP current of 21.1, 18.4 and 24.0 uA at tt, ss and ff against the pump current rows' floor of 150 uA. The
-peak detector bench feeds no row, so the sign-off does not run it; `make peakdet` runs it at tt, and its page
+The ten mismatch samples of the pump bench took 7.4 to 10.1 minutes each (1.4 to 2.8 core-minutes), most of it
+waiting for a slot. The model bench at tt carries the jitter and ripple budgets. The loop bench spends most of its
+core-minutes in its three ten-cycle runs at reltol 1e-4, which started at 9.5, 11.7 and 6.9 minutes at tt, ss and
+ff. The loop bench's core-minutes stay above the 40 a corner that the design review asks for (pending list). The
+faults are judged by the pump, logic and model benches: the bias fault read an UP current far below the pump
+current rows' floor of 150 uA, and the regulator bias fault, a tenth of the error amplifier's current in every
+regulator, moved ripple_jitter at tt to 15.72 ps against its 8 ps limit (the fault's model bench, 6.4 minutes and 22.5
+core-minutes). The peak detector bench feeds no row, so the sign-off does not run it; `make peakdet` runs it at tt, and its page
 gives every corner.
 
 ## Getting started

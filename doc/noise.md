@@ -140,8 +140,9 @@ The budgets used to take a 37 ns kick run with supply steps at its end, which th
 | CI run of 7e01d38, 37 ns kick run and 24 ns pushing runs | 10.5 | 31.0 |
 | 9d00b21, own three slots, 20.4 ns runs, kicks 0.4 ns apart | 12.1 | 27.4 |
 | da2986a, own three slots, 16.3 ns runs, kicks 0.3 ns apart | 10.5 | 23.9 |
+| CI run of c03873b, 16.3 ns runs, eight slots shared with the other benches | 20.9 | 24.0 |
 
-The CI run shared the machine's eight cores with the other benches, so its minutes are not those of three slots. The step from 20.4 to 16.3 ns moved jitter_ps from 0.2055 to 0.2035 ps and ripple_pp_ps from 0.5555 to 0.5438 ps, the pushing by vdd_osc from -44.08 to -43.48 MHz/V, the pair's sensitivity's rms from 1.564e11 to 1.558e11 rad/C and the tank's from 4.54e11 to 4.64e11 rad/C. The small terms moved more: the pair from 45.2 to 37.0 fs, with its DC term from 1.67e10 to 2.04e10 rad/C, the tail from 10.4 to 11.5 fs and the gate bias from 15.5 to 10.5 fs, with the pushing by vgate from -5.19 to -3.51 MHz/V, all inside the spreads given above. With kicks 0.3 ns apart the tank's second harmonic, zero by symmetry, rose from 1.1% to 5.6% of its fundamental.
+The CI run shared the machine's eight cores with the other benches, so its minutes are not those of three slots. The step from 20.4 to 16.3 ns moved jitter_ps from 0.2055 to 0.2035 ps and ripple_pp_ps from 0.5555 to 0.5438 ps, the pushing by vdd_osc from -44.08 to -43.48 MHz/V, the pair's sensitivity's rms from 1.564e11 to 1.558e11 rad/C and the tank's from 4.54e11 to 4.64e11 rad/C. The small terms moved more: the pair from 45.2 to 37.0 fs, with its DC term from 1.67e10 to 2.04e10 rad/C, the tail from 10.4 to 11.5 fs and the gate bias from 15.5 to 10.5 fs, with the pushing by vgate from -5.19 to -3.51 MHz/V, all inside the spreads given above. In the CI run of c03873b the pushing by vgate read -0.012 MHz/V and the gate bias term 0.036 fs, so that figure is known only to lie within the spread between runs (pending list). With kicks 0.3 ns apart the tank's second harmonic, zero by symmetry, rose from 1.1% to 5.6% of its fundamental.
 
 The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make ripple-buffer`, after `make model`) checks the buffer term. It runs the bias block and ldo B with the buffer and a 2.5 mA load for the rest of the clock domain, drives the buffer with the drain stand-ins at the levels of the kick run, and fits a 1 MHz sine to the buffer's delay and to vdd_clk from 100 ns on.
 

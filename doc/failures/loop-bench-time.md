@@ -265,3 +265,20 @@ against 7.5, and the pump runs 2.6 against 1.6, both still far under half of the
 ff, last in the queue among the three corners, ran from 12.2 to 29.1 minutes of their bench's time, because the
 nine ten-cycle runs of the three corners share eight slots. The loop bench's core-minutes rose with the load and
 stay above the 40 a corner asked.
+
+## Every bench command at once
+
+In the CI run of 7e01d38 the sign-off started at most eight bench commands at once, in the order of the
+specification's rows, so the loop benches started 5.2 to 5.6 minutes in, after the pump's ten samples. The
+sign-off now runs with `-j 24`, and every bench starts at once. In the CI run of d049565 the loop bench at ff
+still planned 10 minutes for its ten-cycle runs, which took 19.5 minutes side by side with the others, so its
+oscillator fit waited 6.4 minutes in the queue and the bench finished at 33.2 minutes, past half of its limit.
+The model benches at ss and ff waited about 9 minutes for a slot for their lock runs behind the nine ten-cycle
+runs, and finished at 25 minutes against 22.5. The run took 40.5 minutes.
+
+The plans now follow that run's stage times (ten-cycle runs 19.5 minutes at ff and 13 at tt and ss, settling run
+10, model figures at ss and ff 11). In the CI run of c03873b the ten-cycle runs started at 9.5, 11.7 and 6.9
+minutes at tt, ss and ff, the loop bench finished at 26.1, 29.9 and 26.0 minutes, and the whole run took 37.3
+minutes and about 244 core-minutes, with the regulator fault's model bench at tt (6.4 minutes) among the faults.
+The osc bench at tt and ff, whose SAR trials queued behind the ten-cycle runs, then took 20.0 minutes against
+half of its limit of 17.5 (pending list).
