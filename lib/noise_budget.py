@@ -495,20 +495,25 @@ def gate_bias_density(f, gm_in, gm_load, gm_replica, r_replica):
     return (source + resistor) / (1 + (np.asarray(f, dtype=float) / corner) ** 2)
 
 
-def noise_bandwidth(stage, f_signal=None):
-    """Noise bandwidth of a stage, the integral of |H(f)|^2 over |H(f_signal)|^2, with H = onoise / inoise.
-
-    Without f_signal the gain at the lowest frequency is taken."""
+def stage_gain(stage, f_signal=None):
+    """Power gain |H(f)|^2 = (onoise / inoise)^2 of a stage, and its value at f_signal or at the lowest frequency."""
     f = stage["frequency"]
     if np.any(stage["inoise_spectrum"] <= 0):
         raise BudgetError("a stage's input-referred noise is zero, so it has no gain")
     gain = (stage["onoise_spectrum"] / stage["inoise_spectrum"]) ** 2
     if f_signal is None:
-        reference = gain[0]
-    elif f[0] <= f_signal <= f[-1]:
-        reference = float(np.interp(math.log(f_signal), np.log(f), gain))
-    else:
-        raise BudgetError(f"the stage's gain does not reach {f_signal:.3g} Hz")
+        return gain, gain[0]
+    if not f[0] <= f_signal <= f[-1]:
+        raise BudgetError(f"the stage's noise does not reach {f_signal:.3g} Hz")
+    return gain, float(np.interp(math.log(f_signal), np.log(f), gain))
+
+
+def noise_bandwidth(stage, f_signal=None):
+    """Noise bandwidth of a stage, the integral of |H(f)|^2 over |H(f_signal)|^2, with H = onoise / inoise.
+
+    Without f_signal the gain at the lowest frequency is taken."""
+    f = stage["frequency"]
+    gain, reference = stage_gain(stage, f_signal)
     return integrate(f, gain, f[0], f[-1]) / reference
 
 
@@ -524,6 +529,14 @@ def sampled_edge_density(gm, bandwidth, slope, f_ref):
 
 def spot_dbc(f, s_phi, offset):
     return 10 * math.log10(float(np.interp(math.log(offset), np.log(f), s_phi)) / 2)
+
+
+def hand_figures(name, label, f, f0, s_hand, s_passed, s_budget, offset):
+    """A term's hand figure in fs from the part of s_hand that the loop passes, and both spot densities at offset."""
+    spot = f"{offset / 1e6:g}mhz" if offset >= 1e6 else f"{offset / 1e3:g}khz"
+    return {f"{name}_{label}_fs": jitter_seconds(f, s_passed, f0) * 1e15,
+            f"{name}_dbc_{spot}": spot_dbc(f, s_budget, offset),
+            f"{name}_{label}_dbc_{spot}": spot_dbc(f, s_hand, offset)}
 
 
 def manifest_file(directory, manifest, key):
@@ -564,9 +577,7 @@ def hand_oscillator(directory, manifest, f, f_run, parts, tail_ohm, above):
     for name, factor in excess.items():
         leeson = leeson_phase_noise(f, f_run, q, resistance, amplitude, factor)
         label = "hand" if name == "tail" else "leeson"
-        figures[f"oscillator_{name}_{label}_fs"] = jitter_seconds(f, leeson * above, f0) * 1e15
-        figures[f"oscillator_{name}_dbc_1mhz"] = spot_dbc(f, parts[name], 1e6)
-        figures[f"oscillator_{name}_{label}_dbc_1mhz"] = spot_dbc(f, leeson, 1e6)
+        figures.update(hand_figures(f"oscillator_{name}", label, f, f0, leeson, leeson * above, parts[name], 1e6))
     return figures
 
 
@@ -579,36 +590,22 @@ def hand_supplies(manifest, f, pushed, op, above):
     for name, pushing_key, density in (("regulator", "push_osc_hz_per_v", supply),
                                        ("gate_bias", "push_gate_hz_per_v", gate)):
         s_phi = number(manifest, pushing_key) ** 2 * density / f ** 2
-        figures[f"{name}_hand_fs"] = jitter_seconds(f, s_phi * above, f0) * 1e15
-        figures[f"{name}_dbc_1mhz"] = spot_dbc(f, pushed[name], 1e6)
-        figures[f"{name}_hand_dbc_1mhz"] = spot_dbc(f, s_phi, 1e6)
+        figures.update(hand_figures(name, "hand", f, f0, s_phi, s_phi * above, pushed[name], 1e6))
     return figures
 
 
-def hand_edges(directory, manifest, f, sources, crossover):
+def hand_edges(directory, manifest, f, sources, edges, crossover):
     """Each edge's sampled thermal noise, (2 pi f0)^2 2 sigma^2 / f_ref below the crossover."""
     f0 = number(manifest, "f0_hz")
     f_ref = 1 / number(manifest, "t_ref_s")
-    wave = read_columns(os.path.join(directory, manifest["edge_wave"]))
-    bias = read_columns(os.path.join(directory, manifest["edge_bias"]), minimum_rows=1)
-    stages = {stage for _, stage, _, _ in EDGE_STAGES} | {"divider"}
-    gm = operating_values(manifest_file(directory, manifest, "edge_gm"), sorted(stages))
+    gm = operating_values(manifest_file(directory, manifest, "edge_gm"), sorted({edge[1] for edge in edges}))
     density = {"reference_buffer": 0.0, "detector": 0.0, "divider": 0.0}
-    for source, stage, node, edge in EDGE_STAGES:
-        if stage not in bias or node not in wave:
-            raise BudgetError(f"no trip point for {stage} or no waveform {node}")
-        slope = edge_slope(wave["time"], wave[node], float(bias[stage][0]), edge, number(manifest, "edge_settle_s"))
-        bandwidth = noise_bandwidth(read_columns(os.path.join(directory, f"edge_{stage}.txt")))
-        density[source] += sampled_edge_density(gm[stage], bandwidth, slope, f_ref)
-    divider = read_columns(os.path.join(directory, "edge_divider.txt"))
-    drain_slope = 2 * math.pi * f0 * number(manifest, "drain_swing_v")
-    density["divider"] = sampled_edge_density(gm["divider"], noise_bandwidth(divider, f0), drain_slope, f_ref)
+    for source, stage, data, slope, f_signal in edges:
+        density[source] += sampled_edge_density(gm[stage], noise_bandwidth(data, f_signal), slope, f_ref)
     figures = {}
     for name, value in density.items():
         s_phi = (2 * math.pi * f0) ** 2 * value * np.ones_like(f)
-        figures[f"{name}_hand_fs"] = jitter_seconds(f, s_phi * (f < crossover), f0) * 1e15
-        figures[f"{name}_dbc_100khz"] = spot_dbc(f, sources[name], 1e5)
-        figures[f"{name}_hand_dbc_100khz"] = spot_dbc(f, s_phi, 1e5)
+        figures.update(hand_figures(name, "hand", f, f0, s_phi, s_phi * (f < crossover), sources[name], 1e5))
     return figures
 
 
@@ -624,13 +621,11 @@ def hand_estimates(directory, manifest, f, loop, f_run, spectra):
     crossover = unity_gain_frequency(loop)
     above = (f >= crossover).astype(float)
     figures = hand_oscillator(directory, manifest, f, f_run, spectra["parts"], op["tail_ohm"], above)
-    gain = (2 * math.pi * loop["divide"] / loop["icp"]) ** 2
-    figures["pump_hand_fs"] = jitter_seconds(f, gain * spectra["pump_current"] * (1 - above), f0) * 1e15
-    figures["pump_dbc_100khz"] = spot_dbc(f, spectra["sources"]["pump"], 1e5)
-    figures["pump_hand_dbc_100khz"] = spot_dbc(f, gain * spectra["pump_current"], 1e5)
+    pump = (2 * math.pi * loop["divide"] / loop["icp"]) ** 2 * spectra["pump_current"]
+    figures.update(hand_figures("pump", "hand", f, f0, pump, pump * (1 - above), spectra["sources"]["pump"], 1e5))
     figures["filter_hand_fs"] = jitter_seconds(f, resistor_phase_noise(f, loop["r"], loop["kvco"]) * above, f0) * 1e15
     figures.update(hand_supplies(manifest, f, spectra["pushed"], op, above))
-    figures.update(hand_edges(directory, manifest, f, spectra["sources"], crossover))
+    figures.update(hand_edges(directory, manifest, f, spectra["sources"], spectra["edges"], crossover))
     return figures
 
 
@@ -709,17 +704,8 @@ def edge_timing_noise(f, stage, slope, f_ref, f_signal=None):
     if slope <= 0:
         raise BudgetError("an edge's slope must be positive")
     f_noise = stage["frequency"]
-    s_in = stage["inoise_spectrum"] ** 2
     s_out = stage["onoise_spectrum"] ** 2
-    if np.any(s_in <= 0):
-        raise BudgetError("a stage's input-referred noise is zero, so it has no gain")
-    gain = s_out / s_in
-    if f_signal is None:
-        reference_gain = gain[0]
-    else:
-        if not f_noise[0] <= f_signal <= f_noise[-1]:
-            raise BudgetError(f"the stage's noise does not reach {f_signal:.3g} Hz")
-        reference_gain = float(np.interp(math.log(f_signal), np.log(f_noise), gain))
+    _, reference_gain = stage_gain(stage, f_signal)
     above = f_noise >= f_ref / 2
     if np.count_nonzero(above) < 2:
         raise BudgetError(f"the stage's noise stops at {f_noise[-1]:.3g} Hz, below half the reference")
@@ -728,28 +714,35 @@ def edge_timing_noise(f, stage, slope, f_ref, f_signal=None):
     return (low + 2 * folded / f_ref) / slope ** 2
 
 
-def edge_sources(directory, manifest, f, f0, transfer):
-    """Phase noise of the reference buffer, the detector's gates and the first divider."""
-    f_ref = 1 / number(manifest, "t_ref_s")
+def edge_inputs(directory, manifest):
+    """Source, stage, noise, input slope and signal frequency of every edge, the first divider's last."""
+    f0 = number(manifest, "f0_hz")
     wave = read_columns(os.path.join(directory, manifest["edge_wave"]))
     bias = read_columns(os.path.join(directory, manifest["edge_bias"]), minimum_rows=1)
     settle = number(manifest, "edge_settle_s")
     stages = {}
-    timing = {"reference_buffer": np.zeros_like(f), "detector": np.zeros_like(f), "divider": np.zeros_like(f)}
+    edges = []
     for source, stage, node, edge in EDGE_STAGES:
         if stage not in stages:
             stages[stage] = read_columns(os.path.join(directory, f"edge_{stage}.txt"))
         if stage not in bias or node not in wave:
             raise BudgetError(f"no trip point for {stage} or no waveform {node}")
         slope = edge_slope(wave["time"], wave[node], float(bias[stage][0]), edge, settle)
-        timing[source] = timing[source] + edge_timing_noise(f, stages[stage], slope, f_ref)
+        edges.append((source, stage, stages[stage], slope, None))
 
     # The divider's amplifier sees the drain's sine, whose slope at its mean is 2 pi f a
     # Its input is coupled through a capacitor with a pole near 40 MHz, so its
     # noise is referred to the drain through the gain at the carrier.
     divider = read_columns(os.path.join(directory, "edge_divider.txt"))
-    drain_slope = 2 * math.pi * f0 * number(manifest, "drain_swing_v")
-    timing["divider"] = edge_timing_noise(f, divider, drain_slope, f_ref, f_signal=f0)
+    edges.append(("divider", "divider", divider, 2 * math.pi * f0 * number(manifest, "drain_swing_v"), f0))
+    return edges
+
+
+def edge_sources(f, f0, f_ref, edges, transfer):
+    """Phase noise of the reference buffer, the detector's gates and the first divider."""
+    timing = {"reference_buffer": np.zeros_like(f), "detector": np.zeros_like(f), "divider": np.zeros_like(f)}
+    for source, _, data, slope, f_signal in edges:
+        timing[source] = timing[source] + edge_timing_noise(f, data, slope, f_ref, f_signal=f_signal)
     return {name: (2 * math.pi * f0) ** 2 * value * transfer["input"] for name, value in timing.items()}
 
 
@@ -813,7 +806,8 @@ def budget(directory, manifest_name="budget.txt"):
     for value in parts.values():
         oscillator = oscillator + value
     sources["oscillator"] = oscillator * transfer["vco"]
-    sources.update(edge_sources(directory, manifest, f, f0, transfer))
+    edges = edge_inputs(directory, manifest)
+    sources.update(edge_sources(f, f0, 1 / loop["t_ref"], edges, transfer))
 
     total = sum(sources.values())
     jitter = jitter_seconds(f, total, f0)
@@ -832,7 +826,7 @@ def budget(directory, manifest_name="budget.txt"):
     for name, s_phi in parts.items():
         result["oscillator_parts"][name] = jitter_seconds(f, s_phi * transfer["vco"], f0) * 1e15
     result["isf_pair_c0"] = isf["pair"][0]
-    spectra = {"parts": parts, "pump_current": pump_current, "pushed": pushed, "sources": sources}
+    spectra = {"parts": parts, "pump_current": pump_current, "pushed": pushed, "sources": sources, "edges": edges}
     result["hand"] = hand_estimates(directory, manifest, f, loop, f_run, spectra)
     result["spectra"] = {"frequency": f, "total": total, **sources}
     return result
