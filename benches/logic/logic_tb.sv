@@ -307,6 +307,15 @@ module logic_tb;
             fail($sformatf("codes %0d/%0d land %0.1f MHz from 4.0 GHz", coarse, fine, error / 1e6));
     endtask
 
+    // Wait for lock, then check the band and the calibrated code of a normal lock
+    task automatic lock_as_normal(input string when, output bit reached);
+        wait_lock(150.0, reached);
+        if (reached) begin
+            check_landing();
+            if (bias != normal_bias) fail($sformatf("bias code %0d %s, not %0d", bias, when, normal_bias));
+        end
+    endtask
+
     // Run the whole sequence to lock and check the flags
     task automatic expect_lock(input bit want_cal_fail, output real lock_us);
         bit reached;
@@ -547,12 +556,8 @@ module logic_tb;
         visited = 0;
 
         // Lock after the reset
-        wait_lock(150.0, reached);
+        lock_as_normal("after the reset", reached);
         lock_us = ($realtime - reset_release) / 1000.0;
-        if (reached) begin
-            check_landing();
-            if (bias != normal_bias) fail($sformatf("bias code %0d after the reset, not %0d", bias, normal_bias));
-        end
 
         // Restart in lock, which keeps the calibrated code until the next calibration
         write_reg(CTRL_REG, 8'h07);
@@ -570,12 +575,8 @@ module logic_tb;
         if (bias != DEFAULT_BIAS) fail($sformatf("bias code %0d after restart at trial %0d, not the default", bias, trial));
         restart_time = $realtime;
         hold_bias(DEFAULT_BIAS, AMPCAL, 150.0);
-        wait_lock(150.0, reached);
+        lock_as_normal("after the rerun", reached);
         relock_us = ($realtime - restart_time) / 1000.0;
-        if (reached) begin
-            check_landing();
-            if (bias != normal_bias) fail($sformatf("bias code %0d after the rerun, not %0d", bias, normal_bias));
-        end
         end_case($sformatf("lock %0.1f us after the reset, restart on trial %0d, lock %s with bias %0d",
                            lock_us, trial, after(reached, relock_us, "after it"), bias));
     endtask
@@ -729,12 +730,8 @@ module logic_tb;
         hold_bias(DEFAULT_BIAS, AMPCAL, 150.0);
 
         // The last run calibrates and locks
-        wait_lock(150.0, reached);
+        lock_as_normal("at lock", reached);
         lock_us = ($realtime - reset_release) / 1000.0;
-        if (reached) begin
-            check_landing();
-            if (bias != normal_bias) fail($sformatf("bias code %0d at lock, not %0d", bias, normal_bias));
-        end
         end_case($sformatf("aborts by restart, enable and manual on trial 48, lock %s on codes %0d/%0d/%0d",
                            after(reached, lock_us, "from reset"), coarse, fine, bias));
     endtask
