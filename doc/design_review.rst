@@ -263,6 +263,8 @@ Where a covering run leaves the case open, the pending list carries it.
        All three fail on the controller of ea40e0d. The model bench's lock
        deck at tt (behavioural model) gave lock_us 112.8 in the CI run of
        7e01d38, and 112.8 again when rerun with the controller of 2abf7db.
+       In the clean-clone CI run of c03873b the model bench's lock from reset
+       gave 112.8, 112.8 and 111.3 us at tt, ss and ff with that controller.
    * - C5
      - A search aborted mid-SAR keeps its trial code through the next band
        search.
