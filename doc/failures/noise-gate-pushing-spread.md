@@ -8,9 +8,9 @@ from 19.7 fs to 10.5 fs to 0.036 fs.
 
 ## Cause
 
-vgate moves the frequency so little that the shift under the held offset is about as large as the difference
-between two runs that differ only in their start. The frequency over the 8 to 16 ns window still carries the
-start-up's drift, and that drift is not exactly the same in the two runs.
+vgate moves the frequency so little that the shift under the held offset is about as large as the change between
+runs of the same method. The likely source is the start-up's drift, which the frequency over the 8 to 16 ns
+window still carries; no run has yet checked that.
 
 ## Fix
 
