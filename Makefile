@@ -7,7 +7,7 @@ COSIM := build/cosim/model_ctrl.vvp
 
 .PHONY: all osdi cosim venv test loop model signoff clean rtl-check logic
 
-all: osdi cosim venv
+all: osdi cosim venv layout extract
 
 # Compile the behavioural models
 osdi: $(OSDI)
@@ -19,6 +19,8 @@ build/osdi/%.osdi: models/%.va
 # Python for the noise budget
 # The machine's python3 has no scipy, so the budget runs in its own environment.
 PYTHON := build/venv/bin/python
+# KLayout's Python, for the layout picture
+PYTHON_EXE ?= python3
 venv: build/venv/installed
 
 build/venv/installed:
@@ -39,6 +41,7 @@ test: osdi cosim venv
 	$(TCLSH) tests/all.tcl
 	$(PYTHON) tests/test_noise_budget.py
 	$(PYTHON) tests/test_plots.py
+	$(PYTHON_EXE) tests/test_layout_plot.py
 
 # Run the loop bench at the typical corner
 loop: osdi cosim
@@ -130,3 +133,27 @@ crossings:
 .PHONY: plots
 plots: venv
 	$(PYTHON) lib/plots.py $(or $(RUN),build/signoff/benco.sim.model/spec/model/$(or $(CORNER),tt)) --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))
+
+# Oscillator core layout, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout extract
+layout: build/layout/osc_core.gds
+extract: build/extracted/osc_core_merged.spice
+
+build/layout/osc_core.gds: layout/osc_core.tcl
+	rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/osc_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@grep -q "^layout:" build/layout/magic.log || { echo "layout: Magic did not finish"; tail -20 build/layout/magic.log; exit 1; }
+
+# Extraction through the sign-off's own match, with parallel fingers merged and
+# named after the schematic, so that the benches keep their device names
+build/extracted/osc_core_merged.spice: build/layout/osc_core.gds cells/osc_core.spice lib/extract.tcl
+	signoff extract -D merged= signoff/osc_core.toml osc_core
+	$(TCLSH) lib/extract.tcl build/extracted/osc_core.spice cells/osc_core.spice osc_core $@
+
+# Picture of the drawn core into doc/, from the layout that make layout draws
+.PHONY: layout-plot
+layout-plot: build/layout/osc_core.gds
+	$(PYTHON_EXE) lib/layout_plot.py build/layout/osc_core.gds doc/osc_core_layout.png --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))

@@ -70,6 +70,9 @@ xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * oscillator
 xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 osc_core
+* the drawn core's well junctions, which its extraction leaves out
+xcore_well tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=734 perim=118
+xcore_dnw 0 vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=860 perim=126
 xcoil tank_p tank_n 0 0 coil
 xchoke drv_p drv_n vdd_osc 0 choke
 vsense_tail tail tail_s 0

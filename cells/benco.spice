@@ -39,6 +39,9 @@ xsupply ref clk rst_pin rst_n ldo_en vref vdd_osc vdd_clk vdd_div vdd vdd_a vdd_
 
 * oscillator
 xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc vss osc_core
+* the drawn core's well junctions, which its extraction leaves out
+xcore_well tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=734 perim=118
+xcore_dnw vss vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=860 perim=126
 xcoil tank_p tank_n vss vss coil
 xchoke drv_p drv_n vdd_osc vss choke
 xtail tail vgate vtail b5 b4 b3 b2 b1 b0 vdd vss osc_tail

@@ -7,16 +7,14 @@
 * allowed against a grounded body, while Vds stays below 1.9 V.
 xpair_p drv_p gate_p tail tail sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ 5 um fingers, start-up margin above 1.3 at the lowest code at ss
 xpair_n drv_n gate_n tail tail sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.9 pd=56 ps=58 $ as xpair_p
-xwell tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=700 perim=130 $ p-well of both devices, 50 by 14 um
-xdnw vss vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=1000 perim=140 $ deep n-well on vdd_osc
 
 * drain transformer
 * The choke cancels about 450 fF of the drain shunt at 4 GHz, so the MIM to
 * ground is larger than kC = 1.5 alone would ask for.
 xctc_p tank_p drv_p sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06 $ 900 fF, tank to drain
 xctc_n tank_n drv_n sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06 $ as xctc_p
-xcdrv_p drv_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 500 fF, with pair, fine bank, loads and choke gives kC 1.45
-xcdrv_n drv_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ as xcdrv_p
+xcdrv_p drv_p vss sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0 $ 340 fF, with the drawn drain wiring's 180 fF, pair, fine bank, loads and choke gives kC near 1.45
+xcdrv_n drv_n vss sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0 $ as xcdrv_p
 
 * gate transformer, crossed so that tank_n drives the gate under drv_p
 xctb_p tank_n gate_p sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17 $ 600 fF, tank to gate
@@ -44,13 +42,13 @@ xrvarb_n varb_n vbank vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xrvara_p
 * varactors
 * Ten short devices a group rather than one wide one, because the kit
 * model's gate resistance runs along w and Q falls with its square. Each group
-* is one instance with the kit's own multiplier vm=10, which scales the charge
-* and divides the gate resistance exactly as ten instances in parallel would,
-* at a tenth of the simulation cost.
-xvar_pa vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ short gate for Q, about 18 fF a device at full accumulation
-xvar_pb varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
-xvar_na vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
-xvar_nb varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
+* is drawn as two rows of five and written as one instance with m=10, which
+* simulates exactly as ten instances. The kit's own vm=10 read 3% less
+* capacitance at 1 GHz than ten instances, so it is not used.
+xvar_pa vara_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 m=10 $ short gate for Q, about 18 fF a device at full accumulation
+xvar_pb varb_p vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 m=10 $ as xvar_pa
+xvar_na vara_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 m=10 $ as xvar_pa
+xvar_nb varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 m=10 $ as xvar_pa
 
 * bank bias
 * An off switch node rests at vbank and follows the tank by 0.6 to 0.7 of its
@@ -59,7 +57,8 @@ xvar_nb varb_n vctrl vss sky130_fd_pr__cap_var_lvt w=8 l=0.25 vm=10 $ as xvar_pa
 * holds. The divider is stiff against the 5 uA that each on node draws.
 xrbank_top vdd_osc vbank vss sky130_fd_pr__res_high_po_0p35 l=2.0 $ 2.4 kohm over 4.6 kohm, 0.8 V at 170 uA
 xrbank_bottom vbank vss vss sky130_fd_pr__res_high_po_0p35 l=4.1 $ with xrbank_top
-xcbank vbank vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, holds vbank against the banks' coupled swing
+xcbank_p vbank vss sky130_fd_pr__cap_mim_m3_1 w=21.92 l=21.92 $ 1 pF a side, holds vbank against the banks' coupled swing
+xcbank_n vbank vss sky130_fd_pr__cap_mim_m3_1 w=21.92 l=21.92 $ as xcbank_p
 
 * coarse bank on the tank, binary, each switch sized so that its off capacitance
 * is about half its MIM, for on-state Q near 50 and a bounded off swing
@@ -108,16 +107,4 @@ xswf2_n fs2_n f2 vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=24 ad=16.2 as=1
 xrfs2_p fs2_p vbank vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ as xrcs0_p
 xrfs2_n fs2_n vbank vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ as xrcs0_p
 
-* fixed tank capacitance
-xctank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ 130 fF, places coarse code 8 at 3.96 GHz
-xctank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ as xctank_p
-
-* estimated wire loads
-cwire_tank_p tank_p vss 20f
-cwire_tank_n tank_n vss 20f
-cwire_drv_p drv_p vss 15f
-cwire_drv_n drv_n vss 15f
-cwire_gate_p gate_p vss 10f
-cwire_gate_n gate_n vss 10f
-cwire_tail tail vss 30f
 .ends osc_core

@@ -190,6 +190,9 @@ proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
 
     append text "* oscillator\n"
     append text "xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 $core\n"
+    append text "* the drawn core's well junctions, which its extraction leaves out\n"
+    append text "xcore_well tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=734 perim=118\n"
+    append text "xcore_dnw 0 vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=860 perim=126\n"
     append text "xcoil tank_p tank_n 0 0 coil\n"
     append text "xchoke drv_p drv_n vdd_osc 0 choke\n"
     append text "vsense_tail tail tail_s 0\n"
