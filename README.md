@@ -80,31 +80,32 @@ with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time and ngspice core-minutes of each bench, from the .ci/run of commit c03873b on a clean clone on this
-8-core machine (2026-12-22, 06:35 to 07:13 UTC). The sign-off starts every bench command at once (`-j 24`), and
-their ngspice runs share eight slots. Each bench is due at half of its time limit, and a run waiting for a slot
-is served in the order of the latest time at which its bench can start the work it still plans and be done when
-due, so the loop bench at ff, with the least time to spare, goes first. The wall times include the waits. The
-whole .ci/run took 37.3 minutes and about 244 core-minutes with the faults (exit 0, SIGNOFF OPEN on both
-configurations, every failure in the pending list, and the four planted faults caught in 6.5 minutes). Every
-bench finished in under half of its time limit except the osc bench at tt and ff, which took 20.0 minutes
-against 17.5 (pending list).
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit c52f99e on a clean clone on this
+8-core machine (2026-12-22, 07:21 to 08:00 UTC). That run printed the same figures as the run of c03873b that the
+results table names. The sign-off starts every bench command at once (`-j 24`), and their ngspice runs share
+eight slots. Each bench is due at half of its time limit, and a run waiting for a slot is served in the order of
+the latest time at which its bench can start the work it still plans and be done when due, so the loop bench at
+ff, with the least time to spare, goes first. The wall times include the waits. The whole .ci/run took 38.7
+minutes and about 257 core-minutes with the faults (exit 0, SIGNOFF OPEN on both configurations, every failure
+in the pending list, and the four planted faults caught in 6.4 minutes). Two benches finished past half of their
+time limit: the osc bench at tt (21.5 minutes against 17.5) and the loop bench at ss (31.4 against 30), both in
+the pending list. In the run of c03873b (37.3 minutes, about 244 core-minutes) they were the osc bench at tt and
+ff, at 20.0 minutes.
 
 | Bench (limit) | tt | ss | ff |
 |---|---|---|---|
-| osc (35 minutes), minutes (core-minutes) | 20.0 (6.9) | 13.9 (11.3) | 20.0 (6.1) |
-| pump (25) | 8.1 (1.4) | 8.7 (1.6) | 7.4 (1.6) |
-| model (45) | 20.9 (24.0) | 16.1 (8.1) | 14.3 (5.7) |
-| loop (60) | 26.1 (43.0) | 29.9 (48.1) | 26.0 (42.5) |
+| osc (35 minutes), minutes (core-minutes) | 21.5 (7.3) | 15.1 (11.8) | 16.8 (6.2) |
+| pump (25) | 7.8 (1.4) | 10.0 (1.6) | 8.6 (1.7) |
+| model (45) | 21.9 (25.2) | 15.6 (8.2) | 14.5 (5.9) |
+| loop (60) | 27.3 (46.3) | 31.4 (49.6) | 27.0 (45.9) |
 | logic (5) | 0.2 | | |
 
-The ten mismatch samples of the pump bench took 7.4 to 10.1 minutes each (1.4 to 2.8 core-minutes), most of it
+The ten mismatch samples of the pump bench took 7.8 to 10.2 minutes each (1.5 to 2.8 core-minutes), most of it
 waiting for a slot. The model bench at tt carries the jitter and ripple budgets. The loop bench spends most of its
-core-minutes in its three ten-cycle runs at reltol 1e-4, which started at 9.5, 11.7 and 6.9 minutes at tt, ss and
-ff. The loop bench's core-minutes stay above the 40 a corner that the design review asks for (pending list). The
+core-minutes in its three ten-cycle runs at reltol 1e-4. The loop bench's core-minutes stay above the 40 a corner that the design review asks for (pending list). The
 faults are judged by the pump, logic and model benches: the bias fault read an UP current far below the pump
 current rows' floor of 150 uA, and the regulator bias fault, a tenth of the error amplifier's current in every
-regulator, moved ripple_jitter at tt to 15.72 ps against its 8 ps limit (the fault's model bench, 6.4 minutes and 22.5
+regulator, moved ripple_jitter at tt to 15.72 ps against its 8 ps limit (the fault's model bench, 6.3 minutes and 22.9
 core-minutes). The peak detector bench feeds no row, so the sign-off does not run it; `make peakdet` runs it at tt, and its page
 gives every corner.
 
