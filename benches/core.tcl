@@ -19,7 +19,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set header [file normalize $::env(SIGNOFF_HEADER)]
-set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+set core_netlist [file normalize $::env(SIGNOFF_NETLIST)]
 file mkdir $dir
 
 proc fail {message} {
@@ -31,6 +31,23 @@ proc say {message} {
     global corner started
     puts "core bench at $corner, [expr {[clock seconds] - $started}] s: $message"
     flush stdout
+}
+
+# Put the blocks around the core beside its extraction, from their schematics
+# The sign-off judges only the drawn core here, so the blocks that the
+# oscillator needs around it come from cells/ and not from the run's netlist.
+set blocks {pfd cp lpf osc_tail coil choke div2 div2_drain div2_keeper div2_static div8 bias ldo outbuf peakdet power_good}
+set netlist [file join $dir core_and_blocks.spice]
+set text "* drawn core with its surrounding blocks\n.include $core_netlist\n"
+foreach block $blocks {
+    set path [file normalize [file join $library .. cells $block.spice]]
+    if {![file readable $path]} {
+        fail "no schematic for $block at $path"
+    }
+    append text ".include $path\n"
+}
+if {[catch {osc::write_text $netlist $text} message]} {
+    fail $message
 }
 
 set fine $osc::default_fine
