@@ -64,6 +64,7 @@ logic:
 # Run the whole sign-off
 signoff: all
 	signoff run signoff/benco.toml -j 24
+	signoff run signoff/osc_core.toml -j 24
 
 clean:
 	rm -rf build

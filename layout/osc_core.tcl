@@ -294,6 +294,25 @@ proc vss_strap {a b x} {
     via via1 [expr {$x - 0.13}] [expr {$::vss_top - 0.13}] [expr {$x + 0.13}] [expr {$::vss_top + 0.13}]
 }
 
+# One bank bit: switch in two rows under its capacitor, bias resistor below,
+# the capacitor's plate as a metal3 strip down through both
+proc bank_bit {switch resistor node cap fingers finger xc sign code} {
+    global fet_a fet_b res_y bus_y vbank_y
+    set a [fet x${switch}a $fingers $finger $xc $fet_a $sign [expr {-$sign}]]
+    set b [fet x${switch}b $fingers $finger $xc $fet_b $sign [expr {-$sign}]]
+    lassign [resistor x$resistor sky130_fd_pr__res_xhigh_po_0p35 20 $xc $res_y $sign] rtop rbottom
+    mim_tab $cap $xc [expr {$res_y + 11.0}]
+    foreach dev [list $a $b] {
+        lassign [dict get $dev drain] p q r s
+        via via2 [expr {$xc - 0.3}] [expr {$q + 0.2}] [expr {$xc + 0.3}] [expr {$s - 0.2}]
+    }
+    gate_down $a [dict get $bus_y $code]
+    vss_strap $a $b [expr {$sign < 0 ? [lindex [dict get $a ring] 0] - 0.5 : [lindex [dict get $a ring] 2] + 0.5}]
+    pad_up $rtop
+    pad_down $rbottom $vbank_y [expr {$sign * 0.8}]
+    name $node metal3 $xc [expr {$fet_a + 4.5}]
+}
+
 # metal1 bus with a substrate tap under it
 proc tap_bus {x0 y0 x1 y1} {
     rect psubdiff $x0 $y0 $x1 $y1
@@ -411,20 +430,7 @@ foreach {side sign other} {p -1 n n 1 p} {
 
     # fine bank under its capacitors
     foreach {bit size fingers centre} $fine {
-        set xc [sx $centre]
-        set a [fet xswf${bit}_${side}a $fingers 4.665 $xc $fet_a $sign [expr {-$sign}]]
-        set b [fet xswf${bit}_${side}b $fingers 4.665 $xc $fet_b $sign [expr {-$sign}]]
-        lassign [resistor xrfs${bit}_$side sky130_fd_pr__res_xhigh_po_0p35 20 $xc $res_y $sign] rtop rbottom
-        mim_tab $cfs($bit) $xc [expr {$res_y + 11.0}]
-        foreach dev [list $a $b] {
-            lassign [dict get $dev drain] p q r s
-            via via2 [expr {$xc - 0.3}] [expr {$q + 0.2}] [expr {$xc + 0.3}] [expr {$s - 0.2}]
-        }
-        gate_down $a [dict get $bus_y f$bit]
-        vss_strap $a $b [expr {$sign < 0 ? [lindex [dict get $a ring] 0] - 0.5 : [lindex [dict get $a ring] 2] + 0.5}]
-        pad_up $rtop
-        pad_down $rbottom $vbank_y [sx 0.8]
-        name fs${bit}_$side metal3 $xc [expr {$fet_a + 4.5}]
+        bank_bit swf${bit}_$side rfs${bit}_$side fs${bit}_$side $cfs($bit) $fingers 4.665 [sx $centre] $sign f$bit
     }
 
     # cdrv's plate, which is vss, down to a ring rail of the fine bank
@@ -435,20 +441,7 @@ foreach {side sign other} {p -1 n n 1 p} {
 
     # coarse bank under its capacitors
     foreach {bit size fingers centre} $coarse {
-        set xc [sx $centre]
-        set a [fet xsw${bit}_${side}a $fingers 5 $xc $fet_a $sign [expr {-$sign}]]
-        set b [fet xsw${bit}_${side}b $fingers 5 $xc $fet_b $sign [expr {-$sign}]]
-        lassign [resistor xrcs${bit}_$side sky130_fd_pr__res_xhigh_po_0p35 20 $xc $res_y $sign] rtop rbottom
-        mim_tab $ccs($bit) $xc [expr {$res_y + 11.0}]
-        foreach dev [list $a $b] {
-            lassign [dict get $dev drain] p q r s
-            via via2 [expr {$xc - 0.3}] [expr {$q + 0.2}] [expr {$xc + 0.3}] [expr {$s - 0.2}]
-        }
-        gate_down $a [dict get $bus_y c$bit]
-        vss_strap $a $b [expr {$sign < 0 ? [lindex [dict get $a ring] 0] - 0.5 : [lindex [dict get $a ring] 2] + 0.5}]
-        pad_up $rtop
-        pad_down $rbottom $vbank_y [sx 0.8]
-        name cs${bit}_$side metal3 $xc [expr {$fet_a + 4.5}]
+        bank_bit sw${bit}_$side rcs${bit}_$side cs${bit}_$side $ccs($bit) $fingers 5 [sx $centre] $sign c$bit
     }
 
     # varactors, five fingers a row, under their coupling capacitors

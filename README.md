@@ -118,11 +118,12 @@ make test      # sets up (Verilog-A models, the controller for co-simulation, th
 make signoff   # the main job: every bench at every corner, judged against the specification's limits
 ```
 
-`make signoff` runs `signoff run signoff/benco.toml -j 24`, which starts every bench command at once and leaves the
+`make signoff` runs `signoff run signoff/benco.toml -j 24` and then the drawn core's configuration. The first starts every bench command at once and leaves the
 sharing of the cores to the benches' ngspice queue. The last line of its output is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-`signoff run signoff/osc_core.toml` judges the drawn oscillator core, which is not drawn yet, so its row stands
-open. To run one bench at one corner, use `signoff sim signoff/benco.toml <bench> --corner tt`, or the make
+`signoff run signoff/osc_core.toml` judges the drawn oscillator core: DRC, LVS, extraction and its core bench
+at every corner. Both configurations simulate the core's merged extraction, which `make all` draws and
+extracts first (`make layout`, `make extract`). To run one bench at one corner, use `signoff sim signoff/benco.toml <bench> --corner tt`, or the make
 targets below.
 
 | Target | What it runs |
@@ -136,6 +137,8 @@ targets below.
 | `make crossings` | Each block's shortest bench at slow-cold and fast-hot, recorded in the crossings page |
 | `make power-up`, `make power-up-repeats` | The transistor power-up run with the controller in d_cosim, and its design review F2 repeats (Power-up page) |
 | `make plots` | The tuning curves and lock transient from a model bench run |
+| `make layout`, `make extract` | The oscillator core drawn by Magic, and its extraction with parallel fingers merged (Layout page) |
+| `make layout-plot` | The picture of the drawn core in doc/ |
 
 ## Tools
 
@@ -148,7 +151,9 @@ targets below.
 | Yosys (with read_slang) | Synthesis check of the controller |
 | Tcl 8.6 with tcltest | Benches, measurement code and its tests |
 | Python 3 with numpy, scipy and matplotlib | The noise budget and the plots, in build/venv (`make venv`) |
-| SKY130 PDK (sky130A) | Device models and the standard cells used at the block edges |
+| SKY130 PDK (sky130A) | Device models, the device generators of the drawn core, and the standard cells used at the block edges |
+| Magic 8.3 | Draws the oscillator core from the kit's device generators; the sign-off also runs it for DRC, LVS and extraction, with netgen and KLayout |
+| KLayout's Python ($PYTHON_EXE) | The picture of the drawn core |
 | make, patch | Build, and the planted faults of the sign-off |
 
 ## Repository
@@ -156,6 +161,7 @@ targets below.
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the top level benco.spice |
+| layout/ | The Magic script that draws the oscillator core |
 | rtl/ | The controller in SystemVerilog, one module a file |
 | models/ | Verilog-A oscillator and pump models for the loop model and the settling run |
 | benches/ | Sign-off benches (osc, peakdet, pump, model, loop, logic), their ngspice decks, and the runs outside CI |
@@ -173,4 +179,5 @@ targets below.
 | pump | Kvco from two short oscillator runs, then pfd, cp, lpf and bias on transistors in a loop around the phase-domain oscillator, and the step of vctrl when cp_en rises; ten seeded mismatch samples at tt | spe_ps, spur_dbc, enable_step_mv, pump currents |
 | model | Band table, Kvco, pump, filter, divider and buffer delays and the detector's trip code on transistors, fitted into the behavioural loop with the controller in Icarus; at tt also the jitter and ripple budgets | pm_deg, bw_mhz, lock_us, jitter_ps and ripple_pp_ps with their terms |
 | loop | The settling run from the model's 500 ps phase step with pfd, cp, lpf and bias on transistors, its agreement with the model, and three ten-cycle runs on the whole top level from a steady-state snapshot | settle_us, agreement_pct, count_errors, correction_ratio, power_mw |
+| core | The drawn core's extraction with coil, choke, tail, bias, the regulators and every drain load as schematic, at every coarse band at both ends of vctrl (signoff/osc_core.toml) | cover_high_ghz |
 | logic | The controller's self-checking Icarus bench around a behavioural oscillator and detector | failures, unknown_outputs, cases |
