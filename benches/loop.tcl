@@ -70,6 +70,14 @@ set phase_step 500e-12
 set anchor 58e-9
 set snapshot_step 0.5e-9
 set prerun_reltol 1e-3
+# On the drawn core, ngspice stopped the pre-run at tt at its fourth reference
+# edge, 26.0 ns, with "timestep too small" after cutting its step below
+# 1e-23 s, both with the varactors as m=10 and as ten instances and with 40
+# Newton iterations a step. A 1 TOhm shunt from every node to ground,
+# a picoamp at a volt, carried the same deck through; it sits far below every
+# current of the loop and only in the pre-run, whose end is the start of the
+# ten-cycle runs (note "Pre-run stopped at a reference edge").
+set prerun_rshunt 1e12
 set ten_cycle_reltol 1e-4
 set sample_width 1e-9
 
@@ -234,7 +242,7 @@ proc calibrate {fit} {
 # Transistor deck shared by the pre-run and the ten-cycle runs
 # These decks keep the default solver. Under the sign-off's ngspice settings
 # KLU stopped the run in lock at ss at its first step, on a varactor's cosh.
-proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
+proc transistor_deck {name fit options ref_line cp_en_level extra control} {
     global dir header netlist top cells_hd
     set lines {}
     foreach {prefix bits value} [list c 4 [dict get $fit coarse] f 3 [dict get $fit fine] b 6 [dict get $fit tail]] {
@@ -247,7 +255,7 @@ proc transistor_deck {name fit reltol ref_line cp_en_level extra control} {
 .include $netlist
 .include $top
 .include $cells_hd
-.options method=trap reltol=$reltol
+.options method=trap $options
 
 vsupply vdd 0 {vdd}
 vsupply_a vdd_a 0 {vdd}
@@ -318,7 +326,7 @@ proc prerun {fit} {
         lappend currents "i(l.$inductor)"
     }
     lappend body "wrdata [file join $dir prerun.txt] v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) $currents"
-    set deck [transistor_deck prerun $fit $::prerun_reltol \
+    set deck [transistor_deck prerun $fit "reltol=$::prerun_reltol rshunt=$::prerun_rshunt" \
         "vref_source ref_source 0 pwl([join $points])" 0 \
         ".ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1" \
         [wave::control [join $body \n]]]
@@ -409,7 +417,7 @@ proc ten_cycle_runs {fit model_fit start} {
 tran 5p $t_end 0 5p
 wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
 "]
-        lappend jobs [wave::start [transistor_deck $name $fit $ten_cycle_reltol $ref_line "{vdd}" [dict get $start ic] $control]]
+        lappend jobs [wave::start [transistor_deck $name $fit "reltol=$ten_cycle_reltol" $ref_line "{vdd}" [dict get $start ic] $control]]
         say "ten-cycle run $name started"
     }
     foreach job $jobs {
