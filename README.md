@@ -26,54 +26,64 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
 
 ## Results
 
-Figures come from the schematic netlists in cells/ or from the loop model fitted to them, at the corner named, in
-the sign-off run of commit c03873b on a clean clone (the CI run named under Bench time) unless the row names
-another run. None comes from an extracted layout, because no block is drawn yet. Jitter is an estimate from
-simulated noise densities and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
+The oscillator core is drawn (layout/osc_core.tcl) and every bench simulates its extraction, with capacitance
+only and parallel fingers merged. The other blocks are their schematic netlists in cells/. Figures come from the
+sign-off run of commit 6eee666 on a clean clone at the corner named, unless the row names another run. The
+osc, pump, model and loop figures are therefore on the extracted core, and the sign-off's own table calls them
+"on the schematic" because the other sixteen blocks are. Jitter is an estimate from simulated noise densities
+and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 3.92 | 3.61 | 3.432 | 3.811 | osc bench |
-| cover_high (GHz) | at least 4.08 | 4.368 | 4.181 | 4.576 | osc bench |
-| band_overlap (%) | at least 20 | 42.95 | 27.69 | 49.98 | osc bench |
-| tank_swing (V, stretch) | at least 2.4 | 1.579, missed | 1.401, missed | 1.712, missed | osc bench, calibrated tail code |
-| core_vgd (V, stretch) | at most 1.8 | 1.035 | 0.9207 | 1.147 | osc bench, calibrated tail code |
-| ref_spur (dBc) | at most -42 | -79.81 | -83.16 | -78.89 | pump bench |
-| phase_error (ps) | within 80 | -18.23 | 6.709 | -26.05 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | -58.03 to -7.928 |  |  | pump bench, seeded mismatch at tt |
-| pump_current_up, pump_current_dn (uA) | 150 to 250 | 197, 197 | 169.5, 171 | 226.5, 224.8 | pump bench, the project's own rows |
-| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.2032 |  |  | model bench at tt, noise budget |
-| ripple_jitter (ps p-p) | at most 8 | 0.5533 |  |  | model bench at tt, ripple budget |
-| phase_margin (deg) | at least 50 | 67.66 | 68.63 | 67.94 | model bench |
-| bandwidth (MHz) | 0.9 to 2.1 | 1.584 | 1.112 | 1.73 | model bench |
+| cover_low (GHz) | at most 3.92 | 3.649 | 3.482 | 3.834 | osc bench |
+| cover_high (GHz) | at least 4.08 | 4.33 | 4.167 | 4.511 | osc bench |
+| core_cover_high (GHz) | at least 4.08 | 4.33 | 4.167 | 4.511 | core bench (signoff/osc_core.toml) |
+| band_overlap (%) | at least 20 | 35.96 | 23.01 | 43.57 | osc bench |
+| tank_swing (V, stretch) | at least 2.4 | 1.569, missed | 1.351, missed | 1.738, missed | osc bench, calibrated tail code |
+| core_vgd (V, stretch) | at most 1.8 | 1.039 | 0.9084 | 1.161 | osc bench, calibrated tail code |
+| ref_spur (dBc) | at most -42 | -80.46 | -84.46 | -79.92 | pump bench |
+| phase_error (ps) | within 80 | -18.39 | 7.122 | -26.02 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -57.17 to -8.928 |  |  | pump bench, seeded mismatch at tt |
+| pump_current_up, pump_current_dn (uA) | 150 to 250 | 196.8, 196.9 | 169.5, 171 | 226.6, 224.9 | pump bench, the project's own rows |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.1995 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 0.3868 |  |  | model bench at tt, ripple budget |
+| phase_margin (deg) | at least 50 | 67.78 | 69.07 | 68.2 | model bench |
+| bandwidth (MHz) | 0.9 to 2.1 | 1.555 | 0.9541 | 1.528 | model bench |
 | lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
-| lock_settle (us) | at most 10 | 1.728 | 2.216 | 1.48 | loop bench, settling run |
+| lock_settle (us) | at most 10 | 1.72 | 2.328 | 1.536 | loop bench, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs |
-| lock_correction | 0.5 to 2.0 | 0.9386 and 0.9103 | 0.8902 and 0.8727 | 0.9501 and 0.9049 | loop bench, ten-cycle runs before and after lock |
-| model_agreement (%) | at most 20 | 3.728 | 8.363 | 5.431 | loop bench against the model |
-| power (mW) | at most 45 | 38.67 |  |  | loop bench, ten-cycle run |
+| lock_correction | 0.5 to 2.0 | 0.9104 and 0.8697 | 0.8479 and 0.8273 | 0.9286 and 0.8806 | loop bench, ten-cycle runs before and after lock |
+| model_agreement (%) | at most 20 | 3.791 | 8.95 | 5.451 | loop bench against the model |
+| power (mW) | at most 45 | 37.95 |  |  | loop bench, ten-cycle run |
 | logic_bench, logic_reset, logic_cases | 0, 0, at least 16 | 0, 0, 19 |  |  | logic bench |
 | flow rows and logic_power |  | not built yet |  |  | controller flow |
 
+The drawn core takes 44,491 um2 (the sign-off's osc_core.area_um2), and its extraction puts 2,380 fF of wiring
+capacitance on its nets (osc_core.wiring_fF), about 160 fF on each tank node, 180 fF on each drain and 105 fF on each gate
+(the Layout page). Its configuration passes LVS, extraction and the core bench at every corner. KLayout's DRC
+deck passes it, and Magic's full rules mark the 40 varactor gates as taps without a contact, a mark that the
+kit's own varactor cell gives alone, so that item stands as a tool row in the pending list.
+
 The pump current rows are the project's own, in signoff/benco.toml: the architecture sets Icp at 200 uA, and a
 current outside 150 to 250 uA would move the loop gain past its window. The calibrated tail code that the
-amplitude SAR reaches with the transistor peak detector is 33, 39 and 28 at tt, ss and ff in the osc bench, and
-tank_swing and core_vgd are read there. The detector trips within 10% of the triode edge at tt, ss, ff and at
-both crossings (its page and the crossings record). The loop bench runs the same SAR at its own lock point and
-reaches 34, 34 and 30, and its ten-cycle runs start at those codes. The loop locks on the fine code that the
-band search leaves (5, 3 and 4 at tt, ss and ff), and Kvco is read 50 mV either side of the lock voltage there:
-91.53, 63.4 and 100.5 MHz/V at 0.886, 0.967 and 0.896 V in the model bench. The filter's R of 18.46 kOhm at tt
-puts the crossover at 1.584 MHz. At tt the loop drew 0.6597 mA from vdd, 9.53 mA through ldo A and 11.29 mA
-through ldo B and ldo C together.
+amplitude SAR reaches with the transistor peak detector is 32, 37 and 28 at tt, ss and ff in the osc bench, and
+tank_swing and core_vgd are read there. The loop bench runs the same SAR at its own lock point and reaches 33,
+34 and 30, and its ten-cycle runs start at those codes. The loop locks on the fine code that the band search
+leaves (5, 4 and 5 at tt, ss and ff), and Kvco is read 50 mV either side of the lock voltage there: 89.85,
+53.89 and 88.06 MHz/V at 0.818, 0.985 and 0.924 V in the model bench. Icp R Kvco then lies 8.2% above, 34.5%
+below and 4.5% above the loop gain that puts the crossover at 1.5 MHz, so ss falls 39% below tt, outside the
+architecture's window of -27% to +37% about tt (pending list), and its bandwidth of 0.954 MHz is just inside
+the 0.9 MHz limit. At tt the loop drew 0.6562 mA from vdd, 9.138 mA through ldo A and 11.29 mA through ldo B
+and ldo C together.
 
-The jitter estimate at tt is 178.6 fs from the detector and pump, 63.3 fs from the filter, 48.4 fs from the
-regulator, 44.4 fs from the oscillator (pair 37.8, tank 20.3, tail 11.6), 27.1 fs from the detector's gates,
-15.8 fs from the first divider's input amplifier and 8.5 fs from the reference buffer. The budget prints a hand
-estimate beside every term; the page on the jitter and ripple budgets compares them. The gate bias term read
-0.036 fs in this run, against 10.5 fs in the model bench at da2986a, because its pushing figure lies within
-the spread between runs (pending list). The first divider runs from ldo C, and its delay term in the ripple
-figure is 0.165 ps. Every device on the drains stays within the 1.98 V rule at the calibrated and the top code
-at every corner, the worst being the peak detector at 1.946 V at the top code at ff.
+The jitter estimate at tt is 177.2 fs from the detector and pump, 62.8 fs from the filter, 36.8 fs from the
+regulator, 43.8 fs from the oscillator (pair 37.5, tank 19.8, tail 10.9), 27.1 fs from the detector's gates,
+14.8 fs from the first divider's input amplifier, 12.9 fs from the gate bias and 8.5 fs from the reference
+buffer. The budget prints a hand estimate beside every term; the page on the jitter and ripple budgets compares
+them. The gate bias pushing of -4.2 MHz/V in this run lies within the spread between runs (pending list). The
+first divider runs from ldo C, and its delay term in the ripple figure is 0.164 ps. Every device on the drains
+stays within the 1.98 V rule at the calibrated and the top code at every corner, the worst being the peak
+detector at 1.942 V at the top code at ff.
 
 Every row that is not met, and every part of the specification that is not built yet, stands in signoff/pending
 with its best figure and reason. CI prints that list.

@@ -2,7 +2,7 @@
 
 Benco is a 4.0 GHz integer-N charge-pump PLL on SKY130 for the forwarded clock of an 8 Gb/s-per-pin DDR die-to-die transmitter. It multiplies a 125 MHz reference by 32 with an LC oscillator whose tank is decoupled from the pair by MIM transformers, runs the oscillator from a regulator of its own, and brings itself up from reset with a SystemVerilog controller.
 
-Every figure below comes from the .ci/run of commit c03873b on a clean clone, at the corners tt (25 C, 1.80 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). The source column says whether a figure comes from the schematic netlists or from the loop model fitted to them. No figure comes from an extracted layout, and no area is given, because no block is drawn yet. Jitter is an estimate from simulated noise densities and the oscillator's simulated impulse sensitivity, with the pump's noise folded by the detector gate's Fourier weights.
+Every figure below comes from the .ci/run of commit 6eee666 on a clean clone, at the corners tt (25 C, 1.80 V), ss (125 C, 1.71 V) and ff (-40 C, 1.89 V). The oscillator core is drawn, and every run simulates its extraction (capacitance only) with the other blocks as schematic netlists. The source column says whether a figure comes from such a run, marked "extracted core", or from the loop model fitted to those runs. Jitter is an estimate from simulated noise densities and the oscillator's simulated impulse sensitivity, with the pump's noise folded by the detector gate's Fourier weights.
 
 ## Pins
 
@@ -26,25 +26,25 @@ Every figure below comes from the .ci/run of commit c03873b on a clean clone, at
 
 | Parameter | Unit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency covered | GHz | 3.61 | 3.432 | 3.811 | schematic |
-| Highest frequency covered | GHz | 4.368 | 4.181 | 4.576 | schematic |
-| Least band overlap | % | 42.95 | 27.69 | 49.98 | schematic |
-| Fine code at lock | | 5 | 3 | 4 | schematic |
-| Kvco at the lock point | MHz/V | 91.53 | 63.4 | 100.5 | schematic |
-| Calibrated tail code |  | 33 | 39 | 28 | schematic |
-| Tank amplitude at the calibrated code | V | 1.579 | 1.401 | 1.712 | schematic |
-| Pump current (UP) | uA | 197 | 169.5 | 226.5 | schematic |
-| Filter R | kOhm | 18.46 | 21.55 | 15.86 | schematic |
-| Static phase error | ps | -18.23 | 6.709 | -26.05 | schematic |
-| Reference spur | dBc | -79.81 | -83.16 | -78.89 | schematic |
-| Phase margin | deg | 67.66 | 68.63 | 67.94 | model |
-| Loop bandwidth | MHz | 1.584 | 1.112 | 1.73 | model |
+| Lowest frequency covered | GHz | 3.649 | 3.482 | 3.834 | extracted core |
+| Highest frequency covered | GHz | 4.33 | 4.167 | 4.511 | extracted core |
+| Least band overlap | % | 35.96 | 23.01 | 43.57 | extracted core |
+| Fine code at lock | | 5 | 4 | 5 | extracted core |
+| Kvco at the lock point | MHz/V | 89.85 | 53.89 | 88.06 | extracted core |
+| Calibrated tail code |  | 32 | 37 | 28 | extracted core |
+| Tank amplitude at the calibrated code | V | 1.569 | 1.351 | 1.738 | extracted core |
+| Pump current (UP) | uA | 196.8 | 169.5 | 226.6 | extracted core |
+| Filter R | kOhm | 18.46 | 21.55 | 15.86 | extracted core |
+| Static phase error | ps | -18.39 | 7.122 | -26.02 | extracted core |
+| Reference spur | dBc | -80.46 | -84.46 | -79.92 | extracted core |
+| Phase margin | deg | 67.78 | 69.07 | 68.2 | model |
+| Loop bandwidth | MHz | 1.555 | 0.9541 | 1.528 | model |
 | Lock time from reset | us | 112.8 | 112.8 | 111.3 | model |
-| Settling time after a 500 ps phase step | us | 1.728 | 2.216 | 1.48 | schematic |
-| Output count errors over ten cycles |  | 0 | 0 | 0 | schematic |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | ps | 0.2032 | | | model from schematic noise |
-| Jitter for 30 mV of 1 MHz ripple on vdd | ps p-p | 0.5533 | | | model from schematic sensitivities |
-| Power in lock | mW | 38.67 | 33.68 | 42.02 | schematic, at the loop bench's calibrated codes 34, 34 and 30 |
+| Settling time after a 500 ps phase step | us | 1.72 | 2.328 | 1.536 | extracted core, settling run with the oscillator model |
+| Output count errors over ten cycles |  | 0 | 0 | 0 | extracted core |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | ps | 0.1995 | | | model from noise of runs with the extracted core |
+| Jitter for 30 mV of 1 MHz ripple on vdd | ps p-p | 0.3868 | | | model from sensitivities of runs with the extracted core |
+| Power in lock | mW | 37.95 | 33.73 | 41.79 | extracted core, at the loop bench's calibrated codes 33, 34 and 30 |
 
 The specification's limits, and which rows are met, are in the README's results table. Rows that are not met stand in the pending list, among them ldo B's rejection at ss and the controller's flow figures.
 
@@ -52,9 +52,13 @@ The specification's limits, and which rows are met, are in the README's results 
 
 | Domain | Source | Nominal | Current at tt |
 |---|---|---|---|
-| vdd | pin | 1.8 V | 0.6597 mA |
-| vdd_osc | ldo A | 1.20 V | 9.53 mA |
+| vdd | pin | 1.8 V | 0.6562 mA |
+| vdd_osc | ldo A | 1.20 V | 9.138 mA |
 | vdd_clk | ldo B | 1.60 V | 11.29 mA, with ldo C |
 | vdd_div | ldo C, from ldo B's input | 1.525 V | |
 
 ldo A holds 1.211, 1.21 and 1.198 V at 17 mA and ldo B 1.614, 1.615 and 1.593 V at 12 mA at tt, ss and ff (osc bench). ldo C feeds only the first divider and its dummy. The regulators' rejection across frequency is on the Regulator rejection page.
+
+## Area
+
+The oscillator core is the one drawn block. It takes 44,491 um2, and its extraction adds 2,380 fF of wiring capacitance (the sign-off run of signoff/osc_core.toml in the same CI run), about 160 fF on each tank node, 180 fF on each drain and 105 fF on each gate (Layout page). The coil and choke stay outside it as pi models. The other blocks and the controller are not drawn, so no area is given for them, and the controller's OpenROAD flow is not built yet.
