@@ -18,17 +18,14 @@ set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 
 # Take this bench's place in the slot queue from its time limit and planned minutes
-# At ss the plans are the stage times on the drawn core in the clean-clone CI
-# run of 6eee666 (SAR 3.5 without waits, pre-run 7, ten-cycle runs 21), which
-# put this bench ahead of every other, because it sets the run's length. At tt
-# and ff they stay at the smaller stage times of the run of d049565 (pre-run
-# 4.5 at ff and 6 at tt, ten-cycle runs 19.5 at ff and 13 at tt), because at
-# their true length all nine ten-cycle runs would go ahead of the osc bench's
-# SAR trials and hold them past its time limit.
+# The plans follow the stage times in the clean-clone CI run of d049565, with
+# every slot busy: fit 1, SAR 3, pre-run 4.5 at ff and 6 at tt and ss, the
+# ten-cycle runs side by side 13 at tt and ss and 19.5 at ff, and the settling
+# run beside them 10.
 set plan_fit 1.0
-set plan_sar [expr {$corner eq "ss" ? 3.5 : 3.0}]
-set plan_prerun [dict get {tt 6.0 ss 7.0 ff 4.5} $corner]
-set plan_ten_cycle [dict get {tt 13.0 ss 21.0 ff 19.5} $corner]
+set plan_sar 3.0
+set plan_prerun [expr {$corner eq "ff" ? 4.5 : 6.0}]
+set plan_ten_cycle [expr {$corner eq "ff" ? 19.5 : 13.0}]
 set plan_settle 10.0
 wave::set_deadline [file join $root signoff benco.toml] loop \
     [expr {$plan_fit + $plan_sar + $plan_prerun + $plan_ten_cycle}]

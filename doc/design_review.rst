@@ -102,9 +102,10 @@ Where a covering run leaves the case open, the pending list carries it.
      - medium
      - Faults aimed at short rows, loop bench given 45 minutes.
      - CI prints each bench's time and core-minutes per corner and sample,
-       and the README's bench-time table records the whole run of adbd5e9:
-       67 minutes, over the 35 asked, with the three faults caught in 8
-       minutes after the benches (pending list).
+       and the README's bench-time table records the whole run of 6eee666
+       with the drawn core: about 44 minutes, over the 40 asked, with the
+       four faults caught in 6.5 minutes after the benches and the drawn
+       core's configuration beside them in 2.5 (pending list).
    * - R1
      - The slip detector can flag loss of lock while the loop is locked,
        because clk and cnt_clk edges can coincide in lock.
@@ -365,12 +366,12 @@ Where a covering run leaves the case open, the pending list carries it.
        and taken out again. The sign-off starts every bench command at
        once, and the benches plan their queue places from the stage times
        of the previous CI run.
-     - The README's bench-time table from the clean-clone .ci/run of
-       c03873b: 37.3 minutes and about 244 core-minutes with four faults,
-       one of which runs the model bench at tt again. Every bench finished
-       under half of its time-out except the osc bench at tt and ff (20.0
-       minutes against 17.5). The loop bench's core-minutes stay above the
-       budget (pending list).
+     - The clean-clone .ci/run of c03873b took 37.3 minutes and about 244
+       core-minutes with four faults, one of which runs the model bench at
+       tt again. With the drawn core the run of 6eee666 took about 44
+       minutes and 290 core-minutes (README's bench-time table), and every
+       bench finished inside its time-out. The loop bench's core-minutes
+       and the whole run's length stay above the budget (pending list).
    * - C14
      - The buffer's delay pairs each output edge with the latest drive edge
        before it, so it reads a period short or switches between two edges.

@@ -90,34 +90,35 @@ with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time and ngspice core-minutes of each bench, from the .ci/run of commit c52f99e on a clean clone on this
-8-core machine (2026-12-22, 07:21 to 08:00 UTC). That run printed the same figures as the run of c03873b that the
-results table names. The sign-off starts every bench command at once (`-j 24`), and their ngspice runs share
-eight slots. Each bench is due at half of its time limit, and a run waiting for a slot is served in the order of
-the latest time at which its bench can start the work it still plans and be done when due, so the loop bench at
-ff, with the least time to spare, goes first. The wall times include the waits. The whole .ci/run took 38.7
-minutes and about 257 core-minutes with the faults (exit 0, SIGNOFF OPEN on both configurations, every failure
-in the pending list, and the four planted faults caught in 6.4 minutes). Two benches finished past half of their
-time limit: the osc bench at tt (21.5 minutes against 17.5) and the loop bench at ss (31.4 against 30), both in
-the pending list. In the run of c03873b (37.3 minutes, about 244 core-minutes) they were the osc bench at tt and
-ff, at 20.0 minutes.
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 6eee666 on a clean clone on this
+8-core machine (2026-12-22, 22:13 UTC). The two configurations run side by side. The sign-off of
+signoff/benco.toml starts every bench command at once (`-j 24`), and their ngspice runs share eight slots with
+the core bench's. Each bench is due at half of its time limit, and a run waiting for a slot is served in the
+order of the latest time at which its bench can start the work it still plans and be done when due. The wall
+times include the waits. The whole .ci/run took about 44 minutes: 42.6 of them the sign-off of
+signoff/benco.toml, with the four planted faults caught in 6.5 minutes after its benches, and 2.5 the drawn
+core's configuration beside it (exit 0, SIGNOFF OPEN on both, every failure in the pending list). That is over
+the 40 minutes asked, and it stands in the pending list with the attempt to shorten it. The osc bench at tt and ff
+and the loop bench at tt and ss finished past half of their time limit.
 
 | Bench (limit) | tt | ss | ff |
 |---|---|---|---|
-| osc (35 minutes), minutes (core-minutes) | 21.5 (7.3) | 15.1 (11.8) | 16.8 (6.2) |
-| pump (25) | 7.8 (1.4) | 10.0 (1.6) | 8.6 (1.7) |
-| model (45) | 21.9 (25.2) | 15.6 (8.2) | 14.5 (5.9) |
-| loop (60) | 27.3 (46.3) | 31.4 (49.6) | 27.0 (45.9) |
+| osc (35 minutes), minutes (core-minutes) | 23.0 (7.4) | 17.1 (14.4) | 23.0 (6.6) |
+| pump (25) | 11.6 (1.7) | 12.2 (1.7) | 10.1 (1.7) |
+| model (45) | 25.1 (26.8) | 19.3 (8.8) | 17.0 (5.7) |
+| loop (60) | 31.1 (52.1) | 36.0 (62.6) | 29.9 (46.0) |
+| core (20, signoff/osc_core.toml) | 2.1 (1.8) | 1.5 (2.0) | 2.2 (2.3) |
 | logic (5) | 0.2 | | |
 
-The ten mismatch samples of the pump bench took 7.8 to 10.2 minutes each (1.5 to 2.8 core-minutes), most of it
-waiting for a slot. The model bench at tt carries the jitter and ripple budgets. The loop bench spends most of its
-core-minutes in its three ten-cycle runs at reltol 1e-4. The loop bench's core-minutes stay above the 40 a corner that the design review asks for (pending list). The
-faults are judged by the pump, logic and model benches: the bias fault read an UP current far below the pump
-current rows' floor of 150 uA, and the regulator bias fault, a tenth of the error amplifier's current in every
-regulator, moved ripple_jitter at tt to 15.72 ps against its 8 ps limit (the fault's model bench, 6.3 minutes and 22.9
-core-minutes). The peak detector bench feeds no row, so the sign-off does not run it; `make peakdet` runs it at tt, and its page
-gives every corner.
+The ten mismatch samples of the pump bench took 9.4 to 12.6 minutes each (1.5 to 2.2 core-minutes), most of it
+waiting for a slot. The model bench at tt carries the jitter and ripple budgets. The loop bench spends most of
+its core-minutes in its three ten-cycle runs at reltol 1e-4, which took about 20 minutes each, and its
+core-minutes stay above the 40 a corner that the design review asks for (pending list). The faults are judged
+by the pump, logic and model benches: the bias fault read an UP current far below the pump current rows' floor
+of 150 uA, and the regulator bias fault, a tenth of the error amplifier's current in every regulator, ran the
+model bench at tt again (6.4 minutes, 19.9 core-minutes). The drawn core's fault, the gate transformer drawn
+uncrossed, failed LVS. The peak detector bench feeds no row, so the sign-off does not run it; `make peakdet` runs
+it at tt, and its page gives every corner.
 
 ## Getting started
 

@@ -32,6 +32,6 @@ The first extraction showed about 160 fF of wiring on each tank node, which pull
 
 ## Sign-off
 
-`signoff run signoff/osc_core.toml` checks DRC in KLayout and Magic, LVS with Magic and netgen, and extracts the core. The core bench prints cover_high_ghz from the extracted core at tt, ss and ff, with coil, choke, tail, bias, the regulators and every load on the drains around it as schematic. A planted fault draws the gate transformer uncrossed, and LVS must fail on it.
+`signoff run signoff/osc_core.toml` checks DRC in KLayout and Magic, LVS with Magic and netgen, and extracts the core. The core bench prints cover_high_ghz from the extracted core at tt, ss and ff, with coil, choke, tail, bias, the regulators and every load on the drains around it as schematic. A planted fault draws the gate transformer uncrossed, and LVS must fail on it. In the clean-clone CI run of 6eee666 the configuration took 2.5 minutes beside the other one: LVS matched, the core bench read 4.33, 4.167 and 4.511 GHz at tt, ss and ff against the coverage's 4.08 GHz, and LVS failed on the planted fault.
 
 Magic's full rules mark the gate of every varactor finger as a tap without a contact (licon.16). The kit's generator cell gives the same mark on its own, and the kit's KLayout deck passes the core, so that item stands in the pending list as a tool row. Antenna and density rules are not run on the core.
