@@ -98,7 +98,10 @@ order of the latest time at which its bench can start the work it still plans an
 times include the waits. The whole .ci/run took about 44 minutes: 42.6 of them the sign-off of
 signoff/benco.toml, with the four planted faults caught in 6.5 minutes after its benches, and 2.5 the drawn
 core's configuration beside it (exit 0, SIGNOFF OPEN on both, every failure in the pending list). That is over
-the 40 minutes asked, and it stands in the pending list with the attempt to shorten it. The osc bench at tt and ff
+the 40 minutes asked, and it stands in the pending list with the attempt to shorten it. The run of
+9470d42, whose benches are those of 6eee666, printed the same figures and took 48.7 minutes (the loop bench at
+ss 41.0 minutes, the osc bench at tt and ff 28.2 and 28.3), so the length moves by several minutes between runs
+on this machine. The osc bench at tt and ff
 and the loop bench at tt and ss finished past half of their time limit.
 
 | Bench (limit) | tt | ss | ff |

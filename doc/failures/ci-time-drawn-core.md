@@ -6,4 +6,6 @@ Hand runs of the ten-cycle deck at ss, 4 ns from its snapshot, did not find the 
 
 Attempt: the loop bench at ss was given its stage times on the drawn core as its plan (commit 1c1ae7a), which put it ahead of every other bench in the slot queue. Its SAR still took 6.9 minutes, because each trial waits for a running ngspice process to end before it gets a slot, and its ten-cycle runs then overlapped those of tt and ff. The loop bench ended at 42.1 to 42.6 minutes at all three corners, the osc bench at tt and ff was held behind it past its 35-minute limit, and the run was stopped at 45 minutes. The plans went back to those of 6eee666.
 
+The clean-clone run of 9470d42, with the plans of 6eee666 again, printed the same figures and took 48.7 minutes: the loop bench at ss ended at 41.0 minutes and the osc bench at tt and ff at 28.2 and 28.3, so the length moves by several minutes between runs of the same benches on this machine.
+
 The overrun stays in the pending list. What would shorten it is less work on the path of the loop bench at ss, whose SAR, pre-run and ten-cycle runs follow each other, and a shorter model bench at tt, which the regulator fault runs again after every other bench.
