@@ -8,4 +8,6 @@ Attempt: the loop bench at ss was given its stage times on the drawn core as its
 
 The clean-clone run of 9470d42, with the plans of 6eee666 again, printed the same figures and took 48.7 minutes: the loop bench at ss ended at 41.0 minutes and the osc bench at tt and ff at 28.2 and 28.3, so the length moves by several minutes between runs of the same benches on this machine.
 
+The pre-run at ss ran its first 50 ns in 131 s with 10 ps steps against 226 s with its 5 ps steps (hand runs of its deck from the run of 9470d42, two side by side on an idle machine). A warm-up at the coarser step, with the last stretch before the snapshots at 5 ps from a snapshot of its own, would save about 2 minutes on the path of the loop bench at ss. It is not built, because it moves the state that the ten-cycle runs start from.
+
 The overrun stays in the pending list. What would shorten it is less work on the path of the loop bench at ss, whose SAR, pre-run and ten-cycle runs follow each other, and a shorter model bench at tt, which the regulator fault runs again after every other bench.
