@@ -101,8 +101,8 @@ core's configuration beside it (exit 0, SIGNOFF OPEN on both, every failure in t
 the 40 minutes asked, and it stands in the pending list with the attempt to shorten it. The run of
 9470d42, whose benches are those of 6eee666, printed the same figures and took 48.7 minutes (the loop bench at
 ss 41.0 minutes, the osc bench at tt and ff 28.2 and 28.3), so the length moves by several minutes between runs
-on this machine. The osc bench at tt and ff
-and the loop bench at tt and ss finished past half of their time limit.
+on this machine. The osc bench at tt and ff,
+the model bench at tt and the loop bench at tt and ss finished past half of their time limit.
 
 | Bench (limit) | tt | ss | ff |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 With the drawn core's extraction in every bench and its own configuration beside the other, the clean-clone .ci/run of 6eee666 took about 44 minutes against the 40 asked. The sign-off of signoff/benco.toml took 42.6 minutes: the loop bench at ss ended at 36.0 minutes and the four faults took 6.5 after it. The benches used about 290 core-minutes, 34 more than the run of c52f99e on the schematic core, most of them in the loop bench's ten-cycle runs at tt and ss (52.1 and 62.6 core-minutes against 46.3 and 49.6).
 
-Hand runs of the ten-cycle deck at ss, 4 ns from its snapshot, did not find the extraction slower. The merged extraction took 9150 Newton iterations and the schematic core 11000 for the same 4 ns. Their times per iteration differed by up to 35% between repeats of the same deck, and removing every wiring capacitor or writing the devices in the schematic's order moved them by less than that spread. Eight copies of one deck run side by side took 1.37 times as long each as one alone, so the ten-cycle runs, which take about 20 minutes each with every slot busy, stretch further as more of them overlap.
+Hand runs of the ten-cycle deck at ss, 4 ns from its snapshot, could not tell the extraction's cost from the spread between repeats. The merged extraction took 9150 Newton iterations and the schematic core 11000 for the same 4 ns. Their times per iteration were 3.8 to 4.7 ms for the extraction and 3.1 to 3.8 ms for the schematic core over two or three repeats each, which differed by up to 24% among themselves, and removing every wiring capacitor or writing the devices in the schematic's order gave times within the same range. Eight copies of one deck run side by side took 1.37 times as long each as one alone, so the ten-cycle runs, which take about 20 minutes each with every slot busy, stretch further as more of them overlap.
 
 Attempt: the loop bench at ss was given its stage times on the drawn core as its plan (commit 1c1ae7a), which put it ahead of every other bench in the slot queue. Its SAR still took 6.9 minutes, because each trial waits for a running ngspice process to end before it gets a slot, and its ten-cycle runs then overlapped those of tt and ff. The loop bench ended at 42.1 to 42.6 minutes at all three corners, the osc bench at tt and ff was held behind it past its 35-minute limit, and the run was stopped at 45 minutes. The plans went back to those of 6eee666.
 

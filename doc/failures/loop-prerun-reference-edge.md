@@ -5,7 +5,7 @@ With the drawn core's extraction in the loop, the loop bench's pre-run at tt sto
 Runs of the deck to 27 ns under the sign-off's settings (all at tt, hand runs of the pre-run deck that `signoff sim` wrote):
 
 - the merged extraction, varactors as m=10: stopped at 26.0 ns, node xdiv2a_dummy.x2, with range errors from the varactor's log(cosh()) on the way down;
-- the varactors as ten instances each: the same stop at the same time point, node xpump.xpfd.rst1, without range errors, so the multiplier is not the cause;
+- the varactors as ten instances each: the same stop at the same time point, node xpump.xpfd.rst1, with no range error on the way down, so the multiplier is not the cause;
 - 40 Newton iterations a time point in place of 10: the same stop, and the same time points before it;
 - a 1 TOhm shunt from every node to ground (`rshunt`): through the edge, and on to 58 ns in a run of the whole pre-run deck. With the shunt in the bench, the clean-clone CI run of 6eee666 went through the whole pre-run at tt, ss and ff.
 
