@@ -70,6 +70,12 @@ set phase_step 500e-12
 set anchor 58e-9
 set snapshot_step 0.5e-9
 set prerun_reltol 1e-3
+# The pre-run warms up at 10 ps steps to 48 ns, where the reference has been
+# low for 5 ns, and goes on at 5 ps from that state. The first 50 ns took 131 s
+# at 10 ps against 226 s at 5 ps at ss, and the ten-cycle runs' 5 ps steps set
+# the tank's frequency for the 10 ns the pre-run keeps before its snapshots.
+set warm_end 48e-9
+set warm_step 10e-12
 # On the drawn core, ngspice stopped the pre-run at tt at its fourth reference
 # edge, 26.0 ns, with "timestep too small" after cutting its step below
 # 1e-23 s, both with the varactors as m=10 and as ten instances and with 40
@@ -293,54 +299,106 @@ set inductors {
 # edge leaves set until the next reference edge depends on the start, so the
 # reference shifts by half a period after the first stretch of snapshots, and
 # either the stretch before or the one after holds a quiet snapshot.
-# The pre-run takes reltol 1e-3 and the ten-cycle runs' 5 ps steps. Trapezoidal
-# steps of 10 ps at reltol 1e-3 ran the tank 0.4% slow against the 5 ps steps
-# of the ten-cycle runs, so the feedback edges drifted from the start.
+# The pre-run takes reltol 1e-3 and, after its warm-up, the ten-cycle runs'
+# 5 ps steps. Trapezoidal steps of 10 ps at reltol 1e-3 ran the tank 0.4% slow
+# against the 5 ps steps of the ten-cycle runs, so feedback edges read from a
+# pre-run at 10 ps drifted from those of the runs.
+# Times from here on count from the end of the warm-up.
 proc prerun {fit} {
-    global dir t_ref vdd anchor snapshot_step snapshot_count inductors
+    global dir t_ref vdd anchor snapshot_step snapshot_count inductors warm_end warm_step
     set v_lock [dict get $fit v_lock]
     set end_guess [expr {$anchor + 3 * $t_ref}]
     lassign [loop::prerun_edges 2.05e-9 $t_ref [expr {$anchor + $t_ref}] $end_guess] edges extra
     set last [expr {$extra + $t_ref + 1e-9}]
     set snapshot_count [expr {int(ceil(($last - $anchor) / $snapshot_step)) + 1}]
     set stop [expr {$anchor + ($snapshot_count - 1) * $snapshot_step + 1.5e-9}]
-    set points {0 0}
-    foreach edge $edges {
-        foreach {time level} [list [expr {$edge - 50e-12}] 0 [expr {$edge + 50e-12}] $vdd \
-                [expr {$edge + 0.95e-9}] $vdd [expr {$edge + 1.05e-9}] 0] {
-            lappend points [format %.6g $time] $level
-        }
-    }
-
-    set body {}
-    lappend body "stop when time > $anchor" "tran 5p $stop 0 5p"
-    for {set k 0} {$k < $snapshot_count} {incr k} {
-        lappend body "wrnodev [file join $dir snapshot_$k.ic]" "delete all"
-        if {$k + 1 < $snapshot_count} {
-            lappend body "stop when time > [expr {$anchor + ($k + 1) * $snapshot_step}]"
-        }
-        lappend body resume
-    }
     set currents {}
     foreach {inductor end inner r tap} $inductors {
         lappend currents "i(l.$inductor)"
     }
-    lappend body "wrdata [file join $dir prerun.txt] v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) $currents"
-    set deck [transistor_deck prerun $fit "reltol=$::prerun_reltol rshunt=$::prerun_rshunt" \
-        "vref_source ref_source 0 pwl([join $points])" 0 \
-        ".ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1" \
-        [wave::control [join $body \n]]]
-    say "ten-cycle pre-run started, $snapshot_count snapshots from [format %.1f [expr {$anchor * 1e9}]] ns, reference shifted at [format %.2f [expr {$extra * 1e9}]] ns"
+    set options "reltol=$::prerun_reltol rshunt=$::prerun_rshunt"
+
+    # Warm up from the kick
+    set control [wave::control "
+save [join $currents]
+tran $warm_step $warm_end 0 $warm_step
+wrnodev [file join $dir warm.ic]
+wrdata [file join $dir warm.txt] [join $currents]
+"]
+    set deck [transistor_deck prerun_warm $fit $options \
+        "vref_source ref_source 0 pwl([join [reference_points $edges 0]])" 0 \
+        ".ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1" $control]
+    say "ten-cycle pre-run warming up to [format %.1f [expr {$warm_end * 1e9}]] ns at [format %.0f [expr {$warm_step * 1e12}]] ps steps"
+    wave::run $deck
+    set warm [loop::read_snapshot [file join $dir warm.ic]]
+    set warm_data [wave::read [file join $dir warm.txt]]
+    if {abs([dict get $warm time] - $warm_end) > $warm_step} {
+        error "the warm-up ended at [dict get $warm time] s, not at $warm_end s"
+    }
+    set start [continue_lines [dict get $warm nodes] $warm_data [lindex [dict get $warm_data time] end]]
+
+    # Go on at 5 ps with snapshots
+    set body {}
+    lappend body "save v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) [join $currents]"
+    lappend body "stop when time > [expr {$anchor - $warm_end}]" "tran 5p [expr {$stop - $warm_end}] 0 5p"
+    for {set k 0} {$k < $snapshot_count} {incr k} {
+        lappend body "wrnodev [file join $dir snapshot_$k.ic]" "delete all"
+        if {$k + 1 < $snapshot_count} {
+            lappend body "stop when time > [expr {$anchor - $warm_end + ($k + 1) * $snapshot_step}]"
+        }
+        lappend body resume
+    }
+    lappend body "wrdata [file join $dir prerun.txt] v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) [join $currents]"
+    set deck [transistor_deck prerun $fit $options \
+        "vref_source ref_source 0 pwl([join [reference_points $edges $warm_end]])" 0 \
+        $start [wave::control [join $body \n]]]
+    say "ten-cycle pre-run going on at 5 ps steps, $snapshot_count snapshots from [format %.1f [expr {$anchor * 1e9}]] ns, reference shifted at [format %.2f [expr {$extra * 1e9}]] ns"
     wave::run $deck
     return [wave::read [file join $dir prerun.txt]]
 }
 
+# Pre-run reference points: 1 ns pulses on the edges, time counted from origin
+proc reference_points {edges origin} {
+    global vdd
+    set points {0 0}
+    foreach edge $edges {
+        foreach {time level} [list [expr {$edge - 50e-12}] 0 [expr {$edge + 50e-12}] $vdd \
+                [expr {$edge + 0.95e-9}] $vdd [expr {$edge + 1.05e-9}] 0] {
+            set time [expr {$time - $origin}]
+            if {$time > 0} {
+                lappend points [format %.6g $time] $level
+            }
+        }
+    }
+    return $points
+}
+
+# Start lines that carry a run on from a snapshot
+# Nodes that a source drives, the reference and the inductors' inner nodes
+# are left to the operating point. The operating point makes every inductor a
+# short, so a source into each inductor's inner node makes up its current to
+# the earlier run's, and falls to zero over the first picosecond. ngspice sets
+# inductor currents only with uic, and uic starts the kit's MOSFETs far from
+# their node voltages.
+proc continue_lines {nodes data time {overrides {}}} {
+    global inductors
+    set skip {vdd vdd_a vdd_b ref ref_source set_* xtop.xcoil.mid_* xtop.xchoke.mid_* *_int1}
+    set lines [list [loop::ic_lines $nodes $skip $overrides]]
+    foreach {inductor end inner r tap} $inductors {
+        set v_tap [expr {$tap eq "0" ? 0.0 : [dict get $nodes $tap]}]
+        set i_wanted [wave::at [dict get $data time] [dict get $data i(l.$inductor)] $time]
+        set i_source [loop::inductor_start_current [dict get $nodes $end] $v_tap $r $i_wanted]
+        lappend lines "istart_[string map {. _} $inductor] 0 $inner pwl(0 $i_source 1p 0)"
+    }
+    return [join $lines \n]
+}
+
 # Report how far the pre-run still moved over its last feedback period
 proc steady_report {data} {
-    global anchor snapshot_step snapshot_count
+    global anchor snapshot_step snapshot_count warm_end
     set t [dict get $data time]
-    set t1 [expr {$anchor + ($snapshot_count - 1) * $snapshot_step}]
-    set t0 $anchor
+    set t0 [expr {$anchor - $warm_end}]
+    set t1 [expr {$t0 + ($snapshot_count - 1) * $snapshot_step}]
     set report {}
     foreach {label name scale unit} {vctrl v(xtop.vctrl) 1e3 mV vdd_clk v(xtop.vdd_clk) 1e3 mV vdd_osc v(xtop.vdd_osc) 1e3 mV} {
         set v [dict get $data $name]
@@ -359,14 +417,9 @@ proc steady_report {data} {
 }
 
 # Pick the snapshot and write the start of the ten-cycle runs
-# Nodes that a source drives, the reference and the inductors' inner nodes
-# are left to the operating point. cp_en is set high, so the pump runs from
-# the start. The operating point makes every inductor a short, so a source
-# into each inductor's inner node makes up its current to the pre-run's, and
-# falls to zero over the first picosecond. ngspice sets inductor currents
-# only with uic, and uic starts the kit's MOSFETs far from their node voltages.
+# cp_en is set high, so the pump runs from the start.
 proc start_state {data} {
-    global dir vdd snapshot_count inductors
+    global dir vdd snapshot_count
     set t [dict get $data time]
     set ref_edges [wave::crossings $t [dict get $data v(ref)] [expr {$vdd / 2}] rise]
     set fb_edges [wave::crossings $t [dict get $data v(xtop.fb)] 0.8 rise]
@@ -388,15 +441,8 @@ proc start_state {data} {
     say "starting from the snapshot at [format %.3f [expr {$t_start * 1e9}]] ns, next feedback edge [format %.3f [expr {($fb_next - $t_start) * 1e9}]] ns later"
 
     set nodes [dict get [lindex $snapshots $index] nodes]
-    set skip {vdd vdd_a vdd_b ref ref_source set_* xtop.xcoil.mid_* xtop.xchoke.mid_* *_int1}
-    set lines [list [loop::ic_lines $nodes $skip [dict create cp_en $vdd xtop.xpump.xcp.enb 0]]]
-    foreach {inductor end inner r tap} $inductors {
-        set v_tap [expr {$tap eq "0" ? 0.0 : [dict get $nodes $tap]}]
-        set i_wanted [wave::at $t [dict get $data i(l.$inductor)] $t_start]
-        set i_source [loop::inductor_start_current [dict get $nodes $end] $v_tap $r $i_wanted]
-        lappend lines "istart_[string map {. _} $inductor] 0 $inner pwl(0 $i_source 1p 0)"
-    }
-    return [dict create ic [join $lines \n] fb_next [expr {$fb_next - $t_start}]]
+    set lines [continue_lines $nodes $data $t_start [dict create cp_en $vdd xtop.xpump.xcp.enb 0]]
+    return [dict create ic $lines fb_next [expr {$fb_next - $t_start}]]
 }
 
 # Ten-cycle runs on transistors from the pre-run's steady state
@@ -414,6 +460,7 @@ proc ten_cycle_runs {fit model_fit start} {
         set t_end [expr {$first_ref + 10.3 * $t_ref}]
         set ref_line "vref_source ref_source 0 pulse(0 {vdd} [expr {$first_ref - 50e-12}] 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)"
         set control [wave::control "
+save v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
 tran 5p $t_end 0 5p
 wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
 "]
