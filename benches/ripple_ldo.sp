@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-ac dec 20 1e3 1e9
+ac dec 40 1e4 1e8
 let osc_re = real(v(vdd_osc))
 let osc_im = imag(v(vdd_osc))
 let clk_re = real(v(vdd_clk))

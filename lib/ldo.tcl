@@ -1,7 +1,7 @@
 # Regulator measurements
 
 namespace eval ldo {
-    namespace export rise_time reach_time magnitude_at rejection_db loop_gain phase_margin dropout
+    namespace export rise_time reach_time magnitude_at rejection_db rejection_curve worst_rejection loop_gain phase_margin dropout
 }
 
 # Check that lists are numeric, equal in length and long enough
@@ -102,6 +102,48 @@ proc ldo::magnitude_at {frequency real imaginary f0} {
 # Rejection in dB, output over input, at one frequency
 proc ldo::rejection_db {frequency real imaginary f0} {
     return [expr {-20.0 * log10([magnitude_at $frequency $real $imaginary $f0])}]
+}
+
+# Rejection in dB at every sample of a response
+proc ldo::rejection_curve {real imaginary} {
+    check_lists ldo::rejection_curve 1 $real $imaginary
+    set curve {}
+    foreach re $real im $imaginary {
+        set m [expr {hypot($re, $im)}]
+        if {$m <= 0} {
+            error "ldo::rejection_curve: zero magnitude"
+        }
+        lappend curve [expr {-20.0 * log10($m)}]
+    }
+    return $curve
+}
+
+# Least rejection in dB from f_low to f_high, and the frequency where it lies
+# Both ends are interpolated on log axes, and every sample between them counts.
+proc ldo::worst_rejection {frequency real imaginary f_low f_high} {
+    check_lists ldo::worst_rejection 2 $frequency $real $imaginary
+    foreach value [list $f_low $f_high] {
+        if {![string is double -strict $value]} {
+            error "ldo::worst_rejection: non-number '$value'"
+        }
+    }
+    if {$f_low >= $f_high} {
+        error "ldo::worst_rejection: the band $f_low to $f_high Hz is empty"
+    }
+    set worst [rejection_db $frequency $real $imaginary $f_low]
+    set where $f_low
+    foreach f $frequency value [rejection_curve $real $imaginary] {
+        if {$f > $f_low && $f < $f_high && $value < $worst} {
+            set worst $value
+            set where $f
+        }
+    }
+    set last [rejection_db $frequency $real $imaginary $f_high]
+    if {$last < $worst} {
+        set worst $last
+        set where $f_high
+    }
+    return [list $worst $where]
 }
 
 # Loop gain L = F / (1 - F) from the closed-loop ratio F of feedback to reference

@@ -70,6 +70,65 @@ test rejection-outside "a frequency outside the sweep is refused" -body {
     ldo::rejection_db {1e3 1e4} {1 1} {0 0} 1e6
 } -returnCodes error -match glob -result "*outside*"
 
+# Make a response whose rejection in dB is given at each frequency
+proc response {frequencies rejections} {
+    set re {}
+    set im {}
+    foreach value $rejections {
+        set m [expr {pow(10, -$value / 20.0)}]
+        lappend re [expr {$m * cos(0.3)}]
+        lappend im [expr {$m * sin(0.3)}]
+    }
+    return [list $frequencies $re $im]
+}
+
+test curve-values "a response of 0.1, 0.01 and 0.5 reads 20, 40 and 6.02 dB" -body {
+    lmap value [ldo::rejection_curve {0.1 0 -0.5} {0 0.01 0}] {format %.2f $value}
+} -result {20.00 40.00 6.02}
+
+test curve-zero "a zero transfer is refused" -body {
+    ldo::rejection_curve {0.1 0} {0 0}
+} -returnCodes error -match glob -result "*zero magnitude*"
+
+test worst-dip "the least rejection of a dip at 10 MHz reads 6 dB there" -body {
+    lassign [response {1e4 1e5 1e6 1e7 1e8} {40 50 30 6 12}] f re im
+    lassign [ldo::worst_rejection $f $re $im 1e4 1e8] least where
+    list [format %.2f $least] [format %g $where]
+} -result {6.00 1e+07}
+
+test worst-early "a dip near the band's start is found" -body {
+    lassign [response {1e4 1e5 1e6 1e7 1e8} {40 12 30 36 38}] f re im
+    lassign [ldo::worst_rejection $f $re $im 1e4 1e8] least where
+    list [format %.2f $least] [format %g $where]
+} -result {12.00 100000}
+
+test worst-late "the same dip near the band's end is found" -body {
+    lassign [response {1e4 1e5 1e6 1e7 1e8} {38 36 30 12 40}] f re im
+    lassign [ldo::worst_rejection $f $re $im 1e4 1e8] least where
+    list [format %.2f $least] [format %g $where]
+} -result {12.00 1e+07}
+
+test worst-band-end "a response that falls past the band's end is read at the end" -body {
+    # 40 dB at 1 MHz and 0 dB at 100 MHz on log axes give 20 dB at 10 MHz
+    lassign [response {1e4 1e6 1e8} {60 40 0}] f re im
+    lassign [ldo::worst_rejection $f $re $im 1e4 1e7] least where
+    list [format %.2f $least] [format %g $where]
+} -result {20.00 1e+07}
+
+test worst-outside "a band past the sweep is refused" -body {
+    lassign [response {1e4 1e6 1e8} {60 40 0}] f re im
+    ldo::worst_rejection $f $re $im 1e3 1e8
+} -returnCodes error -match glob -result "*outside the sweep*"
+
+test worst-empty "a band that ends before it starts is refused" -body {
+    lassign [response {1e4 1e6 1e8} {60 40 0}] f re im
+    ldo::worst_rejection $f $re $im 1e7 1e5
+} -returnCodes error -match glob -result "*is empty*"
+
+test worst-garbled "a non-number in the response is refused" -body {
+    ldo::worst_rejection {1e4 1e6 1e8} {0.1 x 0.1} {0 0 0} 1e4 1e8
+} -returnCodes error -match glob -result "*non-number*"
+
 test loop-gain-inverse "F = L/(1+L) gives L back" -body {
     set l_re 3.0
     set l_im -4.0
@@ -226,5 +285,40 @@ test place-deck-missing "a parameter the deck does not declare fails" -body {
 } -returnCodes error -match glob -result "*no .param load*"
 
 file delete -force [file join $cases ldo_place] [file join $cases ldo_place.sp]
+
+# Rejection plot
+# The plot runs in the project's Python environment, which make test builds first.
+
+set python [file join $here .. build venv bin python]
+set plot_script [file join $here .. lib ldo_plot.py]
+set plot_png [file join $cases ldo_plot.png]
+
+proc run_plot {curves} {
+    global python plot_script plot_png
+    file delete -force $plot_png
+    if {[catch {exec $python $plot_script [file join $::cases $curves] --png $plot_png --run test 2>@1} output]} {
+        set lines [lsearch -all -inline [split $output \n] "ldo plot: *"]
+        return "failed: [lindex $lines end]"
+    }
+    return "wrote [file exists $plot_png]"
+}
+
+test plot-curves "the plot of three corners is written" -body {
+    run_plot ldo_curves.txt
+} -result "wrote 1"
+
+test plot-garbled "a curves file with a word in it fails" -body {
+    run_plot ldo_curves_garbled.txt
+} -match glob -result "failed: *non-number 'low'*"
+
+test plot-missing "a corner short of one curve fails" -body {
+    run_plot ldo_curves_short.txt
+} -match glob -result "failed: *corner ss lacks clk_none_ss*"
+
+test plot-absent "a missing curves file fails" -body {
+    run_plot ldo_curves_absent.txt
+} -match glob -result "failed: *cannot read*"
+
+file delete -force $plot_png
 
 cleanupTests

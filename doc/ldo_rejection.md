@@ -1,31 +1,94 @@
 # Regulator rejection
 
-Every regulator takes its reference from the bias block, which runs from the vdd pin, so ripple reaches vdd_osc, vdd_clk and vdd_div both through the pass device and through vref. The rejection below is the transfer from the vdd pin to each output with the bias block in place and each regulator at its rated load (ldo A 17 mA, ldo B 12 mA, ldo C 3 mA). ldo C feeds only the first divider and its dummy, which draw about 1 mA each at 4 GHz (First divider speed). The table also gives the pair's gate bias (vgate, through the bias block's vtail and the tail's replica amplifier at tail code 40) and vref. The architecture asks for at least 30 dB at 1 MHz from every regulator at every corner at full load.
+Every regulator takes its reference from the bias block, which runs from the vdd pin, so ripple reaches vdd_osc, vdd_clk and vdd_div both through the pass device and through vref. The rejection below is the transfer from the vdd pin to each output with the bias block in place, once with no load on any regulator and once with each at its full rated load (ldo A 17 mA, ldo B 12 mA, ldo C 3 mA). ldo C feeds only the first divider and its dummy, which draw about 1 mA each at 4 GHz (First divider speed). The architecture asks for at least 30 dB at 1 MHz from every regulator at every corner at full load (Benco architecture, section Supply domains).
 
-You run it with `make ldo-rejection CORNER=tt`, and again for ss and ff, after a `signoff sim` run at that corner has written its header and netlist (or name them with HEADER and NETLIST). Each run is an AC sweep of benches/ripple_ldo.sp from 1 kHz to 1 GHz at the rated loads. The ripple budget reads the same deck at 1 MHz at the mean loads in lock. Once all three corners have run, the table goes to build/ldo_rejection/table.md and the plot to doc/ldo_rejection.png.
+## Running it
+
+You run `make ldo-rejection CORNER=tt`, and again for ss and ff, after a `signoff sim` run at that corner has written its header and netlist, or you name them with HEADER and NETLIST. The two crossings of the page "Block runs at the crossings" need no sign-off run of their own, because the run writes their headers as `make crossings` does:
+
+    tclsh benches/ldo_rejection.tcl -corner "slow_cold fast_hot"
+
+Each corner is two AC runs of benches/ripple_ldo.sp from 10 kHz to 100 MHz at 40 points a decade, one at no load and one at full load, and takes a few seconds. The ripple budget reads the same deck at 1 MHz at the mean loads in lock. Once tt, ss and ff have data, the run writes build/ldo_rejection/table.md and curves.txt, and lib/ldo_plot.py draws doc/ldo_rejection.png from curves.txt. Crossings that have run are added to both.
+
+| Option | Default | Meaning |
+|---|---|---|
+| -corner | none | tt, ss, ff, slow_cold or fast_hot, or a list of them; with none, only the table and plot are redrawn |
+| -header | newest sign-off header at the corner | header of one corner |
+| -netlist | netlist beside the header, or the newest sign-off netlist for a crossing | netlist, which is the same at every corner |
+| -dir | build/ldo_rejection | run folder |
+| -png | doc/ldo_rejection.png | plot |
+
+The run takes the sign-off's ngspice start-up file from SPICE_USERINIT_DIR, or else from the sign-off run that wrote the netlist, and stops if it finds none. The pass units have nf=20, and only the sign-off's HSPICE mode (ngbehavior=hsa) scales a fingered device by its finger count (note "Pump current 16% low in the sign-off's simulator mode"). The table that this page held before was run without that file, and its figures at 1 MHz differ from those below by up to 2.4 dB.
 
 ## Results
 
-Rejection from vdd in dB, schematic. tt was run at commit c211ad1 with the header and netlist of `signoff sim signoff/benco.toml osc --corner tt`, and ss and ff at commit ee41dd6 with the header and netlist that `signoff sim signoff/benco.toml osc` wrote at ss and ff. The cells are the same at both commits. Each corner took about 10 s.
+Rejection from vdd in dB, schematic, from `make ldo-rejection` with the cells of commit dcffd10 under the sign-off's start-up file. tt used the header and netlist of `signoff sim signoff/benco.toml osc --corner tt`, ss those of `signoff sim signoff/benco.toml osc --corner ss` and ff those of `signoff sim signoff/benco.toml pump --corner ff --samples 0`. The last column is the least rejection between 10 kHz and 100 MHz and the frequency where it lies. The crossings (slow-cold is ss at -40 C, fast-hot ff at 125 C, both at 1.71 V) are outside the sign-off.
 
-| Output | Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | 1 GHz |
-|---|---|---|---|---|---|---|---|---|
-| ldo A (vdd_osc) | tt | 40.9 | 41.8 | 53.9 | 49.1 | 34.5 | -2.0 | 20.6 |
-| ldo A (vdd_osc) | ss | 36.3 | 37.9 | 57.6 | 52.0 | 25.5 | 2.4 | 22.1 |
-| ldo A (vdd_osc) | ff | 37.1 | 37.6 | 47.8 | 42.2 | 31.2 | -1.5 | 18.5 |
-| ldo B (vdd_clk) | tt | 35.9 | 36.1 | 40.9 | 30.7 | 16.6 | 3.8 | 23.3 |
-| ldo B (vdd_clk) | ss | 22.7 | 22.9 | 20.6 | 5.1 | 1.8 | 1.1 | 15.2 |
-| ldo B (vdd_clk) | ff | 34.8 | 35.0 | 39.6 | 44.4 | 29.5 | 2.1 | 24.5 |
-| ldo C (vdd_div) | tt | 39.1 | 39.4 | 47.4 | 43.1 | 21.0 | 14.0 | 28.5 |
-| ldo C (vdd_div) | ss | 33.9 | 34.5 | 48.0 | 39.0 | 18.5 | 15.4 | 28.3 |
-| ldo C (vdd_div) | ff | 35.6 | 35.8 | 42.6 | 46.0 | 29.8 | 9.8 | 27.7 |
-| vgate | tt | 26.8 | 26.8 | 27.0 | 36.2 | 60.7 | 77.5 | 80.8 |
-| vgate | ss | 23.6 | 23.6 | 24.0 | 35.5 | 60.9 | 77.2 | 80.8 |
-| vgate | ff | 27.7 | 27.7 | 27.9 | 35.3 | 59.2 | 77.4 | 81.4 |
-| vref | tt | 45.5 | 45.8 | 51.6 | 54.8 | 56.4 | 56.7 | 57.0 |
-| vref | ss | 40.4 | 40.9 | 48.1 | 54.9 | 58.2 | 58.3 | 59.1 |
-| vref | ff | 42.9 | 43.1 | 48.0 | 53.8 | 54.9 | 55.3 | 55.4 |
+### Full load
 
-![Rejection of ldo A, ldo B and ldo C from the vdd pin at tt, ss and ff](ldo_rejection.png)
+| Output | Corner | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | Least (MHz) |
+|---|---|---|---|---|---|---|---|
+| ldo A (vdd_osc) | tt | 40.9 | 54.6 | 51.5 | 31.6 | -1.9 | -2.5 (89.1) |
+| ldo A (vdd_osc) | ss | 37.9 | 57.7 | 54.0 | 24.8 | 2.6 | -2.0 (66.8) |
+| ldo A (vdd_osc) | ff | 36.2 | 48.0 | 43.4 | 33.9 | -1.7 | -1.7 (100) |
+| ldo A (vdd_osc) | slow-cold | 11.6 | 25.7 | 46.2 | 27.3 | -3.0 | -3.0 (100) |
+| ldo A (vdd_osc) | fast-hot | 38.5 | 49.7 | 32.4 | 22.0 | 2.5 | -0.9 (63.1) |
+| ldo B (vdd_clk) | tt | 35.5 | 40.9 | 31.3 | 17.0 | 4.0 | 1.3 (63.1) |
+| ldo B (vdd_clk) | ss | 22.7 | 20.4 | 5.0 | 1.7 | 1.1 | 0.3 (47.3) |
+| ldo B (vdd_clk) | ff | 33.5 | 38.2 | 44.1 | 28.7 | 2.3 | 0.8 (79.4) |
+| ldo B (vdd_clk) | slow-cold | 8.6 | 14.4 | 23.2 | 8.8 | 1.0 | 0.7 (79.4) |
+| ldo B (vdd_clk) | fast-hot | 22.5 | 19.1 | 4.2 | 1.5 | 1.0 | 0.3 (47.3) |
+| ldo C (vdd_div) | tt | 38.5 | 46.8 | 41.4 | 20.1 | 14.2 | 5.5 (39.8) |
+| ldo C (vdd_div) | ss | 34.5 | 48.0 | 39.8 | 18.3 | 15.5 | 6.3 (29.9) |
+| ldo C (vdd_div) | ff | 34.3 | 41.2 | 45.8 | 27.9 | 10.1 | 4.6 (56.2) |
+| ldo C (vdd_div) | slow-cold | 9.3 | 16.2 | 36.8 | 19.4 | 10.9 | 4.0 (53.1) |
+| ldo C (vdd_div) | fast-hot | 34.5 | 44.1 | 26.1 | 13.4 | 14.5 | 5.7 (29.9) |
 
-ldo A and ldo C meet 30 dB at 1 MHz at every corner, with 42.2 dB (ldo A at ff) and 39.0 dB (ldo C at ss) the least. ldo B meets it at tt and ff but gives only 5.1 dB at ss, where 1.71 V leaves its pass device about 110 mV at 12 mA and close to triode (see the failure note "ldo B has no headroom at ss"). ldo C has about 180 mV at ss and a light load, so its pass device stays saturated. Every regulator passes most of the ripple between 20 and 100 MHz, where the loop has run out of gain and the output capacitor has not yet taken over. These figures come from the AC run at fixed loads and do not include the load's own response to its supply.
+### No load
+
+| Output | Corner | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | Least (MHz) |
+|---|---|---|---|---|---|---|---|
+| ldo A (vdd_osc) | tt | 41.9 | 60.6 | 62.7 | 22.6 | 21.2 | 14.5 (22.4) |
+| ldo A (vdd_osc) | ss | 38.5 | 58.6 | 49.9 | 17.5 | 22.9 | 16.7 (15) |
+| ldo A (vdd_osc) | ff | 37.8 | 50.3 | 43.6 | 29.6 | 18.9 | 13.2 (33.5) |
+| ldo A (vdd_osc) | slow-cold | 11.7 | 25.5 | 41.9 | 22.6 | 18.6 | 10.7 (28.2) |
+| ldo A (vdd_osc) | fast-hot | 36.3 | 43.4 | 32.3 | 19.1 | 23.2 | 18.0 (20) |
+| ldo B (vdd_clk) | tt | 38.4 | 44.1 | 39.3 | 17.9 | 26.7 | 17.9 (10) |
+| ldo B (vdd_clk) | ss | 32.5 | 41.2 | 24.8 | 17.9 | 26.8 | 14.2 (4.22) |
+| ldo B (vdd_clk) | ff | 35.3 | 40.5 | 45.7 | 21.7 | 24.3 | 17.0 (21.1) |
+| ldo B (vdd_clk) | slow-cold | 8.8 | 14.2 | 33.0 | 15.8 | 23.8 | 8.8 (0.01) |
+| ldo B (vdd_clk) | fast-hot | 31.2 | 35.2 | 18.4 | 14.5 | 26.5 | 9.5 (3.76) |
+| ldo C (vdd_div) | tt | 39.0 | 47.2 | 40.1 | 17.4 | 26.0 | 17.3 (11.2) |
+| ldo C (vdd_div) | ss | 35.2 | 46.2 | 39.1 | 20.3 | 27.5 | 19.8 (5.96) |
+| ldo C (vdd_div) | ff | 35.8 | 43.5 | 47.1 | 23.1 | 23.5 | 16.5 (23.7) |
+| ldo C (vdd_div) | slow-cold | 9.3 | 16.2 | 35.3 | 15.1 | 23.4 | 9.3 (0.01) |
+| ldo C (vdd_div) | fast-hot | 34.4 | 45.0 | 31.8 | 22.0 | 27.7 | 20.4 (4.22) |
+
+### Gate bias and reference
+
+The pair's gate bias (vgate, through the bias block's vtail and the tail's replica amplifier at tail code 40) and vref, at full load:
+
+| Output | Corner | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz | Least (MHz) |
+|---|---|---|---|---|---|---|---|
+| vgate | tt | 26.9 | 27.1 | 36.3 | 60.7 | 77.5 | 26.9 (0.01) |
+| vgate | ss | 23.7 | 24.1 | 35.6 | 60.6 | 77.1 | 23.7 (0.01) |
+| vgate | ff | 27.8 | 28.0 | 35.3 | 59.2 | 77.4 | 27.8 (0.01) |
+| vgate | slow-cold | 19.9 | 20.9 | 35.9 | 57.1 | 74.9 | 19.9 (0.01) |
+| vgate | fast-hot | 7.0 | 7.5 | 19.1 | 52.9 | 79.1 | 7.0 (0.01) |
+| vref | tt | 44.7 | 50.7 | 54.8 | 56.4 | 56.7 | 44.7 (0.01) |
+| vref | ss | 40.8 | 48.1 | 54.9 | 58.2 | 58.2 | 40.8 (0.01) |
+| vref | ff | 41.8 | 47.1 | 54.0 | 55.0 | 55.3 | 41.8 (0.01) |
+| vref | slow-cold | 14.7 | 19.8 | 36.0 | 57.6 | 56.0 | 14.7 (0.01) |
+| vref | fast-hot | 42.2 | 49.2 | 54.9 | 58.0 | 58.0 | 42.2 (0.01) |
+
+![Rejection of ldo A, ldo B and ldo C from the vdd pin at no load and full load, at tt, ss, ff and both crossings](ldo_rejection.png)
+
+ldo A and ldo C meet 30 dB at 1 MHz at full load at tt, ss and ff, with 43.4 dB (ldo A at ff) and 39.8 dB (ldo C at ss) the least. ldo B meets it at tt (31.3 dB) and ff (44.1 dB) but gives only 5.0 dB at ss, where 1.71 V leaves its pass device about 95 mV at 12 mA and deep in triode (note "ldo B has no headroom at ss"). At no load ldo B still gives 24.8 dB at ss. Every regulator passes most of the ripple between about 20 and 100 MHz at full load, where the loop has run out of gain and the output capacitor has not yet taken over, and ldo A shows up to 2.5 dB of gain near 90 MHz.
+
+At the fast-hot crossing ldo B falls to 4.2 dB and ldo C to 26.1 dB at 1 MHz at full load, for the same reason as ldo B at ss. At the slow-cold crossing every output loses most of its rejection below 100 kHz (9 to 12 dB at 10 kHz), which follows vref (14.7 dB there).
+
+These figures come from AC runs at fixed loads and do not include the load's own response to its supply.
+
+## Effect on the ripple figure
+
+The ripple budget runs at tt only. At the mean loads in lock the same deck gives ldo B 43.2 dB at 1 MHz at tt, as the model bench does, and 7.5 dB at ss (hand run of benches/ripple_ldo.sp at the ss header with tail code 37, start-up file as above). The budget's buffer and feedback terms scale with ldo B's transfer, and the oscillator's pushing by vdd_clk reaches the pin through it too. With tt's delay slopes and pushing (model bench at tt) and the regulators' transfers at ss, the terms become 5.34 ps (buffer), 2.84 ps (feedback), 0.81 ps (oscillator) and 0.09 ps (first divider), for 9.1 ps against the 8 ps limit. The same sum with tt's transfers gives the bench's 0.387 ps. This is an estimate, because the slopes at ss were not measured and the stages are slower there, so ldo B's rejection at ss would limit the ripple figure at ss.

@@ -39,3 +39,24 @@ Not fixed. ldo B needs its output near 1.45 V, and every block on vdd_clk must t
 ss, -40 C. The buffer needs a taper whose every PMOS is low-Vt or whose every input swings to the rails, and the
 phase detector with its reference buffer, div8, the cnt_clk divider and power_good (which compares vdd_clk with 1.92 times vref) must be rerun
 on that supply.
+
+## Attempt 5: buffered gate drive
+
+The four attempts above moved ldo B's operating point. The fifth keeps 1.60 V and tries to raise the loop's gain at 1 MHz instead. The operating point at ss, 12 mA shows why that is needed (hand deck below, each of the twenty pass units): gm 2.39 mS, gds 5.60 mS, Vds 92 mV against a Vdsat of 0.29 V. The whole pass device has gm/gds = 0.43 (3.5 at tt and 4.9 at ff), so ripple through its drain conductance is reduced only by the loop gain (gm/gds) A β with β = 0.5. 30 dB needs an amplifier gain A of about 140 at 1 MHz. The five-transistor amplifier gives 78 at DC (gm 0.28 mS into 3.6 uS), and the pass gate with the lead network (about 8 pF) puts its pole near 70 kHz by hand. The loop gain from the probe below is 17 at 10 kHz and 1.2 at 1 MHz at ss, against 14.5 at 1 MHz at tt.
+
+A source follower from vin now drives gp with a 100 uA sink (nfet_01v8, w=52 l=1, a copy of the tail bias), and the amplifier drives only the follower's gate. Every other device is kept. The decks are AC decks of the bias block, ldo B at ratio 2.0 and a current load as in benches/ripple_ldo.sp, with the loop gain taken from a probe in vref as in benches/ldo.tcl (hand decks, schematic, cells of commit dcffd10 with the change named, under the sign-off's ngspice start-up file). The phase margin is the least over no load and 12 mA at tt, ss and ff.
+
+| Version | ss, 10 kHz | ss, 1 MHz | tt, 1 MHz | ff, 1 MHz | Least margin | ss, no load |
+|---|---|---|---|---|---|---|
+| Cell of dcffd10 | 22.6 dB | 5.0 dB | 31.3 dB | 45.4 dB | 48.0 deg | 1.627 V |
+| 5a. Low-Vt follower (nfet_01v8_lvt, w=20 l=0.15) | 15.3 dB | 15.7 dB | 26.7 dB | 29.7 dB | -71 deg (ff, 12 mA) | 1.706 V, out of regulation |
+| 5b. Native follower (nfet_03v3_nvt, w=40 l=0.5) and 1.8 pF (MIM, 30 by 30 um) from vin to the amplifier's output | 20.7 dB | 14.7 dB | 34.3 dB | 33.8 dB | 10.1 deg (tt, no load) | 1.623 V |
+| 5c. As 5b with the input pair and its copy at w=64 l=4 | 24.1 dB | 13.1 dB | 33.5 dB | 32.8 dB | -10.6 deg (ff, 12 mA) | 1.618 V |
+
+The low-Vt follower drops 0.69 V from gate to source at ss with its gate at 1.61 V, near the amplifier's top, so gp stops at 0.92 V instead of the 1.22 V that turns the pass device down at no load, and the output rises to 1.706 V. The native follower reaches it, and its loop gain at ss, 12 mA is 13.7 at 10 kHz and 4.2 at 1 MHz. Without a capacitor at the amplifier's output its loop has no dominant pole (margin -68 deg at tt, 12 mA), and 1.8 pF there trades the margin against the rejection at 1 MHz. The longer pair raises the rejection at 10 kHz by only 3.4 dB, because the loop gain at ss stays bounded by gm/gds.
+
+The cheaper knobs were also measured in the same decks. A tail of twice or four times 50 uA (xm5 at w=52 or 104) gives 7.4 or 8.1 dB at ss and 36.0 or 28.1 deg of margin at ff. Three times the output capacitance (300 pF) leaves ss at 5.0 dB, because at 1 MHz 300 pF is 1.9 mS against the pass device's 112 mS.
+
+Not kept. The buffer lifts ss from 5 to about 15 dB at 1 MHz, short of 30 dB, and its own pole and the output pole sit inside the loop's crossover at tt and ff, where gm/gds is 8 and 11 times larger than at ss. A regulator that meets 30 dB at ss at 1.60 V needs an amplifier gain of about 45 dB at 1 MHz with a stable loop from no load to 12 mA across corners, which this topology does not give. The lower rail above stays the way to a fix, and its blocker is outbuf at ss, -40 C.
+
+Note that the earlier regulator rejection record was run without the sign-off's start-up file, in which the fingered pass units are sized differently, and the notes do not say which mode the hand decks of the first four attempts used. With the file, the cell of dcffd10 moves by less than 0.6 dB at 1 MHz at 12 mA (5.0, 31.3 and 44.1 dB at ss, tt and ff in `make ldo-rejection`).
