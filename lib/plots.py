@@ -120,11 +120,26 @@ def run_command(folder, corner):
     """The signoff command that writes a model bench run to this folder."""
     parts = os.path.normpath(os.path.abspath(folder)).split(os.sep)
     if len(parts) >= 5 and parts[-5:-4] == ["signoff"] and parts[-3:-1] == ["spec", "model"]:
+        # signoff run leaves a report beside the spec folder, and signoff sim does not
+        if os.path.isfile(os.path.join(os.sep, *parts[:-3], "report.json")):
+            return f"signoff run signoff/{parts[-4]}.toml"
         command = f"signoff sim signoff/benco.toml model --corner {corner}"
         if parts[-4] != "benco.sim.model":
             command += f" --out build/signoff/{parts[-4]}"
         return command
     return f"model bench run in {folder}"
+
+
+def netlist_words(folder):
+    """The runs' netlists, from the sign-off folder's netlist names (CELL.spice is a layout's extraction)."""
+    netlists = os.path.join(os.path.abspath(folder), os.pardir, os.pardir, os.pardir, "netlists")
+    if not os.path.isdir(netlists):
+        return "transistor runs"
+    extracted = sorted(name[:-len(".spice")] for name in os.listdir(netlists)
+                       if name.endswith(".spice") and not name.endswith(".schematic.spice"))
+    if not extracted:
+        return "schematic runs"
+    return f"runs with {', '.join(extracted)} extracted and the other blocks schematic"
 
 
 # Measurement
@@ -194,7 +209,7 @@ def save(figure, path):
     say(f"wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
 
-def plot_tuning(fit, log, path, label):
+def plot_tuning(fit, log, path, label, source):
     plt = pyplot()
     vctrl = np.linspace(*VCTRL_RANGE, 45)
     lines = tuning_lines(fit["bands"], fit["kvco"], fit["vc0"], vctrl)
@@ -220,13 +235,13 @@ def plot_tuning(fit, log, path, label):
                    f"with the landing band's Kvco of {fit['kvco'] / 1e6:.1f} MHz/V on every band", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    figure.text(0.01, 0.01, f"Points from schematic runs, lines the model's fit.\n{label}", fontsize=6)
+    figure.text(0.01, 0.01, f"Points from {source}, lines the model's fit.\n{label}", fontsize=6)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path)
     plt.close(figure)
 
 
-def plot_lock(data, log, path, label):
+def plot_lock(data, log, path, label, source):
     plt = pyplot()
     t = data["time"] * 1e6
     figure, axes = plt.subplots(4, 1, figsize=(6.4, 6.4), dpi=100, sharex=True,
@@ -262,7 +277,7 @@ def plot_lock(data, log, path, label):
     for axis in axes:
         axis.grid(True, alpha=0.3)
     axes[0].set_title(f"Lock from reset, {log['corner']}, loop model with the controller's RTL in Icarus", fontsize=9)
-    figure.text(0.01, 0.01, f"Model fitted to schematic runs.\n{label}", fontsize=6)
+    figure.text(0.01, 0.01, f"Model fitted to {source}.\n{label}", fontsize=6)
     figure.tight_layout(rect=(0, 0.035, 1, 1))
     save(figure, path)
     plt.close(figure)
@@ -283,10 +298,11 @@ def main(argv):
             raise PlotError(f"the folder is named {name} but the log's corner is {log['corner']}")
         fit = read_fit(folder, log)
         label = f"Model bench, {run_command(folder, log['corner'])}, commit {arguments.commit}. Drawn by {GENERATOR}."
-        plot_tuning(fit, log, os.path.join(arguments.out, "tuning_curves.png"), label)
+        source = netlist_words(folder)
+        plot_tuning(fit, log, os.path.join(arguments.out, "tuning_curves.png"), label, source)
         say("reading the lock run")
         data = read_lock(os.path.join(folder, "model_lock.txt"))
-        plot_lock(data, log, os.path.join(arguments.out, "lock_transient.png"), label)
+        plot_lock(data, log, os.path.join(arguments.out, "lock_transient.png"), label, source)
     except PlotError as problem:
         print(f"plots failed: {problem}", file=sys.stderr)
         return 1
