@@ -158,3 +158,21 @@ build/extracted/osc_core_merged.spice: build/layout/osc_core.gds cells/osc_core.
 .PHONY: layout-plot
 layout-plot: build/layout/osc_core.gds
 	$(PYTHON_EXE) lib/layout_plot.py build/layout/osc_core.gds doc/osc_core_layout.png --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))
+
+# Datasheet tables and plots from a finished sign-off run of both configurations
+# RUN names the benco run folder, with osc_core beside it, COMMIT the commit that
+# the run was made at (HEAD by default), and LABEL words for the run.
+DATASHEET_RUN = $(or $(RUN),build/signoff/benco)
+.PHONY: datasheet
+datasheet: venv
+	$(TCLSH) lib/datasheet.tcl $(DATASHEET_RUN) -commit $(or $(COMMIT),$(shell git rev-parse --short HEAD)) \
+		$(if $(LABEL),-label "$(LABEL)")
+	@mkdir -p doc/datasheet
+	$(PYTHON) lib/plots.py $(DATASHEET_RUN)/spec/model/tt --commit $(or $(COMMIT),$(shell git rev-parse --short HEAD)) \
+		--out doc/datasheet
+	cp $(DATASHEET_RUN)/spec/model/tt/phase_noise.png doc/datasheet/phase_noise.png
+
+# The controller through the stock OpenROAD flow on sky130hd, into build/flow
+.PHONY: flow
+flow:
+	$(TCLSH) benches/flow.tcl
