@@ -12,6 +12,14 @@ proc note {text} {
     flush stdout
 }
 
+# Print a stage's time and the bench's time so far
+proc stage_done {name since} {
+    global started
+    set now [clock milliseconds]
+    note [format "%s took %.0f s, %.1f minutes into the bench" $name [expr {($now - $since) / 1000.0}] \
+        [expr {($now - 1000 * $started) / 60000.0}]]
+}
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         puts stderr "model bench: $name is not set"
@@ -23,6 +31,7 @@ set netlist $env(SIGNOFF_NETLIST)
 set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
+set noise_dir [file join $dir noise]
 
 # Loop constants
 set f_ref 125e6
@@ -48,6 +57,17 @@ set trip_window 2e-9
 set trip_rounds 2
 set trip_per_round 2
 
+# Delays are read once ldo B and ldo C carry their switching load
+# The delay deck starts them with op-only sinks that stand in for the
+# dividers' and buffer's mean current at each corner (hand runs of the deck
+# at 9470d42, 30 to 40 ns), so vdd_clk starts near its loaded level instead
+# of sagging by 0.19 V as the stages start.
+set delay_window {12e-9 24e-9}
+set switching_load [dict create \
+    tt [dict create clk 6.8e-3 div 0.78e-3] \
+    ss [dict create clk 6.1e-3 div 0.68e-3] \
+    ff [dict create clk 7.0e-3 div 0.76e-3]]
+
 # Lock is judged on the phase error staying within 100 ps of its final value
 set lock_tolerance 100e-12
 set lock_hold 1e-6
@@ -70,8 +90,19 @@ foreach {target sources} [list \
     }
 }
 
+# Copy one of the bench's decks into the run folder and start it
+proc start_deck {name params} {
+    return [wave::start [write_deck $name $params]]
+}
+
 # Copy one of the bench's decks into the run folder and run it
 proc run_deck {name params} {
+    set deck [write_deck $name $params]
+    wave::run $deck
+    return $deck
+}
+
+proc write_deck {name params} {
     global root dir header netlist
     set deck [file join $dir $name.sp]
     set replacements [list \
@@ -82,36 +113,29 @@ proc run_deck {name params} {
         ${name}_ac.txt [file join $dir ${name}_ac.txt] \
         build/ [file join $root build]/]
     model::write_deck [file join $root benches $name.sp] $deck $params $replacements
-    wave::run $deck
     return $deck
 }
 
-# Run oscillator points in one deck, one after the other
-proc oscillator_points {name points} {
+# Run oscillator points split over several decks side by side
+proc oscillator_parts {name points count} {
     global dir header netlist
-    set deck [file join $dir $name.sp]
-    set files [osc::deck $deck $header $netlist $points]
-    wave::run $deck
-    set results {}
-    foreach file $files {
-        lappend results [osc::measure $file]
-    }
-    return $results
-}
-
-# Run oscillator points split over two decks side by side
-proc oscillator_halves {name points} {
-    global dir header netlist
-    set half [expr {([llength $points] + 1) / 2}]
+    set size [expr {([llength $points] + $count - 1) / $count}]
     set jobs {}
     set files {}
-    foreach part [list [lrange $points 0 [expr {$half - 1}]] [lrange $points $half end]] index {0 1} {
+    for {set index 0} {$index * $size < [llength $points]} {incr index} {
+        set part [lrange $points [expr {$index * $size}] [expr {($index + 1) * $size - 1}]]
         set deck [file join $dir ${name}_$index.sp]
         lappend files {*}[osc::deck $deck $header $netlist $part]
         lappend jobs [wave::start $deck]
     }
+    set failures {}
     foreach job $jobs {
-        wave::finish $job
+        if {[catch {wave::finish $job} message]} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
     }
     set results {}
     foreach file $files {
@@ -127,7 +151,7 @@ proc measure_bands {} {
     for {set code 0} {$code < 16} {incr code} {
         lappend points [dict create coarse $code fine $osc::default_fine tail $osc::default_tail vctrl $mid settle $band_settle]
     }
-    set results [oscillator_halves model_bands $points]
+    set results [oscillator_parts model_bands $points 4]
     set table [model::band_table $results]
     set code 0
     foreach frequency $table {
@@ -151,7 +175,7 @@ proc measure_landing {coarse} {
         [dict create coarse $coarse fine $fine tail $tail vctrl [expr {$mid + 0.1}]] \
         [dict create coarse $coarse fine 0 tail $tail vctrl $mid] \
         [dict create coarse $coarse fine 7 tail $tail vctrl $mid]]
-    set results [oscillator_points model_landing $points]
+    set results [oscillator_parts model_landing $points 2]
     foreach index {0 1 2 3} {
         if {![dict get [lindex $results $index] oscillates]} {
             error "the landing band does not oscillate at point $index"
@@ -184,7 +208,7 @@ proc landing_pair {coarse fine v_low v_high} {
         lappend points [dict create coarse $coarse fine $fine tail $osc::default_tail vctrl $vctrl]
     }
     set frequencies {}
-    foreach result [oscillator_points model_landing_lock$landing_pairs $points] vctrl [list $v_low $v_high] {
+    foreach result [oscillator_parts model_landing_lock$landing_pairs $points 2] vctrl [list $v_low $v_high] {
         if {![dict get $result oscillates]} {
             error "the landing band does not oscillate at vctrl [format %.3f $vctrl] V"
         }
@@ -246,6 +270,20 @@ proc fold_trip_round {trip runs} {
     return $trip
 }
 
+# Start the detector round after round count, unless the bracket is done
+proc next_trip_round {trip coarse count} {
+    global trip_rounds trip_per_round
+    if {$count >= $trip_rounds} {
+        return {}
+    }
+    set codes [model::trip_codes [dict get $trip low] [dict get $trip high] $trip_per_round]
+    if {[llength $codes] == 0} {
+        return {}
+    }
+    note "detector runs at tail codes [join $codes {, }]"
+    return [start_trip_round $coarse $codes]
+}
+
 # Amplitude table and model trip level from the detector runs
 proc trip_result {trip} {
     set amplitudes [model::amplitude_table [dict get $trip runs]]
@@ -290,25 +328,37 @@ proc measure_pump_filter {v_lock} {
 # divider and the buffer take longer than one drain period, so each output
 # edge is paired with the latest input edge that lies at least the stage's
 # minimum delay before it (hand readings on the model page).
-proc measure_delays {v_drain a_drain} {
-    global dir f_target
-    run_deck model_dividers [dict create v_drain $v_drain a_drain $a_drain f_osc $f_target]
+proc start_delays {v_drain a_drain} {
+    global f_target corner switching_load
+    set load [dict get $switching_load [expr {[dict exists $switching_load $corner] ? $corner : "tt"}]]
+    return [start_deck model_dividers [dict create v_drain $v_drain a_drain $a_drain f_osc $f_target \
+        i_clk_load [dict get $load clk] i_div_load [dict get $load div]]]
+}
+
+proc finish_delays {job v_drain} {
+    global dir f_target delay_window
+    wave::finish $job
     set data [wave::read [file join $dir model_dividers.txt]]
     set t [dict get $data time]
+    lassign $delay_window t0 t1
 
-    # Read the delays once ldo B has recovered from the load step of the run's start
-    # At ss, vdd_clk sags to about 1.42 V about 9 ns into the run, and the
-    # buffer's output can stop there for a few nanoseconds.
-    set t0 40e-9
-    set half_clk [expr {0.5 * [wave::mean $t [dict get $data v(vdd_clk)] $t0 [lindex $t end]]}]
-    set half_div [expr {0.5 * [wave::mean $t [dict get $data v(vdd_div)] $t0 [lindex $t end]]}]
+    # Check that ldo B has settled under its switching load
+    set early [wave::mean $t [dict get $data v(vdd_clk)] $t0 [expr {0.5 * ($t0 + $t1)}]]
+    set late [wave::mean $t [dict get $data v(vdd_clk)] [expr {0.5 * ($t0 + $t1)}] $t1]
+    if {abs($late - $early) > 0.005 * $late} {
+        error "vdd_clk moves from [format %.4f $early] to [format %.4f $late] V over the delay window, so ldo B has not settled"
+    }
+
+    set half_clk [expr {0.5 * [wave::mean $t [dict get $data v(vdd_clk)] $t0 $t1]}]
+    set half_div [expr {0.5 * [wave::mean $t [dict get $data v(vdd_div)] $t0 $t1]}]
+    note [format "vdd_clk %.4f V and vdd_div %.4f V over the delay window" [expr {2 * $half_clk}] [expr {2 * $half_div}]]
     set drive [wave::crossings $t [dict get $data v(drv_p)] $v_drain rise]
     set first [wave::crossings $t [dict get $data v(div2_q)] $half_div rise]
     set second [wave::crossings $t [dict get $data v(div4_q)] $half_clk rise]
     set fb [wave::crossings $t [dict get $data v(fb)] $half_clk rise]
 
     # Time the buffer at the middle of its own swing, which falls short of the rails here
-    lassign [wave::extremes $t [dict get $data v(clk_p)] $t0 [lindex $t end]] low high
+    lassign [wave::extremes $t [dict get $data v(clk_p)] $t0 $t1] low high
     set output [wave::crossings $t [dict get $data v(clk_p)] [expr {0.5 * ($low + $high)}] rise]
     set period [expr {1.0 / $f_target}]
     return [dict create \
@@ -348,13 +398,17 @@ proc model_params {fit} {
 }
 
 # Lock from reset with the controller in Icarus
-proc lock_from_reset {fit} {
-    global dir f_ref lock_tolerance lock_hold
+proc start_lock {fit} {
     set params [model_params $fit]
     dict set params amp_trip [dict get $fit amp_trip]
     dict set params vmid [dict get $fit vmid]
     dict set params r_hold [dict get $fit r_hold]
-    run_deck model_lock $params
+    return [start_deck model_lock $params]
+}
+
+proc finish_lock {job} {
+    global dir f_ref lock_tolerance lock_hold
+    wave::finish $job
     set data [wave::read [file join $dir model_lock.txt]]
     set t [dict get $data time]
     set pairs [model::phase_errors $t [dict get $data v(phase)] $f_ref [expr {1.0 / $f_ref}]]
@@ -407,62 +461,68 @@ proc step_fit {osc_fit} {
 }
 
 # Measure every block at the corner and fit the model
-# The detector runs go side by side with the landing, pump and delay runs.
+# The detector runs and the delay run go side by side with the landing and
+# pump runs. At tt the budgets' edge and detector runs start as soon as their
+# inputs are known.
 proc fit_model {} {
-    global f_target mid trip_rounds trip_per_round
+    global f_target mid trip_rounds trip_per_round corner noise_dir header netlist
     file mkdir $::dir
+    if {$corner eq "tt"} {
+        noise::launch noise_edges.sp [file join $noise_dir edges] $header $netlist
+    }
+
+    set since [clock milliseconds]
     note "corner $::corner: band table, 16 oscillator runs"
     lassign [measure_bands] bands band_results
     set coarse [model::landing_band $bands $f_target]
+    stage_done "band table" $since
+
+    # Start the delay run at the landing band's drain levels
+    set landing [lindex $band_results $coarse]
+    set v_drain [dict get $landing vdd_osc_v]
+    set a_drain [dict get $landing drain_swing_v]
+    note "divider and buffer delays with [format %.3f $a_drain] V of drain swing"
+    set delay_started [clock milliseconds]
+    set delay_job [start_delays $v_drain $a_drain]
+
+    set since [clock milliseconds]
     set trip [dict create low [expr {$osc::min_tail_code - 1}] high 64 runs {}]
     set codes [model::trip_codes [dict get $trip low] [dict get $trip high] $trip_per_round]
     note "landing on coarse $coarse, Kvco and fine step runs, and detector runs at tail codes [join $codes {, }]"
     set round [start_trip_round $coarse $codes]
     set fit [measure_landing $coarse]
-    set trip [fold_trip_round $trip [finish_trip_round $round]]
-    set round {}
-    if {$trip_rounds > 1} {
-        set codes [model::trip_codes [dict get $trip low] [dict get $trip high] $trip_per_round]
-        if {[llength $codes]} {
-            note "detector runs at tail codes [join $codes {, }]"
-            set round [start_trip_round $coarse $codes]
-        }
-    }
+    stage_done "landing band" $since
     dict set fit bands $bands
     dict set fit coarse $coarse
     set v_lock [dict get $fit v_lock]
     if {$v_lock < 0.35 || $v_lock > 1.45} {
         error "coarse code $coarse reaches [expr {$f_target / 1e9}] GHz only at vctrl [format %.3f $v_lock] V"
     }
+    if {$corner eq "tt"} {
+        noise::launch noise_pfd.sp [file join $noise_dir pfd] $header $netlist \
+            [dict create vlock $v_lock t_ref $noise::t_ref]
+    }
 
     # Start the model's step where its own oscillator meets the target on these codes
     set f_codes [expr {[lindex $bands $coarse] + [dict get $fit fine_step] * ([dict get $fit fine] - $osc::default_fine)}]
     dict set fit v_step [expr {$mid + ($f_target - $f_codes) / [dict get $fit kvco]}]
 
+    # Narrow the detector's bracket round by round, with the pump runs after the first
+    set since [clock milliseconds]
+    set trip [fold_trip_round $trip [finish_trip_round $round]]
+    set round [next_trip_round $trip $coarse 1]
     note "pump, bias and filter at vctrl [format %.3f $v_lock] V"
     set fit [dict merge $fit [measure_pump_filter $v_lock]]
+    for {set count 2} {[llength $round]} {incr count} {
+        set trip [fold_trip_round $trip [finish_trip_round $round]]
+        set round [next_trip_round $trip $coarse $count]
+    }
+    stage_done "detector and pump runs" $since
 
-    set landing [lindex $band_results $coarse]
-    set v_drain [dict get $landing vdd_osc_v]
-    set a_drain [dict get $landing drain_swing_v]
-    note "divider and buffer delays with [format %.3f $a_drain] V of drain swing"
-    set delays [measure_delays $v_drain $a_drain]
+    set delays [finish_delays $delay_job $v_drain]
+    stage_done "delay run" $delay_started
     dict set fit delays $delays
     dict set fit tdiv [expr {[dict get $delays first] + [dict get $delays second] + [dict get $delays div8]}]
-
-    # Collect the later detector rounds
-    for {set count 2} {$count <= $trip_rounds} {incr count} {
-        if {[llength $round] == 0} {
-            break
-        }
-        set trip [fold_trip_round $trip [finish_trip_round $round]]
-        set round {}
-        set codes [model::trip_codes [dict get $trip low] [dict get $trip high] $trip_per_round]
-        if {$count < $trip_rounds && [llength $codes]} {
-            note "detector runs at tail codes [join $codes {, }]"
-            set round [start_trip_round $coarse $codes]
-        }
-    }
     return [dict merge $fit [trip_result $trip]]
 }
 
@@ -512,6 +572,12 @@ if {[catch {
     wave::figure pm_deg [dict get $gain pm_deg]
     wave::figure bw_mhz [expr {[dict get $gain bw_hz] / 1e6}]
 
+    # Lock from reset, started ahead of the step run and the budgets
+    # A model that never locks leaves lock_us out, so that its row fails as unmeasured.
+    note "lock from reset with the controller in Icarus"
+    set lock_started [clock milliseconds]
+    set lock_job [start_lock $fit]
+
     # Phase step from lock
     # A loop that has not settled by the end of the run leaves its figure out.
     set step [step_response $fit]
@@ -524,10 +590,22 @@ if {[catch {
         wave::figure step_settle_us [expr {[lindex $settled 0] * 1e6}]
     }
 
-    # Lock from reset
-    # A model that never locks leaves lock_us out, so that its row fails as unmeasured.
-    note "lock from reset with the controller in Icarus"
-    set lock [lock_from_reset $fit]
+    # Start the budgets' runs beside the lock run, at tt only
+    # Their rows hold at the typical corner alone. The budgets take the landing
+    # codes and Kvco of this fit at the tail code that the lock ends at, which
+    # the model's calibration gives from the amplitude table and trip level
+    # before the lock run ends. A lock that ends elsewhere starts them again.
+    if {$corner eq "tt"} {
+        wave::plan $plan_budgets
+        set budget_started [clock milliseconds]
+        set tail [model::calibrated_code [dict get $fit amplitudes] [dict get $fit amp_trip] $osc::min_tail_code $osc::default_tail]
+        note "budget runs at tail code $tail, where the model's calibration ends"
+        set budget_fit [dict merge $fit [dict create tail $tail]]
+        ripple::start $noise_dir $header $netlist $budget_fit
+    }
+
+    set lock [finish_lock $lock_job]
+    stage_done "lock run" $lock_started
     note "codes at the end: coarse [dict get $lock coarse], fine [dict get $lock fine], bias [dict get $lock bias]"
     wave::figure bias_code [dict get $lock bias] %.0f
     if {[dict get $lock coarse] != [dict get $fit coarse] || [dict get $lock fine] != [dict get $fit fine]} {
@@ -541,28 +619,35 @@ if {[catch {
         wave::figure lock_us [expr {[dict get $lock lock_s] * 1e6}]
     }
 
-    # Jitter and ripple budgets, at tt only
-    # Their rows hold at the typical corner alone. The budgets take the landing
-    # codes and Kvco of this fit at the tail code that the lock ends at. They
-    # come last, so that the log keeps the loop's figures when a budget run fails.
+    # Jitter and ripple budgets
+    # They come last, so that the log keeps the loop's figures when a budget run fails.
     if {$corner eq "tt"} {
-        wave::plan $plan_budgets
-        set budget_fit [dict merge $fit [dict create tail [dict get $lock bias]]]
-        set noise_dir [file join $dir noise]
-        ripple::start $noise_dir $header $netlist $budget_fit
+        if {[dict get $lock bias] != $tail} {
+            note "the lock ends at tail code [dict get $lock bias], not $tail, so the budget runs start again"
+            noise::await_all
+            set noise_dir [file join $dir noise_tail[dict get $lock bias]]
+            set budget_fit [dict merge $fit [dict create tail [dict get $lock bias]]]
+            ripple::start $noise_dir $header $netlist $budget_fit
+        }
         note "jitter budget from .noise and the impulse sensitivity, an estimate"
         set jitter [noise::budget $noise_dir $header $netlist $budget_fit [file join $dir phase_noise.png] "model bench at tt"]
         dict for {name value} $jitter {
             wave::figure $name $value
         }
+        stage_done "jitter budget" $budget_started
+        set ripple_started [clock milliseconds]
         note "ripple budget for 30 mV of 1 MHz ripple on vdd"
         set ripple [ripple::budget $noise_dir $header $netlist $budget_fit]
         dict for {name value} $ripple {
             wave::figure $name $value
         }
+        stage_done "ripple budget" $ripple_started
     }
 } message]} {
     puts stderr "model bench failed: $message"
+
+    # Wait for the budgets' runs, so that none is left holding a slot
+    noise::await_all
     exit 1
 }
 note [format "finished in %.1f minutes, %.1f core-minutes of ngspice" [expr {([clock seconds] - $started) / 60.0}] [expr {[wave::child_seconds] / 60.0}]]

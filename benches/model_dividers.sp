@@ -3,7 +3,7 @@
 .include corner_header.spice
 .include corner_netlist.spice
 
-.param v_drain=1.2 a_drain=0.5 f_osc=4g r_drain=50
+.param v_drain=1.2 a_drain=0.5 f_osc=4g r_drain=50 i_clk_load=0 i_div_load=0
 
 vsupply vdd 0 {vdd}
 
@@ -15,6 +15,14 @@ xldoc vdd vdd_div vref vdd 0 ldo ratio=1.90625
 
 * Steer the operating point to the started regulators, because they have an off state as well
 .nodeset v(vdd_clk)=1.6 v(vdd_div)=1.525 v(vref)=0.8
+
+* Op-only sinks for the stages' switching current
+* The operating point finds the dividers and buffer still, drawing a fraction
+* of their running current. These sinks make up the difference until the
+* stages take over at t = 0, so ldo B and ldo C start under their running load
+* and vdd_clk does not sag for the first 20 ns.
+iload_clk vdd_clk 0 pwl(0 {i_clk_load} 20p 0)
+iload_div vdd_div 0 pwl(0 {i_div_load} 20p 0)
 
 * Drains, a differential sine through the tank's source resistance
 vdrive_p drive_p 0 sin({v_drain} {a_drain} {f_osc} 0 0 0)
@@ -44,7 +52,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save drv_p div2_q div4_q fb clk_p vdd_clk vdd_div
-tran 5p 60n 0 5p
+tran 5p 24n 0 5p
 wrdata model_dividers.txt v(drv_p) v(div2_q) v(div4_q) v(fb) v(clk_p) v(vdd_clk) v(vdd_div)
 .endc
 .end

@@ -19,6 +19,10 @@ Benco oscillator kicks and pushing
 .param dc_osc=0 dc_div=0 dc_clk=0 dc_gate=0 i_hold=0
 .param dv_osc=0 dv_div=0 dv_clk=0 t_ramp=300p t_osc=1 t_div=1 t_clk=1
 
+* stop time, shorter for the runs that give only a frequency
+.param t_stop=16.3n
+.csparam run_stop={t_stop}
+
 * held current from the tail into the positive drain
 ihold tail drv_p {i_hold}
 
@@ -50,7 +54,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save tank_p tank_n drv_p xcore.gate_p tail vdd_osc vsense_tail#branch
-tran 2p 16.3n 0 2p
+tran 2p $&run_stop 0 2p
 let vdiff = v(tank_p) - v(tank_n)
 wrdata noise_osc.txt vdiff v(drv_p) v(xcore.gate_p) v(tail) v(vdd_osc) i(vsense_tail)
 .endc

@@ -468,3 +468,22 @@ proc model::trip_level {table low high} {
     }
     return [table_amplitude $table [expr {floor(0.5 * ($low + $high)) + 0.5}]]
 }
+
+# Tail code that the controller's calibration settles on in the model
+# The search runs as amp_cal does: bits from the top, a trial under the
+# minimum code kept untried, and the default code when the result lies under
+# the minimum or at the top code.
+proc model::calibrated_code {table level {min_code 24} {default_code 40}} {
+    check_numbers calibrated_code "trip level and codes" [list $level $min_code $default_code]
+    set result 0
+    for {set mask 32} {$mask > 0} {set mask [expr {$mask >> 1}]} {
+        set trial [expr {$result | $mask}]
+        if {$trial < $min_code || [table_amplitude $table $trial] < $level} {
+            set result $trial
+        }
+    }
+    if {$result < $min_code || $result == 63} {
+        return $default_code
+    }
+    return $result
+}

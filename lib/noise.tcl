@@ -351,15 +351,21 @@ proc noise::oscillator {dir header netlist fit} {
 # The runs go in parallel, each in its own folder and ngspice slot. The run
 # with the held current from the tail into the drain gives the DC term of the
 # pair's impulse sensitivity, 2 pi df / I, against which the kicks' is checked.
+# vgate is offset both ways and its slope taken from the difference, because
+# the frequency bends over within a few millivolts of the operating point and
+# a one-sided 10 mV offset read the chord, not the slope.
 namespace eval noise {
     variable push_runs [dict create]
     variable push_offsets [dict create osc 0.02 div 0.1 clk 0.05 gate 0.01 hold 100e-6]
-    variable push_window {8e-9 16e-9}
+    variable push_both_ways {gate}
+    variable push_window {8e-9 14e-9}
+    variable push_stop 14e-9
 }
 
 proc noise::pushing {dir header netlist fit} {
     variable push_runs
     variable push_offsets
+    variable push_both_ways
     variable push_window
     set key [list [file normalize $header] [file normalize $netlist] $fit]
     if {[dict exists $push_runs $key]} {
@@ -384,7 +390,12 @@ proc noise::pushing {dir header netlist fit} {
     }
     set result [dict create f_base_hz [dict get $frequency base]]
     dict for {name offset} $push_offsets {
-        set slope [expr {([dict get $frequency $name] - [dict get $frequency base]) / $offset}]
+        if {$name in $push_both_ways} {
+            set slope [expr {([dict get $frequency $name] - [dict get $frequency ${name}_low]) / (2.0 * $offset)}]
+            dict set result push_${name}_chord_hz_per_v [expr {([dict get $frequency $name] - [dict get $frequency base]) / $offset}]
+        } else {
+            set slope [expr {([dict get $frequency $name] - [dict get $frequency base]) / $offset}]
+        }
         if {$name eq "hold"} {
             dict set result isf_pair_c0_held [expr {2 * acos(-1) * $slope}]
         } else {
@@ -396,14 +407,22 @@ proc noise::pushing {dir header netlist fit} {
 }
 
 # Start the pushing runs, one as in lock and one for each held offset
+# The run as in lock is the kicked run's reference and runs its full length.
+# The others stop at the end of the pushing window.
 proc noise::start_pushing {dir header netlist fit} {
     variable push_offsets
+    variable push_both_ways
+    variable push_stop
     set runs [dict create base [dict create]]
+    set stop [dict create t_stop $push_stop]
     dict for {name offset} $push_offsets {
         if {$name eq "hold"} {
-            dict set runs $name [dict create i_hold $offset]
+            dict set runs $name [dict merge $stop [dict create i_hold $offset]]
         } else {
-            dict set runs $name [dict create dc_$name $offset]
+            dict set runs $name [dict merge $stop [dict create dc_$name $offset]]
+        }
+        if {$name in $push_both_ways} {
+            dict set runs ${name}_low [dict merge $stop [dict create dc_$name [expr {-$offset}]]]
         }
     }
     set decks [dict create]
@@ -581,6 +600,7 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
     dict set result icp_op_ua [expr {[dict get $sources icp] * 1e6}]
     dict set result push_osc_hz_per_v [dict get $push push_osc_hz_per_v]
     dict set result push_gate_hz_per_v [dict get $push push_gate_hz_per_v]
+    dict set result push_gate_chord_hz_per_v [dict get $push push_gate_chord_hz_per_v]
     dict set result reset_ps [expr {0.5 * ([dict get $duty up_s] + [dict get $duty dn_s]) * 1e12}]
     dict set result isf_pair_c0_held [dict get $push isf_pair_c0_held]
     foreach name {isf_tank_rms isf_pair_rms isf_tail_rms tank_vdiff_v tail_ma} {

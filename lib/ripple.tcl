@@ -1,6 +1,7 @@
 # Supply ripple budget
 
 source [file join [file dirname [file normalize [info script]]] noise.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval ripple {
     variable amplitude 0.030
@@ -118,6 +119,23 @@ proc ripple::mean_delay {t v_in v_out level_in level_out edge_out t0 t1} {
     return [noise::mean_of $delays]
 }
 
+# Delay of a stage that may take longer than its input's period
+# Each output rise between t0 and t1 is paired with the latest input rise at
+# least min_delay before it, within one period, as model::stage_delay does.
+proc ripple::stage_delay {t v_in v_out level_in level_out t0 t1 min_delay period {min_edges 2}} {
+    set inputs [wave::crossings $t $v_in $level_in rise]
+    set outputs {}
+    foreach output [wave::crossings $t $v_out $level_out rise] {
+        if {$output >= $t0 && $output <= $t1} {
+            lappend outputs $output
+        }
+    }
+    if {[llength $outputs] < $min_edges} {
+        error "ripple::stage_delay: [llength $outputs] output edges between $t0 and $t1"
+    }
+    return [model::stage_delay $inputs $outputs $t0 $min_delay [expr {$min_delay + $period}]]
+}
+
 # Regulator transfer from the vdd pin at one frequency, as {real imaginary}
 proc ripple::transfer_at {data name frequency} {
     set f [dict get $data frequency]
@@ -171,53 +189,94 @@ proc ripple::delay_change {before after period} {
     return [expr {$change - $period * round($change / $period)}]
 }
 
-# Start the delay deck at the drain levels of the kick run
-proc ripple::start_delays {dir header netlist fit oscillator} {
-    noise::launch ripple_delay.sp [file join $dir ripple_delay] $header $netlist \
-        [dict create v_drain [lindex [dict get $oscillator drain_mean_v] 0] a_drain [lindex [dict get $oscillator drain_swing_v] 0]]
+# Delay runs, one for each supply raised by 50 mV, side by side
+namespace eval ripple {
+    variable delay_runs [dict create base {} div {dv_div 0.05} clk {dv_clk 0.05}]
+    variable delay_window {8e-9 14e-9}
+    variable div8_start 2e-9
+    variable first_min_delay 185e-12
+    variable buffer_min_delay 150e-12
 }
 
-# Delay sensitivities of the first divider to its own supply and of the buffer and second divider to vdd_clk
-proc ripple::delays {dir header netlist drain_mean drain_swing} {
-    noise::await [noise::launch ripple_delay.sp $dir $header $netlist \
-        [dict create v_drain $drain_mean a_drain $drain_swing]]
-    set t0 8e-9
-    set t1 14e-9
-    set runs {}
-    foreach index {0 1 2} {
-        set data [wave::read [file join $dir ripple_delay_$index.txt]]
-        set t [dict get $data time]
-        set drain [dict get $data v(drv_p)]
-        set clk_level [expr {0.5 * [wave::mean $t [dict get $data v(vdd_clk)] $t0 $t1]}]
-        set div_level [expr {0.5 * [wave::mean $t [dict get $data v(vdd_div)] $t0 $t1]}]
-        if {$index == 0} {
-            set drain_period [expr {1.0 / [wave::frequency $t $drain $drain_mean $t0 $t1]}]
-            set first_period [expr {1.0 / [wave::frequency $t [dict get $data v(q_first)] $div_level $t0 $t1]}]
-        }
-        lappend runs [dict create \
-            vdd_div [wave::mean $t [dict get $data v(vdd_div)] $t0 $t1] \
-            vdd_clk [wave::mean $t [dict get $data v(vdd_clk)] $t0 $t1] \
-            buffer [mean_delay $t $drain [dict get $data v(clk_p)] $drain_mean $clk_level rise $t0 $t1] \
-            first [mean_delay $t $drain [dict get $data v(q_first)] $drain_mean $div_level rise $t0 $t1] \
-            second [mean_delay $t [dict get $data v(q_first)] [dict get $data v(q_second)] $div_level $clk_level rise $t0 $t1]]
+# Start the delay runs at the drain levels of the kick run
+proc ripple::start_delays {dir header netlist fit oscillator} {
+    launch_delays [file join $dir ripple_delay] $header $netlist \
+        [lindex [dict get $oscillator drain_mean_v] 0] [lindex [dict get $oscillator drain_swing_v] 0]
+}
+
+proc ripple::launch_delays {dir header netlist drain_mean drain_swing} {
+    variable delay_runs
+    set decks [dict create]
+    dict for {name offsets} $delay_runs {
+        dict set decks $name [noise::launch ripple_delay.sp [file join $dir $name] $header $netlist \
+            [dict merge [dict create v_drain $drain_mean a_drain $drain_swing] $offsets]]
     }
-    lassign $runs base div clk
+    return $decks
+}
+
+# Delays and supplies of one delay run over the window
+# The buffer and the first divider can take longer than a drain period, so
+# their output edges are paired inside a window from their minimum delay.
+# fb rises once every 8 ns, so div8 is timed from 2 ns on and a single edge
+# is enough; its supplies are held from the operating point, so its delay
+# holds from the start.
+proc ripple::delay_run {path drain_mean} {
+    variable delay_window
+    variable div8_start
+    variable first_min_delay
+    variable buffer_min_delay
+    lassign $delay_window t0 t1
+    set data [wave::read $path]
+    set t [dict get $data time]
+    set drain [dict get $data v(drv_p)]
+    set vdd_clk [wave::mean $t [dict get $data v(vdd_clk)] $t0 $t1]
+    set vdd_div [wave::mean $t [dict get $data v(vdd_div)] $t0 $t1]
+    set clk_level [expr {0.5 * $vdd_clk}]
+    set div_level [expr {0.5 * $vdd_div}]
+    set drain_period [expr {1.0 / [wave::frequency $t $drain $drain_mean $t0 $t1]}]
+    set first_period [expr {1.0 / [wave::frequency $t [dict get $data v(q_first)] $div_level $t0 $t1]}]
+    set second_period [expr {2.0 * $first_period}]
+    return [dict create vdd_div $vdd_div vdd_clk $vdd_clk \
+        drain_period $drain_period first_period $first_period second_period $second_period \
+        buffer [stage_delay $t $drain [dict get $data v(clk_p)] $drain_mean $clk_level $t0 $t1 $buffer_min_delay $drain_period] \
+        first [stage_delay $t $drain [dict get $data v(q_first)] $drain_mean $div_level $t0 $t1 $first_min_delay $drain_period] \
+        second [mean_delay $t [dict get $data v(q_first)] [dict get $data v(q_second)] $div_level $clk_level rise $t0 $t1] \
+        div8 [stage_delay $t [dict get $data v(q_second)] [dict get $data v(fb)] $clk_level $clk_level $div8_start $t1 0 $second_period 1]]
+}
+
+# Delay sensitivities of the first divider to its own supply, and of the buffer, second divider and div8 to vdd_clk
+proc ripple::delays {dir header netlist drain_mean drain_swing} {
+    set decks [launch_delays $dir $header $netlist $drain_mean $drain_swing]
+    set runs [dict create]
+    dict for {name deck} $decks {
+        noise::await $deck
+        dict set runs $name [delay_run [file join [file dirname $deck] ripple_delay.txt] $drain_mean]
+    }
+    return [delay_slopes [dict get $runs base] [dict get $runs div] [dict get $runs clk]]
+}
+
+# Slopes from the base run and the runs with ldo C's and ldo B's supply raised
+proc ripple::delay_slopes {base div clk} {
     set dv_div [expr {[dict get $div vdd_div] - [dict get $base vdd_div]}]
     set dv_clk [expr {[dict get $clk vdd_clk] - [dict get $base vdd_clk]}]
     if {abs($dv_div) < 1e-3 || abs($dv_clk) < 1e-3} {
         error "ripple::delays: the supply steps did not reach the circuit"
     }
-    return [dict create \
-        first_s_per_v [expr {[delay_change [dict get $base first] [dict get $div first] $drain_period] / $dv_div}] \
-        buffer_s_per_v [expr {[delay_change [dict get $base buffer] [dict get $clk buffer] $drain_period] / $dv_clk}] \
-        second_s_per_v [expr {[delay_change [dict get $base second] [dict get $clk second] $first_period] / $dv_clk}] \
-        buffer_delay_s [dict get $base buffer] first_delay_s [dict get $base first]]
+    set slopes [dict create buffer_delay_s [dict get $base buffer] first_delay_s [dict get $base first] \
+        first_s_per_v [expr {[delay_change [dict get $base first] [dict get $div first] [dict get $base drain_period]] / $dv_div}]]
+    foreach {stage period} {buffer drain_period second first_period div8 second_period} {
+        dict set slopes ${stage}_s_per_v \
+            [expr {[delay_change [dict get $base $stage] [dict get $clk $stage] [dict get $base $period]] / $dv_clk}]
+    }
+    return $slopes
 }
 
 # Delay terms from the vdd pin, each slope times its own regulator's transfer
-# The first divider sits on ldo C, and the second divider, div8 and the buffer on ldo B.
+# The first divider sits on ldo C, and the second divider, div8 and the buffer
+# on ldo B. The second divider and div8 follow each other in the feedback path,
+# so their slopes add before the transfer.
 proc ripple::delay_terms {delays h_div h_clk} {
-    foreach key {first_s_per_v second_s_per_v buffer_s_per_v} {
+    foreach key {first_s_per_v second_s_per_v div8_s_per_v buffer_s_per_v} {
         if {![dict exists $delays $key] || ![string is double -strict [dict get $delays $key]]} {
             error "ripple::delay_terms: no number for $key"
         }
@@ -231,7 +290,7 @@ proc ripple::delay_terms {delays h_div h_clk} {
     set clk_gain [magnitude $h_clk]
     return [dict create \
         divider_delay [expr {[dict get $delays first_s_per_v] * $div_gain}] \
-        feedback_delay [expr {[dict get $delays second_s_per_v] * $clk_gain}] \
+        feedback_delay [expr {([dict get $delays second_s_per_v] + [dict get $delays div8_s_per_v]) * $clk_gain}] \
         buffer_delay [expr {[dict get $delays buffer_s_per_v] * $clk_gain}]]
 }
 
@@ -304,8 +363,10 @@ proc ripple::budget {dir header netlist fit} {
         push_pin_mhz_per_v [expr {[magnitude $pushing] / 1e6}] \
         div_delay_ps_per_v [expr {[dict get $delays first_s_per_v] * 1e12}] \
         second_delay_ps_per_v [expr {[dict get $delays second_s_per_v] * 1e12}] \
+        div8_delay_ps_per_v [expr {[dict get $delays div8_s_per_v] * 1e12}] \
         buffer_delay_ps_per_v [expr {[dict get $delays buffer_s_per_v] * 1e12}] \
         buffer_delay_ps [expr {[dict get $delays buffer_delay_s] * 1e12}] \
+        first_delay_ps [expr {[dict get $delays first_delay_s] * 1e12}] \
         loop_high_pass [dict get $shapes high_pass] \
         loop_low_pass [dict get $shapes low_pass]]
 }
@@ -356,10 +417,12 @@ proc ripple::solve3 {m r} {
 }
 
 # Buffer delay against time under ripple, from the ldo B transient
-# Every output rise is paired with the latest input rise before it.
+# Every output rise is paired with the latest input rise at least the buffer's
+# minimum delay before it.
 proc ripple::buffer_check {dir header netlist {t_start 100e-9} {drain_mean 1.16} {drain_swing 0.68}} {
     variable frequency
     variable amplitude
+    variable buffer_min_delay
     set deck [noise::prepare ripple_buffer.sp $dir $header $netlist \
         [dict create a_ripple $amplitude f_ripple $frequency v_drain $drain_mean a_drain $drain_swing]]
     noise::run $deck
@@ -372,11 +435,11 @@ proc ripple::buffer_check {dir header netlist {t_start 100e-9} {drain_mean 1.16}
     set index 0
     set count [llength $inputs]
     foreach output $outputs {
-        while {$index + 1 < $count && [lindex $inputs [expr {$index + 1}]] < $output} {
+        while {$index + 1 < $count && [lindex $inputs [expr {$index + 1}]] <= $output - $buffer_min_delay} {
             incr index
         }
         set input [lindex $inputs $index]
-        if {$input >= $output || $output < $t_start} {
+        if {$input > $output - $buffer_min_delay || $output < $t_start} {
             continue
         }
         lappend times $output

@@ -448,6 +448,30 @@ test trip-level-falling "a table that falls with the code fails" -body {
     model::trip_level {0 0.0 16 0.8 32 1.6 48 1.5 63 2.3} 41 46
 } -returnCodes error -match glob -result "*does not rise at code 48*"
 
+puts "model tests: calibrated tail code"
+
+test calibrated-code-split "the search ends on the highest code under the trip level" -body {
+    list [model::calibrated_code $trip_table [model::trip_level $trip_table 41 46]] \
+        [model::calibrated_code $trip_table [model::trip_level $trip_table 32 37]]
+} -result {43 34}
+
+test calibrated-code-bits "a result needing the lowest bit is found, and one code higher is not taken" -body {
+    list [model::calibrated_code $trip_table [model::table_amplitude $trip_table 37.5]] \
+        [model::calibrated_code $trip_table [model::table_amplitude $trip_table 38.5]]
+} -result {37 38}
+
+test calibrated-code-low "a result under the minimum code falls back to the default" -body {
+    model::calibrated_code $trip_table [model::table_amplitude $trip_table 20.5]
+} -result 40
+
+test calibrated-code-top "a level above the top code falls back to the default" -body {
+    model::calibrated_code $trip_table 5.0
+} -result 40
+
+test calibrated-code-garbled "a trip level that is not a number fails" -body {
+    model::calibrated_code $trip_table none
+} -returnCodes error -match glob -result "*non-number*"
+
 puts "model tests: co-simulation bit order"
 
 # Compile and run the counter case in a scratch folder

@@ -126,21 +126,26 @@ test combine-missing "a missing term fails" -body {
 
 # Delay terms through the regulators
 test delay-terms-known "each delay slope takes its own regulator's transfer" -body {
-    set terms [ripple::delay_terms {first_s_per_v -300e-12 second_s_per_v -100e-12 buffer_s_per_v -200e-12} {0.006 0.008} {0.03 -0.04}]
+    set terms [ripple::delay_terms {first_s_per_v -300e-12 second_s_per_v -100e-12 div8_s_per_v -60e-12 buffer_s_per_v -200e-12} {0.006 0.008} {0.03 -0.04}]
     lmap name {divider_delay feedback_delay buffer_delay} {format %.2f [expr {[dict get $terms $name] * 1e12}]}
-} -result {-3.00 -5.00 -10.00}
+} -result {-3.00 -8.00 -10.00}
 
 test delay-terms-swapped "the first divider's slope does not take ldo B's transfer" -body {
-    set terms [ripple::delay_terms {first_s_per_v -300e-12 second_s_per_v 0 buffer_s_per_v 0} {0.01 0} {0.5 0}]
+    set terms [ripple::delay_terms {first_s_per_v -300e-12 second_s_per_v 0 div8_s_per_v 0 buffer_s_per_v 0} {0.01 0} {0.5 0}]
     format %.2f [expr {[dict get $terms divider_delay] * 1e12}]
 } -result -3.00
 
+test delay-terms-div8 "div8's slope adds to the second divider's in the feedback term" -body {
+    set terms [ripple::delay_terms {first_s_per_v 0 second_s_per_v 0 div8_s_per_v -400e-12 buffer_s_per_v 0} {0.01 0} {0.02 0}]
+    lmap name {divider_delay feedback_delay buffer_delay} {format %.2f [expr {[dict get $terms $name] * 1e12}]}
+} -result {0.00 -8.00 0.00}
+
 test delay-terms-missing "a missing slope fails" -body {
-    ripple::delay_terms {first_s_per_v -300e-12 buffer_s_per_v 0} {0.01 0} {0.5 0}
-} -returnCodes error -match glob -result "*second_s_per_v*"
+    ripple::delay_terms {first_s_per_v -300e-12 second_s_per_v 0 buffer_s_per_v 0} {0.01 0} {0.5 0}
+} -returnCodes error -match glob -result "*div8_s_per_v*"
 
 test delay-terms-garbled "a transfer that is not a pair fails" -body {
-    ripple::delay_terms {first_s_per_v 0 second_s_per_v 0 buffer_s_per_v 0} {0.01} {0.5 0}
+    ripple::delay_terms {first_s_per_v 0 second_s_per_v 0 div8_s_per_v 0 buffer_s_per_v 0} {0.01} {0.5 0}
 } -returnCodes error -match glob -result "*real imaginary*"
 
 # Delay between edges
@@ -171,6 +176,59 @@ test mean-delay-empty "a window without output edges fails" -body {
     lassign [clock_pair 60e-12 250e-12 12] t in out
     ripple::mean_delay $t $in $out 0 0 rise 5e-9 6e-9
 } -returnCodes error -match glob -result "*output edges*"
+
+test stage-delay-whole-period "a buffer 260 ps slow on a 250 ps drain reads 260 ps, not 10 ps" -body {
+    lassign [clock_pair 260e-12 250e-12 12] t in out
+    list [format %.2f [expr {[ripple::stage_delay $t $in $out 0 0 0.5e-9 2.9e-9 150e-12 250e-12] * 1e12}]] \
+        [format %.2f [expr {[ripple::mean_delay $t $in $out 0 0 rise 0.5e-9 2.9e-9] * 1e12}]]
+} -result {260.00 10.00}
+
+test stage-delay-order "input and output swapped read as another delay" -body {
+    lassign [clock_pair 260e-12 250e-12 12] t in out
+    format %.2f [expr {[ripple::stage_delay $t $out $in 0 0 0.5e-9 2.9e-9 150e-12 250e-12] * 1e12}]
+} -result 240.00
+
+test stage-delay-window-end "a delay at the start of the window could belong to the next edge, so it fails" -body {
+    lassign [clock_pair 155e-12 250e-12 12] t in out
+    ripple::stage_delay $t $in $out 0 0 0.5e-9 2.9e-9 150e-12 250e-12
+} -returnCodes error -match glob -result "*near an end of the window*"
+
+test stage-delay-one-edge "a single output edge counts only where the caller allows it" -body {
+    lassign [clock_pair 260e-12 250e-12 12] t in out
+    list [format %.2f [expr {[ripple::stage_delay $t $in $out 0 0 1.0e-9 1.2e-9 150e-12 250e-12 1] * 1e12}]] \
+        [catch {ripple::stage_delay $t $in $out 0 0 1.0e-9 1.2e-9 150e-12 250e-12}]
+} -result {260.00 1}
+
+test stage-delay-empty "a window without output edges fails" -body {
+    lassign [clock_pair 260e-12 250e-12 12] t in out
+    ripple::stage_delay $t $in $out 0 0 5e-9 6e-9 150e-12 250e-12
+} -returnCodes error -match glob -result "*output edges*"
+
+proc delay_run {vdd_div vdd_clk first second div8 buffer} {
+    return [dict create vdd_div $vdd_div vdd_clk $vdd_clk first $first second $second div8 $div8 buffer $buffer \
+        drain_period 250e-12 first_period 500e-12 second_period 1e-9]
+}
+
+test delay-slopes-known "each slope is its own delay change over its own supply step" -body {
+    set slopes [ripple::delay_slopes [delay_run 1.525 1.6 324e-12 246e-12 364e-12 261e-12] \
+        [delay_run 1.575 1.6 309e-12 246e-12 364e-12 261e-12] \
+        [delay_run 1.525 1.65 324e-12 241e-12 344e-12 250e-12]]
+    lmap name {first_s_per_v second_s_per_v div8_s_per_v buffer_s_per_v buffer_delay_s} {
+        format %.1f [expr {[dict get $slopes $name] * 1e12}]
+    }
+} -result {-300.0 -100.0 -400.0 -220.0 261.0}
+
+test delay-slopes-wrap "a buffer edge that moves across the drain period reads the small change" -body {
+    set slopes [ripple::delay_slopes [delay_run 1.525 1.6 324e-12 246e-12 364e-12 255e-12] \
+        [delay_run 1.575 1.6 324e-12 246e-12 364e-12 255e-12] \
+        [delay_run 1.525 1.65 324e-12 246e-12 364e-12 4e-12]]
+    format %.1f [expr {[dict get $slopes buffer_s_per_v] * 1e12}]
+} -result -20.0
+
+test delay-slopes-no-step "runs whose supplies did not move fail" -body {
+    set run [delay_run 1.525 1.6 324e-12 246e-12 364e-12 261e-12]
+    ripple::delay_slopes $run $run $run
+} -returnCodes error -match glob -result "*did not reach*"
 
 test delay-change-small "a delay that grows by 2 ps reads +2 ps" -body {
     format %.2f [expr {[ripple::delay_change 50e-12 52e-12 250e-12] * 1e12}]
@@ -358,7 +416,7 @@ test kick-deck-charges "the kicked run takes the budget's charges and schedule" 
 
 test kick-deck-length "the oscillator deck runs a slot past its last kick" -body {
     set text [read_file [file join $noise::benches noise_osc.sp]]
-    regexp -line {^tran \S+ (\S+)n } $text -> stop
+    regexp -line {^\.param t_stop=(\S+)n$} $text -> stop
     dict with noise::kick {}
     set last [expr {$kick_first_s + (4 * $kick_rounds - 1) * $kick_slot_s}]
     list [llength $kick_order] [expr {abs($stop * 1e-9 - $last - 2 * $kick_slot_s) < 1e-12}] \
@@ -388,14 +446,29 @@ proc finished_pushing {dir frequencies} {
 test pushing-held-current "the held current's shift gives the pair's DC term, 2 pi df / I" -body {
     set dir [file join $scratch pushing]
     # 100 uA and +120 kHz give 7.54e9 rad/C, vdd_osc's 20 mV and -0.9 MHz give -45 MHz/V
-    finished_pushing $dir {base 4.0e9 osc 3.9991e9 div 4.0e9 clk 4.0e9 gate 4.0e9 hold 4.00012e9}
+    finished_pushing $dir {base 4.0e9 osc 3.9991e9 div 4.0e9 clk 4.0e9 gate 4.0e9 gate_low 4.0e9 hold 4.00012e9}
     set result [noise::pushing $dir /h.spice /n.spice {coarse 6 fine 4 tail 34 v_lock 0.8}]
     list [format %.3g [dict get $result isf_pair_c0_held]] [format %.3g [dict get $result push_osc_hz_per_v]]
 } -result {7.54e+09 -4.5e+07}
 
+test pushing-both-ways "vgate's slope comes from the runs either side, free of the bend, and its chord from the upper run" -body {
+    set dir [file join $scratch pushing_both]
+    # +-10 mV give +140 and -60 kHz about a bend of -40 kHz: slope +10 MHz/V, chord +14 MHz/V
+    finished_pushing $dir {base 4.0e9 osc 4.0e9 div 4.0e9 clk 4.0e9 gate 4.00014e9 gate_low 3.99994e9 hold 4.0e9}
+    set result [noise::pushing $dir /h.spice /n.spice {coarse 6 fine 4 tail 33 v_lock 0.8}]
+    list [format %.3g [dict get $result push_gate_hz_per_v]] [format %.3g [dict get $result push_gate_chord_hz_per_v]]
+} -result {1e+07 1.4e+07}
+
+test pushing-both-ways-order "the lower run's data in the upper run's place flips the slope's sign" -body {
+    set dir [file join $scratch pushing_swapped]
+    finished_pushing $dir {base 4.0e9 osc 4.0e9 div 4.0e9 clk 4.0e9 gate 3.99994e9 gate_low 4.00014e9 hold 4.0e9}
+    set result [noise::pushing $dir /h.spice /n.spice {coarse 6 fine 4 tail 32 v_lock 0.8}]
+    format %.3g [dict get $result push_gate_hz_per_v]
+} -result -1e+07
+
 test pushing-missing-run "a pushing run whose data is missing fails" -body {
     set dir [file join $scratch pushing_missing]
-    finished_pushing $dir {base 4.0e9 osc 4.0e9 div 4.0e9 clk 4.0e9 gate 4.0e9}
+    finished_pushing $dir {base 4.0e9 osc 4.0e9 div 4.0e9 clk 4.0e9 gate 4.0e9 gate_low 4.0e9}
     dict set noise::jobs [file join $dir push_hold noise_osc.sp] [dict create state done]
     noise::pushing $dir /h.spice /n.spice {coarse 6 fine 4 tail 35 v_lock 0.8}
 } -returnCodes error -match glob -result "*no file*push_hold*"

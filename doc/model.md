@@ -85,7 +85,7 @@ The table gives the hand reading of one edge at each corner, made on a copy of b
 the model bench's own drain levels with every inner node of the buffer and the first divider saved (commit
 86021cd, schematic). The clk_p edge that follows 10 ns is traced back stage by stage, each node timed at the
 middle of its own swing. A coupling capacitor passes the edge with a few picoseconds of lead or lag, and each
-gate delays it. The bench's figure is the mean from 4 to 18 ns of the same waveforms.
+gate delays it. The bench rows of the table are the mean from 4 to 18 ns of the same waveforms, as the bench read them then.
 
 | Stage delay (ps) | tt | ss | ff |
 |---|---|---|---|
@@ -105,10 +105,43 @@ gate delays it. The bench's figure is the mean from 4 to 18 ns of the same wavef
 | First divider, bench (delay_first_ps) | 294.4 | 380.7 | 227.9 |
 
 The first divider's delay holds within about 2 ps over the run, and its clock-to-output delay alternates
-between two values on alternate edges. The buffer's does not hold. Its self-biased input stages take tens of
-nanoseconds to settle from the deck's start, so its delay moves by 50 to 90 ps over the 18 ns run, and at ss
-clk_p stops toggling from about 11 to 14 ns before it recovers. The buffer's figure is therefore the mean of
-an unsettled run. It sits outside the loop and enters no row.
+between two values on alternate edges.
+
+### Start under load
+
+At the operating point the dividers and the buffer are still and draw only a fraction of their running
+current. A deck that starts there sees vdd_clk fall by about 0.19 V as the stages start, and ldo B takes
+hundreds of nanoseconds to recover. While it recovers the buffer slows, and at ss clk_p stopped toggling from
+about 10 to 16 ns (note "Output buffer stops while its bias settles at ss"). The delay deck therefore holds
+two current sinks on vdd_clk and vdd_div at the operating point only (i_clk_load and i_div_load, dropped to
+zero over the first 20 ps), so that both regulators start at their running load. The delays are read from 12
+to 24 ns, and the bench fails if vdd_clk moves by more than 0.5% between the two halves of that window. The
+sinks are set per corner in benches/model.tcl from hand runs of the deck with ammeters at both regulator
+outputs, 35 to 40 ns after the start (commit 9470d42, drain levels of that commit's CI run).
+
+| Corner | ldo B sink (mA) | ldo C sink (mA) | vdd_clk, 40 to 60 ns without sinks (V) | vdd_clk, 12 to 24 ns with sinks (V) |
+|---|---|---|---|---|
+| tt | 6.8 | 0.78 | 1.583 | 1.613 |
+| ss | 6.1 | 0.68 | 1.545 | 1.613 |
+| ff | 7.0 | 0.76 | 1.582 | 1.594 |
+
+The 60 ns deck that read from 40 ns did so on a vdd_clk that was still 12 to 68 mV low and rising, so its
+delays were long. The same drain levels give, in ps:
+
+| Stage | tt, 40 to 60 ns | tt, with sinks | ss, 40 to 60 ns | ss, with sinks | ff, 40 to 60 ns | ff, with sinks |
+|---|---|---|---|---|---|---|
+| First divider | 324.5 | 323.1 | 377.2 | 374.1 | 275.5 | 275.0 |
+| Second divider | 246.0 | 240.6 | 308.6 | 294.9 | 207.0 | 205.1 |
+| div8 | 364.0 | 351.4 | 453.8 | 421.0 | 313.4 | 309.0 |
+| Buffer | 261.1 | 255.2 | 305.4 | 293.8 | 222.5 | 220.0 |
+
+The columns without sinks are the CI run of 9470d42. Those with sinks are `signoff sim signoff/benco.toml
+model` at tt and ss on dcffd10 with this deck, and a hand run of the deck at ff on the files of the CI run
+under the sign-off's ngspice settings. All of them use the schematic of every block except the oscillator
+core, whose extraction the runs used. With the sinks the buffer toggles from the first nanosecond on at every
+corner, and the deck runs 24 ns in place of 60 ns. The model's divider delay (tdiv, the sum of the three
+dividers) falls by 20 ps at tt and 50 ps at ss, which leaves pm_deg, bw_mhz and step_settle_us unchanged in
+their printed digits at tt and ss.
 
 ## Agreement with the settling run
 
@@ -211,6 +244,23 @@ lock flag rises for good at 111.3 us.
 Every simulation is a plain deck under benches/ whose .param lines the bench sets. The bench writes each
 deck's filled-in copy to its run folder, where you can open and rerun it. Run `make all` first, which
 compiles the Verilog-A models and the controller for co-simulation, then `make model` for the typical corner.
-The 16 band runs are split over two decks that run side by side. They measure frequency from 1.0 ns, which
-reads within 3 MHz of the value from 1.5 ns at tt. The bench prints its time and the core-minutes of its
-ngspice runs at the end.
+The 16 band runs are split over four decks that run side by side. They measure frequency from 1.0 ns, which
+reads within 3 MHz of the value from 1.5 ns at tt.
+
+The bench runs its stages side by side where one does not need another's result:
+
+| Stage | Starts after | Runs beside |
+|---|---|---|
+| Band table, four decks | the start | the budgets' edge noise deck (tt) |
+| Delay deck | the band table, at the landing band's drain levels | landing, pump and detector runs |
+| Detector rounds 1 and 2 | the band table, then round 1 | landing and pump runs |
+| Landing runs, two decks a step | the band table | detector rounds, delay deck |
+| Budgets' detector transient (tt) | the lock voltage | the rest of the fit |
+| Lock run | the fit | step run, budgets (tt) |
+| Jitter and ripple budgets (tt) | the step run | lock run |
+
+The budgets need the tail code that the lock ends at. model::calibrated_code runs the controller's amplitude
+search on the fitted amplitude table and trip level, which gives that code before the lock run ends, and the
+budgets start on it. If the lock ends on another code, the bench notes it, waits for the started runs and
+runs the budgets again in noise_tail<code>, which costs their whole time. The bench prints each stage's time
+as it ends, and its minutes and the core-minutes of its ngspice runs at the end.

@@ -4,7 +4,7 @@ Benco's integrated jitter and its jitter under supply ripple are budgets built f
 
 The Tcl procedures `noise::budget` (lib/noise.tcl) and `ripple::budget` (lib/ripple.tcl) run the decks, and both take the same arguments: a run folder, the corner's header and netlist, and the fit that the model bench makes (coarse, fine and tail codes, Kvco, the lock voltage, and the pump current and filter it measured). `noise::budget` also takes the path of the figure to draw and the name of the run. Each returns a dictionary of figures (jitter_ps and ripple_pp_ps, with their terms). The oscillator's runs and the pump's noise run are kept in memory, so the second budget in one bench reuses them. The decks are plain ngspice files under benches/, and the procedures only set their `.param` lines and point their includes at the corner's files, so you can open a deck in a run folder and run it by hand. Every run takes one of the machine's ngspice slots through lib/wave.tcl.
 
-`ripple::start`, which the model bench calls before both budgets, starts every run that needs no other run's result at once, each in its own folder and slot: the kicked oscillator run and its reference, the tank deck, the detector's transient, the edge noise deck, the five other oscillator runs with held offsets and the regulators' AC run. The noise sources deck and the delay deck need the reference run's bias points and drain levels, so they start as soon as it ends. Each of the seven oscillator runs is 16.3 ns of the same deck (benches/noise_osc.sp) and takes about 2.3 minutes, so with three ngspice slots the budgets take about 7 minutes after the model bench's own fit, and less where more slots are free. The budgets take the tail code that the model bench's lock from reset ends at (34 at tt), not the default code 40.
+`ripple::start`, which the model bench calls before both budgets, starts every run that needs no other run's result at once, each in its own folder and slot: the kicked oscillator run and its reference, the tank deck, the detector's transient, the edge noise deck, the six other oscillator runs with held offsets and the regulators' AC run. The noise sources deck and the three delay runs need the reference run's bias points and drain levels, so they start as soon as it ends. The kicked run and its reference are 16.3 ns of the same deck (benches/noise_osc.sp), and the six runs with offsets stop at 14 ns, where their frequency window ends. The budgets take the tail code that the model bench's lock from reset ends at (34 at tt), not the default code 40. The model bench starts them beside its lock run on the code that its model's calibration gives, and the edge noise deck and the detector's transient during its own fit (model page, Running by hand).
 
 The oscillator runs keep reltol 1e-4 and a 2 ps maximum step, which holds their time step (see "Looser truncation error" in the loop bench's time note for what larger steps do to a 4 GHz tank). ngspice's trtol option does not shorten them, because the maximum step and not the truncation error sets the step: with trtol=30 the old 37 ns kick run took 10.0 minutes against 10.3 without it, on a busy machine, and moved the drain's impulse sensitivity by 0.5%.
 
@@ -39,7 +39,7 @@ The pump's noise reaches the filter only while the reset pulse holds both switch
 
 The oscillator's impulse sensitivity comes from one kicked run against a reference run. Both are the same deck, which starts the tank near its full amplitude, and the reference is the pushing run without offsets, so the difference of their zero crossings holds the kicks' phase steps without the start's drift (see "Pair noise kicked from ground into the drain"). From 4 ns on, a kick comes every 0.3 ns in rounds of four, the tank differentially, the pair from the tail into the positive drain, the tail from ground, and the pair again, ten rounds in all, so the pair takes 20 kicks and the tank and the tail 10 each. Each kick is a Gaussian of 4 ps sigma, which sets no breakpoint in ngspice, and each node's kicks alternate in sign. The crossings within 0.1 ns after a kick are left out and the rest up to the next kick averaged, and the step of each kick is fitted as a Fourier series to the second harmonic that follows the charge, beside an offset that does not (see "Phase offset at every kick").
 
-A seventh oscillator run holds 100 uA from the tail into the positive drain from the operating point on. Its frequency shift against the reference run gives the DC term of the pair's sensitivity, c0 = 2 pi df / I, which carries the pair's flicker noise, and the budget prints it beside the kicks' DC term (isf_pair_c0_held and isf_pair_c0).
+Another oscillator run holds 100 uA from the tail into the positive drain from the operating point on. Its frequency shift against the reference run gives the DC term of the pair's sensitivity, c0 = 2 pi df / I, which carries the pair's flicker noise, and the budget prints it beside the kicks' DC term (isf_pair_c0_held and isf_pair_c0).
 
 The tank and the tail see stationary noise, taken as the short-circuit noise current of the network at that node from `.noise`. For the tank the pair is held off by grounding its gate bias, with the tail at the lock code (see "Tank noise deck finds no operating point at tail code 0"), and the same deck's AC run gives the tank's differential admittance near the carrier. The pair's noise follows the cycle, so a copy of one half of the pair, with its body on its source as the core's p-well is on the tail, is biased at 16 points of a cycle of the reference run, and the density at 1 GHz is taken as its white part. The flicker part reaches the phase only through the mean of the sensitivity weighted by each point's flicker amplitude.
 
@@ -63,7 +63,7 @@ The edge noise deck (benches/noise_edges.sp) takes each gate that an edge passes
 
 Each gate's output noise is referred to its input through its low-frequency gain (the divider's through its gain at 4 GHz, because its input is coupled through a capacitor whose pole lies near 40 MHz) and divided by the slope squared. The edge samples that noise once a reference period. Below half the reference frequency it moves the crossing directly, and what lies above, band-limited by the gate's own response, folds into a white floor of twice its variance over the reference frequency. The timing noise reaches the output as the reference's does, through G/(1 + G) and times (2 pi 4.0 GHz) squared. The detector's reset path is left out, because it ends both pulses together and moves no net charge, and so are the second divider, div8 and the first divider's latches, whose inputs are full-swing edges of 20 to 50 ps. The reference's own source lies outside Benco.
 
-The oscillator's pushing comes from the reference run and four more runs without kicks, with vdd_osc 20 mV higher, the drain loads' pin supply (vdd_div) 100 mV higher, vdd_clk 50 mV higher and vgate 10 mV higher. Each offset is held from the operating point on, and the frequencies are compared over 8 to 16 ns. The bank bias and the varactor wells follow vdd_osc with time constants of 3 to 5 ns, so a step read within a few nanoseconds gives the wrong figure (see "Pushing read across a supply step too soon"). The kicked run carries no supply steps. The pushing by vgate, vdd_clk and vdd_div shifts the frequency by 15 to 70 kHz, about as much as the runs' own spread from one window to the next, so those three figures are known to about 50% only.
+The oscillator's pushing comes from the reference run and five more runs without kicks, with vdd_osc 20 mV higher, the drain loads' pin supply (vdd_div) 100 mV higher, vdd_clk 50 mV higher, and vgate 10 mV higher and 10 mV lower. Each offset is held from the operating point on, and the frequencies are compared over 8 to 14 ns. The lock's tail code lies just under the detector's trip, where the frequency folds over against vgate, so the pushing by vgate is the difference of its two runs over 20 mV, and the one-sided chord from the upper run is printed beside it as push_gate_chord_hz_per_v (see "Gate bias pushing within the spread between runs"). The bank bias and the varactor wells follow vdd_osc with time constants of 3 to 5 ns, so a step read within a few nanoseconds gives the wrong figure (see "Pushing read across a supply step too soon"). The kicked run carries no supply steps. The pushing by vdd_clk and vdd_div shifts the frequency by 4 to 70 kHz, about as much as the runs' own spread from one window to the next, so those two figures are known to about 50% only. The two vgate runs lie 281 kHz apart at tt.
 
 The oscillator deck (benches/noise_osc.sp, with benches/oscillator.inc) carries every load that the top level puts on the drains: outbuf with 250 fF on each output, div2_drain on drv_p into the second div2, an identical div2_drain on drv_n whose output carries a copy of the second divider's clock load, and peakdet with its output into a kit buffer. vdd_div feeds the detector's output stage, the one drain load that sits on the pin itself. Both first dividers sit on ldo C (vdd_first in the deck), whose rejection keeps their load's slope against the pin small. The tail's replica amplifier stays on the unstepped pin, and its path from the pin to vgate is taken from the AC run.
 
@@ -77,8 +77,10 @@ The ripple budget is 30 mV of 1 MHz on the vdd pin, peak to peak at the buffer o
 |---|---|---|
 | Oscillator pushing | frequency change per volt on vdd_osc, vdd_div, vdd_clk and vgate, with the dividers, dummy, detector and buffer on the drains | ldo A with the bias block for vdd_osc, the pin itself for vdd_div, ldo B for vdd_clk, the bias block and the tail's replica for vgate, as complex transfers at 1 MHz from an AC run |
 | First divider delay | delay of div2_drain from the drain to its output per volt of its supply, with its dummy on the other drain | ldo C |
-| Second divider delay | its own delay per volt of vdd_clk | ldo B |
+| Second divider and div8 delay | their own delays per volt of vdd_clk, added, with the detector and the counter divider on fb | ldo B |
 | Buffer delay | delay from the drain to clk_p per volt of vdd_clk | ldo B |
+
+The delay deck (benches/ripple_delay.sp) runs three times side by side: as set, with the first divider's supply 50 mV higher, and with vdd_clk 50 mV higher. Each delay is the mean over 8 to 14 ns. The buffer and the first divider take longer than a drain period, so their output edges are paired with the drive edge at least 150 and 185 ps before them, as in the model bench, and the slopes are taken within half of each input's period. The first dividers' load on the drains follows ldo C by 0.012 fF per volt of vdd (divider speed record, Load on the drain), which moves the frequency by about 7 Hz/V from the pin, so it is left out.
 
 The AC run (benches/ripple_ldo.sp) holds the three regulators at their mean loads and the tail at the fit's code, with the pair's sources held at 0.2 V and the gate resistors stood in for by 1.3 pF. The same deck gives the regulators' rejection from 1 kHz to 1 GHz at every corner (see "Regulator rejection").
 
@@ -131,9 +133,33 @@ The figure is drawn by lib/noise_budget.py in the model bench at tt of that run 
 
 The ripple row is met (limit 8 ps). It stood at 15.3 ps while the first divider ran from the vdd pin, with 13.5 ps of it from that divider's delay (see the failure note "First divider's delay follows vdd"). The first divider and its dummy now run from ldo C, so its slope of -299.9 ps/V reaches the pin only through ldo C's 41.1 dB.
 
+### Figures that moved with the two-sided vgate runs and div8
+
+`signoff sim signoff/benco.toml model --corner tt` on dcffd10 with the budgets as described here, against the same command before them (its figures equal those of the clean-clone CI run of 9470d42), extracted core, estimates. The shares of the variance and the spot densities follow the terms, and every other figure of the two budgets kept its printed digits.
+
+| Figure | Before | After |
+|---|---|---|
+| push_gate_hz_per_v (MHz/V) | -4.202, one-sided over 8 to 16 ns | +14.06, two-sided over 8 to 14 ns |
+| push_gate_chord_hz_per_v (MHz/V) | | -5.529, one-sided over 8 to 14 ns |
+| push_osc_hz_per_v (MHz/V) | -33.48 | -33.13 |
+| push_clk_mhz_per_v, push_div_mhz_per_v | -1.459, 0.04877 | -1.309, 0.04058 |
+| gate_bias_fs (hand estimate) | 12.87 (2.674) | 43.05 (8.945) |
+| regulator_fs | 36.81 | 36.42 |
+| isf_pair_c0_held (rad/C) | 1.054e10 | 1.049e10 |
+| jitter_ps | 0.1995 | 0.2036 |
+| second_delay_ps_per_v | -107.9 | -139.8, with div8 on its output |
+| div8_delay_ps_per_v | | -440.1 |
+| div_delay_ps_per_v | -300.0 | -306.3 |
+| buffer_delay_ps | 11.58, a drain period short | 261.6 |
+| ripple_osc_pp_ps | 0.0891 | 0.369 |
+| ripple_feedback_pp_ps | 0.0463 | 0.249 |
+| ripple_pp_ps | 0.3868 | 0.873 |
+
+The gate bias term grows with the slope, and the pushing by vgate through its 36.1 dB becomes the largest part of the pushing from the pin (0.239 MHz/V in all). div8 on vdd_clk adds more to the feedback term than the second divider did alone. Both budgets stay far inside their limits.
+
 ### Time
 
-The budgets used to take a 37 ns kick run with supply steps at its end, which the held offsets had replaced, and five 24 ns pushing runs, 157 ns of oscillator transient in all. They now take seven runs of 16.3 ns, 114 ns in all with the held-current run, and the kicked run is shorter than the old one by more than half.
+The budgets used to take a 37 ns kick run with supply steps at its end, which the held offsets had replaced, and five 24 ns pushing runs, 157 ns of oscillator transient in all. They then took seven runs of 16.3 ns, 114 ns in all with the held-current run. They now take the kicked run and its reference at 16.3 ns and six runs with offsets at 14 ns, 117 ns in all, and start beside the model bench's lock run (note "Model bench time").
 
 | Model bench at tt, schematic | Minutes | Core-minutes of ngspice |
 |---|---|---|
@@ -141,8 +167,10 @@ The budgets used to take a 37 ns kick run with supply steps at its end, which th
 | 9d00b21, own three slots, 20.4 ns runs, kicks 0.4 ns apart | 12.1 | 27.4 |
 | da2986a, own three slots, 16.3 ns runs, kicks 0.3 ns apart | 10.5 | 23.9 |
 | CI run of c03873b, 16.3 ns runs, eight slots shared with the other benches | 20.9 | 24.0 |
+| dcffd10, extracted core, eight slots shared with other sessions' benches | 18.1 | 31.0 |
+| dcffd10 with the two-sided vgate runs at 14 ns and div8, shared as above | 16.2 | 41.3 |
 
-The CI run shared the machine's eight cores with the other benches, so its minutes are not those of three slots. The step from 20.4 to 16.3 ns moved jitter_ps from 0.2055 to 0.2035 ps and ripple_pp_ps from 0.5555 to 0.5438 ps, the pushing by vdd_osc from -44.08 to -43.48 MHz/V, the pair's sensitivity's rms from 1.564e11 to 1.558e11 rad/C and the tank's from 4.54e11 to 4.64e11 rad/C. The small terms moved more: the pair from 45.2 to 37.0 fs, with its DC term from 1.67e10 to 2.04e10 rad/C, the tail from 10.4 to 11.5 fs and the gate bias from 15.5 to 10.5 fs, with the pushing by vgate from -5.19 to -3.51 MHz/V, all inside the spreads given above. In the CI run of c03873b the pushing by vgate read -0.012 MHz/V and the gate bias term 0.036 fs, so that figure is known only to lie within the spread between runs (pending list). With kicks 0.3 ns apart the tank's second harmonic, zero by symmetry, rose from 1.1% to 5.6% of its fundamental.
+The CI run shared the machine's eight cores with the other benches, so its minutes are not those of three slots. The step from 20.4 to 16.3 ns moved jitter_ps from 0.2055 to 0.2035 ps and ripple_pp_ps from 0.5555 to 0.5438 ps, the pushing by vdd_osc from -44.08 to -43.48 MHz/V, the pair's sensitivity's rms from 1.564e11 to 1.558e11 rad/C and the tank's from 4.54e11 to 4.64e11 rad/C. The small terms moved more: the pair from 45.2 to 37.0 fs, with its DC term from 1.67e10 to 2.04e10 rad/C, the tail from 10.4 to 11.5 fs and the gate bias from 15.5 to 10.5 fs, with the pushing by vgate from -5.19 to -3.51 MHz/V, all inside the spreads given above. In the CI run of c03873b the pushing by vgate read -0.012 MHz/V and the gate bias term 0.036 fs, so that one-sided figure was known only to lie within the spread between runs. Those runs read the chord of a fold, and the two-sided runs above replaced it. With kicks 0.3 ns apart the tank's second harmonic, zero by symmetry, rose from 1.1% to 5.6% of its fundamental.
 
 The transient of ldo B with outbuf under the 30 mV, 1 MHz sine on vdd (`make ripple-buffer`, after `make model`) checks the buffer term. It runs the bias block and ldo B with the buffer and a 2.5 mA load for the rest of the clock domain, drives the buffer with the drain stand-ins at the levels of the kick run, and fits a 1 MHz sine to the buffer's delay and to vdd_clk from 100 ns on.
 
@@ -162,6 +190,7 @@ tests/faults/ldo_bias_resistor_length.patch is a fault that a row holding at tt 
 
 ## What is not included
 
-- The detector's reset path, the second divider, div8 and the first divider's latches (see Jitter).
+- The detector's reset path, the second divider, div8 and the first divider's latches in the jitter budget (see Jitter).
+- The first dividers' load on ldo C in the ripple budget, about 7 Hz/V from the pin (see Ripple).
 - Correlation between the terms of the ripple budget, which are added in magnitude.
 - The pair's flicker noise beyond what its sensitivity's DC term and the copies' bias points give, which the two readings of that term bound to about a factor of two.

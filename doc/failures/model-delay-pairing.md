@@ -19,3 +19,13 @@ delay moves by about 90 ps over the run (model page, Stage delays).
 The ripple budget (lib/ripple.tcl) pairs its own edges in the same latest-edge way. Its delay slopes are
 taken within half a period (note "Buffer delay slope read across a whole period") and are right, but the
 absolute buffer delay that it prints (buffer_delay_ps) is read modulo one period.
+
+## In the ripple budget
+
+The ripple budget printed buffer_delay_ps 11.58 at tt in the clean-clone CI run of 6eee666, one drain period
+short of the model bench's 261.1 ps for the same buffer. Its delay runs now pair the buffer's and the first
+divider's output edges inside the same windows as the model bench (model::stage_delay from 150 and 185 ps),
+and print first_delay_ps beside buffer_delay_ps. The slopes are still taken within half a period, so they do
+not change. tests/noise.test runs a 260 ps delay on a 250 ps period through both pairings and expects 260 ps
+from the window and 10 ps from the latest edge. In the model bench at tt on dcffd10 with this change, the
+buffer reads 261.6 ps and the first divider 327.7 ps in the delay runs, which hold vdd_clk at 1.6 V.

@@ -32,3 +32,18 @@ at every corner. From those hand runs at 40 to 60 ns the delays read:
 | Buffer (ps) | 260.4 | 306.5 | 219.6 |
 
 ldo B's dip under a load step is a weakness of its own, and stays open with its headroom at ss.
+
+## Attempt: start the regulators under load
+
+The delay deck now holds op-only sinks of the stages' running current on vdd_clk and vdd_div (6.8, 6.1 and
+7.0 mA on ldo B and 0.78, 0.68 and 0.76 mA on ldo C at tt, ss and ff), which fall to zero over the first
+20 ps (model page, Start under load). ldo B then starts at its running load, and vdd_clk holds within 0.3%
+of its settled level from about 8 ns on. The 60 ns deck's reading window from 40 ns still saw vdd_clk 30, 68
+and 12 mV under that level at tt, ss and ff, and rising. With the sinks the deck runs 24 ns and reads from
+12 ns. At ss clk_p misses two edges in the first nanosecond, while the buffer's self-bias settles, and then
+toggles through the run with 1.669 V of swing (`signoff sim signoff/benco.toml model --corner ss` on dcffd10
+with this deck). The buffer's delay there reads 293.8 ps against 305.4 ps from the old window.
+
+This settles the delay deck's start. ldo B's dip under the real load step, when the oscillator and the
+dividers start together, and the buffer's margin at the bottom of that dip stay open, because the deck no
+longer passes through them.
