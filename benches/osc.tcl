@@ -1,16 +1,18 @@
 # Oscillator bench
 
-set started [clock seconds]
 set library [file join [file dirname [file normalize [info script]]] .. lib]
 source [file join $library osc.tcl]
 source [file join $library ldo.tcl]
+
+lassign [bench::start osc] dir header netlist
+set corner $bench::corner
 
 # Take this bench's place in the slot queue from its time limit and planned minutes
 # The plans follow the stage times in the clean-clone CI run of 1b63ce0, with
 # every slot busy: bands 2, steady state 2, the SAR's six trials one after
 # another about 4 at tt and ff and 7 at ss, and the loop gain and regulator
-# runs 1.
-set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
+# runs 1. The bands, loop gain and regulator runs now go beside the
+# steady-state runs and the SAR, and their minutes stay in the plan as margin.
 set plan_bands 2.0
 set plan_steady 2.0
 set plan_sar [expr {$corner eq "ss" ? 7.0 : 4.0}]
@@ -18,31 +20,9 @@ set plan_rest 1.0
 wave::set_deadline [file join $library .. signoff benco.toml] osc \
     [expr {$plan_bands + $plan_steady + $plan_sar + $plan_rest}]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        puts stderr "osc bench: $name is not set"
-        exit 1
-    }
-}
-set dir [file normalize $::env(SIGNOFF_DIR)]
-set header [file normalize $::env(SIGNOFF_HEADER)]
-set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-file mkdir $dir
-
-proc fail {message} {
-    puts stderr "osc bench: $message"
-    exit 1
-}
-
-proc say {message} {
-    global corner started
-    puts "osc bench at $corner, [expr {[clock seconds] - $started}] s: $message"
-    flush stdout
-}
-
 # Take the corner supply from the header
-if {[catch {osc::supply $header} vdd]} {
-    fail $vdd
+if {[catch {bench::supply $header} vdd]} {
+    bench::fail $vdd
 }
 
 set fine $osc::default_fine
@@ -68,29 +48,39 @@ set default_point [dict create coarse $osc::default_coarse fine $fine tail $tail
 set top_point [dict create coarse $osc::default_coarse fine $fine tail $top_code vctrl 0.9 kick 0.13]
 
 # Find the operating point once for every later deck
-say "operating point at the default codes"
+bench::say "operating point at the default codes"
 if {[catch {osc::prepare_nodesets [file join $dir nodes] $header $netlist $default_point} count]} {
-    fail $count
+    bench::fail $count
 }
-say "$count node voltages kept as .nodeset"
+bench::say "$count node voltages kept as .nodeset"
 
-# Run the frequency points
-say "[llength $points] frequency points in two decks"
-if {[catch {osc::run_points $dir $header $netlist $points osc} results]} {
-    fail $results
-}
-set result_of [dict create]
-foreach label $labels result $results {
-    dict set result_of $label $result
+# Start the frequency points, the loop gains and the load sweep
+# They need only the node sets, so they run in the background beside the
+# steady-state runs and the SAR, whose trials go one after another. Their
+# results are needed only at the end, so they queue with the latest start of
+# the bench's last stage, behind the steady-state runs and the SAR's trials.
+bench::say "[llength $points] frequency points in two decks, loop gains and regulator load sweep started"
+wave::plan [expr {$plan_bands + $plan_rest}]
+set lowest [dict create coarse 0 fine $fine tail $osc::min_tail_code vctrl $vctrl_high]
+set ldo_dir [file join $dir ldo_load]
+if {[catch {
+    set bands_run [osc::start_points $dir $header $netlist $points osc]
+    set loop_run [osc::start_startup [file join $dir loop_default] $header $netlist $default_point]
+    set loop_lowest_run [osc::start_startup [file join $dir loop_lowest] $header $netlist $lowest]
+    set ldo_deck [bench::place_deck ldo_load.sp [file join $ldo_dir ldo_load.sp] \
+        [dict create header.spice $header netlist.spice $netlist] [dict create vdd $vdd load_a 17m load_b 12m]]
+    set ldo_job [bench::launch $ldo_deck]
+} message]} {
+    bench::fail $message
 }
 
 # Run the default and top codes to steady state, with the detector read
-say "default and top tail codes to steady state"
+bench::say "default and top tail codes to steady state"
 wave::plan [expr {$plan_steady + $plan_sar + $plan_rest}]
 set osc::width 4
 if {[catch {osc::trial_runs [file join $dir steady] $header $netlist $default_point \
         [list $osc::default_tail $top_code] $vdd} steady]} {
-    fail $steady
+    bench::fail $steady
 }
 lassign $steady default top
 
@@ -99,11 +89,11 @@ lassign $steady default top
 # swing. They go one at a time, as the controller's do, because this bench
 # has time to spare and the loop bench, whose runs set the sign-off's length,
 # needs the slots while the SAR runs.
-say "amplitude SAR on transistors"
+bench::say "amplitude SAR on transistors"
 wave::plan [expr {$plan_sar + $plan_rest}]
 if {[catch {osc::calibrated_code [file join $dir calibration] $header $netlist \
         [dict merge [dict remove $default_point tail] [dict create step 8e-12]] 1} calibration]} {
-    fail $calibration
+    bench::fail $calibration
 }
 set calibrated_code [dict get $calibration code]
 foreach trial [dict get $calibration trials] {
@@ -115,7 +105,17 @@ if {[dict exists $calibration runs $calibrated_code]} {
 } elseif {$calibrated_code == $osc::default_tail} {
     set calibrated $default
 } else {
-    fail "the SAR ended on code $calibrated_code, which it never ran"
+    bench::fail "the SAR ended on code $calibrated_code, which it never ran"
+}
+
+# Wait for the frequency points
+bench::say "waiting for the frequency points"
+if {[catch {osc::finish_points $bands_run} results]} {
+    bench::fail $results
+}
+set result_of [dict create]
+foreach label $labels result $results {
+    dict set result_of $label $result
 }
 
 # Build the band table
@@ -142,7 +142,7 @@ puts $handle [join $rows \n]
 close $handle
 foreach label {minus plus fine_low fine_high} {
     if {![dict get $result_of $label oscillates]} {
-        fail "no oscillation at the $label point"
+        bench::fail "no oscillation at the $label point"
     }
 }
 
@@ -173,7 +173,7 @@ set stress_blocks {xcore core xdiv_first div xdiv_dummy dummy xoutbuf outbuf xpe
 set stress_limit 1.98
 foreach {label result} $stress_runs {
     if {[catch {osc::block_stress [dict get $result stress_rows] $stress_limit} found]} {
-        fail $found
+        bench::fail $found
     }
     lassign $found worst_of over
     dict set over_of $label $over
@@ -183,21 +183,18 @@ foreach {label result} $stress_runs {
     }
     foreach {block short} $stress_blocks {
         if {![dict exists $worst_of $block]} {
-            fail "no device of $block among the drain devices at the $label code"
+            bench::fail "no device of $block among the drain devices at the $label code"
         }
     }
 }
 
 # Check the small-signal loop for modes other than the tank's
-say "loop gain at the default codes"
-wave::plan $plan_rest
-if {[catch {osc::startup [file join $dir loop_default] $header $netlist $default_point} loop]} {
-    fail $loop
+bench::say "waiting for the loop gains at the default codes and at the lowest calibration code on the top band"
+if {[catch {osc::finish_startup $loop_run} loop]} {
+    bench::fail $loop
 }
-say "loop gain at the lowest calibration code on the top band"
-set lowest [dict create coarse 0 fine $fine tail $osc::min_tail_code vctrl $vctrl_high]
-if {[catch {osc::startup [file join $dir loop_lowest] $header $netlist $lowest} loop_lowest]} {
-    fail $loop_lowest
+if {[catch {osc::finish_startup $loop_lowest_run} loop_lowest]} {
+    bench::fail $loop_lowest
 }
 foreach mode [dict get $loop modes_differential] {
     puts [format "differential mode at %.3f GHz, loop gain %.3f" [expr {[lindex $mode 0] / 1e9}] [lindex $mode 1]]
@@ -206,19 +203,15 @@ foreach mode [dict get $loop modes_common] {
     puts [format "common mode at %.3f GHz, loop gain %.3f" [expr {[lindex $mode 0] / 1e9}] [lindex $mode 1]]
 }
 
-# Sweep both regulators' loads
-say "regulator load sweep"
-set ldo_dir [file join $dir ldo_load]
-file mkdir $ldo_dir
+# Read both regulators' load sweeps
+bench::say "waiting for the regulator load sweep"
 if {[catch {
-    set deck [ldo::place_deck [file join [file dirname [file normalize [info script]]] ldo_load.sp] $ldo_dir \
-        [dict create vdd $vdd load_a 17m load_b 12m] [dict create header.spice $header netlist.spice $netlist]]
-    wave::run $deck
+    bench::wait [list $ldo_job]
     set sweep [wave::read [file join $ldo_dir ldo_load.txt]]
     set load_a [ldo::load_regulation [dict get $sweep load_a_ma] [dict get $sweep v(vdd_osc)] 1.20]
     set load_b [ldo::load_regulation [dict get $sweep load_b_ma] [dict get $sweep v(vdd_clk)] 1.60]
 } message]} {
-    fail "regulator load sweep: $message"
+    bench::fail "regulator load sweep: $message"
 }
 
 set coverage [osc::coverage $bands]
@@ -304,6 +297,4 @@ foreach name {a b} sweep [list $load_a $load_b] {
     wave::figure ldo_${name}_error_pct [dict get $sweep error_pct]
 }
 
-set seconds [expr {[clock seconds] - $started}]
-wave::figure osc_bench_s $seconds %d
-puts [format "osc bench: finished in %d s, %.1f core-minutes of ngspice" $seconds [expr {[wave::child_seconds] / 60.0}]]
+wave::figure osc_bench_s [bench::finish] %d

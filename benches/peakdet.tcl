@@ -1,34 +1,12 @@
 # Peak detector bench
 
-set started [clock seconds]
 set library [file join [file dirname [file normalize [info script]]] .. lib]
 source [file join $library osc.tcl]
 
+lassign [bench::start peakdet] dir header netlist
+
 # Take this bench's place in the slot queue from its time limit
 wave::set_deadline [file join $library .. signoff benco.toml] peakdet
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        puts stderr "peakdet bench: $name is not set"
-        exit 1
-    }
-}
-set dir [file normalize $::env(SIGNOFF_DIR)]
-set header [file normalize $::env(SIGNOFF_HEADER)]
-set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unknown"}]
-file mkdir $dir
-
-proc fail {message} {
-    puts stderr "peakdet bench: $message"
-    exit 1
-}
-
-proc say {message} {
-    global corner started
-    puts "peakdet bench at $corner, [expr {[clock seconds] - $started}] s: $message"
-    flush stdout
-}
 
 # Run up to four codes at once, each from steady state
 # Every code is a run of its own, because vgate's replica filter (about
@@ -40,10 +18,10 @@ set lowest 16
 set highest 63
 set rounds 5
 
-say "operating point at the default codes"
+bench::say "operating point at the default codes"
 if {[catch {osc::prepare_nodesets [file join $dir nodes] $header $netlist \
         [dict merge $point [dict create tail $osc::default_tail]]} count]} {
-    fail $count
+    bench::fail $count
 }
 
 # Close in on the edge and the trip until each lies between neighbouring codes
@@ -51,11 +29,11 @@ set readings [dict create]
 set codes {28 36 44}
 for {set round 1} {[llength $codes]} {incr round} {
     if {$round > $rounds} {
-        fail "the edge and the trip are not between neighbouring codes after $rounds rounds"
+        bench::fail "the edge and the trip are not between neighbouring codes after $rounds rounds"
     }
-    say "round $round, tail codes [join $codes {, }]"
+    bench::say "round $round, tail codes [join $codes {, }]"
     if {[catch {osc::trial_runs [file join $dir round$round] $header $netlist $point $codes} results]} {
-        fail $results
+        bench::fail $results
     }
     foreach reading $results {
         set code [dict get $reading code]
@@ -65,7 +43,7 @@ for {set round 1} {[llength $codes]} {incr round} {
             [expr {[dict get $reading tripped] ? "high" : "low"}] [dict get $reading tank_drift_pct]]
     }
     if {[catch {peakdet::next_codes $readings $lowest $highest} codes]} {
-        fail $codes
+        bench::fail $codes
     }
 }
 
@@ -76,14 +54,14 @@ if {[catch {
     lassign [peakdet::crossing $readings edge] edge_below edge
     lassign [peakdet::bracket $readings trip] trip_below trip_above
 } message]} {
-    fail $message
+    bench::fail $message
 }
 puts [format "edge between codes %d and %d, amp_hi rises between codes %d and %d" \
     $edge_below [expr {$edge_below + 1}] $trip_below $trip_above]
 set trip_low [dict get $readings $trip_below amplitude]
 set trip_high [dict get $readings $trip_above amplitude]
 if {[catch {peakdet::trip_error $edge $trip_low $trip_high} errors]} {
-    fail $errors
+    bench::fail $errors
 }
 lassign $errors error_low error_high error_worst
 
@@ -96,6 +74,4 @@ wave::figure trip_error_pct $error_worst
 wave::figure edge_code [expr {$edge_below + 1}] %d
 wave::figure trip_code $trip_above %d
 wave::figure runs [dict size $readings] %d
-set seconds [expr {[clock seconds] - $started}]
-wave::figure peakdet_bench_s $seconds %d
-say "finished in $seconds s"
+wave::figure peakdet_bench_s [bench::finish] %d

@@ -1,15 +1,11 @@
 # Oscillator measurement
 
-source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] peakdet.tcl]
 
 namespace eval osc {
     namespace export coverage run_point run_points measure deck
     variable library [file normalize [file dirname [info script]]]
-    variable cells_spice /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    if {[info exists ::env(PDK_ROOT)]} {
-        set cells_spice $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    }
     # default codes and measurement timing
     variable default_coarse 8
     variable default_fine 4
@@ -31,10 +27,6 @@ namespace eval osc {
     variable width 2
     # .nodeset lines from one operating point, to spare every later deck the gmin stepping
     variable nodesets ""
-    # "cells" runs the bias block and ldo A; "pins" puts ideal supplies on
-    # vdd_osc and the tail reference, for bring-up before those cells exist
-    variable supplies cells
-    variable vtail_pin 0.20
     # nodes that carry n-diffusion to the substrate, for the junction check
     variable junction_nodes {
         drv_p drv_n tail
@@ -146,108 +138,73 @@ proc osc::bits {code width} {
     return $levels
 }
 
-# Netlist of the oscillator with its coils, tail, supplies and loads
-proc osc::subsystem {header netlist {core osc_core} {extra {}}} {
-    variable cells_spice
-    variable supplies
-    variable vtail_pin
-    set text "Benco oscillator with coil, choke, tail, regulator and loads\n"
-    append text ".include $header\n"
-    append text ".include $netlist\n"
-    foreach file $extra {
-        append text ".include $file\n"
-    }
-    append text ".include $cells_spice\n"
-    append text ".options method=trap\n\n"
-
-    append text "* chip supply pin\n"
-    append text "vvdd vdd 0 {vdd}\n\n"
-    if {$supplies eq "cells"} {
-        append text "* bias, with the pump's input diode as the iref load\n"
-        append text "xbias iref vref vmid vtail vdd 0 bias\n"
-        append text "xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6\n\n"
-        append text "* regulators\n"
-        append text "xldo_a vdd vdd_osc vref ldo_en 0 ldo ratio=1.5\n"
-        append text "xldo_b vdd vdd_clk vref vdd 0 ldo ratio=2.0\n"
-        append text "xldo_c vdd vdd_div vref vdd 0 ldo ratio=1.90625\n\n"
-    } else {
-        append text "* ideal supplies at the oscillator pins, for bring-up only\n"
-        append text "vvdd_osc vdd_osc 0 1.2\n"
-        append text "vvdd_clk vdd_clk 0 1.6\n"
-        append text "vvdd_div vdd_div 0 1.525\n"
-        append text "vvtail vtail 0 $vtail_pin\n\n"
-    }
-
-    append text "* codes and enables through kit buffers\n"
-    foreach name [control_names] {
-        append text "vset_$name set_$name 0 0\n"
-        append text "xbuf_$name set_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2\n"
-    }
-    append text "\n* control voltage through the filter's resistor, loaded by its C2\n"
-    append text "vtune tune 0 0.9\n"
-    append text "xrtune tune vctrl 0 sky130_fd_pr__res_high_po_0p35 l=12\n"
-    append text "xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3\n\n"
-
-    append text "* oscillator\n"
-    append text "xcore tank_p tank_n drv_p drv_n vctrl c3 c2 c1 c0 f2 f1 f0 tail vgate vdd_osc 0 $core\n"
-    append text "* the drawn core's well junctions, which its extraction leaves out\n"
-    append text "xcore_well tail vdd_osc sky130_fd_pr__model__parasitic__diode_pw2dn area=734 perim=118\n"
-    append text "xcore_dnw 0 vdd_osc sky130_fd_pr__model__parasitic__diode_ps2dn area=860 perim=126\n"
-    append text "xcoil tank_p tank_n 0 0 coil\n"
-    append text "xchoke drv_p drv_n vdd_osc 0 choke\n"
-    append text "vsense_tail tail tail_s 0\n"
-    append text "xtail tail_s vgate vtail b5 b4 b3 b2 b1 b0 vdd 0 osc_tail\n\n"
-    append text "* loads on the drains\n"
-    append text "xoutbuf drv_p drv_n clk_p clk_n vdd_clk 0 outbuf\n"
-    append text "cload_p clk_p 0 250f\n"
-    append text "cload_n clk_n 0 250f\n"
-    append text "xdiv_first drv_p q_first qb_first vdd_div 0 div2_drain\n"
-    append text "xdiv_second q_first q_second qb_second vdd_clk 0 div2\n"
-    append text "* the dummy balances the drains, and its output carries the next stage's clock load\n"
-    append text "xdiv_dummy drv_n q_dummy qb_dummy vdd_div 0 div2_drain\n"
-    append text "xdummy_load q_dummy 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5\n"
-    append text "xpeakdet tank_p tank_n drv_p drv_n tail vgate amp_hi vdd_osc vdd 0 peakdet\n"
-    append text "xamp_load amp_hi 0 0 vdd vdd amp_hi_sync sky130_fd_sc_hd__buf_2\n\n"
-    return $text
+# Oscillator with its coils, tail, supplies and loads, for drain_devices
+proc osc::subsystem {header netlist} {
+    set handle [open [file join $bench::benches osc_subsystem.sp] r]
+    set circuit [::read $handle]
+    close $handle
+    return ".include $header\n.include $netlist\n.include $bench::cells_spice\n$circuit"
 }
 
 proc osc::control_names {} {
     return {c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 ldo_en}
 }
 
-# Control lines that set one point's codes and control voltage
-proc osc::preset {point} {
-    set levels [concat \
-        [bits [dict get $point coarse] 4] \
-        [bits [dict get $point fine] 3] \
-        [bits [dict get $point tail] 6] 1]
-    set text ""
-    foreach name [control_names] level $levels {
-        append text "alter vset_$name dc = [expr {$level ? 1.8 : 0.0}]\n"
+# ngspice list variable of a control block
+proc osc::list_line {name words} {
+    return "set $name = [bench::spice_list $words]\n"
+}
+
+# List variables of the points' buffer levels and control voltages, for osc_codes.sp
+proc osc::point_lines {points} {
+    set levels [dict create]
+    set vctrl {}
+    foreach point $points {
+        set bits [concat \
+            [bits [dict get $point coarse] 4] \
+            [bits [dict get $point fine] 3] \
+            [bits [dict get $point tail] 6] 1]
+        foreach name [control_names] bit $bits {
+            dict lappend levels $name [expr {$bit ? "1.8" : "0.0"}]
+        }
+        lappend vctrl [dict get $point vctrl]
     }
-    append text "alter vtune dc = [dict get $point vctrl]\n"
+    set text ""
+    foreach name [control_names] {
+        append text [list_line level_$name [dict get $levels $name]]
+    }
+    append text [list_line vctrl $vctrl]
     return $text
+}
+
+# Place one of the oscillator decks beside its points file and start file
+# The start file holds the node sets and, for a transient, the tank's kick.
+proc osc::place {template path header netlist points_text {start_text ""}} {
+    set root [file rootname $path]
+    set files [dict create header.spice $header netlist.spice $netlist \
+        points.spice [bench::write_file ${root}_points.spice $points_text]]
+    if {$start_text ne ""} {
+        dict set files start.spice [bench::write_file ${root}_start.spice $start_text]
+    }
+    return [bench::place_deck $template $path $files]
 }
 
 # Write one deck that runs every point in turn, each to its own data file
 # probes pairs a column name with a vector that is not a node voltage, such as
 # a device's threshold or current; both go to the nets file with the nets.
 proc osc::deck {path header netlist points {kick ""} {nets {}} {probes {}}} {
-    variable supplies
     variable settle
     variable window
     variable step
     variable junction_nodes
+    variable nodesets
 
     if {$kick eq ""} {
         set kick $osc::kick
     }
     set root [file rootname $path]
-    set text [subsystem $header $netlist]
-    append text $osc::nodesets
-    append text "* kick the tank through the coil's current\n"
-    append text ".ic v(tank_p)=$kick v(tank_n)=-$kick\n\n"
 
+    # Collect the vectors to save and write
     set vectors {v(tank_p) v(tank_n) v(drv_p) v(drv_n) v(xcore.gate_p) v(xcore.gate_n) v(tail) i(vsense_tail) v(vdd_osc) v(vctrl) v(xcore.vara_p) v(xcore.vara_n) v(xcore.varb_p) v(xcore.varb_n)}
     foreach node [lrange $junction_nodes 3 end] {
         lappend vectors v($node)
@@ -270,48 +227,32 @@ proc osc::deck {path header netlist points {kick ""} {nets {}} {probes {}}} {
         }
     }
 
-    append text ".control\n"
-    append text "set num_threads=1\n"
-    append text "set wr_singlescale\n"
-    append text "set wr_vecnames\n"
-    append text "save [join $saves]\n"
+    # Give each point its step, stop time and files
+    set steps {}
+    set stops {}
     set files {}
+    set nets_files {}
     set index 0
     foreach point $points {
-        set point_step [expr {[dict exists $point step] ? [dict get $point step] : $step}]
-        set stop [expr {$settle + $window}]
+        lappend steps [expr {[dict exists $point step] ? [dict get $point step] : $step}]
         if {[dict exists $point settle]} {
-            set stop [expr {[dict get $point settle] + $window}]
+            lappend stops [expr {[dict get $point settle] + $window}]
+        } else {
+            lappend stops [expr {$settle + $window}]
         }
-        append text [preset $point]
-        if {$supplies ne "cells"} {
-            # With ideal supplies ngspice drops the .ic kick unless an op comes first
-            append text "op\n"
-        }
-        append text "tran $point_step $stop 0 $point_step\n"
-        set file ${root}_$index.txt
-        append text "wrdata $file [join $vectors]\n"
-        dict for {column vector} $probes {
-            append text "let $column = $vector\n"
-        }
-        set columns [concat $net_vectors [dict keys $probes]]
-        if {[llength $columns]} {
-            append text "wrdata ${root}_${index}_nets.txt [join $columns]\n"
-        }
-        append text "destroy all\n"
-        lappend files $file
+        lappend files ${root}_$index.txt
+        lappend nets_files ${root}_${index}_nets.txt
         incr index
     }
-    append text ".endc\n.end\n"
-    write_text $path $text
-    return $files
-}
 
-proc osc::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    set text [point_lines $points]
+    foreach {name words} [list steps $steps stops $stops files $files nets_files $nets_files \
+            saves $saves vectors $vectors nets $net_vectors \
+            probe_columns [dict keys $probes] probe_vectors [dict values $probes]] {
+        append text [list_line $name $words]
+    }
+    place osc_points.sp $path $header $netlist $text "$nodesets.ic v(tank_p)=$kick v(tank_n)=-$kick\n"
+    return $files
 }
 
 # Turn one point's waveforms into figures
@@ -427,72 +368,55 @@ proc osc::measure {path} {
     return $result
 }
 
-# Copy osc_core out of a netlist with the pair's gates opened for injection
-proc osc::open_core {netlist path} {
+# Copy a netlist with the pair's gates in osc_core opened for injection
+# Each gate moves to a node of its own (gp_open, gn_open) behind the
+# sources vinj and iinj, which osc_loop.sp drives.
+proc osc::open_gates {netlist path} {
     set handle [open $netlist r]
     set text [::read $handle]
     close $handle
-    if {![regexp -nocase {\n\.subckt\s+osc_core\s.*?\n\.ends[^\n]*} "\n$text" body]} {
-        error "osc::open_core: no osc_core in $netlist"
+    # Find the definition's lines up to its own .ends, not the last one of the file
+    if {![regexp -nocase -line -indices {^\.subckt\s+osc_core\s} $text span]} {
+        error "osc::open_gates: no osc_core in $netlist"
     }
+    set first [lindex $span 0]
+    if {![regexp -nocase -line -indices -start $first {^\.ends\M[^\n]*} $text span]} {
+        error "osc::open_gates: osc_core in $netlist has no .ends"
+    }
+    set last [lindex $span 1]
     set lines {}
+    set gates {}
     set opened 0
-    foreach line [split [string trim $body] \n] {
-        if {[regexp -nocase {^\.subckt\s+osc_core\s} $line]} {
-            set line [regsub -nocase {^\.subckt\s+osc_core\s} $line {.subckt osc_core_open }]
-        } elseif {[regexp -nocase {^(xpair_([pn]))\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name side drain gate rest]} {
-            # The gate pin moves to its own node behind the injection source
+    foreach line [split [string range $text $first $last] \n] {
+        if {[regexp -nocase {^(xpair_([pn]))\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name side drain gate rest]} {
             set line "$name $drain g${side}_open $rest"
             lappend gates $side $gate
             incr opened
         } elseif {[regexp -nocase {^\.ends} $line]} {
             if {$opened != 2} {
-                error "osc::open_core: found $opened of the two pair devices in $netlist"
+                error "osc::open_gates: found $opened of the two pair devices in $netlist"
             }
             foreach {side gate} $gates {
                 lappend lines "vinj_$side g${side}_open $gate dc 0 ac 0"
                 lappend lines "iinj_$side 0 g${side}_open dc 0 ac 0"
             }
-            set line ".ends osc_core_open"
         }
         lappend lines $line
     }
-    return [write_text $path "[join $lines \n]\n"]
+    set opened_text [string replace $text $first $last [join $lines \n]]
+    return [bench::write_file $path $opened_text]
 }
 
 # Small-signal loop gain at the pair's gates by double injection
 proc osc::loop_deck {path header netlist point mode} {
+    variable nodesets
     set root [file rootname $path]
-    set core [open_core $netlist ${root}_core.spice]
-    set text [subsystem $header $netlist osc_core_open [list $core]]
-    append text $osc::nodesets
-    set phase_n [expr {$mode eq "differential" ? 180 : 0}]
-    append text ".control\n"
-    append text "set num_threads=1\n"
-    append text "set wr_singlescale\n"
-    append text "set wr_vecnames\n"
-    append text [preset $point]
-    append text "op\n"
-    append text "alter @v.xcore.vinj_p\[acmag\] = 1\n"
-    append text "alter @v.xcore.vinj_n\[acmag\] = 1\n"
-    append text "alter @v.xcore.vinj_n\[acphase\] = $phase_n\n"
-    append text "ac dec 200 0.2e9 20e9\n"
-    append text "let tv = -v(xcore.gate_p)/v(xcore.gp_open)\n"
-    append text "alter @v.xcore.vinj_p\[acmag\] = 0\n"
-    append text "alter @v.xcore.vinj_n\[acmag\] = 0\n"
-    append text "alter @i.xcore.iinj_p\[acmag\] = 1\n"
-    append text "alter @i.xcore.iinj_n\[acmag\] = 1\n"
-    append text "alter @i.xcore.iinj_n\[acphase\] = $phase_n\n"
-    append text "ac dec 200 0.2e9 20e9\n"
-    append text "let iz = v.xcore.vinj_p#branch\n"
-    append text "let ti = iz/(1 - iz)\n"
-    append text "let ret = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)\n"
-    append text "let loop_re = -real(ret)\n"
-    append text "let loop_im = -imag(ret)\n"
+    set opened [open_gates $netlist ${root}_netlist.spice]
     set file ${root}.txt
-    append text "wrdata $file loop_re loop_im\n"
-    append text ".endc\n.end\n"
-    write_text $path $text
+    set text [point_lines [list $point]]
+    append text "set phase_n = [expr {$mode eq "differential" ? 180 : 0}]\n"
+    append text [list_line loop_file [list $file]]
+    place osc_loop.sp $path $header $opened $text "$nodesets\n"
     return $file
 }
 
@@ -522,15 +446,26 @@ proc osc::modes {path} {
 
 # Start-up margin of the tank mode and of every other mode
 proc osc::startup {dir header netlist point} {
+    return [finish_startup [start_startup $dir $header $netlist $point]]
+}
+
+# Start the loop gain runs of both modes in the background
+proc osc::start_startup {dir header netlist point} {
     file mkdir $dir
-    set decks {}
+    set jobs {}
     set files {}
     foreach mode {differential common} {
         set deck [file join $dir loop_$mode.sp]
         lappend files [loop_deck $deck $header $netlist $point $mode]
-        lappend decks $deck
+        lappend jobs [bench::launch $deck]
     }
-    run_decks $decks
+    return [dict create jobs $jobs files $files]
+}
+
+# Wait for the runs of osc::start_startup and read the modes
+proc osc::finish_startup {started} {
+    bench::wait [dict get $started jobs]
+    set files [dict get $started files]
     set differential [modes [lindex $files 0]]
     set common [modes [lindex $files 1]]
     if {[llength $differential] == 0} {
@@ -587,10 +522,15 @@ proc osc::run_decks {decks} {
 
 # Run a list of points split over two decks, return one dict each
 proc osc::run_points {dir header netlist points {name osc}} {
+    return [finish_points [start_points $dir $header $netlist $points $name]]
+}
+
+# Start a list of points split over two decks in the background
+proc osc::start_points {dir header netlist points {name osc}} {
     file mkdir $dir
     set halves [list [lrange $points 0 [expr {([llength $points] + 1) / 2 - 1}]] \
                      [lrange $points [expr {([llength $points] + 1) / 2}] end]]
-    set decks {}
+    set jobs {}
     set files {}
     set part 0
     foreach half $halves {
@@ -599,15 +539,16 @@ proc osc::run_points {dir header netlist points {name osc}} {
         }
         set deck [file join $dir ${name}_$part.sp]
         lappend files {*}[deck $deck $header $netlist $half]
-        lappend decks $deck
+        lappend jobs [bench::launch $deck]
         incr part
     }
-    run_decks $decks
-    set results {}
-    foreach file $files {
-        lappend results [measure $file]
-    }
-    return $results
+    return [dict create jobs $jobs files $files]
+}
+
+# Wait for the points of osc::start_points and measure them
+proc osc::finish_points {started} {
+    bench::wait [dict get $started jobs]
+    return [lmap file [dict get $started files] {measure $file}]
 }
 
 # Run one short oscillator transient at the given codes and control voltage
@@ -1195,13 +1136,10 @@ proc osc::prepare_nodesets {dir header netlist point} {
     variable nodesets
     file mkdir $dir
     set dump [file join $dir nodes.txt]
-    set text [subsystem $header $netlist]
-    append text ".control\nset num_threads=1\n"
-    append text [preset $point]
-    append text "op\nprint all > $dump\n.endc\n.end\n"
-    set deck [write_text [file join $dir nodes.sp] $text]
     file delete $dump
-    wave::run $deck
+    set text [point_lines [list $point]]
+    append text [list_line listing [list $dump]]
+    wave::run [place osc_nodes.sp [file join $dir nodes.sp] $header $netlist $text]
     set nodesets [nodeset_lines $dump]
     return [llength [split [string trim $nodesets] \n]]
 }
@@ -1246,17 +1184,6 @@ proc osc::nodesets_outside {text instance} {
     return [string trimright $kept \n]\n
 }
 
-# Corner supply from a header's .param vdd
-proc osc::supply {header} {
-    set handle [open $header r]
-    set text [::read $handle]
-    close $handle
-    if {![regexp -line {^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $text -> vdd]} {
-        error "osc::supply: no .param vdd in $header"
-    }
-    return $vdd
-}
-
 # Start-up kick for a tail code, close to the coil current of its amplitude
 # The amplitude grows with the code up to the triode edge and little beyond,
 # so the kick stops at the top code's 0.13 V.
@@ -1270,7 +1197,7 @@ proc osc::kick_for {code} {
 proc osc::trial_runs {dir header netlist point codes {vdd ""}} {
     variable drift_span
     if {$vdd eq ""} {
-        set vdd [supply $header]
+        set vdd [bench::supply $header]
     }
     set points {}
     foreach code $codes {
@@ -1384,7 +1311,7 @@ proc osc::calibrated_code {dir header netlist point {depth 2}} {
             flush stdout
         }
         return $answers
-    }} $dir $header $netlist $point [supply $header]]
+    }} $dir $header $netlist $point [bench::supply $header]]
     set search [sar $command $depth]
     dict set search runs $calibration_runs
     return $search

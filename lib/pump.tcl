@@ -1,6 +1,6 @@
 # Detector and pump measurement
 
-source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval pump {}
 
@@ -109,44 +109,12 @@ proc pump::spur_dbc {kvco amplitude fref} {
 }
 
 # Pump currents with the output held at one voltage
-# Each pump has its own bias block, with one path held on, and the gates are
-# driven from a vdd_clk pin.
+# Returns the UP current, the DN current, and the UP side's current with the
+# pump disabled, each pump on its own bias block.
 proc pump::currents {dir header netlist vdd vdd_clk v_out {name pump_currents}} {
-    file mkdir $dir
-    set deck [file join $dir $name.sp]
-    set handle [open $deck w]
-    puts $handle "* Benco pump currents
-.include $header
-.include $netlist
-
-vsupply vdd 0 $vdd
-vhigh high 0 $vdd_clk
-vout_up out_up 0 $v_out
-vout_dn out_dn 0 $v_out
-
-* UP alone
-xbias_up iref_up vref_up vmid_up vtail_up vdd 0 bias
-xcp_up high 0 0 high out_up iref_up vdd vdd 0 cp
-
-* DN alone
-xbias_dn iref_dn vref_dn vmid_dn vtail_dn vdd 0 bias
-xcp_dn 0 high high 0 out_dn iref_dn vdd vdd 0 cp
-
-* UP and DN both on, pump disabled
-vout_off out_off 0 $v_out
-xbias_off iref_off vref_off vmid_off vtail_off vdd 0 bias
-xcp_off high 0 high 0 out_off iref_off 0 vdd 0 cp
-
-[wave::control "
-op
-let i_up = i(vout_up)
-let i_dn = -i(vout_dn)
-let i_off_up = i(vout_off)
-let v_one = v(vdd)
-wrdata [file join $dir $name.txt] v_one i_up i_dn i_off_up
-"]
-.end"
-    close $handle
+    set deck [bench::place_deck pump_currents.sp [file join $dir $name.sp] \
+        [dict create header.spice $header netlist.spice $netlist] \
+        [dict create supply $vdd vdd_clk $vdd_clk v_out $v_out]]
     wave::run $deck
     set data [wave::read [file join $dir $name.txt]]
     set currents {}

@@ -462,12 +462,161 @@ test kick-scales "the kick follows the code up to the top code's" -body {
 } -result {0.1 0.13}
 
 test supply-read "the corner supply comes from the header" -body {
-    osc::supply [write_file [file join $cases header_vdd.spice] "* ss\n.param vdd = 1.71\n"]
+    bench::supply [write_file [file join $cases header_vdd.spice] "* ss\n.param vdd = 1.71\n"]
 } -result 1.71
 
 test supply-missing "a header without vdd fails" -body {
-    osc::supply [write_file [file join $cases header_none.spice] "* ss\n.param temp=125\n"]
+    bench::supply [write_file [file join $cases header_none.spice] "* ss\n.param temp=125\n"]
 } -returnCodes error -match glob -result "*no .param vdd*"
+
+# Decks placed from benches/
+
+test place-deck-params "parameters are set and the corner's files replace the include names" -body {
+    set placed [bench::place_deck [file join $cases bench_deck.sp] [file join $cases bench_placed.sp] \
+        [dict create header.spice /corner/header.spice netlist.spice [file join $cases bench_netlist.spice]] \
+        [dict create v_out 0.35 load 6m]]
+    set handle [open $placed r]
+    set lines [split [read $handle] \n]
+    close $handle
+    list [lindex $lines 1] [string match */benches/pump_blocks.sp [lindex $lines 3]] [lindex $lines 4] [lindex $lines 8]
+} -setup {
+    write_file [file join $cases bench_netlist.spice] "* netlist\n"
+    write_file [file join $cases bench_deck.sp] "title\n.include netlist.spice\n.include stdcells.spice\n.include pump_blocks.sp\n.param v_out=0.9 load=1m vdd_clk=1.6\n.control\nop\nwrdata bench_deck.txt v(a)\nwrdata other.txt v(b)\n.endc\n"
+} -result [list ".include [file join $cases bench_netlist.spice]" 1 ".param v_out=0.35 load=6m vdd_clk=1.6" "wrdata [file join $cases other.txt] v(b)"]
+
+test place-deck-data-name "data named after the template is named after the placed deck" -body {
+    bench::place_deck [file join $cases bench_deck.sp] [file join $cases bench_copy.sp] \
+        [dict create netlist.spice [file join $cases bench_netlist.spice]]
+    set handle [open [file join $cases bench_copy.sp] r]
+    set text [read $handle]
+    close $handle
+    regexp -line {^wrdata \S+} $text line
+    set line
+} -result "wrdata [file join $cases bench_copy.txt]"
+
+test place-deck-literal "a literal parameter is written in place of its bare braces only" -body {
+    write_file [file join $cases bench_literal.sp] "title\n.param phi0=0 t=1n\nv1 a 0 {phi0}\nv2 b 0 {phi0 + 1}\nv3 c 0 {t}\n.control\ntran 1p {phi0}\n.endc\n"
+    bench::place_deck [file join $cases bench_literal.sp] [file join $cases bench_placed.sp] {} \
+        [dict create phi0 -1.5707963267948966 t 2e-9] phi0
+    set handle [open [file join $cases bench_placed.sp] r]
+    set lines [lrange [split [read $handle] \n] 1 6]
+    close $handle
+    set lines
+} -result {{.param phi0=-1.5707963267948966 t=2e-9} {v1 a 0 -1.5707963267948966} {v2 b 0 {phi0 + 1}} {v3 c 0 {t}} .control {tran 1p -1.5707963267948966}}
+
+test place-deck-literal-unknown "a literal that is not among the parameters fails" -body {
+    bench::place_deck [file join $cases bench_literal.sp] [file join $cases bench_placed.sp] {} \
+        [dict create t 2e-9] phi0
+} -returnCodes error -match glob -result "*literal phi0 is not among the parameters*"
+
+test place-deck-unknown-param "a parameter that the deck does not have fails" -body {
+    bench::place_deck [file join $cases bench_deck.sp] [file join $cases bench_placed.sp] \
+        [dict create netlist.spice [file join $cases bench_netlist.spice]] [dict create v_outt 0.35]
+} -returnCodes error -match glob -result "*has no .param v_outt*"
+
+test place-deck-missing-include "an include that does not exist fails" -body {
+    bench::place_deck [file join $cases bench_deck.sp] [file join $cases bench_placed.sp] \
+        [dict create netlist.spice [file join $cases bench_absent.spice]]
+} -returnCodes error -match glob -result "*bench_absent.spice, which does not exist*"
+
+test place-deck-missing-deck "a deck that does not exist fails" -body {
+    bench::place_deck [file join $cases bench_absent.sp] [file join $cases bench_placed.sp] {}
+} -returnCodes error -match glob -result "*no deck*"
+
+test wait-all "every run is waited for before the failures of a batch are raised" -setup {
+    rename ::wave::finish ::wave::real_finish
+    proc ::wave::finish {job} {
+        lappend ::finished $job
+        if {[string match *bad* $job]} {
+            error "$job failed"
+        }
+    }
+} -body {
+    set ::finished {}
+    set bench::jobs {first bad_second third}
+    list [catch {bench::wait {first bad_second third}} message] $message $::finished $bench::jobs
+} -cleanup {
+    rename ::wave::finish {}
+    rename ::wave::real_finish ::wave::finish
+} -result {1 {bad_second failed} {first bad_second third} {}}
+
+test spice-list "words are quoted for a set command, and a word with a space fails" -body {
+    list [bench::spice_list {v(a) 1e-9}] [catch {bench::spice_list {{two words}}}]
+} -result {{( "v(a)" "1e-9" )} 1}
+
+test code-line "a digital input is driven through a kit buffer" -body {
+    bench::code_line hold 0
+} -result "vset_hold set_hold 0 0\nxset_hold set_hold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2"
+
+# Oscillator decks
+
+test point-lines "codes become buffer levels, most significant bit first, one list a control" -body {
+    set lines [split [string trim [osc::point_lines [list \
+        [dict create coarse 8 fine 1 tail 40 vctrl 0.9] [dict create coarse 1 fine 4 tail 5 vctrl 0.35]]]] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 3] [lindex $lines 4] [lindex $lines 6] \
+        [lindex $lines 7] [lindex $lines 12] [lindex $lines 13] [lindex $lines 14]
+} -result {15 {set level_c3 = ( "1.8" "0.0" )} {set level_c0 = ( "0.0" "1.8" )} {set level_f2 = ( "0.0" "1.8" )} {set level_f0 = ( "1.8" "0.0" )} {set level_b5 = ( "1.8" "0.0" )} {set level_b0 = ( "0.0" "1.8" )} {set level_ldo_en = ( "1.8" "1.8" )} {set vctrl = ( "0.9" "0.35" )}}
+
+test deck-points "each point gets its step, stop time and files, and the kick follows the node sets" -body {
+    set netlist [write_file [file join $cases osc_deck.spice] "* netlist\n"]
+    set osc::nodesets ".nodeset v(vdd_osc)=1.2\n"
+    set files [osc::deck [file join $cases osc_deck.sp] $netlist $netlist \
+        [list [dict create coarse 8 fine 4 tail 40 vctrl 0.9] [dict create coarse 8 fine 4 tail 63 vctrl 0.9 settle 18.8e-9 step 8e-12]] \
+        0.13 {amp_hi} {vth_p @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[vth]}]
+    set osc::nodesets ""
+    set handle [open [file join $cases osc_deck_points.spice] r]
+    set points [read $handle]
+    close $handle
+    set handle [open [file join $cases osc_deck_start.spice] r]
+    set start [read $handle]
+    close $handle
+    regexp -line {^set stops = .*$} $points stops
+    regexp -line {^set steps = .*$} $points steps
+    regexp -line {^set probe_columns = .*$} $points probes
+    list [lmap file $files {file tail $file}] $stops $steps $probes $start
+} -result {{osc_deck_0.txt osc_deck_1.txt} {set stops = ( "1.7e-9" "2e-8" )} {set steps = ( "5e-12" "8e-12" )} {set probe_columns = ( "vth_p" )} {.nodeset v(vdd_osc)=1.2
+.ic v(tank_p)=0.13 v(tank_n)=-0.13
+}}
+
+proc core_netlist {path {pairs {p n}}} {
+    set text "* cells\n.subckt bias a b\nr1 a b 1k\n.ends bias\n"
+    append text ".subckt osc_core tank_p tank_n drv_p drv_n vctrl vss\n"
+    foreach side $pairs {
+        append text "xpair_$side drv_$side gate_$side tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15\n"
+    }
+    append text "xtb_$side tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4\n.ends osc_core\n"
+    append text ".subckt outbuf a b\nr1 a b 1k\n.ends outbuf\n"
+    return [write_file $path $text]
+}
+
+test open-gates "each pair gate moves behind its own injection sources, and the rest of the netlist stays" -body {
+    set opened [osc::open_gates [core_netlist [file join $cases osc_core_cells.spice]] [file join $cases osc_core_open.spice]]
+    set handle [open $opened r]
+    set text [read $handle]
+    close $handle
+    lrange [split $text \n] 4 end
+} -result {{.subckt osc_core tank_p tank_n drv_p drv_n vctrl vss} {xpair_p drv_p gp_open tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15} {xpair_n drv_n gn_open tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15} {xtb_n tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4} {vinj_p gp_open gate_p dc 0 ac 0} {iinj_p 0 gp_open dc 0 ac 0} {vinj_n gn_open gate_n dc 0 ac 0} {iinj_n 0 gn_open dc 0 ac 0} {.ends osc_core} {.subckt outbuf a b} {r1 a b 1k} {.ends outbuf} {}}
+
+test open-gates-one-pair "a core with one pair device fails" -body {
+    osc::open_gates [core_netlist [file join $cases osc_core_cells.spice] p] [file join $cases osc_core_open.spice]
+} -returnCodes error -match glob -result "*found 1 of the two pair devices*"
+
+test open-gates-later-pair "a pair device of a later subcircuit is left alone" -body {
+    set path [core_netlist [file join $cases osc_core_cells.spice] p]
+    set handle [open $path a]
+    puts $handle ".subckt other d vss\nxpair_n d g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends other"
+    close $handle
+    osc::open_gates $path [file join $cases osc_core_open.spice]
+} -returnCodes error -match glob -result "*found 1 of the two pair devices*"
+
+test open-gates-no-core "a netlist without osc_core fails" -body {
+    osc::open_gates [write_file [file join $cases osc_core_cells.spice] "* cells\n.subckt bias a b\n.ends\n"] \
+        [file join $cases osc_core_open.spice]
+} -returnCodes error -match glob -result "*no osc_core*"
+
+foreach name {bench_deck.sp bench_literal.sp bench_placed.sp bench_copy.sp bench_netlist.spice osc_deck.spice osc_deck.sp osc_deck_points.spice osc_deck_start.spice osc_core_cells.spice osc_core_open.spice} {
+    file delete [file join $cases $name]
+}
 
 test block-stress-worst "each block keeps its worst device, whatever the order" -body {
     set rows {{xcore.xpair_p 1.70} {xdiv_first.xmn1 1.20} {xcore.xsw_c0 1.99} {xdiv_first.xmp1 1.50}}

@@ -127,4 +127,46 @@ test loop-file-garbled "a garbled loop waveform fails" -body {
     wave::read [file join $cases pump_loop_garbled.txt]
 } -returnCodes error -match glob -result "*non-number*"
 
+# Pump decks placed from benches/
+
+# Place a deck on a stand-in netlist and return its .param lines
+proc placed_params {template params {literal {}}} {
+    global cases
+    set netlist [file join $cases pump_netlist.spice]
+    set deck [file join $cases pump_placed.sp]
+    set handle [open $netlist w]
+    puts $handle "* netlist"
+    close $handle
+    set status [catch {
+        bench::place_deck $template $deck [dict create header.spice $netlist netlist.spice $netlist] $params $literal
+        set handle [open $deck r]
+        set text [read $handle]
+        close $handle
+    } message]
+    file delete $deck $netlist
+    if {$status} {
+        error $message
+    }
+    return [regexp -all -inline -line {^(?:\.param|\.model|\.ic|vref_source|ven_in|tran) .*$} $text]
+}
+
+test currents-deck "the currents deck takes the supply, the gate level and the output voltage" -body {
+    placed_params pump_currents.sp {supply 1.71 vdd_clk 1.6 v_out 0.35}
+} -result {{.param supply=1.71 vdd_clk=1.6 v_out=0.35}}
+
+test enable-deck "the enable deck takes the lock voltage and the enable's timing as written" -body {
+    set params {v_lock 0.745 t_enable 20e-9 t_on 2.01e-8 t_stop 200e-9}
+    placed_params pump_enable.sp $params [dict keys $params]
+} -result {{.param v_lock=0.745 t_enable=20e-9 t_on=2.01e-8 t_stop=200e-9} {ven_in cp_en_in 0 pwl(0 0 20e-9 0 2.01e-8 {vdd})} {.ic v(vctrl)=0.745 v(xpump.xlpf.mid)=0.745 v(xpump.xpfd.qup)=0 v(xpump.xpfd.qdn)=0} {tran 50p 200e-9 0 250p}}
+
+test loop-deck "the closed-loop deck takes every setting of the bench as written" -body {
+    set params {t_ref 8e-9 fref 124999999.99999999 t_first 1.95e-9 t_high 3.9e-9 t_stop 4.06e-7
+        phi0 -1.5707963267948966 f_target 4e9 kvco 9.1e7 v_lock 0.745 divide 32 vdd_clk 1.6 c_vctrl 5e-14}
+    lrange [placed_params pump_loop.sp $params [dict keys $params]] 2 end
+} -result {{vref_source ref_source 0 pulse(0 1.8 1.95e-9 100p 100p 3.9e-9 8e-9)} {.model pump_osc phase_osc f0=4e9 kvco=9.1e7 vc0=0.745 n=32 fref=124999999.99999999 vhigh=1.6 cin=5e-14 phi0=-1.5707963267948966} {ven_in cp_en_in 0 {vdd}} {.ic v(vctrl)=0.745 v(xpump.xlpf.mid)=0.745 v(xpump.xpfd.qup)=0 v(xpump.xpfd.qdn)=0} {tran 50p 4.06e-7 0 250p}}
+
+test loop-deck-unknown "a setting that the closed-loop deck lacks fails" -body {
+    placed_params pump_loop.sp {icp 200e-6}
+} -returnCodes error -match glob -result "*has no .param icp*"
+
 cleanupTests
