@@ -54,6 +54,16 @@ foreach path [lsort [glob [file join $root cells *.spice]]] {
 }
 lappend cells benco
 file mkdir $run_dir
+
+# Start ngspice in the sign-off's HSPICE mode
+# Only in this mode does a kit device of nf fingers carry nf times one finger's current, so a run
+# without it sizes the regulators' pass units and the bias block's fingered devices wrongly.
+set startup_dir [file join $run_dir spice]
+file mkdir $startup_dir
+set handle [open [file join $startup_dir .spiceinit] w]
+puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+close $handle
+set ::env(SPICE_USERINIT_DIR) [file normalize $startup_dir]
 set netlist [divider::cell_netlist [file join $run_dir netlist_cells.spice] $root $cells]
 
 # Evaluate each script of steps in the caller for a time, and keep it or its failure in the row
@@ -320,8 +330,10 @@ Run `make power-up` for the corners and `make power-up-repeats` for the repeats.
 controller for Icarus and run benches/power_up.tcl, which runs the deck benches/power_up.sp once for each row
 below, one after the other, in build/power_up/, and rewrites this page after each run. The runs stay outside CI.
 `tclsh benches/power_up.tcl --record` measures the run folders again and rewrites the page without running
-ngspice, and lists a run without a finished folder as a failure. To repeat a run by hand, run
-`ngspice -b power_up.sp` in its run folder.
+ngspice, and lists a run without a finished folder as a failure. ngspice runs in the sign-off's
+HSPICE-compatible mode (ngbehavior=hsa), in which a kit device of nf fingers carries nf times the current of
+one, from the start-up file that the script writes in build/power_up/spice. To repeat a run by hand, run
+`SPICE_USERINIT_DIR=../spice ngspice -b power_up.sp` in its run folder.
 
 ## Setup
 

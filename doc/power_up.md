@@ -31,8 +31,10 @@ Run `make power-up` for the corners and `make power-up-repeats` for the repeats.
 controller for Icarus and run benches/power_up.tcl, which runs the deck benches/power_up.sp once for each row
 below, one after the other, in build/power_up/, and rewrites this page after each run. The runs stay outside CI.
 `tclsh benches/power_up.tcl --record` measures the run folders again and rewrites the page without running
-ngspice, and lists a run without a finished folder as a failure. To repeat a run by hand, run
-`ngspice -b power_up.sp` in its run folder.
+ngspice, and lists a run without a finished folder as a failure. ngspice runs in the sign-off's
+HSPICE-compatible mode (ngbehavior=hsa), in which a kit device of nf fingers carries nf times the current of
+one, from the start-up file that the script writes in build/power_up/spice. To repeat a run by hand, run
+`SPICE_USERINIT_DIR=../spice ngspice -b power_up.sp` in its run folder.
 
 ## Setup
 
@@ -84,21 +86,21 @@ pulse starts and rising again after it ends, and the restart run must keep ldo_e
 
 ## Results
 
-Every figure comes from the schematic, in the runs of `make power-up` at commit 79001cc.
+Every figure comes from the schematic, in the runs of `make power-up` at commit dcffd10 with uncommitted changes, e5989a7 with uncommitted changes, ec44f91 with uncommitted changes.
 
 | Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_pin release | rst_n release | ldo_en rise |
 |---|---|---|---|---|---|---|---|---|
-| power_up tt_25_1.8 | tt, 25 C, 1.8 V | 4.813 us | 0.866 V | 0.002 V | 0.0003 V | 10.387 us | 11.604 us | 11.657 us |
-| power_up ss_125_1.71 | ss, 125 C, 1.71 V | 4.581 us | 0.783 V | 0.008 V | 0.0003 V | 11.954 us | 12.133 us | 12.194 us |
-| power_up ff_m40_1.89 | ff, -40 C, 1.89 V | 4.869 us | 0.920 V | 0.001 V | 0.0003 V | 8.308 us | 11.387 us | 11.441 us |
+| power_up tt_25_1.8 | tt, 25 C, 1.8 V | 4.813 us | 0.866 V | 0.002 V | 0.0005 V | 10.386 us | 11.693 us | 11.737 us |
+| power_up ss_125_1.71 | ss, 125 C, 1.71 V | 4.581 us | 0.783 V | 0.008 V | 0.0005 V | 11.953 us | 12.186 us | 12.242 us |
+| power_up ff_m40_1.89 | ff, -40 C, 1.89 V | 4.861 us | 0.919 V | 0.001 V | 0.0005 V | 8.308 us | 11.556 us | 11.609 us |
 
 | Run | vref settled | vdd_clk settled | vref at ldo_en | vdd_clk at ldo_en | vdd_osc at the end | ngspice time | Result |
 |---|---|---|---|---|---|---|---|
-| power_up tt_25_1.8 | 9.533 us | 10.397 us | 0.8050 V | 1.609 V | 0.820 V | 940 s | pass |
-| power_up ss_125_1.71 | 9.460 us | 10.565 us | 0.8056 V | 1.612 V | 0.697 V | 723 s | pass |
-| power_up ff_m40_1.89 | 9.993 us | 10.566 us | 0.7940 V | 1.588 V | 0.893 V | 784 s | pass |
+| power_up tt_25_1.8 | 9.893 us | 10.596 us | 0.7993 V | 1.595 V | 0.813 V | 883 s | pass |
+| power_up ss_125_1.71 | 9.845 us | 10.756 us | 0.7971 V | 1.598 V | 0.723 V | 1173 s | pass |
+| power_up ff_m40_1.89 | 10.513 us | 10.842 us | 0.7884 V | 1.574 V | 0.879 V | 1188 s | pass |
 
-The repeats come from the schematic, in the runs of `make power-up-repeats` at commit 6242bf7, 9c8a856. Times are
+The repeats come from the schematic, in the runs of `make power-up-repeats` at commit dcffd10 with uncommitted changes, e5989a7 with uncommitted changes. Times are
 in us from the start of the run, and the event falls at 4.8 us.
 
 | Run | Corner | State at the event | rst_n falls | ldo_en falls | rst_n rises | ldo_en rises | SOFTSTART from | ldo_en lowest |
@@ -112,9 +114,9 @@ in us from the start of the run, and the event falls at 4.8 us.
 
 | Run | clk periods | vref | vdd_clk | vdd_osc at the event | vdd_osc at the end | ngspice time | Result |
 |---|---|---|---|---|---|---|---|
-| power_up tt_25_1.8_pulse | 16.00 to 16.00 ns | 0.7904 to 0.7939 V | 1.5966 to 1.5986 V | 0.962 V | 0.778 V | 233 s | pass |
-| power_up tt_25_1.8_restart | 16.00 to 16.00 ns | 0.7921 to 0.7929 V | 1.5975 to 1.5983 V | 0.962 V | 0.998 V | 244 s | pass |
-| power_up ss_125_1.71_pulse | 16.00 to 16.00 ns | 0.7898 to 0.7927 V | 1.5976 to 1.6002 V | 0.881 V | 0.715 V | 202 s | pass |
-| power_up ss_125_1.71_restart | 16.00 to 16.00 ns | 0.7911 to 0.7914 V | 1.5979 to 1.6002 V | 0.881 V | 0.918 V | 197 s | pass |
-| power_up ff_m40_1.89_pulse | 16.00 to 16.00 ns | 0.7815 to 0.7856 V | 1.5780 to 1.5811 V | 1.022 V | 0.835 V | 222 s | pass |
-| power_up ff_m40_1.89_restart | 16.00 to 16.00 ns | 0.7835 to 0.7851 V | 1.5788 to 1.5817 V | 1.022 V | 1.055 V | 233 s | pass |
+| power_up tt_25_1.8_pulse | 16.00 to 16.00 ns | 0.7902 to 0.7937 V | 1.5964 to 1.5984 V | 0.962 V | 0.775 V | 233 s | pass |
+| power_up tt_25_1.8_restart | 16.00 to 16.00 ns | 0.7921 to 0.7927 V | 1.5975 to 1.5980 V | 0.962 V | 0.998 V | 281 s | pass |
+| power_up ss_125_1.71_pulse | 16.00 to 16.00 ns | 0.7905 to 0.7935 V | 1.5992 to 1.6017 V | 0.881 V | 0.713 V | 267 s | pass |
+| power_up ss_125_1.71_restart | 16.00 to 16.00 ns | 0.7919 to 0.7922 V | 1.5995 to 1.6017 V | 0.881 V | 0.918 V | 254 s | pass |
+| power_up ff_m40_1.89_pulse | 16.00 to 16.00 ns | 0.7808 to 0.7849 V | 1.5766 to 1.5797 V | 1.021 V | 0.834 V | 577 s | pass |
+| power_up ff_m40_1.89_restart | 16.00 to 16.00 ns | 0.7830 to 0.7843 V | 1.5779 to 1.5801 V | 1.021 V | 1.054 V | 359 s | pass |
