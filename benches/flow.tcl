@@ -3,21 +3,14 @@
 set started [clock seconds]
 set root [pwd]
 source [file join $root lib wave.tcl]
+source [file join $root lib bench.tcl]
 source [file join $root lib flow.tcl]
 
-proc say {text} {
-    puts "flow bench: $text"
-    flush stdout
-}
-
-proc give_up {text} {
-    puts stderr "flow bench: $text"
-    exit 1
-}
+set bench::name flow
 
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($name)] || ![file isdirectory $::env($name)]} {
-        give_up "$name does not name a folder"
+        bench::fail "$name does not name a folder"
     }
 }
 
@@ -42,17 +35,17 @@ proc run_logged {log_path command} {
     set log [open $log_path a]
     if {[catch {open |[concat $command [list 2>@1]] r} pipe]} {
         close $log
-        give_up "[lindex $command 0] failed to start: $pipe"
+        bench::fail "[lindex $command 0] failed to start: $pipe"
     }
     while {[gets $pipe line] >= 0} {
         puts $log $line
         if {[regexp {^Running (\S+\.tcl), stage (\S+)$} $line -> script stage]} {
-            say "stage $stage"
+            bench::say "stage $stage"
         }
     }
     close $log
     if {[catch {close $pipe} message]} {
-        give_up "[lindex $command 0] failed, see $log_path: $message"
+        bench::fail "[lindex $command 0] failed, see $log_path: $message"
     }
 }
 
@@ -60,13 +53,13 @@ proc run_logged {log_path command} {
 set make [list make -C $work -f [file join $::env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work]
 set flow_log [file join $work flow.log]
-say "running the flow in $work"
+bench::say "running the flow in $work"
 run_logged $flow_log [concat $make finish]
-say "running KLayout DRC"
+bench::say "running KLayout DRC"
 run_logged $flow_log [concat $make drc]
 
 # Report slack, power, antennas and area on the final database
-say "writing the sign-off report"
+bench::say "writing the sign-off report"
 set summary_path [file join $reports signoff.rpt]
 set ::env(FLOW_RESULTS) $results
 set ::env(FLOW_REPORT) $summary_path
@@ -83,21 +76,23 @@ if {[catch {
     set finish_setup [flow::finish_setup [flow::read_report [file join $reports 6_finish.rpt]]]
     set figures [flow::figures $summary $route_errors $klayout_errors $finish_setup]
 } message]} {
-    give_up $message
+    bench::fail $message
 }
 
 # Print the area and the slack at each corner
 lassign [dict get $summary die] width height
-say [format "die %.2f x %.2f um (%.0f um2), standard cells %.0f um2" \
+bench::say [format "die %.2f x %.2f um (%.0f um2), standard cells %.0f um2" \
     $width $height [expr {$width * $height}] [dict get $summary cell_area]]
 dict for {corner checks} [dict get $summary slack] {
-    say [format "%s corner: setup slack %.4f ns, hold slack %.4f ns" \
+    bench::say [format "%s corner: setup slack %.4f ns, hold slack %.4f ns" \
         $corner [dict get $checks max] [dict get $checks min]]
 }
-say "router DRC $route_errors, KLayout DRC $klayout_errors"
+bench::say "router DRC $route_errors, KLayout DRC $klayout_errors"
+wave::figure die_area_um2 [expr {$width * $height}] %.0f
+wave::figure cell_area_um2 [dict get $summary cell_area] %.0f
 
 foreach {name format} {drc_errors %.0f antenna_violations %.0f setup_slack_ns %.4f hold_slack_ns %.4f power_mw %.4f} {
     wave::figure $name [dict get $figures $name] $format
 }
-say [format "finished in %.1f minutes, %.1f CPU minutes" \
+bench::say [format "finished in %.1f minutes, %.1f CPU minutes" \
     [expr {([clock seconds] - $started) / 60.0}] [expr {[wave::child_seconds] / 60.0}]]

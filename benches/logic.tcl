@@ -3,17 +3,10 @@
 set started [clock seconds]
 set root [pwd]
 source [file join $root lib wave.tcl]
+source [file join $root lib bench.tcl]
 source [file join $root lib logic.tcl]
 
-proc say {text} {
-    puts "logic bench: $text"
-    flush stdout
-}
-
-proc give_up {text} {
-    puts stderr "logic bench: $text"
-    exit 1
-}
+set bench::name logic
 
 # Work in the sign-off's run folder, or in build/ by hand
 if {[info exists ::env(SIGNOFF_DIR)]} {
@@ -27,51 +20,51 @@ file mkdir $run_dir
 set sources [concat [lsort [glob -nocomplain [file join $root rtl *.sv]]] \
                     [lsort [glob -nocomplain [file join $root benches logic *.sv]]]]
 if {[llength $sources] < 2} {
-    give_up "no sources under rtl/ or benches/logic/"
+    bench::fail "no sources under rtl/ or benches/logic/"
 }
 set image [file join $run_dir logic.vvp]
-say "compiling [llength $sources] files"
+bench::say "compiling [llength $sources] files"
 if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} message]} {
-    give_up "iverilog failed: $message"
+    bench::fail "iverilog failed: $message"
 }
 if {$message ne ""} {
     puts $message
 }
 
 # Run it, echoing each case as it finishes
-say "running the testbench"
+bench::say "running the testbench"
 set log_path [file join $run_dir logic.log]
 set log [open $log_path w]
 if {[catch {open |[list vvp -n $image 2>@1] r} pipe]} {
-    give_up "vvp failed to start: $pipe"
+    bench::fail "vvp failed to start: $pipe"
 }
 set text ""
 while {[gets $pipe line] >= 0} {
     puts $log $line
     append text $line \n
     if {[regexp {^CASE (\S+) (PASS|FAIL)(?: (.*))?$} $line -> name result detail]} {
-        say [expr {$detail eq "" ? "$name: [string tolower $result]" : "$name: [string tolower $result] ($detail)"}]
+        bench::say [expr {$detail eq "" ? "$name: [string tolower $result]" : "$name: [string tolower $result] ($detail)"}]
     } elseif {[regexp {^NOTE (.+)$} $line -> note]} {
-        say "  $note"
+        bench::say "  $note"
     }
 }
 close $log
 if {[catch {close $pipe} message]} {
-    give_up "vvp failed: $message"
+    bench::fail "vvp failed: $message"
 }
 
 # Read the log
 if {[catch {logic::parse $text} parsed]} {
-    give_up "$parsed (log in $log_path)"
+    bench::fail "$parsed (log in $log_path)"
 }
 set figures [logic::figures $parsed]
 dict for {name entry} [dict get $parsed cases] {
     if {[lindex $entry 0] eq "FAIL"} {
-        say "miss: $name"
+        bench::say "miss: $name"
     }
 }
 
 foreach name {failures unknown_outputs cases} {
     wave::figure $name [dict get $figures $name] %.0f
 }
-say "finished in [expr {[clock seconds] - $started}] s"
+bench::say "finished in [expr {[clock seconds] - $started}] s"

@@ -1,5 +1,10 @@
 # Bench helpers
 
+# Load once, so that a second source keeps the bench's name and its runs
+if {[info exists ::bench::library]} {
+    return
+}
+
 if {[namespace which -command ::wave::run] eq ""} {
     source [file join [file dirname [file normalize [info script]]] wave.tcl]
 }
@@ -51,7 +56,8 @@ proc bench::elapsed {} {
 proc bench::say {message} {
     variable name
     variable corner
-    puts "$name bench at $corner, [elapsed] s: $message"
+    set place [expr {$corner eq "unknown" ? "" : " at $corner"}]
+    puts "$name bench$place, [elapsed] s: $message"
     flush stdout
 }
 
@@ -126,6 +132,23 @@ proc bench::code_line {name level} {
     return "vset_$name set_$name 0 $level\nxset_$name set_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
 }
 
+# A deck's .param line with the values of params, each name found set in the found dict
+proc bench::param_line {line params found_name} {
+    upvar 1 $found_name found
+    if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
+        error "bench::param_line: '$line' is not a .param line"
+    }
+    set rebuilt {}
+    foreach {match key value} [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|\S+)} $body] {
+        if {[dict exists $params $key]} {
+            set value [dict get $params $key]
+            dict set found $key 1
+        }
+        lappend rebuilt "$key=$value"
+    }
+    return ".param [join $rebuilt { }]"
+}
+
 # Copy a deck from benches/ to a run folder with its includes and parameters set
 # files maps an include's name to the file that it stands for; stdcells.spice
 # is the kit's standard cells unless files names another. Any other relative
@@ -188,17 +211,8 @@ proc bench::place_deck {template target files {params {}} {literal {}}} {
                 set file [file join [file dirname $target] $file]
             }
             set line "${indent}wrdata $file$rest"
-        } elseif {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
-            set pairs [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|\S+)} $body]
-            set rebuilt {}
-            foreach {match key value} $pairs {
-                if {[dict exists $params $key]} {
-                    set value [dict get $params $key]
-                    dict set found $key 1
-                }
-                lappend rebuilt "$key=$value"
-            }
-            set line ".param [join $rebuilt { }]"
+        } elseif {[regexp -nocase {^\s*\.param\s} $line]} {
+            set line [param_line $line $params found]
         } elseif {[llength $written]} {
             set line [string map $written $line]
         }

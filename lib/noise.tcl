@@ -1,6 +1,7 @@
 # Noise budget measurement
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval noise {
     variable library [file normalize [file dirname [info script]]]
@@ -44,17 +45,8 @@ proc noise::prepare {name dir header netlist {params {}}} {
             } elseif {[file pathtype $file] eq "relative"} {
                 set line ".include [file join $benches $file]"
             }
-        } elseif {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} {
-            set pairs [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|\S+)} $body]
-            set rebuilt {}
-            foreach {match key value} $pairs {
-                if {[dict exists $params $key]} {
-                    set value [dict get $params $key]
-                    dict set found $key 1
-                }
-                lappend rebuilt "$key=$value"
-            }
-            set line ".param [join $rebuilt { }]"
+        } elseif {[regexp -nocase {^\s*\.param\s} $line]} {
+            set line [bench::param_line $line $params found]
         }
         lappend lines $line
     }

@@ -146,7 +146,9 @@ targets below.
 | `make logic` | The controller's self-checking Icarus bench |
 | `make rtl-check` | Yosys synthesis of the controller to generic cells |
 | `make budgets` | The jitter and ripple budgets at tt from a model bench run's header and netlist |
-| `make ldo-rejection CORNER=tt` | Regulator rejection from 1 kHz to 1 GHz (Regulator rejection page) |
+| `make ldo-rejection CORNER=tt` | Regulator rejection from 10 kHz to 100 MHz at no load and full load, also at the crossings (Regulator rejection page) |
+| `make flow` | The controller through the stock OpenROAD flow on sky130hd, in build/flow |
+| `make datasheet RUN=build/signoff/benco` | Rewrites the datasheet's results, power and area tables and its plots from a finished sign-off run of both configurations |
 | `make divider-speed`, `make logic-clocks`, `make outbuf` | Block runs outside CI, recorded under doc/ |
 | `make crossings` | Each block's shortest bench at slow-cold and fast-hot, recorded in the crossings page |
 | `make power-up`, `make power-up-repeats` | The transistor power-up run with the controller in d_cosim, and its design review F2 repeats (Power-up page) |
@@ -163,7 +165,8 @@ targets below.
 | OpenVAF | Compiles the Verilog-A oscillator and pump models in models/ |
 | Icarus Verilog | The logic bench, and the controller in the loop model through d_cosim |
 | Yosys (with read_slang) | Synthesis check of the controller |
-| Tcl 8.6 with tcltest | Benches, measurement code and its tests |
+| OpenROAD-flow-scripts (OpenROAD, Yosys, KLayout) at `$FLOW_HOME` | The controller's flow on sky130hd and its DRC |
+| Tcl 8.6 with tcltest and tcllib | Benches, measurement code and its tests, and the datasheet's tables |
 | Python 3 with numpy, scipy and matplotlib | The noise budget and the plots, in build/venv (`make venv`) |
 | SKY130 PDK (sky130A) | Device models, the device generators of the drawn core, and the standard cells used at the block edges |
 | Magic 8.3 | Draws the oscillator core from the kit's device generators; the sign-off also runs it for DRC, LVS and extraction, with netgen and KLayout |
@@ -177,9 +180,10 @@ targets below.
 | cells/ | One SPICE subcircuit a block, and the top level benco.spice |
 | layout/ | The Magic script that draws the oscillator core |
 | rtl/ | The controller in SystemVerilog, one module a file |
+| flow/ | The controller's OpenROAD flow configuration, constraints and report script |
 | models/ | Verilog-A oscillator and pump models for the loop model and the settling run |
-| benches/ | Sign-off benches (osc, peakdet, pump, model, loop, logic), their ngspice decks, and the runs outside CI |
-| lib/ | Measurement code shared by the benches, the noise budget and the plot generator |
+| benches/ | Sign-off benches (osc, peakdet, pump, model, loop, logic, flow), their ngspice decks (osc_*, pump_*, core_blocks, loop_*, model_*, noise_*, ripple_*), and the runs outside CI |
+| lib/ | Measurement code shared by the benches (lib/bench.tcl holds their start-up, progress, deck placement and background runs), the noise budget, the datasheet's table generator and the plot generators |
 | tests/ | Tests of the measurement code, their input files in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | doc/ | The datasheet, block pages, the design review table, plots, and a note for each design failure in doc/failures/ |
@@ -195,3 +199,4 @@ targets below.
 | loop | The settling run from the model's 500 ps phase step with pfd, cp, lpf and bias on transistors, its agreement with the model, and three ten-cycle runs on the whole top level from a steady-state snapshot | settle_us, agreement_pct, count_errors, correction_ratio, power_mw |
 | core | The drawn core's extraction with coil, choke, tail, bias, the regulators and every drain load as schematic, at every coarse band at both ends of vctrl (signoff/osc_core.toml) | cover_high_ghz |
 | logic | The controller's self-checking Icarus bench around a behavioural oscillator and detector | failures, unknown_outputs, cases |
+| flow | The controller through the stock OpenROAD flow on sky130hd, KLayout DRC, and a report at slow, fast and typical | drc_errors, antenna_violations, setup_slack_ns, hold_slack_ns, power_mw |
