@@ -92,17 +92,17 @@ foreach {target sources} [list \
 
 # Copy one of the bench's decks into the run folder and start it
 proc start_deck {name params} {
-    return [wave::start [write_deck $name $params]]
+    return [wave::start [copy_deck $name $params]]
 }
 
 # Copy one of the bench's decks into the run folder and run it
 proc run_deck {name params} {
-    set deck [write_deck $name $params]
+    set deck [copy_deck $name $params]
     wave::run $deck
     return $deck
 }
 
-proc write_deck {name params} {
+proc copy_deck {name params} {
     global root dir header netlist
     set deck [file join $dir $name.sp]
     set replacements [list \

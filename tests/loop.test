@@ -322,6 +322,14 @@ test settle-deck-ports "the settling deck loads the pump, ldo B and the logic cl
     port_misfits [read_text [settling_deck $deck_fit]]
 } -result {{benco_pump div2_keeper div2_static ldo} {}}
 
+test model-decks-own-writer "the model bench's decks, which the loop bench runs for its step fit, are copied by their own writer" -body {
+    set deck [copy_deck model_step {}]
+    set handle [open $deck r]
+    set title [gets $handle]
+    close $handle
+    list [file tail $deck] $title
+} -result {model_step.sp {* Benco loop model, phase step from lock}}
+
 test ten-cycle-deck-ports "the ten-cycle deck instantiates the top level with its port count" -body {
     port_misfits [read_text [transistor_deck probe $deck_fit 1e-4 "vref_source ref_source 0 0" 0 "" ""]]
 } -result {benco {}}
