@@ -28,7 +28,7 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
 
 The oscillator core is drawn (layout/osc_core.tcl) and every bench simulates its extraction, with capacitance
 only and parallel fingers merged. The other blocks are their schematic netlists in cells/. Figures come from the
-sign-off run of commit 6eee666 on a clean clone at the corner named, unless the row names another run. The
+sign-off run of commit 8053436 on a clean clone at the corner named, unless the row names another run. The
 osc, pump, model and loop figures are therefore on the extracted core, and the sign-off's own table calls them
 "on the schematic" because the other sixteen blocks are. Jitter is an estimate from simulated noise densities
 and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
@@ -45,18 +45,21 @@ and the oscillator's simulated impulse sensitivity, not a periodic noise analysi
 | phase_error (ps) | within 80 | -18.39 | 7.122 | -26.02 | pump bench |
 | phase_error_mismatch (ps) | within 80, 10 samples | -57.17 to -8.928 |  |  | pump bench, seeded mismatch at tt |
 | pump_current_up, pump_current_dn (uA) | 150 to 250 | 196.8, 196.9 | 169.5, 171 | 226.6, 224.9 | pump bench, the project's own rows |
-| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.1995 |  |  | model bench at tt, noise budget |
-| ripple_jitter (ps p-p) | at most 8 | 0.3868 |  |  | model bench at tt, ripple budget |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.2036 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 0.8731 |  |  | model bench at tt, ripple budget |
 | phase_margin (deg) | at least 50 | 67.78 | 69.07 | 68.2 | model bench |
 | bandwidth (MHz) | 0.9 to 2.1 | 1.555 | 0.9541 | 1.528 | model bench |
 | lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
 | lock_settle (us) | at most 10 | 1.72 | 2.328 | 1.536 | loop bench, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs |
-| lock_correction | 0.5 to 2.0 | 0.9104 and 0.8697 | 0.8479 and 0.8273 | 0.9286 and 0.8806 | loop bench, ten-cycle runs before and after lock |
+| lock_correction | 0.5 to 2.0 | 0.9108 and 0.8694 | 0.8481 and 0.8266 | 0.9281 and 0.8802 | loop bench, ten-cycle runs before and after lock |
 | model_agreement (%) | at most 20 | 3.791 | 8.95 | 5.451 | loop bench against the model |
-| power (mW) | at most 45 | 37.95 |  |  | loop bench, ten-cycle run |
+| power (mW) | at most 45 | 37.97 |  |  | loop bench, ten-cycle run |
 | logic_bench, logic_reset, logic_cases | 0, 0, at least 16 | 0, 0, 19 |  |  | logic bench |
-| flow rows and logic_power |  | not built yet |  |  | controller flow |
+| flow_drc, flow_antenna | 0, 0 | 0, 0 |  |  | flow bench, routed layout (router and KLayout) |
+| flow_setup, flow_hold (ns) | at least 0 | 3.293, 0.0952 |  |  | flow bench, worst of slow and fast, 5% derate |
+| logic_power (mW, stretch) |  | 2.819 |  |  | flow bench, typical, vectorless estimate |
+| total_power_mw (goal) | at most 45 | 40.79 |  |  | power plus logic_power |
 
 The drawn core takes 44,491 um2 (the sign-off's osc_core.area_um2), and its extraction puts 2,380 fF of wiring
 capacitance on its nets (osc_core.wiring_fF), about 160 fF on each tank node, 180 fF on each drain and 105 fF on each gate
@@ -73,55 +76,61 @@ leaves (5, 4 and 5 at tt, ss and ff), and Kvco is read 50 mV either side of the 
 53.89 and 88.06 MHz/V at 0.818, 0.985 and 0.924 V in the model bench. Icp R Kvco then lies 8.2% above, 34.5%
 below and 4.5% above the loop gain that puts the crossover at 1.5 MHz, so ss falls 39% below tt, outside the
 architecture's window of -27% to +37% about tt (pending list), and its bandwidth of 0.954 MHz is just inside
-the 0.9 MHz limit. At tt the loop drew 0.6562 mA from vdd, 9.138 mA through ldo A and 11.29 mA through ldo B
+the 0.9 MHz limit. At tt the loop drew 0.6563 mA from vdd, 9.147 mA through ldo A and 11.29 mA through ldo B
 and ldo C together.
 
-The jitter estimate at tt is 177.2 fs from the detector and pump, 62.8 fs from the filter, 36.8 fs from the
-regulator, 43.8 fs from the oscillator (pair 37.5, tank 19.8, tail 10.9), 27.1 fs from the detector's gates,
-14.8 fs from the first divider's input amplifier, 12.9 fs from the gate bias and 8.5 fs from the reference
+The jitter estimate at tt is 177.2 fs from the detector and pump, 62.8 fs from the filter, 43.8 fs from the
+oscillator (pair 37.5, tank 19.8, tail 10.9), 43.1 fs from the gate bias, 36.4 fs from the regulator, 27.1 fs
+from the detector's gates, 14.8 fs from the first divider's input amplifier and 8.5 fs from the reference
 buffer. The budget prints a hand estimate beside every term; the page on the jitter and ripple budgets compares
-them. The gate bias pushing of -4.2 MHz/V in this run lies within the spread between runs (pending list). The
-first divider runs from ldo C, and its delay term in the ripple figure is 0.164 ps. Every device on the drains
-stays within the 1.98 V rule at the calibrated and the top code at every corner, the worst being the peak
-detector at 1.942 V at the top code at ff.
+them. The gate bias pushing is read from offsets of 10 mV either side of the operating point, +14.06 MHz/V,
+because the frequency peaks about 4 mV above it. The ripple figure takes div8's delay on vdd_clk (-440 ps/V),
+and the first divider's term is 0.168 ps. Every device on the drains stays within the 1.98 V rule at the
+calibrated and the top code at every corner, the worst being the peak detector at 1.942 V at the top code at ff.
+
+The controller runs through the stock OpenROAD flow on sky130hd (flow/) in a die of 205.84 um square
+(42,370 um2, 24,361 um2 of standard cells), with no DRC or antenna violations, and 3.293 ns of
+setup and 0.095 ns of hold slack, the worst of the slow and fast corners with a 5% derate. Its power of
+2.819 mW is a vectorless estimate at OpenSTA's default activity. The sign-off of signoff/benco.toml in this run
+ended SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at tt, ss and ff with its source, the power
+of each supply pin, the areas and the plots.
 
 Every row that is not met, and every part of the specification that is not built yet, stands in signoff/pending
 with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 6eee666 on a clean clone on this
-8-core machine (2026-12-22, 22:13 UTC). The two configurations run side by side. The sign-off of
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 8053436 on a clean clone on this
+8-core machine (2026-12-23, 05:12 UTC). The two configurations run side by side. The sign-off of
 signoff/benco.toml starts every bench command at once (`-j 24`), and their ngspice runs share eight slots with
 the core bench's. Each bench is due at half of its time limit, and a run waiting for a slot is served in the
 order of the latest time at which its bench can start the work it still plans and be done when due. The wall
-times include the waits. The whole .ci/run took about 44 minutes: 42.6 of them the sign-off of
-signoff/benco.toml, with the four planted faults caught in 6.5 minutes after its benches, and 2.5 the drawn
-core's configuration beside it (exit 0, SIGNOFF OPEN on both, every failure in the pending list). That is over
-the 40 minutes asked, and it stands in the pending list with the attempt to shorten it. The run of
-9470d42, whose benches are those of 6eee666, printed the same figures and took 48.7 minutes (the loop bench at
-ss 41.0 minutes, the osc bench at tt and ff 28.2 and 28.3), so the length moves by several minutes between runs
-on this machine. The osc bench at tt and ff,
-the model bench at tt and the loop bench at tt and ss finished past half of their time limit.
+times include the waits. The whole .ci/run took about 58 minutes: 57.0 of them the sign-off of
+signoff/benco.toml, with the four planted faults caught in 6.9 minutes after its benches, and 3.7 the drawn
+core's configuration beside it (exit 0, SIGNOFF PASS on signoff/benco.toml, SIGNOFF OPEN on the drawn core's
+configuration with its tool row in the pending list). That is over the 40 and 45 minutes asked, and it stands in
+the pending list with the attempts to shorten it. The benches used about 380 core-minutes against about 315 in
+the run of 9470d42, which took 48.7 minutes. The osc, model and loop benches finished past half of their time
+limit.
 
 | Bench (limit) | tt | ss | ff |
 |---|---|---|---|
-| osc (35 minutes), minutes (core-minutes) | 23.0 (7.4) | 17.1 (14.4) | 23.0 (6.6) |
-| pump (25) | 11.6 (1.7) | 12.2 (1.7) | 10.1 (1.7) |
-| model (45) | 25.1 (26.8) | 19.3 (8.8) | 17.0 (5.7) |
-| loop (60) | 31.1 (52.1) | 36.0 (62.6) | 29.9 (46.0) |
-| core (20, signoff/osc_core.toml) | 2.1 (1.8) | 1.5 (2.0) | 2.2 (2.3) |
+| osc (35 minutes), minutes (core-minutes) | 27.6 (11.7) | 25.8 (20.9) | 27.4 (11.5) |
+| pump (25) | 13.8 (2.2) | 13.6 (2.3) | 12.7 (2.4) |
+| model (45) | 34.2 (46.9) | 25.3 (12.9) | 22.2 (7.7) |
+| loop (60) | 48.9 (69.2) | 50.0 (79.1) | 40.8 (69.2) |
+| core (20, signoff/osc_core.toml) | 2.1 (2.6) | 3.0 (2.6) | 3.4 (3.0) |
 | logic (5) | 0.2 | | |
+| flow (13), minutes (CPU minutes) | 8.8 (9.8) | | |
 
-The ten mismatch samples of the pump bench took 9.4 to 12.6 minutes each (1.5 to 2.2 core-minutes), most of it
-waiting for a slot. The model bench at tt carries the jitter and ripple budgets. The loop bench spends most of
-its core-minutes in its three ten-cycle runs at reltol 1e-4, which took about 20 minutes each, and its
-core-minutes stay above the 40 a corner that the design review asks for (pending list). The faults are judged
-by the pump, logic and model benches: the bias fault read an UP current far below the pump current rows' floor
-of 150 uA, and the regulator bias fault, a tenth of the error amplifier's current in every regulator, ran the
-model bench at tt again (6.4 minutes, 19.9 core-minutes). The drawn core's fault, the gate transformer drawn
-uncrossed, failed LVS. The peak detector bench feeds no row, so the sign-off does not run it; `make peakdet` runs
-it at tt, and its page gives every corner.
+The ten mismatch samples of the pump bench took 13 to 17 minutes each (1.9 to 3.1 core-minutes), most of it
+waiting for a slot. The model bench at tt carries the jitter and ripple budgets, which now start beside its lock
+run. The loop bench spends most of its core-minutes in its three ten-cycle runs at reltol 1e-4, and at tt they
+waited behind the model bench's budget runs, which were due earlier. The faults are judged by the pump, logic and
+model benches: the bias fault read an UP current far below the pump current rows' floor of 150 uA, and the
+regulator bias fault, a tenth of the error amplifier's current in every regulator, ran the model bench at tt
+again. The drawn core's fault, the gate transformer drawn uncrossed, failed LVS. The peak detector bench feeds no
+row, so the sign-off does not run it; `make peakdet` runs it at tt, and its page gives every corner.
 
 ## Getting started
 

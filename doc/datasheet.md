@@ -2,7 +2,7 @@
 
 Benco is a 4.0 GHz integer-N charge-pump PLL on SKY130 for the forwarded clock of an 8 Gb/s-per-pin DDR die-to-die transmitter. It multiplies a 125 MHz reference by 32 with an NMOS cross-coupled LC oscillator whose tank is fully decoupled from the pair by MIM capacitive transformers, so the tank can swing further than the pair's 1.8 V devices would allow. The oscillator runs from a regulator of its own, and a SystemVerilog controller brings the loop up from reset with a band search, an amplitude calibration and lock detection.
 
-The IP comes in two parts. The analog macro (subcircuit benco) holds the phase detector, charge pump, loop filter, oscillator, dividers, output buffer, bias block, three regulators and the reset gate. The oscillator core is drawn by a Magic script from the PDK's device generators, and the other blocks are SPICE schematics with junction areas and estimated wire loads. The controller (module ctrl) is synthesisable RTL, to be placed and routed with the stock OpenROAD flow on sky130hd. That flow has not been run yet, so the controller has no layout, area or timing figures.
+The IP comes in two parts. The analog macro (subcircuit benco) holds the phase detector, charge pump, loop filter, oscillator, dividers, output buffer, bias block, three regulators and the reset gate. The oscillator core is drawn by a Magic script from the PDK's device generators, and the other blocks are SPICE schematics with junction areas and estimated wire loads. The controller (module ctrl) is synthesisable RTL, to be placed and routed with the stock OpenROAD flow on sky130hd. The flow script in flow/ runs it, and the sign-off's flow bench reads its DRC, antenna, slack and power reports.
 
 The tank coil and the drain choke are pi models and are not drawn. You must provide a center-tapped coil of 2.0 nH differential with a Q of 11 at 4 GHz, its tap on vss, and a center-tapped choke of 7.0 nH differential with a Q of about 8, its tap on vdd_osc.
 
@@ -63,7 +63,7 @@ Every controller output is registered. Note that pe and cnt_clk swing to vdd_clk
 | vdd_clk | ldo B from vdd_b, on from power-up | 1.60 V | Output buffer, second and third dividers, cnt_clk divider, phase detector and its reference buffer, reset gate sense |
 | vdd_div | ldo C from vdd_b, on from power-up | 1.525 V | First divider on the drains and its dummy |
 
-All three regulators are the same cell with their own reference taps. In the osc bench of the clean-clone CI run of 9470d42, ldo A holds 1.211, 1.21 and 1.198 V at 17 mA, and ldo B 1.614, 1.615 and 1.593 V at 12 mA, at tt, ss and ff. Their rejection from the 1.8 V input across frequency is given on the Regulator rejection page and under Plots below.
+All three regulators are the same cell with their own reference taps. In the osc bench of the clean-clone CI run of 8053436, ldo A holds 1.211, 1.21 and 1.198 V at 17 mA, and ldo B 1.614, 1.615 and 1.593 V at 12 mA, at tt, ss and ff. Their rejection from the 1.8 V input across frequency is given on the Regulator rejection page and under Plots below.
 
 The power-up run (Power-up page) ramps vdd, vdd_a and vdd_b together from one source. Separate ramps of the three pins have not been run. The reference must run before rst_pin is released, because the controller's clock is the reference halved.
 
@@ -127,7 +127,7 @@ The table below is written by `make datasheet` from the values of a sign-off run
 - RTL is the logic bench in Icarus.
 
 <!-- results table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run at commit 9470d42.
+Written by lib/datasheet.tcl from the clean-clone CI run at commit 8053436.
 
 | Row | Parameter | Limit | Unit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -139,28 +139,28 @@ Written by lib/datasheet.tcl from the clean-clone CI run at commit 9470d42.
 | ref_spur | Reference spur at the oscillator output | at most -42 | dBc | -80.46 | -84.46 | -79.92 | pump | schematic, osc_core extracted |
 | phase_error | Static phase error, untrimmed | -80 to 80 | ps | -18.39 | 7.122 | -26.02 | pump | schematic, osc_core extracted |
 | phase_error_mismatch | Static phase error, untrimmed, with seeded mismatch | -80 to 80 | ps | -57.17 to -8.928 (10 samples) |  |  | pump | schematic, osc_core extracted |
-| jitter | Integrated jitter, 10 kHz to 100 MHz, estimate | at most 1.5 | ps | 0.1995 |  |  | model | model |
-| jitter_stretch | Integrated jitter, stretch | at most 1.2 (stretch) | ps | 0.1995 |  |  | model | model |
-| ripple_jitter | Output jitter, peak to peak, for 1 MHz ripple of 30 mV amplitude (60 mV peak to peak) on the 1.8 V input | at most 8 | ps | 0.3868 |  |  | model | model |
+| jitter | Integrated jitter, 10 kHz to 100 MHz, estimate | at most 1.5 | ps | 0.2036 |  |  | model | model |
+| jitter_stretch | Integrated jitter, stretch | at most 1.2 (stretch) | ps | 0.2036 |  |  | model | model |
+| ripple_jitter | Output jitter, peak to peak, for 1 MHz ripple of 30 mV amplitude (60 mV peak to peak) on the 1.8 V input | at most 8 | ps | 0.8731 |  |  | model | model |
 | phase_margin | Phase margin | at least 50 | deg | 67.78 | 69.07 | 68.2 | model | model |
 | bandwidth | Loop bandwidth, the unity-gain frequency of the open-loop gain | 0.9 to 2.1 | MHz | 1.555 | 0.9541 | 1.528 | model | model |
 | lock_time | Lock from reset, with soft-start, band search and amplitude calibration | at most 150 | us | 112.8 | 112.8 | 111.3 | model | model |
 | lock_tt_settle | Settling run from a phase error, typical | at most 10 | us | 1.72 |  |  | loop | schematic with the oscillator and dividers modelled |
 | lock_tt_count | Reference cycles without exactly 32 oscillator cycles, typical | at most 0 |  | 0 |  |  | loop | schematic, osc_core extracted |
-| lock_tt_correction | Transistor correction over the model's, typical | 0.5 to 2 |  | 0.8697, 0.9104 |  |  | loop | schematic, osc_core extracted |
+| lock_tt_correction | Transistor correction over the model's, typical | 0.5 to 2 |  | 0.8694, 0.9108 |  |  | loop | schematic, osc_core extracted |
 | lock_settle | Settling run from a phase error | at most 10 | us | 1.72 | 2.328 | 1.536 | loop | schematic with the oscillator and dividers modelled |
 | lock_count | Reference cycles without exactly 32 oscillator cycles | at most 0 |  | 0 | 0 | 0 | loop | schematic, osc_core extracted |
-| lock_correction | Transistor correction over the model's | 0.5 to 2 |  | 0.8697, 0.9104 | 0.8273, 0.8479 | 0.8806, 0.9286 | loop | schematic, osc_core extracted |
+| lock_correction | Transistor correction over the model's | 0.5 to 2 |  | 0.8694, 0.9108 | 0.8266, 0.8481 | 0.8802, 0.9281 | loop | schematic, osc_core extracted |
 | model_agreement | Model against the settling run on a phase step | at most 20 | % | 3.791 | 8.95 | 5.451 | loop | schematic with the oscillator and dividers modelled |
-| power | Power from the 1.8 V input in lock, transistors | at most 45 | mW | 37.95 |  |  | loop | schematic, osc_core extracted |
+| power | Power from the 1.8 V input in lock, transistors | at most 45 | mW | 37.97 |  |  | loop | schematic, osc_core extracted |
 | logic_bench | Logic bench | at most 0 |  | 0 |  |  | logic | RTL |
 | logic_reset | Logic reset | at most 0 |  | 0 |  |  | logic | RTL |
 | logic_cases | Logic cases | at least 16 |  | 19 |  |  | logic | RTL |
-| flow_drc | Flow drc | at most 0 |  | not run |  |  | flow (not configured) |  |
-| flow_antenna | Flow antenna | at most 0 |  | not run |  |  | flow (not configured) |  |
-| flow_setup | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | ns | not run |  |  | flow (not configured) |  |
-| flow_hold | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns | not run |  |  | flow (not configured) |  |
-| logic_power | Logic power at 62.5 MHz, typical | none (stretch) | mW | not run |  |  | flow (not configured) |  |
+| flow_drc | Flow drc | at most 0 |  | 0 |  |  | flow | routed layout |
+| flow_antenna | Flow antenna | at most 0 |  | 0 |  |  | flow | routed layout |
+| flow_setup | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | ns | 3.293 |  |  | flow | routed layout |
+| flow_hold | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns | 0.0952 |  |  | flow | routed layout |
+| logic_power | Logic power at 62.5 MHz, typical | none (stretch) | mW | 2.8189 |  |  | flow | routed layout |
 | pump_current_up | Pump UP current at the lock voltage | 150 to 250 | uA | 196.8 | 169.5 | 226.6 | pump | schematic, osc_core extracted |
 | pump_current_dn | Pump DN current at the lock voltage | 150 to 250 | uA | 196.9 | 171 | 224.9 | pump | schematic, osc_core extracted |
 | core_cover_high | Upper end of the continuous coverage around 4.0 GHz, with the drawn core extracted | at least 4.08 | GHz | 4.33 | 4.167 | 4.511 | core | extracted layout |
@@ -168,11 +168,11 @@ Written by lib/datasheet.tcl from the clean-clone CI run at commit 9470d42.
 
 Jitter and ripple jitter are estimates at tt from simulated noise densities, regulator rejection and the oscillator's simulated impulse sensitivity, because ngspice has no periodic noise analysis. The mismatch row is held at tt alone, with ten seeded samples. The loop bench's count and correction rows come from ten reference cycles with every block on transistors, started in lock, once with the reference 200 ps ahead and once 200 ps behind.
 
-In this run the sign-off found every binding row met except the four flow rows, which fail because the controller's flow is not built yet and stand in the pending list. The stretch row tank_swing is missed at every corner.
+In this run the sign-off of signoff/benco.toml ended SIGNOFF PASS, with every binding row met and the total-power goal at 40.79 mW against 45. The stretch row tank_swing is missed at every corner. The controller's power is a vectorless estimate at OpenSTA's default switching activity.
 
 ## Operating point
 
-These figures are read from the same run (clean-clone CI run of 9470d42) and are not generated. The lock point comes from the model bench and the calibrated amplitude from the osc bench, both with the drawn core extracted.
+These figures are read from the same run (clean-clone CI run of 8053436) and are not generated. The lock point comes from the model bench and the calibrated amplitude from the osc bench, both with the drawn core extracted.
 
 | Figure | Unit | tt | ss | ff |
 |---|---|---|---|---|
@@ -184,43 +184,43 @@ These figures are read from the same run (clean-clone CI run of 9470d42) and are
 | Filter resistor | kOhm | 18.46 | 21.55 | 15.86 |
 | Calibrated tail code, osc bench | | 32 | 37 | 28 |
 | Tank amplitude at that code, differential peak | V | 1.569 | 1.351 | 1.738 |
-| Output buffer swing | V | 1.687 | 1.595 | 1.701 |
+| Output buffer swing | V | 1.709 | 1.669 | 1.71 |
 
 ## Power
 
 Power is measured in the loop bench's ten-cycle run in lock, on transistors, and each input pin's current is averaged over the ten cycles. The power of each pin is its current times the corner's supply (1.8, 1.71 and 1.89 V at tt, ss and ff).
 
 <!-- power table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run at commit 9470d42.
+Written by lib/datasheet.tcl from the clean-clone CI run at commit 8053436.
 
 | Input pin | Feeds | tt | ss | ff |
 |---|---|---|---|---|
-| vdd | Bias block, pump, filter, gate bias replica, clk divider, reset gate and the peak detector's comparison | 0.6562 mA, 1.181 mW | 0.5859 mA, 1.002 mW | 0.7389 mA, 1.397 mW |
-| vdd_a | ldo A (vdd_osc) for the oscillator core, tail and peak detector | 9.138 mA, 16.45 mW | 8.498 mA, 14.53 mW | 9.788 mA, 18.5 mW |
+| vdd | Bias block, pump, filter, gate bias replica, clk divider, reset gate and the peak detector's comparison | 0.6563 mA, 1.181 mW | 0.5859 mA, 1.002 mW | 0.7394 mA, 1.397 mW |
+| vdd_a | ldo A (vdd_osc) for the oscillator core, tail and peak detector | 9.147 mA, 16.46 mW | 8.513 mA, 14.56 mW | 9.813 mA, 18.55 mW |
 | vdd_b | ldo B (vdd_clk) and ldo C (vdd_div) for the dividers, phase detector and output buffer | 11.29 mA, 20.32 mW | 10.64 mA, 18.19 mW | 11.59 mA, 21.91 mW |
-| Total | loop bench, ten cycles in lock | 37.95 mW | 33.73 mW | 41.79 mW |
-| vdd | controller logic, flow estimate | not run |  |  |
-| Total with the logic | | not run |  |  |
+| Total | loop bench, ten cycles in lock | 37.97 mW | 33.75 mW | 41.84 mW |
+| vdd | controller logic, flow estimate | 2.8189 mW |  |  |
+| Total with the logic | | 40.79 mW |  |  |
 <!-- end of power table -->
 
-The specification's total-power goal adds the controller's logic power from the flow to the power row at tt, against 45 mW. It cannot be evaluated until the flow has run.
+The specification's total-power goal adds the controller's logic power from the flow to the power row at tt, against 45 mW, and the sign-off computed 40.79 mW.
 
 ## Area
 
 The drawn core's area and wiring capacitance come from the sign-off's LVS and extraction of signoff/osc_core.toml in the same run. The coil, the choke and the undrawn analog blocks are not included.
 
 <!-- area table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run at commit 9470d42.
+Written by lib/datasheet.tcl from the clean-clone CI run at commit 8053436.
 
 | Block | Area (um2) | Wiring (fF) | Source |
 |---|---|---|---|
 | osc_core | 44,491 | 2,380 | drawn, extracted layout |
-| ctrl | not run | | routed layout |
+| ctrl | 42,370 | | routed layout |
 <!-- end of area table -->
 
 ## Plots
 
-The tuning curves, the lock transient and the phase noise plot come from the model bench at tt of the clean-clone CI run of 9470d42, drawn into doc/datasheet/ by `make datasheet` with lib/plots.py. The phase noise plot is drawn by lib/noise_budget.py inside the model bench and copied.
+The tuning curves, the lock transient and the phase noise plot come from the model bench at tt of the clean-clone CI run of 8053436, drawn into doc/datasheet/ by `make datasheet` with lib/plots.py. The phase noise plot is drawn by lib/noise_budget.py inside the model bench and copied.
 
 ![Coarse bands at tt, model fit to runs with the drawn core extracted](datasheet/tuning_curves.png)
 
@@ -236,7 +236,7 @@ The phase noise is an estimate from .noise runs and the oscillator's impulse sen
 
 ![Rejection of ldo A, ldo B and ldo C from the vdd pin at tt, ss and ff](ldo_rejection.png)
 
-The regulator rejection comes from AC runs of the schematic regulators with the bias block at rated loads, made by `make ldo-rejection` at c211ad1 and ee41dd6 (Regulator rejection page), not from the sign-off run. ldo B rejects only 5.1 dB at 1 MHz at ss, against the architecture's 30 dB.
+The regulator rejection comes from AC runs of the schematic regulators with the bias block, at no load and at rated load, made by `make ldo-rejection` with the cells of dcffd10 under the sign-off's ngspice settings (Regulator rejection page), not from the sign-off run. ldo B rejects only 5.0 dB at 1 MHz at ss at full load, against the architecture's 30 dB.
 
 ![Drawn oscillator core](osc_core_layout.png)
 
@@ -246,9 +246,8 @@ The layout picture is drawn by `make layout-plot` with lib/layout_plot.py at a83
 
 These items are open in the sign-off's pending list, each with its figures and notes.
 
-- The controller has not been through the OpenROAD flow, so its DRC, antenna, setup, hold, power and area are not run, and the total-power goal is not evaluated.
 - The calibrated tank amplitude (Operating point) is below the stretch row at every corner, and below the architecture's 2.0 V within 20% at tt and ss.
 - ldo B's rejection at 1 MHz at ss (see Plots) is low, because 1.71 V leaves its pass device near triode.
 - At ss the loop gain (Operating point) lies outside the architecture's window of -27% to +37%, because the ss varactor bends over near 1 V, and the bandwidth lies close to its 0.9 MHz floor.
-- At the crossings outside CI (make crossings at ee41dd6, schematic), the pump's UP current is 21.8% below DN at vctrl 1.45 V at slow_cold, and ldo B and ldo C are 2% high at no load at fast_hot.
-- The ripple budget leaves out div8's delay on vdd_clk and the first dividers' load on ldo C, and the jitter budget leaves out the second divider, div8 and the first divider's latches.
+- At the crossings outside CI, in the sign-off's ngspice mode, the pump's UP current is 3.3% below DN at vctrl 1.45 V at slow_cold, and the oscillator's lowest band at slow_cold does not reach down to 3.92 GHz.
+- The ripple budget leaves out the first dividers' load on ldo C, and the jitter budget leaves out the second divider, div8, the first divider's latches and the detector's reset path.

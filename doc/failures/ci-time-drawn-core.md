@@ -11,3 +11,9 @@ The clean-clone run of 9470d42, with the plans of 6eee666 again, printed the sam
 The pre-run at ss ran its first 50 ns in 131 s with 10 ps steps against 226 s with its 5 ps steps (hand runs of its deck from the run of 9470d42, two side by side on an idle machine). A warm-up at the coarser step, with the last stretch before the snapshots at 5 ps from a snapshot of its own, would save about 2 minutes on the path of the loop bench at ss. It is not built, because it moves the state that the ten-cycle runs start from.
 
 The overrun stays in the pending list. What would shorten it is less work on the path of the loop bench at ss, whose SAR, pre-run and ten-cycle runs follow each other, and a shorter model bench at tt, which the regulator fault runs again after every other bench.
+
+## With the controller's flow
+
+The clean-clone run of 8053436, the first with the flow bench, ended SIGNOFF PASS on signoff/benco.toml but took 58 minutes. Its benches used about 380 core-minutes: the loop bench 217 (69.2, 79.1 and 69.2), the model bench 67.5 with 46.9 at tt, the osc bench 44.1, the pump bench and its samples 30.5, the core bench 8.2 and the flow 9.8 CPU minutes. Since the run of 9470d42 the pre-run warms up at coarser steps (e5989a7), and the osc and model benches run their stages side by side (2bef0c5, 85b9940). Hand runs of those benches on the shared machine were shorter, but in the CI run every bench's core-minutes rose, because more runs side by side stretch each run on this machine, and the model bench's budget runs, due earlier, went ahead of the loop bench's ten-cycle runs at tt, which then took 34 minutes.
+
+At about 380 core-minutes, eight cores need 48 minutes at full use, so the run cannot meet 45 minutes without less work in the benches. What remains is the loop bench's ten-cycle runs (about 8 Newton iterations a time point on 781 MOSFETs, note "Loop bench time"), the model bench's eight budget runs at tt, and the osc bench at ss.

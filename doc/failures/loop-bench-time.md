@@ -282,3 +282,9 @@ minutes at tt, ss and ff, the loop bench finished at 26.1, 29.9 and 26.0 minutes
 minutes and about 244 core-minutes, with the regulator fault's model bench at tt (6.4 minutes) among the faults.
 The osc bench at tt and ff, whose SAR trials queued behind the ten-cycle runs, then took 20.0 minutes against
 half of its limit of 17.5 (pending list).
+
+## Profile of the ten-cycle deck
+
+A 2 ns stretch of the ten-cycle deck in lock at ss from the CI run of 9470d42, run alone with `rusage all` under the sign-off's ngspice settings, took 11.2 s of transient: 4090 Newton iterations over 509 accepted and 122 rejected time points, 8.0 s of it in device evaluation and 1.6 s in factoring, over 4623 equations and 781 MOSFETs. The deck takes about 8 Newton iterations a time point, and still 6 at reltol 1e-3. Without the sign-off's start-up file it took 9683 iterations. Taking blocks out to find a cause moved the iteration count by 20% either way without a pattern, and driving every static code from one shared buffer per level raised it, so no block was found that the iterations could be pinned on. BSIM4 bypass (`.options bypass=1`) cut the time by 19% with more iterations, and is not used, because the correction ratios move with changes of that size in the solver.
+
+The pre-run warms up at 10 ps steps to 48 ns and goes on at 5 ps from that state (e5989a7). A hand run of the loop bench at ss printed correction ratios of 0.8481 and 0.8266 against 0.8479 and 0.8273 before, and the same steady-state report within 0.4 mV.
