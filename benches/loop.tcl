@@ -305,7 +305,7 @@ set inductors {
 # pre-run at 10 ps drifted from those of the runs.
 # Times from here on count from the end of the warm-up.
 proc prerun {fit} {
-    global dir t_ref vdd anchor snapshot_step snapshot_count inductors warm_end warm_step
+    global dir t_ref anchor snapshot_step snapshot_count inductors warm_end warm_step
     set v_lock [dict get $fit v_lock]
     set end_guess [expr {$anchor + 3 * $t_ref}]
     lassign [loop::prerun_edges 2.05e-9 $t_ref [expr {$anchor + $t_ref}] $end_guess] edges extra

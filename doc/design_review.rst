@@ -38,8 +38,10 @@ Where a covering run leaves the case open, the pending list carries it.
      - make power-up, vdd ramped over 10 us at tt, ss and ff with the
        sequencer in d_cosim (power-up record): clk toggles from 4.6 to
        4.9 us, ldo_en rises at 11.7 to 12.5 us after power_good releases
-       rst_n, with vref within 3% and vdd_clk within 5%. power_good is not
-       yet in the top level (pending list).
+       rst_n, with vref within 3% and vdd_clk within 5%. The run was made
+       again in the sign-off's HSPICE mode with power_good in the top level
+       (power-up record): ldo_en rises at 11.74, 12.24 and 11.61 us at tt, ss
+       and ff, and every run passes.
    * - F3
      - A 64-cycle count window resolves 62.5 MHz, coarser than the varactor
        band, so lock could assert with the pump off.
@@ -72,9 +74,11 @@ Where a covering run leaves the case open, the pending list carries it.
      - high
      - outbuf on ldo B, filtered regulator references, only the first div2
        on vdd.
-     - model.ripple_pp_ps at tt, with each path's term, and the ldo B
-       transient with outbuf (make ripple-buffer). The first divider's delay
-       on vdd keeps the row over its limit (pending list).
+     - model.ripple_pp_ps at tt, with each path's term and div8's delay on
+       vdd_clk, and the ldo B transient with outbuf (make ripple-buffer):
+       0.8731 ps against 8 in the clean-clone CI run of 8053436 (model).
+       ldo B's rejection at ss would put the figure near 9.1 ps there, an
+       estimate, and the row is judged at tt only (pending list).
    * - F7
      - A TSPC divide-by-2 on 1.60 V cannot reach the top band at the slow
        corner.
@@ -82,7 +86,8 @@ Where a covering run leaves the case open, the pending list carries it.
      - The first div2 on vdd, driven by the drains' swing.
      - make divider-speed, recorded in the divider speed note (4.70 GHz at
        ss and -40 C is met with no margin), and count_errors of the loop bench
-       at ss, which fails at the output buffer and is listed as pending.
+       at every corner, 0 at tt, ss and ff in the clean-clone CI run of
+       8053436 (transistors, extracted core).
    * - F8
      - The power budget carried the output buffer 4.4 mW low.
      - medium
@@ -102,10 +107,11 @@ Where a covering run leaves the case open, the pending list carries it.
      - medium
      - Faults aimed at short rows, loop bench given 45 minutes.
      - CI prints each bench's time and core-minutes per corner and sample,
-       and the README's bench-time table records the whole run of 6eee666
-       with the drawn core: about 44 minutes, over the 40 asked, with the
-       four faults caught in 6.5 minutes after the benches and the drawn
-       core's configuration beside them in 2.5 (pending list).
+       and the README's bench-time table records the whole run of 8053436
+       with the drawn core and the controller's flow: 58 minutes, over the
+       45 asked, with the four faults caught in 6.9 minutes after the
+       benches and the drawn core's configuration beside them in 3.7
+       (pending list).
    * - R1
      - The slip detector can flag loss of lock while the loop is locked,
        because clk and cnt_clk edges can coincide in lock.
@@ -237,9 +243,10 @@ Where a covering run leaves the case open, the pending list carries it.
      - Not closed. A 1.5 V rail, a wider pass device and a wider
        feed-forward capacitor reach 22 to 35 dB at ss but lose tt, and a
        1.45 V rail stops outbuf at ss, -40 C.
-     - make ldo-rejection at full load: ldo B 30.7, 5.1 and 44.4 dB at tt,
-       ss and ff (pending list, four attempts in the note on ldo B's
-       headroom).
+     - make ldo-rejection at no load and full load under the sign-off's
+       ngspice settings, cells of dcffd10 (schematic): ldo B 31.3, 5.0 and
+       44.1 dB at 1 MHz at full load at tt, ss and ff (pending list, five
+       attempts in the note on ldo B's headroom).
    * - C3
      - A band count halved by the divider behind cnt_clk is read as a slow
        band, so the search walks to band 0.
@@ -369,8 +376,10 @@ Where a covering run leaves the case open, the pending list carries it.
      - The clean-clone .ci/run of c03873b took 37.3 minutes and about 244
        core-minutes with four faults, one of which runs the model bench at
        tt again. With the drawn core the run of 6eee666 took about 44
-       minutes and 290 core-minutes (README's bench-time table), and every
-       bench finished inside its time-out. The loop bench's core-minutes
+       minutes and 290 core-minutes, and with the controller's flow the run
+       of 8053436 took 58 minutes and about 380 core-minutes (README's
+       bench-time table). Every bench finished inside its time-out, the loop
+       bench at ss at 50.0 of its 60 minutes. The loop bench's core-minutes
        and the whole run's length stay above the budget (pending list).
    * - C14
      - The buffer's delay pairs each output edge with the latest drive edge
