@@ -85,6 +85,14 @@ set warm_step 10e-12
 # ten-cycle runs (note "Pre-run stopped at a reference edge").
 set prerun_rshunt 1e12
 set ten_cycle_reltol 1e-4
+# The settling run, the pre-run and the ten-cycle runs let ngspice bypass a
+# device's evaluation where its terminal voltages moved by less than the
+# tolerances since the last iteration. On the three ten-cycle decks of a loop
+# bench run at tt it cut their time by 19%, and moved the feedback errors by at
+# most 0.6 ps and the correction ratios from 0.9107 and 0.8691 to 0.9112 and
+# 0.8706; on the settling deck it cut 17% and moved settle_us from 1.720 to
+# 1.704 us (hand runs from that run's decks, note "Loop bench time").
+set transistor_bypass bypass=1
 set sample_width 1e-9
 
 # Print progress with the minutes since the bench started
@@ -119,7 +127,7 @@ proc code_line {name level} {
 # its coupling capacitors. vtail and vref drive only gates elsewhere.
 proc settling_deck {fit} {
     global dir header netlist top cells_hd osdi vdd t_ref divide f_target f_ref phase_step
-    global settle_tolerance settle_hold settle_first settle_step settle_limit
+    global settle_tolerance settle_hold settle_first settle_step settle_limit transistor_bypass
     set v_lock [dict get $fit v_lock]
     set f0 [expr {$f_target + [dict get $fit kvco] * (0.9 - $v_lock)}]
     set spread_limit [expr {2 * acos(-1) * $f_ref * $settle_tolerance}]
@@ -129,7 +137,7 @@ proc settling_deck {fit} {
 .include $netlist
 .include $top
 .include $cells_hd
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 $transistor_bypass
 
 vsupply vdd 0 {vdd}
 vsupply_b vdd_b 0 {vdd}
@@ -316,7 +324,7 @@ proc prerun {fit} {
     foreach {inductor end inner r tap} $inductors {
         lappend currents "i(l.$inductor)"
     }
-    set options "reltol=$::prerun_reltol rshunt=$::prerun_rshunt"
+    set options "reltol=$::prerun_reltol rshunt=$::prerun_rshunt $::transistor_bypass"
 
     # Warm up from the kick
     set control [wave::control "
@@ -449,7 +457,7 @@ proc start_state {data} {
 # The reference's first edge comes 200 ps before or after the next feedback
 # edge, or on it for the run in lock, which is the baseline of the other two.
 proc ten_cycle_runs {fit model_fit start} {
-    global dir vdd t_ref divide ten_cycle_reltol
+    global dir vdd t_ref divide ten_cycle_reltol transistor_bypass
     set fb_next [dict get $start fb_next]
 
     set jobs {}
@@ -464,7 +472,7 @@ save v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply
 tran 5p $t_end 0 5p
 wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
 "]
-        lappend jobs [wave::start [transistor_deck $name $fit "reltol=$ten_cycle_reltol" $ref_line "{vdd}" [dict get $start ic] $control]]
+        lappend jobs [wave::start [transistor_deck $name $fit "reltol=$ten_cycle_reltol $transistor_bypass" $ref_line "{vdd}" [dict get $start ic] $control]]
         say "ten-cycle run $name started"
     }
     foreach job $jobs {

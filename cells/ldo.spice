@@ -39,26 +39,10 @@ xm4 gp ga vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=3
 xm5 tail nbd vss vss sky130_fd_pr__nfet_01v8 w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 26 times xbd
 
 * pass device, twenty units of 100 um, sized for 12 mA at 110 mV with the gate near 0.6 V at ss
-xpass0 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass1 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass2 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass3 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass4 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass5 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass6 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass7 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass8 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass9 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass10 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass11 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass12 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass13 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass14 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass15 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass16 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass17 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass18 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
-xpass19 vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9
+* The units are one kit instance with m=20, which ngspice expands into twenty devices, and the kit's
+* mult=20, which scales its mismatch as for twenty. A DC and load-step run of the regulator gave the
+* same output to ten digits as twenty instances, and one instance evaluates once a Newton iteration.
+xpass vout gp vin vin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=126 ps=138.9 mult=20 m=20
 xpu gp en vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate lead network to vin

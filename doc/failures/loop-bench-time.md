@@ -288,3 +288,24 @@ half of its limit of 17.5 (pending list).
 A 2 ns stretch of the ten-cycle deck in lock at ss from the CI run of 9470d42, run alone with `rusage all` under the sign-off's ngspice settings, took 11.2 s of transient: 4090 Newton iterations over 509 accepted and 122 rejected time points, 8.0 s of it in device evaluation and 1.6 s in factoring, over 4623 equations and 781 MOSFETs. The deck takes about 8 Newton iterations a time point, and still 6 at reltol 1e-3. Without the sign-off's start-up file it took 9683 iterations. Taking blocks out to find a cause moved the iteration count by 20% either way without a pattern, and driving every static code from one shared buffer per level raised it, so no block was found that the iterations could be pinned on. BSIM4 bypass (`.options bypass=1`) cut the time by 19% with more iterations, and is not used, because the correction ratios move with changes of that size in the solver.
 
 The pre-run warms up at 10 ps steps to 48 ns and goes on at 5 ps from that state (e5989a7). A hand run of the loop bench at ss printed correction ratios of 0.8481 and 0.8266 against 0.8479 and 0.8273 before, and the same steady-state report within 0.4 mV.
+
+## Device bypass in the loop's transistor decks
+
+A hand run of the loop bench at tt on an idle machine (`signoff sim` at 4b033e3, extracted core) took
+19.2 minutes and 52 core-minutes: the three ten-cycle runs side by side 11.8 core-minutes each, the
+settling run 6.1, the pre-run 4.4 (2.4 of it the warm-up), the SAR's nine trials 4.1 and the fit 0.6.
+
+The ten-cycle decks of that run were run again from the same snapshot, eight side by side, with
+`.options bypass=1`, which lets ngspice reuse a device's last evaluation where its terminal voltages
+moved by less than the Newton tolerances. The run in lock took 523 s against 661 s, and with the
+regulators' pass units as one instance (note "Pass device as one instance has no model") 514 s. The
+feedback errors moved by at most 0.6 ps, count_errors stayed 0, and the correction ratios read 0.9112
+and 0.8706 against 0.9107 and 0.8691 (the same model values in both). The settling deck with bypass took
+286 s against 343 s, settle_us read 1.704 against 1.720 us and the final error -19.30 against -19.32 ps.
+The settling run, the pre-run and the ten-cycle runs now take bypass.
+
+The pushing decks of the model bench's jitter budget do not. With bypass their gate pushing read
+11.26 MHz/V against 14.06, the held-current term 1414 against 1669 MHz/A and the supply pushing -34.45
+against -33.13 MHz/V, because those figures are frequency differences of 0.1 to 0.7 MHz between runs, the
+size of the error that bypass lets through at reltol 1e-4. On the amplitude SAR's decks, at reltol 1e-3,
+bypass saved about 9% with a spread as large between trials, and they keep full evaluation too.
