@@ -92,6 +92,16 @@ outbuf:
 budgets: venv
 	$(TCLSH) benches/budgets.tcl $(if $(HEADER),-header $(HEADER)) $(if $(NETLIST),-netlist $(NETLIST)) $(if $(FIT),-fit "$(FIT)")
 
+# Regulator and bias bench at one corner, DC, rejection, power-up and vdd_clk
+# under the buffer, through the header and netlist of the osc bench's last
+# signoff sim at that corner unless HEADER and NETLIST name others
+LDO_CORNER := $(or $(CORNER),tt)
+.PHONY: ldo
+ldo:
+	SIGNOFF_HEADER=$(or $(HEADER),build/signoff/benco/spec/osc/$(LDO_CORNER)/header.spice) \
+	SIGNOFF_NETLIST=$(or $(NETLIST),build/signoff/benco/spec/osc/$(LDO_CORNER)/cells.spice) \
+	SIGNOFF_DIR=build/ldo/$(LDO_CORNER) $(TCLSH) benches/ldo.tcl
+
 # Regulator rejection from 1 kHz to 1 GHz, one corner a run after signoff sim at
 # that corner; the table and doc/ldo_rejection.png follow once tt, ss and ff have run
 .PHONY: ldo-rejection

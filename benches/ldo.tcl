@@ -3,6 +3,7 @@
 set root [pwd]
 source [file join $root lib wave.tcl]
 source [file join $root lib ldo.tcl]
+source [file join $root lib bench.tcl]
 
 # Read the sign-off environment
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -51,29 +52,6 @@ set t_stop 60e-6
 set b_window 28e-6
 set a_window 50e-6
 
-# Shared netlist head: bias with its pump diode, and a probe source on vref
-proc common {title} {
-    global header netlist
-    return "$title
-.include $header
-.include $netlist
-.options method=trap
-xbias iref vref vmid vtail vbias 0 bias
-vbsense vdd vbias 0
-visense iref idiode 0
-xdiode idiode idiode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-"
-}
-
-proc write_deck {name text} {
-    global run_dir
-    set path [file join $run_dir $name]
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-    return $path
-}
-
 proc load {name} {
     global run_dir
     return [wave::read [file join $run_dir $name]]
@@ -84,121 +62,33 @@ proc fail {message} {
     exit 1
 }
 
-# Write the DC deck, a supply sweep from the corner value downward
-set dc [common "ldo bench, DC and dropout"]
-append dc "vdd vdd 0 $vdd
-xa0 vdd oa0 vref vdd 0 ldo ratio=1.5
-xa1 vdd oa1 vref vdd 0 ldo ratio=1.5
-ra1 oa1 0 $load_a
-xb0 vdd ob0 vref vdd 0 ldo ratio=2.0
-xb1 vdd ob1 vref vdd 0 ldo ratio=2.0
-rb1 ob1 0 $load_b
-xc0 vdd oc0 vref vdd 0 ldo ratio=1.90625
-xc1 vdd oc1 vref vdd 0 ldo ratio=1.90625
-rc1 oc1 0 $load_c
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vdd $vdd 1.0 -0.002
-let vin = v(vdd)
-let vref = v(vref)
-let vmid = v(vmid)
-let vtail = v(vtail)
-let iref = i(visense)
-let ibias = i(vbsense)
-wrdata [file join $run_dir ldo_dc.txt] vin vref vmid vtail iref ibias v(oa0) v(oa1) v(ob0) v(ob1) v(oc0) v(oc1)
-.endc
-.end"
-
-# Write the AC deck, vdd rejection then loop gain from the reference
-# Index 0 is no load, 1 full load, 2 and 3 the light loads.
-set ac [common "ldo bench, rejection and loop gain"]
-append ac "vdd vdd 0 dc $vdd ac 0
-vprobe vref vrefl 0 ac 0
-"
-foreach instance {a b c} ratio {1.5 2.0 1.90625} full [list $load_a $load_b $load_c] light [list $light_a $light_b $light_c] {
-    foreach index {0 1 2 3} resistor [concat {{}} [list $full] $light] {
-        append ac "x$instance$index vdd o$instance$index vrefl vdd 0 ldo ratio=$ratio\n"
-        if {$resistor ne ""} {
-            append ac "r$instance$index o$instance$index 0 $resistor\n"
-        }
+# Place the four decks from benches/ with this corner's header, netlist and values
+# Each value is also written into the deck's text as it stands, so that the
+# deck reads the same numbers as the strings it replaced.
+set files [dict create header.spice $header netlist.spice $netlist stdcells.spice $cells]
+set loads [dict create r_a $load_a r_b $load_b r_c $load_c]
+set light [dict create]
+foreach instance {a b c} full [list $load_a $load_b $load_c] pair [list $light_a $light_b $light_c] {
+    dict set light r_${instance}1 $full
+    dict set light r_${instance}2 [lindex $pair 0]
+    dict set light r_${instance}3 [lindex $pair 1]
+}
+set times [dict create t_enable $t_enable t_enable_end [expr {$t_enable + 1e-10}] \
+    t_disable $t_disable t_disable_end [expr {$t_disable + 1e-10}] t_stop $t_stop]
+set decks {}
+foreach {name params} [list \
+        ldo_dc [dict merge [dict create vdd $vdd] $loads] \
+        ldo_ac [dict merge [dict create vdd $vdd] $light] \
+        ldo_tran [dict merge [dict create vdd $vdd] $loads $times] \
+        ldo_clk [dict create vdd $vdd]] {
+    if {[catch {bench::place_deck $name.sp [file join $run_dir $name.sp] $files $params [dict keys $params]} deck]} {
+        fail $deck
     }
+    lappend decks $deck
 }
-set nodes {oa0 oa1 oa2 oa3 ob0 ob1 ob2 ob3 oc0 oc1 oc2 oc3}
-append ac ".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-alter vdd ac=1
-ac dec 40 1e3 1e9
-"
-foreach out $nodes {
-    append ac "let ${out}_re = real(v($out))\nlet ${out}_im = imag(v($out))\n"
-}
-append ac "wrdata [file join $run_dir ldo_psrr.txt] [join [lmap out $nodes {string cat ${out}_re " " ${out}_im}]]
-alter vdd ac=0
-alter vprobe ac=1
-ac dec 40 1e3 1e9
-"
-foreach out $nodes {
-    set instance x[string range $out 1 end]
-    append ac "let ${instance}_re = real(v($instance.fb)/v($instance.vrf))\nlet ${instance}_im = imag(v($instance.fb)/v($instance.vrf))\n"
-}
-append ac "wrdata [file join $run_dir ldo_loop.txt] [join [lmap out $nodes {set instance x[string range $out 1 end]; string cat ${instance}_re " " ${instance}_im}]]
-.endc
-.end"
-
-# Write the transient deck, power-up of ldo B and C, then soft start and release of ldo A
-set tran [common "ldo bench, power-up and soft start"]
-append tran ".include $cells
-vdd vdd 0 pwl 0 0 10u $vdd
-ven enin 0 pwl 0 0 $t_enable 0 [expr {$t_enable + 1e-10}] $vdd $t_disable $vdd [expr {$t_disable + 1e-10}] 0
-xbuf enin 0 0 vdd vdd ena sky130_fd_sc_hd__buf_2
-xa vdd oa vref ena 0 ldo ratio=1.5
-ra oa 0 $load_a
-xb vdd ob vref vdd 0 ldo ratio=2.0
-rb ob 0 $load_b
-xc vdd oc vref vdd 0 ldo ratio=1.90625
-rc oc 0 $load_c
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10n $t_stop 0 20n
-let vin = v(vdd)
-wrdata [file join $run_dir ldo_tran.txt] vin v(vref) v(oa) v(ob) v(oc)
-.endc
-.end"
-
-# Write the vdd_clk deck, ldo B feeding outbuf driven like the oscillator drains
-# The drains sit at 1.2 V and swing 0.67 V in opposite phase, each through 100 ohm. The first 250 ns cover
-# the buffer's own start and the loop's recovery from the load step. The mean is taken over the last 20 ns
-# and the ripple over the last 10 ns, which still holds a slow tail of about 1 mV at ss.
-set clk [common "ldo bench, vdd_clk under the output buffer"]
-append clk "vdd vdd 0 $vdd
-xb vdd vclk vref vdd 0 ldo ratio=2.0
-vdrp sdp 0 sin(1.2 0.67 4e9 0 0 0)
-vdrn sdn 0 sin(1.2 0.67 4e9 0 0 180)
-rdrp sdp drv_p 100
-rdrn sdn drv_n 100
-xout drv_p drv_n clk_p clk_n vclk 0 outbuf
-cload_p clk_p 0 250f
-cload_n clk_n 0 250f
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p 300n 250n 5p
-let idd = -i(vdd)
-wrdata [file join $run_dir ldo_clk.txt] v(vclk) v(clk_p) idd
-.endc
-.end"
 
 # Run the decks
 puts "ldo bench: running at vdd $vdd V in $run_dir"
-set decks [list [write_deck ldo_dc.sp $dc] [write_deck ldo_ac.sp $ac] [write_deck ldo_tran.sp $tran] [write_deck ldo_clk.sp $clk]]
 foreach deck $decks {
     if {[catch {wave::run $deck} message]} {
         fail $message
@@ -231,8 +121,8 @@ foreach instance {a b c} {
 }
 
 # Rejection at 1 MHz idle and loaded, and phase margin over the four loads
-set psrr [load ldo_psrr.txt]
-set loop [load ldo_loop.txt]
+set psrr [load ldo_ac_psrr.txt]
+set loop [load ldo_ac_loop.txt]
 foreach instance {a b c} {
     set margins {}
     foreach index {0 1 2 3} {

@@ -37,10 +37,6 @@ source [file join $root benches model.tcl]
 # Run the SAR's three trial codes of a round side by side
 set osc::width 3
 
-set top [file join $root cells benco.spice]
-set cells_hd [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-set osdi [file join $root build osdi phase_osc.osdi]
-
 # Loop constants
 set f_target 4.0e9
 set f_ref 125e6
@@ -69,30 +65,15 @@ set phase_step 500e-12
 # reference shift.
 set anchor 58e-9
 set snapshot_step 0.5e-9
-set prerun_reltol 1e-3
 # The pre-run warms up at 10 ps steps to 48 ns, where the reference has been
 # low for 5 ns, and goes on at 5 ps from that state. The first 50 ns took 131 s
 # at 10 ps against 226 s at 5 ps at ss, and the ten-cycle runs' 5 ps steps set
 # the tank's frequency for the 10 ns the pre-run keeps before its snapshots.
 set warm_end 48e-9
 set warm_step 10e-12
-# On the drawn core, ngspice stopped the pre-run at tt at its fourth reference
-# edge, 26.0 ns, with "timestep too small" after cutting its step below
-# 1e-23 s, both with the varactors as m=10 and as ten instances and with 40
-# Newton iterations a step. A 1 TOhm shunt from every node to ground,
-# a picoamp at a volt, carried the same deck through; it sits far below every
-# current of the loop and only in the pre-run, whose end is the start of the
-# ten-cycle runs (note "Pre-run stopped at a reference edge").
-set prerun_rshunt 1e12
-set ten_cycle_reltol 1e-4
-# The settling run, the pre-run and the ten-cycle runs let ngspice bypass a
-# device's evaluation where its terminal voltages moved by less than the
-# tolerances since the last iteration. On the three ten-cycle decks of a loop
-# bench run at tt it cut their time by 19%, and moved the feedback errors by at
-# most 0.6 ps and the correction ratios from 0.9107 and 0.8691 to 0.9112 and
-# 0.8706; on the settling deck it cut 17% and moved settle_us from 1.720 to
-# 1.704 us (hand runs from that run's decks, note "Loop bench time").
-set transistor_bypass bypass=1
+# The decks' tolerances, the pre-run's shunt and the device bypass are set
+# and explained in benches/loop_warm.sp, loop_prerun.sp, loop_ten_cycle.sp
+# and loop_settle.sp.
 set sample_width 1e-9
 
 # Print progress with the minutes since the bench started
@@ -102,102 +83,29 @@ proc say {text} {
     flush stdout
 }
 
-proc write_deck {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-    return $path
-}
-
-# Drive a digital input through a kit buffer
-proc code_line {name level} {
-    return "vset_$name set_$name 0 $level\nxset_$name set_$name 0 0 vdd vdd $name sky130_fd_sc_hd__buf_2"
-}
-
-# Settling run
-# Detector, pump, filter, bias and regulator B stay on transistors; the
-# oscillator and dividers are the phase-domain model fitted above. At the
-# default reltol of 1e-3 the error wandered by 10 ps from cycle to cycle.
-# Between chunks the control block reads the model's phase output, whose
-# spread over the last microsecond bounds the spread of the edge errors.
-# The reference edge starts at time zero, and the feedback edge follows the
-# reference's 50% point by the model's step, as in the model's own step run.
-# Loads follow the top level: the static divider on ref, the keeper divider
-# and wire on fb, and on vctrl its wire and the varactor network seen through
-# its coupling capacitors. vtail and vref drive only gates elsewhere.
+# Settling run, from benches/loop_settle.sp
+# The fitted values go into the deck's text as they were computed here,
+# because ngspice rounds a brace value to 16 digits.
 proc settling_deck {fit} {
-    global dir header netlist top cells_hd osdi vdd t_ref divide f_target f_ref phase_step
-    global settle_tolerance settle_hold settle_first settle_step settle_limit transistor_bypass
+    global dir header netlist t_ref divide f_target f_ref phase_step
+    global settle_tolerance settle_hold settle_first settle_step settle_limit
     set v_lock [dict get $fit v_lock]
-    set f0 [expr {$f_target + [dict get $fit kvco] * (0.9 - $v_lock)}]
-    set spread_limit [expr {2 * acos(-1) * $f_ref * $settle_tolerance}]
     set fb_delay [expr {$phase_step + 50e-12}]
-    return [write_deck [file join $dir settle.sp] "* Benco settling run
-.include $header
-.include $netlist
-.include $top
-.include $cells_hd
-.options method=trap reltol=1e-4 $transistor_bypass
-
-vsupply vdd 0 {vdd}
-vsupply_b vdd_b 0 {vdd}
-vref_source ref_source 0 pulse(0 {vdd} 0 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)
-rref_source ref_source ref 50
-
-xpump ref fb vctrl pe hold cp_en vref vmid vtail vdd_clk vdd 0 benco_pump
-xldob vdd_b vdd_clk vref vdd 0 ldo ratio=2.0
-nosc vctrl fb phase 0 phase_osc_model
-.model phase_osc_model phase_osc f0=$f0 kvco=[dict get $fit kvco] vc0=0.9 n=$divide vhigh=1.6 cin=0 phi0=[expr {-2 * acos(-1) * $fb_delay / $t_ref}]
-[code_line hold 0]
-[code_line cp_en "{vdd}"]
-
-* next stages
-xdivref ref clk clkb vdd 0 div2_static
-xdivfb fb cnt_clk cnt_clkb vdd_clk 0 div2_keeper
-xvaractors vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
-cwire_vctrl vctrl 0 10f
-cwire_fb fb 0 8f
-cwire_clk clk 0 6f
-cwire_cnt cnt_clk 0 6f
-cwire_clkb clkb 0 2f
-cwire_cntb cnt_clkb 0 2f
-
-.ic v(vctrl)=$v_lock v(xpump.xlpf.mid)=$v_lock v(xpump.xpfd.qup)=0 v(xpump.xpfd.qdn)=0
-
-[wave::control "
-save ref fb phase vctrl xpump.xlpf.mid vdd_clk vref vmid vtail xpump.iref xpump.xcp.pbias xpump.xcp.rep xpump.xcp.dump xpump.xpfd.qup xpump.xpfd.qdn
-let check = $settle_first
-let last = $settle_limit
-let spread_limit = $spread_limit
-let done = 0
-stop when time > $settle_first
-tran 50p $settle_limit 0 100p
-while done = 0
-    let from = check - $settle_hold
-    meas tran phase_low min v(phase) from=\$&from to=\$&check
-    meas tran phase_high max v(phase) from=\$&from to=\$&check
-    let spread = phase_high - phase_low
-    echo settling check at \$&check s: phase spread \$&spread rad
-    if spread < spread_limit
-        let done = 1
-    else
-        if check >= last
-            let done = 1
-        else
-            let check = check + $settle_step
-            if check > last
-                let check = last
-            end
-            delete all
-            stop when time > \$&check
-            resume
-        end
-    end
-end
-wrdata [file join $dir settle.txt] v(ref) v(fb) v(vctrl)
-wrdata [file join $dir settle_nodes.txt] v(xpump.xlpf.mid) v(vdd_clk) v(vref) v(vmid) v(vtail) v(xpump.iref) v(xpump.xcp.pbias) v(xpump.xcp.rep) v(xpump.xcp.dump) v(xpump.xpfd.qup) v(xpump.xpfd.qdn)
-" $osdi]
-.end"]
+    set params [dict create \
+        loop_f0 [expr {$f_target + [dict get $fit kvco] * (0.9 - $v_lock)}] \
+        loop_kvco [dict get $fit kvco] \
+        loop_divide $divide \
+        loop_phi0 [expr {-2 * acos(-1) * $fb_delay / $t_ref}] \
+        loop_t_high [expr {$t_ref / 2 - 100e-12}] \
+        loop_t_ref $t_ref \
+        loop_v_start $v_lock \
+        loop_first $settle_first \
+        loop_limit $settle_limit \
+        loop_step $settle_step \
+        loop_hold $settle_hold \
+        loop_spread [expr {2 * acos(-1) * $f_ref * $settle_tolerance}]]
+    return [bench::place_deck loop_settle.sp [file join $dir settle.sp] \
+        [dict create header.spice $header netlist.spice $netlist] $params [dict keys $params]]
 }
 
 # Measure the settling run and keep its cycle-by-cycle error
@@ -253,44 +161,29 @@ proc calibrate {fit} {
     return [dict merge $fit [dict create tail $code v_lock $v_lock calibration $calibration]]
 }
 
-# Transistor deck shared by the pre-run and the ten-cycle runs
+# Transistor deck of the pre-run or a ten-cycle run, from a deck in benches/
+# The deck includes benches/loop_top.inc, the top level with its loads and
+# code buffers, and sets the band, fine and bias codes and cp_en as 1 or 0.
+# parts maps an include name of the deck (reference.spice, start.spice) to the
+# text that this run writes for it beside the deck. Every other value goes
+# into the deck's text as it was computed here, because ngspice rounds a
+# brace value to 16 digits.
 # These decks keep the default solver. Under the sign-off's ngspice settings
 # KLU stopped the run in lock at ss at its first step, on a varactor's cosh.
-proc transistor_deck {name fit options ref_line cp_en_level extra control} {
-    global dir header netlist top cells_hd
-    set lines {}
+proc transistor_deck {template name fit cp_en params parts} {
+    global dir header netlist
+    set codes [dict create code_cp_en $cp_en]
     foreach {prefix bits value} [list c 4 [dict get $fit coarse] f 3 [dict get $fit fine] b 6 [dict get $fit tail]] {
         for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend lines [code_line $prefix$bit [expr {($value >> $bit) & 1 ? "{vdd}" : 0}]]
+            dict set codes code_$prefix$bit [expr {($value >> $bit) & 1}]
         }
     }
-    return [write_deck [file join $dir $name.sp] "* Benco ten-cycle run $name
-.include $header
-.include $netlist
-.include $top
-.include $cells_hd
-.options method=trap $options
-
-vsupply vdd 0 {vdd}
-vsupply_a vdd_a 0 {vdd}
-vsupply_b vdd_b 0 {vdd}
-$ref_line
-rref_source ref_source ref 50
-
-xtop ref clk_p clk_n clk cnt_clk rst_pin rst_n amp_hi pe c3 c2 c1 c0 f2 f1 f0 b5 b4 b3 b2 b1 b0 hold cp_en ldo_en vdd vdd_a vdd_b 0 benco
-cload_p clk_p 0 250f
-cload_n clk_n 0 250f
-xload_rst_n rst_n 0 0 vdd vdd rst_n_ctrl sky130_fd_sc_hd__buf_2
-xload_amp_hi amp_hi 0 0 vdd vdd amp_hi_ctrl sky130_fd_sc_hd__buf_2
-[code_line rst_pin "{vdd}"]
-[join $lines \n]
-[code_line hold 0]
-[code_line ldo_en "{vdd}"]
-[code_line cp_en $cp_en_level]
-$extra
-
-$control
-.end"]
+    set files [dict create header.spice $header netlist.spice $netlist]
+    dict for {part text} $parts {
+        dict set files $part [bench::write_file [file join $dir ${name}_$part] "$text\n"]
+    }
+    return [bench::place_deck $template [file join $dir $name.sp] $files \
+        [dict merge $codes $params] [dict keys $params]]
 }
 
 # Inductors of the coil and choke, with their series resistance and tap
@@ -313,29 +206,18 @@ set inductors {
 # pre-run at 10 ps drifted from those of the runs.
 # Times from here on count from the end of the warm-up.
 proc prerun {fit} {
-    global dir t_ref anchor snapshot_step snapshot_count inductors warm_end warm_step
+    global dir t_ref anchor snapshot_step snapshot_count warm_end warm_step
     set v_lock [dict get $fit v_lock]
     set end_guess [expr {$anchor + 3 * $t_ref}]
     lassign [loop::prerun_edges 2.05e-9 $t_ref [expr {$anchor + $t_ref}] $end_guess] edges extra
     set last [expr {$extra + $t_ref + 1e-9}]
     set snapshot_count [expr {int(ceil(($last - $anchor) / $snapshot_step)) + 1}]
     set stop [expr {$anchor + ($snapshot_count - 1) * $snapshot_step + 1.5e-9}]
-    set currents {}
-    foreach {inductor end inner r tap} $inductors {
-        lappend currents "i(l.$inductor)"
-    }
-    set options "reltol=$::prerun_reltol rshunt=$::prerun_rshunt $::transistor_bypass"
 
     # Warm up from the kick
-    set control [wave::control "
-save [join $currents]
-tran $warm_step $warm_end 0 $warm_step
-wrnodev [file join $dir warm.ic]
-wrdata [file join $dir warm.txt] [join $currents]
-"]
-    set deck [transistor_deck prerun_warm $fit $options \
-        "vref_source ref_source 0 pwl([join [reference_points $edges 0]])" 0 \
-        ".ic v(xtop.vctrl)=$v_lock v(xtop.xpump.xlpf.mid)=$v_lock v(xtop.tank_p)=0.1 v(xtop.tank_n)=-0.1" $control]
+    set deck [transistor_deck loop_warm.sp prerun_warm $fit 0 \
+        [dict create loop_v_start $v_lock loop_step $warm_step loop_end $warm_end] \
+        [dict create reference.spice "vref_source ref_source 0 pwl([join [reference_points $edges 0]])"]]
     say "ten-cycle pre-run warming up to [format %.1f [expr {$warm_end * 1e9}]] ns at [format %.0f [expr {$warm_step * 1e12}]] ps steps"
     wave::run $deck
     set warm [loop::read_snapshot [file join $dir warm.ic]]
@@ -346,20 +228,19 @@ wrdata [file join $dir warm.txt] [join $currents]
     set start [continue_lines [dict get $warm nodes] $warm_data [lindex [dict get $warm_data time] end]]
 
     # Go on at 5 ps with snapshots
-    set body {}
-    lappend body "save v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) [join $currents]"
-    lappend body "stop when time > [expr {$anchor - $warm_end}]" "tran 5p [expr {$stop - $warm_end}] 0 5p"
+    # The snapshots' files and the pauses between them, at the times computed here
+    set snapshots {}
     for {set k 0} {$k < $snapshot_count} {incr k} {
-        lappend body "wrnodev [file join $dir snapshot_$k.ic]" "delete all"
+        lappend snapshots "wrnodev [file join $dir snapshot_$k.ic]" "delete all"
         if {$k + 1 < $snapshot_count} {
-            lappend body "stop when time > [expr {$anchor - $warm_end + ($k + 1) * $snapshot_step}]"
+            lappend snapshots "stop when time > [expr {$anchor - $warm_end + ($k + 1) * $snapshot_step}]"
         }
-        lappend body resume
+        lappend snapshots resume
     }
-    lappend body "wrdata [file join $dir prerun.txt] v(ref) v(xtop.fb) v(xtop.xpump.xpfd.qup) v(xtop.xpump.xpfd.qdn) v(xtop.vctrl) v(xtop.vdd_clk) v(xtop.vdd_osc) v(xtop.tank_p) v(xtop.tank_n) [join $currents]"
-    set deck [transistor_deck prerun $fit $options \
-        "vref_source ref_source 0 pwl([join [reference_points $edges $warm_end]])" 0 \
-        $start [wave::control [join $body \n]]]
+    set deck [transistor_deck loop_prerun.sp prerun $fit 0 \
+        [dict create loop_first [expr {$anchor - $warm_end}] loop_stop [expr {$stop - $warm_end}]] \
+        [dict create reference.spice "vref_source ref_source 0 pwl([join [reference_points $edges $warm_end]])" \
+            start.spice $start snapshots.spice [join $snapshots \n]]]
     say "ten-cycle pre-run going on at 5 ps steps, $snapshot_count snapshots from [format %.1f [expr {$anchor * 1e9}]] ns, reference shifted at [format %.2f [expr {$extra * 1e9}]] ns"
     wave::run $deck
     return [wave::read [file join $dir prerun.txt]]
@@ -422,6 +303,11 @@ proc steady_report {data} {
     lassign [wave::extremes $t $difference [expr {$t1 - 2e-9}] $t1] low_late high_late
     lappend report "tank amplitude [format %.3f [expr {($high_late - $low_late) / 2}]] V, [format %+.2f [expr {100 * (($high_late - $low_late) / ($high_early - $low_early) - 1)}]] %"
     say "pre-run over its last [format %.1f [expr {($t1 - $t0) * 1e9}]] ns: [join $report {, }]"
+    # A tank that has stopped, or never started, gives no start for the ten-cycle runs
+    # The pre-run's tank swings 1.3 to 1.8 V differential at the calibrated codes.
+    if {($high_late - $low_late) / 2 < 0.5} {
+        error "the pre-run's tank swings only [format %.3f [expr {($high_late - $low_late) / 2}]] V at its end"
+    }
 }
 
 # Pick the snapshot and write the start of the ten-cycle runs
@@ -457,22 +343,16 @@ proc start_state {data} {
 # The reference's first edge comes 200 ps before or after the next feedback
 # edge, or on it for the run in lock, which is the baseline of the other two.
 proc ten_cycle_runs {fit model_fit start} {
-    global dir vdd t_ref divide ten_cycle_reltol transistor_bypass
+    global dir t_ref
     set fb_next [dict get $start fb_next]
 
     set jobs {}
-    set t_first [dict create]
     foreach {name offset} {lock 0 before -200e-12 after 200e-12} {
         set first_ref [expr {$fb_next + $offset}]
-        dict set t_first $name $first_ref
-        set t_end [expr {$first_ref + 10.3 * $t_ref}]
-        set ref_line "vref_source ref_source 0 pulse(0 {vdd} [expr {$first_ref - 50e-12}] 100p 100p [expr {$t_ref / 2 - 100e-12}] $t_ref)"
-        set control [wave::control "
-save v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
-tran 5p $t_end 0 5p
-wrdata [file join $dir $name.txt] v(ref) v(xtop.fb) v(clk_p) v(clk_n) v(xtop.vctrl) v(xtop.vdd_clk) i(vsupply) i(vsupply_a) i(vsupply_b)
-"]
-        lappend jobs [wave::start [transistor_deck $name $fit "reltol=$ten_cycle_reltol $transistor_bypass" $ref_line "{vdd}" [dict get $start ic] $control]]
+        set params [dict create loop_t_first [expr {$first_ref - 50e-12}] loop_t_high [expr {$t_ref / 2 - 100e-12}] \
+            loop_t_ref $t_ref loop_t_end [expr {$first_ref + 10.3 * $t_ref}]]
+        lappend jobs [wave::start [transistor_deck loop_ten_cycle.sp $name $fit 1 $params \
+            [dict create start.spice [dict get $start ic]]]]
         say "ten-cycle run $name started"
     }
     foreach job $jobs {

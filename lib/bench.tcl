@@ -155,9 +155,9 @@ proc bench::param_line {line params found_name} {
 # include or OSDI model is taken from benches/. Every name in params must have
 # its own .param entry in the deck, so that a renamed parameter fails instead
 # of leaving the deck's default in place, and every included file must exist.
-# A relative wrdata file goes beside the target, and one named after the
-# template is renamed after the target, so that copies under other names in
-# one folder keep their own data.
+# A relative wrdata or wrnodev file goes beside the target, and one named
+# after the template is renamed after the target, so that copies under other
+# names in one folder keep their own data.
 # Each parameter named in literal is also written in place of every bare
 # {name} outside the .param lines. ngspice rounds a brace value to 16 digits
 # before the netlist parser reads it, which moved the pump's closed-loop phase
@@ -202,7 +202,7 @@ proc bench::place_deck {template target files {params {}} {literal {}}} {
                 error "bench::place_deck: [file tail $source] loads $file, which does not exist"
             }
             set line "${indent}pre_osdi $file"
-        } elseif {[regexp -nocase {^(\s*)wrdata\s+([^$\s]\S*)(.*)$} $line -> indent file rest]
+        } elseif {[regexp -nocase {^(\s*)(wrdata|wrnodev)\s+([^$\{\s]\S*)(.*)$} $line -> indent command file rest]
                 && [file pathtype $file] eq "relative"} {
             set stem [file rootname [file tail $source]]
             if {[string match $stem* $file]} {
@@ -210,7 +210,7 @@ proc bench::place_deck {template target files {params {}} {literal {}}} {
             } else {
                 set file [file join [file dirname $target] $file]
             }
-            set line "${indent}wrdata $file$rest"
+            set line "$indent$command $file$rest"
         } elseif {[regexp -nocase {^\s*\.param\s} $line]} {
             set line [param_line $line $params found]
         } elseif {[llength $written]} {

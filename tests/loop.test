@@ -267,7 +267,14 @@ test relative-changes-one "a single sample time fails" -body {
 } -returnCodes error -match glob -result "*fewer than two*"
 
 # Decks of the loop bench
-array set env {SIGNOFF_HEADER /corner/header.spice SIGNOFF_NETLIST /corner/cells.spice SIGNOFF_CORNER tt SIGNOFF_VDD 1.8}
+# The decks are placed from benches/, which checks that every included file exists
+foreach name {header cells} {
+    set handle [open [file join $scratch $name.spice] w]
+    puts $handle "* $name of a corner, for the deck tests"
+    close $handle
+}
+array set env [list SIGNOFF_HEADER [file join $scratch header.spice] SIGNOFF_NETLIST [file join $scratch cells.spice] \
+    SIGNOFF_CORNER tt SIGNOFF_VDD 1.8]
 set env(SIGNOFF_DIR) $scratch
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
@@ -281,6 +288,21 @@ proc read_text {path} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+# Text of a placed deck with its project includes written out in place
+# The corner's header and netlist and the kit's cells stay as includes.
+proc deck_text {path} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*\.include\s+(\S+)\s*$} $line -> file]
+                && [string match *benches/* $file] || [regexp {^\s*\.include\s+(\S+_(?:start|reference)\.spice)\s*$} $line -> file]} {
+            lappend lines [deck_text $file]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
 }
 
 # Port counts of the project's cells and the top level's subcircuits
@@ -331,23 +353,61 @@ test model-decks-own-writer "the model bench's decks, which the loop bench runs 
 } -result {model_step.sp {* Benco loop model, phase step from lock}}
 
 test ten-cycle-deck-ports "the ten-cycle deck instantiates the top level with its port count" -body {
-    port_misfits [read_text [transistor_deck probe $deck_fit 1e-4 "vref_source ref_source 0 0" 0 "" ""]]
+    port_misfits [deck_text [transistor_deck loop_ten_cycle.sp probe $deck_fit 1 \
+        {loop_t_first 2e-9 loop_t_high 3.9e-9 loop_t_ref 8e-9 loop_t_end 85e-9} {start.spice "* no start state"}]]
 } -result {benco {}}
 
-test deck-ports-miswired "an instance with a port missing is caught" -body {
-    lindex [port_misfits "xpump ref fb vctrl pe hold cp_en vref vmid vdd_clk vdd 0 benco_pump"] 1
-} -result {{xpump ref fb vctrl pe hold cp_en vref vmid vdd_clk vdd 0 benco_pump}}
+test ten-cycle-deck-codes "the ten-cycle deck drives each code bit of the fit high or low and the pump on" -body {
+    set text [deck_text [transistor_deck loop_ten_cycle.sp probe $deck_fit 1 \
+        {loop_t_first 2e-9 loop_t_high 3.9e-9 loop_t_ref 8e-9 loop_t_end 85e-9} {start.spice "* no start state"}]]
+    set levels {}
+    foreach name {c0 c1 c2 c3 f0 f1 f2 b0 b1 b2 b3 b4 b5 cp_en} {
+        regexp -line "^vset_$name set_$name 0 \\{code_$name\\*vdd\\}\$" $text
+        regexp -line "code_$name=(\\S+)" $text -> level
+        lappend levels $level
+    }
+    set levels
+} -result {1 1 1 0 0 0 1 0 0 0 1 0 1 1}
 
-# The reference's first edge starts at time zero, and fb follows its 50% point by the model's step
-test settle-deck-step "fb's first rising edge lags the reference's first 50% point by 500 ps" -body {
-    set text [read_text [settling_deck $deck_fit]]
-    regexp -line {^vref_source ref_source 0 pulse\(0 \{vdd\} (\S+) (\S+) } $text -> delay rise
-    regexp -line {phi0=(\S+)} $text -> phi0
-    set rise [string map {p e-12} $rise]
-    set t_ref_edge [expr {$delay + $rise / 2.0}]
-    set t_fb_edge [expr {-$phi0 / (2 * acos(-1) * 125e6)}]
-    list [format %.1f [expr {$t_ref_edge * 1e12}]] [format %.1f [expr {($t_fb_edge - $t_ref_edge) * 1e12}]]
-} -result {50.0 500.0}
+test prerun-deck-snapshots "the pre-run takes the reference, start and snapshot schedule written for it beside the deck" -body {
+    set deck [transistor_deck loop_prerun.sp probe_prerun $deck_fit 0 \
+        {loop_first 1e-8 loop_stop 2e-8} \
+        {reference.spice "vref_source ref_source 0 pwl(0 0 1n 1.8)" start.spice "* no start state" \
+            snapshots.spice "wrnodev snapshot_0.ic\nresume"}]
+    set text [read_text $deck]
+    set included {}
+    foreach part {reference start snapshots} {
+        lappend included [regexp -line "^\\.include [file join $scratch probe_prerun_$part.spice]$" $text]
+    }
+    list $included [regexp -line {code_cp_en=0} $text] [read_text [file join $scratch probe_prerun_snapshots.spice]]
+} -result [list {1 1 1} 1 "wrnodev snapshot_0.ic\nresume\n"]
+
+# A pre-run whose tank has stopped fails before the ten-cycle runs
+proc prerun_data {amplitude} {
+    set data [dict create time {} v(xtop.vctrl) {} v(xtop.vdd_clk) {} v(xtop.vdd_osc) {} v(xtop.tank_p) {} v(xtop.tank_n) {}]
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 5e-12}]
+        set v [expr {$amplitude / 2 * sin(2 * acos(-1) * 4e9 * $t)}]
+        foreach {name value} [list time $t v(xtop.vctrl) 0.8 v(xtop.vdd_clk) 1.6 v(xtop.vdd_osc) 1.2 v(xtop.tank_p) $v v(xtop.tank_n) [expr {-$v}]] {
+            dict lappend data $name $value
+        }
+    }
+    return $data
+}
+
+test steady-report-running "a pre-run whose tank swings 1.4 V passes" -setup {
+    set snapshot_count 21
+    proc say {text} {}
+} -body {
+    steady_report [prerun_data 1.4]
+} -result {}
+
+test steady-report-stopped "a pre-run whose tank has stopped fails" -setup {
+    set snapshot_count 21
+    proc say {text} {}
+} -body {
+    steady_report [prerun_data 0.01]
+} -returnCodes error -match glob -result "*tank swings only 0.010 V*"
 
 cleanupTests
 

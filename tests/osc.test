@@ -494,6 +494,15 @@ test place-deck-data-name "data named after the template is named after the plac
     set line
 } -result "wrdata [file join $cases bench_copy.txt]"
 
+test place-deck-state-files "wrnodev files go beside the placed deck, and a name the control block builds stays" -body {
+    write_file [file join $cases bench_state.sp] "title\n.control\nwrnodev bench_state.ic\nwrnodev warm.ic\nwrnodev {\$file}.ic\n.endc\n"
+    bench::place_deck [file join $cases bench_state.sp] [file join $cases bench_state_copy.sp] {}
+    set handle [open [file join $cases bench_state_copy.sp] r]
+    set lines [lrange [split [read $handle] \n] 2 4]
+    close $handle
+    set lines
+} -result [list "wrnodev [file join $cases bench_state_copy.ic]" "wrnodev [file join $cases warm.ic]" {wrnodev {$file}.ic}]
+
 test place-deck-literal "a literal parameter is written in place of its bare braces only" -body {
     write_file [file join $cases bench_literal.sp] "title\n.param phi0=0 t=1n\nv1 a 0 {phi0}\nv2 b 0 {phi0 + 1}\nv3 c 0 {t}\n.control\ntran 1p {phi0}\n.endc\n"
     bench::place_deck [file join $cases bench_literal.sp] [file join $cases bench_placed.sp] {} \
@@ -614,7 +623,7 @@ test open-gates-no-core "a netlist without osc_core fails" -body {
         [file join $cases osc_core_open.spice]
 } -returnCodes error -match glob -result "*no osc_core*"
 
-foreach name {bench_deck.sp bench_literal.sp bench_placed.sp bench_copy.sp bench_netlist.spice osc_deck.spice osc_deck.sp osc_deck_points.spice osc_deck_start.spice osc_core_cells.spice osc_core_open.spice} {
+foreach name {bench_deck.sp bench_literal.sp bench_placed.sp bench_copy.sp bench_state.sp bench_state_copy.sp bench_netlist.spice osc_deck.spice osc_deck.sp osc_deck_points.spice osc_deck_start.spice osc_core_cells.spice osc_core_open.spice} {
     file delete [file join $cases $name]
 }
 

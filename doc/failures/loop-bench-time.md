@@ -302,7 +302,14 @@ regulators' pass units as one instance (note "Pass device as one instance has no
 feedback errors moved by at most 0.6 ps, count_errors stayed 0, and the correction ratios read 0.9112
 and 0.8706 against 0.9107 and 0.8691 (the same model values in both). The settling deck with bypass took
 286 s against 343 s, settle_us read 1.704 against 1.720 us and the final error -19.30 against -19.32 ps.
-The settling run, the pre-run and the ten-cycle runs now take bypass.
+Bypass then went into the settling run, the pre-run and the ten-cycle runs, and in the clean-clone CI run
+of 365056c the pre-run's tank read 0.000 V at tt, ss and ff: its warm-up had started with vdd_osc near
+0.1 V and vdd_clk near 0.7 V. The operating point of that run's warm-up deck, found again by hand, put
+vref at 0.016 V with bypass and 0.804 V without: bypass let the operating point settle on the bias
+block's zero-current state, so both regulators had no reference. The bench's own checks did not stop it
+there, and the run was stopped. Only the ten-cycle runs keep bypass, because their start state sets every
+node, which pins the bias block where the pre-run left it. The settling run, which finds its own
+operating point as the pre-run does, and the pre-run itself run without it.
 
 The pushing decks of the model bench's jitter budget do not. With bypass their gate pushing read
 11.26 MHz/V against 14.06, the held-current term 1414 against 1669 MHz/A and the supply pushing -34.45
