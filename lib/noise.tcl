@@ -525,6 +525,18 @@ proc noise::start {dir header netlist fit} {
 
 # Jitter budget at lock, for the bench
 # fit holds coarse, fine, tail, kvco and v_lock as osc::fit gives them.
+# What the netlist holds of the oscillator core, for the plot's footnote
+# The project's extraction marks the core it writes into a netlist.
+proc noise::netlist_source {netlist} {
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^\*\s*osc_core, extracted} $text]} {
+        return "core extracted, other blocks schematic"
+    }
+    return "schematic"
+}
+
 proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
     variable t_ref
     variable edge_stages
@@ -579,7 +591,7 @@ proc noise::budget {dir header netlist fit {png ""} {run "unnamed run"}} {
         gate_swing_v [lindex [dict get $oscillator gate_swing_v] 0] \
         drain_swing_v [lindex [dict get $oscillator drain_swing_v] 0]]]
     manifest [file join $folder budget.txt] $values
-    set arguments [list budget $folder --run $run]
+    set arguments [list budget $folder --run "[netlist_source $netlist], $run"]
     if {$png ne ""} {
         lappend arguments --png $png
     }

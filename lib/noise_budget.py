@@ -848,7 +848,7 @@ def plot(result, path, run):
     axes.set_title(f"Closed-loop phase noise by source, {result['jitter_ps']:.3f} ps rms (estimate)", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"Estimate from .noise and the impulse sensitivity, schematic, {run}", fontsize=7)
+    figure.text(0.01, 0.01, f"Estimate from .noise and the impulse sensitivity, {run}", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
     plt.close(figure)

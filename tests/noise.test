@@ -519,4 +519,17 @@ test sine-fit-short "too few samples fail" -body {
     ripple::sine_fit {0 1e-9} {0 1} 1e6
 } -returnCodes error -match glob -result "*four*"
 
+# The phase noise plot's footnote names what the netlist holds of the core
+test netlist-source-extracted "a netlist with the project's extracted core is named as such" -body {
+    noise::netlist_source [write_file [file join $scratch cells_extracted.spice] "* cells\n* osc_core, extracted by the project\n.subckt osc_core a b\n.ends\n"]
+} -result {core extracted, other blocks schematic}
+
+test netlist-source-schematic "a netlist with the schematic core is named schematic" -body {
+    noise::netlist_source [write_file [file join $scratch cells_schematic.spice] "* cells\n* osc_core\n.subckt osc_core a b\n.ends\n"]
+} -result schematic
+
+test netlist-source-missing "a missing netlist fails" -body {
+    noise::netlist_source [file join $scratch no_such_cells.spice]
+} -returnCodes error -match glob -result "*no_such_cells.spice*"
+
 cleanupTests

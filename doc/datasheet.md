@@ -63,7 +63,7 @@ Every controller output is registered. Note that pe and cnt_clk swing to vdd_clk
 | vdd_clk | ldo B from vdd_b, on from power-up | 1.60 V | Output buffer, second and third dividers, cnt_clk divider, phase detector and its reference buffer, reset gate sense |
 | vdd_div | ldo C from vdd_b, on from power-up | 1.525 V | First divider on the drains and its dummy |
 
-All three regulators are the same cell with their own reference taps. In the osc bench of the clean-clone CI run of 8053436, ldo A holds 1.211, 1.21 and 1.198 V at 17 mA, and ldo B 1.614, 1.615 and 1.593 V at 12 mA, at tt, ss and ff. Their rejection from the 1.8 V input across frequency is given on the Regulator rejection page and under Plots below.
+All three regulators are the same cell with their own reference taps. In the osc bench of the clean-clone CI run of 9acea9d, ldo A holds 1.211, 1.21 and 1.198 V at 17 mA, and ldo B 1.614, 1.615 and 1.593 V at 12 mA, at tt, ss and ff. Their rejection from the 1.8 V input across frequency is given on the Regulator rejection page and under Plots below.
 
 The power-up run (Power-up page) ramps vdd, vdd_a and vdd_b together from one source. Separate ramps of the three pins have not been run. The reference must run before rst_pin is released, because the controller's clock is the reference halved.
 
@@ -127,32 +127,32 @@ The table below is written by `make datasheet` from the values of a sign-off run
 - RTL is the logic bench in Icarus.
 
 <!-- results table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run at commit 8053436.
+Written by lib/datasheet.tcl from the clean-clone CI run of 9acea9d at commit 9acea9d.
 
 | Row | Parameter | Limit | Unit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
 | cover_low | Lower end of the continuous coverage around 4.0 GHz | at most 3.92 | GHz | 3.649 | 3.482 | 3.834 | osc | schematic, osc_core extracted |
 | cover_high | Upper end of the continuous coverage around 4.0 GHz | at least 4.08 | GHz | 4.33 | 4.167 | 4.511 | osc | schematic, osc_core extracted |
 | band_overlap | Least overlap of adjacent coarse bands, in percent of the narrower band | at least 20 | % | 35.96 | 23.01 | 43.57 | osc | schematic, osc_core extracted |
-| tank_swing | Tank differential amplitude, peak | at least 2.4 (stretch) | V | 1.569 | 1.351 | 1.738 | osc | schematic, osc_core extracted |
-| core_vgd | Largest gate-drain voltage of the cross-coupled pair | at most 1.8 (stretch) | V | 1.039 | 0.9084 | 1.161 | osc | schematic, osc_core extracted |
-| ref_spur | Reference spur at the oscillator output | at most -42 | dBc | -80.46 | -84.46 | -79.92 | pump | schematic, osc_core extracted |
-| phase_error | Static phase error, untrimmed | -80 to 80 | ps | -18.39 | 7.122 | -26.02 | pump | schematic, osc_core extracted |
-| phase_error_mismatch | Static phase error, untrimmed, with seeded mismatch | -80 to 80 | ps | -57.17 to -8.928 (10 samples) |  |  | pump | schematic, osc_core extracted |
-| jitter | Integrated jitter, 10 kHz to 100 MHz, estimate | at most 1.5 | ps | 0.2036 |  |  | model | model |
-| jitter_stretch | Integrated jitter, stretch | at most 1.2 (stretch) | ps | 0.2036 |  |  | model | model |
-| ripple_jitter | Output jitter, peak to peak, for 1 MHz ripple of 30 mV amplitude (60 mV peak to peak) on the 1.8 V input | at most 8 | ps | 0.8731 |  |  | model | model |
+| tank_swing | Tank differential amplitude, peak | at least 2.4 (stretch) | V | 1.571 | 1.352 | 1.738 | osc | schematic, osc_core extracted |
+| core_vgd | Largest gate-drain voltage of the cross-coupled pair | at most 1.8 (stretch) | V | 1.038 | 0.9065 | 1.162 | osc | schematic, osc_core extracted |
+| ref_spur | Reference spur at the oscillator output | at most -42 | dBc | -79.87 | -84.51 | -79.87 | pump | schematic, osc_core extracted |
+| phase_error | Static phase error, untrimmed | -80 to 80 | ps | -18.23 | 7.133 | -25.98 | pump | schematic, osc_core extracted |
+| phase_error_mismatch | Static phase error, untrimmed, with seeded mismatch | -80 to 80 | ps | -57.09 to -8.61 (10 samples) |  |  | pump | schematic, osc_core extracted |
+| jitter | Integrated jitter, 10 kHz to 100 MHz, estimate | at most 1.5 | ps | 0.2039 |  |  | model | model |
+| jitter_stretch | Integrated jitter, stretch | at most 1.2 (stretch) | ps | 0.2039 |  |  | model | model |
+| ripple_jitter | Output jitter, peak to peak, for 1 MHz ripple of 30 mV amplitude (60 mV peak to peak) on the 1.8 V input | at most 8 | ps | 0.9009 |  |  | model | model |
 | phase_margin | Phase margin | at least 50 | deg | 67.78 | 69.07 | 68.2 | model | model |
 | bandwidth | Loop bandwidth, the unity-gain frequency of the open-loop gain | 0.9 to 2.1 | MHz | 1.555 | 0.9541 | 1.528 | model | model |
 | lock_time | Lock from reset, with soft-start, band search and amplitude calibration | at most 150 | us | 112.8 | 112.8 | 111.3 | model | model |
-| lock_tt_settle | Settling run from a phase error, typical | at most 10 | us | 1.72 |  |  | loop | schematic with the oscillator and dividers modelled |
+| lock_tt_settle | Settling run from a phase error, typical | at most 10 | us | 1.728 |  |  | loop | schematic with the oscillator and dividers modelled |
 | lock_tt_count | Reference cycles without exactly 32 oscillator cycles, typical | at most 0 |  | 0 |  |  | loop | schematic, osc_core extracted |
-| lock_tt_correction | Transistor correction over the model's, typical | 0.5 to 2 |  | 0.8694, 0.9108 |  |  | loop | schematic, osc_core extracted |
-| lock_settle | Settling run from a phase error | at most 10 | us | 1.72 | 2.328 | 1.536 | loop | schematic with the oscillator and dividers modelled |
+| lock_tt_correction | Transistor correction over the model's, typical | 0.5 to 2 |  | 0.8693, 0.912 |  |  | loop | schematic, osc_core extracted |
+| lock_settle | Settling run from a phase error | at most 10 | us | 1.728 | 2.336 | 1.536 | loop | schematic with the oscillator and dividers modelled |
 | lock_count | Reference cycles without exactly 32 oscillator cycles | at most 0 |  | 0 | 0 | 0 | loop | schematic, osc_core extracted |
-| lock_correction | Transistor correction over the model's | 0.5 to 2 |  | 0.8694, 0.9108 | 0.8266, 0.8481 | 0.8802, 0.9281 | loop | schematic, osc_core extracted |
-| model_agreement | Model against the settling run on a phase step | at most 20 | % | 3.791 | 8.95 | 5.451 | loop | schematic with the oscillator and dividers modelled |
-| power | Power from the 1.8 V input in lock, transistors | at most 45 | mW | 37.97 |  |  | loop | schematic, osc_core extracted |
+| lock_correction | Transistor correction over the model's | 0.5 to 2 |  | 0.8693, 0.912 | 0.8242, 0.8495 | 0.8809, 0.9262 | loop | schematic, osc_core extracted |
+| model_agreement | Model against the settling run on a phase step | at most 20 | % | 3.774 | 8.944 | 5.452 | loop | schematic with the oscillator and dividers modelled |
+| power | Power from the 1.8 V input in lock, transistors | at most 45 | mW | 38.03 |  |  | loop | schematic, osc_core extracted |
 | logic_bench | Logic bench | at most 0 |  | 0 |  |  | logic | RTL |
 | logic_reset | Logic reset | at most 0 |  | 0 |  |  | logic | RTL |
 | logic_cases | Logic cases | at least 16 |  | 19 |  |  | logic | RTL |
@@ -168,11 +168,11 @@ Written by lib/datasheet.tcl from the clean-clone CI run at commit 8053436.
 
 Jitter and ripple jitter are estimates at tt from simulated noise densities, regulator rejection and the oscillator's simulated impulse sensitivity, because ngspice has no periodic noise analysis. The mismatch row is held at tt alone, with ten seeded samples. The loop bench's count and correction rows come from ten reference cycles with every block on transistors, started in lock, once with the reference 200 ps ahead and once 200 ps behind.
 
-In this run the sign-off of signoff/benco.toml ended SIGNOFF PASS, with every binding row met and the total-power goal at 40.79 mW against 45. The stretch row tank_swing is missed at every corner. The controller's power is a vectorless estimate at OpenSTA's default switching activity.
+In this run the sign-off of signoff/benco.toml ended SIGNOFF PASS, with every binding row met and the total-power goal at 40.85 mW against 45. The stretch row tank_swing is missed at every corner. The controller's power is a vectorless estimate at OpenSTA's default switching activity.
 
 ## Operating point
 
-These figures are read from the same run (clean-clone CI run of 8053436) and are not generated. The lock point comes from the model bench and the calibrated amplitude from the osc bench, both with the drawn core extracted.
+These figures are read from the same run (clean-clone CI run of 9acea9d) and are not generated. The lock point comes from the model bench and the calibrated amplitude from the osc bench, both with the drawn core extracted.
 
 | Figure | Unit | tt | ss | ff |
 |---|---|---|---|---|
@@ -183,7 +183,7 @@ These figures are read from the same run (clean-clone CI run of 8053436) and are
 | Loop gain from nominal | % | 8.229 | -34.45 | 4.505 |
 | Filter resistor | kOhm | 18.46 | 21.55 | 15.86 |
 | Calibrated tail code, osc bench | | 32 | 37 | 28 |
-| Tank amplitude at that code, differential peak | V | 1.569 | 1.351 | 1.738 |
+| Tank amplitude at that code, differential peak | V | 1.571 | 1.352 | 1.738 |
 | Output buffer swing | V | 1.709 | 1.669 | 1.71 |
 
 ## Power
@@ -191,26 +191,26 @@ These figures are read from the same run (clean-clone CI run of 8053436) and are
 Power is measured in the loop bench's ten-cycle run in lock, on transistors, and each input pin's current is averaged over the ten cycles. The power of each pin is its current times the corner's supply (1.8, 1.71 and 1.89 V at tt, ss and ff).
 
 <!-- power table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run at commit 8053436.
+Written by lib/datasheet.tcl from the clean-clone CI run of 9acea9d at commit 9acea9d.
 
 | Input pin | Feeds | tt | ss | ff |
 |---|---|---|---|---|
-| vdd | Bias block, pump, filter, gate bias replica, clk divider, reset gate and the peak detector's comparison | 0.6563 mA, 1.181 mW | 0.5859 mA, 1.002 mW | 0.7394 mA, 1.397 mW |
-| vdd_a | ldo A (vdd_osc) for the oscillator core, tail and peak detector | 9.147 mA, 16.46 mW | 8.513 mA, 14.56 mW | 9.813 mA, 18.55 mW |
-| vdd_b | ldo B (vdd_clk) and ldo C (vdd_div) for the dividers, phase detector and output buffer | 11.29 mA, 20.32 mW | 10.64 mA, 18.19 mW | 11.59 mA, 21.91 mW |
-| Total | loop bench, ten cycles in lock | 37.97 mW | 33.75 mW | 41.84 mW |
+| vdd | Bias block, pump, filter, gate bias replica, clk divider, reset gate and the peak detector's comparison | 0.6558 mA, 1.18 mW | 0.5858 mA, 1.002 mW | 0.7391 mA, 1.397 mW |
+| vdd_a | ldo A (vdd_osc) for the oscillator core, tail and peak detector | 9.187 mA, 16.54 mW | 8.536 mA, 14.6 mW | 9.822 mA, 18.56 mW |
+| vdd_b | ldo B (vdd_clk) and ldo C (vdd_div) for the dividers, phase detector and output buffer | 11.29 mA, 20.32 mW | 10.63 mA, 18.18 mW | 11.59 mA, 21.91 mW |
+| Total | loop bench, ten cycles in lock | 38.03 mW | 33.78 mW | 41.87 mW |
 | vdd | controller logic, flow estimate | 2.8189 mW |  |  |
-| Total with the logic | | 40.79 mW |  |  |
+| Total with the logic | | 40.85 mW |  |  |
 <!-- end of power table -->
 
-The specification's total-power goal adds the controller's logic power from the flow to the power row at tt, against 45 mW, and the sign-off computed 40.79 mW.
+The specification's total-power goal adds the controller's logic power from the flow to the power row at tt, against 45 mW, and the sign-off computed 40.85 mW.
 
 ## Area
 
 The drawn core's area and wiring capacitance come from the sign-off's LVS and extraction of signoff/osc_core.toml in the same run. The coil, the choke and the undrawn analog blocks are not included.
 
 <!-- area table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run at commit 8053436.
+Written by lib/datasheet.tcl from the clean-clone CI run of 9acea9d at commit 9acea9d.
 
 | Block | Area (um2) | Wiring (fF) | Source |
 |---|---|---|---|
@@ -220,7 +220,7 @@ Written by lib/datasheet.tcl from the clean-clone CI run at commit 8053436.
 
 ## Plots
 
-The tuning curves, the lock transient and the phase noise plot come from the model bench at tt of the clean-clone CI run of 8053436, drawn into doc/datasheet/ by `make datasheet` with lib/plots.py. The phase noise plot is drawn by lib/noise_budget.py inside the model bench and copied.
+The tuning curves, the lock transient and the phase noise plot come from the model bench at tt of the clean-clone CI run of 9acea9d, drawn into doc/datasheet/ by `make datasheet` with lib/plots.py. The phase noise plot is drawn by lib/noise_budget.py inside the model bench and copied.
 
 ![Coarse bands at tt, model fit to runs with the drawn core extracted](datasheet/tuning_curves.png)
 
@@ -232,7 +232,7 @@ The band search lands on coarse 6 and fine 5, and the calibration ends on tail c
 
 ![Closed-loop phase noise by source at tt, estimate](datasheet/phase_noise.png)
 
-The phase noise is an estimate from .noise runs and the oscillator's impulse sensitivity with the drawn core extracted. Note that the plot's footnote still says schematic, a label in lib/noise_budget.py that predates the drawn core.
+The phase noise is an estimate from .noise runs and the oscillator's impulse sensitivity with the drawn core extracted.
 
 ![Rejection of ldo A, ldo B and ldo C from the vdd pin at tt, ss and ff](ldo_rejection.png)
 

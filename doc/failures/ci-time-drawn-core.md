@@ -17,3 +17,18 @@ The overrun stays in the pending list. What would shorten it is less work on the
 The clean-clone run of 8053436, the first with the flow bench, ended SIGNOFF PASS on signoff/benco.toml but took 58 minutes. Its benches used about 380 core-minutes: the loop bench 217 (69.2, 79.1 and 69.2), the model bench 67.5 with 46.9 at tt, the osc bench 44.1, the pump bench and its samples 30.5, the core bench 8.2 and the flow 9.8 CPU minutes. Since the run of 9470d42 the pre-run warms up at coarser steps (e5989a7), and the osc and model benches run their stages side by side (2bef0c5, 85b9940). Hand runs of those benches on the shared machine were shorter, but in the CI run every bench's core-minutes rose, because more runs side by side stretch each run on this machine, and the model bench's budget runs, due earlier, went ahead of the loop bench's ten-cycle runs at tt, which then took 34 minutes.
 
 At about 380 core-minutes, eight cores need 48 minutes at full use, so the run cannot meet 45 minutes without less work in the benches. What remains is the loop bench's ten-cycle runs (about 8 Newton iterations a time point on 781 MOSFETs, note "Loop bench time"), the model bench's eight budget runs at tt, and the osc bench at ss.
+
+## Pass units as one instance, and bypass in the ten-cycle runs
+
+The regulators' twenty pass units are now one kit instance with m=20 and mult=20 (note "Pass device as one instance has no model"), and the loop bench's ten-cycle runs let ngspice bypass settled device evaluations (note "Loop bench time"). The clean-clone .ci/run of 9acea9d then took 36.4 minutes, with the drawn core's configuration and the controller's flow: the sign-off of signoff/benco.toml 35.3 minutes (the faults 4.2 of them) and SIGNOFF PASS, that of signoff/osc_core.toml 2.8 minutes beside it. Its figures are those of the run of 8053436 to the third or fourth digit (correction ratios 0.912 and 0.8693, 0.8495 and 0.8242, 0.9262 and 0.8809 at tt, ss and ff against 0.9108 and 0.8694, 0.8481 and 0.8266, 0.9281 and 0.8802; power 38.03 against 37.97 mW).
+
+| Bench | Core-minutes, 8053436 | Core-minutes, 9acea9d | Minutes, 9acea9d |
+|---|---|---|---|
+| loop tt, ss, ff | 69.2, 79.1, 69.2 | 38.1, 43.9, 35.0 | 31.0, 27.9, 25.6 |
+| model tt, ss, ff | 46.9, 12.9, 7.7 | 25.0, 8.0, 4.8 | 20.4, 17.9, 14.9 |
+| osc tt, ss, ff | 11.7, 20.9, 11.5 | 7.1, 13.2, 6.9 | 17.7, 16.5, 17.2 |
+| pump, 3 corners and 10 samples | 30.5 | 23.0 | 9.6 to 11.8 |
+| core tt, ss, ff | 8.2 | 5.6 | 1.5 to 2.5 |
+| flow | 9.8 (CPU) | 8.2 (CPU) | 7.2 |
+
+The one instance of m=20 cut every deck that holds the regulators by more than its 57 fewer devices suggest: the osc bench, which takes no bypass, fell from 44.1 to 27.2 core-minutes, likely because with fewer devices each run holds less of the shared cache and the eight runs side by side stretch each other less; that was not measured. The whole run now fits the 45 minutes asked with the flow and the 40 asked before it; the loop and model benches stay over their shares of the architecture's budget (pending list).
