@@ -76,7 +76,7 @@ Where a covering run leaves the case open, the pending list carries it.
        on vdd.
      - model.ripple_pp_ps at tt, with each path's term and div8's delay on
        vdd_clk, and the ldo B transient with outbuf (make ripple-buffer):
-       0.8731 ps against 8 in the clean-clone CI run of 8053436 (model).
+       0.9009 ps against 8 in the clean-clone CI run of 68afe64 (model).
        ldo B's rejection at ss would put the figure near 9.1 ps there, an
        estimate, and the row is judged at tt only (pending list).
    * - F7
@@ -87,7 +87,7 @@ Where a covering run leaves the case open, the pending list carries it.
      - make divider-speed, recorded in the divider speed note (4.70 GHz at
        ss and -40 C is met with no margin), and count_errors of the loop bench
        at every corner, 0 at tt, ss and ff in the clean-clone CI run of
-       8053436 (transistors, extracted core).
+       68afe64 (transistors, extracted core).
    * - F8
      - The power budget carried the output buffer 4.4 mW low.
      - medium
@@ -107,11 +107,11 @@ Where a covering run leaves the case open, the pending list carries it.
      - medium
      - Faults aimed at short rows, loop bench given 45 minutes.
      - CI prints each bench's time and core-minutes per corner and sample,
-       and the README's bench-time table records the whole run of 8053436
-       with the drawn core and the controller's flow: 58 minutes, over the
-       45 asked, with the four faults caught in 6.9 minutes after the
-       benches and the drawn core's configuration beside them in 3.7
-       (pending list).
+       and the README's bench-time table records the whole run of 68afe64
+       with the drawn core and the controller's flow: 40.3 minutes (36.4 in
+       the run of 9acea9d), inside the 45 asked, with the four faults caught
+       in 4.3 minutes after the benches and the drawn core's configuration
+       beside them in 3.3.
    * - R1
      - The slip detector can flag loss of lock while the loop is locked,
        because clk and cnt_clk edges can coincide in lock.
@@ -377,10 +377,13 @@ Where a covering run leaves the case open, the pending list carries it.
        core-minutes with four faults, one of which runs the model bench at
        tt again. With the drawn core the run of 6eee666 took about 44
        minutes and 290 core-minutes, and with the controller's flow the run
-       of 8053436 took 58 minutes and about 380 core-minutes (README's
-       bench-time table). Every bench finished inside its time-out, the loop
-       bench at ss at 50.0 of its 60 minutes. The loop bench's core-minutes
-       and the whole run's length stay above the budget (pending list).
+       of 8053436 took 58 minutes and about 380 core-minutes. With the
+       regulators' pass units as one instance and device bypass in the
+       ten-cycle runs, the run of 68afe64 took 40.3 minutes and about 245
+       core-minutes (README's bench-time table), inside the 45 asked and the
+       architecture's total of 252. Every bench finished inside its time-out,
+       the loop bench at tt at 34.8 of its 60 minutes. The loop and model
+       benches stay over their own shares of the budget (pending list).
    * - C14
      - The buffer's delay pairs each output edge with the latest drive edge
        before it, so it reads a period short or switches between two edges.

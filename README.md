@@ -28,7 +28,7 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
 
 The oscillator core is drawn (layout/osc_core.tcl) and every bench simulates its extraction, with capacitance
 only and parallel fingers merged. The other blocks are their schematic netlists in cells/. Figures come from the
-sign-off run of commit 8053436 on a clean clone at the corner named, unless the row names another run. The
+sign-off run of commit 68afe64 on a clean clone at the corner named, unless the row names another run. The
 osc, pump, model and loop figures are therefore on the extracted core, and the sign-off's own table calls them
 "on the schematic" because the other sixteen blocks are. Jitter is an estimate from simulated noise densities
 and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
@@ -39,27 +39,27 @@ and the oscillator's simulated impulse sensitivity, not a periodic noise analysi
 | cover_high (GHz) | at least 4.08 | 4.33 | 4.167 | 4.511 | osc bench |
 | core_cover_high (GHz) | at least 4.08 | 4.33 | 4.167 | 4.511 | core bench (signoff/osc_core.toml) |
 | band_overlap (%) | at least 20 | 35.96 | 23.01 | 43.57 | osc bench |
-| tank_swing (V, stretch) | at least 2.4 | 1.569, missed | 1.351, missed | 1.738, missed | osc bench, calibrated tail code |
-| core_vgd (V, stretch) | at most 1.8 | 1.039 | 0.9084 | 1.161 | osc bench, calibrated tail code |
-| ref_spur (dBc) | at most -42 | -80.46 | -84.46 | -79.92 | pump bench |
-| phase_error (ps) | within 80 | -18.39 | 7.122 | -26.02 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | -57.17 to -8.928 |  |  | pump bench, seeded mismatch at tt |
+| tank_swing (V, stretch) | at least 2.4 | 1.571, missed | 1.352, missed | 1.738, missed | osc bench, calibrated tail code |
+| core_vgd (V, stretch) | at most 1.8 | 1.038 | 0.9065 | 1.162 | osc bench, calibrated tail code |
+| ref_spur (dBc) | at most -42 | -79.87 | -84.51 | -79.87 | pump bench |
+| phase_error (ps) | within 80 | -18.23 | 7.133 | -25.98 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -57.09 to -8.61 |  |  | pump bench, seeded mismatch at tt |
 | pump_current_up, pump_current_dn (uA) | 150 to 250 | 196.8, 196.9 | 169.5, 171 | 226.6, 224.9 | pump bench, the project's own rows |
-| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.2036 |  |  | model bench at tt, noise budget |
-| ripple_jitter (ps p-p) | at most 8 | 0.8731 |  |  | model bench at tt, ripple budget |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.2039 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 0.9009 |  |  | model bench at tt, ripple budget |
 | phase_margin (deg) | at least 50 | 67.78 | 69.07 | 68.2 | model bench |
 | bandwidth (MHz) | 0.9 to 2.1 | 1.555 | 0.9541 | 1.528 | model bench |
 | lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
-| lock_settle (us) | at most 10 | 1.72 | 2.328 | 1.536 | loop bench, settling run |
+| lock_settle (us) | at most 10 | 1.728 | 2.336 | 1.536 | loop bench, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs |
-| lock_correction | 0.5 to 2.0 | 0.9108 and 0.8694 | 0.8481 and 0.8266 | 0.9281 and 0.8802 | loop bench, ten-cycle runs before and after lock |
-| model_agreement (%) | at most 20 | 3.791 | 8.95 | 5.451 | loop bench against the model |
-| power (mW) | at most 45 | 37.97 |  |  | loop bench, ten-cycle run |
+| lock_correction | 0.5 to 2.0 | 0.912 and 0.8693 | 0.8495 and 0.8242 | 0.9262 and 0.8809 | loop bench, ten-cycle runs before and after lock |
+| model_agreement (%) | at most 20 | 3.774 | 8.944 | 5.452 | loop bench against the model |
+| power (mW) | at most 45 | 38.03 |  |  | loop bench, ten-cycle run |
 | logic_bench, logic_reset, logic_cases | 0, 0, at least 16 | 0, 0, 19 |  |  | logic bench |
 | flow_drc, flow_antenna | 0, 0 | 0, 0 |  |  | flow bench, routed layout (router and KLayout) |
 | flow_setup, flow_hold (ns) | at least 0 | 3.293, 0.0952 |  |  | flow bench, worst of slow and fast, 5% derate |
 | logic_power (mW, stretch) |  | 2.819 |  |  | flow bench, typical, vectorless estimate |
-| total_power_mw (goal) | at most 45 | 40.79 |  |  | power plus logic_power |
+| total_power_mw (goal) | at most 45 | 40.85 |  |  | power plus logic_power |
 
 The drawn core takes 44,491 um2 (the sign-off's osc_core.area_um2), and its extraction puts 2,380 fF of wiring
 capacitance on its nets (osc_core.wiring_fF), about 160 fF on each tank node, 180 fF on each drain and 105 fF on each gate
@@ -76,16 +76,16 @@ leaves (5, 4 and 5 at tt, ss and ff), and Kvco is read 50 mV either side of the 
 53.89 and 88.06 MHz/V at 0.818, 0.985 and 0.924 V in the model bench. Icp R Kvco then lies 8.2% above, 34.5%
 below and 4.5% above the loop gain that puts the crossover at 1.5 MHz, so ss falls 39% below tt, outside the
 architecture's window of -27% to +37% about tt (pending list), and its bandwidth of 0.954 MHz is just inside
-the 0.9 MHz limit. At tt the loop drew 0.6563 mA from vdd, 9.147 mA through ldo A and 11.29 mA through ldo B
+the 0.9 MHz limit. At tt the loop drew 0.6558 mA from vdd, 9.187 mA through ldo A and 11.29 mA through ldo B
 and ldo C together.
 
-The jitter estimate at tt is 177.2 fs from the detector and pump, 62.8 fs from the filter, 43.8 fs from the
-oscillator (pair 37.5, tank 19.8, tail 10.9), 43.1 fs from the gate bias, 36.4 fs from the regulator, 27.1 fs
+The jitter estimate at tt is 177.2 fs from the detector and pump, 62.8 fs from the filter, 43.9 fs from the
+oscillator (pair 37.6, tank 19.8, tail 11.0), 44.3 fs from the gate bias, 36.3 fs from the regulator, 27.1 fs
 from the detector's gates, 14.8 fs from the first divider's input amplifier and 8.5 fs from the reference
 buffer. The budget prints a hand estimate beside every term; the page on the jitter and ripple budgets compares
-them. The gate bias pushing is read from offsets of 10 mV either side of the operating point, +14.06 MHz/V,
+them. The gate bias pushing is read from offsets of 10 mV either side of the operating point, +14.46 MHz/V,
 because the frequency peaks about 4 mV above it. The ripple figure takes div8's delay on vdd_clk (-440 ps/V),
-and the first divider's term is 0.168 ps. Every device on the drains stays within the 1.98 V rule at the
+and the first divider's term is 0.1677 ps. Every device on the drains stays within the 1.98 V rule at the
 calibrated and the top code at every corner, the worst being the peak detector at 1.942 V at the top code at ff.
 
 The controller runs through the stock OpenROAD flow on sky130hd (flow/) in a die of 205.84 um square
@@ -100,33 +100,32 @@ with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 8053436 on a clean clone on this
-8-core machine (2026-12-23, 05:12 UTC). The two configurations run side by side. The sign-off of
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 68afe64 on a clean clone on this
+8-core machine (2026-12-23, 09:39 UTC). The two configurations run side by side. The sign-off of
 signoff/benco.toml starts every bench command at once (`-j 24`), and their ngspice runs share eight slots with
 the core bench's. Each bench is due at half of its time limit, and a run waiting for a slot is served in the
 order of the latest time at which its bench can start the work it still plans and be done when due. The wall
-times include the waits. The whole .ci/run took about 58 minutes: 57.0 of them the sign-off of
-signoff/benco.toml, with the four planted faults caught in 6.9 minutes after its benches, and 3.7 the drawn
-core's configuration beside it (exit 0, SIGNOFF PASS on signoff/benco.toml, SIGNOFF OPEN on the drawn core's
-configuration with its tool row in the pending list). That is over the 40 and 45 minutes asked, and it stands in
-the pending list with the attempts to shorten it. The benches used about 380 core-minutes against about 315 in
-the run of 9470d42, which took 48.7 minutes. The osc, model and loop benches finished past half of their time
-limit.
+times include the waits. The whole .ci/run took 40.3 minutes: 39.2 of them the sign-off of signoff/benco.toml,
+with the four planted faults caught in 4.3 minutes after its benches, and 3.3 the drawn core's configuration
+beside it (exit 0, SIGNOFF PASS on signoff/benco.toml, SIGNOFF OPEN on the drawn core's configuration with its
+tool row in the pending list). The run of 9acea9d before it, with the same benches and figures, took 36.4
+minutes, so the length moves by about 4 minutes between runs on this machine. The benches used about 245
+core-minutes with the flow's CPU minutes, against about 380 in the run of 8053436 (58 minutes), since the regulators' pass units
+became one instance and the ten-cycle runs took device bypass (note "CI over 40 minutes with the drawn core").
 
 | Bench (limit) | tt | ss | ff |
 |---|---|---|---|
-| osc (35 minutes), minutes (core-minutes) | 27.6 (11.7) | 25.8 (20.9) | 27.4 (11.5) |
-| pump (25) | 13.8 (2.2) | 13.6 (2.3) | 12.7 (2.4) |
-| model (45) | 34.2 (46.9) | 25.3 (12.9) | 22.2 (7.7) |
-| loop (60) | 48.9 (69.2) | 50.0 (79.1) | 40.8 (69.2) |
-| core (20, signoff/osc_core.toml) | 2.1 (2.6) | 3.0 (2.6) | 3.4 (3.0) |
+| osc (35 minutes), minutes (core-minutes) | 19.7 (8.3) | 19.2 (15.2) | 20.3 (7.4) |
+| pump (25) | 13.7 (1.7) | 12.4 (1.8) | 11.3 (1.8) |
+| model (45) | 23.6 (26.8) | 20.0 (8.3) | 17.1 (5.3) |
+| loop (60) | 34.8 (41.9) | 31.4 (50.2) | 29.3 (40.5) |
+| core (20, signoff/osc_core.toml) | 1.7 (2.0) | 2.4 (2.3) | 3.0 (2.8) |
 | logic (5) | 0.2 | | |
-| flow (13), minutes (CPU minutes) | 8.8 (9.8) | | |
+| flow (13), minutes (CPU minutes) | 8.0 (9.4) | | |
 
-The ten mismatch samples of the pump bench took 13 to 17 minutes each (1.9 to 3.1 core-minutes), most of it
-waiting for a slot. The model bench at tt carries the jitter and ripple budgets, which now start beside its lock
-run. The loop bench spends most of its core-minutes in its three ten-cycle runs at reltol 1e-4, and at tt they
-waited behind the model bench's budget runs, which were due earlier. The faults are judged by the pump, logic and
+The ten mismatch samples of the pump bench took 11 to 13.5 minutes each (1.6 to 2.9 core-minutes), most of it
+waiting for a slot. The model bench at tt carries the jitter and ripple budgets, which start beside its lock
+run. The loop bench spends most of its core-minutes in its three ten-cycle runs at reltol 1e-4. The faults are judged by the pump, logic and
 model benches: the bias fault read an UP current far below the pump current rows' floor of 150 uA, and the
 regulator bias fault, a tenth of the error amplifier's current in every regulator, ran the model bench at tt
 again. The drawn core's fault, the gate transformer drawn uncrossed, failed LVS. The peak detector bench feeds no

@@ -63,7 +63,7 @@ Every controller output is registered. Note that pe and cnt_clk swing to vdd_clk
 | vdd_clk | ldo B from vdd_b, on from power-up | 1.60 V | Output buffer, second and third dividers, cnt_clk divider, phase detector and its reference buffer, reset gate sense |
 | vdd_div | ldo C from vdd_b, on from power-up | 1.525 V | First divider on the drains and its dummy |
 
-All three regulators are the same cell with their own reference taps. In the osc bench of the clean-clone CI run of 9acea9d, ldo A holds 1.211, 1.21 and 1.198 V at 17 mA, and ldo B 1.614, 1.615 and 1.593 V at 12 mA, at tt, ss and ff. Their rejection from the 1.8 V input across frequency is given on the Regulator rejection page and under Plots below.
+All three regulators are the same cell with their own reference taps. In the osc bench of the clean-clone CI run of 68afe64, ldo A holds 1.211, 1.21 and 1.198 V at 17 mA, and ldo B 1.614, 1.615 and 1.593 V at 12 mA, at tt, ss and ff. Their rejection from the 1.8 V input across frequency is given on the Regulator rejection page and under Plots below.
 
 The power-up run (Power-up page) ramps vdd, vdd_a and vdd_b together from one source. Separate ramps of the three pins have not been run. The reference must run before rst_pin is released, because the controller's clock is the reference halved.
 
@@ -127,7 +127,7 @@ The table below is written by `make datasheet` from the values of a sign-off run
 - RTL is the logic bench in Icarus.
 
 <!-- results table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run of 9acea9d at commit 9acea9d.
+Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68afe64.
 
 | Row | Parameter | Limit | Unit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -172,7 +172,7 @@ In this run the sign-off of signoff/benco.toml ended SIGNOFF PASS, with every bi
 
 ## Operating point
 
-These figures are read from the same run (clean-clone CI run of 9acea9d) and are not generated. The lock point comes from the model bench and the calibrated amplitude from the osc bench, both with the drawn core extracted.
+These figures are read from the same run (clean-clone CI run of 68afe64) and are not generated. The lock point comes from the model bench and the calibrated amplitude from the osc bench, both with the drawn core extracted.
 
 | Figure | Unit | tt | ss | ff |
 |---|---|---|---|---|
@@ -191,7 +191,7 @@ These figures are read from the same run (clean-clone CI run of 9acea9d) and are
 Power is measured in the loop bench's ten-cycle run in lock, on transistors, and each input pin's current is averaged over the ten cycles. The power of each pin is its current times the corner's supply (1.8, 1.71 and 1.89 V at tt, ss and ff).
 
 <!-- power table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run of 9acea9d at commit 9acea9d.
+Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68afe64.
 
 | Input pin | Feeds | tt | ss | ff |
 |---|---|---|---|---|
@@ -210,7 +210,7 @@ The specification's total-power goal adds the controller's logic power from the 
 The drawn core's area and wiring capacitance come from the sign-off's LVS and extraction of signoff/osc_core.toml in the same run. The coil, the choke and the undrawn analog blocks are not included.
 
 <!-- area table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run of 9acea9d at commit 9acea9d.
+Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68afe64.
 
 | Block | Area (um2) | Wiring (fF) | Source |
 |---|---|---|---|
@@ -220,7 +220,7 @@ Written by lib/datasheet.tcl from the clean-clone CI run of 9acea9d at commit 9a
 
 ## Plots
 
-The tuning curves, the lock transient and the phase noise plot come from the model bench at tt of the clean-clone CI run of 9acea9d, drawn into doc/datasheet/ by `make datasheet` with lib/plots.py. The phase noise plot is drawn by lib/noise_budget.py inside the model bench and copied.
+The tuning curves, the lock transient and the phase noise plot come from the model bench at tt of the clean-clone CI run of 68afe64, drawn into doc/datasheet/ by `make datasheet` with lib/plots.py. The phase noise plot is drawn by lib/noise_budget.py inside the model bench and copied.
 
 ![Coarse bands at tt, model fit to runs with the drawn core extracted](datasheet/tuning_curves.png)
 
@@ -236,7 +236,7 @@ The phase noise is an estimate from .noise runs and the oscillator's impulse sen
 
 ![Rejection of ldo A, ldo B and ldo C from the vdd pin at tt, ss and ff](ldo_rejection.png)
 
-The regulator rejection comes from AC runs of the schematic regulators with the bias block, at no load and at rated load, made by `make ldo-rejection` with the cells of dcffd10 under the sign-off's ngspice settings (Regulator rejection page), not from the sign-off run. ldo B rejects only 5.0 dB at 1 MHz at ss at full load, against the architecture's 30 dB.
+The regulator rejection comes from AC runs of the schematic regulators with the bias block, at no load and at rated load, made by `make ldo-rejection` at 68afe64 with the header and netlist of the osc bench at tt, ss and ff in the clean-clone CI run of 68afe64, under the sign-off's ngspice settings (Regulator rejection page), and drawn by lib/ldo_plot.py. The sign-off itself does not run these AC runs. ldo B rejects only 5.0 dB at 1 MHz at ss at full load, against the architecture's 30 dB.
 
 ![Drawn oscillator core](osc_core_layout.png)
 

@@ -22,7 +22,7 @@ The run takes the sign-off's ngspice start-up file from SPICE_USERINIT_DIR, or e
 
 ## Results
 
-Rejection from vdd in dB, schematic, from `make ldo-rejection` with the cells of commit dcffd10 under the sign-off's start-up file. tt used the header and netlist of `signoff sim signoff/benco.toml osc --corner tt`, ss those of `signoff sim signoff/benco.toml osc --corner ss` and ff those of `signoff sim signoff/benco.toml pump --corner ff --samples 0`. The last column is the least rejection between 10 kHz and 100 MHz and the frequency where it lies. The crossings (slow-cold is ss at -40 C, fast-hot ff at 125 C, both at 1.71 V) are outside the sign-off.
+Rejection from vdd in dB, schematic, from `make ldo-rejection` at commit 68afe64 under the sign-off's start-up file, with the header and netlist that the osc bench used at tt, ss and ff in the clean-clone CI run of 68afe64, and the crossings with that run's netlist. The cells of dcffd10, with the pass units as twenty instances, gave every figure below to the digit. The last column is the least rejection between 10 kHz and 100 MHz and the frequency where it lies. The crossings (slow-cold is ss at -40 C, fast-hot ff at 125 C, both at 1.71 V) are outside the sign-off.
 
 ### Full load
 

@@ -316,3 +316,22 @@ The pushing decks of the model bench's jitter budget do not. With bypass their g
 against -33.13 MHz/V, because those figures are frequency differences of 0.1 to 0.7 MHz between runs, the
 size of the error that bypass lets through at reltol 1e-4. On the amplitude SAR's decks, at reltol 1e-3,
 bypass saved about 9% with a spread as large between trials, and they keep full evaluation too.
+
+## The run in lock kept
+
+Dropping the run in lock would save a third of the ten-cycle runs. The three runs of the CI run of 8053436 were
+measured again offline three ways (lib/loop.tcl with that run's model values): against the run in lock, each
+run against its own start, and each against its own start with the settling run's final error, the pump's
+static offset, taken out of the errors before the prediction.
+
+| Ratio, before and after lock | tt | ss | ff |
+|---|---|---|---|
+| against the run in lock (as signed off) | 0.911, 0.869 | 0.848, 0.827 | 0.928, 0.880 |
+| each against its own start | 1.124, 0.691 | 0.998, 0.716 | 1.182, 0.675 |
+| own start, static offset taken out | 1.002, 0.773 | 1.054, 0.687 | 1.000, 0.797 |
+
+The offset explains the spread at tt and ff but not at ss, where it is +8.5 ps. Sampled once a cycle, vctrl in
+the run in lock of the hand run at tt of 4b033e3 rose by 3.2, 5.6, 6.8 and 7.8 mV over its first four cycles
+while the model predicted -0.2 to -2.3 mV from its errors, and then followed the prediction's slope. That
+common start transient of the pump and filter, about +8 to +16 mV over the ten cycles in all three runs, is
+what the run in lock removes, so it stays.

@@ -47,3 +47,17 @@ with this deck). The buffer's delay there reads 293.8 ps against 305.4 ps from t
 This settles the delay deck's start. ldo B's dip under the real load step, when the oscillator and the
 dividers start together, and the buffer's margin at the bottom of that dip stay open, because the deck no
 longer passes through them.
+
+## The buffer through the real start at ss
+
+The warm-up deck of the loop bench at ss in the clean-clone CI run of 68afe64 (every block on transistors,
+extracted core, calibrated tail code 34, pump steering into its dump) was run again by hand under the
+sign-off's start-up file, with vdd_clk, both loaded outputs, the tank and fb saved. The oscillator, the
+dividers and the buffer start together from the tank kick, and the tank is within 5% of its final 1.41 V
+from 4 ns. vdd_clk then moves between 1.468 V (at 17.6 ns) and 1.587 V (at 22 ns) and settles near 1.52 V
+only after about 40 ns. Over 250 ps windows, both outputs miss 20% or 80% of vdd_clk in most windows up to
+40 ns, worst by 1.25 V (the output stands still), and they stop again at 36 to 38 ns while vdd_clk rises
+from 1.49 to 1.56 V, not at its lowest. From 42 ns to the end at 48 ns both clear 20% and 80% by 0.29 to
+0.31 V. fb made periods of 8.00 to 8.06 ns throughout, so the feedback path keeps counting while the buffer
+stops. The buffer's stop in the first 40 ns of a start at ss stays open: it is not mended, and its cause,
+the buffer's bias following vdd_clk's movement, is inferred from the timing, not shown.
