@@ -109,7 +109,7 @@ times include the waits. The whole .ci/run took 40.3 minutes: 39.2 of them the s
 with the four planted faults caught in 4.3 minutes after its benches, and 3.3 the drawn core's configuration
 beside it (exit 0, SIGNOFF PASS on signoff/benco.toml, SIGNOFF OPEN on the drawn core's configuration with its
 tool row in the pending list). The run of 9acea9d before it, with the same benches and figures, took 36.4
-minutes, so the length moves by about 4 minutes between runs on this machine. The benches used about 245
+minutes, and that of 1254a0f after it, with docs changed only, 38.3 minutes and the same figures, so the length moves by about 4 minutes between runs on this machine. The benches used about 245
 core-minutes with the flow's CPU minutes, against about 380 in the run of 8053436 (58 minutes), since the regulators' pass units
 became one instance and the ten-cycle runs took device bypass (note "CI over 40 minutes with the drawn core").
 
@@ -154,6 +154,7 @@ targets below.
 | `make logic` | The controller's self-checking Icarus bench |
 | `make rtl-check` | Yosys synthesis of the controller to generic cells |
 | `make budgets` | The jitter and ripple budgets at tt from a model bench run's header and netlist |
+| `make ldo CORNER=tt` | The regulator and bias bench: DC and dropout, rejection and loop gain, power-up and soft start, and vdd_clk under the output buffer, on the header and netlist of the osc bench's last `signoff sim` at that corner |
 | `make ldo-rejection CORNER=tt` | Regulator rejection from 10 kHz to 100 MHz at no load and full load, also at the crossings (Regulator rejection page) |
 | `make flow` | The controller through the stock OpenROAD flow on sky130hd, in build/flow |
 | `make datasheet RUN=build/signoff/benco` | Rewrites the datasheet's results, power and area tables and its plots from a finished sign-off run of both configurations |
