@@ -53,25 +53,38 @@ proc enable_step {v_lock} {
     return [expr {$after - $before}]
 }
 
-# Closed loop
+# Loop deck
 # Detector, pump, filter, bias and regulator B are transistors, with the
-# phase-domain oscillator and divider at the measured gain.
-proc closed_loop {fit} {
+# phase-domain oscillator and divider at the measured gain, and fb from div8's
+# output stage. The phase model's edge starts offset after the reference's
+# 50% point, with vctrl at the 4.0 GHz voltage. A gain of zero opens the loop,
+# and fb then keeps that phase.
+proc loop_deck {fit name kvco offset cycles} {
     global dir header netlist vdd_clk
-    global t_ref divide f_target c_vctrl cycles t_start
+    global t_ref divide f_target c_vctrl t_start
 
-    # Start in lock: vctrl at the 4.0 GHz voltage, fb's 50% point on the reference's
-    set phi0 [expr {-2 * acos(-1) * fmod($t_start / $t_ref, 1.0)}]
+    set phi0 [expr {-2 * acos(-1) * fmod(($t_start + $offset) / $t_ref, 1.0)}]
     set t_stop [expr {$t_start + ($cycles + 0.5) * $t_ref}]
     set params [dict create t_ref $t_ref fref [expr {1.0 / $t_ref}] t_first [expr {$t_start - 50e-12}] \
         t_high [expr {$t_ref / 2 - 100e-12}] t_stop $t_stop phi0 $phi0 \
-        f_target $f_target kvco [dict get $fit kvco] v_lock [dict get $fit v_lock] \
+        f_target $f_target kvco $kvco v_lock [dict get $fit v_lock] \
         divide $divide vdd_clk $vdd_clk c_vctrl $c_vctrl]
-    set deck [bench::place_deck pump_loop.sp [file join $dir pump_loop.sp] \
+    return [bench::place_deck pump_loop.sp [file join $dir $name.sp] \
         [dict create header.spice $header netlist.spice $netlist] $params [dict keys $params]]
-    bench::say "closed loop of $cycles reference cycles started"
-    wave::run $deck
-    return [wave::read [file join $dir pump_loop.txt]]
+}
+
+# Edges and errors of a finished loop run
+# fb swings to ldo B's output, which moves with the bias block's vref, so it
+# is read at half of that output's mean.
+proc loop_edges {name} {
+    global dir t_ref t_start
+    set data [wave::read [file join $dir $name.txt]]
+    set t [dict get $data time]
+    set vdd_clk_run [wave::mean $t [dict get $data v(vdd_clk)] $t_start [lindex $t end]]
+    set ref_edges [wave::crossings $t [dict get $data v(ref)] 0.9 rise]
+    set fb_edges [wave::crossings $t [dict get $data v(fb)] [expr {$vdd_clk_run / 2}] rise]
+    set errors [pump::edge_errors $ref_edges $fb_edges $t_ref]
+    return [dict create data $data ref_edges $ref_edges errors $errors vdd_clk $vdd_clk_run]
 }
 
 # Oscillator gain and lock voltage
@@ -92,13 +105,49 @@ if {[catch {enable_step [dict get $fit v_lock]} enable_step]} {
 }
 bench::say "vctrl moved [format %.2f [expr {$enable_step * 1e3}]] mV when the pump was enabled"
 
+# Charge balance
+# Two open-loop runs with fb's edge either side of the expected balance give
+# the filter's step per cycle over their last cycles, and the closed loop
+# starts at the offset where that step is zero. Its error then settles within
+# the run, where from an aligned start it still moved after 50 cycles at ss.
+# The phase model's edge reaches fb through div8's output stage a few hundred
+# picoseconds later, so these offsets put fb's edge near the balance at every
+# corner and the line between them stays short.
+set balance_offsets {-300e-12 -150e-12}
+set balance_cycles 8
+set balance_read 4
+if {[catch {
+    set runs {}
+    foreach offset $balance_offsets index {0 1} {
+        lappend runs [bench::launch [loop_deck $fit pump_balance_$index 0 $offset $balance_cycles]]
+    }
+    bench::wait $runs
+    set steps {}
+    set delays {}
+    foreach index {0 1} {
+        set run [loop_edges pump_balance_$index]
+        set t [dict get $run data time]
+        set mid [dict get $run data v(xpump.xlpf.mid)]
+        set edges [lrange [dict get $run ref_edges] end-$balance_read end]
+        lappend steps [pump::mean_of [pump::cycle_steps $t $mid $edges 1e-9]]
+        lappend delays [pump::mean_of [lrange [dict get $run errors] end-[expr {$balance_read - 1}] end]]
+    }
+    set offset [pump::balance $balance_offsets $steps]
+    set balance_delay [pump::balance $delays $steps]
+} message]} {
+    bench::fail $message
+}
+bench::say "open loop balances with fb [format %.1f [expr {$balance_delay * 1e12}]] ps after the reference"
+
 # Closed loop and its measurements
 if {[catch {
-    set data [closed_loop $fit]
+    bench::say "closed loop of $cycles reference cycles started"
+    wave::run [loop_deck $fit pump_loop [dict get $fit kvco] $offset $cycles]
+    set run [loop_edges pump_loop]
+    set data [dict get $run data]
     set t [dict get $data time]
-    set ref_edges [wave::crossings $t [dict get $data v(ref)] 0.9 rise]
-    set fb_edges [wave::crossings $t [dict get $data v(fb)] [expr {$vdd_clk / 2}] rise]
-    set errors [pump::edge_errors $ref_edges $fb_edges $t_ref]
+    set errors [dict get $run errors]
+    set ref_edges [dict get $run ref_edges]
     set result [pump::static_error $errors $window]
     set t_window [lindex $ref_edges end-$window]
     set vctrl [dict get $data v(vctrl)]
@@ -119,6 +168,8 @@ wave::figure vctrl_lock_v [dict get $fit v_lock]
 wave::figure icp_up_ua [expr {$i_up * 1e6}]
 wave::figure icp_dn_ua [expr {$i_dn * 1e6}]
 wave::figure icp_disabled_ua [expr {$i_off * 1e6}]
+wave::figure vdd_clk_v [dict get $run vdd_clk]
+wave::figure spe_balance_ps [expr {$balance_delay * 1e12}]
 wave::figure spe_ps [expr {[dict get $result mean] * 1e12}]
 wave::figure spe_drift_ps [expr {[dict get $result drift] * 1e12}]
 wave::figure vctrl_ripple_mv [expr {($high - $low) * 1e3}]

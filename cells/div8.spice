@@ -1,5 +1,11 @@
 * Synchronous divide-by-8
 
+* Output stage
+.subckt div8_out qn3 fb vdd vss
+xmpo fb qn3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fb sees the pfd input buffer and a long wire
+xmno fb qn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends div8_out
+
 .subckt div8 clk fb vdd_clk vss
 
 * Transmission-gate master-slave flip-flop, rising edge
@@ -53,8 +59,7 @@ xmp21 y2 qn0 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmp22 y2 qn2 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Drive the pfd's fb input from the last flop
-xmpo fb qn3 vdd_clk vdd_clk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fb sees the pfd input buffer and a long wire
-xmno fb qn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout qn3 fb vdd_clk vss div8_out
 
 * Estimated wire loads
 cwire_clk clk vss 2f

@@ -61,6 +61,48 @@ proc pump::mean_of {values} {
     return [expr {$sum / [llength $values]}]
 }
 
+# Feedback offset at which the pump's net charge per cycle is zero
+# offsets are the delays of the feedback edge set in open-loop runs, and steps
+# the filter's mean voltage step per cycle in each. The zero comes from a
+# least-squares line, whose slope must be positive, because a later feedback
+# edge lengthens UP.
+proc pump::balance {offsets steps} {
+    if {[llength $offsets] < 2 || [llength $offsets] != [llength $steps]} {
+        error "pump::balance: needs two or more offsets, each with its step"
+    }
+    set count [llength $offsets]
+    set mean_x [mean_of $offsets]
+    set mean_y [mean_of $steps]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $offsets y $steps {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        error "pump::balance: the offsets are all equal"
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope <= 0} {
+        error "pump::balance: the step per cycle does not rise as the feedback edge comes later"
+    }
+    return [expr {$mean_x - $mean_y / $slope}]
+}
+
+# Steps of v from one reference cycle to the next, read before each edge
+proc pump::cycle_steps {t v edges lead} {
+    set steps {}
+    set previous ""
+    foreach edge $edges {
+        set value [wave::at $t $v [expr {$edge - $lead}]]
+        if {$previous ne ""} {
+            lappend steps [expr {$value - $previous}]
+        }
+        set previous $value
+    }
+    return $steps
+}
+
 # Fourier amplitude at frequency over whole cycles from t0, trapezoidal
 proc pump::fourier_amplitude {t v frequency t0 cycles} {
     if {$cycles < 1 || $frequency <= 0} {

@@ -83,6 +83,53 @@ test static-error-short "fewer than twice the window fails" -body {
     pump::static_error [lrepeat 30 0.0] 20
 } -returnCodes error -match glob -result "*fewer than twice*"
 
+test balance-known "a step that crosses zero 220 ps after the reference gives -220 ps from offsets either side" -body {
+    set offsets {-300e-12 -150e-12}
+    set steps [lmap offset $offsets {expr {2e6 * ($offset + 220e-12)}}]
+    list [format %.1f [expr {[pump::balance $offsets $steps] * 1e12}]] \
+         [format %.1f [expr {[pump::balance [lreverse $offsets] [lreverse $steps]] * 1e12}]]
+} -result {-220.0 -220.0}
+
+test balance-slope "twice the slope leaves the zero where it is" -body {
+    set offsets {-100e-12 0.0 100e-12}
+    lmap gain {2e6 4e6} {
+        format %.1f [expr {[pump::balance $offsets [lmap offset $offsets {expr {$gain * ($offset - 30e-12)}}]] * 1e12}]
+    }
+} -result {30.0 30.0}
+
+test balance-fit "a least-squares line takes a third point that lies off it" -body {
+    format %.2f [expr {[pump::balance {-100e-12 0.0 100e-12} {-5.2e-4 -1.19e-4 2.8e-4}] * 1e12}]
+} -result 29.92
+
+test balance-falling "a step that falls as fb comes later fails" -body {
+    pump::balance {-300e-12 -150e-12} {1e-3 -1e-3}
+} -returnCodes error -match glob -result "*does not rise*"
+
+test balance-one "one offset fails" -body {
+    pump::balance {-300e-12} {1e-3}
+} -returnCodes error -match glob -result "*two or more*"
+
+test balance-equal "equal offsets fail" -body {
+    pump::balance {0.0 0.0} {1e-3 2e-3}
+} -returnCodes error -match glob -result "*all equal*"
+
+test cycle-steps "a rise of 1 mV a cycle reads 1 mV steps before each edge" -body {
+    lassign [sine 125e6 0 0 40e-9] t v
+    set ramp [lmap time $t {expr {0.9 + 1e-3 * $time / 8e-9}}]
+    lmap step [pump::cycle_steps $t $ramp {10e-9 18e-9 26e-9} 1e-9] {format %.3f [expr {$step * 1e3}]}
+} -result {1.000 1.000}
+
+test cycle-steps-sign "a falling node gives negative steps" -body {
+    lassign [sine 125e6 0 0 40e-9] t v
+    set ramp [lmap time $t {expr {0.9 - 2e-3 * $time / 8e-9}}]
+    format %.3f [expr {[lindex [pump::cycle_steps $t $ramp {10e-9 18e-9} 1e-9] 0] * 1e3}]
+} -result -2.000
+
+test cycle-steps-outside "an edge before the data fails" -body {
+    lassign [sine 125e6 0 0 40e-9] t v
+    pump::cycle_steps $t $v {0.5e-9 8.5e-9} 1e-9
+} -returnCodes error -match glob -result "*outside the data*"
+
 test fourier-amplitude "a 2 mV tone at 125 MHz reads 2 mV beside a 250 MHz tone" -body {
     lassign [sine 125e6 2e-3 0.7 100e-9] t v
     set v2 {}
