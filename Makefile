@@ -69,6 +69,14 @@ signoff: all
 clean:
 	rm -rf build
 
+# Pump bench with ten mismatch samples at tt, ss and ff, outside CI, into doc/pump_mismatch.md
+# A missed row still writes the page, and a run that left no figure makes the page's script fail.
+# COMMIT names the commit that the run is made at, HEAD by default.
+.PHONY: pump-mismatch
+pump-mismatch: osdi
+	-signoff sim signoff/benco.toml pump --corner tt,ss,ff --samples 10 --out build/pump_mismatch
+	$(TCLSH) lib/pump_mismatch.tcl build/pump_mismatch -commit $(or $(COMMIT),$(shell git rev-parse --short HEAD))
+
 # Run the peak detector bench at the typical corner
 .PHONY: peakdet
 peakdet: osdi

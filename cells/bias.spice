@@ -16,9 +16,9 @@ xms2 su nb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 p
 xms3 pb su nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bandgap core, Vbe/R1 plus dVbe/R0 in every branch
-xmp3 na bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ l=2 keeps the three branches matched over 0.3 V of drain spread
-xmp4 nbx bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmp5 n09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmp3 na bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ large for matching, because vref follows the branch currents one to one
+xmp4 nbx bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmp5 n09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xq1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2a vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units against xq1
 xq2b vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -28,37 +28,37 @@ xq2e vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2f vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2g vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h vss vss ne sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr0 nbx ne vss sky130_fd_pr__res_high_po_0p35 l=12 $ dVbe/R0 near 4 uA
+xr0 nbx ne vss sky130_fd_pr__res_high_po_0p35 l=12.36 $ dVbe/R0 near 4 uA
 xr1a na n1a vss sky130_fd_pr__res_high_po_0p35 l=65 $ R1 near 10 R0 cancels the Vbe slope
 xr1b n1a vss vss sky130_fd_pr__res_high_po_0p35 l=65
 xr1c nbx n1c vss sky130_fd_pr__res_high_po_0p35 l=65
 xr1d n1c vss vss sky130_fd_pr__res_high_po_0p35 l=65
 
 * core amplifier, low-threshold pair because Vbe falls to 0.55 V at 125 C
-xma1 ga nbx ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma2 bg na ta vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma3 ga ga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xma4 bg ga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma1 ga nbx ta vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ offset reaches vref about seven times over, so 160 um2 each
+xma2 bg na ta vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xma3 ga ga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, so the load adds little offset
+xma4 bg ga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma5 ta nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcbg bg vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ dominant pole, and holds Vsg of the mirror against vdd ripple
 
 * core start-up, injects into na while the core carries less than the sink
-xmp6 ny bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmp6 ny bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmn7 ny nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA threshold, above the 3.5 uA the diodes-off state can carry
 xmp8 na ny vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output string, 0.9 and 0.8 V taps
-xra n09 n08 vss sky130_fd_pr__res_high_po_0p35 l=9.5
-xrb1 n08 n06 vss sky130_fd_pr__res_high_po_0p35 l=19.97
-xrc n06 vss vss sky130_fd_pr__res_high_po_0p35 l=61.9
+xra n09 n08 vss sky130_fd_pr__res_high_po_0p35 l=9.585
+xrb1 n08 n06 vss sky130_fd_pr__res_high_po_0p35 l=20.15
+xrc n06 vss vss sky130_fd_pr__res_high_po_0p35 l=62.46
 
 * tail reference, 0.2 V
 * The resistor is generic poly, whose sheet rises faster with temperature than
 * the high poly of the core and the tail. This tilts vtail up at the slow, hot
 * corner and down at the fast, cold one, where the pair's swing and so its
 * average current would otherwise spread the tail current further.
-xmp9 n02 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xmp5
-xrt n02 vss sky130_fd_pr__res_generic_po w=0.5 l=179 $ about 20 kohm, sets 11 mA at code 40 at tt
+xmp9 n02 bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of xmp5
+xrt n02 vss sky130_fd_pr__res_generic_po w=0.5 l=180.1 $ about 20 kohm, sets 11 mA at code 40 at tt
 
 * output filters
 xrfv n08 vref vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -103,22 +103,22 @@ xmt6 settle settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * drive the filters from four copies of xmp5 into four copies of the output string
 * While settle is high it drives the filter capacitors directly, at a quarter of the string's impedance and
 * four times its current, so vref and vmid settle in under 1 us instead of about 3 us of the filters.
-xmr1 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copies of xmp5
-xmr2 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmr3 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmr4 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrra1 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.5
-xrrb1 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=19.97
-xrrc1 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=61.9
-xrra2 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.5
-xrrb2 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=19.97
-xrrc2 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=61.9
-xrra3 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.5
-xrrb3 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=19.97
-xrrc3 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=61.9
-xrra4 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.5
-xrrb4 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=19.97
-xrrc4 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=61.9
+xmr1 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copies of xmp5
+xmr2 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmr3 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmr4 rep09 bg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrra1 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.585
+xrrb1 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=20.15
+xrrc1 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=62.46
+xrra2 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.585
+xrrb2 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=20.15
+xrrc2 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=62.46
+xrra3 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.585
+xrrb3 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=20.15
+xrrc3 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=62.46
+xrra4 rep09 rep08 vss sky130_fd_pr__res_high_po_0p35 l=9.585
+xrrb4 rep08 rep06 vss sky130_fd_pr__res_high_po_0p35 l=20.15
+xrrc4 rep06 repb vss sky130_fd_pr__res_high_po_0p35 l=62.46
 
 * release the replica
 * The taps let go first. The foot then opens over about 1 us, because a sudden rise of rep09 to vdd kicks bg

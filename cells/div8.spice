@@ -1,9 +1,18 @@
 * Synchronous divide-by-8
 
 * Output stage
+* fb's edges must come close to the reference's 55 ps (20 to 80%), so that the
+* detector's two input buffers see like edges and their delays follow vdd_clk
+* together. The stage tapers by three from a light load on the ring's qn3.
 .subckt div8_out qn3 fb vdd vss
-xmpo fb qn3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fb sees the pfd input buffer and a long wire
-xmno fb qn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 a qn3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1 a qn3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn2 b a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmp3 fb b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fb carries the pfd input, the count divider and about 13 fF of wire
+xmn3 fb b vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+cwire_a a vss 0.5f
+cwire_b b vss 1f
 .ends div8_out
 
 .subckt div8 clk fb vdd_clk vss

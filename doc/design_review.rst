@@ -6,7 +6,8 @@ They worked concrete cases through it and reported only faults that they could
 show. The table keeps each failing case, its severity, the fix that the plan now
 carries and the test or run that covers it. A second review of the plan added
 cases R1 to R3, a review of the first transistor loop added L1 to L10, and a
-review of the calibrated loop added C1 to C14.
+review of the calibrated loop added C1 to C14, and a review of the pump
+bench added S1.
 Where a covering run leaves the case open, the pending list carries it.
 
 .. list-table::
@@ -392,6 +393,12 @@ Where a covering run leaves the case open, the pending list carries it.
        window from the stage's minimum delay.
      - model.test delay tests near half and near a whole period in both
        polarities, and the hand readings in the model page.
+   * - S1
+     - vref's mismatch moves vdd_clk, and div8's slow fb edge makes the
+       detector follow it, up to 96 ps at tt.
+     - high
+     - Larger bandgap amplifier and mirrors, tapered fb stage.
+     - Pump bench with div8's stage, make pump-mismatch.
 
 Cases not taken
 ---------------

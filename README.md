@@ -159,6 +159,7 @@ targets below.
 | `make flow` | The controller through the stock OpenROAD flow on sky130hd, in build/flow |
 | `make datasheet RUN=build/signoff/benco` | Rewrites the datasheet's results, power and area tables and its plots from a finished sign-off run of both configurations |
 | `make divider-speed`, `make logic-clocks`, `make outbuf` | Block runs outside CI, recorded under doc/ |
+| `make pump-mismatch` | The pump bench with ten seeded mismatch samples at tt, ss and ff, recorded in the Static phase error under mismatch page |
 | `make crossings` | Each block's shortest bench at slow-cold and fast-hot, recorded in the crossings page |
 | `make power-up`, `make power-up-repeats` | The transistor power-up run with the controller in d_cosim, and its design review F2 repeats (Power-up page) |
 | `make plots` | The tuning curves and lock transient from a model bench run |
@@ -203,7 +204,7 @@ targets below.
 |---|---|---|
 | osc | The oscillator with coil, choke, tail, bias, ldo A and every drain load, at every coarse band at both ends of vctrl, at the default and top tail codes, and at the code that the amplitude SAR reaches with the transistor peak detector, each from steady state, and ldo A's load sweep | cover_low_ghz, cover_high_ghz, overlap_pct, tank_vdiff_v, vgd_max_v, calibrated_code, and device stress per block on the drains |
 | peakdet | The oscillator and peak detector at each tail code from steady state, closing in on the triode edge and amp_hi's rise | edge and trip amplitudes, trip_error_pct |
-| pump | Kvco from two short oscillator runs, then pfd, cp, lpf and bias on transistors in a loop around the phase-domain oscillator, and the step of vctrl when cp_en rises; ten seeded mismatch samples at tt | spe_ps, spur_dbc, enable_step_mv, pump currents |
+| pump | Kvco from two short oscillator runs, then pfd, cp, lpf, bias and ldo B on transistors in a loop around the phase-domain oscillator, with fb from div8's output stage on vdd_clk, started at the balance that two open-loop runs find, and the step of vctrl when cp_en rises; ten seeded mismatch samples at tt | spe_ps, spur_dbc, enable_step_mv, pump currents |
 | model | Band table, Kvco, pump, filter, divider and buffer delays and the detector's trip code on transistors, fitted into the behavioural loop with the controller in Icarus; at tt also the jitter and ripple budgets | pm_deg, bw_mhz, lock_us, jitter_ps and ripple_pp_ps with their terms |
 | loop | The settling run from the model's 500 ps phase step with pfd, cp, lpf and bias on transistors, its agreement with the model, and three ten-cycle runs on the whole top level from a steady-state snapshot | settle_us, agreement_pct, count_errors, correction_ratio, power_mw |
 | core | The drawn core's extraction with coil, choke, tail, bias, the regulators and every drain load as schematic, at every coarse band at both ends of vctrl (signoff/osc_core.toml) | cover_high_ghz |

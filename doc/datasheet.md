@@ -166,7 +166,7 @@ Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68
 | core_cover_high | Upper end of the continuous coverage around 4.0 GHz, with the drawn core extracted | at least 4.08 | GHz | 4.33 | 4.167 | 4.511 | core | extracted layout |
 <!-- end of results table -->
 
-Jitter and ripple jitter are estimates at tt from simulated noise densities, regulator rejection and the oscillator's simulated impulse sensitivity, because ngspice has no periodic noise analysis. The mismatch row is held at tt alone, with ten seeded samples. The loop bench's count and correction rows come from ten reference cycles with every block on transistors, started in lock, once with the reference 200 ps ahead and once 200 ps behind.
+Jitter and ripple jitter are estimates at tt from simulated noise densities, regulator rejection and the oscillator's simulated impulse sensitivity, because ngspice has no periodic noise analysis. The mismatch row is held at tt alone, with ten seeded samples, and the Static phase error under mismatch page gives ten samples at each corner. The loop bench's count and correction rows come from ten reference cycles with every block on transistors, started in lock, once with the reference 200 ps ahead and once 200 ps behind.
 
 In this run the sign-off of signoff/benco.toml ended SIGNOFF PASS, with every binding row met and the total-power goal at 40.85 mW against 45. The stretch row tank_swing is missed at every corner. The controller's power is a vectorless estimate at OpenSTA's default switching activity.
 
