@@ -314,7 +314,9 @@ drives the filter capacitors of vref, vmid and vtail for about 4 us, after which
 
 The controller's reset (rst_n) comes from the top level's reset pin (rst_pin) through the power_good cell, which
 holds it low until vdd_clk has stayed above 1.92 times vref (about 1.54 V, 96% of ldo B's output) for about
-0.7 us. Once vdd_clk is good, rst_n follows rst_pin within a few gate delays. The power-on RC of this run
+0.7 us. This holds on the [format %.0f [expr {$ramp * 1e6}]] us ramp of this run. On a slower ramp (100 us) the gate releases rst_n early,
+with vdd_clk well below 1.54 V, because vref is itself still rising, so hold rst_pin low until vdd is within
+its range. Once vdd_clk is good, rst_n follows rst_pin within a few gate delays. The power-on RC of this run
 releases rst_pin earlier at tt and ff, where its resistor is lower, than ldo B comes up, so without the cell
 ldo_en would rise while vdd_clk is still below its band.
 

@@ -17,7 +17,7 @@ The analog macro has these pins.
 | clk | out | 62.5 MHz controller clock, ref halved by a static divider on vdd |
 | cnt_clk | out | Feedback halved, on vdd_clk, counted by the band search |
 | rst_pin | in | Reset, active low |
-| rst_n | out | Reset to the controller, held low by the reset gate until vdd_clk has stayed above 1.92 times vref (about 1.54 V) for about 0.7 us, and then following rst_pin |
+| rst_n | out | Reset to the controller, held low by the reset gate until vdd_clk has stayed above 1.92 times vref for about 0.7 us, and then following rst_pin. The gate compares against vref, which is still rising on a slow supply ramp, so hold rst_pin low until vdd is within its range. |
 | amp_hi | out | Peak detector flag, high when the drains reach the triode edge |
 | pe | out | Phase-error flag of the detector, on vdd_clk |
 | c3..c0 | in | Coarse bank code from the controller |
