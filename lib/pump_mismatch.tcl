@@ -5,17 +5,30 @@ source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 namespace eval pump_mismatch {
     variable generator lib/pump_mismatch.tcl
     variable corners {tt ss ff}
-    variable samples 10
-    variable limit_ps 80
+}
+
+# Limits and sample count of the mismatch row
+proc pump_mismatch::row {root config} {
+    foreach spec [dict get [datasheet::read_config $root $config] specs] {
+        if {[dict get $spec name] ne "phase_error_mismatch"} {
+            continue
+        }
+        foreach key {min max samples} {
+            if {![dict exists $spec $key]} {
+                error "$config: row phase_error_mismatch has no $key"
+            }
+        }
+        return [dict create min [dict get $spec min] max [dict get $spec max] samples [dict get $spec samples]]
+    }
+    error "$config has no row phase_error_mismatch"
 }
 
 # Nominal and sample errors of the pump bench, by corner
 # Returns a dict of corner to a dict with nominal and samples, each value a
 # dict of spe_ps and vdd_clk_v. Every corner must have its nominal run and
 # every sample, and each run folder must print its vdd_clk.
-proc pump_mismatch::collect {run} {
+proc pump_mismatch::collect {run samples} {
     variable corners
-    variable samples
     set values [datasheet::read_values [file join $run spec values.csv]]
     set found [dict create]
     foreach value $values {
@@ -52,30 +65,37 @@ proc pump_mismatch::collect {run} {
     return $found
 }
 
-# Sample error furthest from zero, with its sign, and the count beyond the limit
-proc pump_mismatch::worst {errors} {
-    variable limit_ps
+# Sample error furthest from zero, with its sign, and the count outside the limits
+proc pump_mismatch::worst {errors limits} {
     if {[llength $errors] == 0} {
         error "pump_mismatch::worst: no errors"
     }
     set worst [lindex $errors 0]
-    set beyond 0
+    set outside 0
     foreach error $errors {
         if {abs($error) > abs($worst)} {
             set worst $error
         }
-        if {abs($error) > $limit_ps} {
-            incr beyond
+        if {$error < [dict get $limits min] || $error > [dict get $limits max]} {
+            incr outside
         }
     }
-    return [list $worst $beyond]
+    return [list $worst $outside]
+}
+
+# Worst sample and count outside the limits at one corner
+proc pump_mismatch::corner_worst {found corner limits} {
+    set errors {}
+    for {set key 1} {$key <= [dict get $limits samples]} {incr key} {
+        lappend errors [dict get $found $corner $key spe_ps]
+    }
+    return [worst $errors $limits]
 }
 
 # The page's table
-proc pump_mismatch::table {found} {
+proc pump_mismatch::table {found limits} {
     variable corners
-    variable samples
-    variable limit_ps
+    set samples [dict get $limits samples]
     set header "| Run |"
     set rule "|---|"
     foreach corner $corners {
@@ -94,42 +114,39 @@ proc pump_mismatch::table {found} {
         lappend lines $line
     }
     set worst_line "| Worst sample |"
-    set beyond_line "| Samples beyond $limit_ps ps |"
+    set outside_line "| Samples outside [dict get $limits min] to [dict get $limits max] ps |"
     foreach corner $corners {
-        set errors {}
-        for {set key 1} {$key <= $samples} {incr key} {
-            lappend errors [dict get $found $corner $key spe_ps]
-        }
-        lassign [worst $errors] worst beyond
+        lassign [corner_worst $found $corner $limits] worst outside
         append worst_line " $worst | |"
-        append beyond_line " $beyond of $samples | |"
+        append outside_line " $outside of $samples | |"
     }
-    lappend lines $worst_line $beyond_line
+    lappend lines $worst_line $outside_line
     return [join $lines \n]
 }
 
 # The whole page
-proc pump_mismatch::page {found commit date} {
+proc pump_mismatch::page {found limits commit date} {
     variable generator
-    variable samples
+    set samples [dict get $limits samples]
     set text "# Static phase error under mismatch
 
 <!-- Written by $generator (make pump-mismatch). Edit the script, not this page. -->
 
-The specification holds the static phase error within 80 ps at every corner, including the seeded mismatch run.
+The specification holds the static phase error within [dict get $limits max] ps at every corner, including the seeded mismatch run.
 The sign-off runs the pump bench's $samples mismatch samples at tt alone, so `make pump-mismatch` runs the same bench
 at tt, ss and ff with $samples samples each (`signoff sim signoff/benco.toml pump --corner tt,ss,ff --samples $samples`)
-and writes this page from that run, whatever its figures. The run takes about 12 minutes on 8 cores.
+and writes this page from that run, whatever its figures. The run takes about 15 minutes on 8 cores.
 
 Each error is the mean of fb's rising edge less the reference's over the last 20 of 50 cycles of the pump
-bench's closed loop, on the schematic, and a negative error means that fb leads. fb comes from div8's output
+bench's closed loop, and a negative error means that fb leads. The detector, pump, filter, bias block and ldo B
+are schematic, and the phase model takes the gain of the drawn core's extraction. fb comes from div8's output
 stage on vdd_clk, and ldo B carries 10 mA beside the detector, as in lock. vdd_clk is the mean of ldo B's
 output in that run. It follows the bias block's vref, which moves with mismatch, and the detector's balance
 follows vdd_clk.
 
-Figures from the schematic, in the run of `make pump-mismatch` at commit $commit on $date.
+Figures from the run of `make pump-mismatch` at commit $commit on $date.
 
-[table $found]
+[table $found $limits]
 "
     return $text
 }
@@ -156,11 +173,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 2
     }
     if {[catch {
+        set limits [pump_mismatch::row [pwd] signoff/benco.toml]
+        set found [pump_mismatch::collect $run [dict get $limits samples]]
         set values [file join $run spec values.csv]
-        set found [pump_mismatch::collect $run]
         set date [clock format [file mtime $values] -format %Y-%m-%d -gmt 1]
         set handle [open [dict get $options page] w]
-        puts -nonewline $handle [pump_mismatch::page $found [dict get $options commit] $date]
+        puts -nonewline $handle [pump_mismatch::page $found $limits [dict get $options commit] $date]
         close $handle
     } problem]} {
         puts stderr "pump mismatch failed: $problem"
@@ -168,11 +186,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts "pump mismatch: wrote [dict get $options page] from $run"
     foreach corner $pump_mismatch::corners {
-        set errors {}
-        for {set key 1} {$key <= $pump_mismatch::samples} {incr key} {
-            lappend errors [dict get $found $corner $key spe_ps]
-        }
-        lassign [pump_mismatch::worst $errors] worst beyond
-        puts "pump mismatch: $corner worst sample $worst ps, $beyond of $pump_mismatch::samples beyond $pump_mismatch::limit_ps ps"
+        lassign [pump_mismatch::corner_worst $found $corner $limits] worst outside
+        puts "pump mismatch: $corner worst sample $worst ps, $outside of [dict get $limits samples] outside the limits"
     }
 }

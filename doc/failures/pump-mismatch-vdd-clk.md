@@ -14,7 +14,7 @@ The detector's balance follows vdd_clk, and div8's single 2 um inverter made it 
 - The longer mirrors raised vref at the hot corners, by 8 mV at ss and 5 mV at the fast-hot crossing, which took the regulators past 2% there in `make crossings`. R0 is now 3% longer, which flattens the temperature slope, and the output strings and the tail resistor are 0.9% and 0.6% longer to restore vref and vtail. vref then reads 0.8039, 0.8076, 0.7964, 0.7893 and 0.8060 V at tt, ss, ff, slow-cold and fast-hot against 0.8039, 0.8057, 0.7930, 0.7887 and 0.8069 V before (bias block alone, by hand).
 - div8's output is a stage of three tapered inverters (div8_out), which gives fb edges close to the reference's. The same open-loop runs read -38 ps at 1.4 V and -7.5 ps at 1.6 V.
 
-The pump bench drives fb through div8_out and starts its loop at the balance of two open-loop runs (see the commit that changed the bench). The Static phase error under mismatch page gives the ten samples at tt, ss and ff from `make pump-mismatch`.
+The pump bench drives fb through div8_out and starts its loop at the balance of two open-loop runs. In `make pump-mismatch` at ec73186 (schematic) the nominal runs read -6.887, +15.62 and -13.27 ps at tt, ss and ff, and the ten samples -41.83 to -0.50 ps at tt, -32.31 to +21.94 ps at ss and -44.92 to -8.36 ps at ff, with vdd_clk within 1.56 to 1.65 V. The Static phase error under mismatch page gives every sample.
 
 ## A hazard seen on the way
 
