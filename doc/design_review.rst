@@ -41,8 +41,8 @@ Where a covering run leaves the case open, the pending list carries it.
        4.9 us, ldo_en rises at 11.7 to 12.5 us after power_good releases
        rst_n, with vref within 3% and vdd_clk within 5%. The run was made
        again in the sign-off's HSPICE mode with power_good in the top level
-       (power-up record): ldo_en rises at 11.74, 12.24 and 11.61 us at tt, ss
-       and ff, and every run passes.
+       (power-up record): ldo_en rises at 12.03, 12.63 and 11.74 us at tt, ss
+       and ff in the run of ec73186, and every run passes.
    * - F3
      - A 64-cycle count window resolves 62.5 MHz, coarser than the varactor
        band, so lock could assert with the pump off.

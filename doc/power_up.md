@@ -15,7 +15,9 @@ drives the filter capacitors of vref, vmid and vtail for about 4 us, after which
 
 The controller's reset (rst_n) comes from the top level's reset pin (rst_pin) through the power_good cell, which
 holds it low until vdd_clk has stayed above 1.92 times vref (about 1.54 V, 96% of ldo B's output) for about
-0.7 us. Once vdd_clk is good, rst_n follows rst_pin within a few gate delays. The power-on RC of this run
+0.7 us. This holds on the 10 us ramp of this run. On a slower ramp (100 us) the gate releases rst_n early,
+with vdd_clk well below 1.54 V, because vref is itself still rising, so hold rst_pin low until vdd is within
+its range. Once vdd_clk is good, rst_n follows rst_pin within a few gate delays. The power-on RC of this run
 releases rst_pin earlier at tt and ff, where its resistor is lower, than ldo B comes up, so without the cell
 ldo_en would rise while vdd_clk is still below its band.
 
@@ -86,21 +88,21 @@ pulse starts and rising again after it ends, and the restart run must keep ldo_e
 
 ## Results
 
-Every figure comes from the schematic, in the runs of `make power-up` at commit dcffd10 with uncommitted changes, e5989a7 with uncommitted changes, ec44f91 with uncommitted changes.
+Every figure comes from the schematic, in the runs of `make power-up` at commit ec73186.
 
 | Run | Corner | clk first edge | vdd there | vdd_clk there | vref there | rst_pin release | rst_n release | ldo_en rise |
 |---|---|---|---|---|---|---|---|---|
-| power_up tt_25_1.8 | tt, 25 C, 1.8 V | 4.813 us | 0.866 V | 0.002 V | 0.0005 V | 10.386 us | 11.693 us | 11.737 us |
-| power_up ss_125_1.71 | ss, 125 C, 1.71 V | 4.581 us | 0.783 V | 0.008 V | 0.0005 V | 11.953 us | 12.186 us | 12.242 us |
-| power_up ff_m40_1.89 | ff, -40 C, 1.89 V | 4.861 us | 0.919 V | 0.001 V | 0.0005 V | 8.308 us | 11.556 us | 11.609 us |
+| power_up tt_25_1.8 | tt, 25 C, 1.8 V | 4.813 us | 0.866 V | 0.002 V | 0.0006 V | 10.387 us | 11.977 us | 12.025 us |
+| power_up ss_125_1.71 | ss, 125 C, 1.71 V | 4.581 us | 0.783 V | 0.008 V | 0.0006 V | 11.953 us | 12.567 us | 12.626 us |
+| power_up ff_m40_1.89 | ff, -40 C, 1.89 V | 4.861 us | 0.919 V | 0.001 V | 0.0006 V | 8.308 us | 11.693 us | 11.737 us |
 
 | Run | vref settled | vdd_clk settled | vref at ldo_en | vdd_clk at ldo_en | vdd_osc at the end | ngspice time | Result |
 |---|---|---|---|---|---|---|---|
-| power_up tt_25_1.8 | 9.893 us | 10.596 us | 0.7993 V | 1.595 V | 0.813 V | 883 s | pass |
-| power_up ss_125_1.71 | 9.845 us | 10.756 us | 0.7971 V | 1.598 V | 0.723 V | 1173 s | pass |
-| power_up ff_m40_1.89 | 10.513 us | 10.842 us | 0.7884 V | 1.574 V | 0.879 V | 1188 s | pass |
+| power_up tt_25_1.8 | 10.131 us | 10.884 us | 0.7991 V | 1.595 V | 0.795 V | 643 s | pass |
+| power_up ss_125_1.71 | 10.100 us | 11.112 us | 0.8026 V | 1.602 V | 0.114 V | 592 s | pass |
+| power_up ff_m40_1.89 | 10.493 us | 10.936 us | 0.7915 V | 1.580 V | 0.873 V | 722 s | pass |
 
-The repeats come from the schematic, in the runs of `make power-up-repeats` at commit dcffd10 with uncommitted changes, e5989a7 with uncommitted changes. Times are
+The repeats come from the schematic, in the runs of `make power-up-repeats` at commit 411fa14, ec73186. Times are
 in us from the start of the run, and the event falls at 4.8 us.
 
 | Run | Corner | State at the event | rst_n falls | ldo_en falls | rst_n rises | ldo_en rises | SOFTSTART from | ldo_en lowest |
@@ -114,9 +116,9 @@ in us from the start of the run, and the event falls at 4.8 us.
 
 | Run | clk periods | vref | vdd_clk | vdd_osc at the event | vdd_osc at the end | ngspice time | Result |
 |---|---|---|---|---|---|---|---|
-| power_up tt_25_1.8_pulse | 16.00 to 16.00 ns | 0.7902 to 0.7937 V | 1.5964 to 1.5984 V | 0.962 V | 0.775 V | 233 s | pass |
-| power_up tt_25_1.8_restart | 16.00 to 16.00 ns | 0.7921 to 0.7927 V | 1.5975 to 1.5980 V | 0.962 V | 0.998 V | 281 s | pass |
-| power_up ss_125_1.71_pulse | 16.00 to 16.00 ns | 0.7905 to 0.7935 V | 1.5992 to 1.6017 V | 0.881 V | 0.713 V | 267 s | pass |
-| power_up ss_125_1.71_restart | 16.00 to 16.00 ns | 0.7919 to 0.7922 V | 1.5995 to 1.6017 V | 0.881 V | 0.918 V | 254 s | pass |
-| power_up ff_m40_1.89_pulse | 16.00 to 16.00 ns | 0.7808 to 0.7849 V | 1.5766 to 1.5797 V | 1.021 V | 0.834 V | 577 s | pass |
-| power_up ff_m40_1.89_restart | 16.00 to 16.00 ns | 0.7830 to 0.7843 V | 1.5779 to 1.5801 V | 1.021 V | 1.054 V | 359 s | pass |
+| power_up tt_25_1.8_pulse | 16.00 to 16.00 ns | 0.7902 to 0.7937 V | 1.5963 to 1.5984 V | 0.962 V | 0.775 V | 187 s | pass |
+| power_up tt_25_1.8_restart | 16.00 to 16.00 ns | 0.7921 to 0.7926 V | 1.5975 to 1.5980 V | 0.962 V | 0.998 V | 204 s | pass |
+| power_up ss_125_1.71_pulse | 16.00 to 16.00 ns | 0.7923 to 0.7953 V | 1.6028 to 1.6053 V | 0.882 V | 0.713 V | 167 s | pass |
+| power_up ss_125_1.71_restart | 16.00 to 16.00 ns | 0.7937 to 0.7940 V | 1.6031 to 1.6053 V | 0.882 V | 0.920 V | 183 s | pass |
+| power_up ff_m40_1.89_pulse | 16.00 to 16.00 ns | 0.7841 to 0.7882 V | 1.5832 to 1.5864 V | 1.024 V | 0.835 V | 182 s | pass |
+| power_up ff_m40_1.89_restart | 16.00 to 16.00 ns | 0.7863 to 0.7876 V | 1.5845 to 1.5867 V | 1.024 V | 1.057 V | 196 s | pass |
