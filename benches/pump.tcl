@@ -8,8 +8,8 @@ lassign [bench::start pump SIGNOFF_VDD] dir header netlist
 set vdd $::env(SIGNOFF_VDD)
 
 # Take this bench's place in the slot queue from its time limit and planned minutes
-# A pump run took about 1.5 minutes in the clean-clone CI runs of a479520 and 1b63ce0.
-wave::set_deadline [file join $root signoff benco.toml] pump 1.5
+# A pump run took about 2.5 minutes on its own at ec73186, with its open-loop balance runs.
+wave::set_deadline [file join $root signoff benco.toml] pump 2.5
 
 set osdi [file join $root build osdi phase_osc.osdi]
 set model_source [file join $root models phase_osc.va]
@@ -132,10 +132,16 @@ if {[catch {
         lappend steps [pump::mean_of [pump::cycle_steps $t $mid $edges 1e-9]]
         lappend delays [pump::mean_of [lrange [dict get $run errors] end-[expr {$balance_read - 1}] end]]
     }
-    set offset [pump::balance $balance_offsets $steps]
-    set balance_delay [pump::balance $delays $steps]
+    lassign [pump::balance $balance_offsets $steps] offset slope
+    set balance_delay [lindex [pump::balance $delays $steps] 0]
 } message]} {
     bench::fail $message
+}
+# Start the loop aligned where the pump's charge falls as fb comes later,
+# because the balance is then unstable and the closed loop must show it.
+if {$slope < 0} {
+    bench::say "the pump's charge falls as fb comes later, so the loop's feedback is positive"
+    set offset 0.0
 }
 bench::say "open loop balances with fb [format %.1f [expr {$balance_delay * 1e12}]] ps after the reference"
 

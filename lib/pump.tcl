@@ -63,14 +63,13 @@ proc pump::mean_of {values} {
 
 # Feedback offset at which the pump's net charge per cycle is zero
 # offsets are the delays of the feedback edge set in open-loop runs, and steps
-# the filter's mean voltage step per cycle in each. The zero comes from a
-# least-squares line, whose slope must be positive, because a later feedback
-# edge lengthens UP.
+# the filter's mean voltage step per cycle in each. Returns the zero of a
+# least-squares line and its slope. A working loop has a positive slope,
+# because a later feedback edge lengthens UP.
 proc pump::balance {offsets steps} {
     if {[llength $offsets] < 2 || [llength $offsets] != [llength $steps]} {
         error "pump::balance: needs two or more offsets, each with its step"
     }
-    set count [llength $offsets]
     set mean_x [mean_of $offsets]
     set mean_y [mean_of $steps]
     set sxx 0.0
@@ -83,10 +82,10 @@ proc pump::balance {offsets steps} {
         error "pump::balance: the offsets are all equal"
     }
     set slope [expr {$sxy / $sxx}]
-    if {$slope <= 0} {
-        error "pump::balance: the step per cycle does not rise as the feedback edge comes later"
+    if {$slope == 0} {
+        error "pump::balance: the step per cycle does not move with the feedback edge"
     }
-    return [expr {$mean_x - $mean_y / $slope}]
+    return [list [expr {$mean_x - $mean_y / $slope}] $slope]
 }
 
 # Steps of v from one reference cycle to the next, read before each edge

@@ -86,24 +86,31 @@ test static-error-short "fewer than twice the window fails" -body {
 test balance-known "a step that crosses zero 220 ps after the reference gives -220 ps from offsets either side" -body {
     set offsets {-300e-12 -150e-12}
     set steps [lmap offset $offsets {expr {2e6 * ($offset + 220e-12)}}]
-    list [format %.1f [expr {[pump::balance $offsets $steps] * 1e12}]] \
-         [format %.1f [expr {[pump::balance [lreverse $offsets] [lreverse $steps]] * 1e12}]]
+    list [format %.1f [expr {[lindex [pump::balance $offsets $steps] 0] * 1e12}]] \
+         [format %.1f [expr {[lindex [pump::balance [lreverse $offsets] [lreverse $steps]] 0] * 1e12}]]
 } -result {-220.0 -220.0}
 
 test balance-slope "twice the slope leaves the zero where it is" -body {
     set offsets {-100e-12 0.0 100e-12}
     lmap gain {2e6 4e6} {
-        format %.1f [expr {[pump::balance $offsets [lmap offset $offsets {expr {$gain * ($offset - 30e-12)}}]] * 1e12}]
+        format %.1f [expr {[lindex [pump::balance $offsets [lmap offset $offsets {expr {$gain * ($offset - 30e-12)}}]] 0] * 1e12}]
     }
 } -result {30.0 30.0}
 
 test balance-fit "a least-squares line takes a third point that lies off it" -body {
-    format %.2f [expr {[pump::balance {-100e-12 0.0 100e-12} {-5.2e-4 -1.19e-4 2.8e-4}] * 1e12}]
+    format %.2f [expr {[lindex [pump::balance {-100e-12 0.0 100e-12} {-5.2e-4 -1.19e-4 2.8e-4}] 0] * 1e12}]
 } -result 29.92
 
-test balance-falling "a step that falls as fb comes later fails" -body {
-    pump::balance {-300e-12 -150e-12} {1e-3 -1e-3}
-} -returnCodes error -match glob -result "*does not rise*"
+test balance-slope-sign "the slope keeps its sign, so a swapped pump shows as a falling step" -body {
+    lmap steps {{-1e-3 1e-3} {1e-3 -1e-3}} {
+        lassign [pump::balance {-300e-12 -100e-12} $steps] zero slope
+        list [format %.1f [expr {$zero * 1e12}]] [format %.0f [expr {$slope / 1e6}]]
+    }
+} -result {{-200.0 10} {-200.0 -10}}
+
+test balance-flat "a step that does not move with the edge fails" -body {
+    pump::balance {-300e-12 -150e-12} {1e-3 1e-3}
+} -returnCodes error -match glob -result "*does not move*"
 
 test balance-one "one offset fails" -body {
     pump::balance {-300e-12} {1e-3}
