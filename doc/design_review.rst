@@ -77,7 +77,7 @@ Where a covering run leaves the case open, the pending list carries it.
        on vdd.
      - model.ripple_pp_ps at tt, with each path's term and div8's delay on
        vdd_clk, and the ldo B transient with outbuf (make ripple-buffer):
-       0.9009 ps against 8 in the clean-clone CI run of 68afe64 (model).
+       0.8943 ps against 8 in the clean-clone CI run of 1b1dd1e (model).
        ldo B's rejection at ss would put the figure near 9.1 ps there, an
        estimate, and the row is judged at tt only (pending list).
    * - F7
@@ -88,7 +88,7 @@ Where a covering run leaves the case open, the pending list carries it.
      - make divider-speed, recorded in the divider speed note (4.70 GHz at
        ss and -40 C is met with no margin), and count_errors of the loop bench
        at every corner, 0 at tt, ss and ff in the clean-clone CI run of
-       68afe64 (transistors, extracted core).
+       1b1dd1e (transistors, extracted core).
    * - F8
      - The power budget carried the output buffer 4.4 mW low.
      - medium
@@ -108,11 +108,12 @@ Where a covering run leaves the case open, the pending list carries it.
      - medium
      - Faults aimed at short rows, loop bench given 45 minutes.
      - CI prints each bench's time and core-minutes per corner and sample,
-       and the README's bench-time table records the whole run of 68afe64
-       with the drawn core and the controller's flow: 40.3 minutes (36.4 in
-       the run of 9acea9d), inside the 45 asked, with the four faults caught
-       in 4.3 minutes after the benches and the drawn core's configuration
-       beside them in 3.3.
+       and the README's bench-time table records the whole run of 1b1dd1e
+       with the drawn core and the controller's flow: 56.2 minutes, over the
+       45 asked on a machine about 1.5 times slower than for the 40.3 minutes
+       of 68afe64 (pending list), with the four faults caught in 6.3 minutes
+       after the benches and the drawn core's configuration beside them in
+       5.0.
    * - R1
      - The slip detector can flag loss of lock while the loop is locked,
        because clk and cnt_clk edges can coincide in lock.
@@ -382,9 +383,10 @@ Where a covering run leaves the case open, the pending list carries it.
        regulators' pass units as one instance and device bypass in the
        ten-cycle runs, the run of 68afe64 took 40.3 minutes and about 245
        core-minutes (README's bench-time table), inside the 45 asked and the
-       architecture's total of 252. Every bench finished inside its time-out,
-       the loop bench at tt at 34.8 of its 60 minutes. The loop and model
-       benches stay over their own shares of the budget (pending list).
+       architecture's total of 252. The run of 1b1dd1e took 56.2 minutes and
+       about 355 core-minutes, every bench inside its time-out, the osc bench
+       at 31.7 of its 35 minutes (pending list). The loop and model benches
+       stay over their own shares of the budget (pending list).
    * - C14
      - The buffer's delay pairs each output edge with the latest drive edge
        before it, so it reads a period short or switches between two edges.

@@ -28,38 +28,38 @@ SystemVerilog controller brings the loop up from reset: band search, amplitude c
 
 The oscillator core is drawn (layout/osc_core.tcl) and every bench simulates its extraction, with capacitance
 only and parallel fingers merged. The other blocks are their schematic netlists in cells/. Figures come from the
-sign-off run of commit 68afe64 on a clean clone at the corner named, unless the row names another run. The
+sign-off run of commit 1b1dd1e on a clean clone at the corner named, unless the row names another run. The
 osc, pump, model and loop figures are therefore on the extracted core, and the sign-off's own table calls them
 "on the schematic" because the other sixteen blocks are. Jitter is an estimate from simulated noise densities
 and the oscillator's simulated impulse sensitivity, not a periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 3.92 | 3.649 | 3.482 | 3.834 | osc bench |
+| cover_low (GHz) | at most 3.92 | 3.649 | 3.482 | 3.833 | osc bench |
 | cover_high (GHz) | at least 4.08 | 4.33 | 4.167 | 4.511 | osc bench |
 | core_cover_high (GHz) | at least 4.08 | 4.33 | 4.167 | 4.511 | core bench (signoff/osc_core.toml) |
-| band_overlap (%) | at least 20 | 35.96 | 23.01 | 43.57 | osc bench |
-| tank_swing (V, stretch) | at least 2.4 | 1.571, missed | 1.352, missed | 1.738, missed | osc bench, calibrated tail code |
-| core_vgd (V, stretch) | at most 1.8 | 1.038 | 0.9065 | 1.162 | osc bench, calibrated tail code |
-| ref_spur (dBc) | at most -42 | -79.87 | -84.51 | -79.87 | pump bench |
-| phase_error (ps) | within 80 | -18.23 | 7.133 | -25.98 | pump bench |
-| phase_error_mismatch (ps) | within 80, 10 samples | -57.09 to -8.61 |  |  | pump bench, seeded mismatch at tt |
-| pump_current_up, pump_current_dn (uA) | 150 to 250 | 196.8, 196.9 | 169.5, 171 | 226.6, 224.9 | pump bench, the project's own rows |
-| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.2039 |  |  | model bench at tt, noise budget |
-| ripple_jitter (ps p-p) | at most 8 | 0.9009 |  |  | model bench at tt, ripple budget |
-| phase_margin (deg) | at least 50 | 67.78 | 69.07 | 68.2 | model bench |
-| bandwidth (MHz) | 0.9 to 2.1 | 1.555 | 0.9541 | 1.528 | model bench |
+| band_overlap (%) | at least 20 | 35.99 | 22.88 | 43.48 | osc bench |
+| tank_swing (V, stretch) | at least 2.4 | 1.571, missed | 1.41, missed | 1.751, missed | osc bench, calibrated tail code |
+| core_vgd (V, stretch) | at most 1.8 | 1.039 | 0.9378 | 1.171 | osc bench, calibrated tail code |
+| ref_spur (dBc) | at most -42 | -79.2 | -83.59 | -78.46 | pump bench |
+| phase_error (ps) | within 80 | -6.887 | 15.62 | -13.27 | pump bench |
+| phase_error_mismatch (ps) | within 80, 10 samples | -41.83 to -0.4997 | -32.31 to 21.94 | -44.92 to -8.364 | pump bench, seeded mismatch; ss and ff from make pump-mismatch at ec73186 |
+| pump_current_up, pump_current_dn (uA) | 150 to 250 | 196.8, 196.9 | 169.9, 171.4 | 227.5, 225.8 | pump bench, the project's own rows |
+| jitter (ps, estimate) | at most 1.5 (stretch 1.2) | 0.2026 |  |  | model bench at tt, noise budget |
+| ripple_jitter (ps p-p) | at most 8 | 0.8943 |  |  | model bench at tt, ripple budget |
+| phase_margin (deg) | at least 50 | 67.81 | 69.09 | 68.21 | model bench |
+| bandwidth (MHz) | 0.9 to 2.1 | 1.546 | 0.9391 | 1.51 | model bench |
 | lock_time (us) | at most 150 | 112.8 | 112.8 | 111.3 | model bench, lock from reset |
-| lock_settle (us) | at most 10 | 1.728 | 2.336 | 1.536 | loop bench, settling run |
+| lock_settle (us) | at most 10 | 1.728 | 2.296 | 1.528 | loop bench, settling run |
 | lock_count | 0 | 0 | 0 | 0 | loop bench, ten-cycle runs |
-| lock_correction | 0.5 to 2.0 | 0.912 and 0.8693 | 0.8495 and 0.8242 | 0.9262 and 0.8809 | loop bench, ten-cycle runs before and after lock |
-| model_agreement (%) | at most 20 | 3.774 | 8.944 | 5.452 | loop bench against the model |
-| power (mW) | at most 45 | 38.03 |  |  | loop bench, ten-cycle run |
+| lock_correction | 0.5 to 2.0 | 0.9173 and 0.8579 | 0.856 and 0.8107 | 0.9296 and 0.8693 | loop bench, ten-cycle runs before and after lock |
+| model_agreement (%) | at most 20 | 3.783 | 8.885 | 5.405 | loop bench against the model |
+| power (mW) | at most 45 | 38.04 |  |  | loop bench, ten-cycle run |
 | logic_bench, logic_reset, logic_cases | 0, 0, at least 16 | 0, 0, 19 |  |  | logic bench |
 | flow_drc, flow_antenna | 0, 0 | 0, 0 |  |  | flow bench, routed layout (router and KLayout) |
 | flow_setup, flow_hold (ns) | at least 0 | 3.293, 0.0952 |  |  | flow bench, worst of slow and fast, 5% derate |
 | logic_power (mW, stretch) |  | 2.819 |  |  | flow bench, typical, vectorless estimate |
-| total_power_mw (goal) | at most 45 | 40.85 |  |  | power plus logic_power |
+| total_power_mw (goal) | at most 45 | 40.86 |  |  | power plus logic_power |
 
 The drawn core takes 44,491 um2 (the sign-off's osc_core.area_um2), and its extraction puts 2,380 fF of wiring
 capacitance on its nets (osc_core.wiring_fF), about 160 fF on each tank node, 180 fF on each drain and 105 fF on each gate
@@ -69,24 +69,24 @@ kit's own varactor cell gives alone, so that item stands as a tool row in the pe
 
 The pump current rows are the project's own, in signoff/benco.toml: the architecture sets Icp at 200 uA, and a
 current outside 150 to 250 uA would move the loop gain past its window. The calibrated tail code that the
-amplitude SAR reaches with the transistor peak detector is 32, 37 and 28 at tt, ss and ff in the osc bench, and
+amplitude SAR reaches with the transistor peak detector is 32, 38 and 28 at tt, ss and ff in the osc bench, and
 tank_swing and core_vgd are read there. The loop bench runs the same SAR at its own lock point and reaches 33,
 34 and 30, and its ten-cycle runs start at those codes. The loop locks on the fine code that the band search
-leaves (5, 4 and 5 at tt, ss and ff), and Kvco is read 50 mV either side of the lock voltage there: 89.85,
-53.89 and 88.06 MHz/V at 0.818, 0.985 and 0.924 V in the model bench. Icp R Kvco then lies 8.2% above, 34.5%
-below and 4.5% above the loop gain that puts the crossover at 1.5 MHz, so ss falls 39% below tt, outside the
-architecture's window of -27% to +37% about tt (pending list), and its bandwidth of 0.954 MHz is just inside
-the 0.9 MHz limit. At tt the loop drew 0.6558 mA from vdd, 9.187 mA through ldo A and 11.29 mA through ldo B
+leaves (5, 4 and 5 at tt, ss and ff), and Kvco is read 50 mV either side of the lock voltage there: 89.32,
+52.87 and 86.59 MHz/V at 0.818, 0.984 and 0.926 V in the model bench. Icp R Kvco then lies 7.6% above, 35.5%
+below and 3.2% above the loop gain that puts the crossover at 1.5 MHz, so ss falls 40% below tt, outside the
+architecture's window of -27% to +37% about tt (pending list), and its bandwidth of 0.939 MHz is just inside
+the 0.9 MHz limit. At tt the loop drew 0.6551 mA from vdd, 9.177 mA through ldo A and 11.3 mA through ldo B
 and ldo C together.
 
-The jitter estimate at tt is 177.2 fs from the detector and pump, 62.8 fs from the filter, 43.9 fs from the
-oscillator (pair 37.6, tank 19.8, tail 11.0), 44.3 fs from the gate bias, 36.3 fs from the regulator, 27.1 fs
-from the detector's gates, 14.8 fs from the first divider's input amplifier and 8.5 fs from the reference
+The jitter estimate at tt is 176.8 fs from the detector and pump, 62.6 fs from the filter, 44.2 fs from the
+oscillator (pair 37.9, tank 19.9, tail 11.0), 41.6 fs from the gate bias, 34.4 fs from the regulator, 27.0 fs
+from the detector's gates, 14.7 fs from the first divider's input amplifier and 8.5 fs from the reference
 buffer. The budget prints a hand estimate beside every term; the page on the jitter and ripple budgets compares
-them. The gate bias pushing is read from offsets of 10 mV either side of the operating point, +14.46 MHz/V,
-because the frequency peaks about 4 mV above it. The ripple figure takes div8's delay on vdd_clk (-440 ps/V),
-and the first divider's term is 0.1677 ps. Every device on the drains stays within the 1.98 V rule at the
-calibrated and the top code at every corner, the worst being the peak detector at 1.942 V at the top code at ff.
+them. The gate bias pushing is read from offsets of 10 mV either side of the operating point, +13.66 MHz/V,
+because the frequency peaks close to it (the one-sided chord over +10 mV reads -6.1 MHz/V). The ripple figure takes div8's delay on vdd_clk (-495 ps/V),
+and the first divider's term is 0.1721 ps. Every device on the drains stays within the 1.98 V rule at the
+calibrated and the top code at every corner, the worst being the peak detector at 1.94 V at the top code at ff.
 
 The controller runs through the stock OpenROAD flow on sky130hd (flow/) in a die of 205.84 um square
 (42,370 um2, 24,361 um2 of standard cells), with no DRC or antenna violations, and 3.293 ns of
@@ -100,30 +100,31 @@ with its best figure and reason. CI prints that list.
 
 ## Bench time
 
-Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 68afe64 on a clean clone on this
-8-core machine (2026-12-23, 09:39 UTC). The two configurations run side by side. The sign-off of
+Wall time and ngspice core-minutes of each bench, from the .ci/run of commit 1b1dd1e on a clean clone on this
+8-core machine (2026-12-24, 06:09 UTC). The two configurations run side by side. The sign-off of
 signoff/benco.toml starts every bench command at once (`-j 24`), and their ngspice runs share eight slots with
 the core bench's. Each bench is due at half of its time limit, and a run waiting for a slot is served in the
 order of the latest time at which its bench can start the work it still plans and be done when due. The wall
-times include the waits. The whole .ci/run took 40.3 minutes: 39.2 of them the sign-off of signoff/benco.toml,
-with the four planted faults caught in 4.3 minutes after its benches, and 3.3 the drawn core's configuration
+times include the waits. The whole .ci/run took 56.2 minutes: 54.7 of them the sign-off of signoff/benco.toml,
+with the four planted faults caught in 6.3 minutes after its benches, and 5.0 the drawn core's configuration
 beside it (exit 0, SIGNOFF PASS on signoff/benco.toml, SIGNOFF OPEN on the drawn core's configuration with its
-tool row in the pending list). The run of 9acea9d before it, with the same benches and figures, took 36.4
-minutes, and that of 1254a0f after it, with docs changed only, 38.3 minutes and the same figures, so the length moves by about 4 minutes between runs on this machine. The benches used about 245
-core-minutes with the flow's CPU minutes, against about 380 in the run of 8053436 (58 minutes), since the regulators' pass units
-became one instance and the ten-cycle runs took device bypass (note "CI over 40 minutes with the drawn core").
+tool row in the pending list). The benches used about 355 core-minutes with the flow's CPU minutes. That is
+over the 40.3 minutes and 245 core-minutes of the run of 68afe64, and most of the rise is the machine: the loop
+bench of 195892a, unchanged since 68afe64, took 62.0 core-minutes alone at ff on the same day against 40.5 in
+that run. The pump bench's open-loop balance runs add about a core-minute to each of its 13 runs. The osc bench
+ended at 31.7 of its 35 minutes, so this run stands in the pending list.
 
 | Bench (limit) | tt | ss | ff |
 |---|---|---|---|
-| osc (35 minutes), minutes (core-minutes) | 19.7 (8.3) | 19.2 (15.2) | 20.3 (7.4) |
-| pump (25) | 13.7 (1.7) | 12.4 (1.8) | 11.3 (1.8) |
-| model (45) | 23.6 (26.8) | 20.0 (8.3) | 17.1 (5.3) |
-| loop (60) | 34.8 (41.9) | 31.4 (50.2) | 29.3 (40.5) |
-| core (20, signoff/osc_core.toml) | 1.7 (2.0) | 2.4 (2.3) | 3.0 (2.8) |
-| logic (5) | 0.2 | | |
-| flow (13), minutes (CPU minutes) | 8.0 (9.4) | | |
+| osc (35 minutes), minutes (core-minutes) | 31.7 (9.7) | 31.3 (19.7) | 30.2 (10.6) |
+| pump (25) | 17.3 (3.7) | 15.8 (3.7) | 17.7 (4.2) |
+| model (45) | 34.6 (29.9) | 31.1 (15.5) | 25.9 (8.4) |
+| loop (60) | 45.4 (56.3) | 48.3 (66.5) | 41.3 (63.1) |
+| core (20, signoff/osc_core.toml) | 3.8 (3.1) | 4.7 (3.3) | 3.5 (3.9) |
+| logic (5) | 0.3 | | |
+| flow (13), minutes (CPU minutes) | 10.9 (11.7) | | |
 
-The ten mismatch samples of the pump bench took 11 to 13.5 minutes each (1.6 to 2.9 core-minutes), most of it
+The ten mismatch samples of the pump bench took 15.9 to 17.8 minutes each (3.3 to 7.0 core-minutes), most of it
 waiting for a slot. The model bench at tt carries the jitter and ripple budgets, which start beside its lock
 run. The loop bench spends most of its core-minutes in its three ten-cycle runs at reltol 1e-4. The faults are judged by the pump, logic and
 model benches: the bias fault read an UP current far below the pump current rows' floor of 150 uA, and the

@@ -63,7 +63,7 @@ Every controller output is registered. Note that pe and cnt_clk swing to vdd_clk
 | vdd_clk | ldo B from vdd_b, on from power-up | 1.60 V | Output buffer, second and third dividers, cnt_clk divider, phase detector and its reference buffer, reset gate sense |
 | vdd_div | ldo C from vdd_b, on from power-up | 1.525 V | First divider on the drains and its dummy |
 
-All three regulators are the same cell with their own reference taps. In the osc bench of the clean-clone CI run of 68afe64, ldo A holds 1.211, 1.21 and 1.198 V at 17 mA, and ldo B 1.614, 1.615 and 1.593 V at 12 mA, at tt, ss and ff. Their rejection from the 1.8 V input across frequency is given on the Regulator rejection page and under Plots below.
+All three regulators are the same cell with their own reference taps. In the osc bench of the clean-clone CI run of 1b1dd1e, ldo A holds 1.211, 1.213 and 1.203 V at 17 mA, and ldo B 1.614, 1.619 and 1.6 V at 12 mA, at tt, ss and ff. Their rejection from the 1.8 V input across frequency is given on the Regulator rejection page and under Plots below.
 
 The power-up run (Power-up page) ramps vdd, vdd_a and vdd_b together from one source. Separate ramps of the three pins have not been run. The reference must run before rst_pin is released, because the controller's clock is the reference halved.
 
@@ -127,32 +127,32 @@ The table below is written by `make datasheet` from the values of a sign-off run
 - RTL is the logic bench in Icarus.
 
 <!-- results table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68afe64.
+Written by lib/datasheet.tcl from the clean-clone CI run of 1b1dd1e at commit 1b1dd1e.
 
 | Row | Parameter | Limit | Unit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
-| cover_low | Lower end of the continuous coverage around 4.0 GHz | at most 3.92 | GHz | 3.649 | 3.482 | 3.834 | osc | schematic, osc_core extracted |
+| cover_low | Lower end of the continuous coverage around 4.0 GHz | at most 3.92 | GHz | 3.649 | 3.482 | 3.833 | osc | schematic, osc_core extracted |
 | cover_high | Upper end of the continuous coverage around 4.0 GHz | at least 4.08 | GHz | 4.33 | 4.167 | 4.511 | osc | schematic, osc_core extracted |
-| band_overlap | Least overlap of adjacent coarse bands, in percent of the narrower band | at least 20 | % | 35.96 | 23.01 | 43.57 | osc | schematic, osc_core extracted |
-| tank_swing | Tank differential amplitude, peak | at least 2.4 (stretch) | V | 1.571 | 1.352 | 1.738 | osc | schematic, osc_core extracted |
-| core_vgd | Largest gate-drain voltage of the cross-coupled pair | at most 1.8 (stretch) | V | 1.038 | 0.9065 | 1.162 | osc | schematic, osc_core extracted |
-| ref_spur | Reference spur at the oscillator output | at most -42 | dBc | -79.87 | -84.51 | -79.87 | pump | schematic, osc_core extracted |
-| phase_error | Static phase error, untrimmed | -80 to 80 | ps | -18.23 | 7.133 | -25.98 | pump | schematic, osc_core extracted |
-| phase_error_mismatch | Static phase error, untrimmed, with seeded mismatch | -80 to 80 | ps | -57.09 to -8.61 (10 samples) |  |  | pump | schematic, osc_core extracted |
-| jitter | Integrated jitter, 10 kHz to 100 MHz, estimate | at most 1.5 | ps | 0.2039 |  |  | model | model |
-| jitter_stretch | Integrated jitter, stretch | at most 1.2 (stretch) | ps | 0.2039 |  |  | model | model |
-| ripple_jitter | Output jitter, peak to peak, for 1 MHz ripple of 30 mV amplitude (60 mV peak to peak) on the 1.8 V input | at most 8 | ps | 0.9009 |  |  | model | model |
-| phase_margin | Phase margin | at least 50 | deg | 67.78 | 69.07 | 68.2 | model | model |
-| bandwidth | Loop bandwidth, the unity-gain frequency of the open-loop gain | 0.9 to 2.1 | MHz | 1.555 | 0.9541 | 1.528 | model | model |
+| band_overlap | Least overlap of adjacent coarse bands, in percent of the narrower band | at least 20 | % | 35.99 | 22.88 | 43.48 | osc | schematic, osc_core extracted |
+| tank_swing | Tank differential amplitude, peak | at least 2.4 (stretch) | V | 1.571 | 1.41 | 1.751 | osc | schematic, osc_core extracted |
+| core_vgd | Largest gate-drain voltage of the cross-coupled pair | at most 1.8 (stretch) | V | 1.039 | 0.9378 | 1.171 | osc | schematic, osc_core extracted |
+| ref_spur | Reference spur at the oscillator output | at most -42 | dBc | -79.2 | -83.59 | -78.46 | pump | schematic, osc_core extracted |
+| phase_error | Static phase error, untrimmed | -80 to 80 | ps | -6.887 | 15.62 | -13.27 | pump | schematic, osc_core extracted |
+| phase_error_mismatch | Static phase error, untrimmed, with seeded mismatch | -80 to 80 | ps | -41.83 to -0.4997 (10 samples) |  |  | pump | schematic, osc_core extracted |
+| jitter | Integrated jitter, 10 kHz to 100 MHz, estimate | at most 1.5 | ps | 0.2026 |  |  | model | model |
+| jitter_stretch | Integrated jitter, stretch | at most 1.2 (stretch) | ps | 0.2026 |  |  | model | model |
+| ripple_jitter | Output jitter, peak to peak, for 1 MHz ripple of 30 mV amplitude (60 mV peak to peak) on the 1.8 V input | at most 8 | ps | 0.8943 |  |  | model | model |
+| phase_margin | Phase margin | at least 50 | deg | 67.81 | 69.09 | 68.21 | model | model |
+| bandwidth | Loop bandwidth, the unity-gain frequency of the open-loop gain | 0.9 to 2.1 | MHz | 1.546 | 0.9391 | 1.51 | model | model |
 | lock_time | Lock from reset, with soft-start, band search and amplitude calibration | at most 150 | us | 112.8 | 112.8 | 111.3 | model | model |
 | lock_tt_settle | Settling run from a phase error, typical | at most 10 | us | 1.728 |  |  | loop | schematic with the oscillator and dividers modelled |
 | lock_tt_count | Reference cycles without exactly 32 oscillator cycles, typical | at most 0 |  | 0 |  |  | loop | schematic, osc_core extracted |
-| lock_tt_correction | Transistor correction over the model's, typical | 0.5 to 2 |  | 0.8693, 0.912 |  |  | loop | schematic, osc_core extracted |
-| lock_settle | Settling run from a phase error | at most 10 | us | 1.728 | 2.336 | 1.536 | loop | schematic with the oscillator and dividers modelled |
+| lock_tt_correction | Transistor correction over the model's, typical | 0.5 to 2 |  | 0.8579, 0.9173 |  |  | loop | schematic, osc_core extracted |
+| lock_settle | Settling run from a phase error | at most 10 | us | 1.728 | 2.296 | 1.528 | loop | schematic with the oscillator and dividers modelled |
 | lock_count | Reference cycles without exactly 32 oscillator cycles | at most 0 |  | 0 | 0 | 0 | loop | schematic, osc_core extracted |
-| lock_correction | Transistor correction over the model's | 0.5 to 2 |  | 0.8693, 0.912 | 0.8242, 0.8495 | 0.8809, 0.9262 | loop | schematic, osc_core extracted |
-| model_agreement | Model against the settling run on a phase step | at most 20 | % | 3.774 | 8.944 | 5.452 | loop | schematic with the oscillator and dividers modelled |
-| power | Power from the 1.8 V input in lock, transistors | at most 45 | mW | 38.03 |  |  | loop | schematic, osc_core extracted |
+| lock_correction | Transistor correction over the model's | 0.5 to 2 |  | 0.8579, 0.9173 | 0.8107, 0.856 | 0.8693, 0.9296 | loop | schematic, osc_core extracted |
+| model_agreement | Model against the settling run on a phase step | at most 20 | % | 3.783 | 8.885 | 5.405 | loop | schematic with the oscillator and dividers modelled |
+| power | Power from the 1.8 V input in lock, transistors | at most 45 | mW | 38.04 |  |  | loop | schematic, osc_core extracted |
 | logic_bench | Logic bench | at most 0 |  | 0 |  |  | logic | RTL |
 | logic_reset | Logic reset | at most 0 |  | 0 |  |  | logic | RTL |
 | logic_cases | Logic cases | at least 16 |  | 19 |  |  | logic | RTL |
@@ -161,8 +161,8 @@ Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68
 | flow_setup | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | ns | 3.293 |  |  | flow | routed layout |
 | flow_hold | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | ns | 0.0952 |  |  | flow | routed layout |
 | logic_power | Logic power at 62.5 MHz, typical | none (stretch) | mW | 2.8189 |  |  | flow | routed layout |
-| pump_current_up | Pump UP current at the lock voltage | 150 to 250 | uA | 196.8 | 169.5 | 226.6 | pump | schematic, osc_core extracted |
-| pump_current_dn | Pump DN current at the lock voltage | 150 to 250 | uA | 196.9 | 171 | 224.9 | pump | schematic, osc_core extracted |
+| pump_current_up | Pump UP current at the lock voltage | 150 to 250 | uA | 196.8 | 169.9 | 227.5 | pump | schematic, osc_core extracted |
+| pump_current_dn | Pump DN current at the lock voltage | 150 to 250 | uA | 196.9 | 171.4 | 225.8 | pump | schematic, osc_core extracted |
 | core_cover_high | Upper end of the continuous coverage around 4.0 GHz, with the drawn core extracted | at least 4.08 | GHz | 4.33 | 4.167 | 4.511 | core | extracted layout |
 <!-- end of results table -->
 
@@ -172,35 +172,35 @@ In this run the sign-off of signoff/benco.toml ended SIGNOFF PASS, with every bi
 
 ## Operating point
 
-These figures are read from the same run (clean-clone CI run of 68afe64) and are not generated. The lock point comes from the model bench and the calibrated amplitude from the osc bench, both with the drawn core extracted.
+These figures are read from the same run (clean-clone CI run of 1b1dd1e) and are not generated. The lock point comes from the model bench and the calibrated amplitude from the osc bench, both with the drawn core extracted.
 
 | Figure | Unit | tt | ss | ff |
 |---|---|---|---|---|
 | Coarse band at lock | | 6 | 3 | 11 |
 | Fine code at lock | | 5 | 4 | 5 |
-| vctrl at lock | V | 0.8178 | 0.9854 | 0.9238 |
-| Kvco at the lock point | MHz/V | 89.85 | 53.89 | 88.06 |
-| Loop gain from nominal | % | 8.229 | -34.45 | 4.505 |
+| vctrl at lock | V | 0.8184 | 0.9841 | 0.9259 |
+| Kvco at the lock point | MHz/V | 89.32 | 52.87 | 86.59 |
+| Loop gain from nominal | % | 7.593 | -35.54 | 3.206 |
 | Filter resistor | kOhm | 18.46 | 21.55 | 15.86 |
-| Calibrated tail code, osc bench | | 32 | 37 | 28 |
-| Tank amplitude at that code, differential peak | V | 1.571 | 1.352 | 1.738 |
-| Output buffer swing | V | 1.709 | 1.669 | 1.71 |
+| Calibrated tail code, osc bench | | 32 | 38 | 28 |
+| Tank amplitude at that code, differential peak | V | 1.571 | 1.41 | 1.751 |
+| Output buffer swing | V | 1.709 | 1.674 | 1.717 |
 
 ## Power
 
 Power is measured in the loop bench's ten-cycle run in lock, on transistors, and each input pin's current is averaged over the ten cycles. The power of each pin is its current times the corner's supply (1.8, 1.71 and 1.89 V at tt, ss and ff).
 
 <!-- power table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68afe64.
+Written by lib/datasheet.tcl from the clean-clone CI run of 1b1dd1e at commit 1b1dd1e.
 
 | Input pin | Feeds | tt | ss | ff |
 |---|---|---|---|---|
-| vdd | Bias block, pump, filter, gate bias replica, clk divider, reset gate and the peak detector's comparison | 0.6558 mA, 1.18 mW | 0.5858 mA, 1.002 mW | 0.7391 mA, 1.397 mW |
-| vdd_a | ldo A (vdd_osc) for the oscillator core, tail and peak detector | 9.187 mA, 16.54 mW | 8.536 mA, 14.6 mW | 9.822 mA, 18.56 mW |
-| vdd_b | ldo B (vdd_clk) and ldo C (vdd_div) for the dividers, phase detector and output buffer | 11.29 mA, 20.32 mW | 10.63 mA, 18.18 mW | 11.59 mA, 21.91 mW |
-| Total | loop bench, ten cycles in lock | 38.03 mW | 33.78 mW | 41.87 mW |
+| vdd | Bias block, pump, filter, gate bias replica, clk divider, reset gate and the peak detector's comparison | 0.6551 mA, 1.179 mW | 0.5877 mA, 1.005 mW | 0.7429 mA, 1.404 mW |
+| vdd_a | ldo A (vdd_osc) for the oscillator core, tail and peak detector | 9.177 mA, 16.52 mW | 8.547 mA, 14.62 mW | 9.892 mA, 18.7 mW |
+| vdd_b | ldo B (vdd_clk) and ldo C (vdd_div) for the dividers, phase detector and output buffer | 11.3 mA, 20.34 mW | 10.64 mA, 18.19 mW | 11.66 mA, 22.04 mW |
+| Total | loop bench, ten cycles in lock | 38.04 mW | 33.81 mW | 42.15 mW |
 | vdd | controller logic, flow estimate | 2.8189 mW |  |  |
-| Total with the logic | | 40.85 mW |  |  |
+| Total with the logic | | 40.86 mW |  |  |
 <!-- end of power table -->
 
 The specification's total-power goal adds the controller's logic power from the flow to the power row at tt, against 45 mW, and the sign-off computed 40.85 mW.
@@ -210,7 +210,7 @@ The specification's total-power goal adds the controller's logic power from the 
 The drawn core's area and wiring capacitance come from the sign-off's LVS and extraction of signoff/osc_core.toml in the same run. The coil, the choke and the undrawn analog blocks are not included.
 
 <!-- area table, written by lib/datasheet.tcl -->
-Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68afe64.
+Written by lib/datasheet.tcl from the clean-clone CI run of 1b1dd1e at commit 1b1dd1e.
 
 | Block | Area (um2) | Wiring (fF) | Source |
 |---|---|---|---|
@@ -220,7 +220,7 @@ Written by lib/datasheet.tcl from the clean-clone CI run of 68afe64 at commit 68
 
 ## Plots
 
-The tuning curves, the lock transient and the phase noise plot come from the model bench at tt of the clean-clone CI run of 68afe64, drawn into doc/datasheet/ by `make datasheet` with lib/plots.py. The phase noise plot is drawn by lib/noise_budget.py inside the model bench and copied.
+The tuning curves, the lock transient and the phase noise plot come from the model bench at tt of the clean-clone CI run of 1b1dd1e, drawn into doc/datasheet/ by `make datasheet` with lib/plots.py. The phase noise plot is drawn by lib/noise_budget.py inside the model bench and copied.
 
 ![Coarse bands at tt, model fit to runs with the drawn core extracted](datasheet/tuning_curves.png)
 
@@ -228,7 +228,7 @@ Each band is the model's straight line through the band's measured frequency at 
 
 ![Lock from reset at tt, loop model with the controller's RTL](datasheet/lock_transient.png)
 
-The band search lands on coarse 6 and fine 5, and the calibration ends on tail code 34. When hold falls at 98.7 us, vctrl dips to -0.25 V for about 0.14 us before it settles near 0.82 V. The model's pump is an averaged current with no output rail, so vctrl can go below ground in the model where the transistor pump could not. lock rises at 112.8 us.
+The band search lands on coarse 6 and fine 5, and the calibration ends on tail code 34. When hold falls at 98.7 us, vctrl dips to -0.32 V and stays below ground for about 0.08 us before it settles near the lock voltage of 0.82 V. The model's pump is an averaged current with no output rail, so vctrl can go below ground in the model where the transistor pump could not. lock rises at 112.8 us.
 
 ![Closed-loop phase noise by source at tt, estimate](datasheet/phase_noise.png)
 
@@ -236,7 +236,7 @@ The phase noise is an estimate from .noise runs and the oscillator's impulse sen
 
 ![Rejection of ldo A, ldo B and ldo C from the vdd pin at tt, ss and ff](ldo_rejection.png)
 
-The regulator rejection comes from AC runs of the schematic regulators with the bias block, at no load and at rated load, made by `make ldo-rejection` at 68afe64 with the header and netlist of the osc bench at tt, ss and ff in the clean-clone CI run of 68afe64, under the sign-off's ngspice settings (Regulator rejection page), and drawn by lib/ldo_plot.py. The sign-off itself does not run these AC runs. ldo B rejects only 5.0 dB at 1 MHz at ss at full load, against the architecture's 30 dB.
+The regulator rejection comes from AC runs of the schematic regulators with the bias block, at no load and at rated load, made by `make ldo-rejection` at 1b1dd1e with the header and netlist of the osc bench at tt, ss and ff in the clean-clone CI run of 1b1dd1e, under the sign-off's ngspice settings (Regulator rejection page), and drawn by lib/ldo_plot.py. The sign-off itself does not run these AC runs. ldo B rejects only 4.6 dB at 1 MHz at ss at full load, against the architecture's 30 dB.
 
 ![Drawn oscillator core](osc_core_layout.png)
 

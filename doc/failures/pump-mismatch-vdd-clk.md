@@ -16,6 +16,10 @@ The detector's balance follows vdd_clk, and div8's single 2 um inverter made it 
 
 The pump bench drives fb through div8_out and starts its loop at the balance of two open-loop runs. In `make pump-mismatch` at ec73186 (schematic) the nominal runs read -6.887, +15.62 and -13.27 ps at tt, ss and ff, and the ten samples -41.83 to -0.50 ps at tt, -32.31 to +21.94 ps at ss and -44.92 to -8.36 ps at ff, with vdd_clk within 1.56 to 1.65 V. The Static phase error under mismatch page gives every sample.
 
+## The planted pump fault
+
+The first clean-clone CI run after the change (70edb81) failed the updn_swap fault. With UP and DN swapped the open-loop step falls as fb comes later, and the balance stopped the bench with an error, so phase_error gave no value where the fault needs a missed one. The balance now returns its slope, and the bench starts the loop aligned when the slope is negative. The patched copy then reads -598.6 ps at tt, and the CI run of 1b1dd1e caught all four faults.
+
 ## A hazard seen on the way
 
 In a hand-made operating-point deck of the bias block and ldo B, 2 of 40 seeds converged to a state with ldo B's ramp resistors at hundreds of volts and vref at 2.17 V, which a transient started from it kept. A supply ramp from zero reached the normal state at both seeds. The kit's xhigh_po resistors carry voltage coefficients, so the DC solution has such false roots. No sign-off bench has shown it.
