@@ -117,15 +117,18 @@ set balance_offsets {-300e-12 -150e-12}
 set balance_cycles 8
 set balance_read 4
 if {[catch {
+    set names {}
     set runs {}
-    foreach offset $balance_offsets index {0 1} {
-        lappend runs [bench::launch [loop_deck $fit pump_balance_$index 0 $offset $balance_cycles]]
+    foreach balance_offset $balance_offsets {
+        set name pump_balance_[llength $names]
+        lappend names $name
+        lappend runs [bench::launch [loop_deck $fit $name 0 $balance_offset $balance_cycles]]
     }
     bench::wait $runs
     set steps {}
     set delays {}
-    foreach index {0 1} {
-        set run [loop_edges pump_balance_$index]
+    foreach name $names {
+        set run [loop_edges $name]
         set t [dict get $run data time]
         set mid [dict get $run data v(xpump.xlpf.mid)]
         set edges [lrange [dict get $run ref_edges] end-$balance_read end]
